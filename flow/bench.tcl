@@ -1,0 +1,460 @@
+# bench.tcl -- one ngspice transient bench for every Mezadd full-adder cell.
+#
+#   mezadd::bench::run         netlist subckt ?-option value ...?  -> result dict (one corner)
+#   mezadd::bench::run_corners netlist subckt corners ?-option value ...?
+#                                  -> dict corner -> result dict (corners run in parallel)
+#
+# The DUT: any subcircuit with ports A B CIN SUM COUT (and VDD VSS), in any order. The .subckt
+# line of the netlist is read for the pin order; pins are matched by name (case-insensitive).
+# Extra ports: VSUBS/SUB/GND/VPW -> VSS, VNW/NWELL/VPB -> VDD, anything else -> its own node
+# held by 1 GOhm to ground (reported in `extra_ports`). A missing VDD/VSS port is reached as a
+# .global net of that name (extraction that keeps the rails global); a missing signal port is an error.
+# Works on xschem X-card netlists (sized, pre-layout) and on Magic extractions.
+#
+# Stated conditions (defaults; every one can be changed by an option and is returned in the result)
+#   corners  table `corners` below: tt = mos_tt 1.20 V 25 C; ss = mos_ss 1.08 V 125 C
+#   load     -load_fF 10      a fixed 10 fF to ground on SUM and on COUT (about FO4 of the kit's
+#                              inv_1 plus a short wire); inputs are ideal sources (no input load cost)
+#   slew     -slew_ps 40      linear input ramps, 40 ps 0-100 % (= 32 ps 10-90 %)
+#   rate     -period_ns 2     one input vector every 2 ns (500 M vectors/s); one input toggles per vector
+#   pattern  -pattern euler   25 vectors: an Euler circuit of the 3-cube (A B CIN), so every one of
+#                              the 24 single-input toggles (each row x each input, both directions) occurs
+#                              once and all 8 rows are visited; in a full adder each of them flips SUM,
+#                              and the 12 with the other two inputs unequal flip COUT too
+#            -pattern gray    9 vectors: the Gray cycle 000 001 011 010 110 111 101 100 000
+#                              (all 8 rows, 8 toggles; a quick check, CIN->COUT falls only)
+#   step     -step_ps 10      .tran step
+#   solver   .options method=gear (no trapezoidal ringing on the fast edges)
+#   threshold `thresholds`: logic 1 = V > 0.8 VDD, logic 0 = V < 0.2 VDD, sampled at 95 % of each vector
+#
+# Measures (post-processed in Tcl from one wrdata file; no .meas)
+#   rows_ok       every sample of every vector gives the right SUM and COUT, and all 8 rows are visited
+#   failing_rows  rows "A B CIN" with a wrong sample
+#   d_sum_ps      worst delay of any input toggle to SUM, 50 % input to the last 50 % crossing of SUM
+#                 within the vector (rise and fall: d_sum_rise_ps, d_sum_fall_ps)
+#   d_cout_ps     worst CIN -> COUT delay (toggles of CIN that flip COUT), also d_cout_any_ps (A/B/CIN)
+#   d_worst_ps    max(d_sum_ps, d_cout_any_ps)
+#   p_avg_uW      VDD x mean supply current over vectors 2..N (one toggle per period, leakage included)
+#   pdp_fJ        p_avg_uW x d_worst_ps
+#   swing         (min high level - max low level) / VDD over all samples of SUM and COUT;
+#                 also swing_hi (min high / VDD) and swing_lo (max low / VDD)
+
+source [file join [file dirname [info script]] env.tcl]
+
+namespace eval mezadd::bench {
+    # corner name -> ngspice library section, supply voltage (V), temperature (C)
+    variable corners {
+        tt {lib mos_tt vdd 1.20 temp 25}
+        ss {lib mos_ss vdd 1.08 temp 125}
+    }
+    # logic thresholds (fraction of VDD) and where in a vector the outputs are sampled
+    variable thresholds {hi 0.8 lo 0.2 sample 0.95}
+    variable defaults {
+        -corner tt -load_fF 10 -slew_ps 40 -period_ns 2 -pattern euler -step_ps 10 -tag ""
+    }
+    # failure signatures in an ngspice log
+    variable fail_patterns {
+        "Unknown model type" "couldn't be loaded" "Timestep too small" "singular matrix"
+        "Error on line" "could not find a valid modelname" "unknown subckt" "Unable to find definition"
+        "Simulation interrupted" "incomplete or empty netlist"
+    }
+}
+
+# Row vectors of a pattern: list of {A B CIN} bit triples.
+#   name  euler | gray
+proc mezadd::bench::pattern {name} {
+    switch -- $name {
+        gray { set rows {0 1 3 2 6 7 5 4 0} }
+        euler {
+            # Hierholzer on the directed 3-cube: edges r -> r^1, r^2, r^4 for every row r.
+            # Deterministic: from each node take the unused edge of the lowest input bit first.
+            set used [dict create]
+            set stack {0}; set circuit {}
+            while {[llength $stack]} {
+                set v [lindex $stack end]
+                set next ""
+                foreach bit {1 2 4} {
+                    set w [expr {$v ^ $bit}]
+                    if {![dict exists $used $v,$w]} { set next $w; break }
+                }
+                if {$next ne ""} {
+                    dict set used $v,$next 1
+                    lappend stack $next
+                } else {
+                    lappend circuit $v
+                    set stack [lrange $stack 0 end-1]
+                }
+            }
+            set rows [lreverse $circuit]
+        }
+        default { error "unknown pattern \"$name\": use euler or gray" }
+    }
+    # row number r = 4A + 2B + CIN
+    return [lmap r $rows {list [expr {($r>>2)&1}] [expr {($r>>1)&1}] [expr {$r&1}]}]
+}
+
+# Expected {SUM COUT} of a row {A B CIN}.
+proc mezadd::bench::expect {row} {
+    lassign $row a b c
+    return [list [expr {$a ^ $b ^ $c}] [expr {($a&$b) | ($a&$c) | ($b&$c)}]]
+}
+
+# Port list of `.subckt <subckt>` in a netlist (continuation lines joined, params dropped).
+proc mezadd::bench::subckt_ports {netlist subckt} {
+    set f [open $netlist r]; set txt [read $f]; close $f
+    regsub -all {\n\+} $txt " " txt
+    foreach l [split $txt \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $l -> name rest]
+            && [string equal -nocase $name $subckt]} {
+            return [lmap p $rest {if {[string first = $p] >= 0} continue; set p}]
+        }
+    }
+    error "netlist $netlist has no `.subckt $subckt` line"
+}
+
+# Map the DUT's ports to bench nets. Returns dict: conns, extra (ports not A..VSS), globals.
+proc mezadd::bench::map_ports {netlist subckt ports} {
+    set conns {}; set extra {}; set seen {}
+    foreach p $ports {
+        set u [string toupper $p]
+        switch -- $u {
+            A - B - CIN - SUM - COUT - VDD - VSS { set n [string tolower $u] }
+            VSUBS - SUB - GND - VPW - VGND { set n vss; lappend extra $p }
+            VNW - NWELL - VPB - VPWR { set n vdd; lappend extra $p }
+            default { set n nc_[regsub -all {[^A-Za-z0-9_]} $p _]; lappend extra $p }
+        }
+        if {[lsearch -exact $seen $u] >= 0} { error "netlist $netlist: port $p of $subckt repeated" }
+        lappend seen $u
+        lappend conns $n
+    }
+    foreach need {A B CIN SUM COUT} {
+        if {[lsearch -exact $seen $need] < 0} {
+            error "netlist $netlist: subckt $subckt has no port $need (ports: $ports)"
+        }
+    }
+    set globals {}
+    foreach rail {VDD VSS} {
+        if {[lsearch -exact $seen $rail] < 0} { lappend globals $rail }
+    }
+    return [dict create conns $conns extra $extra globals $globals]
+}
+
+# Write the deck of one corner into its run dir. Returns a job dict.
+proc mezadd::bench::prepare {netlist subckt opts} {
+    variable corners
+    set netlist [file normalize $netlist]
+    if {![file exists $netlist]} { error "netlist missing: $netlist" }
+    set corner [dict get $opts -corner]
+    if {![dict exists $corners $corner]} {
+        error "unknown corner \"$corner\": known [dict keys $corners]"
+    }
+    set c [dict get $corners $corner]
+    set vdd [dict get $c vdd]
+    foreach k {-load_fF -slew_ps -period_ns -step_ps} {
+        set v [dict get $opts $k]
+        if {![string is double -strict $v] || $v <= 0} { error "bench option $k must be a positive number, got \"$v\"" }
+    }
+    set T [expr {[dict get $opts -period_ns] * 1e-9}]
+    set slew [expr {[dict get $opts -slew_ps] * 1e-12}]
+    if {$slew >= 0.25*$T} { error "bench: slew [dict get $opts -slew_ps] ps too long for period [dict get $opts -period_ns] ns" }
+    set rows [pattern [dict get $opts -pattern]]
+    set n [llength $rows]
+    set tstop [expr {$n * $T}]
+
+    set ports [subckt_ports $netlist $subckt]
+    set pm [map_ports $netlist $subckt $ports]
+
+    set tag [dict get $opts -tag]
+    if {$tag eq ""} { set tag [file rootname [file tail $netlist]] }
+    set dir [mezadd::build_dir bench ${tag}_$corner]
+    file copy -force [mezadd::kit_path libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set data [file join $dir wave_${corner}.txt]
+    set log [file join $dir ngspice_${corner}.log]
+    file delete $data $log
+
+    # PWL sources: input i changes at k*T, ramping over `slew`
+    set pwl {}
+    foreach i {0 1 2} {
+        set v0 [expr {[lindex $rows 0 $i] * $vdd}]
+        set pts [list 0 $v0]
+        for {set k 1} {$k < $n} {incr k} {
+            set a [lindex $rows [expr {$k-1}] $i]; set b [lindex $rows $k $i]
+            if {$a != $b} {
+                lappend pts [format %.6e [expr {$k*$T}]] [expr {$a*$vdd}] \
+                            [format %.6e [expr {$k*$T + $slew}]] [expr {$b*$vdd}]
+            }
+        }
+        lappend pwl $pts
+    }
+    set load [dict get $opts -load_fF]
+    set d "* Mezadd full-adder bench: $subckt from $netlist\n"
+    append d "* corner $corner ([dict get $c lib], $vdd V, [dict get $c temp] C), load ${load} fF on SUM and COUT,\n"
+    append d "* input ramp [dict get $opts -slew_ps] ps 0-100 %, period [dict get $opts -period_ns] ns, pattern [dict get $opts -pattern] ($n vectors)\n"
+    append d ".lib cornerMOSlv.lib [dict get $c lib]\n"
+    if {[llength [dict get $pm globals]]} { append d ".global [dict get $pm globals]\n" }
+    append d ".include $netlist\n"
+    append d ".temp [dict get $c temp]\n"
+    append d ".options method=gear\n"
+    append d "Vdd vdd 0 $vdd\nVss vss 0 0\n"
+    foreach nm {a b cin} pts $pwl {
+        append d "V$nm $nm 0 PWL($pts)\n"
+    }
+    foreach conn [dict get $pm conns] {
+        if {[string match nc_* $conn]} { append d "R$conn $conn 0 1G\n" }
+    }
+    append d "Xdut [dict get $pm conns] $subckt\n"
+    append d "Csum sum 0 ${load}f\nCcout cout 0 ${load}f\n"
+    append d ".tran [dict get $opts -step_ps]p [format %.6e $tstop]\n"
+    append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append d "run\nwrdata $data v(a) v(b) v(cin) v(sum) v(cout) i(vdd)\nquit\n.endc\n.end\n"
+    set deck [file join $dir bench_${corner}.spice]
+    set f [open $deck w]; puts -nonewline $f $d; close $f
+
+    return [dict create netlist $netlist subckt $subckt corner $corner vdd $vdd \
+                temp [dict get $c temp] lib [dict get $c lib] dir $dir deck $deck data $data log $log \
+                rows $rows T $T slew $slew tstop $tstop opts $opts ports $ports \
+                extra_ports [dict get $pm extra] globals [dict get $pm globals]]
+}
+
+# Run jobs (from prepare), at most `par` ngspice processes at once. Sets key `code` and `secs`.
+proc mezadd::bench::launch {jobs par} {
+    variable state
+    set state(pending) $jobs; set state(running) 0; set state(done) {}
+    set state(par) [expr {max(1, $par)}]
+    set state(left) [llength $jobs]
+    set i 0
+    set state(queue) {}
+    foreach j $jobs { lappend state(queue) $i; set state(job,$i) $j; incr i }
+    StartMore
+    while {$state(left) > 0} { vwait [namespace current]::state(left) }
+    set out {}
+    for {set k 0} {$k < $i} {incr k} { lappend out $state(job,$k) }
+    array unset state
+    return $out
+}
+
+proc mezadd::bench::StartMore {} {
+    variable state
+    while {$state(running) < $state(par) && [llength $state(queue)]} {
+        set k [lindex $state(queue) 0]
+        set state(queue) [lrange $state(queue) 1 end]
+        set j $state(job,$k)
+        set here [pwd]
+        cd [dict get $j dir]
+        set ch [open |[list ngspice -b [file tail [dict get $j deck]] < /dev/null 2>@1] r]
+        cd $here
+        fconfigure $ch -blocking 0
+        set state(t0,$k) [clock milliseconds]
+        set state(out,$k) ""
+        fileevent $ch readable [list [namespace current]::Done $ch $k]
+        incr state(running)
+    }
+}
+
+proc mezadd::bench::Done {ch k} {
+    variable state
+    append state(out,$k) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set code 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    set f [open [dict get $state(job,$k) log] w]; puts -nonewline $f $state(out,$k); close $f
+    dict set state(job,$k) code $code
+    dict set state(job,$k) secs [expr {([clock milliseconds] - $state(t0,$k)) / 1000.0}]
+    incr state(running) -1
+    StartMore
+    incr state(left) -1
+}
+
+# Linear interpolation of the samples (ts, vs) at time t.
+proc mezadd::bench::At {ts vs t} {
+    set lo 0; set hi [expr {[llength $ts]-1}]
+    if {$t <= [lindex $ts 0]} { return [lindex $vs 0] }
+    if {$t >= [lindex $ts $hi]} { return [lindex $vs $hi] }
+    while {$hi - $lo > 1} {
+        set m [expr {($lo+$hi)/2}]
+        if {[lindex $ts $m] <= $t} { set lo $m } else { set hi $m }
+    }
+    set t0 [lindex $ts $lo]; set t1 [lindex $ts $hi]
+    set v0 [lindex $vs $lo]; set v1 [lindex $vs $hi]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1-$v0)*($t-$t0)/($t1-$t0)}]
+}
+
+# Time of the last crossing of level `lev` by (ts, vs) inside [ta, tb]; "" when none.
+proc mezadd::bench::LastCross {ts vs lev ta tb} {
+    set last ""
+    set n [llength $ts]
+    # binary search the first index >= ta
+    set lo 0; set hi [expr {$n-1}]
+    while {$hi - $lo > 1} {
+        set m [expr {($lo+$hi)/2}]
+        if {[lindex $ts $m] < $ta} { set lo $m } else { set hi $m }
+    }
+    for {set i $lo} {$i < $n-1} {incr i} {
+        set t0 [lindex $ts $i]
+        if {$t0 > $tb} break
+        set t1 [lindex $ts [expr {$i+1}]]
+        set v0 [expr {[lindex $vs $i] - $lev}]; set v1 [expr {[lindex $vs [expr {$i+1}]] - $lev}]
+        if {($v0 < 0 && $v1 >= 0) || ($v0 >= 0 && $v1 < 0)} {
+            set tc [expr {$t0 + ($t1-$t0) * (-$v0) / ($v1-$v0)}]
+            if {$tc >= $ta && $tc <= $tb} { set last $tc }
+        }
+    }
+    return $last
+}
+
+# Judge one finished job: failure detection, then all measures. Returns the result dict.
+proc mezadd::bench::analyse {j} {
+    variable thresholds; variable fail_patterns
+    set log [dict get $j log]; set data [dict get $j data]; set nl [dict get $j netlist]
+    set txt ""
+    if {[file exists $log]} { set f [open $log r]; set txt [read $f]; close $f }
+    foreach p $fail_patterns {
+        if {[string first $p $txt] >= 0} {
+            error "ngspice failed on $nl (corner [dict get $j corner]): \"$p\"; log $log"
+        }
+    }
+    if {[regexp -line {^\s*Error\M.*$} $txt line]} {
+        error "ngspice failed on $nl (corner [dict get $j corner]): \"[string trim $line]\"; log $log"
+    }
+    if {![file exists $data] || [file size $data] == 0} {
+        error "ngspice wrote no output for $nl (corner [dict get $j corner], exit [dict get $j code]); log $log"
+    }
+    if {[dict get $j code] != 0} {
+        error "ngspice exited [dict get $j code] on $nl (corner [dict get $j corner]); log $log"
+    }
+    # columns: time v(a) v(b) v(cin) v(sum) v(cout) i(vdd)
+    set f [open $data r]; set lines [split [string trim [read $f]] \n]; close $f
+    set cols {ts va vb vc vs vco iv}
+    foreach c $cols { set $c {} }
+    foreach l [lrange $lines 1 end] {
+        if {[llength $l] != 7} continue
+        foreach c $cols x $l { lappend $c $x }
+    }
+    set tstop [dict get $j tstop]
+    if {[llength $ts] < 10 || [lindex $ts end] < 0.999*$tstop} {
+        error "ngspice stopped early on $nl (corner [dict get $j corner]): last time [lindex $ts end] of $tstop; log $log"
+    }
+
+    set vdd [dict get $j vdd]; set T [dict get $j T]; set slew [dict get $j slew]
+    set rows [dict get $j rows]; set n [llength $rows]
+    set hi [expr {[dict get $thresholds hi]*$vdd}]; set lo [expr {[dict get $thresholds lo]*$vdd}]
+    set half [expr {0.5*$vdd}]
+
+    # logic check at 95 % of each vector, output levels for the swing
+    set failing {}; set visited {}
+    set minhi $vdd; set maxlo 0.0
+    set samples {}
+    for {set k 0} {$k < $n} {incr k} {
+        set row [lindex $rows $k]
+        lassign [expect $row] es ec
+        set t [expr {($k + [dict get $thresholds sample]) * $T}]
+        set s [At $ts $vs $t]; set co [At $ts $vco $t]
+        lappend samples [list $row $s $co]
+        if {[lsearch -exact $visited $row] < 0} { lappend visited $row }
+        set ok 1
+        foreach v [list $s $co] e [list $es $ec] {
+            if {$e} {
+                if {$v <= $hi} { set ok 0 }
+                set minhi [expr {min($minhi, $v)}]
+            } else {
+                if {$v >= $lo} { set ok 0 }
+                set maxlo [expr {max($maxlo, $v)}]
+            }
+        }
+        if {!$ok && [lsearch -exact $failing $row] < 0} { lappend failing $row }
+    }
+    set rows_ok [expr {[llength $failing] == 0 && [llength $visited] == 8}]
+
+    # delays: toggle k at k*T, input 50 % at k*T + slew/2; last output crossing before the next sample
+    set d [dict create sum_rise 0 sum_fall 0 cout_rise 0 cout_fall 0 cout_any 0]
+    set missing {}
+    for {set k 1} {$k < $n} {incr k} {
+        set prev [lindex $rows [expr {$k-1}]]; set row [lindex $rows $k]
+        set inp [lsearch -exact [lmap a $prev b $row {expr {$a != $b}}] 1]
+        set tin [expr {$k*$T + $slew/2.0}]
+        set tb [expr {($k + [dict get $thresholds sample]) * $T}]
+        lassign [expect $prev] ps pc; lassign [expect $row] es ec
+        foreach out {sum cout} pv [list $ps $pc] ev [list $es $ec] w [list $vs $vco] {
+            if {$pv == $ev} continue
+            set tc [LastCross $ts $w $half [expr {$k*$T}] $tb]
+            if {$tc eq ""} { lappend missing "$out at vector $k"; continue }
+            set dl [expr {($tc - $tin)*1e12}]
+            set key ${out}_[expr {$ev ? "rise" : "fall"}]
+            if {$out eq "sum"} {
+                dict set d $key [expr {max([dict get $d $key], $dl)}]
+            } else {
+                dict set d cout_any [expr {max([dict get $d cout_any], $dl)}]
+                if {$inp == 2} { dict set d $key [expr {max([dict get $d $key], $dl)}] }
+            }
+        }
+    }
+    set d_sum [expr {max([dict get $d sum_rise], [dict get $d sum_fall])}]
+    set d_cout [expr {max([dict get $d cout_rise], [dict get $d cout_fall])}]
+    set d_worst [expr {max($d_sum, [dict get $d cout_any])}]
+
+    # average power over vectors 2..N (trapezoid on -i(Vdd))
+    set ta $T; set q 0.0
+    for {set i 0} {$i < [llength $ts]-1} {incr i} {
+        set t0 [lindex $ts $i]; set t1 [lindex $ts [expr {$i+1}]]
+        if {$t1 <= $ta} continue
+        set i0 [lindex $iv $i]; set i1 [lindex $iv [expr {$i+1}]]
+        if {$t0 < $ta} { set i0 [At $ts $iv $ta]; set t0 $ta }
+        set q [expr {$q - 0.5*($i0+$i1)*($t1-$t0)}]
+    }
+    set p_avg [expr {$vdd * $q / ([lindex $ts end] - $ta) * 1e6}]
+
+    set o [dict get $j opts]
+    return [dict create corner [dict get $j corner] lib [dict get $j lib] vdd $vdd temp [dict get $j temp] \
+        rows_ok $rows_ok failing_rows $failing missing_edges $missing \
+        d_sum_ps [format %.1f $d_sum] d_sum_rise_ps [format %.1f [dict get $d sum_rise]] \
+        d_sum_fall_ps [format %.1f [dict get $d sum_fall]] \
+        d_cout_ps [format %.1f $d_cout] d_cout_rise_ps [format %.1f [dict get $d cout_rise]] \
+        d_cout_fall_ps [format %.1f [dict get $d cout_fall]] d_cout_any_ps [format %.1f [dict get $d cout_any]] \
+        d_worst_ps [format %.1f $d_worst] p_avg_uW [format %.3f $p_avg] \
+        pdp_fJ [format %.4f [expr {$p_avg * $d_worst / 1000.0}]] \
+        swing [format %.4f [expr {($minhi - $maxlo)/$vdd}]] \
+        swing_hi [format %.4f [expr {$minhi/$vdd}]] swing_lo [format %.4f [expr {$maxlo/$vdd}]] \
+        load_fF [dict get $o -load_fF] slew_ps [dict get $o -slew_ps] slew_def "linear ramp 0-100 %" \
+        pattern [dict get $o -pattern] vectors $n period_ns [dict get $o -period_ns] step_ps [dict get $o -step_ps] \
+        thresholds $thresholds ports [dict get $j ports] extra_ports [dict get $j extra_ports] \
+        global_rails [dict get $j globals] samples $samples \
+        netlist [dict get $j netlist] log [dict get $j log] runtime_s [dict get $j secs]]
+}
+
+proc mezadd::bench::Options {args} {
+    variable defaults
+    if {[llength $args] % 2} { error "bench options must be -name value pairs: $args" }
+    set o $defaults
+    foreach {k v} $args {
+        if {![dict exists $defaults $k]} { error "unknown bench option $k: use [dict keys $defaults]" }
+        dict set o $k $v
+    }
+    return $o
+}
+
+# Number of parallel ngspice processes: nproc (1 when unknown).
+proc mezadd::bench::nproc {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict $n]} { return 1 }
+    return $n
+}
+
+# One corner. Options: -corner -load_fF -slew_ps -period_ns -pattern -step_ps -tag (see top).
+proc mezadd::bench::run {netlist subckt args} {
+    set o [Options {*}$args]
+    set j [prepare $netlist $subckt $o]
+    return [analyse [lindex [launch [list $j] 1] 0]]
+}
+
+# Several corners in parallel (at most nproc at once). Returns dict corner -> result.
+proc mezadd::bench::run_corners {netlist subckt corners args} {
+    set o [Options {*}$args]
+    set jobs [lmap c $corners {prepare $netlist $subckt [dict replace $o -corner $c]}]
+    set res {}
+    foreach j [launch $jobs [nproc]] { dict set res [dict get $j corner] [analyse $j] }
+    return $res
+}

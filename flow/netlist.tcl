@@ -1,0 +1,205 @@
+# netlist.tcl -- schematic netlisting and size substitution for Mezadd cells.
+#
+#   mezadd::netlist::xschem cell            -> {sim lvs}  netlist the schematic twice
+#   mezadd::netlist::read_sizes cell        -> dict groups {...} default {...}
+#   mezadd::netlist::check_vector cell vector ?max?   -> vector (or error)
+#   mezadd::netlist::sized cell vector ?max?          -> {sim_sized lvs_sized}
+#
+# Conventions
+#   cells/<cell>/<cell>.sch   schematic; every transistor W is a size group, written W={group}
+#   cells/<cell>/sizes.tcl    sets `groups` (names) and `default` (widths in um)
+#   build/<cell>/netlist/     all outputs:
+#       <cell>_sim.spice        X-cards (top_is_subckt 1), for ngspice and netgen
+#       <cell>_lvs.spice        M-cards (lvs_netlist 1), for the KLayout LVS deck
+#       <cell>_sim_sized.spice  the same with the groups replaced by numbers (um, suffix u)
+#       <cell>_lvs_sized.spice
+
+source [file join [file dirname [info script]] env.tcl]
+
+namespace eval mezadd::netlist {
+    variable min_w 0.15       ;# kit minimum W of sg13_lv_nmos / sg13_lv_pmos, um
+    variable max_w_default 5.0 ;# sane upper bound for a bit-slice device, um
+    # a plain decimal number: no hex, no Inf/NaN, no surrounding blanks
+    variable number_re {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+}
+
+# Paths of a cell's schematic and its netlist folder.
+proc mezadd::netlist::sch_path {cell} {
+    return [mezadd::path cells $cell $cell.sch]
+}
+proc mezadd::netlist::out_dir {cell} {
+    return [mezadd::build_dir $cell netlist]
+}
+
+# Number of transistor symbols placed in a schematic (lines `C {sg13g2_pr/sg13_*mos*.sym} ...`).
+#   sch  path of the .sch file
+proc mezadd::netlist::sch_device_count {sch} {
+    set f [open $sch r]; set txt [read $f]; close $f
+    return [regexp -all -line {^C \{[^\}]*sg13_(lv|hv)_(n|p)mos\.sym\}} $txt]
+}
+
+# Device cards (lines starting with X or M) inside `.subckt <cell>` ... `.ends`.
+# Errors when the file has no uncommented `.subckt <cell>` line.
+#   file  netlist path
+#   cell  subcircuit name
+proc mezadd::netlist::subckt_devices {file cell} {
+    set f [open $file r]; set lines [split [read $f] \n]; close $f
+    set in 0; set found 0; set devs {}
+    foreach l $lines {
+        set t [string trim $l]
+        if {!$in} {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> name] && [string equal -nocase $name $cell]} {
+                set in 1; set found 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $t]} { set in 0; continue }
+        if {[regexp -nocase {^[XM]} $t]} { lappend devs [lindex $t 0] }
+    }
+    if {!$found} {
+        error "netlist $file has no uncommented `.subckt $cell` line"
+    }
+    return $devs
+}
+
+# Netlist cells/<cell>/<cell>.sch with xschem in batch, twice:
+#   <cell>_sim.spice (X-cards, top_is_subckt 1) and <cell>_lvs.spice (M-cards, + lvs_netlist 1).
+# Checks each output has a real `.subckt <cell>` and as many devices as the schematic has
+# transistor symbols (or `expect` when given). Returns {sim_path lvs_path}.
+#   cell    cell name (folder under cells/)
+#   expect  expected device count; "" = count the transistor symbols in the .sch
+proc mezadd::netlist::xschem {cell {expect ""}} {
+    set sch [sch_path $cell]
+    if {![file exists $sch]} { error "schematic missing: $sch" }
+    if {$expect eq ""} { set expect [sch_device_count $sch] }
+    if {$expect == 0} { error "schematic $sch has no sg13 transistor symbols" }
+    set rc [mezadd::kit_path libs.tech xschem xschemrc]
+    set dir [out_dir $cell]
+    set outs {}
+    foreach {kind tcl card} {
+        sim "set top_is_subckt 1" X
+        lvs "set top_is_subckt 1; set lvs_netlist 1" M
+    } {
+        set name ${cell}_$kind.spice
+        set out [file join $dir $name]
+        file delete $out
+        lassign [mezadd::run [list xschem -n -s -q -x --rcfile $rc --tcl $tcl -o $dir -N $name $sch] \
+                     [file join $dir ${cell}_$kind.log] $dir] code log
+        if {![file exists $out]} {
+            error "xschem wrote no netlist $out (exit $code); log [file join $dir ${cell}_$kind.log]"
+        }
+        set devs [subckt_devices $out $cell]
+        if {[llength $devs] != $expect} {
+            error "netlist $out has [llength $devs] devices, expected $expect"
+        }
+        foreach d $devs {
+            if {[string toupper [string index $d 0]] ne $card} {
+                error "netlist $out: device $d is not an $card-card"
+            }
+        }
+        lappend outs $out
+    }
+    return $outs
+}
+
+# Size groups of a cell, read from cells/<cell>/sizes.tcl in a safe child interpreter
+# (the file may only set variables; it cannot touch this interpreter or the disk).
+# Returns dict: groups {names...} default {widths in um...}.
+#   cell  cell name
+proc mezadd::netlist::read_sizes {cell} {
+    set file [mezadd::path cells $cell sizes.tcl]
+    if {![file exists $file]} { error "size file missing: $file" }
+    set i [interp create -safe]
+    set rc [catch {
+        interp invokehidden $i source $file
+        set groups [$i eval {set groups}]
+        set default [$i eval {set default}]
+    } msg]
+    interp delete $i
+    if {$rc} { error "cannot read $file: $msg" }
+    if {[llength $groups] == 0 || [llength $groups] != [llength $default]} {
+        error "$file: groups ($groups) and default ($default) differ in length"
+    }
+    return [dict create groups [list {*}$groups] default [list {*}$default]]
+}
+
+# Validate a size vector (widths in um, one per group, in sizes.tcl order).
+# Each entry must be a plain number, >= the kit minimum W (0.15) and <= max.
+# Returns the vector; errors name the cell, the group and the bad value.
+#   cell    cell name
+#   vector  list of widths
+#   max     upper bound in um ("" = max_w_default)
+proc mezadd::netlist::check_vector {cell vector {max ""}} {
+    variable min_w; variable max_w_default; variable number_re
+    if {$max eq ""} { set max $max_w_default }
+    set groups [dict get [read_sizes $cell] groups]
+    set n [llength $groups]
+    if {[llength $vector] == 0} {
+        error "size vector for $cell is empty: expected $n values for groups $groups"
+    }
+    if {[llength $vector] != $n} {
+        error "size vector for $cell has [llength $vector] values \"$vector\": expected $n for groups $groups"
+    }
+    foreach g $groups v $vector {
+        if {![regexp $number_re $v]} {
+            error "size vector for $cell: group $g value \"$v\" is not a number"
+        }
+        if {$v < $min_w} {
+            error "size vector for $cell: group $g value \"$v\" is below the kit minimum W $min_w um"
+        }
+        if {$v > $max} {
+            error "size vector for $cell: group $g value \"$v\" is above the maximum $max um"
+        }
+    }
+    return $vector
+}
+
+# Replace the size groups in one netlist text by numbers in um.
+# W={g} or W=g becomes W=<v>u; an existing `u` after the group is kept, not doubled.
+#   text    netlist text
+#   groups  group names
+#   vector  widths in um
+proc mezadd::netlist::substitute {text groups vector} {
+    foreach g $groups v $vector {
+        # longest names first would matter for prefixes (wn vs wno): match whole tokens only
+        regsub -all -nocase "(=)\\{$g\\}(u?)(?=\\s|$)" $text "\\1${v}u" text
+        regsub -all -nocase "(=)${g}(u?)(?=\\s|$)" $text "\\1${v}u" text
+    }
+    return $text
+}
+
+# Write sized copies of both netlists (netlisting first when missing or older than the .sch).
+# Returns {sim_sized_path lvs_sized_path}. Errors if any group name is left in a device card.
+#   cell    cell name
+#   vector  widths in um, one per group (checked by check_vector)
+#   max     upper bound in um ("" = default)
+proc mezadd::netlist::sized {cell vector {max ""}} {
+    check_vector $cell $vector $max
+    set groups [dict get [read_sizes $cell] groups]
+    set dir [out_dir $cell]
+    set sch [sch_path $cell]
+    set sim [file join $dir ${cell}_sim.spice]
+    set lvs [file join $dir ${cell}_lvs.spice]
+    if {![file exists $sim] || ![file exists $lvs]
+        || [file mtime $sim] < [file mtime $sch] || [file mtime $lvs] < [file mtime $sch]} {
+        xschem $cell
+    }
+    set outs {}
+    foreach {src kind} [list $sim sim $lvs lvs] {
+        set f [open $src r]; set txt [read $f]; close $f
+        set new [substitute $txt $groups $vector]
+        set hdr "* sized by flow/netlist.tcl: [join [lmap g $groups v $vector {string cat $g=$v}] { }] (um)\n"
+        foreach l [split $new \n] {
+            if {[regexp {^\s*\*} $l]} continue
+            foreach g $groups {
+                if {[regexp -nocase "\[=\{\]$g\\M" $l]} {
+                    error "sized netlist of $cell ($kind): group $g left unresolved in: $l"
+                }
+            }
+        }
+        set out [file join $dir ${cell}_${kind}_sized.spice]
+        set f [open $out w]; puts -nonewline $f $hdr$new; close $f
+        lappend outs $out
+    }
+    return $outs
+}
