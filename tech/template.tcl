@@ -20,6 +20,7 @@ source [file join [file dirname [info script]] .. flow env.tcl]
 
 namespace eval mezadd::template {
     variable t [dict create]
+    namespace export snap
 }
 
 # Read PITCH, OFFSET and WIDTH of the routing layers from the tech LEF.

@@ -1,0 +1,618 @@
+# layout.tcl -- slice geometry from a schematic netlist, a size vector and a placement.
+#
+# Pure Tcl: nothing here needs Magic. [mezadd::layout::build] returns the slice as a
+# list of rectangles in Magic paint layers (um) plus pins, which flow/magic.tcl paints.
+#
+# A topology is data: cells/<cell>/place.tcl gives
+#   columns  gate columns left to right, each {Pdevice Ndevice}; "|" breaks the diffusion
+#   tracks   gate net -> channel track (t1..t4); each net's poly contacts sit on its track
+#   routes   extra wiring in template coordinates (see [route] below)
+#   pins     {name x y0 y1 class}: Metal2 pin stubs on the 0.48 um grid
+#   snap     junctions whose contact must land on the Metal2 grid (added space at a break)
+#   even / odd  routes that differ between the two carry variants (see README)
+# Coordinates in routes: x refs c<k> (gate centre of column k), l<k>/r<k> (contact left /
+# right of column k), g<n> (Metal2 grid line n), or a number; y refs are template names
+# (t1..t4, lb, lt, vss, vdd), n/p (the row contact at that x) or a number. A ref may
+# carry an offset: r3+0.2.
+
+source [file join [file dirname [info script]] .. tech template.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
+
+namespace eval mezadd::layout {
+    namespace import ::mezadd::template::snap
+    variable S       ;# state of the slice being built
+}
+
+# Parse the X-cards of a sized netlist.
+#   path  netlist file written by mezadd::netlist::sized
+# Returns dict name -> {d g s b model w}.
+proc mezadd::layout::read_devices {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set devs [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s+(.*)$} \
+                $line -> name d g s b model params]} { continue }
+        if {![regexp -nocase {w=([0-9.eE+-]+)u} $params -> w]} {
+            error "netlist $path: device $name has no numeric w= (was the size vector applied?)"
+        }
+        dict set devs $name [dict create d $d g $g s $s b $b model $model w $w]
+    }
+    if {[dict size $devs] == 0} { error "netlist $path: no sg13 devices found" }
+    return $devs
+}
+
+# Read cells/<cell>/place.tcl in a child interpreter; returns its variables as a dict.
+proc mezadd::layout::read_place {cell} {
+    set path [mezadd::path cells $cell place.tcl]
+    if {![file readable $path]} { error "placement description missing: $path" }
+    set i [interp create -safe]
+    set f [open $path]; set text [read $f]; close $f
+    if {[catch {$i eval $text} msg]} {
+        interp delete $i
+        error "placement description $path: $msg"
+    }
+    set out [dict create columns {} tracks {} routes {} pins {} snap {} even {} odd {} even_pins {} odd_pins {}]
+    foreach v [dict keys $out] {
+        if {[$i eval [list info exists $v]]} { dict set out $v [$i eval [list set $v]] }
+    }
+    interp delete $i
+    return $out
+}
+
+# Rectangle helpers: every shape goes through [rect] so it is snapped to the grid.
+proc mezadd::layout::rect {layer x0 y0 x1 y1} {
+    variable S
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    dict lappend S rects [list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+}
+proc mezadd::layout::square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Orient the devices of one diffusion run so neighbours share a net.
+#   devs  device dict; names  device names left to right; row  P or N (for messages)
+# Returns a list of {left right} nets per device.
+proc mezadd::layout::orient_run {devs names row} {
+    foreach first {{d s} {s d}} {
+        set out {}; set ok 1; set prev ""
+        foreach name $names {
+            set dv [dict get $devs $name]
+            set a [dict get $dv d]; set b [dict get $dv s]
+            if {$prev eq ""} {
+                set pair [expr {$first eq {d s} ? [list $a $b] : [list $b $a]}]
+            } elseif {$a eq $prev} {
+                set pair [list $a $b]
+            } elseif {$b eq $prev} {
+                set pair [list $b $a]
+            } else { set ok 0; break }
+            lappend out $pair
+            set prev [lindex $pair 1]
+        }
+        if {$ok} { return $out }
+    }
+    error "row $row: devices [join $names { }] cannot share diffusion in this order"
+}
+
+# How many terminals (d, g, s and ports) a net has in the whole cell.
+proc mezadd::layout::net_uses {devs net} {
+    set n 0
+    dict for {name dv} $devs {
+        foreach t {d g s} { if {[dict get $dv $t] eq $net} { incr n } }
+    }
+    return $n
+}
+
+# Resolve an x reference (c3, r3, l4, g7, 1.25, with optional +/- offset).
+proc mezadd::layout::X {ref} {
+    variable S
+    set off 0.0
+    if {[regexp {^([a-z]+[0-9]+)([+-][0-9.]+)$} $ref -> ref off]} {}
+    if {[string is double -strict $ref]} { return [expr {$ref + $off}] }
+    if {[regexp {^g([0-9]+)$} $ref -> k]} {
+        return [expr {[mezadd::template::grid_x $k] + $off}]
+    }
+    if {![dict exists $S xref $ref]} { error "placement: unknown x reference '$ref'" }
+    return [expr {[dict get $S xref $ref] + $off}]
+}
+
+# Resolve a y reference; n/p give the row contact height at x.
+proc mezadd::layout::Y {ref {x ""}} {
+    variable S
+    set off 0.0
+    if {[regexp {^([a-z]+[0-9]*)([+-][0-9.]+)$} $ref -> ref off]} {}
+    if {[string is double -strict $ref]} { return [expr {$ref + $off}] }
+    if {$ref in {n p}} {
+        if {$off != 0} { error "placement: y reference $ref takes no offset" }
+        set key [dict get $S xname [snap $x]]
+        if {![dict exists $S cont $ref,$key]} { error "placement: no $ref-row contact at $key" }
+        return [expr {[dict get $S cont $ref,$key] + $off}]
+    }
+    return [expr {[mezadd::template::y $ref] + $off}]
+}
+
+# Column geometry: orientation, junction kinds, x positions, pad placement.
+proc mezadd::layout::place_columns {devs place} {
+    variable S
+    set R mezadd::rule::get
+    set L [$R Lmin]
+    # split into runs
+    set runs {}; set cur {}
+    foreach c [dict get $place columns] {
+        if {$c eq "|"} { lappend runs $cur; set cur {}; continue }
+        foreach d $c {
+            if {![dict exists $devs $d]} { error "placement: device $d is not in the netlist" }
+        }
+        lappend cur $c
+    }
+    lappend runs $cur
+    set used [dict create]
+    set cols {}
+    foreach run $runs {
+        set p [orient_run $devs [lmap c $run {lindex $c 0}] P]
+        set n [orient_run $devs [lmap c $run {lindex $c 1}] N]
+        set k 0
+        foreach c $run {
+            lassign $c pd nd
+            foreach d $c { dict incr used $d }
+            set gp [dict get $devs $pd g]; set gn [dict get $devs $nd g]
+            if {$gp ne $gn} { error "placement: column $pd/$nd has gates $gp and $gn" }
+            lappend cols [dict create P $pd N $nd gate $gp \
+                pl [lindex $p $k 0] pr [lindex $p $k 1] nl [lindex $n $k 0] nr [lindex $n $k 1] \
+                first [expr {$k == 0}] last [expr {$k == [llength $run] - 1}] \
+                wp [dict get $devs $pd w] wn [dict get $devs $nd w]]
+            incr k
+        }
+    }
+    dict for {d dv} $devs {
+        if {![dict exists $used $d]} { error "placement: device $d of the netlist is not placed" }
+        if {[dict get $used $d] > 1} { error "placement: device $d placed twice" }
+    }
+    # junction kinds: end, contacted (c), uncontacted (u)
+    set tracks [dict get $place tracks]
+    set nc [llength $cols]
+    for {set k 0} {$k < $nc} {incr k} {
+        set col [lindex $cols $k]
+        if {![dict exists $tracks [dict get $col gate]]} {
+            error "placement: gate net [dict get $col gate] has no channel track"
+        }
+        if {[dict get $col last]} {
+            dict set col right end
+        } else {
+            set kind u
+            foreach row {p n} {
+                set net [dict get $col ${row}r]
+                if {$net in {VDD VSS} || [net_uses $devs $net] > 2} { set kind c }
+            }
+            dict set col right $kind
+        }
+        lset cols $k $col
+    }
+    # pad shift: each poly pad sits left, centred or right on its gate; a small
+    # dynamic programme picks the shifts that give the narrowest row.
+    set base [dict create end [expr {[$R Cnt.f] + [$R Cnt.a] + [$R Cnt.c]}] \
+        c [expr {2 * [$R Cnt.f] + [$R Cnt.a]}] u [$R Gat.b]]
+    set pad [expr {[$R Cnt.a] + 2 * [$R Cnt.d]}]
+    set over [expr {$pad - $L}]
+    set opts [list [list $over 0.0] [list [expr {$over / 2.0}] [expr {$over / 2.0}]] [list 0.0 $over]]
+    for {set k 0} {$k < $nc} {incr k} {
+        set col [lindex $cols $k]
+        dict set col ty [mezadd::template::y [dict get $tracks [dict get $col gate]]]
+        lset cols $k $col
+    }
+    set gb [$R Gat.b]
+    # cost(k, o): least width of columns 0..k with column k in option o
+    set cost {}; set from {}
+    for {set k 0} {$k < $nc} {incr k} {
+        set col [lindex $cols $k]
+        set row {}; set arg {}
+        foreach o $opts {
+            if {$k == 0 || [dict get $col first]} {
+                set best [expr {$k == 0 ? 0.0 : [tcl::mathfunc::min {*}[lindex $cost $k-1]]}]
+                set bi [expr {$k == 0 ? 0 : [lsearch -exact [lindex $cost $k-1] $best]}]
+            } else {
+                set prev [lindex $cols $k-1]
+                set best ""; set bi 0; set j 0
+                foreach po $opts pc [lindex $cost $k-1] {
+                    set sp [JunctionSpace [dict get $base [dict get $prev right]] [lindex $po 1] [lindex $o 0] \
+                        [expr {abs([dict get $prev ty] - [dict get $col ty]) < $pad + $gb}]]
+                    set c [expr {$pc + $sp}]
+                    if {$best eq "" || $c < $best - 1e-9} { set best $c; set bi $j }
+                    incr j
+                }
+            }
+            lappend row $best; lappend arg $bi
+        }
+        lappend cost $row; lappend from $arg
+    }
+    set o [lsearch -exact [lindex $cost end] [tcl::mathfunc::min {*}[lindex $cost end]]]
+    for {set k [expr {$nc - 1}]} {$k >= 0} {incr k -1} {
+        set col [lindex $cols $k]
+        lassign [lindex $opts $o] ol or
+        dict set col ol $ol; dict set col or $or
+        lset cols $k $col
+        set o [lindex $from $k $o]
+    }
+    # x positions
+    set x [expr {[mezadd::template::get edge] + [dict get $base end]}]
+    set snaps [dict get $place snap]
+    set lastbreak -1
+    for {set k 0} {$k < $nc} {incr k} {
+        set col [lindex $cols $k]
+        if {$k > 0} {
+            set prev [lindex $cols $k-1]
+            if {[dict get $col first]} {
+                set s [expr {2 * [dict get $base end] + [$R Act.b]}]
+                set lastbreak $k
+            } else {
+                set s [JunctionSpace [dict get $base [dict get $prev right]] \
+                    [dict get $prev or] [dict get $col ol] \
+                    [expr {abs([dict get $prev ty] - [dict get $col ty]) < $pad + $gb}]]
+            }
+            set x [expr {[dict get $prev x] + $L + $s}]
+        }
+        dict set col x [snap $x]
+        lset cols $k $col
+    }
+    dict set S cols $cols
+    dict set S base $base
+    # snap requested contacts onto the Metal2 grid by widening the last break before them
+    foreach ref $snaps {
+        set_xrefs
+        if {![regexp {^[lr]([0-9]+)$} $ref -> kk]} { error "placement: snap '$ref' is not a junction" }
+        set brk -1
+        for {set k 0} {$k < $kk} {incr k} { if {[dict get [lindex $cols $k] first] && $k > 0} { set brk $k } }
+        set xr [X $ref]
+        set pitch [mezadd::template::get m2_pitch]
+        set off [mezadd::template::get m2_offset]
+        set shift [snap [expr {(ceil(($xr - $off) / $pitch - 1e-9) * $pitch + $off) - $xr}]]
+        if {$brk < 0 && $shift > 0} { set brk 0 }
+        for {set k [expr {max($brk,0)}]} {$k < $nc} {incr k} {
+            set c [lindex $cols $k]
+            dict set c x [snap [expr {[dict get $c x] + $shift}]]
+            lset cols $k $c
+        }
+        dict set S cols $cols
+    }
+    set_xrefs
+}
+
+# Gate-to-gate space at a junction: the junction's own need (base), and each poly
+# pad (overhangs oa from the left gate, ob from the right) kept Gat.b from the other
+# gate and, when the pads are on neighbouring tracks, from each other.
+proc mezadd::layout::JunctionSpace {base oa ob close} {
+    set gb [mezadd::rule::get Gat.b]
+    set s [expr {max($base, $oa + $gb, $ob + $gb)}]
+    if {$close} { set s [expr {max($s, $oa + $ob + $gb)}] }
+    return $s
+}
+
+# Named x positions: c<k>, l<k>, r<k> (1-based columns).
+proc mezadd::layout::set_xrefs {} {
+    variable S
+    set R mezadd::rule::get
+    set L [$R Lmin]
+    set endc [expr {[$R Cnt.f] + [$R Cnt.a] / 2.0}]
+    set cols [dict get $S cols]
+    dict set S xref {}
+    dict set S xname {}
+    set nc [llength $cols]
+    for {set k 0} {$k < $nc} {incr k} {
+        set col [lindex $cols $k]
+        set i [expr {$k + 1}]
+        set x [dict get $col x]
+        dict set S xref c$i [snap [expr {$x + $L / 2.0}]]
+        if {[dict get $col first]} {
+            dict set S xref l$i [snap [expr {$x - $endc}]]
+        } else {
+            dict set S xref l$i [dict get $S xref r$k]
+        }
+        if {[dict get $col last]} {
+            dict set S xref r$i [snap [expr {$x + $L + $endc}]]
+        } else {
+            set nx [dict get [lindex $cols $k+1] x]
+            dict set S xref r$i [snap [expr {($x + $L + $nx) / 2.0}]]
+        }
+    }
+    dict for {name v} [dict get $S xref] {
+        if {![dict exists $S xname $v] || [string match r* $name]} { dict set S xname $v $name }
+    }
+}
+
+# Diffusion, gates, row contacts and rail straps of both rows.
+proc mezadd::layout::draw_rows {} {
+    variable S
+    set R mezadd::rule::get
+    set L [$R Lmin]
+    set cs [$R Cnt.a]; set ce [$R Cnt.c]
+    set need [expr {$cs + 2 * $ce}]
+    set nb [mezadd::template::get nrow_bot]; set pt [mezadd::template::get prow_top]
+    set nmax [expr {[mezadd::template::get nrow_topmax] - $nb}]
+    set pmax [expr {$pt - [mezadd::template::get prow_botmin]}]
+    set endd [dict get $S base end]
+    set cols [dict get $S cols]
+    set nc [llength $cols]
+    dict set S cont {}
+    for {set k 0} {$k < $nc} {incr k} {
+        set col [lindex $cols $k]
+        set i [expr {$k + 1}]
+        set x [dict get $col x]
+        foreach row {n p} {
+            set w [dict get $col w$row]
+            set dev [dict get $col [string toupper $row]]
+            set max [expr {$row eq "n" ? $nmax : $pmax}]
+            if {$w > $max + 1e-9} {
+                error "size vector: $dev W=$w um does not fit the slice template (row limit $max um)"
+            }
+            # the gate
+            set fet [expr {$row eq "n" ? "nfet" : "pfet"}]
+            set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+            lassign [RowSpan $row $w] y0 y1
+            rect $fet $x $y0 [expr {$x + $L}] $y1
+            # diffusion on the left end and on the right junction / end
+            set spans {}
+            if {[dict get $col first]} {
+                lappend spans [list [expr {$x - $endd}] $x $w [dict get $col ${row}l] l$i]
+            }
+            if {[dict get $col last]} {
+                lappend spans [list [expr {$x + $L}] [expr {$x + $L + $endd}] $w [dict get $col ${row}r] r$i]
+            } else {
+                set nx [lindex $cols $k+1]
+                set wj [expr {max($w, [dict get $nx w$row])}]
+                lappend spans [list [expr {$x + $L}] [dict get $nx x] $wj [dict get $col ${row}r] r$i]
+            }
+            foreach sp $spans {
+                lassign $sp xa xb wj net ref
+                lassign [RowSpan $row $wj] ya yb
+                rect $diff $xa $ya $xb $yb
+                set contacted [expr {[string match l* $ref] || [dict get $col right] ne "u"}]
+                if {!$contacted} { continue }
+                if {$wj < $need - 1e-9} {
+                    error "size vector: W=$wj um at $ref ($row row) is too narrow for a contact (needs $need um)"
+                }
+                set xc [X $ref]
+                if {$row eq "n"} {
+                    set yc [expr {min(($ya + $yb) / 2.0, [mezadd::template::get ncont_max])}]
+                } else {
+                    set yc [expr {max(($ya + $yb) / 2.0, [mezadd::template::get pcont_min])}]
+                }
+                if {$yc - $cs / 2.0 - $ce < $ya - 1e-9 || $yc + $cs / 2.0 + $ce > $yb + 1e-9} {
+                    error "size vector: W=$wj um at $ref ($row row) leaves no room for the contact"
+                }
+                set yc [snap $yc]
+                dict set S cont $row,$ref $yc
+                dict set S cnet $row,$ref $net
+                square [expr {$row eq "n" ? "ndc" : "pdc"}] $xc $yc $cs
+                set hy [expr {$cs / 2.0 + [$R M1.c1]}]
+                set hx [expr {[$R M1.a] / 2.0}]
+                rect metal1 [expr {$xc - $hx}] [expr {$yc - $hy}] [expr {$xc + $hx}] [expr {$yc + $hy}]
+                if {$net ni {VDD VSS}} { ContactPad $row $xc $yc }
+                if {$net eq "VSS"} {
+                    rect metal1 [expr {$xc - $hx}] 0 [expr {$xc + $hx}] $yc
+                } elseif {$net eq "VDD"} {
+                    rect metal1 [expr {$xc - $hx}] $yc [expr {$xc + $hx}] [mezadd::template::get H]
+                }
+            }
+        }
+        # poly column, end caps Gat.c beyond both rows
+        set gc [$R Gat.c]
+        rect poly $x [expr {$nb - $gc}] [expr {$x + $L}] [expr {$pt + $gc}]
+    }
+    dict set S xmax [expr {[dict get [lindex $cols end] x] + $L + $endd}]
+}
+
+# Metal1 landing of a row contact that is not on a rail: wide enough for a Via1 and
+# long enough for the Metal1 minimum area, kept M1.b from the rail and the channel.
+proc mezadd::layout::ContactPad {row xc yc} {
+    set R mezadd::rule::get
+    set w [expr {[$R V1.a] + 2 * 0.01}]
+    set h [snap [expr {ceil(0.09 / $w / 0.005) * 0.005 + 0.01}]]
+    if {$row eq "n"} {
+        set lo [expr {[mezadd::template::get rail_hw] + [$R M1.b]}]
+        set hi [expr {[mezadd::template::y t1] - $w / 2.0 - [$R M1.b]}]
+    } else {
+        set lo [expr {[mezadd::template::y t4] + $w / 2.0 + [$R M1.b]}]
+        set hi [expr {[mezadd::template::get H] - [mezadd::template::get rail_hw] - [$R M1.b]}]
+    }
+    set y0 [expr {$yc - $h / 2.0}]
+    if {$y0 + $h > $hi} { set y0 [expr {$hi - $h}] }
+    if {$y0 < $lo} { set y0 $lo }
+    rect metal1 [expr {$xc - $w / 2.0}] $y0 [expr {$xc + $w / 2.0}] [expr {min($y0 + $h, $hi)}]
+}
+
+# y span of a diffusion of width w in row n or p.
+proc mezadd::layout::RowSpan {row w} {
+    if {$row eq "n"} {
+        set b [mezadd::template::get nrow_bot]
+        return [list $b [expr {$b + $w}]]
+    }
+    set t [mezadd::template::get prow_top]
+    return [list [expr {$t - $w}] $t]
+}
+
+# Poly contacts on each gate's track and the Metal1 track wires.
+proc mezadd::layout::draw_tracks {} {
+    variable S
+    set R mezadd::rule::get
+    set L [$R Lmin]
+    set cs [$R Cnt.a]
+    set pad [expr {$cs + 2 * [$R Cnt.d]}]
+    set hx [expr {$cs / 2.0 + [$R M1.c1]}]
+    foreach col [dict get $S cols] {
+        set x [dict get $col x]
+        set px0 [expr {$x - [dict get $col ol]}]
+        set px1 [expr {$x + $L + [dict get $col or]}]
+        set pcx [expr {($px0 + $px1) / 2.0}]
+        set y [dict get $col ty]
+        rect poly $px0 [expr {$y - $pad / 2.0}] $px1 [expr {$y + $pad / 2.0}]
+        square pc $pcx $y $cs
+        AddPoint [dict get $col gate] $pcx
+    }
+    set hw [expr {[$R M1.a] / 2.0}]
+    set spans {}
+    dict for {net xs} [dict get $S points] {
+        set t [dict get $S tracks $net]
+        set y [mezadd::template::y $t]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - $hx}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $hx}]
+        foreach o [dict keys [dict filter $spans script {k v} {expr {[lindex $v 0] eq $t}}]] {
+            lassign [dict get $spans $o] ot ox0 ox1
+            if {$x0 < $ox1 + [$R M1.b] && $ox0 < $x1 + [$R M1.b]} {
+                error "placement: nets $o and $net overlap on track $t"
+            }
+        }
+        dict set spans $net [list $t $x0 $x1]
+        rect metal1 $x0 [expr {$y - $hw}] $x1 [expr {$y + $hw}]
+    }
+}
+
+# Via1 with its landings. On a track the Metal1 landing runs along the track.
+proc mezadd::layout::via {net x y ontrack {m2dir v}} {
+    set R mezadd::rule::get
+    set v [expr {[$R V1.a] + 2 * 0.005}]
+    square via1 $x $y $v
+    set a [expr {$v / 2.0 + 0.005}]; set b [expr {$v / 2.0 + 0.045}]
+    if {$ontrack} {
+        rect metal1 [expr {$x - $b}] [expr {$y - $a}] [expr {$x + $b}] [expr {$y + $a}]
+    } else {
+        rect metal1 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    }
+    if {$m2dir eq "h"} {
+        rect metal2 [expr {$x - $b}] [expr {$y - $v / 2.0}] [expr {$x + $b}] [expr {$y + $v / 2.0}]
+    } else {
+        rect metal2 [expr {$x - $v / 2.0}] [expr {$y - $b}] [expr {$x + $v / 2.0}] [expr {$y + $b}]
+    }
+}
+
+# A straight wire of the given layer and width from (x0,y0) to (x1,y1).
+proc mezadd::layout::wire {layer w x0 y0 x1 y1} {
+    set h [expr {$w / 2.0}]
+    if {$x0 != $x1 && $y0 != $y1} { error "placement: wire ($x0,$y0)-($x1,$y1) is not straight" }
+    rect $layer [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] \
+        [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
+}
+
+# Remember an x where a net's track wire must reach (a poly contact or a via).
+proc mezadd::layout::AddPoint {net x} {
+    variable S
+    set pts [dict get $S points]
+    dict lappend pts $net $x
+    dict set S points $pts
+}
+
+# Is a y reference a channel track?
+proc mezadd::layout::IsTrack {ref} {
+    return [regexp {^t[1-4]$} $ref]
+}
+
+# Check that a via at a row contact lands on the contact of that net.
+proc mezadd::layout::CheckContact {net x yref} {
+    variable S
+    if {$yref ni {n p}} { return }
+    set key $yref,[dict get $S xname [snap $x]]
+    if {[dict get $S cnet $key] ne $net} {
+        error "placement: via for $net lands on the [dict get $S cnet $key] contact at $key"
+    }
+}
+
+# Draw one route item (see the file header).
+proc mezadd::layout::route {item} {
+    variable S
+    set R mezadd::rule::get
+    set args [lassign $item kind net]
+    switch -- $kind {
+        via {
+            lassign $args xr yr m2dir
+            if {$m2dir eq ""} { set m2dir v }
+            set x [X $xr]
+            CheckContact $net $x $yr
+            via $net $x [Y $yr $x] [IsTrack $yr] $m2dir
+            if {[IsTrack $yr]} { AddPoint $net $x }
+        }
+        m1 - m2 {
+            lassign $args xa ya xb yb
+            set x0 [X $xa]; set x1 [X $xb]
+            set layer [expr {$kind eq "m1" ? "metal1" : "metal2"}]
+            set w [expr {$kind eq "m1" ? [$R M1.a] : [$R M2.a]}]
+            wire $layer $w $x0 [Y $ya $x0] $x1 [Y $yb $x1]
+        }
+        strap {
+            lassign $args xr
+            set x [X $xr]
+            CheckContact $net $x n; CheckContact $net $x p
+            set yn [Y n $x]; set yp [Y p $x]
+            via $net $x $yn 0; via $net $x $yp 0
+            wire metal2 [$R M2.a] $x $yn $x $yp
+        }
+        jumper {
+            lassign $args row xa xb
+            set x0 [X $xa]; set x1 [X $xb]
+            CheckContact $net $x0 $row; CheckContact $net $x1 $row
+            set y [Y $row $x0]
+            if {[Y $row $x1] != $y} { error "placement: jumper $net ends at different heights" }
+            via $net $x0 $y 0 h; via $net $x1 $y 0 h
+            wire metal2 [$R M2.a] $x0 $y $x1 $y
+        }
+        default { error "placement: unknown route kind '$kind'" }
+    }
+}
+
+# Rails, taps and well: the same in every slice.
+proc mezadd::layout::draw_frame {W} {
+    set R mezadd::rule::get
+    set H [mezadd::template::get H]
+    set rh [mezadd::template::get rail_hw]
+    set th [mezadd::template::get tap_hw]
+    set nx [mezadd::template::get nwell_x]
+    rect metal1 0 [expr {-$rh}] $W $rh
+    rect metal1 0 [expr {$H - $rh}] $W [expr {$H + $rh}]
+    rect psd 0 [expr {-$th}] $W $th
+    rect nsd 0 [expr {$H - $th}] $W [expr {$H + $th}]
+    set sw [mezadd::template::get site_w]
+    for {set x [expr {$sw / 2.0}]} {$x < $W} {set x [expr {$x + $sw}]} {
+        square psc $x 0 [$R Cnt.a]
+        square nsc $x $H [$R Cnt.a]
+    }
+    rect nwell [expr {-$nx}] [mezadd::template::get nwell_bot] [expr {$W + $nx}] [mezadd::template::get nwell_top]
+}
+
+# Metal2 pin stubs and their labels.
+proc mezadd::layout::draw_pins {pins} {
+    variable S
+    set R mezadd::rule::get
+    foreach p $pins {
+        lassign $p name xr ya yb class
+        set x [X $xr]
+        set y0 [Y $ya $x]; set y1 [Y $yb $x]
+        set h [expr {[$R M2.a] / 2.0}]
+        rect metal2 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+        dict lappend S pins [list $name $class metal2 [snap [expr {$x - $h}]] [snap $y0] [snap [expr {$x + $h}]] [snap $y1]]
+    }
+}
+
+# Build one slice.
+#   cell     topology name (cells/<cell>/)
+#   vector   size vector (see cells/<cell>/sizes.tcl)
+#   variant  even or odd: which half of the carry track is CIN (see README)
+# Returns dict: cell variant vector width sites rects pins xref.
+proc mezadd::layout::build {cell vector {variant even}} {
+    variable S
+    if {$variant ni {even odd}} { error "variant must be even or odd, not '$variant'" }
+    set maxw [expr {max([mezadd::template::get nrow_topmax] - [mezadd::template::get nrow_bot], \
+                        [mezadd::template::get prow_top] - [mezadd::template::get prow_botmin])}]
+    mezadd::netlist::check_vector $cell $vector $maxw
+    lassign [mezadd::netlist::sized $cell $vector $maxw] sim
+    set devs [read_devices $sim]
+    set place [read_place $cell]
+    set S [dict create rects {} pins {} points {} tracks [dict get $place tracks]]
+    place_columns $devs $place
+    draw_rows
+    foreach item [concat [dict get $place routes] [dict get $place $variant]] { route $item }
+    draw_pins [concat [dict get $place pins] [dict get $place ${variant}_pins]]
+    draw_tracks
+    lassign [mezadd::template::fit_width [expr {[dict get $S xmax] + [mezadd::template::get edge]}]] sites W
+    draw_frame $W
+    return [dict create cell $cell variant $variant vector $vector width $W sites $sites \
+        rects [dict get $S rects] pins [dict get $S pins] xref [dict get $S xref]]
+}

@@ -1,0 +1,64 @@
+# lvs.tcl -- the two LVS opinions on a slice: netgen (Magic extraction vs the xschem
+# X-card netlist) and the kit's KLayout deck (GDS vs the xschem M-card netlist).
+#
+# Neither tool's exit code means anything (both exit 0 on a mismatch): verdicts are
+# read from their reports, as toolchain.md warns.
+
+source [file join [file dirname [info script]] env.tcl]
+
+namespace eval mezadd::lvs {}
+
+# netgen LVS.
+#   layout_sp  Magic ext2spice (lvs) netlist;  lcell  its subckt
+#   sch_sp     xschem X-card netlist;           scell  its subckt
+#   dir        report folder
+# Returns dict match (bool) unique property_errors report.
+proc mezadd::lvs::netgen {layout_sp lcell sch_sp scell dir} {
+    file mkdir $dir
+    set setup [mezadd::kit_path libs.tech netgen ihp-sg13g2_setup.tcl]
+    set rep [file join $dir netgen_$lcell.out]
+    file delete -force $rep
+    lassign [mezadd::run [list netgen -batch lvs "$layout_sp $lcell" "$sch_sp $scell" \
+        $setup $rep -json] [file join $dir netgen_$lcell.log] $dir] code log
+    if {![file exists $rep]} { error "netgen wrote no report for $lcell: see $dir/netgen_$lcell.log" }
+    set f [open $rep]; set text [read $f]; close $f
+    set unique [regexp {Final result: Circuits match uniquely\.} $text]
+    set match [expr {$unique || [regexp {Final result: Circuits match\.} $text]}]
+    set perr [regexp {Property errors were found} $text]
+    return [dict create match [expr {$unique && !$perr}] unique $unique property_errors $perr report $rep]
+}
+
+# The kit's KLayout LVS deck.
+#   gds, top      layout and its top cell
+#   sch_lvs       xschem M-card netlist (lvs_netlist 1)
+#   dir           run folder
+# Returns dict match (bool) devices_layout devices_schematic report.
+proc mezadd::lvs::klayout {gds top sch_lvs dir} {
+    file delete -force $dir
+    file mkdir $dir
+    set deck [mezadd::kit_path libs.tech klayout tech lvs run_lvs.py]
+    # the deck pairs the top cell with the schematic subckt of the same name
+    set f [open $sch_lvs]; set text [read $f]; close $f
+    if {![regsub -nocase {(?n)^\.subckt\s+\S+} $text ".subckt $top" text]} {
+        error "schematic netlist $sch_lvs has no .subckt line"
+    }
+    set sch_copy [file join $dir [file tail $top]_schematic.spice]
+    set f [open $sch_copy w]; puts -nonewline $f $text; close $f
+    lassign [mezadd::run [list $mezadd::python $deck --layout=$gds --netlist=$sch_copy \
+        --topcell=$top --run_mode=deep --run_dir=$dir] [file join $dir run.log] $dir] code log
+    set pass [regexp {Comparison mode: PASS} $log]
+    # an empty extraction can pass (kit issue): compare device counts
+    set ext [glob -nocomplain -directory $dir *_extracted.cir]
+    set nl 0
+    foreach e $ext {
+        set f [open $e]
+        foreach line [split [read $f] \n] { if {[regexp -nocase {^\s*M} $line]} { incr nl } }
+        close $f
+    }
+    set ns 0
+    set f [open $sch_lvs]
+    foreach line [split [read $f] \n] { if {[regexp -nocase {^\s*M} $line]} { incr ns } }
+    close $f
+    return [dict create match [expr {$pass && $nl == $ns && $ns > 0}] pass $pass \
+        devices_layout $nl devices_schematic $ns report [file join $dir run.log]]
+}
