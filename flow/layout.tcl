@@ -355,6 +355,10 @@ proc mezadd::layout::draw_rows {} {
             if {[dict get $col first]} {
                 lappend spans [list [expr {$x - $endd}] $x $w [dict get $col ${row}l] l$i]
             }
+            if {[dict get $col last] && $k == $nc - 1} {
+                # the slice's last diffusion end is stretched to the edge margin later
+                dict lappend S right_end [list $diff [expr {$x + $L + $endd}] {*}[RowSpan $row $w]]
+            }
             if {[dict get $col last]} {
                 lappend spans [list [expr {$x + $L}] [expr {$x + $L + $endd}] $w [dict get $col ${row}r] r$i]
             } else {
@@ -605,14 +609,23 @@ proc mezadd::layout::build {cell vector {variant even}} {
     lassign [mezadd::netlist::sized $cell $vector $maxw] sim
     set devs [read_devices $sim]
     set place [read_place $cell]
-    set S [dict create rects {} pins {} points {} tracks [dict get $place tracks]]
+    set S [dict create rects {} pins {} points {} right_end {} tracks [dict get $place tracks]]
     place_columns $devs $place
     draw_rows
     foreach item [concat [dict get $place routes] [dict get $place $variant]] { route $item }
     draw_pins [concat [dict get $place pins] [dict get $place ${variant}_pins]]
     draw_tracks
     lassign [mezadd::template::fit_width [expr {[dict get $S xmax] + [mezadd::template::get edge]}]] sites W
+    # Both outer diffusion ends sit half a diffusion spacing from the slice edge, so the
+    # implant the kit derives around them reaches past the edge and merges with any
+    # neighbour's instead of leaving a gap below pSD.b.
+    foreach e [dict get $S right_end] {
+        lassign $e diff x0 y0 y1
+        rect $diff $x0 $y0 [expr {$W - [mezadd::template::get edge]}] $y1
+    }
     draw_frame $W
     return [dict create cell $cell variant $variant vector $vector width $W sites $sites \
-        rects [dict get $S rects] pins [dict get $S pins] xref [dict get $S xref]]
+        rects [dict get $S rects] pins [dict get $S pins] xref [dict get $S xref] \
+        extent [dict get $S xmax] \
+        cols [lmap c [dict get $S cols] {dict filter $c key x first last right P N gate}]]
 }

@@ -1,0 +1,29 @@
+# Mezadd -- full-adder bit slices for IHP SG13G2.
+#
+#   make          build and check every cell, print the summary (same as make check)
+#   make cells    generate layouts (GDS, .mag) only
+#   make check    cells + DRC (Magic, run_drc.py) + LVS (netgen, KLayout) + extraction + ngspice
+#   make test     the tcltest suite (rebuilds what it needs)
+#   make clean    remove build/
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+TCLSH ?= tclsh
+CELLS ?= mirror28
+
+.PHONY: all cells check test clean
+
+all: check
+
+cells:
+	@for c in $(CELLS); do $(TCLSH) flow/cells.tcl $$c || exit 1; done
+
+check:
+	@for c in $(CELLS); do $(TCLSH) flow/mezadd.tcl check $$c || exit 1; done
+	@$(TCLSH) flow/mezadd.tcl summary $(CELLS)
+
+test:
+	@$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build

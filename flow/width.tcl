@@ -1,0 +1,68 @@
+# width.tcl -- where a slice's width goes: the diffusion-row floor of its column order
+# versus what the generator drew, junction by junction.
+#
+# The floor is the sum of minimum pitches along one diffusion row: gate lengths,
+# contacted junctions (Cnt.f + Cnt.a + Cnt.f), uncontacted series nodes (Gat.b),
+# contacted row ends (Cnt.f + Cnt.a + Cnt.c), breaks (Act.b between two ends) and
+# half a diffusion spacing at each slice edge.
+
+source [file join [file dirname [info script]] .. tech template.tcl]
+
+namespace eval mezadd::width {}
+
+# Breakdown of one built slice (the dict of mezadd::layout::build).
+# Returns dict floor_um floor_sites drawn_um sites width_um pads_um snap_um round_um.
+proc mezadd::width::analyse {lay} {
+    set R mezadd::rule::get
+    set L [$R Lmin]
+    set end [expr {[$R Cnt.f] + [$R Cnt.a] + [$R Cnt.c]}]
+    set base [dict create c [expr {2 * [$R Cnt.f] + [$R Cnt.a]}] u [$R Gat.b]]
+    set brk [expr {2 * $end + [$R Act.b]}]
+    set edge [mezadd::template::get edge]
+    set cols [dict get $lay cols]
+    set floor [expr {2 * $edge + 2 * $end + [llength $cols] * $L}]
+    set pads 0.0; set snap 0.0
+    for {set k 1} {$k < [llength $cols]} {incr k} {
+        set a [lindex $cols $k-1]; set b [lindex $cols $k]
+        set s [expr {[dict get $b x] - [dict get $a x] - $L}]
+        if {[dict get $b first]} {
+            set floor [expr {$floor + $brk}]
+            set snap [expr {$snap + $s - $brk}]
+        } else {
+            set m [dict get $base [dict get $a right]]
+            set floor [expr {$floor + $m}]
+            set pads [expr {$pads + $s - $m}]
+        }
+    }
+    set drawn [expr {[dict get $lay extent] + $edge}]
+    lassign [mezadd::template::fit_width $floor] fsites
+    return [dict create floor_um $floor floor_sites $fsites drawn_um $drawn \
+        sites [dict get $lay sites] width_um [dict get $lay width] \
+        pads_um $pads snap_um $snap round_um [expr {[dict get $lay width] - $drawn}]]
+}
+
+# Markdown section for the report.
+proc mezadd::width::md {res} {
+    if {![dict exists $res layout even]} { return "" }
+    set a [analyse [dict get $res layout even]]
+    set sw [mezadd::template::get site_w]
+    set out {}
+    lappend out "## Width: [dict get $a sites] sites, floor [dict get $a floor_sites]" ""
+    lappend out [format "The diffusion row alone, at minimum pitches for this column order, needs %.3f um\
+        (%d sites of %.2f um). The generator drew %.3f um, rounded up to %d sites (%.2f um):" \
+        [dict get $a floor_um] [dict get $a floor_sites] $sw [dict get $a drawn_um] \
+        [dict get $a sites] [dict get $a width_um]]
+    lappend out ""
+    lappend out [format "- %.3f um: poly-contact pads. Every gate is contacted on its channel track; a pad\
+        (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted series node\
+        (the 3-stack middle gates) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad." [dict get $a pads_um]]
+    lappend out [format "- %.3f um: the SUM pin. SUM's row-to-row Metal2 strap is the pin, so its contact is moved\
+        onto the 0.48 um Metal2 grid by widening the diffusion break." [dict get $a snap_um]]
+    lappend out [format "- %.3f um: rounding to whole CoreSites (the last diffusion end is stretched to the edge\
+        margin so the implant merges with the neighbour's)." [dict get $a round_um]]
+    lappend out "- 0 um: Metal2 pins, the carry track and the taps. A and B sit over the channel, the carry\
+        track's two halves run in lanes over the rails, and the ntap/ptap strips lie under the rails, so none of\
+        them widens the slice."
+    lappend out ""
+    return [join $out \n]
+}
