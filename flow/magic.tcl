@@ -150,3 +150,22 @@ ext2spice -o @N@_rc.spice
     }
     return $out
 }
+
+# Device-only extraction of a GDS top cell (e.g. a damaged copy) for netgen.
+#   gds, top  layout;  dir  work folder.  Returns the netlist path.
+proc mezadd::magic::extract_gds {gds top dir} {
+    file mkdir $dir
+    set out [file join $dir ${top}_lvs.spice]
+    file delete -force $out
+    batch $dir extract_gds_$top [string map [list @G@ [file normalize $gds] @T@ $top] {
+drc off
+gds read @G@
+load @T@
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o @T@_lvs.spice
+}]
+    if {![file exists $out]} { error "magic wrote no extraction of $top from $gds" }
+    return $out
+}

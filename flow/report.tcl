@@ -23,12 +23,12 @@ proc mezadd::report::cell_md {res} {
     lappend out "| area | [format %.2f [dict get $res area]] um^2 |"
     set v [dict get $res verdict]
     foreach var {even odd} {
-        set drc "Magic [Get $res $var magic_drc], run_drc.py [Get $res $var klayout_drc]"
+        set drc "Magic [Get $res $var magic_drc], run_drc.py [Get $res $var klayout_drc][Disagree $res $var]"
         set lvs "netgen [YN [Get $res $var netgen]], KLayout [YN [Get $res $var klayout_lvs]]"
         lappend out "| $var slice: DRC errors | $drc |"
         lappend out "| $var slice: LVS | $lvs |"
     }
-    lappend out "| 2x2 abutment array: DRC errors | Magic [Get $res array magic_drc], run_drc.py [Get $res array klayout_drc] |"
+    lappend out "| 2x2 abutment array: DRC errors | Magic [Get $res array magic_drc], run_drc.py [Get $res array klayout_drc][Disagree $res array] |"
     lappend out "| verdict | DRC [yn [dict get $v drc]], LVS [yn [dict get $v lvs]], array [yn [dict get $v array]], simulation [yn [dict get $v sim]] |"
     lappend out ""
     if {[dict exists $res sim]} {
@@ -66,14 +66,20 @@ proc mezadd::report::Get {res args} {
     if {[dict exists $res {*}$args]} { return [dict get $res {*}$args] }
     return "n/a"
 }
+# " -- DISAGREE" when one DRC is clean and the other is not (a finding, see toolchain.md).
+proc mezadd::report::Disagree {res key} {
+    set m [Get $res $key magic_drc]; set k [Get $res $key klayout_drc]
+    if {$m eq "n/a" || $k eq "n/a" || ($m == 0) == ($k == 0)} { return "" }
+    return " -- DISAGREE (Magic counts error tiles, the kit deck violations)"
+}
 proc mezadd::report::YN {v} {
     if {$v eq "n/a"} { return $v }
     return [expr {$v ? "match" : "MISMATCH"}]
 }
 
-# Write reports/<cell>.md (plus an optional extra section) and return its path.
-proc mezadd::report::write {res {extra ""}} {
-    set p [mezadd::path reports [dict get $res cell].md]
+# Write reports/<cell>.md (or path) plus an optional extra section; returns the path.
+proc mezadd::report::write {res {extra ""} {p ""}} {
+    if {$p eq ""} { set p [mezadd::path reports [dict get $res cell].md] }
     file mkdir [file dirname $p]
     set f [open $p w]
     puts $f [cell_md $res]

@@ -1,0 +1,63 @@
+# cell.test -- the 28T mirror slice end to end from source: both DRCs, both LVS tools,
+# an abutment array, simulation after extraction at tt and ss, and planted faults that
+# each check must catch. Slow (about a minute): it rebuilds everything under build/.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. flow faults.tcl]
+source [file join [file dirname [file normalize [info script]]] .. flow report.tcl]
+
+set res [mezadd::cell::check mirror28]
+proc r {args} { dict get $::res {*}$args }
+
+foreach v {even odd} {
+    test cell-drc-$v "$v slice: zero Magic DRC errors and zero run_drc.py items in the lyrdb" {
+        list [r $v magic_drc] [r $v klayout_drc]
+    } {0 0}
+    test cell-lvs-$v "$v slice: netgen matches uniquely without property errors; KLayout PASS with 28 devices" {
+        list [r $v netgen] [r $v klayout_lvs] [r $v klayout_lvs_devices]
+    } {1 1 {28 28}}
+}
+test cell-array {2x2 array with flipped neighbours: zero errors in both DRCs} {
+    list [r array magic_drc] [r array klayout_drc]
+} {0 0}
+foreach kind {pex rc} {
+    foreach c {tt ss} {
+        test cell-sim-$kind-$c "extracted ($kind) netlist at $c: all eight rows right, full swing" {
+            list [r sim $kind $c rows_ok] [expr {[r sim $kind $c swing] >= 0.9}]
+        } {1 1}
+    }
+}
+# Stated bound: extraction adds wiring and junction capacitance, so the extracted
+# cell is slower than its schematic, but by less than 60 % (same run, same bench).
+foreach c {tt ss} {
+    test cell-delay-$c "extracted delay at $c is 1.0x to 1.6x the schematic's" {
+        set a [r sim pex $c d_worst_ps]; set b [r sim pre $c d_worst_ps]
+        expr {$a > $b && $a < 1.6 * $b}
+    } 1
+}
+test cell-corner {slow corner is slower than typical and draws less power} {
+    list [expr {[r sim pex ss d_worst_ps] > [r sim pex tt d_worst_ps]}] \
+         [expr {[r sim pex ss p_avg_uW] < [r sim pex tt p_avg_uW]}]
+} {1 1}
+test cell-pdp {PDP is power x worst delay} {
+    set t [r sim pex tt]
+    expr {abs([dict get $t pdp_fJ] - [dict get $t p_avg_uW] * [dict get $t d_worst_ps] / 1000.0) < 0.01}
+} 1
+test cell-report {the report states area, verdicts and both corners} {
+    set p [mezadd::report::write $res "" [mezadd::path build mirror28 report.md]]
+    set f [open $p]; set text [read $f]; close $f
+    list [regexp {area \| [0-9.]+ um\^2} $text] [regexp {DRC pass, LVS pass} $text] \
+         [regexp {extracted C \| tt} $text] [regexp {extracted C \| ss} $text]
+} {1 1 1 1}
+
+# planted faults
+set sp [mezadd::faults::spacing_cut $res]
+test fault-spacing {a Metal1 box M1.b/2 from the rail: run_drc.py flags M1.b, Magic flags it too} {
+    list [expr {[dict get $sp klayout_rules M1.b] > 0}] [expr {[dict get $sp magic] > 0}]
+} {1 1}
+set cc [mezadd::faults::contact_cut $res]
+test fault-contact {the only contact of the cob P diffusion removed: both LVS tools fail} {
+    list [dict get $cc netgen] [dict get $cc klayout]
+} {0 0}
+
+cleanupTests

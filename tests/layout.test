@@ -1,0 +1,81 @@
+# layout.test -- the generator: bad size vectors are refused by name, and a built slice
+# obeys the template (whole sites, pins on the Metal2 grid, carry pins stacked).
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. flow layout.tcl]
+
+set default [dict get [mezadd::netlist::read_sizes mirror28] default]
+proc build {v {variant even}} { mezadd::layout::build mirror28 $v $variant }
+proc on_grid {x} {
+    set p [mezadd::template::get m2_pitch]
+    expr {abs($x / $p - round($x / $p)) < 1e-6}
+}
+proc pin {lay name} {
+    foreach p [dict get $lay pins] { if {[lindex $p 0] eq $name} { return $p } }
+    error "no pin $name"
+}
+
+test layout-1 {non-numeric width is refused, naming group and value} -body {
+    build {0.42 abc 0.42 0.84}
+} -returnCodes error -match glob -result {*group wp*"abc"*}
+test layout-2 {width below the kit minimum is refused, naming the value} -body {
+    build {0.42 0.84 0.1 0.84}
+} -returnCodes error -match glob -result {*wno*0.1*}
+test layout-3 {a vector of the wrong length is refused} -body {
+    build {0.42 0.84 0.42}
+} -returnCodes error -match glob -result {*mirror28 has 3 values*expected 4*}
+test layout-4 {an empty vector is refused} -body {
+    build {}
+} -returnCodes error -match glob -result {*mirror28*}
+test layout-5 {a width the slice pitch cannot hold is refused, naming the value} -body {
+    build {0.42 1.2 0.42 0.84}
+} -returnCodes error -match glob -result {*1.2*}
+test layout-6 {an unknown carry variant is refused} -body {
+    build $default sideways
+} -returnCodes error -match glob -result {*even or odd*sideways*}
+
+set even [build $default even]
+set odd  [build $default odd]
+
+test layout-7 {slice width is a whole number of sites, the same for both variants} {
+    list [expr {abs([dict get $even width] - [dict get $even sites] * 0.48) < 1e-6}] \
+         [expr {[dict get $even width] == [dict get $odd width]}]
+} {1 1}
+test layout-8 {A, B and SUM pins are Metal2 stubs centred on the 0.48 um grid} {
+    lmap n {A B SUM} {
+        lassign [pin $even $n] - - layer x0 - x1
+        list $layer [on_grid [expr {($x0 + $x1) / 2}]]
+    }
+} {{metal2 1} {metal2 1} {metal2 1}}
+test layout-9 {even slice: CIN at the bottom edge, COUT at the top edge, same x} {
+    lassign [pin $even CIN] - - - cx0 cy0 cx1 cy1
+    lassign [pin $even COUT] - - - ox0 oy0 ox1 oy1
+    list [expr {$cx0 == $ox0 && $cx1 == $ox1}] [expr {$cy0 == 0}] \
+         [expr {abs($oy1 - [mezadd::template::get H]) < 1e-6}] [on_grid [expr {($cx0 + $cx1) / 2}]]
+} {1 1 1 1}
+test layout-10 {odd slice swaps the carry halves: COUT at the bottom, CIN at the top} {
+    lassign [pin $odd COUT] - - - - oy0
+    lassign [pin $odd CIN] - - - - - - cy1
+    list [expr {$oy0 == 0}] [expr {abs($cy1 - [mezadd::template::get H]) < 1e-6}]
+} {1 1}
+test layout-11 {every drawn shape but rails, taps and well stays inside the slice} {
+    set W [dict get $even width]; set H [mezadd::template::get H]
+    set out {}
+    foreach r [dict get $even rects] {
+        lassign $r l x0 y0 x1 y1
+        if {$l in {nwell psd nsd psc nsc}} { continue }
+        if {$l eq "metal1" && ($y1 <= [mezadd::template::get rail_hw] + 1e-9 || $y0 >= $H - [mezadd::template::get rail_hw] - 1e-9)} { continue }
+        if {$x0 < -1e-9 || $x1 > $W + 1e-9 || $y0 < -1e-9 || $y1 > $H + 1e-9} { lappend out $r }
+    }
+    set out
+} {}
+test layout-12 {28 gates drawn: 14 nfet and 14 pfet rectangles} {
+    set n 0; set p 0
+    foreach r [dict get $even rects] {
+        if {[lindex $r 0] eq "nfet"} { incr n }
+        if {[lindex $r 0] eq "pfet"} { incr p }
+    }
+    list $n $p
+} {14 14}
+
+cleanupTests
