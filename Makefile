@@ -3,6 +3,7 @@
 #   make          build and check every cell, print the summary (same as make check)
 #   make cells    generate layouts (GDS, .mag) only
 #   make check    cells + DRC (Magic, run_drc.py) + LVS (netgen, KLayout) + extraction + ngspice
+#   make drc | lvs | array | sim   one check on every cell (the layout is rebuilt)
 #   make test     the tcltest suite (rebuilds what it needs)
 #   make clean    remove build/
 
@@ -11,7 +12,7 @@ export PDK := ihp-sg13g2
 TCLSH ?= tclsh
 CELLS ?= mirror28
 
-.PHONY: all cells check test clean
+.PHONY: all cells check drc lvs array sim test clean
 
 all: check
 
@@ -21,6 +22,9 @@ cells:
 check:
 	@for c in $(CELLS); do $(TCLSH) flow/mezadd.tcl check $$c || exit 1; done
 	@$(TCLSH) flow/mezadd.tcl summary $(CELLS)
+
+drc lvs array sim:
+	@for c in $(CELLS); do $(TCLSH) flow/mezadd.tcl $@ $$c || exit 1; done
 
 test:
 	@$(TCLSH) tests/all.tcl

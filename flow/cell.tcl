@@ -1,7 +1,9 @@
 # cell.tcl -- one topology end to end: netlist -> layout -> DRC -> LVS -> extraction
 # -> simulation, with a result dict that the report and the tests read.
 #
-#   mezadd::cell::check cell ?vector?   -> result dict (also saved as build/<cell>/result.tcl)
+#   mezadd::cell::check cell ?vector? ?stages?  -> result dict (saved as build/<cell>/result.tcl)
+#   stages: any of drc lvs array sim (default all); the layout is always built, and
+#   extraction runs when lvs or sim is asked for.
 #
 # Every stage prints a progress line; a failing stage is recorded in the result
 # (verdicts false, the reason kept) and the stages after it still run where they can,
@@ -14,15 +16,15 @@ source [file join [file dirname [info script]] lvs.tcl]
 source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval mezadd::cell {
-    variable stages 8
+    variable total 8   ;# stages in this run, for the "n of m" progress
     variable stage 0
 }
 
 # Progress line: which cell, which stage, n of m.
 proc mezadd::cell::progress {cell what} {
-    variable stage; variable stages
+    variable stage; variable total
     incr stage
-    puts stdout "\[$cell $stage/$stages\] $what"
+    puts stdout "\[$cell $stage/$total\] $what"
     flush stdout
 }
 
@@ -41,8 +43,14 @@ proc mezadd::cell::guard {resVar key body} {
 #   cell    topology (cells/<cell>/)
 #   vector  size vector; empty = the cell's default from sizes.tcl
 # Returns the result dict (see the report for its fields).
-proc mezadd::cell::check {cell {vector ""}} {
+proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
     variable stage 0
+    variable total
+    foreach st $stages {
+        if {$st ni {drc lvs array sim}} { error "unknown check stage '$st' (drc lvs array sim)" }
+    }
+    set total [expr {3 + ("drc" in $stages) + ("lvs" in $stages || "sim" in $stages) \
+        + ("array" in $stages) + 2 * ("sim" in $stages)}]
     if {$vector eq ""} { set vector [dict get [mezadd::netlist::read_sizes $cell] default] }
     set dir [mezadd::build_dir $cell layout]
     set res [dict create cell $cell vector $vector errors {}]
@@ -67,6 +75,7 @@ proc mezadd::cell::check {cell {vector ""}} {
         dict set res $v magic_drc [dict get $w drc_count]
     }
 
+    if {"drc" in $stages} {
     progress $cell "DRC: kit run_drc.py (full set, --no_density) on even and odd"
     foreach v {even odd} {
         guard res drc_$v {
@@ -75,22 +84,28 @@ proc mezadd::cell::check {cell {vector ""}} {
             dict set res $v klayout_drc_rules [dict get $d by_rule]
         }
     }
+    }
 
+    if {"lvs" in $stages || "sim" in $stages} {
     progress $cell "extraction (devices, C, R+C) and LVS: netgen and the kit's KLayout deck"
     foreach v {even odd} {
         set name ${cell}_$v
         guard res lvs_$v {
             set x [mezadd::magic::extract $dir $name]
             dict set res $v extracted $x
-            set n [mezadd::lvs::netgen [dict get $x lvs] $name $sim $cell [file join $dir lvs]]
-            dict set res $v netgen [dict get $n match]
-            dict set res $v netgen_report [dict get $n report]
-            set k [mezadd::lvs::klayout [dict get $res $v gds] $name $lvs [file join $dir klvs_$v]]
-            dict set res $v klayout_lvs [dict get $k match]
-            dict set res $v klayout_lvs_devices [list [dict get $k devices_layout] [dict get $k devices_schematic]]
+            if {"lvs" in $stages} {
+                set n [mezadd::lvs::netgen [dict get $x lvs] $name $sim $cell [file join $dir lvs]]
+                dict set res $v netgen [dict get $n match]
+                dict set res $v netgen_report [dict get $n report]
+                set k [mezadd::lvs::klayout [dict get $res $v gds] $name $lvs [file join $dir klvs_$v]]
+                dict set res $v klayout_lvs [dict get $k match]
+                dict set res $v klayout_lvs_devices [list [dict get $k devices_layout] [dict get $k devices_schematic]]
+            }
         }
     }
+    }
 
+    if {"array" in $stages} {
     progress $cell "abutment array 2x2 (bits stacked, columns mirrored): both DRCs"
     guard res array {
         set agds [file join $dir ${cell}_array.gds]
@@ -104,7 +119,9 @@ proc mezadd::cell::check {cell {vector ""}} {
         dict set res array magic_drc [mezadd::magic::drc_gds $agds $top [file join $dir magic_array]]
         dict set res array gds $agds
     }
+    }
 
+    if {"sim" in $stages} {
     progress $cell "simulation after extraction: C and R+C netlists at tt and ss"
     guard res sim {
         set x [dict get $res even extracted]
@@ -117,8 +134,10 @@ proc mezadd::cell::check {cell {vector ""}} {
     guard res sim_pre {
         dict set res sim pre [mezadd::bench::run_corners $sim $cell {tt ss}]
     }
+    }
 
     progress $cell "verdicts"
+    dict set res stages $stages
     dict set res verdict [verdict $res]
     save $res
     return $res
@@ -127,6 +146,7 @@ proc mezadd::cell::check {cell {vector ""}} {
 # Overall verdicts from a result dict: dict drc lvs sim array pass.
 proc mezadd::cell::verdict {res} {
     set ok [dict create drc 1 lvs 1 sim 1 array 1]
+    set stages [expr {[dict exists $res stages] ? [dict get $res stages] : {drc lvs array sim}}]
     foreach v {even odd} {
         foreach key {magic_drc klayout_drc} {
             if {![dict exists $res $v $key] || [dict get $res $v $key] != 0} { dict set ok drc 0 }
@@ -148,8 +168,10 @@ proc mezadd::cell::verdict {res} {
             }
         }
     }
+    # a stage not run is "not checked", never a pass
+    foreach st {drc lvs array sim} { if {$st ni $stages} { dict set ok $st skipped } }
     set all 1
-    dict for {k v} $ok { if {!$v} { set all 0 } }
+    dict for {k v} $ok { if {$v ne "1"} { set all 0 } }
     dict set ok pass $all
     return $ok
 }

@@ -1,6 +1,7 @@
 # mezadd.tcl -- command line of the Mezadd flow.
 #
 #   tclsh flow/mezadd.tcl check CELL ?W1 W2 ...?   build + verify + simulate one cell, write reports/CELL.md
+#   tclsh flow/mezadd.tcl drc|lvs|array|sim CELL ?W1 ...?  one check only (layout is rebuilt)
 #   tclsh flow/mezadd.tcl summary CELL ...          print the short summary of checked cells
 #   tclsh flow/mezadd.tcl cells                     list the topologies (folders under cells/)
 
@@ -22,6 +23,13 @@ proc mezadd::main {argv} {
             mezadd::report::summary $res
             puts "report: [file tail [file dirname $p]]/[file tail $p]"
             if {![dict get $res verdict pass]} { return 1 }
+        }
+        drc - lvs - array - sim {
+            set vector [lassign $args cell]
+            if {![file isdirectory [mezadd::path cells $cell]]} { error "unknown cell '$cell' (no cells/$cell/)" }
+            set res [mezadd::cell::check $cell $vector $cmd]
+            mezadd::report::summary $res
+            if {[dict get $res verdict $cmd] ne "1"} { return 1 }
         }
         summary {
             foreach cell $args { mezadd::report::summary [mezadd::cell::load $cell] }

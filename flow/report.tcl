@@ -6,7 +6,10 @@ source [file join [file dirname [info script]] cell.tcl]
 
 namespace eval mezadd::report {}
 
-proc mezadd::report::yn {v} { return [expr {$v ? "pass" : "FAIL"}] }
+proc mezadd::report::yn {v} {
+    if {$v eq "skipped"} { return "not run" }
+    return [expr {$v ? "pass" : "FAIL"}]
+}
 
 # Markdown text of one cell's report.
 #   res  result dict from mezadd::cell::check
