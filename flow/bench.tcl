@@ -38,6 +38,50 @@
 #   pdp_fJ        p_avg_uW x d_worst_ps
 #   swing         (min high level - max low level) / VDD over all samples of SUM and COUT;
 #                 also swing_hi (min high / VDD) and swing_lo (max low / VDD)
+#   row_levels    dict "A B CIN" -> {sum {expected V} cout {expected V}}: the weakest level of each
+#                 output on each row over all its samples (min V where 1 is expected, max V where 0)
+#   swing_verdict {ok|REJECTED swing failing_rows} from swing_verdict (below); swing_min is stated too
+#   p_vdd_uW      VDD x mean VDD supply current (static cells: = p_avg_uW)
+#   e_cycle_fJ    energy per vector period: p_avg_uW x period
+#
+# Swing verdict (separate from rows_ok, which only asks for the right logic at 0.8/0.2 VDD):
+#   a cell is REJECTED when, on any row, SUM or COUT has a high level below swing_min x VDD or a
+#   low level above (1 - swing_min) x VDD. swing_min is the one number below (namespace variable).
+#   A pass-transistor cell can be logically right (rows_ok 1) and still REJECTED on swing.
+#
+# Clocked (domino) cells: a subckt with a CLK port gets a clock, one cycle per vector period T
+# (times from the start of vector k at k*T; `clock` below; every ramp is -slew_ps, 0-100 %):
+#   0          CLK starts falling (precharge phase; CLK is low, 0 V, from slew to rise*T)
+#   in*T       the inputs of vector k start their ramp (0.1 T: inside precharge, after CLK is fully
+#              low, so the footers are off while the static front end K/kb/ab settles)
+#   pre*T      precharge sample: both SUM and COUT must be < lo x VDD (0.45 T, just before CLK rises)
+#   rise*T     CLK starts rising (evaluate phase; 0.5 T: 50 % duty, setup from the input's 50 % to
+#              CLK's 50 % = (rise - in) T, 800 ps at T = 2 ns)
+#   sample*T   evaluate sample (0.95 T): logic check of SUM and COUT as for static cells
+#   T          CLK falls again (next vector)
+# Measures added for clocked cells (and what the static keys mean for them):
+#   eval_ok, eval_failing_rows          logic at the evaluate sample
+#   precharge_ok, precharge_failing_rows  both outputs low at the precharge sample ("A B CIN" = the
+#                                       row being applied during that precharge)
+#   rows_ok       eval_ok AND precharge_ok AND all 8 rows visited; failing_rows = union of both lists
+#   d_clk_sum_ps, d_clk_cout_ps   worst CLK-rise 50 % -> output-rise 50 % over the vectors where the
+#                 output evaluates to 1 (a domino output only moves on those); = d_sum_ps, d_cout_ps,
+#                 d_sum_rise_ps, d_cout_rise_ps, d_cout_any_ps; d_worst_ps = the max of the two
+#   d_pre_sum_ps, d_pre_cout_ps   worst CLK-fall 50 % -> output-fall 50 % (precharge reset);
+#                 = d_sum_fall_ps, d_cout_fall_ps
+#   d_in_sum_ps, d_in_cout_ps     input-to-output THROUGH the clock edge: from the toggling input's
+#                 50 % (during precharge) to the output's 50 % rise in the following evaluate phase,
+#                 vectors 2..N where the output evaluates to 1. It equals (rise - in) x T + d_clk (the setup
+#                 time fixed by the stated clock timing, plus the gate): reported, but not a gate delay
+#   e_vdd_fJ      VDD supply energy per cycle (vectors 2..N)
+#   q_clk_fC      charge drawn out of the CLK source per cycle (positive part of its current: the
+#                 charge a real clock driver must supply to the CLK pin)
+#   e_clk_fJ      VDD x q_clk_fC: the energy a CMOS clock driver on the same VDD draws to deliver that
+#                 charge. (An ideal ramp source gets back on the falling edge what it gave on the
+#                 rising one; its net v x i integral is reported as e_clk_src_fJ, near 0 by design.)
+#   e_cycle_fJ    e_vdd_fJ + e_clk_fJ;  p_avg_uW = e_cycle_fJ / T (clock included), p_vdd_uW = VDD only,
+#                 p_clk_uW = e_clk_fJ / T; pdp_fJ = p_avg_uW x d_worst_ps as for static cells
+#   clk_period_ns clk_duty clk_fall_ps clk_rise_ps t_in_ps t_pre_sample_ps t_eval_sample_ps  the timing
 
 source [file join [file dirname [info script]] env.tcl]
 
@@ -49,6 +93,11 @@ namespace eval mezadd::bench {
     }
     # logic thresholds (fraction of VDD) and where in a vector the outputs are sampled
     variable thresholds {hi 0.8 lo 0.2 sample 0.95}
+    # swing verdict: the one number. Levels must reach swing_min x VDD (high) and
+    # (1 - swing_min) x VDD (low) on every row at SUM and COUT, or the cell is REJECTED.
+    variable swing_min 0.9
+    # clocked cells: fractions of the vector period T (see the header)
+    variable clock {in 0.1 pre 0.45 rise 0.5}
     variable defaults {
         -corner tt -load_fF 10 -slew_ps 40 -period_ns 2 -pattern euler -step_ps 10 -tag ""
     }
@@ -118,7 +167,7 @@ proc mezadd::bench::map_ports {netlist subckt ports} {
     foreach p $ports {
         set u [string toupper $p]
         switch -- $u {
-            A - B - CIN - SUM - COUT - VDD - VSS { set n [string tolower $u] }
+            A - B - CIN - SUM - COUT - VDD - VSS - CLK { set n [string tolower $u] }
             VSUBS - SUB - GND - VPW - VGND { set n vss; lappend extra $p }
             VNW - NWELL - VPB - VPWR { set n vdd; lappend extra $p }
             default { set n nc_[regsub -all {[^A-Za-z0-9_]} $p _]; lappend extra $p }
@@ -136,7 +185,8 @@ proc mezadd::bench::map_ports {netlist subckt ports} {
     foreach rail {VDD VSS} {
         if {[lsearch -exact $seen $rail] < 0} { lappend globals $rail }
     }
-    return [dict create conns $conns extra $extra globals $globals]
+    set clocked [expr {[lsearch -exact $seen CLK] >= 0}]
+    return [dict create conns $conns extra $extra globals $globals clocked $clocked]
 }
 
 # Write the deck of one corner into its run dir. Returns a job dict.
@@ -172,7 +222,17 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     set log [file join $dir ngspice_${corner}.log]
     file delete $data $log
 
-    # PWL sources: input i changes at k*T, ramping over `slew`
+    # PWL sources: input i changes at k*T (clocked: k*T + in*T, inside precharge), ramping over `slew`
+    variable clock
+    set clocked [dict get $pm clocked]
+    set tin0 [expr {$clocked ? [dict get $clock in]*$T : 0.0}]
+    if {$clocked} {
+        set trise [expr {[dict get $clock rise]*$T}]
+        set tpre [expr {[dict get $clock pre]*$T}]
+        if {!($slew < $tin0 && $tin0 + $slew < $tpre && $tpre < $trise && $trise + $slew < 0.9*$T)} {
+            error "bench: slew [dict get $opts -slew_ps] ps does not fit the clock timing at period [dict get $opts -period_ns] ns"
+        }
+    }
     set pwl {}
     foreach i {0 1 2} {
         set v0 [expr {[lindex $rows 0 $i] * $vdd}]
@@ -180,11 +240,24 @@ proc mezadd::bench::prepare {netlist subckt opts} {
         for {set k 1} {$k < $n} {incr k} {
             set a [lindex $rows [expr {$k-1}] $i]; set b [lindex $rows $k $i]
             if {$a != $b} {
-                lappend pts [format %.6e [expr {$k*$T}]] [expr {$a*$vdd}] \
-                            [format %.6e [expr {$k*$T + $slew}]] [expr {$b*$vdd}]
+                lappend pts [format %.6e [expr {$k*$T + $tin0}]] [expr {$a*$vdd}] \
+                            [format %.6e [expr {$k*$T + $tin0 + $slew}]] [expr {$b*$vdd}]
             }
         }
         lappend pwl $pts
+    }
+    if {$clocked} {
+        # CLK low from 0; rises at k*T + rise*T, falls at (k+1)*T (not after the last vector)
+        set pts {0 0}
+        for {set k 0} {$k < $n} {incr k} {
+            lappend pts [format %.6e [expr {$k*$T + $trise}]] 0 \
+                        [format %.6e [expr {$k*$T + $trise + $slew}]] $vdd
+            if {$k < $n-1} {
+                lappend pts [format %.6e [expr {($k+1)*$T}]] $vdd \
+                            [format %.6e [expr {($k+1)*$T + $slew}]] 0
+            }
+        }
+        set clkpwl $pts
     }
     set load [dict get $opts -load_fF]
     set d "* Mezadd full-adder bench: $subckt from $netlist\n"
@@ -199,6 +272,11 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     foreach nm {a b cin} pts $pwl {
         append d "V$nm $nm 0 PWL($pts)\n"
     }
+    if {$clocked} {
+        append d "* clock: low (precharge) from k*T, inputs move at k*T+[format %g [expr {$tin0*1e12}]]p,\
+                  rises (evaluate) at k*T+[format %g [expr {$trise*1e12}]]p\n"
+        append d "Vclk clk 0 PWL($clkpwl)\n"
+    }
     foreach conn [dict get $pm conns] {
         if {[string match nc_* $conn]} { append d "R$conn $conn 0 1G\n" }
     }
@@ -206,13 +284,16 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     append d "Csum sum 0 ${load}f\nCcout cout 0 ${load}f\n"
     append d ".tran [dict get $opts -step_ps]p [format %.6e $tstop]\n"
     append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append d "run\nwrdata $data v(a) v(b) v(cin) v(sum) v(cout) i(vdd)\nquit\n.endc\n.end\n"
+    set vecs "v(a) v(b) v(cin) v(sum) v(cout) i(vdd)"
+    if {$clocked} { append vecs " v(clk) i(vclk)" }
+    append d "run\nwrdata $data $vecs\nquit\n.endc\n.end\n"
     set deck [file join $dir bench_${corner}.spice]
     set f [open $deck w]; puts -nonewline $f $d; close $f
 
     return [dict create netlist $netlist subckt $subckt corner $corner vdd $vdd \
                 temp [dict get $c temp] lib [dict get $c lib] dir $dir deck $deck data $data log $log \
                 rows $rows T $T slew $slew tstop $tstop opts $opts ports $ports \
+                clocked $clocked tin0 $tin0 \
                 extra_ports [dict get $pm extra] globals [dict get $pm globals]]
 }
 
@@ -309,7 +390,7 @@ proc mezadd::bench::LastCross {ts vs lev ta tb} {
 
 # Judge one finished job: failure detection, then all measures. Returns the result dict.
 proc mezadd::bench::analyse {j} {
-    variable thresholds; variable fail_patterns
+    variable thresholds; variable fail_patterns; variable clock; variable swing_min
     set log [dict get $j log]; set data [dict get $j data]; set nl [dict get $j netlist]
     set txt ""
     if {[file exists $log]} { set f [open $log r]; set txt [read $f]; close $f }
@@ -327,12 +408,15 @@ proc mezadd::bench::analyse {j} {
     if {[dict get $j code] != 0} {
         error "ngspice exited [dict get $j code] on $nl (corner [dict get $j corner]); log $log"
     }
-    # columns: time v(a) v(b) v(cin) v(sum) v(cout) i(vdd)
+    # columns: time v(a) v(b) v(cin) v(sum) v(cout) i(vdd) [v(clk) i(vclk) for clocked cells]
+    set clocked [dict get $j clocked]
     set f [open $data r]; set lines [split [string trim [read $f]] \n]; close $f
     set cols {ts va vb vc vs vco iv}
+    if {$clocked} { lappend cols vk ik }
+    set ncol [llength $cols]
     foreach c $cols { set $c {} }
     foreach l [lrange $lines 1 end] {
-        if {[llength $l] != 7} continue
+        if {[llength $l] != $ncol} continue
         foreach c $cols x $l { lappend $c $x }
     }
     set tstop [dict get $j tstop]
@@ -344,11 +428,12 @@ proc mezadd::bench::analyse {j} {
     set rows [dict get $j rows]; set n [llength $rows]
     set hi [expr {[dict get $thresholds hi]*$vdd}]; set lo [expr {[dict get $thresholds lo]*$vdd}]
     set half [expr {0.5*$vdd}]
+    set tin0 [dict get $j tin0]
 
-    # logic check at 95 % of each vector, output levels for the swing
+    # logic check at 95 % of each vector (clocked: late in evaluate), output levels for the swing
     set failing {}; set visited {}
     set minhi $vdd; set maxlo 0.0
-    set samples {}
+    set samples {}; set levels [dict create]
     for {set k 0} {$k < $n} {incr k} {
         set row [lindex $rows $k]
         lassign [expect $row] es ec
@@ -357,59 +442,116 @@ proc mezadd::bench::analyse {j} {
         lappend samples [list $row $s $co]
         if {[lsearch -exact $visited $row] < 0} { lappend visited $row }
         set ok 1
-        foreach v [list $s $co] e [list $es $ec] {
+        set lv [expr {[dict exists $levels $row] ? [dict get $levels $row] : [dict create]}]
+        foreach v [list $s $co] e [list $es $ec] out {sum cout} {
             if {$e} {
                 if {$v <= $hi} { set ok 0 }
                 set minhi [expr {min($minhi, $v)}]
+                set w [expr {[dict exists $lv $out] ? min([lindex [dict get $lv $out] 1], $v) : $v}]
             } else {
                 if {$v >= $lo} { set ok 0 }
                 set maxlo [expr {max($maxlo, $v)}]
+                set w [expr {[dict exists $lv $out] ? max([lindex [dict get $lv $out] 1], $v) : $v}]
             }
+            dict set lv $out [list $e [format %.4f $w]]
         }
+        dict set levels $row $lv
         if {!$ok && [lsearch -exact $failing $row] < 0} { lappend failing $row }
     }
-    set rows_ok [expr {[llength $failing] == 0 && [llength $visited] == 8}]
+    set eval_failing $failing
 
-    # delays: toggle k at k*T, input 50 % at k*T + slew/2; last output crossing before the next sample
-    set d [dict create sum_rise 0 sum_fall 0 cout_rise 0 cout_fall 0 cout_any 0]
+    # clocked: both outputs must be low at the end of every precharge phase
+    set pre_failing {}; set pre_samples {}
+    if {$clocked} {
+        set tpre [expr {[dict get $clock pre]*$T}]
+        for {set k 0} {$k < $n} {incr k} {
+            set row [lindex $rows $k]
+            set t [expr {$k*$T + $tpre}]
+            set s [At $ts $vs $t]; set co [At $ts $vco $t]
+            lappend pre_samples [list $row $s $co]
+            if {($s >= $lo || $co >= $lo) && [lsearch -exact $pre_failing $row] < 0} { lappend pre_failing $row }
+        }
+        foreach row $pre_failing { if {[lsearch -exact $failing $row] < 0} { lappend failing $row } }
+    }
+    set precharge_ok [expr {[llength $pre_failing] == 0}]
+    set eval_ok [expr {[llength $eval_failing] == 0}]
+    set rows_ok [expr {$eval_ok && $precharge_ok && [llength $visited] == 8}]
+
+    set d [dict create sum_rise 0 sum_fall 0 cout_rise 0 cout_fall 0 cout_any 0 in_sum 0 in_cout 0]
     set missing {}
-    for {set k 1} {$k < $n} {incr k} {
-        set prev [lindex $rows [expr {$k-1}]]; set row [lindex $rows $k]
-        set inp [lsearch -exact [lmap a $prev b $row {expr {$a != $b}}] 1]
-        set tin [expr {$k*$T + $slew/2.0}]
-        set tb [expr {($k + [dict get $thresholds sample]) * $T}]
-        lassign [expect $prev] ps pc; lassign [expect $row] es ec
-        foreach out {sum cout} pv [list $ps $pc] ev [list $es $ec] w [list $vs $vco] {
-            if {$pv == $ev} continue
-            set tc [LastCross $ts $w $half [expr {$k*$T}] $tb]
-            if {$tc eq ""} { lappend missing "$out at vector $k"; continue }
-            set dl [expr {($tc - $tin)*1e12}]
-            set key ${out}_[expr {$ev ? "rise" : "fall"}]
-            if {$out eq "sum"} {
-                dict set d $key [expr {max([dict get $d $key], $dl)}]
-            } else {
-                dict set d cout_any [expr {max([dict get $d cout_any], $dl)}]
-                if {$inp == 2} { dict set d $key [expr {max([dict get $d $key], $dl)}] }
+    if {!$clocked} {
+        # delays: toggle k at k*T, input 50 % at k*T + slew/2; last output crossing before the next sample
+        for {set k 1} {$k < $n} {incr k} {
+            set prev [lindex $rows [expr {$k-1}]]; set row [lindex $rows $k]
+            set inp [lsearch -exact [lmap a $prev b $row {expr {$a != $b}}] 1]
+            set tin [expr {$k*$T + $slew/2.0}]
+            set tb [expr {($k + [dict get $thresholds sample]) * $T}]
+            lassign [expect $prev] ps pc; lassign [expect $row] es ec
+            foreach out {sum cout} pv [list $ps $pc] ev [list $es $ec] w [list $vs $vco] {
+                if {$pv == $ev} continue
+                set tc [LastCross $ts $w $half [expr {$k*$T}] $tb]
+                if {$tc eq ""} { lappend missing "$out at vector $k"; continue }
+                set dl [expr {($tc - $tin)*1e12}]
+                set key ${out}_[expr {$ev ? "rise" : "fall"}]
+                if {$out eq "sum"} {
+                    dict set d $key [expr {max([dict get $d $key], $dl)}]
+                } else {
+                    dict set d cout_any [expr {max([dict get $d cout_any], $dl)}]
+                    if {$inp == 2} { dict set d $key [expr {max([dict get $d $key], $dl)}] }
+                }
             }
         }
+    } else {
+        # evaluate: CLK 50 % at k*T + rise*T + slew/2 -> last 50 % rise of each output that evaluates to 1;
+        # precharge: CLK 50 % at k*T + slew/2 -> last 50 % fall of each output that was 1 in vector k-1;
+        # through the clock: toggling input's 50 % at k*T + in*T + slew/2 -> the same evaluate crossing
+        set trise [expr {[dict get $clock rise]*$T}]
+        for {set k 0} {$k < $n} {incr k} {
+            set row [lindex $rows $k]
+            lassign [expect $row] es ec
+            set tclk [expr {$k*$T + $trise + $slew/2.0}]
+            set tin [expr {$k*$T + $tin0 + $slew/2.0}]
+            set tb [expr {($k + [dict get $thresholds sample]) * $T}]
+            foreach out {sum cout} ev [list $es $ec] w [list $vs $vco] {
+                if {$ev} {
+                    set tc [LastCross $ts $w $half [expr {$k*$T + $trise}] $tb]
+                    if {$tc eq ""} { lappend missing "$out evaluate at vector $k"; continue }
+                    dict set d ${out}_rise [expr {max([dict get $d ${out}_rise], ($tc - $tclk)*1e12)}]
+                    if {$k > 0} {
+                        dict set d in_$out [expr {max([dict get $d in_$out], ($tc - $tin)*1e12)}]
+                    }
+                }
+                if {$k > 0 && [lindex [expect [lindex $rows [expr {$k-1}]]] [expr {$out eq "sum" ? 0 : 1}]]} {
+                    set tc [LastCross $ts $w $half [expr {$k*$T}] [expr {$k*$T + $tpre}]]
+                    if {$tc eq ""} { lappend missing "$out precharge at vector $k"; continue }
+                    dict set d ${out}_fall [expr {max([dict get $d ${out}_fall], ($tc - $k*$T - $slew/2.0)*1e12)}]
+                }
+            }
+        }
+        dict set d cout_any [dict get $d cout_rise]
     }
-    set d_sum [expr {max([dict get $d sum_rise], [dict get $d sum_fall])}]
-    set d_cout [expr {max([dict get $d cout_rise], [dict get $d cout_fall])}]
+    set d_sum [expr {$clocked ? [dict get $d sum_rise] : max([dict get $d sum_rise], [dict get $d sum_fall])}]
+    set d_cout [expr {$clocked ? [dict get $d cout_rise] : max([dict get $d cout_rise], [dict get $d cout_fall])}]
     set d_worst [expr {max($d_sum, [dict get $d cout_any])}]
 
-    # average power over vectors 2..N (trapezoid on -i(Vdd))
-    set ta $T; set q 0.0
-    for {set i 0} {$i < [llength $ts]-1} {incr i} {
-        set t0 [lindex $ts $i]; set t1 [lindex $ts [expr {$i+1}]]
-        if {$t1 <= $ta} continue
-        set i0 [lindex $iv $i]; set i1 [lindex $iv [expr {$i+1}]]
-        if {$t0 < $ta} { set i0 [At $ts $iv $ta]; set t0 $ta }
-        set q [expr {$q - 0.5*($i0+$i1)*($t1-$t0)}]
+    # supply charge over vectors 2..N (trapezoid on -i(Vdd)); clocked: also the CLK source
+    set ta $T
+    set q [Integrate $ts $iv $ta -1.0 0]
+    set span [expr {[lindex $ts end] - $ta}]
+    set p_vdd [expr {$vdd * $q / $span * 1e6}]
+    set e_vdd [expr {$p_vdd * $T * 1e9}]                            ;# uW x ns = fJ
+    set e_clk 0.0; set q_clk 0.0; set e_src 0.0
+    if {$clocked} {
+        set q_clk [expr {[Integrate $ts $ik $ta -1.0 1] / $span * $T}]   ;# C per cycle
+        set pw [lmap v $vk i $ik {expr {$v * $i}}]
+        set e_src [expr {[Integrate $ts $pw $ta -1.0 0] / $span * $T * 1e15}]
+        set e_clk [expr {$vdd * $q_clk * 1e15}]
     }
-    set p_avg [expr {$vdd * $q / ([lindex $ts end] - $ta) * 1e6}]
+    set e_cycle [expr {$e_vdd + $e_clk}]
+    set p_avg [expr {$e_cycle / ($T * 1e9)}]
 
     set o [dict get $j opts]
-    return [dict create corner [dict get $j corner] lib [dict get $j lib] vdd $vdd temp [dict get $j temp] \
+    set res [dict create corner [dict get $j corner] lib [dict get $j lib] vdd $vdd temp [dict get $j temp] \
         rows_ok $rows_ok failing_rows $failing missing_edges $missing \
         d_sum_ps [format %.1f $d_sum] d_sum_rise_ps [format %.1f [dict get $d sum_rise]] \
         d_sum_fall_ps [format %.1f [dict get $d sum_fall]] \
@@ -417,13 +559,88 @@ proc mezadd::bench::analyse {j} {
         d_cout_fall_ps [format %.1f [dict get $d cout_fall]] d_cout_any_ps [format %.1f [dict get $d cout_any]] \
         d_worst_ps [format %.1f $d_worst] p_avg_uW [format %.3f $p_avg] \
         pdp_fJ [format %.4f [expr {$p_avg * $d_worst / 1000.0}]] \
+        p_vdd_uW [format %.3f $p_vdd] e_cycle_fJ [format %.3f $e_cycle] \
         swing [format %.4f [expr {($minhi - $maxlo)/$vdd}]] \
         swing_hi [format %.4f [expr {$minhi/$vdd}]] swing_lo [format %.4f [expr {$maxlo/$vdd}]] \
+        row_levels $levels swing_min $swing_min \
         load_fF [dict get $o -load_fF] slew_ps [dict get $o -slew_ps] slew_def "linear ramp 0-100 %" \
         pattern [dict get $o -pattern] vectors $n period_ns [dict get $o -period_ns] step_ps [dict get $o -step_ps] \
         thresholds $thresholds ports [dict get $j ports] extra_ports [dict get $j extra_ports] \
-        global_rails [dict get $j globals] samples $samples \
+        global_rails [dict get $j globals] samples $samples clocked $clocked \
         netlist [dict get $j netlist] log [dict get $j log] runtime_s [dict get $j secs]]
+    if {$clocked} {
+        dict set res eval_ok $eval_ok
+        dict set res eval_failing_rows $eval_failing
+        dict set res precharge_ok $precharge_ok
+        dict set res precharge_failing_rows $pre_failing
+        dict set res pre_samples $pre_samples
+        foreach {k v} [list d_clk_sum_ps sum_rise d_clk_cout_ps cout_rise d_pre_sum_ps sum_fall \
+                           d_pre_cout_ps cout_fall d_in_sum_ps in_sum d_in_cout_ps in_cout] {
+            dict set res $k [format %.1f [dict get $d $v]]
+        }
+        dict set res e_vdd_fJ [format %.3f $e_vdd]
+        dict set res e_clk_fJ [format %.3f $e_clk]
+        dict set res q_clk_fC [format %.3f [expr {$q_clk*1e15}]]
+        dict set res e_clk_src_fJ [format %.3f $e_src]
+        dict set res p_clk_uW [format %.3f [expr {$e_clk / ($T*1e9)}]]
+        dict set res clk_period_ns [dict get $o -period_ns]
+        dict set res clk_duty [format %.3f [expr {1.0 - [dict get $clock rise]}]]
+        dict set res clk_fall_ps 0
+        dict set res clk_rise_ps [format %g [expr {$trise*1e12}]]
+        dict set res t_in_ps [format %g [expr {$tin0*1e12}]]
+        dict set res t_pre_sample_ps [format %g [expr {$tpre*1e12}]]
+        dict set res t_eval_sample_ps [format %g [expr {[dict get $thresholds sample]*$T*1e12}]]
+        dict set res clock_def "per vector period: CLK falls at 0 (precharge), inputs move at t_in, precharge\
+            sample at t_pre_sample, CLK rises at clk_rise (evaluate), evaluate sample at t_eval_sample;\
+            ramps slew_ps 0-100 %"
+    }
+    dict set res swing_verdict [swing_verdict $res]
+    return $res
+}
+
+# Integral of `sign` x ys over time from ta to the end (trapezoid); positive_only = integrate
+# only where sign x y > 0 (the charge a source delivers, not what it takes back).
+proc mezadd::bench::Integrate {ts ys ta sign positive_only} {
+    set q 0.0
+    for {set i 0} {$i < [llength $ts]-1} {incr i} {
+        set t0 [lindex $ts $i]; set t1 [lindex $ts [expr {$i+1}]]
+        if {$t1 <= $ta} continue
+        set y0 [expr {$sign*[lindex $ys $i]}]; set y1 [expr {$sign*[lindex $ys [expr {$i+1}]]}]
+        if {$t0 < $ta} { set y0 [expr {$sign*[At $ts $ys $ta]}]; set t0 $ta }
+        if {$positive_only} { set y0 [expr {max($y0, 0.0)}]; set y1 [expr {max($y1, 0.0)}] }
+        set q [expr {$q + 0.5*($y0+$y1)*($t1-$t0)}]
+    }
+    return $q
+}
+
+# Swing verdict of a bench result: {ok|REJECTED swing failing_rows}.
+# REJECTED when on any row SUM or COUT has a high level below swing_min x VDD or a low level
+# above (1 - swing_min) x VDD (levels from row_levels: the weakest sample of each row).
+# failing_rows: the rows "A B CIN" with a weak level, in row order (4A+2B+CIN).
+proc mezadd::bench::swing_verdict {result} {
+    variable swing_min
+    set vdd [dict get $result vdd]
+    set levels [dict get $result row_levels]
+    if {[dict size $levels] != 8} {
+        error "swing verdict needs all 8 rows, the result has [dict size $levels]: [dict keys $levels]"
+    }
+    set bad {}
+    dict for {row lv} $levels {
+        set weak 0
+        foreach out {sum cout} {
+            lassign [dict get $lv $out] e v
+            if {$e && $v < $swing_min*$vdd} { set weak 1 }
+            if {!$e && $v > (1.0-$swing_min)*$vdd} { set weak 1 }
+        }
+        if {$weak} { lappend bad $row }
+    }
+    set bad [lsort -command [namespace current]::RowCmp $bad]
+    return [list [expr {[llength $bad] ? "REJECTED" : "ok"}] [dict get $result swing] $bad]
+}
+
+proc mezadd::bench::RowCmp {a b} {
+    lassign $a a1 a2 a3; lassign $b b1 b2 b3
+    return [expr {(4*$a1+2*$a2+$a3) - (4*$b1+2*$b2+$b3)}]
 }
 
 proc mezadd::bench::Options {args} {

@@ -71,31 +71,61 @@ proc mezadd::layout::square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Orient the devices of one diffusion run so neighbours share a net.
-#   devs  device dict; names  device names left to right; row  P or N (for messages)
-# Returns a list of {left right} nets per device.
-proc mezadd::layout::orient_run {devs names row} {
-    foreach first {{d s} {s d}} {
-        set out {}; set ok 1; set prev ""
-        foreach name $names {
-            set dv [dict get $devs $name]
-            set a [dict get $dv d]; set b [dict get $dv s]
-            if {$prev eq ""} {
-                set pair [expr {$first eq {d s} ? [list $a $b] : [list $b $a]}]
-            } elseif {$a eq $prev} {
-                set pair [list $a $b]
-            } elseif {$b eq $prev} {
-                set pair [list $b $a]
-            } else { set ok 0; break }
-            lappend out $pair
-            set prev [lindex $pair 1]
+# Orient the devices of one row so that neighbours share diffusion wherever they can.
+#   devs     device dict
+#   entries  list of {k dev} in column order (k = column index)
+#   breaks   column indices with a forced break before them
+# Returns a list of {k dev left right shared_with_next}; a small dynamic programme
+# over the two orientations of each device minimises the number of breaks.
+proc mezadd::layout::orient_row {devs entries breaks} {
+    set n [llength $entries]
+    if {$n == 0} { return {} }
+    set opt {{d s} {s d}}
+    set cost {}; set from {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $entries $i] k dev
+        set dv [dict get $devs $dev]
+        set row {}; set arg {}
+        foreach o $opt {
+            set left [dict get $dv [lindex $o 0]]
+            if {$i == 0} { lappend row 0; lappend arg 0; continue }
+            lassign [lindex $entries $i-1] pk pdev
+            set pdv [dict get $devs $pdev]
+            set best ""; set bi 0; set j 0
+            foreach po $opt pc [lindex $cost $i-1] {
+                set pright [dict get $pdv [lindex $po 1]]
+                set share [expr {$pk == $k - 1 && $k ni $breaks && $pright eq $left}]
+                set c [expr {$pc + ($share ? 0 : 1)}]
+                if {$best eq "" || $c < $best} { set best $c; set bi $j }
+                incr j
+            }
+            lappend row $best; lappend arg $bi
         }
-        if {$ok} { return $out }
+        lappend cost $row; lappend from $arg
     }
-    error "row $row: devices [join $names { }] cannot share diffusion in this order"
+    set o [expr {[lindex $cost end 1] < [lindex $cost end 0] ? 1 : 0}]
+    set out {}
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        lassign [lindex $entries $i] k dev
+        set dv [dict get $devs $dev]
+        set out [linsert $out 0 [list $k $dev [dict get $dv [lindex $opt $o 0]] [dict get $dv [lindex $opt $o 1]]]]
+        set o [lindex $from $i $o]
+    }
+    # mark sharing
+    set res {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $out $i] k dev left right
+        set sh 0
+        if {$i < $n - 1} {
+            lassign [lindex $out $i+1] nk - nleft
+            set sh [expr {$nk == $k + 1 && $nk ni $breaks && $nleft eq $right}]
+        }
+        lappend res [list $k $dev $left $right $sh]
+    }
+    return $res
 }
 
-# How many terminals (d, g, s and ports) a net has in the whole cell.
+# How many terminals (d, g, s) a net has in the whole cell.
 proc mezadd::layout::net_uses {devs net} {
     set n 0
     dict for {name dv} $devs {
@@ -104,7 +134,7 @@ proc mezadd::layout::net_uses {devs net} {
     return $n
 }
 
-# Resolve an x reference (c3, r3, l4, g7, 1.25, with optional +/- offset).
+# Resolve an x reference (c3, r3, l4, pr3, nl4, g7, 1.25, with optional +/- offset).
 proc mezadd::layout::X {ref} {
     variable S
     set off 0.0
@@ -114,7 +144,9 @@ proc mezadd::layout::X {ref} {
         return [expr {[mezadd::template::grid_x $k] + $off}]
     }
     if {![dict exists $S xref $ref]} { error "placement: unknown x reference '$ref'" }
-    return [expr {[dict get $S xref $ref] + $off}]
+    set v [dict get $S xref $ref]
+    if {$v eq "ambiguous"} { error "placement: '$ref' differs between the rows: say p$ref or n$ref" }
+    return [expr {$v + $off}]
 }
 
 # Resolve a y reference; n/p give the row contact height at x.
@@ -125,102 +157,103 @@ proc mezadd::layout::Y {ref {x ""}} {
     if {[string is double -strict $ref]} { return [expr {$ref + $off}] }
     if {$ref in {n p}} {
         if {$off != 0} { error "placement: y reference $ref takes no offset" }
-        set key [dict get $S xname [snap $x]]
-        if {![dict exists $S cont $ref,$key]} { error "placement: no $ref-row contact at $key" }
-        return [expr {[dict get $S cont $ref,$key] + $off}]
+        set key $ref,[snap $x]
+        if {![dict exists $S cont $key]} { error "placement: no $ref-row contact at x=$x" }
+        return [dict get $S cont $key]
     }
     return [expr {[mezadd::template::y $ref] + $off}]
 }
 
-# Column geometry: orientation, junction kinds, x positions, pad placement.
+# Junction kind of a shared diffusion node: contacted (c) unless the net is just the
+# two facing terminals (an uncontacted series node, u).
+proc mezadd::layout::JunctionKind {devs net} {
+    if {$net in {VDD VSS} || [net_uses $devs $net] > 2} { return c }
+    return u
+}
+
+# Column geometry: per-row orientation and sharing, pad placement, x positions.
 proc mezadd::layout::place_columns {devs place} {
     variable S
     set R mezadd::rule::get
     set L [$R Lmin]
-    # split into runs
-    set runs {}; set cur {}
+    set tracks [dict get $place tracks]
+    set cols {}; set breaks {}; set used [dict create]
     foreach c [dict get $place columns] {
-        if {$c eq "|"} { lappend runs $cur; set cur {}; continue }
-        foreach d $c {
+        if {$c eq "|"} { lappend breaks [llength $cols]; continue }
+        if {[llength $c] != 2} { error "placement: column '$c' is not {Pdevice Ndevice}" }
+        lassign $c pd nd
+        set gate ""
+        foreach d [list $pd $nd] {
+            if {$d eq "-"} { continue }
             if {![dict exists $devs $d]} { error "placement: device $d is not in the netlist" }
+            dict incr used $d
+            set g [dict get $devs $d g]
+            if {$gate ne "" && $g ne $gate} { error "placement: column $pd/$nd has gates $gate and $g" }
+            set gate $g
         }
-        lappend cur $c
-    }
-    lappend runs $cur
-    set used [dict create]
-    set cols {}
-    foreach run $runs {
-        set p [orient_run $devs [lmap c $run {lindex $c 0}] P]
-        set n [orient_run $devs [lmap c $run {lindex $c 1}] N]
-        set k 0
-        foreach c $run {
-            lassign $c pd nd
-            foreach d $c { dict incr used $d }
-            set gp [dict get $devs $pd g]; set gn [dict get $devs $nd g]
-            if {$gp ne $gn} { error "placement: column $pd/$nd has gates $gp and $gn" }
-            lappend cols [dict create P $pd N $nd gate $gp \
-                pl [lindex $p $k 0] pr [lindex $p $k 1] nl [lindex $n $k 0] nr [lindex $n $k 1] \
-                first [expr {$k == 0}] last [expr {$k == [llength $run] - 1}] \
-                wp [dict get $devs $pd w] wn [dict get $devs $nd w]]
-            incr k
-        }
+        if {$gate eq ""} { error "placement: empty column" }
+        if {![dict exists $tracks $gate]} { error "placement: gate net $gate has no channel track" }
+        lappend cols [dict create P $pd N $nd gate $gate ty [mezadd::template::y [dict get $tracks $gate]]]
     }
     dict for {d dv} $devs {
         if {![dict exists $used $d]} { error "placement: device $d of the netlist is not placed" }
         if {[dict get $used $d] > 1} { error "placement: device $d placed twice" }
     }
-    # junction kinds: end, contacted (c), uncontacted (u)
-    set tracks [dict get $place tracks]
     set nc [llength $cols]
-    for {set k 0} {$k < $nc} {incr k} {
-        set col [lindex $cols $k]
-        if {![dict exists $tracks [dict get $col gate]]} {
-            error "placement: gate net [dict get $col gate] has no channel track"
+    # rows: orientation and sharing
+    set rows [dict create]
+    foreach row {p n} key {P N} {
+        set entries {}
+        for {set k 0} {$k < $nc} {incr k} {
+            set d [dict get [lindex $cols $k] $key]
+            if {$d ne "-"} { lappend entries [list $k $d] }
         }
-        if {[dict get $col last]} {
-            dict set col right end
-        } else {
-            set kind u
-            foreach row {p n} {
-                set net [dict get $col ${row}r]
-                if {$net in {VDD VSS} || [net_uses $devs $net] > 2} { set kind c }
-            }
-            dict set col right $kind
+        set ents {}
+        set prevsh 0
+        foreach e [orient_row $devs $entries $breaks] {
+            lassign $e k dev left right sh
+            set lk [expr {$prevsh ? [dict get [lindex $ents end] rkind] : "end"}]
+            set rk [expr {$sh ? [JunctionKind $devs $right] : "end"}]
+            lappend ents [dict create k $k dev $dev left $left right $right lkind $lk rkind $rk \
+                w [dict get $devs $dev w]]
+            set prevsh $sh
         }
-        lset cols $k $col
+        dict set rows $row $ents
     }
-    # pad shift: each poly pad sits left, centred or right on its gate; a small
-    # dynamic programme picks the shifts that give the narrowest row.
-    set base [dict create end [expr {[$R Cnt.f] + [$R Cnt.a] + [$R Cnt.c]}] \
-        c [expr {2 * [$R Cnt.f] + [$R Cnt.a]}] u [$R Gat.b]]
+    # per column boundary (k-1 | k): the diffusion need of each row
+    set endd [expr {[$R Cnt.f] + [$R Cnt.a] + [$R Cnt.c]}]
+    set base [dict create end $endd c [expr {2 * [$R Cnt.f] + [$R Cnt.a]}] u [$R Gat.b]]
+    set brk [expr {2 * $endd + [$R Act.b]}]
+    set need [lrepeat $nc 0.0]
+    dict for {row ents} $rows {
+        set prev ""
+        foreach e $ents {
+            set k [dict get $e k]
+            if {$prev ne "" && [dict get $prev k] == $k - 1} {
+                set b [expr {[dict get $prev rkind] eq "end" ? $brk : [dict get $base [dict get $prev rkind]]}]
+                lset need $k [expr {max([lindex $need $k], $b)}]
+            }
+            set prev $e
+        }
+    }
+    # pad shift: left, centred or right on the gate; dynamic programme for least width
     set pad [expr {[$R Cnt.a] + 2 * [$R Cnt.d]}]
     set over [expr {$pad - $L}]
-    set opts [list [list $over 0.0] [list [expr {$over / 2.0}] [expr {$over / 2.0}]] [list 0.0 $over]]
-    for {set k 0} {$k < $nc} {incr k} {
-        set col [lindex $cols $k]
-        dict set col ty [mezadd::template::y [dict get $tracks [dict get $col gate]]]
-        lset cols $k $col
-    }
     set gb [$R Gat.b]
-    # cost(k, o): least width of columns 0..k with column k in option o
+    set opts [list [list $over 0.0] [list [expr {$over / 2.0}] [expr {$over / 2.0}]] [list 0.0 $over]]
     set cost {}; set from {}
     for {set k 0} {$k < $nc} {incr k} {
         set col [lindex $cols $k]
         set row {}; set arg {}
         foreach o $opts {
-            if {$k == 0 || [dict get $col first]} {
-                set best [expr {$k == 0 ? 0.0 : [tcl::mathfunc::min {*}[lindex $cost $k-1]]}]
-                set bi [expr {$k == 0 ? 0 : [lsearch -exact [lindex $cost $k-1] $best]}]
-            } else {
-                set prev [lindex $cols $k-1]
-                set best ""; set bi 0; set j 0
-                foreach po $opts pc [lindex $cost $k-1] {
-                    set sp [JunctionSpace [dict get $base [dict get $prev right]] [lindex $po 1] [lindex $o 0] \
-                        [expr {abs([dict get $prev ty] - [dict get $col ty]) < $pad + $gb}]]
-                    set c [expr {$pc + $sp}]
-                    if {$best eq "" || $c < $best - 1e-9} { set best $c; set bi $j }
-                    incr j
-                }
+            if {$k == 0} { lappend row 0.0; lappend arg 0; continue }
+            set prev [lindex $cols $k-1]
+            set close [expr {abs([dict get $prev ty] - [dict get $col ty]) < $pad + $gb}]
+            set best ""; set bi 0; set j 0
+            foreach po $opts pc [lindex $cost $k-1] {
+                set c [expr {$pc + [JunctionSpace [lindex $need $k] [lindex $po 1] [lindex $o 0] $close]}]
+                if {$best eq "" || $c < $best - 1e-9} { set best $c; set bi $j }
+                incr j
             }
             lappend row $best; lappend arg $bi
         }
@@ -234,51 +267,68 @@ proc mezadd::layout::place_columns {devs place} {
         lset cols $k $col
         set o [lindex $from $k $o]
     }
-    # x positions
-    set x [expr {[mezadd::template::get edge] + [dict get $base end]}]
-    set snaps [dict get $place snap]
-    set lastbreak -1
+    # x positions: adjacent spacing, then row ends that skip empty columns, then the edge
+    set edge [mezadd::template::get edge]
+    set xs {}
     for {set k 0} {$k < $nc} {incr k} {
         set col [lindex $cols $k]
-        if {$k > 0} {
+        if {$k == 0} {
+            set x [expr {$edge + max($endd, [dict get $col ol] + $gb / 2.0)}]
+        } else {
             set prev [lindex $cols $k-1]
-            if {[dict get $col first]} {
-                set s [expr {2 * [dict get $base end] + [$R Act.b]}]
-                set lastbreak $k
-            } else {
-                set s [JunctionSpace [dict get $base [dict get $prev right]] \
-                    [dict get $prev or] [dict get $col ol] \
-                    [expr {abs([dict get $prev ty] - [dict get $col ty]) < $pad + $gb}]]
-            }
-            set x [expr {[dict get $prev x] + $L + $s}]
+            set close [expr {abs([dict get $prev ty] - [dict get $col ty]) < $pad + $gb}]
+            set x [expr {[lindex $xs end] + $L + [JunctionSpace [lindex $need $k] [dict get $prev or] [dict get $col ol] $close]}]
         }
-        dict set col x [snap $x]
-        lset cols $k $col
+        dict for {row ents} $rows {
+            set prev ""
+            foreach e $ents {
+                if {[dict get $e k] == $k} {
+                    if {$prev eq ""} {
+                        set x [expr {max($x, $edge + $endd)}]
+                    } elseif {[dict get $prev rkind] eq "end"} {
+                        set x [expr {max($x, [lindex $xs [dict get $prev k]] + $L + $brk)}]
+                    }
+                    break
+                }
+                set prev $e
+            }
+        }
+        lappend xs [snap $x]
     }
-    dict set S cols $cols
+    # snap requested contacts onto the Metal2 grid: shift every column from the last
+    # boundary before them where no row shares diffusion
+    dict set S rows $rows
     dict set S base $base
-    # snap requested contacts onto the Metal2 grid by widening the last break before them
-    foreach ref $snaps {
-        set_xrefs
-        if {![regexp {^[lr]([0-9]+)$} $ref -> kk]} { error "placement: snap '$ref' is not a junction" }
-        set brk -1
-        for {set k 0} {$k < $kk} {incr k} { if {[dict get [lindex $cols $k] first] && $k > 0} { set brk $k } }
+    foreach ref [dict get $place snap] {
+        set_xrefs $cols $xs
+        if {![regexp {^[pn]?[lr]([0-9]+)$} $ref -> kk]} { error "placement: snap '$ref' is not a junction" }
+        set m 0
+        for {set k 1} {$k < $kk} {incr k} { if {[lindex $need $k] >= $brk - 1e-9 || [NoShare $rows $k]} { set m $k } }
         set xr [X $ref]
         set pitch [mezadd::template::get m2_pitch]
         set off [mezadd::template::get m2_offset]
         set shift [snap [expr {(ceil(($xr - $off) / $pitch - 1e-9) * $pitch + $off) - $xr}]]
-        if {$brk < 0 && $shift > 0} { set brk 0 }
-        for {set k [expr {max($brk,0)}]} {$k < $nc} {incr k} {
-            set c [lindex $cols $k]
-            dict set c x [snap [expr {[dict get $c x] + $shift}]]
-            lset cols $k $c
-        }
-        dict set S cols $cols
+        for {set k $m} {$k < $nc} {incr k} { lset xs $k [snap [expr {[lindex $xs $k] + $shift}]] }
+        dict set S snapped [expr {[dict get $S snapped] + $shift}]
     }
-    set_xrefs
+    for {set k 0} {$k < $nc} {incr k} {
+        set col [lindex $cols $k]; dict set col x [lindex $xs $k]; lset cols $k $col
+    }
+    dict set S cols $cols
+    set_xrefs $cols $xs
 }
 
-# Gate-to-gate space at a junction: the junction's own need (base), and each poly
+# True when no row shares diffusion across the boundary before column k.
+proc mezadd::layout::NoShare {rows k} {
+    dict for {row ents} $rows {
+        foreach e $ents {
+            if {[dict get $e k] == $k - 1 && [dict get $e rkind] ne "end"} { return 0 }
+        }
+    }
+    return 1
+}
+
+# Gate-to-gate space at a boundary: the rows' diffusion need (base), and each poly
 # pad (overhangs oa from the left gate, ob from the right) kept Gat.b from the other
 # gate and, when the pads are on neighbouring tracks, from each other.
 proc mezadd::layout::JunctionSpace {base oa ob close} {
@@ -288,39 +338,53 @@ proc mezadd::layout::JunctionSpace {base oa ob close} {
     return $s
 }
 
-# Named x positions: c<k>, l<k>, r<k> (1-based columns).
-proc mezadd::layout::set_xrefs {} {
+# Named x positions: c<k> (gate centre), and per row pl<k> pr<k> nl<k> nr<k> (contact
+# left / right of column k); l<k> / r<k> name the position both rows agree on.
+proc mezadd::layout::set_xrefs {cols xs} {
     variable S
     set R mezadd::rule::get
     set L [$R Lmin]
     set endc [expr {[$R Cnt.f] + [$R Cnt.a] / 2.0}]
-    set cols [dict get $S cols]
     dict set S xref {}
-    dict set S xname {}
-    set nc [llength $cols]
+    set nc [llength $xs]
     for {set k 0} {$k < $nc} {incr k} {
-        set col [lindex $cols $k]
-        set i [expr {$k + 1}]
-        set x [dict get $col x]
-        dict set S xref c$i [snap [expr {$x + $L / 2.0}]]
-        if {[dict get $col first]} {
-            dict set S xref l$i [snap [expr {$x - $endc}]]
-        } else {
-            dict set S xref l$i [dict get $S xref r$k]
-        }
-        if {[dict get $col last]} {
-            dict set S xref r$i [snap [expr {$x + $L + $endc}]]
-        } else {
-            set nx [dict get [lindex $cols $k+1] x]
-            dict set S xref r$i [snap [expr {($x + $L + $nx) / 2.0}]]
+        dict set S xref c[expr {$k + 1}] [snap [expr {[lindex $xs $k] + $L / 2.0}]]
+    }
+    dict for {row ents} [dict get $S rows] {
+        foreach e $ents {
+            set k [dict get $e k]; set i [expr {$k + 1}]
+            set x [lindex $xs $k]
+            if {[dict get $e lkind] eq "end"} {
+                set lx [expr {$x - $endc}]
+            } else {
+                set lx [expr {([lindex $xs $k-1] + $L + $x) / 2.0}]
+            }
+            if {[dict get $e rkind] eq "end"} {
+                set rx [expr {$x + $L + $endc}]
+            } else {
+                set rx [expr {($x + $L + [lindex $xs $k+1]) / 2.0}]
+            }
+            dict set S xref $row$i-l [snap $lx]
+            dict set S xref $row$i-r [snap $rx]
+            dict set S xref ${row}l$i [snap $lx]
+            dict set S xref ${row}r$i [snap $rx]
         }
     }
-    dict for {name v} [dict get $S xref] {
-        if {![dict exists $S xname $v] || [string match r* $name]} { dict set S xname $v $name }
+    # plain l<k>/r<k>: the rows' common value, or the only row's
+    for {set i 1} {$i <= $nc} {incr i} {
+        foreach side {l r} {
+            set vals {}
+            foreach row {p n} {
+                if {[dict exists $S xref $row$side$i]} { lappend vals [dict get $S xref $row$side$i] }
+            }
+            set vals [lsort -unique -real $vals]
+            dict set S xref $side$i [expr {[llength $vals] == 1 ? [lindex $vals 0] : "ambiguous"}]
+        }
     }
+    foreach k [dict keys [dict get $S xref] *-?] { dict unset S xref $k }
 }
 
-# Diffusion, gates, row contacts and rail straps of both rows.
+# Diffusion, gates, row contacts and rail straps of both rows; poly of every column.
 proc mezadd::layout::draw_rows {} {
     variable S
     set R mezadd::rule::get
@@ -332,48 +396,44 @@ proc mezadd::layout::draw_rows {} {
     set pmax [expr {$pt - [mezadd::template::get prow_botmin]}]
     set endd [dict get $S base end]
     set cols [dict get $S cols]
-    set nc [llength $cols]
-    dict set S cont {}
-    for {set k 0} {$k < $nc} {incr k} {
-        set col [lindex $cols $k]
-        set i [expr {$k + 1}]
-        set x [dict get $col x]
-        foreach row {n p} {
-            set w [dict get $col w$row]
-            set dev [dict get $col [string toupper $row]]
-            set max [expr {$row eq "n" ? $nmax : $pmax}]
+    dict set S cont {}; dict set S cnet {}
+    set xmax 0.0
+    dict for {row ents} [dict get $S rows] {
+        set fet [expr {$row eq "n" ? "nfet" : "pfet"}]
+        set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+        set max [expr {$row eq "n" ? $nmax : $pmax}]
+        set ne [llength $ents]
+        for {set i 0} {$i < $ne} {incr i} {
+            set e [lindex $ents $i]
+            set k [dict get $e k]; set x [dict get [lindex $cols $k] x]
+            set w [dict get $e w]; set dev [dict get $e dev]
             if {$w > $max + 1e-9} {
                 error "size vector: $dev W=$w um does not fit the slice template (row limit $max um)"
             }
-            # the gate
-            set fet [expr {$row eq "n" ? "nfet" : "pfet"}]
-            set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
             lassign [RowSpan $row $w] y0 y1
             rect $fet $x $y0 [expr {$x + $L}] $y1
-            # diffusion on the left end and on the right junction / end
             set spans {}
-            if {[dict get $col first]} {
-                lappend spans [list [expr {$x - $endd}] $x $w [dict get $col ${row}l] l$i]
+            if {[dict get $e lkind] eq "end"} {
+                lappend spans [list [expr {$x - $endd}] $x $w [dict get $e left] ${row}l[expr {$k + 1}] 1]
             }
-            if {[dict get $col last] && $k == $nc - 1} {
-                # the slice's last diffusion end is stretched to the edge margin later
-                dict lappend S right_end [list $diff [expr {$x + $L + $endd}] {*}[RowSpan $row $w]]
-            }
-            if {[dict get $col last]} {
-                lappend spans [list [expr {$x + $L}] [expr {$x + $L + $endd}] $w [dict get $col ${row}r] r$i]
+            if {[dict get $e rkind] eq "end"} {
+                set xe [expr {$x + $L + $endd}]
+                lappend spans [list [expr {$x + $L}] $xe $w [dict get $e right] ${row}r[expr {$k + 1}] 1]
+                set xmax [expr {max($xmax, $xe)}]
+                if {$i == $ne - 1} { dict lappend S right_end [list $diff $xe $y0 $y1] }
             } else {
-                set nx [lindex $cols $k+1]
-                set wj [expr {max($w, [dict get $nx w$row])}]
-                lappend spans [list [expr {$x + $L}] [dict get $nx x] $wj [dict get $col ${row}r] r$i]
+                set nx [lindex $ents $i+1]
+                set wj [expr {max($w, [dict get $nx w])}]
+                lappend spans [list [expr {$x + $L}] [dict get [lindex $cols $k+1] x] $wj [dict get $e right] \
+                    ${row}r[expr {$k + 1}] [expr {[dict get $e rkind] eq "c"}]]
             }
             foreach sp $spans {
-                lassign $sp xa xb wj net ref
+                lassign $sp xa xb wj net ref contacted
                 lassign [RowSpan $row $wj] ya yb
                 rect $diff $xa $ya $xb $yb
-                set contacted [expr {[string match l* $ref] || [dict get $col right] ne "u"}]
                 if {!$contacted} { continue }
                 if {$wj < $need - 1e-9} {
-                    error "size vector: W=$wj um at $ref ($row row) is too narrow for a contact (needs $need um)"
+                    error "size vector: W=$wj um at $ref is too narrow for a contact (needs $need um)"
                 }
                 set xc [X $ref]
                 if {$row eq "n"} {
@@ -382,11 +442,11 @@ proc mezadd::layout::draw_rows {} {
                     set yc [expr {max(($ya + $yb) / 2.0, [mezadd::template::get pcont_min])}]
                 }
                 if {$yc - $cs / 2.0 - $ce < $ya - 1e-9 || $yc + $cs / 2.0 + $ce > $yb + 1e-9} {
-                    error "size vector: W=$wj um at $ref ($row row) leaves no room for the contact"
+                    error "size vector: W=$wj um at $ref leaves no room for the contact"
                 }
                 set yc [snap $yc]
-                dict set S cont $row,$ref $yc
-                dict set S cnet $row,$ref $net
+                dict set S cont $row,[snap $xc] $yc
+                dict set S cnet $row,[snap $xc] $net
                 square [expr {$row eq "n" ? "ndc" : "pdc"}] $xc $yc $cs
                 set hy [expr {$cs / 2.0 + [$R M1.c1]}]
                 set hx [expr {[$R M1.a] / 2.0}]
@@ -399,11 +459,17 @@ proc mezadd::layout::draw_rows {} {
                 }
             }
         }
-        # poly column, end caps Gat.c beyond both rows
-        set gc [$R Gat.c]
-        rect poly $x [expr {$nb - $gc}] [expr {$x + $L}] [expr {$pt + $gc}]
     }
-    dict set S xmax [expr {[dict get [lindex $cols end] x] + $L + $endd}]
+    # poly: full height where both rows have a device, else from the row to the pad
+    set gc [$R Gat.c]
+    set ph [expr {([$R Cnt.a] + 2 * [$R Cnt.d]) / 2.0}]
+    foreach col $cols {
+        set x [dict get $col x]
+        set y0 [expr {[dict get $col N] ne "-" ? $nb - $gc : [dict get $col ty] - $ph}]
+        set y1 [expr {[dict get $col P] ne "-" ? $pt + $gc : [dict get $col ty] + $ph}]
+        rect poly $x $y0 [expr {$x + $L}] $y1
+    }
+    dict set S xmax $xmax
 }
 
 # Metal1 landing of a row contact that is not on a rail: wide enough for a Via1 and
@@ -514,9 +580,10 @@ proc mezadd::layout::IsTrack {ref} {
 proc mezadd::layout::CheckContact {net x yref} {
     variable S
     if {$yref ni {n p}} { return }
-    set key $yref,[dict get $S xname [snap $x]]
+    set key $yref,[snap $x]
+    if {![dict exists $S cnet $key]} { error "placement: no $yref-row contact at x=$x for $net" }
     if {[dict get $S cnet $key] ne $net} {
-        error "placement: via for $net lands on the [dict get $S cnet $key] contact at $key"
+        error "placement: via for $net lands on the [dict get $S cnet $key] contact at $yref-row x=$x"
     }
 }
 
@@ -609,7 +676,7 @@ proc mezadd::layout::build {cell vector {variant even}} {
     lassign [mezadd::netlist::sized $cell $vector $maxw] sim
     set devs [read_devices $sim]
     set place [read_place $cell]
-    set S [dict create rects {} pins {} points {} right_end {} tracks [dict get $place tracks]]
+    set S [dict create rects {} pins {} points {} right_end {} snapped 0.0 tracks [dict get $place tracks]]
     place_columns $devs $place
     draw_rows
     foreach item [concat [dict get $place routes] [dict get $place $variant]] { route $item }
@@ -626,6 +693,6 @@ proc mezadd::layout::build {cell vector {variant even}} {
     draw_frame $W
     return [dict create cell $cell variant $variant vector $vector width $W sites $sites \
         rects [dict get $S rects] pins [dict get $S pins] xref [dict get $S xref] \
-        extent [dict get $S xmax] \
-        cols [lmap c [dict get $S cols] {dict filter $c key x first last right P N gate}]]
+        extent [dict get $S xmax] snapped [dict get $S snapped] \
+        cols [lmap c [dict get $S cols] {dict filter $c key x P N gate}] rows [dict get $S rows]]
 }

@@ -17,28 +17,29 @@ proc mezadd::width::analyse {lay} {
     set L [$R Lmin]
     set end [expr {[$R Cnt.f] + [$R Cnt.a] + [$R Cnt.c]}]
     set base [dict create c [expr {2 * [$R Cnt.f] + [$R Cnt.a]}] u [$R Gat.b]]
-    set brk [expr {2 * $end + [$R Act.b]}]
     set edge [mezadd::template::get edge]
-    set cols [dict get $lay cols]
-    set floor [expr {2 * $edge + 2 * $end + [llength $cols] * $L}]
-    set pads 0.0; set snap 0.0
-    for {set k 1} {$k < [llength $cols]} {incr k} {
-        set a [lindex $cols $k-1]; set b [lindex $cols $k]
-        set s [expr {[dict get $b x] - [dict get $a x] - $L}]
-        if {[dict get $b first]} {
-            set floor [expr {$floor + $brk}]
-            set snap [expr {$snap + $s - $brk}]
-        } else {
-            set m [dict get $base [dict get $a right]]
-            set floor [expr {$floor + $m}]
-            set pads [expr {$pads + $s - $m}]
+    set floor 0.0
+    dict for {row ents} [dict get $lay rows] {
+        set len [expr {2 * $edge}]
+        set prev ""
+        foreach e $ents {
+            set len [expr {$len + $L}]
+            if {[dict get $e lkind] eq "end"} {
+                set len [expr {$len + $end}]
+                if {$prev ne ""} { set len [expr {$len + [$R Act.b]}] }
+            }
+            set rk [dict get $e rkind]
+            set len [expr {$len + ($rk eq "end" ? $end : [dict get $base $rk])}]
+            set prev $e
         }
+        set floor [expr {max($floor, $len)}]
     }
     set drawn [expr {[dict get $lay extent] + $edge}]
+    set snap [dict get $lay snapped]
     lassign [mezadd::template::fit_width $floor] fsites
     return [dict create floor_um $floor floor_sites $fsites drawn_um $drawn \
         sites [dict get $lay sites] width_um [dict get $lay width] \
-        pads_um $pads snap_um $snap round_um [expr {[dict get $lay width] - $drawn}]]
+        pads_um [expr {$drawn - $floor - $snap}] snap_um $snap round_um [expr {[dict get $lay width] - $drawn}]]
 }
 
 # Markdown section for the report.
@@ -53,9 +54,10 @@ proc mezadd::width::md {res} {
         [dict get $a floor_um] [dict get $a floor_sites] $sw [dict get $a drawn_um] \
         [dict get $a sites] [dict get $a width_um]]
     lappend out ""
-    lappend out [format "- %.3f um: poly-contact pads. Every gate is contacted on its channel track; a pad\
-        (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted series node\
-        (the 3-stack middle gates) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad." [dict get $a pads_um]]
+    lappend out [format "- %.3f um: poly-contact pads and single-row columns. Every gate is contacted on its\
+        channel track; a pad (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted\
+        series node (a 3-stack middle gate) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad; a\
+        column with a device in one row only leaves a gap in the other." [dict get $a pads_um]]
     lappend out [format "- %.3f um: the SUM pin. SUM's row-to-row Metal2 strap is the pin, so its contact is moved\
         onto the 0.48 um Metal2 grid by widening the diffusion break." [dict get $a snap_um]]
     lappend out [format "- %.3f um: rounding to whole CoreSites (the last diffusion end is stretched to the edge\

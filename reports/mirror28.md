@@ -31,7 +31,7 @@ Load 10 fF on SUM and COUT; inputs ramp in 40 ps (0-100 %); pattern 'euler' (25 
 
 The diffusion row alone, at minimum pitches for this column order, needs 7.560 um (16 sites of 0.48 um). The generator drew 7.935 um, rounded up to 17 sites (8.16 um):
 
-- 0.170 um: poly-contact pads. Every gate is contacted on its channel track; a pad (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted series node (the 3-stack middle gates) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad.
+- 0.170 um: poly-contact pads and single-row columns. Every gate is contacted on its channel track; a pad (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted series node (a 3-stack middle gate) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad; a column with a device in one row only leaves a gap in the other.
 - 0.205 um: the SUM pin. SUM's row-to-row Metal2 strap is the pin, so its contact is moved onto the 0.48 um Metal2 grid by widening the diffusion break.
 - 0.225 um: rounding to whole CoreSites (the last diffusion end is stretched to the edge margin so the implant merges with the neighbour's).
 - 0 um: Metal2 pins, the carry track and the taps. A and B sit over the channel, the carry track's two halves run in lanes over the rails, and the ntap/ptap strips lie under the rails, so none of them widens the slice.
