@@ -3,6 +3,9 @@
 #   mezadd::bench::run         netlist subckt ?-option value ...?  -> result dict (one corner)
 #   mezadd::bench::run_corners netlist subckt corners ?-option value ...?
 #                                  -> dict corner -> result dict (corners run in parallel)
+#   mezadd::bench::run_set     {{netlist subckt ?-option value ...?} ...}
+#                                  -> list of result dicts, in order (all runs in parallel)
+#   mezadd::bench::swing_verdict result  -> {ok|REJECTED swing failing_rows}
 #
 # The DUT: any subcircuit with ports A B CIN SUM COUT (and VDD VSS), in any order. The .subckt
 # line of the netlist is read for the pin order; pins are matched by name (case-insensitive).
@@ -39,10 +42,15 @@
 #   swing         (min high level - max low level) / VDD over all samples of SUM and COUT;
 #                 also swing_hi (min high / VDD) and swing_lo (max low / VDD)
 #   row_levels    dict "A B CIN" -> {sum {expected V} cout {expected V}}: the weakest level of each
-#                 output on each row over all its samples (min V where 1 is expected, max V where 0)
+#                 output on each row over all its samples (min V where 1 is expected, max V where 0);
+#                 clocked cells also precharge_levels "A B CIN" -> {sum V cout V} (max at the precharge sample)
 #   swing_verdict {ok|REJECTED swing failing_rows} from swing_verdict (below); swing_min is stated too
 #   p_vdd_uW      VDD x mean VDD supply current (static cells: = p_avg_uW)
 #   e_cycle_fJ    energy per vector period: p_avg_uW x period
+#   e_in_fJ       NOT in p_avg_uW / e_cycle_fJ (the inputs stay ideal, as stated above): VDD x the charge
+#                 the A, B, CIN sources deliver per vector (positive part), i.e. what drivers of the
+#                 inputs would draw for this cell. Pass-transistor cells take most of their energy
+#                 this way (their VDD current can even be slightly negative): compare with it in view
 #
 # Swing verdict (separate from rows_ok, which only asks for the right logic at 0.8/0.2 VDD):
 #   a cell is REJECTED when, on any row, SUM or COUT has a high level below swing_min x VDD or a
@@ -65,9 +73,11 @@
 #                                       row being applied during that precharge)
 #   rows_ok       eval_ok AND precharge_ok AND all 8 rows visited; failing_rows = union of both lists
 #   d_clk_sum_ps, d_clk_cout_ps   worst CLK-rise 50 % -> output-rise 50 % over the vectors where the
-#                 output evaluates to 1 (a domino output only moves on those); = d_sum_ps, d_cout_ps,
+#                 output evaluates to 1 (a domino output only moves on those) and ends right at the
+#                 evaluate sample (a wrong one is in failing_rows and missing_edges, not a delay); = d_sum_ps, d_cout_ps,
 #                 d_sum_rise_ps, d_cout_rise_ps, d_cout_any_ps; d_worst_ps = the max of the two
-#   d_pre_sum_ps, d_pre_cout_ps   worst CLK-fall 50 % -> output-fall 50 % (precharge reset);
+#   d_pre_sum_ps, d_pre_cout_ps   worst CLK-fall 50 % -> output-fall 50 % (precharge reset), over the
+#                 vectors whose previous evaluate sample was high;
 #                 = d_sum_fall_ps, d_cout_fall_ps
 #   d_in_sum_ps, d_in_cout_ps     input-to-output THROUGH the clock edge: from the toggling input's
 #                 50 % (during precharge) to the output's 50 % rise in the following evaluate phase,
@@ -284,7 +294,7 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     append d "Csum sum 0 ${load}f\nCcout cout 0 ${load}f\n"
     append d ".tran [dict get $opts -step_ps]p [format %.6e $tstop]\n"
     append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    set vecs "v(a) v(b) v(cin) v(sum) v(cout) i(vdd)"
+    set vecs "v(a) v(b) v(cin) v(sum) v(cout) i(vdd) i(va) i(vb) i(vcin)"
     if {$clocked} { append vecs " v(clk) i(vclk)" }
     append d "run\nwrdata $data $vecs\nquit\n.endc\n.end\n"
     set deck [file join $dir bench_${corner}.spice]
@@ -408,10 +418,10 @@ proc mezadd::bench::analyse {j} {
     if {[dict get $j code] != 0} {
         error "ngspice exited [dict get $j code] on $nl (corner [dict get $j corner]); log $log"
     }
-    # columns: time v(a) v(b) v(cin) v(sum) v(cout) i(vdd) [v(clk) i(vclk) for clocked cells]
+    # columns: time v(a) v(b) v(cin) v(sum) v(cout) i(vdd) i(va) i(vb) i(vcin) [v(clk) i(vclk) clocked]
     set clocked [dict get $j clocked]
     set f [open $data r]; set lines [split [string trim [read $f]] \n]; close $f
-    set cols {ts va vb vc vs vco iv}
+    set cols {ts va vb vc vs vco iv ia ib ic}
     if {$clocked} { lappend cols vk ik }
     set ncol [llength $cols]
     foreach c $cols { set $c {} }
@@ -461,7 +471,7 @@ proc mezadd::bench::analyse {j} {
     set eval_failing $failing
 
     # clocked: both outputs must be low at the end of every precharge phase
-    set pre_failing {}; set pre_samples {}
+    set pre_failing {}; set pre_samples {}; set pre_levels [dict create]
     if {$clocked} {
         set tpre [expr {[dict get $clock pre]*$T}]
         for {set k 0} {$k < $n} {incr k} {
@@ -469,6 +479,10 @@ proc mezadd::bench::analyse {j} {
             set t [expr {$k*$T + $tpre}]
             set s [At $ts $vs $t]; set co [At $ts $vco $t]
             lappend pre_samples [list $row $s $co]
+            foreach out {sum cout} v [list $s $co] {
+                set w [expr {[dict exists $pre_levels $row $out] ? max([dict get $pre_levels $row $out], $v) : $v}]
+                dict set pre_levels $row $out [format %.4f $w]
+            }
             if {($s >= $lo || $co >= $lo) && [lsearch -exact $pre_failing $row] < 0} { lappend pre_failing $row }
         }
         foreach row $pre_failing { if {[lsearch -exact $failing $row] < 0} { lappend failing $row } }
@@ -512,8 +526,12 @@ proc mezadd::bench::analyse {j} {
             set tclk [expr {$k*$T + $trise + $slew/2.0}]
             set tin [expr {$k*$T + $tin0 + $slew/2.0}]
             set tb [expr {($k + [dict get $thresholds sample]) * $T}]
-            foreach out {sum cout} ev [list $es $ec] w [list $vs $vco] {
+            lassign [lindex $samples $k] - sv cv
+            lassign [lindex $pre_samples $k] - psv pcv
+            foreach out {sum cout} ev [list $es $ec] w [list $vs $vco] v [list $sv $cv] pv [list $psv $pcv] {
                 if {$ev} {
+                    # only a crossing that ends at a right level is a delay; a wrong row is in failing_rows
+                    if {$v <= $hi} { lappend missing "$out evaluate at vector $k (wrong level)"; continue }
                     set tc [LastCross $ts $w $half [expr {$k*$T + $trise}] $tb]
                     if {$tc eq ""} { lappend missing "$out evaluate at vector $k"; continue }
                     dict set d ${out}_rise [expr {max([dict get $d ${out}_rise], ($tc - $tclk)*1e12)}]
@@ -521,7 +539,10 @@ proc mezadd::bench::analyse {j} {
                         dict set d in_$out [expr {max([dict get $d in_$out], ($tc - $tin)*1e12)}]
                     }
                 }
-                if {$k > 0 && [lindex [expect [lindex $rows [expr {$k-1}]]] [expr {$out eq "sum" ? 0 : 1}]]} {
+                # precharge fall: only where the output really was high at the previous evaluate sample
+                set prevv [lindex $samples [expr {$k-1}] [expr {$out eq "sum" ? 1 : 2}]]
+                if {$k > 0 && $prevv > $hi} {
+                    if {$pv >= $lo} { lappend missing "$out precharge at vector $k (wrong level)"; continue }
                     set tc [LastCross $ts $w $half [expr {$k*$T}] [expr {$k*$T + $tpre}]]
                     if {$tc eq ""} { lappend missing "$out precharge at vector $k"; continue }
                     dict set d ${out}_fall [expr {max([dict get $d ${out}_fall], ($tc - $k*$T - $slew/2.0)*1e12)}]
@@ -547,6 +568,10 @@ proc mezadd::bench::analyse {j} {
         set e_src [expr {[Integrate $ts $pw $ta -1.0 0] / $span * $T * 1e15}]
         set e_clk [expr {$vdd * $q_clk * 1e15}]
     }
+    # data inputs (ideal sources, never part of p_avg_uW/e_cycle_fJ): charge they deliver x VDD
+    set q_in 0.0
+    foreach i [list $ia $ib $ic] { set q_in [expr {$q_in + [Integrate $ts $i $ta -1.0 1]}] }
+    set e_in [expr {$vdd * $q_in / $span * $T * 1e15}]
     set e_cycle [expr {$e_vdd + $e_clk}]
     set p_avg [expr {$e_cycle / ($T * 1e9)}]
 
@@ -559,7 +584,7 @@ proc mezadd::bench::analyse {j} {
         d_cout_fall_ps [format %.1f [dict get $d cout_fall]] d_cout_any_ps [format %.1f [dict get $d cout_any]] \
         d_worst_ps [format %.1f $d_worst] p_avg_uW [format %.3f $p_avg] \
         pdp_fJ [format %.4f [expr {$p_avg * $d_worst / 1000.0}]] \
-        p_vdd_uW [format %.3f $p_vdd] e_cycle_fJ [format %.3f $e_cycle] \
+        p_vdd_uW [format %.3f $p_vdd] e_cycle_fJ [format %.3f $e_cycle] e_in_fJ [format %.3f $e_in] \
         swing [format %.4f [expr {($minhi - $maxlo)/$vdd}]] \
         swing_hi [format %.4f [expr {$minhi/$vdd}]] swing_lo [format %.4f [expr {$maxlo/$vdd}]] \
         row_levels $levels swing_min $swing_min \
@@ -574,6 +599,7 @@ proc mezadd::bench::analyse {j} {
         dict set res precharge_ok $precharge_ok
         dict set res precharge_failing_rows $pre_failing
         dict set res pre_samples $pre_samples
+        dict set res precharge_levels $pre_levels
         foreach {k v} [list d_clk_sum_ps sum_rise d_clk_cout_ps cout_rise d_pre_sum_ps sum_fall \
                            d_pre_cout_ps cout_fall d_in_sum_ps in_sum d_in_cout_ps in_cout] {
             dict set res $k [format %.1f [dict get $d $v]]
@@ -616,7 +642,9 @@ proc mezadd::bench::Integrate {ts ys ta sign positive_only} {
 # Swing verdict of a bench result: {ok|REJECTED swing failing_rows}.
 # REJECTED when on any row SUM or COUT has a high level below swing_min x VDD or a low level
 # above (1 - swing_min) x VDD (levels from row_levels: the weakest sample of each row).
+# Clocked cells: the precharge levels (precharge_levels, 0 expected) are low levels too.
 # failing_rows: the rows "A B CIN" with a weak level, in row order (4A+2B+CIN).
+# The swing returned is the result's `swing` ((min high - max low) / VDD at the logic samples).
 proc mezadd::bench::swing_verdict {result} {
     variable swing_min
     set vdd [dict get $result vdd]
@@ -631,6 +659,12 @@ proc mezadd::bench::swing_verdict {result} {
             lassign [dict get $lv $out] e v
             if {$e && $v < $swing_min*$vdd} { set weak 1 }
             if {!$e && $v > (1.0-$swing_min)*$vdd} { set weak 1 }
+        }
+        # clocked cells: the precharge level (0 expected) of both outputs counts as a low level too
+        if {[dict exists $result precharge_levels $row]} {
+            foreach out {sum cout} {
+                if {[dict get $result precharge_levels $row $out] > (1.0-$swing_min)*$vdd} { set weak 1 }
+            }
         }
         if {$weak} { lappend bad $row }
     }
@@ -674,4 +708,16 @@ proc mezadd::bench::run_corners {netlist subckt corners args} {
     set res {}
     foreach j [launch $jobs [nproc]] { dict set res [dict get $j corner] [analyse $j] }
     return $res
+}
+
+# Any set of runs (different netlists, cells, corners, options) in parallel, at most nproc at once.
+# Each entry: {netlist subckt ?-option value ...?}; give distinct -tag values to runs of one netlist
+# at one corner. Returns the result dicts in the order of the entries.
+proc mezadd::bench::run_set {runs} {
+    set jobs [lmap r $runs {prepare [lindex $r 0] [lindex $r 1] [Options {*}[lrange $r 2 end]]}]
+    set dirs [lmap j $jobs {dict get $j dir}]
+    if {[llength [lsort -unique $dirs]] != [llength $dirs]} {
+        error "bench run_set: two runs share a run folder (same netlist, corner and tag): $dirs"
+    }
+    return [lmap j [launch $jobs [nproc]] {analyse $j}]
 }

@@ -4,7 +4,8 @@
 # list of rectangles in Magic paint layers (um) plus pins, which flow/magic.tcl paints.
 #
 # A topology is data: cells/<cell>/place.tcl gives
-#   columns  gate columns left to right, each {Pdevice Ndevice}; "|" breaks the diffusion
+#   columns  gate columns left to right, each {Pdevice Ndevice} ("-" for none, "MN5/COUT" to
+#            put net COUT on the device's left); "|" breaks the diffusion
 #   tracks   gate net -> channel track (t1..t4); each net's poly contacts sit on its track
 #   routes   extra wiring in template coordinates (see [route] below)
 #   pins     {name x y0 y1 class}: Metal2 pin stubs on the 0.48 um grid
@@ -12,7 +13,8 @@
 #   even / odd  routes that differ between the two carry variants (see README)
 # Coordinates in routes: x refs c<k> (gate centre of column k), l<k>/r<k> (contact left /
 # right of column k), g<n> (Metal2 grid line n), or a number; y refs are template names
-# (t1..t4, lb, lt, vss, vdd), n/p (the row contact at that x) or a number. A ref may
+# (t1..t4, lb, lt, vss, vdd), n/p (the row contact at that x), n@X/p@X (the row contact
+# height at another x reference) or a number. A ref may
 # carry an offset: r3+0.2.
 
 source [file join [file dirname [info script]] .. tech template.tcl]
@@ -75,9 +77,10 @@ proc mezadd::layout::square {layer x y size} {
 #   devs     device dict
 #   entries  list of {k dev} in column order (k = column index)
 #   breaks   column indices with a forced break before them
+#   hints    dict device -> net that must be on its left (from "MN5/COUT" in a column)
 # Returns a list of {k dev left right shared_with_next}; a small dynamic programme
 # over the two orientations of each device minimises the number of breaks.
-proc mezadd::layout::orient_row {devs entries breaks} {
+proc mezadd::layout::orient_row {devs entries breaks {hints {}}} {
     set n [llength $entries]
     if {$n == 0} { return {} }
     set opt {{d s} {s d}}
@@ -88,14 +91,16 @@ proc mezadd::layout::orient_row {devs entries breaks} {
         set row {}; set arg {}
         foreach o $opt {
             set left [dict get $dv [lindex $o 0]]
-            if {$i == 0} { lappend row 0; lappend arg 0; continue }
+            # a hint dev/NET pins the net on the device's left
+            set bad [expr {[dict exists $hints $dev] && [dict get $hints $dev] ne $left ? 1000 : 0}]
+            if {$i == 0} { lappend row $bad; lappend arg 0; continue }
             lassign [lindex $entries $i-1] pk pdev
             set pdv [dict get $devs $pdev]
             set best ""; set bi 0; set j 0
             foreach po $opt pc [lindex $cost $i-1] {
                 set pright [dict get $pdv [lindex $po 1]]
                 set share [expr {$pk == $k - 1 && $k ni $breaks && $pright eq $left}]
-                set c [expr {$pc + ($share ? 0 : 1)}]
+                set c [expr {$pc + ($share ? 0 : 1) + $bad}]
                 if {$best eq "" || $c < $best} { set best $c; set bi $j }
                 incr j
             }
@@ -155,6 +160,9 @@ proc mezadd::layout::Y {ref {x ""}} {
     set off 0.0
     if {[regexp {^([a-z]+[0-9]*)([+-][0-9.]+)$} $ref -> ref off]} {}
     if {[string is double -strict $ref]} { return [expr {$ref + $off}] }
+    if {[regexp {^([np])@(\S+)$} $ref -> row xr]} {
+        return [Y $row [X $xr]]
+    }
     if {$ref in {n p}} {
         if {$off != 0} { error "placement: y reference $ref takes no offset" }
         set key $ref,[snap $x]
@@ -177,11 +185,14 @@ proc mezadd::layout::place_columns {devs place} {
     set R mezadd::rule::get
     set L [$R Lmin]
     set tracks [dict get $place tracks]
-    set cols {}; set breaks {}; set used [dict create]
+    set cols {}; set breaks {}; set used [dict create]; set hints [dict create]
     foreach c [dict get $place columns] {
         if {$c eq "|"} { lappend breaks [llength $cols]; continue }
         if {[llength $c] != 2} { error "placement: column '$c' is not {Pdevice Ndevice}" }
         lassign $c pd nd
+        foreach v {pd nd} {
+            if {[regexp {^([^/]+)/(.+)$} [set $v] -> dn net]} { dict set hints $dn $net; set $v $dn }
+        }
         set gate ""
         foreach d [list $pd $nd] {
             if {$d eq "-"} { continue }
@@ -210,7 +221,7 @@ proc mezadd::layout::place_columns {devs place} {
         }
         set ents {}
         set prevsh 0
-        foreach e [orient_row $devs $entries $breaks] {
+        foreach e [orient_row $devs $entries $breaks $hints] {
             lassign $e k dev left right sh
             set lk [expr {$prevsh ? [dict get [lindex $ents end] rkind] : "end"}]
             set rk [expr {$sh ? [JunctionKind $devs $right] : "end"}]
@@ -295,21 +306,32 @@ proc mezadd::layout::place_columns {devs place} {
         }
         lappend xs [snap $x]
     }
-    # snap requested contacts onto the Metal2 grid: shift every column from the last
-    # boundary before them where no row shares diffusion
+    # snap requested contacts onto the Metal2 grid, left to right: widen the boundary
+    # just left of each one (the largest column index whose shift moves the contact
+    # by the full amount and leaves the contacts snapped before it in place)
     dict set S rows $rows
     dict set S base $base
+    set pitch [mezadd::template::get m2_pitch]
+    set off [mezadd::template::get m2_offset]
+    set done {}
     foreach ref [dict get $place snap] {
         set_xrefs $cols $xs
-        if {![regexp {^[pn]?[lr]([0-9]+)$} $ref -> kk]} { error "placement: snap '$ref' is not a junction" }
-        set m 0
-        for {set k 1} {$k < $kk} {incr k} { if {[lindex $need $k] >= $brk - 1e-9 || [NoShare $rows $k]} { set m $k } }
         set xr [X $ref]
-        set pitch [mezadd::template::get m2_pitch]
-        set off [mezadd::template::get m2_offset]
         set shift [snap [expr {(ceil(($xr - $off) / $pitch - 1e-9) * $pitch + $off) - $xr}]]
-        for {set k $m} {$k < $nc} {incr k} { lset xs $k [snap [expr {[lindex $xs $k] + $shift}]] }
+        if {$shift == 0} { lappend done $ref; continue }
+        set before [lmap d $done {X $d}]
+        set ok 0
+        for {set m [expr {$nc - 1}]} {$m >= 0 && !$ok} {incr m -1} {
+            set trial $xs
+            for {set k $m} {$k < $nc} {incr k} { lset trial $k [snap [expr {[lindex $trial $k] + $shift}]] }
+            set_xrefs $cols $trial
+            if {abs([X $ref] - $xr - $shift) < 1e-6 && [lmap d $done {X $d}] eq $before} {
+                set xs $trial; set ok 1
+            }
+        }
+        if {!$ok} { error "placement: cannot put $ref on the Metal2 grid without moving an earlier pin" }
         dict set S snapped [expr {[dict get $S snapped] + $shift}]
+        lappend done $ref
     }
     for {set k 0} {$k < $nc} {incr k} {
         set col [lindex $cols $k]; dict set col x [lindex $xs $k]; lset cols $k $col

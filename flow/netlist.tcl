@@ -21,6 +21,9 @@ namespace eval mezadd::netlist {
     variable max_w_default 5.0 ;# sane upper bound for a bit-slice device, um
     # a plain decimal number: no hex, no Inf/NaN, no surrounding blanks
     variable number_re {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+    # transistor count of every topology in cells/CIRCUITS.md: the schematic and both netlists
+    # must have exactly this many (a cell not listed is checked against its own symbol count)
+    variable device_counts {mirror28 28 domino27 27 serf10 10 gdi10 10}
 }
 
 # Paths of a cell's schematic and its netlist folder.
@@ -62,16 +65,31 @@ proc mezadd::netlist::subckt_devices {file cell} {
     return $devs
 }
 
+# Device count a cell's netlists must have: its entry in device_counts, after checking that the
+# schematic `sch` has that many transistor symbols (error naming both numbers otherwise); a cell
+# not in device_counts gets its symbol count.
+proc mezadd::netlist::expected_devices {cell sch} {
+    variable device_counts
+    set nsym [sch_device_count $sch]
+    if {![dict exists $device_counts $cell]} { return $nsym }
+    set expect [dict get $device_counts $cell]
+    if {$nsym != $expect} {
+        error "schematic $sch has $nsym transistor symbols, expected $expect for $cell"
+    }
+    return $expect
+}
+
 # Netlist cells/<cell>/<cell>.sch with xschem in batch, twice:
 #   <cell>_sim.spice (X-cards, top_is_subckt 1) and <cell>_lvs.spice (M-cards, + lvs_netlist 1).
-# Checks each output has a real `.subckt <cell>` and as many devices as the schematic has
-# transistor symbols (or `expect` when given). Returns {sim_path lvs_path}.
+# Checks each output has a real `.subckt <cell>` and the expected number of devices.
+# Returns {sim_path lvs_path}.
 #   cell    cell name (folder under cells/)
-#   expect  expected device count; "" = count the transistor symbols in the .sch
+#   expect  expected device count; "" = the cell's entry in device_counts (and then the schematic
+#           must have that many transistor symbols too), else the symbols counted in the .sch
 proc mezadd::netlist::xschem {cell {expect ""}} {
     set sch [sch_path $cell]
     if {![file exists $sch]} { error "schematic missing: $sch" }
-    if {$expect eq ""} { set expect [sch_device_count $sch] }
+    if {$expect eq ""} { set expect [expected_devices $cell $sch] }
     if {$expect == 0} { error "schematic $sch has no sg13 transistor symbols" }
     set rc [mezadd::kit_path libs.tech xschem xschemrc]
     set dir [out_dir $cell]

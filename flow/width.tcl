@@ -58,8 +58,9 @@ proc mezadd::width::md {res} {
         channel track; a pad (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted\
         series node (a 3-stack middle gate) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad; a\
         column with a device in one row only leaves a gap in the other." [dict get $a pads_um]]
-    lappend out [format "- %.3f um: the SUM pin. SUM's row-to-row Metal2 strap is the pin, so its contact is moved\
-        onto the 0.48 um Metal2 grid by widening the diffusion break." [dict get $a snap_um]]
+    lappend out [format "- %.3f um: pins on the grid. Where a pin is a contact's own Metal2 strap or riser, the\
+        generator widens the junction left of that contact until the contact sits on the 0.48 um Metal2 grid." \
+        [dict get $a snap_um]]
     lappend out [format "- %.3f um: rounding to whole CoreSites (the last diffusion end is stretched to the edge\
         margin so the implant merges with the neighbour's)." [dict get $a round_um]]
     lappend out "- 0 um: Metal2 pins, the carry track and the taps. A and B sit over the channel, the carry\

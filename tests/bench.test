@@ -1,4 +1,5 @@
-# bench.test -- the full-adder ngspice bench on the pre-layout mirror28 netlist.
+# bench.test -- the full-adder ngspice bench on the pre-layout netlists of mirror28, serf10,
+# gdi10 and the clocked domino27 (sized with the defaults of their sizes.tcl).
 #
 # Sanity bound for every delay: 20 ps < d < 2000 ps (an adder of 0.13 um devices into 10 fF
 # cannot be faster than a few inverter delays nor slower than the 2 ns vector period).
@@ -129,5 +130,197 @@ test bench-4.3 {unknown corner and bad option values are refused} -body {
     list [catch {mezadd::bench::run $sized $cell -corner ff} m1] $m1 \
          [catch {mezadd::bench::run $sized $cell -load_fF abc} m2] $m2
 } -result {1 {unknown corner "ff": known tt ss} 1 {bench option -load_fF must be a positive number, got "abc"}}
+
+# ================= the other topologies, pre-layout, default sizes; all runs in one parallel set
+proc def_sized {c} {
+    lindex [mezadd::netlist::sized $c [dict get [mezadd::netlist::read_sizes $c] default]] 0
+}
+proc copy_to {src name} {
+    set f [file join $::tmp $name]; file copy -force $src $f; return $f
+}
+# copies, so that re-sizing one cell for another vector cannot change a netlist under a run
+set net(serf10) [copy_to [def_sized serf10] serf10_default.spice]
+set net(gdi10) [copy_to [def_sized gdi10] gdi10_default.spice]
+set net(domino27) [copy_to [def_sized domino27] domino27_default.spice]
+# diagnostic vector: the defaults with the keeper group wk at the kit minimum (0.15 um)
+set wkmin {0.42 0.42 0.30 0.15 0.30 0.42 0.42 0.84}
+set net(domino27_wkmin) [copy_to [lindex [mezadd::netlist::sized domino27 $wkmin] 0] domino27_wkmin.spice]
+
+# planted faults in copies of the default domino27 netlist
+set t [slurp $net(domino27)]
+set tk $t
+if {[regsub -line {^(XMN12 xs )K } $tk {\1k_cut } tk] != 1} { error "K cut not planted" }
+set net(fault_kcut) [file join $tmp domino27_kcut.spice]; spit $net(fault_kcut) $tk
+set tp $t
+if {[regsub -line {^(XMP5 )xc (CLK VDD VDD )} $tp {\1xc_cut \2} tp] != 1} { error "MP5 cut not planted" }
+set net(fault_mp5) [file join $tmp domino27_mp5.spice]; spit $net(fault_mp5) $tp
+
+set runs {}; set keys {}
+foreach {key cell} {serf10 serf10 gdi10 gdi10 domino27 domino27 domino27_wkmin domino27} {
+    foreach c {tt ss} { lappend runs [list $net($key) $cell -corner $c -tag $key]; lappend keys $key/$c }
+}
+foreach key {fault_kcut fault_mp5} {
+    lappend runs [list $net($key) domino27 -corner tt -tag $key]; lappend keys $key/tt
+}
+set t0 [clock milliseconds]
+foreach k $keys r [mezadd::bench::run_set $runs] { set R($k) $r }
+puts "[llength $runs] runs in parallel: [expr {([clock milliseconds]-$t0)/1000.0}] s"
+foreach k $keys {
+    set r $R($k)
+    set line [format "%-18s rows_ok %s failing {%s} d_sum %s d_cout %s d_worst %s ps P %s uW e_cycle %s fJ e_in %s fJ swing %s (hi %s lo %s) verdict {%s} %s s" \
+        $k [dict get $r rows_ok] [dict get $r failing_rows] [dict get $r d_sum_ps] [dict get $r d_cout_ps] \
+        [dict get $r d_worst_ps] [dict get $r p_avg_uW] [dict get $r e_cycle_fJ] [dict get $r e_in_fJ] \
+        [dict get $r swing] [dict get $r swing_hi] [dict get $r swing_lo] [dict get $r swing_verdict] [dict get $r runtime_s]]
+    if {[dict get $r clocked]} {
+        append line [format "\n%-18s   eval_ok %s {%s} precharge_ok %s {%s} d_clk_sum %s d_clk_cout %s d_pre_sum %s d_pre_cout %s d_in_sum %s d_in_cout %s ps e_vdd %s e_clk %s (q_clk %s fC, ideal source net %s) fJ" \
+            "" [dict get $r eval_ok] [dict get $r eval_failing_rows] [dict get $r precharge_ok] [dict get $r precharge_failing_rows] \
+            [dict get $r d_clk_sum_ps] [dict get $r d_clk_cout_ps] [dict get $r d_pre_sum_ps] [dict get $r d_pre_cout_ps] \
+            [dict get $r d_in_sum_ps] [dict get $r d_in_cout_ps] [dict get $r e_vdd_fJ] [dict get $r e_clk_fJ] \
+            [dict get $r q_clk_fC] [dict get $r e_clk_src_fJ]]
+    }
+    puts $line
+}
+
+# ---- serf10 and gdi10: logic at 0.8/0.2 VDD and the swing verdict, as measured.
+# Both lose a threshold on passed levels (bulks on the rails): logically wrong at 0.8/0.2 VDD on
+# these rows and REJECTED on swing. The rows are asserted, so a change of either shows.
+set expect_fail(serf10) {{0 0 1} {0 1 0} {1 0 0} {1 1 0} {1 1 1}}
+set expect_fail(gdi10) {{0 0 0} {0 0 1} {0 1 1} {1 0 1} {1 1 0}}
+foreach cell {serf10 gdi10} {
+    foreach c {tt ss} {
+        test bench-5.1-$cell-$c "pre-layout $cell $c: rows_ok false on the weak rows" -body {
+            set r $R($cell/$c)
+            list [dict get $r rows_ok] [lsort -command mezadd::bench::RowCmp [dict get $r failing_rows]] [llength [dict get $r samples]]
+        } -result [list 0 $expect_fail($cell) 25]
+
+        test bench-5.2-$cell-$c "pre-layout $cell $c: swing verdict REJECTED, failing rows listed" -body {
+            set r $R($cell/$c)
+            lassign [mezadd::bench::swing_verdict $r] v sw rows
+            list $v [expr {$sw < 0.9}] $rows [expr {$sw == [dict get $r swing]}] [dict get $r swing_verdict]
+        } -result [list REJECTED 1 $expect_fail($cell) 1 [list REJECTED [dict get $R($cell/$c) swing] $expect_fail($cell)]]
+
+        test bench-5.3-$cell-$c "pre-layout $cell $c: every listed row has a weak level in row_levels" -body {
+            set r $R($cell/$c); set vdd [dict get $r vdd]; set out {}
+            foreach row [lindex [dict get $r swing_verdict] 2] {
+                set weak 0
+                foreach o {sum cout} {
+                    lassign [dict get $r row_levels $row $o] e v
+                    if {($e && $v < 0.9*$vdd) || (!$e && $v > 0.1*$vdd)} { incr weak }
+                }
+                lappend out [expr {$weak > 0}]
+            }
+            lsort -unique $out
+        } -result 1
+    }
+}
+
+# ---- domino27, default sizes (the CIRCUITS.md defaults)
+test bench-6.1 {domino27 is run clocked; clock timing stated in the result} -body {
+    set r $R(domino27/tt)
+    lmap k {clocked clk_period_ns clk_duty clk_fall_ps clk_rise_ps t_in_ps t_pre_sample_ps t_eval_sample_ps ports} {dict get $r $k}
+} -result {1 2 0.500 0 1000 200 900 1900 {A B CIN CLK SUM COUT VDD VSS}}
+
+test bench-6.2 {static cells carry no clock keys} -body {
+    list [dict get $res tt clocked] [dict exists $res tt precharge_ok] [dict exists $R(serf10/tt) e_clk_fJ]
+} -result {0 0 0}
+
+test bench-6.3-tt {domino27 default tt: precharge right, evaluate wrong where K is the weak high (B = CIN = 1)} -body {
+    set r $R(domino27/tt)
+    list [dict get $r rows_ok] [dict get $r precharge_ok] [dict get $r precharge_failing_rows] \
+         [dict get $r eval_ok] [dict get $r eval_failing_rows] [dict get $r failing_rows]
+} -result {0 1 {} 0 {{0 1 1} {1 1 1}} {{0 1 1} {1 1 1}}}
+
+test bench-6.3-ss {domino27 default ss: precharge right, every row that must evaluate to 1 fails (keeper wins)} -body {
+    set r $R(domino27/ss)
+    list [dict get $r rows_ok] [dict get $r precharge_ok] [dict get $r eval_ok] \
+         [lsort -command mezadd::bench::RowCmp [dict get $r eval_failing_rows]] [dict get $r d_clk_sum_ps] [dict get $r d_clk_cout_ps]
+} -result {0 1 0 {{0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} 0.0 0.0}
+
+test bench-6.4 {domino27 default tt: delays on the rows that evaluate right are physical} -body {
+    set r $R(domino27/tt)
+    set T [expr {([dict get $r clk_rise_ps] - [dict get $r t_in_ps])}]
+    list {*}[lmap k {d_clk_sum_ps d_clk_cout_ps d_pre_sum_ps d_pre_cout_ps} {inbound [dict get $r $k]}] \
+        [expr {[dict get $r d_sum_ps] == [dict get $r d_clk_sum_ps] && [dict get $r d_cout_ps] == [dict get $r d_clk_cout_ps]}] \
+        [expr {[dict get $r d_in_sum_ps] >= $T && [dict get $r d_in_sum_ps] <= $T + [dict get $r d_clk_sum_ps] + 0.2}] \
+        [expr {[dict get $r d_in_cout_ps] >= $T && [dict get $r d_in_cout_ps] <= $T + [dict get $r d_clk_cout_ps] + 0.2}]
+} -result {1 1 1 1 1 1 1}
+
+test bench-6.5 {domino27 energy: CLK charge counted, in the total, p_avg = e_cycle / T} -body {
+    set r $R(domino27/tt)
+    set ec [dict get $r e_clk_fJ]
+    list [expr {$ec > 0.5 && $ec < 20}] \
+         [expr {abs([dict get $r e_clk_fJ] - [dict get $r vdd]*[dict get $r q_clk_fC]) < 0.01}] \
+         [expr {abs([dict get $r e_cycle_fJ] - [dict get $r e_vdd_fJ] - $ec) < 0.01}] \
+         [expr {abs([dict get $r p_avg_uW] - [dict get $r e_cycle_fJ]/2.0) < 0.01}] \
+         [expr {abs([dict get $r p_clk_uW] - $ec/2.0) < 0.01}] \
+         [expr {[dict get $r e_vdd_fJ] > 1 && [dict get $r e_vdd_fJ] < 500}]
+} -result {1 1 1 1 1 1}
+
+test bench-6.6 {domino27 default: swing verdict REJECTED on the rows that fail to evaluate} -body {
+    list [dict get $R(domino27/tt) swing_verdict] [lindex [dict get $R(domino27/ss) swing_verdict] 0]
+} -result [list [list REJECTED [dict get $R(domino27/tt) swing] {{0 1 1} {1 1 1}}] REJECTED]
+
+# ---- domino27 with the keeper at the kit minimum: a diagnostic, not the spec vector. Shows that
+# the ss failure of the default is keeper contention and the B = CIN = 1 failure is the weak K.
+foreach c {tt ss} {
+    test bench-7.1-$c "domino27 wk=0.15 $c: precharge right, only the weak-K rows fail" -body {
+        set r $R(domino27_wkmin/$c)
+        list [dict get $r rows_ok] [dict get $r precharge_ok] [dict get $r eval_failing_rows] \
+            {*}[lmap k {d_clk_sum_ps d_clk_cout_ps d_pre_sum_ps d_pre_cout_ps} {inbound [dict get $r $k]}]
+    } -result {0 1 {{0 1 1} {1 1 1}} 1 1 1 1}
+}
+test bench-7.2 {domino27 wk=0.15: ss slower than tt (same run), CLK->SUM and CLK->COUT} -body {
+    set t $R(domino27_wkmin/tt); set s $R(domino27_wkmin/ss)
+    lmap k {d_clk_sum_ps d_clk_cout_ps} { expr {[dict get $s $k] / [dict get $t $k] > 1.1} }
+} -result {1 1}
+
+# ---- planted faults in domino27 (default sizes, tt, full pattern); the baseline is bench-6.3-tt
+test bench-8.1 {fault: MN12's gate K cut (k_cut floats) -> rows_ok false, SUM of a baseline-good row lost} -body {
+    set r $R(fault_kcut/tt)
+    set new [lmap row [dict get $r eval_failing_rows] {
+        if {$row in [dict get $R(domino27/tt) failing_rows]} continue; set row }]
+    puts "fault K cut: rows_ok [dict get $r rows_ok] eval_ok [dict get $r eval_ok] precharge_ok [dict get $r precharge_ok] new failing rows {$new}"
+    list [dict get $r rows_ok] [dict get $r eval_ok] [dict get $r precharge_ok] $new \
+        [lsort -unique [lmap row $new {lindex [mezadd::bench::expect $row] 0}]]
+} -result {0 0 1 {{1 0 0}} 1}
+
+test bench-8.2 {fault: precharge PMOS MP5's drain cut (xc not precharged) -> precharge_ok false} -body {
+    set r $R(fault_mp5/tt)
+    puts "fault MP5 cut: rows_ok [dict get $r rows_ok] eval_ok [dict get $r eval_ok] precharge_ok [dict get $r precharge_ok]\
+        precharge failing {[dict get $r precharge_failing_rows]} eval failing {[dict get $r eval_failing_rows]}"
+    list [dict get $r rows_ok] [dict get $r precharge_ok] [expr {[llength [dict get $r precharge_failing_rows]] > 0}]
+} -result {0 0 1}
+
+# ---- the swing verdict: one number, judged on damaged levels
+proc fake {levels {pre {}}} {
+    set r [dict create vdd 1.2 swing 0.5 row_levels {}]
+    foreach row {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} {
+        lassign [mezadd::bench::expect $row] es ec
+        dict set r row_levels $row [dict create sum [list $es [expr {$es ? 1.2 : 0.0}]] cout [list $ec [expr {$ec ? 1.2 : 0.0}]]]
+    }
+    foreach {row out v} $levels { dict set r row_levels $row $out [list [lindex [dict get $r row_levels $row $out] 0] $v] }
+    if {[llength $pre]} {
+        foreach row [dict keys [dict get $r row_levels]] { dict set r precharge_levels $row {sum 0.0 cout 0.0} }
+        foreach {row out v} $pre { dict set r precharge_levels $row $out $v }
+    }
+    return $r
+}
+test bench-9.1 {swing verdict: full levels ok; a high just below swing_min x VDD or a low just above (1 - swing_min) x VDD is REJECTED} -body {
+    set m $mezadd::bench::swing_min
+    list [mezadd::bench::swing_verdict [fake {}]] \
+         [mezadd::bench::swing_verdict [fake [list {1 1 1} sum [expr {$m*1.2 + 0.001}]]]] \
+         [mezadd::bench::swing_verdict [fake [list {1 1 1} sum [expr {$m*1.2 - 0.001}]]]] \
+         [mezadd::bench::swing_verdict [fake [list {0 1 0} cout [expr {(1-$m)*1.2 + 0.001}] {0 0 1} sum 0.6]]]
+} -result {{ok 0.5 {}} {ok 0.5 {}} {REJECTED 0.5 {{1 1 1}}} {REJECTED 0.5 {{0 0 1} {0 1 0}}}}
+
+test bench-9.2 {swing verdict: a weak precharge low is REJECTED; missing rows are an error} -body {
+    list [mezadd::bench::swing_verdict [fake {} {{1 0 1} cout 0.3}]] \
+         [catch {mezadd::bench::swing_verdict [dict create vdd 1.2 swing 1 row_levels {{0 0 0} {sum {0 0} cout {0 0}}}]} m] $m
+} -result {{REJECTED 0.5 {{1 0 1}}} 1 {swing verdict needs all 8 rows, the result has 1: {0 0 0}}}
+
+test bench-9.3 {mirror28 passes the swing verdict at both corners} -body {
+    list [lindex [dict get $res tt swing_verdict] 0] [lindex [dict get $res ss swing_verdict] 0] \
+         [lindex [dict get $res tt swing_verdict] 2] [dict get $res tt swing_min]
+} -result {ok ok {} 0.9}
 
 cleanupTests

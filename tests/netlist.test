@@ -129,4 +129,144 @@ test netlist-3.3 {substitution does not confuse wn with wno} -body {
         {wn wp wno wpo} {0.3 0.6 0.9 1.2}
 } -result "X1 a b c d m w=0.3u l=1\nX2 a b c d m w=0.9u l=1\nX3 a b c d m w=0.9u l=1"
 
+# ---- the three other topologies of cells/CIRCUITS.md
+# Device table copied from cells/CIRCUITS.md: name gate net1 net2 size-group (the bulk is VSS for
+# every NMOS and VDD for every PMOS). Compared with each sim netlist card: model, gate, bulk, W group
+# and the source/drain pair (as a set: a MOS is symmetric; series order shows in the shared nets).
+set spec(domino27) {
+    {MP1 CIN VDD cb wpx} {MN1 CIN VSS cb wnx} {MN2 CIN B K wnx} {MN3 B CIN K wnx} {MP2 B cb K wpx}
+    {MP3 K VDD kb wpx} {MN4 K VSS kb wnx} {MP4 A VDD ab wpx} {MN5 A VSS ab wnx}
+    {MP5 CLK VDD xc wpc} {MP6 COUT VDD xc wk}
+    {MN6 K xc c1 wn} {MN7 CIN c1 fc wn} {MN8 kb xc c2 wn} {MN9 A c2 fc wn} {MN10 CLK fc VSS wf}
+    {MP7 xc VDD COUT wpo} {MN11 xc VSS COUT wno}
+    {MP8 CLK VDD xs wpc} {MP9 SUM VDD xs wk}
+    {MN12 K xs s1 wn} {MN13 A s1 fs wn} {MN14 kb xs s2 wn} {MN15 ab s2 fs wn} {MN16 CLK fs VSS wf}
+    {MP10 xs VDD SUM wpo} {MN17 xs VSS SUM wno}
+}
+set spec(serf10) {
+    {MP1 A VDD p1 wp} {MP2 B p1 X wp} {MN1 A B X wn} {MN2 B A X wn}
+    {MP3 X VDD p2 wp} {MP4 CIN p2 SUM wp} {MN3 X CIN SUM wn} {MN4 CIN X SUM wn}
+    {MN5 X A COUT wnc} {MP5 X CIN COUT wpc}
+}
+set spec(gdi10) {
+    {MP1 A B H wp} {MN1 A H n1 wn} {MP2 B A H wp} {MN2 B n1 VSS wn}
+    {MP3 H CIN SUM wp} {MN3 H SUM n2 wn} {MP4 CIN H SUM wp} {MN4 CIN n2 VSS wn}
+    {MN5 H CIN COUT wnc} {MP5 H A COUT wpc}
+}
+set ports(domino27) {A B CIN CLK SUM COUT VDD VSS}
+set ports(serf10) {A B CIN SUM COUT VDD VSS}
+set ports(gdi10) {A B CIN SUM COUT VDD VSS}
+set groups(domino27) {wn wf wpc wk wnx wpx wno wpo}
+set groups(serf10) {wn wp wnc wpc}
+set groups(gdi10) {wn wp wnc wpc}
+set defaults(domino27) {0.42 0.42 0.30 0.30 0.30 0.42 0.42 0.84}
+set defaults(serf10) {0.42 0.84 0.42 0.84}
+set defaults(gdi10) {0.42 0.84 0.42 0.84}
+
+# "name model gate bulk W-group {sorted D S}" of each card, sorted by name
+proc card_keys {file cell} {
+    set out {}
+    foreach l [cards $file $cell] {
+        lassign $l name d g s b model
+        regexp {w=\{([^\}]+)\}} $l -> w
+        lappend out [list [string range $name 1 end] $model $g $b $w [lsort [list $d $s]]]
+    }
+    return [lsort -index 0 $out]
+}
+proc spec_keys {spec} {
+    lsort -index 0 [lmap d $spec {
+        lassign $d name g n1 n2 w
+        set p [string match MP* $name]
+        list $name [expr {$p ? "sg13_lv_pmos" : "sg13_lv_nmos"}] $g [expr {$p ? "VDD" : "VSS"}] $w [lsort [list $n1 $n2]]
+    }]
+}
+
+foreach c {domino27 serf10 gdi10} {
+    set n [llength $spec($c)]
+    lassign [mezadd::netlist::xschem $c] csim clvs
+
+    test netlist-4.1-$c "$c: schematic has $n transistor symbols, device_counts agrees" -body {
+        list [mezadd::netlist::sch_device_count [mezadd::netlist::sch_path $c]] \
+             [dict get $mezadd::netlist::device_counts $c]
+    } -result [list $n $n]
+
+    test netlist-4.2-$c "$c: sim netlist has .subckt $c $ports($c) and $n X-cards" -body {
+        set k [cards $csim $c]
+        list [regexp -line "^\\.subckt $c [join $ports($c) { }]\$" [slurp $csim]] [llength $k] \
+            [llength [lsearch -all -regexp $k {^X\S+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos .*l=0.13u ng=1 m=1$}]]
+    } -result [list 1 $n $n]
+
+    test netlist-4.3-$c "$c: lvs netlist has $n M-cards" -body {
+        set k [cards $clvs $c]
+        list [regexp -line "^\\.subckt $c " [slurp $clvs]] [llength $k] \
+            [llength [lsearch -all -regexp $k {^M\S+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos }]]
+    } -result [list 1 $n $n]
+
+    test netlist-4.4-$c "$c: every device as in CIRCUITS.md (model, gate, bulk, W group, S/D nets)" -body {
+        set got [card_keys $csim $c]; set want [spec_keys $spec($c)]
+        set diff {}
+        foreach g $got w $want { if {$g ne $w} { lappend diff "got {$g} want {$w}" } }
+        set diff
+    } -result {}
+
+    test netlist-4.5-$c "$c: sizes.tcl groups and defaults" -body {
+        mezadd::netlist::read_sizes $c
+    } -result [list groups $groups($c) default $defaults($c)]
+
+    test netlist-4.6-$c "$c: bad size vectors are refused by group name" -body {
+        set g $groups($c); set v $defaults($c)
+        set short [lrange $v 0 end-1]
+        list [catch {mezadd::netlist::check_vector $c $short} m1] $m1 \
+             [catch {mezadd::netlist::check_vector $c [lreplace $v end end 0.1]} m2] $m2 \
+             [catch {mezadd::netlist::check_vector $c [lreplace $v 1 1 x]} m3] $m3 \
+             [catch {mezadd::netlist::sized $c [lreplace $v 0 0 6]} m4] $m4
+    } -result [list 1 "size vector for $c has [expr {[llength $defaults($c)]-1}] values \"[lrange $defaults($c) 0 end-1]\": expected [llength $groups($c)] for groups $groups($c)" \
+                    1 "size vector for $c: group [lindex $groups($c) end] value \"0.1\" is below the kit minimum W 0.15 um" \
+                    1 "size vector for $c: group [lindex $groups($c) 1] value \"x\" is not a number" \
+                    1 "size vector for $c: group [lindex $groups($c) 0] value \"6\" is above the maximum 5.0 um"]
+
+    test netlist-4.7-$c "$c: sized netlists resolve every group to its own number" -body {
+        # distinct values per group so a swapped group shows
+        set v {}
+        for {set i 0} {$i < [llength $groups($c)]} {incr i} { lappend v [format %.2f [expr {0.25 + 0.05*$i}]] }
+        lassign [mezadd::netlist::sized $c $v] ssim slvs
+        set bad {}
+        foreach f [list $ssim $slvs] {
+            foreach d $spec($c) {
+                set w [lindex $v [lsearch -exact $groups($c) [lindex $d 4]]]
+                set l [lsearch -inline -regexp [cards $f $c] "^\[XM\][lindex $d 0] "]
+                if {![string match "* w=${w}u l=0.13u *" $l]} { lappend bad "$f: $l (want w=${w}u)" }
+            }
+        }
+        set bad
+    } -result {}
+}
+
+test netlist-4.8 {the schematic notes the CIRCUITS.md caveats} -body {
+    set g [slurp [mezadd::netlist::sch_path gdi10]]; set s [slurp [mezadd::netlist::sch_path serf10]]
+    list [regexp {T \{[^\}]*Bulks on the rails} $g] [regexp {T \{[^\}]*body effect} $g] \
+         [regexp {T \{[^\}]*ties each bulk to its P/N input} $g] \
+         [regexp {T \{No device touches VSS except through its bulk} $s]
+} -result {1 1 1 1}
+
+test netlist-4.9 {serf10 has no source/drain on VSS, gdi10 none on VDD (as CIRCUITS.md draws them)} -body {
+    set s [lmap l [cards [lindex [mezadd::netlist::xschem serf10] 0] serf10] {lsort [list [lindex $l 1] [lindex $l 3]]}]
+    set g [lmap l [cards [lindex [mezadd::netlist::xschem gdi10] 0] gdi10] {lsort [list [lindex $l 1] [lindex $l 3]]}]
+    list [llength [lsearch -all $s *VSS*]] [llength [lsearch -all $g *VDD*]] [llength [lsearch -all $g *VSS*]]
+} -result {0 0 2}
+
+test netlist-4.10 {a schematic with a device missing is refused against device_counts} -body {
+    # damaged copy: drop MN17 (the SUM pull-down) from domino27.sch
+    set t [slurp [mezadd::netlist::sch_path domino27]]
+    set n [regsub {C \{sg13g2_pr/sg13_lv_nmos.sym\} [-0-9]+ [-0-9]+ 0 0 \{name=MN17\n[^\}]*\}\n} $t {} t]
+    if {$n != 1} { error "fault not planted" }
+    set f [file join $tmp domino27_missing.sch]
+    spit $f $t
+    mezadd::netlist::expected_devices domino27 $f
+} -returnCodes error -match glob -result "schematic */domino27_missing.sch has 26 transistor symbols, expected 27 for domino27"
+
+test netlist-4.11 {a cell not in device_counts is checked against its symbol count} -body {
+    mezadd::netlist::expected_devices nosuchcell [mezadd::netlist::sch_path serf10]
+} -result 10
+
 cleanupTests

@@ -1,0 +1,16 @@
+# domino27 -- size groups of the 27-transistor domino full adder.
+#
+# A size vector is a list of widths in um, one per group, in this order.
+# Each group name appears in domino27.sch as the device parameter W={name};
+# the sizing step substitutes the numbers. L is fixed at 0.13 um.
+#
+#   wn   NMOS evaluate devices of both domino stages (MN6..MN9, MN12..MN15)
+#   wf   NMOS clocked footers (MN10 COUT stage, MN16 SUM stage)
+#   wpc  PMOS clocked precharge devices (MP5 xc, MP8 xs)
+#   wk   PMOS keepers (MP6 xc, MP9 xs)
+#   wnx  NMOS of the front end: cb inverter, pass XNOR, kb and ab inverters (MN1..MN5)
+#   wpx  PMOS of the front end (MP1..MP4)
+#   wno  NMOS of the two output inverters (MN11 COUT, MN17 SUM)
+#   wpo  PMOS of the two output inverters (MP7 COUT, MP10 SUM)
+set groups  {wn   wf   wpc  wk   wnx  wpx  wno  wpo}
+set default {0.42 0.42 0.30 0.30 0.30 0.42 0.42 0.84}
