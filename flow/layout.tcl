@@ -8,7 +8,8 @@
 #            put net COUT on the device's left); "|" breaks the diffusion
 #   tracks   gate net -> channel track (t1..t4); each net's poly contacts sit on its track
 #   routes   extra wiring in template coordinates (see [route] below)
-#   pins     {name x y0 y1 class}: Metal2 pin stubs on the 0.48 um grid
+#   pins     {name x y0 y1 class}: Metal2 pin stubs on the 0.48 um grid, or
+#            {name m3 x0 x1 y class}: a horizontal Metal3 pin (x may be W, the slice width)
 #   snap     junctions whose contact must land on the Metal2 grid (added space at a break)
 #   even / odd  routes that differ between the two carry variants (see README)
 # Coordinates in routes: x refs c<k> (gate centre of column k), l<k>/r<k> (contact left /
@@ -148,6 +149,10 @@ proc mezadd::layout::X {ref} {
     if {[regexp {^g([0-9]+)$} $ref -> k]} {
         return [expr {[mezadd::template::grid_x $k] + $off}]
     }
+    if {$ref eq "W"} {
+        if {![dict exists $S width]} { error "placement: the slice width W is known only for pins" }
+        return [expr {[dict get $S width] + $off}]
+    }
     if {![dict exists $S xref $ref]} { error "placement: unknown x reference '$ref'" }
     set v [dict get $S xref $ref]
     if {$v eq "ambiguous"} { error "placement: '$ref' differs between the rows: say p$ref or n$ref" }
@@ -190,21 +195,40 @@ proc mezadd::layout::place_columns {devs place} {
         if {$c eq "|"} { lappend breaks [llength $cols]; continue }
         if {[llength $c] != 2} { error "placement: column '$c' is not {Pdevice Ndevice}" }
         lassign $c pd nd
+        set ty [dict create]
         foreach v {pd nd} {
+            if {[regexp {^([^@]+)@(t[1-4])$} [set $v] -> dn t]} { dict set ty $v $t; set $v $dn }
             if {[regexp {^([^/]+)/(.+)$} [set $v] -> dn net]} { dict set hints $dn $net; set $v $dn }
         }
-        set gate ""
-        foreach d [list $pd $nd] {
+        # one pad when both rows share the gate, else one pad per device (a split column:
+        # the P gate's pad must sit at least two tracks above the N gate's)
+        set pads {}
+        foreach d [list $pd $nd] v {pd nd} row {p n} {
             if {$d eq "-"} { continue }
             if {![dict exists $devs $d]} { error "placement: device $d is not in the netlist" }
             dict incr used $d
             set g [dict get $devs $d g]
-            if {$gate ne "" && $g ne $gate} { error "placement: column $pd/$nd has gates $gate and $g" }
-            set gate $g
+            if {[dict exists $ty $v]} {
+                set t [dict get $ty $v]
+            } elseif {[dict exists $tracks $g]} {
+                set t [dict get $tracks $g]
+            } else { error "placement: gate net $g has no channel track" }
+            if {[llength $pads] && [lindex $pads 0 0] eq $g && [lindex $pads 0 1] eq $t} {
+                lset pads 0 2 pn
+            } else {
+                lappend pads [list $g $t $row]
+            }
         }
-        if {$gate eq ""} { error "placement: empty column" }
-        if {![dict exists $tracks $gate]} { error "placement: gate net $gate has no channel track" }
-        lappend cols [dict create P $pd N $nd gate $gate ty [mezadd::template::y [dict get $tracks $gate]]]
+        if {![llength $pads]} { error "placement: empty column" }
+        if {[llength $pads] == 2} {
+            set yp [mezadd::template::y [lindex $pads 0 1]]; set yn [mezadd::template::y [lindex $pads 1 1]]
+            set gap [expr {[$R Cnt.a] + 2 * [$R Cnt.d] + [$R Gat.b]}]
+            if {$yp - $yn < $gap - 1e-9} {
+                error "placement: split column $pd/$nd needs its P pad ([lindex $pads 0 1]) at least $gap um above its N pad ([lindex $pads 1 1])"
+            }
+        }
+        set pads [lmap pd_ $pads {list [lindex $pd_ 0] [mezadd::template::y [lindex $pd_ 1]] [lindex $pd_ 2]}]
+        lappend cols [dict create P $pd N $nd pads $pads gate [lindex $pads 0 0] ty [lindex $pads 0 1]]
     }
     dict for {d dv} $devs {
         if {![dict exists $used $d]} { error "placement: device $d of the netlist is not placed" }
@@ -259,7 +283,7 @@ proc mezadd::layout::place_columns {devs place} {
         foreach o $opts {
             if {$k == 0} { lappend row 0.0; lappend arg 0; continue }
             set prev [lindex $cols $k-1]
-            set close [expr {abs([dict get $prev ty] - [dict get $col ty]) < $pad + $gb}]
+            set close [PadsClose $prev $col]
             set best ""; set bi 0; set j 0
             foreach po $opts pc [lindex $cost $k-1] {
                 set c [expr {$pc + [JunctionSpace [lindex $need $k] [lindex $po 1] [lindex $o 0] $close]}]
@@ -287,7 +311,7 @@ proc mezadd::layout::place_columns {devs place} {
             set x [expr {$edge + max($endd, [dict get $col ol] + $gb / 2.0)}]
         } else {
             set prev [lindex $cols $k-1]
-            set close [expr {abs([dict get $prev ty] - [dict get $col ty]) < $pad + $gb}]
+            set close [PadsClose $prev $col]
             set x [expr {[lindex $xs end] + $L + [JunctionSpace [lindex $need $k] [dict get $prev or] [dict get $col ol] $close]}]
         }
         dict for {row ents} $rows {
@@ -338,6 +362,18 @@ proc mezadd::layout::place_columns {devs place} {
     }
     dict set S cols $cols
     set_xrefs $cols $xs
+}
+
+# Do any poly pads of two neighbouring columns come within Gat.b of each other in y?
+proc mezadd::layout::PadsClose {a b} {
+    set R mezadd::rule::get
+    set lim [expr {[$R Cnt.a] + 2 * [$R Cnt.d] + [$R Gat.b]}]
+    foreach pa [dict get $a pads] {
+        foreach pb [dict get $b pads] {
+            if {abs([lindex $pa 1] - [lindex $pb 1]) < $lim - 1e-9} { return 1 }
+        }
+    }
+    return 0
 }
 
 # True when no row shares diffusion across the boundary before column k.
@@ -487,9 +523,12 @@ proc mezadd::layout::draw_rows {} {
     set ph [expr {([$R Cnt.a] + 2 * [$R Cnt.d]) / 2.0}]
     foreach col $cols {
         set x [dict get $col x]
-        set y0 [expr {[dict get $col N] ne "-" ? $nb - $gc : [dict get $col ty] - $ph}]
-        set y1 [expr {[dict get $col P] ne "-" ? $pt + $gc : [dict get $col ty] + $ph}]
-        rect poly $x $y0 [expr {$x + $L}] $y1
+        foreach pad [dict get $col pads] {
+            lassign $pad net y rows
+            set y0 [expr {[string match *n* $rows] ? $nb - $gc : $y - $ph}]
+            set y1 [expr {[string match *p* $rows] ? $pt + $gc : $y + $ph}]
+            rect poly $x $y0 [expr {$x + $L}] $y1
+        }
     }
     dict set S xmax $xmax
 }
@@ -536,25 +575,27 @@ proc mezadd::layout::draw_tracks {} {
         set px0 [expr {$x - [dict get $col ol]}]
         set px1 [expr {$x + $L + [dict get $col or]}]
         set pcx [expr {($px0 + $px1) / 2.0}]
-        set y [dict get $col ty]
-        rect poly $px0 [expr {$y - $pad / 2.0}] $px1 [expr {$y + $pad / 2.0}]
-        square pc $pcx $y $cs
-        AddPoint [dict get $col gate] $pcx
+        foreach p [dict get $col pads] {
+            lassign $p net y
+            rect poly $px0 [expr {$y - $pad / 2.0}] $px1 [expr {$y + $pad / 2.0}]
+            square pc $pcx $y $cs
+            AddPoint $net $pcx $y
+        }
     }
     set hw [expr {[$R M1.a] / 2.0}]
     set spans {}
-    dict for {net xs} [dict get $S points] {
-        set t [dict get $S tracks $net]
-        set y [mezadd::template::y $t]
+    dict for {key xs} [dict get $S points] {
+        lassign $key net y
+        set t $y
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - $hx}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + $hx}]
         foreach o [dict keys [dict filter $spans script {k v} {expr {[lindex $v 0] eq $t}}]] {
             lassign [dict get $spans $o] ot ox0 ox1
             if {$x0 < $ox1 + [$R M1.b] && $ox0 < $x1 + [$R M1.b]} {
-                error "placement: nets $o and $net overlap on track $t"
+                error "placement: nets [lindex $o 0] and $net overlap on the track at y=$t"
             }
         }
-        dict set spans $net [list $t $x0 $x1]
+        dict set spans $key [list $t $x0 $x1]
         rect metal1 $x0 [expr {$y - $hw}] $x1 [expr {$y + $hw}]
     }
 }
@@ -577,6 +618,20 @@ proc mezadd::layout::via {net x y ontrack {m2dir v}} {
     }
 }
 
+# Via2 with its Metal2 and Metal3 landings (m2dir/m3dir: v or h = the long side).
+proc mezadd::layout::via2 {net x y {m2dir v} {m3dir h}} {
+    set v 0.20
+    square via2 $x $y $v
+    set a [expr {$v / 2.0}]; set b [expr {$v / 2.0 + 0.045}]
+    foreach layer {metal2 metal3} dir [list $m2dir $m3dir] {
+        if {$dir eq "h"} {
+            rect $layer [expr {$x - $b}] [expr {$y - $a}] [expr {$x + $b}] [expr {$y + $a}]
+        } else {
+            rect $layer [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+        }
+    }
+}
+
 # A straight wire of the given layer and width from (x0,y0) to (x1,y1).
 proc mezadd::layout::wire {layer w x0 y0 x1 y1} {
     set h [expr {$w / 2.0}]
@@ -586,10 +641,10 @@ proc mezadd::layout::wire {layer w x0 y0 x1 y1} {
 }
 
 # Remember an x where a net's track wire must reach (a poly contact or a via).
-proc mezadd::layout::AddPoint {net x} {
+proc mezadd::layout::AddPoint {net x y} {
     variable S
     set pts [dict get $S points]
-    dict lappend pts $net $x
+    dict lappend pts [list $net [snap $y]] $x
     dict set S points $pts
 }
 
@@ -621,12 +676,19 @@ proc mezadd::layout::route {item} {
             set x [X $xr]
             CheckContact $net $x $yr
             via $net $x [Y $yr $x] [IsTrack $yr] $m2dir
-            if {[IsTrack $yr]} { AddPoint $net $x }
+            if {[IsTrack $yr]} { AddPoint $net $x [Y $yr] }
         }
-        m1 - m2 {
+        via2 {
+            lassign $args xr yr m2dir m3dir
+            if {$m2dir eq ""} { set m2dir v }
+            if {$m3dir eq ""} { set m3dir h }
+            set x [X $xr]
+            via2 $net $x [Y $yr $x] $m2dir $m3dir
+        }
+        m1 - m2 - m3 {
             lassign $args xa ya xb yb
             set x0 [X $xa]; set x1 [X $xb]
-            set layer [expr {$kind eq "m1" ? "metal1" : "metal2"}]
+            set layer [dict get {m1 metal1 m2 metal2 m3 metal3} $kind]
             set w [expr {$kind eq "m1" ? [$R M1.a] : [$R M2.a]}]
             wire $layer $w $x0 [Y $ya $x0] $x1 [Y $yb $x1]
         }
@@ -675,6 +737,15 @@ proc mezadd::layout::draw_pins {pins} {
     variable S
     set R mezadd::rule::get
     foreach p $pins {
+        if {[lindex $p 1] eq "m3"} {
+            # {NAME m3 x0 x1 y class}: a horizontal Metal3 pin (the domino clock)
+            lassign $p name - xa xb yr class
+            set x0 [X $xa]; set x1 [X $xb]; set y [Y $yr]
+            set h [expr {[$R M2.a] / 2.0}]
+            rect metal3 $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+            dict lappend S pins [list $name $class metal3 [snap $x0] [snap [expr {$y - $h}]] [snap $x1] [snap [expr {$y + $h}]]]
+            continue
+        }
         lassign $p name xr ya yb class
         set x [X $xr]
         set y0 [Y $ya $x]; set y1 [Y $yb $x]
@@ -702,9 +773,10 @@ proc mezadd::layout::build {cell vector {variant even}} {
     place_columns $devs $place
     draw_rows
     foreach item [concat [dict get $place routes] [dict get $place $variant]] { route $item }
-    draw_pins [concat [dict get $place pins] [dict get $place ${variant}_pins]]
     draw_tracks
     lassign [mezadd::template::fit_width [expr {[dict get $S xmax] + [mezadd::template::get edge]}]] sites W
+    dict set S width $W
+    draw_pins [concat [dict get $place pins] [dict get $place ${variant}_pins]]
     # Both outer diffusion ends sit half a diffusion spacing from the slice edge, so the
     # implant the kit derives around them reaches past the edge and merges with any
     # neighbour's instead of leaving a gap below pSD.b.

@@ -142,10 +142,6 @@ proc copy_to {src name} {
 set net(serf10) [copy_to [def_sized serf10] serf10_default.spice]
 set net(gdi10) [copy_to [def_sized gdi10] gdi10_default.spice]
 set net(domino27) [copy_to [def_sized domino27] domino27_default.spice]
-# diagnostic vector: the defaults with the keeper group wk at the kit minimum (0.15 um)
-set wkmin {0.42 0.42 0.30 0.15 0.30 0.42 0.42 0.84}
-set net(domino27_wkmin) [copy_to [lindex [mezadd::netlist::sized domino27 $wkmin] 0] domino27_wkmin.spice]
-
 # planted faults in copies of the default domino27 netlist
 set t [slurp $net(domino27)]
 set tk $t
@@ -156,7 +152,7 @@ if {[regsub -line {^(XMP5 )xc (CLK VDD VDD )} $tp {\1xc_cut \2} tp] != 1} { erro
 set net(fault_mp5) [file join $tmp domino27_mp5.spice]; spit $net(fault_mp5) $tp
 
 set runs {}; set keys {}
-foreach {key cell} {serf10 serf10 gdi10 gdi10 domino27 domino27 domino27_wkmin domino27} {
+foreach {key cell} {serf10 serf10 gdi10 gdi10 domino27 domino27} {
     foreach c {tt ss} { lappend runs [list $net($key) $cell -corner $c -tag $key]; lappend keys $key/$c }
 }
 foreach key {fault_kcut fault_mp5} {
@@ -214,7 +210,7 @@ foreach cell {serf10 gdi10} {
     }
 }
 
-# ---- domino27, default sizes (the CIRCUITS.md defaults)
+# ---- domino27, default sizes (the CIRCUITS.md defaults: MP11 restores K, one footer MN10 for both stages)
 test bench-6.1 {domino27 is run clocked; clock timing stated in the result} -body {
     set r $R(domino27/tt)
     lmap k {clocked clk_period_ns clk_duty clk_fall_ps clk_rise_ps t_in_ps t_pre_sample_ps t_eval_sample_ps ports} {dict get $r $k}
@@ -224,26 +220,27 @@ test bench-6.2 {static cells carry no clock keys} -body {
     list [dict get $res tt clocked] [dict exists $res tt precharge_ok] [dict exists $R(serf10/tt) e_clk_fJ]
 } -result {0 0 0}
 
-test bench-6.3-tt {domino27 default tt: precharge right, evaluate wrong where K is the weak high (B = CIN = 1)} -body {
-    set r $R(domino27/tt)
-    list [dict get $r rows_ok] [dict get $r precharge_ok] [dict get $r precharge_failing_rows] \
-         [dict get $r eval_ok] [dict get $r eval_failing_rows] [dict get $r failing_rows]
-} -result {0 1 {} 0 {{0 1 1} {1 1 1}} {{0 1 1} {1 1 1}}}
+foreach c {tt ss} {
+    test bench-6.3-$c "domino27 default $c: all eight rows evaluate right, precharge right, every edge measured" -body {
+        set r $R(domino27/$c)
+        list [dict get $r rows_ok] [dict get $r eval_ok] [dict get $r eval_failing_rows] \
+             [dict get $r precharge_ok] [dict get $r precharge_failing_rows] [dict get $r failing_rows] \
+             [dict get $r missing_edges] [llength [dict get $r samples]] [llength [dict get $r pre_samples]]
+    } -result {1 1 {} 1 {} {} {} 25 25}
 
-test bench-6.3-ss {domino27 default ss: precharge right, every row that must evaluate to 1 fails (keeper wins)} -body {
-    set r $R(domino27/ss)
-    list [dict get $r rows_ok] [dict get $r precharge_ok] [dict get $r eval_ok] \
-         [lsort -command mezadd::bench::RowCmp [dict get $r eval_failing_rows]] [dict get $r d_clk_sum_ps] [dict get $r d_clk_cout_ps]
-} -result {0 1 0 {{0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} 0.0 0.0}
+    test bench-6.4-$c "domino27 default $c: CLK->SUM/COUT and precharge delays physical, keys consistent" -body {
+        set r $R(domino27/$c)
+        set T [expr {([dict get $r clk_rise_ps] - [dict get $r t_in_ps])}]
+        list {*}[lmap k {d_clk_sum_ps d_clk_cout_ps d_pre_sum_ps d_pre_cout_ps} {inbound [dict get $r $k]}] \
+            [expr {[dict get $r d_sum_ps] == [dict get $r d_clk_sum_ps] && [dict get $r d_cout_ps] == [dict get $r d_clk_cout_ps]}] \
+            [expr {[dict get $r d_in_sum_ps] >= $T && [dict get $r d_in_sum_ps] <= $T + [dict get $r d_clk_sum_ps] + 0.2}] \
+            [expr {[dict get $r d_in_cout_ps] >= $T && [dict get $r d_in_cout_ps] <= $T + [dict get $r d_clk_cout_ps] + 0.2}]
+    } -result {1 1 1 1 1 1 1}
 
-test bench-6.4 {domino27 default tt: delays on the rows that evaluate right are physical} -body {
-    set r $R(domino27/tt)
-    set T [expr {([dict get $r clk_rise_ps] - [dict get $r t_in_ps])}]
-    list {*}[lmap k {d_clk_sum_ps d_clk_cout_ps d_pre_sum_ps d_pre_cout_ps} {inbound [dict get $r $k]}] \
-        [expr {[dict get $r d_sum_ps] == [dict get $r d_clk_sum_ps] && [dict get $r d_cout_ps] == [dict get $r d_clk_cout_ps]}] \
-        [expr {[dict get $r d_in_sum_ps] >= $T && [dict get $r d_in_sum_ps] <= $T + [dict get $r d_clk_sum_ps] + 0.2}] \
-        [expr {[dict get $r d_in_cout_ps] >= $T && [dict get $r d_in_cout_ps] <= $T + [dict get $r d_clk_cout_ps] + 0.2}]
-} -result {1 1 1 1 1 1 1}
+    test bench-6.6-$c "domino27 default $c: swing verdict ok (full levels at the samples)" -body {
+        lrange [dict get $R(domino27/$c) swing_verdict] 0 0
+    } -result ok
+}
 
 test bench-6.5 {domino27 energy: CLK charge counted, in the total, p_avg = e_cycle / T} -body {
     set r $R(domino27/tt)
@@ -256,40 +253,34 @@ test bench-6.5 {domino27 energy: CLK charge counted, in the total, p_avg = e_cyc
          [expr {[dict get $r e_vdd_fJ] > 1 && [dict get $r e_vdd_fJ] < 500}]
 } -result {1 1 1 1 1 1}
 
-test bench-6.6 {domino27 default: swing verdict REJECTED on the rows that fail to evaluate} -body {
-    list [dict get $R(domino27/tt) swing_verdict] [lindex [dict get $R(domino27/ss) swing_verdict] 0]
-} -result [list [list REJECTED [dict get $R(domino27/tt) swing] {{0 1 1} {1 1 1}}] REJECTED]
-
-# ---- domino27 with the keeper at the kit minimum: a diagnostic, not the spec vector. Shows that
-# the ss failure of the default is keeper contention and the B = CIN = 1 failure is the weak K.
-foreach c {tt ss} {
-    test bench-7.1-$c "domino27 wk=0.15 $c: precharge right, only the weak-K rows fail" -body {
-        set r $R(domino27_wkmin/$c)
-        list [dict get $r rows_ok] [dict get $r precharge_ok] [dict get $r eval_failing_rows] \
-            {*}[lmap k {d_clk_sum_ps d_clk_cout_ps d_pre_sum_ps d_pre_cout_ps} {inbound [dict get $r $k]}]
-    } -result {0 1 {{0 1 1} {1 1 1}} 1 1 1 1}
-}
-test bench-7.2 {domino27 wk=0.15: ss slower than tt (same run), CLK->SUM and CLK->COUT} -body {
-    set t $R(domino27_wkmin/tt); set s $R(domino27_wkmin/ss)
+test bench-6.7 {domino27 default: ss slower than tt (same run), CLK->SUM and CLK->COUT} -body {
+    set t $R(domino27/tt); set s $R(domino27/ss)
     lmap k {d_clk_sum_ps d_clk_cout_ps} { expr {[dict get $s $k] / [dict get $t $k] > 1.1} }
 } -result {1 1}
 
-# ---- planted faults in domino27 (default sizes, tt, full pattern); the baseline is bench-6.3-tt
-test bench-8.1 {fault: MN12's gate K cut (k_cut floats) -> rows_ok false, SUM of a baseline-good row lost} -body {
+# ---- planted faults in domino27 (default sizes, tt, full pattern); the baseline is bench-6.3-tt (all rows right)
+test bench-8.1 {fault: MN12's gate K cut (k_cut isolated) -> caught by the evaluate check only: SUM lost where K = A = 1} -body {
     set r $R(fault_kcut/tt)
-    set new [lmap row [dict get $r eval_failing_rows] {
-        if {$row in [dict get $R(domino27/tt) failing_rows]} continue; set row }]
-    puts "fault K cut: rows_ok [dict get $r rows_ok] eval_ok [dict get $r eval_ok] precharge_ok [dict get $r precharge_ok] new failing rows {$new}"
-    list [dict get $r rows_ok] [dict get $r eval_ok] [dict get $r precharge_ok] $new \
-        [lsort -unique [lmap row $new {lindex [mezadd::bench::expect $row] 0}]]
-} -result {0 0 1 {{1 0 0}} 1}
+    puts "fault K cut: rows_ok [dict get $r rows_ok] eval_ok [dict get $r eval_ok] precharge_ok [dict get $r precharge_ok]\
+        eval failing {[dict get $r eval_failing_rows]}"
+    set bad [lsort -command mezadd::bench::RowCmp [dict get $r eval_failing_rows]]
+    list [dict get $r rows_ok] [dict get $r eval_ok] [dict get $r precharge_ok] $bad \
+        [lsort -unique [lmap row $bad {lindex [mezadd::bench::expect $row] 0}]]
+} -result {0 0 1 {{1 0 0} {1 1 1}} 1}
 
-test bench-8.2 {fault: precharge PMOS MP5's drain cut (xc not precharged) -> precharge_ok false} -body {
+test bench-8.2 {fault: precharge PMOS MP5's drain cut (xc not precharged) -> caught by the precharge check} -body {
     set r $R(fault_mp5/tt)
     puts "fault MP5 cut: rows_ok [dict get $r rows_ok] eval_ok [dict get $r eval_ok] precharge_ok [dict get $r precharge_ok]\
         precharge failing {[dict get $r precharge_failing_rows]} eval failing {[dict get $r eval_failing_rows]}"
-    list [dict get $r rows_ok] [dict get $r precharge_ok] [expr {[llength [dict get $r precharge_failing_rows]] > 0}]
-} -result {0 0 1}
+    # xc is never precharged, so COUT stays high: every precharge sample fails on COUT (SUM still resets),
+    # and the evaluate check also fails exactly on the rows where COUT must be 0
+    set pre [dict get $r precharge_levels]
+    list [dict get $r rows_ok] [dict get $r precharge_ok] \
+        [lsort -command mezadd::bench::RowCmp [dict get $r precharge_failing_rows]] \
+        [lsort -unique [lmap row [dict keys $pre] {expr {[dict get $pre $row cout] > 0.8*[dict get $r vdd]}}]] \
+        [lsort -unique [lmap row [dict keys $pre] {expr {[dict get $pre $row sum] < 0.2*[dict get $r vdd]}}]] \
+        [dict get $r eval_ok] [lsort -command mezadd::bench::RowCmp [dict get $r eval_failing_rows]]
+} -result {0 0 {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} 1 1 0 {{0 0 0} {0 0 1} {0 1 0} {1 0 0}}}
 
 # ---- the swing verdict: one number, judged on damaged levels
 proc fake {levels {pre {}}} {

@@ -135,13 +135,15 @@ test netlist-3.3 {substitution does not confuse wn with wno} -body {
 # and the source/drain pair (as a set: a MOS is symmetric; series order shows in the shared nets).
 set spec(domino27) {
     {MP1 CIN VDD cb wpx} {MN1 CIN VSS cb wnx} {MN2 CIN B K wnx} {MN3 B CIN K wnx} {MP2 B cb K wpx}
+    {MP11 kb VDD K wr}
     {MP3 K VDD kb wpx} {MN4 K VSS kb wnx} {MP4 A VDD ab wpx} {MN5 A VSS ab wnx}
+    {MN10 CLK f VSS wf}
     {MP5 CLK VDD xc wpc} {MP6 COUT VDD xc wk}
-    {MN6 K xc c1 wn} {MN7 CIN c1 fc wn} {MN8 kb xc c2 wn} {MN9 A c2 fc wn} {MN10 CLK fc VSS wf}
+    {MN6 K xc c1 wn} {MN7 CIN c1 f wn} {MN8 kb xc c2 wn} {MN9 A c2 f wn}
     {MP7 xc VDD COUT wpo} {MN11 xc VSS COUT wno}
     {MP8 CLK VDD xs wpc} {MP9 SUM VDD xs wk}
-    {MN12 K xs s1 wn} {MN13 A s1 fs wn} {MN14 kb xs s2 wn} {MN15 ab s2 fs wn} {MN16 CLK fs VSS wf}
-    {MP10 xs VDD SUM wpo} {MN17 xs VSS SUM wno}
+    {MN12 K xs s1 wn} {MN13 A s1 f wn} {MN14 kb xs s2 wn} {MN15 ab s2 f wn}
+    {MP10 xs VDD SUM wpo} {MN16 xs VSS SUM wno}
 }
 set spec(serf10) {
     {MP1 A VDD p1 wp} {MP2 B p1 X wp} {MN1 A B X wn} {MN2 B A X wn}
@@ -156,10 +158,10 @@ set spec(gdi10) {
 set ports(domino27) {A B CIN CLK SUM COUT VDD VSS}
 set ports(serf10) {A B CIN SUM COUT VDD VSS}
 set ports(gdi10) {A B CIN SUM COUT VDD VSS}
-set groups(domino27) {wn wf wpc wk wnx wpx wno wpo}
+set groups(domino27) {wn wf wpc wk wr wnx wpx wno wpo}
 set groups(serf10) {wn wp wnc wpc}
 set groups(gdi10) {wn wp wnc wpc}
-set defaults(domino27) {0.42 0.42 0.30 0.30 0.30 0.42 0.42 0.84}
+set defaults(domino27) {0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84}
 set defaults(serf10) {0.42 0.84 0.42 0.84}
 set defaults(gdi10) {0.42 0.84 0.42 0.84}
 
@@ -256,9 +258,9 @@ test netlist-4.9 {serf10 has no source/drain on VSS, gdi10 none on VDD (as CIRCU
 } -result {0 0 2}
 
 test netlist-4.10 {a schematic with a device missing is refused against device_counts} -body {
-    # damaged copy: drop MN17 (the SUM pull-down) from domino27.sch
+    # damaged copy: drop MN16 (the SUM inverter pull-down) from domino27.sch
     set t [slurp [mezadd::netlist::sch_path domino27]]
-    set n [regsub {C \{sg13g2_pr/sg13_lv_nmos.sym\} [-0-9]+ [-0-9]+ 0 0 \{name=MN17\n[^\}]*\}\n} $t {} t]
+    set n [regsub {C \{sg13g2_pr/sg13_lv_nmos.sym\} [-0-9]+ [-0-9]+ 0 0 \{name=MN16\n[^\}]*\}\n} $t {} t]
     if {$n != 1} { error "fault not planted" }
     set f [file join $tmp domino27_missing.sch]
     spit $f $t

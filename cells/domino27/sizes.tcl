@@ -5,12 +5,13 @@
 # the sizing step substitutes the numbers. L is fixed at 0.13 um.
 #
 #   wn   NMOS evaluate devices of both domino stages (MN6..MN9, MN12..MN15)
-#   wf   NMOS clocked footers (MN10 COUT stage, MN16 SUM stage)
+#   wf   NMOS clocked footer shared by both stages (MN10, f-VSS)
 #   wpc  PMOS clocked precharge devices (MP5 xc, MP8 xs)
 #   wk   PMOS keepers (MP6 xc, MP9 xs)
+#   wr   PMOS level restorer of K (MP11, gate kb, VDD-K)
 #   wnx  NMOS of the front end: cb inverter, pass XNOR, kb and ab inverters (MN1..MN5)
 #   wpx  PMOS of the front end (MP1..MP4)
-#   wno  NMOS of the two output inverters (MN11 COUT, MN17 SUM)
+#   wno  NMOS of the two output inverters (MN11 COUT, MN16 SUM)
 #   wpo  PMOS of the two output inverters (MP7 COUT, MP10 SUM)
-set groups  {wn   wf   wpc  wk   wnx  wpx  wno  wpo}
-set default {0.42 0.42 0.30 0.30 0.30 0.42 0.42 0.84}
+set groups  {wn   wf   wpc  wk   wr   wnx  wpx  wno  wpo}
+set default {0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84}

@@ -7,20 +7,24 @@ everywhere (the substrate and the n-well are shared by every slice). L = 0.13 um
 ## mirror28 (ports A B CIN SUM COUT VDD VSS) -- see cells/mirror28/mirror28.sch
 
 ## domino27 (ports A B CIN CLK SUM COUT VDD VSS)
-Five-transistor XNOR, K = XNOR(B, CIN) (full low; high is weak, VDD - Vtn, when B = CIN = 1):
+Five-transistor XNOR, K = XNOR(B, CIN): full low, weak high (VDD - Vtn) when B = CIN = 1,
+which a level-restoring PMOS (MP11, gate kb) pulls to VDD:
 - MP1 CIN: VDD–cb; MN1 CIN: VSS–cb                 (cb = NOT CIN)            groups wpx / wnx
 - MN2 CIN: B–K; MN3 B: CIN–K; MP2 B: cb–K                                  wnx, wnx, wpx
+- MP11 kb: VDD–K (level restorer, wr)
 Inverters: MP3 K: VDD–kb; MN4 K: VSS–kb (kb = NOT K); MP4 A: VDD–ab; MN5 A: VSS–ab   wpx / wnx
-COUT domino stage (dynamic node xc, precharged high while CLK = 0):
-- MP5 CLK: VDD–xc (precharge, wpc); MP6 COUT: VDD–xc (keeper, wk)
-- MN6 K: xc–c1; MN7 CIN: c1–fc; MN8 kb: xc–c2; MN9 A: c2–fc (evaluate, wn); MN10 CLK: fc–VSS (footer, wf)
-- MP7 xc: VDD–COUT (wpo); MN11 xc: VSS–COUT (wno)
-SUM domino stage (dynamic node xs):
-- MP8 CLK: VDD–xs (wpc); MP9 SUM: VDD–xs (wk)
-- MN12 K: xs–s1; MN13 A: s1–fs; MN14 kb: xs–s2; MN15 ab: s2–fs (wn); MN16 CLK: fs–VSS (wf)
-- MP10 xs: VDD–SUM (wpo); MN17 xs: VSS–SUM (wno)
-COUT = K·CIN + kb·A, SUM = K·A + kb·ab; both 0 while CLK = 0. 10 PMOS + 17 NMOS = 27.
-Size groups, in this order: wn wf wpc wk wnx wpx wno wpo; default 0.42 0.42 0.30 0.30 0.30 0.42 0.42 0.84.
+Domino stages, one shared footer MN10 CLK: f–VSS (wf); dynamic nodes precharged high while CLK = 0:
+- COUT: MP5 CLK: VDD–xc (precharge, wpc); MP6 COUT: VDD–xc (keeper, wk);
+  MN6 K: xc–c1; MN7 CIN: c1–f; MN8 kb: xc–c2; MN9 A: c2–f (evaluate, wn);
+  MP7 xc: VDD–COUT (wpo); MN11 xc: VSS–COUT (wno)
+- SUM: MP8 CLK: VDD–xs (wpc); MP9 SUM: VDD–xs (wk);
+  MN12 K: xs–s1; MN13 A: s1–f; MN14 kb: xs–s2; MN15 ab: s2–f (wn);
+  MP10 xs: VDD–SUM (wpo); MN16 xs: VSS–SUM (wno)
+COUT = K·CIN + kb·A, SUM = K·A + kb·ab; both 0 while CLK = 0. 11 PMOS + 16 NMOS = 27.
+Size groups, in this order: wn wf wpc wk wr wnx wpx wno wpo;
+default 0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84.
+(First drawn with a footer per stage and no restorer: K's weak high starved the K-gated
+stacks, rows 011 and 111 never evaluated at tt; see the git history.)
 
 ## serf10 (ports A B CIN SUM COUT VDD VSS) -- static energy recovery full adder
 - X = XNOR(A, B): MP1 A: VDD–p1; MP2 B: p1–X; MN1 A: B–X; MN2 B: A–X
