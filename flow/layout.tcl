@@ -7,7 +7,8 @@
 #   columns  gate columns left to right, each {Pdevice Ndevice} ("-" for none, "MN5/COUT" to
 #            put net COUT on the device's left); "|" breaks the diffusion
 #   tracks   gate net -> channel track (t1..t4); each net's poly contacts sit on its track
-#   routes   extra wiring in template coordinates (see [route] below)
+#   routes   extra wiring in template coordinates (see [route] below: via, via2, stack,
+#            strap, jumper, m1, m2, m3)
 #   pins     {name x y0 y1 class}: Metal2 pin stubs on the 0.48 um grid, or
 #            {name m3 x0 x1 y class}: a horizontal Metal3 pin (x may be W, the slice width)
 #   snap     junctions whose contact must land on the Metal2 grid (added space at a break)
@@ -197,8 +198,9 @@ proc mezadd::layout::place_columns {devs place} {
         lassign $c pd nd
         set ty [dict create]
         foreach v {pd nd} {
-            if {[regexp {^([^@]+)@(t[1-4])$} [set $v] -> dn t]} { dict set ty $v $t; set $v $dn }
-            if {[regexp {^([^/]+)/(.+)$} [set $v] -> dn net]} { dict set hints $dn $net; set $v $dn }
+            if {[regexp {^([^/]+)/(.+)$} [set $v] -> dn net]} { set $v $dn }
+            if {[regexp {^([^@]+)@(t[1-4](?::\w+)?)$} [set $v] -> dn t]} { dict set ty $v $t; set $v $dn }
+            if {[info exists net]} { dict set hints [set $v] $net; unset net }
         }
         # one pad when both rows share the gate, else one pad per device (a split column:
         # the P gate's pad must sit at least two tracks above the N gate's)
@@ -227,7 +229,10 @@ proc mezadd::layout::place_columns {devs place} {
                 error "placement: split column $pd/$nd needs its P pad ([lindex $pads 0 1]) at least $gap um above its N pad ([lindex $pads 1 1])"
             }
         }
-        set pads [lmap pd_ $pads {list [lindex $pd_ 0] [mezadd::template::y [lindex $pd_ 1]] [lindex $pd_ 2]}]
+        # a track may carry a group tag (t2:a): pads of one net with different tags get
+        # separate wires (they are joined another way, e.g. on Metal3)
+        set pads [lmap pd_ $pads {list [lindex $pd_ 0] [mezadd::template::y [lindex [split [lindex $pd_ 1] :] 0]] \
+            [lindex $pd_ 2] [lindex [split [lindex $pd_ 1] :] 1]}]
         lappend cols [dict create P $pd N $nd pads $pads gate [lindex $pads 0 0] ty [lindex $pads 0 1]]
     }
     dict for {d dv} $devs {
@@ -255,17 +260,41 @@ proc mezadd::layout::place_columns {devs place} {
         }
         dict set rows $row $ents
     }
-    # per column boundary (k-1 | k): the diffusion need of each row
+    # per column boundary (k-1 | k): the diffusion need of each row. A device narrower
+    # than a contact (Cnt.a + 2 Cnt.c) gets a dogbone: its contacts sit on wider diffusion
+    # that keeps Gat.d from the gate, so its contacted ends and junctions grow.
     set endd [expr {[$R Cnt.f] + [$R Cnt.a] + [$R Cnt.c]}]
-    set base [dict create end $endd c [expr {2 * [$R Cnt.f] + [$R Cnt.a]}] u [$R Gat.b]]
+    set cneed [expr {[$R Cnt.a] + 2 * [$R Cnt.c]}]
+    set endw [expr {max($endd, [$R Gat.d] + $cneed)}]
+    set cw [expr {max(2 * [$R Cnt.f] + [$R Cnt.a], 2 * [$R Gat.d] + $cneed)}]
+    set base [dict create end $endd c [expr {2 * [$R Cnt.f] + [$R Cnt.a]}] u [$R Gat.b] cw $cw endw $endw]
     set brk [expr {2 * $endd + [$R Act.b]}]
+    dict for {row ents} $rows {
+        set n [llength $ents]
+        for {set i 0} {$i < $n} {incr i} {
+            set e [lindex $ents $i]
+            set nar [expr {[dict get $e w] < $cneed - 1e-9}]
+            dict set e el [expr {$nar ? $endw : $endd}]
+            dict set e er [expr {$nar ? $endw : $endd}]
+            dict set e narrow $nar
+            lset ents $i $e
+        }
+        dict set rows $row $ents
+    }
     set need [lrepeat $nc 0.0]
     dict for {row ents} $rows {
         set prev ""
         foreach e $ents {
             set k [dict get $e k]
             if {$prev ne "" && [dict get $prev k] == $k - 1} {
-                set b [expr {[dict get $prev rkind] eq "end" ? $brk : [dict get $base [dict get $prev rkind]]}]
+                set rk [dict get $prev rkind]
+                if {$rk eq "end"} {
+                    set b [expr {[dict get $prev er] + [$R Act.b] + [dict get $e el]}]
+                } elseif {$rk eq "c" && ([dict get $prev narrow] || [dict get $e narrow])} {
+                    set b $cw
+                } else {
+                    set b [dict get $base $rk]
+                }
                 lset need $k [expr {max([lindex $need $k], $b)}]
             }
             set prev $e
@@ -319,9 +348,9 @@ proc mezadd::layout::place_columns {devs place} {
             foreach e $ents {
                 if {[dict get $e k] == $k} {
                     if {$prev eq ""} {
-                        set x [expr {max($x, $edge + $endd)}]
+                        set x [expr {max($x, $edge + [dict get $e el])}]
                     } elseif {[dict get $prev rkind] eq "end"} {
-                        set x [expr {max($x, [lindex $xs [dict get $prev k]] + $L + $brk)}]
+                        set x [expr {max($x, [lindex $xs [dict get $prev k]] + $L + [dict get $prev er] + [$R Act.b] + [dict get $e el])}]
                     }
                     break
                 }
@@ -413,12 +442,12 @@ proc mezadd::layout::set_xrefs {cols xs} {
             set k [dict get $e k]; set i [expr {$k + 1}]
             set x [lindex $xs $k]
             if {[dict get $e lkind] eq "end"} {
-                set lx [expr {$x - $endc}]
+                set lx [expr {$x - [dict get $e el] + [$R Cnt.c] + [$R Cnt.a] / 2.0}]
             } else {
                 set lx [expr {([lindex $xs $k-1] + $L + $x) / 2.0}]
             }
             if {[dict get $e rkind] eq "end"} {
-                set rx [expr {$x + $L + $endc}]
+                set rx [expr {$x + $L + [dict get $e er] - [$R Cnt.c] - [$R Cnt.a] / 2.0}]
             } else {
                 set rx [expr {($x + $L + [lindex $xs $k+1]) / 2.0}]
             }
@@ -452,7 +481,6 @@ proc mezadd::layout::draw_rows {} {
     set nb [mezadd::template::get nrow_bot]; set pt [mezadd::template::get prow_top]
     set nmax [expr {[mezadd::template::get nrow_topmax] - $nb}]
     set pmax [expr {$pt - [mezadd::template::get prow_botmin]}]
-    set endd [dict get $S base end]
     set cols [dict get $S cols]
     dict set S cont {}; dict set S cnet {}
     set xmax 0.0
@@ -472,26 +500,49 @@ proc mezadd::layout::draw_rows {} {
             rect $fet $x $y0 [expr {$x + $L}] $y1
             set spans {}
             if {[dict get $e lkind] eq "end"} {
-                lappend spans [list [expr {$x - $endd}] $x $w [dict get $e left] ${row}l[expr {$k + 1}] 1]
+                lappend spans [list [expr {$x - [dict get $e el]}] $x $w [dict get $e left] ${row}l[expr {$k + 1}] 1 $w $w]
             }
             if {[dict get $e rkind] eq "end"} {
-                set xe [expr {$x + $L + $endd}]
-                lappend spans [list [expr {$x + $L}] $xe $w [dict get $e right] ${row}r[expr {$k + 1}] 1]
+                set xe [expr {$x + $L + [dict get $e er]}]
+                lappend spans [list [expr {$x + $L}] $xe $w [dict get $e right] ${row}r[expr {$k + 1}] 1 $w $w]
                 set xmax [expr {max($xmax, $xe)}]
                 if {$i == $ne - 1} { dict lappend S right_end [list $diff $xe $y0 $y1] }
             } else {
                 set nx [lindex $ents $i+1]
                 set wj [expr {max($w, [dict get $nx w])}]
                 lappend spans [list [expr {$x + $L}] [dict get [lindex $cols $k+1] x] $wj [dict get $e right] \
-                    ${row}r[expr {$k + 1}] [expr {[dict get $e rkind] eq "c"}]]
+                    ${row}r[expr {$k + 1}] [expr {[dict get $e rkind] eq "c"}] $w [dict get $nx w]]
             }
             foreach sp $spans {
-                lassign $sp xa xb wj net ref contacted
-                lassign [RowSpan $row $wj] ya yb
+                lassign $sp xa xb wj net ref contacted wl wr
+                # the part both neighbours share, then the wider one's extra height kept
+                # Gat.d clear of the narrower gate
+                set wc [expr {min($wl, $wr)}]
+                lassign [RowSpan $row $wc] ya yb
                 rect $diff $xa $ya $xb $yb
+                if {$wl > $wr + 1e-9} {
+                    lassign [RowSpan $row $wl] ta tb
+                    rect $diff $xa $ta [expr {$xb - [$R Gat.d]}] $tb
+                } elseif {$wr > $wl + 1e-9} {
+                    lassign [RowSpan $row $wr] ta tb
+                    rect $diff [expr {$xa + [$R Gat.d]}] $ta $xb $tb
+                }
+                set wj $wc
                 if {!$contacted} { continue }
                 if {$wj < $need - 1e-9} {
-                    error "size vector: W=$wj um at $ref is too narrow for a contact (needs $need um)"
+                    # dogbone: contact diffusion Gat.d clear of the gates it does not belong to
+                    set gd [$R Gat.d]
+                    if {[string index $ref 1] eq "l"} {
+                        set da $xa; set db [expr {$xb - $gd}]
+                    } elseif {[dict get $e rkind] eq "end"} {
+                        set da [expr {$xa + $gd}]; set db $xb
+                    } else {
+                        set da [expr {$xa + $gd}]; set db [expr {$xb - $gd}]
+                    }
+                    if {$db - $da < $need - 1e-9} { error "layout: no room for the dogbone contact at $ref" }
+                    lassign [RowSpan $row $need] ya yb
+                    rect $diff $da $ya $db $yb
+                    set wj $need
                 }
                 set xc [X $ref]
                 if {$row eq "n"} {
@@ -576,10 +627,10 @@ proc mezadd::layout::draw_tracks {} {
         set px1 [expr {$x + $L + [dict get $col or]}]
         set pcx [expr {($px0 + $px1) / 2.0}]
         foreach p [dict get $col pads] {
-            lassign $p net y
+            lassign $p net y - tag
             rect poly $px0 [expr {$y - $pad / 2.0}] $px1 [expr {$y + $pad / 2.0}]
             square pc $pcx $y $cs
-            AddPoint $net $pcx $y
+            AddPoint $net $pcx $y $tag
         }
     }
     set hw [expr {[$R M1.a] / 2.0}]
@@ -589,10 +640,16 @@ proc mezadd::layout::draw_tracks {} {
         set t $y
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - $hx}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + $hx}]
+        # a lone pad is stretched to the Metal1 minimum area
+        set minl [expr {ceil(0.09 / [$R M1.a] / 0.01) * 0.01}]
+        if {$x1 - $x0 < $minl} {
+            set c [expr {($x0 + $x1) / 2.0}]
+            set x0 [expr {$c - $minl / 2.0}]; set x1 [expr {$c + $minl / 2.0}]
+        }
         foreach o [dict keys [dict filter $spans script {k v} {expr {[lindex $v 0] eq $t}}]] {
             lassign [dict get $spans $o] ot ox0 ox1
             if {$x0 < $ox1 + [$R M1.b] && $ox0 < $x1 + [$R M1.b]} {
-                error "placement: nets [lindex $o 0] and $net overlap on the track at y=$t"
+                error "placement: nets [lindex $o 0] and $net overlap on the track at y=$t (x [format %.3f $ox0]-[format %.3f $ox1] and [format %.3f $x0]-[format %.3f $x1])"
             }
         }
         dict set spans $key [list $t $x0 $x1]
@@ -641,10 +698,10 @@ proc mezadd::layout::wire {layer w x0 y0 x1 y1} {
 }
 
 # Remember an x where a net's track wire must reach (a poly contact or a via).
-proc mezadd::layout::AddPoint {net x y} {
+proc mezadd::layout::AddPoint {net x y {tag ""}} {
     variable S
     set pts [dict get $S points]
-    dict lappend pts [list $net [snap $y]] $x
+    dict lappend pts [list $net [snap $y] $tag] $x
     dict set S points $pts
 }
 
@@ -672,21 +729,41 @@ proc mezadd::layout::route {item} {
     switch -- $kind {
         via {
             lassign $args xr yr m2dir
-            if {$m2dir eq ""} { set m2dir v }
+            set tag [lindex [split $yr :] 1]; set yr [lindex [split $yr :] 0]
+            # at a row contact the Metal2 landing runs along the row, keeping M2.b to the
+            # carry lanes over the rails
+            if {$m2dir eq ""} { set m2dir [expr {$yr in {n p} ? "h" : "v"}] }
             set x [X $xr]
             CheckContact $net $x $yr
             via $net $x [Y $yr $x] [IsTrack $yr] $m2dir
-            if {[IsTrack $yr]} { AddPoint $net $x [Y $yr] }
+            if {[IsTrack $yr]} { AddPoint $net $x [Y $yr] $tag }
         }
         via2 {
             lassign $args xr yr m2dir m3dir
             if {$m2dir eq ""} { set m2dir v }
             if {$m3dir eq ""} { set m3dir h }
+            set yr [lindex [split $yr :] 0]
             set x [X $xr]
             via2 $net $x [Y $yr $x] $m2dir $m3dir
         }
+        stack {
+            # {stack NET x y1 y3}: Via1 at (x,y1) and Via2 at (x,y3) joined by a Metal2
+            # piece of at least the Metal2 minimum area
+            lassign $args xr y1r y3r
+            set tag [lindex [split $y1r :] 1]; set y1r [lindex [split $y1r :] 0]
+            set x [X $xr]; set y1 [Y $y1r $x]; set y3 [Y $y3r $x]
+            via $net $x $y1 [IsTrack $y1r] v
+            if {[IsTrack $y1r]} { AddPoint $net $x $y1 $tag }
+            via2 $net $x $y3 v h
+            set lo [expr {min($y1, $y3) - 0.145}]; set hi [expr {max($y1, $y3) + 0.145}]
+            set h [expr {max($hi - $lo, 0.48)}]
+            set mid [expr {($lo + $hi) / 2.0}]
+            set w [expr {max([$R M2.a], ceil(0.144 / $h / 0.01) * 0.01)}]
+            rect metal2 [expr {$x - $w / 2.0}] [expr {$mid - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$mid + $h / 2.0}]
+        }
         m1 - m2 - m3 {
             lassign $args xa ya xb yb
+            set ya [lindex [split $ya :] 0]; set yb [lindex [split $yb :] 0]
             set x0 [X $xa]; set x1 [X $xb]
             set layer [dict get {m1 metal1 m2 metal2 m3 metal3} $kind]
             set w [expr {$kind eq "m1" ? [$R M1.a] : [$R M2.a]}]
@@ -697,7 +774,7 @@ proc mezadd::layout::route {item} {
             set x [X $xr]
             CheckContact $net $x n; CheckContact $net $x p
             set yn [Y n $x]; set yp [Y p $x]
-            via $net $x $yn 0; via $net $x $yp 0
+            via $net $x $yn 0 h; via $net $x $yp 0 h
             wire metal2 [$R M2.a] $x $yn $x $yp
         }
         jumper {
