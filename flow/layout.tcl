@@ -29,7 +29,7 @@ namespace eval mezadd::layout {
 
 # Parse the X-cards of a sized netlist.
 #   path  netlist file written by mezadd::netlist::sized
-# Returns dict name -> {d g s b model w}.
+# Returns dict name -> {d g s b model w}; a device with m > 1 becomes NAME.1 .. NAME.m.
 proc mezadd::layout::read_devices {path} {
     set f [open $path]; set text [read $f]; close $f
     set devs [dict create]
@@ -39,7 +39,16 @@ proc mezadd::layout::read_devices {path} {
         if {![regexp -nocase {w=([0-9.eE+-]+)u} $params -> w]} {
             error "netlist $path: device $name has no numeric w= (was the size vector applied?)"
         }
-        dict set devs $name [dict create d $d g $g s $s b $b model $model w $w]
+        # a multiplier m > 1 is drawn as m parallel devices NAME.1 .. NAME.m, each of width w
+        set m 1
+        regexp -nocase {\mm=([0-9]+)} $params -> m
+        if {$m == 1} {
+            dict set devs $name [dict create d $d g $g s $s b $b model $model w $w]
+        } else {
+            for {set i 1} {$i <= $m} {incr i} {
+                dict set devs $name.$i [dict create d $d g $g s $s b $b model $model w $w]
+            }
+        }
     }
     if {[dict size $devs] == 0} { error "netlist $path: no sg13 devices found" }
     return $devs
@@ -223,7 +232,8 @@ proc mezadd::layout::place_columns {devs place} {
         }
         if {![llength $pads]} { error "placement: empty column" }
         if {[llength $pads] == 2} {
-            set yp [mezadd::template::y [lindex $pads 0 1]]; set yn [mezadd::template::y [lindex $pads 1 1]]
+            set yp [mezadd::template::y [lindex [split [lindex $pads 0 1] :] 0]]
+            set yn [mezadd::template::y [lindex [split [lindex $pads 1 1] :] 0]]
             set gap [expr {[$R Cnt.a] + 2 * [$R Cnt.d] + [$R Gat.b]}]
             if {$yp - $yn < $gap - 1e-9} {
                 error "placement: split column $pd/$nd needs its P pad ([lindex $pads 0 1]) at least $gap um above its N pad ([lindex $pads 1 1])"
@@ -634,25 +644,43 @@ proc mezadd::layout::draw_tracks {} {
         }
     }
     set hw [expr {[$R M1.a] / 2.0}]
-    set spans {}
+    # raw extent of every (net, track, tag) group
+    set raw [dict create]
     dict for {key xs} [dict get $S points] {
+        dict set raw $key [list [expr {[tcl::mathfunc::min {*}$xs] - $hx}] [expr {[tcl::mathfunc::max {*}$xs] + $hx}]]
+    }
+    # a short group is stretched to the Metal1 minimum area, centred or to whichever side
+    # stays M1.b clear of the other groups on its track
+    set minl [expr {ceil(0.09 / [$R M1.a] / 0.01) * 0.01}]
+    set spans {}
+    dict for {key ext} $raw {
         lassign $key net y
-        set t $y
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - $hx}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $hx}]
-        # a lone pad is stretched to the Metal1 minimum area
-        set minl [expr {ceil(0.09 / [$R M1.a] / 0.01) * 0.01}]
+        lassign $ext x0 x1
         if {$x1 - $x0 < $minl} {
             set c [expr {($x0 + $x1) / 2.0}]
-            set x0 [expr {$c - $minl / 2.0}]; set x1 [expr {$c + $minl / 2.0}]
+            set cands [list [list [expr {$c - $minl / 2.0}] [expr {$c + $minl / 2.0}]] \
+                [list $x0 [expr {$x0 + $minl}]] [list [expr {$x1 - $minl}] $x1]]
+            set pick [lindex $cands 0]
+            foreach cand $cands {
+                lassign $cand a b
+                set ok 1
+                dict for {k2 e2} $raw {
+                    if {$k2 eq $key || [lindex $k2 1] != $y} { continue }
+                    lassign $e2 c0 c1
+                    if {$a < $c1 + [$R M1.b] && $c0 < $b + [$R M1.b]} { set ok 0 }
+                }
+                if {$ok} { set pick $cand; break }
+            }
+            lassign $pick x0 x1
         }
-        foreach o [dict keys [dict filter $spans script {k v} {expr {[lindex $v 0] eq $t}}]] {
+        foreach o [dict keys $spans] {
             lassign [dict get $spans $o] ot ox0 ox1
+            if {$ot != $y} { continue }
             if {$x0 < $ox1 + [$R M1.b] && $ox0 < $x1 + [$R M1.b]} {
-                error "placement: nets [lindex $o 0] and $net overlap on the track at y=$t (x [format %.3f $ox0]-[format %.3f $ox1] and [format %.3f $x0]-[format %.3f $x1])"
+                error "placement: nets [lindex $o 0] and $net overlap on the track at y=$y (x [format %.3f $ox0]-[format %.3f $ox1] and [format %.3f $x0]-[format %.3f $x1])"
             }
         }
-        dict set spans $key [list $t $x0 $x1]
+        dict set spans $key [list $y $x0 $x1]
         rect metal1 $x0 [expr {$y - $hw}] $x1 [expr {$y + $hw}]
     }
 }

@@ -173,7 +173,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 440 160 0 0 {name=MN10
 l=0.13u
 w=\{wf\}
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -452,6 +452,6 @@ C {iopin.sym} -300 420 0 0 {name=p8 lab=VSS}
 T {ports} -340 -60 0 0 0.5 0.5 {}
 T {Front end: cb = NOT CIN (MP1 MN1) and the pass XNOR K = XNOR(B, CIN) (MN2 MN3 MP2); K is weak high (VDD - Vtn) when B = CIN = 1,} 0 680 0 0 0.4 0.4 {}
 T {which the level restorer MP11 (gate kb, VDD-K) pulls to VDD. Inverters kb = NOT K (MP3 MN4), ab = NOT A (MP4 MN5).} 0 720 0 0 0.4 0.4 {}
-T {One clocked footer MN10 (CLK, f-VSS) shared by both domino stages.} 0 760 0 0 0.4 0.4 {}
+T {One clocked footer MN10 (CLK, f-VSS, m=2: two parallel devices of wf each) shared by both domino stages.} 0 760 0 0 0.4 0.4 {}
 T {COUT stage: MP5 precharges xc while CLK = 0, MP6 keeper; evaluate MN6 K / MN7 CIN and MN8 kb / MN9 A to f; MP7 MN11 output inverter.} 0 800 0 0 0.4 0.4 {}
 T {SUM stage: MP8 precharges xs, MP9 keeper; evaluate MN12 K / MN13 A and MN14 kb / MN15 ab to f; MP10 MN16 output inverter.} 0 840 0 0 0.4 0.4 {}

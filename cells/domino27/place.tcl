@@ -6,8 +6,8 @@
 # node f on Metal3 over the N row, A on Metal3 above the channel, CLK on the template's
 # Metal3 clock track (the CLK pin, across the whole slice).
 set columns {
-    {MP7 MN11} {MP5 MN10} {MP6 -} {- MN7} {- MN6} {- MN8} {- MN9@t2:c}
-    {MP3 MN4} {MP11 MN2} {MP2 MN3} {MP1 MN1/VSS} {MP4@t1:x MN5@t1:x/VSS}
+    {MP7 MN11} {MP5 MN10.1} {MP6 MN10.2@t1:k} {- MN7} {- MN6} {- MN8} {- MN9@t2:c}
+    {MP3 MN4/kb} {MP11 MN2} {MP2 MN3} {MP1 MN1/VSS} {MP4@t1:x MN5@t1:x/VSS}
     {- MN15@t2} {- MN14} {- MN12} {- MN13@t1:s} {MP10 MN16/SUM} {MP8@t1 -} {MP9 -}
 }
 set tracks {CIN t1 xc t2 COUT t3 kb t3 K t4 CLK t4 B t2 ab t2 xs t2 SUM t3}
@@ -17,7 +17,7 @@ set snap {nl9 l17}
 set routes {
     {strap COUT l1} {via COUT l1 t3}
     {via xc pr2 p} {m2 xc pr2 p nr5 p@pr2} {m2 xc nr5 p@pr2 nr5 n} {via xc nr5 n} {via xc nr5 t2}
-    {m1 CLK c2 t4 c3 t4} {stack CLK c3 t4 clk}
+    {stack CLK c2 t4 clk} {stack CLK c3+0.3 t1:k clk}
     {stack f nr2 n 0.84}
     {stack f nl4 n 0.84}
     {stack f nr7 n 0.84}
@@ -30,10 +30,10 @@ set routes {
     {via B nl9 n} {m2 B nl9 n nl9 t2} {via B nl9 t2}
     {via cb pr10 p} {m2 cb pr10 p pr10 t2} {via cb pr10 t2}
     {via cb nr11 n} {m2 cb nr11 n nr11 t2} {via cb nr11 t2}
-    {m1 A c7 t2 g7 t2} {stack A g7 t2:c 2.52}
+    {stack A g8 t2:c 2.52}
     {stack A c12-0.35 t1:x 2.52}
     {stack A c16-0.25 t1:s 2.52}
-    {m3 A g7 2.52 c16-0.25 2.52}
+    {m3 A g8 2.52 c16-0.25 2.52}
     {strap ab r12} {via ab r12 t2}
     {via xs nr14 n} {m2 xs nr14 n nr14 t2} {via xs nr14 t2}
     {via xs pr18 p} {m2 xs pr18 p pr18 t2} {via xs pr18 t2}
@@ -41,13 +41,13 @@ set routes {
     {stack CLK c18-0.3 t1 clk}
 }
 set pins {
-    {A g7 t2 2.52 input}
+    {A g8 t2 2.52 input}
     {B nl9 n t2 input}
     {CLK m3 0 W clk input}
     {SUM l17 n p output}
 }
 # Carry track on g1. Even: CIN from the bottom lane to MN3's CIN contact; odd: from the
-# top lane down a riser left of the xc strap to CIN's track.
+# top lane down a riser right of the kb strap to CIN's track.
 set even {
     {m2 CIN g1 lb nr10 lb} {m2 CIN nr10 lb nr10 n} {via CIN nr10 n}
     {m2 COUT l1 p l1 lt} {m2 COUT l1 lt g1 lt}
@@ -58,7 +58,7 @@ set even_pins {
 }
 set odd {
     {m2 COUT l1 n l1 lb} {m2 COUT l1 lb g1 lb}
-    {m2 CIN g1 lt l1+0.525 lt} {m2 CIN l1+0.525 lt l1+0.525 t1} {via CIN l1+0.525 t1}
+    {m2 CIN g1 lt l8+0.505 lt} {m2 CIN l8+0.505 lt l8+0.505 t1} {via CIN l8+0.505 t1}
 }
 set odd_pins {
     {COUT g1 vss lb+0.1 output}

@@ -13,7 +13,8 @@ which a level-restoring PMOS (MP11, gate kb) pulls to VDD:
 - MN2 CIN: B–K; MN3 B: CIN–K; MP2 B: cb–K                                  wnx, wnx, wpx
 - MP11 kb: VDD–K (level restorer, wr)
 Inverters: MP3 K: VDD–kb; MN4 K: VSS–kb (kb = NOT K); MP4 A: VDD–ab; MN5 A: VSS–ab   wpx / wnx
-Domino stages, one shared footer MN10 CLK: f–VSS (wf); dynamic nodes precharged high while CLK = 0:
+Domino stages, one shared footer MN10 CLK: f–VSS (wf, m = 2: it carries both stages' current);
+dynamic nodes precharged high while CLK = 0:
 - COUT: MP5 CLK: VDD–xc (precharge, wpc); MP6 COUT: VDD–xc (keeper, wk);
   MN6 K: xc–c1; MN7 CIN: c1–f; MN8 kb: xc–c2; MN9 A: c2–f (evaluate, wn);
   MP7 xc: VDD–COUT (wpo); MN11 xc: VSS–COUT (wno)

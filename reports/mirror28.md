@@ -20,10 +20,10 @@ Load 10 fF on SUM and COUT; inputs ramp in 40 ps (0-100 %); pattern 'euler' (25 
 
 | netlist | corner | rows | SUM delay ps | CIN->COUT ps | worst ps | power uW | PDP fJ | swing |
 |---|---|---|---|---|---|---|---|---|
-| extracted C | tt 1.20 V 25 C | 8/8 ok | 310.9 | 205.7 | 310.9 | 12.16 | 3.78 | 1.000 |
-| extracted C | ss 1.08 V 125 C | 8/8 ok | 505.5 | 324.8 | 505.5 | 9.79 | 4.95 | 1.000 |
-| extracted R+C | tt 1.20 V 25 C | 8/8 ok | 298.3 | 196.8 | 298.3 | 11.94 | 3.56 | 1.000 |
-| extracted R+C | ss 1.08 V 125 C | 8/8 ok | 476.9 | 308.9 | 476.9 | 9.60 | 4.58 | 1.000 |
+| extracted C | tt 1.20 V 25 C | 8/8 ok | 310.7 | 205.3 | 310.7 | 12.15 | 3.77 | 1.000 |
+| extracted C | ss 1.08 V 125 C | 8/8 ok | 505.0 | 324.2 | 505.0 | 9.78 | 4.94 | 1.000 |
+| extracted R+C | tt 1.20 V 25 C | 8/8 ok | 298.2 | 196.5 | 298.2 | 11.90 | 3.55 | 1.000 |
+| extracted R+C | ss 1.08 V 125 C | 8/8 ok | 476.7 | 308.5 | 476.7 | 9.57 | 4.56 | 1.000 |
 | schematic | tt 1.20 V 25 C | 8/8 ok | 255.1 | 171.9 | 255.1 | 10.78 | 2.75 | 1.000 |
 | schematic | ss 1.08 V 125 C | 8/8 ok | 411.2 | 271.6 | 411.2 | 8.70 | 3.58 | 1.000 |
 
@@ -32,7 +32,7 @@ Load 10 fF on SUM and COUT; inputs ramp in 40 ps (0-100 %); pattern 'euler' (25 
 The diffusion row alone, at minimum pitches for this column order, needs 7.560 um (16 sites of 0.48 um). The generator drew 7.935 um, rounded up to 17 sites (8.16 um):
 
 - 0.170 um: poly-contact pads and single-row columns. Every gate is contacted on its channel track; a pad (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted series node (a 3-stack middle gate) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad; a column with a device in one row only leaves a gap in the other.
-- 0.205 um: the SUM pin. SUM's row-to-row Metal2 strap is the pin, so its contact is moved onto the 0.48 um Metal2 grid by widening the diffusion break.
+- 0.205 um: pins on the grid. Where a pin is a contact's own Metal2 strap or riser, the generator widens the junction left of that contact until the contact sits on the 0.48 um Metal2 grid.
 - 0.225 um: rounding to whole CoreSites (the last diffusion end is stretched to the edge margin so the implant merges with the neighbour's).
 - 0 um: Metal2 pins, the carry track and the taps. A and B sit over the channel, the carry track's two halves run in lanes over the rails, and the ntap/ptap strips lie under the rails, so none of them widens the slice.
 
