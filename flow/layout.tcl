@@ -291,6 +291,27 @@ proc mezadd::layout::place_columns {devs place} {
         }
         dict set rows $row $ents
     }
+    # where both rows end at the same column side, both ends take the longer length so
+    # their contacts line up (a P/N strap can join them)
+    foreach side {l r} key {el er} kind {lkind rkind} {
+        for {set k 0} {$k < $nc} {incr k} {
+            set len 0.0; set hits {}
+            dict for {row ents} $rows {
+                set i [lsearch -exact -index 1 [lmap e $ents {list k [dict get $e k]}] $k]
+                if {$i >= 0 && [dict get [lindex $ents $i] $kind] eq "end"} {
+                    lappend hits $row $i
+                    set len [expr {max($len, [dict get [lindex $ents $i] $key])}]
+                }
+            }
+            if {[llength $hits] == 4} {
+                foreach {row i} $hits {
+                    set ents [dict get $rows $row]
+                    set e [lindex $ents $i]; dict set e $key $len; lset ents $i $e
+                    dict set rows $row $ents
+                }
+            }
+        }
+    }
     set need [lrepeat $nc 0.0]
     dict for {row ents} $rows {
         set prev ""
@@ -646,8 +667,9 @@ proc mezadd::layout::draw_tracks {} {
     set hw [expr {[$R M1.a] / 2.0}]
     # raw extent of every (net, track, tag) group
     set raw [dict create]
-    dict for {key xs} [dict get $S points] {
-        dict set raw $key [list [expr {[tcl::mathfunc::min {*}$xs] - $hx}] [expr {[tcl::mathfunc::max {*}$xs] + $hx}]]
+    dict for {key pts} [dict get $S points] {
+        dict set raw $key [list [tcl::mathfunc::min {*}[lmap p $pts {expr {[lindex $p 0] - [lindex $p 1]}}]] \
+            [tcl::mathfunc::max {*}[lmap p $pts {expr {[lindex $p 0] + [lindex $p 1]}}]]]
     }
     # a short group is stretched to the Metal1 minimum area, centred or to whichever side
     # stays M1.b clear of the other groups on its track
@@ -726,10 +748,10 @@ proc mezadd::layout::wire {layer w x0 y0 x1 y1} {
 }
 
 # Remember an x where a net's track wire must reach (a poly contact or a via).
-proc mezadd::layout::AddPoint {net x y {tag ""}} {
+proc mezadd::layout::AddPoint {net x y {tag ""} {half 0.13}} {
     variable S
     set pts [dict get $S points]
-    dict lappend pts [list $net [snap $y] $tag] $x
+    dict lappend pts [list $net [snap $y] $tag] [list $x $half]
     dict set S points $pts
 }
 
@@ -764,7 +786,7 @@ proc mezadd::layout::route {item} {
             set x [X $xr]
             CheckContact $net $x $yr
             via $net $x [Y $yr $x] [IsTrack $yr] $m2dir
-            if {[IsTrack $yr]} { AddPoint $net $x [Y $yr] $tag }
+            if {[IsTrack $yr]} { AddPoint $net $x [Y $yr] $tag 0.145 }
         }
         via2 {
             lassign $args xr yr m2dir m3dir
@@ -781,7 +803,7 @@ proc mezadd::layout::route {item} {
             set tag [lindex [split $y1r :] 1]; set y1r [lindex [split $y1r :] 0]
             set x [X $xr]; set y1 [Y $y1r $x]; set y3 [Y $y3r $x]
             via $net $x $y1 [IsTrack $y1r] v
-            if {[IsTrack $y1r]} { AddPoint $net $x $y1 $tag }
+            if {[IsTrack $y1r]} { AddPoint $net $x $y1 $tag 0.145 }
             via2 $net $x $y3 v h
             set lo [expr {min($y1, $y3) - 0.145}]; set hi [expr {max($y1, $y3) + 0.145}]
             set h [expr {max($hi - $lo, 0.48)}]

@@ -135,7 +135,7 @@ test netlist-3.3 {substitution does not confuse wn with wno} -body {
 # and the source/drain pair (as a set: a MOS is symmetric; series order shows in the shared nets).
 set spec(domino27) {
     {MP1 CIN VDD cb wpx} {MN1 CIN VSS cb wnx} {MN2 CIN B K wnx} {MN3 B CIN K wnx} {MP2 B cb K wpx}
-    {MP11 kb VDD K wr}
+    {MP11 cb B K wr}
     {MP3 K VDD kb wpx} {MN4 K VSS kb wnx} {MP4 A VDD ab wpx} {MN5 A VSS ab wnx}
     {MN10 CLK f VSS wf}
     {MP5 CLK VDD xc wpc} {MP6 COUT VDD xc wk}
@@ -195,7 +195,7 @@ foreach c {domino27 serf10 gdi10} {
     test netlist-4.2-$c "$c: sim netlist has .subckt $c $ports($c) and $n X-cards" -body {
         set k [cards $csim $c]
         list [regexp -line "^\\.subckt $c [join $ports($c) { }]\$" [slurp $csim]] [llength $k] \
-            [llength [lsearch -all -regexp $k {^X\S+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos .*l=0.13u ng=1 m=1$}]]
+            [llength [lsearch -all -regexp $k {^X\S+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos .*l=0.13u ng=1 m=[12]$}]]
     } -result [list 1 $n $n]
 
     test netlist-4.3-$c "$c: lvs netlist has $n M-cards" -body {

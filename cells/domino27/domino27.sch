@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2
 * domino27 -- 27-transistor footed domino full adder with static XNOR front end (IHP SG13G2, L=0.13u).
 * W of every device is a size group (wn wf wpc wk wr wnx wpx wno wpo), substituted by flow/netlist.tcl.
 * Device list, nets and stack order as in cells/CIRCUITS.md. One footer MN10 shared by both stages;
-* MP11 restores K's weak high. Both outputs are 0 while CLK = 0.
+* MP11 (gate cb, B-K) completes MN2 into a transmission gate, so K is full swing. Both outputs are 0 while CLK = 0.
 }
 G {}
 K {}
@@ -97,10 +97,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1080 0 1050 0 {lab=kb}
-C {lab_pin.sym} 1050 0 0 0 {name=l21 sig_type=std_logic lab=kb}
-N 1120 -30 1120 -50 {lab=VDD}
-C {lab_pin.sym} 1120 -50 1 0 {name=l22 sig_type=std_logic lab=VDD}
+N 1080 0 1050 0 {lab=cb}
+C {lab_pin.sym} 1050 0 0 0 {name=l21 sig_type=std_logic lab=cb}
+N 1120 -30 1120 -50 {lab=B}
+C {lab_pin.sym} 1120 -50 1 0 {name=l22 sig_type=std_logic lab=B}
 N 1120 30 1120 50 {lab=K}
 C {lab_pin.sym} 1120 50 3 0 {name=l23 sig_type=std_logic lab=K}
 N 1120 0 1150 0 {lab=VDD}
@@ -450,8 +450,8 @@ C {opin.sym} -300 300 0 0 {name=p6 lab=COUT}
 C {iopin.sym} -300 360 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 420 0 0 {name=p8 lab=VSS}
 T {ports} -340 -60 0 0 0.5 0.5 {}
-T {Front end: cb = NOT CIN (MP1 MN1) and the pass XNOR K = XNOR(B, CIN) (MN2 MN3 MP2); K is weak high (VDD - Vtn) when B = CIN = 1,} 0 680 0 0 0.4 0.4 {}
-T {which the level restorer MP11 (gate kb, VDD-K) pulls to VDD. Inverters kb = NOT K (MP3 MN4), ab = NOT A (MP4 MN5).} 0 720 0 0 0.4 0.4 {}
+T {Front end: cb = NOT CIN (MP1 MN1) and the pass XNOR K = XNOR(B, CIN) (MN2 MN3 MP2); alone its K is weak high when B = CIN = 1,} 0 680 0 0 0.4 0.4 {}
+T {so MP11 (gate cb, B-K) makes MN2 a full transmission gate for CIN = 1. Inverters kb = NOT K (MP3 MN4), ab = NOT A (MP4 MN5).} 0 720 0 0 0.4 0.4 {}
 T {One clocked footer MN10 (CLK, f-VSS, m=2: two parallel devices of wf each) shared by both domino stages.} 0 760 0 0 0.4 0.4 {}
 T {COUT stage: MP5 precharges xc while CLK = 0, MP6 keeper; evaluate MN6 K / MN7 CIN and MN8 kb / MN9 A to f; MP7 MN11 output inverter.} 0 800 0 0 0.4 0.4 {}
 T {SUM stage: MP8 precharges xs, MP9 keeper; evaluate MN12 K / MN13 A and MN14 kb / MN15 ab to f; MP10 MN16 output inverter.} 0 840 0 0 0.4 0.4 {}

@@ -1,18 +1,18 @@
 # domino27 -- placement of the 27T domino full adder (see cells/CIRCUITS.md).
 #
 # Three regions, left to right: the COUT domino stage with the shared footer, the XNOR
-# (K = XNOR(B,CIN), kb, ab) with the restorer MP11 over MN2 (a split column: P gate kb two
-# tracks above N gate CIN), the SUM domino stage. Long nets leave the channel: the footer
-# node f on Metal3 over the N row, A on Metal3 above the channel, CLK on the template's
+# (K = XNOR(B,CIN), kb, ab) with MP11 over MN2 (a split column: P gate cb two tracks above
+# N gate CIN), the SUM domino stage. Long nets leave the channel: the footer
+# node f on Metal3 over the N row, kb and A on Metal3 above the channel, CLK on the template's
 # Metal3 clock track (the CLK pin, across the whole slice).
 set columns {
     {MP7 MN11} {MP5 MN10.1} {MP6 MN10.2@t1:k} {- MN7} {- MN6} {- MN8} {- MN9@t2:c}
-    {MP3 MN4/kb} {MP11 MN2} {MP2 MN3} {MP1 MN1/VSS} {MP4@t1:x MN5@t1:x/VSS}
-    {- MN15@t2} {- MN14} {- MN12} {- MN13@t1:s} {MP10 MN16/SUM} {MP8@t1 -} {MP9 -}
+    {MP3 MN4/kb} {MP11@t3 MN2} {MP2 MN3} {MP1 MN1/VSS} {MP4@t1:x MN5@t1:x/VSS}
+    {- MN15@t2} {- MN14@t3:s} {- MN12} {- MN13@t1:s} {MP10 MN16/SUM} {MP8@t1 -} {MP9 -}
 }
-set tracks {CIN t1 xc t2 COUT t3 kb t3 K t4 CLK t4 B t2 ab t2 xs t2 SUM t3}
-# B is the Metal2 riser of its N contact, SUM the strap of its contacts: on the grid.
-set snap {nl9 l17}
+set tracks {CIN t1 xc t2 COUT t3 kb t3 K t4 CLK t4 B t2 cb t3 ab t2 xs t2 SUM t3}
+# B and SUM are the straps of their P and N contacts: on the grid.
+set snap {l9 l17}
 
 set routes {
     {strap COUT l1} {via COUT l1 t3}
@@ -26,10 +26,10 @@ set routes {
     {m3 f nr2 0.84 nr16 0.84}
     {m1 CIN nr10 n nr10 t1}
     {strap K r9} {via K r9 t4}
-    {strap kb l8} {via kb l8 t3}
-    {via B nl9 n} {m2 B nl9 n nl9 t2} {via B nl9 t2}
-    {via cb pr10 p} {m2 cb pr10 p pr10 t2} {via cb pr10 t2}
-    {via cb nr11 n} {m2 cb nr11 n nr11 t2} {via cb nr11 t2}
+    {strap kb l8} {via kb l8 t3} {via2 kb l8 1.68} {m3 kb l8 1.68 c14-0.36 1.68} {stack kb c14-0.36 t3:s 1.68}
+    {strap B l9} {via B l9 t2}
+    {via cb pr10 p} {m2 cb pr10 p pr10 t3} {via cb pr10 t3}
+    {via cb nr11 n} {m2 cb nr11 n nr11 t3} {via cb nr11 t3}
     {stack A g8 t2:c 2.52}
     {stack A c12-0.35 t1:x 2.52}
     {stack A c16-0.25 t1:s 2.52}
@@ -42,7 +42,7 @@ set routes {
 }
 set pins {
     {A g8 t2 2.52 input}
-    {B nl9 n t2 input}
+    {B l9 n p input}
     {CLK m3 0 W clk input}
     {SUM l17 n p output}
 }

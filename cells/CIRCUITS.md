@@ -7,11 +7,11 @@ everywhere (the substrate and the n-well are shared by every slice). L = 0.13 um
 ## mirror28 (ports A B CIN SUM COUT VDD VSS) -- see cells/mirror28/mirror28.sch
 
 ## domino27 (ports A B CIN CLK SUM COUT VDD VSS)
-Five-transistor XNOR, K = XNOR(B, CIN): full low, weak high (VDD - Vtn) when B = CIN = 1,
-which a level-restoring PMOS (MP11, gate kb) pulls to VDD:
+Five-transistor XNOR, K = XNOR(B, CIN), whose high is weak (VDD - Vtn) when B = CIN = 1; MP11
+completes MN2 into a transmission gate (gate cb, passes B when CIN = 1), so K is full swing:
 - MP1 CIN: VDD–cb; MN1 CIN: VSS–cb                 (cb = NOT CIN)            groups wpx / wnx
 - MN2 CIN: B–K; MN3 B: CIN–K; MP2 B: cb–K                                  wnx, wnx, wpx
-- MP11 kb: VDD–K (level restorer, wr)
+- MP11 cb: B–K (with MN2 a transmission gate for CIN = 1, wr)
 Inverters: MP3 K: VDD–kb; MN4 K: VSS–kb (kb = NOT K); MP4 A: VDD–ab; MN5 A: VSS–ab   wpx / wnx
 Domino stages, one shared footer MN10 CLK: f–VSS (wf, m = 2: it carries both stages' current);
 dynamic nodes precharged high while CLK = 0:
@@ -24,8 +24,9 @@ dynamic nodes precharged high while CLK = 0:
 COUT = K·CIN + kb·A, SUM = K·A + kb·ab; both 0 while CLK = 0. 11 PMOS + 16 NMOS = 27.
 Size groups, in this order: wn wf wpc wk wr wnx wpx wno wpo;
 default 0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84.
-(First drawn with a footer per stage and no restorer: K's weak high starved the K-gated
-stacks, rows 011 and 111 never evaluated at tt; see the git history.)
+(History: first drawn with a footer per stage and no restorer, K's weak high starved the
+K-gated stacks (rows 011 and 111 never evaluated at tt); then with a level restorer MP11 gate kb,
+VDD–K, which restored too slowly after extraction at ss (rows 011/111 failed); see git history.)
 
 ## serf10 (ports A B CIN SUM COUT VDD VSS) -- static energy recovery full adder
 - X = XNOR(A, B): MP1 A: VDD–p1; MP2 B: p1–X; MN1 A: B–X; MN2 B: A–X
