@@ -10,7 +10,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 TCLSH ?= tclsh
-CELLS ?= mirror28
+CELLS ?= mirror28 domino27 serf10 gdi10
 
 .PHONY: all cells check drc lvs array sim test clean
 

@@ -1,7 +1,9 @@
 # faults.tcl -- planted faults on copies of a checked cell: each must be caught.
 #
 #   spacing_cut res   a Metal1 box M1.b/2 from the VDD rail   -> both DRCs must flag it
-#   contact_cut res   the P-row contact of the cob node removed -> both LVS tools must fail
+#   contact_cut res ?ref? ?row?   one row contact removed (the only contact of a diffusion
+#                                 node) -> both LVS tools must fail
+#   via_cut res x y               the Via1 at (x, y) removed (an inner node cut) -> LVS must fail
 # Damaged copies live in build/<cell>/faults/; the originals are never touched.
 
 source [file join [file dirname [info script]] cell.tcl]
@@ -46,15 +48,24 @@ proc mezadd::faults::spacing_cut {res} {
     return [dict create magic $m klayout [dict get $k errors] klayout_rules [dict get $k by_rule]]
 }
 
-# The only contact of a node removed: the P-row contact at junction ref (default r3).
-# Returns dict netgen klayout (true = the tool still says match).
-proc mezadd::faults::contact_cut {res {ref r3}} {
+# The only contact of a node removed: the row contact at junction ref (default the P-row
+# contact at r3, the mirror's cob node). Returns dict netgen klayout (1 = still a match).
+proc mezadd::faults::contact_cut {res {ref r3} {row p}} {
+    set x [dict get $res layout even xref $ref]
+    return [LvsOnDamaged $res Cont contact_$ref remove $x [ContactY $res $row $ref]]
+}
+
+# An inner node cut: the Via1 at (x, y) (um) removed. Returns dict netgen klayout.
+proc mezadd::faults::via_cut {res x y {name via}} {
+    return [LvsOnDamaged $res Via1 $name remove $x $y]
+}
+
+# Damage a copy of the even slice and run both LVS tools on it.
+proc mezadd::faults::LvsOnDamaged {res layer name op args} {
     set cell [dict get $res cell]
     set top ${cell}_even
-    set dir [mezadd::build_dir $cell faults]
-    set x [dict get $res layout even xref $ref]
-    set y [ContactY $res p $ref]
-    set out [damage [dict get $res even gds] $top Cont [file join $dir contact.gds] remove $x $y]
+    set dir [mezadd::build_dir $cell faults $name]
+    set out [damage [dict get $res even gds] $top $layer [file join $dir $name.gds] $op {*}$args]
     set sp [mezadd::magic::extract_gds $out $top [file join $dir extract]]
     set n [mezadd::lvs::netgen $sp $top [dict get $res netlist_sim] $cell [file join $dir lvs]]
     set k [mezadd::lvs::klayout $out $top [dict get $res netlist_lvs] [file join $dir klvs]]

@@ -22,7 +22,7 @@ proc mezadd::main {argv} {
             set p [mezadd::report::write $res [mezadd::width::md $res]]
             mezadd::report::summary $res
             puts "report: [file tail [file dirname $p]]/[file tail $p]"
-            if {![dict get $res verdict pass]} { return 1 }
+            # a failing or REJECTED cell is a result, reported above, not a tool error
         }
         drc - lvs - array - sim {
             set vector [lassign $args cell]

@@ -41,27 +41,72 @@ proc mezadd::report::cell_md {res} {
             pattern '[dict get $any pattern]' ([dict get $any vectors] vectors, all 8 rows, every single-input toggle),\
             one vector per [dict get $any period_ns] ns. Delay 50 %-50 %, worst over the pattern. Power = VDD x mean supply\
             current over the pattern; PDP = power x worst delay. Swing = (lowest high - highest low) / VDD." ""
-        lappend out "| netlist | corner | rows | SUM delay ps | CIN->COUT ps | worst ps | power uW | PDP fJ | swing |"
-        lappend out "|---|---|---|---|---|---|---|---|---|"
+        if {[dict get $any clocked]} {
+            lappend out "Clocked cell: inputs change while CLK is low (precharge), CLK rises mid-vector\
+                (evaluate). Rows are checked in both phases (outputs 0 at the end of precharge, the sum\
+                and carry at the end of evaluation). Delays are CLK rising to the output (50 %-50 %);\
+                energy per cycle includes the charge the CLK pin draws." ""
+        }
+        lappend out "| netlist | corner | rows | SUM delay ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | input energy fJ | swing | swing verdict |"
+        lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach kind {pex rc pre} label {"extracted C" "extracted R+C" "schematic"} {
             if {![dict exists $res sim $kind]} { continue }
             foreach c {tt ss} {
                 if {![dict exists $res sim $kind $c]} { continue }
                 set r [dict get $res sim $kind $c]
-                lappend out [format "| %s | %s %.2f V %d C | %s | %.1f | %.1f | %.1f | %.2f | %.2f | %.3f |" \
+                set ds [expr {[dict get $r clocked] ? [dict get $r d_clk_sum_ps] : [dict get $r d_sum_ps]}]
+                set dc [expr {[dict get $r clocked] ? [dict get $r d_clk_cout_ps] : [dict get $r d_cout_ps]}]
+                lappend out [format "| %s | %s %.2f V %d C | %s | %.1f | %.1f | %.1f | %.2f | %.2f | %.2f | %.2f | %.3f | %s |" \
                     $label $c [dict get $r vdd] [dict get $r temp] \
                     [expr {[dict get $r rows_ok] ? "8/8 ok" : "FAIL [dict get $r failing_rows]"}] \
-                    [dict get $r d_sum_ps] [dict get $r d_cout_ps] [dict get $r d_worst_ps] \
-                    [dict get $r p_avg_uW] [dict get $r pdp_fJ] [dict get $r swing]]
+                    $ds $dc [dict get $r d_worst_ps] \
+                    [dict get $r p_avg_uW] [dict get $r pdp_fJ] [dict get $r e_cycle_fJ] [dict get $r e_in_fJ] \
+                    [dict get $r swing] [lindex [dict get $r swing_verdict] 0]]
             }
         }
         lappend out ""
+        lappend out [SwingSection $res]
     }
     if {[dict size [dict get $res errors]]} {
         lappend out "## Failures" ""
         dict for {k m} [dict get $res errors] { lappend out "- $k: $m" }
         lappend out ""
     }
+    return [join $out \n]
+}
+
+# The swing verdicts: the one threshold, and every REJECTED netlist/corner with its
+# measured swing and the rows whose levels are weak (levels in V at SUM and COUT).
+proc mezadd::report::SwingSection {res} {
+    set out {}
+    set any [lindex [dict values [dict get $res sim]] 0 1]
+    lappend out "### Swing verdict" ""
+    lappend out [format "Threshold: every output level within %.0f %% of its rail, i.e. high >= %.2f x VDD and\
+        low <= %.2f x VDD on all eight rows (\`swing_min\` in flow/bench.tcl). Below it a cell is REJECTED;\
+        it stays in every table." [expr {100 * (1 - [dict get $any swing_min])}] [dict get $any swing_min] \
+        [expr {1 - [dict get $any swing_min]}]]
+    lappend out ""
+    set rej 0
+    foreach kind {pex rc pre} label {"extracted C" "extracted R+C" "schematic"} {
+        if {![dict exists $res sim $kind]} { continue }
+        foreach c {tt ss} {
+            if {![dict exists $res sim $kind $c]} { continue }
+            set r [dict get $res sim $kind $c]
+            lassign [dict get $r swing_verdict] verdict sw rows
+            if {$verdict eq "ok"} { continue }
+            incr rej
+            set lv {}
+            foreach row $rows {
+                set l [dict get $r row_levels $row]
+                lappend lv [format "%s: SUM %s, COUT %s" [join $row {}] \
+                    [format %.2f [lindex [dict get $l sum] 1]] [format %.2f [lindex [dict get $l cout] 1]]]
+            }
+            lappend out [format "- **REJECTED** (%s, %s): swing %.3f; weak rows (A B CIN: level V) %s" \
+                $label $c $sw [join $lv {; }]]
+        }
+    }
+    if {!$rej} { lappend out "All netlists at both corners: ok." }
+    lappend out ""
     return [join $out \n]
 }
 
@@ -100,9 +145,9 @@ proc mezadd::report::summary {res} {
         [yn [dict get $v array]] [yn [dict get $v sim]]]
     if {[dict exists $res sim pex]} {
         dict for {c r} [dict get $res sim pex] {
-            puts [format "    %s: SUM %.0f ps  CIN->COUT %.0f ps  P %.2f uW  PDP %.2f fJ  swing %.3f" $c \
+            puts [format "    %s: SUM %.0f ps  CIN->COUT %.0f ps  P %.2f uW  PDP %.2f fJ  swing %.3f %s" $c \
                 [dict get $r d_sum_ps] [dict get $r d_cout_ps] [dict get $r p_avg_uW] \
-                [dict get $r pdp_fJ] [dict get $r swing]]
+                [dict get $r pdp_fJ] [dict get $r swing] [lindex [dict get $r swing_verdict] 0]]
         }
     }
 }

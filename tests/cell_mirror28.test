@@ -1,25 +1,14 @@
-# cell.test -- the 28T mirror slice end to end from source: both DRCs, both LVS tools,
+# cell_mirror28.test -- the 28T mirror slice end to end from source: both DRCs, both LVS tools,
 # an abutment array, simulation after extraction at tt and ss, and planted faults that
 # each check must catch. Slow (about a minute): it rebuilds everything under build/.
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. flow faults.tcl]
-source [file join [file dirname [file normalize [info script]]] .. flow report.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set res [mezadd::cell::check mirror28]
 proc r {args} { dict get $::res {*}$args }
+common_checks $res 28
 
-foreach v {even odd} {
-    test cell-drc-$v "$v slice: zero Magic DRC errors and zero run_drc.py items in the lyrdb" {
-        list [r $v magic_drc] [r $v klayout_drc]
-    } {0 0}
-    test cell-lvs-$v "$v slice: netgen matches uniquely without property errors; KLayout PASS with 28 devices" {
-        list [r $v netgen] [r $v klayout_lvs] [r $v klayout_lvs_devices]
-    } {1 1 {28 28}}
-}
-test cell-array {2x2 array with flipped neighbours: zero errors in both DRCs} {
-    list [r array magic_drc] [r array klayout_drc]
-} {0 0}
 foreach kind {pex rc} {
     foreach c {tt ss} {
         test cell-sim-$kind-$c "extracted ($kind) netlist at $c: all eight rows right, full swing" {

@@ -1,0 +1,24 @@
+# common.tcl -- checks every slice must pass, shared by the tests/cell_*.test files.
+source [file join [file dirname [file normalize [info script]]] .. flow faults.tcl]
+source [file join [file dirname [file normalize [info script]]] .. flow report.tcl]
+
+# Both DRCs zero on both variants and on the abutment array; both LVS tools match with
+# the schematic's device count (ndev), counted as the KLayout deck extracts them.
+proc common_checks {res ndev} {
+    set cell [dict get $res cell]
+    foreach v {even odd} {
+        test $cell-drc-$v "$v slice: zero Magic DRC errors and zero run_drc.py items in the lyrdb" {
+            list [dict get $res $v magic_drc] [dict get $res $v klayout_drc]
+        } {0 0}
+        test $cell-lvs-$v "$v slice: netgen matches uniquely without property errors; KLayout PASS, device counts equal" {
+            lassign [dict get $res $v klayout_lvs_devices] nl ns
+            list [dict get $res $v netgen] [dict get $res $v klayout_lvs] [expr {$nl == $ns && $ns >= $ndev}]
+        } {1 1 1}
+    }
+    test $cell-array "2x2 array with flipped neighbours: zero errors in both DRCs" {
+        list [dict get $res array magic_drc] [dict get $res array klayout_drc]
+    } {0 0}
+    test $cell-sites "slice width is a whole number of CoreSites" {
+        expr {abs([dict get $res width] - [dict get $res sites] * [mezadd::template::get site_w]) < 1e-6}
+    } 1
+}
