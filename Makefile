@@ -20,7 +20,8 @@ cells:
 	@for c in $(CELLS); do $(TCLSH) flow/cells.tcl $$c || exit 1; done
 
 check:
-	@for c in $(CELLS); do $(TCLSH) flow/mezadd.tcl check $$c || exit 1; done
+	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "== cell $$n of $(words $(CELLS)): $$c"; \
+	    $(TCLSH) flow/mezadd.tcl check $$c || exit 1; done
 	@$(TCLSH) flow/mezadd.tcl summary $(CELLS)
 
 drc lvs array sim:

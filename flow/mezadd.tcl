@@ -2,7 +2,8 @@
 #
 #   tclsh flow/mezadd.tcl check CELL ?W1 W2 ...?   build + verify + simulate one cell, write reports/CELL.md
 #   tclsh flow/mezadd.tcl drc|lvs|array|sim CELL ?W1 ...?  one check only (layout is rebuilt)
-#   tclsh flow/mezadd.tcl summary CELL ...          print the short summary of checked cells
+#   tclsh flow/mezadd.tcl summary CELL ...          print the short summary of checked cells and
+#                                                   write reports/summary.md
 #   tclsh flow/mezadd.tcl cells                     list the topologies (folders under cells/)
 
 source [file join [file dirname [info script]] report.tcl]
@@ -32,7 +33,12 @@ proc mezadd::main {argv} {
             if {[dict get $res verdict $cmd] ne "1"} { return 1 }
         }
         summary {
-            foreach cell $args { mezadd::report::summary [mezadd::cell::load $cell] }
+            set results [lmap cell $args {mezadd::cell::load $cell}]
+            foreach res $results { mezadd::report::summary $res }
+            set f [open [mezadd::path reports summary.md] w]
+            puts $f [mezadd::report::summary_md $results]
+            close $f
+            puts "summary: reports/summary.md"
         }
         default { error "usage: mezadd.tcl check|summary|cells ..." }
     }
