@@ -23,9 +23,14 @@ proc mezadd::kit_path {args} {
     return $p
 }
 
-# Path inside the project tree.
+# Path inside the project tree. Generated files go under build/, or under
+# $MEZADD_BUILD when set (the test runner gives each test file its own, so test files
+# running in parallel never write the same netlist).
 proc mezadd::path {args} {
     variable root
+    if {[lindex $args 0] eq "build" && [info exists ::env(MEZADD_BUILD)] && $::env(MEZADD_BUILD) ne ""} {
+        return [file join $::env(MEZADD_BUILD) {*}[lrange $args 1 end]]
+    }
     return [file join $root {*}$args]
 }
 

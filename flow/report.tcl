@@ -160,8 +160,11 @@ proc mezadd::report::summary_md {results} {
     lappend out "Each cell's own report (reports/<cell>.md) holds the conditions and the details. Delays are" \
         "from the extracted (C) netlist; for the domino cell they are CLK-to-output. REJECTED = an output" \
         "level off its rail by more than the swing threshold on some row (see the cell report)." ""
-    lappend out "| cell | sites | area um^2 | DRC | LVS | array | corner | rows | SUM ps | COUT ps | power uW | PDP fJ | energy/cycle fJ | swing | verdict |"
-    lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend out "Power, PDP and energy per cycle count the supply (and the CLK pin); the pass-transistor" \
+        "cells (serf10, gdi10) take their energy mostly from the cells driving their inputs, shown as" \
+        "input energy: compare them on energy + input energy." ""
+    lappend out "| cell | sites | area um^2 | DRC | LVS | array | corner | rows | SUM ps | COUT ps | power uW | PDP fJ | energy/cycle fJ | input energy fJ | swing | verdict |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach res $results {
         set v [dict get $res verdict]
         foreach c {tt ss} {
@@ -169,11 +172,11 @@ proc mezadd::report::summary_md {results} {
             set r [dict get $res sim pex $c]
             set ds [expr {[dict get $r clocked] ? [dict get $r d_clk_sum_ps] : [dict get $r d_sum_ps]}]
             set dc [expr {[dict get $r clocked] ? [dict get $r d_clk_cout_ps] : [dict get $r d_cout_ps]}]
-            lappend out [format "| %s | %d | %.2f | %s | %s | %s | %s | %s | %.0f | %.0f | %.2f | %.2f | %.2f | %.3f | %s |" \
+            lappend out [format "| %s | %d | %.2f | %s | %s | %s | %s | %s | %.0f | %.0f | %.2f | %.2f | %.2f | %.2f | %.3f | %s |" \
                 [dict get $res cell] [dict get $res sites] [dict get $res area] [yn [dict get $v drc]] \
                 [yn [dict get $v lvs]] [yn [dict get $v array]] $c \
                 [expr {[dict get $r rows_ok] ? "8/8" : "FAIL"}] $ds $dc [dict get $r p_avg_uW] \
-                [dict get $r pdp_fJ] [dict get $r e_cycle_fJ] [dict get $r swing] \
+                [dict get $r pdp_fJ] [dict get $r e_cycle_fJ] [dict get $r e_in_fJ] [dict get $r swing] \
                 [lindex [dict get $r swing_verdict] 0]]
         }
     }

@@ -1,7 +1,8 @@
 # all.tcl -- run every tests/*.test file in its own tclsh and add up tcltest's totals.
 #
 #   tclsh tests/all.tcl ?pattern?      (pattern: glob on file names, default *.test)
-# Files run in parallel, as many at once as `nproc` says (the slow cell checks dominate).
+# Files run in parallel, as many at once as `nproc` says (the slow cell checks dominate),
+# each with its own build folder (build/tests/<file>/, via MEZADD_BUILD).
 # Prints each file's output and tcltest summary and a closing "N passed, N failed" line; a
 # file that dies without a summary counts as one failure. Exit status 1 when anything failed.
 
@@ -41,6 +42,7 @@ proc done {ch} {
 while {[llength $queue] || [dict size $running]} {
     while {[llength $queue] && [dict size $running] < $jobs} {
         set queue [lassign $queue f]
+        set ::env(MEZADD_BUILD) [file join [file dirname $here] build tests [file rootname [file tail $f]]]
         set ch [open |[list [info nameofexecutable] $f 2>@1] r]
         fconfigure $ch -blocking 0
         set ::buf($ch) ""

@@ -1,42 +1,50 @@
 # Mezadd
 
 Full-adder bit slices for IHP SG13G2, generated from an xschem schematic, a size vector
-and a short placement description; each slice is laid out by a Magic Tcl generator in one
-fixed pitch-matched template, then checked with the kit's own DRC and LVS decks, extracted
-and simulated in ngspice at the typical and slow corners.
+and a short placement description; each slice is laid out by a Tcl generator painted in
+Magic in one fixed pitch-matched template, then checked with the kit's own DRC and LVS
+decks, extracted and simulated in ngspice at the typical and slow corners.
 
-Status: the slice template, the 28-transistor static mirror adder end to end, and the
-verification harness (issue 2). The domino, SERF and GDI slices, the sizing loop and the
-views (LEF, Liberty, Verilog, datasheets) are the next issues.
+Four topologies: the 28T static mirror adder (`mirror28`), the 27T domino adder
+(`domino27`), the 10T SERF adder (`serf10`) and the hybrid-GDI 10T adder (`gdi10`).
+Reports: `reports/summary.md` (side by side) and `reports/<cell>.md`.
+Still to come (open issues): the sizing loop and Pareto tables, Liberty/LEF views and
+datasheets, the kit-composition comparison, the 4-bit stack and the routed block.
 
 ## Two commands
 
-    make          # build and check every cell, write reports/<cell>.md, print the summary
-    make test     # the tcltest suite (rebuilds from source); ends with "N passed, N failed"
+    make          # build and check every cell, write reports/, print the summary (about 4 min on 8 cores)
+    make test     # the tcltest suite, rebuilding from source; ends with "N passed, N failed"
 
-Other targets: `make cells` (layouts only), `make check` (= `make`), `make clean`.
-Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
-`/opt/eda/bin/python`, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to
-`/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere because the machine exports
+Other targets: `make cells` (layouts only), `make check` (= `make`), `make drc`, `make lvs`,
+`make array`, `make sim` (one check on every cell), `make clean`; `CELLS="mirror28"` narrows any
+of them. Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
+`/opt/eda/bin/python`, Icarus Verilog, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT`
+defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the machine exports
 `sky130A`). `.ci/run` is what CI runs: it installs what is missing by name and runs `make test`.
 
 ## What one check does (`flow/cell.tcl`)
 
 1. xschem netlists `cells/<cell>/<cell>.sch` twice (X-cards for ngspice/netgen, M-cards for
    the KLayout deck); the size vector (`cells/<cell>/sizes.tcl`) replaces the width groups.
-2. `flow/layout.tcl` computes the slice from the sized netlist and `cells/<cell>/place.tcl`;
-   `flow/magic.tcl` paints it in Magic, writes `.mag` and GDS under `build/`, runs Magic's
-   full DRC. Two variants per cell: even and odd (see Carry below).
+   A bad vector (not a number, below 0.15 um, wrong length, wider than the template's row)
+   is refused with a message naming the group and the value.
+2. `flow/layout.tcl` computes the slice from the sized netlist and `cells/<cell>/place.tcl`
+   (pure Tcl geometry); `flow/magic.tcl` paints it in Magic, writes `.mag` and GDS under
+   `build/`, runs Magic's full DRC. Two variants per cell: even and odd (see Carry below).
 3. The kit's `run_drc.py --no_density` (full rule set); the verdict is the count of items
-   in the lyrdb, not the console line. Magic's count is reported beside it.
+   in the lyrdb, not the console line. Magic's count is reported beside it, and a
+   disagreement is marked in the report.
 4. Magic extraction three ways (devices only; with coupling C; with R+C by `extresist`);
    netgen against the X-card netlist (pass = "match uniquely" and no property errors) and
    the kit's KLayout LVS against the M-card netlist (pass = "Comparison mode: PASS" and the
    extracted device count equal to the schematic's).
 5. A 2 x 2 abutment array (bits stacked with Y-flips, columns mirrored in X) through both DRCs.
 6. ngspice on the extracted C and R+C netlists and on the schematic, tt (1.20 V, 25 C) and
-   ss (1.08 V, 125 C): all eight rows, worst input-to-SUM and CIN-to-COUT delay, average
-   power, PDP and swing (`flow/bench.tcl` states load, slew, pattern and rate).
+   ss (1.08 V, 125 C), one bench for every cell (`flow/bench.tcl` states load, slew, pattern,
+   rate and thresholds): all eight rows, worst input-to-SUM and CIN-to-COUT delay, average
+   power, PDP, energy per cycle, the energy drawn from the input sources, and swing with a
+   verdict.
 
 ## The slice template (`tech/template.tcl`)
 
@@ -47,13 +55,17 @@ All numbers come from the kit's tech LEF, its stdcell LEF (CoreSite) and the des
   0.48 um sites, so a slice is also a row cell next to sg13g2_stdcell cells.
 - VDD (top) and VSS (bottom) on Metal1 rails centred on the slice edges, so a slice flipped
   in Y shares its rail with the neighbour; ntap and ptap strips (Activ with nSD/pSD and one
-  contact per site) lie under the rails, in every slice.
+  contact per site) lie under the rails, in every slice (no slice is tapless).
 - One P row over one N row; four Metal1 channel tracks between them carry the gate nets
   (poly contacts sit on the tracks). The space left for diffusion is split 1:2 between the
-  rows, so N devices up to 0.42 um and P devices up to 0.85 um fit in one finger.
-- A, B and SUM are Metal2 pins centred on the tech LEF's Metal2 grid (x = k x 0.48 um).
+  rows, so N devices up to 0.42 um and P devices up to 0.85 um fit in one finger; a wider
+  device is drawn as parallel devices (`m` in the schematic).
+- A, B and SUM are Metal2 pins centred on the tech LEF's Metal2 grid (x = k x 0.48 um);
+  where a pin is a contact's own strap, the generator widens the junction left of it.
 - CIN and COUT use one Metal2 track (a grid line) and leave at opposite edges.
-- One Metal3 track (y = 2.10 um) is reserved for the domino clock; static cells leave it empty.
+- One Metal3 track (y = 2.10 um) is the domino clock: the CLK pin runs across the whole
+  domino slice; static slices leave it empty. The domino also uses Metal3 inside the slice
+  for three long nets (f, kb, A).
 
 ### Carry: even and odd slices
 
@@ -70,16 +82,29 @@ lanes that run over the VSS and VDD rails.
 Bit 0 is even, bit 1 odd, bit 2 even, and so on; the 2 x 2 array in `make check` is built
 that way.
 
-## The 28T mirror slice
+## The cells
 
-`cells/mirror28/`: `mirror28.sch` (28 devices, L 0.13 um, widths as groups wn wp wno wpo),
-`sizes.tcl` (default 0.42 / 0.84 / 0.42 / 0.84 um), `place.tcl` (column order, tracks,
-wiring). Two diffusion runs in Euler order (COUT inverter + carry mirror, then sum mirror +
-SUM inverter). The report, `reports/mirror28.md`, gives area, verdicts, delays, power, PDP
-and swing, and where the width goes: 17 sites (30.84 um^2) against a 16-site floor for this
-column order; the difference is poly-contact pads beside the 3-stack middle gates, the SUM
-contact moved onto the Metal2 grid, and rounding. Metal2 pins, the carry track and the taps
-cost no width.
+A topology is data: `cells/<cell>/<cell>.sch` (xschem), `sizes.tcl` (width groups and the
+default vector), `place.tcl` (column order, channel tracks, wiring in template coordinates)
+and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every device.
+
+- **mirror28**: two diffusion runs in Euler order. 17 sites against a 16-site floor for its
+  column order; `reports/mirror28.md` says where the width goes.
+- **domino27**: a five-transistor pass XNOR makes K = XNOR(B, CIN); MP11 (gate cb, B-K)
+  completes its CIN-controlled pass device into a transmission gate so K is full swing (a
+  level restorer gated by kb was tried first and restored too slowly after extraction at ss);
+  kb and ab inverters; two footed domino stages (precharge PMOS, weak keeper, four evaluate
+  NMOS, output inverter) share one footer, drawn as two parallel devices (m = 2), which also
+  keeps the count at 27. Outputs are 0 while CLK is low. 29 sites.
+- **serf10** and **gdi10**: 11 sites each. Both pass levels through single transistors and
+  lose a threshold on several rows at 1.2 V: both come out **REJECTED** on swing, at both
+  corners, before and after layout; their reports list the weak rows and levels. The GDI
+  cell's bulks sit on the rails (VSS for NMOS, VDD for PMOS) because the substrate and the
+  n-well are shared by every slice; the paper's GDI ties each bulk to its P/N input, so here
+  every pass device also carries body effect and loses more than the paper's.
+
+The swing threshold is one number, `swing_min` in `flow/bench.tcl` (0.9: every level within
+10 % of its rail on all eight rows).
 
 ## Taps and LVS
 
@@ -90,13 +115,18 @@ connections of VSS and VDD.
 
 ## Tests
 
-`tests/*.test` (tcltest), run by `tests/all.tcl`:
+`tests/*.test` (tcltest), run in parallel by `tests/all.tcl`:
 `template.test` (template derived from the LEF), `layout.test` (bad size vectors refused by
-name; pins on grid; carry stubs), `netlist.test`, `bench.test` (pre-layout bench, a planted
-netlist fault), `pdp.test` (the PDP proof from the domino paper's tables, copied by
-`tests/fixtures/fetch.sh`), `cell.test` (the whole check of mirror28 plus planted faults:
-a Metal1 spacing cut caught by both DRCs, the only contact of a diffusion node removed caught
-by both LVS tools). The 90 nm figures of the papers are context only, never pass marks.
+name; pins on grid; carry stubs), `netlist.test` (every schematic card against
+CIRCUITS.md), `bench.test` (pre-layout benches, swing verdicts, planted netlist faults),
+`verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model,
+damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
+`tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
+and one `cell_<cell>.test` per topology (the whole check from source). Planted faults on
+layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a diffusion
+node removed, caught by both LVS tools; in the domino, the K node's via cut and the
+precharge PMOS's drain contact removed, each caught by both LVS tools. The 90 nm figures of
+the papers are context only, never pass marks.
 
 ## Known limits and notes
 
@@ -104,6 +134,7 @@ by both LVS tools). The 90 nm figures of the papers are context only, never pass
   it holds more capacitance (also seen in toolchain.md); both are reported, the C-only one
   is the headline.
 - ORFS's `make_tracks.tcl` for ihp-sg13g2 puts Metal2 tracks at a 0.42 um x-pitch while the
-  tech LEF says 0.48; our pins follow the tech LEF. Pin access in a routed block is issue 6.
+  tech LEF says 0.48; our pins follow the tech LEF. Pin access in a routed block is open.
+- The pass-transistor cells draw most of their energy from their input drivers (the bench's
+  ideal sources); the reports give that input energy beside the supply energy.
 - Widths are one finger per device; the template caps N at 0.42 um and P at 0.85 um.
-  Fingers (for the sizing loop) are not drawn yet.
