@@ -12,7 +12,10 @@
 #   pins     {name x y0 y1 class}: Metal2 pin stubs on the 0.48 um grid, or
 #            {name m3 x0 x1 y class}: a horizontal Metal3 pin (x may be W, the slice width)
 #   snap     junctions whose contact must land on the Metal2 grid (added space at a break)
-#   even / odd  routes that differ between the two carry variants (see README)
+#   carry    {track X cout X cin_low {X Y} cin_high {X Y}}: the carry track (a Metal2 grid
+#            line), COUT's P-N strap, and where CIN joins the cell from the bottom lane (even
+#            slices) and from the top lane (odd slices); see [CarryRoutes]
+#   even / odd  extra routes that differ between the two variants (when carry is not enough)
 # Coordinates in routes: x refs c<k> (gate centre of column k), l<k>/r<k> (contact left /
 # right of column k), g<n> (Metal2 grid line n), or a number; y refs are template names
 # (t1..t4, lb, lt, vss, vdd), n/p (the row contact at that x), n@X/p@X (the row contact
@@ -64,7 +67,7 @@ proc mezadd::layout::read_place {cell} {
         interp delete $i
         error "placement description $path: $msg"
     }
-    set out [dict create columns {} tracks {} routes {} pins {} snap {} even {} odd {} even_pins {} odd_pins {}]
+    set out [dict create columns {} tracks {} routes {} pins {} snap {} carry {} even {} odd {} even_pins {} odd_pins {}]
     foreach v [dict keys $out] {
         if {[$i eval [list info exists $v]]} { dict set out $v [$i eval [list set $v]] }
     }
@@ -840,6 +843,33 @@ proc mezadd::layout::route {item} {
     }
 }
 
+# The carry track of one variant: routes and pins. The track's two stubs sit at the
+# slice edges; Metal2 lanes over the rails join them to COUT's strap and to CIN.
+#   carry    dict track cout cin_low cin_high (x refs; cin_* are {x y}: the end of CIN's
+#            riser, with a Via1 there when y is a track or a row contact)
+#   variant  even: CIN in at the bottom, COUT out at the top; odd: the reverse
+proc mezadd::layout::CarryRoutes {carry variant} {
+    foreach k {track cout cin_low cin_high} {
+        if {![dict exists $carry $k]} { error "placement: carry has no '$k'" }
+    }
+    set t [dict get $carry track]; set co [dict get $carry cout]
+    set cin [dict get $carry [expr {$variant eq "even" ? "cin_low" : "cin_high"}]]
+    lassign $cin cx cy
+    set lane [expr {$variant eq "even" ? "lb" : "lt"}]
+    set olane [expr {$variant eq "even" ? "lt" : "lb"}]
+    set row [expr {$variant eq "even" ? "p" : "n"}]
+    set routes [list \
+        [list m2 CIN $t $lane $cx $lane] [list m2 CIN $cx $lane $cx $cy] \
+        [list m2 COUT $co $row $co $olane] [list m2 COUT $co $olane $t $olane]]
+    if {[IsTrack [lindex [split $cy :] 0]] || $cy in {n p}} { lappend routes [list via CIN $cx $cy] }
+    if {$variant eq "even"} {
+        set pins [list [list CIN $t vss lb+0.1 input] [list COUT $t lt-0.1 vdd output]]
+    } else {
+        set pins [list [list COUT $t vss lb+0.1 output] [list CIN $t lt-0.1 vdd input]]
+    }
+    return [list $routes $pins]
+}
+
 # Rails, taps and well: the same in every slice.
 proc mezadd::layout::draw_frame {W} {
     set R mezadd::rule::get
@@ -899,11 +929,16 @@ proc mezadd::layout::build {cell vector {variant even}} {
     set S [dict create rects {} pins {} points {} right_end {} snapped 0.0 tracks [dict get $place tracks]]
     place_columns $devs $place
     draw_rows
-    foreach item [concat [dict get $place routes] [dict get $place $variant]] { route $item }
+    set vroutes [dict get $place $variant]
+    set vpins [dict get $place ${variant}_pins]
+    if {[dict get $place carry] ne ""} {
+        lassign [CarryRoutes [dict get $place carry] $variant] vroutes vpins
+    }
+    foreach item [concat [dict get $place routes] $vroutes] { route $item }
     draw_tracks
     lassign [mezadd::template::fit_width [expr {[dict get $S xmax] + [mezadd::template::get edge]}]] sites W
     dict set S width $W
-    draw_pins [concat [dict get $place pins] [dict get $place ${variant}_pins]]
+    draw_pins [concat [dict get $place pins] $vpins]
     # Both outer diffusion ends sit half a diffusion spacing from the slice edge, so the
     # implant the kit derives around them reaches past the edge and merges with any
     # neighbour's instead of leaving a gap below pSD.b.

@@ -46,21 +46,7 @@ set pins {
     {CLK m3 0 W clk input}
     {SUM l17 n p output}
 }
+
 # Carry track on g1. Even: CIN from the bottom lane to MN3's CIN contact; odd: from the
 # top lane down a riser right of the kb strap to CIN's track.
-set even {
-    {m2 CIN g1 lb nr10 lb} {m2 CIN nr10 lb nr10 n} {via CIN nr10 n}
-    {m2 COUT l1 p l1 lt} {m2 COUT l1 lt g1 lt}
-}
-set even_pins {
-    {CIN g1 vss lb+0.1 input}
-    {COUT g1 lt-0.1 vdd output}
-}
-set odd {
-    {m2 COUT l1 n l1 lb} {m2 COUT l1 lb g1 lb}
-    {m2 CIN g1 lt l8+0.505 lt} {m2 CIN l8+0.505 lt l8+0.505 t1} {via CIN l8+0.505 t1}
-}
-set odd_pins {
-    {COUT g1 vss lb+0.1 output}
-    {CIN g1 lt-0.1 vdd input}
-}
+set carry {track g1 cout l1 cin_low {nr10 n} cin_high {l8+0.505 t1}}

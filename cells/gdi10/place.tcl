@@ -30,20 +30,6 @@ set pins {
     {B pr3 t4 p input}
     {SUM r4 n@nr5 p output}
 }
-# Carry track on g1; the CIN lanes use the N riser (even) or the P riser (odd).
-set even {
-    {m2 CIN g1 lb nr1 lb} {m2 CIN nr1 lb nr1 n}
-    {m2 COUT l1 p l1 lt} {m2 COUT l1 lt g1 lt}
-}
-set even_pins {
-    {CIN g1 vss lb+0.1 input}
-    {COUT g1 lt-0.1 vdd output}
-}
-set odd {
-    {m2 COUT l1 n l1 lb} {m2 COUT l1 lb g1 lb}
-    {m2 CIN g1 lt pr5 lt} {m2 CIN pr5 lt pr5 p}
-}
-set odd_pins {
-    {COUT g1 vss lb+0.1 output}
-    {CIN g1 lt-0.1 vdd input}
-}
+
+# Carry track on g1; CIN joins by its N contact's riser (even) or its P contact's (odd).
+set carry {track g1 cout l1 cin_low {nr1 n} cin_high {pr5 p}}

@@ -34,22 +34,7 @@ set pins {
     {SUM g16 n p output}
 }
 
-# Carry track on grid line g2. Even slices take CIN from the bottom lane and give
-# COUT to the top one; odd slices (placed flipped in Y above an even one) the reverse,
-# so CIN of every bit meets COUT of the bit below on the same track.
-set even {
-    {m2 CIN g2 lb r13 lb} {m2 CIN r13 lb r13 t4} {via CIN r13 t4}
-    {m2 COUT l1 p l1 lt} {m2 COUT l1 lt g2 lt}
-}
-set even_pins {
-    {CIN g2 vss lb+0.1 input}
-    {COUT g2 lt-0.1 vdd output}
-}
-set odd {
-    {m2 COUT l1 n l1 lb} {m2 COUT l1 lb g2 lb}
-    {m2 CIN g2 lt r13 lt} {m2 CIN r13 lt r13 t4} {via CIN r13 t4}
-}
-set odd_pins {
-    {COUT g2 vss lb+0.1 output}
-    {CIN g2 lt-0.1 vdd input}
-}
+
+# Carry track on g2 (see README). CIN joins its channel track t4 by a riser at r13 from
+# the bottom lane (even) or the top lane (odd); COUT leaves by its strap at l1.
+set carry {track g2 cout l1 cin_low {r13 t4} cin_high {r13 t4}}

@@ -31,20 +31,6 @@ set pins {
     {B nr3 n t2 input}
     {SUM r4 n p@pr5 output}
 }
-# Carry track on g1; the CIN lanes use the N riser (even) or the P riser (odd).
-set even {
-    {m2 CIN g1 lb nl4 lb} {m2 CIN nl4 lb nl4 n}
-    {m2 COUT l1 p l1 lt} {m2 COUT l1 lt g1 lt}
-}
-set even_pins {
-    {CIN g1 vss lb+0.1 input}
-    {COUT g1 lt-0.1 vdd output}
-}
-set odd {
-    {m2 COUT l1 n l1 lb} {m2 COUT l1 lb g1 lb}
-    {m2 CIN g1 lt pr1 lt} {m2 CIN pr1 lt pr1 p}
-}
-set odd_pins {
-    {COUT g1 vss lb+0.1 output}
-    {CIN g1 lt-0.1 vdd input}
-}
+
+# Carry track on g1; CIN joins by its N contact's riser (even) or its P contact's (odd).
+set carry {track g1 cout l1 cin_low {nl4 n} cin_high {pr1 p}}
