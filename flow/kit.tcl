@@ -1,0 +1,226 @@
+# kit.tcl -- the kit composition every Mezadd cell is compared against (issue 4, item 5).
+#
+# The kit (ihp-sg13g2, sg13g2_stdcell) has no full-adder cell. Its smallest composition is
+#   SUM  = XOR2(XOR2(A,B), CIN)                     2 x sg13g2_xor2_1
+#   COUT = INV(A22OI(A1=A, A2=B, B1=CIN, B2=A^B))    sg13g2_a22oi_1 + sg13g2_inv_1
+#        = A.B + CIN.(A^B) = majority(A, B, CIN)
+# (alternative, for the record: 2 x sg13g2_xor2_1 + sg13g2_mux2_1 with COUT = S ? A1 : A0,
+#  S = A^B, A0 = A, A1 = CIN).
+#
+#   mezadd::kit::composition ?which?   -> the composition as data (the one place it is written)
+#   mezadd::kit::cell_size cell        -> {w h} of a kit cell from the kit's stdcell LEF (um)
+#   mezadd::kit::area ?which?          -> area of a composition, sum of its cells' LEF SIZE (um^2)
+#   mezadd::kit::liberty_function cell pin ?lib?  -> the pin's `function` string in the kit's Liberty
+#   mezadd::kit::truth ?comp?          -> {row {SUM COUT}} over the 8 rows, evaluated from the Liberty
+#                                         functions of the composition's cells (no simulation)
+#   mezadd::kit::kit_ports cell        -> port list of the cell's .subckt line in the kit's SPICE
+#   mezadd::kit::netlist ?which? ?file?  -> writes build/kit/kitfa.spice (subckt kitfa), returns its path
+#   mezadd::kit::measure ?corners? ?which?  -> dict: area_um2, netlist, subckt, results (corner -> bench
+#                                         result dict of mezadd::bench::run_corners, bench defaults)
+#
+# Everything kit-side (LEF, Liberty, SPICE) is read from $PDK_ROOT/ihp-sg13g2 at run time; nothing
+# of the kit is copied into the repository. The wrapper .include's the kit SPICE file by its path.
+
+source [file join [file dirname [info script]] env.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+
+namespace eval mezadd::kit {
+    # The compositions. Each: list of instances {name kit-cell {pin net ...}}; the wrapper's
+    # ports are always A B CIN SUM COUT VDD VSS (what the bench instantiates by name); VDD/VSS of
+    # every instance go to the wrapper's VDD/VSS. Internal nets: p = A^B, coutb = !COUT.
+    variable compositions {
+        a22oi {
+            {X1 sg13g2_xor2_1  {A A B B X p}}
+            {X2 sg13g2_xor2_1  {A p B CIN X SUM}}
+            {X3 sg13g2_a22oi_1 {A1 A A2 B B1 CIN B2 p Y coutb}}
+            {X4 sg13g2_inv_1   {A coutb Y COUT}}
+        }
+        mux2 {
+            {X1 sg13g2_xor2_1  {A A B B X p}}
+            {X2 sg13g2_xor2_1  {A p B CIN X SUM}}
+            {X3 sg13g2_mux2_1  {A0 A A1 CIN S p X COUT}}
+        }
+    }
+    # the smallest one: the reference
+    variable reference a22oi
+    variable ports {A B CIN SUM COUT VDD VSS}
+    variable subckt kitfa
+    # the kit's files (relative to $PDK_ROOT/ihp-sg13g2)
+    variable lef     {libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef}
+    variable spice   {libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice}
+    variable liberty {libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib}
+}
+
+# The composition as data.
+#   which  a22oi (default, the reference) | mux2 (alternative, for the record)
+# Returns the list of instances {name kit-cell {pin net ...}}.
+proc mezadd::kit::composition {{which ""}} {
+    variable compositions; variable reference
+    if {$which eq ""} { set which $reference }
+    if {![dict exists $compositions $which]} {
+        error "unknown kit composition \"$which\": known [dict keys $compositions]"
+    }
+    return [dict get $compositions $which]
+}
+
+# Kit cells of a composition, in instance order (duplicates kept).
+proc mezadd::kit::cells {comp} {
+    return [lmap i $comp {lindex $i 1}]
+}
+
+# {w h} in um of a kit cell, from `SIZE w BY h` of its MACRO in the kit's stdcell LEF.
+#   cell  kit cell name, e.g. sg13g2_xor2_1
+proc mezadd::kit::cell_size {cell} {
+    variable lef; variable LefCache
+    if {![info exists LefCache]} {
+        set f [open [mezadd::kit_path {*}$lef] r]; set txt [read $f]; close $f
+        set LefCache [dict create]
+        set cur ""
+        foreach l [split $txt \n] {
+            if {[regexp {^\s*MACRO\s+(\S+)} $l -> m]} { set cur $m; continue }
+            if {$cur ne "" && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $l -> w h]} {
+                dict set LefCache $cur [list $w $h]; set cur ""
+            }
+            if {[regexp {^\s*END\s+(\S+)} $l -> e] && $e eq $cur} { set cur "" }
+        }
+    }
+    if {![dict exists $LefCache $cell]} { error "kit LEF has no MACRO $cell with a SIZE" }
+    return [dict get $LefCache $cell]
+}
+
+# Area in um^2 of a composition: sum over its instances of w x h from the kit LEF.
+#   which  as for `composition`
+proc mezadd::kit::area {{which ""}} {
+    set a 0.0
+    foreach c [cells [composition $which]] {
+        lassign [cell_size $c] w h
+        set a [expr {$a + $w*$h}]
+    }
+    return [format %.4f $a]
+}
+
+# `function` string of an output pin of a kit cell in the kit's Liberty (typ by default).
+#   cell  kit cell;  pin  output pin;  lib  path of another Liberty file (optional)
+proc mezadd::kit::liberty_function {cell pin {lib ""}} {
+    variable liberty; variable LibCache
+    if {$lib eq ""} { set lib [mezadd::kit_path {*}$liberty] }
+    if {![info exists LibCache($lib)]} {
+        set f [open $lib r]; set LibCache($lib) [read $f]; close $f
+    }
+    set txt $LibCache($lib)
+    set s [string first "cell ($cell)" $txt]
+    if {$s < 0} { set s [string first "cell (\"$cell\")" $txt] }
+    if {$s < 0} { error "kit Liberty $lib has no cell $cell" }
+    set e [string first "\n  cell (" $txt [expr {$s + 1}]]
+    if {$e < 0} { set e [string length $txt] }
+    set body [string range $txt $s $e]
+    # the pin's own block: from its `pin (...)` to the next `pin (` (or the cell's end)
+    if {![regexp -indices "pin \\(\"?$pin\"?\\)" $body m]} {
+        error "kit Liberty: cell $cell has no pin $pin"
+    }
+    set pe [string first "pin (" $body [expr {[lindex $m 1] + 1}]]
+    if {$pe < 0} { set pe end }
+    set pb [string range $body [lindex $m 0] $pe]
+    if {![regexp {function\s*:\s*"([^"]+)"} $pb -> fn]} {
+        error "kit Liberty: cell $cell has no function on pin $pin"
+    }
+    return $fn
+}
+
+# Output pin of a kit cell (the pin with a Liberty function among the instance's pins).
+proc mezadd::kit::OutPin {cell pins} {
+    foreach p $pins {
+        if {![catch {liberty_function $cell $p}]} { return $p }
+    }
+    error "kit cell $cell: none of $pins has a Liberty function"
+}
+
+# Truth table of a composition from the Liberty functions of its cells (Liberty syntax: ! * + ^).
+#   comp  instance list (default: the reference composition); may be a damaged copy
+# Returns a dict "A B CIN" -> {SUM COUT} for the 8 rows.
+proc mezadd::kit::truth {{comp ""}} {
+    if {$comp eq ""} { set comp [composition] }
+    # each instance: output net and a Tcl expr over nets
+    set gates {}
+    foreach inst $comp {
+        lassign $inst name cell conns
+        set op [OutPin $cell [dict keys $conns]]
+        set fn [liberty_function $cell $op]
+        set ex [string map {* " && " + " || "} $fn]
+        # pin names -> net variables (longest first so A1 is not read as A)
+        foreach p [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [dict keys $conns]] {
+            if {$p eq $op} continue
+            regsub -all "\\m$p\\M" $ex "\$N([dict get $conns $p])" ex
+        }
+        lappend gates [list [dict get $conns $op] $ex]
+    }
+    set tt [dict create]
+    foreach r {0 1 2 3 4 5 6 7} {
+        array unset N
+        set N(A) [expr {($r>>2)&1}]; set N(B) [expr {($r>>1)&1}]; set N(CIN) [expr {$r&1}]
+        # evaluate in dependency order (a few passes; the compositions are tiny)
+        for {set pass 0} {$pass < [llength $gates]} {incr pass} {
+            foreach g $gates {
+                lassign $g out ex
+                if {![catch {expr $ex} v]} { set N($out) [expr {$v ? 1 : 0}] }
+            }
+        }
+        foreach o {SUM COUT} { if {![info exists N($o)]} { set N($o) x } }
+        dict set tt "$N(A) $N(B) $N(CIN)" [list $N(SUM) $N(COUT)]
+    }
+    return $tt
+}
+
+# Port list of a kit cell's .subckt line in the kit's SPICE (read, never assumed).
+proc mezadd::kit::kit_ports {cell} {
+    variable spice
+    return [mezadd::bench::subckt_ports [mezadd::kit_path {*}$spice] $cell]
+}
+
+# Write the wrapper netlist.
+#   which  composition (default the reference)
+#   file   output path (default build/kit/kitfa.spice, or kitfa_<which>.spice for another one)
+# The wrapper is `.subckt kitfa A B CIN SUM COUT VDD VSS`; each instance's nodes follow the port
+# order of the kit's own .subckt line; the kit's power pins (VDD, VSS) go to the wrapper's rails.
+# Returns the path.
+proc mezadd::kit::netlist {{which ""} {file ""}} {
+    variable ports; variable subckt; variable spice; variable reference
+    if {$which eq ""} { set which $reference }
+    set comp [composition $which]
+    if {$file eq ""} {
+        set file [file join [mezadd::build_dir kit] \
+            [expr {$which eq $reference ? "kitfa.spice" : "kitfa_$which.spice"}]]
+    }
+    set kitspice [mezadd::kit_path {*}$spice]
+    set t "* kitfa: the kit's nearest full adder ($which composition), cells from\n* $kitspice\n"
+    append t ".include $kitspice\n"
+    append t ".subckt $subckt $ports\n"
+    foreach inst $comp {
+        lassign $inst name cell conns
+        set kp [kit_ports $cell]
+        set need [lsort [concat [dict keys $conns] VDD VSS]]
+        if {[lsort $kp] ne $need} {
+            error "kit cell $cell: .subckt ports are {$kp}, the composition connects {$need}"
+        }
+        set nodes [lmap p $kp {
+            expr {$p in {VDD VSS} ? $p : [dict get $conns $p]}
+        }]
+        append t "$name $nodes $cell\n"
+    }
+    append t ".ends $subckt\n"
+    set f [open $file w]; puts -nonewline $f $t; close $f
+    return $file
+}
+
+# Run the project's one bench (mezadd::bench::run_corners, all bench defaults) on the wrapper.
+#   corners  list of bench corners (default tt ss)
+#   which    composition (default the reference)
+# The bench raises when ngspice fails (e.g. the kit netlist does not load).
+# Returns dict: composition, area_um2, netlist, subckt, results (corner -> bench result dict).
+proc mezadd::kit::measure {{corners {tt ss}} {which ""}} {
+    variable subckt; variable reference
+    if {$which eq ""} { set which $reference }
+    set nl [netlist $which]
+    set res [mezadd::bench::run_corners $nl $subckt $corners]
+    return [dict create composition $which area_um2 [area $which] netlist $nl subckt $subckt results $res]
+}
