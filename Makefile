@@ -5,6 +5,7 @@
 #   make check    cells + DRC (Magic, run_drc.py) + LVS (netgen, KLayout) + extraction + ngspice
 #   make drc | lvs | array | sim   one check on every cell (the layout is rebuilt)
 #   make test     the tcltest suite (rebuilds what it needs)
+#   make sweep    the sizing loop: winners, Pareto tables (BOUND=1.10 x the static adder at ss)
 #   make clean    remove build/
 
 export PDK_ROOT ?= /opt/pdk
@@ -12,7 +13,7 @@ export PDK := ihp-sg13g2
 TCLSH ?= tclsh
 CELLS ?= mirror28 domino27 serf10 gdi10
 
-.PHONY: all cells check drc lvs array sim test clean
+.PHONY: all cells check drc lvs array sim test clean sweep bench
 
 all: check
 
@@ -32,3 +33,8 @@ test:
 
 clean:
 	rm -rf build
+
+# The sizing loop (all four topologies, default bound 1.10 x the static adder at ss).
+BOUND ?= 1.10
+sweep:
+	@$(TCLSH) flow/sweep.tcl --bound $(BOUND)

@@ -1,9 +1,11 @@
 # cell.tcl -- one topology end to end: netlist -> layout -> DRC -> LVS -> extraction
 # -> simulation, with a result dict that the report and the tests read.
 #
-#   mezadd::cell::check cell ?vector? ?stages?  -> result dict (saved as build/<cell>/result.tcl)
-#   stages: any of drc lvs array sim (default all); the layout is always built, and
-#   extraction runs when lvs or sim is asked for.
+#   mezadd::cell::check cell ?vector? ?stages? ?variants?
+#       -> result dict (saved as build/<cell>/result.tcl)
+#   stages: any of drc lvs array sim pre (default all; pre = the schematic's simulation);
+#   the layout is always built, extraction runs when lvs or sim is asked for.
+#   variants: even odd (default) or just even (a sizing candidate).
 #
 # Every stage prints a progress line; a failing stage is recorded in the result
 # (verdicts false, the reason kept) and the stages after it still run where they can,
@@ -20,9 +22,17 @@ namespace eval mezadd::cell {
     variable stage 0
 }
 
-# Progress line: which cell, which stage, n of m.
-proc mezadd::cell::progress {cell what} {
-    variable stage; variable total
+# Progress line: which cell, which stage, n of m. Also times the stages: the time from
+# one call to the next is booked to the earlier stage's key (in the variable times).
+proc mezadd::cell::progress {cell key what} {
+    variable stage; variable total; variable times; variable last
+    set now [clock milliseconds]
+    if {[info exists last] && $last ne ""} {
+        lassign $last k t0
+        dict incr times $k [expr {$now - $t0}]
+    }
+    set last [list $key $now]
+    if {$key eq "done"} { set last ""; return }
     incr stage
     puts stdout "\[$cell $stage/$total\] $what"
     flush stdout
@@ -43,18 +53,21 @@ proc mezadd::cell::guard {resVar key body} {
 #   cell    topology (cells/<cell>/)
 #   vector  size vector; empty = the cell's default from sizes.tcl
 # Returns the result dict (see the report for its fields).
-proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
+proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim pre}} {variants {even odd}}} {
     variable stage 0
     variable total
+    variable times [dict create]
+    variable last ""
     foreach st $stages {
-        if {$st ni {drc lvs array sim}} { error "unknown check stage '$st' (drc lvs array sim)" }
+        if {$st ni {drc lvs array sim pre}} { error "unknown check stage '$st' (drc lvs array sim pre)" }
     }
+    if {"array" in $stages && $variants ne {even odd}} { error "the abutment array needs both variants" }
     set total [expr {3 + ("drc" in $stages) + ("lvs" in $stages || "sim" in $stages) \
-        + ("array" in $stages) + 2 * ("sim" in $stages)}]
+        + ("array" in $stages) + ("sim" in $stages) + ("pre" in $stages)}]
     if {$vector eq ""} { set vector [dict get [mezadd::netlist::read_sizes $cell] default] }
     set dir [mezadd::build_dir $cell layout]
     set res [dict create cell $cell vector $vector errors {}]
-    progress $cell "netlist from cells/$cell/$cell.sch, size vector {$vector}"
+    progress $cell netlist "netlist from cells/$cell/$cell.sch, size vector {$vector}"
     mezadd::netlist::xschem $cell
     set maxw [expr {max([mezadd::template::get nrow_topmax] - [mezadd::template::get nrow_bot], \
                         [mezadd::template::get prow_top] - [mezadd::template::get prow_botmin])}]
@@ -62,8 +75,8 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
     dict set res netlist_sim $sim
     dict set res netlist_lvs $lvs
 
-    progress $cell "layout: even and odd slices (generator + Magic DRC)"
-    foreach v {even odd} {
+    progress $cell layout "layout: [join $variants { and }] slices (generator + Magic DRC)"
+    foreach v $variants {
         set name ${cell}_$v
         set lay [mezadd::layout::build $cell $vector $v]
         dict set res width [dict get $lay width]
@@ -76,8 +89,8 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
     }
 
     if {"drc" in $stages} {
-    progress $cell "DRC: kit run_drc.py (full set, --no_density) on even and odd"
-    foreach v {even odd} {
+    progress $cell drc "DRC: kit run_drc.py (full set, --no_density) on [join $variants { and }]"
+    foreach v $variants {
         guard res drc_$v {
             set d [mezadd::drc::klayout [dict get $res $v gds] ${cell}_$v [file join $dir drc_$v]]
             dict set res $v klayout_drc [dict get $d errors]
@@ -87,8 +100,8 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
     }
 
     if {"lvs" in $stages || "sim" in $stages} {
-    progress $cell "extraction (devices, C, R+C) and LVS: netgen and the kit's KLayout deck"
-    foreach v {even odd} {
+    progress $cell lvs "extraction (devices, C, R+C) and LVS: netgen and the kit's KLayout deck"
+    foreach v $variants {
         set name ${cell}_$v
         guard res lvs_$v {
             set x [mezadd::magic::extract $dir $name]
@@ -106,7 +119,7 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
     }
 
     if {"array" in $stages} {
-    progress $cell "abutment array 2x2 (bits stacked, columns mirrored): both DRCs"
+    progress $cell array "abutment array 2x2 (bits stacked, columns mirrored): both DRCs"
     guard res array {
         set agds [file join $dir ${cell}_array.gds]
         set top ${cell}_array
@@ -122,7 +135,7 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
     }
 
     if {"sim" in $stages} {
-    progress $cell "simulation after extraction: C and R+C netlists at tt and ss"
+    progress $cell sim "simulation after extraction: C and R+C netlists at tt and ss"
     guard res sim {
         set x [dict get $res even extracted]
         foreach kind {pex rc} {
@@ -130,13 +143,17 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
             dict set res sim $kind [mezadd::bench::run_corners [dict get $x $kind] ${cell}_even {tt ss}]
         }
     }
-    progress $cell "simulation before layout (schematic netlist) for reference"
+    }
+    if {"pre" in $stages} {
+    progress $cell pre "simulation before layout (schematic netlist) for reference"
     guard res sim_pre {
         dict set res sim pre [mezadd::bench::run_corners $sim $cell {tt ss}]
     }
     }
 
-    progress $cell "verdicts"
+    progress $cell done ""
+    dict set res times $times
+    dict set res variants $variants
     dict set res stages $stages
     dict set res verdict [verdict $res]
     save $res
@@ -147,7 +164,8 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim}}} {
 proc mezadd::cell::verdict {res} {
     set ok [dict create drc 1 lvs 1 sim 1 array 1]
     set stages [expr {[dict exists $res stages] ? [dict get $res stages] : {drc lvs array sim}}]
-    foreach v {even odd} {
+    set variants [expr {[dict exists $res variants] ? [dict get $res variants] : {even odd}}]
+    foreach v $variants {
         foreach key {magic_drc klayout_drc} {
             if {![dict exists $res $v $key] || [dict get $res $v $key] != 0} { dict set ok drc 0 }
         }

@@ -1,0 +1,23 @@
+# candidate.tcl -- one sizing candidate through the real pipeline, in its own process.
+#
+#   tclsh flow/candidate.tcl CELL W1 W2 ...
+# Builds the even slice only, runs Magic DRC, run_drc.py, extraction, netgen and KLayout LVS,
+# and the extracted-netlist bench at tt and ss; writes result.tcl in $MEZADD_BUILD (set by
+# flow/sweep.tcl to the candidate's own folder). A candidate whose layout cannot be built
+# (a width the template cannot hold) is recorded as such; any other failure is an exit 2
+# with the message, and the sweep records it and goes on.
+
+source [file join [file dirname [info script]] cell.tcl]
+
+set vector [lassign $argv cell]
+set out [file join $::env(MEZADD_BUILD) result.tcl]
+if {[catch {mezadd::cell::check $cell $vector {drc lvs sim} {even}} res]} {
+    set f [open $out w]
+    puts $f [list set result [dict create cell $cell vector $vector failed $res]]
+    close $f
+    puts stderr "candidate $cell {$vector}: $res"
+    exit 0
+}
+dict unset res layout
+set f [open $out w]; puts $f [list set result $res]; close $f
+exit 0

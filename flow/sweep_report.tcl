@@ -1,0 +1,55 @@
+# sweep_report.tcl -- reports/sweep.md: each topology's winner beside the kit composition,
+# the bound and the reference, and how the candidates fared.
+
+source [file join [file dirname [info script]] kit.tcl]
+
+namespace eval mezadd::sweep {}
+
+# Write reports/sweep.md from the summary dict of mezadd::sweep::main; returns its path.
+proc mezadd::sweep::write_summary {s} {
+    set kit [mezadd::kit::measure {tt ss}]
+    set ka [dict get $kit area_um2]
+    set kss [dict get $kit results ss]; set ktt [dict get $kit results tt]
+    lassign [dict get $s reference] rc rv rd
+    set out {}
+    lappend out "# Sizing loop -- winners" ""
+    lappend out "Written by \`make sweep\` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner\
+        (ss, 1.08 V, 125 C) worst delay <= [dict get $s bound] x the static reference, $rc at its default\
+        vector {$rv}: [format %.1f $rd] ps, so <= [format %.1f [dict get $s dmax]] ps\
+        [expr {[dict get $s ebound] eq "" ? "(no energy bound)" : "and tt energy per cycle <= [dict get $s ebound] fJ"}].\
+        Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing\
+        rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy,\
+        then the vector as text. [dict get $s candidates] candidates in [dict get $s elapsed] s." ""
+    lappend out "Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own\
+        netlists, same bench): [format %.2f $ka] um^2, ss worst [format %.1f [dict get $kss d_worst_ps]] ps,\
+        tt worst [format %.1f [dict get $ktt d_worst_ps]] ps, tt energy [format %.2f [dict get $ktt e_cycle_fJ]] fJ,\
+        tt PDP [format %.2f [dict get $ktt pdp_fJ]] fJ. It is pre-layout (the kit's netlists carry no\
+        wiring), our cells are extracted: the ratios favour the kit." ""
+    lappend out "| topology | winner size vector | sites | area um^2 | ss delay ps | tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / rejected / failing) |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    dict for {c d} [dict get $s cells] {
+        set nok 0; set nrej 0; set nbad 0
+        foreach r [dict get $d rows] {
+            switch -- [dict get [lindex $r 1] status] { ok { incr nok } REJECTED { incr nrej } default { incr nbad } }
+        }
+        set counts "$nok / $nrej / $nbad"
+        if {[dict get $d winner] eq ""} {
+            lappend out "| $c | none within the bound | | | | | | | | | | $counts |"
+            continue
+        }
+        set m [dict get $d metrics]
+        lappend out [format "| %s | %s (%s) | %d | %.2f | %.1f | %.1f | %.2f | %.2f | %.2f | %.2f | %.2f | %s |" \
+            $c [string map {_ " "} [dict get $d winner]] [join [dict get $d groups] " "] [dict get $m sites] \
+            [dict get $m area] [dict get $m d_ss] [dict get $m d_tt] [dict get $m e_tt] [dict get $m pdp_tt] \
+            [expr {[dict get $m area] / $ka}] [expr {[dict get $m d_ss] / [dict get $kss d_worst_ps]}] \
+            [expr {[dict get $m pdp_tt] / [dict get $ktt pdp_fJ]}] $counts]
+    }
+    lappend out ""
+    lappend out "Pareto tables: reports/pareto_<topology>.csv (every candidate, with its status and the reason\
+        for any rejection; pareto = not dominated in area, ss delay and tt energy). Plots:\
+        build/sweep/pareto_<topology>.png."
+    lappend out ""
+    set p [mezadd::path reports sweep.md]
+    set f [open $p w]; puts $f [join $out \n]; close $f
+    return $p
+}
