@@ -26,6 +26,14 @@ proc mezadd::drc::count_lyrdb {lyrdb} {
 # Returns dict errors (total) by_rule (dict) lyrdb log.
 # Raises when the deck crashes or writes no report: a crash is never a pass.
 proc mezadd::drc::klayout {gds top dir {mp 1}} {
+    # the deck has crashed now and then (toolchain.md; once here with a missing report):
+    # a crash is retried once, a second crash is an error -- never a pass
+    if {![catch {KlayoutOnce $gds $top $dir $mp} r]} { return $r }
+    puts stderr "run_drc.py crashed on $top, retrying once: $r"
+    return [KlayoutOnce $gds $top $dir $mp]
+}
+
+proc mezadd::drc::KlayoutOnce {gds top dir mp} {
     file delete -force $dir
     file mkdir $dir
     set deck [mezadd::kit_path libs.tech klayout tech drc run_drc.py]

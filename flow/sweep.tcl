@@ -104,8 +104,8 @@ proc mezadd::sweep::run {jobs njobs} {
             file delete -force $dir
             file mkdir $dir
             set ::env(MEZADD_BUILD) $dir
-            set ch [open |[list [info nameofexecutable] [mezadd::path flow candidate.tcl] $cell {*}$vector \
-                >& [file join $dir candidate.log]] r]
+            set ch [open |[list [info nameofexecutable] [mezadd::path flow candidate.tcl] $cell {*}$vector 2>@1] r]
+            set ::mezadd::sweep::log($ch) ""
             unset ::env(MEZADD_BUILD)
             dict set running $ch [list $cell $vector $dir [clock seconds] $i $n]
             fconfigure $ch -blocking 0
@@ -118,12 +118,14 @@ proc mezadd::sweep::run {jobs njobs} {
 }
 
 proc mezadd::sweep::Done {ch} {
-    variable R; variable running; variable wake
-    read $ch
+    variable R; variable running; variable wake; variable log
+    append log($ch) [read $ch]
     if {![eof $ch]} { return }
     fconfigure $ch -blocking 1
     catch {close $ch}
     lassign [dict get $running $ch] cell vector dir t0 i n
+    set f [open [file join $dir candidate.log] w]; puts -nonewline $f $log($ch); close $f
+    unset log($ch)
     dict unset running $ch
     set rf [file join $dir result.tcl]
     if {[file exists $rf]} {
@@ -241,7 +243,9 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
     puts $f "set datafile separator ','"
     puts $f "set title '$cell: candidates after extraction (ss corner)'"
     puts $f "set xlabel 'slow-corner worst delay (ps)'; set ylabel 'slice area (um^2)'"
+    puts $f "set key bottom right"
     puts $f "set arrow from $dmax, graph 0 to $dmax, graph 1 nohead dt 2"
+    puts $f "set label 'bound' at $dmax, graph 0.95 offset 0.5,0"
     puts $f "plot '$csvfile' every ::1 using (strcol(9) eq 'ok' ? \$4 : NaN):3 with points pt 7 title 'ok', \\"
     puts $f "     '' every ::1 using (strcol(11) eq '1' ? \$4 : NaN):3 with points pt 6 ps 3 title 'winner'"
     close $f

@@ -31,7 +31,7 @@ set routes {
 set pins {
     {A g8 t1-0.145 t4+0.145 input}
     {B g9 t1-0.145 t4+0.145 input}
-    {SUM g16 n p output}
+    {SUM r14 n p output}
 }
 
 
