@@ -38,3 +38,7 @@ clean:
 BOUND ?= 1.10
 sweep:
 	@$(TCLSH) flow/sweep.tcl --bound $(BOUND)
+
+# Speed of the sizing loop (candidates per minute, time per stage); not part of the tests.
+bench:
+	@$(TCLSH) flow/sweep_bench.tcl mirror28

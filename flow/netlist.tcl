@@ -132,13 +132,20 @@ proc mezadd::netlist::read_sizes {cell} {
         interp invokehidden $i source $file
         set groups [$i eval {set groups}]
         set default [$i eval {set default}]
+        set hold [expr {[$i eval {info exists hold}] ? [$i eval {set hold}] : {}}]
     } msg]
     interp delete $i
     if {$rc} { error "cannot read $file: $msg" }
     if {[llength $groups] == 0 || [llength $groups] != [llength $default]} {
         error "$file: groups ($groups) and default ($default) differ in length"
     }
-    return [dict create groups [list {*}$groups] default [list {*}$default]]
+    set out [dict create groups [list {*}$groups] default [list {*}$default]]
+    # optional: groups the sizing loop holds at their default (e.g. a domino keeper)
+    foreach g $hold {
+        if {$g ni $groups} { error "$file: hold names '$g', which is not a size group" }
+    }
+    if {[llength $hold]} { dict set out hold [list {*}$hold] }
+    return $out
 }
 
 # Validate a size vector (widths in um, one per group, in sizes.tcl order).

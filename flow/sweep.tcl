@@ -7,7 +7,8 @@
 # Start point (size vector zero): the domino paper's rule, NMOS W = Lmin and PMOS W = 2 Lmin,
 # re-scaled to SG13G2: Lmin = 0.13 um, so NMOS W = 0.13 -> 0.15 um (the kit's minimum W, which
 # is larger) and PMOS W = 0.26 um. Candidates scale that vector uniformly (each group capped by
-# the template's row limit), and the cell's default vector is always a candidate.
+# the template's row limit; groups a cell lists in `hold` in its sizes.tcl, like a domino
+# keeper, stay at their default), and the cell's default vector is always a candidate.
 # Every candidate runs the real pipeline (flow/candidate.tcl: layout, Magic DRC, run_drc.py,
 # extraction, netgen + KLayout LVS, extracted bench at tt and ss) in its own process and
 # folder build/sweep/<cell>/<vector>/; a finished candidate is cached there by its vector.
@@ -58,13 +59,20 @@ proc mezadd::sweep::candidates {cell scales} {
     set nmax [expr {[mezadd::template::get nrow_topmax] - [mezadd::template::get nrow_bot]}]
     set pmax [expr {[mezadd::template::get prow_top] - [mezadd::template::get prow_botmin]}]
     set zero [start_vector $cell]
+    set sizes [mezadd::netlist::read_sizes $cell]
+    set hold [expr {[dict exists $sizes hold] ? [dict get $sizes hold] : {}}]
     set out {}
     foreach s $scales {
         if {![string is double -strict $s] || $s <= 0} { error "scale factor '$s' is not a positive number" }
         set v {}
-        foreach g $groups w $zero {
+        foreach g $groups w $zero d [dict get $sizes default] {
             set max [expr {[dict get $kinds $g] eq "n" ? $nmax : $pmax}]
-            lappend v [format %.2f [expr {min($w * $s, floor($max / 0.01) * 0.01)}]]
+            if {$g in $hold} {
+                # a group the cell holds at its default (a keeper must stay weak)
+                lappend v [format %.2f $d]
+            } else {
+                lappend v [format %.2f [expr {min($w * $s, floor($max / 0.01) * 0.01)}]]
+            }
         }
         lappend out $v
     }
@@ -254,12 +262,14 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
     return ""
 }
 
-# The whole loop. Options: -cells -bound -ebound -quick -jobs. Returns the summary dict.
+# The whole loop. Options: -cells -bound -ebound -quick -jobs -reports (folder of the Pareto
+# tables, default reports/). Returns the summary dict.
 proc mezadd::sweep::main {args} {
     variable scales; variable quick_scales; variable reference
-    set o [dict create -cells {mirror28 domino27 serf10 gdi10} -bound 1.10 -ebound "" -quick 0 -jobs ""]
+    set o [dict create -cells {mirror28 domino27 serf10 gdi10} -bound 1.10 -ebound "" -quick 0 -jobs "" \
+        -reports [mezadd::path reports]]
     foreach {k v} $args {
-        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -quick -jobs)" }
+        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -quick -jobs -reports)" }
         dict set o $k $v
     }
     set bound [dict get $o -bound]
@@ -295,14 +305,15 @@ proc mezadd::sweep::main {args} {
         error "sweep: the reference $reference {$refv} is not clean ([dict get $refm status]: [dict get $refm reason])"
     }
     set dmax [expr {$bound * [dict get $refm d_ss]}]
-    set summary [dict create bound $bound ebound $ebound reference [list $reference $refv [dict get $refm d_ss]] \
+    set summary [dict create reports [dict get $o -reports] bound $bound ebound $ebound \
+        reference [list $reference $refv [dict get $refm d_ss]] \
         dmax $dmax elapsed $elapsed candidates [llength $jobs] cells {}]
     foreach c [dict get $o -cells] {
         set rows [lmap v [dict get $cand $c] {list [key $v] [metrics [dict get $R [list $c [key $v]]]]}]
         set front [pareto $rows]
         set winner [choose $rows $dmax $ebound]
         set groups [dict get [mezadd::netlist::read_sizes $c] groups]
-        set csvf [mezadd::path reports pareto_$c.csv]
+        set csvf [file join [dict get $o -reports] pareto_$c.csv]
         file mkdir [file dirname $csvf]
         set f [open $csvf w]; puts -nonewline $f [csv $c $groups $rows $front $winner]; close $f
         set png [mezadd::path build sweep pareto_$c.png]

@@ -49,7 +49,7 @@ proc mezadd::sweep::write_summary {s} {
         for any rejection; pareto = not dominated in area, ss delay and tt energy). Plots:\
         build/sweep/pareto_<topology>.png."
     lappend out ""
-    set p [mezadd::path reports sweep.md]
+    set p [file join [dict get $s reports] sweep.md]
     set f [open $p w]; puts $f [join $out \n]; close $f
     return $p
 }

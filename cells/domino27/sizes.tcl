@@ -15,3 +15,6 @@
 #   wpo  PMOS of the two output inverters (MP7 COUT, MP10 SUM)
 set groups  {wn   wf   wpc  wk   wr   wnx  wpx  wno  wpo}
 set default {0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84}
+
+# The sizing loop keeps the keepers weak: it holds wk at its default.
+set hold {wk}
