@@ -17,7 +17,7 @@
 #            slices) and from the top lane (odd slices); see [CarryRoutes]
 #   even / odd  extra routes that differ between the two variants (when carry is not enough)
 # Coordinates in routes: x refs c<k> (gate centre of column k), l<k>/r<k> (contact left /
-# right of column k), g<n> (Metal2 grid line n), or a number; y refs are template names
+# right of column k), g<n> (Metal2 grid line n), g@REF (the grid line nearest REF), or a number; y refs are template names
 # (t1..t4, lb, lt, vss, vdd), n/p (the row contact at that x), n@X/p@X (the row contact
 # height at another x reference) or a number. A ref may
 # carry an offset: r3+0.2.
@@ -157,10 +157,15 @@ proc mezadd::layout::net_uses {devs net} {
 proc mezadd::layout::X {ref} {
     variable S
     set off 0.0
-    if {[regexp {^([a-z]+[0-9]+)([+-][0-9.]+)$} $ref -> ref off]} {}
+    if {[regexp {^((?:g@)?[a-z]+[0-9]+)([+-][0-9.]+)$} $ref -> ref off]} {}
     if {[string is double -strict $ref]} { return [expr {$ref + $off}] }
     if {[regexp {^g([0-9]+)$} $ref -> k]} {
         return [expr {[mezadd::template::grid_x $k] + $off}]
+    }
+    if {[regexp {^g@(\S+)$} $ref -> near]} {
+        # the Metal2 grid line nearest to another reference (follows it across sizes)
+        set pitch [mezadd::template::get m2_pitch]; set o [mezadd::template::get m2_offset]
+        return [expr {round(([X $near] - $o) / $pitch) * $pitch + $o + $off}]
     }
     if {$ref eq "W"} {
         if {![dict exists $S width]} { error "placement: the slice width W is known only for pins" }
@@ -810,9 +815,9 @@ proc mezadd::layout::route {item} {
             via2 $net $x $y3 v h
             set lo [expr {min($y1, $y3) - 0.145}]; set hi [expr {max($y1, $y3) + 0.145}]
             set h [expr {max($hi - $lo, 0.48)}]
-            set mid [expr {($lo + $hi) / 2.0}]
             set w [expr {max([$R M2.a], ceil(0.144 / $h / 0.01) * 0.01)}]
-            rect metal2 [expr {$x - $w / 2.0}] [expr {$mid - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$mid + $h / 2.0}]
+            # grown upward from the lower via, away from the carry lane over the VSS rail
+            rect metal2 [expr {$x - $w / 2.0}] $lo [expr {$x + $w / 2.0}] [expr {$lo + $h}]
         }
         m1 - m2 - m3 {
             lassign $args xa ya xb yb

@@ -30,10 +30,10 @@ set routes {
     {strap B l9} {via B l9 t2}
     {via cb pr10 p} {m2 cb pr10 p pr10 t3} {via cb pr10 t3}
     {via cb nr11 n} {m2 cb nr11 n nr11 t3} {via cb nr11 t3}
-    {stack A g8 t2:c 2.52}
+    {stack A g@c7 t2:c 2.52}
     {stack A c12-0.35 t1:x 2.52}
     {stack A c16-0.25 t1:s 2.52}
-    {m3 A g8 2.52 c16-0.25 2.52}
+    {m3 A g@c7 2.52 c16-0.25 2.52}
     {strap ab r12} {via ab r12 t2}
     {via xs nr14 n} {m2 xs nr14 n nr14 t2} {via xs nr14 t2}
     {via xs pr18 p} {m2 xs pr18 p pr18 t2} {via xs pr18 t2}
@@ -41,7 +41,7 @@ set routes {
     {stack CLK c18-0.3 t1 clk}
 }
 set pins {
-    {A g8 t2 2.52 input}
+    {A g@c7 t2 2.52 input}
     {B l9 n p input}
     {CLK m3 0 W clk input}
     {SUM l17 n p output}
