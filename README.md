@@ -7,9 +7,10 @@ decks, extracted and simulated in ngspice at the typical and slow corners.
 
 Four topologies: the 28T static mirror adder (`mirror28`), the 27T domino adder
 (`domino27`), the 10T SERF adder (`serf10`) and the hybrid-GDI 10T adder (`gdi10`).
-Reports: `reports/summary.md` (side by side) and `reports/<cell>.md`.
-Still to come (open issues): the sizing loop and Pareto tables, Liberty/LEF views and
-datasheets, the kit-composition comparison, the 4-bit stack and the routed block.
+Reports: `reports/summary.md` (side by side), `reports/<cell>.md`, and from the sizing loop
+`reports/sweep.md` (winners beside the kit composition) and `reports/pareto_<cell>.csv`.
+Still to come (open issues): Liberty/LEF views and datasheets, the 4-bit stack and the
+routed block.
 
 ## Two commands
 
@@ -17,8 +18,8 @@ datasheets, the kit-composition comparison, the 4-bit stack and the routed block
     make test     # the tcltest suite, rebuilding from source; ends with "N passed, N failed"
 
 Other targets: `make cells` (layouts only), `make check` (= `make`), `make drc`, `make lvs`,
-`make array`, `make sim` (one check on every cell), `make clean`; `CELLS="mirror28"` narrows any
-of them. Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
+`make array`, `make sim` (one check on every cell), `make sweep` (the sizing loop, `BOUND=1.10`),
+`make bench` (speed of the loop), `make clean`; `CELLS="mirror28"` narrows the cell targets. Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
 `/opt/eda/bin/python`, Icarus Verilog, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT`
 defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the machine exports
 `sky130A`). `.ci/run` is what CI runs: it installs what is missing by name and runs `make test`.
@@ -106,6 +107,30 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
 The swing threshold is one number, `swing_min` in `flow/bench.tcl` (0.9: every level within
 10 % of its rail on all eight rows).
 
+## The sizing loop (`flow/sweep.tcl`, `make sweep`)
+
+Size vector zero is the domino paper's rule re-scaled to SG13G2: NMOS W = Lmin = 0.13 um, raised
+to the kit's minimum W of 0.15 um, and PMOS W = 2 Lmin = 0.26 um. Candidates scale it by 1, 1.6,
+2.4 and 3.2 (each group capped at its row limit; groups a cell lists in `hold`, like the domino
+keeper, stay at their default), plus the cell's default vector. Every candidate runs the real
+pipeline in its own process and folder (`flow/candidate.tcl`: even slice, Magic DRC,
+run_drc.py, extraction, netgen and KLayout LVS, the extracted bench at tt and ss), as many at
+once as half of `nproc`, and is cached by its vector. A candidate that fails DRC, LVS, a row
+or the swing verdict is kept in the table with its reason, never measured as if it passed.
+
+The winner of a topology is the least-area candidate whose ss worst delay is at most `BOUND`
+times the static reference (mirror28 at its default vector, in the same run) and, with
+`--ebound`, whose tt energy per cycle is at most that; ties go to the lower ss delay, then the
+lower tt energy, then the vector as text, so two runs pick the same winner (a test). The kit
+composition beside it (`flow/kit.tcl`: 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1,
+45.36 um^2 from the kit's LEF) is measured with the same bench on the kit's own netlists, so it
+is pre-layout while ours are extracted. Plots (gnuplot, area against ss delay, the winner and
+the bound marked) go to `build/sweep/`.
+
+Width hardly moves with W here: devices are one finger and the x positions do not depend on W,
+except that devices narrower than a contact need dogbone junctions, which widen the slice.
+Fingers (a real area/speed trade) are not drawn yet.
+
 ## Taps and LVS
 
 Taps are drawn as substrate/well ties (Magic `psd`/`nsd`, kit layers Activ + pSD/nSD + Cont
@@ -122,7 +147,9 @@ CIRCUITS.md), `bench.test` (pre-layout benches, swing verdicts, planted netlist 
 `verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model,
 damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
-and one `cell_<cell>.test` per topology (the whole check from source). Planted faults on
+`kit.test` (the kit composition), `sweep.test` (the choice rule and Pareto front, bad
+input refused by name, a broken candidate kept beside a good one, two runs picking the same
+winner), and one `cell_<cell>.test` per topology (the whole check from source). Planted faults on
 layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a diffusion
 node removed, caught by both LVS tools; in the domino, the K node's via cut and the
 precharge PMOS's drain contact removed, each caught by both LVS tools. The 90 nm figures of

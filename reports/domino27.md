@@ -22,10 +22,10 @@ Clocked cell: inputs change while CLK is low (precharge), CLK rises mid-vector (
 
 | netlist | corner | rows | SUM delay ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | input energy fJ | swing | swing verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| extracted C | tt 1.20 V 25 C | 8/8 ok | 346.3 | 353.1 | 353.1 | 31.23 | 11.03 | 62.47 | 12.27 | 1.000 | ok |
-| extracted C | ss 1.08 V 125 C | 8/8 ok | 538.0 | 549.3 | 549.3 | 24.49 | 13.45 | 48.98 | 9.99 | 0.999 | ok |
-| extracted R+C | tt 1.20 V 25 C | 8/8 ok | 333.8 | 341.3 | 341.3 | 31.60 | 10.79 | 63.21 | 10.68 | 1.000 | ok |
-| extracted R+C | ss 1.08 V 125 C | 8/8 ok | 508.2 | 521.4 | 521.4 | 24.77 | 12.92 | 49.55 | 8.57 | 0.999 | ok |
+| extracted C | tt 1.20 V 25 C | 8/8 ok | 346.3 | 353.1 | 353.1 | 31.24 | 11.03 | 62.48 | 12.25 | 1.000 | ok |
+| extracted C | ss 1.08 V 125 C | 8/8 ok | 538.1 | 549.3 | 549.3 | 24.50 | 13.46 | 49.00 | 9.98 | 0.999 | ok |
+| extracted R+C | tt 1.20 V 25 C | 8/8 ok | 333.8 | 341.3 | 341.3 | 31.61 | 10.79 | 63.22 | 10.68 | 1.000 | ok |
+| extracted R+C | ss 1.08 V 125 C | 8/8 ok | 508.2 | 521.5 | 521.5 | 24.78 | 12.92 | 49.55 | 8.57 | 0.999 | ok |
 | schematic | tt 1.20 V 25 C | 8/8 ok | 261.4 | 260.8 | 261.4 | 19.95 | 5.21 | 39.90 | 4.85 | 1.000 | ok |
 | schematic | ss 1.08 V 125 C | 8/8 ok | 401.4 | 401.1 | 401.4 | 15.57 | 6.25 | 31.14 | 3.67 | 1.000 | ok |
 
