@@ -211,9 +211,9 @@ foreach c {domino27 serf10 gdi10} {
         set diff
     } -result {}
 
-    test netlist-4.5-$c "$c: sizes.tcl groups and defaults" -body {
+    test netlist-4.5-$c "$c: sizes.tcl groups and defaults (the domino holds its keeper group in the sweep)" -body {
         mezadd::netlist::read_sizes $c
-    } -result [list groups $groups($c) default $defaults($c)]
+    } -result [concat [list groups $groups($c) default $defaults($c)] [expr {$c eq "domino27" ? {hold wk} : {}}]]
 
     test netlist-4.6-$c "$c: bad size vectors are refused by group name" -body {
         set g $groups($c); set v $defaults($c)

@@ -19,21 +19,24 @@ test sweep-choose-2 {a looser bound admits the smaller, slower slice} {
 } c
 test sweep-choose-3 {an energy bound removes candidates; a rejected one never wins} {
     list [mezadd::sweep::choose $rows 650 19] [mezadd::sweep::choose $rows 550 21] [mezadd::sweep::choose $rows 100 ""]
-} {c {} {}}
+} {c a {}}
 test sweep-choose-4 {the choice does not depend on the order of the rows} {
     lsort -unique [lmap p {0 1 2 3} {
         mezadd::sweep::choose [lrange [concat [lrange $rows $p end] [lrange $rows 0 $p-1]] 0 end] 550 ""
     }]
 } f
-test sweep-pareto {Pareto front: ok rows not dominated in area, ss delay and energy} {
+test sweep-pareto {Pareto front: ok rows not dominated in area, ss delay and energy (b loses to f)} {
     lsort [mezadd::sweep::pareto $rows]
-} {c e f}
+} {a c e f}
 test sweep-start {vector zero: NMOS W = Lmin mapped up to the kit minimum, PMOS W = 2 Lmin} {
     mezadd::sweep::start_vector mirror28
 } {0.15 0.26 0.15 0.26}
-test sweep-cands {candidates: scaled vector zero capped at the row limits, plus the default} {
+test sweep-cands {candidates: scaled vector zero capped at the row limits (N 0.42, P 0.85), plus the default} {
     mezadd::sweep::candidates mirror28 {1 10}
-} {{0.15 0.26 0.15 0.26} {0.42 0.84 0.42 0.84}}
+} {{0.15 0.26 0.15 0.26} {0.42 0.84 0.42 0.84} {0.42 0.85 0.42 0.85}}
+test sweep-hold {a held group (the domino keeper wk) stays at its default in every candidate} {
+    lsort -unique [lmap v [mezadd::sweep::candidates domino27 {1 2.4}] {lindex $v 3}]
+} 0.15
 test sweep-bad-topology {an unknown topology is refused by name} -body {
     mezadd::sweep::main -cells {mirror28 adder99}
 } -returnCodes error -match glob -result {*unknown topology 'adder99'*}
