@@ -5,6 +5,7 @@
 #   make check    cells + DRC (Magic, run_drc.py) + LVS (netgen, KLayout) + extraction + ngspice
 #   make drc | lvs | array | sim   one check on every cell (the layout is rebuilt)
 #   make test     the tcltest suite (rebuilds what it needs)
+#   make views    library LEF and Verilog of lib/cells.tcl, checked against the layouts
 #   make sweep    the sizing loop: winners, Pareto tables (BOUND=1.10 x the static adder at ss)
 #   make clean    remove build/
 
@@ -13,7 +14,7 @@ export PDK := ihp-sg13g2
 TCLSH ?= tclsh
 CELLS ?= mirror28 domino27 serf10 gdi10
 
-.PHONY: all cells check drc lvs array sim test clean sweep bench
+.PHONY: all cells check drc lvs array sim test clean sweep bench views
 
 all: check
 
@@ -42,3 +43,7 @@ sweep:
 # Speed of the sizing loop (candidates per minute, time per stage); not part of the tests.
 bench:
 	@$(TCLSH) flow/sweep_bench.tcl mirror28
+
+# Library views of lib/cells.tcl: lib/mezadd.lef, lib/mezadd.v (checked against the layouts).
+views:
+	@$(TCLSH) flow/views.tcl

@@ -1,0 +1,76 @@
+# lef.tcl -- LEF abstracts of the slices (Magic `lef write -hide`) and the check that a LEF
+# says what the layout says: SIZE a whole number of CoreSites by the row height, every pin
+# on its real shape. OpenROAD reads a wrong SIZE or a pin off its shape without a word.
+
+source [file join [file dirname [info script]] magic.tcl]
+source [file join [file dirname [info script]] .. tech template.tcl]
+
+namespace eval mezadd::lef {}
+
+# Write <name>.lef from the saved <name>.mag in dir (the cell's LEF properties are set by
+# mezadd::magic::paint_script). Returns the LEF path.
+proc mezadd::lef::write {dir name} {
+    set out [file join $dir $name.lef]
+    file delete -force $out
+    mezadd::magic::batch $dir lef_$name "load $name\nlef write $name.lef -hide"
+    if {![file exists $out]} { error "magic wrote no LEF for $name in $dir" }
+    return $out
+}
+
+# Parse the MACROs of a LEF file: dict macro -> {size {w h} site S class C pins {name {layer rects}}}
+proc mezadd::lef::read {path} {
+    set f [open $path]; set text [::read $f]; close $f
+    set out [dict create]
+    foreach {- name body} [regexp -all -inline {MACRO\s+(\S+)\s(.*?)\nEND\s+\1} $text] {
+        set m [dict create size {} site "" class "" pins {}]
+        if {[regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $body -> w h]} { dict set m size [list $w $h] }
+        regexp {SITE\s+(\S+)\s*;} $body -> site; if {[info exists site]} { dict set m site $site; unset site }
+        regexp {CLASS\s+(\S+)\s*;} $body -> class; if {[info exists class]} { dict set m class $class; unset class }
+        foreach {- pin pbody} [regexp -all -inline {PIN\s+(\S+)\s(.*?)\n\s*END\s+\1} $body] {
+            set layer ""; set shapes {}
+            foreach line [split $pbody \n] {
+                if {[regexp {LAYER\s+(\S+)\s*;} $line -> layer]} { continue }
+                if {[regexp {RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)} $line -> a b c d]} {
+                    lappend shapes [list $layer $a $b $c $d]
+                }
+            }
+            dict set m pins $pin $shapes
+        }
+        dict set out $name $m
+    }
+    return $out
+}
+
+# Check one macro of a LEF against the built slice (dict of mezadd::layout::build).
+# Returns a list of problems; empty = consistent.
+proc mezadd::lef::check {lefpath macro lay} {
+    set all [read $lefpath]
+    if {![dict exists $all $macro]} { return [list "no MACRO $macro in $lefpath"] }
+    set m [dict get $all $macro]
+    set bad {}
+    set sw [mezadd::template::get site_w]; set H [mezadd::template::get H]
+    lassign [dict get $m size] w h
+    if {$w eq "" || abs($w - [dict get $lay width]) > 1e-4 || abs($h - $H) > 1e-4} {
+        lappend bad "SIZE $w BY $h, layout is [dict get $lay width] BY $H"
+    }
+    if {$w ne "" && abs($w / $sw - round($w / $sw)) > 1e-4} { lappend bad "SIZE width $w is not whole CoreSites" }
+    if {[dict get $m site] ne "CoreSite"} { lappend bad "SITE is '[dict get $m site]', not CoreSite" }
+    if {[dict get $m class] ne "CORE"} { lappend bad "CLASS is '[dict get $m class]', not CORE" }
+    set lmap {metal1 Metal1 metal2 Metal2 metal3 Metal3}
+    foreach p [dict get $lay pins] {
+        lassign $p name class layer x0 y0 x1 y1
+        if {![dict exists $m pins $name]} { lappend bad "pin $name missing"; continue }
+        set found 0
+        foreach s [dict get $m pins $name] {
+            lassign $s l a b c d
+            if {$l eq [dict get $lmap $layer] && $a <= $x0 + 1e-4 && $b <= $y0 + 1e-4 && $c >= $x1 - 1e-4 && $d >= $y1 - 1e-4} {
+                set found 1
+            }
+        }
+        if {!$found} { lappend bad "pin $name: no [dict get $lmap $layer] shape covers the layout's pin at ($x0 $y0 $x1 $y1)" }
+    }
+    foreach pin {VDD VSS} {
+        if {![dict exists $m pins $pin]} { lappend bad "power pin $pin missing" }
+    }
+    return $bad
+}
