@@ -47,3 +47,4 @@ bench:
 # Library views of lib/cells.tcl: lib/mezadd.lef, lib/mezadd.v (checked against the layouts).
 views:
 	@$(TCLSH) flow/views.tcl
+	@$(TCLSH) flow/datasheet.tcl

@@ -1,0 +1,95 @@
+# datasheet.tcl -- one-page datasheet per library cell (lib/datasheets/<cell>.md) and a
+# picture of its layout (build/views/<cell>_even.png, KLayout with the kit's colours).
+# Figures come from the candidate pipeline of the sizing loop (cached by size vector): the
+# even slice, extracted, on the project's bench at tt and ss, beside the kit composition.
+
+source [file join [file dirname [info script]] views.tcl]
+source [file join [file dirname [info script]] sweep.tcl]
+source [file join [file dirname [info script]] kit.tcl]
+
+namespace eval mezadd::datasheet {}
+
+# Markdown of one library cell.
+#   name topo vec  the lib/cells.tcl line;  res  candidate result;  kit  mezadd::kit::measure
+#   lay            the even slice (dict of mezadd::layout::build)
+proc mezadd::datasheet::md {name topo vec res kit lay} {
+    set groups [dict get [mezadd::netlist::read_sizes $topo] groups]
+    set clocked [expr {"CLK" in [lmap p [dict get $lay pins] {lindex $p 0}]}]
+    set out {}
+    lappend out "# ${name} -- full-adder bit slice ($topo), IHP SG13G2" ""
+    lappend out "SUM = A ^ B ^ CIN, COUT = A·B + CIN·(A ^ B)." \
+        [expr {$clocked ? "Domino: while CLK is low both outputs are 0 (precharge); on CLK rising they take the sum and carry of the inputs, which must be stable from before CLK rises until CLK falls (the Liberty's setup and hold, still to come, will give the margins)." : "Static CMOS."}] \
+        "Two macros: ${name}_even (CIN at the bottom edge, COUT at the top) and ${name}_odd (the reverse), placed alternately, flipped in Y, to stack bits on one carry track." ""
+    lappend out "| pin | direction | layer | x (um) |" "|---|---|---|---|"
+    foreach p [dict get $lay pins] {
+        lassign $p pn class layer x0 y0 x1 y1
+        lappend out [format "| %s | %s | %s | %.2f-%.2f |" $pn $class [string totitle $layer] $x0 $x1]
+    }
+    lappend out "| VDD, VSS | power | Metal1 | rails at the top and bottom edges |" ""
+    lappend out "| A B CIN | SUM COUT |" "|---|---|"
+    foreach row {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} {
+        lassign $row a b c
+        lappend out "| $a $b $c | [expr {$a ^ $b ^ $c}] [expr {($a & $b) | ($c & ($a ^ $b))}] |"
+    }
+    lappend out ""
+    lappend out [format "Size vector (%s) um: %s. Area %d sites x 1 row = %.2f x %.2f um = %.2f um^2 (kit composition %.2f um^2, ratio %.2f)." \
+        [join $groups " "] [join $vec " "] [dict get $lay sites] [dict get $lay width] [mezadd::template::get H] \
+        [expr {[dict get $lay width] * [mezadd::template::get H]}] [dict get $kit area_um2] \
+        [expr {[dict get $lay width] * [mezadd::template::get H] / [dict get $kit area_um2]}]] ""
+    lappend out "| corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |"
+    lappend out "|---|---|---|---|---|---|---|---|---|"
+    foreach c {tt ss} {
+        foreach {label r} [list "$name (extracted C)" [dict get $res sim pex $c] "kit composition (pre-layout)" [dict get $kit results $c]] {
+            set ds [expr {[dict get $r clocked] ? [dict get $r d_clk_sum_ps] : [dict get $r d_sum_ps]}]
+            set dc [expr {[dict get $r clocked] ? [dict get $r d_clk_cout_ps] : [dict get $r d_cout_ps]}]
+            lappend out [format "| %s %.2f V %d C | %s | %.1f | %.1f | %.1f | %.2f | %.2f | %.2f | %.3f %s |" \
+                $c [dict get $r vdd] [dict get $r temp] $label $ds $dc [dict get $r d_worst_ps] \
+                [dict get $r p_avg_uW] [dict get $r pdp_fJ] [dict get $r e_cycle_fJ] [dict get $r swing] \
+                [lindex [dict get $r swing_verdict] 0]]
+        }
+    }
+    set r [dict get $res sim pex tt]
+    lappend out ""
+    lappend out "Bench: [dict get $r load_fF] fF on SUM and COUT, [dict get $r slew_ps] ps input ramps, pattern\
+        '[dict get $r pattern]' ([dict get $r vectors] vectors, every row and single-input toggle), one vector per\
+        [dict get $r period_ns] ns; delays 50 %-50 %[expr {$clocked ? ", from CLK rising" : ""}]."
+    lappend out "Verified: run_drc.py (full set, no density) [dict get $res even klayout_drc] errors and Magic DRC\
+        [dict get $res even magic_drc]; netgen [expr {[dict get $res even netgen] ? "match" : "MISMATCH"}] and\
+        KLayout LVS [expr {[dict get $res even klayout_lvs] ? "match" : "MISMATCH"}]; the LEF (lib/mezadd.lef)\
+        checked pin by pin against the layout; the Verilog model (lib/mezadd.v) against all eight rows in\
+        Icarus. Both variants and a 2 x 2 abutment array are checked by \`make check\` / \`make test\`."
+    lappend out "Layout: build/views/${name}_even.png (\`make views\`)."
+    lappend out ""
+    return [join $out \n]
+}
+
+# Datasheets of every library cell. Returns the list of files written.
+proc mezadd::datasheet::all {{outdir ""}} {
+    if {$outdir eq ""} { set outdir [mezadd::path lib datasheets] }
+    file mkdir $outdir
+    set cells [mezadd::views::cells]
+    set R [mezadd::sweep::run [lmap c $cells {list [lindex $c 1] [lindex $c 2]}] \
+        [expr {max(1, [exec nproc] / 2)}]]
+    set kit [mezadd::kit::measure {tt ss}]
+    set files {}
+    foreach c $cells {
+        lassign $c name topo vec
+        set res [dict get $R [list $topo [mezadd::sweep::key $vec]]]
+        if {[dict exists $res failed]} { error "datasheet: $name {$vec} did not build: [dict get $res failed]" }
+        set lay [mezadd::layout::build $topo $vec even]
+        set gds [mezadd::path build views ${name}_even.gds]
+        if {[file exists $gds]} {
+            mezadd::run [list $mezadd::python [mezadd::path flow render.py] $gds ${name}_even \
+                [mezadd::path build views ${name}_even.png] 900]
+        }
+        set p [file join $outdir $name.md]
+        set f [open $p w]; puts -nonewline $f [md $name $topo $vec $res $kit $lay]; close $f
+        lappend files $p
+    }
+    return $files
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {mezadd::datasheet::all} m]} { puts stderr "datasheet: $m"; exit 2 }
+    puts "datasheets: [join $m {, }]"
+}

@@ -1,0 +1,38 @@
+# mirror28_x1 -- full-adder bit slice (mirror28), IHP SG13G2
+
+SUM = A ^ B ^ CIN, COUT = A·B + CIN·(A ^ B).
+Static CMOS.
+Two macros: mirror28_x1_even (CIN at the bottom edge, COUT at the top) and mirror28_x1_odd (the reverse), placed alternately, flipped in Y, to stack bits on one carry track.
+
+| pin | direction | layer | x (um) |
+|---|---|---|---|
+| A | input | Metal2 | 3.74-3.94 |
+| B | input | Metal2 | 4.22-4.42 |
+| SUM | output | Metal2 | 7.58-7.78 |
+| CIN | input | Metal2 | 0.86-1.06 |
+| COUT | output | Metal2 | 0.86-1.06 |
+| VDD, VSS | power | Metal1 | rails at the top and bottom edges |
+
+| A B CIN | SUM COUT |
+|---|---|
+| 0 0 0 | 0 0 |
+| 0 0 1 | 1 0 |
+| 0 1 0 | 1 0 |
+| 0 1 1 | 0 1 |
+| 1 0 0 | 1 0 |
+| 1 0 1 | 0 1 |
+| 1 1 0 | 0 1 |
+| 1 1 1 | 1 1 |
+
+Size vector (wn wp wno wpo) um: 0.42 0.83 0.21 0.42. Area 17 sites x 1 row = 8.16 x 3.78 um = 30.84 um^2 (kit composition 45.36 um^2, ratio 0.68).
+
+| corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
+|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | mirror28_x1 (extracted C) | 320.2 | 231.8 | 320.2 | 11.05 | 3.54 | 22.11 | 1.000 ok |
+| tt 1.20 V 25 C | kit composition (pre-layout) | 278.1 | 138.2 | 278.1 | 14.88 | 4.14 | 29.75 | 1.000 ok |
+| ss 1.08 V 125 C | mirror28_x1 (extracted C) | 523.9 | 375.6 | 523.9 | 8.92 | 4.67 | 17.84 | 1.000 ok |
+| ss 1.08 V 125 C | kit composition (pre-layout) | 433.6 | 215.2 | 433.6 | 11.99 | 5.20 | 23.99 | 1.000 ok |
+
+Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %.
+Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout; the Verilog model (lib/mezadd.v) against all eight rows in Icarus. Both variants and a 2 x 2 abutment array are checked by `make check` / `make test`.
+Layout: build/views/mirror28_x1_even.png (`make views`).
