@@ -56,8 +56,10 @@ proc mezadd::datasheet::md {name topo vec res kit lay} {
     lappend out "Verified: run_drc.py (full set, no density) [dict get $res even klayout_drc] errors and Magic DRC\
         [dict get $res even magic_drc]; netgen [expr {[dict get $res even netgen] ? "match" : "MISMATCH"}] and\
         KLayout LVS [expr {[dict get $res even klayout_lvs] ? "match" : "MISMATCH"}]; the LEF (lib/mezadd.lef)\
-        checked pin by pin against the layout; the Verilog model (lib/mezadd.v) against all eight rows in\
-        Icarus. Both variants and a 2 x 2 abutment array are checked by \`make check\` / \`make test\`."
+        checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's\
+        Verilog model (cells/$topo/$topo.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus.\
+        The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default\
+        size vector ([join [dict get [mezadd::netlist::read_sizes $topo] default] { }]) by \`make check\`."
     lappend out "Layout: build/views/${name}_even.png (\`make views\`)."
     lappend out ""
     return [join $out \n]

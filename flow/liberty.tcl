@@ -12,7 +12,8 @@
 #   mezadd::liberty::pin_cap arcs pin       -> input capacitance of a pin from its arcs' input charge
 #   mezadd::liberty::leakage netlist subckt pins inputs corner -> dict state -> leakage (pW)
 #   mezadd::liberty::characterize spec corner ?-grid {i ...}?  -> cell result dict
-#   mezadd::liberty::write_lib cells corner ?file?  -> Liberty text in the kit's style
+#   mezadd::liberty::write_lib cells corner ?libname?  -> Liberty text in the kit's style
+#   mezadd::liberty::fa_arcs               -> the full adder's 18 arcs (every sensitizing side state)
 #   mezadd::liberty::compare ours kit      -> ratio statistics and a verdict (kit self-check)
 #   mezadd::liberty::not_increasing rows   -> table entries that do not grow with the load
 #   mezadd::liberty::kit_selfcheck         -> inv_1 and xor2_1 characterized and compared with the kit
@@ -49,6 +50,10 @@
 #   from VDD at small loads); over a cycle that charge returns. The per-half VDD energies are
 #   kept in the results (e_vdd_rise, e_vdd_fall) but not written.
 #   Leakage: DC operating point per input state (all 2^n), power delivered by VDD and the inputs.
+#   Binate arcs (a full adder's SUM): one timing group per side-input state, each unate with its
+#   `when` (A->SUM: positive_unate when !B&!CIN and B&CIN, negative_unate when !B&CIN and B&!CIN);
+#   no extra non_unate group without `when` (the kit's xor2_1 has one; STA uses the worst of the
+#   conditional groups when no case analysis selects one).
 
 source [file join [file dirname [info script]] env.tcl]
 source [file join [file dirname [info script]] kit.tcl]

@@ -35,5 +35,5 @@ Size vector (wn wf wpc wk wr wnx wpx wno wpo) um: 0.42 0.42 0.30 0.15 0.15 0.30 
 | ss 1.08 V 125 C | kit composition (pre-layout) | 433.6 | 215.2 | 433.6 | 11.99 | 5.20 | 23.99 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %, from CLK rising.
-Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout; the Verilog model (lib/mezadd.v) against all eight rows in Icarus. Both variants and a 2 x 2 abutment array are checked by `make check` / `make test`.
+Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/domino27/domino27.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84) by `make check`.
 Layout: build/views/domino27_x1_even.png (`make views`).
