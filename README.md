@@ -9,8 +9,11 @@ Four topologies: the 28T static mirror adder (`mirror28`), the 27T domino adder
 (`domino27`), the 10T SERF adder (`serf10`) and the hybrid-GDI 10T adder (`gdi10`).
 Reports: `reports/summary.md` (side by side), `reports/<cell>.md`, and from the sizing loop
 `reports/sweep.md` (winners beside the kit composition) and `reports/pareto_<cell>.csv`.
-Still to come (open issues): Liberty/LEF views and datasheets, the 4-bit stack and the
-routed block.
+Library views (`make views`, folder `lib/`): `lib/cells.tcl` names the library cells (the
+sizing loop's winners and mirror28 at two drive strengths), `lib/mezadd.lef` (LEF abstracts of
+both carry variants, checked pin by pin against the layouts), `lib/mezadd.v` (Verilog models),
+`lib/datasheets/<cell>.md`. Still to come (open issues): Liberty from our own characterizer,
+the 4-bit stack and the routed block.
 
 ## Two commands
 
@@ -19,7 +22,8 @@ routed block.
 
 Other targets: `make cells` (layouts only), `make check` (= `make`), `make drc`, `make lvs`,
 `make array`, `make sim` (one check on every cell), `make sweep` (the sizing loop, `BOUND=1.10`),
-`make bench` (speed of the loop), `make clean`; `CELLS="mirror28"` narrows the cell targets. Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
+`make views` (library LEF, Verilog, datasheets), `make bench` (speed of the loop), `make clean`;
+`CELLS="mirror28"` narrows the cell targets. Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
 `/opt/eda/bin/python`, Icarus Verilog, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT`
 defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the machine exports
 `sky130A`). `.ci/run` is what CI runs: it installs what is missing by name and runs `make test`.
@@ -147,7 +151,9 @@ CIRCUITS.md), `bench.test` (pre-layout benches, swing verdicts, planted netlist 
 `verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model,
 damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
-`kit.test` (the kit composition), `sweep.test` (the choice rule and Pareto front, bad
+`kit.test` (the kit composition), `views.test` (committed LEF and Verilog equal the
+regenerated ones, every LEF macro against its layout, OpenROAD and Icarus read them, a pin
+moved off its shape and a wrong SIZE caught), `sweep.test` (the choice rule and Pareto front, bad
 input refused by name, a broken candidate kept beside a good one, two runs picking the same
 winner), and one `cell_<cell>.test` per topology (the whole check from source). Planted faults on
 layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a diffusion
