@@ -17,26 +17,37 @@ proc mezadd::lef::write {dir name} {
     return $out
 }
 
-# Parse the MACROs of a LEF file: dict macro -> {size {w h} site S class C pins {name {layer rects}}}
+# Parse the MACROs of a LEF file, line by line:
+#   dict macro -> {size {w h} site S class C pins {name {{layer x0 y0 x1 y1} ...}}}
 proc mezadd::lef::read {path} {
     set f [open $path]; set text [::read $f]; close $f
     set out [dict create]
-    foreach {- name body} [regexp -all -inline {MACRO\s+(\S+)\s(.*?)\nEND\s+\1} $text] {
-        set m [dict create size {} site "" class "" pins {}]
-        if {[regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $body -> w h]} { dict set m size [list $w $h] }
-        regexp {SITE\s+(\S+)\s*;} $body -> site; if {[info exists site]} { dict set m site $site; unset site }
-        regexp {CLASS\s+(\S+)\s*;} $body -> class; if {[info exists class]} { dict set m class $class; unset class }
-        foreach {- pin pbody} [regexp -all -inline {PIN\s+(\S+)\s(.*?)\n\s*END\s+\1} $body] {
-            set layer ""; set shapes {}
-            foreach line [split $pbody \n] {
-                if {[regexp {LAYER\s+(\S+)\s*;} $line -> layer]} { continue }
-                if {[regexp {RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)} $line -> a b c d]} {
-                    lappend shapes [list $layer $a $b $c $d]
-                }
+    set macro ""; set pin ""; set layer ""
+    foreach line [split $text \n] {
+        set w [string trim $line]
+        if {$macro eq ""} {
+            if {[regexp {^MACRO\s+(\S+)} $w -> macro]} {
+                set m [dict create size {} site "" class "" pins {}]
             }
-            dict set m pins $pin $shapes
+            continue
         }
-        dict set out $name $m
+        if {$pin ne ""} {
+            if {[regexp "^END\\s+$pin\$" $w]} { set pin ""; continue }
+            if {[regexp {^LAYER\s+(\S+)\s*;} $w -> layer]} { continue }
+            if {[regexp {^RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)} $w -> a b c d]} {
+                dict lappend pinshapes $pin [list $layer $a $b $c $d]
+            }
+            continue
+        }
+        if {[regexp {^PIN\s+(\S+)} $w -> pin]} { set layer ""; dict set pinshapes $pin {}; continue }
+        if {[regexp {^SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $w -> a b]} { dict set m size [list $a $b]; continue }
+        if {[regexp {^SITE\s+(\S+)\s*;} $w -> v]} { dict set m site $v; continue }
+        if {[regexp {^CLASS\s+(\S+)\s*;} $w -> v]} { dict set m class $v; continue }
+        if {[regexp "^END\\s+$macro\$" $w]} {
+            if {[info exists pinshapes]} { dict set m pins $pinshapes; unset pinshapes }
+            dict set out $macro $m
+            set macro ""
+        }
     }
     return $out
 }
