@@ -39,8 +39,11 @@ proc mezadd::lvs::klayout {gds top sch_lvs dir} {
     set deck [mezadd::kit_path libs.tech klayout tech lvs run_lvs.py]
     # the deck pairs the top cell with the schematic subckt of the same name
     set f [open $sch_lvs]; set text [read $f]; close $f
-    if {![regsub -nocase {(?n)^\.subckt\s+\S+} $text ".subckt $top" text]} {
-        error "schematic netlist $sch_lvs has no .subckt line"
+    if {![regexp -nocase "(?n)^\\.subckt\\s+$top\\s" $text]} {
+        # a cell netlist named after the schematic: give its (first) subckt the layout's name
+        if {![regsub -nocase {(?n)^\.subckt\s+\S+} $text ".subckt $top" text]} {
+            error "schematic netlist $sch_lvs has no .subckt line"
+        }
     }
     set sch_copy [file join $dir [file tail $top]_schematic.spice]
     set f [open $sch_copy w]; puts -nonewline $f $text; close $f

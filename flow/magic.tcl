@@ -162,6 +162,7 @@ drc off
 gds read @G@
 load @T@
 select top cell
+port makeall
 extract all
 ext2spice lvs
 ext2spice -o @T@_lvs.spice

@@ -1,6 +1,7 @@
 # common.tcl -- checks every slice must pass, shared by the tests/cell_*.test files.
 source [file join [file dirname [file normalize [info script]]] .. flow faults.tcl]
 source [file join [file dirname [file normalize [info script]]] .. flow report.tcl]
+source [file join [file dirname [file normalize [info script]]] .. flow stack.tcl]
 
 # Both DRCs zero on both variants and on the abutment array; both LVS tools match with
 # the schematic's device count (ndev), counted as the KLayout deck extracts them.
@@ -18,6 +19,10 @@ proc common_checks {res ndev} {
     test $cell-array "2x2 array with flipped neighbours: zero errors in both DRCs" {
         list [dict get $res array magic_drc] [dict get $res array klayout_drc]
     } {0 0}
+    set st [mezadd::stack::check $res 4]
+    test $cell-stack4 "4-bit ripple stack, one GDS (even/odd bits flipped, carries abutted): both DRCs zero, both LVS tools match a 4-bit netlist made from the cell's schematic" {
+        list [dict get $st klayout_drc] [dict get $st magic_drc] [dict get $st netgen] [dict get $st klayout_lvs]
+    } {0 0 1 1}
     test $cell-sites "slice width is a whole number of CoreSites" {
         expr {abs([dict get $res width] - [dict get $res sites] * [mezadd::template::get site_w]) < 1e-6}
     } 1

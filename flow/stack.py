@@ -1,0 +1,81 @@
+"""stack.py -- an N-bit ripple stack of one topology, batched into one GDS (KLayout Python).
+
+Bit r uses the even slice when r is even and the odd slice, mirrored in Y, when r is odd:
+neighbours share a rail and COUT of bit r meets CIN of bit r+1 on the carry track. The top
+cell gets text labels for its ports (A<r>, B<r>, S<r>, CIN of bit 0, COUT of the last bit,
+VDD, VSS), copied from each slice's pin labels, so both LVS tools see the stack's pins; a
+Metal1 power comb outside the slices joins the VDD rails (left) and the VSS rails (right).
+
+usage: python stack.py OUT.gds TOP EVEN.gds EVEN_CELL ODD.gds ODD_CELL NBITS
+"""
+import sys
+import klayout.db as db
+
+
+def main(argv):
+    out, top, even_gds, even_cell, odd_gds, odd_cell, nbits = argv
+    n = int(nbits)
+    ly = db.Layout()
+    ly.read(even_gds)
+    if odd_gds != even_gds:
+        ly.read(odd_gds)
+    cells = {c: ly.cell(c) for c in (even_cell, odd_cell)}
+    for name, c in cells.items():
+        if c is None:
+            sys.exit(f"stack.py: cell {name} not found")
+    box = cells[even_cell].bbox_per_layer(ly.layer(189, 4))
+    if box.empty():
+        sys.exit(f"stack.py: {even_cell} has no prBoundary (189/4)")
+    h = box.height()
+    t = ly.create_cell(top)
+    rename = {"A": "A{r}", "B": "B{r}", "SUM": "S{r}", "VDD": "VDD", "VSS": "VSS", "CLK": "CLK"}
+    for r in range(n):
+        cell = cells[even_cell if r % 2 == 0 else odd_cell]
+        tr = db.Trans(0, r * h) if r % 2 == 0 else db.Trans(db.Trans.M0, 0, (r + 1) * h)
+        t.insert(db.CellInstArray(cell.cell_index(), tr))
+        for li in ly.layer_indexes():
+            for s in cell.shapes(li).each(db.Shapes.STexts):
+                name = s.text.string
+                if name == "CIN" and r != 0:
+                    continue
+                if name == "COUT" and r != n - 1:
+                    continue
+                new = rename.get(name, name).format(r=r)
+                txt = s.text.transformed(tr)
+                txt.string = new
+                t.shapes(li).insert(txt)
+    # Power comb: in a block the power grid joins the rails; a bare stack joins them here so
+    # that both LVS tools see one VDD and one VSS. VDD rails (odd multiples of the height)
+    # reach left to a Metal1 bar, VSS rails (even multiples) right to another.
+    m1 = ly.layer(8, 0)
+    w = box.width()
+    dbu = ly.dbu
+    hw, ext, bar = int(round(0.22 / dbu)), int(round(0.9 / dbu)), int(round(0.4 / dbu))
+    vdd = [k * h for k in range(1, n + 1, 2)]
+    vss = [k * h for k in range(0, n + 1, 2)]
+    for y in vdd:
+        t.shapes(m1).insert(db.Box(-ext, y - hw, 0, y + hw))
+    t.shapes(m1).insert(db.Box(-ext, min(vdd) - hw, -ext + bar, max(vdd) + hw))
+    for y in vss:
+        t.shapes(m1).insert(db.Box(w, y - hw, w + ext, y + hw))
+    t.shapes(m1).insert(db.Box(w + ext - bar, min(vss) - hw, w + ext, max(vss) + hw))
+    # the domino clock: every bit's Metal3 CLK line reaches left to one Metal3 bar
+    m3 = ly.layer(30, 0)
+    clk = []
+    for r in range(n):
+        cell = cells[even_cell if r % 2 == 0 else odd_cell]
+        tr = db.Trans(0, r * h) if r % 2 == 0 else db.Trans(db.Trans.M0, 0, (r + 1) * h)
+        for s in cell.shapes(m3).each():
+            b = s.bbox().transformed(tr)
+            if b.left <= 0 and b.right >= w:
+                clk.append(b)
+    for b in clk:
+        t.shapes(m3).insert(db.Box(-ext, b.bottom, 0, b.top))
+    if clk:
+        t.shapes(m3).insert(db.Box(-ext, min(b.bottom for b in clk), -ext + bar, max(b.top for b in clk)))
+    ly.write(out)
+    print(f"stack.py: {top}, {n} bits of {box.width() * ly.dbu:.3f} x {h * ly.dbu:.3f} um -> {out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

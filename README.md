@@ -12,8 +12,12 @@ Reports: `reports/summary.md` (side by side), `reports/<cell>.md`, and from the 
 Library views (`make views`, folder `lib/`): `lib/cells.tcl` names the library cells (the
 sizing loop's winners and mirror28 at two drive strengths), `lib/mezadd.lef` (LEF abstracts of
 both carry variants, checked pin by pin against the layouts), `lib/mezadd.v` (Verilog models),
-`lib/datasheets/<cell>.md`. Still to come (open issues): Liberty from our own characterizer,
-the 4-bit stack and the routed block.
+`lib/datasheets/<cell>.md`. The 4-bit ripple stack of every topology (`flow/stack.tcl`, one
+GDS, bits alternately even and Y-flipped odd, carries joined by abutment, a Metal1 power comb
+outside the slices joining the rails) is DRC clean in both tools and matches in both LVS tools
+against a 4-bit netlist made from the cell's xschem netlist; it is part of every cell test.
+Still to come (open issues): Liberty from our own characterizer, the stack's ripple
+simulation, and the routed block.
 
 ## Two commands
 
