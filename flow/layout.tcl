@@ -11,7 +11,7 @@
 #            strap, jumper, m1, m2, m3)
 #   pins     {name x y0 y1 class}: Metal2 pin stubs on the 0.48 um grid, or
 #            {name m3 x0 x1 y class}: a horizontal Metal3 pin (x may be W, the slice width)
-#   snap     junctions whose contact must land on the Metal2 grid (added space at a break)
+#   snap     contacts that must land on the Metal2 grid (the junction left of each is widened)
 #   carry    {track X cout X cin_low {X Y} cin_high {X Y}}: the carry track (a Metal2 grid
 #            line), COUT's P-N strap, and where CIN joins the cell from the bottom lane (even
 #            slices) and from the top lane (odd slices); see [CarryRoutes]
@@ -442,16 +442,6 @@ proc mezadd::layout::PadsClose {a b} {
         }
     }
     return 0
-}
-
-# True when no row shares diffusion across the boundary before column k.
-proc mezadd::layout::NoShare {rows k} {
-    dict for {row ents} $rows {
-        foreach e $ents {
-            if {[dict get $e k] == $k - 1 && [dict get $e rkind] ne "end"} { return 0 }
-        }
-    }
-    return 1
 }
 
 # Gate-to-gate space at a boundary: the rows' diffusion need (base), and each poly
