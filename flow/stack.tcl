@@ -55,3 +55,102 @@ proc mezadd::stack::check {res {n 4}} {
     dict set out devices [list [dict get $k devices_layout] $nd]
     return $out
 }
+
+# Extract the stack GDS hierarchically with coupling C (each slice keeps its own subckt, so
+# shared diffusion is not lumped). Returns the netlist path.
+proc mezadd::stack::extract_pex {gds top dir} {
+    file mkdir $dir
+    set out [file join $dir ${top}_pex.spice]
+    file delete -force $out
+    mezadd::magic::batch $dir extract_pex_$top [string map [list @G@ [file normalize $gds] @T@ $top] {
+drc off
+gds read @G@
+load @T@
+select top cell
+port makeall
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o @T@_pex.spice
+}]
+    if {![file exists $out]} { error "magic wrote no extraction of $top" }
+    return $out
+}
+
+# Ripple simulation of an extracted static stack (4 bits): four vectors, one per period T
+#   v0 A=0111 B=0000 -> S=0111    v1 B=0001 -> 0111+0001: S=1000 (carry ripples into bit 3)
+#   v2 A=1111 B=0000 -> S=1111    v3 B=0001 -> 1111+0001: S=0000, COUT=1 (full ripple)
+# Each vector's outputs are checked at the end of its period (0.8/0.2 VDD, the bench's);
+# delays (50 %-50 %): B0 rising to S3's last crossing in v1, to COUT's last crossing in v3.
+# CIN is held at VSS. Static cells only: a domino stack needs its clock.
+# Returns dict ok failing d_s3_ps d_cout_ps corner.
+proc mezadd::stack::ripple {netlist top corner {T 3e-9}} {
+    set c [dict get $mezadd::bench::corners $corner]
+    set vdd [dict get $c vdd]
+    set ports [mezadd::bench::subckt_ports $netlist $top]
+    set dir [mezadd::build_dir stack_sim ${top}_$corner]
+    file copy -force [mezadd::kit_path libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set vecs {{0111 0000} {0111 0001} {1111 0000} {1111 0001}}
+    set slew 40e-12
+    set src {}
+    foreach i {0 1 2 3} {
+        foreach x {A B} k {0 1} {
+            set pts [list 0 [expr {[string index [lindex $vecs 0 $k] end-$i] * $vdd}]]
+            for {set v 1} {$v < 4} {incr v} {
+                set a [string index [lindex $vecs $v-1 $k] end-$i]; set b [string index [lindex $vecs $v $k] end-$i]
+                if {$a != $b} { lappend pts [expr {$v * $T}] [expr {$a * $vdd}] [expr {$v * $T + $slew}] [expr {$b * $vdd}] }
+            }
+            lappend src "V$x$i n_$x$i 0 PWL([join $pts { }])"
+        }
+    }
+    set map {}
+    foreach p $ports {
+        set u [string toupper $p]
+        if {[regexp {^[AB][0-3]$} $u]} { lappend map n_$u } elseif {$u eq "VDD"} { lappend map vdd } \
+            elseif {$u in {VSS VSUBS}} { lappend map 0 } elseif {$u eq "CIN"} { lappend map 0 } \
+            else { lappend map n_$u }
+    }
+    set data [file join $dir wave.txt]
+    set deck [join [list "* ripple of $top at $corner" ".lib cornerMOSlv.lib [dict get $c lib]" ".include $netlist" \
+        ".temp [dict get $c temp]" ".options method=gear" "Vdd vdd 0 $vdd" {*}$src \
+        "Xs [join $map { }] $top" "Cs0 n_S0 0 10f" "Cs1 n_S1 0 10f" "Cs2 n_S2 0 10f" "Cs3 n_S3 0 10f" "Cco n_COUT 0 10f" \
+        ".tran 10p [expr {4 * $T}]" ".control" "set num_threads=1" "set wr_singlescale" "run" \
+        "wrdata $data v(n_B0) v(n_S0) v(n_S1) v(n_S2) v(n_S3) v(n_COUT)" "quit" ".endc" ".end"] \n]
+    set f [open [file join $dir ripple.spice] w]; puts $f $deck; close $f
+    lassign [mezadd::run [list ngspice -b ripple.spice] [file join $dir ngspice.log] $dir] code log
+    if {$code != 0 || ![file exists $data]} { error "ripple simulation of $top failed: see $dir/ngspice.log" }
+    set f [open $data]; set rows [split [string trim [read $f]] \n]; close $f
+    set t {}; set w {}
+    foreach r $rows { if {[llength $r] == 7 && [string is double -strict [lindex $r 0]]} { lappend t [lindex $r 0]; lappend w [lrange $r 1 end] } }
+    # expected S3..S0 and COUT per vector
+    set expect {{0111 0} {1000 0} {1111 0} {0000 1}}
+    set failing {}
+    for {set v 0} {$v < 4} {incr v} {
+        set ts [expr {($v + 0.95) * $T}]
+        set i [lsearch -sorted -real -bisect $t $ts]
+        set row [lindex $w $i]
+        lassign [lindex $expect $v] s co
+        set bits [list [string index $s 3] [string index $s 2] [string index $s 1] [string index $s 0] $co]
+        foreach want $bits got [lrange $row 1 end] name {S0 S1 S2 S3 COUT} {
+            if {($want && $got < 0.8 * $vdd) || (!$want && $got > 0.2 * $vdd)} { lappend failing "v$v $name" }
+        }
+    }
+    set d {}
+    foreach v {1 3} col {4 5} {
+        set t0 [expr {$v * $T + $slew / 2}]
+        set tc ""
+        for {set i 1} {$i < [llength $t]} {incr i} {
+            set a [lindex $w $i-1 $col]; set b [lindex $w $i $col]
+            if {[lindex $t $i] > $t0 && (($a - $vdd / 2) * ($b - $vdd / 2)) <= 0 && $a != $b} {
+                set ta [lindex $t $i-1]; set tb [lindex $t $i]
+                set tc [expr {$ta + ($vdd / 2 - $a) * ($tb - $ta) / ($b - $a)}]
+                if {$tc < ($v + 1) * $T} { set last $tc }
+            }
+            if {[lindex $t $i] > ($v + 1) * $T} { break }
+        }
+        lappend d [expr {[info exists last] ? round(($last - $t0) * 1e13) / 10.0 : ""}]
+        unset -nocomplain last
+    }
+    return [dict create corner $corner ok [expr {![llength $failing]}] failing $failing \
+        d_s3_ps [lindex $d 0] d_cout_ps [lindex $d 1]]
+}

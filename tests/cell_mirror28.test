@@ -39,6 +39,30 @@ test cell-report {the report states area, verdicts and both corners} {
          [regexp {extracted C \| tt} $text] [regexp {extracted C \| ss} $text]
 } {1 1 1 1}
 
+# the 4-bit stack after extraction (hierarchical, coupling C): 0111+0001 and 1111+0001
+set sdir [file dirname [dict get $st gds]]
+set spex [mezadd::stack::extract_pex [dict get $st gds] mirror28_stack4 [file join $sdir pex]]
+foreach c {tt ss} {
+    set rp($c) [mezadd::stack::ripple $spex mirror28_stack4 $c]
+    test stack-ripple-$c "4-bit stack at $c: all four vectors right, ripple delays in a physical range" {
+        set r $rp($c)
+        list [dict get $r ok] [expr {[dict get $r d_s3_ps] > 100 && [dict get $r d_s3_ps] < 3000}] \
+             [expr {[dict get $r d_cout_ps] > 100 && [dict get $r d_cout_ps] < 3000}]
+    } {1 1 1}
+}
+test stack-ripple-corner {the ripple is slower at ss than at tt (same run)} {
+    expr {[dict get $rp(ss) d_cout_ps] > [dict get $rp(tt) d_cout_ps]}
+} 1
+# planted fault: a stack of even slices only (every other bit flipped without the odd
+# variant's swapped carry halves): COUT meets COUT, the carry chain is cut
+set bad [file join $sdir bad_stack.gds]
+mezadd::run [list $mezadd::python [mezadd::path flow stack.py] $bad mirror28_badstack \
+    [dict get $res even gds] mirror28_even [dict get $res even gds] mirror28_even 4]
+set bpex [mezadd::stack::extract_pex $bad mirror28_badstack [file join $sdir badpex]]
+test fault-stack-variants {a stack without the odd variant gets wrong sums: the ripple check fails} {
+    dict get [mezadd::stack::ripple $bpex mirror28_badstack tt] ok
+} 0
+
 # planted faults
 set sp [mezadd::faults::spacing_cut $res]
 test fault-spacing {a Metal1 box M1.b/2 from the rail: run_drc.py flags M1.b, Magic flags it too} {

@@ -3,7 +3,8 @@ source [file join [file dirname [file normalize [info script]]] .. flow faults.t
 source [file join [file dirname [file normalize [info script]]] .. flow report.tcl]
 source [file join [file dirname [file normalize [info script]]] .. flow stack.tcl]
 
-# Both DRCs zero on both variants and on the abutment array; both LVS tools match with
+# Both DRCs zero on both variants, on the abutment array and on the 4-bit stack (left in ::st);
+# both LVS tools match with
 # the schematic's device count (ndev), counted as the KLayout deck extracts them.
 proc common_checks {res ndev} {
     set cell [dict get $res cell]
@@ -20,6 +21,7 @@ proc common_checks {res ndev} {
         list [dict get $res array magic_drc] [dict get $res array klayout_drc]
     } {0 0}
     set st [mezadd::stack::check $res 4]
+    set ::st $st
     test $cell-stack4 "4-bit ripple stack, one GDS (even/odd bits flipped, carries abutted): both DRCs zero, both LVS tools match a 4-bit netlist made from the cell's schematic" {
         list [dict get $st klayout_drc] [dict get $st magic_drc] [dict get $st netgen] [dict get $st klayout_lvs]
     } {0 0 1 1}

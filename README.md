@@ -15,9 +15,11 @@ both carry variants, checked pin by pin against the layouts), `lib/mezadd.v` (Ve
 `lib/datasheets/<cell>.md`. The 4-bit ripple stack of every topology (`flow/stack.tcl`, one
 GDS, bits alternately even and Y-flipped odd, carries joined by abutment, a Metal1 power comb
 outside the slices joining the rails) is DRC clean in both tools and matches in both LVS tools
-against a 4-bit netlist made from the cell's xschem netlist; it is part of every cell test.
-Still to come (open issues): Liberty from our own characterizer, the stack's ripple
-simulation, and the routed block.
+against a 4-bit netlist made from the cell's xschem netlist; it is part of every cell test. The
+mirror28 stack is also extracted (hierarchically, with coupling C) and simulated: 0111+0001 and
+1111+0001 at tt and ss, with the ripple delay; a stack built without the odd variant (carry
+chain cut) must fail that simulation. Still to come (open issues): Liberty from our own
+characterizer, the other topologies' ripple runs (the domino needs its clock), and the routed block.
 
 ## Two commands
 
