@@ -157,7 +157,9 @@ CIRCUITS.md), `bench.test` (pre-layout benches, swing verdicts, planted netlist 
 `verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model,
 damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
-`kit.test` (the kit composition), `views.test` (committed LEF and Verilog equal the
+`kit.test` (the kit composition), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
+and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
+caught), `views.test` (committed LEF and Verilog equal the
 regenerated ones, every LEF macro against its layout, OpenROAD and Icarus read them, a pin
 moved off its shape and a wrong SIZE caught), `sweep.test` (the choice rule and Pareto front, bad
 input refused by name, a broken candidate kept beside a good one, two runs picking the same
