@@ -151,13 +151,17 @@ ext2spice -o @N@_rc.spice
     return $out
 }
 
-# Device-only extraction of a GDS top cell (e.g. a damaged copy) for netgen.
-#   gds, top  layout;  dir  work folder.  Returns the netlist path.
-proc mezadd::magic::extract_gds {gds top dir} {
+# Extraction of a GDS top cell (a damaged copy, a stack), hierarchical, its labels made ports.
+#   gds, top  layout;  dir  work folder
+#   kind      lvs (devices only, for netgen) or pex (with coupling C, for simulation)
+# Returns the netlist path.
+proc mezadd::magic::extract_gds {gds top dir {kind lvs}} {
+    if {$kind ni {lvs pex}} { error "extract_gds: kind must be lvs or pex, not '$kind'" }
     file mkdir $dir
-    set out [file join $dir ${top}_lvs.spice]
+    set out [file join $dir ${top}_$kind.spice]
     file delete -force $out
-    batch $dir extract_gds_$top [string map [list @G@ [file normalize $gds] @T@ $top] {
+    set cth [expr {$kind eq "pex" ? "ext2spice cthresh 0" : ""}]
+    batch $dir extract_${kind}_$top [string map [list @G@ [file normalize $gds] @T@ $top @K@ $kind @C@ $cth] {
 drc off
 gds read @G@
 load @T@
@@ -165,7 +169,8 @@ select top cell
 port makeall
 extract all
 ext2spice lvs
-ext2spice -o @T@_lvs.spice
+@C@
+ext2spice -o @T@_@K@.spice
 }]
     if {![file exists $out]} { error "magic wrote no extraction of $top from $gds" }
     return $out

@@ -28,14 +28,15 @@ proc mezadd::stack::netlist {netlist cell top n} {
 }
 
 # Build and verify the stack of a checked cell (result dict of mezadd::cell::check).
+#   odd  the variant used for the odd bits (odd; "even" builds the planted fault)
 # Returns dict gds klayout_drc magic_drc netgen klayout_lvs devices.
-proc mezadd::stack::check {res {n 4}} {
+proc mezadd::stack::check {res {n 4} {odd odd}} {
     set cell [dict get $res cell]
-    set top ${cell}_stack$n
+    set top ${cell}_stack$n[expr {$odd eq "odd" ? "" : "_bad"}]
     set dir [mezadd::build_dir $cell stack]
     set gds [file join $dir $top.gds]
     lassign [mezadd::run [list $mezadd::python [mezadd::path flow stack.py] $gds $top \
-        [dict get $res even gds] ${cell}_even [dict get $res odd gds] ${cell}_odd $n]] code log
+        [dict get $res even gds] ${cell}_even [dict get $res $odd gds] ${cell}_$odd $n]] code log
     if {$code != 0} { error "stack.py failed: $log" }
     set out [dict create gds $gds]
     dict set out klayout_drc [dict get [mezadd::drc::klayout $gds $top [file join $dir drc]] errors]
@@ -53,27 +54,6 @@ proc mezadd::stack::check {res {n 4}} {
     set nd [expr {$n * [dict get $k devices_schematic]}]
     dict set out klayout_lvs [expr {[dict get $k pass] && [dict get $k devices_layout] == $nd}]
     dict set out devices [list [dict get $k devices_layout] $nd]
-    return $out
-}
-
-# Extract the stack GDS hierarchically with coupling C (each slice keeps its own subckt, so
-# shared diffusion is not lumped). Returns the netlist path.
-proc mezadd::stack::extract_pex {gds top dir} {
-    file mkdir $dir
-    set out [file join $dir ${top}_pex.spice]
-    file delete -force $out
-    mezadd::magic::batch $dir extract_pex_$top [string map [list @G@ [file normalize $gds] @T@ $top] {
-drc off
-gds read @G@
-load @T@
-select top cell
-port makeall
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice -o @T@_pex.spice
-}]
-    if {![file exists $out]} { error "magic wrote no extraction of $top" }
     return $out
 }
 

@@ -41,7 +41,7 @@ test cell-report {the report states area, verdicts and both corners} {
 
 # the 4-bit stack after extraction (hierarchical, coupling C): 0111+0001 and 1111+0001
 set sdir [file dirname [dict get $st gds]]
-set spex [mezadd::stack::extract_pex [dict get $st gds] mirror28_stack4 [file join $sdir pex]]
+set spex [mezadd::magic::extract_gds [dict get $st gds] mirror28_stack4 [file join $sdir pex] pex]
 foreach c {tt ss} {
     set rp($c) [mezadd::stack::ripple $spex mirror28_stack4 $c]
     test stack-ripple-$c "4-bit stack at $c: all four vectors right, ripple delays in a physical range" {
@@ -55,12 +55,13 @@ test stack-ripple-corner {the ripple is slower at ss than at tt (same run)} {
 } 1
 # planted fault: a stack of even slices only (every other bit flipped without the odd
 # variant's swapped carry halves): COUT meets COUT, the carry chain is cut
-set bad [file join $sdir bad_stack.gds]
-mezadd::run [list $mezadd::python [mezadd::path flow stack.py] $bad mirror28_badstack \
-    [dict get $res even gds] mirror28_even [dict get $res even gds] mirror28_even 4]
-set bpex [mezadd::stack::extract_pex $bad mirror28_badstack [file join $sdir badpex]]
+set bst [mezadd::stack::check $res 4 even]
+set bpex [mezadd::magic::extract_gds [dict get $bst gds] mirror28_stack4_bad [file join $sdir badpex] pex]
+test fault-stack-lvs {the same bad stack fails both LVS tools against the 4-bit netlist} {
+    list [dict get $bst netgen] [dict get $bst klayout_lvs]
+} {0 0}
 test fault-stack-variants {a stack without the odd variant gets wrong sums: the ripple check fails} {
-    dict get [mezadd::stack::ripple $bpex mirror28_badstack tt] ok
+    dict get [mezadd::stack::ripple $bpex mirror28_stack4_bad tt] ok
 } 0
 
 # planted faults
