@@ -1,0 +1,5 @@
+# add8, kit-only twin: the same RTL with behavioural full adders (block/rtl/fa_kit.v); see block/common.mk
+BLOCK_TOP  = add8
+BLOCK_NICK = add8_kit
+BLOCK_KIT  = 1
+include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk

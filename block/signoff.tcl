@@ -1,0 +1,110 @@
+# signoff.tcl -- the kit's sign-off on a routed block: KLayout DRC (run_drc.py, full rule set
+# without density) and KLayout LVS (run_lvs.py, deep) against the routed netlist.
+#
+#   mezadd::block::drc gds top dir         -> dict ok count categories crashed exit report
+#   mezadd::block::write_cdl odb top cdls out   (OpenROAD write_cdl -include_fillers -masters)
+#   mezadd::block::lvs gds top netlist dir -> dict ok pass devices_layout devices_schematic ...
+#   mezadd::block::device_count netlist top -> transistors in top, through every subckt level
+#
+# Verdicts never come from console lines alone: DRC counts the <item>s of the lyrdb and fails
+# on a non-zero exit, a missing report or "generated an exception"; LVS needs
+# "Comparison mode: PASS" and as many transistors extracted as the schematic netlist has.
+
+source [file join [file dirname [file normalize [info script]]] .. flow env.tcl]
+
+namespace eval mezadd::block {}
+
+proc mezadd::block::slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+
+# run_drc.py --no_density on one GDS; mp = parallel rule-deck jobs.
+proc mezadd::block::drc {gds top dir {mp 2}} {
+    file delete -force $dir
+    file mkdir $dir
+    set deck [mezadd::kit_path libs.tech klayout tech drc run_drc.py]
+    lassign [mezadd::run [list $mezadd::python $deck --path=$gds --topcell=$top --run_dir=$dir \
+        --no_density --mp=$mp] [file join $dir run.log] $dir] code log
+    set dbs [glob -nocomplain -directory $dir *.lyrdb]
+    set crashed [expr {[regexp -nocase {generated an exception} $log] || $code != 0}]
+    set count 0
+    set cats [dict create]
+    foreach db $dbs {
+        set t [slurp $db]
+        set n [regexp -all {<item>} $t]
+        incr count $n
+        # each item names its category: <category>'M2.b'</category> or <category>M2.b</category>
+        foreach {- c} [regexp -all -inline {<item>\s*(?:<tags\s*/>|<tags>.*?</tags>)?\s*<category>'?([^<']+)'?</category>} $t] {
+            dict incr cats $c
+        }
+    }
+    # a clean run exits 0 and writes a report; a violation exits 1 and is counted, not a crash
+    if {$code == 1 && $count > 0} { set crashed [regexp -nocase {generated an exception} $log] }
+    set ok [expr {!$crashed && [llength $dbs] > 0 && $count == 0}]
+    return [dict create ok $ok count $count categories $cats crashed $crashed exit $code \
+        reports $dbs log [file join $dir run.log]]
+}
+
+# Routed netlist as CDL (OpenROAD), with the fillers and decaps, pin order from the masters.
+proc mezadd::block::write_cdl {odb masters out} {
+    set tcl [file rootname $out]_write_cdl.tcl
+    set f [open $tcl w]
+    puts $f "read_db {$odb}\nwrite_cdl -include_fillers -masters {[join $masters { }]} {$out}\nexit"
+    close $f
+    lassign [mezadd::run [list openroad -no_init -exit $tcl] [file rootname $out]_write_cdl.log] code log
+    if {$code != 0 || ![file exists $out]} { error "write_cdl failed (exit $code): [string range $log end-600 end]" }
+    return $out
+}
+
+# Subckts of a SPICE/CDL text: dict name -> {devices N instances {master ...}}.
+proc mezadd::block::subckts {text} {
+    regsub -all {\n\+} $text { } text
+    set out [dict create]; set cur ""
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} {
+            set cur $name; dict set out $cur [dict create devices 0 instances {}]; continue
+        }
+        if {[regexp -nocase {^\.ends} $l]} { set cur ""; continue }
+        if {$cur eq ""} continue
+        if {[regexp -nocase {^m} $l]} {
+            # one per card, m=N or not: the deck merges parallel devices into one, so the
+            # project's rule (flow/lvs.tcl) compares card counts
+            dict with out $cur { incr devices }
+        } elseif {[regexp -nocase {^x} $l]} {
+            # the master is the last word that is not a parameter
+            set words [lmap w [lrange $l 1 end] { if {[string match *=* $w]} continue; set w }]
+            dict with out $cur { lappend instances [lindex $words end] }
+        }
+    }
+    return $out
+}
+
+# Transistors below `top`, every level expanded.
+proc mezadd::block::device_count {text top} {
+    set s [subckts $text]
+    set memo [dict create]
+    proc count_ {s name memoVar} {
+        upvar $memoVar memo
+        if {[dict exists $memo $name]} { return [dict get $memo $name] }
+        if {![dict exists $s $name]} { error "subckt $name missing" }
+        set n [dict get $s $name devices]
+        foreach i [dict get $s $name instances] { incr n [count_ $s $i memo] }
+        dict set memo $name $n
+        return $n
+    }
+    return [count_ $s $top memo]
+}
+
+# The kit's LVS, deep mode. netlist = complete schematic CDL (kit cells, ours, the top).
+proc mezadd::block::lvs {gds top netlist dir} {
+    file delete -force $dir
+    file mkdir $dir
+    set deck [mezadd::kit_path libs.tech klayout tech lvs run_lvs.py]
+    lassign [mezadd::run [list $mezadd::python $deck --layout=$gds --netlist=$netlist \
+        --topcell=$top --run_mode=deep --run_dir=$dir] [file join $dir run.log] $dir] code log
+    set pass [regexp {Comparison mode: PASS} $log]
+    set ext [lindex [glob -nocomplain -directory $dir *_extracted.cir] 0]
+    set nl [expr {$ext eq "" ? 0 : [device_count [slurp $ext] $top]}]
+    set ns [device_count [slurp $netlist] $top]
+    return [dict create ok [expr {$pass && $nl == $ns && $ns > 0}] pass $pass \
+        devices_layout $nl devices_schematic $ns exit $code log [file join $dir run.log]]
+}

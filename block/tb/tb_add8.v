@@ -1,0 +1,31 @@
+// tb_add8.v -- add8 against a + b + ci: 300 random vectors plus the full carry ripple cases.
+// Inputs change at the rising edge, registers capture at the falling edge; the result of the
+// vector captured at falling edge n is in s_out/co_out after falling edge n+1.
+`timescale 1ns/1ps
+module tb_add8;
+    reg clk = 0; always #5 clk = ~clk;
+    reg [7:0] a, b; reg ci;
+    wire [7:0] s; wire co;
+    add8 dut (.clk(clk), .a_in(a), .b_in(b), .ci_in(ci), .s_out(s), .co_out(co));
+    integer i, errors = 0;
+    reg [8:0] expect_q;
+    initial begin
+        a = 0; b = 0; ci = 0;
+        for (i = 0; i < 304; i = i + 1) begin
+            @(posedge clk);
+            if (i > 1 && {co, s} !== expect_q) begin
+                errors = errors + 1;
+                if (errors < 10) $display("MISMATCH vector %0d: got %0d expected %0d", i - 2, {co, s}, expect_q);
+            end
+            expect_q = a + b + ci;   // the vector applied one cycle ago is captured now
+            case (i)
+                0: begin a = 8'hFF; b = 8'h00; ci = 1; end
+                1: begin a = 8'h7F; b = 8'h01; ci = 0; end
+                2: begin a = 8'hFF; b = 8'hFF; ci = 1; end
+                default: begin a = $random; b = $random; ci = $random; end
+            endcase
+        end
+        $display("add8: %0d vectors, %0d errors", 302, errors);
+        $finish;
+    end
+endmodule
