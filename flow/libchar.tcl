@@ -1,0 +1,89 @@
+# libchar.tcl -- the Liberty of the library (lib/cells.tcl), one file per corner:
+#   lib/mezadd_typ.lib  (mos_tt 1.20 V 25 C)     lib/mezadd_slow.lib  (mos_ss 1.08 V 125 C)
+#
+#   tclsh flow/libchar.tcl ?OUTDIR? ?CELL ...?    (default lib/, every library cell)
+#
+# Each library cell is laid out (even and odd macros), extracted by Magic with coupling C, and
+# its even macro characterized by flow/liberty.tcl from the extracted netlist; the odd macro
+# (the same circuit with the carry stubs swapped end for end) is written with the even macro's
+# tables and area, and tests/liberty.test re-simulates an arc of the odd macro's own extraction
+# against them. Progress: which cell, which corner, n of m.
+
+source [file join [file dirname [info script]] views.tcl]
+source [file join [file dirname [info script]] liberty.tcl]
+
+namespace eval mezadd::libchar {}
+
+# The full-adder spec of a macro (see liberty.tcl): clocked when the layout has a CLK pin.
+proc mezadd::libchar::spec {name netlist area clocked} {
+    set s [dict create name $name netlist $netlist subckt $name area $area inputs {A B CIN}]
+    set sum {$A ^ $B ^ $CIN}
+    set maj {($A && $B) || ($A && $CIN) || ($B && $CIN)}
+    if {$clocked} {
+        dict set s inputs {A B CIN CLK}
+        dict set s clock CLK
+        set sum "\$CLK && ($sum)"; set maj "\$CLK && ($maj)"
+    }
+    dict set s outputs [list [list SUM $sum {(A^B)^CIN}] [list COUT $maj {(A&B)|(A&CIN)|(B&CIN)}]]
+    return $s
+}
+
+# Lay out and extract one macro. Returns {spec layout}.
+proc mezadd::libchar::extracted {name topo vec variant} {
+    set dir [mezadd::build_dir liberty layout]
+    set macro ${name}_$variant
+    set lay [mezadd::layout::build $topo $vec $variant]
+    set w [mezadd::magic::write_cell $lay $dir $macro]
+    if {[dict get $w drc_count] != 0} { error "libchar: $macro has [dict get $w drc_count] Magic DRC errors" }
+    set x [mezadd::magic::extract $dir $macro]
+    set clocked [expr {"CLK" in [lmap p [dict get $lay pins] {lindex $p 0}]}]
+    set area [expr {[dict get $lay width] * [mezadd::template::get H]}]
+    return [list [spec $macro [dict get $x pex] $area $clocked] $lay]
+}
+
+# Characterize one spec at a corner and return its cell text, renamed for `names`.
+proc mezadd::libchar::cell_texts {spec corner names} {
+    if {[dict exists $spec clock]} {
+        set d [mezadd::liberty::characterize_clocked $spec $corner]
+        set proc mezadd::liberty::clocked_text
+    } else {
+        set d [mezadd::liberty::characterize $spec $corner]
+        set proc mezadd::liberty::cell_text
+    }
+    return [lmap n $names {$proc [dict replace $spec name $n] $d}]
+}
+
+proc mezadd::libchar::main {outdir only} {
+    file mkdir $outdir
+    set cells [mezadd::views::cells]
+    if {[llength $only]} {
+        foreach o $only { if {$o ni [lmap c $cells {lindex $c 0}]} { error "libchar: $o is not a cell of lib/cells.tcl" } }
+        set cells [lmap c $cells {if {[lindex $c 0] ni $only} continue; set c}]
+    }
+    set corners [dict keys $mezadd::liberty::corners]
+    set m [expr {[llength $cells] * [llength $corners]}]
+    set k 0
+    set texts [dict create]
+    foreach c $cells {
+        lassign $c name topo vec
+        lassign [extracted $name $topo $vec even] spec
+        foreach corner $corners {
+            incr k
+            puts "\[libchar $k/$m\] $name $corner"; flush stdout
+            dict lappend texts $corner {*}[cell_texts $spec $corner [list ${name}_even ${name}_odd]]
+        }
+    }
+    foreach corner $corners {
+        set f [file join $outdir mezadd_$corner.lib]
+        set fh [open $f.tmp w]
+        puts -nonewline $fh [mezadd::liberty::library_text $corner [dict get $texts $corner]]
+        close $fh
+        file rename -force $f.tmp $f
+        puts "\[libchar\] wrote $f"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set outdir [expr {[llength $argv] ? [lindex $argv 0] : [mezadd::path lib]}]
+    mezadd::libchar::main $outdir [lrange $argv 1 end]
+}
