@@ -6,6 +6,7 @@
 source [file join [file dirname [info script]] views.tcl]
 source [file join [file dirname [info script]] sweep.tcl]
 source [file join [file dirname [info script]] kit.tcl]
+source [file join [file dirname [info script]] liberty.tcl]
 
 namespace eval mezadd::datasheet {}
 
@@ -39,7 +40,7 @@ proc mezadd::datasheet::md {name topo vec res kit lay} {
     lappend out "| corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |"
     lappend out "|---|---|---|---|---|---|---|---|---|"
     foreach c {tt ss} {
-        foreach {label r} [list "$name (extracted C)" [dict get $res sim pex $c] "kit composition (pre-layout)" [dict get $kit results $c]] {
+        foreach {label r} [list "$name (extracted C)" [dict get $res sim pex $c] "kit composition (extracted C)" [dict get $kit results $c]] {
             set ds [expr {[dict get $r clocked] ? [dict get $r d_clk_sum_ps] : [dict get $r d_sum_ps]}]
             set dc [expr {[dict get $r clocked] ? [dict get $r d_clk_cout_ps] : [dict get $r d_cout_ps]}]
             lappend out [format "| %s %.2f V %d C | %s | %.1f | %.1f | %.1f | %.2f | %.2f | %.2f | %.3f %s |" \
@@ -60,9 +61,81 @@ proc mezadd::datasheet::md {name topo vec res kit lay} {
         Verilog model (cells/$topo/$topo.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus.\
         The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default\
         size vector ([join [dict get [mezadd::netlist::read_sizes $topo] default] { }]) by \`make check\`."
+    lappend out "The kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1) is measured the same way:\
+        each kit cell's own layout read from the kit's GDS at run time and extracted by Magic with coupling C,\
+        the same bench and corners (no wiring between its four cells is added)."
+    lappend out "" {*}[liberty_section $name $clocked] ""
     lappend out "Layout: build/views/${name}_even.png (\`make views\`)."
     lappend out ""
     return [join $out \n]
+}
+
+# The Liberty figures of a cell (both corners) and, for the domino, what its model means.
+proc mezadd::datasheet::liberty_section {name clocked} {
+    set out [list "## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib)" ""]
+    lappend out "Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice:\
+        NLDM 7 x 7 tables on the kit's index (input slew 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %,\
+        transition 20-80 %, the input edges shaped like a kit inverter's output. The odd macro carries the same\
+        tables; \`make test\` re-simulates both macros from their own extractions against them (within 10 %).\
+        Figures below at input slew 0.0966 ns and load 0.0234 pF, worst over the arcs' conditions." ""
+    set cell ${name}_even
+    if {$clocked} {
+        lappend out "| corner | CLK->SUM rise ns | CLK->COUT rise ns | CLK fall->SUM/COUT fall ns | setup A/B/CIN ns (rise, fall) | hold A/B/CIN ns (rise, fall) | min pulse high/low ns | C(CLK) fF | C(A/B/CIN) fF |"
+        lappend out "|---|---|---|---|---|---|---|---|---|"
+    } else {
+        lappend out "| corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |"
+        lappend out "|---|---|---|---|---|---|---|---|---|"
+    }
+    foreach corner {typ slow} {
+        set lib [mezadd::path lib mezadd_$corner.lib]
+        set f [open $lib]; set lt [read $f]; close $f
+        set cs [string first "cell ($cell)" $lt]
+        set body [string range $lt $cs [mezadd::liberty::Close $lt [string first "\{" $lt $cs]]]
+        set cap {apply {{body p} {
+            set ps [string first "pin ($p)" $body]
+            regexp -start $ps {capacitance : ([0-9.e-]+);} $body -> c
+            format %.2f [expr {$c * 1000}]
+        }}}
+        set caps [join [lmap p {A B CIN} {{*}$cap $body $p}] /]
+        if {$clocked} {
+            set e {apply {{lib cell o key} { format %.3f [mezadd::views::Entry $lib $cell $o CLK "" $key {1 1}] }}}
+            set su [join [lmap p {A B CIN} {format "%.3f, %.3f" [mezadd::views::Constraint $body $p setup_rising rise_constraint] [mezadd::views::Constraint $body $p setup_rising fall_constraint]}] " / "]
+            set ho [join [lmap p {A B CIN} {format "%.3f, %.3f" [mezadd::views::Constraint $body $p hold_falling rise_constraint] [mezadd::views::Constraint $body $p hold_falling fall_constraint]}] " / "]
+            regexp {min_pulse_width_high : ([0-9.e-]+);} $body -> mh
+            regexp {min_pulse_width_low : ([0-9.e-]+);} $body -> ml
+            lappend out "| $corner | [{*}$e $lib $cell SUM cell_rise] | [{*}$e $lib $cell COUT cell_rise] | [{*}$e $lib $cell SUM cell_fall] / [{*}$e $lib $cell COUT cell_fall] | $su | $ho | [format %.3f $mh] / [format %.3f $ml] | [{*}$cap $body CLK] | $caps |"
+        } else {
+            set row {}
+            foreach o {SUM COUT} {
+                foreach i {A B CIN} {
+                    set w 0.0
+                    foreach c [mezadd::views::Whens $body $o $i] {
+                        set w [expr {max($w, [mezadd::views::Entry $lib $cell $o $i $c cell_rise {1 1}], [mezadd::views::Entry $lib $cell $o $i $c cell_fall {1 1}])}]
+                    }
+                    lappend row [format %.3f $w]
+                }
+            }
+            regexp {cell_leakage_power : ([0-9.e-]+);} $body -> lk
+            lappend out "| $corner | [join $row { | }] | $caps | [format %.3f [expr {$lk / 1000.0}]] |"
+        }
+    }
+    if {$clocked} {
+        lappend out "" "The clocked model: CLK is a clock pin. Its rising edge (evaluate) launches SUM and COUT\
+            (rising_edge arcs: an output that evaluates to 1 rises, one that evaluates to 0 stays low; the tables\
+            are the worst over the data states); its falling edge (precharge) returns both to 0 (falling_edge\
+            arcs). A, B and CIN are data pins checked against CLK: setup_rising (the data's 50 % point at least\
+            'setup' before CLK rises; a negative value means it may come that much after) and hold_falling (the\
+            data must not change until 'hold' after CLK falls; negative: that much before). A trial passes when\
+            both outputs end right, an output that must stay low never passes 0.2 VDD, and for setup an output\
+            that rises does so within 1.1 x its settled CLK->output delay. Minimum pulse widths: CLK high until\
+            the outputs reach 80 % (evaluation complete), low until they fall to 20 % (precharge complete). The\
+            CLK pin's internal power is the cell's energy per CLK edge (mean over the data states, load\
+            charging removed); the functions give the evaluated value. In STA the cell behaves like a register\
+            clocked by CLK: its outputs are valid while CLK is high and 0 while it is low, so the next stage\
+            must sample them during the high phase (e.g. on the falling edge). The Verilog model is stricter:\
+            any input change while CLK is high makes the outputs X."
+    }
+    return $out
 }
 
 # Datasheets of every library cell. Returns the list of files written.
@@ -72,7 +145,7 @@ proc mezadd::datasheet::all {{outdir ""}} {
     set cells [mezadd::views::cells]
     set R [mezadd::sweep::run [lmap c $cells {list [lindex $c 1] [lindex $c 2]}] \
         [expr {max(1, [exec nproc] / 2)}]]
-    set kit [mezadd::kit::measure {tt ss}]
+    set kit [mezadd::kit::measure {tt ss} "" extracted]
     set files {}
     foreach c $cells {
         lassign $c name topo vec

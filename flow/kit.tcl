@@ -15,14 +15,17 @@
 #                                         functions of the composition's cells (no simulation)
 #   mezadd::kit::kit_ports cell        -> port list of the cell's .subckt line in the kit's SPICE
 #   mezadd::kit::netlist ?which? ?file?  -> writes build/kit/kitfa.spice (subckt kitfa), returns its path
-#   mezadd::kit::measure ?corners? ?which?  -> dict: area_um2, netlist, subckt, results (corner -> bench
-#                                         result dict of mezadd::bench::run_corners, bench defaults)
+#   mezadd::kit::extracted_cell cell  -> Magic extraction (coupling C) of a kit cell from the kit's GDS
+#   mezadd::kit::measure ?corners? ?which? ?source?  -> dict: area_um2, netlist, subckt, source, results
+#                                         (corner -> bench result dict of mezadd::bench::run_corners,
+#                                         bench defaults); source spice (pre-layout) | extracted
 #
 # Everything kit-side (LEF, Liberty, SPICE) is read from $PDK_ROOT/ihp-sg13g2 at run time; nothing
 # of the kit is copied into the repository. The wrapper .include's the kit SPICE file by its path.
 
 source [file join [file dirname [info script]] env.tcl]
 source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] magic.tcl]
 
 namespace eval mezadd::kit {
     # The compositions. Each: list of instances {name kit-cell {pin net ...}}; the wrapper's
@@ -177,30 +180,50 @@ proc mezadd::kit::kit_ports {cell} {
     return [mezadd::bench::subckt_ports [mezadd::kit_path {*}$spice] $cell]
 }
 
+# Magic extraction (coupling C, the cells' own layout read from the kit's GDS at run time) of
+# one kit cell, into build/kit/extracted/. Returns the netlist path (subckt named as the cell).
+proc mezadd::kit::extracted_cell {cell} {
+    variable cache
+    if {[info exists cache(x,$cell)]} { return $cache(x,$cell) }
+    set gds [mezadd::kit_path libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+    set n [mezadd::magic::extract_gds $gds $cell [mezadd::build_dir kit extracted] pex]
+    set cache(x,$cell) $n
+    return $n
+}
+
 # Write the wrapper netlist.
-#   which  composition (default the reference)
-#   file   output path (default build/kit/kitfa.spice, or kitfa_<which>.spice for another one)
+#   which   composition (default the reference)
+#   file    output path (default build/kit/kitfa.spice, kitfa_x.spice for the extracted source,
+#           or kitfa_<which>... for another composition)
+#   source  spice (the kit's pre-layout netlists, default) | extracted (extracted_cell: the
+#           like-for-like path of our own cells; no wiring between the cells is added)
 # The wrapper is `.subckt kitfa A B CIN SUM COUT VDD VSS`; each instance's nodes follow the port
-# order of the kit's own .subckt line; the kit's power pins (VDD, VSS) go to the wrapper's rails.
+# order of its .subckt line (matched by name); power pins (VDD, VSS) go to the wrapper's rails.
 # Returns the path.
-proc mezadd::kit::netlist {{which ""} {file ""}} {
+proc mezadd::kit::netlist {{which ""} {file ""} {source spice}} {
     variable ports; variable subckt; variable spice; variable reference
     if {$which eq ""} { set which $reference }
+    if {$source ni {spice extracted}} { error "kit netlist source must be spice or extracted, not '$source'" }
     set comp [composition $which]
     if {$file eq ""} {
         set file [file join [mezadd::build_dir kit] \
-            [expr {$which eq $reference ? "kitfa.spice" : "kitfa_$which.spice"}]]
+            [expr {$which eq $reference ? "kitfa" : "kitfa_$which"}][expr {$source eq "extracted" ? "_x" : ""}].spice]
     }
-    set kitspice [mezadd::kit_path {*}$spice]
-    set t "* kitfa: the kit's nearest full adder ($which composition), cells from\n* $kitspice\n"
-    append t ".include $kitspice\n"
+    if {$source eq "spice"} {
+        set kitspice [mezadd::kit_path {*}$spice]
+        set t "* kitfa: the kit's nearest full adder ($which composition), cells from\n* $kitspice\n"
+        append t ".include $kitspice\n"
+    } else {
+        set t "* kitfa: the kit's nearest full adder ($which composition), cells extracted by Magic\n* (coupling C) from the kit's GDS\n"
+        foreach c [lsort -unique [cells $comp]] { append t ".include [extracted_cell $c]\n" }
+    }
     append t ".subckt $subckt $ports\n"
     foreach inst $comp {
         lassign $inst name cell conns
-        set kp [kit_ports $cell]
+        set kp [expr {$source eq "spice" ? [kit_ports $cell] : [mezadd::bench::subckt_ports [extracted_cell $cell] $cell]}]
         set need [lsort [concat [dict keys $conns] VDD VSS]]
         if {[lsort $kp] ne $need} {
-            error "kit cell $cell: .subckt ports are {$kp}, the composition connects {$need}"
+            error "kit cell $cell ($source): .subckt ports are {$kp}, the composition connects {$need}"
         }
         set nodes [lmap p $kp {
             expr {$p in {VDD VSS} ? $p : [dict get $conns $p]}
@@ -217,10 +240,10 @@ proc mezadd::kit::netlist {{which ""} {file ""}} {
 #   which    composition (default the reference)
 # The bench raises when ngspice fails (e.g. the kit netlist does not load).
 # Returns dict: composition, area_um2, netlist, subckt, results (corner -> bench result dict).
-proc mezadd::kit::measure {{corners {tt ss}} {which ""}} {
+proc mezadd::kit::measure {{corners {tt ss}} {which ""} {source spice}} {
     variable subckt; variable reference
     if {$which eq ""} { set which $reference }
-    set nl [netlist $which]
+    set nl [netlist $which "" $source]
     set res [mezadd::bench::run_corners $nl $subckt $corners]
-    return [dict create composition $which area_um2 [area $which] netlist $nl subckt $subckt results $res]
+    return [dict create composition $which area_um2 [area $which] netlist $nl subckt $subckt results $res source $source]
 }

@@ -3,10 +3,13 @@
 #   mezadd::liberty::index                      -> {slews loads} of the kit's TIMING_DELAY_7x7ds1
 #   mezadd::liberty::arcs spec                  -> the sensitized arcs of a cell spec (below)
 #   mezadd::liberty::characterize spec corner ?-points {{i j} ...}?
+#   mezadd::liberty::characterize_clocked spec corner ?-points ..? ?-constraints 0|1?
 #                                               -> dict: timing, power, caps, leakage (see Collect)
 #   mezadd::liberty::cell_text spec data        -> the Liberty `cell (...) { }` group
 #   mezadd::liberty::library_text corner cells  -> a whole library (header of the kit's style)
 #   mezadd::liberty::read_table file cell pin related when key  -> {index_1 index_2 values}
+#   mezadd::liberty::resim file spec corner points  -> re-simulate a cell at a few table points and
+#                                               compare with a Liberty file: list of {what ours table ratio}
 #
 # A cell spec is a dict:
 #   name      the Liberty cell name
@@ -34,8 +37,9 @@
 #   edge can toggle SUM and COUT together: its whole energy goes to the FIRST output of `outputs`
 #   that toggles (SUM in a full adder, which toggles on every input edge), so nothing is counted
 #   twice; COUT carries timing only.
-# Pin capacitance (pF): charge the input source delivers over its edge / VDD, mean over the points
-#   of the fastest slew; rise and fall separately, with their ranges over side states.
+# Pin capacitance (pF): charge the input source delivers during its own edge (from where it leaves
+#   the rail to 2.5 slews after its 50 % point) / VDD, mean over every table point and side state;
+#   rise and fall separately, with their ranges (min, max) over those points.
 # Leakage (pW): VDD x supply current at DC in every input state, with its `when`.
 
 source [file join [file dirname [info script]] env.tcl]
@@ -265,7 +269,9 @@ proc mezadd::liberty::ArcDeck {spec corner arc points} {
             lappend keys d1_$p d2_$p t1_$p t2_$p
         }
         append d "meas tran q1 integ i(vdd) from=0 to=${tm}n\nmeas tran q2 integ i(vdd) from=${tm}n to=${tend}n\n"
-        append d "meas tran c1 integ i(vin) from=0 to=${tm}n\nmeas tran c2 integ i(vin) from=${tm}n to=${tend}n\n"
+        # input charge over the input's own edge (lead .. 2.5 slews after its 50 %)
+        set ca [expr {$t0 - [Lead $corner]*$s}]; set cb [expr {$t0 + 2.5*$s}]
+        append d "meas tran c1 integ i(vin) from=${ca}n to=${cb}n\nmeas tran c2 integ i(vin) from=[expr {$ca + $hw}]n to=[expr {$cb + $hw}]n\n"
         lappend keys q1 q2 c1 c2
         append d "echo \"PT $i $j [join [lmap k $keys {string cat $k = {$&} $k}] { }]\"\n"
     }
@@ -385,10 +391,8 @@ proc mezadd::liberty::characterize {spec corner args} {
             set e2 [expr {-[dict get $v q2] * $vdd * 1e12 - $n2 * $c * $vdd * $vdd}]
             # rise_power = edge where the power pin rises
             if {$epos} { dict set rp "$i $j" $e1; dict set fp "$i $j" $e2 } else { dict set rp "$i $j" $e2; dict set fp "$i $j" $e1 }
-            if {$i == 0} {
-                dict lappend qin [dict get $a input],rise [expr {-[dict get $v c1] / $vdd * 1e12}]
-                dict lappend qin [dict get $a input],fall [expr {[dict get $v c2] / $vdd * 1e12}]
-            }
+            dict lappend qin [dict get $a input],rise [expr {-[dict get $v c1] / $vdd * 1e12}]
+            dict lappend qin [dict get $a input],fall [expr {[dict get $v c2] / $vdd * 1e12}]
         }
         dict set a tables $tables
         dict set a power_pin $epow
@@ -544,7 +548,7 @@ proc mezadd::liberty::read_table {file cell pin related when key} {
         set w ""; regexp {when : "([^"]*)";} $gb -> w
         if {$w ne $when} continue
         set ks [string first "$key (" $gb]
-        if {$ks < 0} { return "" }
+        if {$ks < 0} continue
         set tb [string range $gb $ks [Close $gb [string first "\{" $gb $ks]]]
         regexp {index_1 \("([^"]*)"\)} $tb -> i1
         regexp {index_2 \("([^"]*)"\)} $tb -> i2
@@ -644,7 +648,9 @@ proc mezadd::liberty::ClockDeck {spec corner state points} {
             lappend keys dr_$p df_$p tr_$p tf_$p w8_$p w2_$p
         }
         append d "meas tran q1 integ i(vdd) from=0 to=${tm}n\nmeas tran q2 integ i(vdd) from=${tm}n to=${tend}n\n"
-        append d "meas tran c1 integ i(vin) from=0 to=${tm}n\nmeas tran c2 integ i(vin) from=${tm}n to=${tend}n\n"
+        # input charge over the input's own edge (lead .. 2.5 slews after its 50 %)
+        set ca [expr {$t0 - [Lead $corner]*$s}]; set cb [expr {$t0 + 2.5*$s}]
+        append d "meas tran c1 integ i(vin) from=${ca}n to=${cb}n\nmeas tran c2 integ i(vin) from=[expr {$ca + $hw}]n to=[expr {$cb + $hw}]n\n"
         lappend keys q1 q2 c1 c2
         append d "echo \"PT $i $j [join [lmap k $keys {string cat $k = {$&} $k}] { }]\"\n"
     }
@@ -879,7 +885,8 @@ proc mezadd::liberty::characterize_clocked {spec corner args} {
     }
     set lmean [expr {[tcl::mathop::+ {*}[lmap l $leak {lindex $l 1}]] / [llength $leak]}]
     return [dict create clock_arcs $arcs mpw [list high $mpwh low $mpwl] clock_power $cp caps $caps \
-        leakage $leak leakage_mean $lmean constraints [Constraints $spec $corner] corner $corner]
+        leakage $leak leakage_mean $lmean corner $corner \
+        constraints [expr {[dict exists $args -constraints] && ![dict get $args -constraints] ? {} : [Constraints $spec $corner]}]]
 }
 
 # Data pin capacitances of a clocked cell (clock low: precharge), fastest slew: dict pin -> caps.
@@ -982,4 +989,43 @@ proc mezadd::liberty::clocked_text {spec data} {
     append t [InputPin $ck [dict get $data caps $ck] $body]
     append t "  \}\n"
     return $t
+}
+
+# Re-simulate `spec` at `points` ({i j} of the index) and compare every delay and transition
+# there with the tables of cell [dict get $spec name] in Liberty `file`. Clocked cells: the
+# CLK->output arcs (no constraint search). Returns a list of {what ours table ratio}.
+proc mezadd::liberty::resim {file spec corner points} {
+    set cell [dict get $spec name]
+    set out {}
+    if {[dict exists $spec clock]} {
+        set d [characterize_clocked $spec $corner -points $points -constraints 0]
+        dict for {pin tabs} [dict get $d clock_arcs] {
+            dict for {key m} $tabs {
+                set rel [dict get $spec clock]
+                set kt [read_table $file $cell $pin $rel "" $key]
+                if {$kt eq ""} { error "Liberty $file: $cell has no $key table for $rel -> $pin" }
+                dict for {pt v} $m {
+                    lassign $pt i j
+                    set k [lindex $kt 2 $i $j]
+                    lappend out [list "$rel->$pin $key ($i,$j)" $v $k [expr {$v / $k}]]
+                }
+            }
+        }
+        return $out
+    }
+    set d [characterize $spec $corner -points $points]
+    foreach a [dict get $d arcs] {
+        dict for {pin tabs} [dict get $a tables] {
+            dict for {key m} $tabs {
+                set kt [read_table $file $cell $pin [dict get $a input] [dict get $a when] $key]
+                if {$kt eq ""} { error "Liberty $file: $cell has no $key table for [dict get $a input] -> $pin when [dict get $a when]" }
+                dict for {pt v} $m {
+                    lassign $pt i j
+                    set k [lindex $kt 2 $i $j]
+                    lappend out [list "[dict get $a input]->$pin when [dict get $a when] $key ($i,$j)" $v $k [expr {$v / $k}]]
+                }
+            }
+        }
+    }
+    return $out
 }

@@ -7,7 +7,7 @@ namespace eval mezadd::sweep {}
 
 # Write reports/sweep.md from the summary dict of mezadd::sweep::main; returns its path.
 proc mezadd::sweep::write_summary {s} {
-    set kit [mezadd::kit::measure {tt ss}]
+    set kit [mezadd::kit::measure {tt ss} "" extracted]
     set ka [dict get $kit area_um2]
     set kss [dict get $kit results ss]; set ktt [dict get $kit results tt]
     lassign [dict get $s reference] rc rv rd
@@ -21,10 +21,10 @@ proc mezadd::sweep::write_summary {s} {
         rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy,\
         then the vector as text. [dict get $s candidates] candidates in [dict get $s elapsed] s." ""
     lappend out "Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own\
-        netlists, same bench): [format %.2f $ka] um^2, ss worst [format %.1f [dict get $kss d_worst_ps]] ps,\
+        layouts extracted by Magic with coupling C like ours, same bench): [format %.2f $ka] um^2, ss worst [format %.1f [dict get $kss d_worst_ps]] ps,\
         tt worst [format %.1f [dict get $ktt d_worst_ps]] ps, tt energy [format %.2f [dict get $ktt e_cycle_fJ]] fJ,\
-        tt PDP [format %.2f [dict get $ktt pdp_fJ]] fJ. It is pre-layout (the kit's netlists carry no\
-        wiring), our cells are extracted: the ratios favour the kit." ""
+        tt PDP [format %.2f [dict get $ktt pdp_fJ]] fJ. Like ours it is extracted (each kit cell\
+        from the kit's GDS; no wiring between the four cells is added, which favours the kit slightly)." ""
     lappend out "| topology | winner size vector | sites | area um^2 | ss delay ps | tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / rejected / failing) |"
     lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {c d} [dict get $s cells] {

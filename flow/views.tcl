@@ -7,6 +7,7 @@
 
 source [file join [file dirname [info script]] layout.tcl]
 source [file join [file dirname [info script]] lef.tcl]
+source [file join [file dirname [info script]] liberty.tcl]
 
 namespace eval mezadd::views {}
 
@@ -79,9 +80,105 @@ proc mezadd::views::verilog {macros} {
         set topo [dict get $d topology]
         set f [open [mezadd::path cells $topo $topo.v]]; set text [::read $f]; close $f
         if {![regsub "module\\s+$topo\\M" $text "module $macro" text]} { error "no module $topo in cells/$topo/$topo.v" }
-        append out "\n// $macro: cells/$topo/$topo.v\n$text"
+        set text [timed $text $macro]
+        append out "\n// $macro: cells/$topo/$topo.v, timing from lib/mezadd_typ.lib\n$text"
     }
     return $out
+}
+
+# The Verilog timing of a library macro, from the typ Liberty (lib/mezadd_typ.lib): its specify
+# block is replaced by one path per Liberty arc, delays (rise, fall) = the Liberty's tables at the
+# reference point (input/clock slew index_1[1] = 0.0966 ns, load index_2[1] = 0.0234 pF), worst
+# over the arc's `when` conditions. Clocked macros: CLK edge paths, $setup of each data pin and
+# edge against CLK rise and $hold against CLK fall (Liberty setup_rising / hold_falling; a
+# negative limit, which Verilog timing checks do not take, is written as 0: stricter), and the
+# model's behavioural setup check uses the worst setup. The topology models in cells/ keep
+# their placeholders (they are not characterized; only library macros are).
+proc mezadd::views::timed {text macro} {
+    set lib [mezadd::path lib mezadd_typ.lib]
+    if {![file exists $lib]} { error "views: $lib missing (make liberty writes it)" }
+    set ref {1 1}
+    set f [open $lib]; set lt [::read $f]; close $f
+    set cs [string first "cell ($macro)" $lt]
+    if {$cs < 0} { error "views: $lib has no cell $macro" }
+    set body [string range $lt $cs [mezadd::liberty::Close $lt [string first "\{" $lt $cs]]]
+    set clocked [regexp {clock : true;} $body]
+    set sp {}; set paths {}
+    if {$clocked} {
+        foreach o {SUM COUT} {
+            set r [Entry $lib $macro $o CLK "" cell_rise $ref]
+            set fl [Entry $lib $macro $o CLK "" cell_fall $ref]
+            lappend sp "specparam tCLK_${o}_rise = $r;" "specparam tCLK_${o}_fall = $fl;"
+        }
+        lappend paths "(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);" \
+            "(posedge CLK => (COUT : A & B | A & CIN | B & CIN)) = (tCLK_COUT_rise, tCLK_COUT_rise);" \
+            "(negedge CLK => (SUM  : 1'b0)) = (tCLK_SUM_fall, tCLK_SUM_fall);" \
+            "(negedge CLK => (COUT : 1'b0)) = (tCLK_COUT_fall, tCLK_COUT_fall);"
+        set worst 0.0
+        foreach p {A B CIN} {
+            foreach e {rise fall} ve {posedge negedge} {
+                set su [Constraint $body $p setup_rising ${e}_constraint]
+                set ho [Constraint $body $p hold_falling ${e}_constraint]
+                set worst [expr {max($worst, $su)}]
+                lappend sp "specparam tSU_${p}_$e = [format %.4f [expr {max(0.0, $su)}]];" "specparam tHO_${p}_$e = [format %.4f [expr {max(0.0, $ho)}]];"
+                lappend paths "\$setup ($ve $p, posedge CLK, tSU_${p}_$e, notifier);" "\$hold (negedge CLK, $ve $p, tHO_${p}_$e, notifier);"
+            }
+        }
+        # the behavioural setup check of the model: the worst setup of any pin and edge
+        regsub -all {tSETUP_PLACEHOLDER} $text tSETUP text
+        regsub -all {tHOLD_PLACEHOLDER} $text tHOLD text
+        regsub {specparam tSETUP = [0-9.]+;} $text "specparam tSETUP = [format %.4f $worst];" text
+        regsub {\s*specparam tHOLD\s*=\s*[0-9.]+;} $text "" text
+        regsub {// PLACEHOLDER setup time \(ns\)} $text {// setup time (ns, worst of the Liberty's setup_rising)} text
+    } else {
+        foreach i {A B CIN} {
+            foreach o {SUM COUT} {
+                set r 0.0; set fl 0.0
+                foreach w [Whens $body $o $i] {
+                    set r [expr {max($r, [Entry $lib $macro $o $i $w cell_rise $ref])}]
+                    set fl [expr {max($fl, [Entry $lib $macro $o $i $w cell_fall $ref])}]
+                }
+                lappend sp "specparam t${i}_${o}_rise = $r;" "specparam t${i}_${o}_fall = $fl;"
+                lappend paths "($i => $o) = (t${i}_${o}_rise, t${i}_${o}_fall);"
+            }
+        }
+    }
+    set block "\n\tspecify\n\t\t// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF\n"
+    foreach l $sp { append block "\t\t$l\n" }
+    append block "\n"
+    foreach l $paths { append block "\t\t$l\n" }
+    append block "\tendspecify"
+    if {![regsub {\n\s*specify\s*\n.*endspecify} $text [string map {\\ \\\\ & \\&} $block] text]} { error "views: no specify block for $macro" }
+    regsub {// Timing: every (delay|number) in the specify block is a PLACEHOLDER[^\n]*\n//[^\n]*\n} $text \
+        "// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).\n" text
+    return $text
+}
+
+# A table entry of a Liberty arc at the reference point {i j}.
+proc mezadd::views::Entry {lib cell pin rel when key ref} {
+    set t [mezadd::liberty::read_table $lib $cell $pin $rel $when $key]
+    if {$t eq ""} { error "views: $lib: $cell has no $key for $rel -> $pin when '$when'" }
+    return [lindex $t 2 {*}$ref]
+}
+
+# The `when` conditions of the timing groups of pin `pin` related to `rel` in a cell body.
+proc mezadd::views::Whens {body pin rel} {
+    set ps [string first "pin ($pin)" $body]
+    set pb [string range $body $ps [mezadd::liberty::Close $body [string first "\{" $body $ps]]]
+    set out {}
+    foreach {- w} [regexp -all -inline "related_pin : \"$rel\";\\s*timing_sense : \\w+;\\s*timing_type : combinational;\\s*when : \"(\[^\"\]*)\"" $pb] { lappend out $w }
+    if {![llength $out]} { error "views: no arcs $rel -> $pin" }
+    return $out
+}
+
+# A scalar constraint of data pin `pin`: type setup_rising|hold_falling, key rise_|fall_constraint.
+proc mezadd::views::Constraint {body pin type key} {
+    set ps [string first "pin ($pin)" $body]
+    set pb [string range $body $ps [mezadd::liberty::Close $body [string first "\{" $body $ps]]]
+    if {![regexp "timing_type : $type;\\s*rise_constraint \\(scalar\\) .\\s*values \\(\"(\[^\"\]*)\"\\);\\s*.\\s*fall_constraint \\(scalar\\) .\\s*values \\(\"(\[^\"\]*)\"\\);" $pb -> r f]} {
+        error "views: no $type constraint on pin $pin"
+    }
+    return [expr {$key eq "rise_constraint" ? $r : $f}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

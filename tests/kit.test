@@ -168,4 +168,26 @@ test kit-5.1 {planted fault: COUT taken from the a22oi output (no inverter) -> r
     list [dict get $r rows_ok] [expr {[llength [dict get $r failing_rows]] == 8}]
 } -result {0 1}
 
+
+
+# The like-for-like path: the kit cells' own layouts, extracted by Magic as ours are.
+set mx [mezadd::kit::measure {tt ss} "" extracted]
+foreach c {tt ss} {
+    set rx [dict get $mx results $c]; set rs [dict get $res $c]
+    puts [format "    extracted kit composition %s: d_sum %s ps d_cout %s ps E/cycle %s fJ (pre-layout %s / %s ps)" \
+        $c [dict get $rx d_sum_ps] [dict get $rx d_cout_ps] [dict get $rx e_cycle_fJ] [dict get $rs d_sum_ps] [dict get $rs d_cout_ps]]
+    test kit-5.1-$c "extracted kit composition at $c: all rows right, swing ok, slower than pre-layout but within 1.5x" -body {
+        list [dict get $rx rows_ok] [lindex [dict get $rx swing_verdict] 0] \
+             [expr {[dict get $rx d_sum_ps] > [dict get $rs d_sum_ps] && [dict get $rx d_sum_ps] < 1.5 * [dict get $rs d_sum_ps]}]
+    } -result {1 ok 1}
+}
+test kit-5.2 {extracted wrapper includes one Magic extraction per distinct kit cell, none of the kit SPICE} -body {
+    set t [slurp [dict get $mx netlist]]
+    list [regexp -all -line {^\.include .*/extracted/sg13g2_\w+_pex\.spice$} $t] \
+         [expr {[string first sg13g2_stdcell.spice $t] < 0}]
+} -result {3 1}
+test kit-5.3 {extracting a cell the kit's GDS does not have is an error naming it} -body {
+    catch {mezadd::kit::extracted_cell sg13g2_fa_9} msg
+    set msg
+} -match glob -result {*sg13g2_fa_9*}
 cleanupTests
