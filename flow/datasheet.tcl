@@ -134,6 +134,11 @@ proc mezadd::datasheet::liberty_section {name clocked} {
             clocked by CLK: its outputs are valid while CLK is high and 0 while it is low, so the next stage\
             must sample them during the high phase (e.g. on the falling edge). The Verilog model is stricter:\
             any input change while CLK is high makes the outputs X."
+        lappend out "" "Not a ripple-carry slice: in a 4-bit stack (tests/cell_domino27.test) a carry that arrives\
+            while the next bit is already evaluating flips its K = XNOR(B, CIN) node after SUM's dynamic node\
+            has discharged on the old value, and the rippled sums come out wrong (right where no carry\
+            ripples). Use it where A, B and CIN are all settled before CLK rises (as the setup says), e.g.\
+            fed by registers, one bit per clock phase."
     }
     return $out
 }

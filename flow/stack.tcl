@@ -62,12 +62,20 @@ proc mezadd::stack::check {res {n 4} {odd odd}} {
 #   v2 A=1111 B=0000 -> S=1111    v3 B=0001 -> 1111+0001: S=0000, COUT=1 (full ripple)
 # Each vector's outputs are checked at the end of its period (0.8/0.2 VDD, the bench's);
 # delays (50 %-50 %): B0 rising to S3's last crossing in v1, to COUT's last crossing in v3.
-# CIN is held at VSS. Static cells only: a domino stack needs its clock.
-# Returns dict ok failing d_s3_ps d_cout_ps corner.
-proc mezadd::stack::ripple {netlist top corner {T 3e-9}} {
+# CIN is held at VSS.
+# A clocked (domino) stack (a CLK port) gets a clock per vector: low (precharge) for the first
+# half of the period, while the inputs change, high (evaluate) for the second half; besides the
+# evaluate check at 0.95 T, every output must be low at 0.45 T (precharge), and the delays are
+# from CLK's 50 % rise to S3 / COUT. The carry then ripples during evaluation: bit i's CIN rises
+# while bit i is already evaluating, so its K = XNOR(B, CIN) node changes inside the evaluate
+# phase - the risk this run is there to show.
+# Returns dict ok failing d_s3_ps d_cout_ps corner clocked.
+proc mezadd::stack::ripple {netlist top corner {T ""}} {
     set c [dict get $mezadd::bench::corners $corner]
     set vdd [dict get $c vdd]
     set ports [mezadd::bench::subckt_ports $netlist $top]
+    set clocked [expr {"CLK" in [lmap p $ports {string toupper $p}]}]
+    if {$T eq ""} { set T [expr {$clocked ? 4e-9 : 3e-9}] }
     set dir [mezadd::build_dir stack_sim ${top}_$corner]
     file copy -force [mezadd::kit_path libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
     set vecs {{0111 0000} {0111 0001} {1111 0000} {1111 0001}}
@@ -82,6 +90,14 @@ proc mezadd::stack::ripple {netlist top corner {T 3e-9}} {
             }
             lappend src "V$x$i n_$x$i 0 PWL([join $pts { }])"
         }
+    }
+    if {$clocked} {
+        set pts {0 0}
+        for {set v 0} {$v < 4} {incr v} {
+            lappend pts [expr {($v + 0.5) * $T}] 0 [expr {($v + 0.5) * $T + $slew}] $vdd
+            if {$v < 3} { lappend pts [expr {($v + 1) * $T - $slew}] $vdd [expr {($v + 1) * $T}] 0 }
+        }
+        lappend src "Vclk n_CLK 0 PWL([join $pts { }])"
     }
     set map {}
     foreach p $ports {
@@ -114,10 +130,16 @@ proc mezadd::stack::ripple {netlist top corner {T 3e-9}} {
         foreach want $bits got [lrange $row 1 end] name {S0 S1 S2 S3 COUT} {
             if {($want && $got < 0.8 * $vdd) || (!$want && $got > 0.2 * $vdd)} { lappend failing "v$v $name" }
         }
+        if {$clocked} {
+            set pre [lindex $w [lsearch -sorted -real -bisect $t [expr {($v + 0.45) * $T}]]]
+            foreach got [lrange $pre 1 end] name {S0 S1 S2 S3 COUT} {
+                if {$got > 0.2 * $vdd} { lappend failing "v$v precharge $name" }
+            }
+        }
     }
     set d {}
     foreach v {1 3} col {4 5} {
-        set t0 [expr {$v * $T + $slew / 2}]
+        set t0 [expr {$v * $T + ($clocked ? 0.5 * $T : 0) + $slew / 2}]
         set tc ""
         for {set i 1} {$i < [llength $t]} {incr i} {
             set a [lindex $w $i-1 $col]; set b [lindex $w $i $col]
@@ -132,5 +154,5 @@ proc mezadd::stack::ripple {netlist top corner {T 3e-9}} {
         unset -nocomplain last
     }
     return [dict create corner $corner ok [expr {![llength $failing]}] failing $failing \
-        d_s3_ps [lindex $d 0] d_cout_ps [lindex $d 1]]
+        d_s3_ps [lindex $d 0] d_cout_ps [lindex $d 1] clocked $clocked]
 }

@@ -1,6 +1,6 @@
 // Mezadd full-adder slices: functional models with specify blocks (flow/views.tcl)
 
-// mirror28_x1_even: cells/mirror28/mirror28.v
+// mirror28_x1_even: cells/mirror28/mirror28.v, timing from lib/mezadd_typ.lib
 // mirror28.v -- functional + timing model of the 28-transistor mirror full-adder slice.
 //
 // Ports A B CIN SUM COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are omitted,
@@ -10,8 +10,7 @@
 // The mirror circuit computes COUT_b = NOT maj and SUM_b = NOT(A^B^CIN) and inverts both;
 // only the logic function is modelled.
 //
-// Timing: every delay in the specify block is a PLACEHOLDER (the specparams named
-// *_PLACEHOLDER), to be replaced by the Liberty characterisation of a later issue.
+// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
 // Compile with `iverilog -gspecify` for the path delays to take effect.
 `timescale 1ns/1ps
 `celldefine
@@ -31,22 +30,32 @@ module mirror28_x1_even (A, B, CIN, SUM, COUT);
 
 	// Timing
 	specify
-		// PLACEHOLDER delays (rise, fall) in ns -- not characterised.
-		specparam tSUM_PLACEHOLDER  = 0.100;
-		specparam tCOUT_PLACEHOLDER = 0.080;
+		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
+		specparam tA_SUM_rise = 0.445518;
+		specparam tA_SUM_fall = 0.453796;
+		specparam tA_COUT_rise = 0.383889;
+		specparam tA_COUT_fall = 0.378119;
+		specparam tB_SUM_rise = 0.445775;
+		specparam tB_SUM_fall = 0.449944;
+		specparam tB_COUT_rise = 0.384344;
+		specparam tB_COUT_fall = 0.374653;
+		specparam tCIN_SUM_rise = 0.436036;
+		specparam tCIN_SUM_fall = 0.431804;
+		specparam tCIN_COUT_rise = 0.369338;
+		specparam tCIN_COUT_fall = 0.369336;
 
-		(A   => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(B   => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(CIN => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(A   => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
-		(B   => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
-		(CIN => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
+		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
+		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
+		(B => SUM) = (tB_SUM_rise, tB_SUM_fall);
+		(B => COUT) = (tB_COUT_rise, tB_COUT_fall);
+		(CIN => SUM) = (tCIN_SUM_rise, tCIN_SUM_fall);
+		(CIN => COUT) = (tCIN_COUT_rise, tCIN_COUT_fall);
 	endspecify
 
 endmodule
 `endcelldefine
 
-// mirror28_x1_odd: cells/mirror28/mirror28.v
+// mirror28_x1_odd: cells/mirror28/mirror28.v, timing from lib/mezadd_typ.lib
 // mirror28.v -- functional + timing model of the 28-transistor mirror full-adder slice.
 //
 // Ports A B CIN SUM COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are omitted,
@@ -56,8 +65,7 @@ endmodule
 // The mirror circuit computes COUT_b = NOT maj and SUM_b = NOT(A^B^CIN) and inverts both;
 // only the logic function is modelled.
 //
-// Timing: every delay in the specify block is a PLACEHOLDER (the specparams named
-// *_PLACEHOLDER), to be replaced by the Liberty characterisation of a later issue.
+// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
 // Compile with `iverilog -gspecify` for the path delays to take effect.
 `timescale 1ns/1ps
 `celldefine
@@ -77,22 +85,32 @@ module mirror28_x1_odd (A, B, CIN, SUM, COUT);
 
 	// Timing
 	specify
-		// PLACEHOLDER delays (rise, fall) in ns -- not characterised.
-		specparam tSUM_PLACEHOLDER  = 0.100;
-		specparam tCOUT_PLACEHOLDER = 0.080;
+		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
+		specparam tA_SUM_rise = 0.445518;
+		specparam tA_SUM_fall = 0.453796;
+		specparam tA_COUT_rise = 0.383889;
+		specparam tA_COUT_fall = 0.378119;
+		specparam tB_SUM_rise = 0.445775;
+		specparam tB_SUM_fall = 0.449944;
+		specparam tB_COUT_rise = 0.384344;
+		specparam tB_COUT_fall = 0.374653;
+		specparam tCIN_SUM_rise = 0.436036;
+		specparam tCIN_SUM_fall = 0.431804;
+		specparam tCIN_COUT_rise = 0.369338;
+		specparam tCIN_COUT_fall = 0.369336;
 
-		(A   => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(B   => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(CIN => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(A   => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
-		(B   => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
-		(CIN => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
+		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
+		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
+		(B => SUM) = (tB_SUM_rise, tB_SUM_fall);
+		(B => COUT) = (tB_COUT_rise, tB_COUT_fall);
+		(CIN => SUM) = (tCIN_SUM_rise, tCIN_SUM_fall);
+		(CIN => COUT) = (tCIN_COUT_rise, tCIN_COUT_fall);
 	endspecify
 
 endmodule
 `endcelldefine
 
-// mirror28_x2_even: cells/mirror28/mirror28.v
+// mirror28_x2_even: cells/mirror28/mirror28.v, timing from lib/mezadd_typ.lib
 // mirror28.v -- functional + timing model of the 28-transistor mirror full-adder slice.
 //
 // Ports A B CIN SUM COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are omitted,
@@ -102,8 +120,7 @@ endmodule
 // The mirror circuit computes COUT_b = NOT maj and SUM_b = NOT(A^B^CIN) and inverts both;
 // only the logic function is modelled.
 //
-// Timing: every delay in the specify block is a PLACEHOLDER (the specparams named
-// *_PLACEHOLDER), to be replaced by the Liberty characterisation of a later issue.
+// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
 // Compile with `iverilog -gspecify` for the path delays to take effect.
 `timescale 1ns/1ps
 `celldefine
@@ -123,22 +140,32 @@ module mirror28_x2_even (A, B, CIN, SUM, COUT);
 
 	// Timing
 	specify
-		// PLACEHOLDER delays (rise, fall) in ns -- not characterised.
-		specparam tSUM_PLACEHOLDER  = 0.100;
-		specparam tCOUT_PLACEHOLDER = 0.080;
+		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
+		specparam tA_SUM_rise = 0.385006;
+		specparam tA_SUM_fall = 0.406785;
+		specparam tA_COUT_rise = 0.304656;
+		specparam tA_COUT_fall = 0.316227;
+		specparam tB_SUM_rise = 0.384821;
+		specparam tB_SUM_fall = 0.402749;
+		specparam tB_COUT_rise = 0.305206;
+		specparam tB_COUT_fall = 0.312761;
+		specparam tCIN_SUM_rise = 0.375558;
+		specparam tCIN_SUM_fall = 0.38424;
+		specparam tCIN_COUT_rise = 0.29049;
+		specparam tCIN_COUT_fall = 0.306511;
 
-		(A   => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(B   => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(CIN => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(A   => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
-		(B   => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
-		(CIN => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
+		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
+		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
+		(B => SUM) = (tB_SUM_rise, tB_SUM_fall);
+		(B => COUT) = (tB_COUT_rise, tB_COUT_fall);
+		(CIN => SUM) = (tCIN_SUM_rise, tCIN_SUM_fall);
+		(CIN => COUT) = (tCIN_COUT_rise, tCIN_COUT_fall);
 	endspecify
 
 endmodule
 `endcelldefine
 
-// mirror28_x2_odd: cells/mirror28/mirror28.v
+// mirror28_x2_odd: cells/mirror28/mirror28.v, timing from lib/mezadd_typ.lib
 // mirror28.v -- functional + timing model of the 28-transistor mirror full-adder slice.
 //
 // Ports A B CIN SUM COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are omitted,
@@ -148,8 +175,7 @@ endmodule
 // The mirror circuit computes COUT_b = NOT maj and SUM_b = NOT(A^B^CIN) and inverts both;
 // only the logic function is modelled.
 //
-// Timing: every delay in the specify block is a PLACEHOLDER (the specparams named
-// *_PLACEHOLDER), to be replaced by the Liberty characterisation of a later issue.
+// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
 // Compile with `iverilog -gspecify` for the path delays to take effect.
 `timescale 1ns/1ps
 `celldefine
@@ -169,22 +195,32 @@ module mirror28_x2_odd (A, B, CIN, SUM, COUT);
 
 	// Timing
 	specify
-		// PLACEHOLDER delays (rise, fall) in ns -- not characterised.
-		specparam tSUM_PLACEHOLDER  = 0.100;
-		specparam tCOUT_PLACEHOLDER = 0.080;
+		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
+		specparam tA_SUM_rise = 0.385006;
+		specparam tA_SUM_fall = 0.406785;
+		specparam tA_COUT_rise = 0.304656;
+		specparam tA_COUT_fall = 0.316227;
+		specparam tB_SUM_rise = 0.384821;
+		specparam tB_SUM_fall = 0.402749;
+		specparam tB_COUT_rise = 0.305206;
+		specparam tB_COUT_fall = 0.312761;
+		specparam tCIN_SUM_rise = 0.375558;
+		specparam tCIN_SUM_fall = 0.38424;
+		specparam tCIN_COUT_rise = 0.29049;
+		specparam tCIN_COUT_fall = 0.306511;
 
-		(A   => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(B   => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(CIN => SUM)  = (tSUM_PLACEHOLDER,  tSUM_PLACEHOLDER);
-		(A   => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
-		(B   => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
-		(CIN => COUT) = (tCOUT_PLACEHOLDER, tCOUT_PLACEHOLDER);
+		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
+		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
+		(B => SUM) = (tB_SUM_rise, tB_SUM_fall);
+		(B => COUT) = (tB_COUT_rise, tB_COUT_fall);
+		(CIN => SUM) = (tCIN_SUM_rise, tCIN_SUM_fall);
+		(CIN => COUT) = (tCIN_COUT_rise, tCIN_COUT_fall);
 	endspecify
 
 endmodule
 `endcelldefine
 
-// domino27_x1_even: cells/domino27/domino27.v
+// domino27_x1_even: cells/domino27/domino27.v, timing from lib/mezadd_typ.lib
 // domino27.v -- functional + timing model of the 27-transistor domino full-adder slice.
 //
 // Ports A B CIN CLK SUM COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are
@@ -203,7 +239,7 @@ endmodule
 //     to X; they stay X until the next precharge (CLK falling) clears them to 0. The model is
 //     deliberately conservative: it makes no attempt to tell "harmless" changes (that would
 //     not discharge a node) from harmful ones.
-//   * an edge of A, B or CIN less than tSETUP_PLACEHOLDER before CLK rises is a setup
+//   * an edge of A, B or CIN less than tSETUP before CLK rises is a setup
 //     violation: WARNING, and the evaluation yields X (until the next precharge).
 // These behavioural checks exist because Icarus Verilog does not execute $setup/$hold
 // ("Timing checks are not supported"); the $setuphold entries below carry the same numbers
@@ -211,8 +247,7 @@ endmodule
 // "no input edge while CLK = 1", which is stricter than any hold window shorter than the
 // high phase.
 //
-// Timing: every number in the specify block is a PLACEHOLDER (the specparams named
-// *_PLACEHOLDER), to be replaced by the Liberty characterisation of a later issue.
+// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
 // Compile with `iverilog -gspecify` for the path delays to take effect.
 `timescale 1ns/1ps
 `celldefine
@@ -221,9 +256,8 @@ module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
 	input A, B, CIN, CLK;
 	output SUM, COUT;
 
-	// PLACEHOLDER setup time (ns); also used by the behavioural setup check below.
-	specparam tSETUP_PLACEHOLDER = 0.050;
-	specparam tHOLD_PLACEHOLDER  = 0.030;
+	// setup time (ns, worst of the Liberty's setup_rising); also used by the behavioural setup check below.
+	specparam tSETUP = 0.2720;
 
 	reg int_s, int_c;   // outputs before the path delays (SUM/COUT = NOT dynamic node)
 	reg notifier;       // for simulators that run the timing checks
@@ -241,9 +275,9 @@ module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
 			int_s = 1'b0;
 			int_c = 1'b0;
 		end else if (CLK === 1'b1) begin
-			if (have_in && ($realtime - t_in) < tSETUP_PLACEHOLDER) begin
+			if (have_in && ($realtime - t_in) < tSETUP) begin
 				$display("WARNING domino27 %m: setup violation at %0.3f ns: input changed %0.3f ns before CLK rise (setup %0.3f ns); SUM/COUT = X until precharge",
-					$realtime, $realtime - t_in, tSETUP_PLACEHOLDER);
+					$realtime, $realtime - t_in, tSETUP);
 				int_s = 1'bx;
 				int_c = 1'bx;
 			end else begin
@@ -279,37 +313,46 @@ module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
 
 	// Timing
 	specify
-		// PLACEHOLDER delays (rise, fall) in ns -- not characterised.
-		specparam tEVAL_SUM_PLACEHOLDER  = 0.120;  // CLK rise -> SUM (evaluate)
-		specparam tEVAL_COUT_PLACEHOLDER = 0.110;  // CLK rise -> COUT (evaluate)
-		specparam tPRE_PLACEHOLDER       = 0.070;  // CLK fall -> SUM/COUT low (precharge)
-		specparam tIN_SUM_PLACEHOLDER    = 0.100;  // A/B/CIN -> SUM
-		specparam tIN_COUT_PLACEHOLDER   = 0.090;  // A/B/CIN -> COUT
+		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
+		specparam tCLK_SUM_rise = 0.496404;
+		specparam tCLK_SUM_fall = 0.344368;
+		specparam tCLK_COUT_rise = 0.503146;
+		specparam tCLK_COUT_fall = 0.354793;
+		specparam tSU_A_rise = 0.0000;
+		specparam tHO_A_rise = 0.0000;
+		specparam tSU_A_fall = 0.0000;
+		specparam tHO_A_fall = 0.0000;
+		specparam tSU_B_rise = 0.1300;
+		specparam tHO_B_rise = 0.0000;
+		specparam tSU_B_fall = 0.2380;
+		specparam tHO_B_fall = 0.0000;
+		specparam tSU_CIN_rise = 0.1640;
+		specparam tHO_CIN_rise = 0.0000;
+		specparam tSU_CIN_fall = 0.2720;
+		specparam tHO_CIN_fall = 0.0000;
 
-		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tEVAL_SUM_PLACEHOLDER,  tEVAL_SUM_PLACEHOLDER);
-		(posedge CLK => (COUT : A & B | A & CIN | B & CIN)) = (tEVAL_COUT_PLACEHOLDER, tEVAL_COUT_PLACEHOLDER);
-		(negedge CLK => (SUM  : 1'b0)) = (tPRE_PLACEHOLDER, tPRE_PLACEHOLDER);
-		(negedge CLK => (COUT : 1'b0)) = (tPRE_PLACEHOLDER, tPRE_PLACEHOLDER);
-
-		(A   => SUM)  = (tIN_SUM_PLACEHOLDER,  tIN_SUM_PLACEHOLDER);
-		(B   => SUM)  = (tIN_SUM_PLACEHOLDER,  tIN_SUM_PLACEHOLDER);
-		(CIN => SUM)  = (tIN_SUM_PLACEHOLDER,  tIN_SUM_PLACEHOLDER);
-		(A   => COUT) = (tIN_COUT_PLACEHOLDER, tIN_COUT_PLACEHOLDER);
-		(B   => COUT) = (tIN_COUT_PLACEHOLDER, tIN_COUT_PLACEHOLDER);
-		(CIN => COUT) = (tIN_COUT_PLACEHOLDER, tIN_COUT_PLACEHOLDER);
-
-		$setuphold (posedge CLK, posedge A,   tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, negedge A,   tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, posedge B,   tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, negedge B,   tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, posedge CIN, tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, negedge CIN, tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
+		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);
+		(posedge CLK => (COUT : A & B | A & CIN | B & CIN)) = (tCLK_COUT_rise, tCLK_COUT_rise);
+		(negedge CLK => (SUM  : 1'b0)) = (tCLK_SUM_fall, tCLK_SUM_fall);
+		(negedge CLK => (COUT : 1'b0)) = (tCLK_COUT_fall, tCLK_COUT_fall);
+		$setup (posedge A, posedge CLK, tSU_A_rise, notifier);
+		$hold (negedge CLK, posedge A, tHO_A_rise, notifier);
+		$setup (negedge A, posedge CLK, tSU_A_fall, notifier);
+		$hold (negedge CLK, negedge A, tHO_A_fall, notifier);
+		$setup (posedge B, posedge CLK, tSU_B_rise, notifier);
+		$hold (negedge CLK, posedge B, tHO_B_rise, notifier);
+		$setup (negedge B, posedge CLK, tSU_B_fall, notifier);
+		$hold (negedge CLK, negedge B, tHO_B_fall, notifier);
+		$setup (posedge CIN, posedge CLK, tSU_CIN_rise, notifier);
+		$hold (negedge CLK, posedge CIN, tHO_CIN_rise, notifier);
+		$setup (negedge CIN, posedge CLK, tSU_CIN_fall, notifier);
+		$hold (negedge CLK, negedge CIN, tHO_CIN_fall, notifier);
 	endspecify
 
 endmodule
 `endcelldefine
 
-// domino27_x1_odd: cells/domino27/domino27.v
+// domino27_x1_odd: cells/domino27/domino27.v, timing from lib/mezadd_typ.lib
 // domino27.v -- functional + timing model of the 27-transistor domino full-adder slice.
 //
 // Ports A B CIN CLK SUM COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are
@@ -328,7 +371,7 @@ endmodule
 //     to X; they stay X until the next precharge (CLK falling) clears them to 0. The model is
 //     deliberately conservative: it makes no attempt to tell "harmless" changes (that would
 //     not discharge a node) from harmful ones.
-//   * an edge of A, B or CIN less than tSETUP_PLACEHOLDER before CLK rises is a setup
+//   * an edge of A, B or CIN less than tSETUP before CLK rises is a setup
 //     violation: WARNING, and the evaluation yields X (until the next precharge).
 // These behavioural checks exist because Icarus Verilog does not execute $setup/$hold
 // ("Timing checks are not supported"); the $setuphold entries below carry the same numbers
@@ -336,8 +379,7 @@ endmodule
 // "no input edge while CLK = 1", which is stricter than any hold window shorter than the
 // high phase.
 //
-// Timing: every number in the specify block is a PLACEHOLDER (the specparams named
-// *_PLACEHOLDER), to be replaced by the Liberty characterisation of a later issue.
+// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
 // Compile with `iverilog -gspecify` for the path delays to take effect.
 `timescale 1ns/1ps
 `celldefine
@@ -346,9 +388,8 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 	input A, B, CIN, CLK;
 	output SUM, COUT;
 
-	// PLACEHOLDER setup time (ns); also used by the behavioural setup check below.
-	specparam tSETUP_PLACEHOLDER = 0.050;
-	specparam tHOLD_PLACEHOLDER  = 0.030;
+	// setup time (ns, worst of the Liberty's setup_rising); also used by the behavioural setup check below.
+	specparam tSETUP = 0.2720;
 
 	reg int_s, int_c;   // outputs before the path delays (SUM/COUT = NOT dynamic node)
 	reg notifier;       // for simulators that run the timing checks
@@ -366,9 +407,9 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 			int_s = 1'b0;
 			int_c = 1'b0;
 		end else if (CLK === 1'b1) begin
-			if (have_in && ($realtime - t_in) < tSETUP_PLACEHOLDER) begin
+			if (have_in && ($realtime - t_in) < tSETUP) begin
 				$display("WARNING domino27 %m: setup violation at %0.3f ns: input changed %0.3f ns before CLK rise (setup %0.3f ns); SUM/COUT = X until precharge",
-					$realtime, $realtime - t_in, tSETUP_PLACEHOLDER);
+					$realtime, $realtime - t_in, tSETUP);
 				int_s = 1'bx;
 				int_c = 1'bx;
 			end else begin
@@ -404,31 +445,40 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 
 	// Timing
 	specify
-		// PLACEHOLDER delays (rise, fall) in ns -- not characterised.
-		specparam tEVAL_SUM_PLACEHOLDER  = 0.120;  // CLK rise -> SUM (evaluate)
-		specparam tEVAL_COUT_PLACEHOLDER = 0.110;  // CLK rise -> COUT (evaluate)
-		specparam tPRE_PLACEHOLDER       = 0.070;  // CLK fall -> SUM/COUT low (precharge)
-		specparam tIN_SUM_PLACEHOLDER    = 0.100;  // A/B/CIN -> SUM
-		specparam tIN_COUT_PLACEHOLDER   = 0.090;  // A/B/CIN -> COUT
+		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
+		specparam tCLK_SUM_rise = 0.496404;
+		specparam tCLK_SUM_fall = 0.344368;
+		specparam tCLK_COUT_rise = 0.503146;
+		specparam tCLK_COUT_fall = 0.354793;
+		specparam tSU_A_rise = 0.0000;
+		specparam tHO_A_rise = 0.0000;
+		specparam tSU_A_fall = 0.0000;
+		specparam tHO_A_fall = 0.0000;
+		specparam tSU_B_rise = 0.1300;
+		specparam tHO_B_rise = 0.0000;
+		specparam tSU_B_fall = 0.2380;
+		specparam tHO_B_fall = 0.0000;
+		specparam tSU_CIN_rise = 0.1640;
+		specparam tHO_CIN_rise = 0.0000;
+		specparam tSU_CIN_fall = 0.2720;
+		specparam tHO_CIN_fall = 0.0000;
 
-		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tEVAL_SUM_PLACEHOLDER,  tEVAL_SUM_PLACEHOLDER);
-		(posedge CLK => (COUT : A & B | A & CIN | B & CIN)) = (tEVAL_COUT_PLACEHOLDER, tEVAL_COUT_PLACEHOLDER);
-		(negedge CLK => (SUM  : 1'b0)) = (tPRE_PLACEHOLDER, tPRE_PLACEHOLDER);
-		(negedge CLK => (COUT : 1'b0)) = (tPRE_PLACEHOLDER, tPRE_PLACEHOLDER);
-
-		(A   => SUM)  = (tIN_SUM_PLACEHOLDER,  tIN_SUM_PLACEHOLDER);
-		(B   => SUM)  = (tIN_SUM_PLACEHOLDER,  tIN_SUM_PLACEHOLDER);
-		(CIN => SUM)  = (tIN_SUM_PLACEHOLDER,  tIN_SUM_PLACEHOLDER);
-		(A   => COUT) = (tIN_COUT_PLACEHOLDER, tIN_COUT_PLACEHOLDER);
-		(B   => COUT) = (tIN_COUT_PLACEHOLDER, tIN_COUT_PLACEHOLDER);
-		(CIN => COUT) = (tIN_COUT_PLACEHOLDER, tIN_COUT_PLACEHOLDER);
-
-		$setuphold (posedge CLK, posedge A,   tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, negedge A,   tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, posedge B,   tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, negedge B,   tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, posedge CIN, tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
-		$setuphold (posedge CLK, negedge CIN, tSETUP_PLACEHOLDER, tHOLD_PLACEHOLDER, notifier);
+		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);
+		(posedge CLK => (COUT : A & B | A & CIN | B & CIN)) = (tCLK_COUT_rise, tCLK_COUT_rise);
+		(negedge CLK => (SUM  : 1'b0)) = (tCLK_SUM_fall, tCLK_SUM_fall);
+		(negedge CLK => (COUT : 1'b0)) = (tCLK_COUT_fall, tCLK_COUT_fall);
+		$setup (posedge A, posedge CLK, tSU_A_rise, notifier);
+		$hold (negedge CLK, posedge A, tHO_A_rise, notifier);
+		$setup (negedge A, posedge CLK, tSU_A_fall, notifier);
+		$hold (negedge CLK, negedge A, tHO_A_fall, notifier);
+		$setup (posedge B, posedge CLK, tSU_B_rise, notifier);
+		$hold (negedge CLK, posedge B, tHO_B_rise, notifier);
+		$setup (negedge B, posedge CLK, tSU_B_fall, notifier);
+		$hold (negedge CLK, negedge B, tHO_B_fall, notifier);
+		$setup (posedge CIN, posedge CLK, tSU_CIN_rise, notifier);
+		$hold (negedge CLK, posedge CIN, tHO_CIN_rise, notifier);
+		$setup (negedge CIN, posedge CLK, tSU_CIN_fall, notifier);
+		$hold (negedge CLK, negedge CIN, tHO_CIN_fall, notifier);
 	endspecify
 
 endmodule

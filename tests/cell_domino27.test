@@ -21,6 +21,24 @@ test domino-clk {CLK is a Metal3 pin across the slice on the template's clock tr
     list $layer [expr {$x0 == 0 && abs($x1 - [dict get $res width]) < 1e-6}] \
         [expr {abs(($y0 + $y1) / 2 - [mezadd::template::y clk]) < 1e-6}]
 } {metal3 1 1}
+# The 4-bit domino stack after extraction, clocked: the carry ripples during evaluation. A carry
+# that rises while bit i evaluates flips its K = XNOR(B, CIN) node, but SUM's dynamic node
+# has already discharged on the early K: the rippled sums come out wrong. The stack is right
+# on the vectors with no ripple (0111+0000, 1111+0000) and wrong on the rippling ones - a
+# limit of this domino slice (it needs its CIN settled before CLK rises), reported as found.
+set sdir [file dirname [dict get $st gds]]
+set spex [mezadd::magic::extract_gds [dict get $st gds] domino27_stack4 [file join $sdir pex] pex]
+foreach c {tt ss} {
+    set rp($c) [mezadd::stack::ripple $spex domino27_stack4 $c]
+    puts "    domino27 4-bit stack ripple at $c: $rp($c)"
+    test stack-ripple-$c "4-bit domino stack at $c: right without ripple and in precharge; wrong sums where the carry ripples in evaluate" {
+        set f [dict get $rp($c) failing]
+        list [dict get $rp($c) clocked] [expr {[llength $f] > 0}] \
+             [llength [lsearch -all -regexp $f {^v[02] }]] [llength [lsearch -all $f *precharge*]] \
+             [expr {[llength [lsearch -all -regexp $f {^v[13] S[123]$}]] > 0}]
+    } {1 1 0 0 1}
+}
+
 # planted faults, each on a copy of the even slice's GDS
 set k [mezadd::faults::via_cut $res [dict get $res layout even xref r9] [mezadd::template::y t4] k_cut]
 test fault-k-cut {the Via1 joining the XNOR's K node to the K gate track removed: both LVS tools fail} {

@@ -21,4 +21,15 @@ test serf10-report {the report keeps the cell, marks REJECTED and lists the weak
     set f [open $p]; set text [read $f]; close $f
     list [regexp {\*\*REJECTED\*\* \(extracted C, tt\): swing} $text] [regexp {weak rows \(A B CIN} $text]          [regexp {area \| [0-9.]+ um\^2} $text]
 } {1 1 1}
+# The 4-bit stack after extraction: the threshold loss of each pass stage compounds along the
+# carry chain, so the stack adds wrongly where a carry ripples - the same verdict as the single
+# slice's swing REJECTION, shown at block level (reported, not hidden).
+set sdir [file dirname [dict get $st gds]]
+set spex [mezadd::magic::extract_gds [dict get $st gds] serf10_stack4 [file join $sdir pex] pex]
+set rp [mezadd::stack::ripple $spex serf10_stack4 tt]
+puts "    serf10 4-bit stack ripple at tt: $rp"
+test stack-ripple-tt "4-bit serf10 stack at tt: wrong outputs where the carry ripples (0111+0001, 1111+0001)" {
+    set f [dict get $rp failing]
+    list [dict get $rp ok] [expr {[llength [lsearch -all -regexp $f {^v[13] }]] > 0}]
+} {0 1}
 cleanupTests

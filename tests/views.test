@@ -5,6 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. flow views.tcl]
+source [file join [file dirname [file normalize [info script]]] .. flow liberty.tcl]
 
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 proc spit {p t} { set f [open $p w]; puts -nonewline $f $t; close $f }
@@ -57,4 +58,18 @@ test views-8 {Icarus compiles the library Verilog (all modules)} {
     lassign [mezadd::run [list iverilog -g2012 -gspecify -o $vvp [mezadd::path lib mezadd.v]]] code log
     list $code [file exists $vvp]
 } {0 1}
+test views-9 {library Verilog timing = the typ Liberty: mirror28_x1_even A->SUM rise in Icarus (-gspecify) equals the Liberty entry at slew 0.0966 ns, load 0.0234 pF (worst over whens)} {
+    set lib [mezadd::path lib mezadd_typ.lib]
+    set w 0.0
+    foreach c {!B&!CIN !B&CIN B&!CIN B&CIN} {
+        set w [expr {max($w, [lindex [mezadd::liberty::read_table $lib mirror28_x1_even SUM A $c cell_rise] 2 1 1])}]
+    }
+    set tb [file join $out tb_spec.v]
+    spit $tb "`timescale 1ns/1ps\nmodule tb; reg A=0, B=0, CIN=0; wire S, C; real t0;\nmirror28_x1_even u (.A(A), .B(B), .CIN(CIN), .SUM(S), .COUT(C));\ninitial begin #5 A = 1; t0 = \$realtime; @(posedge S); \$display(\"DELAY %0.6f\", \$realtime - t0); \$finish; end\nendmodule\n"
+    set vvp [file join $out tb_spec.vvp]
+    lassign [mezadd::run [list iverilog -g2012 -gspecify -o $vvp [mezadd::path lib mezadd.v] $tb]] c1 l1
+    lassign [mezadd::run [list vvp -n $vvp]] c2 l2
+    regexp {DELAY ([0-9.]+)} $l2 -> d
+    expr {abs($d - $w) < 0.0015}
+} 1
 cleanupTests

@@ -30,10 +30,25 @@ Size vector (wn wf wpc wk wr wnx wpx wno wpo) um: 0.42 0.42 0.30 0.15 0.15 0.30 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
 | tt 1.20 V 25 C | domino27_x1 (extracted C) | 346.3 | 353.1 | 353.1 | 31.24 | 11.03 | 62.48 | 1.000 ok |
-| tt 1.20 V 25 C | kit composition (pre-layout) | 278.1 | 138.2 | 278.1 | 14.88 | 4.14 | 29.75 | 1.000 ok |
+| tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
 | ss 1.08 V 125 C | domino27_x1 (extracted C) | 538.1 | 549.3 | 549.3 | 24.50 | 13.46 | 49.00 | 0.999 ok |
-| ss 1.08 V 125 C | kit composition (pre-layout) | 433.6 | 215.2 | 433.6 | 11.99 | 5.20 | 23.99 | 1.000 ok |
+| ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %, from CLK rising.
 Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/domino27/domino27.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84) by `make check`.
+The kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1) is measured the same way: each kit cell's own layout read from the kit's GDS at run time and extracted by Magic with coupling C, the same bench and corners (no wiring between its four cells is added).
+
+## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib)
+
+Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice: NLDM 7 x 7 tables on the kit's index (input slew 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %, transition 20-80 %, the input edges shaped like a kit inverter's output. The odd macro carries the same tables; `make test` re-simulates both macros from their own extractions against them (within 10 %). Figures below at input slew 0.0966 ns and load 0.0234 pF, worst over the arcs' conditions.
+
+| corner | CLK->SUM rise ns | CLK->COUT rise ns | CLK fall->SUM/COUT fall ns | setup A/B/CIN ns (rise, fall) | hold A/B/CIN ns (rise, fall) | min pulse high/low ns | C(CLK) fF | C(A/B/CIN) fF |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0.496 | 0.503 | 0.344 / 0.355 | -0.030, 0.000 / 0.130, 0.238 / 0.164, 0.272 | -0.162, -0.214 / -0.280, -0.310 / -0.314, -0.344 | 0.302 / 0.220 | 7.80 | 6.81/6.41/8.35 |
+| slow | 0.741 | 0.753 | 0.529 / 0.545 | -0.050, -0.004 / 0.250, 0.372 / 0.310, 0.418 | -0.230, -0.308 / -0.446, -0.464 / -0.472, -0.512 | 0.480 / 0.344 | 7.54 | 6.74/6.32/8.17 |
+
+The clocked model: CLK is a clock pin. Its rising edge (evaluate) launches SUM and COUT (rising_edge arcs: an output that evaluates to 1 rises, one that evaluates to 0 stays low; the tables are the worst over the data states); its falling edge (precharge) returns both to 0 (falling_edge arcs). A, B and CIN are data pins checked against CLK: setup_rising (the data's 50 % point at least 'setup' before CLK rises; a negative value means it may come that much after) and hold_falling (the data must not change until 'hold' after CLK falls; negative: that much before). A trial passes when both outputs end right, an output that must stay low never passes 0.2 VDD, and for setup an output that rises does so within 1.1 x its settled CLK->output delay. Minimum pulse widths: CLK high until the outputs reach 80 % (evaluation complete), low until they fall to 20 % (precharge complete). The CLK pin's internal power is the cell's energy per CLK edge (mean over the data states, load charging removed); the functions give the evaluated value. In STA the cell behaves like a register clocked by CLK: its outputs are valid while CLK is high and 0 while it is low, so the next stage must sample them during the high phase (e.g. on the falling edge). The Verilog model is stricter: any input change while CLK is high makes the outputs X.
+
+Not a ripple-carry slice: in a 4-bit stack (tests/cell_domino27.test) a carry that arrives while the next bit is already evaluating flips its K = XNOR(B, CIN) node after SUM's dynamic node has discharged on the old value, and the rippled sums come out wrong (right where no carry ripples). Use it where A, B and CIN are all settled before CLK rises (as the setup says), e.g. fed by registers, one bit per clock phase.
+
 Layout: build/views/domino27_x1_even.png (`make views`).

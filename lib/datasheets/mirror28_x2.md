@@ -29,10 +29,21 @@ Size vector (wn wp wno wpo) um: 0.42 0.83 0.42 0.83. Area 17 sites x 1 row = 8.1
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
 | tt 1.20 V 25 C | mirror28_x2 (extracted C) | 310.4 | 206.1 | 310.4 | 12.11 | 3.76 | 24.23 | 1.000 ok |
-| tt 1.20 V 25 C | kit composition (pre-layout) | 278.1 | 138.2 | 278.1 | 14.88 | 4.14 | 29.75 | 1.000 ok |
+| tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
 | ss 1.08 V 125 C | mirror28_x2 (extracted C) | 504.5 | 325.4 | 504.5 | 9.75 | 4.92 | 19.50 | 1.000 ok |
-| ss 1.08 V 125 C | kit composition (pre-layout) | 433.6 | 215.2 | 433.6 | 11.99 | 5.20 | 23.99 | 1.000 ok |
+| ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %.
 Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/mirror28/mirror28.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.84 0.42 0.84) by `make check`.
+The kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1) is measured the same way: each kit cell's own layout read from the kit's GDS at run time and extracted by Magic with coupling C, the same bench and corners (no wiring between its four cells is added).
+
+## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib)
+
+Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice: NLDM 7 x 7 tables on the kit's index (input slew 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %, transition 20-80 %, the input edges shaped like a kit inverter's output. The odd macro carries the same tables; `make test` re-simulates both macros from their own extractions against them (within 10 %). Figures below at input slew 0.0966 ns and load 0.0234 pF, worst over the arcs' conditions.
+
+| corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0.407 | 0.403 | 0.384 | 0.316 | 0.313 | 0.307 | 11.87/10.93/9.22 | 0.259 |
+| slow | 0.644 | 0.631 | 0.601 | 0.490 | 0.478 | 0.469 | 11.41/10.57/8.97 | 1.357 |
+
 Layout: build/views/mirror28_x2_even.png (`make views`).
