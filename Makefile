@@ -48,3 +48,9 @@ bench:
 views:
 	@$(TCLSH) flow/views.tcl
 	@$(TCLSH) flow/datasheet.tcl
+
+# Routed blocks (block/): add8 and mul4 with our full adders and their kit-only twins through
+# OpenROAD-flow-scripts, the kit's DRC and LVS on the routed GDS, reports/block.md.
+.PHONY: block
+block:
+	@$(TCLSH) block/flow.tcl; rc=$$?; $(TCLSH) block/report.tcl; exit $$rc

@@ -7,8 +7,10 @@
 // The first adder of row 1 is the odd domino27 slice (CLK = clk): its inputs are partial
 // products of the falling-edge input registers (static, settled before clk rises) and the
 // constant 0 carry, so they never change while it evaluates; everything after it is static
-// mirror28 logic captured at the next falling edge. The other adders alternate even / odd. The kit-only twin compiles this same file against
-// block/rtl/fa_kit.v.
+// mirror28 logic captured at the next falling edge. Along each row's carry chain the variants
+// alternate (odd, even, odd, even in row 1; even, odd, ... in rows 2 and 3), so that each row can
+// be placed as one stack of slices with the carries joined by abutment (block/hooks/place.tcl).
+// The kit-only twin compiles this same file against block/rtl/fa_kit.v.
 module mul4 (
     input  wire       clk,
     input  wire [3:0] a_in,
@@ -33,9 +35,9 @@ module mul4 (
     wire [3:0] s1; wire [4:0] c1;
     assign c1[0] = 1'b0;
     (* keep *) domino27_x1_odd  r1_0 (.A(pp0[1]), .B(pp1[0]), .CIN(c1[0]), .CLK(clk), .SUM(s1[0]), .COUT(c1[1]));
-    (* keep *) mirror28_x1_odd  r1_1 (.A(pp0[2]), .B(pp1[1]), .CIN(c1[1]), .SUM(s1[1]), .COUT(c1[2]));
-    (* keep *) mirror28_x1_even r1_2 (.A(pp0[3]), .B(pp1[2]), .CIN(c1[2]), .SUM(s1[2]), .COUT(c1[3]));
-    (* keep *) mirror28_x1_odd  r1_3 (.A(1'b0),   .B(pp1[3]), .CIN(c1[3]), .SUM(s1[3]), .COUT(c1[4]));
+    (* keep *) mirror28_x1_even r1_1 (.A(pp0[2]), .B(pp1[1]), .CIN(c1[1]), .SUM(s1[1]), .COUT(c1[2]));
+    (* keep *) mirror28_x1_odd  r1_2 (.A(pp0[3]), .B(pp1[2]), .CIN(c1[2]), .SUM(s1[2]), .COUT(c1[3]));
+    (* keep *) mirror28_x1_even r1_3 (.A(1'b0),   .B(pp1[3]), .CIN(c1[3]), .SUM(s1[3]), .COUT(c1[4]));
 
     // row 2: x = {c1[4], s1[3:1]}, y = pp2
     wire [3:0] s2; wire [4:0] c2;
