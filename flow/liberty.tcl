@@ -335,6 +335,27 @@ proc mezadd::liberty::RunDecks {name corner decks} {
     return $out
 }
 
+# The table points of `-points` in args, or all of the index.
+proc mezadd::liberty::Points {opts} {
+    if {[dict exists $opts -points]} { return [dict get $opts -points] }
+    lassign [index] slews loads
+    set points {}
+    foreach i [lsearch -all $slews *] { foreach j [lsearch -all $loads *] { lappend points [list $i $j] } }
+    return $points
+}
+
+# Leakage per input state from the "LK k amps" lines of LeakDeck: {{when pW} ...} and their mean.
+proc mezadd::liberty::Leakage_of {spec lines vdd} {
+    set states [States [dict get $spec inputs]]
+    set leak {}
+    foreach l $lines {
+        lassign $l - k amps
+        set st [lindex $states $k]
+        lappend leak [list [When [concat $st [Eval $spec $st]]] [expr {$amps * $vdd * 1e12}]]
+    }
+    return [list $leak [expr {[tcl::mathop::+ {*}[lmap l $leak {lindex $l 1}]] / [llength $leak]}]]
+}
+
 # Characterize a cell at a corner.
 #   points  {i j} pairs of the index (default all 7 x 7)
 # Returns dict:
@@ -346,9 +367,7 @@ proc mezadd::liberty::RunDecks {name corner decks} {
 proc mezadd::liberty::characterize {spec corner args} {
     variable corners
     lassign [index] slews loads
-    set points {}
-    foreach i [lsearch -all $slews *] { foreach j [lsearch -all $loads *] { lappend points [list $i $j] } }
-    if {[dict exists $args -points]} { set points [dict get $args -points] }
+    set points [Points $args]
     set vdd [dict get $corners $corner vdd]
     set arcs [arcs $spec]
     set decks {}
@@ -408,18 +427,7 @@ proc mezadd::liberty::characterize {spec corner args} {
             dict set caps $p ${e}_range [list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
         }
     }
-    set leak {}
-    set ins [dict get $spec inputs]
-    set n [llength $ins]
-    foreach l [dict get $res leak] {
-        lassign $l - k amps
-        set st {}
-        set i 0
-        foreach p $ins { lappend st $p [expr {($k >> ($n - 1 - $i)) & 1}]; incr i }
-        set when [When [concat $st [Eval $spec $st]]]
-        lappend leak [list $when [expr {$amps * $vdd * 1e12}]]
-    }
-    set mean [expr {[tcl::mathop::+ {*}[lmap l $leak {lindex $l 1}]] / [llength $leak]}]
+    lassign [Leakage_of $spec [dict get $res leak] $vdd] leak mean
     return [dict create arcs $out caps $caps leakage $leak leakage_mean $mean corner $corner points $points]
 }
 
@@ -816,9 +824,7 @@ proc mezadd::liberty::Constraints {spec corner} {
 proc mezadd::liberty::characterize_clocked {spec corner args} {
     variable corners
     lassign [index] slews loads
-    set points {}
-    foreach i [lsearch -all $slews *] { foreach j [lsearch -all $loads *] { lappend points [list $i $j] } }
-    if {[dict exists $args -points]} { set points [dict get $args -points] }
+    set points [Points $args]
     set vdd [dict get $corners $corner vdd]
     set ck [dict get $spec clock]
     set data [lmap p [dict get $spec inputs] {if {$p eq $ck} continue; set p}]
@@ -831,6 +837,8 @@ proc mezadd::liberty::characterize_clocked {spec corner args} {
     set arcs [dict create]
     set e1 [dict create]; set e2 [dict create]; set q1 {}; set q2 {}
     set mpwh 0; set mpwl 0
+    # CLK capacitance, pulse widths: at the first point; CLK power: over the slews at its load
+    lassign [lindex $points 0] pi pj
     set k 0
     foreach s $states {
         set hi [Eval $spec [dict merge $s [list $ck 1]]]
@@ -848,16 +856,16 @@ proc mezadd::liberty::characterize_clocked {spec corner args} {
                         dict set arcs $p $key "$i $j" $x
                     }
                 }
-                if {$i == 0 && $j == 0} {
+                if {$i == $pi && $j == $pj} {
                     set mpwh [expr {max($mpwh, [dict get $v w8_$p] * 1e9)}]
                     set mpwl [expr {max($mpwl, [dict get $v w2_$p] * 1e9)}]
                 }
             }
-            if {$j == 0} {
+            if {$j == $pj} {
                 set c [lindex $loads $j]
                 dict lappend e1 $i [expr {-[dict get $v q1] * $vdd * 1e12 - $rose * $c * $vdd * $vdd}]
                 dict lappend e2 $i [expr {-[dict get $v q2] * $vdd * 1e12}]
-                if {$i == 0} {
+                if {$i == $pi} {
                     lappend q1 [expr {-[dict get $v c1] / $vdd * 1e12}]
                     lappend q2 [expr {[dict get $v c2] / $vdd * 1e12}]
                 }
@@ -873,17 +881,7 @@ proc mezadd::liberty::characterize_clocked {spec corner args} {
     # data pin capacitance: the charge of their own edge in the setup reference trial is not
     # measured separately; a small combinational-style run at the fastest slew gives it
     set caps [dict merge $caps [DataCaps $spec $corner $data]]
-    set leak {}
-    set ins [dict get $spec inputs]
-    set n [llength $ins]
-    foreach l [dict get $res leak] {
-        lassign $l - k amps
-        set st {}
-        set i 0
-        foreach p $ins { lappend st $p [expr {($k >> ($n - 1 - $i)) & 1}]; incr i }
-        lappend leak [list [When [concat $st [Eval $spec $st]]] [expr {$amps * $vdd * 1e12}]]
-    }
-    set lmean [expr {[tcl::mathop::+ {*}[lmap l $leak {lindex $l 1}]] / [llength $leak]}]
+    lassign [Leakage_of $spec [dict get $res leak] $vdd] leak lmean
     return [dict create clock_arcs $arcs mpw [list high $mpwh low $mpwl] clock_power $cp caps $caps \
         leakage $leak leakage_mean $lmean corner $corner \
         constraints [expr {[dict exists $args -constraints] && ![dict get $args -constraints] ? {} : [Constraints $spec $corner]}]]

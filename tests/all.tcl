@@ -10,13 +10,20 @@ set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 if {[catch {exec nproc} jobs] || ![string is integer -strict $jobs]} { set jobs 1 }
 set queue [lsort [glob -directory $here $pattern]]
+# the longest files start first, so that on 2 cores they do not end the run alone
+set slow {liberty.test block.test cell_domino27.test cell_mirror28.test cell_gdi10.test cell_serf10.test}
+set queue [concat [lmap n $slow {set p [file join $here $n]; if {$p ni $queue} continue; set p}] \
+                  [lmap p $queue {if {[file tail $p] in $slow} continue; set p}]]
 set running [dict create]
 set passed 0; set failed 0
 set t00 [clock seconds]
+set times {}
 
 proc finish {f out t0} {
     global passed failed
-    puts "== [file tail $f] ([expr {[clock seconds] - $t0}] s)"
+    set secs [expr {[clock seconds] - $t0}]
+    lappend ::times [list [file tail $f] $secs]
+    puts "== [file tail $f] ($secs s)"
     puts $out
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
         incr passed $p; incr failed $fl
@@ -52,6 +59,18 @@ while {[llength $queue] || [dict size $running]} {
     }
     vwait ::wake
 }
-puts "all tests: [expr {[clock seconds] - $t00}] s on $jobs parallel jobs"
+set total [expr {[clock seconds] - $t00}]
+puts "all tests: $total s on $jobs parallel jobs"
+puts "stage times (s): [join [lmap x [lsort -integer -decreasing -index 1 $::times] {join $x =}] {, }]"
+# MEZADD_TIMES=<file>: also write the stage times as a Markdown table (reports/stage_times.md)
+if {[info exists ::env(MEZADD_TIMES)] && $::env(MEZADD_TIMES) ne ""} {
+    set fh [open $::env(MEZADD_TIMES) w]
+    puts $fh "# Test stage times\n\nOne run of \`make test\` (tests/all.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
+        $jobs parallel jobs (nproc = $jobs); each test file runs in its own tclsh, wall time from its start\
+        to its end (files overlap). Total wall time $total s; $passed passed, $failed failed.\n"
+    puts $fh "| test file | wall s |\n|---|---|"
+    foreach x [lsort -integer -decreasing -index 1 $::times] { puts $fh "| [lindex $x 0] | [lindex $x 1] |" }
+    close $fh
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

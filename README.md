@@ -18,8 +18,9 @@ outside the slices joining the rails) is DRC clean in both tools and matches in 
 against a 4-bit netlist made from the cell's xschem netlist; it is part of every cell test. The
 mirror28 stack is also extracted (hierarchically, with coupling C) and simulated: 0111+0001 and
 1111+0001 at tt and ss, with the ripple delay; a stack built without the odd variant (carry
-chain cut) must fail that simulation. Still to come (open issues): Liberty from our own
-characterizer, the other topologies' ripple runs (the domino needs its clock), and the routed block.
+chain cut) must fail that simulation; the other topologies' stacks are simulated too (they do
+not ripple correctly, see Known limits). Liberty at typ and slow comes from our own
+characterizer (below).
 
 ## Two commands
 
@@ -28,7 +29,8 @@ characterizer, the other topologies' ripple runs (the domino needs its clock), a
 
 Other targets: `make cells` (layouts only), `make check` (= `make`), `make drc`, `make lvs`,
 `make array`, `make sim` (one check on every cell), `make sweep` (the sizing loop, `BOUND=1.10`),
-`make views` (library LEF, Verilog, datasheets), `make bench` (speed of the loop), `make clean`;
+`make liberty` (the library's Liberty, typ and slow), `make views` (Liberty, then library LEF,
+Verilog, datasheets), `make bench` (speed of the loop), `make clean`;
 `CELLS="mirror28"` narrows the cell targets. Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
 `/opt/eda/bin/python`, Icarus Verilog, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT`
 defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the machine exports
@@ -133,8 +135,9 @@ times the static reference (mirror28 at its default vector, in the same run) and
 `--ebound`, whose tt energy per cycle is at most that; ties go to the lower ss delay, then the
 lower tt energy, then the vector as text, so two runs pick the same winner (a test). The kit
 composition beside it (`flow/kit.tcl`: 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1,
-45.36 um^2 from the kit's LEF) is measured with the same bench on the kit's own netlists, so it
-is pre-layout while ours are extracted. Plots (gnuplot, area against ss delay, the winner and
+45.36 um^2 from the kit's LEF) is measured with the same bench on Magic extractions (coupling C) of the kit cells' own
+layouts, read from the kit's GDS at run time: the same post-layout path as ours (no wiring
+between its four cells is added, which favours the kit slightly). Plots (gnuplot, area against ss delay, the winner and
 the bound marked) go to `build/sweep/`.
 
 Width hardly moves with W here: devices are one finger and the x positions do not depend on W,
@@ -154,6 +157,12 @@ connections of VSS and VDD.
 `template.test` (template derived from the LEF), `layout.test` (bad size vectors refused by
 name; pins on grid; carry stubs), `netlist.test` (every schematic card against
 CIRCUITS.md), `bench.test` (pre-layout benches, swing verdicts, planted netlist faults),
+`liberty_kit.test` (the characterizer re-characterizes the kit's inv_1 and xor2_1 from the kit's
+netlists at typ and slow: every delay/transition entry within 0.80-1.20 of the kit's Liberty,
+table means within 0.90-1.10, input capacitances within 0.80-1.20; a wrong-cell comparison is
+caught), `liberty.test` (the committed Liberty equals a fresh characterization; OpenSTA reads it
+with the kit's without a warning and finds a path through every arc; every macro, odd ones from
+their own extraction, re-simulated at one table point within 10 %; a halved delay is caught),
 `verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model,
 damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
@@ -169,8 +178,34 @@ node removed, caught by both LVS tools; in the domino, the K node's via cut and 
 precharge PMOS's drain contact removed, each caught by both LVS tools. The 90 nm figures of
 the papers are context only, never pass marks.
 
+## Liberty (`flow/liberty.tcl`, `flow/libchar.tcl`, `make liberty`)
+
+Our own Tcl + ngspice characterizer (no available characterizer models a domino cell; see
+../shared/toolchain.md). The kit's conventions, read from its Liberty: 7 x 7 NLDM tables on its
+index (input transition 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %-50 %, transition
+20-80 %, units pF/ns/pW, corners typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C),
+libraries `mezadd_typ_1p20V_25C` / `mezadd_slow_1p08V_125C` in `lib/mezadd_typ.lib` and
+`lib/mezadd_slow.lib`. Input edges are a kit inverter's output edge (measured once per corner)
+time-scaled to each index slew: a linear ramp, tried first, put inv_1's fastest fall transition at
+0.79 x the kit's. Each library cell's even macro is extracted by Magic (coupling C) and
+characterized: every input with every state of the others that toggles an output is an arc with
+its `when` and unateness (12 per static full adder for SUM, 6 for COUT), internal power (the whole
+event's energy on SUM, which toggles on every input edge; COUT carries timing only, so nothing is
+counted twice), leakage in all 8 states, pin capacitance over the input's own edge. The odd macro
+gets the even one's tables (the tests re-simulate it from its own extraction). The domino is a
+clocked cell: CLK `clock : true`, rising_edge (evaluate) and falling_edge (precharge) arcs,
+setup_rising and hold_falling of A/B/CIN found by sweeping the data edge (coarse 40 ps, then
+2 ps), min pulse widths, CLK internal power; its datasheet explains the model. The library
+Verilog (`lib/mezadd.v`) takes its specify values from the typ Liberty. A full run takes about
+7 minutes on 8 cores (each corner's runs in parallel, `nproc` at once).
+
 ## Known limits and notes
 
+- The domino slice does not ripple: in its 4-bit stack a carry that rises while the next bit
+  evaluates changes that bit's K = XNOR(B, CIN) after SUM's dynamic node has discharged on the
+  old K, so rippled sums are wrong (`cell_domino27.test` asserts this finding). It is usable where
+  A, B and CIN settle before CLK rises. The SERF and GDI stacks also add wrongly where a carry
+  ripples (their single-slice swing REJECTION, compounded).
 - Magic's R+C (`extresist`) netlist simulates slightly faster than the C-only one although
   it holds more capacitance (also seen in toolchain.md); both are reported, the C-only one
   is the headline.
