@@ -34,6 +34,12 @@ proc mezadd::block::lib_state {} {
     return [join $out ", "]
 }
 
+proc mezadd::block::clock_period {} {
+    variable here
+    if {[regexp -line {^set clk_period\s+(\S+)} [slurp [file join $here constraint.sdc]] -> p]} { return $p }
+    return "?"
+}
+
 proc mezadd::block::row {label vals} { return "| $label | [join $vals { | }] |\n" }
 
 proc mezadd::block::report {out} {
@@ -44,7 +50,7 @@ proc mezadd::block::report {out} {
     append md " do not edit by hand. Liberty of our cells: [lib_state].\n\n"
     append md "Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL"
     append md " from `\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`; core from CORE_UTILIZATION 40 %"
-    append md " (same rule for both columns); clock `clk` 5.0 ns (`block/constraint.sdc`). Slack is"
+    append md " (same rule for both columns, 25 % for the 4x4 pair); clock `clk` [clock_period] ns (`block/constraint.sdc`). Slack is"
     append md " OpenSTA's worst slack on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C"
     append md " with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib). Power is ORFS's"
     append md " final report at typ (default activity). DRC: the kit's `run_drc.py --no_density` (full"

@@ -14,9 +14,11 @@
 #     that every carry track lies on one vertical line (the domino's track is one site left of
 #     the mirror's);
 #   - stacks go where no vertical power stripe (and so no via stack to Metal1) crosses them;
-#   - a hard placement blockage of two sites on both sides of every slice keeps kit cells and
-#     fillers away from its pSD corners (one site is not enough: sg13g2_decap_4's pSD reaches
-#     0.16 um past its edge, ours 0.075, leaving 0.245 um < pSD.b 0.31 um);
+#   - a hard placement blockage over each stack, three sites wider on both sides, keeps kit cells
+#     and fillers away from its pSD corners and NWell edges. Measured: one site leaves
+#     0.245 um of pSD to sg13g2_decap_4 (its pSD reaches 0.16 um past its edge, ours 0.075;
+#     pSD.b 0.31 um); two sites leave an NWell gap of 0.48 um (both NWells reach 0.24 um past
+#     the cell edge; NW.b 0.62 um); three sites leave 1.205 um of pSD and 0.96 um of NWell;
 #   - the carry nets inside a stack are joined by abutment, so they are marked special (no
 #     router wires): left as signal nets, the router adds a redundant Metal2/Metal3 detour
 #     from stub to stub that lands 0.065 um from the slice's own carry-lane shapes (M2.b,
@@ -75,6 +77,7 @@ proc mezadd_place_stacks {} {
         }
     }
     set margin [expr {2 * $sw}]
+    set gap 3 ;# sites kept free beside every slice (see the header)
     # carry-track x of a master: x of its CIN pin shape
     proc carry_x {master} {
         foreach mp [[$master findMTerm CIN] getMPins] {
@@ -82,7 +85,7 @@ proc mezadd_place_stacks {} {
         }
         error "no CIN shape on [$master getName]"
     }
-    set x [expr {$cx0 + 6 * $sw}]
+    set x [expr {$cx0 + ($gap + 2) * $sw}]
     set n 0
     set nspecial 0
     foreach c $chains {
@@ -95,19 +98,20 @@ proc mezadd_place_stacks {} {
         # first x (site grid) where the stack and its blockages clear every stripe
         while 1 {
             set x [expr {$cx0 + (($x - $cx0 + $sw - 1) / $sw) * $sw}]
-            set lo [expr {$x - 2 * $sw - $margin}]; set hi [expr {$x + $w + 2 * $sw + $margin}]
+            set lo [expr {$x - $gap * $sw - $margin}]; set hi [expr {$x + $w + $gap * $sw + $margin}]
             set hit ""
             foreach s $stripes { lassign $s a b; if {$a < $hi && $b > $lo} { set hit $b } }
             if {$hit eq ""} break
-            set x [expr {$hit + $margin + 2 * $sw}]
+            set x [expr {$hit + $margin + $gap * $sw}]
         }
-        if {$x + $w + 2 * $sw > $cx1} { error "mezadd: no room for a stack of [llength $c] slices (width $w) in the core" }
+        if {$x + $w + $gap * $sw > $cx1} { error "mezadd: no room for a stack of [llength $c] slices (width $w) in the core" }
         # first row whose orientation fits bit 0's variant, near the middle of the core
         set want [expr {[string match *_even [[[lindex $c 0] getMaster] getName]] ? "R0" : "MX"}]
         set r0 [expr {max(0, ([llength $rows] - [llength $c]) / 2)}]
         if {[[lindex $rows $r0] getOrient] ne $want} { incr r0 }
         if {$r0 + [llength $c] > [llength $rows]} { error "mezadd: stack of [llength $c] slices does not fit the rows" }
         set k $r0
+        set bx0 1e18; set bx1 -1e18; set by0 1e18; set by1 -1e18
         foreach inst $c {
             set m [$inst getMaster]
             set row [lindex $rows $k]
@@ -119,11 +123,16 @@ proc mezadd_place_stacks {} {
             $inst setOrient $o
             $inst setLocation $ix $iy
             $inst setPlacementStatus FIRM
-            odb::dbBlockage_create $block [expr {$ix - 2 * $sw}] $iy $ix [expr {$iy + $rh}]
-            odb::dbBlockage_create $block [expr {$ix + [$m getWidth]}] $iy [expr {$ix + [$m getWidth] + 2 * $sw}] [expr {$iy + $rh}]
+            set bx0 [expr {min($bx0, $ix)}]; set bx1 [expr {max($bx1, $ix + [$m getWidth])}]
+            set by0 [expr {min($by0, $iy)}]; set by1 [expr {max($by1, $iy + $rh)}]
             incr k
             incr n
         }
+        # one hard blockage over the stack's bounding box widened by $gap sites: per-slice
+        # blockages left a kit cell diagonal to a slice one site off (the domino sits one site
+        # right of the mirrors), NWell gap 0.48 um (NW.b)
+        odb::dbBlockage_create $block [expr {int($bx0) - $gap * $sw}] [expr {int($by0)}] \
+            [expr {int($bx1) + $gap * $sw}] [expr {int($by1)}]
         # carries inside the stack: COUT of bit i on CIN of bit i+1 and nothing else
         foreach inst [lrange $c 0 end-1] {
             set net [[$inst findITerm COUT] getNet]
