@@ -75,7 +75,7 @@ proc mezadd::block::report {out} {
         append md [row "worst hold slack typ (ns)" [lmap r $cols { num [get $r sta_typ hold] %.3f }]]
         append md [row "worst setup slack slow (ns)" [lmap r $cols { num [get $r sta_slow setup] %.3f }]]
         append md [row "worst hold slack slow (ns)" [lmap r $cols { num [get $r sta_slow hold] %.3f }]]
-        append md [row "total power typ (mW)" [lmap r $cols { set p [get $r power_typ]; expr {[string is double -strict $p] ? [format %.4f [expr {$p * 1000}]] : $p} }]]
+        append md [row "total power typ (mW)" [lmap r $cols { set p [get $r power_typ]; if {[string is double -strict $p]} { format %.4f [expr {$p * 1000}] } else { set p } }]]
         append md [row "instances (ORFS count)" [lmap r $cols { get $r instances }]]
         append md [row "DRC items (run_drc.py)" [lmap r $cols {
             if {[get $r drc count] eq "n/a"} { set _ n/a } else {
@@ -127,7 +127,21 @@ proc mezadd::block::report {out} {
     append md " domino's A pin is also covered by a Metal3 OBS except on the CLK track. `block/abstract.py`"
     append md " writes the same macros (SIZE, SITE, pins) with the layouts' exact Metal2/Metal3/Via1/Via2"
     append md " shapes as OBS and each pin's own strap added to its port. The routed GDS then goes through"
-    append md " the full DRC and LVS above, so the abstract cannot hide a violation.\n"
+    append md " the full DRC and LVS above, so the abstract cannot hide a violation.\n\n"
+    append md "## Placement of our cells\n\n"
+    append md "`block/hooks/place.tcl` (ORFS POST_PDN_TCL) places every carry chain as one stack of"
+    append md " slices, as they are built to abut: bit 0 at the bottom, even variants in R0 rows, odd"
+    append md " ones in MX rows, carry tracks on one vertical line, the carries joined by abutment (those"
+    append md " nets are marked special so the router adds no wire; LVS checks the joint), clear of the"
+    append md " vertical power stripes, with a hard placement blockage three sites wider than the stack"
+    append md " on both sides. Left to the placer (first attempt) the same add8 had 46 DRC items: pSD.b"
+    append md " where a kit cell or filler abuts a slice's side (the slice's pSD steps back 0.175 um at"
+    append md " its corners while the kit's reaches 0.07 um past the edge: a 0.105 um notch), M2.b where"
+    append md " a slice's carry stub met the carry lane of a slice one row up at another x, and M2.b where"
+    append md " a power-grid via stack landed on a rail under a slice's Metal2 carry lane. The gap width"
+    append md " was measured too: one site leaves 0.245 um of pSD to sg13g2_decap_4, two sites an NWell gap"
+    append md " of 0.48 um (NW.b 0.62). So the slices are not drop-in row cells beside kit cells: that is"
+    append md " a property of the cell template, and the stacks work around it without waiving a rule.\n"
     set f [open $out w]; puts -nonewline $f $md; close $f
     return $out
 }

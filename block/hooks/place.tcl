@@ -14,7 +14,8 @@
 #     that every carry track lies on one vertical line (the domino's track is one site left of
 #     the mirror's);
 #   - stacks go where no vertical power stripe (and so no via stack to Metal1) crosses them;
-#   - a hard placement blockage over each stack, three sites wider on both sides, keeps kit cells
+#   - hard placement blockages fill each stack's bounding box, three sites wider on both
+#     sides, around the slices: they keep kit cells
 #     and fillers away from its pSD corners and NWell edges. Measured: one site leaves
 #     0.245 um of pSD to sg13g2_decap_4 (its pSD reaches 0.16 um past its edge, ours 0.075;
 #     pSD.b 0.31 um); two sites leave an NWell gap of 0.48 um (both NWells reach 0.24 um past
@@ -111,7 +112,7 @@ proc mezadd_place_stacks {} {
         if {[[lindex $rows $r0] getOrient] ne $want} { incr r0 }
         if {$r0 + [llength $c] > [llength $rows]} { error "mezadd: stack of [llength $c] slices does not fit the rows" }
         set k $r0
-        set bx0 1e18; set bx1 -1e18; set by0 1e18; set by1 -1e18
+        set bx0 1e18; set bx1 -1e18; set spots {}
         foreach inst $c {
             set m [$inst getMaster]
             set row [lindex $rows $k]
@@ -124,15 +125,19 @@ proc mezadd_place_stacks {} {
             $inst setLocation $ix $iy
             $inst setPlacementStatus FIRM
             set bx0 [expr {min($bx0, $ix)}]; set bx1 [expr {max($bx1, $ix + [$m getWidth])}]
-            set by0 [expr {min($by0, $iy)}]; set by1 [expr {max($by1, $iy + $rh)}]
+            lappend spots [list $ix $iy [expr {$ix + [$m getWidth]}]]
             incr k
             incr n
         }
-        # one hard blockage over the stack's bounding box widened by $gap sites: per-slice
-        # blockages left a kit cell diagonal to a slice one site off (the domino sits one site
-        # right of the mirrors), NWell gap 0.48 um (NW.b)
-        odb::dbBlockage_create $block [expr {int($bx0) - $gap * $sw}] [expr {int($by0)}] \
-            [expr {int($bx1) + $gap * $sw}] [expr {int($by1)}]
+        # hard blockages over the stack's bounding box widened by $gap sites, minus the slices
+        # (a blockage over a slice fails the placer's rows check, DPL-0004): gaps measured only
+        # beside each slice left a kit cell diagonal to a slice one site off (the domino sits one
+        # site right of the mirrors) with an NWell gap of 0.48 um (NW.b)
+        foreach s $spots {
+            lassign $s ix iy ix1
+            odb::dbBlockage_create $block [expr {int($bx0) - $gap * $sw}] $iy $ix [expr {$iy + $rh}]
+            odb::dbBlockage_create $block $ix1 $iy [expr {int($bx1) + $gap * $sw}] [expr {$iy + $rh}]
+        }
         # carries inside the stack: COUT of bit i on CIN of bit i+1 and nothing else
         foreach inst [lrange $c 0 end-1] {
             set net [[$inst findITerm COUT] getNet]
