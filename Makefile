@@ -5,7 +5,8 @@
 #   make check    cells + DRC (Magic, run_drc.py) + LVS (netgen, KLayout) + extraction + ngspice
 #   make drc | lvs | array | sim   one check on every cell (the layout is rebuilt)
 #   make test     the tcltest suite (rebuilds what it needs)
-#   make views    library LEF and Verilog of lib/cells.tcl, checked against the layouts
+#   make liberty  library Liberty (typ, slow) characterized from the extracted layouts
+#   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
 #   make sweep    the sizing loop: winners, Pareto tables (BOUND=1.10 x the static adder at ss)
 #   make clean    remove build/
 
@@ -14,7 +15,7 @@ export PDK := ihp-sg13g2
 TCLSH ?= tclsh
 CELLS ?= mirror28 domino27 serf10 gdi10
 
-.PHONY: all cells check drc lvs array sim test clean sweep bench views
+.PHONY: all cells check drc lvs array sim test clean sweep bench views liberty
 
 all: check
 
@@ -45,7 +46,11 @@ bench:
 	@$(TCLSH) flow/sweep_bench.tcl mirror28
 
 # Library views of lib/cells.tcl: lib/mezadd.lef, lib/mezadd.v (checked against the layouts).
-views:
+# Library Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib) from our ngspice runs on the extractions.
+liberty:
+	@$(TCLSH) flow/libchar.tcl
+
+views: liberty
 	@$(TCLSH) flow/views.tcl
 	@$(TCLSH) flow/datasheet.tcl
 
