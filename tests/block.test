@@ -15,6 +15,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. block flow.tcl]
+source [file join $here .. block cdl.tcl]
 
 proc slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }

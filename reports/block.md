@@ -128,4 +128,4 @@ The router does not see `lib/mezadd.lef` as written: its OBS (Magic `lef write -
 
 ## Placement of our cells
 
-`block/hooks/place.tcl` (ORFS POST_PDN_TCL) places every carry chain as one stack of slices, as they are built to abut: bit 0 at the bottom, even variants in R0 rows, odd ones in MX rows, carry tracks on one vertical line, the carries joined by abutment (those nets are marked special so the router adds no wire; LVS checks the joint), clear of the vertical power stripes, with a hard placement blockage three sites wider than the stack on both sides. Left to the placer (first attempt) the same add8 had 46 DRC items: pSD.b where a kit cell or filler abuts a slice's side (the slice's pSD steps back 0.175 um at its corners while the kit's reaches 0.07 um past the edge: a 0.105 um notch), M2.b where a slice's carry stub met the carry lane of a slice one row up at another x, and M2.b where a power-grid via stack landed on a rail under a slice's Metal2 carry lane. The gap width was measured too: one site leaves 0.245 um of pSD to sg13g2_decap_4, two sites an NWell gap of 0.48 um (NW.b 0.62). So the slices are not drop-in row cells beside kit cells: that is a property of the cell template, and the stacks work around it without waiving a rule.
+`block/hooks/place.tcl` (ORFS POST_PDN_TCL) places every carry chain as one stack of slices, as they are built to abut: bit 0 at the bottom, even variants in R0 rows, odd ones in MX rows, carry tracks on one vertical line, the carries joined by abutment (those nets are marked special so the router adds no wire; LVS checks the joint), clear of the vertical power stripes, with a hard placement blockage three sites wider than the stack on both sides. Left to the placer (first attempt) the same add8 had 46 DRC items: pSD.b where a kit cell or filler abuts a slice's side (the slice's pSD steps back 0.175 um at its corners while the kit's reaches 0.07 um past the edge: a 0.105 um notch), M2.b where a slice's carry stub met the carry lane of a slice one row up at another x, and M2.b next to a power-grid via stack dropped onto the rail beside a slice's Metal2 carry lane. The gap width was measured too: one site leaves 0.245 um of pSD to sg13g2_decap_4, two sites an NWell gap of 0.48 um (NW.b 0.62). So the slices are not drop-in row cells beside kit cells: that is a property of the cell template, and the stacks work around it without waiving a rule.
