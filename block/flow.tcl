@@ -7,7 +7,7 @@
 # *_kit are the kit-only twins of the same RTL. Everything is written under
 # [mezadd::path build block] (build/block/, or $MEZADD_BUILD/block in the tests):
 #   views/            our macros' layouts (flow/views.tcl run with MEZADD_BUILD=views/)
-#   lef/              routing abstract (block/abstract.py) and our macros' CDL (block/cdl.tcl)
+#   lef/              our macros' CDL (block/cdl.tcl)
 #   <design>/         ORFS WORK_HOME (logs/ objects/ results/ reports/), signoff/, result.tcl
 # result.tcl is a Tcl dict (read by block/report.tcl and tests/block.test).
 # Needs lib/mezadd_typ.lib and lib/mezadd_slow.lib for the designs with our cells.
@@ -38,7 +38,7 @@ proc mezadd::block::config {design} {
     return $d
 }
 
-# Our macros' layouts (per-macro GDS), the routing abstract and the CDL. Returns dict.
+# Our macros' layouts (per-macro GDS), the library LEF and the CDL. Returns dict.
 proc mezadd::block::views {} {
     variable here
     set vb [file join [root] views]
@@ -53,10 +53,8 @@ proc mezadd::block::views {} {
         error "lib/mezadd.lef differs from the LEF regenerated from the layouts: run make views first"
     }
     set gdsdir [file join $vb views]
-    set lef [file join $lefdir mezadd_route.lef]
-    lassign [mezadd::run [list $mezadd::python [file join $here abstract.py] \
-        [mezadd::path lib mezadd.lef] $gdsdir $lef] [file join $lefdir abstract.log]] code log
-    if {$code != 0} { error "block/abstract.py failed: $log" }
+    # lib/mezadd.lef is the routing abstract (flow/abstract.py, run by flow/views.tcl)
+    set lef [mezadd::path lib mezadd.lef]
     set cdl [file join $lefdir mezadd.cdl]
     lassign [mezadd::run [list {*}$env [info nameofexecutable] [file join $here cdl.tcl] $cdl] \
         [file join $lefdir cdl.log]] code log
@@ -222,7 +220,7 @@ proc mezadd::block::run {designs} {
     }
     set views {}
     if {$need_views} {
-        say "views: our macros' layouts, routing abstract, CDL"
+        say "views: our macros' layouts, CDL"
         set views [views]
     }
     set i 0

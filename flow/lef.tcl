@@ -54,6 +54,35 @@ proc mezadd::lef::read {path} {
 
 # Check one macro of a LEF against the built slice (dict of mezadd::layout::build).
 # Returns a list of problems; empty = consistent.
+# The layout's rectangles that carry metal of a LEF routing layer (vias carry both metals).
+proc mezadd::lef::LayoutRects {lay layer} {
+    set carry [dict get {Metal2 {metal2 via1 via2 m2c m3c} Metal3 {metal3 via2 via3 m3c}} $layer]
+    return [lmap r [dict get $lay rects] {if {[lindex $r 0] ni $carry} continue; lrange $r 1 4}]
+}
+
+# Is rectangle r {x0 y0 x1 y1} covered by the union of rects? (subtracts them one by one)
+proc mezadd::lef::Covered {r rects} {
+    set eps 1e-4
+    set left [list $r]
+    foreach q $rects {
+        lassign $q qx0 qy0 qx1 qy1
+        set next {}
+        foreach p $left {
+            lassign $p x0 y0 x1 y1
+            if {$qx0 >= $x1 - $eps || $qx1 <= $x0 + $eps || $qy0 >= $y1 - $eps || $qy1 <= $y0 + $eps} { lappend next $p; continue }
+            # pieces of p outside q: below, above, left, right
+            if {$qy0 > $y0 + $eps} { lappend next [list $x0 $y0 $x1 $qy0] }
+            if {$qy1 < $y1 - $eps} { lappend next [list $x0 $qy1 $x1 $y1] }
+            set ya [expr {max($y0, $qy0)}]; set yb [expr {min($y1, $qy1)}]
+            if {$qx0 > $x0 + $eps} { lappend next [list $x0 $ya $qx0 $yb] }
+            if {$qx1 < $x1 - $eps} { lappend next [list $qx1 $ya $x1 $yb] }
+        }
+        set left $next
+        if {![llength $left]} { return 1 }
+    }
+    return [expr {![llength $left]}]
+}
+
 proc mezadd::lef::check {lefpath macro lay} {
     set all [read $lefpath]
     if {![dict exists $all $macro]} { return [list "no MACRO $macro in $lefpath"] }
@@ -79,6 +108,16 @@ proc mezadd::lef::check {lefpath macro lay} {
             }
         }
         if {!$found} { lappend bad "pin $name: no [dict get $lmap $layer] shape covers the layout's pin at ($x0 $y0 $x1 $y1)" }
+        # every port rectangle of the pin lies on drawn metal of its layer (the abstract adds the
+        # pin's own strap to the port; a rectangle moved off the metal is caught even when another
+        # one still covers the pin)
+        foreach s [dict get $m pins $name] {
+            lassign $s l a b c d
+            if {$l ni {Metal2 Metal3}} continue
+            if {![Covered [list $a $b $c $d] [LayoutRects $lay $l]]} {
+                lappend bad "pin $name: $l RECT $a $b $c $d is not on the layout's $l"
+            }
+        }
     }
     foreach pin {VDD VSS} {
         if {![dict exists $m pins $pin]} { lappend bad "power pin $pin missing" }

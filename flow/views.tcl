@@ -1,5 +1,6 @@
 # views.tcl -- the library views of the cells listed in lib/cells.tcl:
-#   lib/mezadd.lef   LEF abstracts (both carry variants of every cell), checked against layout
+#   lib/mezadd.lef   LEF abstracts (both carry variants of every cell; Magic's pins and SIZE, the
+#                    layouts' exact Metal2/Metal3 blockages by flow/abstract.py), checked against layout
 #   lib/mezadd.v     Verilog models named after the macros (from cells/<topology>/<topology>.v)
 #   build/views/     the layouts (.mag, GDS per macro, and mezadd.gds with all of them)
 #
@@ -51,9 +52,20 @@ proc mezadd::views::build {outdir} {
             lappend lefs $lef
         }
     }
-    set f [open [file join $outdir mezadd.lef] w]
+    # Magic's LEF of every macro, then the routing abstract (flow/abstract.py): the same pins and
+    # SIZE, with exact Metal2/Metal3/Via1/Via2 blockages from the layouts (Magic's merged OBS
+    # left no access point for the router on the 0.20 um Metal2 pins: DRT-0073 in block/)
+    set mlef [file join $dir mezadd_magic.lef]
+    set f [open $mlef w]
     puts -nonewline $f [merge_lef $lefs]
     close $f
+    lassign [mezadd::run [list $mezadd::python [mezadd::path flow abstract.py] $mlef $dir [file join $outdir mezadd.lef]] \
+        [file join $dir abstract.log]] code log
+    if {$code != 0} { error "views: flow/abstract.py failed (exit $code): $log" }
+    foreach m [dict keys $macros] {
+        set bad [mezadd::lef::check [file join $outdir mezadd.lef] $m [dict get $macros $m layout]]
+        if {[llength $bad]} { error "views: the routing abstract of $m disagrees with its layout: [join $bad {; }]" }
+    }
     set f [open [file join $outdir mezadd.v] w]
     puts -nonewline $f [verilog $macros]
     close $f

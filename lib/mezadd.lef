@@ -1,4 +1,4 @@
-# Mezadd full-adder slices for IHP SG13G2 (written by flow/views.tcl from the layouts)
+# Routing abstract from mezadd_magic.lef and the layouts (flow/abstract.py); see its header.
 VERSION 5.7 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -17,6 +17,7 @@ MACRO mirror28_x1_even
     PORT
       LAYER Metal2 ;
         RECT 3.740 0.975 3.940 2.375 ;
+        RECT 3.740 0.975 3.940 2.375 ;
     END
   END A
   PIN B
@@ -25,6 +26,7 @@ MACRO mirror28_x1_even
     ANTENNAGATEAREA 0.650000 ;
     PORT
       LAYER Metal2 ;
+        RECT 4.220 0.975 4.420 2.375 ;
         RECT 4.220 0.975 4.420 2.375 ;
     END
   END B
@@ -35,6 +37,9 @@ MACRO mirror28_x1_even
     PORT
       LAYER Metal2 ;
         RECT 7.580 0.630 7.780 3.090 ;
+        RECT 7.535 0.530 7.825 0.730 ;
+        RECT 7.535 2.990 7.825 3.190 ;
+        RECT 7.580 0.730 7.780 2.990 ;
     END
   END SUM
   PIN CIN
@@ -44,6 +49,9 @@ MACRO mirror28_x1_even
     PORT
       LAYER Metal2 ;
         RECT 0.860 0.000 1.060 0.305 ;
+        RECT 0.860 0.000 1.060 0.105 ;
+        RECT 0.860 0.105 7.200 0.305 ;
+        RECT 7.000 0.305 7.200 2.375 ;
     END
   END CIN
   PIN COUT
@@ -53,6 +61,12 @@ MACRO mirror28_x1_even
     PORT
       LAYER Metal2 ;
         RECT 0.860 3.475 1.060 3.780 ;
+        RECT 0.110 0.530 0.400 0.730 ;
+        RECT 0.110 2.990 0.400 3.190 ;
+        RECT 0.155 0.730 0.355 2.990 ;
+        RECT 0.155 3.190 0.355 3.475 ;
+        RECT 0.155 3.475 1.060 3.675 ;
+        RECT 0.860 3.675 1.060 3.780 ;
     END
   END COUT
   PIN VDD
@@ -77,16 +91,40 @@ MACRO mirror28_x1_even
       LAYER Metal1 ;
         RECT 0.150 0.400 7.785 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 3.265 0.650 3.675 ;
-        RECT 1.270 3.300 7.825 3.675 ;
-        RECT 1.270 3.265 7.370 3.300 ;
-        RECT 0.110 2.585 7.370 3.265 ;
-        RECT 0.110 0.765 3.530 2.585 ;
-        RECT 4.630 0.765 7.370 2.585 ;
-        RECT 0.110 0.515 7.370 0.765 ;
-        RECT 0.110 0.105 0.650 0.515 ;
-        RECT 1.270 0.420 7.370 0.515 ;
-        RECT 1.270 0.105 7.825 0.420 ;
+        RECT 1.530 0.590 1.820 0.790 ;
+        RECT 1.530 2.785 1.820 2.985 ;
+        RECT 1.575 0.790 1.775 2.785 ;
+        RECT 2.040 0.590 3.350 0.790 ;
+        RECT 2.040 2.785 3.350 2.985 ;
+        RECT 4.870 0.590 5.160 0.790 ;
+        RECT 4.870 2.785 5.160 2.985 ;
+        RECT 4.915 0.790 5.115 1.020 ;
+        RECT 4.915 1.020 6.180 1.220 ;
+        RECT 4.915 1.220 5.115 2.785 ;
+        RECT 5.380 0.590 6.690 0.790 ;
+        RECT 5.380 2.785 6.690 2.985 ;
+      LAYER Via1 ;
+        RECT 0.160 0.535 0.350 0.725 ;
+        RECT 0.160 2.995 0.350 3.185 ;
+        RECT 1.580 0.595 1.770 0.785 ;
+        RECT 1.580 1.025 1.770 1.215 ;
+        RECT 1.580 2.790 1.770 2.980 ;
+        RECT 2.090 0.595 2.280 0.785 ;
+        RECT 2.090 2.790 2.280 2.980 ;
+        RECT 3.110 0.595 3.300 0.785 ;
+        RECT 3.110 2.790 3.300 2.980 ;
+        RECT 3.745 1.395 3.935 1.585 ;
+        RECT 4.225 1.765 4.415 1.955 ;
+        RECT 4.920 0.595 5.110 0.785 ;
+        RECT 4.920 2.790 5.110 2.980 ;
+        RECT 5.430 0.595 5.620 0.785 ;
+        RECT 5.430 2.790 5.620 2.980 ;
+        RECT 5.940 1.025 6.130 1.215 ;
+        RECT 6.450 0.595 6.640 0.785 ;
+        RECT 6.450 2.790 6.640 2.980 ;
+        RECT 7.005 2.135 7.195 2.325 ;
+        RECT 7.585 0.535 7.775 0.725 ;
+        RECT 7.585 2.995 7.775 3.185 ;
   END
 END mirror28_x1_even
 
@@ -104,6 +142,7 @@ MACRO mirror28_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 3.740 0.975 3.940 2.375 ;
+        RECT 3.740 0.975 3.940 2.375 ;
     END
   END A
   PIN B
@@ -112,6 +151,7 @@ MACRO mirror28_x1_odd
     ANTENNAGATEAREA 0.650000 ;
     PORT
       LAYER Metal2 ;
+        RECT 4.220 0.975 4.420 2.375 ;
         RECT 4.220 0.975 4.420 2.375 ;
     END
   END B
@@ -122,6 +162,9 @@ MACRO mirror28_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 7.580 0.630 7.780 3.090 ;
+        RECT 7.535 0.530 7.825 0.730 ;
+        RECT 7.535 2.990 7.825 3.190 ;
+        RECT 7.580 0.730 7.780 2.990 ;
     END
   END SUM
   PIN COUT
@@ -131,6 +174,12 @@ MACRO mirror28_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 0.860 0.000 1.060 0.305 ;
+        RECT 0.110 0.530 0.400 0.730 ;
+        RECT 0.110 2.990 0.400 3.190 ;
+        RECT 0.155 0.105 1.060 0.305 ;
+        RECT 0.155 0.305 0.355 0.530 ;
+        RECT 0.155 0.730 0.355 2.990 ;
+        RECT 0.860 0.000 1.060 0.105 ;
     END
   END COUT
   PIN CIN
@@ -140,6 +189,9 @@ MACRO mirror28_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 0.860 3.475 1.060 3.780 ;
+        RECT 0.860 3.475 7.200 3.675 ;
+        RECT 0.860 3.675 1.060 3.780 ;
+        RECT 7.000 2.085 7.200 3.475 ;
     END
   END CIN
   PIN VDD
@@ -164,16 +216,40 @@ MACRO mirror28_x1_odd
       LAYER Metal1 ;
         RECT 0.150 0.400 7.785 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 3.265 0.650 3.675 ;
-        RECT 1.270 3.300 7.825 3.675 ;
-        RECT 1.270 3.265 7.370 3.300 ;
-        RECT 0.110 2.585 7.370 3.265 ;
-        RECT 0.110 0.765 3.530 2.585 ;
-        RECT 4.630 0.765 7.370 2.585 ;
-        RECT 0.110 0.515 7.370 0.765 ;
-        RECT 0.110 0.105 0.650 0.515 ;
-        RECT 1.270 0.420 7.370 0.515 ;
-        RECT 1.270 0.105 7.825 0.420 ;
+        RECT 1.530 0.590 1.820 0.790 ;
+        RECT 1.530 2.785 1.820 2.985 ;
+        RECT 1.575 0.790 1.775 2.785 ;
+        RECT 2.040 0.590 3.350 0.790 ;
+        RECT 2.040 2.785 3.350 2.985 ;
+        RECT 4.870 0.590 5.160 0.790 ;
+        RECT 4.870 2.785 5.160 2.985 ;
+        RECT 4.915 0.790 5.115 1.020 ;
+        RECT 4.915 1.020 6.180 1.220 ;
+        RECT 4.915 1.220 5.115 2.785 ;
+        RECT 5.380 0.590 6.690 0.790 ;
+        RECT 5.380 2.785 6.690 2.985 ;
+      LAYER Via1 ;
+        RECT 0.160 0.535 0.350 0.725 ;
+        RECT 0.160 2.995 0.350 3.185 ;
+        RECT 1.580 0.595 1.770 0.785 ;
+        RECT 1.580 1.025 1.770 1.215 ;
+        RECT 1.580 2.790 1.770 2.980 ;
+        RECT 2.090 0.595 2.280 0.785 ;
+        RECT 2.090 2.790 2.280 2.980 ;
+        RECT 3.110 0.595 3.300 0.785 ;
+        RECT 3.110 2.790 3.300 2.980 ;
+        RECT 3.745 1.395 3.935 1.585 ;
+        RECT 4.225 1.765 4.415 1.955 ;
+        RECT 4.920 0.595 5.110 0.785 ;
+        RECT 4.920 2.790 5.110 2.980 ;
+        RECT 5.430 0.595 5.620 0.785 ;
+        RECT 5.430 2.790 5.620 2.980 ;
+        RECT 5.940 1.025 6.130 1.215 ;
+        RECT 6.450 0.595 6.640 0.785 ;
+        RECT 6.450 2.790 6.640 2.980 ;
+        RECT 7.005 2.135 7.195 2.325 ;
+        RECT 7.585 0.535 7.775 0.725 ;
+        RECT 7.585 2.995 7.775 3.185 ;
   END
 END mirror28_x1_odd
 
@@ -191,6 +267,7 @@ MACRO mirror28_x2_even
     PORT
       LAYER Metal2 ;
         RECT 3.740 0.975 3.940 2.375 ;
+        RECT 3.740 0.975 3.940 2.375 ;
     END
   END A
   PIN B
@@ -199,6 +276,7 @@ MACRO mirror28_x2_even
     ANTENNAGATEAREA 0.650000 ;
     PORT
       LAYER Metal2 ;
+        RECT 4.220 0.975 4.420 2.375 ;
         RECT 4.220 0.975 4.420 2.375 ;
     END
   END B
@@ -209,6 +287,9 @@ MACRO mirror28_x2_even
     PORT
       LAYER Metal2 ;
         RECT 7.580 0.690 7.780 2.885 ;
+        RECT 7.535 0.590 7.825 0.790 ;
+        RECT 7.535 2.785 7.825 2.985 ;
+        RECT 7.580 0.790 7.780 2.785 ;
     END
   END SUM
   PIN CIN
@@ -218,6 +299,9 @@ MACRO mirror28_x2_even
     PORT
       LAYER Metal2 ;
         RECT 0.860 0.000 1.060 0.305 ;
+        RECT 0.860 0.000 1.060 0.105 ;
+        RECT 0.860 0.105 7.170 0.305 ;
+        RECT 6.970 0.305 7.170 2.375 ;
     END
   END CIN
   PIN COUT
@@ -227,6 +311,12 @@ MACRO mirror28_x2_even
     PORT
       LAYER Metal2 ;
         RECT 0.860 3.475 1.060 3.780 ;
+        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 2.785 0.400 2.985 ;
+        RECT 0.155 0.790 0.355 2.785 ;
+        RECT 0.155 2.985 0.355 3.475 ;
+        RECT 0.155 3.475 1.060 3.675 ;
+        RECT 0.860 3.675 1.060 3.780 ;
     END
   END COUT
   PIN VDD
@@ -251,16 +341,40 @@ MACRO mirror28_x2_even
       LAYER Metal1 ;
         RECT 0.150 0.400 7.785 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 3.265 0.650 3.675 ;
-        RECT 1.270 3.265 7.825 3.675 ;
-        RECT 0.110 3.095 7.825 3.265 ;
-        RECT 0.110 2.585 7.370 3.095 ;
-        RECT 0.110 0.765 3.530 2.585 ;
-        RECT 4.630 0.765 7.370 2.585 ;
-        RECT 0.110 0.515 7.370 0.765 ;
-        RECT 0.110 0.105 0.650 0.515 ;
-        RECT 1.270 0.480 7.370 0.515 ;
-        RECT 1.270 0.105 7.825 0.480 ;
+        RECT 1.440 0.590 1.730 0.790 ;
+        RECT 1.440 2.785 1.730 2.985 ;
+        RECT 1.485 0.790 1.685 2.785 ;
+        RECT 1.950 0.590 3.260 0.790 ;
+        RECT 1.950 2.785 3.260 2.985 ;
+        RECT 4.780 0.590 5.070 0.790 ;
+        RECT 4.780 2.785 5.070 2.985 ;
+        RECT 4.825 0.790 5.025 1.020 ;
+        RECT 4.825 1.020 6.090 1.220 ;
+        RECT 4.825 1.220 5.025 2.785 ;
+        RECT 5.290 0.590 6.600 0.790 ;
+        RECT 5.290 2.785 6.600 2.985 ;
+      LAYER Via1 ;
+        RECT 0.160 0.595 0.350 0.785 ;
+        RECT 0.160 2.790 0.350 2.980 ;
+        RECT 1.490 0.595 1.680 0.785 ;
+        RECT 1.490 1.025 1.680 1.215 ;
+        RECT 1.490 2.790 1.680 2.980 ;
+        RECT 2.000 0.595 2.190 0.785 ;
+        RECT 2.000 2.790 2.190 2.980 ;
+        RECT 3.020 0.595 3.210 0.785 ;
+        RECT 3.020 2.790 3.210 2.980 ;
+        RECT 3.745 1.395 3.935 1.585 ;
+        RECT 4.225 1.765 4.415 1.955 ;
+        RECT 4.830 0.595 5.020 0.785 ;
+        RECT 4.830 2.790 5.020 2.980 ;
+        RECT 5.340 0.595 5.530 0.785 ;
+        RECT 5.340 2.790 5.530 2.980 ;
+        RECT 5.850 1.025 6.040 1.215 ;
+        RECT 6.360 0.595 6.550 0.785 ;
+        RECT 6.360 2.790 6.550 2.980 ;
+        RECT 6.975 2.135 7.165 2.325 ;
+        RECT 7.585 0.595 7.775 0.785 ;
+        RECT 7.585 2.790 7.775 2.980 ;
   END
 END mirror28_x2_even
 
@@ -278,6 +392,7 @@ MACRO mirror28_x2_odd
     PORT
       LAYER Metal2 ;
         RECT 3.740 0.975 3.940 2.375 ;
+        RECT 3.740 0.975 3.940 2.375 ;
     END
   END A
   PIN B
@@ -286,6 +401,7 @@ MACRO mirror28_x2_odd
     ANTENNAGATEAREA 0.650000 ;
     PORT
       LAYER Metal2 ;
+        RECT 4.220 0.975 4.420 2.375 ;
         RECT 4.220 0.975 4.420 2.375 ;
     END
   END B
@@ -296,6 +412,9 @@ MACRO mirror28_x2_odd
     PORT
       LAYER Metal2 ;
         RECT 7.580 0.690 7.780 2.885 ;
+        RECT 7.535 0.590 7.825 0.790 ;
+        RECT 7.535 2.785 7.825 2.985 ;
+        RECT 7.580 0.790 7.780 2.785 ;
     END
   END SUM
   PIN COUT
@@ -305,6 +424,12 @@ MACRO mirror28_x2_odd
     PORT
       LAYER Metal2 ;
         RECT 0.860 0.000 1.060 0.305 ;
+        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 2.785 0.400 2.985 ;
+        RECT 0.155 0.105 1.060 0.305 ;
+        RECT 0.155 0.305 0.355 0.590 ;
+        RECT 0.155 0.790 0.355 2.785 ;
+        RECT 0.860 0.000 1.060 0.105 ;
     END
   END COUT
   PIN CIN
@@ -314,6 +439,9 @@ MACRO mirror28_x2_odd
     PORT
       LAYER Metal2 ;
         RECT 0.860 3.475 1.060 3.780 ;
+        RECT 0.860 3.475 7.170 3.675 ;
+        RECT 0.860 3.675 1.060 3.780 ;
+        RECT 6.970 2.085 7.170 3.475 ;
     END
   END CIN
   PIN VDD
@@ -338,16 +466,40 @@ MACRO mirror28_x2_odd
       LAYER Metal1 ;
         RECT 0.150 0.400 7.785 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 3.265 0.650 3.675 ;
-        RECT 1.270 3.265 7.825 3.675 ;
-        RECT 0.110 3.095 7.825 3.265 ;
-        RECT 0.110 2.585 7.370 3.095 ;
-        RECT 0.110 0.765 3.530 2.585 ;
-        RECT 4.630 0.765 7.370 2.585 ;
-        RECT 0.110 0.515 7.370 0.765 ;
-        RECT 0.110 0.105 0.650 0.515 ;
-        RECT 1.270 0.480 7.370 0.515 ;
-        RECT 1.270 0.105 7.825 0.480 ;
+        RECT 1.440 0.590 1.730 0.790 ;
+        RECT 1.440 2.785 1.730 2.985 ;
+        RECT 1.485 0.790 1.685 2.785 ;
+        RECT 1.950 0.590 3.260 0.790 ;
+        RECT 1.950 2.785 3.260 2.985 ;
+        RECT 4.780 0.590 5.070 0.790 ;
+        RECT 4.780 2.785 5.070 2.985 ;
+        RECT 4.825 0.790 5.025 1.020 ;
+        RECT 4.825 1.020 6.090 1.220 ;
+        RECT 4.825 1.220 5.025 2.785 ;
+        RECT 5.290 0.590 6.600 0.790 ;
+        RECT 5.290 2.785 6.600 2.985 ;
+      LAYER Via1 ;
+        RECT 0.160 0.595 0.350 0.785 ;
+        RECT 0.160 2.790 0.350 2.980 ;
+        RECT 1.490 0.595 1.680 0.785 ;
+        RECT 1.490 1.025 1.680 1.215 ;
+        RECT 1.490 2.790 1.680 2.980 ;
+        RECT 2.000 0.595 2.190 0.785 ;
+        RECT 2.000 2.790 2.190 2.980 ;
+        RECT 3.020 0.595 3.210 0.785 ;
+        RECT 3.020 2.790 3.210 2.980 ;
+        RECT 3.745 1.395 3.935 1.585 ;
+        RECT 4.225 1.765 4.415 1.955 ;
+        RECT 4.830 0.595 5.020 0.785 ;
+        RECT 4.830 2.790 5.020 2.980 ;
+        RECT 5.340 0.595 5.530 0.785 ;
+        RECT 5.340 2.790 5.530 2.980 ;
+        RECT 5.850 1.025 6.040 1.215 ;
+        RECT 6.360 0.595 6.550 0.785 ;
+        RECT 6.360 2.790 6.550 2.980 ;
+        RECT 6.975 2.135 7.165 2.325 ;
+        RECT 7.585 0.595 7.775 0.785 ;
+        RECT 7.585 2.790 7.775 2.980 ;
   END
 END mirror28_x2_odd
 
@@ -365,6 +517,7 @@ MACRO domino27_x1_even
     PORT
       LAYER Metal2 ;
         RECT 3.740 1.490 3.940 2.520 ;
+        RECT 3.740 1.345 3.940 2.665 ;
     END
   END A
   PIN B
@@ -375,6 +528,9 @@ MACRO domino27_x1_even
     PORT
       LAYER Metal2 ;
         RECT 5.660 0.630 5.860 3.150 ;
+        RECT 5.615 0.530 5.905 0.730 ;
+        RECT 5.615 3.050 5.905 3.250 ;
+        RECT 5.660 0.730 5.860 3.050 ;
     END
   END B
   PIN CLK
@@ -383,6 +539,7 @@ MACRO domino27_x1_even
     ANTENNAGATEAREA 0.187200 ;
     PORT
       LAYER Metal3 ;
+        RECT 0.000 2.000 13.920 2.200 ;
         RECT 0.000 2.000 13.920 2.200 ;
     END
   END CLK
@@ -394,6 +551,9 @@ MACRO domino27_x1_even
     PORT
       LAYER Metal2 ;
         RECT 11.900 0.690 12.100 2.880 ;
+        RECT 11.855 0.590 12.145 0.790 ;
+        RECT 11.855 2.780 12.145 2.980 ;
+        RECT 11.900 0.790 12.100 2.780 ;
     END
   END SUM
   PIN CIN
@@ -404,6 +564,10 @@ MACRO domino27_x1_even
     PORT
       LAYER Metal2 ;
         RECT 0.380 0.000 0.580 0.305 ;
+        RECT 0.380 0.000 0.580 0.105 ;
+        RECT 0.380 0.105 6.970 0.305 ;
+        RECT 6.725 0.530 7.015 0.730 ;
+        RECT 6.770 0.305 6.970 0.530 ;
     END
   END CIN
   PIN COUT
@@ -414,6 +578,12 @@ MACRO domino27_x1_even
     PORT
       LAYER Metal2 ;
         RECT 0.380 3.475 0.580 3.780 ;
+        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 2.780 0.400 2.980 ;
+        RECT 0.155 0.790 0.355 2.780 ;
+        RECT 0.155 2.980 0.355 3.475 ;
+        RECT 0.155 3.475 0.580 3.675 ;
+        RECT 0.380 3.675 0.580 3.780 ;
     END
   END COUT
   PIN VDD
@@ -438,23 +608,98 @@ MACRO domino27_x1_even
       LAYER Metal1 ;
         RECT 0.110 0.400 13.700 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 3.265 0.170 3.675 ;
-        RECT 0.790 3.360 13.195 3.675 ;
-        RECT 0.790 3.265 5.450 3.360 ;
-        RECT 0.110 2.730 5.450 3.265 ;
-        RECT 0.110 1.280 3.530 2.730 ;
-        RECT 4.150 1.280 5.450 2.730 ;
-        RECT 0.110 0.515 5.450 1.280 ;
-        RECT 0.110 0.105 0.170 0.515 ;
-        RECT 0.790 0.420 5.450 0.515 ;
-        RECT 6.070 3.090 13.195 3.360 ;
-        RECT 6.070 0.480 11.690 3.090 ;
-        RECT 12.310 0.480 13.195 3.090 ;
-        RECT 6.070 0.420 13.195 0.480 ;
-        RECT 0.790 0.105 13.195 0.420 ;
+        RECT 0.870 1.955 1.170 2.435 ;
+        RECT 1.155 0.545 1.455 1.025 ;
+        RECT 1.160 3.050 3.420 3.250 ;
+        RECT 1.790 0.975 1.990 2.245 ;
+        RECT 2.235 0.545 2.535 1.025 ;
+        RECT 3.175 0.590 3.465 0.790 ;
+        RECT 3.220 0.790 3.420 3.050 ;
+        RECT 4.015 0.545 4.315 1.025 ;
+        RECT 4.530 0.530 4.820 0.730 ;
+        RECT 4.530 2.990 4.820 3.190 ;
+        RECT 4.575 0.730 4.775 2.990 ;
+        RECT 6.185 0.530 6.475 0.730 ;
+        RECT 6.185 3.050 6.475 3.250 ;
+        RECT 6.230 0.730 6.430 3.050 ;
+        RECT 6.980 2.990 7.270 3.190 ;
+        RECT 7.025 1.715 7.225 2.990 ;
+        RECT 7.745 0.530 8.035 0.730 ;
+        RECT 7.790 0.730 7.990 2.005 ;
+        RECT 8.205 0.975 8.405 2.665 ;
+        RECT 8.765 0.530 9.055 0.730 ;
+        RECT 8.765 2.990 9.055 3.190 ;
+        RECT 8.810 0.730 9.010 2.990 ;
+        RECT 9.270 0.545 9.570 1.025 ;
+        RECT 9.475 1.535 9.775 2.015 ;
+        RECT 10.125 0.590 10.415 0.790 ;
+        RECT 10.170 0.790 10.370 1.635 ;
+        RECT 10.595 0.975 10.795 2.665 ;
+        RECT 11.050 0.545 11.350 1.025 ;
+        RECT 12.365 0.975 12.565 2.245 ;
+        RECT 12.905 3.050 13.195 3.250 ;
+        RECT 12.950 1.345 13.150 3.050 ;
       LAYER Metal3 ;
-        RECT 1.160 2.410 11.345 2.620 ;
-        RECT 1.160 0.740 11.345 1.790 ;
+        RECT 1.160 0.740 11.345 0.940 ;
+        RECT 3.695 2.420 10.840 2.620 ;
+        RECT 4.530 1.580 9.770 1.780 ;
+      LAYER Via1 ;
+        RECT 0.160 0.595 0.350 0.785 ;
+        RECT 0.160 1.765 0.350 1.955 ;
+        RECT 0.160 2.785 0.350 2.975 ;
+        RECT 0.925 2.135 1.115 2.325 ;
+        RECT 1.210 0.595 1.400 0.785 ;
+        RECT 1.210 3.055 1.400 3.245 ;
+        RECT 1.795 1.025 1.985 1.215 ;
+        RECT 2.290 0.595 2.480 0.785 ;
+        RECT 3.225 0.595 3.415 0.785 ;
+        RECT 3.225 1.395 3.415 1.585 ;
+        RECT 3.745 1.395 3.935 1.585 ;
+        RECT 4.070 0.595 4.260 0.785 ;
+        RECT 4.580 0.535 4.770 0.725 ;
+        RECT 4.580 1.765 4.770 1.955 ;
+        RECT 4.580 2.995 4.770 3.185 ;
+        RECT 5.665 0.535 5.855 0.725 ;
+        RECT 5.665 1.395 5.855 1.585 ;
+        RECT 5.665 3.055 5.855 3.245 ;
+        RECT 6.235 0.535 6.425 0.725 ;
+        RECT 6.235 2.135 6.425 2.325 ;
+        RECT 6.235 3.055 6.425 3.245 ;
+        RECT 6.775 0.535 6.965 0.725 ;
+        RECT 7.030 1.765 7.220 1.955 ;
+        RECT 7.030 2.995 7.220 3.185 ;
+        RECT 7.795 0.535 7.985 0.725 ;
+        RECT 7.795 1.765 7.985 1.955 ;
+        RECT 8.210 1.025 8.400 1.215 ;
+        RECT 8.815 0.535 9.005 0.725 ;
+        RECT 8.815 1.395 9.005 1.585 ;
+        RECT 8.815 2.995 9.005 3.185 ;
+        RECT 9.325 0.595 9.515 0.785 ;
+        RECT 9.530 1.765 9.720 1.955 ;
+        RECT 10.175 0.595 10.365 0.785 ;
+        RECT 10.175 1.395 10.365 1.585 ;
+        RECT 10.600 1.025 10.790 1.215 ;
+        RECT 11.105 0.595 11.295 0.785 ;
+        RECT 11.905 0.595 12.095 0.785 ;
+        RECT 11.905 1.765 12.095 1.955 ;
+        RECT 11.905 2.785 12.095 2.975 ;
+        RECT 12.370 1.025 12.560 1.215 ;
+        RECT 12.955 1.395 13.145 1.585 ;
+        RECT 12.955 3.055 13.145 3.245 ;
+      LAYER Via2 ;
+        RECT 0.925 2.005 1.115 2.195 ;
+        RECT 1.210 0.745 1.400 0.935 ;
+        RECT 1.795 2.005 1.985 2.195 ;
+        RECT 2.290 0.745 2.480 0.935 ;
+        RECT 3.745 2.425 3.935 2.615 ;
+        RECT 4.070 0.745 4.260 0.935 ;
+        RECT 4.580 1.585 4.770 1.775 ;
+        RECT 8.210 2.425 8.400 2.615 ;
+        RECT 9.325 0.745 9.515 0.935 ;
+        RECT 9.530 1.585 9.720 1.775 ;
+        RECT 10.600 2.425 10.790 2.615 ;
+        RECT 11.105 0.745 11.295 0.935 ;
+        RECT 12.370 2.005 12.560 2.195 ;
   END
 END domino27_x1_even
 
@@ -472,6 +717,7 @@ MACRO domino27_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 3.740 1.490 3.940 2.520 ;
+        RECT 3.740 1.345 3.940 2.665 ;
     END
   END A
   PIN B
@@ -482,6 +728,9 @@ MACRO domino27_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 5.660 0.630 5.860 3.150 ;
+        RECT 5.615 0.530 5.905 0.730 ;
+        RECT 5.615 3.050 5.905 3.250 ;
+        RECT 5.660 0.730 5.860 3.050 ;
     END
   END B
   PIN CLK
@@ -490,6 +739,7 @@ MACRO domino27_x1_odd
     ANTENNAGATEAREA 0.187200 ;
     PORT
       LAYER Metal3 ;
+        RECT 0.000 2.000 13.920 2.200 ;
         RECT 0.000 2.000 13.920 2.200 ;
     END
   END CLK
@@ -501,6 +751,9 @@ MACRO domino27_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 11.900 0.690 12.100 2.880 ;
+        RECT 11.855 0.590 12.145 0.790 ;
+        RECT 11.855 2.780 12.145 2.980 ;
+        RECT 11.900 0.790 12.100 2.780 ;
     END
   END SUM
   PIN COUT
@@ -511,6 +764,12 @@ MACRO domino27_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 0.380 0.000 0.580 0.305 ;
+        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 2.780 0.400 2.980 ;
+        RECT 0.155 0.105 0.580 0.305 ;
+        RECT 0.155 0.305 0.355 0.590 ;
+        RECT 0.155 0.790 0.355 2.780 ;
+        RECT 0.380 0.000 0.580 0.105 ;
     END
   END COUT
   PIN CIN
@@ -521,6 +780,9 @@ MACRO domino27_x1_odd
     PORT
       LAYER Metal2 ;
         RECT 0.380 3.475 0.580 3.780 ;
+        RECT 0.380 3.475 5.280 3.675 ;
+        RECT 0.380 3.675 0.580 3.780 ;
+        RECT 5.080 0.975 5.280 3.475 ;
     END
   END CIN
   PIN VDD
@@ -545,23 +807,98 @@ MACRO domino27_x1_odd
       LAYER Metal1 ;
         RECT 0.110 0.400 13.700 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 3.265 0.170 3.675 ;
-        RECT 0.790 3.360 13.195 3.675 ;
-        RECT 0.790 3.265 5.450 3.360 ;
-        RECT 0.110 2.730 5.450 3.265 ;
-        RECT 0.110 1.280 3.530 2.730 ;
-        RECT 4.150 1.280 5.450 2.730 ;
-        RECT 0.110 0.515 5.450 1.280 ;
-        RECT 0.110 0.105 0.170 0.515 ;
-        RECT 0.790 0.420 5.450 0.515 ;
-        RECT 6.070 3.090 13.195 3.360 ;
-        RECT 6.070 0.480 11.690 3.090 ;
-        RECT 12.310 0.480 13.195 3.090 ;
-        RECT 6.070 0.420 13.195 0.480 ;
-        RECT 0.790 0.105 13.195 0.420 ;
+        RECT 0.870 1.955 1.170 2.435 ;
+        RECT 1.155 0.545 1.455 1.025 ;
+        RECT 1.160 3.050 3.420 3.250 ;
+        RECT 1.790 0.975 1.990 2.245 ;
+        RECT 2.235 0.545 2.535 1.025 ;
+        RECT 3.175 0.590 3.465 0.790 ;
+        RECT 3.220 0.790 3.420 3.050 ;
+        RECT 4.015 0.545 4.315 1.025 ;
+        RECT 4.530 0.530 4.820 0.730 ;
+        RECT 4.530 2.990 4.820 3.190 ;
+        RECT 4.575 0.730 4.775 2.990 ;
+        RECT 6.185 0.530 6.475 0.730 ;
+        RECT 6.185 3.050 6.475 3.250 ;
+        RECT 6.230 0.730 6.430 3.050 ;
+        RECT 6.980 2.990 7.270 3.190 ;
+        RECT 7.025 1.715 7.225 2.990 ;
+        RECT 7.745 0.530 8.035 0.730 ;
+        RECT 7.790 0.730 7.990 2.005 ;
+        RECT 8.205 0.975 8.405 2.665 ;
+        RECT 8.765 0.530 9.055 0.730 ;
+        RECT 8.765 2.990 9.055 3.190 ;
+        RECT 8.810 0.730 9.010 2.990 ;
+        RECT 9.270 0.545 9.570 1.025 ;
+        RECT 9.475 1.535 9.775 2.015 ;
+        RECT 10.125 0.590 10.415 0.790 ;
+        RECT 10.170 0.790 10.370 1.635 ;
+        RECT 10.595 0.975 10.795 2.665 ;
+        RECT 11.050 0.545 11.350 1.025 ;
+        RECT 12.365 0.975 12.565 2.245 ;
+        RECT 12.905 3.050 13.195 3.250 ;
+        RECT 12.950 1.345 13.150 3.050 ;
       LAYER Metal3 ;
-        RECT 1.160 2.410 11.345 2.620 ;
-        RECT 1.160 0.740 11.345 1.790 ;
+        RECT 1.160 0.740 11.345 0.940 ;
+        RECT 3.695 2.420 10.840 2.620 ;
+        RECT 4.530 1.580 9.770 1.780 ;
+      LAYER Via1 ;
+        RECT 0.160 0.595 0.350 0.785 ;
+        RECT 0.160 1.765 0.350 1.955 ;
+        RECT 0.160 2.785 0.350 2.975 ;
+        RECT 0.925 2.135 1.115 2.325 ;
+        RECT 1.210 0.595 1.400 0.785 ;
+        RECT 1.210 3.055 1.400 3.245 ;
+        RECT 1.795 1.025 1.985 1.215 ;
+        RECT 2.290 0.595 2.480 0.785 ;
+        RECT 3.225 0.595 3.415 0.785 ;
+        RECT 3.225 1.395 3.415 1.585 ;
+        RECT 3.745 1.395 3.935 1.585 ;
+        RECT 4.070 0.595 4.260 0.785 ;
+        RECT 4.580 0.535 4.770 0.725 ;
+        RECT 4.580 1.765 4.770 1.955 ;
+        RECT 4.580 2.995 4.770 3.185 ;
+        RECT 5.085 1.025 5.275 1.215 ;
+        RECT 5.665 0.535 5.855 0.725 ;
+        RECT 5.665 1.395 5.855 1.585 ;
+        RECT 5.665 3.055 5.855 3.245 ;
+        RECT 6.235 0.535 6.425 0.725 ;
+        RECT 6.235 2.135 6.425 2.325 ;
+        RECT 6.235 3.055 6.425 3.245 ;
+        RECT 7.030 1.765 7.220 1.955 ;
+        RECT 7.030 2.995 7.220 3.185 ;
+        RECT 7.795 0.535 7.985 0.725 ;
+        RECT 7.795 1.765 7.985 1.955 ;
+        RECT 8.210 1.025 8.400 1.215 ;
+        RECT 8.815 0.535 9.005 0.725 ;
+        RECT 8.815 1.395 9.005 1.585 ;
+        RECT 8.815 2.995 9.005 3.185 ;
+        RECT 9.325 0.595 9.515 0.785 ;
+        RECT 9.530 1.765 9.720 1.955 ;
+        RECT 10.175 0.595 10.365 0.785 ;
+        RECT 10.175 1.395 10.365 1.585 ;
+        RECT 10.600 1.025 10.790 1.215 ;
+        RECT 11.105 0.595 11.295 0.785 ;
+        RECT 11.905 0.595 12.095 0.785 ;
+        RECT 11.905 1.765 12.095 1.955 ;
+        RECT 11.905 2.785 12.095 2.975 ;
+        RECT 12.370 1.025 12.560 1.215 ;
+        RECT 12.955 1.395 13.145 1.585 ;
+        RECT 12.955 3.055 13.145 3.245 ;
+      LAYER Via2 ;
+        RECT 0.925 2.005 1.115 2.195 ;
+        RECT 1.210 0.745 1.400 0.935 ;
+        RECT 1.795 2.005 1.985 2.195 ;
+        RECT 2.290 0.745 2.480 0.935 ;
+        RECT 3.745 2.425 3.935 2.615 ;
+        RECT 4.070 0.745 4.260 0.935 ;
+        RECT 4.580 1.585 4.770 1.775 ;
+        RECT 8.210 2.425 8.400 2.615 ;
+        RECT 9.325 0.745 9.515 0.935 ;
+        RECT 9.530 1.585 9.720 1.775 ;
+        RECT 10.600 2.425 10.790 2.615 ;
+        RECT 11.105 0.745 11.295 0.935 ;
+        RECT 12.370 2.005 12.560 2.195 ;
   END
 END domino27_x1_odd
 

@@ -40,7 +40,7 @@ test views-5 {a pin moved off its shape is caught} -body {
     set moved [string replace $text $j $e "RECT [expr {$a + 1.0}] $b [expr {$c + 1.0}] $d ;"]
     spit [file join $out moved.lef] $moved
     mezadd::lef::check [file join $out moved.lef] $m0 $lay0
-} -match glob -result {*pin A: no Metal* shape covers*}
+} -match glob -result {*pin A: Metal* RECT * is not on the layout*}
 test views-6 {a SIZE that is not the layout's is caught} -body {
     regsub {SIZE ([0-9.]+) BY} $text {SIZE 99.000 BY} bad
     spit [file join $out size.lef] $bad

@@ -1,21 +1,22 @@
-# abstract.py -- routing abstract of the Mezadd macros: lib/mezadd.lef with exact Metal2/Metal3
-# blockages taken from the layouts.
+# abstract.py -- the routing abstract of the Mezadd macros (lib/mezadd.lef): Magic's LEF with
+# exact Metal2/Metal3 blockages taken from the layouts. Run by flow/views.tcl.
 #
-#   python abstract.py LIB_LEF GDS_DIR OUT_LEF
+#   python abstract.py MAGIC_LEF GDS_DIR OUT_LEF
 #
-# Why: lib/mezadd.lef is written by Magic `lef write -hide`, whose OBS are merged blobs that
+# Why: Magic `lef write -hide` (MAGIC_LEF) writes OBS are merged blobs that
 # reach to one minimum spacing (0.21 um) from every Metal2 pin and, in the domino, cover
 # Metal3 over the whole A pin except the CLK track. No Via2 of the kit's tech LEF (Metal2 pad
 # 0.21 or 0.29 wide) fits on a 0.20 um pin between such blobs, so TritonRoute finds no access
 # point (DRT-0073) although the layout has room. This writes the same macros with:
-#   - SIZE, SITE, CLASS, every PIN (direction, use, antenna data) as in LIB_LEF; each Metal2 /
-#     Metal3 pin port also gets the real shapes of that layer that touch the LIB_LEF pin
+#   - SIZE, SITE, CLASS, every PIN (direction, use, antenna data) as in MAGIC_LEF; each Metal2 /
+#     Metal3 pin port also gets the real shapes of that layer that touch the MAGIC_LEF pin
 #     rectangle (the pin's own strap, so the router keeps its spacing to all of it);
-#   - OBS: LIB_LEF's Metal1 and GatPoly OBS unchanged; Metal2, Metal3, Via1, Via2 replaced by
+#   - OBS: MAGIC_LEF's Metal1 and GatPoly OBS unchanged; Metal2, Metal3, Via1, Via2 replaced by
 #     the layout's exact shapes on those layers (pin shapes above excluded).
 # Nothing is shrunk: every drawn shape of those layers is either a pin or an OBS, and the
 # merged GDS of the routed block goes through the kit's full DRC and LVS.
 # Python because KLayout reads the GDS.
+import os
 import re
 import sys
 
@@ -44,10 +45,10 @@ def macro_blocks(text):
     return re.findall(r"(MACRO\s+(\S+)\s.*?\nEND\s+\2\b)", text, re.S)
 
 
-def main(lib_lef, gds_dir, out_lef):
-    text = open(lib_lef).read()
-    out = ["# Routing abstract from %s and the layouts (block/abstract.py); see its header.\n"
-           % lib_lef, "VERSION 5.7 ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"[]\" ;\n"]
+def main(magic_lef, gds_dir, out_lef):
+    text = open(magic_lef).read()
+    out = ["# Routing abstract from %s and the layouts (flow/abstract.py); see its header.\n"
+           % os.path.basename(magic_lef), "VERSION 5.7 ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"[]\" ;\n"]
     for body, name in macro_blocks(text):
         lay = db.Layout()
         lay.read("%s/%s.gds" % (gds_dir, name))
@@ -88,7 +89,7 @@ def main(lib_lef, gds_dir, out_lef):
         body = re.sub(r"  PIN \S+\n.*?\n  END \S+", widen_pin, body, flags=re.S)
         obs = re.search(r"\n  OBS\n(.*?)\n  END\n", body, re.S)
         if not obs:
-            raise SystemExit("abstract.py: %s has no OBS in %s" % (name, lib_lef))
+            raise SystemExit("abstract.py: %s has no OBS in %s" % (name, magic_lef))
         kept = []
         layer = None
         for line in obs.group(1).split("\n"):
@@ -111,5 +112,5 @@ def main(lib_lef, gds_dir, out_lef):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit("usage: abstract.py LIB_LEF GDS_DIR OUT_LEF")
+        raise SystemExit("usage: abstract.py MAGIC_LEF GDS_DIR OUT_LEF")
     main(*sys.argv[1:])

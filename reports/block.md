@@ -20,7 +20,7 @@ Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and C
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1531 extracted / 1531 schematic | PASS, transistors 1872 extracted / 1872 schematic |
 | our cells in the routed netlist | mirror28_x1_even x2, mirror28_x1_odd x3, mirror28_x2_even x1, mirror28_x2_odd x1, domino27_x1_even x1 | none |
-| run time ORFS / DRC / LVS (s) | 34 / 18 / 4 | 64 / 27 / 3 |
+| run time ORFS / DRC / LVS (s) | 88 / 27 / 4 | 64 / 27 / 3 |
 
 Cell counts (routed netlist, without fill):
 
@@ -74,7 +74,7 @@ Cell counts (routed netlist, without fill):
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1663 extracted / 1663 schematic | PASS, transistors 2402 extracted / 2402 schematic |
 | our cells in the routed netlist | mirror28_x1_even x2, mirror28_x1_odd x1, mirror28_x2_even x4, mirror28_x2_odd x4, domino27_x1_odd x1 | none |
-| run time ORFS / DRC / LVS (s) | 45 / 19 / 4 | 80 / 26 / 5 |
+| run time ORFS / DRC / LVS (s) | 92 / 28 / 4 | 80 / 26 / 5 |
 
 Cell counts (routed netlist, without fill):
 
@@ -122,9 +122,9 @@ Cell counts (routed netlist, without fill):
 
 Every register of both blocks is a kit flip-flop on the falling edge of `clk` (the kit has no falling-edge flop: Yosys maps each to `sg13g2_dfrbpq_1` with an inverted clock). The domino27 CLK pin is `clk` itself: it precharges (SUM = COUT = 0) while `clk` is low and evaluates while `clk` is high. Its inputs come only from the falling-edge registers (add8 bit 0: A, B, CIN are register outputs; mul4 row 1 first adder: two partial products, AND gates of register outputs, and a constant 0 carry), so they change only during precharge and are stable through the evaluate phase; no domino input is driven by a domino or by logic downstream of one. The static mirror28 adders after it settle during the evaluate phase and the results are captured at the next falling edge, i.e. at the end of evaluate, before the precharge clears the domino outputs. STA sees the domino through its Liberty: the evaluate path (`clk` rise -> domino -> ripple -> falling capture edge) has half a period, and the precharge at the capture edge is a hold check. In the kit-only twin the same RTL has a static adder in that place.
 
-## Routing abstract of our cells
+## The LEF the router sees
 
-The router does not see `lib/mezadd.lef` as written: its OBS (Magic `lef write -hide`) are merged blobs at one minimum spacing from every 0.20 um Metal2 pin, and no Via2 of the kit tech LEF fits a 0.20 um pin there (DRT-0073, no access point, on A/B of every cell); the domino's A pin is also covered by a Metal3 OBS except on the CLK track. `block/abstract.py` writes the same macros (SIZE, SITE, pins) with the layouts' exact Metal2/Metal3/Via1/Via2 shapes as OBS and each pin's own strap added to its port. The routed GDS then goes through the full DRC and LVS above, so the abstract cannot hide a violation.
+Magic's `lef write -hide` OBS are merged blobs at one minimum spacing from every 0.20 um Metal2 pin, and no Via2 of the kit tech LEF fits a 0.20 um pin there (DRT-0073, no access point, on A/B of every cell; the domino's A pin was also covered by a Metal3 OBS except on the CLK track). `lib/mezadd.lef` is therefore the routing abstract written by `flow/abstract.py` (run by `make views`): the same macros (SIZE, SITE, pins) with the layouts' exact Metal2/Metal3/Via1/Via2 shapes as OBS and each pin's own strap added to its port. The routed GDS goes through the full DRC and LVS above, so the abstract cannot hide a violation.
 
 ## Placement of our cells
 
