@@ -5,6 +5,7 @@
 # build folder first so a failure can be replayed by hand.
 
 source [file join [file dirname [info script]] env.tcl]
+source [file join [file dirname [info script]] .. tech template.tcl]
 
 namespace eval mezadd::magic {
     # paint order: later layers compose over earlier ones (poly then fet, etc.)
@@ -66,7 +67,7 @@ proc mezadd::magic::paint_script {layout name} {
     return [join $out \n]
 }
 
-# Paint, save .mag and GDS, run Magic's full DRC.
+# Paint, save .mag and GDS (pSD completed by flow/implant.py), run Magic's full DRC.
 #   layout  dict from mezadd::layout::build;  dir  output folder;  name  cell name
 # Returns dict mag gds drc_count drc_log.
 proc mezadd::magic::write_cell {layout dir name} {
@@ -76,6 +77,11 @@ proc mezadd::magic::write_cell {layout dir name} {
     append body "\nsave $name\ngds write $name.gds\n"
     append body [drc_script]
     set log [batch $dir paint_$name $body]
+    set gds [file join $dir $name.gds]
+    if {![file exists $gds]} { error "magic wrote no $gds (log [file join $dir paint_$name.log])" }
+    lassign [mezadd::run [list $mezadd::python [mezadd::path flow implant.py] $gds $name 0 \
+        [mezadd::template::get psd_bot] [dict get $layout width] [mezadd::template::get psd_top]]] code out
+    if {$code != 0} { error "flow/implant.py failed on $gds: $out" }
     return [dict create mag [file join $dir $name.mag] gds [file join $dir $name.gds] \
         drc_count [drc_count $log] drc_log [file join $dir paint_$name.log]]
 }

@@ -31,6 +31,7 @@ namespace eval mezadd::rule {
         NW.e        0.24 \
         pSD.j       0.30 \
         pSD.jtap    0.33 \
+        pSD.d1      0.03 \
     ]
 }
 

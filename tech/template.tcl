@@ -123,6 +123,13 @@ proc mezadd::template::init {} {
     dict set t nwell_bot [snap [expr {([dict get $t t2] + [dict get $t t3]) / 2.0}]]
     dict set t nwell_top [snap [expr {$H + $tap_hw + [$R NW.e]}]]
     dict set t nwell_x [$R NW.e]
+    # pSD over the P row: one rectangle across the whole slice, from the n-well's bottom to
+    # pSD.d1 short of the ntap strip (flow/implant.py adds it to the GDS). Magic's own pSD
+    # (grown from each P diffusion) recedes at the row ends, so a kit cell abutted to a
+    # slice left a pSD notch narrower than pSD.b; with the full-width rectangle the slice
+    # meets a neighbour's pSD edge to edge, as the kit's cells meet each other.
+    dict set t psd_bot [dict get $t nwell_bot]
+    dict set t psd_top [snap [expr {$H - $tap_hw - [$R pSD.d1]}]]
     # CLK: the Metal3 track nearest mid-height, reserved in every slice.
     set mid [expr {$H / 2.0}]
     dict set t clk [snap [expr {round($mid / [dict get $m3 pitch]) * [dict get $m3 pitch]}]]

@@ -69,6 +69,12 @@ All numbers come from the kit's tech LEF, its stdcell LEF (CoreSite) and the des
 - VDD (top) and VSS (bottom) on Metal1 rails centred on the slice edges, so a slice flipped
   in Y shares its rail with the neighbour; ntap and ptap strips (Activ with nSD/pSD and one
   contact per site) lie under the rails, in every slice (no slice is tapless).
+- pSD over the P row is one rectangle across the whole slice (n-well bottom to pSD.d1 short of
+  the ntap strip), added to the GDS by `flow/implant.py`: Magic grows pSD from each P
+  diffusion and recedes at the row ends, which left a pSD.b notch against an abutted kit cell.
+  `tests/abut.test` butts every library macro against kit cells (inv_1, decap_4, nand2_1,
+  fill_1, dfrbpq_1) in two rows sharing VDD: zero run_drc.py items; without the rectangle pSD.b
+  fails (its planted fault).
 - One P row over one N row; four Metal1 channel tracks between them carry the gate nets
   (poly contacts sit on the tracks). The space left for diffusion is split 1:2 between the
   rows, so N devices up to 0.42 um and P devices up to 0.85 um fit in one finger; a wider
