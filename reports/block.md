@@ -20,7 +20,7 @@ Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and C
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1531 extracted / 1531 schematic | PASS, transistors 1872 extracted / 1872 schematic |
 | our cells in the routed netlist | mirror28_x1_even x2, mirror28_x1_odd x3, mirror28_x2_even x1, mirror28_x2_odd x1, domino27_x1_even x1 | none |
-| run time ORFS / DRC / LVS (s) | 88 / 27 / 4 | 64 / 27 / 3 |
+| run time ORFS / DRC / LVS (s) | 76 / 23 / 4 | 64 / 27 / 3 |
 
 Cell counts (routed netlist, without fill):
 
@@ -74,7 +74,7 @@ Cell counts (routed netlist, without fill):
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1663 extracted / 1663 schematic | PASS, transistors 2402 extracted / 2402 schematic |
 | our cells in the routed netlist | mirror28_x1_even x2, mirror28_x1_odd x1, mirror28_x2_even x4, mirror28_x2_odd x4, domino27_x1_odd x1 | none |
-| run time ORFS / DRC / LVS (s) | 92 / 28 / 4 | 80 / 26 / 5 |
+| run time ORFS / DRC / LVS (s) | 90 / 28 / 5 | 80 / 26 / 5 |
 
 Cell counts (routed netlist, without fill):
 
