@@ -225,10 +225,35 @@ proc mezadd::liberty::Window {s c} {
     return [expr {8.0*$s + 0.3 + 25.0*$c}]
 }
 
+# Timing of the transient of table point {i j}: dict s c hw t0 tend tm (ns; tm = between the edges).
+proc mezadd::liberty::PointTimes {corner i j} {
+    lassign [index] slews loads
+    set s [lindex $slews $i]; set c [lindex $loads $j]
+    set hw [Window $s $c]
+    set t0 [expr {[Lead $corner]*$s + 0.05}]
+    return [dict create s $s c $c hw $hw t0 $t0 tend [expr {$t0 + 2*$hw}] tm [expr {$t0 + $hw - [Lead $corner]*$s}]]
+}
+
+# Control lines that set up and run the transient of point {i j}.
+proc mezadd::liberty::PointRun {corner i j} {
+    variable step_div
+    set pt [PointTimes $corner $i $j]
+    dict with pt {}
+    return "alterparam sl=${s}n\nalterparam cl=${c}p\nalterparam hw=${hw}n\nalterparam t0=${t0}n\nreset\ntran [format %.4g [expr {$tend/$step_div}]]n ${tend}n\n"
+}
+
+# Supply charge of each edge's window (q1, q2) and the input's charge over its own edge, from
+# where it leaves the rail to 2.5 slews after its 50 % (c1, c2), at point {i j}.
+proc mezadd::liberty::ChargeMeas {corner i j} {
+    set pt [PointTimes $corner $i $j]
+    dict with pt {}
+    set ca [expr {$t0 - [Lead $corner]*$s}]; set cb [expr {$t0 + 2.5*$s}]
+    return "meas tran q1 integ i(vdd) from=0 to=${tm}n\nmeas tran q2 integ i(vdd) from=${tm}n to=${tend}n\nmeas tran c1 integ i(vin) from=${ca}n to=${cb}n\nmeas tran c2 integ i(vin) from=[expr {$ca + $hw}]n to=[expr {$cb + $hw}]n\n"
+}
+
 # Write the deck of one arc. Returns the deck text.
 proc mezadd::liberty::ArcDeck {spec corner arc points} {
     variable corners
-    variable step_div
     set vdd [dict get $corners $corner vdd]
     lassign [index] slews loads
     set x [string tolower [dict get $arc input]]
@@ -246,13 +271,7 @@ proc mezadd::liberty::ArcDeck {spec corner arc points} {
     set h [expr {0.5*$vdd}]; set l [expr {0.2*$vdd}]; set u [expr {0.8*$vdd}]
     foreach pt $points {
         lassign $pt i j
-        set s [lindex $slews $i]; set c [lindex $loads $j]
-        set hw [Window $s $c]
-        set t0 [expr {[Lead $corner]*$s + 0.05}]
-        set tend [expr {$t0 + 2*$hw}]
-        set tm [expr {$t0 + $hw - [Lead $corner]*$s}]
-        append d "alterparam sl=${s}n\nalterparam cl=${c}p\nalterparam hw=${hw}n\nalterparam t0=${t0}n\nreset\n"
-        append d "tran [format %.4g [expr {$tend/$step_div}]]n ${tend}n\n"
+        append d [PointRun $corner $i $j]
         set keys {}
         foreach {p sense} [dict get $arc toggles] {
             set o v(n_[string tolower $p])
@@ -268,10 +287,7 @@ proc mezadd::liberty::ArcDeck {spec corner arc points} {
             }
             lappend keys d1_$p d2_$p t1_$p t2_$p
         }
-        append d "meas tran q1 integ i(vdd) from=0 to=${tm}n\nmeas tran q2 integ i(vdd) from=${tm}n to=${tend}n\n"
-        # input charge over the input's own edge (lead .. 2.5 slews after its 50 %)
-        set ca [expr {$t0 - [Lead $corner]*$s}]; set cb [expr {$t0 + 2.5*$s}]
-        append d "meas tran c1 integ i(vin) from=${ca}n to=${cb}n\nmeas tran c2 integ i(vin) from=[expr {$ca + $hw}]n to=[expr {$cb + $hw}]n\n"
+        append d [ChargeMeas $corner $i $j]
         lappend keys q1 q2 c1 c2
         append d "echo \"PT $i $j [join [lmap k $keys {string cat $k = {$&} $k}] { }]\"\n"
     }
@@ -622,7 +638,6 @@ proc mezadd::liberty::States {pins} {
 # The clock waveform as a PWL: rises (pre-driver edge) about t0, falls about t0+hw.
 proc mezadd::liberty::ClockDeck {spec corner state points} {
     variable corners
-    variable step_div
     set vdd [dict get $corners $corner vdd]
     lassign [index] slews loads
     set ck [string tolower [dict get $spec clock]]
@@ -635,13 +650,7 @@ proc mezadd::liberty::ClockDeck {spec corner state points} {
     set hi [Eval $spec [dict merge $state [list [dict get $spec clock] 1]]]
     foreach pt $points {
         lassign $pt i j
-        set s [lindex $slews $i]; set c [lindex $loads $j]
-        set hw [Window $s $c]
-        set t0 [expr {[Lead $corner]*$s + 0.05}]
-        set tend [expr {$t0 + 2*$hw}]
-        set tm [expr {$t0 + $hw - [Lead $corner]*$s}]
-        append d "alterparam sl=${s}n\nalterparam cl=${c}p\nalterparam hw=${hw}n\nalterparam t0=${t0}n\nreset\n"
-        append d "tran [format %.4g [expr {$tend/$step_div}]]n ${tend}n\n"
+        append d [PointRun $corner $i $j]
         set keys {}
         foreach o [dict get $spec outputs] {
             set p [lindex $o 0]
@@ -655,10 +664,7 @@ proc mezadd::liberty::ClockDeck {spec corner state points} {
             append d "meas tran w2_$p trig v(n_$ck) val=$h fall=1 targ $ov val=$l fall=last\n"
             lappend keys dr_$p df_$p tr_$p tf_$p w8_$p w2_$p
         }
-        append d "meas tran q1 integ i(vdd) from=0 to=${tm}n\nmeas tran q2 integ i(vdd) from=${tm}n to=${tend}n\n"
-        # input charge over the input's own edge (lead .. 2.5 slews after its 50 %)
-        set ca [expr {$t0 - [Lead $corner]*$s}]; set cb [expr {$t0 + 2.5*$s}]
-        append d "meas tran c1 integ i(vin) from=${ca}n to=${cb}n\nmeas tran c2 integ i(vin) from=[expr {$ca + $hw}]n to=[expr {$cb + $hw}]n\n"
+        append d [ChargeMeas $corner $i $j]
         lappend keys q1 q2 c1 c2
         append d "echo \"PT $i $j [join [lmap k $keys {string cat $k = {$&} $k}] { }]\"\n"
     }
