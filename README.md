@@ -174,7 +174,9 @@ damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
 `kit.test` (the kit composition), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
-caught), `views.test` (committed LEF and Verilog equal the
+caught), `abut.test` (every macro butted against kit cells in two flipped rows: run_drc.py zero),
+`block.test` (the routed blocks: DRC zero, LVS PASS, every library cell placed, slack >= 0 at typ),
+`views.test` (committed LEF and Verilog equal the
 regenerated ones, every LEF macro against its layout, OpenROAD and Icarus read them, a pin
 moved off its shape and a wrong SIZE caught), `sweep.test` (the choice rule and Pareto front, bad
 input refused by name, a broken candidate kept beside a good one, two runs picking the same
@@ -205,6 +207,30 @@ setup_rising and hold_falling of A/B/CIN found by sweeping the data edge (coarse
 Verilog (`lib/mezadd.v`) takes its specify values from the typ Liberty. A full run takes about
 7 minutes on 8 cores (each corner's runs in parallel, `nproc` at once).
 
+## Routed blocks (`block/`, `make block`)
+
+An 8-bit registered ripple adder (`add8`) and a 4x4 registered array multiplier (`mul4`) whose
+full adders are our cells (every library macro used at least once; kit registers on the falling
+clock edge capture the domino's evaluation, and the domino takes its inputs from registers only),
+each beside a kit-only twin of the same RTL, through OpenROAD-flow-scripts on ihp-sg13g2 with our
+LEF, typ and slow Liberty and GDS (`block/flow.tcl`, configs in `block/<design>/`). Sign-off on
+each `6_final.gds`: the kit's `run_drc.py --no_density` (zero items) and the kit's KLayout LVS
+against `write_cdl -include_fillers` with the kit's CDL and ours (`block/cdl.tcl`, from the sized
+xschem netlists). `block/report.tcl` writes `reports/block.md`: cell area, core area, slack (typ,
+slow), power, DRC, LVS and cell counts side by side. About 4.5 minutes on 8 cores.
+`lib/mezadd.lef` is a routing abstract (`flow/abstract.py`, run by `make views`): Magic's pins and
+SIZE with the layouts' exact Metal2/Metal3/via shapes as blockages, because Magic's merged
+blockages left the router no access point on the 0.20 um Metal2 pins. Our slices are placed as
+carry-chain stacks (`block/hooks/place.tcl`) with 3 free sites around them, clear of the power
+stripes.
+
+## CI
+
+`.ci/run` installs what is missing and runs `make test`; `tests/all.tcl` starts the longest files
+first, runs `nproc` files at once and prints each file's wall time and a closing stage-time line
+(`MEZADD_TIMES=<file>` also writes them as Markdown). `reports/stage_times.md` is such a run on
+2 cores (`taskset -c 0,1`), the CI machine's size.
+
 ## Known limits and notes
 
 - The domino slice does not ripple: in its 4-bit stack a carry that rises while the next bit
@@ -216,7 +242,8 @@ Verilog (`lib/mezadd.v`) takes its specify values from the typ Liberty. A full r
   it holds more capacitance (also seen in toolchain.md); both are reported, the C-only one
   is the headline.
 - ORFS's `make_tracks.tcl` for ihp-sg13g2 puts Metal2 tracks at a 0.42 um x-pitch while the
-  tech LEF says 0.48; our pins follow the tech LEF. Pin access in a routed block is open.
+  tech LEF says 0.48; our pins follow the tech LEF. The router reaches them in the blocks
+  (with the routing abstract, see below).
 - The pass-transistor cells draw most of their energy from their input drivers (the bench's
   ideal sources); the reports give that input energy beside the supply energy.
 - Widths are one finger per device; the template caps N at 0.42 um and P at 0.85 um.
