@@ -101,11 +101,7 @@ proc mezadd::liberty::arcs {spec} {
     set out {}
     foreach x $ins {
         set others [lmap p $ins {if {$p eq $x} continue; set p}]
-        set n [llength $others]
-        for {set k 0} {$k < (1 << $n)} {incr k} {
-            set side {}
-            set i 0
-            foreach p $others { lappend side $p [expr {($k >> ($n - 1 - $i)) & 1}]; incr i }
+        foreach side [States $others] {
             set lo [Eval $spec [dict merge $side [list $x 0]]]
             set hi [Eval $spec [dict merge $side [list $x 1]]]
             set tog {}
@@ -304,13 +300,11 @@ proc mezadd::liberty::LeakDeck {spec corner} {
     foreach p $ins { append d "V[string tolower $p] n_[string tolower $p] 0 0\n" }
     foreach o [dict get $spec outputs] { append d "Cl_[string tolower [lindex $o 0]] n_[string tolower [lindex $o 0]] 0 1f\n" }
     append d ".control\nset num_threads=1\n"
-    set n [llength $ins]
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set i 0
-        foreach p $ins {
-            append d "alter v[string tolower $p] dc=[expr {(($k >> ($n - 1 - $i)) & 1) * $vdd}]\n"; incr i
-        }
+    set k 0
+    foreach st [States $ins] {
+        foreach {p v} $st { append d "alter v[string tolower $p] dc=[expr {$v * $vdd}]\n" }
         append d "op\nlet lk = -vdd#branch\necho \"LK $k \$&lk\"\n"
+        incr k
     }
     append d "quit\n.endc\n.end\n"
     return $d
@@ -400,9 +394,8 @@ proc mezadd::liberty::characterize {spec corner args} {
         set tables [dict create]
         set rp [dict create]; set fp [dict create]
         foreach l [dict get $res arc[incr k]] {
-            set w [lassign $l - i j]
-            set v [dict create]
-            foreach kv $w { lassign [split $kv =] key val; dict set v $key $val }
+            lassign $l - i j
+            set v [Fields $l]
             # output transitions measured 20-80 % are reported as is (the kit's slew thresholds)
             set rose 0
             set epow ""
@@ -733,13 +726,14 @@ proc mezadd::liberty::TrialOk {v expect vdd tr ref} {
 
 # Parse "PT k 0 key=value ..." lines into a list of dicts (in k order).
 proc mezadd::liberty::Values {lines} {
-    set out {}
-    foreach l $lines {
-        set v [dict create]
-        foreach kv [lrange $l 3 end] { lassign [split $kv =] key val; dict set v $key $val }
-        lappend out $v
-    }
-    return $out
+    return [lmap l $lines {Fields $l}]
+}
+
+# The key=value fields of one "PT i j ..." line as a dict.
+proc mezadd::liberty::Fields {line} {
+    set v [dict create]
+    foreach kv [lrange $line 3 end] { lassign [split $kv =] key val; dict set v $key $val }
+    return $v
 }
 
 # Setup and hold of every data pin and edge (ns). Returns dict "kind pin edge" -> value.
@@ -849,9 +843,8 @@ proc mezadd::liberty::characterize_clocked {spec corner args} {
     foreach s $states {
         set hi [Eval $spec [dict merge $s [list $ck 1]]]
         foreach l [dict get $res clk[incr k]] {
-            set w [lassign $l - i j]
-            set v [dict create]
-            foreach kv $w { lassign [split $kv =] key val; dict set v $key $val }
+            lassign $l - i j
+            set v [Fields $l]
             set rose 0
             foreach {p e} $hi {
                 if {!$e} continue
@@ -999,36 +992,37 @@ proc mezadd::liberty::clocked_text {spec data} {
 # there with the tables of cell [dict get $spec name] in Liberty `file`. Clocked cells: the
 # CLK->output arcs (no constraint search). Returns a list of {what ours table ratio}.
 proc mezadd::liberty::resim {file spec corner points} {
-    set cell [dict get $spec name]
     set out {}
     if {[dict exists $spec clock]} {
         set d [characterize_clocked $spec $corner -points $points -constraints 0]
+        set rel [dict get $spec clock]
         dict for {pin tabs} [dict get $d clock_arcs] {
-            dict for {key m} $tabs {
-                set rel [dict get $spec clock]
-                set kt [read_table $file $cell $pin $rel "" $key]
-                if {$kt eq ""} { error "Liberty $file: $cell has no $key table for $rel -> $pin" }
-                dict for {pt v} $m {
-                    lassign $pt i j
-                    set k [lindex $kt 2 $i $j]
-                    lappend out [list "$rel->$pin $key ($i,$j)" $v $k [expr {$v / $k}]]
-                }
-            }
+            lappend out {*}[Compare $file $spec $pin $rel "" $tabs]
         }
         return $out
     }
     set d [characterize $spec $corner -points $points]
     foreach a [dict get $d arcs] {
         dict for {pin tabs} [dict get $a tables] {
-            dict for {key m} $tabs {
-                set kt [read_table $file $cell $pin [dict get $a input] [dict get $a when] $key]
-                if {$kt eq ""} { error "Liberty $file: $cell has no $key table for [dict get $a input] -> $pin when [dict get $a when]" }
-                dict for {pt v} $m {
-                    lassign $pt i j
-                    set k [lindex $kt 2 $i $j]
-                    lappend out [list "[dict get $a input]->$pin when [dict get $a when] $key ($i,$j)" $v $k [expr {$v / $k}]]
-                }
-            }
+            lappend out {*}[Compare $file $spec $pin [dict get $a input] [dict get $a when] $tabs]
+        }
+    }
+    return $out
+}
+
+# Measured tables (key -> dict "i j" -> value) of one arc against Liberty `file`:
+# list of {what ours table ratio}.
+proc mezadd::liberty::Compare {file spec pin rel when tabs} {
+    set cell [dict get $spec name]
+    set what [expr {$when eq "" ? "$rel->$pin" : "$rel->$pin when $when"}]
+    set out {}
+    dict for {key m} $tabs {
+        set kt [read_table $file $cell $pin $rel $when $key]
+        if {$kt eq ""} { error "Liberty $file: $cell has no $key table for $what" }
+        dict for {pt v} $m {
+            lassign $pt i j
+            set k [lindex $kt 2 $i $j]
+            lappend out [list "$what $key ($i,$j)" $v $k [expr {$v / $k}]]
         }
     }
     return $out
