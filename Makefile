@@ -8,6 +8,8 @@
 #   make liberty  library Liberty (typ, slow) characterized from the extracted layouts
 #   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
 #   make sweep    the sizing loop: winners, Pareto tables (BOUND=1.10 x the static adder at ss)
+#   make targets  reports/targets.md: every target figure, measured now, met or not
+#   make release  tag vVERSION and tar lib/ (refused while a target is not met)
 #   make clean    remove build/
 
 export PDK_ROOT ?= /opt/pdk
@@ -15,7 +17,7 @@ export PDK := ihp-sg13g2
 TCLSH ?= tclsh
 CELLS ?= mirror28 domino27 serf10 gdi10
 
-.PHONY: all cells check drc lvs array sim test clean sweep bench views liberty
+.PHONY: all cells check drc lvs array sim test clean sweep bench views liberty targets release
 
 all: check
 
@@ -26,6 +28,7 @@ check:
 	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "== cell $$n of $(words $(CELLS)): $$c"; \
 	    $(TCLSH) flow/mezadd.tcl check $$c || exit 1; done
 	@$(TCLSH) flow/mezadd.tcl summary $(CELLS)
+	@$(TCLSH) flow/targets.tcl
 
 drc lvs array sim:
 	@for c in $(CELLS); do $(TCLSH) flow/mezadd.tcl $@ $$c || exit 1; done
@@ -40,6 +43,7 @@ clean:
 BOUND ?= 1.10
 sweep:
 	@$(TCLSH) flow/sweep.tcl --bound $(BOUND)
+	@$(TCLSH) flow/targets.tcl
 
 # Speed of the sizing loop (candidates per minute, time per stage); not part of the tests.
 bench:
@@ -53,6 +57,17 @@ liberty:
 views: liberty
 	@$(TCLSH) flow/views.tcl
 	@$(TCLSH) flow/datasheet.tcl
+	@$(TCLSH) flow/targets.tcl
+
+# The list of target figures (goals in tech/targets.tcl) from the committed reports.
+targets:
+	@$(TCLSH) flow/targets.tcl
+
+# A release: version tag and build/release/mezadd-VERSION.tar.gz of lib/, only when every
+# row of reports/targets.md is met (VERSION defaults to the file VERSION).
+VERSION ?=
+release: targets
+	@$(TCLSH) flow/release.tcl $(if $(VERSION),--version $(VERSION))
 
 # Routed blocks (block/): add8 and mul4 with our full adders and their kit-only twins through
 # OpenROAD-flow-scripts, the kit's DRC and LVS on the routed GDS, reports/block.md.

@@ -1,18 +1,23 @@
 # all.tcl -- run every tests/*.test file in its own tclsh and add up tcltest's totals.
 #
-#   tclsh tests/all.tcl ?pattern?      (pattern: glob on file names, default *.test)
+#   tclsh tests/all.tcl ?pattern? ?dir?   (pattern: glob on file names, default *.test;
+#                                          dir: folder of the files, default tests/)
 # Files run in parallel, as many at once as `nproc` says (the slow cell checks dominate),
 # each with its own build folder (build/tests/<file>/, via MEZADD_BUILD).
 # Prints each file's output and tcltest summary and a closing "N passed, N failed" line; a
-# file that dies without a summary counts as one failure. Exit status 1 when anything failed.
+# file that dies without a summary counts as one failure, and every skipped test counts as a
+# failure (a check that did not run proves nothing): the file is named. Exit status 1 when
+# anything failed.
 
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 if {[catch {exec nproc} jobs] || ![string is integer -strict $jobs]} { set jobs 1 }
-set queue [lsort [glob -directory $here $pattern]]
+set dir [expr {[llength $argv] > 1 ? [file normalize [lindex $argv 1]] : $here}]
+set queue [lsort [glob -nocomplain -directory $dir $pattern]]
+if {![llength $queue]} { puts "no test file matches $dir/$pattern"; puts "0 passed, 1 failed"; exit 1 }
 # the longest files start first, so that on 2 cores they do not end the run alone
 set slow {liberty.test block.test cell_domino27.test cell_mirror28.test cell_gdi10.test cell_serf10.test}
-set queue [concat [lmap n $slow {set p [file join $here $n]; if {$p ni $queue} continue; set p}] \
+set queue [concat [lmap n $slow {set p [file join $dir $n]; if {$p ni $queue} continue; set p}] \
                   [lmap p $queue {if {[file tail $p] in $slow} continue; set p}]]
 set running [dict create]
 set passed 0; set failed 0
@@ -27,6 +32,10 @@ proc finish {f out t0} {
     puts $out
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
         incr passed $p; incr failed $fl
+        if {$s > 0} {
+            puts "[file tail $f]: $s test(s) skipped -- each counted as a failure (nothing may be skipped)"
+            incr failed $s
+        }
     } else {
         puts "[file tail $f]: no tcltest summary (crashed?) -- counted as 1 failure"
         incr failed

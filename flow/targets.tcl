@@ -1,0 +1,206 @@
+# targets.tcl -- reports/targets.md: every target figure, its goal, the value measured now
+# and the verdict, read from the goals (tech/targets.tcl) and the committed reports.
+#
+#   tclsh flow/targets.tcl                  write reports/targets.md
+#   tclsh flow/targets.tcl --unmet ?FILE?   print the rows of FILE (default reports/targets.md)
+#                                           that are not met, as a short table
+# Parameters (options of the write form):
+#   --root DIR   project tree whose tech/targets.tcl and reports are read (default: this one)
+#   --out FILE   where to write (default DIR/reports/targets.md; "-" prints it)
+# Every value comes from a report a make target wrote (the command column names it); a value
+# whose report or line is missing is "not met", with the reason, never dropped.
+
+namespace eval mezadd::targets {
+    variable ops {<= >= ==}
+    variable header {| target | goal | measured now | verdict | measured by |}
+}
+
+# Goals of ROOT/tech/targets.tcl: a list of dicts {id op goal unit what cmd line}.
+# A malformed line is an error naming the file and line.
+proc mezadd::targets::goals {root} {
+    variable ops
+    set path [file join $root tech targets.tcl]
+    if {![file readable $path]} { error "targets: goals file $path not found" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set out {}; set seen {}; set n 0
+    foreach l $lines {
+        incr n
+        if {[string trim $l] eq "" || [string match #* [string trim $l]]} continue
+        set bad "targets: $path line $n malformed"
+        if {[catch {llength $l} k] || $k != 7 || [lindex $l 0] ne "target"} {
+            error "$bad (want: target ID OP GOAL UNIT {what} {command}): $l"
+        }
+        lassign $l - id op goal unit what cmd
+        if {$op ni $ops} { error "$bad: operator '$op' is not one of $ops" }
+        if {![string is double -strict $goal]} { error "$bad: goal '$goal' of $id is not a number" }
+        if {$id in $seen} { error "$bad: target $id listed twice" }
+        lappend seen $id
+        lappend out [dict create id $id op $op goal $goal unit $unit what $what cmd $cmd line $n]
+    }
+    if {![llength $out]} { error "targets: $path lists no target" }
+    return $out
+}
+
+# Cells of the first Markdown table row of FILE (relative to ROOT) whose leading cells equal
+# KEYS; error "missing: ..." when the file or the row is absent.
+proc mezadd::targets::row {root file keys} {
+    set p [file join $root $file]
+    if {![file readable $p]} { error "missing: $file not found" }
+    set f [open $p]; set text [read $f]; close $f
+    foreach l [split $text \n] {
+        if {![string match |* $l]} continue
+        set cells [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
+        if {[lrange $cells 0 [llength $keys]-1] eq $keys} { return $cells }
+    }
+    error "missing: no row '[join $keys { | }]' in $file"
+}
+
+# Number in column COL of a row, or error "missing".
+proc mezadd::targets::num {cells col file} {
+    set v [lindex [split [lindex $cells $col]] 0]
+    if {![string is double -strict $v]} { error "missing: '[lindex $cells $col]' in $file is not a number" }
+    return $v
+}
+
+# Ratio of column COL, ours over the kit composition's, from a datasheet's bench table.
+#   cell   library cell (lib/datasheets/CELL.md)     corner  tt or ss
+#   col    bench column: 2 SUM, 3 CIN->COUT, 4 worst, 6 PDP (after corner and netlist)
+#   kcol   the kit composition's column (default: the same)
+# Returns {ratio text}.
+proc mezadd::targets::vs_kit {root cell corner col {kcol ""}} {
+    if {$kcol eq ""} { set kcol $col }
+    set file lib/datasheets/$cell.md
+    set label [dict get {tt {tt 1.20 V 25 C} ss {ss 1.08 V 125 C}} $corner]
+    set o [num [row $root $file [list $label "$cell (extracted C)"]] $col $file]
+    set k [num [row $root $file [list $label "kit composition (extracted C)"]] $kcol $file]
+    return [list [expr {$o / $k}] [format "%.3f (%s / %s, %s)" [expr {$o / $k}] $o $k $file]]
+}
+
+# One proc per target ID: returns {value text} or raises "missing: why".
+proc mezadd::targets::measure_mirror28_sites {root} {
+    set c [row $root reports/mirror28.md {slice}]
+    if {![regexp {^(\d+) sites} [lindex $c 1] -> s]} { error "missing: slice width in reports/mirror28.md" }
+    return [list $s "$s sites (reports/mirror28.md)"]
+}
+proc mezadd::targets::measure_x2_cout_tt {root} { vs_kit $root mirror28_x2 tt 3 }
+proc mezadd::targets::measure_x2_cout_ss {root} { vs_kit $root mirror28_x2 ss 3 }
+proc mezadd::targets::measure_x2_sum_tt  {root} { vs_kit $root mirror28_x2 tt 2 }
+proc mezadd::targets::measure_x2_sum_ss  {root} { vs_kit $root mirror28_x2 ss 2 }
+proc mezadd::targets::measure_x1_pdp_tt  {root} { vs_kit $root mirror28_x1 tt 6 }
+# the domino's bench delays are from CLK rising; worst of SUM and COUT against the kit's CIN->COUT
+proc mezadd::targets::measure_domino_clk_tt {root} { vs_kit $root domino27_x1 tt 4 3 }
+proc mezadd::targets::measure_ci_minutes {root} {
+    set p [file join $root reports stage_times.md]
+    if {![file readable $p]} { error "missing: reports/stage_times.md not found" }
+    set f [open $p]; set text [read $f]; close $f
+    if {![regexp {(\d+) parallel jobs \(nproc = 2\)} $text -> j] \
+        || ![regexp {Total wall time (\d+) s; (\d+) passed, (\d+) failed} $text -> s np nf]} {
+        error "missing: no 2-core run in reports/stage_times.md"
+    }
+    if {$nf > 0} { error "missing: the recorded 2-core run had $nf failures" }
+    set m [expr {$s / 60.0}]
+    return [list $m [format "%.1f min (%d s, %d passed, reports/stage_times.md)" $m $s $np]]
+}
+
+# Does VALUE meet OP GOAL?
+proc mezadd::targets::meets {value op goal} {
+    switch -- $op {
+        <= { expr {$value <= $goal} }
+        >= { expr {$value >= $goal} }
+        == { expr {$value == $goal} }
+    }
+}
+
+# The rows: a list of dicts {id what goal measured verdict cmd}.
+proc mezadd::targets::evaluate {root} {
+    set rows {}
+    foreach g [goals $root] {
+        dict with g {}
+        set goaltext "$op $goal $unit"
+        if {[info commands measure_$id] eq ""} {
+            set m "missing: not measured yet"; set ok 0
+        } elseif {[catch {measure_$id $root} r]} {
+            if {![string match missing:* $r]} { error "targets: measuring $id failed: $r" }
+            set m $r; set ok 0
+        } else {
+            lassign $r v m
+            set ok [meets $v $op $goal]
+        }
+        lappend rows [dict create id $id what $what goal $goaltext measured $m \
+            verdict [expr {$ok ? "met" : "not met"}] cmd $cmd]
+    }
+    return $rows
+}
+
+# reports/targets.md as text.
+proc mezadd::targets::markdown {root} {
+    variable header
+    set rows [evaluate $root]
+    set unmet [llength [lsearch -all -exact [lmap r $rows {dict get $r verdict}] "not met"]]
+    set out [list "# Targets" "" \
+        "Written by \`make targets\` (flow/targets.tcl) from the goals in tech/targets.tcl and the committed\
+        reports; do not edit by hand. Ratios are ours over the kit composition's, measured in one run on the\
+        same bench, both extracted. A row whose measurement is missing is not met. No release\
+        (\`make release\`) while a row is not met: [llength $rows] targets, $unmet not met." "" \
+        $header "|---|---|---|---|---|"]
+    foreach r $rows {
+        lappend out "| [dict get $r id]: [dict get $r what] | [dict get $r goal] | [dict get $r measured]\
+            | [dict get $r verdict] | `[dict get $r cmd]` |"
+    }
+    return [join $out \n]\n
+}
+
+# Rows of a written targets.md: a list of {target goal measured verdict command}; an error names
+# the file when the table is malformed.
+proc mezadd::targets::parse {path} {
+    variable header
+    if {![file readable $path]} { error "targets: $path not found (run make targets)" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set i [lsearch -exact $lines $header]
+    if {$i < 0} { error "targets: $path malformed: no table header '$header'" }
+    set rows {}
+    foreach l [lrange $lines $i+2 end] {
+        if {$l eq ""} break
+        set cells [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
+        if {[llength $cells] != 5 || [lindex $cells 3] ni {met {not met}}} {
+            error "targets: $path malformed row: $l"
+        }
+        lappend rows $cells
+    }
+    if {![llength $rows]} { error "targets: $path malformed: the table has no row" }
+    return $rows
+}
+
+# The not-met rows of PATH as a short table (target id, goal, measured).
+proc mezadd::targets::unmet_table {path} {
+    set bad [lsearch -all -inline -index 3 -exact [parse $path] "not met"]
+    if {![llength $bad]} { return "targets: all met" }
+    set out [list "targets not met ([llength $bad] of [llength [parse $path]], reports/targets.md):"]
+    foreach r $bad {
+        lappend out [format "  %-16s %-10s %s" [lindex [split [lindex $r 0] :] 0] [lindex $r 1] [lindex $r 2]]
+    }
+    return [join $out \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    if {[lindex $argv 0] eq "--unmet"} {
+        set p [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root reports targets.md]}]
+        if {[catch {puts [mezadd::targets::unmet_table $p]} e]} { puts stderr $e; exit 1 }
+        exit 0
+    }
+    set out ""
+    foreach {k v} $argv {
+        switch -- $k {
+            --root { set root [file normalize $v] }
+            --out { set out $v }
+            default { puts stderr "usage: targets.tcl ?--root DIR? ?--out FILE? | --unmet ?FILE?"; exit 2 }
+        }
+    }
+    if {$out eq ""} { set out [file join $root reports targets.md] }
+    if {[catch {mezadd::targets::markdown $root} md]} { puts stderr $md; exit 1 }
+    if {$out eq "-"} { puts -nonewline $md; exit 0 }
+    set f [open $out.tmp w]; puts -nonewline $f $md; close $f
+    file rename -force $out.tmp $out
+    puts [mezadd::targets::unmet_table $out]
+}

@@ -1,0 +1,22 @@
+# targets.tcl -- the figures the library is judged by, one line each (the goals only).
+#
+#   target ID OP GOAL UNIT {what is measured} {command that measures it}
+#
+#   ID       key of the measurement in flow/targets.tcl (mezadd::targets::measure_ID);
+#            an ID without a measurement, or whose report is missing, is "not met"
+#   OP GOAL  the verdict is "met" when VALUE OP GOAL holds (OP is <=, >= or ==)
+#   UNIT     unit of VALUE: sites, x (a ratio measured in one run), min, items, bool (1 = yes)
+# reports/targets.md is written from this file and the committed reports by
+# `make targets` (flow/targets.tcl); tests/targets.test checks it is current.
+
+target mirror28_sites  <= 16   sites {mirror28 slice width at its default vector (16 = the floor of its column order)} {make check}
+target x2_cout_tt      <= 1.00 x     {CIN->COUT of mirror28_x2 / kit composition, tt, same bench, both extracted} {make views}
+target x2_cout_ss      <= 1.00 x     {CIN->COUT of mirror28_x2 / kit composition, ss, same bench, both extracted} {make views}
+target x2_sum_tt       <= 1.00 x     {worst input->SUM of mirror28_x2 / kit composition, tt} {make views}
+target x2_sum_ss       <= 1.00 x     {worst input->SUM of mirror28_x2 / kit composition, ss} {make views}
+target x1_pdp_tt       <= 0.60 x     {PDP of mirror28_x1 / kit composition, tt} {make views}
+target domino_clk_tt   <= 0.50 x     {domino27_x1 CLK->output / kit composition's CIN->COUT, tt} {make views}
+target domino_ripple   == 1    bool  {domino27 4-bit stack adds correctly when the carry ripples (extracted, tt and ss)} {tclsh tests/all.tcl cell_domino27.test (printed, not yet written to a report)}
+target abut_all_kit    == 0    items {every library macro beside every sg13g2_stdcell cell, both sides, both row orientations: run_drc.py items} {none yet: tests/abut.test covers five kit cells only}
+target block_no_hooks  == 1    bool  {a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS} {make block (today's blocks use a placement hook and blockages)}
+target ci_minutes      <= 45   min   {CI (.ci/run) wall time on 2 cores} {MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run}

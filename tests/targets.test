@@ -1,0 +1,111 @@
+# targets.test -- reports/targets.md is current and well formed, a missing measurement is "not
+# met" (never dropped), a skipped test fails the run, and `make release` refuses while a row is
+# not met (and accepts a copy whose rows are all met).
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root flow release.tcl]
+source [file join $root flow env.tcl]
+set tmp [mezadd::build_dir targets_test]
+set committed [file join $root reports targets.md]
+
+proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+proc spit {p t} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $t; close $f }
+# A copy of the files the list is made from (goals, reports, datasheets) under DIR.
+proc copy_tree {dir} {
+    file delete -force $dir
+    file mkdir $dir
+    foreach d {tech reports lib} { file copy [file join $::root $d] $dir }
+    return $dir
+}
+proc row_of {md id} {
+    foreach l [split $md \n] { if {[string match "| $id:*" $l]} { return $l } }
+    return ""
+}
+
+test targets-current {reports/targets.md equals one regenerated from tech/targets.tcl and the committed reports} {
+    expr {[mezadd::targets::markdown $root] eq [slurp $committed]}
+} 1
+
+test targets-wellformed {every goal appears once in the committed list, every verdict is met or not met} {
+    set ids [lmap r [mezadd::targets::parse $committed] {lindex [split [lindex $r 0] :] 0}]
+    list [expr {[lsort $ids] eq [lsort [lmap g [mezadd::targets::goals $root] {dict get $g id}]]}] \
+         [llength $ids] [expr {[llength $ids] >= 11}]
+} [list 1 [llength [mezadd::targets::goals $root]] 1]
+
+test targets-missing-kept {a report removed: its row stays, "missing", not met} {
+    set d [copy_tree [file join $tmp missing]]
+    file delete [file join $d reports mirror28.md]
+    set r [row_of [mezadd::targets::markdown $d] mirror28_sites]
+    list [string match "*missing: reports/mirror28.md not found*" $r] [string match "*| not met |*" $r]
+} {1 1}
+
+test targets-stale-caught {a report changed (17 -> 16 sites): the regenerated list differs from the committed one and the row turns met} {
+    set d [copy_tree [file join $tmp stale]]
+    set p [file join $d reports mirror28.md]
+    spit $p [regsub {\| slice \| \d+ sites} [slurp $p] {| slice | 16 sites}]
+    set md [mezadd::targets::markdown $d]
+    list [expr {$md eq [slurp $committed]}] [string match "*| met |*" [row_of $md mirror28_sites]]
+} {0 1}
+
+test targets-goal-malformed {a malformed goal line is an error naming the file and line} {
+    set d [copy_tree [file join $tmp badgoal]]
+    set p [file join $d tech targets.tcl]
+    spit $p "[slurp $p]target x1_pdp_tt <= zero x {what} {cmd}\n"
+    list [catch {mezadd::targets::goals $d} e] [regexp {targets.tcl line \d+ malformed: goal 'zero'} $e]
+} {1 1}
+
+test targets-list-malformed {a list with a broken row is refused by the parser and by --unmet (exit 1)} {
+    set p [file join $tmp broken.md]
+    spit $p [string map {"| not met |" "| maybe |"} [slurp $committed]]
+    list [catch {mezadd::targets::parse $p} e] [string match "*malformed row*" $e] \
+         [catch {exec [info nameofexecutable] [file join $root flow targets.tcl] --unmet $p 2>@1}]
+} {1 1 1}
+
+test targets-unmet-print {--unmet prints exactly the rows that are not met (what .ci/run prints before its totals)} {
+    set out [exec [info nameofexecutable] [file join $root flow targets.tcl] --unmet $committed]
+    set n [llength [lsearch -all -index 3 -exact [mezadd::targets::parse $committed] "not met"]]
+    expr {$n == 0 ? $out eq "targets: all met" : [llength [lrange [split $out \n] 1 end]] == $n}
+} 1
+
+# A git copy of lib/ and VERSION with the list TEXT as its reports/targets.md; returns its folder.
+proc release_copy {name text} {
+    set d [file join $::tmp $name]
+    file delete -force $d; file mkdir $d
+    foreach x {lib VERSION} { file copy [file join $::root $x] $d }
+    spit [file join $d reports targets.md] $text
+    set g [list git -C $d -c user.name=ci -c user.email=ci@localhost]
+    exec {*}$g init -q; exec {*}$g add -A; exec {*}$g commit -q -m copy
+    return $d
+}
+set release [list [info nameofexecutable] [file join $root flow release.tcl]]
+
+test release-refused {release refuses the committed list (one row forced unmet if all are met), naming every unmet row, and tags nothing} -body {
+    set text [slurp $committed]
+    if {![string match "*| not met |*" $text]} { regsub {\| met \|} $text {| not met |} text }
+    set d [release_copy refuse $text]
+    set bad [lmap r [lsearch -all -inline -index 3 -exact [mezadd::targets::parse [file join $d reports targets.md]] "not met"] \
+        {lindex [split [lindex $r 0] :] 0}]
+    set rc [catch {exec {*}$release --root $d 2>@1} msg]
+    set named [llength [lmap id $bad {if {![string match "*$id*" $msg]} continue; set id}]]
+    list $rc [string match "release refused:*" $msg] [expr {$named == [llength $bad]}] [exec git -C $d tag -l] \
+        [file exists [file join $d build release]]
+} -result {1 1 1 {} 0}
+
+test release-accepted {a copy whose list has every row met is released: tarball with lib/ and the tag} -body {
+    set d [release_copy accept [string map {"| not met |" "| met |"} [slurp $committed]]]
+    set out [exec {*}$release --root $d 2>@1]
+    set v [mezadd::release::version $root ""]
+    set tgz [file join $d build release mezadd-$v.tar.gz]
+    set listing [exec tar -tzf $tgz]
+    list [string match "release:*" $out] [exec git -C $d tag -l] \
+         [expr {"mezadd-$v/lib/mezadd.lef" in $listing}] [expr {"mezadd-$v/reports/targets.md" in $listing}]
+} -result [list 1 v[mezadd::release::version $root ""] 1 1]
+
+test skipped-is-failure {tests/all.tcl counts a skipped test as a failure and names the file (planted: tests/cases/skip)} {
+    set rc [catch {exec [info nameofexecutable] [file join $here all.tcl] *.test [file join $here cases skip] 2>@1} out]
+    list $rc [string match "*skip_one.test: 1 test(s) skipped*" $out] [regexp -line {^1 passed, 1 failed$} $out]
+} {1 1 1}
+
+cleanupTests

@@ -176,6 +176,8 @@ damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
 caught), `abut.test` (every macro butted against kit cells in two flipped rows: run_drc.py zero),
 `block.test` (the routed blocks: DRC zero, LVS PASS, every library cell placed, slack >= 0 at typ),
+`targets.test` (the targets list current and well formed, a missing report kept as not met, a
+skipped test failing the run, release refused while a row is unmet and accepted on an all-met copy),
 `views.test` (committed LEF and Verilog equal the
 regenerated ones, every LEF macro against its layout, OpenROAD and Icarus read them, a pin
 moved off its shape and a wrong SIZE caught), `sweep.test` (the choice rule and Pareto front, bad
@@ -223,6 +225,27 @@ SIZE with the layouts' exact Metal2/Metal3/via shapes as blockages, because Magi
 blockages left the router no access point on the 0.20 um Metal2 pins. Our slices are placed as
 carry-chain stacks (`block/hooks/place.tcl`) with 3 free sites around them, clear of the power
 stripes.
+
+## Targets and release (`make targets`, `make release`)
+
+`reports/targets.md` is the one list of the figures the library is judged by: one row per target
+with the goal, the value measured now, the verdict (met / not met) and the command that measures
+it. The goals are data, one line each, in `tech/targets.tcl`; `flow/targets.tcl` reads the values
+from the committed reports and datasheets (ratios are ours over the kit composition's, measured in
+one run on the same bench, both extracted) and writes the list. `make`, `make sweep` and
+`make views` rewrite it at the end; a target whose report or line is missing is "not met" with the
+reason, never dropped. `.ci/run` prints the rows not met just before its closing totals; it does
+not fail because a target is unmet, but `tests/targets.test` fails if the committed list differs
+from one regenerated from the committed reports (stale) or is malformed.
+
+Nothing may be skipped: `tests/all.tcl` counts every tcltest Skipped as a failure and names the
+file (planted: `tests/cases/skip/skip_one.test`).
+
+`make release` (version from `VERSION`, or `make release VERSION=N.N.N`) regenerates the list and
+refuses, naming the unmet rows, while any row is not met; otherwise it writes
+`build/release/mezadd-VERSION.tar.gz` (lib/ with the LEF, Liberty, Verilog and datasheets, the
+targets list, VERSION) and tags `vVERSION`. `tests/targets.test` proves the refusal and the
+acceptance of a git copy whose rows are all met.
 
 ## CI
 
