@@ -69,8 +69,9 @@ VERSION ?=
 release: targets
 	@$(TCLSH) flow/release.tcl $(if $(VERSION),--version $(VERSION))
 
-# Routed blocks (block/): add8 and mul4 with our full adders and their kit-only twins through
-# OpenROAD-flow-scripts, the kit's DRC and LVS on the routed GDS, reports/block.md.
+# Routed blocks (block/): add8, mul4 and add16 from plain RTL, their full adders mapped onto
+# our cells by synthesis, and their kit-only twins through OpenROAD-flow-scripts without hooks,
+# the kit's DRC and LVS on the routed GDS, reports/block.md.
 .PHONY: block
 block:
 	@$(TCLSH) block/flow.tcl; rc=$$?; $(TCLSH) block/report.tcl; exit $$rc

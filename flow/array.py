@@ -1,8 +1,8 @@
 """array.py -- abutment array of slices, batched into one GDS (KLayout Python).
 
 Rows are bits: row r uses the even slice when r is even and the odd slice, mirrored
-in Y, when r is odd, so neighbours share a rail and COUT of bit r meets CIN of bit
-r+1 on the carry track. Columns alternate plain and mirrored in X, so every edge of
+in Y, when r is odd, so neighbours share a rail and COUT of bit r faces CIN of bit r+1
+across it on the carry track (not joined here: the array is a DRC check of the abutment). Columns alternate plain and mirrored in X, so every edge of
 a slice meets a flipped neighbour.
 
 usage: python array.py OUT.gds TOP EVEN.gds EVEN_CELL ODD.gds ODD_CELL COLS ROWS

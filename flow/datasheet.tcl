@@ -20,7 +20,7 @@ proc mezadd::datasheet::md {name topo vec res kit lay} {
     lappend out "# ${name} -- full-adder bit slice ($topo), IHP SG13G2" ""
     lappend out "SUM = A ^ B ^ CIN, COUT = A·B + CIN·(A ^ B)." \
         [expr {$clocked ? "Domino: while CLK is low both outputs are 0 (precharge); on CLK rising they take the sum and carry of the inputs, which must be stable from before CLK rises until CLK falls (the Liberty's setup and hold, still to come, will give the margins)." : "Static CMOS."}] \
-        "Two macros: ${name}_even (CIN at the bottom edge, COUT at the top) and ${name}_odd (the reverse), placed alternately, flipped in Y, to stack bits on one carry track." ""
+        "Two macros on one carry track: ${name}_even (CIN stub in the lower half, COUT stub in the upper half) and ${name}_odd (the reverse), electrically the same. Placed alternately, flipped in Y, the COUT of one bit faces the CIN of the next across their shared rail, a short Metal2 hop for the router; placed anywhere else they are ordinary pins. No metal but the rails lies within M2.b of the rails' span, so a power grid may drop vias anywhere on a rail." ""
     lappend out "| pin | direction | layer | x (um) |" "|---|---|---|---|"
     foreach p [dict get $lay pins] {
         lassign $p pn class layer x0 y0 x1 y1

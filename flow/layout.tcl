@@ -13,12 +13,13 @@
 #            {name m3 x0 x1 y class}: a horizontal Metal3 pin (x may be W, the slice width)
 #   snap     contacts that must land on the Metal2 grid (the junction left of each is widened)
 #   carry    {track X cout X cin_low {X Y} cin_high {X Y}}: the carry track (a Metal2 grid
-#            line), COUT's P-N strap, and where CIN joins the cell from the bottom lane (even
-#            slices) and from the top lane (odd slices); see [CarryRoutes]
+#            line), COUT's P-N strap, and where CIN joins the cell from the lower Metal3 carry
+#            lane (even slices) and from the upper one (odd slices); optional lanes {LO HI}
+#            names other Metal3 tracks for the two lanes; see [CarryRoutes]
 #   even / odd  extra routes that differ between the two variants (when carry is not enough)
 # Coordinates in routes: x refs c<k> (gate centre of column k), l<k>/r<k> (contact left /
 # right of column k), g<n> (Metal2 grid line n), g@REF (the grid line nearest REF), or a number; y refs are template names
-# (t1..t4, lb, lt, vss, vdd), n/p (the row contact at that x), n@X/p@X (the row contact
+# (t1..t4, cl_lo, cl_hi, vss, vdd), n/p (the row contact at that x), n@X/p@X (the row contact
 # height at another x reference) or a number. A ref may
 # carry an offset: r3+0.2.
 
@@ -778,8 +779,8 @@ proc mezadd::layout::route {item} {
         via {
             lassign $args xr yr m2dir
             set tag [lindex [split $yr :] 1]; set yr [lindex [split $yr :] 0]
-            # at a row contact the Metal2 landing runs along the row, keeping M2.b to the
-            # carry lanes over the rails
+            # at a row contact the Metal2 landing runs along the row, keeping clear of the
+            # rails' keep-out
             if {$m2dir eq ""} { set m2dir [expr {$yr in {n p} ? "h" : "v"}] }
             set x [X $xr]
             CheckContact $net $x $yr
@@ -806,7 +807,7 @@ proc mezadd::layout::route {item} {
             set lo [expr {min($y1, $y3) - 0.145}]; set hi [expr {max($y1, $y3) + 0.145}]
             set h [expr {max($hi - $lo, 0.48)}]
             set w [expr {max([$R M2.a], ceil(0.144 / $h / 0.01) * 0.01)}]
-            # grown upward from the lower via, away from the carry lane over the VSS rail
+            # grown upward from the lower via, away from the keep-out over the VSS rail
             rect metal2 [expr {$x - $w / 2.0}] $lo [expr {$x + $w / 2.0}] [expr {$lo + $h}]
         }
         m1 - m2 - m3 {
@@ -838,11 +839,14 @@ proc mezadd::layout::route {item} {
     }
 }
 
-# The carry track of one variant: routes and pins. The track's two stubs sit at the
-# slice edges; Metal2 lanes over the rails join them to COUT's strap and to CIN.
+# The carry track of one variant: routes and pins. CIN and COUT are two Metal2 stubs on the
+# carry track, one in each half of the slice, kept clear of the rails' span (keep_lo/keep_hi):
+# nothing a power grid drops on a rail, and nothing in the next row, can touch them. Each stub
+# joins its net through a Metal3 carry lane (cl_lo for the lower stub, cl_hi for the upper).
+# In a stack the router (or flow/stack.tcl) joins COUT to the next bit's CIN across the rail.
 #   carry    dict track cout cin_low cin_high (x refs; cin_* are {x y}: the end of CIN's
 #            riser, with a Via1 there when y is a track or a row contact)
-#   variant  even: CIN in at the bottom, COUT out at the top; odd: the reverse
+#   variant  even: CIN stub low, COUT stub high; odd: the reverse
 proc mezadd::layout::CarryRoutes {carry variant} {
     foreach k {track cout cin_low cin_high} {
         if {![dict exists $carry $k]} { error "placement: carry has no '$k'" }
@@ -850,19 +854,55 @@ proc mezadd::layout::CarryRoutes {carry variant} {
     set t [dict get $carry track]; set co [dict get $carry cout]
     set cin [dict get $carry [expr {$variant eq "even" ? "cin_low" : "cin_high"}]]
     lassign $cin cx cy
-    set lane [expr {$variant eq "even" ? "lb" : "lt"}]
-    set olane [expr {$variant eq "even" ? "lt" : "lb"}]
+    # the template's lanes, or the Metal3 tracks a topology names (carry: lanes {LO HI})
+    lassign [expr {[dict exists $carry lanes] ? [dict get $carry lanes] : {cl_lo cl_hi}}] llo lhi
+    foreach l [list $llo $lhi] {
+        set y [Y $l]
+        if {$y < [mezadd::template::get keep_lo] + 0.1 || $y > [mezadd::template::get keep_hi] - 0.1} {
+            error "placement: carry lane at y=$y enters the rails' keep-out"
+        }
+    }
+    set lane [expr {$variant eq "even" ? $llo : $lhi}]
+    set olane [expr {$variant eq "even" ? $lhi : $llo}]
     set row [expr {$variant eq "even" ? "p" : "n"}]
-    set routes [list \
-        [list m2 CIN $t $lane $cx $lane] [list m2 CIN $cx $lane $cx $cy] \
-        [list m2 COUT $co $row $co $olane] [list m2 COUT $co $olane $t $olane]]
+    set routes [concat [Lane CIN $t $cx $lane] [list [list m2 CIN $cx $lane $cx $cy]] \
+        [list [list m2 COUT $co $row $co $olane]] [Lane COUT $co $t $olane]]
     if {[IsTrack [lindex [split $cy :] 0]] || $cy in {n p}} { lappend routes [list via CIN $cx $cy] }
+    lassign [CarryStubs [Y $llo] [Y $lhi]] lo hi
     if {$variant eq "even"} {
-        set pins [list [list CIN $t vss lb+0.1 input] [list COUT $t lt-0.1 vdd output]]
+        set pins [list [list CIN $t {*}$lo input] [list COUT $t {*}$hi output]]
     } else {
-        set pins [list [list COUT $t vss lb+0.1 output] [list CIN $t lt-0.1 vdd input]]
+        set pins [list [list COUT $t {*}$lo output] [list CIN $t {*}$hi input]]
     }
     return [list $routes $pins]
+}
+
+# Routes of NET along Metal3 lane LANE from x ref XA to XB, with a Via2 at each end (none
+# when both ends are the same x: the Metal2 then runs straight).
+# A lane shorter than the Metal3 minimum area allows is lengthened to the right.
+proc mezadd::layout::Lane {net xa xb lane} {
+    set x0 [X $xa]; set x1 [X $xb]
+    if {abs($x0 - $x1) < 1e-6} { return {} }
+    set out [list [list via2 $net $xa $lane] [list m3 $net $xa $lane $xb $lane] [list via2 $net $xb $lane]]
+    # the Metal3 reaches a Via2 landing (0.145) past each end: |dx| + 0.29 long; a shorter
+    # lane runs on to the right, where the wire ends M3.a/2 past its end
+    set minlen [expr {ceil(0.144 / [mezadd::rule::get M2.a] / 0.005) * 0.005}]
+    if {abs($x0 - $x1) + 0.29 < $minlen} {
+        set lo [expr {min($x0, $x1)}]
+        lappend out [list m3 $net $lo $lane [snap [expr {$lo - 0.145 + $minlen - 0.1}]] $lane]
+    }
+    return $out
+}
+
+# y spans {y0 y1} of the lower and upper carry stubs: from the keep-out edge past the lanes'
+# (at ylo, yhi) Via2 landings, at least the Metal2 minimum area long.
+proc mezadd::layout::CarryStubs {ylo yhi} {
+    set T mezadd::template::get
+    set minlen [expr {ceil(0.144 / [mezadd::rule::get M2.a] / 0.005) * 0.005}]
+    set lo [$T keep_lo]; set hi [$T keep_hi]
+    set lo1 [snap [expr {max($ylo + 0.145, $lo + $minlen)}]]
+    set hi0 [snap [expr {min($yhi - 0.145, $hi - $minlen)}]]
+    return [list [list $lo $lo1] [list $hi0 $hi]]
 }
 
 # Rails, taps and well: the same in every slice.
@@ -931,7 +971,18 @@ proc mezadd::layout::build {cell vector {variant even}} {
     }
     foreach item [concat [dict get $place routes] $vroutes] { route $item }
     draw_tracks
-    lassign [mezadd::template::fit_width [expr {[dict get $S xmax] + [mezadd::template::get edge]}]] sites W
+    # the slice ends half a diffusion space past the last diffusion, and half a Metal2 (Metal3)
+    # space past its last wire or pin (a carry track may stand right of the last column)
+    set ext [expr {[dict get $S xmax] + [mezadd::template::get edge]}]
+    foreach r [dict get $S rects] {
+        if {[lindex $r 0] in {metal2 metal3}} { set ext [expr {max($ext, [lindex $r 3] + [mezadd::rule::get M2.b] / 2.0)}] }
+    }
+    foreach p [concat [dict get $place pins] $vpins] {
+        if {[lindex $p 1] ne "m3" && ![catch {X [lindex $p 1]} x]} {
+            set ext [expr {max($ext, $x + ([mezadd::rule::get M2.a] + [mezadd::rule::get M2.b]) / 2.0)}]
+        }
+    }
+    lassign [mezadd::template::fit_width $ext] sites W
     dict set S width $W
     draw_pins [concat [dict get $place pins] $vpins]
     # Both outer diffusion ends sit half a diffusion spacing from the slice edge, so the

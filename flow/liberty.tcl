@@ -217,8 +217,11 @@ proc mezadd::liberty::PwlText {corner} {
 }
 
 # Window of one edge (ns) at slew s (ns) and load c (pF): tanh tails, the edge, and settling.
+# The fixed part covers the slowest unloaded output of the library: the domino's COUT at the
+# slow corner evaluates 0.50 ns after CLK at the lightest load (0.3 ns, the first value, cut
+# its evaluation off before 80 %).
 proc mezadd::liberty::Window {s c} {
-    return [expr {8.0*$s + 0.3 + 25.0*$c}]
+    return [expr {8.0*$s + 0.6 + 25.0*$c}]
 }
 
 # Timing of the transient of table point {i j}: dict s c hw t0 tend tm (ns; tm = between the edges).

@@ -79,11 +79,19 @@ proc mezadd::magic::write_cell {layout dir name} {
     set log [batch $dir paint_$name $body]
     set gds [file join $dir $name.gds]
     if {![file exists $gds]} { error "magic wrote no $gds (log [file join $dir paint_$name.log])" }
-    lassign [mezadd::run [list $mezadd::python [mezadd::path flow implant.py] $gds $name 0 \
-        [mezadd::template::get psd_bot] [dict get $layout width] [mezadd::template::get psd_top]]] code out
+    lassign [mezadd::run [list $mezadd::python [mezadd::path flow implant.py] $gds $name {*}[implants $layout]]] code out
     if {$code != 0} { error "flow/implant.py failed on $gds: $out" }
     return [dict create mag [file join $dir $name.mag] gds [file join $dir $name.gds] \
         drc_count [drc_count $log] drc_log [file join $dir paint_$name.log]]
+}
+
+# The full-width pSD rectangles of a slice (x0 y0 x1 y1 ...): over the P row and over the VSS
+# tap, psd_x past both sides, as the kit's cells draw them.
+proc mezadd::magic::implants {layout} {
+    set T mezadd::template::get
+    set W [dict get $layout width]; set x [$T psd_x]
+    return [list [expr {-$x}] [$T psd_bot] [expr {$W + $x}] [$T psd_top] \
+                 [expr {-$x}] [expr {-[$T ptap_psd_hw]}] [expr {$W + $x}] [$T ptap_psd_hw]]
 }
 
 # Magic DRC commands; the count is printed on a MEZADD_DRC line, errors on MEZADD_WHY.

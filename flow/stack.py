@@ -1,7 +1,9 @@
 """stack.py -- an N-bit ripple stack of one topology, batched into one GDS (KLayout Python).
 
 Bit r uses the even slice when r is even and the odd slice, mirrored in Y, when r is odd:
-neighbours share a rail and COUT of bit r meets CIN of bit r+1 on the carry track. The top
+neighbours share a rail, and COUT of bit r and CIN of bit r+1 are stubs on the same carry
+track on either side of it. The stack draws the joint: one Metal2 piece across the shared
+rail from the one stub to the other (in a placed block the router draws it). The top
 cell gets text labels for its ports (A<r>, B<r>, S<r>, CIN of bit 0, COUT of the last bit,
 VDD, VSS), copied from each slice's pin labels, so both LVS tools see the stack's pins; a
 Metal1 power comb outside the slices joins the VDD rails (left) and the VSS rails (right).
@@ -10,6 +12,25 @@ usage: python stack.py OUT.gds TOP EVEN.gds EVEN_CELL ODD.gds ODD_CELL NBITS
 """
 import sys
 import klayout.db as db
+
+
+def trans(r, h):
+    """Placement of bit r: even bits upright, odd bits mirrored in Y onto the shared rail."""
+    return db.Trans(0, r * h) if r % 2 == 0 else db.Trans(db.Trans.M0, 0, (r + 1) * h)
+
+
+def pin_box(ly, cell, name, layer, tr):
+    """The Metal2 shape under CELL's label NAME, placed by TR."""
+    for li in ly.layer_indexes():
+        for s in cell.shapes(li).each(db.Shapes.STexts):
+            if s.text.string != name:
+                continue
+            p = s.text.trans.disp
+            # the stub is the tallest Metal2 shape under the label (Via2 landings overlap it)
+            hits = [m.bbox() for m in cell.shapes(layer).each_touching(db.Box(p.x, p.y, p.x, p.y))]
+            if hits:
+                return max(hits, key=lambda b: b.height()).transformed(tr)
+    sys.exit(f"stack.py: no Metal2 pin {name} in {cell.name}")
 
 
 def main(argv):
@@ -31,7 +52,7 @@ def main(argv):
     rename = {"A": "A{r}", "B": "B{r}", "SUM": "S{r}", "VDD": "VDD", "VSS": "VSS", "CLK": "CLK"}
     for r in range(n):
         cell = cells[even_cell if r % 2 == 0 else odd_cell]
-        tr = db.Trans(0, r * h) if r % 2 == 0 else db.Trans(db.Trans.M0, 0, (r + 1) * h)
+        tr = trans(r, h)
         t.insert(db.CellInstArray(cell.cell_index(), tr))
         for li in ly.layer_indexes():
             for s in cell.shapes(li).each(db.Shapes.STexts):
@@ -44,6 +65,19 @@ def main(argv):
                 txt = s.text.transformed(tr)
                 txt.string = new
                 t.shapes(li).insert(txt)
+    # Carry joints: COUT's stub of bit r to CIN's stub of bit r+1, across their shared rail.
+    m2 = ly.layer(10, 0)
+    for r in range(n - 1):
+        a = pin_box(ly, cells[even_cell if r % 2 == 0 else odd_cell], "COUT", m2, trans(r, h))
+        b = pin_box(ly, cells[even_cell if (r + 1) % 2 == 0 else odd_cell], "CIN", m2, trans(r + 1, h))
+        if a.left != b.left or a.right != b.right:
+            sys.exit(f"stack.py: COUT of bit {r} and CIN of bit {r + 1} are not on one track")
+        if not (a.top <= (r + 1) * h <= b.bottom):
+            # the stubs do not face each other across the rail (an even slice in an odd
+            # place): no joint, the carry chain stays cut
+            print(f"stack.py: bit {r} COUT and bit {r + 1} CIN do not face each other: not joined")
+            continue
+        t.shapes(m2).insert(db.Box(a.left, min(a.bottom, b.bottom), a.right, max(a.top, b.top)))
     # Power comb: in a block the power grid joins the rails; a bare stack joins them here so
     # that both LVS tools see one VDD and one VSS. VDD rails (odd multiples of the height)
     # reach left to a Metal1 bar, VSS rails (even multiples) right to another.
@@ -64,7 +98,7 @@ def main(argv):
     clk = []
     for r in range(n):
         cell = cells[even_cell if r % 2 == 0 else odd_cell]
-        tr = db.Trans(0, r * h) if r % 2 == 0 else db.Trans(db.Trans.M0, 0, (r + 1) * h)
+        tr = trans(r, h)
         for s in cell.shapes(m3).each():
             b = s.bbox().transformed(tr)
             if b.left <= 0 and b.right >= w:

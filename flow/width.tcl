@@ -37,9 +37,11 @@ proc mezadd::width::analyse {lay} {
     set drawn [expr {[dict get $lay extent] + $edge}]
     set snap [dict get $lay snapped]
     lassign [mezadd::template::fit_width $floor] fsites
+    lassign [mezadd::template::fit_width $drawn] - dwidth
     return [dict create floor_um $floor floor_sites $fsites drawn_um $drawn \
         sites [dict get $lay sites] width_um [dict get $lay width] \
-        pads_um [expr {$drawn - $floor - $snap}] snap_um $snap round_um [expr {[dict get $lay width] - $drawn}]]
+        pads_um [expr {$drawn - $floor - $snap}] snap_um $snap round_um [expr {$dwidth - $drawn}] \
+        carry_um [expr {[dict get $lay width] - $dwidth}]]
 }
 
 # Markdown section for the report.
@@ -50,7 +52,7 @@ proc mezadd::width::md {res} {
     set out {}
     lappend out "## Width: [dict get $a sites] sites, floor [dict get $a floor_sites]" ""
     lappend out [format "The diffusion row alone, at minimum pitches for this column order, needs %.3f um\
-        (%d sites of %.2f um). The generator drew %.3f um, rounded up to %d sites (%.2f um):" \
+        (%d sites of %.2f um). The generator drew %.3f um; the slice is %d sites (%.2f um):" \
         [dict get $a floor_um] [dict get $a floor_sites] $sw [dict get $a drawn_um] \
         [dict get $a sites] [dict get $a width_um]]
     lappend out ""
@@ -63,9 +65,11 @@ proc mezadd::width::md {res} {
         [dict get $a snap_um]]
     lappend out [format "- %.3f um: rounding to whole CoreSites (the last diffusion end is stretched to the edge\
         margin so the implant merges with the neighbour's)." [dict get $a round_um]]
-    lappend out "- 0 um: Metal2 pins, the carry track and the taps. A and B sit over the channel, the carry\
-        track's two halves run in lanes over the rails, and the ntap/ptap strips lie under the rails, so none of\
-        them widens the slice."
+    lappend out [format "- %.3f um: the carry track. Its CIN and COUT stubs need one Metal2 grid line free over\
+        both rows' contact pads; where no line inside the columns is, the track stands right of the last column\
+        (whole sites)." [dict get $a carry_um]]
+    lappend out "- 0 um: the other Metal2 pins and the taps. A and B sit over the channel and the ntap/ptap\
+        strips lie under the rails, so none of them widens the slice."
     lappend out ""
     return [join $out \n]
 }

@@ -48,10 +48,8 @@ MACRO mirror28_x1_even
     ANTENNAGATEAREA 0.487500 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.860 0.000 1.060 0.305 ;
-        RECT 0.860 0.000 1.060 0.105 ;
-        RECT 0.860 0.105 7.200 0.305 ;
-        RECT 7.000 0.305 7.200 2.375 ;
+        RECT 0.860 0.430 1.060 1.150 ;
+        RECT 0.860 0.430 1.060 1.150 ;
     END
   END CIN
   PIN COUT
@@ -60,13 +58,8 @@ MACRO mirror28_x1_even
     ANTENNADIFFAREA 0.260100 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.860 3.475 1.060 3.780 ;
-        RECT 0.110 0.530 0.400 0.730 ;
-        RECT 0.110 2.990 0.400 3.190 ;
-        RECT 0.155 0.730 0.355 2.990 ;
-        RECT 0.155 3.190 0.355 3.475 ;
-        RECT 0.155 3.475 1.060 3.675 ;
-        RECT 0.860 3.675 1.060 3.780 ;
+        RECT 0.860 2.630 1.060 3.350 ;
+        RECT 0.860 2.630 1.060 3.350 ;
     END
   END COUT
   PIN VDD
@@ -91,6 +84,9 @@ MACRO mirror28_x1_even
       LAYER Metal1 ;
         RECT 0.150 0.400 7.785 3.380 ;
       LAYER Metal2 ;
+        RECT 0.110 0.530 0.400 0.730 ;
+        RECT 0.110 2.990 0.400 3.190 ;
+        RECT 0.155 0.730 0.355 2.990 ;
         RECT 1.530 0.590 1.820 0.790 ;
         RECT 1.530 2.785 1.820 2.985 ;
         RECT 1.575 0.790 1.775 2.785 ;
@@ -103,6 +99,10 @@ MACRO mirror28_x1_even
         RECT 4.915 1.220 5.115 2.785 ;
         RECT 5.380 0.590 6.690 0.790 ;
         RECT 5.380 2.785 6.690 2.985 ;
+        RECT 7.000 0.695 7.200 2.375 ;
+      LAYER Metal3 ;
+        RECT 0.110 2.840 1.105 3.040 ;
+        RECT 0.815 0.740 7.245 0.940 ;
       LAYER Via1 ;
         RECT 0.160 0.535 0.350 0.725 ;
         RECT 0.160 2.995 0.350 3.185 ;
@@ -125,6 +125,11 @@ MACRO mirror28_x1_even
         RECT 7.005 2.135 7.195 2.325 ;
         RECT 7.585 0.535 7.775 0.725 ;
         RECT 7.585 2.995 7.775 3.185 ;
+      LAYER Via2 ;
+        RECT 0.160 2.845 0.350 3.035 ;
+        RECT 0.865 0.745 1.055 0.935 ;
+        RECT 0.865 2.845 1.055 3.035 ;
+        RECT 7.005 0.745 7.195 0.935 ;
   END
 END mirror28_x1_even
 
@@ -173,13 +178,8 @@ MACRO mirror28_x1_odd
     ANTENNADIFFAREA 0.260100 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.860 0.000 1.060 0.305 ;
-        RECT 0.110 0.530 0.400 0.730 ;
-        RECT 0.110 2.990 0.400 3.190 ;
-        RECT 0.155 0.105 1.060 0.305 ;
-        RECT 0.155 0.305 0.355 0.530 ;
-        RECT 0.155 0.730 0.355 2.990 ;
-        RECT 0.860 0.000 1.060 0.105 ;
+        RECT 0.860 0.430 1.060 1.150 ;
+        RECT 0.860 0.430 1.060 1.150 ;
     END
   END COUT
   PIN CIN
@@ -188,10 +188,8 @@ MACRO mirror28_x1_odd
     ANTENNAGATEAREA 0.487500 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.860 3.475 1.060 3.780 ;
-        RECT 0.860 3.475 7.200 3.675 ;
-        RECT 0.860 3.675 1.060 3.780 ;
-        RECT 7.000 2.085 7.200 3.475 ;
+        RECT 0.860 2.630 1.060 3.350 ;
+        RECT 0.860 2.630 1.060 3.350 ;
     END
   END CIN
   PIN VDD
@@ -216,6 +214,9 @@ MACRO mirror28_x1_odd
       LAYER Metal1 ;
         RECT 0.150 0.400 7.785 3.380 ;
       LAYER Metal2 ;
+        RECT 0.110 0.530 0.400 0.730 ;
+        RECT 0.110 2.990 0.400 3.190 ;
+        RECT 0.155 0.730 0.355 2.990 ;
         RECT 1.530 0.590 1.820 0.790 ;
         RECT 1.530 2.785 1.820 2.985 ;
         RECT 1.575 0.790 1.775 2.785 ;
@@ -228,6 +229,10 @@ MACRO mirror28_x1_odd
         RECT 4.915 1.220 5.115 2.785 ;
         RECT 5.380 0.590 6.690 0.790 ;
         RECT 5.380 2.785 6.690 2.985 ;
+        RECT 7.000 2.085 7.200 3.085 ;
+      LAYER Metal3 ;
+        RECT 0.110 0.740 1.105 0.940 ;
+        RECT 0.815 2.840 7.245 3.040 ;
       LAYER Via1 ;
         RECT 0.160 0.535 0.350 0.725 ;
         RECT 0.160 2.995 0.350 3.185 ;
@@ -250,6 +255,11 @@ MACRO mirror28_x1_odd
         RECT 7.005 2.135 7.195 2.325 ;
         RECT 7.585 0.535 7.775 0.725 ;
         RECT 7.585 2.995 7.775 3.185 ;
+      LAYER Via2 ;
+        RECT 0.160 0.745 0.350 0.935 ;
+        RECT 0.865 0.745 1.055 0.935 ;
+        RECT 0.865 2.845 1.055 3.035 ;
+        RECT 7.005 2.845 7.195 3.035 ;
   END
 END mirror28_x1_odd
 
@@ -298,10 +308,8 @@ MACRO mirror28_x2_even
     ANTENNAGATEAREA 0.487500 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.860 0.000 1.060 0.305 ;
-        RECT 0.860 0.000 1.060 0.105 ;
-        RECT 0.860 0.105 7.170 0.305 ;
-        RECT 6.970 0.305 7.170 2.375 ;
+        RECT 0.860 0.430 1.060 1.150 ;
+        RECT 0.860 0.430 1.060 1.150 ;
     END
   END CIN
   PIN COUT
@@ -310,13 +318,8 @@ MACRO mirror28_x2_even
     ANTENNADIFFAREA 0.425000 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.860 3.475 1.060 3.780 ;
-        RECT 0.110 0.590 0.400 0.790 ;
-        RECT 0.110 2.785 0.400 2.985 ;
-        RECT 0.155 0.790 0.355 2.785 ;
-        RECT 0.155 2.985 0.355 3.475 ;
-        RECT 0.155 3.475 1.060 3.675 ;
-        RECT 0.860 3.675 1.060 3.780 ;
+        RECT 0.860 2.630 1.060 3.350 ;
+        RECT 0.860 2.630 1.060 3.350 ;
     END
   END COUT
   PIN VDD
@@ -341,6 +344,10 @@ MACRO mirror28_x2_even
       LAYER Metal1 ;
         RECT 0.150 0.400 7.785 3.380 ;
       LAYER Metal2 ;
+        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 2.785 0.400 2.985 ;
+        RECT 0.155 0.790 0.355 2.785 ;
+        RECT 0.155 2.985 0.355 3.085 ;
         RECT 1.440 0.590 1.730 0.790 ;
         RECT 1.440 2.785 1.730 2.985 ;
         RECT 1.485 0.790 1.685 2.785 ;
@@ -353,6 +360,10 @@ MACRO mirror28_x2_even
         RECT 4.825 1.220 5.025 2.785 ;
         RECT 5.290 0.590 6.600 0.790 ;
         RECT 5.290 2.785 6.600 2.985 ;
+        RECT 6.970 0.695 7.170 2.375 ;
+      LAYER Metal3 ;
+        RECT 0.110 2.840 1.105 3.040 ;
+        RECT 0.815 0.740 7.215 0.940 ;
       LAYER Via1 ;
         RECT 0.160 0.595 0.350 0.785 ;
         RECT 0.160 2.790 0.350 2.980 ;
@@ -375,6 +386,11 @@ MACRO mirror28_x2_even
         RECT 6.975 2.135 7.165 2.325 ;
         RECT 7.585 0.595 7.775 0.785 ;
         RECT 7.585 2.790 7.775 2.980 ;
+      LAYER Via2 ;
+        RECT 0.160 2.845 0.350 3.035 ;
+        RECT 0.865 0.745 1.055 0.935 ;
+        RECT 0.865 2.845 1.055 3.035 ;
+        RECT 6.975 0.745 7.165 0.935 ;
   END
 END mirror28_x2_even
 
@@ -423,13 +439,8 @@ MACRO mirror28_x2_odd
     ANTENNADIFFAREA 0.425000 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.860 0.000 1.060 0.305 ;
-        RECT 0.110 0.590 0.400 0.790 ;
-        RECT 0.110 2.785 0.400 2.985 ;
-        RECT 0.155 0.105 1.060 0.305 ;
-        RECT 0.155 0.305 0.355 0.590 ;
-        RECT 0.155 0.790 0.355 2.785 ;
-        RECT 0.860 0.000 1.060 0.105 ;
+        RECT 0.860 0.430 1.060 1.150 ;
+        RECT 0.860 0.430 1.060 1.150 ;
     END
   END COUT
   PIN CIN
@@ -438,10 +449,8 @@ MACRO mirror28_x2_odd
     ANTENNAGATEAREA 0.487500 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.860 3.475 1.060 3.780 ;
-        RECT 0.860 3.475 7.170 3.675 ;
-        RECT 0.860 3.675 1.060 3.780 ;
-        RECT 6.970 2.085 7.170 3.475 ;
+        RECT 0.860 2.630 1.060 3.350 ;
+        RECT 0.860 2.630 1.060 3.350 ;
     END
   END CIN
   PIN VDD
@@ -466,6 +475,9 @@ MACRO mirror28_x2_odd
       LAYER Metal1 ;
         RECT 0.150 0.400 7.785 3.380 ;
       LAYER Metal2 ;
+        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 2.785 0.400 2.985 ;
+        RECT 0.155 0.790 0.355 2.785 ;
         RECT 1.440 0.590 1.730 0.790 ;
         RECT 1.440 2.785 1.730 2.985 ;
         RECT 1.485 0.790 1.685 2.785 ;
@@ -478,6 +490,10 @@ MACRO mirror28_x2_odd
         RECT 4.825 1.220 5.025 2.785 ;
         RECT 5.290 0.590 6.600 0.790 ;
         RECT 5.290 2.785 6.600 2.985 ;
+        RECT 6.970 2.085 7.170 3.085 ;
+      LAYER Metal3 ;
+        RECT 0.110 0.740 1.105 0.940 ;
+        RECT 0.815 2.840 7.215 3.040 ;
       LAYER Via1 ;
         RECT 0.160 0.595 0.350 0.785 ;
         RECT 0.160 2.790 0.350 2.980 ;
@@ -500,6 +516,11 @@ MACRO mirror28_x2_odd
         RECT 6.975 2.135 7.165 2.325 ;
         RECT 7.585 0.595 7.775 0.785 ;
         RECT 7.585 2.790 7.775 2.980 ;
+      LAYER Via2 ;
+        RECT 0.160 0.745 0.350 0.935 ;
+        RECT 0.865 0.745 1.055 0.935 ;
+        RECT 0.865 2.845 1.055 3.035 ;
+        RECT 6.975 2.845 7.165 3.035 ;
   END
 END mirror28_x2_odd
 
@@ -507,7 +528,7 @@ MACRO domino27_x1_even
   CLASS CORE ;
   FOREIGN domino27_x1_even ;
   ORIGIN 0.000 0.000 ;
-  SIZE 13.920 BY 3.780 ;
+  SIZE 14.400 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -539,8 +560,8 @@ MACRO domino27_x1_even
     ANTENNAGATEAREA 0.187200 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.000 13.920 2.200 ;
-        RECT 0.000 2.000 13.920 2.200 ;
+        RECT 0.000 2.000 14.400 2.200 ;
+        RECT 0.000 2.000 14.400 2.200 ;
     END
   END CLK
   PIN SUM
@@ -563,11 +584,8 @@ MACRO domino27_x1_even
     ANTENNADIFFAREA 0.102000 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.380 0.000 0.580 0.305 ;
-        RECT 0.380 0.000 0.580 0.105 ;
-        RECT 0.380 0.105 6.970 0.305 ;
-        RECT 6.725 0.530 7.015 0.730 ;
-        RECT 6.770 0.305 6.970 0.530 ;
+        RECT 13.820 0.430 14.020 1.405 ;
+        RECT 13.820 0.430 14.020 1.405 ;
     END
   END CIN
   PIN COUT
@@ -577,13 +595,8 @@ MACRO domino27_x1_even
     ANTENNADIFFAREA 0.428400 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.380 3.475 0.580 3.780 ;
-        RECT 0.110 0.590 0.400 0.790 ;
-        RECT 0.110 2.780 0.400 2.980 ;
-        RECT 0.155 0.790 0.355 2.780 ;
-        RECT 0.155 2.980 0.355 3.475 ;
-        RECT 0.155 3.475 0.580 3.675 ;
-        RECT 0.380 3.675 0.580 3.780 ;
+        RECT 13.820 2.630 14.020 3.350 ;
+        RECT 13.820 2.630 14.020 3.350 ;
     END
   END COUT
   PIN VDD
@@ -591,7 +604,7 @@ MACRO domino27_x1_even
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 13.920 4.000 ;
+        RECT 0.000 3.560 14.400 4.000 ;
     END
   END VDD
   PIN VSS
@@ -599,15 +612,19 @@ MACRO domino27_x1_even
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 13.920 0.220 ;
+        RECT 0.000 -0.220 14.400 0.220 ;
     END
   END VSS
   OBS
       LAYER GatPoly ;
-        RECT 0.000 0.000 13.920 3.780 ;
+        RECT 0.000 0.000 14.400 3.780 ;
       LAYER Metal1 ;
         RECT 0.110 0.400 13.700 3.380 ;
       LAYER Metal2 ;
+        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 2.780 0.400 2.980 ;
+        RECT 0.155 0.790 0.355 2.780 ;
+        RECT 0.155 2.980 0.355 3.085 ;
         RECT 0.870 1.955 1.170 2.435 ;
         RECT 1.155 0.545 1.455 1.025 ;
         RECT 1.160 3.050 3.420 3.250 ;
@@ -622,6 +639,8 @@ MACRO domino27_x1_even
         RECT 6.185 0.530 6.475 0.730 ;
         RECT 6.185 3.050 6.475 3.250 ;
         RECT 6.230 0.730 6.430 3.050 ;
+        RECT 6.725 0.530 7.015 0.730 ;
+        RECT 6.770 0.730 6.970 1.405 ;
         RECT 6.980 2.990 7.270 3.190 ;
         RECT 7.025 1.715 7.225 2.990 ;
         RECT 7.745 0.530 8.035 0.730 ;
@@ -640,9 +659,11 @@ MACRO domino27_x1_even
         RECT 12.905 3.050 13.195 3.250 ;
         RECT 12.950 1.345 13.150 3.050 ;
       LAYER Metal3 ;
+        RECT 0.110 2.840 14.065 3.040 ;
         RECT 1.160 0.740 11.345 0.940 ;
         RECT 3.695 2.420 10.840 2.620 ;
         RECT 4.530 1.580 9.770 1.780 ;
+        RECT 6.725 1.160 14.065 1.360 ;
       LAYER Via1 ;
         RECT 0.160 0.595 0.350 0.785 ;
         RECT 0.160 1.765 0.350 1.955 ;
@@ -687,6 +708,7 @@ MACRO domino27_x1_even
         RECT 12.955 1.395 13.145 1.585 ;
         RECT 12.955 3.055 13.145 3.245 ;
       LAYER Via2 ;
+        RECT 0.160 2.845 0.350 3.035 ;
         RECT 0.925 2.005 1.115 2.195 ;
         RECT 1.210 0.745 1.400 0.935 ;
         RECT 1.795 2.005 1.985 2.195 ;
@@ -694,12 +716,15 @@ MACRO domino27_x1_even
         RECT 3.745 2.425 3.935 2.615 ;
         RECT 4.070 0.745 4.260 0.935 ;
         RECT 4.580 1.585 4.770 1.775 ;
+        RECT 6.775 1.165 6.965 1.355 ;
         RECT 8.210 2.425 8.400 2.615 ;
         RECT 9.325 0.745 9.515 0.935 ;
         RECT 9.530 1.585 9.720 1.775 ;
         RECT 10.600 2.425 10.790 2.615 ;
         RECT 11.105 0.745 11.295 0.935 ;
         RECT 12.370 2.005 12.560 2.195 ;
+        RECT 13.825 1.165 14.015 1.355 ;
+        RECT 13.825 2.845 14.015 3.035 ;
   END
 END domino27_x1_even
 
@@ -707,7 +732,7 @@ MACRO domino27_x1_odd
   CLASS CORE ;
   FOREIGN domino27_x1_odd ;
   ORIGIN 0.000 0.000 ;
-  SIZE 13.920 BY 3.780 ;
+  SIZE 14.400 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -739,8 +764,8 @@ MACRO domino27_x1_odd
     ANTENNAGATEAREA 0.187200 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.000 13.920 2.200 ;
-        RECT 0.000 2.000 13.920 2.200 ;
+        RECT 0.000 2.000 14.400 2.200 ;
+        RECT 0.000 2.000 14.400 2.200 ;
     END
   END CLK
   PIN SUM
@@ -763,13 +788,8 @@ MACRO domino27_x1_odd
     ANTENNADIFFAREA 0.428400 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.380 0.000 0.580 0.305 ;
-        RECT 0.110 0.590 0.400 0.790 ;
-        RECT 0.110 2.780 0.400 2.980 ;
-        RECT 0.155 0.105 0.580 0.305 ;
-        RECT 0.155 0.305 0.355 0.590 ;
-        RECT 0.155 0.790 0.355 2.780 ;
-        RECT 0.380 0.000 0.580 0.105 ;
+        RECT 13.820 0.430 14.020 1.405 ;
+        RECT 13.820 0.430 14.020 1.405 ;
     END
   END COUT
   PIN CIN
@@ -779,10 +799,8 @@ MACRO domino27_x1_odd
     ANTENNADIFFAREA 0.102000 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.380 3.475 0.580 3.780 ;
-        RECT 0.380 3.475 5.280 3.675 ;
-        RECT 0.380 3.675 0.580 3.780 ;
-        RECT 5.080 0.975 5.280 3.475 ;
+        RECT 13.820 2.630 14.020 3.350 ;
+        RECT 13.820 2.630 14.020 3.350 ;
     END
   END CIN
   PIN VDD
@@ -790,7 +808,7 @@ MACRO domino27_x1_odd
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 13.920 4.000 ;
+        RECT 0.000 3.560 14.400 4.000 ;
     END
   END VDD
   PIN VSS
@@ -798,15 +816,18 @@ MACRO domino27_x1_odd
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 13.920 0.220 ;
+        RECT 0.000 -0.220 14.400 0.220 ;
     END
   END VSS
   OBS
       LAYER GatPoly ;
-        RECT 0.000 0.000 13.920 3.780 ;
+        RECT 0.000 0.000 14.400 3.780 ;
       LAYER Metal1 ;
         RECT 0.110 0.400 13.700 3.380 ;
       LAYER Metal2 ;
+        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 2.780 0.400 2.980 ;
+        RECT 0.155 0.790 0.355 2.780 ;
         RECT 0.870 1.955 1.170 2.435 ;
         RECT 1.155 0.545 1.455 1.025 ;
         RECT 1.160 3.050 3.420 3.250 ;
@@ -818,6 +839,7 @@ MACRO domino27_x1_odd
         RECT 4.530 0.530 4.820 0.730 ;
         RECT 4.530 2.990 4.820 3.190 ;
         RECT 4.575 0.730 4.775 2.990 ;
+        RECT 5.080 0.975 5.280 3.085 ;
         RECT 6.185 0.530 6.475 0.730 ;
         RECT 6.185 3.050 6.475 3.250 ;
         RECT 6.230 0.730 6.430 3.050 ;
@@ -839,9 +861,11 @@ MACRO domino27_x1_odd
         RECT 12.905 3.050 13.195 3.250 ;
         RECT 12.950 1.345 13.150 3.050 ;
       LAYER Metal3 ;
+        RECT 0.110 1.160 14.065 1.360 ;
         RECT 1.160 0.740 11.345 0.940 ;
         RECT 3.695 2.420 10.840 2.620 ;
         RECT 4.530 1.580 9.770 1.780 ;
+        RECT 5.035 2.840 14.065 3.040 ;
       LAYER Via1 ;
         RECT 0.160 0.595 0.350 0.785 ;
         RECT 0.160 1.765 0.350 1.955 ;
@@ -886,6 +910,7 @@ MACRO domino27_x1_odd
         RECT 12.955 1.395 13.145 1.585 ;
         RECT 12.955 3.055 13.145 3.245 ;
       LAYER Via2 ;
+        RECT 0.160 1.165 0.350 1.355 ;
         RECT 0.925 2.005 1.115 2.195 ;
         RECT 1.210 0.745 1.400 0.935 ;
         RECT 1.795 2.005 1.985 2.195 ;
@@ -893,12 +918,15 @@ MACRO domino27_x1_odd
         RECT 3.745 2.425 3.935 2.615 ;
         RECT 4.070 0.745 4.260 0.935 ;
         RECT 4.580 1.585 4.770 1.775 ;
+        RECT 5.085 2.845 5.275 3.035 ;
         RECT 8.210 2.425 8.400 2.615 ;
         RECT 9.325 0.745 9.515 0.935 ;
         RECT 9.530 1.585 9.720 1.775 ;
         RECT 10.600 2.425 10.790 2.615 ;
         RECT 11.105 0.745 11.295 0.935 ;
         RECT 12.370 2.005 12.560 2.195 ;
+        RECT 13.825 1.165 14.015 1.355 ;
+        RECT 13.825 2.845 14.015 3.035 ;
   END
 END domino27_x1_odd
 

@@ -31,18 +31,18 @@ module mirror28_x1_even (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.445518;
-		specparam tA_SUM_fall = 0.453796;
-		specparam tA_COUT_rise = 0.383889;
-		specparam tA_COUT_fall = 0.378119;
-		specparam tB_SUM_rise = 0.445775;
-		specparam tB_SUM_fall = 0.449944;
-		specparam tB_COUT_rise = 0.384344;
-		specparam tB_COUT_fall = 0.374653;
-		specparam tCIN_SUM_rise = 0.436036;
-		specparam tCIN_SUM_fall = 0.431804;
-		specparam tCIN_COUT_rise = 0.369338;
-		specparam tCIN_COUT_fall = 0.369336;
+		specparam tA_SUM_rise = 0.446208;
+		specparam tA_SUM_fall = 0.45434;
+		specparam tA_COUT_rise = 0.385149;
+		specparam tA_COUT_fall = 0.37922;
+		specparam tB_SUM_rise = 0.446562;
+		specparam tB_SUM_fall = 0.45048;
+		specparam tB_COUT_rise = 0.385608;
+		specparam tB_COUT_fall = 0.374716;
+		specparam tCIN_SUM_rise = 0.437117;
+		specparam tCIN_SUM_fall = 0.432349;
+		specparam tCIN_COUT_rise = 0.370092;
+		specparam tCIN_COUT_fall = 0.370426;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -86,18 +86,18 @@ module mirror28_x1_odd (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.445518;
-		specparam tA_SUM_fall = 0.453796;
-		specparam tA_COUT_rise = 0.383889;
-		specparam tA_COUT_fall = 0.378119;
-		specparam tB_SUM_rise = 0.445775;
-		specparam tB_SUM_fall = 0.449944;
-		specparam tB_COUT_rise = 0.384344;
-		specparam tB_COUT_fall = 0.374653;
-		specparam tCIN_SUM_rise = 0.436036;
-		specparam tCIN_SUM_fall = 0.431804;
-		specparam tCIN_COUT_rise = 0.369338;
-		specparam tCIN_COUT_fall = 0.369336;
+		specparam tA_SUM_rise = 0.446208;
+		specparam tA_SUM_fall = 0.45434;
+		specparam tA_COUT_rise = 0.385149;
+		specparam tA_COUT_fall = 0.37922;
+		specparam tB_SUM_rise = 0.446562;
+		specparam tB_SUM_fall = 0.45048;
+		specparam tB_COUT_rise = 0.385608;
+		specparam tB_COUT_fall = 0.374716;
+		specparam tCIN_SUM_rise = 0.437117;
+		specparam tCIN_SUM_fall = 0.432349;
+		specparam tCIN_COUT_rise = 0.370092;
+		specparam tCIN_COUT_fall = 0.370426;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -141,18 +141,18 @@ module mirror28_x2_even (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.385006;
-		specparam tA_SUM_fall = 0.406785;
-		specparam tA_COUT_rise = 0.304656;
-		specparam tA_COUT_fall = 0.316227;
-		specparam tB_SUM_rise = 0.384821;
-		specparam tB_SUM_fall = 0.402749;
-		specparam tB_COUT_rise = 0.305206;
-		specparam tB_COUT_fall = 0.312761;
-		specparam tCIN_SUM_rise = 0.375558;
-		specparam tCIN_SUM_fall = 0.38424;
-		specparam tCIN_COUT_rise = 0.29049;
-		specparam tCIN_COUT_fall = 0.306511;
+		specparam tA_SUM_rise = 0.385981;
+		specparam tA_SUM_fall = 0.407588;
+		specparam tA_COUT_rise = 0.305903;
+		specparam tA_COUT_fall = 0.317006;
+		specparam tB_SUM_rise = 0.385907;
+		specparam tB_SUM_fall = 0.403557;
+		specparam tB_COUT_rise = 0.306459;
+		specparam tB_COUT_fall = 0.312913;
+		specparam tCIN_SUM_rise = 0.377141;
+		specparam tCIN_SUM_fall = 0.385249;
+		specparam tCIN_COUT_rise = 0.291628;
+		specparam tCIN_COUT_fall = 0.30804;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -196,18 +196,18 @@ module mirror28_x2_odd (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.385006;
-		specparam tA_SUM_fall = 0.406785;
-		specparam tA_COUT_rise = 0.304656;
-		specparam tA_COUT_fall = 0.316227;
-		specparam tB_SUM_rise = 0.384821;
-		specparam tB_SUM_fall = 0.402749;
-		specparam tB_COUT_rise = 0.305206;
-		specparam tB_COUT_fall = 0.312761;
-		specparam tCIN_SUM_rise = 0.375558;
-		specparam tCIN_SUM_fall = 0.38424;
-		specparam tCIN_COUT_rise = 0.29049;
-		specparam tCIN_COUT_fall = 0.306511;
+		specparam tA_SUM_rise = 0.385981;
+		specparam tA_SUM_fall = 0.407588;
+		specparam tA_COUT_rise = 0.305903;
+		specparam tA_COUT_fall = 0.317006;
+		specparam tB_SUM_rise = 0.385907;
+		specparam tB_SUM_fall = 0.403557;
+		specparam tB_COUT_rise = 0.306459;
+		specparam tB_COUT_fall = 0.312913;
+		specparam tCIN_SUM_rise = 0.377141;
+		specparam tCIN_SUM_fall = 0.385249;
+		specparam tCIN_COUT_rise = 0.291628;
+		specparam tCIN_COUT_fall = 0.30804;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -257,7 +257,7 @@ module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
 	output SUM, COUT;
 
 	// setup time (ns, worst of the Liberty's setup_rising); also used by the behavioural setup check below.
-	specparam tSETUP = 0.2720;
+	specparam tSETUP = 0.2860;
 
 	reg int_s, int_c;   // outputs before the path delays (SUM/COUT = NOT dynamic node)
 	reg notifier;       // for simulators that run the timing checks
@@ -314,21 +314,21 @@ module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tCLK_SUM_rise = 0.496404;
-		specparam tCLK_SUM_fall = 0.344368;
-		specparam tCLK_COUT_rise = 0.503146;
-		specparam tCLK_COUT_fall = 0.354793;
+		specparam tCLK_SUM_rise = 0.501448;
+		specparam tCLK_SUM_fall = 0.348994;
+		specparam tCLK_COUT_rise = 0.521501;
+		specparam tCLK_COUT_fall = 0.368877;
 		specparam tSU_A_rise = 0.0000;
 		specparam tHO_A_rise = 0.0000;
 		specparam tSU_A_fall = 0.0000;
 		specparam tHO_A_fall = 0.0000;
-		specparam tSU_B_rise = 0.1300;
+		specparam tSU_B_rise = 0.1240;
 		specparam tHO_B_rise = 0.0000;
 		specparam tSU_B_fall = 0.2380;
 		specparam tHO_B_fall = 0.0000;
-		specparam tSU_CIN_rise = 0.1640;
+		specparam tSU_CIN_rise = 0.1540;
 		specparam tHO_CIN_rise = 0.0000;
-		specparam tSU_CIN_fall = 0.2720;
+		specparam tSU_CIN_fall = 0.2860;
 		specparam tHO_CIN_fall = 0.0000;
 
 		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);
@@ -389,7 +389,7 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 	output SUM, COUT;
 
 	// setup time (ns, worst of the Liberty's setup_rising); also used by the behavioural setup check below.
-	specparam tSETUP = 0.2720;
+	specparam tSETUP = 0.2860;
 
 	reg int_s, int_c;   // outputs before the path delays (SUM/COUT = NOT dynamic node)
 	reg notifier;       // for simulators that run the timing checks
@@ -446,21 +446,21 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tCLK_SUM_rise = 0.496404;
-		specparam tCLK_SUM_fall = 0.344368;
-		specparam tCLK_COUT_rise = 0.503146;
-		specparam tCLK_COUT_fall = 0.354793;
+		specparam tCLK_SUM_rise = 0.501448;
+		specparam tCLK_SUM_fall = 0.348994;
+		specparam tCLK_COUT_rise = 0.521501;
+		specparam tCLK_COUT_fall = 0.368877;
 		specparam tSU_A_rise = 0.0000;
 		specparam tHO_A_rise = 0.0000;
 		specparam tSU_A_fall = 0.0000;
 		specparam tHO_A_fall = 0.0000;
-		specparam tSU_B_rise = 0.1300;
+		specparam tSU_B_rise = 0.1240;
 		specparam tHO_B_rise = 0.0000;
 		specparam tSU_B_fall = 0.2380;
 		specparam tHO_B_fall = 0.0000;
-		specparam tSU_CIN_rise = 0.1640;
+		specparam tSU_CIN_rise = 0.1540;
 		specparam tHO_CIN_rise = 0.0000;
-		specparam tSU_CIN_fall = 0.2720;
+		specparam tSU_CIN_fall = 0.2860;
 		specparam tHO_CIN_fall = 0.0000;
 
 		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);

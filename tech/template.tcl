@@ -11,7 +11,9 @@
 #   channel: four Metal1 tracks t1..t4 for gate nets (poly contacts sit on them)
 #   P row: diffusion grows down from prow_top; contacts at pcont
 #   VDD rail (Metal1) centred on y=H, ntap strip under it, n-well from nwell_bot up
-#   carry lanes lb/lt: Metal2, horizontal, inside the rails' span
+#   rails, taps, n-well and pSD edges are the kit cells' own (read from its GDS)
+#   keep-out: no metal but the rails within M2.b of the rails' span (keep_lo, keep_hi)
+#   carry lanes cl_lo/cl_hi: Metal3, horizontal, the first tracks clear of the keep-out
 #   CLK: one Metal3 track reserved in every slice (used by the domino cell)
 #   Metal2 pins (A, B, SUM, CIN/COUT) on x = offset + k * Metal2 pitch.
 
@@ -62,6 +64,26 @@ proc mezadd::template::snap {v} {
     return [expr {round($v / $g) * $g}]
 }
 
+# The kit's row profile (flow/kitprofile.py on the kit's stdcell GDS), cached in
+# build/kit/profile.tcl until the GDS or the script changes. Returns a dict (um).
+proc mezadd::template::kit_profile {} {
+    set gds [mezadd::kit_path libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+    set py [file join $mezadd::root flow kitprofile.py]
+    set cache [file join $mezadd::root build kit profile.tcl]
+    if {![file exists $cache] || [file mtime $cache] < [file mtime $gds] || [file mtime $cache] < [file mtime $py]} {
+        file mkdir [file dirname $cache]
+        if {[catch {exec $mezadd::python $py $gds $cache 2>@1} msg]} {
+            error "template: reading the kit's row profile failed (flow/kitprofile.py): $msg"
+        }
+    }
+    set f [open $cache]; set lines [split [read $f] \n]; close $f
+    set out [dict create]
+    foreach l $lines {
+        if {[regexp {^(\w+)\s+([-0-9.eE]+)} $l -> k v]} { dict set out $k $v }
+    }
+    return $out
+}
+
 # Build the template from the kit files. Called once on load.
 proc mezadd::template::init {} {
     variable t
@@ -80,13 +102,13 @@ proc mezadd::template::init {} {
         error "CoreSite height $site_h is not a whole number of Metal1 pitches"
     }
     set H $site_h
-    # Rails: Metal1, one Metal1 pitch plus a width... the kit's rows use 0.44 um rails centred
-    # on the row edge; we take rail width = m1 pitch + 0.02 so the rail covers its track.
-    set rail_hw [snap [expr {([dict get $m1 pitch] + 0.02) / 2.0}]]
-    dict set t rail_hw $rail_hw
-    # Tap strips: diffusion centred on each rail, contacts one per site.
-    set tap_hw [snap [expr {[$R Cnt.a] / 2.0 + [$R Cnt.c]}]]
-    dict set t tap_hw $tap_hw
+    # Rails, taps, well and implant edges: the kit's own cells' (flow/kitprofile.py reads them
+    # from the kit's stdcell GDS), so that any kit cell abuts a slice as it abuts its own kind.
+    set kp [kit_profile]
+    foreach k {rail_hw tap_hw nwell_top nwell_x ptap_psd_hw psd_x} { dict set t $k [dict get $kp $k] }
+    set rail_hw [dict get $kp rail_hw]
+    set tap_hw [dict get $kp tap_hw]
+    if {$tap_hw < [$R Cnt.a] / 2.0 + [$R Cnt.c] - 1e-9} { error "kit tap strip (half height $tap_hw) cannot hold a contact" }
     # Rows: FET diffusion keeps the FET-to-tap distance from the tap strips.
     set nrow_bot [snap [expr {$tap_hw + [$R pSD.jtap]}]]
     set prow_top [snap [expr {$H - $tap_hw - [$R pSD.jtap]}]]
@@ -115,21 +137,29 @@ proc mezadd::template::init {} {
     set vpad_h [expr {[$R V1.a] + 2 * [$R V1.c1]}]
     dict set t ncont_max [snap [expr {[dict get $t t1] - [$R M1.a] / 2.0 - [$R M1.b] - $vpad_h / 2.0}]]
     dict set t pcont_min [snap [expr {[dict get $t t4] + [$R M1.a] / 2.0 + [$R M1.b] + $vpad_h / 2.0}]]
-    # Carry lanes (Metal2, horizontal): half a spacing in from the edge so the
-    # mirrored neighbour's lane keeps M2.b.
-    dict set t lb [snap [expr {[$R M2.b] / 2.0 + [$R M2.a] / 2.0}]]
-    dict set t lt [snap [expr {$H - [$R M2.b] / 2.0 - [$R M2.a] / 2.0}]]
-    # n-well: from mid-channel to past the VDD tap (NW.e beyond the ntap strip).
-    dict set t nwell_bot [snap [expr {([dict get $t t2] + [dict get $t t3]) / 2.0}]]
-    dict set t nwell_top [snap [expr {$H + $tap_hw + [$R NW.e]}]]
-    dict set t nwell_x [$R NW.e]
-    # pSD over the P row: one rectangle across the whole slice, from the n-well's bottom to
-    # pSD.d1 short of the ntap strip (flow/implant.py adds it to the GDS). Magic's own pSD
-    # (grown from each P diffusion) recedes at the row ends, so a kit cell abutted to a
-    # slice left a pSD notch narrower than pSD.b; with the full-width rectangle the slice
-    # meets a neighbour's pSD edge to edge, as the kit's cells meet each other.
-    dict set t psd_bot [dict get $t nwell_bot]
-    dict set t psd_top [snap [expr {$H - $tap_hw - [$R pSD.d1]}]]
+    # Keep-out: no metal of ours but the rails within M2.b of the rails' span, so a power grid
+    # may drop a via stack (Metal2..Metal5 pads the rail's height) anywhere on a rail.
+    dict set t keep_lo [snap [expr {$rail_hw + [$R M2.b]}]]
+    dict set t keep_hi [snap [expr {$H - $rail_hw - [$R M2.b]}]]
+    # Carry lanes: the lowest Metal3 track clear of the keep-out, and its mirror image (the
+    # slice height is a whole number of Metal3 pitches, so both are on the grid). CIN/COUT
+    # stubs on the carry track join the cell through them (flow/layout.tcl CarryRoutes).
+    set p3 [dict get $m3 pitch]
+    set k [expr {int(ceil(([dict get $t keep_lo] + [$R M2.a] / 2.0) / $p3 - 1e-9))}]
+    dict set t cl_lo [snap [expr {$k * $p3}]]
+    dict set t cl_hi [snap [expr {$H - $k * $p3}]]
+    if {abs($H / $p3 - round($H / $p3)) > 1e-6} { error "CoreSite height $H is not a whole number of Metal3 pitches" }
+    # n-well and pSD over the P row: the kit's (NWell from nwell_bot to nwell_top, nwell_x past
+    # each side; pSD from psd_bot to psd_top, psd_x past each side, and ptap_psd_hw about the
+    # VSS tap), added as full-width rectangles (flow/implant.py adds the pSD ones to the GDS:
+    # Magic grows pSD from each P diffusion and recedes at the row ends).
+    foreach k {nwell_bot psd_bot psd_top} { dict set t $k [dict get $kp $k] }
+    if {[dict get $t nrow_topmax] + [$R NW.d] > [dict get $t nwell_bot] + 1e-9} {
+        error "template: the N row (top [dict get $t nrow_topmax]) comes within NW.d of the kit's NWell ([dict get $t nwell_bot])"
+    }
+    if {[dict get $t prow_botmin] - [$R NW.c] < [dict get $t nwell_bot] - 1e-9} {
+        error "template: the P row (bottom [dict get $t prow_botmin]) is not NW.c inside the kit's NWell ([dict get $t nwell_bot])"
+    }
     # CLK: the Metal3 track nearest mid-height, reserved in every slice.
     set mid [expr {$H / 2.0}]
     dict set t clk [snap [expr {round($mid / [dict get $m3 pitch]) * [dict get $m3 pitch]}]]

@@ -47,17 +47,54 @@ test layout-8 {A, B and SUM pins are Metal2 stubs centred on the 0.48 um grid} {
         list $layer [on_grid [expr {($x0 + $x1) / 2}]]
     }
 } {{metal2 1} {metal2 1} {metal2 1}}
-test layout-9 {even slice: CIN at the bottom edge, COUT at the top edge, same x} {
+test layout-9 {even slice: CIN stub in the lower half, COUT stub in the upper half, same x, clear of the rails' keep-out} {
     lassign [pin $even CIN] - - - cx0 cy0 cx1 cy1
     lassign [pin $even COUT] - - - ox0 oy0 ox1 oy1
-    list [expr {$cx0 == $ox0 && $cx1 == $ox1}] [expr {$cy0 == 0}] \
-         [expr {abs($oy1 - [mezadd::template::get H]) < 1e-6}] [on_grid [expr {($cx0 + $cx1) / 2}]]
+    set H [mezadd::template::get H]
+    list [expr {$cx0 == $ox0 && $cx1 == $ox1}] [expr {abs($cy0 - [mezadd::template::get keep_lo]) < 1e-6 && $cy1 < $H / 2}] \
+         [expr {abs($oy1 - [mezadd::template::get keep_hi]) < 1e-6 && $oy0 > $H / 2}] [on_grid [expr {($cx0 + $cx1) / 2}]]
 } {1 1 1 1}
-test layout-10 {odd slice swaps the carry halves: COUT at the bottom, CIN at the top} {
+test layout-10 {odd slice swaps the carry halves: COUT stub low, CIN stub high} {
     lassign [pin $odd COUT] - - - - oy0
     lassign [pin $odd CIN] - - - - - - cy1
-    list [expr {$oy0 == 0}] [expr {abs($cy1 - [mezadd::template::get H]) < 1e-6}]
+    list [expr {abs($oy0 - [mezadd::template::get keep_lo]) < 1e-6}] [expr {abs($cy1 - [mezadd::template::get keep_hi]) < 1e-6}]
 } {1 1}
+# The rails' keep-out (rail half height + M2.b from each edge): no Metal2, Metal3 or via of ours
+# lies there, so a power grid can drop a via stack anywhere on a rail. (Metal1 that reaches
+# into a rail is the rail; other Metal1 keeps M1.b from it, which both DRCs check.)
+proc keepout_intruders {lay} {
+    set H [mezadd::template::get H]; set rh [mezadd::template::get rail_hw]
+    set lo [mezadd::template::get keep_lo]; set hi [mezadd::template::get keep_hi]
+    set out {}
+    foreach r [dict get $lay rects] {
+        lassign $r l x0 y0 x1 y1
+        if {$l ni {metal2 metal3 via1 via2}} { continue }
+        if {$y0 >= $lo - 1e-9 && $y1 <= $hi + 1e-9} { continue }
+        lappend out $r
+    }
+    foreach p [dict get $lay pins] {
+        lassign $p name - layer x0 y0 x1 y1
+        if {$layer ne "metal1" && ($y0 < $lo - 1e-9 || $y1 > $hi + 1e-9)} { lappend out $p }
+    }
+    return $out
+}
+test layout-13 {no metal but the rails in the rails' keep-out, both variants (every topology)} {
+    set bad {}
+    foreach c {mirror28 domino27 serf10 gdi10} {
+        set v [dict get [mezadd::netlist::read_sizes $c] default]
+        foreach var {even odd} { lappend bad {*}[keepout_intruders [mezadd::layout::build $c $v $var]] }
+    }
+    set bad
+} {}
+test layout-14 {planted fault: a carry stub reaching the edge (the old pins) is caught by the keep-out check} {
+    set lay $even
+    set pins [lmap p [dict get $lay pins] {
+        if {[lindex $p 0] eq "CIN"} { lset p 4 0.0 }
+        set p
+    }]
+    dict set lay pins $pins
+    llength [keepout_intruders $lay]
+} 1
 test layout-11 {every drawn shape but rails, taps and well stays inside the slice} {
     set W [dict get $even width]; set H [mezadd::template::get H]
     set out {}

@@ -103,8 +103,14 @@ test release-accepted {a copy whose list has every row met is released: tarball 
          [expr {"mezadd-$v/lib/mezadd.lef" in $listing}] [expr {"mezadd-$v/reports/targets.md" in $listing}]
 } -result [list 1 v[mezadd::release::version $root ""] 1 1]
 
-test skipped-is-failure {tests/all.tcl counts a skipped test as a failure and names the file (planted: tests/cases/skip)} {
-    set rc [catch {exec [info nameofexecutable] [file join $here all.tcl] *.test [file join $here cases skip] 2>@1} out]
+# Planted fault for tests/all.tcl, written here into build/: a file with one test that runs and
+# one that tcltest skips (by name, through configure -skip).
+set skipdir [file join $tmp skip]
+file mkdir $skipdir
+spit [file join $skipdir skip_one.test] "package require tcltest\nnamespace import ::tcltest::*\nconfigure -skip never_*\n\
+test runs {a test that runs} { expr {1 + 1} } 2\ntest never_runs {a test that is skipped} { expr 1 } 1\ncleanupTests\n"
+test skipped-is-failure {tests/all.tcl counts a skipped test as a failure and names the file (planted: a file that skips one test)} {
+    set rc [catch {exec [info nameofexecutable] [file join $here all.tcl] *.test $skipdir 2>@1} out]
     list $rc [string match "*skip_one.test: 1 test(s) skipped*" $out] [regexp -line {^1 passed, 1 failed$} $out]
 } {1 1 1}
 

@@ -25,10 +25,31 @@ test template-4 {rows leave room for a contacted device and meet the tap spacing
          [expr {[tv prow_top] - [tv prow_botmin] >= 0.30}] \
          [expr {[tv nrow_bot] - [tv tap_hw] >= [mezadd::rule::get pSD.j]}]
 } {1 1 1}
-test template-5 {carry lanes sit inside the rails, half a Metal2 space from the edge} {
-    list [expr {[tv lb] - [mezadd::rule::get M2.a] / 2 >= [mezadd::rule::get M2.b] / 2 - 1e-9}] \
-         [close_to [expr {[tv H] - [tv lt]}] [tv lb]]
-} {1 1}
+test template-5 {keep-out = rail + M2.b; carry lanes on the Metal3 grid, clear of it, mirror images} {
+    list [close_to [tv keep_lo] [expr {[tv rail_hw] + [mezadd::rule::get M2.b]}]] \
+         [close_to [tv keep_hi] [expr {[tv H] - [tv keep_lo]}]] \
+         [expr {[tv cl_lo] - [mezadd::rule::get M2.a] / 2 >= [tv keep_lo] - 1e-9}] \
+         [close_to [expr {[tv H] - [tv cl_hi]}] [tv cl_lo]] \
+         [close_to [expr {round([tv cl_lo] / [tv m3_pitch]) * [tv m3_pitch]}] [tv cl_lo]]
+} {1 1 1 1 1}
+# Well, implant, tap and rail edges are the kit's: measured here on sg13g2_inv_1 and
+# sg13g2_xor2_1 in the kit's GDS, independently of flow/kitprofile.py.
+set kitedges [exec $mezadd::python -c {
+import klayout.db as db, sys
+ly = db.Layout(); ly.read(sys.argv[1])
+for name in ("sg13g2_inv_1", "sg13g2_xor2_1"):
+    c = ly.cell(name)
+    nw = db.Region(c.begin_shapes_rec(ly.find_layer(31, 0))).bbox()
+    ps = db.Region(c.begin_shapes_rec(ly.find_layer(14, 0))).merged()
+    up = max(ps.each(), key=lambda p: p.bbox().top).bbox()
+    lo = min(ps.each(), key=lambda p: p.bbox().bottom).bbox()
+    print(*[round(v * ly.dbu, 3) for v in (nw.bottom, nw.top, -nw.left, up.bottom, up.top, -up.left, lo.top)])
+} [mezadd::kit_path libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]]
+foreach line [split $kitedges \n] name {inv_1 xor2_1} {
+    test template-10-$name "NWell, pSD and tap-pSD edges equal the kit's $name" {
+        lmap v $line k {nwell_bot nwell_top nwell_x psd_bot psd_top psd_x ptap_psd_hw} { close_to $v [tv $k] }
+    } {1 1 1 1 1 1 1}
+}
 test template-6 {CLK track is on the Metal3 grid} {
     close_to [expr {round([tv clk] / [tv m3_pitch]) * [tv m3_pitch]}] [tv clk]
 } 1

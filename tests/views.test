@@ -58,6 +58,32 @@ test views-8 {Icarus compiles the library Verilog (all modules)} {
     lassign [mezadd::run [list iverilog -g2012 -gspecify -o $vvp [mezadd::path lib mezadd.v]]] code log
     list $code [file exists $vvp]
 } {0 1}
+
+# The rails' keep-out in the routing abstract: no pin or blockage of any macro on Metal2 and
+# above (or their vias) within M2.b of the rails' span, where a power grid drops its via stacks.
+proc lef_keepout {text} {
+    set lo [mezadd::template::get keep_lo]; set hi [mezadd::template::get keep_hi]
+    set bad {}; set macro ""; set layer ""
+    foreach l [split $text \n] {
+        if {[regexp {^MACRO (\S+)} $l -> macro]} continue
+        if {[regexp {^\s*LAYER (\S+)} $l -> layer]} continue
+        if {[regexp {^\s*RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)} $l -> x0 y0 x1 y1]
+            && [regexp {^(Metal[2-5]|Via[1-4]|TopMetal|TopVia)} $layer] && ($y0 < $lo - 1e-6 || $y1 > $hi + 1e-6)} {
+            lappend bad "$macro $layer $y0..$y1"
+        }
+    }
+    return $bad
+}
+test views-keepout {no LEF shape on Metal2 and above in the rails' keep-out, every macro} {
+    lef_keepout [slurp [mezadd::path lib mezadd.lef]]
+} {}
+test views-keepout-fault {planted fault: a carry pin stretched to the cell edge is caught by the keep-out check} {
+    set i [string first "PIN CIN" $text]
+    set j [string first "RECT " $text $i]
+    set e [string first ";" $text $j]
+    lassign [string range $text $j+4 $e-1] a b c d
+    llength [lef_keepout [string replace $text $j $e "RECT $a 0.000 $c $d ;"]]
+} 1
 test views-9 {library Verilog timing = the typ Liberty: mirror28_x1_even A->SUM rise in Icarus (-gspecify) equals the Liberty entry at slew 0.0966 ns, load 0.0234 pF (worst over whens)} {
     set lib [mezadd::path lib mezadd_typ.lib]
     set w 0.0

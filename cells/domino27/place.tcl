@@ -47,6 +47,8 @@ set pins {
     {SUM l17 n p output}
 }
 
-# Carry track on g1. Even: CIN from the bottom lane to MN3's CIN contact; odd: from the
-# top lane down a riser right of the kb strap to CIN's track.
-set carry {track g1 cout l1 cin_low {nr10 n} cin_high {l8+0.505 t1}}
+# Carry track on g29, right of the SUM stage (one more site: no Metal2 grid line inside the
+# 29-site slice is free for both stubs in both variants). Even: CIN from the lower lane to MN3's CIN
+# contact; odd: from the upper lane down a riser right of the kb strap to CIN's track. The
+# lower lane is the Metal3 track at 1.26 um: the template's (0.84) carries the footer node f.
+set carry {track g29 cout l1 cin_low {nr10 n} cin_high {l8+0.505 t1} lanes {1.26 cl_hi}}

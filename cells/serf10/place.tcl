@@ -32,5 +32,6 @@ set pins {
     {SUM r4 n p@pr5 output}
 }
 
-# Carry track on g1; CIN joins by its N contact's riser (even) or its P contact's (odd).
-set carry {track g1 cout l1 cin_low {nl4 n} cin_high {pr1 p}}
+# Carry track on g12, right of the last column (no Metal2 grid line inside the 11-site slice is
+# free for both stubs; g11 misses M2.b to the last contact pad by 5 nm). CIN joins by its N contact's riser (even) or its P contact's (odd).
+set carry {track g12 cout l1 cin_low {nl4 n} cin_high {pr1 p}}

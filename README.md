@@ -10,10 +10,11 @@ Four topologies: the 28T static mirror adder (`mirror28`), the 27T domino adder
 Reports: `reports/summary.md` (side by side), `reports/<cell>.md`, and from the sizing loop
 `reports/sweep.md` (winners beside the kit composition) and `reports/pareto_<cell>.csv`.
 Library views (`make views`, folder `lib/`): `lib/cells.tcl` names the library cells (the
-sizing loop's winners and mirror28 at two drive strengths), `lib/mezadd.lef` (LEF abstracts of
+sizing loop's winner mirror28 at two drive strengths, and domino27 at its default vector, now
+beyond the loop's bound: see lib/cells.tcl), `lib/mezadd.lef` (LEF abstracts of
 both carry variants, checked pin by pin against the layouts), `lib/mezadd.v` (Verilog models),
 `lib/datasheets/<cell>.md`. The 4-bit ripple stack of every topology (`flow/stack.tcl`, one
-GDS, bits alternately even and Y-flipped odd, carries joined by abutment, a Metal1 power comb
+GDS, bits alternately even and Y-flipped odd, each carry a Metal2 hop across the shared rail, a Metal1 power comb
 outside the slices joining the rails) is DRC clean in both tools and matches in both LVS tools
 against a 4-bit netlist made from the cell's xschem netlist; it is part of every cell test. The
 mirror28 stack is also extracted (hierarchically, with coupling C) and simulated: 0111+0001 and
@@ -61,45 +62,63 @@ defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the 
 
 ## The slice template (`tech/template.tcl`)
 
-All numbers come from the kit's tech LEF, its stdcell LEF (CoreSite) and the design rules in
-`tech/rules.tcl`; nothing else holds a template coordinate.
+All numbers come from the kit: its tech LEF, its stdcell LEF (CoreSite), the design rules in
+`tech/rules.tcl`, and the row profile of its own cells, read from the kit's stdcell GDS at run
+time (`flow/kitprofile.py`, cached in `build/kit/`); nothing else holds a template coordinate.
+Template v2 (issue 11) makes a slice a row cell that signs off wherever a placer puts it.
 
 - Bit pitch = slice height = CoreSite height 3.78 um = 9 Metal1 pitches; width = whole
   0.48 um sites, so a slice is also a row cell next to sg13g2_stdcell cells.
-- VDD (top) and VSS (bottom) on Metal1 rails centred on the slice edges, so a slice flipped
-  in Y shares its rail with the neighbour; ntap and ptap strips (Activ with nSD/pSD and one
-  contact per site) lie under the rails, in every slice (no slice is tapless).
-- pSD over the P row is one rectangle across the whole slice (n-well bottom to pSD.d1 short of
-  the ntap strip), added to the GDS by `flow/implant.py`: Magic grows pSD from each P
-  diffusion and recedes at the row ends, which left a pSD.b notch against an abutted kit cell.
-  `tests/abut.test` butts every library macro against kit cells (inv_1, decap_4, nand2_1,
-  fill_1, dfrbpq_1) in two rows sharing VDD: zero run_drc.py items; without the rectangle pSD.b
-  fails (its planted fault).
+- VDD (top) and VSS (bottom) on Metal1 rails centred on the slice edges, as high as the kit's
+  (0.44 um), so a slice flipped in Y shares its rail with the neighbour; ntap and ptap strips
+  (Activ, one contact per site) lie under the rails, as high as the kit's, in every slice
+  (no slice is tapless).
+- Well and implants are the kit cells' own, so any kit cell abuts a slice as it abuts its own
+  kind: NWell from y = 1.75 um (all 84 kit cells) to 4.17 um, 0.24 um past each side; pSD over
+  the P row from 1.76 to 3.60 um and over the VSS tap within 0.18 um of the rail's centre, each
+  0.07 um past each side (the value 75 of the 84 cells share). The pSD rectangles are added to
+  the GDS by `flow/implant.py`, because Magic grows pSD from each P diffusion and recedes at the
+  row ends. The first template's NWell started at 1.675 um and gave NW.d beside 16 kit cells.
+- No metal of ours but the rails lies within M2.b of the rails' span (y < 0.43 um or
+  y > 3.35 um: `keep_lo`, `keep_hi`): the platform's power grid drops Metal1-to-TopMetal1 via
+  stacks on the rails wherever its stripes cross them, and their Metal2-Metal5 pads then touch
+  nothing of ours. `tests/layout.test` checks every topology's layout for it.
 - One P row over one N row; four Metal1 channel tracks between them carry the gate nets
   (poly contacts sit on the tracks). The space left for diffusion is split 1:2 between the
   rows, so N devices up to 0.42 um and P devices up to 0.85 um fit in one finger; a wider
   device is drawn as parallel devices (`m` in the schematic).
 - A, B and SUM are Metal2 pins centred on the tech LEF's Metal2 grid (x = k x 0.48 um);
   where a pin is a contact's own strap, the generator widens the junction left of it.
-- CIN and COUT use one Metal2 track (a grid line) and leave at opposite edges.
+- CIN and COUT are two Metal2 stubs on one carry track (a grid line), one in each half of the
+  slice (below).
 - One Metal3 track (y = 2.10 um) is the domino clock: the CLK pin runs across the whole
   domino slice; static slices leave it empty. The domino also uses Metal3 inside the slice
-  for three long nets (f, kb, A).
+  for three long nets (f, kb, A). Two more Metal3 tracks, the first clear of the keep-out
+  (0.84 and 2.94 um), are the carry lanes.
 
-### Carry: even and odd slices
+### Carry: one track, two stubs, a hop across the rail
 
-Bits stack in Y, and rail sharing flips every other bit. A flip keeps x but swaps top and
-bottom, so with one master the CIN of a flipped bit would meet the CIN of the bit below.
-The generator therefore writes two variants from the same source, differing only in the
-carry track's halves: the track's bottom stub and top stub join the cell through Metal2
-lanes that run over the VSS and VDD rails.
+Bits stack in Y, and rail sharing flips every other bit. The carry track holds two Metal2
+stubs, each kept out of the rails' span: the lower one (0.43 um up, past the lower carry lane)
+and the upper one (down to 3.35 um). Each joins its net inside the cell through a Metal3 carry
+lane (`cl_lo`, `cl_hi`; a topology may name other free Metal3 tracks, as the domino does).
+Two variants are written from the same source, electrically the same:
 
-- even (placed upright): CIN enters at the bottom edge, COUT leaves at the top edge;
-- odd (placed flipped in Y): COUT at its bottom edge, CIN at its top edge, which after the
-  flip puts CIN at the bottom, on the COUT of the even bit below.
+- even: CIN is the lower stub, COUT the upper one;
+- odd: COUT is the lower stub, CIN the upper one. Placed flipped in Y above an even bit, its CIN
+  stub lands on the same x just across the shared rail from the even bit's COUT stub.
 
-Bit 0 is even, bit 1 odd, bit 2 even, and so on; the 2 x 2 array in `make check` is built
-that way.
+Why this design: the first template ran the carry in Metal2 lanes over the rails and joined
+bits by abutting stubs at the cell edge. Placed by a normal placer, power-grid via stacks on
+the rails shorted CIN to VDD and COUT to VSS, stubs of two slices met across a row boundary,
+and abutted stubs left the router no wire to draw. Now a slice alone shorts to nothing a
+placer, router or power grid can put beside it, and every carry is an ordinary pin-to-pin net:
+anywhere in a block the router connects it; in a stack of alternate variants it is a straight
+0.86 um Metal2 hop across the rail (the router draws it; `flow/stack.py` draws it in the
+stack GDS of the tests, and leaves it out where the stubs do not face each other, which is
+the planted carry-chain-cut fault). Where no grid line inside a slice's columns is free for
+both stubs, the track stands right of the last column (domino27: one more site; serf10 and
+gdi10: two more), and `reports/<cell>.md` says so in its width breakdown.
 
 ## The cells
 
@@ -114,8 +133,9 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
   level restorer gated by kb was tried first and restored too slowly after extraction at ss);
   kb and ab inverters; two footed domino stages (precharge PMOS, weak keeper, four evaluate
   NMOS, output inverter) share one footer, drawn as two parallel devices (m = 2), which also
-  keeps the count at 27. Outputs are 0 while CLK is low. 29 sites.
-- **serf10** and **gdi10**: 11 sites each. Both pass levels through single transistors and
+  keeps the count at 27. Outputs are 0 while CLK is low. 30 sites (29 for the devices, one for
+  the carry track).
+- **serf10** and **gdi10**: 13 sites each (11 for the devices, two for the carry track). Both pass levels through single transistors and
   lose a threshold on several rows at 1.2 V: both come out **REJECTED** on swing, at both
   corners, before and after layout; their reports list the weak rows and levels. The GDI
   cell's bulks sit on the rails (VSS for NMOS, VDD for PMOS) because the substrate and the
@@ -175,7 +195,9 @@ damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables
 `kit.test` (the kit composition), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
 caught), `abut.test` (every macro butted against kit cells in two flipped rows: run_drc.py zero),
-`block.test` (the routed blocks: DRC zero, LVS PASS, every library cell placed, slack >= 0 at typ),
+`block.test` (the routed blocks: full adders mapped by synthesis, synthesized and routed netlists
+simulated exact, DRC zero, LVS PASS, every static full adder and the domino placed, slack >= 0 at
+typ; a wrong model, removed full adders, a wrong techmap and swapped pins caught),
 `targets.test` (the targets list current and well formed, a missing report kept as not met, a
 skipped test failing the run, release refused while a row is unmet and accepted on an all-met copy),
 `views.test` (committed LEF and Verilog equal the
@@ -211,20 +233,51 @@ Verilog (`lib/mezadd.v`) takes its specify values from the typ Liberty. A full r
 
 ## Routed blocks (`block/`, `make block`)
 
-An 8-bit registered ripple adder (`add8`) and a 4x4 registered array multiplier (`mul4`) whose
-full adders are our cells (every library macro used at least once; kit registers on the falling
-clock edge capture the domino's evaluation, and the domino takes its inputs from registers only),
-each beside a kit-only twin of the same RTL, through OpenROAD-flow-scripts on ihp-sg13g2 with our
-LEF, typ and slow Liberty and GDS (`block/flow.tcl`, configs in `block/<design>/`). Sign-off on
-each `6_final.gds`: the kit's `run_drc.py --no_density` (zero items) and the kit's KLayout LVS
-against `write_cdl -include_fillers` with the kit's CDL and ours (`block/cdl.tcl`, from the sized
-xschem netlists). `block/report.tcl` writes `reports/block.md`: cell area, core area, slack (typ,
-slow), power, DRC, LVS and cell counts side by side. About 4.5 minutes on 8 cores.
+Three registered datapaths written as a user writes them, each beside a kit-only twin of the
+same RTL: `add8` (8-bit adder: bit 0 a domino27 slice named in the RTL, bits 1-7 `+`), `mul4`
+(4x4 `a * b`) and `add16` (16-bit `a + b + ci`), through OpenROAD-flow-scripts on ihp-sg13g2 with
+our LEF, typ and slow Liberty and GDS (`block/flow.tcl`, configs in `block/<design>/`, shared
+settings in `block/common.mk`). No hooks: ORFS's own global and detailed placement, CTS and
+routing place and connect our cells like any kit cell, beside any kit cell or filler, in either
+row orientation.
+
+- Synthesis maps the full adders onto our cells through ORFS's own adder hook: with
+  `ADDER_MAP_FILE` set, `scripts/synth.tcl` runs `extract_fa` and `techmap -map` on the
+  fine-grained netlist before `dfflibmap` and `abc`. `block/synth/fa_map.v` maps every `$fa` bit
+  with three live inputs onto `mirror28_x1` (`fa_map_x2.v`: `mirror28_x2`, used by add8), the
+  `_even`/`_odd` carry variant by the parity of the `$fa`'s id; bits with a constant input
+  (half adders) become plain logic for `abc`. `SYNTH_OPERATIONS_ARGS = -extra-map
+  block/synth/lcu_ripple.v` replaces the platform's default Kogge-Stone lookahead by a ripple
+  (in which each carry is a full adder's majority), for ours and the twins alike. Our cells stay
+  in `DONT_USE_CELLS` (abc and the resizer never pick them).
+- Same rule for both columns: CORE_UTILIZATION 65 % of the synthesized area, square core,
+  clock 10 ns, every register on the rising edge (add8's domino on the inverted clock: the kit
+  has no falling-edge flip-flop, and ORFS clones a clock inverter next to each falling-edge
+  register). `block/pdn.tcl` is the platform's power grid with its TopMetal straps at half the
+  pitch and offset: the platform's need a core of 53.6 um in both directions (PDN-0185), more
+  than a 65 % add8 or mul4 has. The detailed router stops after 10 iterations (ORFS: 64).
+- Checks, per design: Icarus simulation of the synthesized and of the routed netlist
+  (`block/tb/`, random vectors against `a + b` / `a * b`, with `lib/mezadd.v` and the kit's
+  Verilog), OpenSTA at typ and slow on the routed netlist with its SPEF, the kit's
+  `run_drc.py --no_density` on `6_final.gds` (zero `<item>`s in the lyrdb) and the kit's KLayout
+  LVS against `write_cdl -include_fillers` with the kit's CDL and ours (`block/cdl.tcl`, from the
+  sized xschem netlists): "Comparison mode: PASS" and equal transistor counts (ORFS's own
+  `make lvs` does not work on this platform). When LVS fails, the extracted netlist is searched
+  for our cells' signal pins on VDD/VSS and for nets joining two of their outputs.
+- `block/report.tcl` writes `reports/block.md`: full adders mapped, simulation, cell, core and
+  die area, utilization reached, WNS/TNS at typ and slow, power, DRC items per rule, LVS,
+  shorts, run times, cell counts, ours and the twin side by side.
+
 `lib/mezadd.lef` is a routing abstract (`flow/abstract.py`, run by `make views`): Magic's pins and
 SIZE with the layouts' exact Metal2/Metal3/via shapes as blockages, because Magic's merged
-blockages left the router no access point on the 0.20 um Metal2 pins. Our slices are placed as
-carry-chain stacks (`block/hooks/place.tcl`) with 3 free sites around them, clear of the power
-stripes.
+blockages left the router no access point on the 0.20 um Metal2 pins. `block/flow.tcl` refuses
+to run when `lib/mezadd.lef` differs from the LEF regenerated from the layouts.
+
+With the library of this commit the hook-free blocks with our cells FAIL: the carry pins'
+Metal2 lanes lie inside the rails' span, so the power grid's via stacks short CIN/COUT to
+VDD/VSS (LVS), and pins at the cell edge meet the next row's (M2.a/M2.b); the kit twins pass.
+`reports/block.md` has the counts. The same `make block` and `tests/block.test` are the check
+for the regenerated library.
 
 ## Targets and release (`make targets`, `make release`)
 
@@ -239,7 +292,7 @@ not fail because a target is unmet, but `tests/targets.test` fails if the commit
 from one regenerated from the committed reports (stale) or is malformed.
 
 Nothing may be skipped: `tests/all.tcl` counts every tcltest Skipped as a failure and names the
-file (planted: `tests/cases/skip/skip_one.test`).
+file (planted in `tests/targets.test`: a file it writes under build/ that skips one test).
 
 `make release` (version from `VERSION`, or `make release VERSION=N.N.N`) regenerates the list and
 refuses, naming the unmet rows, while any row is not met; otherwise it writes

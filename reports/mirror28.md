@@ -20,10 +20,10 @@ Load 10 fF on SUM and COUT; inputs ramp in 40 ps (0-100 %); pattern 'euler' (25 
 
 | netlist | corner | rows | SUM delay ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | input energy fJ | swing | swing verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| extracted C | tt 1.20 V 25 C | 8/8 ok | 310.7 | 205.3 | 310.7 | 12.15 | 3.77 | 24.30 | 11.92 | 1.000 | ok |
-| extracted C | ss 1.08 V 125 C | 8/8 ok | 505.0 | 324.2 | 505.0 | 9.78 | 4.94 | 19.56 | 9.59 | 1.000 | ok |
-| extracted R+C | tt 1.20 V 25 C | 8/8 ok | 298.2 | 196.5 | 298.2 | 11.90 | 3.55 | 23.79 | 12.72 | 1.000 | ok |
-| extracted R+C | ss 1.08 V 125 C | 8/8 ok | 476.7 | 308.5 | 476.7 | 9.57 | 4.56 | 19.13 | 10.15 | 1.000 | ok |
+| extracted C | tt 1.20 V 25 C | 8/8 ok | 311.4 | 206.8 | 311.4 | 12.16 | 3.79 | 24.32 | 11.81 | 1.000 | ok |
+| extracted C | ss 1.08 V 125 C | 8/8 ok | 506.2 | 326.6 | 506.2 | 9.79 | 4.95 | 19.58 | 9.50 | 1.000 | ok |
+| extracted R+C | tt 1.20 V 25 C | 8/8 ok | 298.3 | 197.8 | 298.3 | 11.89 | 3.55 | 23.78 | 12.66 | 1.000 | ok |
+| extracted R+C | ss 1.08 V 125 C | 8/8 ok | 476.8 | 310.4 | 476.8 | 9.56 | 4.56 | 19.12 | 10.10 | 1.000 | ok |
 | schematic | tt 1.20 V 25 C | 8/8 ok | 255.1 | 171.9 | 255.1 | 10.78 | 2.75 | 21.56 | 7.01 | 1.000 | ok |
 | schematic | ss 1.08 V 125 C | 8/8 ok | 411.2 | 271.6 | 411.2 | 8.70 | 3.58 | 17.40 | 5.42 | 1.000 | ok |
 
@@ -40,5 +40,6 @@ The diffusion row alone, at minimum pitches for this column order, needs 7.560 u
 - 0.170 um: poly-contact pads and single-row columns. Every gate is contacted on its channel track; a pad (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted series node (a 3-stack middle gate) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad; a column with a device in one row only leaves a gap in the other.
 - 0.205 um: pins on the grid. Where a pin is a contact's own Metal2 strap or riser, the generator widens the junction left of that contact until the contact sits on the 0.48 um Metal2 grid.
 - 0.225 um: rounding to whole CoreSites (the last diffusion end is stretched to the edge margin so the implant merges with the neighbour's).
-- 0 um: Metal2 pins, the carry track and the taps. A and B sit over the channel, the carry track's two halves run in lanes over the rails, and the ntap/ptap strips lie under the rails, so none of them widens the slice.
+- 0.000 um: the carry track. Its CIN and COUT stubs need one Metal2 grid line free over both rows' contact pads; where no line inside the columns is, the track stands right of the last column (whole sites).
+- 0 um: the other Metal2 pins and the taps. A and B sit over the channel and the ntap/ptap strips lie under the rails, so none of them widens the slice.
 

@@ -10,12 +10,12 @@ input energy: compare them on energy + input energy.
 
 | cell | sites | area um^2 | DRC | LVS | array | corner | rows | SUM ps | COUT ps | power uW | PDP fJ | energy/cycle fJ | input energy fJ | swing | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mirror28 | 17 | 30.84 | pass | pass | pass | tt | 8/8 | 311 | 205 | 12.15 | 3.77 | 24.30 | 11.92 | 1.000 | ok |
-| mirror28 | 17 | 30.84 | pass | pass | pass | ss | 8/8 | 505 | 324 | 9.78 | 4.94 | 19.56 | 9.59 | 1.000 | ok |
-| domino27 | 29 | 52.62 | pass | pass | pass | tt | 8/8 | 346 | 353 | 31.24 | 11.03 | 62.48 | 12.25 | 1.000 | ok |
-| domino27 | 29 | 52.62 | pass | pass | pass | ss | 8/8 | 538 | 549 | 24.50 | 13.46 | 49.00 | 9.98 | 0.999 | ok |
-| serf10 | 11 | 19.96 | pass | pass | pass | tt | FAIL | 846 | 249 | 4.73 | 4.00 | 9.46 | 11.05 | 0.035 | REJECTED |
-| serf10 | 11 | 19.96 | pass | pass | pass | ss | FAIL | 1796 | 506 | 3.51 | 6.30 | 7.02 | 8.55 | -0.011 | REJECTED |
-| gdi10 | 11 | 19.96 | pass | pass | pass | tt | FAIL | 591 | 348 | -0.01 | -0.01 | -0.03 | 19.69 | -0.128 | REJECTED |
-| gdi10 | 11 | 19.96 | pass | pass | pass | ss | FAIL | 1163 | 733 | -0.01 | -0.01 | -0.02 | 15.44 | -0.196 | REJECTED |
+| mirror28 | 17 | 30.84 | pass | pass | pass | tt | 8/8 | 311 | 207 | 12.16 | 3.79 | 24.32 | 11.81 | 1.000 | ok |
+| mirror28 | 17 | 30.84 | pass | pass | pass | ss | 8/8 | 506 | 327 | 9.79 | 4.95 | 19.58 | 9.50 | 1.000 | ok |
+| domino27 | 30 | 54.43 | pass | pass | pass | tt | 8/8 | 351 | 376 | 33.29 | 12.52 | 66.58 | 14.59 | 1.000 | ok |
+| domino27 | 30 | 54.43 | pass | pass | pass | ss | 8/8 | 544 | 582 | 26.10 | 15.17 | 52.19 | 12.04 | 0.995 | ok |
+| serf10 | 13 | 23.59 | pass | pass | pass | tt | FAIL | 885 | 265 | 4.95 | 4.38 | 9.90 | 11.18 | 0.030 | REJECTED |
+| serf10 | 13 | 23.59 | pass | pass | pass | ss | FAIL | 1880 | 536 | 3.68 | 6.91 | 7.35 | 8.65 | -0.044 | REJECTED |
+| gdi10 | 13 | 23.59 | pass | pass | pass | tt | FAIL | 611 | 361 | -0.01 | -0.01 | -0.03 | 20.34 | -0.131 | REJECTED |
+| gdi10 | 13 | 23.59 | pass | pass | pass | ss | FAIL | 1207 | 760 | -0.01 | -0.01 | -0.02 | 15.99 | -0.200 | REJECTED |
 

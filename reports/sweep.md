@@ -1,13 +1,13 @@
 # Sizing loop -- winners
 
-Written by `make sweep` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner (ss, 1.08 V, 125 C) worst delay <= 1.10 x the static reference, mirror28 at its default vector {0.42 0.84 0.42 0.84}: 505.0 ps, so <= 555.5 ps (no energy bound). Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy, then the vector as text. 20 candidates in 64 s.
+Written by `make sweep` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner (ss, 1.08 V, 125 C) worst delay <= 1.10 x the static reference, mirror28 at its default vector {0.42 0.84 0.42 0.84}: 506.2 ps, so <= 556.8 ps (no energy bound). Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy, then the vector as text. 20 candidates in 0 s.
 
 Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own layouts extracted by Magic with coupling C like ours, same bench): 45.36 um^2, ss worst 496.9 ps, tt worst 317.5 ps, tt energy 32.42 fJ, tt PDP 5.15 fJ. Like ours it is extracted (each kit cell from the kit's GDS; no wiring between the four cells is added, which favours the kit slightly).
 
 | topology | winner size vector | sites | area um^2 | ss delay ps | tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / rejected / failing) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mirror28 | 0.42 0.83 0.42 0.83 (wn wp wno wpo) | 17 | 30.84 | 504.5 | 310.4 | 24.23 | 3.76 | 0.68 | 1.02 | 0.73 | 5 / 0 / 0 |
-| domino27 | 0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84 (wn wf wpc wk wr wnx wpx wno wpo) | 29 | 52.62 | 549.3 | 353.1 | 62.48 | 11.03 | 1.16 | 1.11 | 2.14 | 2 / 1 / 2 |
+| mirror28 | 0.42 0.83 0.42 0.83 (wn wp wno wpo) | 17 | 30.84 | 505.7 | 311.1 | 24.25 | 3.77 | 0.68 | 1.02 | 0.73 | 5 / 0 / 0 |
+| domino27 | none within the bound | | | | | | | | | | 2 / 1 / 2 |
 | serf10 | none within the bound | | | | | | | | | | 0 / 5 / 0 |
 | gdi10 | none within the bound | | | | | | | | | | 0 / 5 / 0 |
 

@@ -5,12 +5,12 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | target | goal | measured now | verdict | measured by |
 |---|---|---|---|---|
 | mirror28_sites: mirror28 slice width at its default vector (16 = the floor of its column order) | <= 16 sites | 17 sites (reports/mirror28.md) | not met | `make check` |
-| x2_cout_tt: CIN->COUT of mirror28_x2 / kit composition, tt, same bench, both extracted | <= 1.00 x | 1.424 (206.1 / 144.7, lib/datasheets/mirror28_x2.md) | not met | `make views` |
-| x2_cout_ss: CIN->COUT of mirror28_x2 / kit composition, ss, same bench, both extracted | <= 1.00 x | 1.450 (325.4 / 224.4, lib/datasheets/mirror28_x2.md) | not met | `make views` |
-| x2_sum_tt: worst input->SUM of mirror28_x2 / kit composition, tt | <= 1.00 x | 0.978 (310.4 / 317.5, lib/datasheets/mirror28_x2.md) | met | `make views` |
-| x2_sum_ss: worst input->SUM of mirror28_x2 / kit composition, ss | <= 1.00 x | 1.015 (504.5 / 496.9, lib/datasheets/mirror28_x2.md) | not met | `make views` |
-| x1_pdp_tt: PDP of mirror28_x1 / kit composition, tt | <= 0.60 x | 0.687 (3.54 / 5.15, lib/datasheets/mirror28_x1.md) | not met | `make views` |
-| domino_clk_tt: domino27_x1 CLK->output / kit composition's CIN->COUT, tt | <= 0.50 x | 2.440 (353.1 / 144.7, lib/datasheets/domino27_x1.md) | not met | `make views` |
+| x2_cout_tt: CIN->COUT of mirror28_x2 / kit composition, tt, same bench, both extracted | <= 1.00 x | 1.434 (207.5 / 144.7, lib/datasheets/mirror28_x2.md) | not met | `make views` |
+| x2_cout_ss: CIN->COUT of mirror28_x2 / kit composition, ss, same bench, both extracted | <= 1.00 x | 1.461 (327.9 / 224.4, lib/datasheets/mirror28_x2.md) | not met | `make views` |
+| x2_sum_tt: worst input->SUM of mirror28_x2 / kit composition, tt | <= 1.00 x | 0.980 (311.1 / 317.5, lib/datasheets/mirror28_x2.md) | met | `make views` |
+| x2_sum_ss: worst input->SUM of mirror28_x2 / kit composition, ss | <= 1.00 x | 1.018 (505.7 / 496.9, lib/datasheets/mirror28_x2.md) | not met | `make views` |
+| x1_pdp_tt: PDP of mirror28_x1 / kit composition, tt | <= 0.60 x | 0.689 (3.55 / 5.15, lib/datasheets/mirror28_x1.md) | not met | `make views` |
+| domino_clk_tt: domino27_x1 CLK->output / kit composition's CIN->COUT, tt | <= 0.50 x | 2.600 (376.2 / 144.7, lib/datasheets/domino27_x1.md) | not met | `make views` |
 | domino_ripple: domino27 4-bit stack adds correctly when the carry ripples (extracted, tt and ss) | == 1 bool | missing: not measured yet | not met | `tclsh tests/all.tcl cell_domino27.test (printed, not yet written to a report)` |
 | abut_all_kit: every library macro beside every sg13g2_stdcell cell, both sides, both row orientations: run_drc.py items | == 0 items | missing: not measured yet | not met | `none yet: tests/abut.test covers five kit cells only` |
 | block_no_hooks: a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS | == 1 bool | missing: not measured yet | not met | `make block (today's blocks use a placement hook and blockages)` |

@@ -2,16 +2,16 @@
 
 SUM = A ^ B ^ CIN, COUT = A·B + CIN·(A ^ B).
 Domino: while CLK is low both outputs are 0 (precharge); on CLK rising they take the sum and carry of the inputs, which must be stable from before CLK rises until CLK falls (the Liberty's setup and hold, still to come, will give the margins).
-Two macros: domino27_x1_even (CIN at the bottom edge, COUT at the top) and domino27_x1_odd (the reverse), placed alternately, flipped in Y, to stack bits on one carry track.
+Two macros on one carry track: domino27_x1_even (CIN stub in the lower half, COUT stub in the upper half) and domino27_x1_odd (the reverse), electrically the same. Placed alternately, flipped in Y, the COUT of one bit faces the CIN of the next across their shared rail, a short Metal2 hop for the router; placed anywhere else they are ordinary pins. No metal but the rails lies within M2.b of the rails' span, so a power grid may drop vias anywhere on a rail.
 
 | pin | direction | layer | x (um) |
 |---|---|---|---|
 | A | input | Metal2 | 3.74-3.94 |
 | B | input | Metal2 | 5.66-5.86 |
-| CLK | input | Metal3 | 0.00-13.92 |
+| CLK | input | Metal3 | 0.00-14.40 |
 | SUM | output | Metal2 | 11.90-12.10 |
-| CIN | input | Metal2 | 0.38-0.58 |
-| COUT | output | Metal2 | 0.38-0.58 |
+| CIN | input | Metal2 | 13.82-14.02 |
+| COUT | output | Metal2 | 13.82-14.02 |
 | VDD, VSS | power | Metal1 | rails at the top and bottom edges |
 
 | A B CIN | SUM COUT |
@@ -25,13 +25,13 @@ Two macros: domino27_x1_even (CIN at the bottom edge, COUT at the top) and domin
 | 1 1 0 | 0 1 |
 | 1 1 1 | 1 1 |
 
-Size vector (wn wf wpc wk wr wnx wpx wno wpo) um: 0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84. Area 29 sites x 1 row = 13.92 x 3.78 um = 52.62 um^2 (kit composition 45.36 um^2, ratio 1.16).
+Size vector (wn wf wpc wk wr wnx wpx wno wpo) um: 0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84. Area 30 sites x 1 row = 14.40 x 3.78 um = 54.43 um^2 (kit composition 45.36 um^2, ratio 1.20).
 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | domino27_x1 (extracted C) | 346.3 | 353.1 | 353.1 | 31.24 | 11.03 | 62.48 | 1.000 ok |
+| tt 1.20 V 25 C | domino27_x1 (extracted C) | 350.8 | 376.2 | 376.2 | 33.29 | 12.52 | 66.58 | 1.000 ok |
 | tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
-| ss 1.08 V 125 C | domino27_x1 (extracted C) | 538.1 | 549.3 | 549.3 | 24.50 | 13.46 | 49.00 | 0.999 ok |
+| ss 1.08 V 125 C | domino27_x1 (extracted C) | 543.8 | 581.5 | 581.5 | 26.10 | 15.17 | 52.19 | 0.995 ok |
 | ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %, from CLK rising.
@@ -44,8 +44,8 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 
 | corner | CLK->SUM rise ns | CLK->COUT rise ns | CLK fall->SUM/COUT fall ns | setup A/B/CIN ns (rise, fall) | hold A/B/CIN ns (rise, fall) | min pulse high/low ns | C(CLK) fF | C(A/B/CIN) fF |
 |---|---|---|---|---|---|---|---|---|
-| typ | 0.496 | 0.503 | 0.344 / 0.355 | -0.030, 0.000 / 0.130, 0.238 / 0.164, 0.272 | -0.162, -0.214 / -0.280, -0.310 / -0.314, -0.344 | 0.302 / 0.220 | 7.80 | 6.81/6.41/8.35 |
-| slow | 0.741 | 0.753 | 0.529 / 0.545 | -0.050, -0.004 / 0.250, 0.372 / 0.310, 0.418 | -0.230, -0.308 / -0.446, -0.464 / -0.472, -0.512 | 0.480 / 0.344 | 7.54 | 6.74/6.32/8.17 |
+| typ | 0.501 | 0.522 | 0.349 / 0.369 | -0.030, 0.000 / 0.124, 0.238 / 0.154, 0.286 | -0.164, -0.216 / -0.280, -0.316 / -0.320, -0.352 | 0.343 / 0.249 | 8.18 | 8.07/6.37/9.45 |
+| slow | 0.749 | 0.779 | 0.536 / 0.568 | -0.052, -0.006 / 0.236, 0.368 / 0.292, 0.434 | -0.232, -0.312 / -0.448, -0.474 / -0.482, -0.524 | 0.538 / 0.396 | 7.76 | 8.00/6.29/9.28 |
 
 The clocked model: CLK is a clock pin. Its rising edge (evaluate) launches SUM and COUT (rising_edge arcs: an output that evaluates to 1 rises, one that evaluates to 0 stays low; the tables are the worst over the data states); its falling edge (precharge) returns both to 0 (falling_edge arcs). A, B and CIN are data pins checked against CLK: setup_rising (the data's 50 % point at least 'setup' before CLK rises; a negative value means it may come that much after) and hold_falling (the data must not change until 'hold' after CLK falls; negative: that much before). A trial passes when both outputs end right, an output that must stay low never passes 0.2 VDD, and for setup an output that rises does so within 1.1 x its settled CLK->output delay. Minimum pulse widths: CLK high until the outputs reach 80 % (evaluation complete), low until they fall to 20 % (precharge complete). The CLK pin's internal power is the cell's energy per CLK edge (mean over the data states, load charging removed); the functions give the evaluated value. In STA the cell behaves like a register clocked by CLK: its outputs are valid while CLK is high and 0 while it is low, so the next stage must sample them during the high phase (e.g. on the falling edge). The Verilog model is stricter: any input change while CLK is high makes the outputs X.
 

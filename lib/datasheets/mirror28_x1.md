@@ -2,7 +2,7 @@
 
 SUM = A ^ B ^ CIN, COUT = A·B + CIN·(A ^ B).
 Static CMOS.
-Two macros: mirror28_x1_even (CIN at the bottom edge, COUT at the top) and mirror28_x1_odd (the reverse), placed alternately, flipped in Y, to stack bits on one carry track.
+Two macros on one carry track: mirror28_x1_even (CIN stub in the lower half, COUT stub in the upper half) and mirror28_x1_odd (the reverse), electrically the same. Placed alternately, flipped in Y, the COUT of one bit faces the CIN of the next across their shared rail, a short Metal2 hop for the router; placed anywhere else they are ordinary pins. No metal but the rails lies within M2.b of the rails' span, so a power grid may drop vias anywhere on a rail.
 
 | pin | direction | layer | x (um) |
 |---|---|---|---|
@@ -28,9 +28,9 @@ Size vector (wn wp wno wpo) um: 0.42 0.83 0.21 0.42. Area 17 sites x 1 row = 8.1
 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | mirror28_x1 (extracted C) | 320.2 | 231.8 | 320.2 | 11.05 | 3.54 | 22.11 | 1.000 ok |
+| tt 1.20 V 25 C | mirror28_x1 (extracted C) | 320.7 | 233.0 | 320.7 | 11.06 | 3.55 | 22.11 | 1.000 ok |
 | tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
-| ss 1.08 V 125 C | mirror28_x1 (extracted C) | 523.9 | 375.6 | 523.9 | 8.92 | 4.67 | 17.84 | 1.000 ok |
+| ss 1.08 V 125 C | mirror28_x1 (extracted C) | 524.7 | 377.5 | 524.7 | 8.92 | 4.68 | 17.84 | 1.000 ok |
 | ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %.
@@ -43,7 +43,7 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 
 | corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |
 |---|---|---|---|---|---|---|---|---|
-| typ | 0.454 | 0.450 | 0.436 | 0.384 | 0.384 | 0.369 | 11.87/10.91/9.24 | 0.218 |
-| slow | 0.733 | 0.721 | 0.692 | 0.603 | 0.595 | 0.584 | 11.42/10.55/9.00 | 1.137 |
+| typ | 0.454 | 0.450 | 0.437 | 0.385 | 0.386 | 0.370 | 11.92/10.96/8.88 | 0.218 |
+| slow | 0.734 | 0.721 | 0.692 | 0.605 | 0.597 | 0.586 | 11.44/10.57/8.62 | 1.137 |
 
 Layout: build/views/mirror28_x1_even.png (`make views`).

@@ -2,7 +2,7 @@
 
 SUM = A ^ B ^ CIN, COUT = A·B + CIN·(A ^ B).
 Static CMOS.
-Two macros: mirror28_x2_even (CIN at the bottom edge, COUT at the top) and mirror28_x2_odd (the reverse), placed alternately, flipped in Y, to stack bits on one carry track.
+Two macros on one carry track: mirror28_x2_even (CIN stub in the lower half, COUT stub in the upper half) and mirror28_x2_odd (the reverse), electrically the same. Placed alternately, flipped in Y, the COUT of one bit faces the CIN of the next across their shared rail, a short Metal2 hop for the router; placed anywhere else they are ordinary pins. No metal but the rails lies within M2.b of the rails' span, so a power grid may drop vias anywhere on a rail.
 
 | pin | direction | layer | x (um) |
 |---|---|---|---|
@@ -28,9 +28,9 @@ Size vector (wn wp wno wpo) um: 0.42 0.83 0.42 0.83. Area 17 sites x 1 row = 8.1
 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | mirror28_x2 (extracted C) | 310.4 | 206.1 | 310.4 | 12.11 | 3.76 | 24.23 | 1.000 ok |
+| tt 1.20 V 25 C | mirror28_x2 (extracted C) | 311.1 | 207.5 | 311.1 | 12.12 | 3.77 | 24.25 | 1.000 ok |
 | tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
-| ss 1.08 V 125 C | mirror28_x2 (extracted C) | 504.5 | 325.4 | 504.5 | 9.75 | 4.92 | 19.50 | 1.000 ok |
+| ss 1.08 V 125 C | mirror28_x2 (extracted C) | 505.7 | 327.9 | 505.7 | 9.76 | 4.94 | 19.52 | 1.000 ok |
 | ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %.
@@ -43,7 +43,7 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 
 | corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |
 |---|---|---|---|---|---|---|---|---|
-| typ | 0.407 | 0.403 | 0.384 | 0.316 | 0.313 | 0.307 | 11.87/10.93/9.22 | 0.259 |
-| slow | 0.644 | 0.631 | 0.601 | 0.490 | 0.478 | 0.469 | 11.41/10.57/8.97 | 1.357 |
+| typ | 0.408 | 0.404 | 0.385 | 0.317 | 0.313 | 0.308 | 11.92/10.98/8.88 | 0.259 |
+| slow | 0.645 | 0.632 | 0.602 | 0.491 | 0.479 | 0.472 | 11.43/10.59/8.62 | 1.357 |
 
 Layout: build/views/mirror28_x2_even.png (`make views`).
