@@ -1,9 +1,12 @@
 # common.mk -- shared ORFS settings of the Mezadd blocks (included by block/<design>/config.mk).
 #
-# Every design folder sets BLOCK_TOP (the RTL module), BLOCK_KIT (0 = our cells, 1 = kit-only
-# twin) and includes this file. Run through block/flow.tcl (make block), which passes
+# Every design folder sets BLOCK_TOP (the RTL module), BLOCK_NICK (the ORFS nickname) and
+# BLOCK_KIT (0 = our cells, 1 = kit-only twin), optionally BLOCK_FA_MAP, and includes this
+# file. Run through block/flow.tcl (make block), which passes
 #   WORK_HOME     build/block/<design>      (ORFS logs/, objects/, results/, reports/ under it)
 #   MEZADD_VIEWS  folder holding our per-macro GDS (written by flow/views.tcl)
+# No hooks: placement, power grid, CTS and routing are ORFS's own, with our cells as ordinary
+# standard cells of the rows.
 MEZADD_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK_DIR   := $(MEZADD_ROOT)/block
 
@@ -21,7 +24,16 @@ export GDS_FILES      = $(KIT_SC)/gds/sg13g2_stdcell.gds $(ADDITIONAL_GDS)
 export CDL_FILE       = $(KIT_SC)/cdl/sg13g2_stdcell.cdl
 
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+# the platform's power grid with its TopMetal straps at half the pitch, so that 65 % cores of
+# the small blocks fit it (block/pdn.tcl)
+export PDN_TCL  = $(BLOCK_DIR)/pdn.tcl
 
+# Plain RTL (a + b, a * b). The carries of $alu ripple (block/synth/lcu_ripple.v replaces the
+# platform's default Kogge-Stone lookahead, for ours and the twin alike), so each bit is a
+# full adder that extract_fa can find.
+export SYNTH_OPERATIONS_ARGS = -extra-map $(BLOCK_DIR)/synth/lcu_ripple.v
+# block/rtl/fa_kit.v: behavioural models of the cell names an RTL file may instantiate (the
+# domino of add8); read only for the twin, unused modules are dropped by synthesis.
 ifeq ($(BLOCK_KIT),1)
 export VERILOG_FILES = $(BLOCK_DIR)/rtl/$(BLOCK_TOP).v $(BLOCK_DIR)/rtl/fa_kit.v
 export TYP_LIB_FILES  = $(KIT_SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -37,17 +49,23 @@ export ADDITIONAL_SLOW_LIBS = $(MEZADD_ROOT)/lib/mezadd_slow.lib
 export ADDITIONAL_GDS       = $(foreach m,$(MEZADD_MACROS),$(MEZADD_VIEWS)/$(m).gds)
 export TYP_LIB_FILES  = $(KIT_SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
 export SLOW_LIB_FILES = $(KIT_SC)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)
-# our cells are placed by name only: never picked by abc or the resizer
+# The full adders of the RTL become our cells in synthesis (ORFS: extract_fa, then techmap
+# -map ADDER_MAP_FILE); abc and the resizer never pick them (multi-output cells).
+BLOCK_FA_MAP ?= fa_map.v
+export ADDER_MAP_FILE = $(BLOCK_DIR)/synth/$(BLOCK_FA_MAP)
 export DONT_USE_CELLS += $(MEZADD_MACROS)
-# dont_touch on our cells after the power grid (set earlier, PDN skips them: ODB-0383),
-# lifted on the domino cells for CTS only, which must connect their CLK pins (block/hooks/)
-export POST_PDN_TCL = $(BLOCK_DIR)/hooks/post_pdn.tcl
-export PRE_CTS_TCL  = $(BLOCK_DIR)/hooks/pre_cts.tcl
-export POST_CTS_TCL = $(BLOCK_DIR)/hooks/post_cts.tcl
 endif
 export LIB_FILES = $(TYP_LIB_FILES)
 
 # Core sized from the cell area, the same rule for ours and the kit twin.
-export CORE_UTILIZATION ?= 40
-export PLACE_DENSITY    ?= 0.60
+export CORE_UTILIZATION ?= 65
+# (global placement raises PLACE_DENSITY to the minimum feasible density where buffers and
+# tie cells fill the core beyond it: GPL-0302)
+export PLACE_DENSITY    ?= 0.75
 export TNS_END_PERCENT   = 100
+# A block of this size that routes converges in the first few detailed-route iterations;
+# beyond that the router only circles around a violation it cannot remove (measured on an
+# 8x8 multiplier: one Metal2 spacing between two cells' pins at a row boundary, unchanged
+# from iteration 5 to 64, 7 minutes). 10 instead of ORFS's 64: what is left goes to the
+# sign-off DRC and LVS, which judge.
+export DETAILED_ROUTE_END_ITERATION = 10

@@ -1,10 +1,15 @@
 # flow.tcl -- the routed blocks (issue 6, item 3): each design through OpenROAD-flow-scripts on
 # ihp-sg13g2, then the kit's DRC and LVS on the routed GDS, slow-corner STA, and a result file.
 #
-#   tclsh block/flow.tcl ?design ...?     (default: add8 add8_kit mul4 mul4_kit)
+#   tclsh block/flow.tcl ?design ...?     (default: add8 add8_kit mul4 mul4_kit add16 add16_kit)
 #
-# Designs are the folders block/<design>/ (config.mk): add8 / mul4 use our full-adder cells,
-# *_kit are the kit-only twins of the same RTL. Everything is written under
+# Designs are the folders block/<design>/ (config.mk): add8 / mul4 / add16 use our full-adder
+# cells, *_kit are the kit-only twins of the same RTL. The RTL is plain (a + b, a * b; add8
+# names one domino slice): ORFS's synthesis maps its full adders onto our cells
+# (ADDER_MAP_FILE, block/synth/). Placement, power grid, CTS and routing are ORFS's own,
+# without hooks. The synthesized and the routed netlists are simulated (Icarus, block/tb/)
+# with our cells' models (lib/mezadd.v) and the kit's. $MEZADD_BLOCK_JOBS designs run at once
+# (default 2, each in its own tclsh: flow.tcl --one). Everything is written under
 # [mezadd::path build block] (build/block/, or $MEZADD_BUILD/block in the tests):
 #   views/            our macros' layouts (flow/views.tcl run with MEZADD_BUILD=views/)
 #   lef/              our macros' CDL (block/cdl.tcl)
@@ -16,9 +21,11 @@ source [file join [file dirname [file normalize [info script]]] signoff.tcl]
 
 namespace eval mezadd::block {
     variable here [file dirname [file normalize [info script]]]
-    variable designs {add8 add8_kit mul4 mul4_kit}
+    variable designs {add8 add8_kit mul4 mul4_kit add16 add16_kit}
     variable macros {mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd
                      domino27_x1_even domino27_x1_odd}
+    # the static full adders block/synth/fa_map.v may map a $fa onto
+    variable fa_macros {mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd}
     variable orfs [expr {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne "" ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
 }
 
@@ -99,7 +106,9 @@ proc mezadd::block::metrics {design cfg} {
 # Masters of the routed netlist: dict master -> count.
 proc mezadd::block::cell_counts {verilog} {
     set c [dict create]
-    foreach {- m} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+\S+\s*\(\.} [slurp $verilog]] {
+    # "master inst (.pin(...)" on one line (OpenROAD) or "master inst (" and the pins below (Yosys)
+    foreach {- m} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+\S+\s*\((?:\s*\.|\s*$)} [slurp $verilog]] {
+        if {$m in {module macromodule}} continue
         dict incr c $m
     }
     return $c
@@ -114,18 +123,61 @@ proc mezadd::block::sta {res top libs dir tag} {
     puts $f "read_sdc {[file join $res 6_final.sdc]}\nread_spef {[file join $res 6_final.spef]}"
     puts $f "puts \"MZ setup \[sta::format_time \[sta::worst_slack_cmd max\] 4\]\""
     puts $f "puts \"MZ hold \[sta::format_time \[sta::worst_slack_cmd min\] 4\]\""
+    puts $f "puts \"MZ tns \[sta::format_time \[sta::total_negative_slack_cmd max\] 4\]\""
     puts $f "report_checks -path_delay max -format full_clock_expanded -digits 3\nreport_checks -path_delay min -digits 3\nexit"
     close $f
     lassign [mezadd::run [list openroad -no_init -exit $tcl] [file join $dir sta_$tag.log]] code log
-    if {![regexp {MZ setup (\S+)} $log -> setup] || ![regexp {MZ hold (\S+)} $log -> hold]} {
+    if {![regexp {MZ setup (\S+)} $log -> setup] || ![regexp {MZ hold (\S+)} $log -> hold]
+        || ![regexp {MZ tns (\S+)} $log -> tns]} {
         error "STA ($tag) failed: [string range $log end-600 end]"
     }
-    return [dict create setup $setup hold $hold log [file join $dir sta_$tag.log]]
+    return [dict create setup $setup hold $hold tns $tns log [file join $dir sta_$tag.log]]
 }
 
 proc mezadd::block::kit_libs {corner} {
     set f [dict get {typ sg13g2_stdcell_typ_1p20V_25C.lib slow sg13g2_stdcell_slow_1p08V_125C.lib} $corner]
     return [mezadd::kit_path libs.ref sg13g2_stdcell lib $f]
+}
+
+# Functional Verilog of the kit's standard cells, for the netlist simulations.
+proc mezadd::block::kit_verilog {} {
+    return [list [mezadd::kit_path libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v] \
+        [mezadd::kit_path libs.ref sg13g2_stdcell verilog sg13g2_udp.v]]
+}
+
+# Icarus Verilog: the testbench block/tb/tb_<top>.v (random vectors against a + b / a * b) on
+# `files` (a netlist and its cell models, or the RTL). Returns dict ok errors vectors log;
+# ok needs the testbench's own "N vectors, 0 errors" line.
+proc mezadd::block::simulate {top files dir tag} {
+    variable here
+    file mkdir $dir
+    set vvp [file join $dir $tag.vvp]
+    set logf [file join $dir $tag.log]
+    set tb [file join $here tb tb_$top.v]
+    lassign [mezadd::run [list iverilog -g2012 -o $vvp $tb {*}$files] $logf] code log
+    if {$code != 0} {
+        return [dict create ok 0 errors "compile failed" vectors 0 log $logf]
+    }
+    lassign [mezadd::run [list vvp -n $vvp] $logf] code log
+    if {![regexp {(\d+) vectors, (\d+) errors} $log -> nv ne]} {
+        return [dict create ok 0 errors "no result" vectors 0 log $logf]
+    }
+    return [dict create ok [expr {$code == 0 && $ne == 0 && $nv > 0}] errors $ne vectors $nv log $logf]
+}
+
+# Our full adders in a netlist: dict macro -> count (the static ones, mapped from $fa).
+proc mezadd::block::fa_counts {verilog} {
+    variable fa_macros
+    set c [cell_counts $verilog]
+    set out [dict create]
+    foreach m $fa_macros { if {[dict exists $c $m]} { dict set out $m [dict get $c $m] } }
+    return $out
+}
+
+proc mezadd::block::dsum {d} {
+    set n 0
+    dict for {k v} $d { incr n $v }
+    return $n
 }
 
 # One design, every stage; writes <design>/result.tcl. step/steps for the progress lines.
@@ -145,7 +197,7 @@ proc mezadd::block::run_design {design views {step 1} {steps 1}} {
     set r [dict create design $design top $top ours $ours]
     set t0 [clock seconds]
     set stage 0
-    set nst 5
+    set nst 6
     set p "$design ($step of $steps)"
     say "$p: stage [incr stage] of $nst: OpenROAD-flow-scripts"
     set res [orfs $design $cfg $views]
@@ -155,7 +207,7 @@ proc mezadd::block::run_design {design views {step 1} {steps 1}} {
         cell_area finish__design__instance__area__stdcell core_area finish__design__core__area
         die_area finish__design__die__area setup_typ finish__timing__setup__ws
         hold_typ finish__timing__hold__ws power_typ finish__power__total
-        instances finish__design__instance__count
+        instances finish__design__instance__count util finish__design__instance__utilization
     } {
         dict set r $k [expr {[dict exists $m $key] ? [dict get $m $key] : "n/a"}]
     }
@@ -164,6 +216,17 @@ proc mezadd::block::run_design {design views {step 1} {steps 1}} {
     dict set r macros_used [lmap x $macros { if {![dict exists $counts $x]} continue; set x }]
     set sign [file join [root] $design signoff]
     file mkdir $sign
+
+    say "$p: stage [incr stage] of $nst: synthesized and routed netlists simulated (Icarus)"
+    set t1 [clock seconds]
+    set synth [file join $res 1_2_yosys.v]
+    dict set r fa_synth [fa_counts $synth]
+    dict set r fa_routed [fa_counts [file join $res 6_final.v]]
+    set models [kit_verilog]
+    if {$ours} { lappend models [mezadd::path lib mezadd.v] }
+    dict set r sim_synth [simulate $top [list $synth {*}$models] [file join $sign sim] synth]
+    dict set r sim_routed [simulate $top [list [file join $res 6_final.v] {*}$models] [file join $sign sim] routed]
+    dict set r time_sim [expr {[clock seconds] - $t1}]
 
     say "$p: stage [incr stage] of $nst: STA typ and slow (routed parasitics)"
     set t1 [clock seconds]
@@ -190,6 +253,8 @@ proc mezadd::block::run_design {design views {step 1} {steps 1}} {
     set t1 [clock seconds]
     set gds [file join $res 6_final.gds]
     dict set r lvs [lvs $gds $top $lvsnet [file join $sign lvs]]
+    set ext [lindex [glob -nocomplain -directory [file join $sign lvs] *_extracted.cir] 0]
+    dict set r cell_shorts [expr {$ext eq "" ? {} : [cell_shorts $ext $top {^(mirror28|domino27)_}]}]
     dict set r time_lvs [expr {[clock seconds] - $t1}]
 
     say "$p: stage [incr stage] of $nst: KLayout DRC (run_drc.py --no_density, full rule set)"
@@ -205,13 +270,37 @@ proc mezadd::block::run_design {design views {step 1} {steps 1}} {
     dict set r time_drc [expr {[clock seconds] - $t1}]
     dict set r time_total [expr {[clock seconds] - $t0}]
     set f [open [file join [root] $design result.tcl] w]; puts $f $r; close $f
-    say "$p: done in [dict get $r time_total] s: DRC [dict get $r drc count] items\
+    say "$p: done in [dict get $r time_total] s: [dsum [dict get $r fa_synth]] full adders mapped,\
+        simulation synth [expr {[dict get $r sim_synth ok] ? "ok" : "FAIL"}] routed [expr {[dict get $r sim_routed ok] ? "ok" : "FAIL"}], DRC [dict get $r drc count] items\
         ([expr {[dict get $r drc ok] ? "clean" : "FAIL"}]), LVS [expr {[dict get $r lvs ok] ? "PASS" : "FAIL"}],\
         setup slack typ [dict get $r sta_typ setup] ns, slow [dict get $r sta_slow setup] ns"
     return $r
 }
 
+# One design, its failure recorded as a result (the report shows why), never skipped.
+proc mezadd::block::run_one {d views i n} {
+    if {[catch {run_design $d $views $i $n} r]} {
+        say "$d ($i of $n): FAILED: $r"
+        set cfg [config $d]
+        set r [dict create design $d top [dict get $cfg BLOCK_TOP] ours [expr {![dict get $cfg BLOCK_KIT]}] error $r]
+        file mkdir [file join [root] $d]
+        set f [open [file join [root] $d result.tcl] w]; puts $f $r; close $f
+    }
+    return $r
+}
+
+# Designs run at once: $MEZADD_BLOCK_JOBS, default 2 (one design's ORFS steps, STA and
+# simulations leave a second core idle much of the time; DRC uses them all).
+proc mezadd::block::jobs {} {
+    if {[info exists ::env(MEZADD_BLOCK_JOBS)] && [string is integer -strict $::env(MEZADD_BLOCK_JOBS)]
+        && $::env(MEZADD_BLOCK_JOBS) > 0} {
+        return $::env(MEZADD_BLOCK_JOBS)
+    }
+    return 2
+}
+
 proc mezadd::block::run {designs} {
+    variable here
     set ::env(PDK) ihp-sg13g2
     file mkdir [root]
     set need_views 0
@@ -223,26 +312,54 @@ proc mezadd::block::run {designs} {
         say "views: our macros' layouts, CDL"
         set views [views]
     }
-    set i 0
-    set out {}
-    set failed 0
-    foreach d $designs {
-        incr i
-        if {[catch {run_design $d $views $i [llength $designs]} r]} {
-            # a design that breaks is recorded as broken (the report shows why), never skipped
-            say "$d ($i of [llength $designs]): FAILED: $r"
-            set cfg [config $d]
-            set r [dict create design $d top [dict get $cfg BLOCK_TOP] ours [expr {![dict get $cfg BLOCK_KIT]}] error $r]
-            file mkdir [file join [root] $d]
-            set f [open [file join [root] $d result.tcl] w]; puts $f $r; close $f
-            incr failed
-        }
-        lappend out $r
+    set n [llength $designs]
+    set jobs [jobs]
+    if {$jobs <= 1 || $n <= 1} {
+        set i 0
+        return [lmap d $designs { run_one $d $views [incr i] $n }]
     }
-    return $out
+    # each design in its own tclsh (this file with --one), $jobs at a time; their progress
+    # lines are passed on as they come
+    variable running [dict create]
+    variable wake 0
+    set queue $designs
+    set i 0
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $jobs} {
+            set queue [lassign $queue d]
+            incr i
+            set ch [open "|[list [info nameofexecutable] [file join $here flow.tcl] --one $d $views $i $n] 2>@1" r]
+            fconfigure $ch -blocking 0 -buffering line
+            dict set running $ch $d
+            fileevent $ch readable [list mezadd::block::child $ch]
+        }
+        vwait mezadd::block::wake
+    }
+    return [lmap d $designs {
+        set p [file join [root] $d result.tcl]
+        expr {[file exists $p] ? [slurp $p] : [dict create design $d error "no result file"]}
+    }]
+}
+
+proc mezadd::block::child {ch} {
+    variable running
+    variable wake
+    while {[gets $ch line] >= 0} { puts $line; flush stdout }
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    catch {close $ch}
+    dict unset running $ch
+    set wake 1
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "--one"} {
+        # one design of a parallel run: --one design views i n
+        lassign $argv - d views i n
+        set ::env(PDK) ihp-sg13g2
+        set r [mezadd::block::run_one $d $views $i $n]
+        exit [dict exists $r error]
+    }
     set designs [expr {[llength $argv] ? $argv : $mezadd::block::designs}]
     set t0 [clock seconds]
     if {[catch {mezadd::block::run $designs} m]} {

@@ -42,39 +42,109 @@ proc mezadd::block::clock_period {} {
 
 proc mezadd::block::row {label vals} { return "| $label | [join $vals { | }] |\n" }
 
+proc mezadd::block::get {r args} {
+    if {[dict exists $r {*}$args]} { return [dict get $r {*}$args] }
+    return "n/a"
+}
+
+# A design's setting from its config.mk or block/common.mk (first "NAME ?= / = value" line).
+proc mezadd::block::setting {design name} {
+    variable here
+    foreach f [list [file join $here $design config.mk] [file join $here common.mk]] {
+        if {[regexp -line "^(?:export\\s+)?$name\\s*\\??=\\s*(\\S+)" [slurp $f] -> v]} { return $v }
+    }
+    return "default"
+}
+
+proc mezadd::block::fa_text {d} {
+    if {$d eq "n/a"} { return n/a }
+    if {![dict size $d]} { return "0" }
+    return "[dsum $d] ([join [lmap {k v} $d { string cat $k " x" $v }] {, }])"
+}
+
+proc mezadd::block::sim_text {s} {
+    if {$s eq "n/a"} { return n/a }
+    return "[expr {[dict get $s ok] ? "ok" : "FAIL"}] ([dict get $s vectors] vectors, [dict get $s errors] errors)"
+}
+
 proc mezadd::block::report {out} {
     variable macros
-    set pairs {{add8 add8_kit} {mul4 mul4_kit}}
+    set pairs {{add8 add8_kit} {mul4 mul4_kit} {add16 add16_kit}}
     set md "# Routed blocks: our full adders vs the kit-only twin\n\n"
     append md "Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`);"
     append md " do not edit by hand. Liberty of our cells: [lib_state].\n\n"
     append md "Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL"
-    append md " from `\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`; core from CORE_UTILIZATION 40 %"
-    append md " (same rule for both columns, 25 % for the 4x4 pair); clock `clk` [clock_period] ns (`block/constraint.sdc`). Slack is"
-    append md " OpenSTA's worst slack on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C"
-    append md " with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib). Power is ORFS's"
-    append md " final report at typ (default activity). DRC: the kit's `run_drc.py --no_density` (full"
-    append md " rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's"
-    append md " `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and"
-    append md " ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts.\n\n"
+    append md " from `\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and"
+    append md " detailed placement, power grid, CTS and routing place and connect our cells like any"
+    append md " kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice): ORFS's synthesis"
+    append md " finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`,"
+    append md " `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core"
+    append md " from CORE_UTILIZATION [setting add8 CORE_UTILIZATION] % of the synthesized cell area,"
+    append md " the same rule for both columns;"
+    append md " clock `clk` [clock_period] ns (`block/constraint.sdc`), every register on its rising edge;"
+    append md " power grid `block/pdn.tcl` (the platform's, TopMetal straps at half the pitch so that the"
+    append md " small 65 % cores fit it)."
+    append md " Full adders mapped: our full-adder cells in the synthesized netlist (`1_2_yosys.v`), each"
+    append md " one a `\$fa` of `extract_fa` with three live inputs. Simulation: Icarus, the testbench of"
+    append md " `block/tb/` (random vectors against `a + b` / `a * b`) on the synthesized and on the routed"
+    append md " netlist with `lib/mezadd.v` and the kit's Verilog. Slack: OpenSTA on the routed netlist with"
+    append md " its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C"
+    append md " with lib/mezadd_slow.lib), same clock at both corners; TNS is the setup TNS. Power is"
+    append md " ORFS's final report at typ (default activity). Utilization reached: ORFS's final"
+    append md " instance utilization (after buffering and resizing). DRC: the kit's `run_drc.py"
+    append md " --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure."
+    append md " LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the"
+    append md " kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor"
+    append md " counts. Shorts at our cells: in the extracted netlist, signal pins of our cells that came"
+    append md " out on VDD/VSS, and nets joining two of their outputs.\n\n"
+
+    append md "## Overview\n\n"
+    append md "| design | full adders mapped | simulation synth / routed | DRC items | LVS | setup slack typ / slow (ns) |\n|---|---|---|---|---|---|\n"
+    foreach pair $pairs {
+        foreach d $pair {
+            set r [load $d]
+            if {[dict exists $r error]} {
+                append md [row $d [list "did not finish" - - - -]]
+                continue
+            }
+            append md [row $d [list [dsum [get $r fa_synth]] \
+                "[expr {[get $r sim_synth ok] == 1 ? "ok" : "FAIL"}] / [expr {[get $r sim_routed ok] == 1 ? "ok" : "FAIL"}]" \
+                [get $r drc count] [expr {[get $r lvs ok] == 1 ? "PASS" : "FAIL"}] \
+                "[num [get $r sta_typ setup] %.3f] / [num [get $r sta_slow setup] %.3f]"]]
+        }
+    }
+    append md "\n"
+
     foreach pair $pairs {
         lassign $pair a b
         set ra [load $a]; set rb [load $b]
         append md "## [dict get $ra design] (ours) vs [dict get $rb design] (kit only)\n\n"
+        set ar [setting $a CORE_ASPECT_RATIO]
+        append md "CORE_UTILIZATION [setting $a CORE_UTILIZATION] %[expr {$ar eq "default" ? "" : ", CORE_ASPECT_RATIO $ar"}] (both columns).\n\n"
         append md "| | ours ($a) | kit only ($b) |\n|---|---|---|\n"
         set cols [list $ra $rb]
         set err [lmap r $cols { expr {[dict exists $r error] ? [dict get $r error] : ""} }]
         if {[lindex $err 0] ne "" || [lindex $err 1] ne ""} {
             append md [row "did not finish" [lmap e $err { expr {$e eq "" ? "-" : [string map {| /} $e]} }]]
         }
-        proc get {r args} { if {[dict exists $r {*}$args]} { return [dict get $r {*}$args] }; return "n/a" }
+        append md [row "full adders mapped (synthesized netlist)" [lmap r $cols { fa_text [get $r fa_synth] }]]
+        append md [row "our cells in the routed netlist" [lmap r $cols {
+            set c [get $r cells]
+            if {$c eq "n/a"} { set _ n/a } else {
+                set l [lmap m $macros { if {![dict exists $c $m]} continue; string cat $m " x" [dict get $c $m] }]
+                expr {[llength $l] ? [join $l {, }] : "none"}
+            } }]]
+        append md [row "simulation, synthesized netlist" [lmap r $cols { sim_text [get $r sim_synth] }]]
+        append md [row "simulation, routed netlist" [lmap r $cols { sim_text [get $r sim_routed] }]]
         append md [row "cell area (um^2, std cells, no fill)" [lmap r $cols { num [get $r cell_area] }]]
         append md [row "core area (um^2)" [lmap r $cols { num [get $r core_area] }]]
         append md [row "die area (um^2)" [lmap r $cols { num [get $r die_area] }]]
+        append md [row "utilization reached (final, %)" [lmap r $cols { set u [get $r util]; expr {[string is double -strict $u] ? [format %.1f [expr {$u * 100}]] : $u} }]]
         append md [row "worst setup slack typ (ns)" [lmap r $cols { num [get $r sta_typ setup] %.3f }]]
-        append md [row "worst hold slack typ (ns)" [lmap r $cols { num [get $r sta_typ hold] %.3f }]]
+        append md [row "setup TNS typ (ns)" [lmap r $cols { num [get $r sta_typ tns] %.3f }]]
         append md [row "worst setup slack slow (ns)" [lmap r $cols { num [get $r sta_slow setup] %.3f }]]
-        append md [row "worst hold slack slow (ns)" [lmap r $cols { num [get $r sta_slow hold] %.3f }]]
+        append md [row "setup TNS slow (ns)" [lmap r $cols { num [get $r sta_slow tns] %.3f }]]
+        append md [row "worst hold slack typ / slow (ns)" [lmap r $cols { string cat [num [get $r sta_typ hold] %.3f] " / " [num [get $r sta_slow hold] %.3f] }]]
         append md [row "total power typ (mW)" [lmap r $cols { set p [get $r power_typ]; if {[string is double -strict $p]} { format %.4f [expr {$p * 1000}] } else { set p } }]]
         append md [row "instances (ORFS count)" [lmap r $cols { get $r instances }]]
         append md [row "DRC items (run_drc.py)" [lmap r $cols {
@@ -90,13 +160,13 @@ proc mezadd::block::report {out} {
                     [get $r lvs devices_layout] " extracted / " [get $r lvs devices_schematic] " schematic" \
                     [expr {[get $r lvs ok] ? "" : " -> FAIL"}]
             } }]]
-        append md [row "our cells in the routed netlist" [lmap r $cols {
-            set c [get $r cells]
-            if {$c eq "n/a"} { set _ n/a } else {
-                set l [lmap m $macros { if {![dict exists $c $m]} continue; string cat $m " x" [dict get $c $m] }]
-                expr {[llength $l] ? [join $l {, }] : "none"}
+        append md [row "shorts at our cells (extracted)" [lmap r $cols {
+            set c [get $r cell_shorts]
+            if {$c eq "n/a"} { set _ n/a } elseif {![dict size $c]} { set _ none } else {
+                join [lmap {k v} $c { string cat $k " x" $v }] {, }
             } }]]
-        append md [row "run time ORFS / DRC / LVS (s)" [lmap r $cols { string cat [get $r time_orfs] " / " [get $r time_drc] " / " [get $r time_lvs] }]]
+        append md [row "run time ORFS / sim / STA / LVS / DRC / total (s)" [lmap r $cols {
+            join [lmap k {time_orfs time_sim time_sta time_lvs time_drc time_total} { get $r $k }] " / " }]]
         append md "\nCell counts (routed netlist, without fill):\n\n"
         set all {}
         foreach r $cols { set c [get $r cells]; if {$c ne "n/a"} { lappend all {*}[dict keys $c] } }
@@ -106,20 +176,34 @@ proc mezadd::block::report {out} {
         }
         append md "\n"
     }
+    append md "## How synthesis maps the full adders\n\n"
+    append md "ORFS's `scripts/synth.tcl` has the hook: when `ADDER_MAP_FILE` is set it runs `extract_fa`"
+    append md " on the fine-grained netlist, then `techmap -map \$ADDER_MAP_FILE`, before `dfflibmap` and"
+    append md " `abc`. `block/synth/fa_map.v` maps each `\$fa` bit with three live inputs onto a"
+    append md " `mirror28_x1` cell (`block/synth/fa_map_x2.v`: `mirror28_x2`, used by add8), the"
+    append md " `_even` / `_odd` carry variant by the parity of the `\$fa`'s id (electrically the same full"
+    append md " adder), and a bit with a constant input (`extract_fa`'s half adders) onto plain logic that"
+    append md " `abc` maps onto kit cells. ORFS's default `SYNTH_OPERATIONS_ARGS` would bring in a"
+    append md " Kogge-Stone carry lookahead, in which few carries are a full adder's majority (measured on"
+    append md " a 16-bit adder: 9 of 16 bits); `block/synth/lcu_ripple.v` (passed the same way,"
+    append md " `-extra-map`, for ours and the twin) makes the carries ripple. The multiplier's half"
+    append md " adders stay kit logic. `abc` and the"
+    append md " resizer never pick our cells (`DONT_USE_CELLS`; `abc` does not map multi-output cells)."
+    append md " The domino slice (clocked) is no `\$fa`: add8 instantiates it by name at bit 0.\n\n"
     append md "## How the domino slice is clocked\n\n"
-    append md "Every register of both blocks is a kit flip-flop on the falling edge of `clk` (the kit has"
-    append md " no falling-edge flop: Yosys maps each to `sg13g2_dfrbpq_1` with an inverted clock). The"
-    append md " domino27 CLK pin is `clk` itself: it precharges (SUM = COUT = 0) while `clk` is low and"
-    append md " evaluates while `clk` is high. Its inputs come only from the falling-edge registers"
-    append md " (add8 bit 0: A, B, CIN are register outputs; mul4 row 1 first adder: two partial"
-    append md " products, AND gates of register outputs, and a constant 0 carry), so they change only"
-    append md " during precharge and are stable through the evaluate phase; no domino input is driven by"
-    append md " a domino or by logic downstream of one. The static mirror28 adders after it settle"
-    append md " during the evaluate phase and the results are captured at the next falling edge, i.e."
-    append md " at the end of evaluate, before the precharge clears the domino outputs. STA sees the"
-    append md " domino through its Liberty: the evaluate path (`clk` rise -> domino -> ripple -> falling"
+    append md "Every register of the blocks is a kit flip-flop (`sg13g2_dfrbpq_1`) on the rising edge of"
+    append md " `clk`. The domino27 CLK pin of add8's bit 0 is the inverted clock (one kit inverter, in the"
+    append md " clock tree built by ORFS's CTS): it precharges (SUM = COUT = 0) while `clk` is high and"
+    append md " evaluates while `clk` is low. Its inputs A, B, CIN are register outputs, so they change only"
+    append md " at the rising edge, during precharge, and are stable through the evaluate phase; no domino"
+    append md " input is driven by a domino or by logic downstream of one. The static full adders after"
+    append md " it settle during the evaluate phase and the results are captured at the next rising edge,"
+    append md " the end of evaluate, before the precharge clears the domino outputs. STA sees the domino"
+    append md " through its Liberty: the evaluate path (`clk` fall -> inverter -> domino -> ripple -> rising"
     append md " capture edge) has half a period, and the precharge at the capture edge is a hold check."
-    append md " In the kit-only twin the same RTL has a static adder in that place.\n\n"
+    append md " (The kit has no falling-edge flip-flop: registers on the falling edge would each cost a"
+    append md " clock inverter, which ORFS clones next to every register.) In the kit-only twin the same"
+    append md " RTL has a static adder in that place (`block/rtl/fa_kit.v`).\n\n"
     append md "## The LEF the router sees\n\n"
     append md "Magic's \`lef write -hide\` OBS are merged blobs at one minimum spacing from every 0.20 um"
     append md " Metal2 pin, and no Via2 of the kit tech LEF fits a 0.20 um pin there (DRT-0073, no access"
@@ -130,19 +214,12 @@ proc mezadd::block::report {out} {
     append md " port. The routed GDS goes through the full DRC and LVS above, so the abstract cannot hide a"
     append md " violation.\n\n"
     append md "## Placement of our cells\n\n"
-    append md "`block/hooks/place.tcl` (ORFS POST_PDN_TCL) places every carry chain as one stack of"
-    append md " slices, as they are built to abut: bit 0 at the bottom, even variants in R0 rows, odd"
-    append md " ones in MX rows, carry tracks on one vertical line, the carries joined by abutment (those"
-    append md " nets are marked special so the router adds no wire; LVS checks the joint), clear of the"
-    append md " vertical power stripes, with a hard placement blockage three sites wider than the stack"
-    append md " on both sides. Left to the placer (first attempt) the same add8 had 46 DRC items: pSD.b"
-    append md " where a kit cell or filler abuts a slice's side (the slice's pSD steps back 0.175 um at"
-    append md " its corners while the kit's reaches 0.07 um past the edge: a 0.105 um notch), M2.b where"
-    append md " a slice's carry stub met the carry lane of a slice one row up at another x, and M2.b next to"
-    append md " a power-grid via stack dropped onto the rail beside a slice's Metal2 carry lane. The gap width"
-    append md " was measured too: one site leaves 0.245 um of pSD to sg13g2_decap_4, two sites an NWell gap"
-    append md " of 0.48 um (NW.b 0.62). So the slices are not drop-in row cells beside kit cells: that is"
-    append md " a property of the cell template, and the stacks work around it without waiving a rule.\n"
+    append md "No placement hook, no blockage, no dont_touch: ORFS's global and detailed placer put our"
+    append md " cells in any row, in either orientation, beside any kit cell or filler, and the power grid"
+    append md " drops its via stacks on their rails like on any kit cell's. What that breaks in a library"
+    append md " is in the DRC, LVS and shorts rows above: it is the library's to fix, nothing here works"
+    append md " around it. The detailed router stops after [setting add8 DETAILED_ROUTE_END_ITERATION]"
+    append md " iterations (`block/common.mk`); whatever it leaves is in the sign-off counts.\n"
     set f [open $out w]; puts -nonewline $f $md; close $f
     return $out
 }

@@ -5,6 +5,7 @@
 #   mezadd::block::write_cdl odb top cdls out   (OpenROAD write_cdl -include_fillers -masters)
 #   mezadd::block::lvs gds top netlist dir -> dict ok pass devices_layout devices_schematic ...
 #   mezadd::block::device_count netlist top -> transistors in top, through every subckt level
+#   mezadd::block::cell_shorts cir top pattern -> signal pins of matching masters extracted on a rail
 #
 # Verdicts never come from console lines alone: DRC counts the <item>s of the lyrdb and fails
 # on a non-zero exit, a missing report or "generated an exception"; LVS needs
@@ -107,4 +108,37 @@ proc mezadd::block::lvs {gds top netlist dir} {
     set ns [device_count [slurp $netlist] $top]
     return [dict create ok [expr {$pass && $nl == $ns && $ns > 0}] pass $pass \
         devices_layout $nl devices_schematic $ns exit $code log [file join $dir run.log]]
+}
+
+# Diagnosis of an LVS failure: in the extracted netlist (run_lvs.py's *_extracted.cir), the
+# instances in `top` of masters matching `pattern` whose signal pins came out on VDD or VSS
+# (a signal shape of the cell merged with a rail or a power-grid via), and extracted nets
+# that join two outputs (SUM/COUT) of such instances. Returns a dict "master pin rail" ->
+# count and "outputs COUT+SUM joined" -> count; empty when none.
+proc mezadd::block::cell_shorts {cir top pattern} {
+    set text [slurp $cir]
+    regsub -all {\n\+} $text { } text
+    set ports [dict create]
+    foreach {- name plist} [regexp -all -inline -line {^\.SUBCKT\s+(\S+)\s+(.*)$} $text] {
+        dict set ports $name $plist
+    }
+    set out [dict create]
+    set in 0
+    foreach l [split $text \n] {
+        if {[regexp "^\\.SUBCKT\\s+$top\\s" $l]} { set in 1; continue }
+        if {$in && [regexp {^\.ENDS} $l]} break
+        if {!$in || ![regexp {^X} $l]} continue
+        set w [lmap x [lrange $l 1 end] { if {[string match *=* $x]} continue; set x }]
+        set master [lindex $w end]
+        if {![regexp $pattern $master] || ![dict exists $ports $master]} continue
+        foreach pin [dict get $ports $master] net [lrange $w 0 end-1] {
+            if {$pin ni {VDD VSS} && $net in {VDD VSS}} { dict incr out "$master $pin $net" }
+            if {$pin in {SUM COUT} && $net ni {VDD VSS}} { dict lappend drivers $net $pin }
+        }
+    }
+    # two outputs of our cells on one extracted net: a signal-to-signal short
+    foreach {net pins} [expr {[info exists drivers] ? $drivers : {}}] {
+        if {[llength $pins] > 1} { dict incr out "outputs [join [lsort $pins] +] joined" }
+    }
+    return $out
 }

@@ -89,6 +89,29 @@ proc mezadd::targets::measure_x2_sum_ss  {root} { vs_kit $root mirror28_x2 ss 2 
 proc mezadd::targets::measure_x1_pdp_tt  {root} { vs_kit $root mirror28_x1 tt 6 }
 # the domino's bench delays are from CLK rising; worst of SUM and COUT against the kit's CIN->COUT
 proc mezadd::targets::measure_domino_clk_tt {root} { vs_kit $root domino27_x1 tt 4 3 }
+# Routed blocks with no hooks (reports/block.md): every design with our cells, at least three,
+# each at CORE_UTILIZATION 65 % or more, DRC 0 items and LVS PASS.
+proc mezadd::targets::measure_block_no_hooks {root} {
+    set p [file join $root reports block.md]
+    if {![file readable $p]} { error "missing: reports/block.md not found" }
+    set f [open $p]; set text [read $f]; close $f
+    if {![string match "*no hooks*" $text]} { error "missing: reports/block.md does not report a hook-free flow" }
+    set ours {}; set bad {}
+    foreach l [split $text \n] {
+        set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        if {[llength $c] != 6 || $c eq "" || ![string is integer -strict [lindex $c 3]] || [string match *_kit [lindex $c 0]]} continue
+        lassign $c d - - drc lvs
+        lappend ours $d
+        if {$drc ne "0" || $lvs ne "PASS"} { lappend bad "$d DRC $drc LVS $lvs" }
+    }
+    foreach u [regexp -all -inline {CORE_UTILIZATION (\d+) %} $text] {
+        if {[string is integer -strict $u] && $u < 65} { lappend bad "utilization $u %" }
+    }
+    if {[llength $ours] < 3} { error "missing: [llength $ours] designs with our cells in reports/block.md (need 3)" }
+    set ok [expr {[llength $bad] == 0}]
+    return [list $ok [expr {$ok ? "[llength $ours] designs ([join $ours {, }]) at >= 65 %: DRC 0, LVS PASS (reports/block.md)" \
+        : "failing: [join $bad {; }] (reports/block.md)"}]]
+}
 proc mezadd::targets::measure_ci_minutes {root} {
     set p [file join $root reports stage_times.md]
     if {![file readable $p]} { error "missing: reports/stage_times.md not found" }

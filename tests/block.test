@@ -1,15 +1,20 @@
-# block.test -- the routed blocks (block/flow.tcl): add8 and mul4 with our full adders and their
-# kit-only twins through OpenROAD-flow-scripts, then the kit's sign-off on the routed GDS.
+# block.test -- the routed blocks (block/flow.tcl): add8, mul4 and add16 with our full adders and
+# their kit-only twins through OpenROAD-flow-scripts without hooks, then the kit's sign-off on
+# the routed GDS.
 #
-# Real outcomes, read from the run's own files: zero <item>s in every DRC lyrdb (counted here,
-# not taken from the flow's summary), LVS "Comparison mode: PASS" with as many transistors
-# extracted as the routed netlist holds, every library cell of lib/cells.tcl (both variants)
-# instantiated in the routed netlists, worst setup and hold slack >= 0 at typ (OpenSTA on the
-# routed netlist with its SPEF). Before that, the RTL is simulated against a + b / a * b with
-# our cells' Verilog models and with the twin's models.
-# Planted faults, each must be caught: a full-adder model with a wrong SUM (simulation), the
-# routed netlist with two of our cells' A and B pins swapped (LVS FAIL), a lyrdb with items
-# (counted as errors).
+# Real outcomes, read from the run's own files: the plain RTL's full adders mapped onto our
+# cells by synthesis (ADDER_MAP_FILE, block/synth/fa_map.v), the synthesized and the routed
+# netlists simulated by Icarus against a + b / a * b with lib/mezadd.v and the kit's Verilog,
+# zero <item>s in every DRC lyrdb (counted here, not taken from the flow's summary), LVS
+# "Comparison mode: PASS" with as many transistors extracted as the routed netlist holds, every
+# static full-adder cell of lib/cells.tcl (both strengths and variants) and the domino in the
+# routed netlists, worst setup and hold slack >= 0 at typ (OpenSTA on the routed netlist with
+# its SPEF). Before that, the RTL is simulated with our cells' models and with the twin's.
+# Planted faults, each must be caught: a full-adder model with a wrong SUM (simulation of the
+# synthesized netlist), the synthesized netlist with our full adders removed (simulation and
+# the full-adder count), a wrong techmap (SUM and COUT swapped, through ORFS's own synthesis:
+# simulation), the routed mul4 netlist with two of our cells' A and B pins swapped (LVS FAIL,
+# on a block whose own LVS passes), a lyrdb with items (counted as errors).
 package require tcltest
 namespace import ::tcltest::*
 
@@ -23,35 +28,27 @@ proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 set sim [file join [mezadd::block::root] sim]
 file mkdir $sim
 
-# iverilog + vvp; returns the testbench's "N errors" count (or the compile/run error)
-proc simulate {name tb files} {
-    set vvp [file join $::sim $name.vvp]
-    lassign [mezadd::run [list iverilog -g2012 -o $vvp $tb {*}$files]] code log
-    if {$code != 0} { return "compile failed: $log" }
-    lassign [mezadd::run [list vvp -n $vvp]] code log
-    if {![regexp {vectors, (\d+) errors} $log -> n]} { return "no result: $log" }
-    return $n
+# testbench block/tb/tb_<top>.v on files; returns the testbench's error count, or why none
+proc simulate {top tag files} {
+    set s [mezadd::block::simulate $top $files $::sim $tag]
+    return [dict get $s errors]
 }
 
 set rtl [file join $here .. block rtl]
-set tbd [file join $here .. block tb]
 set libv [mezadd::path lib mezadd.v]
-foreach d {add8 mul4} {
+set kitv [mezadd::block::kit_verilog]
+set ours_designs {add8 mul4 add16}
+set designs {add8 add8_kit mul4 mul4_kit add16 add16_kit}
+foreach d $ours_designs {
     test block-rtl-$d "$d RTL with our cells' models and with the twin's models is exact" {
-        list [simulate ${d}_ours $tbd/tb_$d.v [list $rtl/$d.v $libv]] \
-             [simulate ${d}_kit $tbd/tb_$d.v [list $rtl/$d.v $rtl/fa_kit.v]]
+        list [simulate $d ${d}_rtl_ours [list $rtl/$d.v $libv]] \
+             [simulate $d ${d}_rtl_kit [list $rtl/$d.v $rtl/fa_kit.v]]
     } {0 0}
 }
-test block-rtl-fault "a full adder with a wrong SUM is caught by the RTL simulation" {
-    set bad [file join $sim fa_bad.v]
-    spit $bad [string map {"assign SUM = A ^ B ^ CIN; assign COUT = (A & B) | (A & CIN) | (B & CIN); endmodule\nmodule mirror28_x1_odd"
-                          "assign SUM = A ^ B; assign COUT = (A & B) | (A & CIN) | (B & CIN); endmodule\nmodule mirror28_x1_odd"} [slurp $rtl/fa_kit.v]]
-    expr {[slurp $bad] ne [slurp $rtl/fa_kit.v] && [simulate add8_bad $tbd/tb_add8.v [list $rtl/add8.v $bad]] > 0}
-} 1
 
-# the whole flow, all four designs (this is the slow part)
+# the whole flow, all six designs (this is the slow part)
 set t0 [clock seconds]
-lassign [mezadd::run [list [info nameofexecutable] [file join $here .. block flow.tcl]] \
+lassign [mezadd::run [list [info nameofexecutable] [file join $here .. block flow.tcl] {*}$designs] \
     [file join [mezadd::block::root] flow.log]] flow_code flow_log
 puts "block flow: [expr {[clock seconds] - $t0}] s, exit $flow_code"
 puts [join [lsearch -all -inline -glob [split $flow_log \n] {\[block\]*}] \n]
@@ -60,6 +57,9 @@ proc result {d} {
     set p [file join [mezadd::block::root] $d result.tcl]
     if {![file exists $p]} { return [dict create error "no result file"] }
     return [slurp $p]
+}
+proc results_dir {d} {
+    return [file join [mezadd::block::root] $d results ihp-sg13g2 [dict get [mezadd::block::config $d] BLOCK_NICK] base]
 }
 proc lyrdb_items {d} {
     set r [result $d]
@@ -71,11 +71,17 @@ proc lyrdb_items {d} {
     return $n
 }
 
-foreach d {add8 add8_kit mul4 mul4_kit} {
+foreach d $designs {
     test block-$d-finished "$d: the flow ran to the end" {
         set r [result $d]
         expr {[dict exists $r error] ? [dict get $r error] : "ok"}
     } ok
+    test block-$d-sim "$d: synthesized and routed netlists simulated exact (Icarus, lib/mezadd.v + kit Verilog)" {
+        set r [result $d]
+        if {[dict exists $r error]} { return [dict get $r error] }
+        list [dict get $r sim_synth errors] [expr {[dict get $r sim_synth vectors] > 250}] \
+             [dict get $r sim_routed errors] [expr {[dict get $r sim_routed vectors] > 250}]
+    } {0 1 0 1}
     test block-$d-drc "$d: zero items in the run_drc.py lyrdb (full rule set, no density), no crash" {
         set r [result $d]
         list [lyrdb_items $d] [expr {[dict exists $r drc crashed] ? [dict get $r drc crashed] : "n/a"}]
@@ -95,24 +101,35 @@ foreach d {add8 add8_kit mul4 mul4_kit} {
     } {1 1}
 }
 
-test block-cells "every library cell (both variants) is instantiated in the routed add8 or mul4" {
+# Full adders of the plain RTL that synthesis must map onto our cells (Yosys 0.69 with
+# block/synth/lcu_ripple.v): add8 bits 1-7 of a ripple adder; a * b of 4 and 8 bits as measured
+# (the multiplier's other adders have a constant input, half adders, which stay kit logic).
+set fa_expect {add8 7 mul4 4 add16 16}
+foreach d $ours_designs {
+    test block-$d-fa "$d: synthesis mapped the RTL's full adders onto our cells, and they are routed" {
+        set r [result $d]
+        if {[dict exists $r error]} { return [dict get $r error] }
+        set n [mezadd::block::dsum [dict get $r fa_synth]]
+        list [expr {$n >= [dict get $fa_expect $d]}] [expr {[mezadd::block::dsum [dict get $r fa_routed]] == $n}]
+    } {1 1}
+}
+
+test block-cells "every static full-adder cell (both strengths and variants) and the domino are in a routed block" {
     set used {}
-    foreach d {add8 mul4} {
-        set v [glob -nocomplain [file join [mezadd::block::root] $d results ihp-sg13g2 $d base 6_final.v]]
-        if {[llength $v]} { lappend used {*}[dict keys [mezadd::block::cell_counts [lindex $v 0]]] }
+    foreach d $ours_designs {
+        set v [file join [results_dir $d] 6_final.v]
+        if {[file exists $v]} { lappend used {*}[dict keys [mezadd::block::cell_counts $v]] }
     }
     set missing {}
-    foreach c [mezadd::block::lib_cells] {
-        foreach v {even odd} {
-            if {"[lindex $c 0]_$v" ni $used} { lappend missing [lindex $c 0]_$v }
-        }
+    foreach c [concat $mezadd::block::fa_macros domino27_x1_even] {
+        if {$c ni $used} { lappend missing $c }
     }
     set missing
 } {}
 
 test block-kit-only "the twins hold no cell of ours" {
     set bad {}
-    foreach d {add8_kit mul4_kit} {
+    foreach d {add8_kit mul4_kit add16_kit} {
         set r [result $d]
         if {[dict exists $r cells]} {
             foreach m [dict keys [dict get $r cells]] { if {![string match sg13g2_* $m]} { lappend bad $d:$m } }
@@ -121,26 +138,75 @@ test block-kit-only "the twins hold no cell of ours" {
     set bad
 } {}
 
-test block-lvs-fault "the routed add8 with two cells' A and B swapped fails LVS" {
-    set r [result add8]
+# --- planted faults -------------------------------------------------------------------------
+
+test block-sim-fault-model "a full-adder model with a wrong SUM fails the synthesized add16's simulation" {
+    set net [file join [results_dir add16] 1_2_yosys.v]
+    if {![file exists $net]} { return "no synthesized add16" }
+    set good [slurp $libv]
+    # the first model (mirror28_x1_even): SUM = A ^ B instead of A ^ B ^ CIN
+    set i [string first "xor (SUM, A, B, CIN);" $good]
+    if {$i < 0} { return "no SUM primitive in lib/mezadd.v" }
+    set bad [file join $sim mezadd_badsum.v]
+    spit $bad [string replace $good $i [expr {$i + 20}] "xor (SUM, A, B);"]
+    list [simulate add16 add16_goodsum [list $net {*}$kitv $libv]] \
+         [expr {[simulate add16 add16_badsum [list $net {*}$kitv $bad]] > 0}]
+} {0 1}
+
+test block-sim-fault-removed "the synthesized add16 with our full adders removed is caught (count and simulation)" {
+    set net [file join [results_dir add16] 1_2_yosys.v]
+    if {![file exists $net]} { return "no synthesized add16" }
+    # drop every instance of our cells: "  mirror28_... name (" up to its ");"
+    regsub -all -lineanchor {^\s*mirror28_\w+\s+\S+\s*\([^;]*\);} [slurp $net] {} cut
+    set bad [file join $sim add16_nofa.v]
+    spit $bad $cut
+    list [expr {[mezadd::block::dsum [mezadd::block::fa_counts $net]] > 0}] \
+         [mezadd::block::dsum [mezadd::block::fa_counts $bad]] \
+         [expr {[simulate add16 add16_nofa [list $bad {*}$kitv $libv]] > 0}]
+} {1 0 1}
+
+test block-sim-fault-techmap "a wrong techmap (SUM and COUT swapped) through ORFS's synthesis fails simulation" {
+    set map [slurp [file join $here .. block synth fa_map.v]]
+    set n_ [regsub -all {\.SUM\(Y\[i\]\), \.COUT\(X\[i\]\)} $map {.SUM(X[i]), .COUT(Y[i])} bad]
+    set badmap [file join $sim fa_map_bad.v]
+    spit $badmap $bad
+    set work [file join $sim badmap]
+    file delete -force $work
+    file mkdir $work
+    set cfg [mezadd::block::config mul4]
+    set orfs $mezadd::block::orfs
+    lassign [mezadd::run [list env PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT) FLOW_HOME=$orfs \
+        make -f [file join $orfs Makefile] DESIGN_CONFIG=[dict get $cfg config] WORK_HOME=$work \
+        FLOW_HOME=$orfs ADDER_MAP_FILE=$badmap synth] [file join $work orfs.log]] code log
+    set net [file join $work results ihp-sg13g2 mul4 base 1_2_yosys.v]
+    if {$code != 0 || ![file exists $net]} { return "synthesis with the wrong map failed (exit $code)" }
+    list $n_ [expr {[mezadd::block::dsum [mezadd::block::fa_counts $net]] > 0}] \
+         [expr {[simulate mul4 mul4_badmap [list $net {*}$kitv $libv]] > 0}]
+} {4 1 1}
+
+test block-lvs-fault "the routed mul4 (LVS PASS) with two of our cells' A and B swapped fails LVS" {
+    set r [result mul4]
     if {[dict exists $r error]} { return [dict get $r error] }
-    set sign [file join [mezadd::block::root] add8 signoff]
-    set net [slurp [file join $sign add8_lvs.cdl]]
-    # the top subckt's instance lines of u_fa4 and u_fa5 (mirror28_x1, pins A B SUM ...)
+    set sign [file join [mezadd::block::root] mul4 signoff]
+    set net [slurp [file join $sign mul4_lvs.cdl]]
+    # in the top subckt, the first two instance lines of our full adders: A and B are their
+    # first two nets (block/cdl.tcl orders the pins as lib/mezadd.lef: A B ...)
     set n 0
     set out {}
+    set intop 0
     foreach l [split $net \n] {
-        if {[regexp {^(Xu_fa[45])\s+(\S+)\s+(\S+)\s+(.*)$} $l -> i a b rest]} {
+        if {[regexp -nocase {^\.subckt\s+mul4\s} $l]} { set intop 1 }
+        if {$intop && $n < 2 && [regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(.*\smirror28_\S+)\s*$} $l -> i a b rest]} {
             set l "$i $b $a $rest"; incr n
         }
         lappend out $l
     }
     set bad [file join $sign fault_lvs.cdl]
     spit $bad [join $out \n]
-    set gds [glob [file join [mezadd::block::root] add8 results ihp-sg13g2 add8 base 6_final.gds]]
-    set f [mezadd::block::lvs $gds add8 $bad [file join $sign fault_lvs]]
-    list $n [dict get $f pass]
-} {2 0}
+    set gds [file join [results_dir mul4] 6_final.gds]
+    set f [mezadd::block::lvs $gds mul4 $bad [file join $sign fault_lvs]]
+    list $n [dict get $r lvs pass] [dict get $f pass]
+} {2 1 0}
 
 test block-drc-count "a lyrdb with items counts as errors (the counter is not blind)" {
     set dir [file join [mezadd::block::root] fake_drc]

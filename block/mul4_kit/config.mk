@@ -1,7 +1,5 @@
-# mul4, kit-only twin: the same RTL with behavioural full adders (block/rtl/fa_kit.v); see block/common.mk
+# mul4, kit-only twin: the same RTL, no full-adder map; see block/common.mk
 BLOCK_TOP  = mul4
 BLOCK_NICK = mul4_kit
 BLOCK_KIT  = 1
-# a 4x4 core at 40 % is too narrow for the kit power grid (PDN-0185) and three stacks: 25 % for both
-export CORE_UTILIZATION = 25
 include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk

@@ -1,6 +1,6 @@
 // tb_add8.v -- add8 against a + b + ci: 300 random vectors plus the full carry ripple cases.
-// Inputs change at the rising edge, registers capture at the falling edge; the result of the
-// vector captured at falling edge n is in s_out/co_out after falling edge n+1.
+// Inputs change at the falling edge, registers capture at the rising edge; the result of the
+// vector captured at rising edge n is in s_out/co_out after rising edge n+1.
 `timescale 1ns/1ps
 module tb_add8;
     reg clk = 0; always #5 clk = ~clk;
@@ -12,7 +12,7 @@ module tb_add8;
     initial begin
         a = 0; b = 0; ci = 0;
         for (i = 0; i < 304; i = i + 1) begin
-            @(posedge clk);
+            @(negedge clk);
             if (i > 1 && {co, s} !== expect_q) begin
                 errors = errors + 1;
                 if (errors < 10) $display("MISMATCH vector %0d: got %0d expected %0d", i - 2, {co, s}, expect_q);

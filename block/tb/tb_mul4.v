@@ -10,7 +10,7 @@ module tb_mul4;
     initial begin
         a = 0; b = 0;
         for (i = 0; i < 258; i = i + 1) begin
-            @(posedge clk);
+            @(negedge clk);
             if (i > 1 && p !== expect_q) begin
                 errors = errors + 1;
                 if (errors < 10) $display("MISMATCH vector %0d: got %0d expected %0d", i - 2, p, expect_q);

@@ -1,0 +1,31 @@
+// tb_add16.v -- add16 against a + b + ci: the full carry ripple cases, then 300 random vectors
+// (timing as in tb_add8.v: inputs change at the falling edge, the sum of the vector applied one
+// cycle earlier is in s_out/co_out then).
+`timescale 1ns/1ps
+module tb_add16;
+    reg clk = 0; always #5 clk = ~clk;
+    reg [15:0] a, b; reg ci;
+    wire [15:0] s; wire co;
+    add16 dut (.clk(clk), .a_in(a), .b_in(b), .ci_in(ci), .s_out(s), .co_out(co));
+    integer i, errors = 0;
+    reg [16:0] expect_q;
+    initial begin
+        a = 0; b = 0; ci = 0;
+        for (i = 0; i < 305; i = i + 1) begin
+            @(negedge clk);
+            if (i > 1 && {co, s} !== expect_q) begin
+                errors = errors + 1;
+                if (errors < 10) $display("MISMATCH vector %0d: got %0d expected %0d", i - 2, {co, s}, expect_q);
+            end
+            expect_q = a + b + ci;
+            case (i)
+                0: begin a = 16'hFFFF; b = 16'h0000; ci = 1; end
+                1: begin a = 16'h7FFF; b = 16'h0001; ci = 0; end
+                2: begin a = 16'hFFFF; b = 16'hFFFF; ci = 1; end
+                default: begin a = $random; b = $random; ci = $random; end
+            endcase
+        end
+        $display("add16: %0d vectors, %0d errors", 303, errors);
+        $finish;
+    end
+endmodule

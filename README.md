@@ -273,11 +273,13 @@ SIZE with the layouts' exact Metal2/Metal3/via shapes as blockages, because Magi
 blockages left the router no access point on the 0.20 um Metal2 pins. `block/flow.tcl` refuses
 to run when `lib/mezadd.lef` differs from the LEF regenerated from the layouts.
 
-With the library of this commit the hook-free blocks with our cells FAIL: the carry pins'
-Metal2 lanes lie inside the rails' span, so the power grid's via stacks short CIN/COUT to
-VDD/VSS (LVS), and pins at the cell edge meet the next row's (M2.a/M2.b); the kit twins pass.
-`reports/block.md` has the counts. The same `make block` and `tests/block.test` are the check
-for the regenerated library.
+With template v2 (rails' keep-out, carry pins as Metal2 stubs joined through Metal3) all six
+blocks pass: full adders mapped (add8 7, mul4 4, add16 16), both netlists simulated exact, DRC 0,
+LVS PASS, slack >= 0 at typ and slow (`reports/block.md`). The library before it failed here,
+as expected: the power grid's via stacks shorted CIN/COUT Metal2 lanes inside the rails' span
+to VDD/VSS (LVS FAIL on add8 and add16) and carry stubs at the cell edge came 0.105 um from a
+slice in the next row (M2.b, M2.a). `make block` runs two designs at a time
+(`MEZADD_BLOCK_JOBS`); on 2 cores the six designs take about 25 minutes.
 
 ## Targets and release (`make targets`, `make release`)
 

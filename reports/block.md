@@ -1,126 +1,206 @@
 # Routed blocks: our full adders vs the kit-only twin
 
-Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-16 04:30 UTC), lib/mezadd_slow.lib (2026-12-16 04:30 UTC).
+Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-16 10:19 UTC), lib/mezadd_slow.lib (2026-12-16 10:19 UTC).
 
-Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`; core from CORE_UTILIZATION 40 % (same rule for both columns, 25 % for the 4x4 pair); clock `clk` 10.0 ns (`block/constraint.sdc`). Slack is OpenSTA's worst slack on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib). Power is ORFS's final report at typ (default activity). DRC: the kit's `run_drc.py --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts.
+Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and detailed placement, power grid, CTS and routing place and connect our cells like any kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice): ORFS's synthesis finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`, `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core from CORE_UTILIZATION 65 % of the synthesized cell area, the same rule for both columns; clock `clk` 10.0 ns (`block/constraint.sdc`), every register on its rising edge; power grid `block/pdn.tcl` (the platform's, TopMetal straps at half the pitch so that the small 65 % cores fit it). Full adders mapped: our full-adder cells in the synthesized netlist (`1_2_yosys.v`), each one a `$fa` of `extract_fa` with three live inputs. Simulation: Icarus, the testbench of `block/tb/` (random vectors against `a + b` / `a * b`) on the synthesized and on the routed netlist with `lib/mezadd.v` and the kit's Verilog. Slack: OpenSTA on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib), same clock at both corners; TNS is the setup TNS. Power is ORFS's final report at typ (default activity). Utilization reached: ORFS's final instance utilization (after buffering and resizing). DRC: the kit's `run_drc.py --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts. Shorts at our cells: in the extracted netlist, signal pins of our cells that came out on VDD/VSS, and nets joining two of their outputs.
+
+## Overview
+
+| design | full adders mapped | simulation synth / routed | DRC items | LVS | setup slack typ / slow (ns) |
+|---|---|---|---|---|---|
+| add8 | 7 | ok / ok | 0 | PASS | 2.782 / 1.438 |
+| add8_kit | 0 | ok / ok | 0 | PASS | 7.560 / 7.306 |
+| mul4 | 4 | ok / ok | 0 | PASS | 7.491 / 5.975 |
+| mul4_kit | 0 | ok / ok | 0 | PASS | 7.594 / 7.332 |
+| add16 | 16 | ok / ok | 0 | PASS | 5.028 / 1.968 |
+| add16_kit | 0 | ok / ok | 0 | PASS | 7.524 / 7.248 |
 
 ## add8 (ours) vs add8_kit (kit only)
 
+CORE_UTILIZATION 65 % (both columns).
+
 | | ours (add8) | kit only (add8_kit) |
 |---|---|---|
-| cell area (um^2, std cells, no fill) | 2191.80 | 2547.42 |
-| core area (um^2) | 3744.92 | 4735.58 |
-| die area (um^2) | 9483.84 | 11016.60 |
-| worst setup slack typ (ns) | 2.643 | 7.582 |
-| worst hold slack typ (ns) | 0.224 | 0.281 |
-| worst setup slack slow (ns) | 1.214 | 7.344 |
-| worst hold slack slow (ns) | 0.362 | 0.449 |
-| total power typ (mW) | 0.2430 | 0.2311 |
-| instances (ORFS count) | 120 | 173 |
+| full adders mapped (synthesized netlist) | 7 (mirror28_x2_even x4, mirror28_x2_odd x3) | 0 |
+| our cells in the routed netlist | mirror28_x2_even x4, mirror28_x2_odd x3, domino27_x1_even x1 | none |
+| simulation, synthesized netlist | ok (302 vectors, 0 errors) | ok (302 vectors, 0 errors) |
+| simulation, routed netlist | ok (302 vectors, 0 errors) | ok (302 vectors, 0 errors) |
+| cell area (um^2, std cells, no fill) | 1992.21 | 2295.22 |
+| core area (um^2) | 2199.05 | 2618.18 |
+| die area (um^2) | 7050.12 | 7853.50 |
+| utilization reached (final, %) | 90.6 | 87.7 |
+| worst setup slack typ (ns) | 2.782 | 7.560 |
+| setup TNS typ (ns) | 0.000 | 0.000 |
+| worst setup slack slow (ns) | 1.438 | 7.306 |
+| setup TNS slow (ns) | 0.000 | 0.000 |
+| worst hold slack typ / slow (ns) | 0.278 / 0.444 | 0.302 / 0.483 |
+| total power typ (mW) | 0.1942 | 0.1960 |
+| instances (ORFS count) | 95 | 141 |
 | DRC items (run_drc.py) | 0 | 0 |
-| LVS | PASS, transistors 1531 extracted / 1531 schematic | PASS, transistors 1872 extracted / 1872 schematic |
-| our cells in the routed netlist | mirror28_x1_even x2, mirror28_x1_odd x3, mirror28_x2_even x1, mirror28_x2_odd x1, domino27_x1_even x1 | none |
-| run time ORFS / DRC / LVS (s) | 76 / 23 / 4 | 64 / 27 / 3 |
+| LVS | PASS, transistors 1311 extracted / 1311 schematic | PASS, transistors 1466 extracted / 1466 schematic |
+| shorts at our cells (extracted) | none | none |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 188 / 0 / 1 / 9 / 210 / 408 | 239 / 0 / 1 / 15 / 210 / 465 |
 
 Cell counts (routed netlist, without fill):
 
 | cell | ours | kit only |
 |---|---|---|
 | domino27_x1_even | 1 | 0 |
-| mirror28_x1_even | 2 | 0 |
-| mirror28_x1_odd | 3 | 0 |
-| mirror28_x2_even | 1 | 0 |
-| mirror28_x2_odd | 1 | 0 |
-| sg13g2_a21o_1 | 0 | 2 |
-| sg13g2_a21oi_1 | 0 | 6 |
+| mirror28_x2_even | 4 | 0 |
+| mirror28_x2_odd | 3 | 0 |
+| sg13g2_a21o_1 | 0 | 1 |
+| sg13g2_a21oi_1 | 0 | 4 |
 | sg13g2_a21oi_2 | 0 | 1 |
+| sg13g2_a221oi_1 | 0 | 1 |
 | sg13g2_a22oi_1 | 0 | 2 |
 | sg13g2_and2_1 | 0 | 2 |
-| sg13g2_and2_2 | 0 | 1 |
-| sg13g2_and3_1 | 0 | 2 |
-| sg13g2_buf_1 | 28 | 26 |
-| sg13g2_buf_2 | 5 | 0 |
-| sg13g2_buf_4 | 0 | 5 |
-| sg13g2_buf_8 | 1 | 0 |
+| sg13g2_buf_1 | 26 | 26 |
+| sg13g2_buf_2 | 5 | 5 |
 | sg13g2_dfrbpq_1 | 26 | 26 |
-| sg13g2_inv_1 | 0 | 30 |
-| sg13g2_inv_2 | 26 | 0 |
-| sg13g2_nand2_1 | 0 | 4 |
-| sg13g2_nand2b_1 | 0 | 2 |
-| sg13g2_nand4_1 | 0 | 3 |
-| sg13g2_nor2_1 | 0 | 10 |
-| sg13g2_nor3_1 | 0 | 1 |
+| sg13g2_inv_1 | 2 | 6 |
+| sg13g2_inv_2 | 2 | 0 |
+| sg13g2_nand2_1 | 0 | 1 |
+| sg13g2_nand3_1 | 0 | 3 |
+| sg13g2_nor2_1 | 0 | 9 |
+| sg13g2_nor3_1 | 0 | 3 |
 | sg13g2_nor3_2 | 0 | 1 |
-| sg13g2_o21ai_1 | 0 | 2 |
-| sg13g2_or2_2 | 0 | 1 |
-| sg13g2_or3_1 | 0 | 4 |
+| sg13g2_o21ai_1 | 0 | 7 |
+| sg13g2_or2_1 | 0 | 1 |
 | sg13g2_tiehi | 26 | 26 |
-| sg13g2_xnor2_1 | 0 | 15 |
-| sg13g2_xor2_1 | 0 | 1 |
+| sg13g2_xnor2_1 | 0 | 11 |
+| sg13g2_xor2_1 | 0 | 5 |
 
 ## mul4 (ours) vs mul4_kit (kit only)
 
+CORE_UTILIZATION 65 % (both columns).
+
 | | ours (mul4) | kit only (mul4_kit) |
 |---|---|---|
-| cell area (um^2, std cells, no fill) | 1812.59 | 2400.45 |
-| core area (um^2) | 5239.99 | 8360.76 |
-| die area (um^2) | 11714.80 | 16237.10 |
-| worst setup slack typ (ns) | 2.437 | 7.591 |
-| worst hold slack typ (ns) | 0.211 | 0.300 |
-| worst setup slack slow (ns) | 0.859 | 6.515 |
-| worst hold slack slow (ns) | 0.337 | 0.477 |
-| total power typ (mW) | 0.1966 | 0.1660 |
-| instances (ORFS count) | 104 | 195 |
+| full adders mapped (synthesized netlist) | 4 (mirror28_x1_even x2, mirror28_x1_odd x2) | 0 |
+| our cells in the routed netlist | mirror28_x1_even x2, mirror28_x1_odd x2 | none |
+| simulation, synthesized netlist | ok (256 vectors, 0 errors) | ok (256 vectors, 0 errors) |
+| simulation, routed netlist | ok (256 vectors, 0 errors) | ok (256 vectors, 0 errors) |
+| cell area (um^2, std cells, no fill) | 1906.93 | 2271.63 |
+| core area (um^2) | 2500.24 | 2997.39 |
+| die area (um^2) | 7452.87 | 8477.81 |
+| utilization reached (final, %) | 76.3 | 75.8 |
+| worst setup slack typ (ns) | 7.491 | 7.594 |
+| setup TNS typ (ns) | 0.000 | 0.000 |
+| worst setup slack slow (ns) | 5.975 | 7.332 |
+| setup TNS slow (ns) | 0.000 | 0.000 |
+| worst hold slack typ / slow (ns) | 0.347 / 0.554 | 0.312 / 0.499 |
+| total power typ (mW) | 0.1353 | 0.1391 |
+| instances (ORFS count) | 127 | 175 |
 | DRC items (run_drc.py) | 0 | 0 |
-| LVS | PASS, transistors 1663 extracted / 1663 schematic | PASS, transistors 2402 extracted / 2402 schematic |
-| our cells in the routed netlist | mirror28_x1_even x2, mirror28_x1_odd x1, mirror28_x2_even x4, mirror28_x2_odd x4, domino27_x1_odd x1 | none |
-| run time ORFS / DRC / LVS (s) | 90 / 28 / 5 | 80 / 26 / 5 |
+| LVS | PASS, transistors 1294 extracted / 1294 schematic | PASS, transistors 1512 extracted / 1512 schematic |
+| shorts at our cells (extracted) | none | none |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 256 / 0 / 0 / 8 / 177 / 442 | 289 / 0 / 1 / 14 / 195 / 499 |
 
 Cell counts (routed netlist, without fill):
 
 | cell | ours | kit only |
 |---|---|---|
-| domino27_x1_odd | 1 | 0 |
 | mirror28_x1_even | 2 | 0 |
-| mirror28_x1_odd | 1 | 0 |
-| mirror28_x2_even | 4 | 0 |
-| mirror28_x2_odd | 4 | 0 |
-| sg13g2_a21o_1 | 0 | 3 |
-| sg13g2_a21oi_1 | 0 | 15 |
-| sg13g2_a221oi_1 | 0 | 4 |
-| sg13g2_a22oi_1 | 0 | 2 |
-| sg13g2_and2_1 | 16 | 4 |
-| sg13g2_and3_1 | 0 | 1 |
-| sg13g2_and4_1 | 0 | 2 |
-| sg13g2_buf_1 | 16 | 25 |
-| sg13g2_buf_4 | 5 | 5 |
-| sg13g2_buf_8 | 3 | 0 |
+| mirror28_x1_odd | 2 | 0 |
+| sg13g2_a21o_1 | 1 | 3 |
+| sg13g2_a21oi_1 | 5 | 4 |
+| sg13g2_a21oi_2 | 1 | 3 |
+| sg13g2_a221oi_1 | 2 | 4 |
+| sg13g2_a22oi_1 | 2 | 4 |
+| sg13g2_and2_1 | 3 | 7 |
+| sg13g2_and3_1 | 0 | 2 |
+| sg13g2_and4_1 | 1 | 0 |
+| sg13g2_buf_1 | 23 | 29 |
+| sg13g2_buf_2 | 5 | 5 |
 | sg13g2_dfrbpq_1 | 16 | 16 |
-| sg13g2_inv_1 | 16 | 20 |
-| sg13g2_inv_4 | 0 | 3 |
-| sg13g2_mux2_1 | 0 | 1 |
-| sg13g2_nand2_1 | 0 | 21 |
-| sg13g2_nand2b_1 | 0 | 3 |
-| sg13g2_nand3_1 | 0 | 6 |
-| sg13g2_nand3b_1 | 0 | 3 |
-| sg13g2_nand4_1 | 0 | 3 |
-| sg13g2_nor2_1 | 0 | 6 |
-| sg13g2_nor2b_1 | 0 | 3 |
+| sg13g2_inv_1 | 1 | 2 |
+| sg13g2_mux2_1 | 1 | 1 |
+| sg13g2_nand2_1 | 9 | 17 |
+| sg13g2_nand2_2 | 2 | 2 |
+| sg13g2_nand2b_1 | 5 | 4 |
+| sg13g2_nand3_1 | 2 | 7 |
+| sg13g2_nand3b_1 | 3 | 6 |
+| sg13g2_nand4_1 | 3 | 6 |
+| sg13g2_nor2_1 | 1 | 8 |
+| sg13g2_nor2b_1 | 3 | 4 |
 | sg13g2_nor2b_2 | 0 | 1 |
-| sg13g2_nor3_1 | 0 | 5 |
-| sg13g2_nor4_1 | 0 | 6 |
+| sg13g2_nor3_1 | 2 | 1 |
+| sg13g2_nor3_2 | 2 | 0 |
 | sg13g2_nor4_2 | 0 | 1 |
-| sg13g2_o21ai_1 | 0 | 10 |
-| sg13g2_or3_1 | 0 | 1 |
+| sg13g2_o21ai_1 | 3 | 11 |
+| sg13g2_or2_1 | 2 | 1 |
 | sg13g2_or4_1 | 0 | 1 |
 | sg13g2_tiehi | 16 | 16 |
-| sg13g2_tielo | 4 | 0 |
-| sg13g2_xnor2_1 | 0 | 6 |
-| sg13g2_xor2_1 | 0 | 2 |
+| sg13g2_xnor2_1 | 7 | 7 |
+| sg13g2_xor2_1 | 2 | 2 |
+
+## add16 (ours) vs add16_kit (kit only)
+
+CORE_UTILIZATION 65 % (both columns).
+
+| | ours (add16) | kit only (add16_kit) |
+|---|---|---|
+| full adders mapped (synthesized netlist) | 16 (mirror28_x1_even x8, mirror28_x1_odd x8) | 0 |
+| our cells in the routed netlist | mirror28_x1_even x8, mirror28_x1_odd x8 | none |
+| simulation, synthesized netlist | ok (303 vectors, 0 errors) | ok (303 vectors, 0 errors) |
+| simulation, routed netlist | ok (303 vectors, 0 errors) | ok (303 vectors, 0 errors) |
+| cell area (um^2, std cells, no fill) | 3783.02 | 4710.18 |
+| core area (um^2) | 4287.43 | 5481.30 |
+| die area (um^2) | 10479.60 | 12486.90 |
+| utilization reached (final, %) | 88.2 | 85.9 |
+| worst setup slack typ (ns) | 5.028 | 7.524 |
+| setup TNS typ (ns) | 0.000 | 0.000 |
+| worst setup slack slow (ns) | 1.968 | 7.248 |
+| setup TNS slow (ns) | 0.000 | 0.000 |
+| worst hold slack typ / slow (ns) | 0.357 / 0.576 | 0.314 / 0.502 |
+| total power typ (mW) | 0.3671 | 0.4060 |
+| instances (ORFS count) | 181 | 297 |
+| DRC items (run_drc.py) | 0 | 0 |
+| LVS | PASS, transistors 2548 extracted / 2548 schematic | PASS, transistors 3000 extracted / 3000 schematic |
+| shorts at our cells (extracted) | none | none |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 277 / 0 / 1 / 13 / 180 / 472 | 369 / 0 / 1 / 9 / 106 / 485 |
+
+Cell counts (routed netlist, without fill):
+
+| cell | ours | kit only |
+|---|---|---|
+| mirror28_x1_even | 8 | 0 |
+| mirror28_x1_odd | 8 | 0 |
+| sg13g2_a21o_1 | 0 | 3 |
+| sg13g2_a21oi_1 | 0 | 12 |
+| sg13g2_a21oi_2 | 0 | 1 |
+| sg13g2_a221oi_1 | 0 | 4 |
+| sg13g2_a22oi_1 | 0 | 3 |
+| sg13g2_and2_1 | 0 | 8 |
+| sg13g2_and3_1 | 0 | 1 |
+| sg13g2_and3_2 | 0 | 1 |
+| sg13g2_buf_1 | 50 | 50 |
+| sg13g2_buf_2 | 9 | 0 |
+| sg13g2_buf_4 | 0 | 9 |
+| sg13g2_dfrbpq_1 | 50 | 50 |
+| sg13g2_inv_1 | 6 | 13 |
+| sg13g2_nand2_1 | 0 | 15 |
+| sg13g2_nand2b_1 | 0 | 3 |
+| sg13g2_nand3_1 | 0 | 6 |
+| sg13g2_nor2_1 | 0 | 19 |
+| sg13g2_nor3_2 | 0 | 2 |
+| sg13g2_nor4_1 | 0 | 2 |
+| sg13g2_nor4_2 | 0 | 1 |
+| sg13g2_o21ai_1 | 0 | 10 |
+| sg13g2_or2_2 | 0 | 1 |
+| sg13g2_or3_1 | 0 | 1 |
+| sg13g2_or4_1 | 0 | 2 |
+| sg13g2_tiehi | 50 | 50 |
+| sg13g2_xnor2_1 | 0 | 23 |
+| sg13g2_xor2_1 | 0 | 7 |
+
+## How synthesis maps the full adders
+
+ORFS's `scripts/synth.tcl` has the hook: when `ADDER_MAP_FILE` is set it runs `extract_fa` on the fine-grained netlist, then `techmap -map $ADDER_MAP_FILE`, before `dfflibmap` and `abc`. `block/synth/fa_map.v` maps each `$fa` bit with three live inputs onto a `mirror28_x1` cell (`block/synth/fa_map_x2.v`: `mirror28_x2`, used by add8), the `_even` / `_odd` carry variant by the parity of the `$fa`'s id (electrically the same full adder), and a bit with a constant input (`extract_fa`'s half adders) onto plain logic that `abc` maps onto kit cells. ORFS's default `SYNTH_OPERATIONS_ARGS` would bring in a Kogge-Stone carry lookahead, in which few carries are a full adder's majority (measured on a 16-bit adder: 9 of 16 bits); `block/synth/lcu_ripple.v` (passed the same way, `-extra-map`, for ours and the twin) makes the carries ripple. The multiplier's half adders stay kit logic. `abc` and the resizer never pick our cells (`DONT_USE_CELLS`; `abc` does not map multi-output cells). The domino slice (clocked) is no `$fa`: add8 instantiates it by name at bit 0.
 
 ## How the domino slice is clocked
 
-Every register of both blocks is a kit flip-flop on the falling edge of `clk` (the kit has no falling-edge flop: Yosys maps each to `sg13g2_dfrbpq_1` with an inverted clock). The domino27 CLK pin is `clk` itself: it precharges (SUM = COUT = 0) while `clk` is low and evaluates while `clk` is high. Its inputs come only from the falling-edge registers (add8 bit 0: A, B, CIN are register outputs; mul4 row 1 first adder: two partial products, AND gates of register outputs, and a constant 0 carry), so they change only during precharge and are stable through the evaluate phase; no domino input is driven by a domino or by logic downstream of one. The static mirror28 adders after it settle during the evaluate phase and the results are captured at the next falling edge, i.e. at the end of evaluate, before the precharge clears the domino outputs. STA sees the domino through its Liberty: the evaluate path (`clk` rise -> domino -> ripple -> falling capture edge) has half a period, and the precharge at the capture edge is a hold check. In the kit-only twin the same RTL has a static adder in that place.
+Every register of the blocks is a kit flip-flop (`sg13g2_dfrbpq_1`) on the rising edge of `clk`. The domino27 CLK pin of add8's bit 0 is the inverted clock (one kit inverter, in the clock tree built by ORFS's CTS): it precharges (SUM = COUT = 0) while `clk` is high and evaluates while `clk` is low. Its inputs A, B, CIN are register outputs, so they change only at the rising edge, during precharge, and are stable through the evaluate phase; no domino input is driven by a domino or by logic downstream of one. The static full adders after it settle during the evaluate phase and the results are captured at the next rising edge, the end of evaluate, before the precharge clears the domino outputs. STA sees the domino through its Liberty: the evaluate path (`clk` fall -> inverter -> domino -> ripple -> rising capture edge) has half a period, and the precharge at the capture edge is a hold check. (The kit has no falling-edge flip-flop: registers on the falling edge would each cost a clock inverter, which ORFS clones next to every register.) In the kit-only twin the same RTL has a static adder in that place (`block/rtl/fa_kit.v`).
 
 ## The LEF the router sees
 
@@ -128,4 +208,4 @@ Magic's `lef write -hide` OBS are merged blobs at one minimum spacing from every
 
 ## Placement of our cells
 
-`block/hooks/place.tcl` (ORFS POST_PDN_TCL) places every carry chain as one stack of slices, as they are built to abut: bit 0 at the bottom, even variants in R0 rows, odd ones in MX rows, carry tracks on one vertical line, the carries joined by abutment (those nets are marked special so the router adds no wire; LVS checks the joint), clear of the vertical power stripes, with a hard placement blockage three sites wider than the stack on both sides. Left to the placer (first attempt) the same add8 had 46 DRC items: pSD.b where a kit cell or filler abuts a slice's side (the slice's pSD steps back 0.175 um at its corners while the kit's reaches 0.07 um past the edge: a 0.105 um notch), M2.b where a slice's carry stub met the carry lane of a slice one row up at another x, and M2.b next to a power-grid via stack dropped onto the rail beside a slice's Metal2 carry lane. The gap width was measured too: one site leaves 0.245 um of pSD to sg13g2_decap_4, two sites an NWell gap of 0.48 um (NW.b 0.62). So the slices are not drop-in row cells beside kit cells: that is a property of the cell template, and the stacks work around it without waiving a rule.
+No placement hook, no blockage, no dont_touch: ORFS's global and detailed placer put our cells in any row, in either orientation, beside any kit cell or filler, and the power grid drops its via stacks on their rails like on any kit cell's. What that breaks in a library is in the DRC, LVS and shorts rows above: it is the library's to fix, nothing here works around it. The detailed router stops after 10 iterations (`block/common.mk`); whatever it leaves is in the sign-off counts.
