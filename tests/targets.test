@@ -49,6 +49,14 @@ test targets-stale-caught {a report changed (17 -> 16 sites): the regenerated li
     list [expr {$md eq [slurp $committed]}] [string match "*| met |*" [row_of $md mirror28_sites]]
 } {0 1}
 
+test targets-block-fault {a routed block with DRC items in reports/block.md turns block_no_hooks to not met} {
+    set d [copy_tree [file join $tmp blockfault]]
+    set p [file join $d reports block.md]
+    spit $p [regsub {(\n\| add16 \| [^|]*\| [^|]*\| )0 \|} [slurp $p] {\13 |}]
+    set r [row_of [mezadd::targets::markdown $d] block_no_hooks]
+    list [string match "*add16 DRC 3*" $r] [string match "*| not met |*" $r]
+} {1 1}
+
 test targets-goal-malformed {a malformed goal line is an error naming the file and line} {
     set d [copy_tree [file join $tmp badgoal]]
     set p [file join $d tech targets.tcl]
