@@ -9,6 +9,7 @@
 #   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
 #   make sweep    the sizing loop: winners, Pareto tables (BOUND=1.10 x the static adder at ss)
 #   make targets  reports/targets.md: every target figure, measured now, met or not
+#   make abut     every macro against every kit cell and every macro, reports/abut.md
 #   make release  tag vVERSION and tar lib/ (refused while a target is not met)
 #   make clean    remove build/
 
@@ -75,3 +76,9 @@ release: targets
 .PHONY: block
 block:
 	@$(TCLSH) block/flow.tcl; rc=$$?; $(TCLSH) block/report.tcl; exit $$rc
+
+# Exhaustive abutment (flow/abut.tcl): every library macro beside every kit cell and macro,
+# stacked over every macro at every offset; run_drc.py and the short check; reports/abut.md.
+.PHONY: abut
+abut:
+	@$(TCLSH) flow/abut.tcl

@@ -168,9 +168,10 @@ proc mezadd::layout::X {ref} {
         set pitch [mezadd::template::get m2_pitch]; set o [mezadd::template::get m2_offset]
         return [expr {round(([X $near] - $o) / $pitch) * $pitch + $o + $off}]
     }
-    if {$ref eq "W"} {
+    if {[regexp {^W([+-][0-9.]+)?$} $ref -> woff]} {
         if {![dict exists $S width]} { error "placement: the slice width W is known only for pins" }
-        return [expr {[dict get $S width] + $off}]
+        if {$woff eq ""} { set woff 0 }
+        return [expr {[dict get $S width] + $woff + $off}]
     }
     if {![dict exists $S xref $ref]} { error "placement: unknown x reference '$ref'" }
     set v [dict get $S xref $ref]

@@ -20,7 +20,7 @@ def trans(r, h):
 
 
 def pin_box(ly, cell, name, layer, tr):
-    """The Metal2 shape under CELL's label NAME, placed by TR."""
+    """The shape on LAYER under CELL's label NAME, placed by TR."""
     for li in ly.layer_indexes():
         for s in cell.shapes(li).each(db.Shapes.STexts):
             if s.text.string != name:
@@ -30,7 +30,7 @@ def pin_box(ly, cell, name, layer, tr):
             hits = [m.bbox() for m in cell.shapes(layer).each_touching(db.Box(p.x, p.y, p.x, p.y))]
             if hits:
                 return max(hits, key=lambda b: b.height()).transformed(tr)
-    sys.exit(f"stack.py: no Metal2 pin {name} in {cell.name}")
+    sys.exit(f"stack.py: no pin {name} on layer {ly.get_info(layer)} in {cell.name}")
 
 
 def main(argv):
@@ -93,18 +93,16 @@ def main(argv):
     for y in vss:
         t.shapes(m1).insert(db.Box(w, y - hw, w + ext, y + hw))
     t.shapes(m1).insert(db.Box(w + ext - bar, min(vss) - hw, w + ext, max(vss) + hw))
-    # the domino clock: every bit's Metal3 CLK line reaches left to one Metal3 bar
+    # the domino clock: every bit's Metal3 CLK pin (it stops short of the slice's edges) is
+    # extended left to one Metal3 bar
     m3 = ly.layer(30, 0)
     clk = []
     for r in range(n):
         cell = cells[even_cell if r % 2 == 0 else odd_cell]
-        tr = trans(r, h)
-        for s in cell.shapes(m3).each():
-            b = s.bbox().transformed(tr)
-            if b.left <= 0 and b.right >= w:
-                clk.append(b)
+        if any(s.text.string == "CLK" for li in ly.layer_indexes() for s in cell.shapes(li).each(db.Shapes.STexts)):
+            clk.append(pin_box(ly, cell, "CLK", m3, trans(r, h)))
     for b in clk:
-        t.shapes(m3).insert(db.Box(-ext, b.bottom, 0, b.top))
+        t.shapes(m3).insert(db.Box(-ext, b.bottom, b.left, b.top))
     if clk:
         t.shapes(m3).insert(db.Box(-ext, min(b.bottom for b in clk), -ext + bar, max(b.top for b in clk)))
     ly.write(out)

@@ -89,6 +89,20 @@ proc mezadd::targets::measure_x2_sum_ss  {root} { vs_kit $root mirror28_x2 ss 2 
 proc mezadd::targets::measure_x1_pdp_tt  {root} { vs_kit $root mirror28_x1 tt 6 }
 # the domino's bench delays are from CLK rising; worst of SUM and COUT against the kit's CIN->COUT
 proc mezadd::targets::measure_domino_clk_tt {root} { vs_kit $root domino27_x1 tt 4 3 }
+# Exhaustive abutment (reports/abut.md, make abut): run_drc.py items plus shorts, when the
+# exhaustive sets (beside, pairs, stacked) are complete and both planted faults were caught.
+proc mezadd::targets::measure_abut_all_kit {root} {
+    set p [file join $root reports abut.md]
+    if {![file readable $p]} { error "missing: reports/abut.md not found" }
+    set f [open $p]; set text [read $f]; close $f
+    if {![regexp {Verdict: \*\*(\w+)\*\* -- run_drc.py items (\d+), shorts (\d+), exhaustive sets (complete|incomplete), planted faults caught: NWell (\d+), carry (\d+)} \
+            $text -> verdict items shorts sets fn fc]} {
+        error "missing: no verdict line in reports/abut.md"
+    }
+    if {$sets ne "complete" || !$fn || !$fc} { error "missing: reports/abut.md: exhaustive sets $sets, faults caught NWell $fn carry $fc" }
+    return [list [expr {$items + $shorts}] "[expr {$items + $shorts}] ($items run_drc.py items, $shorts shorts; reports/abut.md)"]
+}
+
 # Routed blocks with no hooks (reports/block.md): every design with our cells, at least three,
 # each at CORE_UTILIZATION 65 % or more, DRC 0 items and LVS PASS.
 proc mezadd::targets::measure_block_no_hooks {root} {

@@ -560,8 +560,8 @@ MACRO domino27_x1_even
     ANTENNAGATEAREA 0.187200 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.000 14.400 2.200 ;
-        RECT 0.000 2.000 14.400 2.200 ;
+        RECT 0.105 2.000 14.295 2.200 ;
+        RECT 0.105 2.000 14.295 2.200 ;
     END
   END CLK
   PIN SUM
@@ -764,8 +764,8 @@ MACRO domino27_x1_odd
     ANTENNAGATEAREA 0.187200 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.000 14.400 2.200 ;
-        RECT 0.000 2.000 14.400 2.200 ;
+        RECT 0.105 2.000 14.295 2.200 ;
+        RECT 0.105 2.000 14.295 2.200 ;
     END
   END CLK
   PIN SUM

@@ -314,10 +314,10 @@ module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tCLK_SUM_rise = 0.501448;
-		specparam tCLK_SUM_fall = 0.348994;
-		specparam tCLK_COUT_rise = 0.521501;
-		specparam tCLK_COUT_fall = 0.368877;
+		specparam tCLK_SUM_rise = 0.501441;
+		specparam tCLK_SUM_fall = 0.348988;
+		specparam tCLK_COUT_rise = 0.521498;
+		specparam tCLK_COUT_fall = 0.368875;
 		specparam tSU_A_rise = 0.0000;
 		specparam tHO_A_rise = 0.0000;
 		specparam tSU_A_fall = 0.0000;
@@ -446,10 +446,10 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tCLK_SUM_rise = 0.501448;
-		specparam tCLK_SUM_fall = 0.348994;
-		specparam tCLK_COUT_rise = 0.521501;
-		specparam tCLK_COUT_fall = 0.368877;
+		specparam tCLK_SUM_rise = 0.501441;
+		specparam tCLK_SUM_fall = 0.348988;
+		specparam tCLK_COUT_rise = 0.521498;
+		specparam tCLK_COUT_fall = 0.368875;
 		specparam tSU_A_rise = 0.0000;
 		specparam tHO_A_rise = 0.0000;
 		specparam tSU_A_fall = 0.0000;

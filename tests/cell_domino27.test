@@ -15,10 +15,11 @@ foreach kind {pex rc} {
         } {1 1 ok}
     }
 }
-test domino-clk {CLK is a Metal3 pin across the slice on the template's clock track} {
+test domino-clk {CLK is a Metal3 pin across the slice on the template's clock track, half a Metal3 space short of each edge} {
     set p [lsearch -inline -index 0 [dict get $res layout even pins] CLK]
     lassign $p - - layer x0 y0 x1 y1
-    list $layer [expr {$x0 == 0 && abs($x1 - [dict get $res width]) < 1e-6}] \
+    set e [expr {[mezadd::rule::get M2.b] / 2.0}]
+    list $layer [expr {abs($x0 - $e) < 1e-6 && abs($x1 - ([dict get $res width] - $e)) < 1e-6}] \
         [expr {abs(($y0 + $y1) / 2 - [mezadd::template::y clk]) < 1e-6}]
 } {metal3 1 1}
 # The 4-bit domino stack after extraction, clocked: the carry ripples during evaluation. A carry

@@ -4,7 +4,8 @@
 # (K = XNOR(B,CIN), kb, ab) with MP11 over MN2 (a split column: P gate cb two tracks above
 # N gate CIN), the SUM domino stage. Long nets leave the channel: the footer
 # node f on Metal3 over the N row, kb and A on Metal3 above the channel, CLK on the template's
-# Metal3 clock track (the CLK pin, across the whole slice).
+# Metal3 clock track (the CLK pin, across the slice but half a Metal3 space short of each edge,
+# so that two dominos side by side do not join their clocks: the router connects each).
 set columns {
     {MP7 MN11} {MP5 MN10.1} {MP6 MN10.2@t1:k} {- MN7} {- MN6} {- MN8} {- MN9@t2:c}
     {MP3 MN4/kb} {MP11@t3 MN2} {MP2 MN3} {MP1 MN1/VSS} {MP4@t1:x MN5@t1:x/VSS}
@@ -43,7 +44,7 @@ set routes {
 set pins {
     {A g@c7 t2 2.52 input}
     {B l9 n p input}
-    {CLK m3 0 W clk input}
+    {CLK m3 0.105 W-0.105 clk input}
     {SUM l17 n p output}
 }
 

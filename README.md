@@ -31,7 +31,8 @@ characterizer (below).
 Other targets: `make cells` (layouts only), `make check` (= `make`), `make drc`, `make lvs`,
 `make array`, `make sim` (one check on every cell), `make sweep` (the sizing loop, `BOUND=1.10`),
 `make liberty` (the library's Liberty, typ and slow), `make views` (Liberty, then library LEF,
-Verilog, datasheets), `make bench` (speed of the loop), `make clean`;
+Verilog, datasheets), `make bench` (speed of the loop), `make abut` (every macro against every
+kit cell and every macro, `reports/abut.md`), `make clean`;
 `CELLS="mirror28"` narrows the cell targets. Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
 `/opt/eda/bin/python`, Icarus Verilog, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT`
 defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the machine exports
@@ -91,8 +92,9 @@ Template v2 (issue 11) makes a slice a row cell that signs off wherever a placer
   where a pin is a contact's own strap, the generator widens the junction left of it.
 - CIN and COUT are two Metal2 stubs on one carry track (a grid line), one in each half of the
   slice (below).
-- One Metal3 track (y = 2.10 um) is the domino clock: the CLK pin runs across the whole
-  domino slice; static slices leave it empty. The domino also uses Metal3 inside the slice
+- One Metal3 track (y = 2.10 um) is the domino clock: the CLK pin runs across the domino
+  slice, half a Metal3 space short of each edge (two dominos side by side must not join
+  their clocks); static slices leave it empty. The domino also uses Metal3 inside the slice
   for three long nets (f, kb, A). Two more Metal3 tracks, the first clear of the keep-out
   (0.84 and 2.94 um), are the carry lanes.
 
@@ -194,7 +196,8 @@ damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
 `kit.test` (the kit composition), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
-caught), `abut.test` (every macro butted against kit cells in two flipped rows: run_drc.py zero),
+caught), `abut.test` (exhaustive abutment, see below: run_drc.py zero, no shorts, every class
+covered, both planted faults caught),
 `block.test` (the routed blocks: full adders mapped by synthesis, synthesized and routed netlists
 simulated exact, DRC zero, LVS PASS, every static full adder and the domino placed, slack >= 0 at
 typ; a wrong model, removed full adders, a wrong techmap and swapped pins caught),
@@ -209,6 +212,49 @@ layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a d
 node removed, caught by both LVS tools; in the domino, the K node's via cut and the
 precharge PMOS's drain contact removed, each caught by both LVS tools. The 90 nm figures of
 the papers are context only, never pass marks.
+
+## Abutment, exhaustively (`flow/abut.tcl`, `flow/abut.py`, `make abut`)
+
+A slice must sign off beside anything a placer may put next to it. `flow/abut.py` (KLayout
+Python) places every library macro (both carry variants) in rows as a placer builds them (R0
+and MX rows sharing rails, row ends filled with the kit's fill cells), in two GDS parts
+(macros unmirrored / mirrored), each one block B of rows:
+
+- beside: one row per macro, `M k1 M' k2 M'' ... k84 M`, the macros cycling through the library,
+  so every kit cell (the 84 CORE macros of the kit's stdcell LEF, read at run time) has every
+  macro on its left and on its right;
+- pairs: an Euler circuit over (macro, X-mirror): every ordered pair side by side;
+- stacked: macro-only rows, one macro and mirror per row, pitches (macro plus fill sites)
+  coprime between neighbouring rows and rows as long as the pitches' product: every macro over
+  every macro at every site offset, across both rails, both relative mirrors.
+
+A placement's images (MX: rows flipped; MY: all mirrored in X) are the same geometry to the
+deck, so B holds every placement up to its images (a "class"); `tests/abut.test` checks B
+(beside 2016 of 2016 classes, pairs 78 of 78, stacked 3256 of 3256). `make abut` adds B's MX,
+MY and R180 images to each part (every literal placement: beside 8064 of 8064, pairs 288 of
+288, stacked 12000 of 12000) and writes `reports/abut.md`. Kit cells above and below macros
+are sampled where the beside rows meet (about 2500 of 63984 classes; 1300 of the 2016 (kit
+cell, macro, rail, relative mirror) combinations at one offset or more): every kit cell at
+every offset would need some 250 rows of the 84 kit cells over macro rows, and one beside row
+costs the deck ~30 s on one core (about 2 hours).
+
+Each part goes through the kit's `run_drc.py --no_density` (full set; the verdict is the lyrdb's
+item count, and the report names the cells at each item), the two parts at once (the deck is
+single-threaded in deep mode, and `--mp` split it into slower per-table runs here). A short
+check (KLayout Python) then flags any merged Metal1 shape (off the rails' bands, `rail_hw` of
+the template), Via1, Metal2, Via2 or Metal3 that touches two instances: same-layer merges are no
+DRC error. Planted faults on small GDS: a macro with its NWell bottom moved down to 1.675 um
+fails NW.d beside xor2_1, a21oi_1 and and2_1; an even macro with its carry stubs run to both
+edges shorts on Metal2 when stacked (the same rows without the fault: none).
+
+On 2 otherwise idle cores (`taskset`): `tests/abut.test` 5-5.5 min (run_drc.py ~4.5 min),
+`make abut` ~12 min (run_drc.py ~11 min). The first template's layouts (commit 99ecb57) give
+NW.d beside 16 kit cells (a21o_1/2, a21oi_1/2, a221oi_1, and2_1/2, and3_1/2, mux4_1, nor2b_2,
+nor3_1/2, nor4_2, xnor2_1, xor2_1), NW.b beside mux4_1 and fill_2, M2.b ~1000 and ~160 Metal2
+shorts a part (carry lanes and stubs); template v2's layouts are DRC clean in every placement.
+The domino's CLK pin first ran from edge to edge on its Metal3 track, so two domino slices
+side by side joined their clocks (~300 shorts a part in the test, ~1250 with the images); it now
+stops half a Metal3 space short of each edge and the router connects each slice's CLK.
 
 ## Liberty (`flow/liberty.tcl`, `flow/libchar.tcl`, `make liberty`)
 

@@ -22,10 +22,10 @@ Clocked cell: inputs change while CLK is low (precharge), CLK rises mid-vector (
 
 | netlist | corner | rows | SUM delay ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | input energy fJ | swing | swing verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| extracted C | tt 1.20 V 25 C | 8/8 ok | 350.8 | 376.2 | 376.2 | 33.29 | 12.52 | 66.58 | 14.59 | 1.000 | ok |
-| extracted C | ss 1.08 V 125 C | 8/8 ok | 543.8 | 581.5 | 581.5 | 26.10 | 15.17 | 52.19 | 12.04 | 0.995 | ok |
-| extracted R+C | tt 1.20 V 25 C | 8/8 ok | 338.1 | 373.1 | 373.1 | 34.90 | 13.02 | 69.80 | 12.76 | 1.000 | ok |
-| extracted R+C | ss 1.08 V 125 C | 8/8 ok | 514.8 | 565.9 | 565.9 | 27.36 | 15.49 | 54.73 | 10.39 | 0.993 | ok |
+| extracted C | tt 1.20 V 25 C | 8/8 ok | 350.8 | 376.2 | 376.2 | 33.28 | 12.52 | 66.56 | 14.59 | 1.000 | ok |
+| extracted C | ss 1.08 V 125 C | 8/8 ok | 543.8 | 581.5 | 581.5 | 26.09 | 15.17 | 52.17 | 12.04 | 0.995 | ok |
+| extracted R+C | tt 1.20 V 25 C | 8/8 ok | 338.1 | 373.1 | 373.1 | 34.88 | 13.01 | 69.77 | 12.76 | 1.000 | ok |
+| extracted R+C | ss 1.08 V 125 C | 8/8 ok | 514.8 | 565.9 | 565.9 | 27.35 | 15.48 | 54.70 | 10.39 | 0.993 | ok |
 | schematic | tt 1.20 V 25 C | 8/8 ok | 261.4 | 260.8 | 261.4 | 19.95 | 5.21 | 39.90 | 4.85 | 1.000 | ok |
 | schematic | ss 1.08 V 125 C | 8/8 ok | 401.4 | 401.1 | 401.4 | 15.57 | 6.25 | 31.14 | 3.67 | 1.000 | ok |
 
@@ -37,7 +37,7 @@ All netlists at both corners: ok.
 
 ## Width: 30 sites, floor 25
 
-The diffusion row alone, at minimum pitches for this column order, needs 11.950 um (25 sites of 0.48 um). The generator drew 13.875 um, rounded up to 30 sites (14.40 um):
+The diffusion row alone, at minimum pitches for this column order, needs 11.950 um (25 sites of 0.48 um). The generator drew 13.875 um; the slice is 30 sites (14.40 um):
 
 - 1.570 um: poly-contact pads and single-row columns. Every gate is contacted on its channel track; a pad (Cnt.a + 2 Cnt.d = 0.30 um) is wider than the gate, so a pad next to an uncontacted series node (a 3-stack middle gate) pushes that node from Gat.b 0.18 um to keep Gat.b to the pad; a column with a device in one row only leaves a gap in the other.
 - 0.355 um: pins on the grid. Where a pin is a contact's own Metal2 strap or riser, the generator widens the junction left of that contact until the contact sits on the 0.48 um Metal2 grid.

@@ -12,8 +12,8 @@ input energy: compare them on energy + input energy.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | mirror28 | 17 | 30.84 | pass | pass | pass | tt | 8/8 | 311 | 207 | 12.16 | 3.79 | 24.32 | 11.81 | 1.000 | ok |
 | mirror28 | 17 | 30.84 | pass | pass | pass | ss | 8/8 | 506 | 327 | 9.79 | 4.95 | 19.58 | 9.50 | 1.000 | ok |
-| domino27 | 30 | 54.43 | pass | pass | pass | tt | 8/8 | 351 | 376 | 33.29 | 12.52 | 66.58 | 14.59 | 1.000 | ok |
-| domino27 | 30 | 54.43 | pass | pass | pass | ss | 8/8 | 544 | 582 | 26.10 | 15.17 | 52.19 | 12.04 | 0.995 | ok |
+| domino27 | 30 | 54.43 | pass | pass | pass | tt | 8/8 | 351 | 376 | 33.28 | 12.52 | 66.56 | 14.59 | 1.000 | ok |
+| domino27 | 30 | 54.43 | pass | pass | pass | ss | 8/8 | 544 | 582 | 26.09 | 15.17 | 52.17 | 12.04 | 0.995 | ok |
 | serf10 | 13 | 23.59 | pass | pass | pass | tt | FAIL | 885 | 265 | 4.95 | 4.38 | 9.90 | 11.18 | 0.030 | REJECTED |
 | serf10 | 13 | 23.59 | pass | pass | pass | ss | FAIL | 1880 | 536 | 3.68 | 6.91 | 7.35 | 8.65 | -0.044 | REJECTED |
 | gdi10 | 13 | 23.59 | pass | pass | pass | tt | FAIL | 611 | 361 | -0.01 | -0.01 | -0.03 | 20.34 | -0.131 | REJECTED |

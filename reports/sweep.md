@@ -1,6 +1,6 @@
 # Sizing loop -- winners
 
-Written by `make sweep` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner (ss, 1.08 V, 125 C) worst delay <= 1.10 x the static reference, mirror28 at its default vector {0.42 0.84 0.42 0.84}: 506.2 ps, so <= 556.8 ps (no energy bound). Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy, then the vector as text. 20 candidates in 0 s.
+Written by `make sweep` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner (ss, 1.08 V, 125 C) worst delay <= 1.10 x the static reference, mirror28 at its default vector {0.42 0.84 0.42 0.84}: 506.2 ps, so <= 556.8 ps (no energy bound). Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy, then the vector as text. 20 candidates in 71 s.
 
 Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own layouts extracted by Magic with coupling C like ours, same bench): 45.36 um^2, ss worst 496.9 ps, tt worst 317.5 ps, tt energy 32.42 fJ, tt PDP 5.15 fJ. Like ours it is extracted (each kit cell from the kit's GDS; no wiring between the four cells is added, which favours the kit slightly).
 
