@@ -57,6 +57,17 @@ test targets-block-fault {a routed block with DRC items in reports/block.md turn
     list [string match "*add16 DRC 3*" $r] [string match "*| not met |*" $r]
 } {1 1}
 
+test targets-abut-fault {reports/abut.md with DRC items, or with an incomplete set, turns abut_all_kit to not met} {
+    set d [copy_tree [file join $tmp abutfault]]
+    set p [file join $d reports abut.md]
+    set orig [slurp $p]
+    spit $p [regsub {run_drc.py items \d+, shorts \d+} $orig {run_drc.py items 3, shorts 0}]
+    set r1 [row_of [mezadd::targets::markdown $d] abut_all_kit]
+    spit $p [regsub {exhaustive sets complete} $orig {exhaustive sets incomplete}]
+    set r2 [row_of [mezadd::targets::markdown $d] abut_all_kit]
+    list [string match "*| 3 (3 run_drc.py items*| not met |*" $r1] [string match "*missing:*incomplete*| not met |*" $r2]
+} {1 1}
+
 test targets-goal-malformed {a malformed goal line is an error naming the file and line} {
     set d [copy_tree [file join $tmp badgoal]]
     set p [file join $d tech targets.tcl]
