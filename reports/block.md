@@ -1,6 +1,6 @@
 # Routed blocks: our full adders vs the kit-only twin
 
-Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-16 10:19 UTC), lib/mezadd_slow.lib (2026-12-16 10:19 UTC).
+Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-16 12:46 UTC), lib/mezadd_slow.lib (2026-12-16 12:46 UTC).
 
 Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and detailed placement, power grid, CTS and routing place and connect our cells like any kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice): ORFS's synthesis finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`, `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core from CORE_UTILIZATION 65 % of the synthesized cell area, the same rule for both columns; clock `clk` 10.0 ns (`block/constraint.sdc`), every register on its rising edge; power grid `block/pdn.tcl` (the platform's, TopMetal straps at half the pitch so that the small 65 % cores fit it). Full adders mapped: our full-adder cells in the synthesized netlist (`1_2_yosys.v`), each one a `$fa` of `extract_fa` with three live inputs. Simulation: Icarus, the testbench of `block/tb/` (random vectors against `a + b` / `a * b`) on the synthesized and on the routed netlist with `lib/mezadd.v` and the kit's Verilog. Slack: OpenSTA on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib), same clock at both corners; TNS is the setup TNS. Power is ORFS's final report at typ (default activity). Utilization reached: ORFS's final instance utilization (after buffering and resizing). DRC: the kit's `run_drc.py --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts. Shorts at our cells: in the extracted netlist, signal pins of our cells that came out on VDD/VSS, and nets joining two of their outputs.
 
@@ -8,7 +8,7 @@ Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and C
 
 | design | full adders mapped | simulation synth / routed | DRC items | LVS | setup slack typ / slow (ns) |
 |---|---|---|---|---|---|
-| add8 | 7 | ok / ok | 0 | PASS | 2.782 / 1.438 |
+| add8 | 7 | ok / ok | 0 | PASS | 2.783 / 1.440 |
 | add8_kit | 0 | ok / ok | 0 | PASS | 7.560 / 7.306 |
 | mul4 | 4 | ok / ok | 0 | PASS | 7.491 / 5.975 |
 | mul4_kit | 0 | ok / ok | 0 | PASS | 7.594 / 7.332 |
@@ -29,9 +29,9 @@ CORE_UTILIZATION 65 % (both columns).
 | core area (um^2) | 2199.05 | 2618.18 |
 | die area (um^2) | 7050.12 | 7853.50 |
 | utilization reached (final, %) | 90.6 | 87.7 |
-| worst setup slack typ (ns) | 2.782 | 7.560 |
+| worst setup slack typ (ns) | 2.783 | 7.560 |
 | setup TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 1.438 | 7.306 |
+| worst setup slack slow (ns) | 1.440 | 7.306 |
 | setup TNS slow (ns) | 0.000 | 0.000 |
 | worst hold slack typ / slow (ns) | 0.278 / 0.444 | 0.302 / 0.483 |
 | total power typ (mW) | 0.1942 | 0.1960 |
@@ -39,7 +39,7 @@ CORE_UTILIZATION 65 % (both columns).
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1311 extracted / 1311 schematic | PASS, transistors 1466 extracted / 1466 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 188 / 0 / 1 / 9 / 210 / 408 | 239 / 0 / 1 / 15 / 210 / 465 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 162 / 0 / 1 / 8 / 76 / 247 | 198 / 1 / 1 / 11 / 69 / 280 |
 
 Cell counts (routed netlist, without fill):
 
@@ -94,7 +94,7 @@ CORE_UTILIZATION 65 % (both columns).
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1294 extracted / 1294 schematic | PASS, transistors 1512 extracted / 1512 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 256 / 0 / 0 / 8 / 177 / 442 | 289 / 0 / 1 / 14 / 195 / 499 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 136 / 0 / 1 / 11 / 66 / 214 | 177 / 0 / 1 / 9 / 93 / 280 |
 
 Cell counts (routed netlist, without fill):
 
@@ -158,7 +158,7 @@ CORE_UTILIZATION 65 % (both columns).
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 2548 extracted / 2548 schematic | PASS, transistors 3000 extracted / 3000 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 277 / 0 / 1 / 13 / 180 / 472 | 369 / 0 / 1 / 9 / 106 / 485 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 149 / 0 / 1 / 13 / 144 / 307 | 257 / 0 / 1 / 13 / 69 / 340 |
 
 Cell counts (routed netlist, without fill):
 
