@@ -1,24 +1,10 @@
 # Test stage times
 
-A clean clone's `bash .ci/run` under `taskset -c 0,1` (2 cores, the CI machine's size) on this machine, commit of 2026-12-16 05:46 UTC. One run of `make test` (tests/all.tcl) on 2026-12-16, 2 parallel jobs (nproc = 2); each test file runs in its own tclsh, wall time from its start to its end (files overlap). Total wall time 1955 s; 318 passed, 0 failed.
+A clean clone's `bash .ci/run` under `taskset -c 0,1` (2 cores, the CI machine's size, nothing else running) of commit 3c64e83, started 2026-12-16 13:05 UTC. The session ended before the run did, so the total is not known: at 13:50 UTC (45 min) liberty.test was still running and abut.test, the cell tests, sweep.test and the small files had not finished. Total wall time over 45 min; the 45-minute target is not met and the 60-minute limit is at risk.
 
 | test file | wall s |
 |---|---|
-| liberty.test | 1651 |
-| block.test | 1283 |
-| cell_mirror28.test | 184 |
-| cell_domino27.test | 159 |
-| abut.test | 157 |
-| sweep.test | 145 |
-| cell_gdi10.test | 71 |
-| cell_serf10.test | 65 |
-| liberty_kit.test | 51 |
-| kitxor.test | 16 |
-| views.test | 16 |
-| bench.test | 14 |
-| kit.test | 12 |
-| netlist.test | 1 |
-| verilog.test | 1 |
-| layout.test | 0 |
-| pdp.test | 0 |
-| template.test | 0 |
+| block.test | 2124 (43 passed, 0 failed) |
+| liberty.test | > 2650 (not finished at 13:50) |
+
+Earlier, before template v2, the exhaustive abutment and the hook-free blocks (commit of 2026-12-16 05:46 UTC): 1955 s in all, liberty.test 1651, block.test 1283.
