@@ -94,6 +94,19 @@ proc mezadd::block::orfs {design cfg views} {
     return $res
 }
 
+# ORFS's synthesis only (make synth) of a design in its own WORK_HOME `work`, with extra make
+# variables (e.g. ADDER_MAP_FILE=...). Returns {exit-code synthesized-netlist}.
+proc mezadd::block::synth {design work args} {
+    variable orfs
+    set cfg [config $design]
+    file delete -force $work
+    file mkdir $work
+    lassign [mezadd::run [list env PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT) FLOW_HOME=$orfs \
+        make -f [file join $orfs Makefile] DESIGN_CONFIG=[dict get $cfg config] WORK_HOME=$work \
+        FLOW_HOME=$orfs {*}$args synth] [file join $work orfs.log]] code
+    return [list $code [file join $work results ihp-sg13g2 [dict get $cfg BLOCK_NICK] base 1_2_yosys.v]]
+}
+
 # Metrics of the final stage (ORFS's 6_report.json) as a flat dict.
 proc mezadd::block::metrics {design cfg} {
     set j [file join [root] $design logs ihp-sg13g2 [dict get $cfg BLOCK_NICK] base 6_report.json]

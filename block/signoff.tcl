@@ -17,8 +17,20 @@ namespace eval mezadd::block {}
 
 proc mezadd::block::slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 
-# run_drc.py --no_density on one GDS; mp = parallel rule-deck jobs.
+# run_drc.py --no_density on one GDS; mp = parallel rule-deck jobs. KLayout has crashed now
+# and then inside the deck (signal 11 in sg13g2_maximal, two blocks checked at once): as in
+# flow/drc.tcl a crash is retried once and the result says so; a second crash stays a crash.
 proc mezadd::block::drc {gds top dir {mp 2}} {
+    set r [DrcOnce $gds $top $dir $mp]
+    if {![dict get $r crashed]} { return [dict set r retried 0] }
+    puts stderr "run_drc.py crashed on $top, retrying once (log [dict get $r log])"
+    file delete -force $dir.crashed
+    file rename $dir $dir.crashed
+    set r [DrcOnce $gds $top $dir $mp]
+    return [dict set r retried 1]
+}
+
+proc mezadd::block::DrcOnce {gds top dir mp} {
     file delete -force $dir
     file mkdir $dir
     set deck [mezadd::kit_path libs.tech klayout tech drc run_drc.py]

@@ -14,6 +14,7 @@
 #   tap_hw        half height of the tap Activ strips          rail_hw   half height of the rails
 #   cells         number of cells read
 import collections
+import os
 import sys
 
 import klayout.db as db
@@ -84,10 +85,12 @@ def main(gds, outpath):
             raise SystemExit("kitprofile.py: could not read %s from any cell of %s" % (k, gds))
         v, cnt = seen[k].most_common(1)[0]
         lines.append("%s %g ;# %d of %d cells, range %g .. %g" % (k, v, cnt, n, min(seen[k]), max(seen[k])))
-    with open(outpath + ".tmp", "w") as f:
+    # a private temporary name: test files started together each write the cache at once,
+    # and a shared one let a reader see another writer's half-written file
+    tmp = "%s.%d.tmp" % (outpath, os.getpid())
+    with open(tmp, "w") as f:
         f.write("\n".join(lines) + "\ncells %d\n" % n)
-    import os
-    os.replace(outpath + ".tmp", outpath)
+    os.replace(tmp, outpath)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,12 @@
 # (the same circuit with the carry stubs swapped end for end) is written with the even macro's
 # tables and area, and tests/liberty.test re-simulates an arc of the odd macro's own extraction
 # against them. Progress: which cell, which corner, n of m.
+#
+# Beside the two files it writes OUTDIR/mezadd_lib.sha256: the SHA-256 of every input the
+# tables depend on (the characterizer's sources, lib/cells.tcl, the kit's Liberty, models and
+# ngspice set-up, each cell's extracted netlist) and of the two files written. The flow is
+# deterministic (the files carry no date), so tests/liberty.test recomputes the inputs from a
+# fresh extraction and needs not re-run the characterization: equal inputs, equal tables.
 
 source [file join [file dirname [info script]] views.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
@@ -53,6 +59,60 @@ proc mezadd::libchar::cell_texts {spec corner names} {
     return [lmap n $names {$proc [dict replace $spec name $n] $d}]
 }
 
+# SHA-256 of a file's bytes.
+proc mezadd::libchar::sha {file} {
+    if {![file exists $file]} { error "libchar: cannot hash $file: no such file" }
+    return [lindex [exec sha256sum $file] 0]
+}
+
+# SHA-256 of a SPICE netlist in a canonical form: Magic writes the same circuit with its
+# elements in a varying order and a coupling capacitor's two nodes either way round, so each
+# element line loses its name, a capacitor's nodes are sorted, and the lines are sorted.
+proc mezadd::libchar::netlist_sha {file} {
+    if {![file exists $file]} { error "libchar: cannot hash $file: no such file" }
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set out {}
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
+        switch -glob -- [string tolower [lindex $w 0]] {
+            c* { set w [list C {*}[lsort [lrange $w 1 2]] {*}[lrange $w 3 end]] }
+            x* - r* - m* { set w [list [string toupper [string index [lindex $w 0] 0]] {*}[lrange $w 1 end]] }
+        }
+        lappend out [join $w " "]
+    }
+    return [lindex [exec sha256sum << [join [lsort $out] \n]] 0]
+}
+
+# The inputs the tables depend on: list of {sha label}, in a fixed order. netlists: list of
+# {macro file} (the extracted netlists characterized). The labels name repository files by
+# their path in the repository and kit files by their path under the kit.
+proc mezadd::libchar::inputs {netlists} {
+    set out {}
+    foreach f {flow/liberty.tcl flow/libchar.tcl flow/bench.tcl lib/cells.tcl} {
+        lappend out [list [sha [mezadd::path {*}[split $f /]]] $f]
+    }
+    set kit {libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOSlv.lib
+             libs.tech/ngspice/models/sg13g2_moslv_mod.lib libs.tech/ngspice/models/sg13g2_moslv_parm.lib
+             libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}
+    foreach corner [dict keys $mezadd::liberty::corners] {
+        lappend kit [string range [mezadd::liberty::kit_lib $corner] [string length $mezadd::kit]+1 end]
+    }
+    foreach f $kit { lappend out [list [sha [mezadd::kit_path {*}[split $f /]]] kit:$f] }
+    foreach n $netlists { lappend out [list [netlist_sha [lindex $n 1]] extracted:[lindex $n 0]] }
+    return $out
+}
+
+# Text of OUTDIR/mezadd_lib.sha256: the inputs, then the written Liberty files.
+proc mezadd::libchar::digest_text {inputs outdir} {
+    set t "# inputs and outputs of the Liberty (flow/libchar.tcl); tests/liberty.test recomputes the inputs\n"
+    foreach i $inputs { append t "[lindex $i 0]  [lindex $i 1]\n" }
+    foreach corner [dict keys $mezadd::liberty::corners] {
+        append t "[sha [file join $outdir mezadd_$corner.lib]]  output:mezadd_$corner.lib\n"
+    }
+    return $t
+}
+
 proc mezadd::libchar::main {outdir only} {
     file mkdir $outdir
     set cells [mezadd::views::cells]
@@ -64,9 +124,11 @@ proc mezadd::libchar::main {outdir only} {
     set m [expr {[llength $cells] * [llength $corners]}]
     set k 0
     set texts [dict create]
+    set netlists {}
     foreach c $cells {
         lassign $c name topo vec
         lassign [extracted $name $topo $vec even] spec
+        lappend netlists [list ${name}_even [dict get $spec netlist]]
         foreach corner $corners {
             incr k
             puts "\[libchar $k/$m\] $name $corner"; flush stdout
@@ -81,6 +143,12 @@ proc mezadd::libchar::main {outdir only} {
         file rename -force $f.tmp $f
         puts "\[libchar\] wrote $f"
     }
+    set f [file join $outdir mezadd_lib.sha256]
+    set fh [open $f.tmp w]
+    puts -nonewline $fh [digest_text [inputs $netlists] $outdir]
+    close $fh
+    file rename -force $f.tmp $f
+    puts "\[libchar\] wrote $f"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,6 +1,7 @@
-# block.test -- the routed blocks (block/flow.tcl): add8, mul4 and add16 with our full adders and
-# their kit-only twins through OpenROAD-flow-scripts without hooks, then the kit's sign-off on
-# the routed GDS.
+# block.test -- the routed blocks (block/flow.tcl): add8, mul4 and add16 with our full adders
+# through OpenROAD-flow-scripts without hooks, then the kit's sign-off on the routed GDS. Their
+# kit-only twins (make block routes them too, for reports/block.md) are only synthesized here:
+# routing kit cells proves nothing about ours, and CI time is bounded.
 #
 # Real outcomes, read from the run's own files: the plain RTL's full adders mapped onto our
 # cells by synthesis (ADDER_MAP_FILE, block/synth/fa_map.v), the synthesized and the routed
@@ -14,7 +15,8 @@
 # synthesized netlist), the synthesized netlist with our full adders removed (simulation and
 # the full-adder count), a wrong techmap (SUM and COUT swapped, through ORFS's own synthesis:
 # simulation), the routed mul4 netlist with two of our cells' A and B pins swapped (LVS FAIL,
-# on a block whose own LVS passes), a lyrdb with items (counted as errors).
+# on a block whose own LVS passes), a lyrdb with items (counted as errors), a DRC run that
+# fails twice (retried once, still a crash).
 package require tcltest
 namespace import ::tcltest::*
 
@@ -38,7 +40,7 @@ set rtl [file join $here .. block rtl]
 set libv [mezadd::path lib mezadd.v]
 set kitv [mezadd::block::kit_verilog]
 set ours_designs {add8 mul4 add16}
-set designs {add8 add8_kit mul4 mul4_kit add16 add16_kit}
+set designs $ours_designs
 foreach d $ours_designs {
     test block-rtl-$d "$d RTL with our cells' models and with the twin's models is exact" {
         list [simulate $d ${d}_rtl_ours [list $rtl/$d.v $libv]] \
@@ -46,7 +48,7 @@ foreach d $ours_designs {
     } {0 0}
 }
 
-# the whole flow, all six designs (this is the slow part)
+# the whole flow, our three designs (this is the slow part)
 set t0 [clock seconds]
 lassign [mezadd::run [list [info nameofexecutable] [file join $here .. block flow.tcl] {*}$designs] \
     [file join [mezadd::block::root] flow.log]] flow_code flow_log
@@ -127,13 +129,17 @@ test block-cells "every static full-adder cell (both strengths and variants) and
     set missing
 } {}
 
-test block-kit-only "the twins hold no cell of ours" {
+test block-kit-only "the twins (ORFS synthesis) hold only kit cells, and compute a + b / a * b (Icarus)" {
     set bad {}
     foreach d {add8_kit mul4_kit add16_kit} {
-        set r [result $d]
-        if {[dict exists $r cells]} {
-            foreach m [dict keys [dict get $r cells]] { if {![string match sg13g2_* $m]} { lappend bad $d:$m } }
-        } else { lappend bad "$d: no cells" }
+        lassign [mezadd::block::synth $d [file join $sim twin_$d]] code net
+        if {$code != 0 || ![file exists $net]} { lappend bad "$d: synthesis failed (exit $code)"; continue }
+        set cells [dict keys [mezadd::block::cell_counts $net]]
+        if {![llength $cells]} { lappend bad "$d: no cells" }
+        foreach m $cells { if {![string match sg13g2_* $m]} { lappend bad $d:$m } }
+        set top [dict get [mezadd::block::config $d] BLOCK_TOP]
+        set e [simulate $top ${d}_twin [list $net {*}$kitv]]
+        if {$e != 0} { lappend bad "$d: simulation $e" }
     }
     set bad
 } {}
@@ -170,15 +176,7 @@ test block-sim-fault-techmap "a wrong techmap (SUM and COUT swapped) through ORF
     set n_ [regsub -all {\.SUM\(Y\[i\]\), \.COUT\(X\[i\]\)} $map {.SUM(X[i]), .COUT(Y[i])} bad]
     set badmap [file join $sim fa_map_bad.v]
     spit $badmap $bad
-    set work [file join $sim badmap]
-    file delete -force $work
-    file mkdir $work
-    set cfg [mezadd::block::config mul4]
-    set orfs $mezadd::block::orfs
-    lassign [mezadd::run [list env PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT) FLOW_HOME=$orfs \
-        make -f [file join $orfs Makefile] DESIGN_CONFIG=[dict get $cfg config] WORK_HOME=$work \
-        FLOW_HOME=$orfs ADDER_MAP_FILE=$badmap synth] [file join $work orfs.log]] code log
-    set net [file join $work results ihp-sg13g2 mul4 base 1_2_yosys.v]
+    lassign [mezadd::block::synth mul4 [file join $sim badmap] ADDER_MAP_FILE=$badmap] code net
     if {$code != 0 || ![file exists $net]} { return "synthesis with the wrong map failed (exit $code)" }
     list $n_ [expr {[mezadd::block::dsum [mezadd::block::fa_counts $net]] > 0}] \
          [expr {[simulate mul4 mul4_badmap [list $net {*}$kitv $libv]] > 0}]
@@ -216,5 +214,11 @@ test block-drc-count "a lyrdb with items counts as errors (the counter is not bl
     foreach db [glob -directory $dir *.lyrdb] { incr n [regexp -all {<item>} [slurp $db]] }
     set n
 } 2
+
+test block-drc-crash "a deck run that fails twice (a missing GDS) is retried once and stays a crash, never a pass" {
+    set dir [file join [mezadd::block::root] fake_crash]
+    set r [mezadd::block::drc [file join $dir missing.gds] missing [file join $dir run]]
+    list [dict get $r crashed] [dict get $r retried] [dict get $r ok] [file isdirectory [file join $dir run.crashed]]
+} {1 1 0 1}
 
 cleanupTests

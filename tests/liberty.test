@@ -1,27 +1,81 @@
 # liberty.test -- the library's Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib):
-#   * the committed files equal what flow/libchar.tcl regenerates from the sources (layout ->
-#     Magic extraction -> ngspice), byte for byte (they carry no date or tool banner);
+#   * they are what flow/libchar.tcl writes from the current sources: every input the tables
+#     depend on (characterizer sources, lib/cells.tcl, the kit's Liberty, models and ngspice
+#     set-up, each cell's fresh Magic extraction) hashes as lib/mezadd_lib.sha256 records, and
+#     so do the two files. The flow is deterministic (byte for byte: make views twice gives the
+#     same files), so equal inputs mean equal tables, without re-running the characterization;
 #   * OpenSTA reads each with the kit's Liberty of its corner without a warning and reports a
 #     path through every arc of every macro (combinational A/B/CIN -> SUM/COUT; for the domino
 #     CLK -> SUM/COUT and the setup and hold checks of A, B, CIN);
 #   * every macro, the odd ones from their own extraction, re-simulated at one table point
-#     (slew 0.3294 ns, load 0.0648 pF) is within 10 % of its tables, on every arc;
-#   * planted fault: a copy with one arc's cell_rise halved fails that re-simulation check.
+#     (slew 0.3294 ns, load 0.0648 pF) is within 10 % of its typ tables on every arc, and every
+#     even macro likewise of its slow tables;
+#   * planted faults: a copy with one arc's cell_rise halved fails that re-simulation check;
+#     an extracted netlist with one capacitor changed hashes differently (and one with its
+#     lines reordered, as Magic writes it from run to run, does not); a changed Liberty file
+#     no longer matches its recorded hash.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. flow libchar.tcl]
 
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 proc spit {p t} { set f [open $p w]; puts -nonewline $f $t; close $f }
-set out [mezadd::build_dir liberty_regen]
+set out [mezadd::build_dir liberty_check]
 set corners [dict keys $mezadd::liberty::corners]
 
-mezadd::libchar::main $out {}
+# lines of a mezadd_lib.sha256 text: dict label -> sha
+proc recorded {text} {
+    set d [dict create]
+    foreach l [split $text \n] { if {[regexp {^([0-9a-f]{64})  (\S+)$} $l -> h n]} { dict set d $n $h } }
+    return $d
+}
+set rec [recorded [slurp [mezadd::path lib mezadd_lib.sha256]]]
+set netlists {}
+foreach c [mezadd::views::cells] {
+    lassign $c name topo vec
+    lassign [mezadd::libchar::extracted $name $topo $vec even] spec
+    lappend netlists [list ${name}_even [dict get $spec netlist]]
+}
+set now [mezadd::libchar::inputs $netlists]
+test liberty-inputs "every input of the tables (sources, kit files, fresh extractions) hashes as lib/mezadd_lib.sha256 records ([llength $now] inputs)" {
+    set bad {}
+    foreach i $now {
+        lassign $i h n
+        if {![dict exists $rec $n]} { lappend bad "$n: not recorded" } elseif {[dict get $rec $n] ne $h} { lappend bad "$n: changed (make views)" }
+    }
+    dict for {n h} $rec { if {![string match output:* $n] && $n ni [lmap i $now {lindex $i 1}]} { lappend bad "$n: recorded, no longer an input" } }
+    set bad
+} {}
 foreach corner $corners {
-    test liberty-regen-$corner "committed lib/mezadd_$corner.lib equals the regenerated one" {
-        expr {[slurp [mezadd::path lib mezadd_$corner.lib]] eq [slurp [file join $out mezadd_$corner.lib]]}
+    test liberty-output-$corner "committed lib/mezadd_$corner.lib is the file the recorded run wrote" {
+        expr {[dict exists $rec output:mezadd_$corner.lib]
+              && [dict get $rec output:mezadd_$corner.lib] eq [mezadd::libchar::sha [mezadd::path lib mezadd_$corner.lib]]}
     } 1
 }
+test liberty-digest-fault "planted: one capacitor changed in an extracted netlist changes its hash; its lines reordered do not" {
+    set src [lindex $netlists 0 1]
+    set lines [split [slurp $src] \n]
+    set ci [lsearch -regexp $lines {^C\S* \S+ \S+ [0-9.]+[fp]?$}]
+    set bump [lreplace $lines $ci $ci [regsub {([0-9.]+)([fp]?)$} [lindex $lines $ci] {\11\2}]]
+    spit [file join $out fault_cap.spice] [join $bump \n]
+    # the element lines reversed and one capacitor's nodes swapped: the same circuit
+    set head [lsearch -all -inline -not -regexp $lines {^[CXR]}]
+    set elems [lreverse [lsearch -all -inline -regexp $lines {^[CXR]}]]
+    set k [lsearch -regexp $elems {^C}]
+    set e [lindex $elems $k]
+    lassign [regexp -all -inline {\S+} $e] nm a b v
+    set elems [lreplace $elems $k $k "$nm $b $a $v"]
+    set sub [lsearch $head ".ends*"]
+    spit [file join $out reorder.spice] [join [linsert $head $sub {*}$elems] \n]
+    set h0 [mezadd::libchar::netlist_sha $src]
+    list [expr {$ci >= 0}] [expr {[mezadd::libchar::netlist_sha [file join $out fault_cap.spice]] ne $h0}] \
+         [expr {[mezadd::libchar::netlist_sha [file join $out reorder.spice]] eq $h0}]
+} {1 1 1}
+test liberty-output-fault "planted: a Liberty file with one value changed no longer matches its recorded hash" {
+    set lt [slurp [mezadd::path lib mezadd_typ.lib]]
+    spit [file join $out changed_typ.lib] [string map {"0.3294" "0.3295"} $lt]
+    expr {[mezadd::libchar::sha [file join $out changed_typ.lib]] ne [dict get $rec output:mezadd_typ.lib]}
+} 1
 
 # --- OpenSTA: a netlist with one instance of every macro, every pin on a port --------------
 set macros {}
@@ -107,6 +161,12 @@ foreach c [mezadd::views::cells] {
             list [expr {[llength $r] > 0}] $bad
         } {1 {}}
     }
+    set r [mezadd::liberty::resim [mezadd::path lib mezadd_slow.lib] [dict get $specs ${name}_even] slow $point]
+    test liberty-resim-slow-${name}_even "${name}_even re-simulated at slow, slew 0.3294 ns, load 0.0648 pF: every arc within 10 % of lib/mezadd_slow.lib" {
+        set bad {}
+        foreach e $r { lassign $e what ours tab ratio; if {abs($ratio - 1) > 0.10} { lappend bad [format "%s ours %.4f table %.4f" $what $ours $tab] } }
+        list [expr {[llength $r] > 0}] $bad
+    } {1 {}}
 }
 
 # every number in a text halved
