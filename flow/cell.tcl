@@ -69,9 +69,7 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim pre}} {var
     set res [dict create cell $cell vector $vector errors {}]
     progress $cell netlist "netlist from cells/$cell/$cell.sch, size vector {$vector}"
     mezadd::netlist::xschem $cell
-    set maxw [expr {max([mezadd::template::get nrow_topmax] - [mezadd::template::get nrow_bot], \
-                        [mezadd::template::get prow_top] - [mezadd::template::get prow_botmin])}]
-    lassign [mezadd::netlist::sized $cell $vector $maxw] sim lvs
+    lassign [mezadd::netlist::sized $cell $vector [mezadd::layout::max_width] [mezadd::layout::row_limits]] sim lvs
     dict set res netlist_sim $sim
     dict set res netlist_lvs $lvs
 

@@ -179,6 +179,14 @@ proc mezadd::layout::X {ref} {
     return [expr {$v + $off}]
 }
 
+# An x reference of the expanded columns (one per finger; the routes' X names the
+# placement's own columns, see RemapXrefs).
+proc mezadd::layout::XEx {ref} {
+    variable S
+    if {[dict get $S orig] eq ""} { return [X $ref] }
+    return [dict get $S xref_ex $ref]
+}
+
 # Resolve a y reference; n/p give the row contact height at x.
 proc mezadd::layout::Y {ref {x ""}} {
     variable S
@@ -204,6 +212,80 @@ proc mezadd::layout::JunctionKind {devs net} {
     return u
 }
 
+# Fingers (flow/netlist.tcl draws a wide device as NAME.1 .. NAME.n): a placement column that
+# names a device the netlist holds only as fingers becomes n columns, one finger each; the
+# other row's device stays in the first of them ("-" in the rest). A hint (MN5/COUT) goes to
+# the first finger, a track override (MN9@t2) to every finger. A fingered device needs a
+# terminal on its row's rail (VDD for P, VSS for N): its fingers then alternate rail / net
+# and the net's contacts are joined by Metal2 jumpers over the row (FingerJumpers).
+#   devs     device dict (read_devices)   columns  the placement's columns
+# Returns {columns orig}: the expanded columns ("|" kept) and, when any device has fingers,
+# a dict original column (1-based) -> {first last} expanded columns (1-based); else "".
+proc mezadd::layout::ExpandFingers {devs columns} {
+    variable S
+    dict set S fingered {}
+    set out {}; set orig [dict create]; set any 0; set k 0
+    foreach c $columns {
+        if {$c eq "|"} { lappend out $c; continue }
+        if {[llength $c] != 2} { error "placement: column '$c' is not {Pdevice Ndevice}" }
+        set parts {}
+        foreach e $c rail {VDD VSS} {
+            regexp {^([^/@]+)(.*)$} $e -> d rest
+            if {$d eq "-" || [dict exists $devs $d] || ![dict exists $devs $d.1]} { lappend parts [list $e]; continue }
+            set f {}
+            for {set i 1} {[dict exists $devs $d.$i]} {incr i} {
+                if {$rail ni [list [dict get $devs $d.$i s] [dict get $devs $d.$i d]]} {
+                    error "placement: $d is wider than its row allows and would be fingers of [dict get $devs $d.$i w] um, but fingers need a terminal on $rail (it has none)"
+                }
+                # the hint (/NET) only on the first finger; a track override (@t) on each
+                lappend f [expr {$i == 1 ? "$d.$i$rest" : "$d.$i[regsub {^/[^@]*} $rest {}]"}]
+            }
+            lappend parts $f
+            dict lappend S fingered $d
+            set any 1
+        }
+        set n [expr {max([llength [lindex $parts 0]], [llength [lindex $parts 1]])}]
+        set first [expr {$k + 1}]
+        for {set i 0} {$i < $n} {incr i} {
+            set pd [lindex $parts 0 $i]; set nd [lindex $parts 1 $i]
+            lappend out [list [expr {$pd eq "" ? "-" : $pd}] [expr {$nd eq "" ? "-" : $nd}]]
+            incr k
+        }
+        dict set orig [dict size $orig] [list $first $k]
+    }
+    if {!$any} { return [list $out ""] }
+    set o [dict create]
+    dict for {i r} $orig { dict set o [expr {$i + 1}] $r }
+    return [list $out $o]
+}
+
+# The nets on each side of every device as the unfingered placement orients them: the
+# routes of cells/<cell>/place.tcl name contacts (l3, pr5) by these columns and nets.
+# Returns dict "<row><k>" (k 1-based original column) -> {left right}.
+proc mezadd::layout::OrigNets {devs columns} {
+    set base $devs
+    dict for {d v} $devs { if {[regexp {^(.*)\.1$} $d -> b] && ![dict exists $devs $b]} { dict set base $b $v } }
+    set k 0; set breaks {}; set hints [dict create]; set ents {p {} n {}}
+    foreach c $columns {
+        if {$c eq "|"} { lappend breaks $k; continue }
+        foreach e $c row {p n} {
+            regexp {^([^/@]+)(?:/([^@]+))?} $e -> d net
+            if {$d eq "-"} continue
+            if {$net ne ""} { dict set hints $d $net }
+            dict lappend ents $row [list $k $d]
+        }
+        incr k
+    }
+    set out [dict create]
+    foreach row {p n} {
+        foreach e [orient_row $base [dict get $ents $row] $breaks $hints] {
+            lassign $e k - left right
+            dict set out $row[expr {$k + 1}] [list $left $right]
+        }
+    }
+    return $out
+}
+
 # Column geometry: per-row orientation and sharing, pad placement, x positions.
 proc mezadd::layout::place_columns {devs place} {
     variable S
@@ -211,9 +293,11 @@ proc mezadd::layout::place_columns {devs place} {
     set L [$R Lmin]
     set tracks [dict get $place tracks]
     set cols {}; set breaks {}; set used [dict create]; set hints [dict create]
-    foreach c [dict get $place columns] {
+    lassign [ExpandFingers $devs [dict get $place columns]] columns orig
+    dict set S orig $orig
+    if {$orig ne ""} { dict set S orignets [OrigNets $devs [dict get $place columns]] }
+    foreach c $columns {
         if {$c eq "|"} { lappend breaks [llength $cols]; continue }
-        if {[llength $c] != 2} { error "placement: column '$c' is not {Pdevice Ndevice}" }
         lassign $c pd nd
         set ty [dict create]
         foreach v {pd nd} {
@@ -500,6 +584,76 @@ proc mezadd::layout::set_xrefs {cols xs} {
         }
     }
     foreach k [dict keys [dict get $S xref] *-?] { dict unset S xref $k }
+    if {[dict get $S orig] ne ""} { RemapXrefs }
+}
+
+# With fingers, the x references of the routes (original columns) from the expanded ones:
+# c<k> is the first finger's gate; pl<k>/pr<k>/nl<k>/nr<k> the leftmost / rightmost contact in
+# the column's span that carries the net the unfingered device had on that side.
+proc mezadd::layout::RemapXrefs {} {
+    variable S
+    set ex [dict get $S xref]
+    set nets [dict create]
+    dict for {row ents} [dict get $S rows] {
+        foreach e $ents {
+            set i [expr {[dict get $e k] + 1}]
+            dict set nets $row$i-l [dict get $e left]; dict set nets $row$i-r [dict get $e right]
+        }
+    }
+    set new [dict create]
+    dict for {o span} [dict get $S orig] {
+        lassign $span a b
+        dict set new c$o [dict get $ex c$a]
+        foreach row {p n} {
+            if {![dict exists $S orignets $row$o]} continue
+            lassign [dict get $S orignets $row$o] want_l want_r
+            # the row's contacts in the span, left to right: {x net}
+            set cs {}
+            for {set i $a} {$i <= $b} {incr i} {
+                if {![dict exists $ex ${row}l$i]} continue
+                lappend cs [list [dict get $ex ${row}l$i] [dict get $nets $row$i-l]] \
+                           [list [dict get $ex ${row}r$i] [dict get $nets $row$i-r]]
+            }
+            set lx [lsearch -inline -index 1 $cs $want_l]
+            set rx [lindex [lsearch -all -inline -index 1 $cs $want_r] end]
+            if {$lx eq "" || $rx eq ""} { error "placement: column $o ($row row) lost its $want_l/$want_r contact to fingers" }
+            dict set new ${row}l$o [lindex $lx 0]; dict set new ${row}r$o [lindex $rx 0]
+        }
+        foreach side {l r} {
+            set vals [lsort -unique -real [lmap row {p n} {
+                if {![dict exists $new $row$side$o]} continue; dict get $new $row$side$o }]]
+            dict set new $side$o [expr {[llength $vals] == 1 ? [lindex $vals 0] : "ambiguous"}]
+        }
+    }
+    dict set S xref_ex $ex
+    dict set S xref $new
+}
+
+# Metal2 jumpers over the row joining the contacts a fingered device's net (its non-rail
+# terminal) has among its fingers. Returns route items {jumper NET row x0 x1}.
+proc mezadd::layout::FingerJumpers {} {
+    variable S
+    if {[dict get $S orig] eq ""} { return {} }
+    set ex [dict get $S xref_ex]
+    set out {}
+    dict for {row ents} [dict get $S rows] {
+        set rail [expr {$row eq "p" ? "VDD" : "VSS"}]
+        set groups [dict create]
+        foreach e $ents {
+            if {![regexp {^(.*)\.([0-9]+)$} [dict get $e dev] -> b]} continue
+            if {$b ni [dict get $S fingered]} continue
+            set i [expr {[dict get $e k] + 1}]
+            foreach side {l r} net [list [dict get $e left] [dict get $e right]] {
+                if {$net ne $rail} { dict lappend groups $b $net [dict get $ex $row$side$i] }
+            }
+        }
+        dict for {b pts} $groups {
+            set net [lindex $pts 0]
+            set xs [lsort -unique -real [lmap {n x} $pts {set x}]]
+            foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] { lappend out [list jumper $net $row $x0 $x1] }
+        }
+    }
+    return $out
 }
 
 # Diffusion, gates, row contacts and rail straps of both rows; poly of every column.
@@ -575,7 +729,7 @@ proc mezadd::layout::draw_rows {} {
                     rect $diff $da $ya $db $yb
                     set wj $need
                 }
-                set xc [X $ref]
+                set xc [XEx $ref]
                 if {$row eq "n"} {
                     set yc [expr {min(($ya + $yb) / 2.0, [mezadd::template::get ncont_max])}]
                 } else {
@@ -948,6 +1102,18 @@ proc mezadd::layout::draw_pins {pins} {
     }
 }
 
+# The widest device one finger may be in each row (um): dict model -> limit.
+proc mezadd::layout::row_limits {} {
+    set t mezadd::template::get
+    return [dict create sg13_lv_nmos [expr {[$t nrow_topmax] - [$t nrow_bot]}] \
+                        sg13_lv_pmos [expr {[$t prow_top] - [$t prow_botmin]}]]
+}
+
+# The largest width a size vector may ask for (um): fingers times the larger row limit.
+proc mezadd::layout::max_width {} {
+    return [expr {$mezadd::netlist::max_fingers * [tcl::mathfunc::max {*}[dict values [row_limits]]]}]
+}
+
 # Build one slice.
 #   cell     topology name (cells/<cell>/)
 #   vector   size vector (see cells/<cell>/sizes.tcl)
@@ -956,10 +1122,7 @@ proc mezadd::layout::draw_pins {pins} {
 proc mezadd::layout::build {cell vector {variant even}} {
     variable S
     if {$variant ni {even odd}} { error "variant must be even or odd, not '$variant'" }
-    set maxw [expr {max([mezadd::template::get nrow_topmax] - [mezadd::template::get nrow_bot], \
-                        [mezadd::template::get prow_top] - [mezadd::template::get prow_botmin])}]
-    mezadd::netlist::check_vector $cell $vector $maxw
-    lassign [mezadd::netlist::sized $cell $vector $maxw] sim
+    lassign [mezadd::netlist::sized $cell $vector [max_width] [row_limits]] sim
     set devs [read_devices $sim]
     set place [read_place $cell]
     set S [dict create rects {} pins {} points {} right_end {} snapped 0.0 tracks [dict get $place tracks]]
@@ -970,7 +1133,7 @@ proc mezadd::layout::build {cell vector {variant even}} {
     if {[dict get $place carry] ne ""} {
         lassign [CarryRoutes [dict get $place carry] $variant] vroutes vpins
     }
-    foreach item [concat [dict get $place routes] $vroutes] { route $item }
+    foreach item [concat [dict get $place routes] $vroutes [FingerJumpers]] { route $item }
     draw_tracks
     # the slice ends half a diffusion space past the last diffusion, and half a Metal2 (Metal3)
     # space past its last wire or pin (a carry track may stand right of the last column)
@@ -996,6 +1159,7 @@ proc mezadd::layout::build {cell vector {variant even}} {
     draw_frame $W
     return [dict create cell $cell variant $variant vector $vector width $W sites $sites \
         rects [dict get $S rects] pins [dict get $S pins] xref [dict get $S xref] \
+        xref_ex [expr {[dict exists $S xref_ex] ? [dict get $S xref_ex] : [dict get $S xref]}] \
         extent [dict get $S xmax] snapped [dict get $S snapped] \
         cols [lmap c [dict get $S cols] {dict filter $c key x P N gate}] rows [dict get $S rows]]
 }

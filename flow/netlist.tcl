@@ -3,7 +3,8 @@
 #   mezadd::netlist::xschem cell            -> {sim lvs}  netlist the schematic twice
 #   mezadd::netlist::read_sizes cell        -> dict groups {...} default {...}
 #   mezadd::netlist::check_vector cell vector ?max?   -> vector (or error)
-#   mezadd::netlist::sized cell vector ?max?          -> {sim_sized lvs_sized}
+#   mezadd::netlist::sized cell vector ?max? ?limits? -> {sim_sized lvs_sized}
+#   mezadd::netlist::fingers text limits    -> text with wide devices split into fingers
 #
 # Conventions
 #   cells/<cell>/<cell>.sch   schematic; every transistor W is a size group, written W={group}
@@ -24,6 +25,42 @@ namespace eval mezadd::netlist {
     # transistor count of every topology in cells/CIRCUITS.md: the schematic and both netlists
     # must have exactly this many (a cell not listed is checked against its own symbol count)
     variable device_counts {mirror28 28 domino27 27 serf10 10 gdi10 10}
+    # most fingers a device may be drawn with (a width up to this many times its row's limit)
+    variable max_fingers 4
+    # the manufacturing grid a finger's width is rounded down to, um
+    variable grid 0.005
+}
+
+# Fingers. A device wider than its row's limit (limits: dict sg13_lv_nmos W sg13_lv_pmos W,
+# um) is drawn as n = ceil(W / limit) fingers of W / n each, rounded down to the grid: its
+# card gets w = W / n and m = n x its own m, in both netlists, so the schematic LVS compares
+# is the circuit drawn (n parallel devices; flow/layout.tcl lays the m copies side by side,
+# sharing diffusion). A device within the limit is left as it is. Errors when more than
+# max_fingers would be needed.
+proc mezadd::netlist::fingers {text limits} {
+    variable max_fingers; variable grid
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^([XM]\S+)\s.*\s(sg13_lv_[np]mos)\s} $l -> name model]
+            && [dict exists $limits $model] && [regexp -nocase {\mw=([0-9.eE+-]+)u} $l -> w]} {
+            set lim [dict get $limits $model]
+            if {$w > $lim + 1e-9} {
+                set n [expr {int(ceil($w / $lim - 1e-9))}]
+                if {$n > $max_fingers} {
+                    error "device $name W=$w um needs $n fingers of its row's $lim um: at most $max_fingers"
+                }
+                set wf [expr {floor($w / $n / $grid + 1e-6) * $grid}]
+                set m 1
+                regexp -nocase {\mm=([0-9]+)} $l -> m
+                regsub -nocase {\mw=[0-9.eE+-]+u} $l [format "w=%.3fu" $wf] l
+                if {[regexp -nocase {\mm=[0-9]+} $l]} {
+                    regsub -nocase {\mm=[0-9]+} $l "m=[expr {$m * $n}]" l
+                } else { append l " m=[expr {$m * $n}]" }
+            }
+        }
+        lappend out $l
+    }
+    return [join $out \n]
 }
 
 # Paths of a cell's schematic and its netlist folder.
@@ -198,7 +235,9 @@ proc mezadd::netlist::substitute {text groups vector} {
 #   cell    cell name
 #   vector  widths in um, one per group (checked by check_vector)
 #   max     upper bound in um ("" = default)
-proc mezadd::netlist::sized {cell vector {max ""}} {
+#   limits  dict model -> row limit in um: wider devices become fingers (see [fingers]);
+#           "" = none (a netlist for simulation before any layout)
+proc mezadd::netlist::sized {cell vector {max ""} {limits ""}} {
     check_vector $cell $vector $max
     set groups [dict get [read_sizes $cell] groups]
     set dir [out_dir $cell]
@@ -213,6 +252,7 @@ proc mezadd::netlist::sized {cell vector {max ""}} {
     foreach {src kind} [list $sim sim $lvs lvs] {
         set f [open $src r]; set txt [read $f]; close $f
         set new [substitute $txt $groups $vector]
+        if {[llength $limits]} { set new [fingers $new $limits] }
         set hdr "* sized by flow/netlist.tcl: [join [lmap g $groups v $vector {string cat $g=$v}] { }] (um)\n"
         foreach l [split $new \n] {
             if {[regexp {^\s*\*} $l]} continue

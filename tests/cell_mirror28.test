@@ -74,4 +74,26 @@ test fault-contact {the only contact of the cob P diffusion removed: both LVS to
     list [dict get $cc netgen] [dict get $cc klayout]
 } {0 0}
 
+# fingers: output inverters of 1.2 / 2.4 um (three fingers in each row, their net's contacts
+# joined by Metal2 jumpers): both DRCs and both LVS tools, both variants
+set fvec {0.42 0.83 1.2 2.4}
+set fres [mezadd::cell::check mirror28 $fvec {drc lvs}]
+test fingers-clean "mirror28 {$fvec} (3-finger output inverters): both DRCs zero, both LVS match, even and odd" {
+    set out {}
+    foreach v {even odd} {
+        lappend out [dict get $fres $v magic_drc] [dict get $fres $v klayout_drc] \
+            [dict get $fres $v netgen] [dict get $fres $v klayout_lvs]
+    }
+    list $out [expr {[dict get $fres sites] > [dict get $res sites]}]
+} {{0 0 1 1 0 0 1 1} 1}
+# planted fault: the fingers' jumpers left out: COUT and SUM each split in two, LVS fails
+rename mezadd::layout::FingerJumpers FingerJumpers_real
+proc mezadd::layout::FingerJumpers {} { return {} }
+set nres [mezadd::cell::check mirror28 $fvec {lvs}]
+rename mezadd::layout::FingerJumpers {}
+rename FingerJumpers_real mezadd::layout::FingerJumpers
+test fault-fingers {fingers without their jumpers: both LVS tools fail} {
+    list [dict get $nres even netgen] [dict get $nres even klayout_lvs]
+} {0 0}
+
 cleanupTests

@@ -15,6 +15,9 @@ proc pin {lay name} {
     error "no pin $name"
 }
 
+set even [build $default even]
+set odd  [build $default odd]
+
 test layout-1 {non-numeric width is refused, naming group and value} -body {
     build {0.42 abc 0.42 0.84}
 } -returnCodes error -match glob -result {*group wp*"abc"*}
@@ -27,15 +30,43 @@ test layout-3 {a vector of the wrong length is refused} -body {
 test layout-4 {an empty vector is refused} -body {
     build {}
 } -returnCodes error -match glob -result {*mirror28*}
-test layout-5 {a width the slice pitch cannot hold is refused, naming the value} -body {
+test layout-5 {a width above four fingers of the row is refused, naming the value} -body {
+    build {0.42 0.84 0.42 3.5}
+} -returnCodes error -match glob -result {*wpo*3.5*above the maximum 3.4*}
+test layout-5b {fingers only for devices with a rail terminal: the mirror's series devices are refused by name} -body {
     build {0.42 1.2 0.42 0.84}
-} -returnCodes error -match glob -result {*1.2*}
+} -returnCodes error -match glob -result {*MP5 is wider than its row allows*fingers of 0.600 um*terminal on VDD*}
+test layout-5c {a wide device becomes n fingers of W/n (grid-rounded down) with m = n, in the netlist} {
+    set t "XM1 y a VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1\nXM2 y a VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1\nXM3 y a VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=2"
+    mezadd::netlist::fingers $t {sg13_lv_nmos 0.42 sg13_lv_pmos 0.85}
+} "XM1 y a VSS VSS sg13_lv_nmos w=0.330u l=0.13u ng=1 m=3\nXM2 y a VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1\nXM3 y a VSS VSS sg13_lv_nmos w=0.420u l=0.13u ng=1 m=4"
+test layout-5d {more than max_fingers fingers is an error naming the device} -body {
+    mezadd::netlist::fingers "XMN7 y a VSS VSS sg13_lv_nmos w=2.0u l=0.13u" {sg13_lv_nmos 0.42}
+} -returnCodes error -match glob -result {*MN7*2.0*5 fingers*at most 4*}
+test layout-5e {output inverters in fingers: one column per finger, the COUT/SUM pins still on their net's contact} {
+    set f [build {0.42 0.83 1.2 2.4}]
+    set cols [lmap c [dict get $f cols] {dict get $c P}]
+    set rows [dict get $f rows]
+    # COUT strap (l1) and SUM pin (r14) land on a contact of that net in both rows
+    set ok {}
+    foreach {net ref} {COUT l1 SUM r14} {
+        set x [dict get $f xref $ref]
+        foreach row {p n} {
+            set hit 0
+            foreach e [dict get $rows $row] {
+                set k [expr {[dict get $e k] + 1}]
+                foreach side {l r} nn [list [dict get $e left] [dict get $e right]] {
+                    if {$nn eq $net && abs([dict get $f xref_ex $row$side$k] - $x) < 1e-6} { set hit 1 }
+                }
+            }
+            lappend ok $hit
+        }
+    }
+    list [llength $cols] [lrange $cols 0 2] [lrange $cols end-2 end] $ok [expr {[dict get $f sites] > [dict get $even sites]}]
+} {18 {MP13.1 MP13.2 MP13.3} {MP14.1 MP14.2 MP14.3} {1 1 1 1} 1}
 test layout-6 {an unknown carry variant is refused} -body {
     build $default sideways
 } -returnCodes error -match glob -result {*even or odd*sideways*}
-
-set even [build $default even]
-set odd  [build $default odd]
 
 test layout-7 {slice width is a whole number of sites, the same for both variants} {
     list [expr {abs([dict get $even width] - [dict get $even sites] * 0.48) < 1e-6}] \

@@ -25,16 +25,16 @@ set routes {
     {jumper x3 p r10 r12} {jumper y3 n r10 r12}
     {strap sumb r9} {m2 sumb r9 t1 r11 t1} {via sumb r11 t1 h}
     {strap SUM r14}
-    {via A g8 t2}
-    {via B g9 t3}
+    {via A g@c7 t2}
+    {via B g@c8 t3}
 }
 set pins {
-    {A g8 t1-0.145 t4+0.145 input}
-    {B g9 t1-0.145 t4+0.145 input}
+    {A g@c7 t1-0.145 t4+0.145 input}
+    {B g@c8 t1-0.145 t4+0.145 input}
     {SUM r14 n p output}
 }
 
 
-# Carry track on g2 (see README). CIN joins its channel track t4 by a riser at r13 from
+# Carry track on the grid line nearest c2 (see README). CIN joins its channel track t4 by a riser at r13 from
 # the bottom lane (even) or the top lane (odd); COUT leaves by its strap at l1.
-set carry {track g2 cout l1 cin_low {r13 t4} cin_high {r13 t4}}
+set carry {track g@c2 cout l1 cin_low {r13 t4} cin_high {r13 t4}}
