@@ -1,13 +1,16 @@
 # Mezadd -- full-adder bit slices for IHP SG13G2.
 #
-#   make          build and check every cell, print the summary (same as make check)
+#   make          the main job: the sizing loop on a quick range (3 levels, no descent) at the
+#                 default bound, its winners beside the kit (reports/sweep.md, Pareto tables
+#                 and plots), then the target list (same as make main)
 #   make cells    generate layouts (GDS, .mag) only
 #   make check    cells + DRC (Magic, run_drc.py) + LVS (netgen, KLayout) + extraction + ngspice
 #   make drc | lvs | array | sim   one check on every cell (the layout is rebuilt)
 #   make test     the tcltest suite (rebuilds what it needs)
 #   make liberty  library Liberty (typ, slow) characterized from the extracted layouts
 #   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
-#   make sweep    the sizing loop: winners, Pareto tables (BOUND=1.10 x the static adder at ss)
+#   make sweep    the full sizing loop: coarse levels, then the descent (BOUND=1.10 x the
+#                 static adder at ss, LEVELS=4, ITERS=20)
 #   make targets  reports/targets.md: every target figure, measured now, met or not
 #   make abut     every macro against every kit cell and every macro, reports/abut.md
 #   make release  tag vVERSION and tar lib/ (refused while a target is not met)
@@ -17,10 +20,16 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 TCLSH ?= tclsh
 CELLS ?= mirror28 domino27 serf10 gdi10
+BOUND ?= 1.10
 
-.PHONY: all cells check drc lvs array sim test clean sweep bench views liberty targets release
+.PHONY: all main cells check drc lvs array sim test clean sweep bench views liberty targets release
 
-all: check
+all: main
+
+# The main job: the loop on a quick range, winners beside the kit composition.
+main:
+	@$(TCLSH) flow/sweep.tcl --bound $(BOUND) --levels 3 --iters 0
+	@$(TCLSH) flow/targets.tcl
 
 cells:
 	@for c in $(CELLS); do $(TCLSH) flow/cells.tcl $$c || exit 1; done
@@ -41,9 +50,10 @@ clean:
 	rm -rf build
 
 # The sizing loop (all four topologies, default bound 1.10 x the static adder at ss).
-BOUND ?= 1.10
+LEVELS ?= 4
+ITERS ?= 20
 sweep:
-	@$(TCLSH) flow/sweep.tcl --bound $(BOUND)
+	@$(TCLSH) flow/sweep.tcl --bound $(BOUND) --levels $(LEVELS) --iters $(ITERS)
 	@$(TCLSH) flow/targets.tcl
 
 # Speed of the sizing loop (candidates per minute, time per stage); not part of the tests.

@@ -7,11 +7,16 @@
 # (a width the template cannot hold) is recorded as such; any other failure is an exit 2
 # with the message, and the sweep records it and goes on.
 
+#
+# With MEZADD_DEFER_DRC=1 (flow/sweep.tcl), run_drc.py is left to the sweep, which runs it once
+# over every candidate of a batch (mezadd::drc::batch); the result says drc_deferred 1 until then.
+
 source [file join [file dirname [info script]] cell.tcl]
 
 set vector [lassign $argv cell]
 set out [file join $::env(MEZADD_BUILD) result.tcl]
-if {[catch {mezadd::cell::check $cell $vector {drc lvs sim} {even}} res]} {
+set defer [expr {[info exists ::env(MEZADD_DEFER_DRC)] && $::env(MEZADD_DEFER_DRC) eq "1"}]
+if {[catch {mezadd::cell::check $cell $vector [expr {$defer ? {lvs sim} : {drc lvs sim}}] {even}} res]} {
     set f [open $out w]
     puts $f [list set result [dict create cell $cell vector $vector failed $res]]
     close $f
@@ -19,5 +24,6 @@ if {[catch {mezadd::cell::check $cell $vector {drc lvs sim} {even}} res]} {
     exit 0
 }
 dict unset res layout
+if {$defer} { dict set res drc_deferred 1 }
 set f [open $out w]; puts $f [list set result $res]; close $f
 exit 0

@@ -54,3 +54,50 @@ proc mezadd::drc::KlayoutOnce {gds top dir mp} {
     }
     return [dict create errors $n by_rule $by lyrdb [lindex $dbs 0] log [file join $dir run.log]]
 }
+
+# Many slices, one run of the deck (flow/drcbatch.py): the slices side by side, `gap` um apart
+# (farther than any rule reaches: LU.a, 20 um), and every item of the lyrdb given to the slice
+# it lies in, by its cell or, in the top cell, by its x. An item that lies in no slice is an
+# error, never dropped.
+#   specs  list of {name gds cell}   dir  run folder
+# Returns dict name -> {errors N by_rule {rule n ...}}.
+proc mezadd::drc::batch {specs dir {gap 30.0}} {
+    file delete -force $dir
+    file mkdir $dir
+    set py [mezadd::path flow drcbatch.py]
+    set gds [file join $dir batch.gds]
+    set args {}
+    foreach s $specs { lassign $s name g cell; lappend args $name=$g:$cell }
+    lassign [mezadd::run [list $mezadd::python $py merge $gds batch $gap {*}$args]] code log
+    if {$code != 0} { error "drcbatch.py merge failed: $log" }
+    set out [dict create]; set span [dict create]
+    foreach l [split $log \n] {
+        if {[regexp {^cell (\S+) (\S+) (\S+)$} $l -> n x0 x1]} {
+            dict set span $n [list $x0 $x1]; dict set out $n [dict create errors 0 by_rule {}]
+        }
+    }
+    if {[dict size $out] != [llength $specs]} { error "drcbatch.py placed [dict size $out] of [llength $specs] slices: $log" }
+    set r [klayout $gds batch [file join $dir drc]]
+    foreach db [glob -nocomplain -directory [file join $dir drc] *.lyrdb] {
+        lassign [mezadd::run [list $mezadd::python $py items $db]] code items
+        if {$code != 0} { error "drcbatch.py items failed on $db: $items" }
+        foreach l [split $items \n] {
+            if {![regexp {^item (\S+) (\S+) (\S+)$} $l -> rule cell x]} continue
+            set who ""
+            if {[dict exists $span $cell]} {
+                set who $cell
+            } elseif {$cell eq "batch" && [string is double -strict $x]} {
+                dict for {n sp} $span {
+                    if {$x >= [lindex $sp 0] - $gap / 2.0 && $x <= [lindex $sp 1] + $gap / 2.0} { set who $n }
+                }
+            }
+            if {$who eq ""} { error "run_drc.py item $rule in cell $cell at x=$x lies in no slice of the batch ($db)" }
+            dict set out $who errors [expr {[dict get $out $who errors] + 1}]
+            set by [dict get $out $who by_rule]; dict incr by $rule; dict set out $who by_rule $by
+        }
+    }
+    set total 0
+    dict for {n d} $out { incr total [dict get $d errors] }
+    if {$total != [dict get $r errors]} { error "batch DRC: [dict get $r errors] items in the lyrdb, $total handed out" }
+    return $out
+}

@@ -170,6 +170,7 @@ proc mezadd::netlist::read_sizes {cell} {
         set groups [$i eval {set groups}]
         set default [$i eval {set default}]
         set hold [expr {[$i eval {info exists hold}] ? [$i eval {set hold}] : {}}]
+        set ranges [expr {[$i eval {info exists ranges}] ? [$i eval {set ranges}] : {}}]
     } msg]
     interp delete $i
     if {$rc} { error "cannot read $file: $msg" }
@@ -182,6 +183,17 @@ proc mezadd::netlist::read_sizes {cell} {
         if {$g ni $groups} { error "$file: hold names '$g', which is not a size group" }
     }
     if {[llength $hold]} { dict set out hold [list {*}$hold] }
+    # optional: the widths the sizing loop's search may give each group (flow/sweep.tcl)
+    if {[llength $ranges] % 2} { error "$file: ranges is not a list of group {widths ...} pairs" }
+    foreach {g ws} $ranges {
+        if {$g ni $groups} { error "$file: ranges names '$g', which is not a size group" }
+        foreach w $ws {
+            if {![string is double -strict $w] || $w < $::mezadd::netlist::min_w} {
+                error "$file: ranges of $g: '$w' is not a width >= $::mezadd::netlist::min_w um"
+            }
+        }
+    }
+    if {[llength $ranges]} { dict set out ranges [dict create {*}$ranges] }
     return $out
 }
 

@@ -2,16 +2,19 @@
 # candidate size vector, keep the least-area slice whose slow-corner delay meets a bound set
 # relative to the static mirror adder, and write a Pareto table per topology.
 #
-#   tclsh flow/sweep.tcl ?--cells "a b"? ?--bound 1.10? ?--ebound fJ? ?--quick? ?--jobs N?
+#   tclsh flow/sweep.tcl ?--cells "a b"? ?--bound 1.10? ?--ebound fJ? ?--levels 4? ?--iters 20?
+#                        ?--quick? ?--jobs N?
 #
 # Start point (size vector zero): the domino paper's rule, NMOS W = Lmin and PMOS W = 2 Lmin,
 # re-scaled to SG13G2: Lmin = 0.13 um, so NMOS W = 0.13 -> 0.15 um (the kit's minimum W, which
-# is larger) and PMOS W = 0.26 um. Candidates scale that vector uniformly (each group capped by
-# the template's row limit; groups a cell lists in `hold` in its sizes.tcl, like a domino
-# keeper, stay at their default), and the cell's default vector is always a candidate.
+# is larger) and PMOS W = 0.26 um. The search (flow/search.tcl) varies every size group on its
+# own over the widths its topology allows (sizes.tcl `ranges`, else vector zero scaled up to
+# the row's limit; held groups, like a domino keeper, stay at their default): a coarse phase
+# of uniform levels plus the default vector, then a descent, one group one step at a time.
 # Every candidate runs the real pipeline (flow/candidate.tcl: layout, Magic DRC, run_drc.py,
 # extraction, netgen + KLayout LVS, extracted bench at tt and ss) in its own process and
-# folder build/sweep/<cell>/<vector>/; a finished candidate is cached there by its vector.
+# folder build/sweep/<cell>/<vector>/; a finished candidate is cached there by its vector and
+# reused only while the flow, template and topology sources hash the same (inputs.sha256).
 #
 # Choice: among candidates that are DRC clean, LVS clean, right on all rows at tt and ss and
 # not REJECTED on swing, with ss worst delay <= bound x the static reference (mirror28 at its
@@ -19,11 +22,14 @@
 # ties go to the lower ss delay, then the lower tt energy, then the vector as text.
 
 source [file join [file dirname [info script]] cell.tcl]
+source [file join [file dirname [info script]] search.tcl]
 
 namespace eval mezadd::sweep {
-    variable scales       {1 1.6 2.4 3.2}
-    variable quick_scales {1 2.4}
     variable reference    mirror28
+    # what flow/candidate.tcl runs (with tech/*.tcl and cells/<cell>/*): the cache key
+    variable candidate_sources {flow/candidate.tcl flow/cell.tcl flow/env.tcl flow/layout.tcl
+        flow/netlist.tcl flow/magic.tcl flow/drc.tcl flow/lvs.tcl flow/bench.tcl flow/implant.py
+        flow/kitprofile.py flow/drcbatch.py}
     variable gnuplot      gnuplot
 }
 
@@ -50,37 +56,16 @@ proc mezadd::sweep::start_vector {cell} {
     }
 }
 
-# Candidate vectors of a cell: vector zero scaled, capped at the row limits, plus the
-# cell's default vector. Returns a sorted, unique list.
-proc mezadd::sweep::candidates {cell scales} {
-    if {![llength $scales]} { error "empty search range: no scale factors for $cell" }
-    set kinds [group_kinds $cell]
-    set groups [dict get [mezadd::netlist::read_sizes $cell] groups]
-    set nmax [expr {[mezadd::template::get nrow_topmax] - [mezadd::template::get nrow_bot]}]
-    set pmax [expr {[mezadd::template::get prow_top] - [mezadd::template::get prow_botmin]}]
-    set zero [start_vector $cell]
-    set sizes [mezadd::netlist::read_sizes $cell]
-    set hold [expr {[dict exists $sizes hold] ? [dict get $sizes hold] : {}}]
-    set out {}
-    foreach s $scales {
-        if {![string is double -strict $s] || $s <= 0} { error "scale factor '$s' is not a positive number" }
-        set v {}
-        foreach g $groups w $zero d [dict get $sizes default] {
-            set max [expr {[dict get $kinds $g] eq "n" ? $nmax : $pmax}]
-            if {$g in $hold} {
-                # a group the cell holds at its default (a keeper must stay weak)
-                lappend v [format %.2f $d]
-            } else {
-                lappend v [format %.2f [expr {min($w * $s, floor($max / 0.01) * 0.01)}]]
-            }
-        }
-        lappend out $v
-    }
-    lappend out [lmap w [dict get [mezadd::netlist::read_sizes $cell] default] {format %.2f $w}]
-    return [lsort -unique $out]
-}
-
 proc mezadd::sweep::key {vector} { return [join $vector _] }
+
+# The search's evaluator: run (cached) the vectors of one cell, njobs at once.
+# Returns dict key -> metrics.
+proc mezadd::sweep::Eval {njobs cell vectors} {
+    set R [run [lmap v $vectors {list $cell $v}] $njobs]
+    set out [dict create]
+    foreach v $vectors { dict set out [key $v] [metrics [dict get $R [list $cell [key $v]]]] }
+    return $out
+}
 
 # Run candidates in parallel processes, reusing cached results.
 #   jobs   list of {cell vector}
@@ -94,7 +79,8 @@ proc mezadd::sweep::run {jobs njobs} {
         lassign $j cell vector
         set dir [mezadd::path build sweep $cell [key $vector]]
         set rf [file join $dir result.tcl]
-        if {[file exists $rf]} {
+        set sf [file join $dir inputs.sha256]
+        if {[file exists $rf] && [file exists $sf] && [string trim [Slurp $sf]] eq [Inputs $cell]} {
             source $rf
             dict set R [list $cell [key $vector]] $result
             puts "\[sweep $cell\] {$vector} cached"
@@ -103,6 +89,7 @@ proc mezadd::sweep::run {jobs njobs} {
         }
     }
     set n [llength $todo]; set i 0
+    variable finished 0; variable batch_t0 [clock seconds]
     while {[llength $todo] || [dict size $running]} {
         while {[llength $todo] && [dict size $running] < $njobs} {
             set todo [lassign $todo j]
@@ -111,10 +98,9 @@ proc mezadd::sweep::run {jobs njobs} {
             set dir [mezadd::path build sweep $cell [key $vector]]
             file delete -force $dir
             file mkdir $dir
-            set ::env(MEZADD_BUILD) $dir
-            set ch [open |[list [info nameofexecutable] [mezadd::path flow candidate.tcl] $cell {*}$vector 2>@1] r]
+            set ch [open |[list env MEZADD_BUILD=$dir MEZADD_DEFER_DRC=1 [info nameofexecutable] \
+                [mezadd::path flow candidate.tcl] $cell {*}$vector 2>@1] r]
             set ::mezadd::sweep::log($ch) ""
-            unset ::env(MEZADD_BUILD)
             dict set running $ch [list $cell $vector $dir [clock seconds] $i $n]
             fconfigure $ch -blocking 0
             fileevent $ch readable [list mezadd::sweep::Done $ch]
@@ -122,8 +108,63 @@ proc mezadd::sweep::run {jobs njobs} {
         }
         vwait mezadd::sweep::wake
     }
+    BatchDrc
     return $R
 }
+
+# run_drc.py once over every candidate of the batch that deferred it (flow/drc.tcl batch):
+# each gets its own items, its result file is completed, then it is cached. A crashed batch
+# fails its candidates, with the reason.
+proc mezadd::sweep::BatchDrc {} {
+    variable R
+    set specs {}; set keys {}
+    dict for {k res} $R {
+        if {![dict exists $res drc_deferred]} continue
+        lassign $k cell key
+        lappend specs [list [string map {. p} "c[llength $keys]_$key"] [dict get $res even gds] ${cell}_even]
+        lappend keys $k
+    }
+    if {![llength $keys]} { return }
+    puts "\[sweep\] run_drc.py on [llength $keys] candidates at once"; flush stdout
+    set t0 [clock milliseconds]
+    set bad [catch {mezadd::drc::batch $specs [mezadd::path build sweep drc_batch]} out]
+    set ms [expr {([clock milliseconds] - $t0) / [llength $keys]}]
+    foreach k $keys s $specs {
+        lassign $k cell key
+        set res [dict get $R $k]
+        dict unset res drc_deferred
+        if {$bad} {
+            dict set res failed "run_drc.py (batch of [llength $keys]) failed: $out"
+        } else {
+            dict set res even klayout_drc [dict get $out [lindex $s 0] errors]
+            dict set res even klayout_drc_rules [dict get $out [lindex $s 0] by_rule]
+            if {[dict exists $res times]} { dict set res times drc $ms }
+        }
+        dict set R $k $res
+        set dir [mezadd::path build sweep $cell $key]
+        set f [open [file join $dir result.tcl] w]; puts $f [list set result $res]; close $f
+        set f [open [file join $dir inputs.sha256] w]; puts $f [Inputs $cell]; close $f
+        set m [metrics $res]
+        puts "\[sweep $cell\] {[string map {_ " "} $key]} [dict get $m status] [dict get $m reason]"
+    }
+    flush stdout
+}
+
+# The cache key beside the vector: SHA-256 of the sources a candidate's result depends on
+# (the flow, the template and the topology's own files), so that a cached result is reused
+# only by the same flow.
+proc mezadd::sweep::Inputs {cell} {
+    variable inputs
+    if {[info exists inputs($cell)]} { return $inputs($cell) }
+    variable candidate_sources
+    set files [lsort [concat [lmap f $candidate_sources {mezadd::path {*}[split $f /]}] \
+        [glob -nocomplain [mezadd::path tech *.tcl]] [glob -nocomplain -directory [mezadd::path cells $cell] *]]]
+    set sums [lmap f $files {lindex [exec sha256sum $f] 0}]
+    set inputs($cell) [lindex [exec sha256sum << [join $sums \n]] 0]
+    return $inputs($cell)
+}
+
+proc mezadd::sweep::Slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
 proc mezadd::sweep::Done {ch} {
     variable R; variable running; variable wake; variable log
@@ -138,14 +179,22 @@ proc mezadd::sweep::Done {ch} {
     set rf [file join $dir result.tcl]
     if {[file exists $rf]} {
         source $rf
+        # cached once complete (run_drc.py, when deferred, comes in BatchDrc)
+        if {![dict exists $result drc_deferred]} {
+            set h [open [file join $dir inputs.sha256] w]; puts $h [Inputs $cell]; close $h
+        }
     } else {
         # the candidate's process died: keep what the log says, go on with the others
         set result [dict create cell $cell vector $vector failed "candidate process died: see $dir/candidate.log"]
     }
     dict set R [list $cell [key $vector]] $result
     set m [metrics $result]
-    puts [format "\[sweep %s %d/%d\] {%s} %s %s (%d s)" $cell $i $n $vector [dict get $m status] \
-        [dict get $m reason] [expr {[clock seconds] - $t0}]]
+    if {[dict exists $result drc_deferred]} { set m [dict create status checked reason "(run_drc.py in the batch)"] }
+    variable finished; variable batch_t0
+    incr finished
+    set left [expr {round(double([clock seconds] - $batch_t0) / $finished * ($n - $finished))}]
+    puts [format "\[sweep %s %d/%d\] {%s} %s %s (%d s; %d of %d done, about %d s left)" $cell $i $n $vector \
+        [dict get $m status] [dict get $m reason] [expr {[clock seconds] - $t0}] $finished $n $left]
     flush stdout
     set wake 1
 }
@@ -244,7 +293,8 @@ proc mezadd::sweep::csv {cell groups rows front winner} {
 proc mezadd::sweep::plot {cell csvfile png dmax} {
     variable gnuplot
     if {[auto_execok $gnuplot] eq ""} { return "gnuplot not found: no plot" }
-    set gp [file rootname $png].gp
+    file mkdir [mezadd::path build sweep]
+    set gp [mezadd::path build sweep [file rootname [file tail $png]].gp]
     set f [open $gp w]
     puts $f "set terminal pngcairo size 640,420 noenhanced"
     puts $f "set output '$png'"
@@ -259,17 +309,19 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
     close $f
     lassign [mezadd::run [list $gnuplot $gp]] code log
     if {$code != 0} { return "gnuplot failed: $log" }
+    # no ok candidate: gnuplot leaves an empty file, which is no plot
+    if {[file exists $png] && [file size $png] == 0} { file delete $png; return "no ok candidate: no plot" }
     return ""
 }
 
-# The whole loop. Options: -cells -bound -ebound -quick -jobs -reports (folder of the Pareto
-# tables, default reports/). Returns the summary dict.
+# The whole loop. Options: -cells -bound -ebound -levels -iters -quick (levels 2, no descent)
+# -jobs -reports (folder of the Pareto tables, default reports/). Returns the summary dict.
 proc mezadd::sweep::main {args} {
-    variable scales; variable quick_scales; variable reference
+    variable reference
     set o [dict create -cells {mirror28 domino27 serf10 gdi10} -bound 1.10 -ebound "" -quick 0 -jobs "" \
-        -reports [mezadd::path reports]]
+        -levels 4 -iters 20 -reports [mezadd::path reports]]
     foreach {k v} $args {
-        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -quick -jobs -reports)" }
+        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -levels -iters -quick -jobs -reports)" }
         dict set o $k $v
     }
     set bound [dict get $o -bound]
@@ -278,6 +330,11 @@ proc mezadd::sweep::main {args} {
     if {$ebound ne "" && (![string is double -strict $ebound] || $ebound <= 0)} {
         error "sweep: energy bound '$ebound' is not a positive number"
     }
+    foreach k {-levels -iters} {
+        set v [dict get $o $k]
+        if {![string is integer -strict $v] || $v < ($k eq "-levels" ? 1 : 0)} { error "sweep: $k '$v' is not a whole number[expr {$k eq "-levels" ? " >= 1" : ""}]" }
+    }
+    if {[dict get $o -quick]} { dict set o -levels 2; dict set o -iters 0 }
     foreach c [dict get $o -cells] {
         if {![file isdirectory [mezadd::path cells $c]]} { error "sweep: unknown topology '$c' (no cells/$c/)" }
     }
@@ -286,42 +343,53 @@ proc mezadd::sweep::main {args} {
         if {[catch {exec nproc} np] || ![string is integer -strict $np]} { set np 1 }
         set njobs [expr {max(1, $np / 2)}]
     }
-    set sc [expr {[dict get $o -quick] ? $quick_scales : $scales}]
-    # the reference: the static mirror adder at its default vector, in the same run
+    # the reference (the static mirror adder at its default vector) and every coarse level
+    # and default vector of every cell, in one parallel batch
     set refv [lmap w [dict get [mezadd::netlist::read_sizes $reference] default] {format %.2f $w}]
     set jobs [list [list $reference $refv]]
-    set cand [dict create]
+    set starts [dict create]
     foreach c [dict get $o -cells] {
-        dict set cand $c [candidates $c $sc]
-        foreach v [dict get $cand $c] {
+        set d [lmap w [dict get [mezadd::netlist::read_sizes $c] default] {format %.2f $w}]
+        dict set starts $c [list $d]
+        foreach v [concat [mezadd::search::coarse [mezadd::search::ranges $c] [dict get $o -levels]] [list $d]] {
             if {[list $c $v] ni $jobs} { lappend jobs [list $c $v] }
         }
     }
     set t0 [clock seconds]
     set R [run $jobs $njobs]
-    set elapsed [expr {[clock seconds] - $t0}]
     set refm [metrics [dict get $R [list $reference [key $refv]]]]
     if {[dict get $refm status] ne "ok"} {
         error "sweep: the reference $reference {$refv} is not clean ([dict get $refm status]: [dict get $refm reason])"
     }
     set dmax [expr {$bound * [dict get $refm d_ss]}]
-    set summary [dict create reports [dict get $o -reports] bound $bound ebound $ebound \
-        reference [list $reference $refv [dict get $refm d_ss]] \
-        dmax $dmax elapsed $elapsed candidates [llength $jobs] cells {}]
+    set found [dict create]
+    set n 0
     foreach c [dict get $o -cells] {
-        set rows [lmap v [dict get $cand $c] {list [key $v] [metrics [dict get $R [list $c [key $v]]]]}]
+        dict set found $c [mezadd::search::run $c [list mezadd::sweep::Eval $njobs] \
+            [list -levels [dict get $o -levels] -iters [dict get $o -iters] -dmax $dmax -emax $ebound \
+                 -start [dict get $starts $c]]]
+        incr n [dict size [dict get $found $c]]
+    }
+    # the reference counts once more when its topology is not searched
+    if {$reference ni [dict get $o -cells]} { incr n }
+    set elapsed [expr {[clock seconds] - $t0}]
+    set summary [dict create reports [dict get $o -reports] bound $bound ebound $ebound \
+        reference [list $reference $refv [dict get $refm d_ss]] levels [dict get $o -levels] iters [dict get $o -iters] \
+        dmax $dmax elapsed $elapsed candidates $n cells {}]
+    foreach c [dict get $o -cells] {
+        set rows [lmap {k m} [dict get $found $c] {list $k $m}]
         set front [pareto $rows]
         set winner [choose $rows $dmax $ebound]
         set groups [dict get [mezadd::netlist::read_sizes $c] groups]
         set csvf [file join [dict get $o -reports] pareto_$c.csv]
         file mkdir [file dirname $csvf]
         set f [open $csvf w]; puts -nonewline $f [csv $c $groups $rows $front $winner]; close $f
-        set png [mezadd::path build sweep pareto_$c.png]
+        set png [file join [dict get $o -reports] pareto_$c.png]
         set pnote [plot $c $csvf $png $dmax]
-        set w [expr {$winner eq "" ? "" : [dict get [dict create {*}[concat {*}$rows]] $winner]}]
+        set w [expr {$winner eq "" ? "" : [dict get $found $c $winner]}]
         dict set summary cells $c [dict create winner $winner metrics $w rows $rows front $front \
             csv $csvf png $png plot_note $pnote groups $groups \
-            result [expr {$winner eq "" ? "" : [dict get $R [list $c $winner]]}]]
+            result [expr {$winner eq "" ? "" : [dict get [run [list [list $c [split $winner _]]] 1] [list $c $winner]]}]]
         puts [format "sweep %-9s %d candidates, winner %s" $c [llength $rows] \
             [expr {$winner eq "" ? "none within the bound" : "{[string map {_ " "} $winner]}"}]]
     }
@@ -334,7 +402,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set a [lindex $argv $i]
         switch -- $a {
             --quick { lappend opts -quick 1 }
-            --cells - --bound - --ebound - --jobs { lappend opts -[string range $a 2 end] [lindex $argv [incr i]] }
+            --cells - --bound - --ebound - --jobs - --levels - --iters { lappend opts -[string range $a 2 end] [lindex $argv [incr i]] }
             default { puts stderr "sweep: unknown argument '$a'"; exit 2 }
         }
     }

@@ -3,6 +3,10 @@
 # where the time goes (the stages of flow/cell.tcl, summed over the candidates).
 #
 #   tclsh flow/sweep_bench.tcl ?CELL?      (default mirror28)
+#
+# Writes reports/bench.md: the figures and "evaluation / simulation: R", a candidate's whole
+# evaluation (every stage, run_drc.py's batch shared out evenly) over its simulations alone
+# (the extracted tt and ss benches), summed over the candidates of one run (target loop_cost).
 
 source [file join [file dirname [info script]] sweep.tcl]
 
@@ -29,3 +33,17 @@ puts "time per stage, summed over the candidates of $cell (s):"
 dict for {k v} $stages {
     puts [format "  %-8s %7.1f  %4.0f %%" $k [expr {$v / 1000.0}] [expr {$total ? 100.0 * $v / $total : 0}]]
 }
+set sim [expr {[dict exists $stages sim] ? [dict get $stages sim] : 0}]
+if {$sim <= 0} { puts stderr "sweep bench: no simulation time recorded"; exit 2 }
+set ratio [expr {double($total) / $sim}]
+puts [format "evaluation / simulation: %.2f" $ratio]
+set out [list "# Sizing loop speed (\`make bench\`, flow/sweep_bench.tcl)" "" \
+    [format "One fresh quick sweep of %s on %s parallel jobs: %d candidates in %.1f s wall, %.1f candidates/min (wall times depend on the machine's load; the ratio below is from one run)." \
+        $cell [expr {max(1, [exec nproc] / 2)}] $n $wall [expr {60.0 * $n / $wall}]] "" \
+    "| stage | s (summed over the candidates) | % |" "|---|---|---|"]
+dict for {k v} $stages {
+    lappend out [format "| %s | %.1f | %.0f |" $k [expr {$v / 1000.0}] [expr {$total ? 100.0 * $v / $total : 0}]]
+}
+lappend out "" [format "evaluation / simulation: %.2f (all stages / the extracted tt and ss benches; run_drc.py runs once over the batch and its time is shared out evenly)" $ratio] ""
+set f [open [mezadd::path reports bench.md] w]; puts $f [join $out \n]; close $f
+

@@ -13,13 +13,16 @@ proc mezadd::sweep::write_summary {s} {
     lassign [dict get $s reference] rc rv rd
     set out {}
     lappend out "# Sizing loop -- winners" ""
-    lappend out "Written by \`make sweep\` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner\
+    lappend out "Written by \`make\` or \`make sweep\` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner\
         (ss, 1.08 V, 125 C) worst delay <= [dict get $s bound] x the static reference, $rc at its default\
         vector {$rv}: [format %.1f $rd] ps, so <= [format %.1f [dict get $s dmax]] ps\
         [expr {[dict get $s ebound] eq "" ? "(no energy bound)" : "and tt energy per cycle <= [dict get $s ebound] fJ"}].\
         Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing\
         rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy,\
-        then the vector as text. [dict get $s candidates] candidates in [dict get $s elapsed] s." ""
+        then the vector as text. Search (flow/search.tcl): every size group on its own over its\
+        range (sizes.tcl), [dict get $s levels] uniform levels plus the default vector, then at most\
+        [dict get $s iters] descent steps (each: every vector one step away in one group).\
+        [dict get $s candidates] candidates in [dict get $s elapsed] s." ""
     lappend out "Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own\
         layouts extracted by Magic with coupling C like ours, same bench): [format %.2f $ka] um^2, ss worst [format %.1f [dict get $kss d_worst_ps]] ps,\
         tt worst [format %.1f [dict get $ktt d_worst_ps]] ps, tt energy [format %.2f [dict get $ktt e_cycle_fJ]] fJ,\
@@ -47,7 +50,7 @@ proc mezadd::sweep::write_summary {s} {
     lappend out ""
     lappend out "Pareto tables: reports/pareto_<topology>.csv (every candidate, with its status and the reason\
         for any rejection; pareto = not dominated in area, ss delay and tt energy). Plots:\
-        build/sweep/pareto_<topology>.png."
+        reports/pareto_<topology>.png (area against ss delay, the bound and the winner marked)."
     lappend out ""
     set p [file join [dict get $s reports] sweep.md]
     set f [open $p w]; puts $f [join $out \n]; close $f

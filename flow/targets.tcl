@@ -103,6 +103,53 @@ proc mezadd::targets::measure_abut_all_kit {root} {
     return [list [expr {$items + $shorts}] "[expr {$items + $shorts}] ($items run_drc.py items, $shorts shorts; reports/abut.md)"]
 }
 
+# make bench (reports/bench.md): a candidate's whole evaluation over its simulations alone.
+proc mezadd::targets::measure_loop_cost {root} {
+    set p [file join $root reports bench.md]
+    if {![file readable $p]} { error "missing: reports/bench.md not found (make bench)" }
+    set f [open $p]; set text [read $f]; close $f
+    if {![regexp {evaluation / simulation: ([0-9.]+)} $text -> r]} { error "missing: no ratio line in reports/bench.md" }
+    return [list $r [format "%.2f (reports/bench.md)" $r]]
+}
+
+# Pareto fronts (reports/pareto_<topology>.csv): every topology of cells/ has >= 5 front
+# points whose areas span >= 1.5 x.
+proc mezadd::targets::measure_pareto_fronts {root} {
+    set bad {}; set good {}
+    foreach d [lsort [glob -nocomplain -type d -directory [file join $root cells] *]] {
+        set c [file tail $d]
+        set p [file join $root reports pareto_$c.csv]
+        if {![file readable $p]} { lappend bad "$c: no reports/pareto_$c.csv"; continue }
+        set f [open $p]; set rows [lrange [split [string trim [read $f]] \n] 1 end]; close $f
+        set areas {}
+        foreach r $rows {
+            set x [split $r ,]
+            if {[lindex $x 9] eq "1" && [string is double -strict [lindex $x 2]]} { lappend areas [lindex $x 2] }
+        }
+        set n [llength $areas]
+        set span [expr {$n ? [tcl::mathfunc::max {*}$areas] / [tcl::mathfunc::min {*}$areas] : 0}]
+        set t [format "%s %d points x%.2f" $c $n $span]
+        if {$n < 5 || $span < 1.5} { lappend bad $t } else { lappend good $t }
+    }
+    set ok [expr {![llength $bad]}]
+    return [list $ok "[expr {$ok ? {all} : {short: }}][join [concat $bad $good] {; }] (reports/pareto_*.csv)"]
+}
+
+proc mezadd::targets::measure_stack8_inv {root} {
+    error "missing: no inverting stack yet (not measured)"
+}
+
+# Drives: the named cells are in lib/cells.tcl and each has its datasheet.
+proc mezadd::targets::measure_drives {root} {
+    set f [open [file join $root lib cells.tcl]]; set t [read $f]; close $f
+    set missing {}
+    foreach c {mirror28_x1 mirror28_x2 mirror28_x4 domino27_x1 domino27_x2} {
+        if {![regexp "\\m$c\\M" $t] || ![file exists [file join $root lib datasheets $c.md]]} { lappend missing $c }
+    }
+    set ok [expr {![llength $missing]}]
+    return [list $ok [expr {$ok ? "all five (lib/cells.tcl, lib/datasheets)" : "missing: [join $missing {, }]"}]]
+}
+
 # Routed blocks with no hooks (reports/block.md): every design with our cells, at least three,
 # each at CORE_UTILIZATION 65 % or more, DRC 0 items and LVS PASS.
 proc mezadd::targets::measure_block_no_hooks {root} {

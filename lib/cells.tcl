@@ -8,7 +8,7 @@
 # the loop's 1.10 x bound (556 ps), so reports/sweep.md names no domino winner.
 # serf10 and gdi10 have no winner (REJECTED on swing at every size) and get no views.
 set cells {
-    mirror28_x1  mirror28  {0.42 0.83 0.21 0.42}
-    mirror28_x2  mirror28  {0.42 0.83 0.42 0.83}
+    mirror28_x1  mirror28  {0.42 0.83 0.42 0.83 0.21 0.42 0.21 0.42}
+    mirror28_x2  mirror28  {0.42 0.83 0.42 0.83 0.42 0.83 0.42 0.83}
     domino27_x1  domino27  {0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84}
 }

@@ -76,7 +76,7 @@ test fault-contact {the only contact of the cob P diffusion removed: both LVS to
 
 # fingers: output inverters of 1.2 / 2.4 um (three fingers in each row, their net's contacts
 # joined by Metal2 jumpers): both DRCs and both LVS tools, both variants
-set fvec {0.42 0.83 1.2 2.4}
+set fvec {0.42 0.83 0.42 0.83 1.2 2.4 1.2 2.4}
 set fres [mezadd::cell::check mirror28 $fvec {drc lvs}]
 test fingers-clean "mirror28 {$fvec} (3-finger output inverters): both DRCs zero, both LVS match, even and odd" {
     set out {}

@@ -19,22 +19,22 @@ set even [build $default even]
 set odd  [build $default odd]
 
 test layout-1 {non-numeric width is refused, naming group and value} -body {
-    build {0.42 abc 0.42 0.84}
+    build {0.42 abc 0.42 0.84 0.42 0.84 0.42 0.84}
 } -returnCodes error -match glob -result {*group wp*"abc"*}
 test layout-2 {width below the kit minimum is refused, naming the value} -body {
-    build {0.42 0.84 0.1 0.84}
-} -returnCodes error -match glob -result {*wno*0.1*}
+    build {0.42 0.84 0.42 0.84 0.1 0.84 0.42 0.84}
+} -returnCodes error -match glob -result {*wnco*0.1*}
 test layout-3 {a vector of the wrong length is refused} -body {
     build {0.42 0.84 0.42}
-} -returnCodes error -match glob -result {*mirror28 has 3 values*expected 4*}
+} -returnCodes error -match glob -result {*mirror28 has 3 values*expected 8*}
 test layout-4 {an empty vector is refused} -body {
     build {}
 } -returnCodes error -match glob -result {*mirror28*}
 test layout-5 {a width above four fingers of the row is refused, naming the value} -body {
-    build {0.42 0.84 0.42 3.5}
-} -returnCodes error -match glob -result {*wpo*3.5*above the maximum 3.4*}
+    build {0.42 0.84 0.42 0.84 0.42 3.5 0.42 0.84}
+} -returnCodes error -match glob -result {*wpco*3.5*above the maximum 3.4*}
 test layout-5b {fingers only for devices with a rail terminal: the mirror's series devices are refused by name} -body {
-    build {0.42 1.2 0.42 0.84}
+    build {0.42 1.2 0.42 0.84 0.42 0.84 0.42 0.84}
 } -returnCodes error -match glob -result {*MP5 is wider than its row allows*fingers of 0.600 um*terminal on VDD*}
 test layout-5c {a wide device becomes n fingers of W/n (grid-rounded down) with m = n, in the netlist} {
     set t "XM1 y a VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1\nXM2 y a VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1\nXM3 y a VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=2"
@@ -44,7 +44,7 @@ test layout-5d {more than max_fingers fingers is an error naming the device} -bo
     mezadd::netlist::fingers "XMN7 y a VSS VSS sg13_lv_nmos w=2.0u l=0.13u" {sg13_lv_nmos 0.42}
 } -returnCodes error -match glob -result {*MN7*2.0*5 fingers*at most 4*}
 test layout-5e {output inverters in fingers: one column per finger, the COUT/SUM pins still on their net's contact} {
-    set f [build {0.42 0.83 1.2 2.4}]
+    set f [build {0.42 0.83 0.42 0.83 1.2 2.4 1.2 2.4}]
     set cols [lmap c [dict get $f cols] {dict get $c P}]
     set rows [dict get $f rows]
     # COUT strap (l1) and SUM pin (r14) land on a contact of that net in both rows

@@ -42,8 +42,8 @@ test netlist-1.3 {lvs netlist: real .subckt, 28 M-cards} -body {
 
 test netlist-1.4 {group names survive netlisting as W={group}} -body {
     set c [cards $sim $cell]
-    lmap g {wn wp wno wpo} {llength [lsearch -all $c "* w=\{$g\} *"]}
-} -result {12 12 2 2}
+    lmap g {wnc wpc wns wps wnco wpco wnso wpso} {llength [lsearch -all $c "* w=\{$g\} *"]}
+} -result {5 5 7 7 1 1 1 1}
 
 test netlist-1.5 {device connections as specified (D G S B)} -body {
     set c [cards $sim $cell]
@@ -65,47 +65,48 @@ test netlist-1.7 {a wrong device count is an error naming the file} -body {
     mezadd::netlist::xschem $cell 27
 } -returnCodes error -match glob -result "netlist */mirror28_sim.spice has 28 devices, expected 27"
 
-test netlist-2.1 {read_sizes} -body {
-    mezadd::netlist::read_sizes $cell
-} -result {groups {wn wp wno wpo} default {0.42 0.84 0.42 0.84}}
+test netlist-2.1 {read_sizes: groups, default and the search ranges of every group} -body {
+    set d [mezadd::netlist::read_sizes $cell]
+    list [dict get $d groups] [dict get $d default] [dict keys [dict get $d ranges]] [dict get $d ranges wnco]
+} -result {{wnc wpc wns wps wnco wpco wnso wpso} {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84} {wnc wpc wns wps wnco wpco wnso wpso} {0.21 0.30 0.42 0.84 1.26 1.68}}
 
 test netlist-2.2 {default vector passes} -body {
-    mezadd::netlist::check_vector $cell {0.42 0.84 0.42 0.84}
-} -result {0.42 0.84 0.42 0.84}
+    mezadd::netlist::check_vector $cell {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}
+} -result {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}
 
 test netlist-2.3 {wrong length} -body {
     mezadd::netlist::check_vector $cell {0.42 0.84 0.42}
-} -returnCodes error -result {size vector for mirror28 has 3 values "0.42 0.84 0.42": expected 4 for groups wn wp wno wpo}
+} -returnCodes error -result {size vector for mirror28 has 3 values "0.42 0.84 0.42": expected 8 for groups wnc wpc wns wps wnco wpco wnso wpso}
 
 test netlist-2.4 {non-numeric value names group and value} -body {
-    mezadd::netlist::check_vector $cell {0.42 abc 0.42 0.84}
-} -returnCodes error -result {size vector for mirror28: group wp value "abc" is not a number}
+    mezadd::netlist::check_vector $cell {0.42 abc 0.42 abc 0.42 0.84 0.42 0.84}
+} -returnCodes error -result {size vector for mirror28: group wpc value "abc" is not a number}
 
 test netlist-2.5 {below the kit minimum} -body {
-    mezadd::netlist::check_vector $cell {0.42 0.84 0.1 0.84}
-} -returnCodes error -result {size vector for mirror28: group wno value "0.1" is below the kit minimum W 0.15 um}
+    mezadd::netlist::check_vector $cell {0.42 0.84 0.42 0.84 0.1 0.84 0.1 0.84}
+} -returnCodes error -result {size vector for mirror28: group wnco value "0.1" is below the kit minimum W 0.15 um}
 
 test netlist-2.6 {empty vector} -body {
     mezadd::netlist::check_vector $cell {}
-} -returnCodes error -result {size vector for mirror28 is empty: expected 4 values for groups wn wp wno wpo}
+} -returnCodes error -result {size vector for mirror28 is empty: expected 8 values for groups wnc wpc wns wps wnco wpco wnso wpso}
 
 test netlist-2.7 {above the maximum, given and default} -body {
-    list [catch {mezadd::netlist::check_vector $cell {0.42 0.84 0.42 2.5} 2.0} m1] $m1 \
-         [catch {mezadd::netlist::check_vector $cell {0.42 6 0.42 0.84}} m2] $m2
-} -result {1 {size vector for mirror28: group wpo value "2.5" is above the maximum 2.0 um} 1 {size vector for mirror28: group wp value "6" is above the maximum 5.0 um}}
+    list [catch {mezadd::netlist::check_vector $cell {0.42 0.84 0.42 0.84 0.42 2.5 0.42 2.5} 2.0} m1] $m1 \
+         [catch {mezadd::netlist::check_vector $cell {0.42 6 0.42 6 0.42 0.84 0.42 0.84}} m2] $m2
+} -result {1 {size vector for mirror28: group wpco value "2.5" is above the maximum 2.0 um} 1 {size vector for mirror28: group wpc value "6" is above the maximum 5.0 um}}
 
 test netlist-2.8 {Inf and hex are not numbers} -body {
-    list [catch {mezadd::netlist::check_vector $cell {Inf 0.84 0.42 0.84}} m1] $m1 \
-         [catch {mezadd::netlist::check_vector $cell {0.42 0.84 0x1 0.84}} m2] $m2
-} -result {1 {size vector for mirror28: group wn value "Inf" is not a number} 1 {size vector for mirror28: group wno value "0x1" is not a number}}
+    list [catch {mezadd::netlist::check_vector $cell {Inf 0.84 Inf 0.84 0.42 0.84 0.42 0.84}} m1] $m1 \
+         [catch {mezadd::netlist::check_vector $cell {0.42 0.84 0.42 0.84 0x1 0.84 0x1 0.84}} m2] $m2
+} -result {1 {size vector for mirror28: group wnc value "Inf" is not a number} 1 {size vector for mirror28: group wnco value "0x1" is not a number}}
 
 test netlist-2.9 {sized refuses a bad vector before writing} -body {
-    mezadd::netlist::sized $cell {0.42 0.84 0.42 -1}
-} -returnCodes error -match glob -result {*group wpo value "-1" is below*}
+    mezadd::netlist::sized $cell {0.42 0.84 0.42 0.84 0.42 -1 0.42 -1}
+} -returnCodes error -match glob -result {*group wpco value "-1" is below*}
 
 test netlist-3.1 {sized netlists carry the numbers of the right groups} -body {
     # distinct values so a swapped group shows
-    lassign [mezadd::netlist::sized $cell {0.5 1.1 0.65 1.3}] ssim slvs
+    lassign [mezadd::netlist::sized $cell {0.5 1.1 0.5 1.1 0.65 1.3 0.65 1.3}] ssim slvs
     set res {}
     foreach f [list $ssim $slvs] {
         set c [cards $f $cell]
@@ -121,7 +122,7 @@ test netlist-3.1 {sized netlists carry the numbers of the right groups} -body {
 } -result {28 1 1 1 1 28 0 28 1 1 1 1 28 0}
 
 test netlist-3.2 {sized files are named as specified} -body {
-    lmap f [mezadd::netlist::sized $cell {0.42 0.84 0.42 0.84}] {file tail $f}
+    lmap f [mezadd::netlist::sized $cell {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}] {file tail $f}
 } -result {mirror28_sim_sized.spice mirror28_lvs_sized.spice}
 
 test netlist-3.3 {substitution does not confuse wn with wno} -body {

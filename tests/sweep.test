@@ -1,6 +1,8 @@
-# sweep.test -- the sizing loop: its choice rule and Pareto front on stated rows, bad input
-# refused by name, a broken candidate recorded while the others are kept, and two runs from
-# the same start picking the same winner.
+# sweep.test -- the sizing loop: its choice rule and Pareto front on stated rows, the search
+# (ranges, coarse levels, neighbours, its order, and a run on a stated model), bad input
+# refused by name, a broken candidate recorded while the others are kept, run_drc.py run once
+# per batch with each candidate's items handed back (planted: a damaged copy in the batch),
+# and two real runs from the same start picking the same winner.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. flow sweep.tcl]
@@ -30,13 +32,63 @@ test sweep-pareto {Pareto front: ok rows not dominated in area, ss delay and ene
 } {a c e f}
 test sweep-start {vector zero: NMOS W = Lmin mapped up to the kit minimum, PMOS W = 2 Lmin} {
     mezadd::sweep::start_vector mirror28
-} {0.15 0.26 0.15 0.26}
-test sweep-cands {candidates: scaled vector zero capped at the row limits (N 0.42, P 0.85), plus the default} {
-    mezadd::sweep::candidates mirror28 {1 10}
-} {{0.15 0.26 0.15 0.26} {0.42 0.84 0.42 0.84} {0.42 0.85 0.42 0.85}}
-test sweep-hold {a held group (the domino keeper wk) stays at its default in every candidate} {
-    lsort -unique [lmap v [mezadd::sweep::candidates domino27 {1 2.4}] {lindex $v 3}]
+} {0.15 0.26 0.15 0.26 0.15 0.26 0.15 0.26}
+test search-ranges {ranges: mirror28's own (inverters up to four fingers); serf10's from vector zero scaled, capped at the rows (N 0.42, P 0.85)} {
+    set r [mezadd::search::ranges mirror28]
+    set s [mezadd::search::ranges serf10]
+    list [dict get $r wpco] [dict get $r wnc] [dict values $s]
+} {{0.42 0.60 0.84 1.70 2.55 3.40} {0.15 0.21 0.30 0.42} {{0.15 0.24 0.36 0.42} {0.26 0.42 0.62 0.83} {0.15 0.24 0.36 0.42} {0.26 0.42 0.62 0.83}}}
+test search-hold {a held group (the domino keeper wk) has its default only} {
+    dict get [mezadd::search::ranges domino27] wk
 } 0.15
+test search-coarse {coarse levels: every group at the same position of its range} {
+    mezadd::search::coarse [mezadd::search::ranges serf10] 2
+} {{0.15 0.26 0.15 0.26} {0.42 0.83 0.42 0.83}}
+test search-neighbours {neighbours: one group one step, within its range} {
+    set r [mezadd::search::ranges serf10]
+    list [mezadd::search::neighbours $r {0.15 0.26 0.15 0.26}] [llength [mezadd::search::neighbours $r {0.24 0.42 0.24 0.42}]]
+} {{{0.24 0.26 0.15 0.26} {0.15 0.42 0.15 0.26} {0.15 0.26 0.24 0.26} {0.15 0.26 0.15 0.42}} 8}
+test search-bad-levels {a malformed number of levels is refused by name} -body {
+    mezadd::sweep::main -levels 0
+} -returnCodes error -match glob -result {*-levels '0' is not a whole number >= 1*}
+
+# The search on a stated model (no layout): area = sum of widths, ss delay = sum of 1/width
+# (ps x 100), a bound between. It must end at a vector that meets the bound and that no
+# neighbour beats, and two runs must walk the same path.
+proc model {cell vectors} {
+    incr ::model_calls [llength $vectors]
+    set out [dict create]
+    foreach v $vectors {
+        set a 0.0; set d 0.0
+        foreach w $v { set a [expr {$a + $w}]; set d [expr {$d + 100.0 / $w}] }
+        dict set out [join $v _] [dict create status ok reason "" area $a d_ss $d e_tt $a sites 0 d_tt $d pdp_tt 0 swing 1]
+    }
+    return $out
+}
+set runs {}
+foreach k {1 2} {
+    set ::model_calls 0
+    set got [mezadd::search::run serf10 model {-levels 4 -iters 30 -dmax 1800 -emax ""}]
+    set rows [lmap {key m} $got {list $key $m}]
+    lappend runs [list [mezadd::sweep::choose $rows 1800 ""] $::model_calls]
+}
+test search-model {on the model: the winner meets the bound, no neighbour beats it, the same path twice} {
+    lassign [lindex $runs 0] w calls
+    set m [dict get [model serf10 [list [split $w _]]] $w]
+    set beaten 0
+    foreach n [mezadd::search::neighbours [mezadd::search::ranges serf10] [split $w _]] {
+        if {[mezadd::search::better [list [join $n _] [dict get [model serf10 [list $n]] [join $n _]]] [list $w $m] 1800 ""]} { incr beaten }
+    }
+    list [expr {[dict get $m d_ss] <= 1800}] $beaten [expr {[lindex $runs 0] eq [lindex $runs 1]}] [expr {$calls > 4}]
+} {1 0 1 1}
+test search-better {order: meeting the bound first, then area; not meeting it: ok first, then ss delay} {
+    set ok  {status ok area 10 d_ss 100 e_tt 1}
+    set big {status ok area 12 d_ss 90 e_tt 1}
+    set slow {status ok area 5 d_ss 900 e_tt 1}
+    set bad {status DRC area 1 d_ss "" e_tt ""}
+    list [mezadd::search::better [list a $ok] [list b $big] 500 ""] [mezadd::search::better [list a $slow] [list b $big] 500 ""] \
+         [mezadd::search::better [list a $slow] [list b $bad] 500 ""] [mezadd::search::better [list a $big] [list b $slow] 50 ""]
+} {1 0 1 1}
 test sweep-bad-topology {an unknown topology is refused by name} -body {
     mezadd::sweep::main -cells {mirror28 adder99}
 } -returnCodes error -match glob -result {*unknown topology 'adder99'*}
@@ -46,17 +98,30 @@ test sweep-bad-bound {a malformed bound is refused by name} -body {
 test sweep-bad-ebound {a negative energy bound is refused} -body {
     mezadd::sweep::main -ebound -3
 } -returnCodes error -match glob -result {*energy bound '-3'*}
-test sweep-empty {an empty search range is refused} -body {
-    mezadd::sweep::candidates serf10 {}
-} -returnCodes error -match glob -result {*empty search range*serf10*}
 
 # a broken candidate (a width the template cannot hold) is recorded, the other is kept
-set R [mezadd::sweep::run [list {mirror28 {0.36 0.62 0.36 0.62}} {mirror28 {0.36 1.50 0.36 0.62}}] 2]
-test sweep-broken {the broken candidate is FAILED with the reason, the good one is ok} {
-    set good [mezadd::sweep::metrics [dict get $R {mirror28 0.36_0.62_0.36_0.62}]]
-    set bad [mezadd::sweep::metrics [dict get $R {mirror28 0.36_1.50_0.36_0.62}]]
-    list [dict get $good status] [dict get $bad status] [string match *1.5* [dict get $bad reason]]
+set R [mezadd::sweep::run [list {mirror28 {0.36 0.62 0.36 0.62 0.36 0.62 0.36 0.62}} {mirror28 {0.36 1.50 0.36 0.62 0.36 0.62 0.36 0.62}}] 2]
+test sweep-broken {the broken candidate (carry-mirror PMOS in fingers: no rail terminal) is FAILED with the reason, the good one is ok} {
+    set good [mezadd::sweep::metrics [dict get $R {mirror28 0.36_0.62_0.36_0.62_0.36_0.62_0.36_0.62}]]
+    set bad [mezadd::sweep::metrics [dict get $R {mirror28 0.36_1.50_0.36_0.62_0.36_0.62_0.36_0.62}]]
+    list [dict get $good status] [dict get $bad status] [string match "*fingers need a terminal on VDD*" [dict get $bad reason]]
 } {ok FAILED 1}
+test sweep-batch-drc "run_drc.py ran once for the batch: the good candidate's result carries its own count (0)" {
+    set good [dict get $R {mirror28 0.36_0.62_0.36_0.62_0.36_0.62_0.36_0.62}]
+    list [dict exists $good drc_deferred] [dict get $good even klayout_drc] \
+        [file exists [mezadd::path build sweep drc_batch drc]]
+} {0 0 1}
+# planted fault: the good candidate beside a copy with a Metal1 box M1.b from a wire, in one
+# batch: the items go to the copy alone, as many as run_drc.py finds in it on its own
+source [mezadd::path flow faults.tcl]
+set gg [dict get $R {mirror28 0.36_0.62_0.36_0.62_0.36_0.62_0.36_0.62} even gds]
+set bad [mezadd::faults::damage $gg mirror28_even Metal1 [mezadd::path build sweep bad_m1.gds] add 1.0 3.2 1.16 3.5]
+set bt [mezadd::drc::batch [list [list good $gg mirror28_even] [list bad $bad mirror28_even]] [mezadd::path build sweep drc_batch_fault]]
+set single [mezadd::drc::klayout $bad mirror28_even [mezadd::path build sweep drc_single_fault]]
+test sweep-batch-fault {planted: a damaged copy in the batch gets its items, the same as alone; the good one none} {
+    list [dict get $bt good errors] [expr {[dict get $bt bad errors] > 0}] \
+        [expr {[lsort -stride 2 -index 0 [dict get $bt bad by_rule]] eq [lsort -stride 2 -index 0 [dict get $single by_rule]]}]
+} {0 1 1}
 
 # determinism: two runs from the same start, each in its own build folder (no shared cache)
 set base [expr {[info exists ::env(MEZADD_BUILD)] ? $::env(MEZADD_BUILD) : [mezadd::path build tests sweep]}]

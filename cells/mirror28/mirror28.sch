@@ -10,7 +10,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
 l=0.13u
-w=\{wp\}
+w=\{wpc\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -26,7 +26,7 @@ N 20 0 50 0 {lab=VDD}
 C {lab_pin.sym} 50 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MP2
 l=0.13u
-w=\{wp\}
+w=\{wpc\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -42,7 +42,7 @@ N 240 0 270 0 {lab=VDD}
 C {lab_pin.sym} 270 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MP3
 l=0.13u
-w=\{wp\}
+w=\{wpc\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -58,7 +58,7 @@ N 20 160 50 160 {lab=VDD}
 C {lab_pin.sym} 50 160 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=MP4
 l=0.13u
-w=\{wp\}
+w=\{wpc\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -74,7 +74,7 @@ N 460 0 490 0 {lab=VDD}
 C {lab_pin.sym} 490 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 160 0 0 {name=MP5
 l=0.13u
-w=\{wp\}
+w=\{wpc\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -90,7 +90,7 @@ N 460 160 490 160 {lab=VDD}
 C {lab_pin.sym} 490 160 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MN3
 l=0.13u
-w=\{wn\}
+w=\{wnc\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -106,7 +106,7 @@ N 20 640 50 640 {lab=VSS}
 C {lab_pin.sym} 50 640 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MN1
 l=0.13u
-w=\{wn\}
+w=\{wnc\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -122,7 +122,7 @@ N 20 800 50 800 {lab=VSS}
 C {lab_pin.sym} 50 800 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 800 0 0 {name=MN2
 l=0.13u
-w=\{wn\}
+w=\{wnc\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -138,7 +138,7 @@ N 240 800 270 800 {lab=VSS}
 C {lab_pin.sym} 270 800 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 640 0 0 {name=MN5
 l=0.13u
-w=\{wn\}
+w=\{wnc\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -154,7 +154,7 @@ N 460 640 490 640 {lab=VSS}
 C {lab_pin.sym} 490 640 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 800 0 0 {name=MN4
 l=0.13u
-w=\{wn\}
+w=\{wnc\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -170,7 +170,7 @@ N 460 800 490 800 {lab=VSS}
 C {lab_pin.sym} 490 800 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=MP6
 l=0.13u
-w=\{wp\}
+w=\{wps\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -186,7 +186,7 @@ N 900 0 930 0 {lab=VDD}
 C {lab_pin.sym} 930 0 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MP7
 l=0.13u
-w=\{wp\}
+w=\{wps\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -202,7 +202,7 @@ N 1120 0 1150 0 {lab=VDD}
 C {lab_pin.sym} 1150 0 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MP8
 l=0.13u
-w=\{wp\}
+w=\{wps\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -218,7 +218,7 @@ N 1340 0 1370 0 {lab=VDD}
 C {lab_pin.sym} 1370 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 160 0 0 {name=MP9
 l=0.13u
-w=\{wp\}
+w=\{wps\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -234,7 +234,7 @@ N 900 160 930 160 {lab=VDD}
 C {lab_pin.sym} 930 160 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=MP10
 l=0.13u
-w=\{wp\}
+w=\{wps\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -250,7 +250,7 @@ N 1560 0 1590 0 {lab=VDD}
 C {lab_pin.sym} 1590 0 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 160 0 0 {name=MP11
 l=0.13u
-w=\{wp\}
+w=\{wps\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -266,7 +266,7 @@ N 1560 160 1590 160 {lab=VDD}
 C {lab_pin.sym} 1590 160 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 320 0 0 {name=MP12
 l=0.13u
-w=\{wp\}
+w=\{wps\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -282,7 +282,7 @@ N 1560 320 1590 320 {lab=VDD}
 C {lab_pin.sym} 1590 320 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 480 0 0 {name=MN12
 l=0.13u
-w=\{wn\}
+w=\{wns\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -298,7 +298,7 @@ N 1560 480 1590 480 {lab=VSS}
 C {lab_pin.sym} 1590 480 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 640 0 0 {name=MN11
 l=0.13u
-w=\{wn\}
+w=\{wns\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -314,7 +314,7 @@ N 1560 640 1590 640 {lab=VSS}
 C {lab_pin.sym} 1590 640 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 800 0 0 {name=MN10
 l=0.13u
-w=\{wn\}
+w=\{wns\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -330,7 +330,7 @@ N 1560 800 1590 800 {lab=VSS}
 C {lab_pin.sym} 1590 800 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 640 0 0 {name=MN9
 l=0.13u
-w=\{wn\}
+w=\{wns\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -346,7 +346,7 @@ N 900 640 930 640 {lab=VSS}
 C {lab_pin.sym} 930 640 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 800 0 0 {name=MN6
 l=0.13u
-w=\{wn\}
+w=\{wns\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -362,7 +362,7 @@ N 900 800 930 800 {lab=VSS}
 C {lab_pin.sym} 930 800 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MN7
 l=0.13u
-w=\{wn\}
+w=\{wns\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -378,7 +378,7 @@ N 1120 800 1150 800 {lab=VSS}
 C {lab_pin.sym} 1150 800 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 800 0 0 {name=MN8
 l=0.13u
-w=\{wn\}
+w=\{wns\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -394,7 +394,7 @@ N 1340 800 1370 800 {lab=VSS}
 C {lab_pin.sym} 1370 800 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 160 0 0 {name=MP13
 l=0.13u
-w=\{wpo\}
+w=\{wpco\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -410,7 +410,7 @@ N 2000 160 2030 160 {lab=VDD}
 C {lab_pin.sym} 2030 160 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 640 0 0 {name=MN13
 l=0.13u
-w=\{wno\}
+w=\{wnco\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -426,7 +426,7 @@ N 2000 640 2030 640 {lab=VSS}
 C {lab_pin.sym} 2030 640 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 160 0 0 {name=MP14
 l=0.13u
-w=\{wpo\}
+w=\{wpso\}
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -442,7 +442,7 @@ N 2220 160 2250 160 {lab=VDD}
 C {lab_pin.sym} 2250 160 0 1 {name=l108 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 640 0 0 {name=MN14
 l=0.13u
-w=\{wno\}
+w=\{wnso\}
 ng=1
 m=1
 model=sg13_lv_nmos

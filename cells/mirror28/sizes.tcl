@@ -2,11 +2,25 @@
 #
 # A size vector is a list of widths in um, one per group, in this order.
 # Each group name appears in mirror28.sch as the device parameter W={name};
-# the sizing step substitutes the numbers. L is fixed at 0.13 um.
+# the sizing step substitutes the numbers. L is fixed at 0.13 um. The carry path (carry
+# mirror and COUT inverter) has its own groups, so that a ripple adder's carry can be sized
+# apart from the sum. A width above the row's limit (N 0.42, P 0.85 um) is drawn as fingers,
+# which only devices with a rail terminal can have: here the two output inverters.
 #
-#   wn   NMOS of the carry and sum mirrors (MN1..MN12)
-#   wp   PMOS of the carry and sum mirrors (MP1..MP12)
-#   wno  NMOS of the two output inverters (MN13 COUT, MN14 SUM)
-#   wpo  PMOS of the two output inverters (MP13 COUT, MP14 SUM)
-set groups  {wn   wp   wno  wpo}
-set default {0.42 0.84 0.42 0.84}
+#   wnc   NMOS of the carry mirror (MN1..MN5)
+#   wpc   PMOS of the carry mirror (MP1..MP5)
+#   wns   NMOS of the sum mirror (MN6..MN12)
+#   wps   PMOS of the sum mirror (MP6..MP12)
+#   wnco  NMOS of the COUT inverter (MN13)      wpco  PMOS of the COUT inverter (MP13)
+#   wnso  NMOS of the SUM inverter (MN14)       wpso  PMOS of the SUM inverter (MP14)
+set groups  {wnc  wpc  wns  wps  wnco wpco wnso wpso}
+set default {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}
+
+# Search ranges of the sizing loop (flow/sweep.tcl): the widths each group may take, um.
+# The mirrors stay within one finger; the inverters go to four.
+set ranges {
+    wnc  {0.15 0.21 0.30 0.42}          wpc  {0.26 0.42 0.60 0.84}
+    wns  {0.15 0.21 0.30 0.42}          wps  {0.26 0.42 0.60 0.84}
+    wnco {0.21 0.30 0.42 0.84 1.26 1.68} wpco {0.42 0.60 0.84 1.70 2.55 3.40}
+    wnso {0.21 0.30 0.42 0.84 1.26 1.68} wpso {0.42 0.60 0.84 1.70 2.55 3.40}
+}

@@ -25,11 +25,14 @@ characterizer (below).
 
 ## Two commands
 
-    make          # build and check every cell, write reports/, print the summary (about 4 min on 8 cores)
+    make          # the main job: the sizing loop on a quick range at the default bound, its winners
+                  # beside the kit composition (reports/sweep.md, Pareto tables and plots; ~5 min on 8 cores)
     make test     # the tcltest suite, rebuilding from source; ends with "N passed, N failed"
 
-Other targets: `make cells` (layouts only), `make check` (= `make`), `make drc`, `make lvs`,
-`make array`, `make sim` (one check on every cell), `make sweep` (the sizing loop, `BOUND=1.10`),
+Other targets: `make main` (= `make`), `make cells` (layouts only), `make check` (build, verify and
+simulate every cell at its default vector, reports/<cell>.md), `make drc`, `make lvs`,
+`make array`, `make sim` (one check on every cell), `make sweep` (the full sizing loop, `BOUND=1.10`,
+`LEVELS=4`, `ITERS=20`),
 `make liberty` (the library's Liberty, typ and slow), `make views` (Liberty, then library LEF,
 Verilog, datasheets), `make bench` (speed of the loop), `make abut` (every macro against every
 kit cell and every macro, `reports/abut.md`), `make clean`;
@@ -150,13 +153,23 @@ The swing threshold is one number, `swing_min` in `flow/bench.tcl` (0.9: every l
 ## The sizing loop (`flow/sweep.tcl`, `make sweep`)
 
 Size vector zero is the domino paper's rule re-scaled to SG13G2: NMOS W = Lmin = 0.13 um, raised
-to the kit's minimum W of 0.15 um, and PMOS W = 2 Lmin = 0.26 um. Candidates scale it by 1, 1.6,
-2.4 and 3.2 (each group capped at its row limit; groups a cell lists in `hold`, like the domino
-keeper, stay at their default), plus the cell's default vector. Every candidate runs the real
-pipeline in its own process and folder (`flow/candidate.tcl`: even slice, Magic DRC,
-run_drc.py, extraction, netgen and KLayout LVS, the extracted bench at tt and ss), as many at
-once as half of `nproc`, and is cached by its vector. A candidate that fails DRC, LVS, a row
-or the swing verdict is kept in the table with its reason, never measured as if it passed.
+to the kit's minimum W of 0.15 um, and PMOS W = 2 Lmin = 0.26 um. Every size group varies on its
+own (`flow/search.tcl`) over the widths its topology allows: `ranges` in `cells/<cell>/sizes.tcl`
+(mirror28: the carry mirror, the sum mirror and each output inverter have their own groups; the
+inverters go up to four fingers), else vector zero times 1, 1.6, 2.4, 3.2 capped at the row's limit;
+held groups (the domino keeper) stay at their default. The search is deterministic: a coarse phase
+(`LEVELS` uniform levels, every group at the same position of its range, plus the default
+vector), then a descent: from the best vector so far, every vector one step away in one group is
+evaluated in parallel, and the best of them replaces it when it is better, at most `ITERS` times.
+"Better" is a total order (meeting the bound first; then area, ss delay, tt energy, the vector
+text), so the same start walks the same path. `make` runs 3 levels and no descent; `make sweep`
+4 levels and up to 20 steps (up to 16 candidates a step for mirror28's 8 groups).
+
+Every candidate runs the real pipeline in its own process and folder (`flow/candidate.tcl`: even
+slice, Magic DRC, run_drc.py, extraction, netgen and KLayout LVS, the extracted bench at tt and
+ss), as many at once as half of `nproc`, and is cached by its vector while the sources it runs
+hash the same. A candidate that fails DRC, LVS, a row or the swing verdict is kept in the table
+with its reason, never measured as if it passed. Progress: candidate n of m and the time left.
 
 The winner of a topology is the least-area candidate whose ss worst delay is at most `BOUND`
 times the static reference (mirror28 at its default vector, in the same run) and, with
@@ -165,12 +178,18 @@ lower tt energy, then the vector as text, so two runs pick the same winner (a te
 composition beside it (`flow/kit.tcl`: 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1,
 45.36 um^2 from the kit's LEF) is measured with the same bench on Magic extractions (coupling C) of the kit cells' own
 layouts, read from the kit's GDS at run time: the same post-layout path as ours (no wiring
-between its four cells is added, which favours the kit slightly). Plots (gnuplot, area against ss delay, the winner and
-the bound marked) go to `build/sweep/`.
+between its four cells is added, which favours the kit slightly). Plots (gnuplot, area against
+ss delay, the winner and the bound marked) go to `reports/pareto_<topology>.png`.
 
-Width hardly moves with W here: devices are one finger and the x positions do not depend on W,
-except that devices narrower than a contact need dogbone junctions, which widen the slice.
-Fingers (a real area/speed trade) are not drawn yet.
+Fingers: a device wider than its row's limit (N 0.42, P 0.85 um) is drawn as n = ceil(W / limit)
+fingers of W / n (rounded down to the 5 nm grid), at most four; the sized netlists say w = W / n,
+m = n, so both LVS tools compare the circuit drawn. Each finger is a placement column of its own;
+the routes of `place.tcl` keep naming the placement's columns and nets (the generator finds the
+contact of that net among the fingers), and the net's contacts between the fingers are joined by
+Metal2 jumpers over the row. Fingers need a terminal on the row's rail (the rail contacts are
+strapped to the rail anyway): output inverters and other rail devices can have them; a series
+device asked to be wider than its row is refused by name. Width in sites now grows with the
+inverters' W, which gives the loop a real area axis.
 
 ## Taps and LVS
 
