@@ -142,7 +142,8 @@ proc mezadd::search::run {cell eval opts} {
         set nb [dict create]
         foreach v [neighbours $r $vec] { dict set nb [key $v] [dict get $done [key $v]] }
         set best [Best [dict set nb [lindex $cur 0] [lindex $cur 1]] $dmax $emax]
-        if {[lindex $best 0] eq [lindex $cur 0]} { break }
+        # a move must be to a clean (ok) candidate: among failing ones the order is only the text
+        if {[lindex $best 0] eq [lindex $cur 0] || [dict get [lindex $best 1] status] ne "ok"} { break }
         set cur $best
     }
     return $done

@@ -24,7 +24,7 @@ Two macros on one carry track: mirror28_x2_even (CIN stub in the lower half, COU
 | 1 1 0 | 0 1 |
 | 1 1 1 | 1 1 |
 
-Size vector (wn wp wno wpo) um: 0.42 0.83 0.42 0.83. Area 17 sites x 1 row = 8.16 x 3.78 um = 30.84 um^2 (kit composition 45.36 um^2, ratio 0.68).
+Size vector (wnc wpc wns wps wnco wpco wnso wpso) um: 0.42 0.83 0.42 0.83 0.42 0.83 0.42 0.83. Area 17 sites x 1 row = 8.16 x 3.78 um = 30.84 um^2 (kit composition 45.36 um^2, ratio 0.68).
 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Size vector (wn wp wno wpo) um: 0.42 0.83 0.42 0.83. Area 17 sites x 1 row = 8.1
 | ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %.
-Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/mirror28/mirror28.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.84 0.42 0.84) by `make check`.
+Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/mirror28/mirror28.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84) by `make check`.
 The kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1) is measured the same way: each kit cell's own layout read from the kit's GDS at run time and extracted by Magic with coupling C, the same bench and corners (no wiring between its four cells is added).
 
 ## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib)
