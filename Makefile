@@ -11,6 +11,7 @@
 #   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
 #   make sweep    the full sizing loop: coarse levels, then the descent (BOUND=1.10 x the
 #                 static adder at ss, LEVELS=4, ITERS=20)
+#   make drives   the sizing loop at each drive's load (DRIVE_LOADS=20 40 fF)
 #   make targets  reports/targets.md: every target figure, measured now, met or not
 #   make abut     every macro against every kit cell and every macro, reports/abut.md
 #   make release  tag vVERSION and tar lib/ (refused while a target is not met)
@@ -55,6 +56,15 @@ ITERS ?= 20
 sweep:
 	@$(TCLSH) flow/sweep.tcl --bound $(BOUND) --levels $(LEVELS) --iters $(ITERS)
 	@$(TCLSH) flow/targets.tcl
+
+# Drives: the loop at each drive's load (DRIVE_LOADS, fF on SUM and COUT, against the reference
+# at the same load): reports/sweep_<L>fF.md, reports/pareto_<topology>_<L>fF.csv
+DRIVE_LOADS ?= 20 40
+DRIVE_CELLS ?= mirror28 domino27
+.PHONY: drives
+drives:
+	@n=0; for l in $(DRIVE_LOADS); do n=$$((n+1)); echo "== load $$n of $(words $(DRIVE_LOADS)): $$l fF"; \
+	    $(TCLSH) flow/sweep.tcl --cells "$(DRIVE_CELLS)" --bound $(BOUND) --load $$l --levels 3 --iters $(ITERS) || exit 1; done
 
 # Speed of the sizing loop (candidates per minute, time per stage); not part of the tests.
 bench:

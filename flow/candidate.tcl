@@ -15,6 +15,10 @@ source [file join [file dirname [info script]] cell.tcl]
 
 set vector [lassign $argv cell]
 set out [file join $::env(MEZADD_BUILD) result.tcl]
+# MEZADD_LOAD_FF: the bench's load on SUM and COUT (fF), a drive's load (flow/sweep.tcl -load)
+if {[info exists ::env(MEZADD_LOAD_FF)] && $::env(MEZADD_LOAD_FF) ne ""} {
+    set mezadd::cell::bench_opts [list -load_fF $::env(MEZADD_LOAD_FF)]
+}
 set defer [expr {[info exists ::env(MEZADD_DEFER_DRC)] && $::env(MEZADD_DEFER_DRC) eq "1"}]
 if {[catch {mezadd::cell::check $cell $vector [expr {$defer ? {lvs sim} : {drc lvs sim}}] {even}} res]} {
     set f [open $out w]

@@ -20,6 +20,8 @@ source [file join [file dirname [info script]] bench.tcl]
 namespace eval mezadd::cell {
     variable total 8   ;# stages in this run, for the "n of m" progress
     variable stage 0
+    # options of every bench run (flow/bench.tcl), e.g. {-load_fF 40} for a drive's load
+    variable bench_opts {}
 }
 
 # Progress line: which cell, which stage, n of m. Also times the stages: the time from
@@ -138,14 +140,14 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim pre}} {var
         set x [dict get $res even extracted]
         foreach kind {pex rc} {
             if {[dict get $x $kind] eq ""} { continue }
-            dict set res sim $kind [mezadd::bench::run_corners [dict get $x $kind] ${cell}_even {tt ss}]
+            dict set res sim $kind [mezadd::bench::run_corners [dict get $x $kind] ${cell}_even {tt ss} {*}$::mezadd::cell::bench_opts]
         }
     }
     }
     if {"pre" in $stages} {
     progress $cell pre "simulation before layout (schematic netlist) for reference"
     guard res sim_pre {
-        dict set res sim pre [mezadd::bench::run_corners $sim $cell {tt ss}]
+        dict set res sim pre [mezadd::bench::run_corners $sim $cell {tt ss} {*}$::mezadd::cell::bench_opts]
     }
     }
 

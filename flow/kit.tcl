@@ -235,15 +235,17 @@ proc mezadd::kit::netlist {{which ""} {file ""} {source spice}} {
     return $file
 }
 
-# Run the project's one bench (mezadd::bench::run_corners, all bench defaults) on the wrapper.
+# Run the project's one bench (mezadd::bench::run_corners) on the wrapper.
 #   corners  list of bench corners (default tt ss)
 #   which    composition (default the reference)
+#   source   spice (the kit's netlists) or extracted (Magic on the kit's GDS)
+#   bench_opts  bench options (default none: the bench's defaults), e.g. {-load_fF 40}
 # The bench raises when ngspice fails (e.g. the kit netlist does not load).
 # Returns dict: composition, area_um2, netlist, subckt, results (corner -> bench result dict).
-proc mezadd::kit::measure {{corners {tt ss}} {which ""} {source spice}} {
+proc mezadd::kit::measure {{corners {tt ss}} {which ""} {source spice} {bench_opts {}}} {
     variable subckt; variable reference
     if {$which eq ""} { set which $reference }
     set nl [netlist $which "" $source]
-    set res [mezadd::bench::run_corners $nl $subckt $corners]
+    set res [mezadd::bench::run_corners $nl $subckt $corners {*}$bench_opts]
     return [dict create composition $which area_um2 [area $which] netlist $nl subckt $subckt results $res source $source]
 }

@@ -3,7 +3,9 @@
 # relative to the static mirror adder, and write a Pareto table per topology.
 #
 #   tclsh flow/sweep.tcl ?--cells "a b"? ?--bound 1.10? ?--ebound fJ? ?--levels 4? ?--iters 20?
-#                        ?--quick? ?--jobs N?
+#                        ?--load fF? ?--quick? ?--jobs N?
+# --load: the bench's load on SUM and COUT (default 10 fF): a drive is chosen at its own load,
+# against the reference at the same load; reports get the suffix _<L>fF.
 #
 # Start point (size vector zero): the domino paper's rule, NMOS W = Lmin and PMOS W = 2 Lmin,
 # re-scaled to SG13G2: Lmin = 0.13 um, so NMOS W = 0.13 -> 0.15 um (the kit's minimum W, which
@@ -31,6 +33,10 @@ namespace eval mezadd::sweep {
         flow/netlist.tcl flow/magic.tcl flow/drc.tcl flow/lvs.tcl flow/bench.tcl flow/implant.py
         flow/kitprofile.py flow/drcbatch.py}
     variable gnuplot      gnuplot
+    # the bench's load on SUM and COUT (fF): 10 is the bench's own default; a drive's sweep
+    # (-load) runs at its load, with its own cache (build/sweep/load<L>/) and report names
+    variable load         10
+    variable load_default 10
 }
 
 # Kind (n or p) of every size group, read from the cell's unsized netlist.
@@ -58,6 +64,19 @@ proc mezadd::sweep::start_vector {cell} {
 
 proc mezadd::sweep::key {vector} { return [join $vector _] }
 
+# Folder of one candidate (its cache), at the sweep's load.
+proc mezadd::sweep::CandDir {cell key} {
+    variable load; variable load_default
+    if {$load == $load_default} { return [mezadd::path build sweep $cell $key] }
+    return [mezadd::path build sweep load$load $cell $key]
+}
+
+# Suffix of the report names at the sweep's load ("" at the bench's default).
+proc mezadd::sweep::Suffix {} {
+    variable load; variable load_default
+    return [expr {$load == $load_default ? "" : "_${load}fF"}]
+}
+
 # The search's evaluator: run (cached) the vectors of one cell, njobs at once.
 # Returns dict key -> metrics.
 proc mezadd::sweep::Eval {njobs cell vectors} {
@@ -77,7 +96,7 @@ proc mezadd::sweep::run {jobs njobs} {
     set todo {}
     foreach j $jobs {
         lassign $j cell vector
-        set dir [mezadd::path build sweep $cell [key $vector]]
+        set dir [CandDir $cell [key $vector]]
         set rf [file join $dir result.tcl]
         set sf [file join $dir inputs.sha256]
         if {[file exists $rf] && [file exists $sf] && [string trim [Slurp $sf]] eq [Inputs $cell]} {
@@ -95,10 +114,10 @@ proc mezadd::sweep::run {jobs njobs} {
             set todo [lassign $todo j]
             lassign $j cell vector
             incr i
-            set dir [mezadd::path build sweep $cell [key $vector]]
+            set dir [CandDir $cell [key $vector]]
             file delete -force $dir
             file mkdir $dir
-            set ch [open |[list env MEZADD_BUILD=$dir MEZADD_DEFER_DRC=1 [info nameofexecutable] \
+            set ch [open |[list env MEZADD_BUILD=$dir MEZADD_DEFER_DRC=1 MEZADD_LOAD_FF=$::mezadd::sweep::load [info nameofexecutable] \
                 [mezadd::path flow candidate.tcl] $cell {*}$vector 2>@1] r]
             set ::mezadd::sweep::log($ch) ""
             dict set running $ch [list $cell $vector $dir [clock seconds] $i $n]
@@ -141,7 +160,7 @@ proc mezadd::sweep::BatchDrc {} {
             if {[dict exists $res times]} { dict set res times drc $ms }
         }
         dict set R $k $res
-        set dir [mezadd::path build sweep $cell $key]
+        set dir [CandDir $cell $key]
         set f [open [file join $dir result.tcl] w]; puts $f [list set result $res]; close $f
         set f [open [file join $dir inputs.sha256] w]; puts $f [Inputs $cell]; close $f
         set m [metrics $res]
@@ -319,9 +338,9 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
 proc mezadd::sweep::main {args} {
     variable reference
     set o [dict create -cells {mirror28 domino27 serf10 gdi10} -bound 1.10 -ebound "" -quick 0 -jobs "" \
-        -levels 4 -iters 20 -reports [mezadd::path reports]]
+        -levels 4 -iters 20 -load 10 -reports [mezadd::path reports]]
     foreach {k v} $args {
-        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -levels -iters -quick -jobs -reports)" }
+        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -levels -iters -load -quick -jobs -reports)" }
         dict set o $k $v
     }
     set bound [dict get $o -bound]
@@ -335,6 +354,9 @@ proc mezadd::sweep::main {args} {
         if {![string is integer -strict $v] || $v < ($k eq "-levels" ? 1 : 0)} { error "sweep: $k '$v' is not a whole number[expr {$k eq "-levels" ? " >= 1" : ""}]" }
     }
     if {[dict get $o -quick]} { dict set o -levels 2; dict set o -iters 0 }
+    set ld [dict get $o -load]
+    if {![string is double -strict $ld] || $ld <= 0} { error "sweep: load '$ld' is not a positive number of fF" }
+    variable load [expr {$ld == round($ld) ? int($ld) : $ld}]
     foreach c [dict get $o -cells] {
         if {![file isdirectory [mezadd::path cells $c]]} { error "sweep: unknown topology '$c' (no cells/$c/)" }
     }
@@ -373,7 +395,7 @@ proc mezadd::sweep::main {args} {
     # the reference counts once more when its topology is not searched
     if {$reference ni [dict get $o -cells]} { incr n }
     set elapsed [expr {[clock seconds] - $t0}]
-    set summary [dict create reports [dict get $o -reports] bound $bound ebound $ebound \
+    set summary [dict create reports [dict get $o -reports] suffix [Suffix] load $load bound $bound ebound $ebound \
         reference [list $reference $refv [dict get $refm d_ss]] levels [dict get $o -levels] iters [dict get $o -iters] \
         dmax $dmax elapsed $elapsed candidates $n cells {}]
     foreach c [dict get $o -cells] {
@@ -381,10 +403,10 @@ proc mezadd::sweep::main {args} {
         set front [pareto $rows]
         set winner [choose $rows $dmax $ebound]
         set groups [dict get [mezadd::netlist::read_sizes $c] groups]
-        set csvf [file join [dict get $o -reports] pareto_$c.csv]
+        set csvf [file join [dict get $o -reports] pareto_$c[Suffix].csv]
         file mkdir [file dirname $csvf]
         set f [open $csvf w]; puts -nonewline $f [csv $c $groups $rows $front $winner]; close $f
-        set png [file join [dict get $o -reports] pareto_$c.png]
+        set png [file join [dict get $o -reports] pareto_$c[Suffix].png]
         set pnote [plot $c $csvf $png $dmax]
         set w [expr {$winner eq "" ? "" : [dict get $found $c $winner]}]
         dict set summary cells $c [dict create winner $winner metrics $w rows $rows front $front \
@@ -402,7 +424,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set a [lindex $argv $i]
         switch -- $a {
             --quick { lappend opts -quick 1 }
-            --cells - --bound - --ebound - --jobs - --levels - --iters { lappend opts -[string range $a 2 end] [lindex $argv [incr i]] }
+            --cells - --bound - --ebound - --jobs - --levels - --iters - --load { lappend opts -[string range $a 2 end] [lindex $argv [incr i]] }
             default { puts stderr "sweep: unknown argument '$a'"; exit 2 }
         }
     }

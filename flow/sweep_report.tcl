@@ -7,15 +7,15 @@ namespace eval mezadd::sweep {}
 
 # Write reports/sweep.md from the summary dict of mezadd::sweep::main; returns its path.
 proc mezadd::sweep::write_summary {s} {
-    set kit [mezadd::kit::measure {tt ss} "" extracted]
+    set kit [mezadd::kit::measure {tt ss} "" extracted [list -load_fF [dict get $s load]]]
     set ka [dict get $kit area_um2]
     set kss [dict get $kit results ss]; set ktt [dict get $kit results tt]
     lassign [dict get $s reference] rc rv rd
     set out {}
-    lappend out "# Sizing loop -- winners" ""
+    lappend out "# Sizing loop -- winners[expr {[dict get $s suffix] eq "" ? "" : " at [dict get $s load] fF"}]" ""
     lappend out "Written by \`make\` or \`make sweep\` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner\
         (ss, 1.08 V, 125 C) worst delay <= [dict get $s bound] x the static reference, $rc at its default\
-        vector {$rv}: [format %.1f $rd] ps, so <= [format %.1f [dict get $s dmax]] ps\
+        vector {$rv}: [format %.1f $rd] ps (bench load [dict get $s load] fF on SUM and COUT), so <= [format %.1f [dict get $s dmax]] ps\
         [expr {[dict get $s ebound] eq "" ? "(no energy bound)" : "and tt energy per cycle <= [dict get $s ebound] fJ"}].\
         Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing\
         rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy,\
@@ -52,7 +52,7 @@ proc mezadd::sweep::write_summary {s} {
         for any rejection; pareto = not dominated in area, ss delay and tt energy). Plots:\
         reports/pareto_<topology>.png (area against ss delay, the bound and the winner marked)."
     lappend out ""
-    set p [file join [dict get $s reports] sweep.md]
+    set p [file join [dict get $s reports] sweep[dict get $s suffix].md]
     set f [open $p w]; puts $f [join $out \n]; close $f
     return $p
 }

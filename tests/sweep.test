@@ -48,6 +48,9 @@ test search-neighbours {neighbours: one group one step, within its range} {
     set r [mezadd::search::ranges serf10]
     list [mezadd::search::neighbours $r {0.15 0.26 0.15 0.26}] [llength [mezadd::search::neighbours $r {0.24 0.42 0.24 0.42}]]
 } {{{0.24 0.26 0.15 0.26} {0.15 0.42 0.15 0.26} {0.15 0.26 0.24 0.26} {0.15 0.26 0.15 0.42}} 8}
+test sweep-bad-load {a malformed drive load is refused by name} -body {
+    mezadd::sweep::main -load -3
+} -returnCodes error -match glob -result {*load '-3' is not a positive number of fF*}
 test search-bad-levels {a malformed number of levels is refused by name} -body {
     mezadd::sweep::main -levels 0
 } -returnCodes error -match glob -result {*-levels '0' is not a whole number >= 1*}

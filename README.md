@@ -181,6 +181,13 @@ layouts, read from the kit's GDS at run time: the same post-layout path as ours 
 between its four cells is added, which favours the kit slightly). Plots (gnuplot, area against
 ss delay, the winner and the bound marked) go to `reports/pareto_<topology>.png`.
 
+Drives (`make drives`, `DRIVE_LOADS=20 40`): the same loop at a drive's load (`--load`, fF on
+SUM and COUT), against the reference and the kit composition at that load, with its own cache
+and reports (`reports/sweep_<L>fF.md`, `reports/pareto_<topology>_<L>fF.csv`). Measured so far
+(quick range, 40 fF): the default vector still wins; four-finger output inverters load the
+mirror nodes more than they help at that load (ss 789 vs 713 ps). The library's x1/x2 are still
+typed in `lib/cells.tcl`; x4 and the domino x2 are not library cells yet (target `drives`).
+
 Fingers: a device wider than its row's limit (N 0.42, P 0.85 um) is drawn as n = ceil(W / limit)
 fingers of W / n (rounded down to the 5 nm grid), at most four; the sized netlists say w = W / n,
 m = n, so both LVS tools compare the circuit drawn. Each finger is a placement column of its own;

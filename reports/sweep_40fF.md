@@ -1,0 +1,12 @@
+# Sizing loop -- winners at 40 fF
+
+Written by `make` or `make sweep` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner (ss, 1.08 V, 125 C) worst delay <= 1.10 x the static reference, mirror28 at its default vector {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}: 713.2 ps (bench load 40 fF on SUM and COUT), so <= 784.5 ps (no energy bound). Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy, then the vector as text. Search (flow/search.tcl): every size group on its own over its range (sizes.tcl), 3 uniform levels plus the default vector, then at most 0 descent steps (each: every vector one step away in one group). 4 candidates in 65 s.
+
+Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own layouts extracted by Magic with coupling C like ours, same bench): 45.36 um^2, ss worst 771.0 ps, tt worst 491.7 ps, tt energy 65.00 fJ, tt PDP 15.98 fJ. Like ours it is extracted (each kit cell from the kit's GDS; no wiring between the four cells is added, which favours the kit slightly).
+
+| topology | winner size vector | sites | area um^2 | ss delay ps | tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / rejected / failing) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| mirror28 | 0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84 (wnc wpc wns wps wnco wpco wnso wpso) | 17 | 30.84 | 713.2 | 435.4 | 56.95 | 12.40 | 0.68 | 0.93 | 0.78 | 4 / 0 / 0 |
+
+Pareto tables: reports/pareto_<topology>.csv (every candidate, with its status and the reason for any rejection; pareto = not dominated in area, ss delay and tt energy). Plots: reports/pareto_<topology>.png (area against ss delay, the bound and the winner marked).
+
