@@ -301,7 +301,21 @@ clocked cell: CLK `clock : true`, rising_edge (evaluate) and falling_edge (prech
 setup_rising and hold_falling of A/B/CIN found by sweeping the data edge (coarse 40 ps, then
 2 ps), min pulse widths, CLK internal power; its datasheet explains the model. The library
 Verilog (`lib/mezadd.v`) takes its specify values from the typ Liberty. A full run takes about
-7 minutes on 8 cores (each corner's runs in parallel, `nproc` at once).
+7 minutes on an idle 8-core machine (each corner's runs in parallel, `nproc` at once), about
+25 minutes of 2 cores.
+
+What CI checks of the Liberty (tests/liberty.test), and what it no longer does: `make views`
+writes `lib/mezadd_lib.sha256` beside the two files, the SHA-256 of every input of the tables
+(the characterizer's sources, `lib/cells.tcl`, the kit's Liberty, models and ngspice set-up, each
+cell's extracted netlist in a canonical form: Magic writes the same circuit with its elements in
+a varying order) and of the two files. The test extracts every cell afresh and compares each
+input's hash, and each file's; it re-simulates every arc of every macro (odd ones from their own
+extraction) at one table point against the typ tables and every even macro against the slow
+tables (10 %). It no longer re-characterizes the whole library and compares byte for byte (that
+alone took over 40 minutes of the 2-core CI budget): the flow is deterministic (`make views`
+twice gives the same bytes, checked when the 8-group vectors came in), so equal inputs give
+equal tables, but a change of the machine's ngspice would only show through the re-simulated
+points. Making the characterizer cheap enough to restore full regeneration in CI is issue 13.
 
 ## Routed blocks (`block/`, `make block`)
 
