@@ -219,8 +219,13 @@ proc mezadd::layout::JunctionKind {devs net} {
 # terminal on its row's rail (VDD for P, VSS for N): its fingers then alternate rail / net
 # and the net's contacts are joined by Metal2 jumpers over the row (FingerJumpers).
 #   devs     device dict (read_devices)   columns  the placement's columns
-# Returns {columns orig}: the expanded columns ("|" kept) and, when any device has fingers,
-# a dict original column (1-based) -> {first last} expanded columns (1-based); else "".
+# When one row's device of a column has n fingers and the other's has one whose W splits evenly
+# on the grid into n widths >= the kit minimum (and it has a rail terminal), that one is drawn
+# in n fingers too (the same W in parallel: LVS merges parallel devices), so that both rows put
+# the net they share at the same x.
+# Returns {columns orig devs}: the expanded columns ("|" kept); when any device has fingers, a
+# dict original column (1-based) -> {first last} expanded columns (1-based), else ""; the
+# device dict with any such split.
 proc mezadd::layout::ExpandFingers {devs columns} {
     variable S
     dict set S fingered {}
@@ -245,6 +250,27 @@ proc mezadd::layout::ExpandFingers {devs columns} {
             set any 1
         }
         set n [expr {max([llength [lindex $parts 0]], [llength [lindex $parts 1]])}]
+        # the other row's single device in as many fingers, when its W divides evenly on the
+        # grid into widths the kit allows: both rows then put the shared net at the same x
+        foreach r {0 1} rail {VDD VSS} {
+            set e [lindex $parts $r 0]
+            if {$n < 2 || [llength [lindex $parts $r]] != 1 || $e eq "-"} continue
+            regexp {^([^/@]+)(.*)$} $e -> d rest
+            if {![dict exists $devs $d]} continue
+            set dv [dict get $devs $d]
+            set wf [expr {[dict get $dv w] / double($n)}]
+            set g $mezadd::netlist::grid
+            if {$rail ni [list [dict get $dv s] [dict get $dv d]] || $wf < $mezadd::netlist::min_w - 1e-9
+                || abs($wf / $g - round($wf / $g)) > 1e-6} continue
+            dict unset devs $d
+            set f {}
+            for {set i 1} {$i <= $n} {incr i} {
+                dict set devs $d.$i [dict replace $dv w [format %.3f $wf]]
+                lappend f [expr {$i == 1 ? "$d.$i$rest" : "$d.$i[regsub {^/[^@]*} $rest {}]"}]
+            }
+            lset parts $r $f
+            dict lappend S fingered $d
+        }
         set first [expr {$k + 1}]
         for {set i 0} {$i < $n} {incr i} {
             set pd [lindex $parts 0 $i]; set nd [lindex $parts 1 $i]
@@ -253,10 +279,10 @@ proc mezadd::layout::ExpandFingers {devs columns} {
         }
         dict set orig [dict size $orig] [list $first $k]
     }
-    if {!$any} { return [list $out ""] }
+    if {!$any} { return [list $out "" $devs] }
     set o [dict create]
     dict for {i r} $orig { dict set o [expr {$i + 1}] $r }
-    return [list $out $o]
+    return [list $out $o $devs]
 }
 
 # The nets on each side of every device as the unfingered placement orients them: the
@@ -293,7 +319,7 @@ proc mezadd::layout::place_columns {devs place} {
     set L [$R Lmin]
     set tracks [dict get $place tracks]
     set cols {}; set breaks {}; set used [dict create]; set hints [dict create]
-    lassign [ExpandFingers $devs [dict get $place columns]] columns orig
+    lassign [ExpandFingers $devs [dict get $place columns]] columns orig devs
     dict set S orig $orig
     if {$orig ne ""} { dict set S orignets [OrigNets $devs [dict get $place columns]] }
     foreach c $columns {

@@ -64,6 +64,11 @@ test layout-5e {output inverters in fingers: one column per finger, the COUT/SUM
     }
     list [llength $cols] [lrange $cols 0 2] [lrange $cols end-2 end] $ok [expr {[dict get $f sites] > [dict get $even sites]}]
 } {18 {MP13.1 MP13.2 MP13.3} {MP14.1 MP14.2 MP14.3} {1 1 1 1} 1}
+test layout-5f {P in two fingers over an N that splits evenly (0.42 = 2 x 0.21): the N is drawn in two fingers too, SUM at one x} {
+    set f [build {0.42 0.84 0.42 0.84 0.21 0.42 0.42 1.70}]
+    set last [lrange [dict get $f cols] end-1 end]
+    list [lmap c $last {dict get $c P}] [lmap c $last {dict get $c N}] [string is double -strict [dict get $f xref r14]]
+} {{MP14.1 MP14.2} {MN14.1 MN14.2} 1}
 test layout-6 {an unknown carry variant is refused} -body {
     build $default sideways
 } -returnCodes error -match glob -result {*even or odd*sideways*}
