@@ -327,9 +327,9 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
     puts $f "     '' every ::1 using (strcol(11) eq '1' ? \$4 : NaN):3 with points pt 6 ps 3 title 'winner'"
     close $f
     lassign [mezadd::run [list $gnuplot $gp]] code log
-    if {$code != 0} { return "gnuplot failed: $log" }
-    # no ok candidate: gnuplot leaves an empty file, which is no plot
+    # no ok candidate: gnuplot stops on the empty plot and leaves an empty file, which is no plot
     if {[file exists $png] && [file size $png] == 0} { file delete $png; return "no ok candidate: no plot" }
+    if {$code != 0} { return "gnuplot failed: $log" }
     return ""
 }
 
