@@ -12,21 +12,27 @@ images (IMAGES 0) B alone holds every placement up to its MX/MY image. B, bottom
            that over the rows every kit cell has every macro on its left and on its right;
            macros mirrored m, kit cells unmirrored (the images give the other X-mirrors).
            Kit order is shuffled within position classes to spread kit/macro pairs across
-           the shared rails (kit cells above and below macros: sampled, see report);
+           the shared rails;
   stacked  macro-only rows, one macro type and mirror per row, pitches (macro + fill sites)
            coprime between neighbouring rows and rows as long as the product: every macro
            over every macro at every site offset, both rails, relative mirror m.
+kit_stacked: per macro, rows M K M K ... M (kit_stacked_rows): every kit cell, both X-mirrors,
+  above and below the macro at every site offset, both rails; cut into parts abut_ks_<i>.
 usage:
-  abut.py build  OUTDIR KIT.gds KIT.lef IMAGES NAME=GDS ...  writes OUTDIR/abut_<m>.gds (top
-           abut_<m>; IMAGES 1: B and its images, 0: B alone), prints "cover KEY n of m classes
+  abut.py build  OUTDIR KIT.gds KIT.lef IMAGES KS NAME=GDS ...  writes OUTDIR/abut_<m>.gds (top
+           abut_<m>; IMAGES 1: B and its images, 0: B alone) and, unless KS is 0, with KS =
+           KROWS,LENGTH the parts abut_ks_<i> (KROWS K rows of ~LENGTH sites); prints "cover KEY n of m classes
            n of m" (literal placements; classes: placements up to MX/MY images, see canon)
   abut.py shorts GDS TOP RAIL_HW MACRO ...           "short L cellA cellB x y" lines, "shorts n"
   abut.py where  LYRDB GDS TOP                        "item RULE cell ..." (cells at each item)
   abut.py nwell  IN.gds CELL Y OUT.gds                NWell bottom moved to Y um
   abut.py carry  IN.gds CELL LEF OUT.gds              carry pins (CIN/COUT) run to both edges
+  abut.py psd    IN.gds CELL OUT.gds                  the pSD over the VSS tap removed
   abut.py small  OUT.gds TOP KIT.gds KIT.lef NAME=GDS ... ROW ...   rows "cell,cell:1,..." (":1"
            mirrored) bottom up, row ends filled
-(shorts, where, nwell, carry, small live in flow/abut_checks.py)
+  abut.py digest NAME=FILE|NAME=CELL@GDS ...          "sha256 NAME HEX" (files, folders, geometry)
+  abut.py rewrite IN.gds OUT.gds; move IN.gds CELL OUT.gds   the digest's planted faults
+(shorts, where, nwell, carry, psd, small, digest, rewrite, move live in flow/abut_checks.py)
 """
 import sys, re, random
 import klayout.db as db
@@ -165,7 +171,7 @@ def chain(p, need, start):
     (between rows i and i+1, the first row at index start) has rail (start + i) % 2."""
     def left(y, rail):
         return [e for e in need if y in e[0] and e[1] == rail]
-    rows = [sorted(next(iter(need))[0])[0]]
+    rows = [min(min(e[0]) for e in need)]          # not a set's order: PYTHONHASHSEED varies it
     while need:
         rail = (start + len(rows) - 1) % 2
         cand = [y for y in p.macros if (frozenset((rows[-1], y)), rail) in need]
@@ -240,6 +246,51 @@ def block(p, m, trials=60):
         rows.append([])
     width = max(p.span(r) for r in rows)
     return [r + p.fill(width - p.span(r)) for r in rows], width
+
+
+def kit_stacked_rows(p, mac, L):
+    """Rows M K M K ... M for one macro: M rows are the macro unmirrored at pitch W (its width),
+    L sites long (L a multiple of W); K rows (odd, MX) hold kit cells (both X-mirrors) so that
+    every (kit cell, mirror) starts at every residue x mod W: each K instance then meets macros
+    below (one rail) and above (the other) at every site offset from 1 - w_k to W - 1. Greedy:
+    at position x the next cell is an uncovered (cell, mirror) for residue x mod W that fits,
+    the one with most residues left (then the widest); fill_1 only when none fits."""
+    W = p.w[mac]
+    need = {(k, mk): set(range(W)) for k in p.kits for mk in (0, 1)}
+    by_res = [set(need) for _ in range(W)]
+    f1 = min(p.fills, key=lambda f: p.w[f])
+    mrow = [(mac, 0)] * (L // W)
+    rows, row, x = [mrow], [], 0
+    while any(by_res):
+        res = x % W
+        cand = [c for c in by_res[res] if x + p.w[c[0]] <= L]
+        if cand:
+            c = max(cand, key=lambda c: (len(need[c]), p.w[c[0]], c))
+            need[c].discard(res); by_res[res].discard(c)
+        elif x + p.w[f1] <= L and any(x + p.w[c[0]] <= L for r in by_res for c in r):
+            c = (f1, 0)
+        else:                                  # nothing fits in this row: close it
+            rows += [row + p.fill(L - x), mrow]; row, x = [], 0
+            continue
+        row.append(c); x += p.w[c[0]]
+    if row:
+        rows += [row + p.fill(L - x), mrow]
+    return rows
+
+
+def kit_stacked_parts(p, krows, length):
+    """kit_stacked_rows of every macro, L the multiple of W nearest length sites, cut into
+    parts of at most krows K rows (each part M K M ... M): [(macro, rows)]."""
+    out = []
+    for mac in p.macros:
+        W = p.w[mac]
+        rows = kit_stacked_rows(p, mac, max(1, round(length / W)) * W)
+        ks = (len(rows) - 1) // 2
+        n = -(-ks // krows)
+        cut = [round(i * ks / n) for i in range(n + 1)]
+        for a, b in zip(cut, cut[1:]):
+            out.append((mac, rows[2 * a:2 * b + 1]))
+    return out
 
 
 def images(p, rows, width):
@@ -349,8 +400,8 @@ def coverage(p, blocks):
 
 
 def build(argv):
-    outdir, kitgds, lef, imgs = argv[:4]
-    macros = [a.split("=", 1) for a in argv[4:]]
+    outdir, kitgds, lef, imgs, ks = argv[:5]
+    macros = [a.split("=", 1) for a in argv[5:]]
     cells = lef_cells(lef)
     kits = sorted(n for n, (cls, w) in cells.items() if cls.startswith("CORE"))
     fills = [n for n in kits if cells[n][0] == "CORE SPACER" and "fill" in n]
@@ -368,6 +419,17 @@ def build(argv):
         print(f"part abut_{m}: block of {len(rows)} rows x {width * SITE / 1000:.2f} um, {n} placements"
               + (", and its MX, MY, R180 images" if imgs == "1" else ""))
         parts += blocks
+    if ks != "0":
+        krows, length = (int(v) for v in ks.split(","))
+        n = sites = kinst = 0
+        for i, (mac, rows) in enumerate(kit_stacked_parts(p, krows, length)):
+            b = [placed(p, r) for r in rows]
+            write(ly, p, b, f"abut_ks_{i}", f"{outdir}/abut_ks_{i}.gds")
+            print(f"part abut_ks_{i}: {mac}, {len(rows)} rows x {p.span(rows[0]) * SITE / 1000:.2f} um")
+            parts.append(b)
+            n += 1; sites += sum(p.span(r) for r in rows); kinst += sum(len(r) for r in rows[1::2])
+        print(f"kit_stacked parts abut_ks_0..{n - 1}: {kinst} kit cells in K rows between macro rows,"
+              f" {sites} sites of rows ({sites * SITE * ROWH / 1e12:.3f} mm2)")
     print(f"kit cells {len(kits)} (from {lef}), fill {' '.join(fills)}, macros {' '.join(p.macros)}")
     for key, n, m, cn, cm in coverage(p, parts):
         print(f"cover {key} {n} of {m} classes {cn} of {cm}")

@@ -1,41 +1,52 @@
 # abut.tcl -- exhaustive abutment of the library macros (issue 11): flow/abut.py writes the
-# placements, the kit's run_drc.py (full set, no density) and a short check judge them.
+# placements, the kit's run_drc.py (full set, no density) and a short check judge them;
+# reports/abut.md records the verdict and a digest of every input of it.
 #
-#   tclsh flow/abut.tcl ?--images 0|1? ?REPORT?   views, GDS, DRC, shorts, faults; write REPORT
-#                                     (default reports/abut.md, images 1); exit 1 unless clean
+#   tclsh flow/abut.tcl ?--images 0|1? ?REPORT?   views, GDS, DRC, shorts, faults, digest; write
+#                                     REPORT (default reports/abut.md, images 1); exit 1 unless clean
 #
 # Parameters
 #   macros     every macro of lib/cells.tcl, both carry variants (mezadd::views::build)
 #   kit cells  the CORE macros of the kit's stdcell LEF (all 84, read at run time; each must be
 #              in the kit GDS); row ends filled with its SPACER cells named *fill*
-#   parts      two GDS, abut_0 and abut_1 (macros unmirrored / mirrored in the block B)
-#   images     0 (tests/abut.test): each part is B: every placement up to its MX/MY image
-#              (a class), ~5 min of the deck on 2 cores; 1 (make abut): B and its MX, MY,
-#              R180 images, every literal placement, ~2.5 x longer (the deck's deep mode makes
-#              orientation variants of B, so the images are not free)
-#   jobs       DRC runs at once (default 2: the two parts, one core each; the deck's deep
-#              mode is single-threaded, and --mp splits it into slower per-table runs)
+#   parts      abut_0 and abut_1 (macros unmirrored / mirrored in the block B: beside, pairs,
+#              stacked) and, with kit_stacked 1, abut_ks_<i>: per macro, rows M K M K ... M (the
+#              macro unmirrored at its own pitch; K: kit cells, both X-mirrors, each at every
+#              site residue mod the macro's width), ks_rows K rows of about ks_length sites a part
+#   images     1 (make abut): abut_0/1 hold B and its MX, MY, R180 images (every literal
+#              placement); 0: B alone (every class). abut_ks parts have no images (every class)
+#   kit_stacked  1: the abut_ks parts (every kit cell above and below every macro at every
+#              site offset, both rails); 0: left out (kit_stacked is then sampled, INCOMPLETE)
+#   jobs       DRC runs at once (default: nproc, the cores this process may use; the deck's
+#              deep mode is single-threaded, one part per core); the short check runs with it
 #   rail_hw    the rails' half height (tech/template.tcl): Metal1 within rail_hw of a row
 #              edge is the shared rail and not a short
-#   coverage   exhaustive: every macro beside every kit cell (both sides, both row orientations,
-#              both X-mirrors of each), every ordered macro pair side by side, every macro over
-#              every macro at every site offset. Kit cells above and below macros are sampled
-#              where the beside rows meet (counted in the report): all of them at every offset
-#              are 63984 classes, some 250 rows of the 84 kit cells over macro rows; a beside
-#              row costs the deck ~30 s on one core, so that would be about 2 hours.
-#   faults     (1) a macro copy with its NWell bottom at nwell_fault um (NW.d/NW.b beside
-#              kit cells, run_drc.py); (2) an even macro copy whose carry stubs run to both
-#              edges, stacked with itself and with macros above and below (short check)
+#   live       the live checks (also tests/abut.test): rows of live_kits with every macro
+#              (beside, above, below, both X-mirrors): clean with the real macros; with one macro
+#              (fault_kits beside it) replaced by (1) NWell bottom at nwell_fault um: NW.d/NW.b,
+#              (3) its P-row pSD cut at the lower left corner: pSD.b beside fault_kits, nothing
+#              alone (checked: the copy alone is also run); (2) an even macro
+#              copy whose carry stubs run to both edges, stacked with itself and with macros
+#              above and below, shorts on Metal2 (short check; without the fault: none)
+#   digest     SHA-256 of every input of the verdict (inputs): each macro's geometry (merged
+#              shapes per layer and texts, not the GDS bytes), the kit stdcell GDS and LEF,
+#              flow/abut.tcl, abut.py, abut_checks.py, the procs of flow/drc.tcl that run the
+#              deck and count its items (not the whole file: it holds other procs), run_drc.py
+#              and the deck folder; and as they are the klayout version and rail_hw
 
 source [file join [file dirname [info script]] views.tcl]
 source [file join [file dirname [info script]] drc.tcl]
 
 namespace eval mezadd::abut {
     variable self [file normalize [info script]]
-    variable jobs 2
+    variable jobs [expr {[catch {exec nproc} n] ? 2 : $n}]
     variable images 0
+    variable kit_stacked 1
+    variable ks_rows 6
+    variable ks_length 2000
     variable nwell_fault 1.675
     variable fault_kits {sg13g2_xor2_1 sg13g2_a21oi_1 sg13g2_and2_1}
+    variable live_kits {sg13g2_xor2_1 sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_inv_1 sg13g2_dfrbp_1}
 }
 
 proc mezadd::abut::kit {what} {
@@ -49,48 +60,74 @@ proc mezadd::abut::py {args} {
     return $log
 }
 
-# The placements: dict parts {top gds ...} cover {key {n m}} lines (abut.py's summary).
+# The placements: dict parts {top gds ...} cover {key {n m cn cm}} lines {...} (abut.py's summary).
+#   dir  output folder;  macros  dict macro -> {gds ...}
 proc mezadd::abut::generate {dir macros} {
+    variable images; variable kit_stacked; variable ks_rows; variable ks_length
     set args {}
     dict for {m d} $macros { lappend args $m=[dict get $d gds] }
-    variable images
-    set log [py build $dir [kit gds] [kit lef] $images {*}$args]
+    set ks [expr {$kit_stacked ? "$ks_rows,$ks_length" : 0}]
+    set log [py build $dir [kit gds] [kit lef] $images $ks {*}$args]
     set out [dict create lines {}]
     foreach l [split $log \n] {
         if {[regexp {^part (\S+):} $l -> top]} { dict set out parts $top [file join $dir $top.gds] }
         if {[regexp {^cover (\S+) (\d+) of (\d+) classes (\d+) of (\d+)} $l -> k n m cn cm]} {
             dict set out cover $k [list $n $m $cn $cm]
         }
-        if {[regexp {^(part|kit cells) } $l]} { dict lappend out lines $l }
+        if {[regexp {^(part abut_\d:|kit cells |kit_stacked )} $l]} { dict lappend out lines $l }
     }
     return $out
 }
 
-# run_drc.py on each part, `jobs` at once (each in its own tclsh via `abut.tcl drc`).
-# Returns dict top -> mezadd::drc::klayout result.
-proc mezadd::abut::drc {parts dir} {
-    variable jobs; variable self
-    set queue [dict keys $parts]; set running {}; set out [dict create]
-    set i 0; set n [llength $queue]
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $jobs} {
+# run_drc.py and the short check on each part, `jobs` at once (each in its own tclsh via
+# `abut.tcl drc`).
+#   parts  dict top -> gds;  dir  run folders;  macros  macro names (for the short check)
+# Returns dict top -> {drc <mezadd::drc::klayout result> shorts <shorts result>}.
+proc mezadd::abut::drc {parts dir macros} {
+    variable jobs; variable self; variable Done; variable Ended
+    set queue [dict keys $parts]; set running 0; set out [dict create]
+    set i 0; set n [llength $queue]; array unset Done; variable Ended {}
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $jobs} {
             set queue [lassign $queue top]
             puts "\[abut drc [incr i] of $n\] $top"; flush stdout
-            set ch [open |[list [info nameofexecutable] $self drc [dict get $parts $top] $top [file join $dir drc_$top]] r]
-            lappend running [list $ch $top]
+            set ch [open |[list [info nameofexecutable] $self drc [dict get $parts $top] $top \
+                [file join $dir drc_$top] {*}$macros] r]
+            fconfigure $ch -blocking 0
+            set Done($ch) ""
+            fileevent $ch readable [list mezadd::abut::Collect $ch $top]
+            incr running
         }
-        set running [lassign $running first]
-        lassign $first ch top
-        set text [read $ch]
-        if {[catch {close $ch} err]} { error "abut: DRC of $top failed: $err" }
-        dict set out $top [lindex [split [string trim $text] \n] end]
+        # the first job to end, whichever it is
+        if {![llength $Ended]} { vwait mezadd::abut::Ended }
+        set Ended [lassign $Ended job]
+        lassign $job ch top
+        incr running -1
+        set text $Done($ch); unset Done($ch)
+        if {[catch {fconfigure $ch -blocking 1; close $ch} err]} { error "abut: DRC of $top failed: $err" }
+        set r [dict create]
+        foreach l [split $text \n] {
+            if {[regexp {^(drc|shorts) (.*)$} $l -> k v]} { dict set r $k $v }
+        }
+        if {![dict exists $r drc] || ![dict exists $r shorts]} { error "abut: no verdict for $top: $text" }
+        dict set out $top $r
     }
     return $out
+}
+
+# fileevent handler of drc: gathers a job's output; at its end appends {channel top} to Ended.
+proc mezadd::abut::Collect {ch top} {
+    variable Done
+    append Done($ch) [read $ch]
+    if {[eof $ch]} {
+        fileevent $ch readable {}
+        lappend mezadd::abut::Ended [list $ch $top]
+    }
 }
 
 # Short check of one part: dict shorts n kit_shorts n lines {...}.
 proc mezadd::abut::shorts {gds top macros} {
-    set log [py shorts $gds $top [mezadd::template::get rail_hw] {*}[dict keys $macros]]
+    set log [py shorts $gds $top [mezadd::template::get rail_hw] {*}$macros]
     set out [dict create lines {}]
     foreach l [split $log \n] {
         if {[regexp {^(shorts|kit_shorts) (\d+)} $l -> k v]} { dict set out $k $v }
@@ -112,40 +149,144 @@ proc mezadd::abut::where {lyrdb gds top} {
     return $out
 }
 
-# The planted faults on small GDS: dict nwell {macro by_rule near} carry {macro fault control}
-# (carry: Metal2 shorts of the even macro with its stubs run to the edges, and without).
-proc mezadd::abut::faults {dir macros} {
-    variable nwell_fault; variable fault_kits
+# The live rows (bottom up, abut.py small): m (the macro the faults replace) unmirrored between
+# fault_kits; a kit row of live_kits both X-mirrors; the other macros between live_kits; m and
+# the others mirrored between mirrored live_kits. Every macro meets kit cells beside it, above
+# and below.
+#   m  macro name;  others  the other macro names
+proc mezadd::abut::live_rows {m others} {
+    variable fault_kits; variable live_kits
+    set r0 [concat {*}[lmap k $fault_kits {list $k $m}] [lindex $fault_kits 0]]
+    set r1 [concat $live_kits [lmap k $live_kits {string cat $k :1}]]
+    set r2 {}; set i 0
+    foreach o $others { lappend r2 [lindex $live_kits [expr {$i % [llength $live_kits]}]] $o; incr i }
+    lappend r2 [lindex $live_kits [expr {$i % [llength $live_kits]}]]
+    set r3 {}; set i 0
+    foreach o [concat $m $others] { lappend r3 [lindex $live_kits [expr {$i % [llength $live_kits]}]]:1 $o:1; incr i }
+    lappend r3 [lindex $live_kits 0]:1
+    return [lmap r [list $r0 $r1 $r2 $r3] { join $r , }]
+}
+
+# The live checks (make abut and tests/abut.test): live rows with the real macros (clean) and
+# with the NWell and pSD faults (run_drc.py, `jobs` at once), and the carry fault (short check).
+#   dir  output folder;  macros  dict macro -> {gds lef ...}
+# Returns dict clean {items by_rule shorts} nwell/psd {macro by_rule near} (psd also: alone, the
+# items of the pSD fault macro alone) carry {macro fault control}.
+proc mezadd::abut::live {dir macros} {
+    variable nwell_fault
     set dir [file normalize $dir]
-    set m [lindex [dict keys $macros] 0]
-    set f1 [file join $dir fault_nwell.gds]
-    py nwell [dict get $macros $m gds] $m $nwell_fault $f1
-    set row [join [concat {*}[lmap k $fault_kits {list $k $m}] [lindex $fault_kits 0]] ,]
-    set g1 [file join $dir fault_nwell_rows.gds]
-    py small $g1 fault_nwell [kit gds] [kit lef] $m=$f1 $row $row
-    set d [mezadd::drc::klayout $g1 fault_nwell [file join $dir drc_fault_nwell]]
-    set out [dict create nwell [dict create macro $m by_rule [dict get $d by_rule] \
-        near [where [dict get $d lyrdb] $g1 fault_nwell]]]
+    file mkdir $dir
+    set names [dict keys $macros]
+    set m [lindex $names 0]
+    set others [lrange $names 1 end]
+    set f(nwell) [file join $dir fault_nwell.gds]
+    py nwell [dict get $macros $m gds] $m $nwell_fault $f(nwell)
+    set f(psd) [file join $dir fault_psd.gds]
+    py psd [dict get $macros $m gds] $m $f(psd)
+    set f(clean) [dict get $macros $m gds]
+    set rest [lmap o $others { string cat $o = [dict get $macros $o gds] }]
+    set parts [dict create]
+    foreach kind {clean nwell psd} {
+        set g [file join $dir live_$kind.gds]
+        py small $g live_$kind [kit gds] [kit lef] $m=$f($kind) {*}$rest {*}[live_rows $m $others]
+        dict set parts live_$kind $g
+    }
+    # the pSD fault alone: it must show only beside a kit cell
+    set g [file join $dir live_psd_alone.gds]
+    py small $g live_psd_alone [kit gds] [kit lef] $m=$f(psd) $m
+    dict set parts live_psd_alone $g
+    set r [drc $parts $dir $names]
+    set d [dict get $r live_clean]
+    set out [dict create clean [dict create items [dict get $d drc errors] by_rule [dict get $d drc by_rule] \
+        shorts [dict get $d shorts shorts]]]
+    foreach kind {nwell psd} {
+        set d [dict get $r live_$kind drc]
+        dict set out $kind [dict create macro $m by_rule [dict get $d by_rule] \
+            near [where [dict get $d lyrdb] [dict get $parts live_$kind] live_$kind]]
+    }
+    dict set out psd alone [dict get $r live_psd_alone drc errors]
+    dict set out carry [carry $dir $macros]
+    return $out
+}
+
+# The carry fault: Metal2 shorts of the even macro with its stubs run to the edges, and without.
+#   dir  output folder;  macros  dict macro -> {gds lef ...}
+# Returns dict macro fault control.
+proc mezadd::abut::carry {dir macros} {
     set e [lsearch -inline [dict keys $macros] *_even]
     set f2 [file join $dir fault_carry.gds]
     py carry [dict get $macros $e gds] $e [dict get $macros $e lef] $f2
     set others [lsearch -all -inline -not [dict keys $macros] $e]
     set rows [list $e,[join $others ,] $e,[join $others ,] $e,[join [lreverse $others] ,]]
+    set out [dict create macro $e]
     foreach kind {fault control} src [list $f2 [dict get $macros $e gds]] {
         set g [file join $dir carry_$kind.gds]
         set args [list $e=$src]
         foreach o $others { lappend args $o=[dict get $macros $o gds] }
         py small $g carry_$kind [kit gds] [kit lef] {*}$args {*}$rows
-        set s [shorts $g carry_$kind $macros]
+        set s [shorts $g carry_$kind [dict keys $macros]]
         # the shorts that count: Metal2 merges of the even macro (a domino's CLK merges elsewhere)
-        set n [llength [lsearch -all -regexp [dict get $s lines] "^short Metal2 (\\S+ )?$e "]]
-        dict set out carry $kind $n
+        dict set out $kind [llength [lsearch -all -regexp [dict get $s lines] "^short Metal2 (\\S+ )?$e "]]
     }
-    dict set out carry macro $e
     return $out
 }
 
-# Everything: views, GDS, DRC, shorts, faults, report. Returns the result dict (see report).
+# The digest of every input of the verdict: dict name -> SHA-256 (abut_checks.py digest), and
+# two values that are not files (klayout's version, rail_hw) as they are.
+#   macros  dict macro -> {gds ...}
+proc mezadd::abut::inputs {macros} {
+    set args {}
+    dict for {m d} $macros { lappend args macro:$m=$m@[dict get $d gds] }
+    foreach w {gds lef} { lappend args kit:sg13g2_stdcell.$w=[kit $w] }
+    foreach f {abut.tcl abut.py abut_checks.py} { lappend args flow:$f=[mezadd::path flow $f] }
+    # of flow/drc.tcl only the procs that run the deck and count its items (the file has others)
+    set t [file join [mezadd::build_dir abut] drc_procs.tcl]
+    set fh [open $t w]; puts -nonewline $fh [procs {klayout KlayoutOnce count_lyrdb}]; close $fh
+    lappend args flow:drc.tcl:klayout,KlayoutOnce,count_lyrdb=$t
+    lappend args deck:run_drc.py=[mezadd::kit_path libs.tech klayout tech drc run_drc.py]
+    lappend args deck:libs.tech/klayout/tech/drc=[mezadd::kit_path libs.tech klayout tech drc]
+    set out [dict create]
+    foreach l [split [py digest {*}$args] \n] {
+        if {[regexp {^sha256 (\S+) ([0-9a-f]{64})$} $l -> k v]} { dict set out $k $v }
+    }
+    lassign [mezadd::run [list klayout -v]] code v
+    # not files: the klayout that runs the deck, the short check's rail band
+    dict set out tool:klayout [string map {" " _} [string trim $v]]
+    dict set out value:rail_hw [mezadd::template::get rail_hw]
+    return $out
+}
+
+# The source of procs of mezadd::drc as Tcl holds them (arguments with defaults, bodies).
+#   names  proc names in mezadd::drc
+proc mezadd::abut::procs {names} {
+    set out ""
+    foreach n $names {
+        set p mezadd::drc::$n
+        set a [lmap v [info args $p] { expr {[info default $p $v d] ? [list $v $d] : $v} }]
+        append out [list proc $p $a [info body $p]] \n
+    }
+    return $out
+}
+
+# The digest recorded in a report: dict name -> value (lines "    sha256 NAME VALUE").
+proc mezadd::abut::recorded {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set out [dict create]
+    foreach {- k v} [regexp -all -line -inline {^    sha256 (\S+) (\S+)$} $text] { dict set out $k $v }
+    return $out
+}
+
+# What differs between two digests: list of "NAME changed|missing|new".
+proc mezadd::abut::changed {rec now} {
+    set out {}
+    dict for {k v} $rec {
+        if {![dict exists $now $k]} { lappend out "$k missing" } elseif {[dict get $now $k] ne $v} { lappend out "$k changed" }
+    }
+    dict for {k v} $now { if {![dict exists $rec $k]} { lappend out "$k new" } }
+    return $out
+}
+
+# Everything: views, GDS, DRC, shorts, live checks, digest, report. Returns the result dict.
 proc mezadd::abut::run {dir {report ""}} {
     set t0 [clock seconds]
     set dir [file normalize $dir]
@@ -155,21 +296,41 @@ proc mezadd::abut::run {dir {report ""}} {
     puts "\[abut 2 of $steps\] placements (flow/abut.py)"; flush stdout
     set res [generate $dir $macros]
     dict set res macros [dict keys $macros]
-    puts "\[abut 3 of $steps\] run_drc.py on [dict size [dict get $res parts]] parts"; flush stdout
+    dict set res inputs [inputs $macros]
+    puts "\[abut 3 of $steps\] run_drc.py and the short check on [dict size [dict get $res parts]] parts"; flush stdout
     set t1 [clock seconds]
-    dict set res drc [drc [dict get $res parts] $dir]
+    set r [drc [dict get $res parts] $dir [dict keys $macros]]
     dict set res drc_seconds [expr {[clock seconds] - $t1}]
-    puts "\[abut 4 of $steps\] short check"; flush stdout
+    dict for {top d} $r {
+        dict set res drc $top [dict get $d drc]
+        dict set res shorts $top [dict get $d shorts]
+    }
+    puts "\[abut 4 of $steps\] where the items are"; flush stdout
     dict for {top gds} [dict get $res parts] {
-        dict set res shorts $top [shorts $gds $top $macros]
         set d [dict get $res drc $top]
         if {[dict get $d errors]} { dict set res near $top [where [dict get $d lyrdb] $gds $top] }
     }
-    puts "\[abut 5 of $steps\] planted faults"; flush stdout
-    dict set res faults [faults $dir $macros]
+    puts "\[abut 5 of $steps\] live checks and planted faults"; flush stdout
+    dict set res faults [live [file join $dir live] $macros]
     dict set res seconds [expr {[clock seconds] - $t0}]
+    set fh [open [file join $dir result.tcl] w]; puts $fh [list set res $res]; close $fh
     if {$report ne ""} { report $res $report }
     return $res
+}
+
+# The planted faults' and the live check's verdicts: dict nwell psd carry clean (1 = as required).
+proc mezadd::abut::fault_verdict {f} {
+    variable fault_kits
+    set nw {}; set ps {}
+    dict for {rule cells} [dict get $f nwell near] { if {$rule in {NW.d NW.b}} { lappend nw {*}$cells } }
+    dict for {rule cells} [dict get $f psd near] { if {[string match pSD.* $rule]} { lappend ps {*}$cells } }
+    # caught: the rule fired beside each of fault_kits (and, pSD, not on the faulty macro alone)
+    set f1 [expr {[llength [lmap k $fault_kits { if {$k in $nw} { set k } else continue }]] == [llength $fault_kits]}]
+    set f3 [expr {[llength [lmap k $fault_kits { if {$k in $ps} { set k } else continue }]] == [llength $fault_kits]
+        && [dict get $f psd alone] == 0}]
+    set f2 [expr {[dict get $f carry fault] > 0 && [dict get $f carry control] == 0}]
+    set cl [expr {[dict get $f clean items] == 0 && [dict get $f clean shorts] == 0}]
+    return [dict create nwell $f1 psd $f3 carry $f2 clean $cl]
 }
 
 # Verdicts: clean (DRC 0 items, 0 shorts), cover (exhaustive sets complete), faults caught.
@@ -178,39 +339,56 @@ proc mezadd::abut::verdict {res} {
     dict for {top d} [dict get $res drc] { incr items [dict get $d errors] }
     dict for {top s} [dict get $res shorts] { incr sh [dict get $s shorts] }
     set cover 1
-    # the exhaustive sets: every class; with images also every literal placement
-    foreach k {beside pairs stacked} {
+    # every class of every set; with images also every literal placement of beside, pairs, stacked
+    foreach k {beside pairs stacked kit_stacked} {
         lassign [dict get $res cover $k] n m cn cm
-        if {$cn != $cm || ($mezadd::abut::images && $n != $m)} { set cover 0 }
+        if {$cn != $cm || ($mezadd::abut::images && $k ne "kit_stacked" && $n != $m)} { set cover 0 }
     }
-    set nw [dict get $res faults nwell by_rule]
-    set f1 [expr {([dict exists $nw NW.d] && [dict get $nw NW.d] > 0) || ([dict exists $nw NW.b] && [dict get $nw NW.b] > 0)}]
-    set f2 [expr {[dict get $res faults carry fault] > 0 && [dict get $res faults carry control] == 0}]
-    return [dict create items $items shorts $sh cover $cover fault_nwell $f1 fault_carry $f2 \
-        pass [expr {$items == 0 && $sh == 0 && $cover && $f1 && $f2}]]
+    set fv [fault_verdict [dict get $res faults]]
+    set ok [expr {$items == 0 && $sh == 0 && $cover && [tcl::mathop::* {*}[dict values $fv]]}]
+    return [dict create items $items shorts $sh cover $cover fault_nwell [dict get $fv nwell] \
+        fault_carry [dict get $fv carry] fault_psd [dict get $fv psd] live [dict get $fv clean] pass $ok]
 }
 
 proc mezadd::abut::report {res path} {
     set v [verdict $res]
+    set f [dict get $res faults]
     set o "# Abutment, exhaustively (flow/abut.tcl, \`make abut\`)\n\n"
     append o "Verdict: **[expr {[dict get $v pass] ? "PASS" : "FAIL"}]** -- run_drc.py items [dict get $v items],\
-        shorts [dict get $v shorts], exhaustive sets [expr {[dict get $v cover] ? "complete" : "INCOMPLETE"}],\
-        planted faults caught: NWell [dict get $v fault_nwell], carry [dict get $v fault_carry].\n\n"
+        shorts [dict get $v shorts], exhaustive sets [expr {[dict get $v cover] ? "complete" : "incomplete"}],\
+        planted faults caught: NWell [dict get $v fault_nwell], carry [dict get $v fault_carry], pSD [dict get $v fault_psd];\
+        live check of the real macros: [dict get $f clean items] items, [dict get $f clean shorts] shorts. Images: $mezadd::abut::images.\n\n"
     append o "Macros: [join [dict get $res macros] {, }].\n\n"
     foreach l [dict get $res lines] { append o "- $l\n" }
     append o "\n| set | placements | of | classes | of |\n|---|---|---|---|---|\n"
     dict for {k c} [dict get $res cover] { append o "| $k | [join $c { | }] |\n" }
-    append o "\nPlacements are literal (cells, X-mirrors, side or site offset, row orientation); a class is a\
-        placement together with its images (MX: rows flipped, MY: everything mirrored in X), which\
-        the deck's rules cannot tell apart. beside, pairs, stacked are exhaustive (all classes;\
-        all placements with images = 1, \`make abut\`). kit_stacked (a kit cell above or below a macro\
-        at a site offset) is sampled where the rows meet; kit_pairs counts (kit cell, macro, shared\
-        rail, relative mirror) met at one offset or more. Images: $mezadd::abut::images.\n\n"
-    append o "| part | run_drc.py items | by rule | cells at the items | shorts | kit-kit merges |\n|---|---|---|---|---|---|\n"
-    dict for {top d} [dict get $res drc] {
-        set near [expr {[dict exists $res near $top] ? [dict get $res near $top] : ""}]
+    append o "\nA class is a placement with its images (MX: rows flipped, MY: all mirrored in X), which the\
+        deck's rules cannot tell apart. beside, pairs, stacked: every class, and with images 1 every literal\
+        placement; kit_stacked (a kit cell, either X-mirror, above or below a macro at a site offset, either\
+        rail): every class, the abut_ks parts (macros unmirrored); kit_pairs: (kit cell, macro, rail,\
+        relative mirror) met at one offset or more.\n\n"
+    append o "| parts | run_drc.py items | by rule | cells at the items | shorts | kit-kit merges |\n|---|---|---|---|---|---|\n"
+    set rows [dict create]
+    foreach top [dict keys [dict get $res parts]] {
+        set d [dict get $res drc $top]
+        # the abut_ks parts in one row: their sums
+        set g [expr {[string match abut_ks_* $top] ? "abut_ks_*" : $top}]
         set s [dict get $res shorts $top]
-        append o "| $top | [dict get $d errors] | [dict get $d by_rule] | $near | [dict get $s shorts] | [dict get $s kit_shorts] |\n"
+        foreach {k n} [list n 1 items [dict get $d errors] shorts [dict get $s shorts] kit [dict get $s kit_shorts]] {
+            dict set rows $g $k [expr {[dict exists $rows $g $k] ? [dict get $rows $g $k] + $n : $n}]
+        }
+        if {![dict exists $rows $g by]} { dict set rows $g by {} }
+        dict for {rule n} [dict get $d by_rule] {
+            set b [dict get $rows $g by]; dict incr b $rule $n; dict set rows $g by $b
+        }
+        if {[dict exists $res near $top]} {
+            set nr [expr {[dict exists $rows $g near] ? [dict get $rows $g near] : {}}]
+            dict set rows $g near [concat $nr [dict get $res near $top]]
+        }
+    }
+    dict for {g r} $rows {
+        set near [expr {[dict exists $r near] ? [dict get $r near] : ""}]
+        append o "| $g ([dict get $r n]) | [dict get $r items] | [dict get $r by] | $near | [dict get $r shorts] | [dict get $r kit] |\n"
     }
     set sl {}
     dict for {top s} [dict get $res shorts] {
@@ -220,21 +398,26 @@ proc mezadd::abut::report {res path} {
         append o "\nShorts by layer and cell pair:\n\n"
         dict for {k n} $sl { append o "- $n x [lrange $k 1 end]\n" }
     }
-    set nw [dict get $res faults nwell]
-    append o "\nPlanted faults: (1) [dict get $nw macro] with its NWell bottom at $mezadd::abut::nwell_fault um beside\
-        [join $mezadd::abut::fault_kits {, }]: [dict get $nw by_rule]; rules beside: [dict get $nw near].\
-        (2) [dict get $res faults carry macro] with its carry stubs run to both edges, stacked with itself and other\
-        macros: [dict get $res faults carry fault] Metal2 shorts of it (the same rows with the macro itself:\
-        [dict get $res faults carry control]).\n"
-    append o "\nRun time: [dict get $res seconds] s in all, run_drc.py [dict get $res drc_seconds] s\
+    append o "\nLive (tests/abut.test runs them too): rows of [join $mezadd::abut::live_kits {, }] with every macro\
+        beside, above and below: run_drc.py items [string trim "[dict get $f clean items] [dict get $f clean by_rule]"], shorts [dict get $f clean shorts].\
+        Planted in [dict get $f nwell macro] there: (1) NWell bottom at $mezadd::abut::nwell_fault um:\
+        [dict get $f nwell by_rule]; cells at NW.*: [dict filter [dict get $f nwell near] key NW.*].\
+        (3) its P-row pSD cut at the lower left corner (abut_checks.py psd): [dict get $f psd by_rule]; cells at pSD.*:\
+        [dict filter [dict get $f psd near] key pSD.*]; the faulty macro alone: [dict get $f psd alone] items.\
+        (2) [dict get $f carry macro] with its carry stubs run to both edges, stacked with itself and other\
+        macros: [dict get $f carry fault] Metal2 shorts of it (without the fault: [dict get $f carry control]).\n"
+    append o "\nRun time: [dict get $res seconds] s in all, run_drc.py and short check [dict get $res drc_seconds] s\
         ($mezadd::abut::jobs parts at once).\n"
-    set f [open $path w]; puts -nonewline $f $o; close $f
+    append o "\nInputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recomputes them):\n\n"
+    dict for {k h} [dict get $res inputs] { append o "    sha256 $k $h\n" }
+    set fh [open $path w]; puts -nonewline $fh $o; close $fh
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "drc"} {
-        lassign $argv - gds top dir
-        puts [mezadd::drc::klayout $gds $top $dir]
+        set macros [lassign $argv - gds top dir]
+        puts "drc [mezadd::drc::klayout $gds $top $dir]"
+        puts "shorts [mezadd::abut::shorts $gds $top $macros]"
         exit 0
     }
     set mezadd::abut::images 1

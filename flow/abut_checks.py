@@ -6,9 +6,11 @@ different instances is a short between cells. A via of one cell on a metal of an
 caught as a metal merge (a via is enclosed by its own cell's metal). One line per instance
 pair and layer: "short LAYER CELL_A CELL_B X Y" (um), then "shorts N" (pairs with a library
 macro) and "kit_shorts N" (kit cell against kit cell, reported apart).
-nwell/carry: the planted faults (see flow/abut.tcl); small: a few rows for them.
+nwell/carry/psd: the planted faults (see flow/abut.tcl); small: a few rows for them.
+digest: SHA-256 of the verdict's inputs (macro geometry, files, folders); rewrite/move: the
+digest's planted faults (the same GDS written again; one shape moved).
 """
-import sys, re
+import sys, re, os, hashlib
 import klayout.db as db
 import abut
 
@@ -130,6 +132,90 @@ def carry(src, cell, lef, out):
     ly.write(out)
 
 
+def psd(src, cell, out, dx="0.25", dy="0.34"):
+    """Shrink the macro's P-row pSD (the one above a quarter row) at its lower left corner: cut
+    from its left end to DX um inside the cell, from its bottom up DY um (below the P
+    diffusion by more than pSD.c and its gates by more than pSD.i). Alone the pSD only gains
+    a corner; beside a kit cell on the left, whose pSD reaches 0.07 um into the macro, it
+    leaves a notch narrower than pSD.b."""
+    ly = db.Layout(); ly.read(src)
+    c = ly.cell(cell); li = ly.layer(14, 0)
+    r = db.Region(c.shapes(li)).merged()
+    b = c.bbox_per_layer(ly.layer(*BOUNDARY))
+    rows = [p.bbox() for p in r.each() if p.bbox().bottom > b.bottom + b.height() // 4]
+    if len(rows) != 1:
+        sys.exit(f"abut.py psd: {cell} has {len(rows)} P-row pSD polygons, not 1")
+    q = rows[0]
+    cut = db.Box(q.left - 1, q.bottom - 1, b.left + round(float(dx) / ly.dbu), q.bottom + round(float(dy) / ly.dbu))
+    c.shapes(li).clear()
+    c.shapes(li).insert(r - db.Region(cut))
+    ly.write(out)
+
+
+def geometry(gds, cell):
+    """SHA-256 of CELL's geometry, flattened: per layer (sorted) the merged polygons, and the
+    texts, each sorted as strings; independent of GDS bytes (Magic writes a timestamp)."""
+    ly = db.Layout(); ly.read(gds)
+    c = ly.cell(cell)
+    if c is None:
+        sys.exit(f"abut.py digest: {gds} has no cell {cell}")
+    h = hashlib.sha256(f"dbu {ly.dbu}\n".encode())
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        info = ly.get_info(li)
+        polys = sorted(str(p) for p in db.Region(c.begin_shapes_rec(li)).merged().each())
+        texts = sorted(str(t) for t in db.Texts(c.begin_shapes_rec(li)).each())
+        if polys or texts:
+            h.update(f"layer {info.layer}/{info.datatype}\n".encode())
+            h.update(("\n".join(polys + ["texts"] + texts) + "\n").encode())
+    return h.hexdigest()
+
+
+def filehash(path):
+    """SHA-256 of a file's bytes, or of a folder: its files (relative path and hash, sorted;
+    __pycache__ and *.pyc left out)."""
+    if os.path.isfile(path):
+        return hashlib.sha256(open(path, "rb").read()).hexdigest()
+    lines = []
+    for d, dirs, files in os.walk(path):
+        dirs[:] = [x for x in dirs if x != "__pycache__"]
+        for f in files:
+            if not f.endswith(".pyc"):
+                q = os.path.join(d, f)
+                lines.append(f"{os.path.relpath(q, path)} {filehash(q)}")
+    if not lines:
+        sys.exit(f"abut.py digest: {path} is empty or missing")
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
+
+
+def digest(args):
+    """args NAME=PATH (file or folder) or NAME=CELL@GDS (geometry): "sha256 NAME HEX" lines."""
+    for a in args:
+        name, what = a.split("=", 1)
+        if "@" in what:
+            cell, gds = what.split("@", 1)
+            print(f"sha256 {name} {geometry(gds, cell)}")
+        else:
+            print(f"sha256 {name} {filehash(what)}")
+
+
+def rewrite(src, out):
+    """The same layout written again (KLayout stamps the time)."""
+    ly = db.Layout(); ly.read(src); ly.write(out)
+
+
+def move(src, cell, out):
+    """One shape of CELL (the first of its lowest-numbered layer holding shapes) moved 10 nm."""
+    ly = db.Layout(); ly.read(src)
+    c = ly.cell(cell)
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        if not c.shapes(li).is_empty():
+            next(iter(c.shapes(li).each())).transform(db.Trans(10, 0))
+            break
+    else:
+        sys.exit(f"abut.py move: {cell} holds no shapes")
+    ly.write(out)
+
+
 def small(out, top, kitgds, lef, args):
     """Rows bottom up, each "cell[:mirror],..."; NAME=GDS arguments add macros."""
     macros = [a.split("=", 1) for a in args if "=" in a]
@@ -144,19 +230,31 @@ def small(out, top, kitgds, lef, args):
     abut.write(ly, p, final, top, out)
 
 
-def where(lyrdb, gds, top):
-    """Each DRC item of LYRDB with the cells whose prBoundary it touches: "item RULE CELL ...",
-    so a report can say beside which neighbours a rule fired."""
+def where(lyrdb, gds, top, reach=0.1):
+    """Each DRC item of LYRDB with the cells whose prBoundary lies within REACH um of it:
+    "item RULE CELL ...", so a report can say beside which neighbours a rule fired. An item the
+    deck reports inside a cell ("<cell>CELL:VARIANT</cell>", its coordinates the cell's own) is
+    looked up at every instance of CELL in that orientation."""
     ly = db.Layout(); ly.read(gds)
     pr = ly.layer(*BOUNDARY)
-    insts = [(c, c.bbox_per_layer(pr).transformed(t)) for c, t, _ in leaves(ly, top)]
+    leaf = leaves(ly, top)
+    insts = [(c, c.bbox_per_layer(pr).transformed(t)) for c, t, _ in leaf]
     near = grid([(c, None, b) for c, b in insts])
     text = open(lyrdb).read()
-    for cat, val in re.findall(r"<item>.*?<category>'?([^<']+)'?</category>.*?<value>(.*?)</value>", text, re.S):
+    items = re.findall(r"<item>.*?<category>'?([^<']+)'?</category>\s*<cell>([^<]*)</cell>.*?<value>(.*?)</value>", text, re.S)
+    for cat, cell, val in items:
         nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", val.split(":", 1)[-1])]
-        box = db.DBox(min(nums[0::2]), min(nums[1::2]), max(nums[0::2]), max(nums[1::2])).enlarged(0.01, 0.01)
-        ib = box.to_itype(ly.dbu)
-        names = sorted({insts[n][0].name for n in near(ib) if insts[n][1].touches(ib)})
+        box = db.DBox(min(nums[0::2]), min(nums[1::2]), max(nums[0::2]), max(nums[1::2])).enlarged(reach, reach)
+        box = box.to_itype(ly.dbu)
+        name, _, var = cell.partition(":")
+        if name == top:
+            boxes = [box]
+        else:
+            boxes = [box.transformed(t) for c, t, _ in leaf
+                     if c.name == name and (not var or str(t).split()[0].lower() == var.lower())]
+            if not boxes:
+                sys.exit(f"abut.py where: item in cell {cell}: no such instance under {top}")
+        names = sorted({insts[n][0].name for ib in boxes for n in near(ib) if insts[n][1].touches(ib)})
         print("item", cat, " ".join(names))
 
 
@@ -170,6 +268,14 @@ def main(cmd, argv):
         carry(*argv)
     elif cmd == "where":
         where(*argv)
+    elif cmd == "psd":
+        psd(*argv)
+    elif cmd == "digest":
+        digest(argv)
+    elif cmd == "rewrite":
+        rewrite(*argv)
+    elif cmd == "move":
+        move(*argv)
     elif cmd == "small":
         small(argv[0], argv[1], argv[2], argv[3], argv[4:])
     else:

@@ -17,7 +17,7 @@ target x2_sum_ss       <= 1.00 x     {worst input->SUM of mirror28_x2 / kit comp
 target x1_pdp_tt       <= 0.60 x     {PDP of mirror28_x1 / kit composition, tt} {make views}
 target domino_clk_tt   <= 0.50 x     {domino27_x1 CLK->output / kit composition's CIN->COUT, tt} {make views}
 target domino_ripple   == 1    bool  {domino27 4-bit stack adds correctly when the carry ripples (extracted, tt and ss)} {tclsh tests/all.tcl cell_domino27.test (printed, not yet written to a report)}
-target abut_all_kit    == 0    items {every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, stacked at every offset: run_drc.py items + shorts} {make abut}
+target abut_all_kit    == 0    items {every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, every macro and every kit cell above and below every macro at every site offset: run_drc.py items + shorts} {make abut}
 target block_no_hooks  == 1    bool  {a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS} {make block}
 target loop_cost       <= 1.5  x     {sizing loop: a candidate's full evaluation (layout, both DRCs, both LVS, extraction, tt+ss) / its simulations alone, one make bench run} {make bench}
 target pareto_fronts   == 1    bool  {every topology's Pareto front has >= 5 points spanning >= 1.5 x in area} {make sweep}

@@ -12,7 +12,7 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | x1_pdp_tt: PDP of mirror28_x1 / kit composition, tt | <= 0.60 x | 0.689 (3.55 / 5.15, lib/datasheets/mirror28_x1.md) | not met | `make views` |
 | domino_clk_tt: domino27_x1 CLK->output / kit composition's CIN->COUT, tt | <= 0.50 x | 2.600 (376.2 / 144.7, lib/datasheets/domino27_x1.md) | not met | `make views` |
 | domino_ripple: domino27 4-bit stack adds correctly when the carry ripples (extracted, tt and ss) | == 1 bool | missing: not measured yet | not met | `tclsh tests/all.tcl cell_domino27.test (printed, not yet written to a report)` |
-| abut_all_kit: every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, stacked at every offset: run_drc.py items + shorts | == 0 items | 0 (0 run_drc.py items, 0 shorts; reports/abut.md) | met | `make abut` |
+| abut_all_kit: every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, every macro and every kit cell above and below every macro at every site offset: run_drc.py items + shorts | == 0 items | 0 (0 run_drc.py items, 0 shorts; reports/abut.md) | met | `make abut` |
 | block_no_hooks: a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS | == 1 bool | 3 designs (add8, mul4, add16) at >= 65 %: DRC 0, LVS PASS (reports/block.md) | met | `make block` |
 | loop_cost: sizing loop: a candidate's full evaluation (layout, both DRCs, both LVS, extraction, tt+ss) / its simulations alone, one make bench run | <= 1.5 x | 2.16 (reports/bench.md) | not met | `make bench` |
 | pareto_fronts: every topology's Pareto front has >= 5 points spanning >= 1.5 x in area | == 1 bool | short: domino27 6 points x1.00; gdi10 0 points x0.00; mirror28 5 points x1.06; serf10 0 points x0.00 (reports/pareto_*.csv) | not met | `make sweep` |
