@@ -59,10 +59,15 @@ proc mezadd::layout::read_devices {path} {
 }
 
 # Read cells/<cell>/place.tcl in a child interpreter; returns its variables as a dict.
-proc mezadd::layout::read_place {cell} {
+#   cell     topology name
+#   fingers  dict device -> number of fingers the sized netlist draws it in (every device; 1
+#            when not split); place.tcl sees it as the variable `fingers`, so a topology may
+#            give another placement for a device group drawn in fingers (mirror28's carry)
+proc mezadd::layout::read_place {cell {fingers {}}} {
     set path [mezadd::path cells $cell place.tcl]
     if {![file readable $path]} { error "placement description missing: $path" }
     set i [interp create -safe]
+    $i eval [list set fingers $fingers]
     set f [open $path]; set text [read $f]; close $f
     if {[catch {$i eval $text} msg]} {
         interp delete $i
@@ -73,6 +78,18 @@ proc mezadd::layout::read_place {cell} {
         if {[$i eval [list info exists $v]]} { dict set out $v [$i eval [list set $v]] }
     }
     interp delete $i
+    return $out
+}
+
+# Fingers per device of a device dict (read_devices): dict NAME -> n (NAME.1 .. NAME.n), 1
+# for a device drawn whole.
+proc mezadd::layout::Fingers {devs} {
+    set out [dict create]
+    foreach d [dict keys $devs] {
+        if {[regexp {^(.*)\.([0-9]+)$} $d -> b i]} {
+            dict set out $b [expr {[dict exists $out $b] ? max([dict get $out $b], $i) : $i}]
+        } else { dict set out $d 1 }
+    }
     return $out
 }
 
@@ -1150,7 +1167,7 @@ proc mezadd::layout::build {cell vector {variant even}} {
     if {$variant ni {even odd}} { error "variant must be even or odd, not '$variant'" }
     lassign [mezadd::netlist::sized $cell $vector [max_width] [row_limits]] sim
     set devs [read_devices $sim]
-    set place [read_place $cell]
+    set place [read_place $cell [Fingers $devs]]
     set S [dict create rects {} pins {} points {} right_end {} snapped 0.0 tracks [dict get $place tracks]]
     place_columns $devs $place
     draw_rows

@@ -37,15 +37,21 @@ namespace eval mezadd::netlist {
 # is the circuit drawn (n parallel devices; flow/layout.tcl lays the m copies side by side,
 # sharing diffusion). A device within the limit is left as it is. Errors when more than
 # max_fingers would be needed.
-proc mezadd::netlist::fingers {text limits} {
-    variable max_fingers; variable grid
+#   min_n  dict device-name -> fewest fingers (TiedFingers); a device listed there with n > 1
+#          is split even when it fits its row (w / n must stay >= the kit minimum)
+proc mezadd::netlist::fingers {text limits {min_n {}}} {
+    variable max_fingers; variable grid; variable min_w
     set out {}
     foreach l [split $text \n] {
         if {[regexp -nocase {^([XM]\S+)\s.*\s(sg13_lv_[np]mos)\s} $l -> name model]
             && [dict exists $limits $model] && [regexp -nocase {\mw=([0-9.eE+-]+)u} $l -> w]} {
             set lim [dict get $limits $model]
-            if {$w > $lim + 1e-9} {
-                set n [expr {int(ceil($w / $lim - 1e-9))}]
+            set n [expr {int(ceil($w / $lim - 1e-9))}]
+            if {[dict exists $min_n $name]} { set n [expr {max($n, [dict get $min_n $name])}] }
+            if {$n > 1} {
+                if {$w / $n < $min_w - 1e-9} {
+                    error "device $name W=$w um in $n fingers (tied to its group's partner) would be [format %.3f [expr {$w / $n}]] um each, below the kit minimum $min_w"
+                }
                 if {$n > $max_fingers} {
                     error "device $name W=$w um needs $n fingers of its row's $lim um: at most $max_fingers"
                 }
@@ -171,6 +177,7 @@ proc mezadd::netlist::read_sizes {cell} {
         set default [$i eval {set default}]
         set hold [expr {[$i eval {info exists hold}] ? [$i eval {set hold}] : {}}]
         set ranges [expr {[$i eval {info exists ranges}] ? [$i eval {set ranges}] : {}}]
+        set tied [expr {[$i eval {info exists tied}] ? [$i eval {set tied}] : {}}]
     } msg]
     interp delete $i
     if {$rc} { error "cannot read $file: $msg" }
@@ -194,6 +201,37 @@ proc mezadd::netlist::read_sizes {cell} {
         }
     }
     if {[llength $ranges]} { dict set out ranges [dict create {*}$ranges] }
+    # optional: sets of groups drawn in the same number of fingers (the most any of them needs)
+    foreach set_ $tied {
+        foreach g $set_ {
+            if {$g ni $groups} { error "$file: tied names '$g', which is not a size group" }
+        }
+    }
+    if {[llength $tied]} { dict set out tied [list {*}$tied] }
+    return $out
+}
+
+# Fingers each device must at least have because its group is tied to a wider one
+# (sizes.tcl `tied`): dict device-name -> n, for the devices of the netlist text whose W is a
+# tied group (W={g} or W=g), n the most ceil(W / limit) over the groups of its set.
+#   text  netlist text before substitution;  groups, vector  the size vector;  tied  sets;
+#   limits  dict model -> row limit (um)
+proc mezadd::netlist::TiedFingers {text groups vector tied limits} {
+    set wv [dict create {*}[concat {*}[lmap g $groups v $vector {list $g $v}]]]
+    set dev_g [dict create]; set g_need [dict create]
+    foreach l [split $text \n] {
+        if {![regexp -nocase {^([XM]\S+)\s.*\s(sg13_lv_[np]mos)\s} $l -> name model]} continue
+        if {![regexp -nocase {\mw=\{?(\w+)\}?} $l -> g] || ![dict exists $wv $g] || ![dict exists $limits $model]} continue
+        dict set dev_g $name $g
+        set n [expr {int(ceil([dict get $wv $g] / [dict get $limits $model] - 1e-9))}]
+        if {![dict exists $g_need $g] || $n > [dict get $g_need $g]} { dict set g_need $g $n }
+    }
+    set out [dict create]
+    foreach set_ $tied {
+        set n 1
+        foreach g $set_ { if {[dict exists $g_need $g]} { set n [expr {max($n, [dict get $g_need $g])}] } }
+        dict for {d g} $dev_g { if {$g in $set_} { dict set out $d $n } }
+    }
     return $out
 }
 
@@ -264,7 +302,10 @@ proc mezadd::netlist::sized {cell vector {max ""} {limits ""}} {
     foreach {src kind} [list $sim sim $lvs lvs] {
         set f [open $src r]; set txt [read $f]; close $f
         set new [substitute $txt $groups $vector]
-        if {[llength $limits]} { set new [fingers $new $limits] }
+        if {[llength $limits]} {
+            set tied [expr {[dict exists [read_sizes $cell] tied] ? [dict get [read_sizes $cell] tied] : {}}]
+            set new [fingers $new $limits [TiedFingers $txt $groups $vector $tied $limits]]
+        }
         set hdr "* sized by flow/netlist.tcl: [join [lmap g $groups v $vector {string cat $g=$v}] { }] (um)\n"
         foreach l [split $new \n] {
             if {[regexp {^\s*\*} $l]} continue

@@ -96,4 +96,38 @@ test fault-fingers {fingers without their jumpers: both LVS tools fail} {
     list [dict get $nres even netgen] [dict get $nres even klayout_lvs]
 } {0 0}
 
+# the carry mirror in two fingers (folded, place.tcl): both DRCs, both LVS tools, both variants,
+# and after extraction a faster carry than the one-finger default at the same other sizes
+set cvec {0.84 1.70 0.42 0.84 0.42 0.84 0.42 0.84}
+set cres [mezadd::cell::check mirror28 $cvec {drc lvs sim}]
+test fold-clean "mirror28 {$cvec} (carry mirror folded): both DRCs zero, both LVS match, even and odd" {
+    set out {}
+    foreach v {even odd} {
+        lappend out [dict get $cres $v magic_drc] [dict get $cres $v klayout_drc] \
+            [dict get $cres $v netgen] [dict get $cres $v klayout_lvs]
+    }
+    set out
+} {0 0 1 1 0 0 1 1}
+# stated bound: twice the carry mirror's width takes at least 5 % off CIN->COUT after extraction
+foreach c {tt ss} {
+    test fold-faster-$c "folded carry: CIN->COUT at $c < 0.95 x the default's, all rows right (extracted, same bench)" {
+        set a [dict get $cres sim pex $c d_cout_ps]; set b [r sim pex $c d_cout_ps]
+        list [dict get $cres sim pex $c rows_ok] [expr {$a < 0.95 * $b}]
+    } {1 1}
+}
+# planted fault: the fold's x2/y2 copies left apart (their Metal3 joins removed): two series
+# stacks with distinct inner nodes are not the schematic's m = 2 devices, both LVS tools fail
+rename mezadd::layout::read_place read_place_real
+proc mezadd::layout::read_place {args} {
+    set p [read_place_real {*}$args]
+    dict set p routes [lsearch -all -inline -not -regexp [dict get $p routes] {^m3 [xy]2 }]
+    return $p
+}
+set jres [mezadd::cell::check mirror28 $cvec {lvs}]
+rename mezadd::layout::read_place {}
+rename read_place_real mezadd::layout::read_place
+test fault-fold {the fold's inner nodes left unjoined: both LVS tools fail} {
+    list [dict get $jres even netgen] [dict get $jres even klayout_lvs]
+} {0 0}
+
 cleanupTests

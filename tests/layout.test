@@ -33,9 +33,26 @@ test layout-4 {an empty vector is refused} -body {
 test layout-5 {a width above four fingers of the row is refused, naming the value} -body {
     build {0.42 0.84 0.42 0.84 0.42 3.5 0.42 0.84}
 } -returnCodes error -match glob -result {*wpco*3.5*above the maximum 3.4*}
-test layout-5b {fingers only for devices with a rail terminal: the mirror's series devices are refused by name} -body {
-    build {0.42 1.2 0.42 0.84 0.42 0.84 0.42 0.84}
-} -returnCodes error -match glob -result {*MP5 is wider than its row allows*fingers of 0.600 um*terminal on VDD*}
+test layout-5b {fingers only for devices with a rail terminal unless the placement folds them: the sum mirror's series devices are refused by name} -body {
+    build {0.42 0.84 0.42 1.2 0.42 0.84 0.42 0.84}
+} -returnCodes error -match glob -result {*MP11 is wider than its row allows*fingers of 0.600 um*terminal on VDD*}
+test layout-5g {the carry mirror in two fingers is folded: its devices twice, in a second copy of the run in reverse order} {
+    set f [build {0.84 1.70 0.42 0.84 0.42 0.83 0.42 0.83}]
+    set cols [lmap c [dict get $f cols] {list [dict get $c P] [dict get $c N]}]
+    list [llength $cols] [lmap c [lrange $cols 1 10] {lindex $c 0}] [lindex $cols 10 1] \
+        [expr {[dict get $f sites] - [dict get $even sites]}]
+} {19 {MP4.1 MP5.1 MP3.1 MP1.1 MP2.1 MP2.2 MP1.2 MP3.2 MP5.2 MP4.2} MN4.2 6}
+test layout-5h {wnc and wpc are tied (sizes.tcl): N in two fingers makes P two fingers too, each half its W} {
+    mezadd::netlist::sized mirror28 {0.60 0.84 0.42 0.84 0.42 0.84 0.42 0.84} 3.4 {sg13_lv_nmos 0.42 sg13_lv_pmos 0.85}
+    set f [open [file join [mezadd::netlist::out_dir mirror28] mirror28_sim_sized.spice]]; set t [read $f]; close $f
+    list [regexp -line {^XMP1 .* w=0.420u .*m=2$} $t] [regexp -line {^XMN1 .* w=0.300u .*m=2$} $t] [regexp -line {^XMP6 .* w=0.84u .*m=1$} $t]
+} {1 1 1}
+test layout-5i {a tie that would split a partner below the kit minimum is refused by name} -body {
+    build {0.84 0.26 0.42 0.84 0.42 0.84 0.42 0.84}
+} -returnCodes error -match glob -result {*MP* W=0.26 um in 2 fingers*below the kit minimum 0.15*}
+test layout-5j {three fingers of the carry mirror: no placement folds it so, refused by name} -body {
+    build {1.26 2.52 0.42 0.84 0.42 0.84 0.42 0.84}
+} -returnCodes error -match glob -result {*no placement for the carry mirror in 3 finger(s)*}
 test layout-5c {a wide device becomes n fingers of W/n (grid-rounded down) with m = n, in the netlist} {
     set t "XM1 y a VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1\nXM2 y a VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1\nXM3 y a VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=2"
     mezadd::netlist::fingers $t {sg13_lv_nmos 0.42 sg13_lv_pmos 0.85}

@@ -33,11 +33,11 @@ test sweep-pareto {Pareto front: ok rows not dominated in area, ss delay and ene
 test sweep-start {vector zero: NMOS W = Lmin mapped up to the kit minimum, PMOS W = 2 Lmin} {
     mezadd::sweep::start_vector mirror28
 } {0.15 0.26 0.15 0.26 0.15 0.26 0.15 0.26}
-test search-ranges {ranges: mirror28's own (inverters up to four fingers); serf10's from vector zero scaled, capped at the rows (N 0.42, P 0.85)} {
+test search-ranges {ranges: mirror28's own (inverters up to four fingers, the carry mirror two); serf10's from vector zero scaled, capped at the rows (N 0.42, P 0.85)} {
     set r [mezadd::search::ranges mirror28]
     set s [mezadd::search::ranges serf10]
     list [dict get $r wpco] [dict get $r wnc] [dict values $s]
-} {{0.42 0.60 0.84 1.70 2.55 3.40} {0.15 0.21 0.30 0.42} {{0.15 0.24 0.36 0.42} {0.26 0.42 0.62 0.83} {0.15 0.24 0.36 0.42} {0.26 0.42 0.62 0.83}}}
+} {{0.42 0.60 0.84 1.70 2.55 3.40} {0.15 0.21 0.30 0.42 0.60 0.84} {{0.15 0.24 0.36 0.42} {0.26 0.42 0.62 0.83} {0.15 0.24 0.36 0.42} {0.26 0.42 0.62 0.83}}}
 test search-hold {a held group (the domino keeper wk) has its default only} {
     dict get [mezadd::search::ranges domino27] wk
 } 0.15
@@ -103,10 +103,10 @@ test sweep-bad-ebound {a negative energy bound is refused} -body {
 } -returnCodes error -match glob -result {*energy bound '-3'*}
 
 # a broken candidate (a width the template cannot hold) is recorded, the other is kept
-set R [mezadd::sweep::run [list {mirror28 {0.36 0.62 0.36 0.62 0.36 0.62 0.36 0.62}} {mirror28 {0.36 1.50 0.36 0.62 0.36 0.62 0.36 0.62}}] 2]
-test sweep-broken {the broken candidate (carry-mirror PMOS in fingers: no rail terminal) is FAILED with the reason, the good one is ok} {
+set R [mezadd::sweep::run [list {mirror28 {0.36 0.62 0.36 0.62 0.36 0.62 0.36 0.62}} {mirror28 {0.36 0.62 0.36 1.50 0.36 0.62 0.36 0.62}}] 2]
+test sweep-broken {the broken candidate (sum-mirror PMOS in fingers: no rail terminal) is FAILED with the reason, the good one is ok} {
     set good [mezadd::sweep::metrics [dict get $R {mirror28 0.36_0.62_0.36_0.62_0.36_0.62_0.36_0.62}]]
-    set bad [mezadd::sweep::metrics [dict get $R {mirror28 0.36_1.50_0.36_0.62_0.36_0.62_0.36_0.62}]]
+    set bad [mezadd::sweep::metrics [dict get $R {mirror28 0.36_0.62_0.36_1.50_0.36_0.62_0.36_0.62}]]
     list [dict get $good status] [dict get $bad status] [string match "*fingers need a terminal on VDD*" [dict get $bad reason]]
 } {ok FAILED 1}
 test sweep-batch-drc "run_drc.py ran once for the batch: the good candidate's result carries its own count (0)" {

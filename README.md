@@ -195,8 +195,19 @@ the routes of `place.tcl` keep naming the placement's columns and nets (the gene
 contact of that net among the fingers), and the net's contacts between the fingers are joined by
 Metal2 jumpers over the row. Fingers need a terminal on the row's rail (the rail contacts are
 strapped to the rail anyway): output inverters and other rail devices can have them; a series
-device asked to be wider than its row is refused by name. Width in sites now grows with the
-inverters' W, which gives the loop a real area axis.
+device asked to be wider than its row is refused by name, unless its topology's placement
+folds it. mirror28 does so for its carry mirror (the fast carry a ripple adder needs): with
+`wnc`/`wpc` above the row (up to 0.84 / 1.70 um) its run of five carry columns is drawn twice,
+the second copy in reverse order (`cells/mirror28/place.tcl` gives this placement when the
+`fingers` it is handed say two; three or more are refused by name), the copies of x1/y1 joined by
+Metal2 jumpers over their rows, the two cob contacts by straps on cob's own channel track, the
+stack nodes x2/y2 by via stacks and Metal3 tracks (1.26, 2.52 um), and the carry track moves
+right of the SUM inverter. `wnc` and `wpc` are tied in `sizes.tcl` (`tied`): both rows are drawn
+in the same number of fingers, the more either needs, so the fold pairs their gates. The fold
+costs six sites (23 instead of 17) and, at the default's other sizes, takes 9 % off CIN->COUT
+after extraction (tt 188.5 vs 207.5 ps; a 2-finger COUT inverter as well: 166.4 ps, 1.15 x the
+kit composition's 144.7). Width in sites now grows with the carry mirror's and the inverters'
+W, which gives the loop a real area axis.
 
 ## Taps and LVS
 
@@ -222,8 +233,8 @@ damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
 `kit.test` (the kit composition), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
-caught), `abut.test` (exhaustive abutment, see below: run_drc.py zero, no shorts, every class
-covered, both planted faults caught),
+caught), `abut.test` (abutment, see below: block B live, the recorded exhaustive run bound by
+its digest; run_drc.py zero, no shorts, every class covered, three planted faults caught),
 `block.test` (the routed blocks: full adders mapped by synthesis, synthesized and routed netlists
 simulated exact, DRC zero, LVS PASS, every static full adder and the domino placed, slack >= 0 at
 typ; a wrong model, removed full adders, a wrong techmap and swapped pins caught),
@@ -255,14 +266,26 @@ and MX rows sharing rails, row ends filled with the kit's fill cells), in two GD
   every macro at every site offset, across both rails, both relative mirrors.
 
 A placement's images (MX: rows flipped; MY: all mirrored in X) are the same geometry to the
-deck, so B holds every placement up to its images (a "class"); `tests/abut.test` checks B
-(beside 2016 of 2016 classes, pairs 78 of 78, stacked 3256 of 3256). `make abut` adds B's MX,
-MY and R180 images to each part (every literal placement: beside 8064 of 8064, pairs 288 of
-288, stacked 12000 of 12000) and writes `reports/abut.md`. Kit cells above and below macros
-are sampled where the beside rows meet (about 2500 of 63984 classes; 1300 of the 2016 (kit
-cell, macro, rail, relative mirror) combinations at one offset or more): every kit cell at
-every offset would need some 250 rows of the 84 kit cells over macro rows, and one beside row
-costs the deck ~30 s on one core (about 2 hours).
+deck, so B holds every placement up to its images (a "class"). `make abut` adds B's MX, MY and
+R180 images to each part (every literal placement: beside 8064 of 8064, pairs 288 of 288,
+stacked 12000 of 12000) and a third set, kit_stacked, in parts `abut_ks_<i>`: per macro, rows
+`M K M K ... M` (the macro at its own pitch; K rows of kit cells, both X-mirrors, each kit cell
+starting at every site residue modulo the macro's width), so every kit cell meets every macro
+above and below at every site offset on both rails: 63984 of 63984 classes, 23368 kit cells in
+about 1 mm2 of rows. It writes `reports/abut.md` with a SHA-256 digest of every input of the
+verdict (each macro's merged geometry per layer, the kit's stdcell GDS and LEF, the deck and
+run_drc.py, flow/abut.tcl, abut.py, abut_checks.py, the DRC procs of flow/drc.tcl, KLayout's
+version, the rail band). `make abut` takes about 26 minutes of the deck on 6 cores.
+
+`tests/abut.test` (CI) does two things. Live, from the macros it has just built: block B
+(every class of beside, pairs and stacked: 2016, 78 and 3256) through run_drc.py and the short
+check, zero items and zero shorts; small rows of five kit cells with every macro beside, above
+and below, zero; and the planted faults below. Recorded: kit_stacked in full is over an hour of
+2-core CI, so the test recomputes the digest and requires it to equal the one in
+`reports/abut.md` input by input (a changed macro, deck or script is named: run `make abut`),
+and reads the recorded verdict: PASS, zero items, zero shorts, every set complete, images 1, the
+84 kit cells. Planted for the digest: a macro GDS with one shape moved changes it, the same GDS
+written again (a new timestamp) does not.
 
 Each part goes through the kit's `run_drc.py --no_density` (full set; the verdict is the lyrdb's
 item count, and the report names the cells at each item), the two parts at once (the deck is
@@ -270,11 +293,11 @@ single-threaded in deep mode, and `--mp` split it into slower per-table runs her
 check (KLayout Python) then flags any merged Metal1 shape (off the rails' bands, `rail_hw` of
 the template), Via1, Metal2, Via2 or Metal3 that touches two instances: same-layer merges are no
 DRC error. Planted faults on small GDS: a macro with its NWell bottom moved down to 1.675 um
-fails NW.d beside xor2_1, a21oi_1 and and2_1; an even macro with its carry stubs run to both
-edges shorts on Metal2 when stacked (the same rows without the fault: none).
+fails NW.d beside xor2_1, a21oi_1 and and2_1; the same macro with its P-row pSD cut at a corner
+fails pSD.b beside the same three and nothing alone; an even macro with its carry stubs run to
+both edges shorts on Metal2 when stacked (the same rows without the fault: none).
 
-On 2 otherwise idle cores (`taskset`): `tests/abut.test` 5-5.5 min (run_drc.py ~4.5 min),
-`make abut` ~12 min (run_drc.py ~11 min). The first template's layouts (commit 99ecb57) give
+The first template's layouts (commit 99ecb57) give
 NW.d beside 16 kit cells (a21o_1/2, a21oi_1/2, a221oi_1, and2_1/2, and3_1/2, mux4_1, nor2b_2,
 nor3_1/2, nor4_2, xnor2_1, xor2_1), NW.b beside mux4_1 and fill_2, M2.b ~1000 and ~160 Metal2
 shorts a part (carry lanes and stubs); template v2's layouts are DRC clean in every placement.
@@ -410,4 +433,5 @@ first, runs `nproc` files at once and prints each file's wall time and a closing
   (with the routing abstract, see below).
 - The pass-transistor cells draw most of their energy from their input drivers (the bench's
   ideal sources); the reports give that input energy beside the supply energy.
-- Widths are one finger per device; the template caps N at 0.42 um and P at 0.85 um.
+- One finger of a device is at most the template's row (N 0.42 um, P 0.85 um); wider devices are
+  fingers (rail devices) or a folded run (mirror28's carry mirror, two fingers at most).
