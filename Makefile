@@ -10,7 +10,7 @@
 #   make liberty  library Liberty (typ, slow) characterized from the extracted layouts
 #   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
 #   make sweep    the full sizing loop: coarse levels, then the descent (BOUND=1.10 x the
-#                 static adder at ss, LEVELS=4, ITERS=20)
+#                 static adder at ss, LEVELS=4, ITERS=20, DELAY=worst or rippleN)
 #   make drives   the sizing loop at each drive's load (DRIVE_LOADS=20 40 fF)
 #   make targets  reports/targets.md: every target figure, measured now, met or not
 #   make abut     every macro against every kit cell and every macro, reports/abut.md
@@ -50,11 +50,15 @@ test:
 clean:
 	rm -rf build
 
-# The sizing loop (all four topologies, default bound 1.10 x the static adder at ss).
+# The sizing loop (all four topologies, default bound 1.10 x the static adder at ss). DELAY is
+# the delay the bound and the Pareto front judge: worst (the slice's worst input-to-output
+# delay) or rippleN (an N-bit ripple adder of the slice, the carry N-2 times: make sweep
+# DELAY=ripple16 writes reports/sweep_ripple16.md and pareto_<topology>_ripple16.csv).
 LEVELS ?= 4
 ITERS ?= 20
+DELAY ?= worst
 sweep:
-	@$(TCLSH) flow/sweep.tcl --bound $(BOUND) --levels $(LEVELS) --iters $(ITERS)
+	@$(TCLSH) flow/sweep.tcl --bound $(BOUND) --levels $(LEVELS) --iters $(ITERS) --delay $(DELAY)
 	@$(TCLSH) flow/targets.tcl
 
 # Drives: the loop at each drive's load (DRIVE_LOADS, fF on SUM and COUT, against the reference

@@ -6,7 +6,12 @@
 
 source [file join [file dirname [info script]] env.tcl]
 
-namespace eval mezadd::drc {}
+namespace eval mezadd::drc {
+    # seconds a run of the deck may take before it is stopped (and retried once): the kit's
+    # maximal table has hung here, busy on every thread, on a layout it checks in 20 s another
+    # time; the longest legitimate run (an abutment part on one of 2 busy cores) takes ~12 min
+    variable limit 1800
+}
 
 # Count violations per category in a KLayout report database.
 #   lyrdb  report file
@@ -23,25 +28,37 @@ proc mezadd::drc::count_lyrdb {lyrdb} {
 
 # Run the kit deck on one GDS top cell.
 #   gds, top  layout;  dir  run folder (emptied first);  mp  deck parts in parallel
+#   limit  seconds before the run is stopped ("" = the namespace's limit)
 # Returns dict errors (total) by_rule (dict) lyrdb log.
-# Raises when the deck crashes or writes no report: a crash is never a pass.
-proc mezadd::drc::klayout {gds top dir {mp 1}} {
-    # the deck has crashed now and then (toolchain.md; once here with a missing report):
-    # a crash is retried once, a second crash is an error -- never a pass
-    if {![catch {KlayoutOnce $gds $top $dir $mp} r]} { return $r }
+# Raises when the deck crashes, hangs past the limit or writes no merged report: a crash is
+# never a pass.
+proc mezadd::drc::klayout {gds top dir {mp 1} {limit ""}} {
+    # the deck has crashed now and then (toolchain.md; once here with a missing report) and
+    # hung once: a crash or a hang is retried once, a second is an error -- never a pass
+    if {![catch {KlayoutOnce $gds $top $dir $mp $limit} r]} { return $r }
     puts stderr "run_drc.py crashed on $top, retrying once: $r"
-    return [KlayoutOnce $gds $top $dir $mp]
+    return [KlayoutOnce $gds $top $dir $mp $limit]
 }
 
-proc mezadd::drc::KlayoutOnce {gds top dir mp} {
+proc mezadd::drc::KlayoutOnce {gds top dir mp {limit ""}} {
+    if {$limit eq ""} { set limit $mezadd::drc::limit }
     file delete -force $dir
     file mkdir $dir
     set deck [mezadd::kit_path libs.tech klayout tech drc run_drc.py]
-    lassign [mezadd::run [list $mezadd::python $deck --path=$gds --topcell=$top \
+    lassign [mezadd::run [list timeout --kill-after=30 $limit $mezadd::python $deck --path=$gds --topcell=$top \
         --run_dir=$dir --no_density --mp=$mp] [file join $dir run.log] $dir] code log
-    set dbs [glob -nocomplain -directory $dir *.lyrdb]
-    if {[regexp {generated an exception|Traceback} $log] || [llength $dbs] == 0 || $code ni {0 1}} {
-        error "run_drc.py failed on $top (exit $code): see $dir/run.log"
+    if {$code == 124 || $code == 137} { error "run_drc.py on $top did not end within $limit s (stopped): see $dir/run.log" }
+    return [Report $dir $top $code $log]
+}
+
+# The verdict of one run of the deck from its folder: dict errors by_rule lyrdb log.
+#   dir  run folder;  top  cell (for messages);  code, log  run_drc.py's exit code and output
+proc mezadd::drc::Report {dir top code log} {
+    # the full set runs two tables (main, sg13g2_maximal) and run_drc.py merges them into one
+    # *_full.lyrdb at its very end: a run stopped or broken before that has not checked it all
+    set dbs [glob -nocomplain -directory $dir *_full.lyrdb]
+    if {[regexp {generated an exception|Traceback} $log] || [llength $dbs] != 1 || $code ni {0 1}} {
+        error "run_drc.py failed on $top (exit $code[expr {[llength $dbs] != 1 ? ", no merged *_full.lyrdb" : ""}]): see $dir/run.log"
     }
     set by [dict create]
     foreach db $dbs {
@@ -77,7 +94,8 @@ proc mezadd::drc::batch {specs dir {gap 30.0}} {
         }
     }
     if {[dict size $out] != [llength $specs]} { error "drcbatch.py placed [dict size $out] of [llength $specs] slices: $log" }
-    set r [klayout $gds batch [file join $dir drc]]
+    # a batch of slices takes the deck 20 s to a minute or two: stopped after 300 s + 30 s a slice
+    set r [klayout $gds batch [file join $dir drc] 1 [expr {300 + 30 * [llength $specs]}]]
     foreach db [glob -nocomplain -directory [file join $dir drc] *.lyrdb] {
         lassign [mezadd::run [list $mezadd::python $py items $db]] code items
         if {$code != 0} { error "drcbatch.py items failed on $db: $items" }

@@ -53,6 +53,9 @@ proc mezadd::run {cmd {logfile ""} {dir ""}} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] eq "CHILDSTATUS"} {
             set code [lindex $ec 2]
+        } elseif {[lindex $ec 0] eq "CHILDKILLED"} {
+            # ended by a signal: never an exit 0
+            set code 128
         } elseif {[lindex $ec 0] eq "POSIX"} {
             set code 127
         }

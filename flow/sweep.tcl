@@ -3,9 +3,12 @@
 # relative to the static mirror adder, and write a Pareto table per topology.
 #
 #   tclsh flow/sweep.tcl ?--cells "a b"? ?--bound 1.10? ?--ebound fJ? ?--levels 4? ?--iters 20?
-#                        ?--load fF? ?--quick? ?--jobs N?
+#                        ?--load fF? ?--delay worst|rippleN? ?--quick? ?--jobs N?
 # --load: the bench's load on SUM and COUT (default 10 fF): a drive is chosen at its own load,
 # against the reference at the same load; reports get the suffix _<L>fF.
+# --delay: the delay the bound and the Pareto front judge (delay_of): the slice's worst
+# input-to-output delay (default), or rippleN, an N-bit ripple adder of the slice from its own
+# arcs, where the carry counts N-2 times; reports get the suffix _rippleN.
 #
 # Start point (size vector zero): the domino paper's rule, NMOS W = Lmin and PMOS W = 2 Lmin,
 # re-scaled to SG13G2: Lmin = 0.13 um, so NMOS W = 0.13 -> 0.15 um (the kit's minimum W, which
@@ -37,6 +40,30 @@ namespace eval mezadd::sweep {
     # (-load) runs at its load, with its own cache (build/sweep/load<L>/) and report names
     variable load         10
     variable load_default 10
+    # the delay the loop judges by (delay_of): worst or rippleN
+    variable delay        worst
+}
+
+# The delay the loop judges a slice by, from one bench result (flow/bench.tcl) at one corner;
+# "" when the bench did not measure what it needs.
+#   worst    the worst input-to-output delay of the slice (d_worst_ps)
+#   rippleN  an N-bit ripple adder of the slice from its own arcs: the first bit's any input to
+#            COUT, N-2 carries CIN to COUT, the last bit's worst input to SUM (each at the
+#            bench's load: a carry in a stack drives the next CIN, a few fF less)
+proc mezadd::sweep::delay_of {r} {
+    variable delay
+    if {$delay eq "worst"} { return [dict get $r d_worst_ps] }
+    if {![regexp {^ripple([0-9]+)$} $delay -> n]} { error "sweep: unknown delay '$delay'" }
+    foreach k {d_cout_any_ps d_cout_ps d_sum_ps} { if {![dict exists $r $k] || [dict get $r $k] eq ""} { return "" } }
+    return [format %.1f [expr {[dict get $r d_cout_any_ps] + ($n - 2) * [dict get $r d_cout_ps] + [dict get $r d_sum_ps]}]]
+}
+
+# What delay_of judges, in words (reports).
+proc mezadd::sweep::delay_words {} {
+    variable delay
+    if {$delay eq "worst"} { return "worst delay" }
+    regexp {^ripple([0-9]+)$} $delay -> n
+    return "$n-bit ripple delay (any input to the first COUT, [expr {$n - 2}] carries CIN to COUT, the last SUM; from the slice's own arcs)"
 }
 
 # Kind (n or p) of every size group, read from the cell's unsized netlist.
@@ -71,10 +98,11 @@ proc mezadd::sweep::CandDir {cell key} {
     return [mezadd::path build sweep load$load $cell $key]
 }
 
-# Suffix of the report names at the sweep's load ("" at the bench's default).
+# Suffix of the report names at the sweep's load and delay ("" at the bench's default load and
+# the worst delay).
 proc mezadd::sweep::Suffix {} {
-    variable load; variable load_default
-    return [expr {$load == $load_default ? "" : "_${load}fF"}]
+    variable load; variable load_default; variable delay
+    return "[expr {$load == $load_default ? "" : "_${load}fF"}][expr {$delay eq "worst" ? "" : "_$delay"}]"
 }
 
 # The search's evaluator: run (cached) the vectors of one cell, njobs at once.
@@ -236,8 +264,8 @@ proc mezadd::sweep::metrics {res} {
         return [dict replace $m status SIM reason "simulation did not run: [dict get $res errors]"]
     }
     set tt [dict get $res sim pex tt]; set ss [dict get $res sim pex ss]
-    dict set m d_ss [dict get $ss d_worst_ps]
-    dict set m d_tt [dict get $tt d_worst_ps]
+    dict set m d_ss [delay_of $ss]
+    dict set m d_tt [delay_of $tt]
     dict set m e_tt [dict get $tt e_cycle_fJ]
     dict set m pdp_tt [dict get $tt pdp_fJ]
     dict set m swing [format %.3f [expr {min([dict get $tt swing], [dict get $ss swing])}]]
@@ -248,6 +276,9 @@ proc mezadd::sweep::metrics {res} {
         if {![dict get $r rows_ok]} {
             return [dict replace $m status SIM reason "wrong rows at $c: [dict get $r failing_rows]"]
         }
+    }
+    if {[dict get $m d_ss] eq "" || [dict get $m d_tt] eq ""} {
+        return [dict replace $m status SIM reason "the bench measured no arc the $mezadd::sweep::delay delay needs (CIN->COUT, any->COUT, any->SUM)"]
     }
     return $m
 }
@@ -338,9 +369,9 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
 proc mezadd::sweep::main {args} {
     variable reference
     set o [dict create -cells {mirror28 domino27 serf10 gdi10} -bound 1.10 -ebound "" -quick 0 -jobs "" \
-        -levels 4 -iters 20 -load 10 -reports [mezadd::path reports]]
+        -levels 4 -iters 20 -load 10 -delay worst -reports [mezadd::path reports]]
     foreach {k v} $args {
-        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -levels -iters -load -quick -jobs -reports)" }
+        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -levels -iters -load -delay -quick -jobs -reports)" }
         dict set o $k $v
     }
     set bound [dict get $o -bound]
@@ -357,6 +388,9 @@ proc mezadd::sweep::main {args} {
     set ld [dict get $o -load]
     if {![string is double -strict $ld] || $ld <= 0} { error "sweep: load '$ld' is not a positive number of fF" }
     variable load [expr {$ld == round($ld) ? int($ld) : $ld}]
+    set dl [dict get $o -delay]
+    if {![regexp {^(worst|ripple([2-9]|[1-9][0-9]+))$} $dl]} { error "sweep: delay '$dl' is not worst or rippleN (N >= 2 bits)" }
+    variable delay $dl
     foreach c [dict get $o -cells] {
         if {![file isdirectory [mezadd::path cells $c]]} { error "sweep: unknown topology '$c' (no cells/$c/)" }
     }
@@ -395,7 +429,7 @@ proc mezadd::sweep::main {args} {
     # the reference counts once more when its topology is not searched
     if {$reference ni [dict get $o -cells]} { incr n }
     set elapsed [expr {[clock seconds] - $t0}]
-    set summary [dict create reports [dict get $o -reports] suffix [Suffix] load $load bound $bound ebound $ebound \
+    set summary [dict create reports [dict get $o -reports] suffix [Suffix] load $load delay $delay bound $bound ebound $ebound \
         reference [list $reference $refv [dict get $refm d_ss]] levels [dict get $o -levels] iters [dict get $o -iters] \
         dmax $dmax elapsed $elapsed candidates $n cells {}]
     foreach c [dict get $o -cells] {
@@ -424,7 +458,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set a [lindex $argv $i]
         switch -- $a {
             --quick { lappend opts -quick 1 }
-            --cells - --bound - --ebound - --jobs - --levels - --iters - --load { lappend opts -[string range $a 2 end] [lindex $argv [incr i]] }
+            --cells - --bound - --ebound - --jobs - --levels - --iters - --load - --delay { lappend opts -[string range $a 2 end] [lindex $argv [incr i]] }
             default { puts stderr "sweep: unknown argument '$a'"; exit 2 }
         }
     }

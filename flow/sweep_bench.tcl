@@ -1,8 +1,10 @@
-# sweep_bench.tcl -- `make bench`: speed of the sizing loop, not a test. Runs a fresh quick
-# sweep of one topology in a scratch build folder and reports candidates per minute and
-# where the time goes (the stages of flow/cell.tcl, summed over the candidates).
+# sweep_bench.tcl -- `make bench`: speed of the sizing loop, not a test. Runs a fresh sweep of
+# one topology in a scratch build folder, the loop's own work in its own batches (the coarse
+# phase, `levels` levels and the default vector, then `iters` descent steps of up to one
+# candidate per group and direction), and reports candidates per minute and where the time goes
+# (the stages of flow/cell.tcl, summed over the candidates).
 #
-#   tclsh flow/sweep_bench.tcl ?CELL?      (default mirror28)
+#   tclsh flow/sweep_bench.tcl ?CELL? ?LEVELS? ?ITERS?   (default mirror28 4 1)
 #
 # Writes reports/bench.md: the figures and "evaluation / simulation: R", a candidate's whole
 # evaluation (every stage, run_drc.py's batch shared out evenly) over its simulations alone
@@ -10,11 +12,11 @@
 
 source [file join [file dirname [info script]] sweep.tcl]
 
-set cell [expr {[llength $argv] ? [lindex $argv 0] : "mirror28"}]
+lassign [concat $argv [lrange {mirror28 4 1} [llength $argv] end]] cell levels iters
 set ::env(MEZADD_BUILD) [mezadd::path build bench_sweep]
 file delete -force $::env(MEZADD_BUILD)
 set t0 [clock milliseconds]
-set s [mezadd::sweep::main -cells $cell -quick 1 -reports $::env(MEZADD_BUILD)]
+set s [mezadd::sweep::main -cells $cell -levels $levels -iters $iters -reports $::env(MEZADD_BUILD)]
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 set n [dict get $s candidates]
 set stages [dict create]
@@ -38,8 +40,8 @@ if {$sim <= 0} { puts stderr "sweep bench: no simulation time recorded"; exit 2 
 set ratio [expr {double($total) / $sim}]
 puts [format "evaluation / simulation: %.2f" $ratio]
 set out [list "# Sizing loop speed (\`make bench\`, flow/sweep_bench.tcl)" "" \
-    [format "One fresh quick sweep of %s on %s parallel jobs: %d candidates in %.1f s wall, %.1f candidates/min (wall times depend on the machine's load; the ratio below is from one run)." \
-        $cell [expr {max(1, [exec nproc] / 2)}] $n $wall [expr {60.0 * $n / $wall}]] "" \
+    [format "One fresh sweep of %s (%d coarse levels and the default, %d descent step(s): the loop's own batches) on %s parallel jobs: %d candidates in %.1f s wall, %.1f candidates/min (wall times depend on the machine's load; the ratio below is from one run)." \
+        $cell $levels $iters [expr {max(1, [exec nproc] / 2)}] $n $wall [expr {60.0 * $n / $wall}]] "" \
     "| stage | s (summed over the candidates) | % |" "|---|---|---|"]
 dict for {k v} $stages {
     lappend out [format "| %s | %.1f | %.0f |" $k [expr {$v / 1000.0}] [expr {$total ? 100.0 * $v / $total : 0}]]

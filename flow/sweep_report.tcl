@@ -12,9 +12,10 @@ proc mezadd::sweep::write_summary {s} {
     set kss [dict get $kit results ss]; set ktt [dict get $kit results tt]
     lassign [dict get $s reference] rc rv rd
     set out {}
-    lappend out "# Sizing loop -- winners[expr {[dict get $s suffix] eq "" ? "" : " at [dict get $s load] fF"}]" ""
+    set kd_ss [delay_of $kss]; set kd_tt [delay_of $ktt]
+    lappend out "# Sizing loop -- winners[expr {[dict get $s load] == $mezadd::sweep::load_default ? "" : " at [dict get $s load] fF"}][expr {[dict get $s delay] eq "worst" ? "" : ", judged by the [dict get $s delay] delay"}]" ""
     lappend out "Written by \`make\` or \`make sweep\` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner\
-        (ss, 1.08 V, 125 C) worst delay <= [dict get $s bound] x the static reference, $rc at its default\
+        (ss, 1.08 V, 125 C) [delay_words] <= [dict get $s bound] x the static reference, $rc at its default\
         vector {$rv}: [format %.1f $rd] ps (bench load [dict get $s load] fF on SUM and COUT), so <= [format %.1f [dict get $s dmax]] ps\
         [expr {[dict get $s ebound] eq "" ? "(no energy bound)" : "and tt energy per cycle <= [dict get $s ebound] fJ"}].\
         Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing\
@@ -24,8 +25,8 @@ proc mezadd::sweep::write_summary {s} {
         [dict get $s iters] descent steps (each: every vector one step away in one group).\
         [dict get $s candidates] candidates in [dict get $s elapsed] s." ""
     lappend out "Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own\
-        layouts extracted by Magic with coupling C like ours, same bench): [format %.2f $ka] um^2, ss worst [format %.1f [dict get $kss d_worst_ps]] ps,\
-        tt worst [format %.1f [dict get $ktt d_worst_ps]] ps, tt energy [format %.2f [dict get $ktt e_cycle_fJ]] fJ,\
+        layouts extracted by Magic with coupling C like ours, same bench): [format %.2f $ka] um^2, ss [delay_words] [format %.1f $kd_ss] ps,\
+        tt [format %.1f $kd_tt] ps, tt energy [format %.2f [dict get $ktt e_cycle_fJ]] fJ,\
         tt PDP [format %.2f [dict get $ktt pdp_fJ]] fJ. Like ours it is extracted (each kit cell\
         from the kit's GDS; no wiring between the four cells is added, which favours the kit slightly)." ""
     lappend out "| topology | winner size vector | sites | area um^2 | ss delay ps | tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / rejected / failing) |"
@@ -44,7 +45,7 @@ proc mezadd::sweep::write_summary {s} {
         lappend out [format "| %s | %s (%s) | %d | %.2f | %.1f | %.1f | %.2f | %.2f | %.2f | %.2f | %.2f | %s |" \
             $c [string map {_ " "} [dict get $d winner]] [join [dict get $d groups] " "] [dict get $m sites] \
             [dict get $m area] [dict get $m d_ss] [dict get $m d_tt] [dict get $m e_tt] [dict get $m pdp_tt] \
-            [expr {[dict get $m area] / $ka}] [expr {[dict get $m d_ss] / [dict get $kss d_worst_ps]}] \
+            [expr {[dict get $m area] / $ka}] [expr {[dict get $m d_ss] / $kd_ss}] \
             [expr {[dict get $m pdp_tt] / [dict get $ktt pdp_fJ]}] $counts]
     }
     lappend out ""

@@ -98,6 +98,20 @@ test sweep-bad-topology {an unknown topology is refused by name} -body {
 test sweep-bad-bound {a malformed bound is refused by name} -body {
     mezadd::sweep::main -bound 1,1
 } -returnCodes error -match glob -result {*bound '1,1' is not a positive number*}
+test sweep-bad-delay {a malformed delay is refused by name} -body {
+    mezadd::sweep::main -delay ripple1
+} -returnCodes error -match glob -result {*delay 'ripple1' is not worst or rippleN*}
+test sweep-delay-of {the delay judged: worst, or an N-bit ripple from the slice's arcs; "" without the arcs} {
+    set r {d_worst_ps 500.0 d_cout_any_ps 300.0 d_cout_ps 200.0 d_sum_ps 450.0}
+    set out {}
+    foreach d {worst ripple16 ripple2} {
+        set mezadd::sweep::delay $d
+        lappend out [mezadd::sweep::delay_of $r]
+    }
+    lappend out [mezadd::sweep::delay_of {d_worst_ps 500.0 d_sum_ps 450.0}] [mezadd::sweep::Suffix]
+    set mezadd::sweep::delay worst
+    lappend out [mezadd::sweep::Suffix]
+} {500.0 3550.0 750.0 {} _ripple2 {}}
 test sweep-bad-ebound {a negative energy bound is refused} -body {
     mezadd::sweep::main -ebound -3
 } -returnCodes error -match glob -result {*energy bound '-3'*}
@@ -125,6 +139,21 @@ test sweep-batch-fault {planted: a damaged copy in the batch gets its items, the
     list [dict get $bt good errors] [expr {[dict get $bt bad errors] > 0}] \
         [expr {[lsort -stride 2 -index 0 [dict get $bt bad by_rule]] eq [lsort -stride 2 -index 0 [dict get $single by_rule]]}]
 } {0 1 1}
+# planted: a run of the deck stopped before its end (a hang past its limit, here 3 s) is an
+# error, never a pass; so is a run whose tables were not merged into *_full.lyrdb
+test drc-limit {a deck run stopped at its limit raises, naming the limit} -body {
+    mezadd::drc::KlayoutOnce $gg mirror28_even [mezadd::path build sweep drc_limit] 1 3
+} -returnCodes error -match glob -result {*mirror28_even did not end within 3 s*}
+test drc-unmerged {the merged report is required: a folder with the main table's lyrdb alone (a run stopped between its tables) is no verdict; a whole run's folder is} -body {
+    set d [mezadd::path build sweep drc_unmerged]
+    file delete -force $d; file mkdir $d
+    set py [mezadd::kit_path libs.tech klayout tech drc run_drc.py]
+    mezadd::run [list $mezadd::python $py --path=$gg --topcell=mirror28_even --run_dir=$d --no_density --table=main] {} $d
+    set dbs [lmap f [glob -directory $d *.lyrdb] {file tail $f}]
+    set rc [catch {mezadd::drc::Report $d mirror28_even 0 ""} msg]
+    set whole [mezadd::drc::Report [file dirname [dict get $single lyrdb]] mirror28_even 0 ""]
+    list $dbs $rc [string match "*no merged *_full.lyrdb*" $msg] [dict get $whole errors] [expr {[dict get $whole errors] == [dict get $single errors]}]
+} -match glob -result {*_main.lyrdb 1 1 * 1}
 
 # determinism: two runs from the same start, each in its own build folder (no shared cache)
 set base [expr {[info exists ::env(MEZADD_BUILD)] ? $::env(MEZADD_BUILD) : [mezadd::path build tests sweep]}]

@@ -51,7 +51,12 @@ defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the 
    (pure Tcl geometry); `flow/magic.tcl` paints it in Magic, writes `.mag` and GDS under
    `build/`, runs Magic's full DRC. Two variants per cell: even and odd (see Carry below).
 3. The kit's `run_drc.py --no_density` (full rule set); the verdict is the count of items
-   in the lyrdb, not the console line. Magic's count is reported beside it, and a
+   in the merged `*_full.lyrdb` that run_drc.py writes when both of its tables (main,
+   sg13g2_maximal) have run, not the console line; a run without it (stopped between its
+   tables), one that crashes, and one that runs past its limit (`flow/drc.tcl`: 30 minutes;
+   a sweep batch 300 s + 30 s a slice) is retried once and then an error, never a pass. The
+   maximal table once hung here, busy on all eight threads for over ten minutes, on a batch
+   it checked in 22 s when run again. Magic's count is reported beside it, and a
    disagreement is marked in the report.
 4. Magic extraction three ways (devices only; with coupling C; with R+C by `extresist`);
    netgen against the X-card netlist (pass = "match uniquely" and no property errors) and
@@ -180,6 +185,15 @@ composition beside it (`flow/kit.tcl`: 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13
 layouts, read from the kit's GDS at run time: the same post-layout path as ours (no wiring
 between its four cells is added, which favours the kit slightly). Plots (gnuplot, area against
 ss delay, the winner and the bound marked) go to `reports/pareto_<topology>.png`.
+
+What the loop judges (`DELAY`, `--delay`): by default the slice's worst input-to-output delay
+at ss (for mirror28 the SUM path). A ripple adder needs its carry instead: `make sweep
+DELAY=ripple16` judges an N-bit ripple adder of the slice from its own arcs (the first bit's
+any input to COUT, N-2 carries CIN to COUT, the last bit's worst input to SUM, at ss and tt),
+for the bound, the choice and the Pareto front, and writes `reports/sweep_ripple16.md` and
+`reports/pareto_<topology>_ripple16.csv` (the kit composition judged the same way). The folded
+carry mirror only pays on that axis: on the worst delay a fold is dominated (its SUM is hardly
+faster and its energy higher), on the 16-bit ripple it is the fast end of the front.
 
 Drives (`make drives`, `DRIVE_LOADS=20 40`): the same loop at a drive's load (`--load`, fF on
 SUM and COUT), against the reference and the kit composition at that load, with its own cache

@@ -27,7 +27,7 @@ A class is a placement with its images (MX: rows flipped, MY: all mirrored in X)
 
 Live (tests/abut.test runs them too): rows of sg13g2_xor2_1, sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_inv_1, sg13g2_dfrbp_1 with every macro beside, above and below: run_drc.py items 0, shorts 0. Planted in mirror28_x1_even there: (1) NWell bottom at 1.675 um: NW.d 28; cells at NW.*: NW.d {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}. (3) its P-row pSD cut at the lower left corner (abut_checks.py psd): pSD.b 6; cells at pSD.*: pSD.b {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}; the faulty macro alone: 0 items. (2) mirror28_x1_even with its carry stubs run to both edges, stacked with itself and other macros: 2 Metal2 shorts of it (without the fault: 0).
 
-Run time: 1174 s in all, run_drc.py and short check 1111 s (6 parts at once).
+Run time: 1736 s in all, run_drc.py and short check 1673 s (4 parts at once).
 
 Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recomputes them):
 
@@ -42,7 +42,7 @@ Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recompu
     sha256 flow:abut.tcl a735f5521ad694acb615579d87728e4b6d1d6f9dee6027746d119ac09e550287
     sha256 flow:abut.py 2490070e902a4febffffc53e452452e2b1aec43192d2c763038be733a723e8df
     sha256 flow:abut_checks.py ee4054e8e84444e5cdf459876f5b2d43028d0311b68077389d0714c19697272d
-    sha256 flow:drc.tcl:klayout,KlayoutOnce,count_lyrdb 9cdfc51598f83650373b115f8eb513253a50d05882ab466c97d5acf9fdf8f325
+    sha256 flow:drc.tcl:klayout,KlayoutOnce,count_lyrdb 7c0097d31616f51c0eb2933b46c02c0ec6d7de4b71aa6f4b017f87be408fd4dd
     sha256 deck:run_drc.py 408e77b788a9baa2ad80f74f86efb4a5e0699fca586b329e4d9b40b00113cc17
     sha256 deck:libs.tech/klayout/tech/drc 2fba5c3a6fc9cae323b75154f059dc9a5eca65e63b1eb7dc6dcb153a5914af98
     sha256 tool:klayout KLayout_0.30.8
