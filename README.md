@@ -193,7 +193,18 @@ any input to COUT, N-2 carries CIN to COUT, the last bit's worst input to SUM, a
 for the bound, the choice and the Pareto front, and writes `reports/sweep_ripple16.md` and
 `reports/pareto_<topology>_ripple16.csv` (the kit composition judged the same way). The folded
 carry mirror only pays on that axis: on the worst delay a fold is dominated (its SUM is hardly
-faster and its energy higher), on the 16-bit ripple it is the fast end of the front.
+faster and its energy higher), on the 16-bit ripple it is the fast end of the front. Measured
+(`reports/sweep_ripple16.md`, ss): the kit composition 4095 ps, mirror28's least-area winner
+5247 ps (17 sites), its fastest candidate so far 4601 ps (the fold with 4-finger inverters, 28
+sites). The search descends from the least-area point within the bound, so the fast end of the
+front holds only what the coarse levels reached. The domino cannot ripple (Known limits): its
+ripple16 figure is what its single-slice arcs add up to, not a stack that works.
+
+Speed of the loop (`make bench`, `reports/bench.md`): a fresh sweep of mirror28 in the loop's own
+batches (4 coarse levels and the default, one descent step: 19 candidates). Per candidate:
+netlist 0.2 s, layout 1.4 s, DRC 2.4 s (Magic, and run_drc.py once per batch), extraction and
+LVS 6.0 s (one Magic session for the three extractions, netgen, the KLayout deck), the tt and ss
+benches on the C and R+C netlists 7.7 s: evaluation / simulation 2.29 (target 1.5, not met).
 
 Drives (`make drives`, `DRIVE_LOADS=20 40`): the same loop at a drive's load (`--load`, fF on
 SUM and COUT), against the reference and the kit composition at that load, with its own cache
