@@ -441,7 +441,8 @@ acceptance of a git copy whose rows are all met.
 `.ci/run` installs what is missing and runs `make test`; `tests/all.tcl` starts the longest files
 first, runs `nproc` files at once and prints each file's wall time and a closing stage-time line
 (`MEZADD_TIMES=<file>` also writes them as Markdown). `reports/stage_times.md` is such a run on
-2 cores (`taskset -c 0,1`), the CI machine's size.
+2 cores (`taskset -c 0,1`), the CI machine's size: 1744 s (29 min), 379 passed, 0 failed; the
+longest files are block.test (18 min), abut.test (14 min) and cell_mirror28.test (6 min).
 
 ## Known limits and notes
 
