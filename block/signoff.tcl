@@ -7,13 +7,18 @@
 #   mezadd::block::device_count netlist top -> transistors in top, through every subckt level
 #   mezadd::block::cell_shorts cir top pattern -> signal pins of matching masters extracted on a rail
 #
-# Verdicts never come from console lines alone: DRC counts the <item>s of the lyrdb and fails
-# on a non-zero exit, a missing report or "generated an exception"; LVS needs
+# Verdicts never come from console lines alone: DRC counts the <item>s of the merged lyrdb and
+# fails on a non-zero exit, a missing merged report, a run past drc_limit or "generated an
+# exception"; LVS needs
 # "Comparison mode: PASS" and as many transistors extracted as the schematic netlist has.
 
 source [file join [file dirname [file normalize [info script]]] .. flow env.tcl]
 
-namespace eval mezadd::block {}
+namespace eval mezadd::block {
+    # seconds a run of the DRC deck may take before it is stopped and counted a crash (retried
+    # once): the kit's maximal table has hung (flow/drc.tcl); a block here takes a few minutes
+    variable drc_limit 1800
+}
 
 proc mezadd::block::slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 
@@ -31,13 +36,16 @@ proc mezadd::block::drc {gds top dir {mp 2}} {
 }
 
 proc mezadd::block::DrcOnce {gds top dir mp} {
+    variable drc_limit
     file delete -force $dir
     file mkdir $dir
     set deck [mezadd::kit_path libs.tech klayout tech drc run_drc.py]
-    lassign [mezadd::run [list $mezadd::python $deck --path=$gds --topcell=$top --run_dir=$dir \
-        --no_density --mp=$mp] [file join $dir run.log] $dir] code log
-    set dbs [glob -nocomplain -directory $dir *.lyrdb]
-    set crashed [expr {[regexp -nocase {generated an exception} $log] || $code != 0}]
+    lassign [mezadd::run [list timeout --kill-after=30 $drc_limit $mezadd::python $deck --path=$gds --topcell=$top \
+        --run_dir=$dir --no_density --mp=$mp] [file join $dir run.log] $dir] code log
+    # the verdict is the merged report run_drc.py writes once every table has run: a run
+    # stopped before (past the limit, or killed) leaves none and is a crash, never a pass
+    set dbs [glob -nocomplain -directory $dir *_full.lyrdb]
+    set crashed [expr {[regexp -nocase {generated an exception} $log] || $code != 0 || [llength $dbs] != 1}]
     set count 0
     set cats [dict create]
     foreach db $dbs {
@@ -50,7 +58,7 @@ proc mezadd::block::DrcOnce {gds top dir mp} {
         }
     }
     # a clean run exits 0 and writes a report; a violation exits 1 and is counted, not a crash
-    if {$code == 1 && $count > 0} { set crashed [regexp -nocase {generated an exception} $log] }
+    if {$code == 1 && $count > 0} { set crashed [expr {[regexp -nocase {generated an exception} $log] || [llength $dbs] != 1}] }
     set ok [expr {!$crashed && [llength $dbs] > 0 && $count == 0}]
     return [dict create ok $ok count $count categories $cats crashed $crashed exit $code \
         reports $dbs log [file join $dir run.log]]

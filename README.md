@@ -393,7 +393,8 @@ row orientation.
 - Checks, per design: Icarus simulation of the synthesized and of the routed netlist
   (`block/tb/`, random vectors against `a + b` / `a * b`, with `lib/mezadd.v` and the kit's
   Verilog), OpenSTA at typ and slow on the routed netlist with its SPEF, the kit's
-  `run_drc.py --no_density` on `6_final.gds` (zero `<item>`s in the lyrdb) and the kit's KLayout
+  `run_drc.py --no_density` on `6_final.gds` (zero `<item>`s in its merged `*_full.lyrdb`; a run
+  without one, or past 30 minutes, is a crash, retried once) and the kit's KLayout
   LVS against `write_cdl -include_fillers` with the kit's CDL and ours (`block/cdl.tcl`, from the
   sized xschem netlists): "Comparison mode: PASS" and equal transistor counts (ORFS's own
   `make lvs` does not work on this platform). When LVS fails, the extracted netlist is searched
