@@ -1,24 +1,20 @@
 # signoff.tcl -- the kit's sign-off on a routed block: KLayout DRC (run_drc.py, full rule set
 # without density) and KLayout LVS (run_lvs.py, deep) against the routed netlist.
 #
-#   mezadd::block::drc gds top dir         -> dict ok count categories crashed exit report
+#   mezadd::block::drc gds top dir         -> dict ok count categories crashed exit log retried
 #   mezadd::block::write_cdl odb top cdls out   (OpenROAD write_cdl -include_fillers -masters)
 #   mezadd::block::lvs gds top netlist dir -> dict ok pass devices_layout devices_schematic ...
 #   mezadd::block::device_count netlist top -> transistors in top, through every subckt level
 #   mezadd::block::cell_shorts cir top pattern -> signal pins of matching masters extracted on a rail
 #
-# Verdicts never come from console lines alone: DRC counts the <item>s of the merged lyrdb and
-# fails on a non-zero exit, a missing merged report, a run past drc_limit or "generated an
-# exception"; LVS needs
+# Verdicts never come from console lines alone: DRC counts the <item>s of the merged lyrdb
+# (flow/drc.tcl) and fails on a crash, a missing merged report or a run past its limit; LVS needs
 # "Comparison mode: PASS" and as many transistors extracted as the schematic netlist has.
 
 source [file join [file dirname [file normalize [info script]]] .. flow env.tcl]
+source [file join [file dirname [file normalize [info script]]] .. flow drc.tcl]
 
-namespace eval mezadd::block {
-    # seconds a run of the DRC deck may take before it is stopped and counted a crash (retried
-    # once): the kit's maximal table has hung (flow/drc.tcl); a block here takes a few minutes
-    variable drc_limit 1800
-}
+namespace eval mezadd::block {}
 
 proc mezadd::block::slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 
@@ -35,33 +31,19 @@ proc mezadd::block::drc {gds top dir {mp 2}} {
     return [dict set r retried 1]
 }
 
+# One run of the deck by flow/drc.tcl's KlayoutOnce (its merged *_full.lyrdb, its limit
+# mezadd::drc::limit): dict ok count categories crashed exit log. A crash, a run past the limit
+# or one without the merged report is crashed 1 (exit: its code, or "-"), never ok.
 proc mezadd::block::DrcOnce {gds top dir mp} {
-    variable drc_limit
-    file delete -force $dir
-    file mkdir $dir
-    set deck [mezadd::kit_path libs.tech klayout tech drc run_drc.py]
-    lassign [mezadd::run [list timeout --kill-after=30 $drc_limit $mezadd::python $deck --path=$gds --topcell=$top \
-        --run_dir=$dir --no_density --mp=$mp] [file join $dir run.log] $dir] code log
-    # the verdict is the merged report run_drc.py writes once every table has run: a run
-    # stopped before (past the limit, or killed) leaves none and is a crash, never a pass
-    set dbs [glob -nocomplain -directory $dir *_full.lyrdb]
-    set crashed [expr {[regexp -nocase {generated an exception} $log] || $code != 0 || [llength $dbs] != 1}]
-    set count 0
-    set cats [dict create]
-    foreach db $dbs {
-        set t [slurp $db]
-        set n [regexp -all {<item>} $t]
-        incr count $n
-        # each item names its category: <category>'M2.b'</category> or <category>M2.b</category>
-        foreach {- c} [regexp -all -inline {<item>\s*(?:<tags\s*/>|<tags>.*?</tags>)?\s*<category>'?([^<']+)'?</category>} $t] {
-            dict incr cats $c
-        }
+    set log [file join $dir run.log]
+    if {[catch {mezadd::drc::KlayoutOnce $gds $top $dir $mp} r]} {
+        set code -
+        regexp {exit (\d+)} $r -> code
+        return [dict create ok 0 count 0 categories {} crashed 1 exit $code log $log error $r]
     }
-    # a clean run exits 0 and writes a report; a violation exits 1 and is counted, not a crash
-    if {$code == 1 && $count > 0} { set crashed [expr {[regexp -nocase {generated an exception} $log] || [llength $dbs] != 1}] }
-    set ok [expr {!$crashed && [llength $dbs] > 0 && $count == 0}]
-    return [dict create ok $ok count $count categories $cats crashed $crashed exit $code \
-        reports $dbs log [file join $dir run.log]]
+    set n [dict get $r errors]
+    return [dict create ok [expr {$n == 0}] count $n categories [dict get $r by_rule] crashed 0 \
+        exit [expr {$n ? 1 : 0}] log $log]
 }
 
 # Routed netlist as CDL (OpenROAD), with the fillers and decaps, pin order from the masters.

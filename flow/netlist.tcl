@@ -289,7 +289,9 @@ proc mezadd::netlist::substitute {text groups vector} {
 #           "" = none (a netlist for simulation before any layout)
 proc mezadd::netlist::sized {cell vector {max ""} {limits ""}} {
     check_vector $cell $vector $max
-    set groups [dict get [read_sizes $cell] groups]
+    set sizes [read_sizes $cell]
+    set groups [dict get $sizes groups]
+    set tied [expr {[dict exists $sizes tied] ? [dict get $sizes tied] : {}}]
     set dir [out_dir $cell]
     set sch [sch_path $cell]
     set sim [file join $dir ${cell}_sim.spice]
@@ -302,10 +304,7 @@ proc mezadd::netlist::sized {cell vector {max ""} {limits ""}} {
     foreach {src kind} [list $sim sim $lvs lvs] {
         set f [open $src r]; set txt [read $f]; close $f
         set new [substitute $txt $groups $vector]
-        if {[llength $limits]} {
-            set tied [expr {[dict exists [read_sizes $cell] tied] ? [dict get [read_sizes $cell] tied] : {}}]
-            set new [fingers $new $limits [TiedFingers $txt $groups $vector $tied $limits]]
-        }
+        if {[llength $limits]} { set new [fingers $new $limits [TiedFingers $txt $groups $vector $tied $limits]] }
         set hdr "* sized by flow/netlist.tcl: [join [lmap g $groups v $vector {string cat $g=$v}] { }] (um)\n"
         foreach l [split $new \n] {
             if {[regexp {^\s*\*} $l]} continue

@@ -351,7 +351,7 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
     puts $f "set datafile separator ','"
     puts $f "set title '$cell: candidates after extraction (ss corner)'"
     variable delay
-    puts $f "set xlabel 'slow-corner [expr {$delay eq "worst" ? "worst" : "$delay"}] delay (ps)'; set ylabel 'slice area (um^2)'"
+    puts $f "set xlabel 'slow-corner $delay delay (ps)'; set ylabel 'slice area (um^2)'"
     puts $f "set key bottom right"
     puts $f "set arrow from $dmax, graph 0 to $dmax, graph 1 nohead dt 2"
     puts $f "set label 'bound' at $dmax, graph 0.95 offset 0.5,0"

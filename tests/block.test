@@ -222,10 +222,10 @@ test block-drc-crash "a deck run that fails twice (a missing GDS) is retried onc
 } {1 1 0 1}
 test block-drc-limit "a deck run past its limit (here 3 s, a hang's stand-in) is stopped, retried once and stays a crash" {
     set dir [file join [mezadd::block::root] fake_limit]
-    set keep $mezadd::block::drc_limit
-    set mezadd::block::drc_limit 3
+    set keep $mezadd::drc::limit
+    set mezadd::drc::limit 3
     set r [mezadd::block::drc [mezadd::kit_path libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds] sg13g2_inv_1 [file join $dir run]]
-    set mezadd::block::drc_limit $keep
+    set mezadd::drc::limit $keep
     list [dict get $r crashed] [dict get $r retried] [dict get $r ok]
 } {1 1 0}
 
