@@ -23,6 +23,7 @@ set running [dict create]
 set passed 0; set failed 0
 set t00 [clock seconds]
 set times {}
+set failures {}
 
 proc finish {f out t0} {
     global passed failed
@@ -30,14 +31,26 @@ proc finish {f out t0} {
     lappend ::times [list [file tail $f] $secs]
     puts "== [file tail $f] ($secs s)"
     puts $out
+    # every failed test's name and the first lines of its report, repeated before the totals
+    set seen {}
+    foreach {line name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $out] {
+        if {$name in $seen} continue
+        lappend seen $name
+        set i [string first $line $out]
+        set rest [lrange [split [string range $out [expr {$i + [string length $line]}] end] \n] 1 8]
+        set rest [lmap l $rest {if {[string match "==== Contents*" $l] || [string trim $l] eq ""} continue; string trim $l}]
+        lappend ::failures "[file tail $f] $name: [join $rest { | }]"
+    }
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
         incr passed $p; incr failed $fl
         if {$s > 0} {
             puts "[file tail $f]: $s test(s) skipped -- each counted as a failure (nothing may be skipped)"
+            lappend ::failures "[file tail $f]: $s test(s) skipped"
             incr failed $s
         }
     } else {
         puts "[file tail $f]: no tcltest summary (crashed?) -- counted as 1 failure"
+        lappend ::failures "[file tail $f]: no tcltest summary (crashed?): [string range [string trim $out] end-300 end]"
         incr failed
     }
     flush stdout
@@ -80,6 +93,10 @@ if {[info exists ::env(MEZADD_TIMES)] && $::env(MEZADD_TIMES) ne ""} {
     puts $fh "| test file | wall s |\n|---|---|"
     foreach x [lsort -integer -decreasing -index 1 $::times] { puts $fh "| [lindex $x 0] | [lindex $x 1] |" }
     close $fh
+}
+if {[llength $::failures]} {
+    puts "failures ([llength $::failures]):"
+    foreach x $::failures { puts "  [string range $x 0 400]" }
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
