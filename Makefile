@@ -11,7 +11,8 @@
 #   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
 #   make sweep    the full sizing loop: coarse levels, then the descent (BOUND=1.10 x the
 #                 static adder at ss, LEVELS=4, ITERS=20, DELAY=worst or rippleN)
-#   make drives   the sizing loop at each drive's load (DRIVE_LOADS=20 40 fF)
+#   make drives   the library's cells: the sizing loop for each drive xN at N x 10 fF, held to
+#                 x1's bound, then lib/cells.tcl from the winners (then make views)
 #   make targets  reports/targets.md: every target figure, measured now, met or not
 #   make abut     every macro against every kit cell and every macro, reports/abut.md
 #   make release  tag vVERSION and tar lib/ (refused while a target is not met)
@@ -61,14 +62,17 @@ sweep:
 	@$(TCLSH) flow/sweep.tcl --bound $(BOUND) --levels $(LEVELS) --iters $(ITERS) --delay $(DELAY)
 	@$(TCLSH) flow/targets.tcl
 
-# Drives: the loop at each drive's load (DRIVE_LOADS, fF on SUM and COUT, against the reference
-# at the same load): reports/sweep_<L>fF.md, reports/pareto_<topology>_<L>fF.csv
-DRIVE_LOADS ?= 20 40
-DRIVE_CELLS ?= mirror28 domino27
+# Drives: the library's cells. Drive xN of a topology is the loop's winner at N x 10 fF on SUM
+# and COUT, held to x1's bound (flow/sweep.tcl --drive N: reports/sweep_xN.md,
+# pareto_<topology>_xN.csv); lib/cells.tcl is then written from the winners (flow/drives.tcl).
+# DRIVES: topology:N pairs, one sweep each. Then make views for the library's views.
+DRIVES ?= mirror28:1 domino27:1 mirror28:2 domino27:2 mirror28:4
 .PHONY: drives
 drives:
-	@n=0; for l in $(DRIVE_LOADS); do n=$$((n+1)); echo "== load $$n of $(words $(DRIVE_LOADS)): $$l fF"; \
-	    $(TCLSH) flow/sweep.tcl --cells "$(DRIVE_CELLS)" --bound $(BOUND) --load $$l --levels 3 --iters $(ITERS) || exit 1; done
+	@n=0; for d in $(DRIVES); do n=$$((n+1)); echo "== drive $$n of $(words $(DRIVES)): $${d%%:*} x$${d##*:}"; \
+	    $(TCLSH) flow/sweep.tcl --cells "$${d%%:*}" --bound $(BOUND) --drive $${d##*:} --levels $(LEVELS) --iters $(ITERS) || exit 1; done
+	@$(TCLSH) flow/drives.tcl
+	@$(TCLSH) flow/targets.tcl
 
 # Speed of the sizing loop (candidates per minute, time per stage); not part of the tests.
 bench:

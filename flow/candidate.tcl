@@ -8,8 +8,10 @@
 # with the message, and the sweep records it and goes on.
 
 #
-# With MEZADD_DEFER_DRC=1 (flow/sweep.tcl), run_drc.py is left to the sweep, which runs it once
-# over every candidate of a batch (mezadd::drc::batch); the result says drc_deferred 1 until then.
+# With MEZADD_DEFER_KIT=1 (flow/sweep.tcl), the kit's two decks are left to the sweep: run_drc.py,
+# which it runs once over many candidates (mezadd::drc::batch), and the KLayout LVS deck; the
+# result says drc_deferred 1 and klvs_deferred 1 until then (a screened candidate: Magic DRC,
+# netgen LVS, extraction and the benches done).
 
 source [file join [file dirname [info script]] cell.tcl]
 
@@ -19,7 +21,8 @@ set out [file join $::env(MEZADD_BUILD) result.tcl]
 if {[info exists ::env(MEZADD_LOAD_FF)] && $::env(MEZADD_LOAD_FF) ne ""} {
     set mezadd::cell::bench_opts [list -load_fF $::env(MEZADD_LOAD_FF)]
 }
-set defer [expr {[info exists ::env(MEZADD_DEFER_DRC)] && $::env(MEZADD_DEFER_DRC) eq "1"}]
+set defer [expr {[info exists ::env(MEZADD_DEFER_KIT)] && $::env(MEZADD_DEFER_KIT) eq "1"}]
+if {$defer} { set mezadd::cell::klayout_lvs 0 }
 if {[catch {mezadd::cell::check $cell $vector [expr {$defer ? {lvs sim} : {drc lvs sim}}] {even}} res]} {
     set f [open $out w]
     puts $f [list set result [dict create cell $cell vector $vector failed $res]]

@@ -22,6 +22,9 @@ namespace eval mezadd::cell {
     variable stage 0
     # options of every bench run (flow/bench.tcl), e.g. {-load_fF 40} for a drive's load
     variable bench_opts {}
+    # 0: the lvs stage runs netgen only, the kit's KLayout deck is left to the caller (a sizing
+    # candidate screened first, flow/sweep.tcl Verify); the result then says klvs_deferred 1
+    variable klayout_lvs 1
 }
 
 # Progress line: which cell, which stage, n of m. Also times the stages: the time from
@@ -110,9 +113,13 @@ proc mezadd::cell::check {cell {vector ""} {stages {drc lvs array sim pre}} {var
                 set n [mezadd::lvs::netgen [dict get $x lvs] $name $sim $cell [file join $dir lvs]]
                 dict set res $v netgen [dict get $n match]
                 dict set res $v netgen_report [dict get $n report]
-                set k [mezadd::lvs::klayout [dict get $res $v gds] $name $lvs [file join $dir klvs_$v]]
-                dict set res $v klayout_lvs [dict get $k match]
-                dict set res $v klayout_lvs_devices [list [dict get $k devices_layout] [dict get $k devices_schematic]]
+                if {$mezadd::cell::klayout_lvs} {
+                    set k [mezadd::lvs::klayout [dict get $res $v gds] $name $lvs [file join $dir klvs_$v]]
+                    dict set res $v klayout_lvs [dict get $k match]
+                    dict set res $v klayout_lvs_devices [list [dict get $k devices_layout] [dict get $k devices_schematic]]
+                } else {
+                    dict set res klvs_deferred 1
+                }
             }
         }
     }

@@ -7,10 +7,14 @@
 source [file join [file dirname [info script]] env.tcl]
 
 namespace eval mezadd::drc {
-    # seconds a run of the deck may take before it is stopped (and retried once): the kit's
+    # seconds a run of the deck may take before it is stopped (and run again): the kit's
     # maximal table has hung here, busy on every thread, on a layout it checks in 20 s another
     # time; the longest legitimate run (an abutment part on one of 2 busy cores) takes ~12 min
     variable limit 1800
+    # runs of the deck before a crash is an error: KLayout 0.30.8 has segfaulted here (signal
+    # 11 in a worker thread of the sg13g2_maximal table, twice in a row on a loaded machine; the
+    # same GDS then ran clean three times of three), so a crash is run again, twice at most
+    variable attempts 3
 }
 
 # Count violations per category in a KLayout report database.
@@ -33,10 +37,14 @@ proc mezadd::drc::count_lyrdb {lyrdb} {
 # Raises when the deck crashes, hangs past the limit or writes no merged report: a crash is
 # never a pass.
 proc mezadd::drc::klayout {gds top dir {mp 1} {limit ""}} {
-    # the deck has crashed now and then (toolchain.md; once here with a missing report) and
-    # hung once: a crash or a hang is retried once, a second is an error -- never a pass
-    if {![catch {KlayoutOnce $gds $top $dir $mp $limit} r]} { return $r }
-    puts stderr "run_drc.py crashed on $top, retrying once: $r"
+    # the deck has crashed now and then (toolchain.md; here with a missing report, and with
+    # signal 11) and hung once: a crash or a hang is run again, up to `attempts` runs in all;
+    # the last one's error is the result -- never a pass
+    variable attempts
+    for {set i 1} {$i < $attempts} {incr i} {
+        if {![catch {KlayoutOnce $gds $top $dir $mp $limit} r]} { return $r }
+        puts stderr "run_drc.py crashed on $top (run $i of $attempts), running it again: $r"
+    }
     return [KlayoutOnce $gds $top $dir $mp $limit]
 }
 

@@ -312,7 +312,10 @@ proc mezadd::layout::OrigNets {devs columns} {
     foreach c $columns {
         if {$c eq "|"} { lappend breaks $k; continue }
         foreach e $c row {p n} {
-            regexp {^([^/@]+)(?:/([^@]+))?} $e -> d net
+            # the same syntax as place_columns: DEV, DEV/NET, DEV@TRACK, DEV@TRACK/NET
+            set net ""
+            regexp {^([^/]+)/(.+)$} $e -> e net
+            regexp {^([^@]+)} $e -> d
             if {$d eq "-"} continue
             if {$net ne ""} { dict set hints $d $net }
             dict lappend ents $row [list $k $d]

@@ -65,3 +65,43 @@ proc mezadd::lvs::klayout {gds top sch_lvs dir} {
     return [dict create match [expr {$pass && $nl == $ns && $ns > 0}] pass $pass \
         devices_layout $nl devices_schematic $ns report [file join $dir run.log]]
 }
+
+# The kit's KLayout LVS deck on many slices at once (its fixed cost paid once): the slices side
+# by side in one GDS with their port labels lifted to the top cell (flow/drcbatch.py
+# merge-labelled), against a netlist of every slice's subckt (renamed to its cell) and a top
+# that instantiates each on its own nets (VSS shared: the substrate joins the slices).
+#   specs  list of {name gds cell sch_lvs}: name its cell in the batch, sch_lvs its M-card netlist
+#   dir    run folder
+# Returns dict name -> match (bool). A batch that passes (and whose device counts agree) passes
+# each slice; one that does not is no verdict on any: each slice then gets a run of its own.
+proc mezadd::lvs::klayout_batch {specs dir} {
+    file delete -force $dir
+    file mkdir $dir
+    set gds [file join $dir batch.gds]
+    set args {}; set subs "* [llength $specs] slices, flow/lvs.tcl klayout_batch\n"
+    set top ".subckt batch VSS"; set inst ""
+    set k 0
+    foreach s $specs {
+        lassign $s name g cell sch
+        lappend args $name=$g:$cell
+        set f [open $sch]; set text [read $f]; close $f
+        if {![regexp -nocase {(?n)^\.subckt\s+(\S+)\s+([^\n]*)$} $text -> sub ports]} { error "schematic netlist $sch has no .subckt line" }
+        append subs [regsub -nocase "(?n)^\\.subckt\\s+$sub\\M" $text ".subckt $name"] \n
+        set nets [lmap p $ports {expr {[string toupper $p] eq "VSS" ? "VSS" : "${p}_$k"}}]
+        foreach n $nets { if {$n ne "VSS"} { append top " $n" } }
+        append inst "X$k [join $nets { }] $name\n"
+        incr k
+    }
+    lassign [mezadd::run [list $mezadd::python [mezadd::path flow drcbatch.py] merge-labelled $gds batch 30 {*}$args]] code log
+    if {$code != 0} { error "drcbatch.py merge-labelled failed: $log" }
+    set sch [file join $dir batch_schematic.spice]
+    set f [open $sch w]; puts $f "$subs\n$top\n$inst.ends"; close $f
+    set r [klayout $gds batch $sch [file join $dir klvs]]
+    set out [dict create]
+    foreach s $specs {
+        lassign $s name g cell one
+        if {[dict get $r match]} { dict set out $name 1; continue }
+        dict set out $name [dict get [klayout $g $cell $one [file join $dir single_$name]] match]
+    }
+    return $out
+}

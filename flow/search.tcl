@@ -16,8 +16,9 @@
 #   iters    descent phase: at most this many moves. From the best vector so far, every vector
 #            one step away in one group is evaluated (in parallel); the best of them replaces
 #            it when it is better, else the search stops
-#   better   a candidate meeting the bounds (status ok, ss delay <= dmax, tt energy <= emax) beats
-#            one that does not; between two that meet them: less area, then less ss delay, then
+#   better   a candidate meeting the bounds (status ok or screened, ss delay <= dmax, tt
+#            energy <= emax) beats one that does not; between two that meet them: less area,
+#            then less ss delay, then
 #            less tt energy, then the vector text; between two that do not: ok before not ok,
 #            then less ss delay, then less area, then the text. A total order: the same start
 #            gives the same path and the same winner.
@@ -92,7 +93,7 @@ proc mezadd::search::neighbours {ranges vec} {
 
 # Does metrics a meet the bounds?
 proc mezadd::search::Meets {m dmax emax} {
-    expr {[dict get $m status] eq "ok" && [dict get $m d_ss] <= $dmax
+    expr {[Clean $m] && [dict get $m d_ss] <= $dmax
           && ($emax eq "" || [dict get $m e_tt] <= $emax)}
 }
 
@@ -104,7 +105,7 @@ proc mezadd::search::better {a b dmax emax} {
     if {$fa} {
         set fields {area d_ss e_tt}
     } else {
-        set oa [expr {[dict get $ma status] eq "ok"}]; set ob [expr {[dict get $mb status] eq "ok"}]
+        set oa [Clean $ma]; set ob [Clean $mb]
         if {$oa != $ob} { return $oa }
         if {!$oa} { return [expr {[string compare $ka $kb] < 0}] }
         set fields {d_ss area}
@@ -117,6 +118,9 @@ proc mezadd::search::better {a b dmax emax} {
     return [expr {[string compare $ka $kb] < 0}]
 }
 
+# Clean so far: ok, or screened (the kit's decks not yet run, everything else clean).
+proc mezadd::search::Clean {m} { expr {[dict get $m status] in {ok screened}} }
+
 # The best of a dict key -> metrics.
 proc mezadd::search::Best {evaluated dmax emax} {
     set best ""
@@ -127,6 +131,8 @@ proc mezadd::search::Best {evaluated dmax emax} {
 }
 
 # The search of one topology. opts: -levels -iters -dmax -emax -start (extra vectors).
+# Screened candidates (flow/sweep.tcl: the kit's decks not yet run) rank as clean; the caller
+# verifies what wins or stands on the front (sweep::Settle).
 proc mezadd::search::run {cell eval opts} {
     set o [dict merge {-levels 4 -iters 20 -emax "" -start {}} $opts]
     set r [ranges $cell]
@@ -142,8 +148,8 @@ proc mezadd::search::run {cell eval opts} {
         set nb [dict create]
         foreach v [neighbours $r $vec] { dict set nb [key $v] [dict get $done [key $v]] }
         set best [Best [dict set nb [lindex $cur 0] [lindex $cur 1]] $dmax $emax]
-        # a move must be to a clean (ok) candidate: among failing ones the order is only the text
-        if {[lindex $best 0] eq [lindex $cur 0] || [dict get [lindex $best 1] status] ne "ok"} { break }
+        # a move must be to a clean candidate: among failing ones the order is only the text
+        if {[lindex $best 0] eq [lindex $cur 0] || ![Clean [lindex $best 1]]} { break }
         set cur $best
     }
     return $done

@@ -3,9 +3,12 @@
 # relative to the static mirror adder, and write a Pareto table per topology.
 #
 #   tclsh flow/sweep.tcl ?--cells "a b"? ?--bound 1.10? ?--ebound fJ? ?--levels 4? ?--iters 20?
-#                        ?--load fF? ?--delay worst|rippleN? ?--quick? ?--jobs N?
-# --load: the bench's load on SUM and COUT (default 10 fF): a drive is chosen at its own load,
-# against the reference at the same load; reports get the suffix _<L>fF.
+#                        ?--load fF | --drive N? ?--delay worst|rippleN? ?--quick? ?--jobs N?
+# --load: the bench's load on SUM and COUT (default 10 fF), against the reference at the same
+# load; reports get the suffix _<L>fF.
+# --drive N: the library's drive xN: the bench's load is N x 10 fF and the bound is x1's (the
+# reference at 10 fF), so xN drives N times the load as fast as x1 drives its own; reports get
+# the suffix _xN (reports/sweep_x2.md, pareto_<topology>_x2.csv).
 # --delay: the delay the bound and the Pareto front judge (delay_of): the slice's worst
 # input-to-output delay (default), or rippleN, an N-bit ripple adder of the slice from its own
 # arcs, where the carry counts N-2 times; reports get the suffix _rippleN.
@@ -42,6 +45,10 @@ namespace eval mezadd::sweep {
     variable load_default 10
     # the delay the loop judges by (delay_of): worst or rippleN
     variable delay        worst
+    # the drive a sweep sizes (-drive N; "" when none is named): judged at N x load_default
+    # against the bound at load_default (x1's), so that xN drives N times x1's load as fast as
+    # x1 drives its own; reports of a named drive get the suffix _xN (x1 too: the library's)
+    variable drive_n      ""
 }
 
 # The delay the loop judges a slice by, from one bench result (flow/bench.tcl) at one corner;
@@ -101,24 +108,28 @@ proc mezadd::sweep::CandDir {cell key} {
 # Suffix of the report names at the sweep's load and delay ("" at the bench's default load and
 # the worst delay).
 proc mezadd::sweep::Suffix {} {
-    variable load; variable load_default; variable delay
-    return "[expr {$load == $load_default ? "" : "_${load}fF"}][expr {$delay eq "worst" ? "" : "_$delay"}]"
+    variable load; variable load_default; variable delay; variable drive_n
+    if {$drive_n ne ""} { set l _x$drive_n } elseif {$load == $load_default} { set l "" } else { set l _${load}fF }
+    return "$l[expr {$delay eq "worst" ? "" : "_$delay"}]"
 }
 
 # The search's evaluator: run (cached) the vectors of one cell, njobs at once.
 # Returns dict key -> metrics.
 proc mezadd::sweep::Eval {njobs cell vectors} {
-    set R [run [lmap v $vectors {list $cell $v}] $njobs]
+    set R [run [lmap v $vectors {list $cell $v}] $njobs 0]
     set out [dict create]
     foreach v $vectors { dict set out [key $v] [metrics [dict get $R [list $cell [key $v]]]] }
     return $out
 }
 
 # Run candidates in parallel processes, reusing cached results.
-#   jobs   list of {cell vector}
-#   njobs  processes at once
+#   jobs    list of {cell vector}
+#   njobs   processes at once
+#   verify  1: the kit's decks on every candidate (run_drc.py and KLayout LVS, each once over
+#           the batch); 0: screened only (Magic DRC, netgen, extraction, benches), the decks left to
+#           Verify for the candidates that could win
 # Returns dict "cell key" -> result dict.
-proc mezadd::sweep::run {jobs njobs} {
+proc mezadd::sweep::run {jobs njobs {verify 1}} {
     variable R [dict create]
     variable running [dict create]
     set todo {}
@@ -145,7 +156,7 @@ proc mezadd::sweep::run {jobs njobs} {
             set dir [CandDir $cell [key $vector]]
             file delete -force $dir
             file mkdir $dir
-            set ch [open |[list env MEZADD_BUILD=$dir MEZADD_DEFER_DRC=1 MEZADD_LOAD_FF=$::mezadd::sweep::load [info nameofexecutable] \
+            set ch [open |[list env MEZADD_BUILD=$dir MEZADD_DEFER_KIT=1 MEZADD_LOAD_FF=$::mezadd::sweep::load [info nameofexecutable] \
                 [mezadd::path flow candidate.tcl] $cell {*}$vector 2>@1] r]
             set ::mezadd::sweep::log($ch) ""
             dict set running $ch [list $cell $vector $dir [clock seconds] $i $n]
@@ -155,17 +166,90 @@ proc mezadd::sweep::run {jobs njobs} {
         }
         vwait mezadd::sweep::wake
     }
-    BatchDrc
+    if {$verify} { Verify [dict keys $R] }
     return $R
+}
+
+# The kit's decks on the given candidates ("cell key" list) that deferred them: run_drc.py once
+# over all of them (flow/drc.tcl batch; a crashed batch fails them, with the reason) and the
+# KLayout LVS deck once over all of them (KlayoutLvs); their results and caches are completed. Updates R; returns dict
+# key -> metrics of the candidates given.
+proc mezadd::sweep::Verify {keys} {
+    variable R
+    set todo {}
+    foreach k $keys {
+        lassign $k cell key
+        if {![dict exists $R $k]} {
+            set rf [file join [CandDir $cell $key] result.tcl]
+            if {![file exists $rf]} { error "sweep: no result for $cell {$key} to verify" }
+            source $rf
+            dict set R $k $result
+        }
+        set res [dict get $R $k]
+        if {[dict exists $res drc_deferred] || [dict exists $res klvs_deferred]} { lappend todo $k }
+    }
+    if {[llength $todo]} {
+        puts "\[sweep\] the kit's decks on [llength $todo] candidate(s): run_drc.py and the KLayout LVS deck once over them"; flush stdout
+        BatchDrc $todo
+        KlayoutLvs $todo
+        foreach k $todo {
+            set m [metrics [dict get $R $k]]
+            puts "\[sweep [lindex $k 0]\] {[string map {_ " "} [lindex $k 1]]} verified: [dict get $m status] [dict get $m reason]"
+        }
+        flush stdout
+    }
+    set out [dict create]
+    foreach k $keys { dict set out [lindex $k 1] [metrics [dict get $R $k]] }
+    return $out
+}
+
+# The KLayout LVS deck on the screened candidates given ("cell key" list), once over all of them
+# (flow/lvs.tcl klayout_batch; a batch that does not pass gives each its own run), timed as the
+# stage klvs (shared out evenly).
+proc mezadd::sweep::KlayoutLvs {among} {
+    variable R
+    set specs {}; set keys {}
+    foreach k $among {
+        lassign $k cell key
+        set res [dict get $R $k]
+        if {![dict exists $res klvs_deferred]} continue
+        lappend specs [list [string map {. p} "c[llength $keys]_$key"] [dict get $res even gds] ${cell}_even [dict get $res netlist_lvs]]
+        lappend keys $k
+    }
+    if {![llength $keys]} { return }
+    set t0 [clock milliseconds]
+    set bad [catch {mezadd::lvs::klayout_batch $specs [mezadd::path build sweep lvs_batch]} out]
+    set ms [expr {([clock milliseconds] - $t0) / [llength $keys]}]
+    foreach k $keys s $specs {
+        lassign $k cell key
+        set res [dict get $R $k]
+        dict unset res klvs_deferred
+        if {$bad} {
+            dict set res failed "KLayout LVS deck (batch of [llength $keys]) failed: $out"
+        } else {
+            dict set res even klayout_lvs [dict get $out [lindex $s 0]]
+        }
+        if {[dict exists $res times]} { dict set res times klvs $ms }
+        dict set R $k $res
+        Cache $cell $key $res
+    }
+}
+
+# Write one candidate's result and its cache key.
+proc mezadd::sweep::Cache {cell key res} {
+    set dir [CandDir $cell $key]
+    set f [open [file join $dir result.tcl] w]; puts $f [list set result $res]; close $f
+    set f [open [file join $dir inputs.sha256] w]; puts $f [Inputs $cell]; close $f
 }
 
 # run_drc.py once over every candidate of the batch that deferred it (flow/drc.tcl batch):
 # each gets its own items, its result file is completed, then it is cached. A crashed batch
 # fails its candidates, with the reason.
-proc mezadd::sweep::BatchDrc {} {
+proc mezadd::sweep::BatchDrc {among} {
     variable R
     set specs {}; set keys {}
-    dict for {k res} $R {
+    foreach k $among {
+        set res [dict get $R $k]
         if {![dict exists $res drc_deferred]} continue
         lassign $k cell key
         lappend specs [list [string map {. p} "c[llength $keys]_$key"] [dict get $res even gds] ${cell}_even]
@@ -188,13 +272,8 @@ proc mezadd::sweep::BatchDrc {} {
             if {[dict exists $res times]} { dict set res times drc $ms }
         }
         dict set R $k $res
-        set dir [CandDir $cell $key]
-        set f [open [file join $dir result.tcl] w]; puts $f [list set result $res]; close $f
-        set f [open [file join $dir inputs.sha256] w]; puts $f [Inputs $cell]; close $f
-        set m [metrics $res]
-        puts "\[sweep $cell\] {[string map {_ " "} $key]} [dict get $m status] [dict get $m reason]"
+        Cache $cell $key $res
     }
-    flush stdout
 }
 
 # The cache key beside the vector: SHA-256 of the sources a candidate's result depends on
@@ -226,17 +305,14 @@ proc mezadd::sweep::Done {ch} {
     set rf [file join $dir result.tcl]
     if {[file exists $rf]} {
         source $rf
-        # cached once complete (run_drc.py, when deferred, comes in BatchDrc)
-        if {![dict exists $result drc_deferred]} {
-            set h [open [file join $dir inputs.sha256] w]; puts $h [Inputs $cell]; close $h
-        }
+        # cached as it is: a screened result gets the kit's decks later (Verify), if ever
+        set h [open [file join $dir inputs.sha256] w]; puts $h [Inputs $cell]; close $h
     } else {
         # the candidate's process died: keep what the log says, go on with the others
         set result [dict create cell $cell vector $vector failed "candidate process died: see $dir/candidate.log"]
     }
     dict set R [list $cell [key $vector]] $result
     set m [metrics $result]
-    if {[dict exists $result drc_deferred]} { set m [dict create status checked reason "(run_drc.py in the batch)"] }
     variable finished; variable batch_t0
     incr finished
     set left [expr {round(double([clock seconds] - $batch_t0) / $finished * ($n - $finished))}]
@@ -246,7 +322,29 @@ proc mezadd::sweep::Done {ch} {
     set wake 1
 }
 
-# Figures and status of one candidate: status ok | FAILED | DRC | LVS | SIM | REJECTED.
+# The search's verify command: the kit's decks on keys of one topology.
+proc mezadd::sweep::VerifyKeys {cell keys} {
+    return [Verify [lmap k $keys {list $cell $k}]]
+}
+
+# Before the choice and the front are reported: the kit's decks on every screened candidate
+# that would win or stand on the Pareto front, until none is left (one that fails drops out and
+# the others are ranked again). verify: command prefix, {*}verify cell keys -> dict key ->
+# metrics with the decks run; extra: keys verified as well (the reference). Returns the
+# evaluated dict with the verified metrics.
+proc mezadd::sweep::Settle {cell done dmax emax {verify mezadd::sweep::VerifyKeys} {extra {}}} {
+    while 1 {
+        set rows [lmap {k m} $done {list $k $m}]
+        set need [lmap k [lsort -unique [concat [pareto $rows] [choose $rows $dmax $emax] $extra]] {
+            expr {[dict get $done $k status] eq "screened" ? $k : [continue]}
+        }]
+        if {![llength $need]} { return $done }
+        set done [dict merge $done [{*}$verify $cell $need]]
+    }
+}
+
+# Figures and status of one candidate: status ok | screened | FAILED | DRC | LVS | SIM | REJECTED
+# (screened: everything but the kit's two decks, which run only where the candidate could win).
 proc mezadd::sweep::metrics {res} {
     set m [dict create status ok reason "" area "" sites "" d_ss "" d_tt "" e_tt "" pdp_tt "" swing ""]
     if {[dict exists $res failed]} {
@@ -254,10 +352,11 @@ proc mezadd::sweep::metrics {res} {
     }
     dict set m area [format %.2f [dict get $res area]]
     dict set m sites [dict get $res sites]
-    if {[dict get $res even magic_drc] != 0 || ![dict exists $res even klayout_drc] || [dict get $res even klayout_drc] != 0} {
+    set screened [expr {[dict exists $res drc_deferred] || [dict exists $res klvs_deferred]}]
+    if {[dict get $res even magic_drc] != 0 || (!$screened && (![dict exists $res even klayout_drc] || [dict get $res even klayout_drc] != 0))} {
         return [dict replace $m status DRC reason "DRC errors: Magic [dict get $res even magic_drc], run_drc.py [expr {[dict exists $res even klayout_drc] ? [dict get $res even klayout_drc] : {n/a}}]"]
     }
-    if {![dict exists $res even netgen] || ![dict get $res even netgen] || ![dict get $res even klayout_lvs]} {
+    if {![dict exists $res even netgen] || ![dict get $res even netgen] || (!$screened && ![dict get $res even klayout_lvs])} {
         return [dict replace $m status LVS reason "LVS mismatch"]
     }
     if {![dict exists $res sim pex tt] || ![dict exists $res sim pex ss]} {
@@ -280,8 +379,15 @@ proc mezadd::sweep::metrics {res} {
     if {[dict get $m d_ss] eq "" || [dict get $m d_tt] eq ""} {
         return [dict replace $m status SIM reason "the bench measured no arc the $mezadd::sweep::delay delay needs (CIN->COUT, any->COUT, any->SUM)"]
     }
+    if {$screened} {
+        return [dict replace $m status screened reason "Magic DRC 0, netgen LVS match, right at tt and ss; the kit's run_drc.py and KLayout LVS not run (they run on the winner, the Pareto front and the reference)"]
+    }
     return $m
 }
+
+# A screened candidate (the kit's decks not yet run, everything else clean) counts as ok while
+# the search and the choice rank; whatever would win or stand on the front is verified first.
+proc mezadd::sweep::Clean {m} { expr {[dict get $m status] in {ok screened}} }
 
 # The winner among rows (list of {key metrics}); "" when none meets the bounds.
 #   dmax  ss delay limit (ps);  emax  tt energy limit (fJ) or ""
@@ -289,7 +395,7 @@ proc mezadd::sweep::choose {rows dmax emax} {
     set ok {}
     foreach r $rows {
         lassign $r k m
-        if {[dict get $m status] ne "ok"} { continue }
+        if {![Clean $m]} { continue }
         if {[dict get $m d_ss] > $dmax} { continue }
         if {$emax ne "" && [dict get $m e_tt] > $emax} { continue }
         lappend ok [list [dict get $m area] [dict get $m d_ss] [dict get $m e_tt] $k]
@@ -304,9 +410,9 @@ proc mezadd::sweep::choose {rows dmax emax} {
 }
 
 # Keys of the Pareto-optimal ok rows on (area, ss delay, tt energy): no other ok row is at
-# least as good in all three and better in one.
+# least as good in all three and better in one (screened rows count as ok: see Clean).
 proc mezadd::sweep::pareto {rows} {
-    set ok [lmap r $rows {expr {[dict get [lindex $r 1] status] eq "ok" ? $r : [continue]}}]
+    set ok [lmap r $rows {expr {[Clean [lindex $r 1]] ? $r : [continue]}}]
     set front {}
     foreach a $ok {
         lassign $a ka ma
@@ -356,6 +462,7 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
     puts $f "set arrow from $dmax, graph 0 to $dmax, graph 1 nohead dt 2"
     puts $f "set label 'bound' at $dmax, graph 0.95 offset 0.5,0"
     puts $f "plot '$csvfile' every ::1 using (strcol(9) eq 'ok' ? \$4 : NaN):3 with points pt 7 title 'ok', \\"
+    puts $f "     '' every ::1 using (strcol(9) eq 'screened' ? \$4 : NaN):3 with points pt 1 title 'screened (kit decks not run)', \\"
     puts $f "     '' every ::1 using (strcol(11) eq '1' ? \$4 : NaN):3 with points pt 6 ps 3 title 'winner'"
     close $f
     lassign [mezadd::run [list $gnuplot $gp]] code log
@@ -370,11 +477,18 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
 proc mezadd::sweep::main {args} {
     variable reference
     set o [dict create -cells {mirror28 domino27 serf10 gdi10} -bound 1.10 -ebound "" -quick 0 -jobs "" \
-        -levels 4 -iters 20 -load 10 -delay worst -reports [mezadd::path reports]]
+        -levels 4 -iters 20 -load "" -drive "" -delay worst -reports [mezadd::path reports]]
     foreach {k v} $args {
-        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -levels -iters -load -delay -quick -jobs -reports)" }
+        if {![dict exists $o $k]} { error "sweep: unknown option '$k' (-cells -bound -ebound -levels -iters -load -drive -delay -quick -jobs -reports)" }
         dict set o $k $v
     }
+    variable load_default
+    set drive [dict get $o -drive]
+    variable drive_n $drive
+    if {$drive eq ""} { set drive 1 }
+    if {![string is integer -strict $drive] || $drive < 1} { error "sweep: drive '$drive' is not a whole number >= 1 (x1, x2, x4 ...)" }
+    if {$drive_n ne "" && [dict get $o -load] ne ""} { error "sweep: give a drive or a load, not both (a drive xN is judged at N x $load_default fF)" }
+    if {[dict get $o -load] eq ""} { dict set o -load [expr {$drive * $load_default}] }
     set bound [dict get $o -bound]
     if {![string is double -strict $bound] || $bound <= 0} { error "sweep: bound '$bound' is not a positive number" }
     set ebound [dict get $o -ebound]
@@ -404,6 +518,13 @@ proc mezadd::sweep::main {args} {
     # and default vector of every cell, in one parallel batch
     set refv [lmap w [dict get [mezadd::netlist::read_sizes $reference] default] {format %.2f $w}]
     set jobs [list [list $reference $refv]]
+    # a drive xN (N > 1) is held to x1's bound: the reference runs at the bench's own load
+    if {$drive > 1} {
+        set jobs {}
+        set load $load_default
+        set refR [run [list [list $reference $refv]] $njobs]
+        set load [expr {$drive * $load_default}]
+    }
     set starts [dict create]
     foreach c [dict get $o -cells] {
         set d [lmap w [dict get [mezadd::netlist::read_sizes $c] default] {format %.2f $w}]
@@ -413,24 +534,34 @@ proc mezadd::sweep::main {args} {
         }
     }
     set t0 [clock seconds]
-    set R [run $jobs $njobs]
-    set refm [metrics [dict get $R [list $reference [key $refv]]]]
-    if {[dict get $refm status] ne "ok"} {
+    set R [run $jobs $njobs 0]
+    set refm [metrics [dict get [expr {$drive > 1 ? $refR : $R}] [list $reference [key $refv]]]]
+    if {$drive == 1 && $reference ni [dict get $o -cells]} {
+        set refm [dict get [Verify [list [list $reference [key $refv]]]] [key $refv]]
+    }
+    if {![Clean $refm]} {
         error "sweep: the reference $reference {$refv} is not clean ([dict get $refm status]: [dict get $refm reason])"
     }
     set dmax [expr {$bound * [dict get $refm d_ss]}]
     set found [dict create]
     set n 0
     foreach c [dict get $o -cells] {
-        dict set found $c [mezadd::search::run $c [list mezadd::sweep::Eval $njobs] \
+        set done [mezadd::search::run $c [list mezadd::sweep::Eval $njobs] \
             [list -levels [dict get $o -levels] -iters [dict get $o -iters] -dmax $dmax -emax $ebound \
                  -start [dict get $starts $c]]]
+        # the reference is verified with its topology's contenders (one run_drc.py for all)
+        set extra [expr {$c eq $reference && $drive == 1 ? [list [key $refv]] : {}}]
+        if {[llength $extra] && ![dict exists $done [key $refv]]} { dict set done [key $refv] $refm }
+        dict set found $c [Settle $c $done $dmax $ebound mezadd::sweep::VerifyKeys $extra]
+        if {[llength $extra] && [dict get $found $c [key $refv] status] ne "ok"} {
+            error "sweep: the reference $reference {$refv} is not clean after the kit's decks ([dict get $found $c [key $refv] reason])"
+        }
         incr n [dict size [dict get $found $c]]
     }
     # the reference counts once more when its topology is not searched
     if {$reference ni [dict get $o -cells]} { incr n }
     set elapsed [expr {[clock seconds] - $t0}]
-    set summary [dict create reports [dict get $o -reports] suffix [Suffix] load $load delay $delay bound $bound ebound $ebound \
+    set summary [dict create reports [dict get $o -reports] suffix [Suffix] load $load drive $drive delay $delay bound $bound ebound $ebound \
         reference [list $reference $refv [dict get $refm d_ss]] levels [dict get $o -levels] iters [dict get $o -iters] \
         dmax $dmax elapsed $elapsed candidates $n cells {}]
     foreach c [dict get $o -cells] {
@@ -459,7 +590,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set a [lindex $argv $i]
         switch -- $a {
             --quick { lappend opts -quick 1 }
-            --cells - --bound - --ebound - --jobs - --levels - --iters - --load - --delay { lappend opts -[string range $a 2 end] [lindex $argv [incr i]] }
+            --cells - --bound - --ebound - --jobs - --levels - --iters - --load - --drive - --delay { lappend opts -[string range $a 2 end] [lindex $argv [incr i]] }
             default { puts stderr "sweep: unknown argument '$a'"; exit 2 }
         }
     }

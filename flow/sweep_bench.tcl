@@ -6,8 +6,8 @@
 #
 #   tclsh flow/sweep_bench.tcl ?CELL? ?LEVELS? ?ITERS?   (default mirror28 4 1)
 #
-# Writes reports/bench.md: the figures and "evaluation / simulation: R", a candidate's whole
-# evaluation (every stage, run_drc.py's batch shared out evenly) over its simulations alone
+# Writes reports/bench.md: the figures and "evaluation / simulation: R", the loop's whole
+# evaluation (every stage, the kit decks' batches shared out evenly) over its simulations alone
 # (the extracted tt and ss benches), summed over the candidates of one run (target loop_cost).
 
 source [file join [file dirname [info script]] sweep.tcl]
@@ -46,6 +46,8 @@ set out [list "# Sizing loop speed (\`make bench\`, flow/sweep_bench.tcl)" "" \
 dict for {k v} $stages {
     lappend out [format "| %s | %.1f | %.0f |" $k [expr {$v / 1000.0}] [expr {$total ? 100.0 * $v / $total : 0}]]
 }
-lappend out "" [format "evaluation / simulation: %.2f (all stages / the extracted tt and ss benches; run_drc.py runs once over the batch and its time is shared out evenly)" $ratio] ""
+set nver 0
+foreach r [dict get $s cells $cell rows] { if {[dict get [lindex $r 1] status] eq "ok"} { incr nver } }
+lappend out "" [format "evaluation / simulation: %.2f (all stages / the extracted tt and ss benches). Every candidate is laid out, checked by Magic DRC, extracted, compared by netgen and simulated at tt and ss; the kit's run_drc.py and KLayout LVS run once over the candidates that win or stand on the Pareto front (and the reference): %d of %d here, each deck's time shared out evenly among them; the others are reported as screened, never as passing." $ratio $nver $n] ""
 set f [open [mezadd::path reports bench.md] w]; puts $f [join $out \n]; close $f
 

@@ -13,30 +13,38 @@ proc mezadd::sweep::write_summary {s} {
     lassign [dict get $s reference] rc rv rd
     set out {}
     set kd_ss [delay_of $kss]; set kd_tt [delay_of $ktt]
-    lappend out "# Sizing loop -- winners[expr {[dict get $s load] == $mezadd::sweep::load_default ? "" : " at [dict get $s load] fF"}][expr {[dict get $s delay] eq "worst" ? "" : ", judged by the [dict get $s delay] delay"}]" ""
+    set drive [expr {[dict exists $s drive] ? [dict get $s drive] : 1}]
+    set title [expr {$drive > 1 ? " of drive x$drive ([dict get $s load] fF)" : ([dict get $s load] == $mezadd::sweep::load_default ? "" : " at [dict get $s load] fF")}]
+    lappend out "# Sizing loop -- winners$title[expr {[dict get $s delay] eq "worst" ? "" : ", judged by the [dict get $s delay] delay"}]" ""
+    set refload [expr {$drive > 1 ? $mezadd::sweep::load_default : [dict get $s load]}]
     lappend out "Written by \`make\` or \`make sweep\` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner\
         (ss, 1.08 V, 125 C) [delay_words] <= [dict get $s bound] x the static reference, $rc at its default\
-        vector {$rv}: [format %.1f $rd] ps (bench load [dict get $s load] fF on SUM and COUT), so <= [format %.1f [dict get $s dmax]] ps\
+        vector {$rv}: [format %.1f $rd] ps (bench load $refload fF on SUM and COUT), so <= [format %.1f [dict get $s dmax]] ps\
+        [expr {$drive > 1 ? "at $drive times that load ([dict get $s load] fF): drive x$drive moves $drive times x1's load as fast as x1 moves its own" : ""}]\
         [expr {[dict get $s ebound] eq "" ? "(no energy bound)" : "and tt energy per cycle <= [dict get $s ebound] fJ"}].\
         Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing\
         rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy,\
         then the vector as text. Search (flow/search.tcl): every size group on its own over its\
         range (sizes.tcl), [dict get $s levels] uniform levels plus the default vector, then at most\
         [dict get $s iters] descent steps (each: every vector one step away in one group).\
-        [dict get $s candidates] candidates in [dict get $s elapsed] s." ""
+        [dict get $s candidates] candidates in [dict get $s elapsed] s. Every candidate is laid out,\
+        checked by Magic DRC, extracted, compared by netgen and simulated at tt and ss; the kit's\
+        run_drc.py and KLayout LVS decks run, each once over them all, on the winner, the reference\
+        and every candidate on the Pareto front; the others are screened (they could not win) and\
+        counted as such." ""
     lappend out "Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own\
         layouts extracted by Magic with coupling C like ours, same bench): [format %.2f $ka] um^2, ss [delay_words] [format %.1f $kd_ss] ps,\
         tt [format %.1f $kd_tt] ps, tt energy [format %.2f [dict get $ktt e_cycle_fJ]] fJ,\
         tt PDP [format %.2f [dict get $ktt pdp_fJ]] fJ. Like ours it is extracted (each kit cell\
         from the kit's GDS; no wiring between the four cells is added, which favours the kit slightly)." ""
-    lappend out "| topology | winner size vector | sites | area um^2 | ss delay ps | tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / rejected / failing) |"
+    lappend out "| topology | winner size vector | sites | area um^2 | ss delay ps | tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / screened / rejected / failing) |"
     lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {c d} [dict get $s cells] {
-        set nok 0; set nrej 0; set nbad 0
+        set nok 0; set nscr 0; set nrej 0; set nbad 0
         foreach r [dict get $d rows] {
-            switch -- [dict get [lindex $r 1] status] { ok { incr nok } REJECTED { incr nrej } default { incr nbad } }
+            switch -- [dict get [lindex $r 1] status] { ok { incr nok } screened { incr nscr } REJECTED { incr nrej } default { incr nbad } }
         }
-        set counts "$nok / $nrej / $nbad"
+        set counts "$nok / $nscr / $nrej / $nbad"
         if {[dict get $d winner] eq ""} {
             lappend out "| $c | none within the bound | | | | | | | | | | $counts |"
             continue

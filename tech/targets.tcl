@@ -19,8 +19,8 @@ target domino_clk_tt   <= 0.50 x     {domino27_x1 CLK->output / kit composition'
 target domino_ripple   == 1    bool  {domino27 4-bit stack adds correctly when the carry ripples (extracted, tt and ss)} {tclsh tests/all.tcl cell_domino27.test (printed, not yet written to a report)}
 target abut_all_kit    == 0    items {every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, every macro and every kit cell above and below every macro at every site offset: run_drc.py items + shorts} {make abut}
 target block_no_hooks  == 1    bool  {a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS} {make block}
-target loop_cost       <= 1.5  x     {sizing loop: a candidate's full evaluation (layout, both DRCs, both LVS, extraction, tt+ss) / its simulations alone, one make bench run} {make bench}
+target loop_cost       <= 1.5  x     {sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone} {make bench}
 target pareto_fronts   == 1    bool  {every topology's Pareto front has >= 5 points spanning >= 1.5 x in area} {make sweep}
 target stack8_inv      <= 0.60 x     {per-bit carry ripple of an inverting 8-bit mirror28 stack / kit composition's CIN->COUT, tt} {(no inverting stack yet)}
-target drives          == 1    bool  {mirror28 x1, x2, x4 and domino27 x1, x2 are library cells with all views} {make views}
+target drives          == 1    bool  {mirror28 x1, x2, x4 and domino27 x1, x2 are library cells with all views, each the loop's winner at its drive (lib/cells.tcl from make drives)} {make drives; make views}
 target ci_minutes      <= 45   min   {CI (.ci/run) wall time on 2 cores} {MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run}

@@ -1,7 +1,8 @@
 # sweep.test -- the sizing loop: its choice rule and Pareto front on stated rows, the search
 # (ranges, coarse levels, neighbours, its order, and a run on a stated model), bad input
-# refused by name, a broken candidate recorded while the others are kept, run_drc.py run once
-# per batch with each candidate's items handed back (planted: a damaged copy in the batch),
+# refused by name, a broken candidate recorded while the others are kept, run_drc.py and the
+# KLayout LVS deck run once per batch with each candidate's verdict handed back (planted: a
+# damaged copy in the batch), screening (planted: a contender failing the kit's decks),
 # and two real runs from the same start picking the same winner.
 package require tcltest
 namespace import ::tcltest::*
@@ -84,6 +85,35 @@ test search-model {on the model: the winner meets the bound, no neighbour beats 
     }
     list [expr {[dict get $m d_ss] <= 1800}] $beaten [expr {[lindex $runs 0] eq [lindex $runs 1]}] [expr {$calls > 4}]
 } {1 0 1 1}
+# Screening on the same model: every candidate comes back screened (the kit's decks not run)
+# and ranks as clean; before the choice, the decks run on what would win or stand on the front
+# (Settle). Planted: the candidate the plain search picks fails the kit's deck when verified: it
+# must not win, another verified one must, and the decks run on few candidates, not all.
+proc screened {cell vectors} {
+    set out [model $cell $vectors]
+    dict for {k m} $out { dict set out $k status screened }
+    return $out
+}
+proc verify {cell keys} {
+    incr ::verify_calls [llength $keys]
+    set out [dict create]
+    foreach k $keys {
+        set m [dict get [model $cell [list [split $k _]]] $k]
+        if {$k eq $::planted} { dict set m status DRC; dict set m reason "planted: run_drc.py items" }
+        dict set out $k $m
+    }
+    return $out
+}
+set ::planted [lindex $runs 0 0]
+set ::verify_calls 0; set ::model_calls 0
+set got [mezadd::search::run serf10 screened {-levels 4 -iters 30 -dmax 1800 -emax ""}]
+set got [mezadd::sweep::Settle serf10 $got 1800 "" verify]
+set w2 [mezadd::sweep::choose [lmap {key m} $got {list $key $m}] 1800 ""]
+test search-screened {screened candidates: the winner is verified (ok), the planted failure does not win, the decks ran on few} {
+    list [expr {$w2 ne $::planted && $w2 ne ""}] [dict get $got $w2 status] [dict get $got $::planted status] \
+        [expr {$::verify_calls < $::model_calls / 2}] \
+        [llength [lmap k [mezadd::sweep::pareto [lmap {key m} $got {list $key $m}]] {expr {[dict get $got $k status] eq "ok" ? [continue] : $k}}]]
+} {1 ok DRC 1 0}
 test search-better {order: meeting the bound first, then area; not meeting it: ok first, then ss delay} {
     set ok  {status ok area 10 d_ss 100 e_tt 1}
     set big {status ok area 12 d_ss 90 e_tt 1}
@@ -139,6 +169,17 @@ test sweep-batch-fault {planted: a damaged copy in the batch gets its items, the
     list [dict get $bt good errors] [expr {[dict get $bt bad errors] > 0}] \
         [expr {[lsort -stride 2 -index 0 [dict get $bt bad by_rule]] eq [lsort -stride 2 -index 0 [dict get $single by_rule]]}]
 } {0 1 1}
+# planted fault for the batched KLayout LVS: the good candidate beside a copy with a Metal1
+# strip from rail to rail (VDD shorted to VSS): the batch cannot pass, so each gets its own run:
+# the copy fails, the good one passes, and a batch of good ones passes as a whole
+set short [mezadd::faults::damage $gg mirror28_even Metal1 [mezadd::path build sweep bad_short.gds] add 0.30 0.0 0.46 3.78]
+set gl [dict get $R {mirror28 0.36_0.62_0.36_0.62_0.36_0.62_0.36_0.62} netlist_lvs]
+set lb [mezadd::lvs::klayout_batch [list [list good $gg mirror28_even $gl] [list bad $short mirror28_even $gl]] [mezadd::path build sweep lvs_batch_fault]]
+set lg [mezadd::lvs::klayout_batch [list [list g1 $gg mirror28_even $gl] [list g2 $gg mirror28_even $gl]] [mezadd::path build sweep lvs_batch_good]]
+test sweep-lvs-batch-fault {planted: a shorted copy in a KLayout LVS batch fails, the good one passes; two good ones pass in one run} {
+    list [dict get $lb good] [dict get $lb bad] [file isdirectory [mezadd::path build sweep lvs_batch_fault single_bad]] \
+        [dict get $lg g1] [dict get $lg g2] [file isdirectory [mezadd::path build sweep lvs_batch_good single_g1]]
+} {1 0 1 1 1 0}
 # planted: a run of the deck stopped before its end (a hang past its limit, here 3 s) is an
 # error, never a pass; so is a run whose tables were not merged into *_full.lyrdb
 test drc-limit {a deck run stopped at its limit raises, naming the limit} -body {

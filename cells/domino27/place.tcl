@@ -6,11 +6,15 @@
 # node f on Metal3 over the N row, kb and A on Metal3 above the channel, CLK on the template's
 # Metal3 clock track (the CLK pin, across the slice but half a Metal3 space short of each edge,
 # so that two dominos side by side do not join their clocks: the router connects each).
-set columns {
+# The SUM inverter's contact hint (/SUM: SUM on its left) only when it is one finger; drawn in
+# fingers (wno, wpo above the row), it alternates rail / SUM from the rails it shares.
+set sumhint [expr {[dict exists $fingers MN16] && [dict get $fingers MN16] > 1 ? "" : "/SUM"}]
+set columns [subst -nocommands -nobackslashes {
     {MP7 MN11} {MP5 MN10.1} {MP6 MN10.2@t1:k} {- MN7} {- MN6} {- MN8} {- MN9@t2:c}
     {MP3 MN4/kb} {MP11@t3 MN2} {MP2 MN3} {MP1 MN1/VSS} {MP4@t1:x MN5@t1:x/VSS}
-    {- MN15@t2} {- MN14@t3:s} {- MN12} {- MN13@t1:s} {MP10 MN16/SUM} {MP8@t1 -} {MP9 -}
-}
+    {- MN15@t2} {- MN14@t3:s} {- MN12} {- MN13@t1:s} {MP10 MN16$sumhint} {MP8@t1 -} {MP9 -}
+}]
+unset sumhint
 set tracks {CIN t1 xc t2 COUT t3 kb t3 K t4 CLK t4 B t2 cb t3 ab t2 xs t2 SUM t3}
 # B and SUM are the straps of their P and N contacts: on the grid.
 set snap {l9 l17}
@@ -48,8 +52,10 @@ set pins {
     {SUM l17 n p output}
 }
 
-# Carry track on g29, right of the SUM stage (one more site: no Metal2 grid line inside the
-# 29-site slice is free for both stubs in both variants). Even: CIN from the lower lane to MN3's CIN
-# contact; odd: from the upper lane down a riser right of the kb strap to CIN's track. The
-# lower lane is the Metal3 track at 1.26 um: the template's (0.84) carries the footer node f.
-set carry {track g29 cout l1 cin_low {nr10 n} cin_high {l8+0.505 t1} lanes {1.26 cl_hi}}
+# Carry track on the Metal2 grid line after the one nearest MP9's right contact (g29 with
+# one-finger inverters, two lines further with two), right of the SUM stage (one more site: no
+# Metal2 grid line inside the slice is free for both stubs in both variants). Even: CIN from the
+# lower lane to MN3's CIN contact; odd: from the upper lane down a riser right of the kb strap
+# to CIN's track. The lower lane is the Metal3 track at 1.26 um: the template's (0.84) carries
+# the footer node f.
+set carry {track g@pr19+0.48 cout l1 cin_low {nr10 n} cin_high {l8+0.505 t1} lanes {1.26 cl_hi}}

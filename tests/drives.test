@@ -1,0 +1,57 @@
+# drives.test -- lib/cells.tcl names the loop's winners, never a typed vector: it equals the text
+# flow/drives.tcl writes from the committed Pareto tables of `make drives` (pareto_<t>_xN.csv).
+# Planted: a table whose winner flag moved to another row changes the text; a table with no
+# winner drops its cell (a comment names the table); no table is an error naming the file.
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root flow drives.tcl]
+source [file join $root flow env.tcl]
+set tmp [mezadd::build_dir drives_test]
+
+proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+proc spit {p t} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $t; close $f }
+# a copy of reports/ under DIR with CSV's winner flag moved to its first other ok row
+proc moved {dir csv} {
+    file delete -force $dir; file mkdir $dir
+    file copy [file join $::root reports] $dir
+    set p [file join $dir reports $csv]
+    set lines [split [string trim [slurp $p]] \n]
+    set iw [lsearch -exact [split [lindex $lines 0] ,] winner]
+    set out [list [lindex $lines 0]]; set given 0
+    foreach l [lrange $lines 1 end] {
+        set c [split $l ,]
+        if {[lindex $c $iw] eq "1"} { lset c $iw 0 } elseif {!$given && [lindex $c 8] eq "ok"} { lset c $iw 1; set given 1 }
+        lappend out [join $c ,]
+    }
+    spit $p [join $out \n]\n
+    return $dir
+}
+
+test drives-current {lib/cells.tcl equals the text written from the committed Pareto tables of make drives} {
+    expr {[mezadd::drives::text $root] eq [slurp [file join $root lib cells.tcl]]}
+} 1
+test drives-all {every drive of every topology has a line: a cell, or a comment saying it has no winner} {
+    set t [mezadd::drives::text $root]
+    lmap c {mirror28_x1 mirror28_x2 mirror28_x4 domino27_x1 domino27_x2} {
+        expr {[regexp -line "^    $c " $t] || [regexp -line "^    # $c: no candidate within the bound" $t]}
+    }
+} {1 1 1 1 1}
+test drives-planted-winner {planted: the x2 table's winner flag on another row changes lib/cells.tcl} {
+    set d [moved [file join $tmp moved] pareto_mirror28_x2.csv]
+    expr {[mezadd::drives::text $d] ne [mezadd::drives::text $root]}
+} 1
+test drives-no-winner {planted: a table with no winner drops its cell, with a comment naming the table} {
+    set d [file join $tmp nowin]
+    file delete -force $d; file mkdir $d; file copy [file join $root reports] $d
+    set p [file join $d reports pareto_mirror28_x1.csv]
+    spit $p [regsub -all -line {,1,([^,]*)$} [slurp $p] {,0,\1}]
+    set t [mezadd::drives::text $d]
+    list [regexp -line {^    mirror28_x1 } $t] [regexp -line {^    # mirror28_x1: no candidate .*pareto_mirror28_x1.csv} $t]
+} {0 1}
+test drives-no-table {a missing table is an error naming it} -body {
+    mezadd::drives::winner [file join $tmp none pareto_mirror28_x9.csv]
+} -returnCodes error -match glob -result {*no Pareto table*pareto_mirror28_x9.csv*}
+
+cleanupTests
