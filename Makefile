@@ -13,6 +13,8 @@
 #                 static adder at ss, LEVELS=4, ITERS=20, DELAY=worst or rippleN)
 #   make drives   the library's cells: the sizing loop for each drive xN at N x 10 fF, held to
 #                 x1's bound, then lib/cells.tcl from the winners (then make views)
+#   make stacks   4-, 8- and 16-bit ripple stacks of the library cells and of the inverting
+#                 carry chain, checked and simulated: reports/stacks.md
 #   make targets  reports/targets.md: every target figure, measured now, met or not
 #   make abut     every macro against every kit cell and every macro, reports/abut.md
 #   make release  tag vVERSION and tar lib/ (refused while a target is not met)
@@ -65,13 +67,24 @@ sweep:
 # Drives: the library's cells. Drive xN of a topology is the loop's winner at N x 10 fF on SUM
 # and COUT, held to x1's bound (flow/sweep.tcl --drive N: reports/sweep_xN.md,
 # pareto_<topology>_xN.csv); lib/cells.tcl is then written from the winners (flow/drives.tcl).
-# DRIVES: topology:N pairs, one sweep each. Then make views for the library's views.
-DRIVES ?= mirror28:1 domino27:1 mirror28:2 domino27:2 mirror28:4
+# DRIVES: the drives, one sweep each over the topologies CELLS_xN that ship it.
+DRIVES ?= x1 x2 x4
+CELLS_x1 ?= mirror28 domino27
+CELLS_x2 ?= mirror28 domino27
+CELLS_x4 ?= mirror28
 .PHONY: drives
 drives:
-	@n=0; for d in $(DRIVES); do n=$$((n+1)); echo "== drive $$n of $(words $(DRIVES)): $${d%%:*} x$${d##*:}"; \
-	    $(TCLSH) flow/sweep.tcl --cells "$${d%%:*}" --bound $(BOUND) --drive $${d##*:} --levels $(LEVELS) --iters $(ITERS) || exit 1; done
+	@$(foreach d,$(DRIVES),echo "== drive $(d) ($(words $(DRIVES)) drives): $(CELLS_$(d))" && \
+	    $(TCLSH) flow/sweep.tcl --cells "$(CELLS_$(d))" --bound $(BOUND) --drive $(patsubst x%,%,$(d)) \
+	    --levels $(LEVELS) --iters $(ITERS) || exit 1;)
 	@$(TCLSH) flow/drives.tcl
+	@$(TCLSH) flow/targets.tcl
+
+# Ripple stacks: 4-, 8- and 16-bit stacks of every library cell and of the inverting carry
+# chain (mirror26 + mirror32), both DRCs, both LVS, extracted, full ripple at tt and ss.
+.PHONY: stacks
+stacks:
+	@$(TCLSH) flow/stacks.tcl
 	@$(TCLSH) flow/targets.tcl
 
 # Speed of the sizing loop (candidates per minute, time per stage); not part of the tests.

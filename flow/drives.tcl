@@ -39,20 +39,20 @@ proc mezadd::drives::text {root} {
         "# drive xN of a topology is the least-area slice that meets the loop's bound (1.10 x the" \
         "# static reference's ss delay at the bench's 10 fF) at N x 10 fF: reports/sweep_xN.md." \
         "# Each cell is built in both carry variants (<name>_even, <name>_odd)." \
-        "# serf10 and gdi10 have no winner (REJECTED on swing at every size) and get no views." \
-        "set cells \{"
+        "# serf10 and gdi10 have no winner (REJECTED on swing at every size) and get no views."
+    set lines {}
     foreach {t ns} $drives {
         foreach n $ns {
             set csv [file join $root reports pareto_${t}_x$n.csv]
             set w [winner $csv]
             if {$w eq ""} {
-                lappend out "    # ${t}_x$n: no candidate within the bound at its load (reports/[file tail $csv]): no cell"
+                lappend out "# ${t}_x$n: no candidate within the bound at its load (reports/[file tail $csv]): no cell"
             } else {
-                lappend out [format "    %-13s %-9s {%s}" ${t}_x$n $t $w]
+                lappend lines [format "    %-13s %-9s {%s}" ${t}_x$n $t $w]
             }
         }
     }
-    lappend out "\}"
+    lappend out "set cells \{" {*}$lines "\}"
     return [join $out \n]\n
 }
 

@@ -15,7 +15,9 @@
 #   carry    {track X cout X cin_low {X Y} cin_high {X Y}}: the carry track (a Metal2 grid
 #            line), COUT's P-N strap, and where CIN joins the cell from the lower Metal3 carry
 #            lane (even slices) and from the upper one (odd slices); optional lanes {LO HI}
-#            names other Metal3 tracks for the two lanes; see [CarryRoutes]
+#            names other Metal3 tracks for the two lanes, optional nets {IN OUT} the carry's
+#            nets (default CIN COUT; a bit of an inverting chain: CIN COUT_N or CIN_N COUT);
+#            see [CarryRoutes]
 #   even / odd  extra routes that differ between the two variants (when carry is not enough)
 # Coordinates in routes: x refs c<k> (gate centre of column k), l<k>/r<k> (contact left /
 # right of column k), g<n> (Metal2 grid line n), g@REF (the grid line nearest REF), or a number; y refs are template names
@@ -1053,6 +1055,8 @@ proc mezadd::layout::CarryRoutes {carry variant} {
         if {![dict exists $carry $k]} { error "placement: carry has no '$k'" }
     }
     set t [dict get $carry track]; set co [dict get $carry cout]
+    # the carry's two nets: CIN and COUT, or a bit of an inverting chain's (CIN COUT_N, CIN_N COUT)
+    lassign [expr {[dict exists $carry nets] ? [dict get $carry nets] : {CIN COUT}}] CIN COUT
     set cin [dict get $carry [expr {$variant eq "even" ? "cin_low" : "cin_high"}]]
     lassign $cin cx cy
     # the template's lanes, or the Metal3 tracks a topology names (carry: lanes {LO HI})
@@ -1066,14 +1070,14 @@ proc mezadd::layout::CarryRoutes {carry variant} {
     set lane [expr {$variant eq "even" ? $llo : $lhi}]
     set olane [expr {$variant eq "even" ? $lhi : $llo}]
     set row [expr {$variant eq "even" ? "p" : "n"}]
-    set routes [concat [Lane CIN $t $cx $lane] [list [list m2 CIN $cx $lane $cx $cy]] \
-        [list [list m2 COUT $co $row $co $olane]] [Lane COUT $co $t $olane]]
-    if {[IsTrack [lindex [split $cy :] 0]] || $cy in {n p}} { lappend routes [list via CIN $cx $cy] }
+    set routes [concat [Lane $CIN $t $cx $lane] [list [list m2 $CIN $cx $lane $cx $cy]] \
+        [list [list m2 $COUT $co $row $co $olane]] [Lane $COUT $co $t $olane]]
+    if {[IsTrack [lindex [split $cy :] 0]] || $cy in {n p}} { lappend routes [list via $CIN $cx $cy] }
     lassign [CarryStubs [Y $llo] [Y $lhi]] lo hi
     if {$variant eq "even"} {
-        set pins [list [list CIN $t {*}$lo input] [list COUT $t {*}$hi output]]
+        set pins [list [list $CIN $t {*}$lo input] [list $COUT $t {*}$hi output]]
     } else {
-        set pins [list [list COUT $t {*}$lo output] [list CIN $t {*}$hi input]]
+        set pins [list [list $COUT $t {*}$lo output] [list $CIN $t {*}$hi input]]
     }
     return [list $routes $pins]
 }

@@ -1,6 +1,8 @@
 """stack.py -- an N-bit ripple stack of one topology, batched into one GDS (KLayout Python).
 
-Bit r uses the even slice when r is even and the odd slice, mirrored in Y, when r is odd:
+Bit r uses the even slice when r is even and the odd slice, mirrored in Y, when r is odd (the
+two may be different cells: an inverting carry chain alternates mirror26, carry out COUT_N, and
+mirror32, carry in CIN_N):
 neighbours share a rail, and COUT of bit r and CIN of bit r+1 are stubs on the same carry
 track on either side of it. The stack draws the joint: one Metal2 piece across the shared
 rail from the one stub to the other (in a placed block the router draws it). The top
@@ -33,6 +35,19 @@ def pin_box(ly, cell, name, layer, tr):
     sys.exit(f"stack.py: no pin {name} on layer {ly.get_info(layer)} in {cell.name}")
 
 
+CARRY_IN = ("CIN", "CIN_N")
+CARRY_OUT = ("COUT", "COUT_N")
+
+
+def label_of(ly, cell, names):
+    """The one of NAMES that CELL has a label for (a bit of an inverting chain: CIN_N, COUT_N)."""
+    have = {s.text.string for li in ly.layer_indexes() for s in cell.shapes(li).each(db.Shapes.STexts)}
+    found = [x for x in names if x in have]
+    if len(found) != 1:
+        sys.exit(f"stack.py: {cell.name} has labels {found} of {names} (need exactly one)")
+    return found[0]
+
+
 def main(argv):
     out, top, even_gds, even_cell, odd_gds, odd_cell, nbits = argv
     n = int(nbits)
@@ -57,9 +72,9 @@ def main(argv):
         for li in ly.layer_indexes():
             for s in cell.shapes(li).each(db.Shapes.STexts):
                 name = s.text.string
-                if name == "CIN" and r != 0:
+                if name in CARRY_IN and r != 0:
                     continue
-                if name == "COUT" and r != n - 1:
+                if name in CARRY_OUT and r != n - 1:
                     continue
                 new = rename.get(name, name).format(r=r)
                 txt = s.text.transformed(tr)
@@ -68,8 +83,9 @@ def main(argv):
     # Carry joints: COUT's stub of bit r to CIN's stub of bit r+1, across their shared rail.
     m2 = ly.layer(10, 0)
     for r in range(n - 1):
-        a = pin_box(ly, cells[even_cell if r % 2 == 0 else odd_cell], "COUT", m2, trans(r, h))
-        b = pin_box(ly, cells[even_cell if (r + 1) % 2 == 0 else odd_cell], "CIN", m2, trans(r + 1, h))
+        ca, cb = cells[even_cell if r % 2 == 0 else odd_cell], cells[even_cell if (r + 1) % 2 == 0 else odd_cell]
+        a = pin_box(ly, ca, label_of(ly, ca, CARRY_OUT), m2, trans(r, h))
+        b = pin_box(ly, cb, label_of(ly, cb, CARRY_IN), m2, trans(r + 1, h))
         if a.left != b.left or a.right != b.right:
             sys.exit(f"stack.py: COUT of bit {r} and CIN of bit {r + 1} are not on one track")
         if not (a.top <= (r + 1) * h <= b.bottom):
@@ -81,8 +97,11 @@ def main(argv):
     # Power comb: in a block the power grid joins the rails; a bare stack joins them here so
     # that both LVS tools see one VDD and one VSS. VDD rails (odd multiples of the height)
     # reach left to a Metal1 bar, VSS rails (even multiples) right to another.
+    # The slices may differ in width (an inverting chain's two bits): each VSS rail reaches from
+    # the narrower of the slices beside it to the bar right of the widest.
     m1 = ly.layer(8, 0)
-    w = box.width()
+    widths = [cells[c].bbox_per_layer(ly.layer(189, 4)).width() for c in (even_cell, odd_cell)]
+    w = max(widths)
     dbu = ly.dbu
     hw, ext, bar = int(round(0.22 / dbu)), int(round(0.9 / dbu)), int(round(0.4 / dbu))
     vdd = [k * h for k in range(1, n + 1, 2)]
@@ -91,7 +110,9 @@ def main(argv):
         t.shapes(m1).insert(db.Box(-ext, y - hw, 0, y + hw))
     t.shapes(m1).insert(db.Box(-ext, min(vdd) - hw, -ext + bar, max(vdd) + hw))
     for y in vss:
-        t.shapes(m1).insert(db.Box(w, y - hw, w + ext, y + hw))
+        k = y // h
+        x0 = min(widths[b % 2] for b in (k - 1, k) if 0 <= b < n)
+        t.shapes(m1).insert(db.Box(x0, y - hw, w + ext, y + hw))
     t.shapes(m1).insert(db.Box(w + ext - bar, min(vss) - hw, w + ext, max(vss) + hw))
     # the domino clock: every bit's Metal3 CLK pin (it stops short of the slice's edges) is
     # extended left to one Metal3 bar

@@ -455,7 +455,9 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
     puts $f "set terminal pngcairo size 640,420 noenhanced"
     puts $f "set output '$png'"
     puts $f "set datafile separator ','"
-    puts $f "set title '$cell: candidates after extraction (ss corner)'"
+    variable drive_n; variable load
+    set at [expr {$drive_n ne "" ? " x$drive_n, $load fF" : ($load == $mezadd::sweep::load_default ? "" : ", $load fF")}]
+    puts $f "set title '$cell$at: candidates after extraction (ss corner)'"
     variable delay
     puts $f "set xlabel 'slow-corner $delay delay (ps)'; set ylabel 'slice area (um^2)'"
     puts $f "set key bottom right"

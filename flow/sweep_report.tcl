@@ -17,7 +17,7 @@ proc mezadd::sweep::write_summary {s} {
     set title [expr {$drive > 1 ? " of drive x$drive ([dict get $s load] fF)" : ([dict get $s load] == $mezadd::sweep::load_default ? "" : " at [dict get $s load] fF")}]
     lappend out "# Sizing loop -- winners$title[expr {[dict get $s delay] eq "worst" ? "" : ", judged by the [dict get $s delay] delay"}]" ""
     set refload [expr {$drive > 1 ? $mezadd::sweep::load_default : [dict get $s load]}]
-    lappend out "Written by \`make\` or \`make sweep\` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner\
+    lappend out "Written by [expr {[dict get $s suffix] ne "" && [string match _x* [dict get $s suffix]] ? "\`make drives\`" : "\`make\` or \`make sweep\`"}] (flow/sweep.tcl); numbers are from that run. Bound: slow-corner\
         (ss, 1.08 V, 125 C) [delay_words] <= [dict get $s bound] x the static reference, $rc at its default\
         vector {$rv}: [format %.1f $rd] ps (bench load $refload fF on SUM and COUT), so <= [format %.1f [dict get $s dmax]] ps\
         [expr {$drive > 1 ? "at $drive times that load ([dict get $s load] fF): drive x$drive moves $drive times x1's load as fast as x1 moves its own" : ""}]\

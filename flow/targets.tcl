@@ -118,6 +118,9 @@ proc mezadd::targets::measure_pareto_fronts {root} {
     set bad {}; set good {}
     foreach d [lsort [glob -nocomplain -type d -directory [file join $root cells] *]] {
         set c [file tail $d]
+        # a bit of the inverting carry chain is not searched alone (sizes.tcl: role stackbit)
+        set f [open [file join $d sizes.tcl]]; set st [read $f]; close $f
+        if {[regexp -line {^set role stackbit} $st]} continue
         set p [file join $root reports pareto_$c.csv]
         if {![file readable $p]} { lappend bad "$c: no reports/pareto_$c.csv"; continue }
         set f [open $p]; set rows [lrange [split [string trim [read $f]] \n] 1 end]; close $f
@@ -135,8 +138,20 @@ proc mezadd::targets::measure_pareto_fronts {root} {
     return [list $ok "[expr {$ok ? {all} : {short: }}][join [concat $bad $good] {; }] (reports/pareto_*.csv)"]
 }
 
+# The inverting carry chain (reports/stacks.md, make stacks): its per-bit carry ripple at tt,
+# (COUT delay of the 16-bit stack - the 8-bit one's) / 8, over the kit composition's CIN->COUT.
 proc mezadd::targets::measure_stack8_inv {root} {
-    error "missing: no inverting stack yet (not measured)"
+    set p [file join $root reports stacks.md]
+    if {![file readable $p]} { error "missing: reports/stacks.md not found" }
+    set f [open $p]; set text [read $f]; close $f
+    foreach l [split $text \n] {
+        set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        if {[lindex $c 0] ne "mirrorinv" || [lindex $c 1] ne "16"} continue
+        set r [lindex $c 10]
+        if {![string is double -strict $r]} { error "missing: the inverting stack does not ripple ([lindex $c 4])" }
+        return [list $r "$r ([lindex $c 8] ps a bit at tt, 8- and 16-bit stacks; reports/stacks.md)"]
+    }
+    error "missing: no mirrorinv row in reports/stacks.md"
 }
 
 # Drives: the named cells are in lib/cells.tcl and each has its datasheet.
@@ -144,7 +159,7 @@ proc mezadd::targets::measure_drives {root} {
     set f [open [file join $root lib cells.tcl]]; set t [read $f]; close $f
     set missing {}
     foreach c {mirror28_x1 mirror28_x2 mirror28_x4 domino27_x1 domino27_x2} {
-        if {![regexp "\\m$c\\M" $t] || ![file exists [file join $root lib datasheets $c.md]]} { lappend missing $c }
+        if {![regexp -line "^\\s+$c\\s" $t] || ![file exists [file join $root lib datasheets $c.md]]} { lappend missing $c }
     }
     set ok [expr {![llength $missing]}]
     return [list $ok [expr {$ok ? "all five (lib/cells.tcl, lib/datasheets)" : "missing: [join $missing {, }]"}]]

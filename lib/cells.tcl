@@ -1,14 +1,14 @@
 # cells.tcl -- the library: which slices get views (LEF, Liberty, Verilog, datasheet).
 #
-# One line per library cell: name, topology, size vector. Each cell is built in both
-# carry variants (<name>_even, <name>_odd). The sizing loop's winners (reports/sweep.md),
-# and the static mirror adder at two drive strengths: x1 halves the output inverters of x2.
-# domino27_x1 is the domino at its default vector, the loop's fastest passing domino: since
-# its carry track moved right of the columns (template v2) its ss delay (581 ps) is beyond
-# the loop's 1.10 x bound (556 ps), so reports/sweep.md names no domino winner.
+# Written by flow/drives.tcl (make drives) from the sizing loop's winners; do not edit. Each
+# drive xN of a topology is the least-area slice that meets the loop's bound (1.10 x the
+# static reference's ss delay at the bench's 10 fF) at N x 10 fF: reports/sweep_xN.md.
+# Each cell is built in both carry variants (<name>_even, <name>_odd).
 # serf10 and gdi10 have no winner (REJECTED on swing at every size) and get no views.
+# mirror28_x4: no candidate within the bound at its load (reports/pareto_mirror28_x4.csv): no cell
+# domino27_x2: no candidate within the bound at its load (reports/pareto_domino27_x2.csv): no cell
 set cells {
-    mirror28_x1  mirror28  {0.42 0.83 0.42 0.83 0.21 0.42 0.21 0.42}
-    mirror28_x2  mirror28  {0.42 0.83 0.42 0.83 0.42 0.83 0.42 0.83}
-    domino27_x1  domino27  {0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84}
+    mirror28_x1   mirror28  {0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60}
+    mirror28_x2   mirror28  {0.42 0.84 0.42 0.84 0.21 0.42 0.84 1.70}
+    domino27_x1   domino27  {0.42 0.42 0.30 0.15 0.83 0.30 0.83 0.36 0.84}
 }

@@ -13,7 +13,7 @@ MACRO mirror28_x1_even
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.650000 ;
+    ANTENNAGATEAREA 0.655200 ;
     PORT
       LAYER Metal2 ;
         RECT 3.740 0.975 3.940 2.375 ;
@@ -23,7 +23,7 @@ MACRO mirror28_x1_even
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.650000 ;
+    ANTENNAGATEAREA 0.655200 ;
     PORT
       LAYER Metal2 ;
         RECT 4.220 0.975 4.420 2.375 ;
@@ -33,19 +33,19 @@ MACRO mirror28_x1_even
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.401850 ;
+    ANTENNADIFFAREA 0.576300 ;
     PORT
       LAYER Metal2 ;
-        RECT 7.580 0.630 7.780 3.090 ;
-        RECT 7.535 0.530 7.825 0.730 ;
-        RECT 7.535 2.990 7.825 3.190 ;
-        RECT 7.580 0.730 7.780 2.990 ;
+        RECT 7.580 0.690 7.780 3.000 ;
+        RECT 7.535 0.590 7.825 0.790 ;
+        RECT 7.535 2.900 7.825 3.100 ;
+        RECT 7.580 0.790 7.780 2.900 ;
     END
   END SUM
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.487500 ;
+    ANTENNAGATEAREA 0.491400 ;
     PORT
       LAYER Metal2 ;
         RECT 0.860 0.430 1.060 1.150 ;
@@ -88,48 +88,48 @@ MACRO mirror28_x1_even
         RECT 0.110 2.990 0.400 3.190 ;
         RECT 0.155 0.730 0.355 2.990 ;
         RECT 1.530 0.590 1.820 0.790 ;
-        RECT 1.530 2.785 1.820 2.985 ;
-        RECT 1.575 0.790 1.775 2.785 ;
+        RECT 1.530 2.780 1.820 2.980 ;
+        RECT 1.575 0.790 1.775 2.780 ;
         RECT 2.040 0.590 3.350 0.790 ;
-        RECT 2.040 2.785 3.350 2.985 ;
+        RECT 2.040 2.780 3.350 2.980 ;
         RECT 4.870 0.590 5.160 0.790 ;
-        RECT 4.870 2.785 5.160 2.985 ;
+        RECT 4.870 2.780 5.160 2.980 ;
         RECT 4.915 0.790 5.115 1.020 ;
         RECT 4.915 1.020 6.180 1.220 ;
-        RECT 4.915 1.220 5.115 2.785 ;
+        RECT 4.915 1.220 5.115 2.780 ;
         RECT 5.380 0.590 6.690 0.790 ;
-        RECT 5.380 2.785 6.690 2.985 ;
-        RECT 7.000 0.695 7.200 2.375 ;
+        RECT 5.380 2.780 6.690 2.980 ;
+        RECT 7.015 0.695 7.215 2.375 ;
       LAYER Metal3 ;
         RECT 0.110 2.840 1.105 3.040 ;
-        RECT 0.815 0.740 7.245 0.940 ;
+        RECT 0.815 0.740 7.260 0.940 ;
       LAYER Via1 ;
         RECT 0.160 0.535 0.350 0.725 ;
         RECT 0.160 2.995 0.350 3.185 ;
         RECT 1.580 0.595 1.770 0.785 ;
         RECT 1.580 1.025 1.770 1.215 ;
-        RECT 1.580 2.790 1.770 2.980 ;
+        RECT 1.580 2.785 1.770 2.975 ;
         RECT 2.090 0.595 2.280 0.785 ;
-        RECT 2.090 2.790 2.280 2.980 ;
+        RECT 2.090 2.785 2.280 2.975 ;
         RECT 3.110 0.595 3.300 0.785 ;
-        RECT 3.110 2.790 3.300 2.980 ;
+        RECT 3.110 2.785 3.300 2.975 ;
         RECT 3.745 1.395 3.935 1.585 ;
         RECT 4.225 1.765 4.415 1.955 ;
         RECT 4.920 0.595 5.110 0.785 ;
-        RECT 4.920 2.790 5.110 2.980 ;
+        RECT 4.920 2.785 5.110 2.975 ;
         RECT 5.430 0.595 5.620 0.785 ;
-        RECT 5.430 2.790 5.620 2.980 ;
+        RECT 5.430 2.785 5.620 2.975 ;
         RECT 5.940 1.025 6.130 1.215 ;
         RECT 6.450 0.595 6.640 0.785 ;
-        RECT 6.450 2.790 6.640 2.980 ;
-        RECT 7.005 2.135 7.195 2.325 ;
-        RECT 7.585 0.535 7.775 0.725 ;
-        RECT 7.585 2.995 7.775 3.185 ;
+        RECT 6.450 2.785 6.640 2.975 ;
+        RECT 7.020 2.135 7.210 2.325 ;
+        RECT 7.585 0.595 7.775 0.785 ;
+        RECT 7.585 2.905 7.775 3.095 ;
       LAYER Via2 ;
         RECT 0.160 2.845 0.350 3.035 ;
         RECT 0.865 0.745 1.055 0.935 ;
         RECT 0.865 2.845 1.055 3.035 ;
-        RECT 7.005 0.745 7.195 0.935 ;
+        RECT 7.020 0.745 7.210 0.935 ;
   END
 END mirror28_x1_even
 
@@ -143,7 +143,7 @@ MACRO mirror28_x1_odd
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.650000 ;
+    ANTENNAGATEAREA 0.655200 ;
     PORT
       LAYER Metal2 ;
         RECT 3.740 0.975 3.940 2.375 ;
@@ -153,7 +153,7 @@ MACRO mirror28_x1_odd
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.650000 ;
+    ANTENNAGATEAREA 0.655200 ;
     PORT
       LAYER Metal2 ;
         RECT 4.220 0.975 4.420 2.375 ;
@@ -163,13 +163,13 @@ MACRO mirror28_x1_odd
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.401850 ;
+    ANTENNADIFFAREA 0.576300 ;
     PORT
       LAYER Metal2 ;
-        RECT 7.580 0.630 7.780 3.090 ;
-        RECT 7.535 0.530 7.825 0.730 ;
-        RECT 7.535 2.990 7.825 3.190 ;
-        RECT 7.580 0.730 7.780 2.990 ;
+        RECT 7.580 0.690 7.780 3.000 ;
+        RECT 7.535 0.590 7.825 0.790 ;
+        RECT 7.535 2.900 7.825 3.100 ;
+        RECT 7.580 0.790 7.780 2.900 ;
     END
   END SUM
   PIN COUT
@@ -185,7 +185,7 @@ MACRO mirror28_x1_odd
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.487500 ;
+    ANTENNAGATEAREA 0.491400 ;
     PORT
       LAYER Metal2 ;
         RECT 0.860 2.630 1.060 3.350 ;
@@ -218,48 +218,48 @@ MACRO mirror28_x1_odd
         RECT 0.110 2.990 0.400 3.190 ;
         RECT 0.155 0.730 0.355 2.990 ;
         RECT 1.530 0.590 1.820 0.790 ;
-        RECT 1.530 2.785 1.820 2.985 ;
-        RECT 1.575 0.790 1.775 2.785 ;
+        RECT 1.530 2.780 1.820 2.980 ;
+        RECT 1.575 0.790 1.775 2.780 ;
         RECT 2.040 0.590 3.350 0.790 ;
-        RECT 2.040 2.785 3.350 2.985 ;
+        RECT 2.040 2.780 3.350 2.980 ;
         RECT 4.870 0.590 5.160 0.790 ;
-        RECT 4.870 2.785 5.160 2.985 ;
+        RECT 4.870 2.780 5.160 2.980 ;
         RECT 4.915 0.790 5.115 1.020 ;
         RECT 4.915 1.020 6.180 1.220 ;
-        RECT 4.915 1.220 5.115 2.785 ;
+        RECT 4.915 1.220 5.115 2.780 ;
         RECT 5.380 0.590 6.690 0.790 ;
-        RECT 5.380 2.785 6.690 2.985 ;
-        RECT 7.000 2.085 7.200 3.085 ;
+        RECT 5.380 2.780 6.690 2.980 ;
+        RECT 7.015 2.085 7.215 3.085 ;
       LAYER Metal3 ;
         RECT 0.110 0.740 1.105 0.940 ;
-        RECT 0.815 2.840 7.245 3.040 ;
+        RECT 0.815 2.840 7.260 3.040 ;
       LAYER Via1 ;
         RECT 0.160 0.535 0.350 0.725 ;
         RECT 0.160 2.995 0.350 3.185 ;
         RECT 1.580 0.595 1.770 0.785 ;
         RECT 1.580 1.025 1.770 1.215 ;
-        RECT 1.580 2.790 1.770 2.980 ;
+        RECT 1.580 2.785 1.770 2.975 ;
         RECT 2.090 0.595 2.280 0.785 ;
-        RECT 2.090 2.790 2.280 2.980 ;
+        RECT 2.090 2.785 2.280 2.975 ;
         RECT 3.110 0.595 3.300 0.785 ;
-        RECT 3.110 2.790 3.300 2.980 ;
+        RECT 3.110 2.785 3.300 2.975 ;
         RECT 3.745 1.395 3.935 1.585 ;
         RECT 4.225 1.765 4.415 1.955 ;
         RECT 4.920 0.595 5.110 0.785 ;
-        RECT 4.920 2.790 5.110 2.980 ;
+        RECT 4.920 2.785 5.110 2.975 ;
         RECT 5.430 0.595 5.620 0.785 ;
-        RECT 5.430 2.790 5.620 2.980 ;
+        RECT 5.430 2.785 5.620 2.975 ;
         RECT 5.940 1.025 6.130 1.215 ;
         RECT 6.450 0.595 6.640 0.785 ;
-        RECT 6.450 2.790 6.640 2.980 ;
-        RECT 7.005 2.135 7.195 2.325 ;
-        RECT 7.585 0.535 7.775 0.725 ;
-        RECT 7.585 2.995 7.775 3.185 ;
+        RECT 6.450 2.785 6.640 2.975 ;
+        RECT 7.020 2.135 7.210 2.325 ;
+        RECT 7.585 0.595 7.775 0.785 ;
+        RECT 7.585 2.905 7.775 3.095 ;
       LAYER Via2 ;
         RECT 0.160 0.745 0.350 0.935 ;
         RECT 0.865 0.745 1.055 0.935 ;
         RECT 0.865 2.845 1.055 3.035 ;
-        RECT 7.005 2.845 7.195 3.035 ;
+        RECT 7.020 2.845 7.210 3.035 ;
   END
 END mirror28_x1_odd
 
@@ -267,13 +267,13 @@ MACRO mirror28_x2_even
   CLASS CORE ;
   FOREIGN mirror28_x2_even ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.160 BY 3.780 ;
+  SIZE 8.640 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.650000 ;
+    ANTENNAGATEAREA 0.655200 ;
     PORT
       LAYER Metal2 ;
         RECT 3.740 0.975 3.940 2.375 ;
@@ -283,7 +283,7 @@ MACRO mirror28_x2_even
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.650000 ;
+    ANTENNAGATEAREA 0.655200 ;
     PORT
       LAYER Metal2 ;
         RECT 4.220 0.975 4.420 2.375 ;
@@ -293,19 +293,19 @@ MACRO mirror28_x2_even
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.706250 ;
+    ANTENNADIFFAREA 0.482600 ;
     PORT
       LAYER Metal2 ;
-        RECT 7.580 0.690 7.780 2.885 ;
+        RECT 7.580 0.690 7.780 2.875 ;
         RECT 7.535 0.590 7.825 0.790 ;
-        RECT 7.535 2.785 7.825 2.985 ;
-        RECT 7.580 0.790 7.780 2.785 ;
+        RECT 7.535 2.775 7.825 2.975 ;
+        RECT 7.580 0.790 7.780 2.775 ;
     END
   END SUM
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.487500 ;
+    ANTENNAGATEAREA 0.491400 ;
     PORT
       LAYER Metal2 ;
         RECT 0.860 0.430 1.060 1.150 ;
@@ -315,7 +315,7 @@ MACRO mirror28_x2_even
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.425000 ;
+    ANTENNADIFFAREA 0.260100 ;
     PORT
       LAYER Metal2 ;
         RECT 0.860 2.630 1.060 3.350 ;
@@ -327,7 +327,7 @@ MACRO mirror28_x2_even
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 8.160 4.000 ;
+        RECT 0.000 3.560 8.640 4.000 ;
     END
   END VDD
   PIN VSS
@@ -335,62 +335,61 @@ MACRO mirror28_x2_even
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 8.160 0.220 ;
+        RECT 0.000 -0.220 8.640 0.220 ;
     END
   END VSS
   OBS
       LAYER GatPoly ;
-        RECT 0.000 0.000 8.160 3.780 ;
+        RECT 0.000 0.000 8.640 3.780 ;
       LAYER Metal1 ;
-        RECT 0.150 0.400 7.785 3.380 ;
+        RECT 0.150 0.400 8.270 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 0.590 0.400 0.790 ;
-        RECT 0.110 2.785 0.400 2.985 ;
-        RECT 0.155 0.790 0.355 2.785 ;
-        RECT 0.155 2.985 0.355 3.085 ;
-        RECT 1.440 0.590 1.730 0.790 ;
-        RECT 1.440 2.785 1.730 2.985 ;
-        RECT 1.485 0.790 1.685 2.785 ;
-        RECT 1.950 0.590 3.260 0.790 ;
-        RECT 1.950 2.785 3.260 2.985 ;
-        RECT 4.780 0.590 5.070 0.790 ;
-        RECT 4.780 2.785 5.070 2.985 ;
-        RECT 4.825 0.790 5.025 1.020 ;
-        RECT 4.825 1.020 6.090 1.220 ;
-        RECT 4.825 1.220 5.025 2.785 ;
-        RECT 5.290 0.590 6.600 0.790 ;
-        RECT 5.290 2.785 6.600 2.985 ;
-        RECT 6.970 0.695 7.170 2.375 ;
+        RECT 0.110 0.530 0.400 0.730 ;
+        RECT 0.110 2.990 0.400 3.190 ;
+        RECT 0.155 0.730 0.355 2.990 ;
+        RECT 1.530 0.590 1.820 0.790 ;
+        RECT 1.530 2.780 1.820 2.980 ;
+        RECT 1.575 0.790 1.775 2.780 ;
+        RECT 2.040 0.590 3.350 0.790 ;
+        RECT 2.040 2.780 3.350 2.980 ;
+        RECT 4.870 0.590 5.160 0.790 ;
+        RECT 4.870 2.780 5.160 2.980 ;
+        RECT 4.915 0.790 5.115 1.020 ;
+        RECT 4.915 1.020 6.180 1.220 ;
+        RECT 4.915 1.220 5.115 2.780 ;
+        RECT 5.380 0.590 6.690 0.790 ;
+        RECT 5.380 2.780 6.690 2.980 ;
+        RECT 7.015 0.695 7.215 2.375 ;
       LAYER Metal3 ;
         RECT 0.110 2.840 1.105 3.040 ;
-        RECT 0.815 0.740 7.215 0.940 ;
+        RECT 0.815 0.740 7.260 0.940 ;
       LAYER Via1 ;
-        RECT 0.160 0.595 0.350 0.785 ;
-        RECT 0.160 2.790 0.350 2.980 ;
-        RECT 1.490 0.595 1.680 0.785 ;
-        RECT 1.490 1.025 1.680 1.215 ;
-        RECT 1.490 2.790 1.680 2.980 ;
-        RECT 2.000 0.595 2.190 0.785 ;
-        RECT 2.000 2.790 2.190 2.980 ;
-        RECT 3.020 0.595 3.210 0.785 ;
-        RECT 3.020 2.790 3.210 2.980 ;
+        RECT 0.160 0.535 0.350 0.725 ;
+        RECT 0.160 2.995 0.350 3.185 ;
+        RECT 1.580 0.595 1.770 0.785 ;
+        RECT 1.580 1.025 1.770 1.215 ;
+        RECT 1.580 2.785 1.770 2.975 ;
+        RECT 2.090 0.595 2.280 0.785 ;
+        RECT 2.090 2.785 2.280 2.975 ;
+        RECT 3.110 0.595 3.300 0.785 ;
+        RECT 3.110 2.785 3.300 2.975 ;
         RECT 3.745 1.395 3.935 1.585 ;
         RECT 4.225 1.765 4.415 1.955 ;
-        RECT 4.830 0.595 5.020 0.785 ;
-        RECT 4.830 2.790 5.020 2.980 ;
-        RECT 5.340 0.595 5.530 0.785 ;
-        RECT 5.340 2.790 5.530 2.980 ;
-        RECT 5.850 1.025 6.040 1.215 ;
-        RECT 6.360 0.595 6.550 0.785 ;
-        RECT 6.360 2.790 6.550 2.980 ;
-        RECT 6.975 2.135 7.165 2.325 ;
+        RECT 4.920 0.595 5.110 0.785 ;
+        RECT 4.920 2.785 5.110 2.975 ;
+        RECT 5.430 0.595 5.620 0.785 ;
+        RECT 5.430 2.785 5.620 2.975 ;
+        RECT 5.940 1.025 6.130 1.215 ;
+        RECT 6.450 0.595 6.640 0.785 ;
+        RECT 6.450 2.785 6.640 2.975 ;
+        RECT 7.020 2.135 7.210 2.325 ;
         RECT 7.585 0.595 7.775 0.785 ;
-        RECT 7.585 2.790 7.775 2.980 ;
+        RECT 7.585 2.780 7.775 2.970 ;
       LAYER Via2 ;
         RECT 0.160 2.845 0.350 3.035 ;
         RECT 0.865 0.745 1.055 0.935 ;
         RECT 0.865 2.845 1.055 3.035 ;
-        RECT 6.975 0.745 7.165 0.935 ;
+        RECT 7.020 0.745 7.210 0.935 ;
   END
 END mirror28_x2_even
 
@@ -398,13 +397,13 @@ MACRO mirror28_x2_odd
   CLASS CORE ;
   FOREIGN mirror28_x2_odd ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.160 BY 3.780 ;
+  SIZE 8.640 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.650000 ;
+    ANTENNAGATEAREA 0.655200 ;
     PORT
       LAYER Metal2 ;
         RECT 3.740 0.975 3.940 2.375 ;
@@ -414,7 +413,7 @@ MACRO mirror28_x2_odd
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.650000 ;
+    ANTENNAGATEAREA 0.655200 ;
     PORT
       LAYER Metal2 ;
         RECT 4.220 0.975 4.420 2.375 ;
@@ -424,19 +423,19 @@ MACRO mirror28_x2_odd
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.706250 ;
+    ANTENNADIFFAREA 0.482600 ;
     PORT
       LAYER Metal2 ;
-        RECT 7.580 0.690 7.780 2.885 ;
+        RECT 7.580 0.690 7.780 2.875 ;
         RECT 7.535 0.590 7.825 0.790 ;
-        RECT 7.535 2.785 7.825 2.985 ;
-        RECT 7.580 0.790 7.780 2.785 ;
+        RECT 7.535 2.775 7.825 2.975 ;
+        RECT 7.580 0.790 7.780 2.775 ;
     END
   END SUM
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.425000 ;
+    ANTENNADIFFAREA 0.260100 ;
     PORT
       LAYER Metal2 ;
         RECT 0.860 0.430 1.060 1.150 ;
@@ -446,7 +445,7 @@ MACRO mirror28_x2_odd
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.487500 ;
+    ANTENNAGATEAREA 0.491400 ;
     PORT
       LAYER Metal2 ;
         RECT 0.860 2.630 1.060 3.350 ;
@@ -458,7 +457,7 @@ MACRO mirror28_x2_odd
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 8.160 4.000 ;
+        RECT 0.000 3.560 8.640 4.000 ;
     END
   END VDD
   PIN VSS
@@ -466,61 +465,61 @@ MACRO mirror28_x2_odd
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 8.160 0.220 ;
+        RECT 0.000 -0.220 8.640 0.220 ;
     END
   END VSS
   OBS
       LAYER GatPoly ;
-        RECT 0.000 0.000 8.160 3.780 ;
+        RECT 0.000 0.000 8.640 3.780 ;
       LAYER Metal1 ;
-        RECT 0.150 0.400 7.785 3.380 ;
+        RECT 0.150 0.400 8.270 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 0.590 0.400 0.790 ;
-        RECT 0.110 2.785 0.400 2.985 ;
-        RECT 0.155 0.790 0.355 2.785 ;
-        RECT 1.440 0.590 1.730 0.790 ;
-        RECT 1.440 2.785 1.730 2.985 ;
-        RECT 1.485 0.790 1.685 2.785 ;
-        RECT 1.950 0.590 3.260 0.790 ;
-        RECT 1.950 2.785 3.260 2.985 ;
-        RECT 4.780 0.590 5.070 0.790 ;
-        RECT 4.780 2.785 5.070 2.985 ;
-        RECT 4.825 0.790 5.025 1.020 ;
-        RECT 4.825 1.020 6.090 1.220 ;
-        RECT 4.825 1.220 5.025 2.785 ;
-        RECT 5.290 0.590 6.600 0.790 ;
-        RECT 5.290 2.785 6.600 2.985 ;
-        RECT 6.970 2.085 7.170 3.085 ;
+        RECT 0.110 0.530 0.400 0.730 ;
+        RECT 0.110 2.990 0.400 3.190 ;
+        RECT 0.155 0.730 0.355 2.990 ;
+        RECT 1.530 0.590 1.820 0.790 ;
+        RECT 1.530 2.780 1.820 2.980 ;
+        RECT 1.575 0.790 1.775 2.780 ;
+        RECT 2.040 0.590 3.350 0.790 ;
+        RECT 2.040 2.780 3.350 2.980 ;
+        RECT 4.870 0.590 5.160 0.790 ;
+        RECT 4.870 2.780 5.160 2.980 ;
+        RECT 4.915 0.790 5.115 1.020 ;
+        RECT 4.915 1.020 6.180 1.220 ;
+        RECT 4.915 1.220 5.115 2.780 ;
+        RECT 5.380 0.590 6.690 0.790 ;
+        RECT 5.380 2.780 6.690 2.980 ;
+        RECT 7.015 2.085 7.215 3.085 ;
       LAYER Metal3 ;
         RECT 0.110 0.740 1.105 0.940 ;
-        RECT 0.815 2.840 7.215 3.040 ;
+        RECT 0.815 2.840 7.260 3.040 ;
       LAYER Via1 ;
-        RECT 0.160 0.595 0.350 0.785 ;
-        RECT 0.160 2.790 0.350 2.980 ;
-        RECT 1.490 0.595 1.680 0.785 ;
-        RECT 1.490 1.025 1.680 1.215 ;
-        RECT 1.490 2.790 1.680 2.980 ;
-        RECT 2.000 0.595 2.190 0.785 ;
-        RECT 2.000 2.790 2.190 2.980 ;
-        RECT 3.020 0.595 3.210 0.785 ;
-        RECT 3.020 2.790 3.210 2.980 ;
+        RECT 0.160 0.535 0.350 0.725 ;
+        RECT 0.160 2.995 0.350 3.185 ;
+        RECT 1.580 0.595 1.770 0.785 ;
+        RECT 1.580 1.025 1.770 1.215 ;
+        RECT 1.580 2.785 1.770 2.975 ;
+        RECT 2.090 0.595 2.280 0.785 ;
+        RECT 2.090 2.785 2.280 2.975 ;
+        RECT 3.110 0.595 3.300 0.785 ;
+        RECT 3.110 2.785 3.300 2.975 ;
         RECT 3.745 1.395 3.935 1.585 ;
         RECT 4.225 1.765 4.415 1.955 ;
-        RECT 4.830 0.595 5.020 0.785 ;
-        RECT 4.830 2.790 5.020 2.980 ;
-        RECT 5.340 0.595 5.530 0.785 ;
-        RECT 5.340 2.790 5.530 2.980 ;
-        RECT 5.850 1.025 6.040 1.215 ;
-        RECT 6.360 0.595 6.550 0.785 ;
-        RECT 6.360 2.790 6.550 2.980 ;
-        RECT 6.975 2.135 7.165 2.325 ;
+        RECT 4.920 0.595 5.110 0.785 ;
+        RECT 4.920 2.785 5.110 2.975 ;
+        RECT 5.430 0.595 5.620 0.785 ;
+        RECT 5.430 2.785 5.620 2.975 ;
+        RECT 5.940 1.025 6.130 1.215 ;
+        RECT 6.450 0.595 6.640 0.785 ;
+        RECT 6.450 2.785 6.640 2.975 ;
+        RECT 7.020 2.135 7.210 2.325 ;
         RECT 7.585 0.595 7.775 0.785 ;
-        RECT 7.585 2.790 7.775 2.980 ;
+        RECT 7.585 2.780 7.775 2.970 ;
       LAYER Via2 ;
         RECT 0.160 0.745 0.350 0.935 ;
         RECT 0.865 0.745 1.055 0.935 ;
         RECT 0.865 2.845 1.055 3.035 ;
-        RECT 6.975 2.845 7.165 3.035 ;
+        RECT 7.020 2.845 7.210 3.035 ;
   END
 END mirror28_x2_odd
 
@@ -534,7 +533,7 @@ MACRO domino27_x1_even
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.202800 ;
+    ANTENNAGATEAREA 0.256100 ;
     PORT
       LAYER Metal2 ;
         RECT 3.740 1.490 3.940 2.520 ;
@@ -544,14 +543,14 @@ MACRO domino27_x1_even
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.093600 ;
-    ANTENNADIFFAREA 0.211500 ;
+    ANTENNAGATEAREA 0.146900 ;
+    ANTENNADIFFAREA 0.384200 ;
     PORT
       LAYER Metal2 ;
-        RECT 5.660 0.630 5.860 3.150 ;
+        RECT 5.660 0.630 5.860 2.885 ;
         RECT 5.615 0.530 5.905 0.730 ;
-        RECT 5.615 3.050 5.905 3.250 ;
-        RECT 5.660 0.730 5.860 3.050 ;
+        RECT 5.615 2.785 5.905 2.985 ;
+        RECT 5.660 0.730 5.860 2.785 ;
     END
   END B
   PIN CLK
@@ -568,19 +567,19 @@ MACRO domino27_x1_even
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.019500 ;
-    ANTENNADIFFAREA 0.428400 ;
+    ANTENNADIFFAREA 0.408000 ;
     PORT
       LAYER Metal2 ;
-        RECT 11.900 0.690 12.100 2.880 ;
-        RECT 11.855 0.590 12.145 0.790 ;
+        RECT 11.900 0.660 12.100 2.880 ;
+        RECT 11.855 0.560 12.145 0.760 ;
         RECT 11.855 2.780 12.145 2.980 ;
-        RECT 11.900 0.790 12.100 2.780 ;
+        RECT 11.900 0.760 12.100 2.780 ;
     END
   END SUM
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.187200 ;
+    ANTENNAGATEAREA 0.240500 ;
     ANTENNADIFFAREA 0.102000 ;
     PORT
       LAYER Metal2 ;
@@ -592,7 +591,7 @@ MACRO domino27_x1_even
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.019500 ;
-    ANTENNADIFFAREA 0.428400 ;
+    ANTENNADIFFAREA 0.408000 ;
     PORT
       LAYER Metal2 ;
         RECT 13.820 2.630 14.020 3.350 ;
@@ -621,9 +620,9 @@ MACRO domino27_x1_even
       LAYER Metal1 ;
         RECT 0.110 0.400 13.700 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 0.560 0.400 0.760 ;
         RECT 0.110 2.780 0.400 2.980 ;
-        RECT 0.155 0.790 0.355 2.780 ;
+        RECT 0.155 0.760 0.355 2.780 ;
         RECT 0.155 2.980 0.355 3.085 ;
         RECT 0.870 1.955 1.170 2.435 ;
         RECT 1.155 0.545 1.455 1.025 ;
@@ -634,38 +633,38 @@ MACRO domino27_x1_even
         RECT 3.220 0.790 3.420 3.050 ;
         RECT 4.015 0.545 4.315 1.025 ;
         RECT 4.530 0.530 4.820 0.730 ;
-        RECT 4.530 2.990 4.820 3.190 ;
-        RECT 4.575 0.730 4.775 2.990 ;
-        RECT 6.185 0.530 6.475 0.730 ;
-        RECT 6.185 3.050 6.475 3.250 ;
-        RECT 6.230 0.730 6.430 3.050 ;
-        RECT 6.725 0.530 7.015 0.730 ;
-        RECT 6.770 0.730 6.970 1.405 ;
-        RECT 6.980 2.990 7.270 3.190 ;
-        RECT 7.025 1.715 7.225 2.990 ;
-        RECT 7.745 0.530 8.035 0.730 ;
-        RECT 7.790 0.730 7.990 2.005 ;
-        RECT 8.205 0.975 8.405 2.665 ;
-        RECT 8.765 0.530 9.055 0.730 ;
-        RECT 8.765 2.990 9.055 3.190 ;
-        RECT 8.810 0.730 9.010 2.990 ;
-        RECT 9.270 0.545 9.570 1.025 ;
-        RECT 9.475 1.535 9.775 2.015 ;
-        RECT 10.125 0.590 10.415 0.790 ;
-        RECT 10.170 0.790 10.370 1.635 ;
-        RECT 10.595 0.975 10.795 2.665 ;
-        RECT 11.050 0.545 11.350 1.025 ;
+        RECT 4.530 2.785 4.820 2.985 ;
+        RECT 4.575 0.730 4.775 2.785 ;
+        RECT 6.125 0.530 6.415 0.730 ;
+        RECT 6.125 2.785 6.415 2.985 ;
+        RECT 6.170 0.730 6.370 2.785 ;
+        RECT 6.635 0.530 6.925 0.730 ;
+        RECT 6.680 0.730 6.880 1.405 ;
+        RECT 6.890 2.785 7.180 2.985 ;
+        RECT 6.935 1.715 7.135 2.785 ;
+        RECT 7.655 0.530 7.945 0.730 ;
+        RECT 7.700 0.730 7.900 2.005 ;
+        RECT 8.115 0.975 8.315 2.665 ;
+        RECT 8.675 0.530 8.965 0.730 ;
+        RECT 8.675 2.785 8.965 2.985 ;
+        RECT 8.720 0.730 8.920 2.785 ;
+        RECT 9.180 0.545 9.480 1.025 ;
+        RECT 9.385 1.535 9.685 2.015 ;
+        RECT 10.035 0.590 10.325 0.790 ;
+        RECT 10.080 0.790 10.280 1.635 ;
+        RECT 10.505 0.975 10.705 2.665 ;
+        RECT 10.960 0.545 11.260 1.025 ;
         RECT 12.365 0.975 12.565 2.245 ;
         RECT 12.905 3.050 13.195 3.250 ;
         RECT 12.950 1.345 13.150 3.050 ;
       LAYER Metal3 ;
         RECT 0.110 2.840 14.065 3.040 ;
-        RECT 1.160 0.740 11.345 0.940 ;
-        RECT 3.695 2.420 10.840 2.620 ;
-        RECT 4.530 1.580 9.770 1.780 ;
-        RECT 6.725 1.160 14.065 1.360 ;
+        RECT 1.160 0.740 11.255 0.940 ;
+        RECT 3.695 2.420 10.750 2.620 ;
+        RECT 4.530 1.580 9.680 1.780 ;
+        RECT 6.635 1.160 14.065 1.360 ;
       LAYER Via1 ;
-        RECT 0.160 0.595 0.350 0.785 ;
+        RECT 0.160 0.565 0.350 0.755 ;
         RECT 0.160 1.765 0.350 1.955 ;
         RECT 0.160 2.785 0.350 2.975 ;
         RECT 0.925 2.135 1.115 2.325 ;
@@ -679,29 +678,29 @@ MACRO domino27_x1_even
         RECT 4.070 0.595 4.260 0.785 ;
         RECT 4.580 0.535 4.770 0.725 ;
         RECT 4.580 1.765 4.770 1.955 ;
-        RECT 4.580 2.995 4.770 3.185 ;
+        RECT 4.580 2.790 4.770 2.980 ;
         RECT 5.665 0.535 5.855 0.725 ;
         RECT 5.665 1.395 5.855 1.585 ;
-        RECT 5.665 3.055 5.855 3.245 ;
-        RECT 6.235 0.535 6.425 0.725 ;
-        RECT 6.235 2.135 6.425 2.325 ;
-        RECT 6.235 3.055 6.425 3.245 ;
-        RECT 6.775 0.535 6.965 0.725 ;
-        RECT 7.030 1.765 7.220 1.955 ;
-        RECT 7.030 2.995 7.220 3.185 ;
-        RECT 7.795 0.535 7.985 0.725 ;
-        RECT 7.795 1.765 7.985 1.955 ;
-        RECT 8.210 1.025 8.400 1.215 ;
-        RECT 8.815 0.535 9.005 0.725 ;
-        RECT 8.815 1.395 9.005 1.585 ;
-        RECT 8.815 2.995 9.005 3.185 ;
-        RECT 9.325 0.595 9.515 0.785 ;
-        RECT 9.530 1.765 9.720 1.955 ;
-        RECT 10.175 0.595 10.365 0.785 ;
-        RECT 10.175 1.395 10.365 1.585 ;
-        RECT 10.600 1.025 10.790 1.215 ;
-        RECT 11.105 0.595 11.295 0.785 ;
-        RECT 11.905 0.595 12.095 0.785 ;
+        RECT 5.665 2.790 5.855 2.980 ;
+        RECT 6.175 0.535 6.365 0.725 ;
+        RECT 6.175 2.135 6.365 2.325 ;
+        RECT 6.175 2.790 6.365 2.980 ;
+        RECT 6.685 0.535 6.875 0.725 ;
+        RECT 6.940 1.765 7.130 1.955 ;
+        RECT 6.940 2.790 7.130 2.980 ;
+        RECT 7.705 0.535 7.895 0.725 ;
+        RECT 7.705 1.765 7.895 1.955 ;
+        RECT 8.120 1.025 8.310 1.215 ;
+        RECT 8.725 0.535 8.915 0.725 ;
+        RECT 8.725 1.395 8.915 1.585 ;
+        RECT 8.725 2.790 8.915 2.980 ;
+        RECT 9.235 0.595 9.425 0.785 ;
+        RECT 9.440 1.765 9.630 1.955 ;
+        RECT 10.085 0.595 10.275 0.785 ;
+        RECT 10.085 1.395 10.275 1.585 ;
+        RECT 10.510 1.025 10.700 1.215 ;
+        RECT 11.015 0.595 11.205 0.785 ;
+        RECT 11.905 0.565 12.095 0.755 ;
         RECT 11.905 1.765 12.095 1.955 ;
         RECT 11.905 2.785 12.095 2.975 ;
         RECT 12.370 1.025 12.560 1.215 ;
@@ -716,12 +715,12 @@ MACRO domino27_x1_even
         RECT 3.745 2.425 3.935 2.615 ;
         RECT 4.070 0.745 4.260 0.935 ;
         RECT 4.580 1.585 4.770 1.775 ;
-        RECT 6.775 1.165 6.965 1.355 ;
-        RECT 8.210 2.425 8.400 2.615 ;
-        RECT 9.325 0.745 9.515 0.935 ;
-        RECT 9.530 1.585 9.720 1.775 ;
-        RECT 10.600 2.425 10.790 2.615 ;
-        RECT 11.105 0.745 11.295 0.935 ;
+        RECT 6.685 1.165 6.875 1.355 ;
+        RECT 8.120 2.425 8.310 2.615 ;
+        RECT 9.235 0.745 9.425 0.935 ;
+        RECT 9.440 1.585 9.630 1.775 ;
+        RECT 10.510 2.425 10.700 2.615 ;
+        RECT 11.015 0.745 11.205 0.935 ;
         RECT 12.370 2.005 12.560 2.195 ;
         RECT 13.825 1.165 14.015 1.355 ;
         RECT 13.825 2.845 14.015 3.035 ;
@@ -738,7 +737,7 @@ MACRO domino27_x1_odd
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.202800 ;
+    ANTENNAGATEAREA 0.256100 ;
     PORT
       LAYER Metal2 ;
         RECT 3.740 1.490 3.940 2.520 ;
@@ -748,14 +747,14 @@ MACRO domino27_x1_odd
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.093600 ;
-    ANTENNADIFFAREA 0.211500 ;
+    ANTENNAGATEAREA 0.146900 ;
+    ANTENNADIFFAREA 0.384200 ;
     PORT
       LAYER Metal2 ;
-        RECT 5.660 0.630 5.860 3.150 ;
+        RECT 5.660 0.630 5.860 2.885 ;
         RECT 5.615 0.530 5.905 0.730 ;
-        RECT 5.615 3.050 5.905 3.250 ;
-        RECT 5.660 0.730 5.860 3.050 ;
+        RECT 5.615 2.785 5.905 2.985 ;
+        RECT 5.660 0.730 5.860 2.785 ;
     END
   END B
   PIN CLK
@@ -772,20 +771,20 @@ MACRO domino27_x1_odd
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.019500 ;
-    ANTENNADIFFAREA 0.428400 ;
+    ANTENNADIFFAREA 0.408000 ;
     PORT
       LAYER Metal2 ;
-        RECT 11.900 0.690 12.100 2.880 ;
-        RECT 11.855 0.590 12.145 0.790 ;
+        RECT 11.900 0.660 12.100 2.880 ;
+        RECT 11.855 0.560 12.145 0.760 ;
         RECT 11.855 2.780 12.145 2.980 ;
-        RECT 11.900 0.790 12.100 2.780 ;
+        RECT 11.900 0.760 12.100 2.780 ;
     END
   END SUM
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.019500 ;
-    ANTENNADIFFAREA 0.428400 ;
+    ANTENNADIFFAREA 0.408000 ;
     PORT
       LAYER Metal2 ;
         RECT 13.820 0.430 14.020 1.405 ;
@@ -795,7 +794,7 @@ MACRO domino27_x1_odd
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.187200 ;
+    ANTENNAGATEAREA 0.240500 ;
     ANTENNADIFFAREA 0.102000 ;
     PORT
       LAYER Metal2 ;
@@ -825,9 +824,9 @@ MACRO domino27_x1_odd
       LAYER Metal1 ;
         RECT 0.110 0.400 13.700 3.380 ;
       LAYER Metal2 ;
-        RECT 0.110 0.590 0.400 0.790 ;
+        RECT 0.110 0.560 0.400 0.760 ;
         RECT 0.110 2.780 0.400 2.980 ;
-        RECT 0.155 0.790 0.355 2.780 ;
+        RECT 0.155 0.760 0.355 2.780 ;
         RECT 0.870 1.955 1.170 2.435 ;
         RECT 1.155 0.545 1.455 1.025 ;
         RECT 1.160 3.050 3.420 3.250 ;
@@ -837,37 +836,37 @@ MACRO domino27_x1_odd
         RECT 3.220 0.790 3.420 3.050 ;
         RECT 4.015 0.545 4.315 1.025 ;
         RECT 4.530 0.530 4.820 0.730 ;
-        RECT 4.530 2.990 4.820 3.190 ;
-        RECT 4.575 0.730 4.775 2.990 ;
+        RECT 4.530 2.785 4.820 2.985 ;
+        RECT 4.575 0.730 4.775 2.785 ;
         RECT 5.080 0.975 5.280 3.085 ;
-        RECT 6.185 0.530 6.475 0.730 ;
-        RECT 6.185 3.050 6.475 3.250 ;
-        RECT 6.230 0.730 6.430 3.050 ;
-        RECT 6.980 2.990 7.270 3.190 ;
-        RECT 7.025 1.715 7.225 2.990 ;
-        RECT 7.745 0.530 8.035 0.730 ;
-        RECT 7.790 0.730 7.990 2.005 ;
-        RECT 8.205 0.975 8.405 2.665 ;
-        RECT 8.765 0.530 9.055 0.730 ;
-        RECT 8.765 2.990 9.055 3.190 ;
-        RECT 8.810 0.730 9.010 2.990 ;
-        RECT 9.270 0.545 9.570 1.025 ;
-        RECT 9.475 1.535 9.775 2.015 ;
-        RECT 10.125 0.590 10.415 0.790 ;
-        RECT 10.170 0.790 10.370 1.635 ;
-        RECT 10.595 0.975 10.795 2.665 ;
-        RECT 11.050 0.545 11.350 1.025 ;
+        RECT 6.125 0.530 6.415 0.730 ;
+        RECT 6.125 2.785 6.415 2.985 ;
+        RECT 6.170 0.730 6.370 2.785 ;
+        RECT 6.890 2.785 7.180 2.985 ;
+        RECT 6.935 1.715 7.135 2.785 ;
+        RECT 7.655 0.530 7.945 0.730 ;
+        RECT 7.700 0.730 7.900 2.005 ;
+        RECT 8.115 0.975 8.315 2.665 ;
+        RECT 8.675 0.530 8.965 0.730 ;
+        RECT 8.675 2.785 8.965 2.985 ;
+        RECT 8.720 0.730 8.920 2.785 ;
+        RECT 9.180 0.545 9.480 1.025 ;
+        RECT 9.385 1.535 9.685 2.015 ;
+        RECT 10.035 0.590 10.325 0.790 ;
+        RECT 10.080 0.790 10.280 1.635 ;
+        RECT 10.505 0.975 10.705 2.665 ;
+        RECT 10.960 0.545 11.260 1.025 ;
         RECT 12.365 0.975 12.565 2.245 ;
         RECT 12.905 3.050 13.195 3.250 ;
         RECT 12.950 1.345 13.150 3.050 ;
       LAYER Metal3 ;
         RECT 0.110 1.160 14.065 1.360 ;
-        RECT 1.160 0.740 11.345 0.940 ;
-        RECT 3.695 2.420 10.840 2.620 ;
-        RECT 4.530 1.580 9.770 1.780 ;
+        RECT 1.160 0.740 11.255 0.940 ;
+        RECT 3.695 2.420 10.750 2.620 ;
+        RECT 4.530 1.580 9.680 1.780 ;
         RECT 5.035 2.840 14.065 3.040 ;
       LAYER Via1 ;
-        RECT 0.160 0.595 0.350 0.785 ;
+        RECT 0.160 0.565 0.350 0.755 ;
         RECT 0.160 1.765 0.350 1.955 ;
         RECT 0.160 2.785 0.350 2.975 ;
         RECT 0.925 2.135 1.115 2.325 ;
@@ -881,29 +880,29 @@ MACRO domino27_x1_odd
         RECT 4.070 0.595 4.260 0.785 ;
         RECT 4.580 0.535 4.770 0.725 ;
         RECT 4.580 1.765 4.770 1.955 ;
-        RECT 4.580 2.995 4.770 3.185 ;
+        RECT 4.580 2.790 4.770 2.980 ;
         RECT 5.085 1.025 5.275 1.215 ;
         RECT 5.665 0.535 5.855 0.725 ;
         RECT 5.665 1.395 5.855 1.585 ;
-        RECT 5.665 3.055 5.855 3.245 ;
-        RECT 6.235 0.535 6.425 0.725 ;
-        RECT 6.235 2.135 6.425 2.325 ;
-        RECT 6.235 3.055 6.425 3.245 ;
-        RECT 7.030 1.765 7.220 1.955 ;
-        RECT 7.030 2.995 7.220 3.185 ;
-        RECT 7.795 0.535 7.985 0.725 ;
-        RECT 7.795 1.765 7.985 1.955 ;
-        RECT 8.210 1.025 8.400 1.215 ;
-        RECT 8.815 0.535 9.005 0.725 ;
-        RECT 8.815 1.395 9.005 1.585 ;
-        RECT 8.815 2.995 9.005 3.185 ;
-        RECT 9.325 0.595 9.515 0.785 ;
-        RECT 9.530 1.765 9.720 1.955 ;
-        RECT 10.175 0.595 10.365 0.785 ;
-        RECT 10.175 1.395 10.365 1.585 ;
-        RECT 10.600 1.025 10.790 1.215 ;
-        RECT 11.105 0.595 11.295 0.785 ;
-        RECT 11.905 0.595 12.095 0.785 ;
+        RECT 5.665 2.790 5.855 2.980 ;
+        RECT 6.175 0.535 6.365 0.725 ;
+        RECT 6.175 2.135 6.365 2.325 ;
+        RECT 6.175 2.790 6.365 2.980 ;
+        RECT 6.940 1.765 7.130 1.955 ;
+        RECT 6.940 2.790 7.130 2.980 ;
+        RECT 7.705 0.535 7.895 0.725 ;
+        RECT 7.705 1.765 7.895 1.955 ;
+        RECT 8.120 1.025 8.310 1.215 ;
+        RECT 8.725 0.535 8.915 0.725 ;
+        RECT 8.725 1.395 8.915 1.585 ;
+        RECT 8.725 2.790 8.915 2.980 ;
+        RECT 9.235 0.595 9.425 0.785 ;
+        RECT 9.440 1.765 9.630 1.955 ;
+        RECT 10.085 0.595 10.275 0.785 ;
+        RECT 10.085 1.395 10.275 1.585 ;
+        RECT 10.510 1.025 10.700 1.215 ;
+        RECT 11.015 0.595 11.205 0.785 ;
+        RECT 11.905 0.565 12.095 0.755 ;
         RECT 11.905 1.765 12.095 1.955 ;
         RECT 11.905 2.785 12.095 2.975 ;
         RECT 12.370 1.025 12.560 1.215 ;
@@ -919,11 +918,11 @@ MACRO domino27_x1_odd
         RECT 4.070 0.745 4.260 0.935 ;
         RECT 4.580 1.585 4.770 1.775 ;
         RECT 5.085 2.845 5.275 3.035 ;
-        RECT 8.210 2.425 8.400 2.615 ;
-        RECT 9.325 0.745 9.515 0.935 ;
-        RECT 9.530 1.585 9.720 1.775 ;
-        RECT 10.600 2.425 10.790 2.615 ;
-        RECT 11.105 0.745 11.295 0.935 ;
+        RECT 8.120 2.425 8.310 2.615 ;
+        RECT 9.235 0.745 9.425 0.935 ;
+        RECT 9.440 1.585 9.630 1.775 ;
+        RECT 10.510 2.425 10.700 2.615 ;
+        RECT 11.015 0.745 11.205 0.935 ;
         RECT 12.370 2.005 12.560 2.195 ;
         RECT 13.825 1.165 14.015 1.355 ;
         RECT 13.825 2.845 14.015 3.035 ;

@@ -31,18 +31,18 @@ module mirror28_x1_even (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.446208;
-		specparam tA_SUM_fall = 0.45434;
-		specparam tA_COUT_rise = 0.385149;
-		specparam tA_COUT_fall = 0.37922;
-		specparam tB_SUM_rise = 0.446562;
-		specparam tB_SUM_fall = 0.45048;
-		specparam tB_COUT_rise = 0.385608;
-		specparam tB_COUT_fall = 0.374716;
-		specparam tCIN_SUM_rise = 0.437117;
-		specparam tCIN_SUM_fall = 0.432349;
-		specparam tCIN_COUT_rise = 0.370092;
-		specparam tCIN_COUT_fall = 0.370426;
+		specparam tA_SUM_rise = 0.403042;
+		specparam tA_SUM_fall = 0.387808;
+		specparam tA_COUT_rise = 0.385495;
+		specparam tA_COUT_fall = 0.377818;
+		specparam tB_SUM_rise = 0.403118;
+		specparam tB_SUM_fall = 0.383989;
+		specparam tB_COUT_rise = 0.38608;
+		specparam tB_COUT_fall = 0.373291;
+		specparam tCIN_SUM_rise = 0.392863;
+		specparam tCIN_SUM_fall = 0.364702;
+		specparam tCIN_COUT_rise = 0.370421;
+		specparam tCIN_COUT_fall = 0.369221;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -86,18 +86,18 @@ module mirror28_x1_odd (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.446208;
-		specparam tA_SUM_fall = 0.45434;
-		specparam tA_COUT_rise = 0.385149;
-		specparam tA_COUT_fall = 0.37922;
-		specparam tB_SUM_rise = 0.446562;
-		specparam tB_SUM_fall = 0.45048;
-		specparam tB_COUT_rise = 0.385608;
-		specparam tB_COUT_fall = 0.374716;
-		specparam tCIN_SUM_rise = 0.437117;
-		specparam tCIN_SUM_fall = 0.432349;
-		specparam tCIN_COUT_rise = 0.370092;
-		specparam tCIN_COUT_fall = 0.370426;
+		specparam tA_SUM_rise = 0.403042;
+		specparam tA_SUM_fall = 0.387808;
+		specparam tA_COUT_rise = 0.385495;
+		specparam tA_COUT_fall = 0.377818;
+		specparam tB_SUM_rise = 0.403118;
+		specparam tB_SUM_fall = 0.383989;
+		specparam tB_COUT_rise = 0.38608;
+		specparam tB_COUT_fall = 0.373291;
+		specparam tCIN_SUM_rise = 0.392863;
+		specparam tCIN_SUM_fall = 0.364702;
+		specparam tCIN_COUT_rise = 0.370421;
+		specparam tCIN_COUT_fall = 0.369221;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -141,18 +141,18 @@ module mirror28_x2_even (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.385981;
-		specparam tA_SUM_fall = 0.407588;
-		specparam tA_COUT_rise = 0.305903;
-		specparam tA_COUT_fall = 0.317006;
-		specparam tB_SUM_rise = 0.385907;
-		specparam tB_SUM_fall = 0.403557;
-		specparam tB_COUT_rise = 0.306459;
-		specparam tB_COUT_fall = 0.312913;
-		specparam tCIN_SUM_rise = 0.377141;
-		specparam tCIN_SUM_fall = 0.385249;
-		specparam tCIN_COUT_rise = 0.291628;
-		specparam tCIN_COUT_fall = 0.30804;
+		specparam tA_SUM_rise = 0.352355;
+		specparam tA_SUM_fall = 0.373121;
+		specparam tA_COUT_rise = 0.384164;
+		specparam tA_COUT_fall = 0.376697;
+		specparam tB_SUM_rise = 0.350942;
+		specparam tB_SUM_fall = 0.369306;
+		specparam tB_COUT_rise = 0.384766;
+		specparam tB_COUT_fall = 0.372187;
+		specparam tCIN_SUM_rise = 0.339623;
+		specparam tCIN_SUM_fall = 0.351187;
+		specparam tCIN_COUT_rise = 0.369219;
+		specparam tCIN_COUT_fall = 0.36816;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -196,18 +196,18 @@ module mirror28_x2_odd (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.385981;
-		specparam tA_SUM_fall = 0.407588;
-		specparam tA_COUT_rise = 0.305903;
-		specparam tA_COUT_fall = 0.317006;
-		specparam tB_SUM_rise = 0.385907;
-		specparam tB_SUM_fall = 0.403557;
-		specparam tB_COUT_rise = 0.306459;
-		specparam tB_COUT_fall = 0.312913;
-		specparam tCIN_SUM_rise = 0.377141;
-		specparam tCIN_SUM_fall = 0.385249;
-		specparam tCIN_COUT_rise = 0.291628;
-		specparam tCIN_COUT_fall = 0.30804;
+		specparam tA_SUM_rise = 0.352355;
+		specparam tA_SUM_fall = 0.373121;
+		specparam tA_COUT_rise = 0.384164;
+		specparam tA_COUT_fall = 0.376697;
+		specparam tB_SUM_rise = 0.350942;
+		specparam tB_SUM_fall = 0.369306;
+		specparam tB_COUT_rise = 0.384766;
+		specparam tB_COUT_fall = 0.372187;
+		specparam tCIN_SUM_rise = 0.339623;
+		specparam tCIN_SUM_fall = 0.351187;
+		specparam tCIN_COUT_rise = 0.369219;
+		specparam tCIN_COUT_fall = 0.36816;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -257,7 +257,7 @@ module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
 	output SUM, COUT;
 
 	// setup time (ns, worst of the Liberty's setup_rising); also used by the behavioural setup check below.
-	specparam tSETUP = 0.2860;
+	specparam tSETUP = 0.1440;
 
 	reg int_s, int_c;   // outputs before the path delays (SUM/COUT = NOT dynamic node)
 	reg notifier;       // for simulators that run the timing checks
@@ -314,21 +314,21 @@ module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tCLK_SUM_rise = 0.501441;
-		specparam tCLK_SUM_fall = 0.348988;
-		specparam tCLK_COUT_rise = 0.521498;
-		specparam tCLK_COUT_fall = 0.368875;
+		specparam tCLK_SUM_rise = 0.480982;
+		specparam tCLK_SUM_fall = 0.365197;
+		specparam tCLK_COUT_rise = 0.49956;
+		specparam tCLK_COUT_fall = 0.386902;
 		specparam tSU_A_rise = 0.0000;
 		specparam tHO_A_rise = 0.0000;
 		specparam tSU_A_fall = 0.0000;
 		specparam tHO_A_fall = 0.0000;
-		specparam tSU_B_rise = 0.1240;
+		specparam tSU_B_rise = 0.0980;
 		specparam tHO_B_rise = 0.0000;
-		specparam tSU_B_fall = 0.2380;
+		specparam tSU_B_fall = 0.1100;
 		specparam tHO_B_fall = 0.0000;
-		specparam tSU_CIN_rise = 0.1540;
+		specparam tSU_CIN_rise = 0.0780;
 		specparam tHO_CIN_rise = 0.0000;
-		specparam tSU_CIN_fall = 0.2860;
+		specparam tSU_CIN_fall = 0.1440;
 		specparam tHO_CIN_fall = 0.0000;
 
 		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);
@@ -389,7 +389,7 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 	output SUM, COUT;
 
 	// setup time (ns, worst of the Liberty's setup_rising); also used by the behavioural setup check below.
-	specparam tSETUP = 0.2860;
+	specparam tSETUP = 0.1440;
 
 	reg int_s, int_c;   // outputs before the path delays (SUM/COUT = NOT dynamic node)
 	reg notifier;       // for simulators that run the timing checks
@@ -446,21 +446,21 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tCLK_SUM_rise = 0.501441;
-		specparam tCLK_SUM_fall = 0.348988;
-		specparam tCLK_COUT_rise = 0.521498;
-		specparam tCLK_COUT_fall = 0.368875;
+		specparam tCLK_SUM_rise = 0.480982;
+		specparam tCLK_SUM_fall = 0.365197;
+		specparam tCLK_COUT_rise = 0.49956;
+		specparam tCLK_COUT_fall = 0.386902;
 		specparam tSU_A_rise = 0.0000;
 		specparam tHO_A_rise = 0.0000;
 		specparam tSU_A_fall = 0.0000;
 		specparam tHO_A_fall = 0.0000;
-		specparam tSU_B_rise = 0.1240;
+		specparam tSU_B_rise = 0.0980;
 		specparam tHO_B_rise = 0.0000;
-		specparam tSU_B_fall = 0.2380;
+		specparam tSU_B_fall = 0.1100;
 		specparam tHO_B_fall = 0.0000;
-		specparam tSU_CIN_rise = 0.1540;
+		specparam tSU_CIN_rise = 0.0780;
 		specparam tHO_CIN_rise = 0.0000;
-		specparam tSU_CIN_fall = 0.2860;
+		specparam tSU_CIN_fall = 0.1440;
 		specparam tHO_CIN_fall = 0.0000;
 
 		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);

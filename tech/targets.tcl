@@ -21,6 +21,6 @@ target abut_all_kit    == 0    items {every library macro beside every sg13g2_st
 target block_no_hooks  == 1    bool  {a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS} {make block}
 target loop_cost       <= 1.5  x     {sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone} {make bench}
 target pareto_fronts   == 1    bool  {every topology's Pareto front has >= 5 points spanning >= 1.5 x in area} {make sweep}
-target stack8_inv      <= 0.60 x     {per-bit carry ripple of an inverting 8-bit mirror28 stack / kit composition's CIN->COUT, tt} {(no inverting stack yet)}
+target stack8_inv      <= 0.60 x     {per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt} {make stacks}
 target drives          == 1    bool  {mirror28 x1, x2, x4 and domino27 x1, x2 are library cells with all views, each the loop's winner at its drive (lib/cells.tcl from make drives)} {make drives; make views}
 target ci_minutes      <= 45   min   {CI (.ci/run) wall time on 2 cores} {MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run}

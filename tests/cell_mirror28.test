@@ -46,7 +46,7 @@ foreach c {tt ss} {
     set rp($c) [mezadd::stack::ripple $spex mirror28_stack4 $c]
     test stack-ripple-$c "4-bit stack at $c: all four vectors right, ripple delays in a physical range" {
         set r $rp($c)
-        list [dict get $r ok] [expr {[dict get $r d_s3_ps] > 100 && [dict get $r d_s3_ps] < 3000}] \
+        list [dict get $r ok] [expr {[dict get $r d_smsb_ps] > 100 && [dict get $r d_smsb_ps] < 3000}] \
              [expr {[dict get $r d_cout_ps] > 100 && [dict get $r d_cout_ps] < 3000}]
     } {1 1 1}
 }

@@ -35,7 +35,7 @@ test drives-current {lib/cells.tcl equals the text written from the committed Pa
 test drives-all {every drive of every topology has a line: a cell, or a comment saying it has no winner} {
     set t [mezadd::drives::text $root]
     lmap c {mirror28_x1 mirror28_x2 mirror28_x4 domino27_x1 domino27_x2} {
-        expr {[regexp -line "^    $c " $t] || [regexp -line "^    # $c: no candidate within the bound" $t]}
+        expr {[regexp -line "^    $c " $t] || [regexp -line "^# $c: no candidate within the bound" $t]}
     }
 } {1 1 1 1 1}
 test drives-planted-winner {planted: the x2 table's winner flag on another row changes lib/cells.tcl} {
@@ -48,7 +48,7 @@ test drives-no-winner {planted: a table with no winner drops its cell, with a co
     set p [file join $d reports pareto_mirror28_x1.csv]
     spit $p [regsub -all -line {,1,([^,]*)$} [slurp $p] {,0,\1}]
     set t [mezadd::drives::text $d]
-    list [regexp -line {^    mirror28_x1 } $t] [regexp -line {^    # mirror28_x1: no candidate .*pareto_mirror28_x1.csv} $t]
+    list [regexp -line {^    mirror28_x1 } $t] [regexp -line {^# mirror28_x1: no candidate .*pareto_mirror28_x1.csv} $t]
 } {0 1}
 test drives-no-table {a missing table is an error naming it} -body {
     mezadd::drives::winner [file join $tmp none pareto_mirror28_x9.csv]

@@ -6,12 +6,13 @@ Magic in one fixed pitch-matched template, then checked with the kit's own DRC a
 decks, extracted and simulated in ngspice at the typical and slow corners.
 
 Four topologies: the 28T static mirror adder (`mirror28`), the 27T domino adder
-(`domino27`), the 10T SERF adder (`serf10`) and the hybrid-GDI 10T adder (`gdi10`).
+(`domino27`), the 10T SERF adder (`serf10`) and the hybrid-GDI 10T adder (`gdi10`); and the
+two bits of an inverting carry chain for stacks (`mirror26`, `mirror32`).
 Reports: `reports/summary.md` (side by side), `reports/<cell>.md`, and from the sizing loop
 `reports/sweep.md` (winners beside the kit composition) and `reports/pareto_<cell>.csv`.
-Library views (`make views`, folder `lib/`): `lib/cells.tcl` names the library cells (the
-sizing loop's winner mirror28 at two drive strengths, and domino27 at its default vector, now
-beyond the loop's bound: see lib/cells.tcl), `lib/mezadd.lef` (LEF abstracts of
+Library views (`make views`, folder `lib/`): `lib/cells.tcl` names the library cells, each the
+sizing loop's winner at its drive (`make drives`: mirror28 x1 and x2, domino27 x1; no x4 and no
+domino x2 meet their bound yet), `lib/mezadd.lef` (LEF abstracts of
 both carry variants, checked pin by pin against the layouts), `lib/mezadd.v` (Verilog models),
 `lib/datasheets/<cell>.md`. The 4-bit ripple stack of every topology (`flow/stack.tcl`, one
 GDS, bits alternately even and Y-flipped odd, each carry a Metal2 hop across the shared rail, a Metal1 power comb
@@ -152,8 +153,39 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
   n-well are shared by every slice; the paper's GDI ties each bulk to its P/N input, so here
   every pass device also carries body effect and loses more than the paper's.
 
+- **mirror26** and **mirror32**: the two bits of the classic inverting carry chain, for stacks.
+  The mirror adder is self-dual (inverted inputs give inverted outputs), so the carry inverter
+  can leave the chain: mirror26 (even bits, 16 sites) is mirror28 without its COUT inverter, its
+  carry mirror's node the pin COUT_N; mirror32 (odd bits, 21 sites) takes that inverted carry as
+  CIN_N, inverts A and B in the cell, and its carry mirror's node is COUT itself (true); its sum
+  node is SUM, buffered by two inverters. Both put the carry track on the same grid line, so they
+  stack like any pair of variants: the carry crosses each shared rail by the usual Metal2 hop,
+  with no inverter in the chain. Each is clean in both DRCs and both LVS tools in both variants;
+  they are simulated in their stack (`tests/stack_inv.test`, `make stacks`), not alone (each has
+  one carry pin of each polarity: the one-cell bench's rows need both bits). Their vectors are
+  typed (`sizes.tcl`, `role stackbit`): the carry mirror at the row's limit, the sum mirror at the
+  kit minimum (it loads the carry node), not chosen by the loop.
+
 The swing threshold is one number, `swing_min` in `flow/bench.tcl` (0.9: every level within
 10 % of its rail on all eight rows).
+
+## Ripple stacks (`flow/stacks.tcl`, `make stacks`)
+
+`make stacks` builds the 4-, 8- and 16-bit ripple stacks of every library cell and of the
+inverting carry chain (`mirrorinv`: mirror26 and mirror32 alternating), each one GDS with the
+usual even/odd bits and Metal2 hops across the shared rails (`flow/stack.py`, which takes two
+cells and any carry pin names: CIN/CIN_N, COUT/COUT_N), both DRCs, both LVS tools against a stack
+netlist made from the cells' xschem netlists (`flow/stack.tcl`), extracted hierarchically with
+coupling C and simulated at tt and ss with the full ripple (0111...1 + 0...01 and 1...1 + 0...01,
+any number of bits). `reports/stacks.md` gives each stack's verdicts and COUT delay, and the
+carry's cost per bit, (16-bit COUT - 8-bit COUT) / 8, beside the kit composition's CIN->COUT.
+The inverting chain (target `stack8_inv`) is built from source in CI (`tests/stack_inv.test`:
+both bits in both variants, the 8- and 16-bit stacks, the ripple at tt and ss, and its per-bit
+figure equal to the report's; planted: a chain of mirror26 alone, laid out and matched, adds
+wrong). Measured: see `reports/stacks.md`; without the inverter the chain is faster than
+mirror28's, but each bit's unbuffered mirror node still drives the next bit's six CIN gates, so
+it stays short of 0.6 x the kit composition: the carry mirror is one finger at most in these
+placements (mirror28's fold is not drawn for them yet).
 
 ## The sizing loop (`flow/sweep.tcl`, `make sweep`)
 
@@ -171,10 +203,20 @@ text), so the same start walks the same path. `make` runs 3 levels and no descen
 4 levels and up to 20 steps (up to 16 candidates a step for mirror28's 8 groups).
 
 Every candidate runs the real pipeline in its own process and folder (`flow/candidate.tcl`: even
-slice, Magic DRC, run_drc.py, extraction, netgen and KLayout LVS, the extracted bench at tt and
-ss), as many at once as half of `nproc`, and is cached by its vector while the sources it runs
-hash the same. A candidate that fails DRC, LVS, a row or the swing verdict is kept in the table
-with its reason, never measured as if it passed. Progress: candidate n of m and the time left.
+slice, Magic DRC, extraction, netgen LVS, the extracted bench at tt and ss), as many at once as
+half of `nproc`, and is cached by its vector while the sources it runs hash the same. The kit's
+two decks, run_drc.py and KLayout LVS, cost a fixed ~4-15 s a run whatever the layout, so they
+run once over many candidates (slices side by side in one GDS 30 um apart; `flow/drc.tcl batch`
+hands each run_drc.py item back to the slice it lies in, `flow/lvs.tcl klayout_batch` lifts each
+slice's port labels to the top cell and compares every slice's subckt at once; a batch that does
+not pass gives each slice its own run) and only on the candidates that can count: the winner,
+every candidate on the Pareto front, the reference (`Settle`: verified until none of them is
+left unverified; one that fails drops out and the rest are ranked again). The others are
+reported as **screened** (Magic DRC 0, netgen match, right at tt and ss, the kit's decks not
+run), counted apart and never as passing. A candidate that fails DRC, LVS, a row or the swing
+verdict is kept in the table with its reason. Progress: candidate n of m and the time left.
+Planted: a contender that fails the kit's decks when verified does not win (a stated model in
+`tests/sweep.test`), and a shorted copy in a KLayout LVS batch fails while its neighbour passes.
 
 The winner of a topology is the least-area candidate whose ss worst delay is at most `BOUND`
 times the static reference (mirror28 at its default vector, in the same run) and, with
@@ -201,17 +243,26 @@ front holds only what the coarse levels reached. The domino cannot ripple (Known
 ripple16 figure is what its single-slice arcs add up to, not a stack that works.
 
 Speed of the loop (`make bench`, `reports/bench.md`): a fresh sweep of mirror28 in the loop's own
-batches (4 coarse levels and the default, one descent step: 19 candidates). Per candidate:
-netlist 0.2 s, layout 1.4 s, DRC 2.4 s (Magic, and run_drc.py once per batch), extraction and
-LVS 6.0 s (one Magic session for the three extractions, netgen, the KLayout deck), the tt and ss
-benches on the C and R+C netlists 7.7 s: evaluation / simulation 2.29 (target 1.5, not met).
+batches (4 coarse levels and the default, one descent step: 19 candidates). Per candidate: netlist
+0.2 s, layout 1.3 s, extraction and netgen 0.5 s, the tt and ss benches on the C and R+C netlists
+7.7 s; run_drc.py and KLayout LVS once over the 6 candidates that count (17 s and 5 s in all):
+evaluation / simulation 1.40 (target 1.5, met; it was 2.29 with both decks on every candidate).
 
-Drives (`make drives`, `DRIVE_LOADS=20 40`): the same loop at a drive's load (`--load`, fF on
-SUM and COUT), against the reference and the kit composition at that load, with its own cache
-and reports (`reports/sweep_<L>fF.md`, `reports/pareto_<topology>_<L>fF.csv`). Measured so far
-(quick range, 40 fF): the default vector still wins; four-finger output inverters load the
-mirror nodes more than they help at that load (ss 789 vs 713 ps). The library's x1/x2 are still
-typed in `lib/cells.tcl`; x4 and the domino x2 are not library cells yet (target `drives`).
+Drives (`make drives`): drive xN of a topology is the least-area slice whose ss worst delay at
+N x 10 fF on SUM and COUT meets x1's bound (1.10 x the static reference at 10 fF): xN moves N
+times x1's load as fast as x1 moves its own (`--drive N`; reports `reports/sweep_xN.md`,
+`reports/pareto_<topology>_xN.csv`). `lib/cells.tcl` is then written from the winners
+(`flow/drives.tcl`; `tests/drives.test` requires it to equal what the committed tables give, and
+plants a moved winner flag). Measured: mirror28_x1 {0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60}
+(17 sites), mirror28_x2 {0.42 0.84 0.42 0.84 0.21 0.42 0.84 1.70} (18 sites: the SUM inverter in
+two fingers), domino27_x1 {0.42 0.42 0.30 0.15 0.83 0.30 0.83 0.36 0.84} (30 sites). No x4 meets
+the bound at 40 fF: the fastest, the folded carry with four-finger inverters, is 656 ps against
+557 (its mirror nodes, one finger at most in the sum mirror, cannot drive four-finger inverters
+fast); nor does a domino x2 at 20 fF (its CLK-to-output delay is set by the dynamic stages, not
+the output inverter; two-finger inverters take 12-30 ps off at 20 fF). Both stay in the target
+`drives`. The domino's output inverters may now take two fingers (`sizes.tcl` ranges; the
+placement drops the SUM inverter's /SUM hint when it is fingered, and its carry track follows
+MP9's contact).
 
 Fingers: a device wider than its row's limit (N 0.42, P 0.85 um) is drawn as n = ceil(W / limit)
 fingers of W / n (rounded down to the 5 nm grid), at most four; the sized netlists say w = W / n,
@@ -462,3 +513,12 @@ longest files are block.test (18 min), abut.test (14 min) and cell_mirror28.test
   ideal sources); the reports give that input energy beside the supply energy.
 - One finger of a device is at most the template's row (N 0.42 um, P 0.85 um); wider devices are
   fingers (rail devices) or a folded run (mirror28's carry mirror, two fingers at most).
+- The library's mirror28 drives are chosen on the worst delay (the SUM path), so their COUT
+  inverters come out small (0.21 / 0.42 um) and their carry is slow in a ripple stack (268 ps a
+  bit at tt, 1.86 x the kit composition's CIN->COUT; `reports/stacks.md`). A ripple adder wants
+  the carry judged instead (`make sweep DELAY=ripple16`) or the inverting chain (177.7 ps a bit).
+- No mirror28 x4 and no domino27 x2 meet their drive's bound (see the sizing loop); a buffered
+  output stage would be a topology of its own.
+- KLayout 0.30.8 has segfaulted in the kit's sg13g2_maximal table (signal 11 in a worker
+  thread), more often when the machine is loaded; the same GDS then runs clean. A crash is run
+  again, up to three runs (`flow/drc.tcl attempts`), and is never a pass.

@@ -1,10 +1,28 @@
-# Device lists of the four topologies (the schematics must match these exactly)
+# Device lists of the topologies (the schematics must match these exactly)
 
 Device: gate; drain–source nets (order along a series stack matters: netgen does not
 permute series stacks and the layouts follow this order). NMOS bulk VSS, PMOS bulk VDD
 everywhere (the substrate and the n-well are shared by every slice). L = 0.13 um.
 
 ## mirror28 (ports A B CIN SUM COUT VDD VSS) -- see cells/mirror28/mirror28.sch
+
+## mirror26 (ports A B CIN SUM COUT_N VDD VSS) -- the even bits of an inverting carry chain
+mirror28 without its COUT inverter (MP13, MN13): the carry mirror's node cob is the pin COUT_N =
+NOT maj(A, B, CIN); every other device as in mirror28 (the sum mirror still takes cob). 26
+devices; groups wnc wpc wns wps wnso wpso.
+
+## mirror32 (ports A B CIN_N SUM COUT VDD VSS) -- the odd bits of an inverting carry chain
+The mirror adder is self-dual: fed NOT A, NOT B, NOT CIN its carry node is maj(A, B, CIN) and its
+sum node A ^ B ^ CIN. So mirror32 is mirror28's 24-device mirror on the gates an, bn, CIN_N:
+- MP16 A: VDD–an; MN16 A: VSS–an; MP17 B: VDD–bn; MN17 B: VSS–bn      (an, bn = NOT A, NOT B; wpi / wni)
+- the carry mirror (MP1..MP5, MN1..MN5) with A -> an, B -> bn, CIN -> CIN_N: its node is COUT
+  (no inverter: it drives the next bit, a mirror26, straight)                   wpc / wnc
+- the sum mirror (MP6..MP12, MN6..MN12) likewise, with COUT where mirror28 has cob: its node
+  sumb is SUM (true); MP14 sumb: VDD–sn; MN14 sumb: VSS–sn (wpi / wni); MP15 sn: VDD–SUM; MN15
+  sn: VSS–SUM (wpso / wnso)
+32 devices; groups wnc wpc wns wps wni wpi wnso wpso. A stack alternates mirror26 (bit 0, 2, ...)
+and mirror32 (bit 1, 3, ...): its ports are all true (CIN in, COUT out), the carry passes no
+inverter.
 
 ## domino27 (ports A B CIN CLK SUM COUT VDD VSS)
 Five-transistor XNOR, K = XNOR(B, CIN), whose high is weak (VDD - Vtn) when B = CIN = 1; MP11

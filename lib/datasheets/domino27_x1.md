@@ -25,13 +25,13 @@ Two macros on one carry track: domino27_x1_even (CIN stub in the lower half, COU
 | 1 1 0 | 0 1 |
 | 1 1 1 | 1 1 |
 
-Size vector (wn wf wpc wk wr wnx wpx wno wpo) um: 0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84. Area 30 sites x 1 row = 14.40 x 3.78 um = 54.43 um^2 (kit composition 45.36 um^2, ratio 1.20).
+Size vector (wn wf wpc wk wr wnx wpx wno wpo) um: 0.42 0.42 0.30 0.15 0.83 0.30 0.83 0.36 0.84. Area 30 sites x 1 row = 14.40 x 3.78 um = 54.43 um^2 (kit composition 45.36 um^2, ratio 1.20).
 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | domino27_x1 (extracted C) | 350.8 | 376.2 | 376.2 | 33.28 | 12.52 | 66.56 | 1.000 ok |
+| tt 1.20 V 25 C | domino27_x1 (extracted C) | 332.5 | 356.1 | 356.1 | 33.36 | 11.88 | 66.72 | 1.000 ok |
 | tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
-| ss 1.08 V 125 C | domino27_x1 (extracted C) | 543.8 | 581.5 | 581.5 | 26.09 | 15.17 | 52.17 | 0.995 ok |
+| ss 1.08 V 125 C | domino27_x1 (extracted C) | 515.8 | 550.2 | 550.2 | 26.23 | 14.43 | 52.45 | 0.997 ok |
 | ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %, from CLK rising.
@@ -44,8 +44,8 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 
 | corner | CLK->SUM rise ns | CLK->COUT rise ns | CLK fall->SUM/COUT fall ns | setup A/B/CIN ns (rise, fall) | hold A/B/CIN ns (rise, fall) | min pulse high/low ns | C(CLK) fF | C(A/B/CIN) fF |
 |---|---|---|---|---|---|---|---|---|
-| typ | 0.501 | 0.521 | 0.349 / 0.369 | -0.030, 0.000 / 0.124, 0.238 / 0.154, 0.286 | -0.164, -0.216 / -0.280, -0.316 / -0.320, -0.352 | 0.343 / 0.249 | 8.16 | 8.07/6.37/9.45 |
-| slow | 0.749 | 0.779 | 0.536 / 0.568 | -0.052, -0.006 / 0.236, 0.368 / 0.292, 0.434 | -0.232, -0.312 / -0.448, -0.474 / -0.482, -0.524 | 0.538 / 0.396 | 7.74 | 8.00/6.29/9.28 |
+| typ | 0.481 | 0.500 | 0.365 / 0.387 | -0.030, -0.022 / 0.098, 0.110 / 0.078, 0.144 | -0.156, -0.188 / -0.186, -0.262 / -0.236, -0.306 | 0.323 / 0.255 | 8.13 | 8.77/8.04/10.78 |
+| slow | 0.714 | 0.742 | 0.565 / 0.600 | -0.050, -0.032 / 0.162, 0.160 / 0.126, 0.212 | -0.220, -0.274 / -0.268, -0.388 / -0.352, -0.446 | 0.506 / 0.408 | 7.73 | 8.66/7.93/10.57 |
 
 The clocked model: CLK is a clock pin. Its rising edge (evaluate) launches SUM and COUT (rising_edge arcs: an output that evaluates to 1 rises, one that evaluates to 0 stays low; the tables are the worst over the data states); its falling edge (precharge) returns both to 0 (falling_edge arcs). A, B and CIN are data pins checked against CLK: setup_rising (the data's 50 % point at least 'setup' before CLK rises; a negative value means it may come that much after) and hold_falling (the data must not change until 'hold' after CLK falls; negative: that much before). A trial passes when both outputs end right, an output that must stay low never passes 0.2 VDD, and for setup an output that rises does so within 1.1 x its settled CLK->output delay. Minimum pulse widths: CLK high until the outputs reach 80 % (evaluation complete), low until they fall to 20 % (precharge complete). The CLK pin's internal power is the cell's energy per CLK edge (mean over the data states, load charging removed); the functions give the evaluated value. In STA the cell behaves like a register clocked by CLK: its outputs are valid while CLK is high and 0 while it is low, so the next stage must sample them during the high phase (e.g. on the falling edge). The Verilog model is stricter: any input change while CLK is high makes the outputs X.
 

@@ -24,13 +24,13 @@ Two macros on one carry track: mirror28_x1_even (CIN stub in the lower half, COU
 | 1 1 0 | 0 1 |
 | 1 1 1 | 1 1 |
 
-Size vector (wnc wpc wns wps wnco wpco wnso wpso) um: 0.42 0.83 0.42 0.83 0.21 0.42 0.21 0.42. Area 17 sites x 1 row = 8.16 x 3.78 um = 30.84 um^2 (kit composition 45.36 um^2, ratio 0.68).
+Size vector (wnc wpc wns wps wnco wpco wnso wpso) um: 0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60. Area 17 sites x 1 row = 8.16 x 3.78 um = 30.84 um^2 (kit composition 45.36 um^2, ratio 0.68).
 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | mirror28_x1 (extracted C) | 320.7 | 233.0 | 320.7 | 11.06 | 3.55 | 22.11 | 1.000 ok |
+| tt 1.20 V 25 C | mirror28_x1 (extracted C) | 305.6 | 231.6 | 305.6 | 11.54 | 3.53 | 23.08 | 1.000 ok |
 | tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
-| ss 1.08 V 125 C | mirror28_x1 (extracted C) | 524.7 | 377.5 | 524.7 | 8.92 | 4.68 | 17.84 | 1.000 ok |
+| ss 1.08 V 125 C | mirror28_x1 (extracted C) | 482.4 | 375.1 | 482.4 | 9.30 | 4.49 | 18.60 | 1.000 ok |
 | ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %.
@@ -43,7 +43,7 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 
 | corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |
 |---|---|---|---|---|---|---|---|---|
-| typ | 0.454 | 0.450 | 0.437 | 0.385 | 0.386 | 0.370 | 11.92/10.96/8.88 | 0.218 |
-| slow | 0.734 | 0.721 | 0.692 | 0.605 | 0.597 | 0.586 | 11.44/10.57/8.62 | 1.137 |
+| typ | 0.403 | 0.403 | 0.393 | 0.385 | 0.386 | 0.370 | 11.97/11.01/8.93 | 0.233 |
+| slow | 0.624 | 0.625 | 0.604 | 0.604 | 0.598 | 0.584 | 11.49/10.61/8.67 | 1.207 |
 
 Layout: build/views/mirror28_x1_even.png (`make views`).

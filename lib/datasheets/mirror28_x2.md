@@ -24,13 +24,13 @@ Two macros on one carry track: mirror28_x2_even (CIN stub in the lower half, COU
 | 1 1 0 | 0 1 |
 | 1 1 1 | 1 1 |
 
-Size vector (wnc wpc wns wps wnco wpco wnso wpso) um: 0.42 0.83 0.42 0.83 0.42 0.83 0.42 0.83. Area 17 sites x 1 row = 8.16 x 3.78 um = 30.84 um^2 (kit composition 45.36 um^2, ratio 0.68).
+Size vector (wnc wpc wns wps wnco wpco wnso wpso) um: 0.42 0.84 0.42 0.84 0.21 0.42 0.84 1.70. Area 18 sites x 1 row = 8.64 x 3.78 um = 32.66 um^2 (kit composition 45.36 um^2, ratio 0.72).
 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | mirror28_x2 (extracted C) | 311.1 | 207.5 | 311.1 | 12.12 | 3.77 | 24.25 | 1.000 ok |
+| tt 1.20 V 25 C | mirror28_x2 (extracted C) | 298.2 | 230.4 | 298.2 | 13.14 | 3.92 | 26.27 | 1.000 ok |
 | tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
-| ss 1.08 V 125 C | mirror28_x2 (extracted C) | 505.7 | 327.9 | 505.7 | 9.76 | 4.94 | 19.52 | 1.000 ok |
+| ss 1.08 V 125 C | mirror28_x2 (extracted C) | 481.5 | 373.0 | 481.5 | 10.53 | 5.07 | 21.05 | 1.000 ok |
 | ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %.
@@ -43,7 +43,7 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 
 | corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |
 |---|---|---|---|---|---|---|---|---|
-| typ | 0.408 | 0.404 | 0.385 | 0.317 | 0.313 | 0.308 | 11.92/10.98/8.88 | 0.259 |
-| slow | 0.645 | 0.632 | 0.602 | 0.491 | 0.479 | 0.472 | 11.43/10.59/8.62 | 1.357 |
+| typ | 0.373 | 0.369 | 0.351 | 0.384 | 0.385 | 0.369 | 11.97/11.01/8.93 | 0.281 |
+| slow | 0.584 | 0.572 | 0.542 | 0.602 | 0.596 | 0.583 | 11.48/10.61/8.66 | 1.473 |
 
 Layout: build/views/mirror28_x2_even.png (`make views`).
