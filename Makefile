@@ -15,6 +15,8 @@
 #                 x1's bound, then lib/cells.tcl from the winners (then make views)
 #   make stacks   4-, 8- and 16-bit ripple stacks of the library cells and of the inverting
 #                 carry chain, checked and simulated: reports/stacks.md
+#   make corners  every library cell at the kit's five corners and VDD 1.08-1.32 V: tables and
+#                 plots, reports/corners.md
 #   make targets  reports/targets.md: every target figure, measured now, met or not
 #   make abut     every macro against every kit cell and every macro, reports/abut.md
 #   make release  tag vVERSION and tar lib/ (refused while a target is not met)
@@ -86,6 +88,11 @@ drives:
 stacks:
 	@$(TCLSH) flow/stacks.tcl
 	@$(TCLSH) flow/targets.tcl
+
+# Corners and supply sweep: every library cell at tt, ss, ff, sf, fs and VDD 1.08-1.32 V.
+.PHONY: corners
+corners:
+	@$(TCLSH) flow/corners.tcl
 
 # Speed of the sizing loop (candidates per minute, time per stage); not part of the tests.
 bench:

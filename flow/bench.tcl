@@ -15,7 +15,8 @@
 # Works on xschem X-card netlists (sized, pre-layout) and on Magic extractions.
 #
 # Stated conditions (defaults; every one can be changed by an option and is returned in the result)
-#   corners  table `corners` below: tt = mos_tt 1.20 V 25 C; ss = mos_ss 1.08 V 125 C
+#   corners  table `corners` below: tt = mos_tt 1.20 V 25 C; ss = mos_ss 1.08 V 125 C; also ff
+#            (mos_ff 1.32 V -40 C), sf and fs (1.20 V 25 C); -vdd V: another supply at a corner
 #   load     -load_fF 10      a fixed 10 fF to ground on SUM and on COUT (about FO4 of the kit's
 #                              inv_1 plus a short wire); inputs are ideal sources (no input load cost)
 #   slew     -slew_ps 40      linear input ramps, 40 ps 0-100 % (= 32 ps 10-90 %)
@@ -97,9 +98,14 @@ source [file join [file dirname [info script]] env.tcl]
 
 namespace eval mezadd::bench {
     # corner name -> ngspice library section, supply voltage (V), temperature (C)
+    # (tt and ss are the loop's and the library's; ff, sf, fs the kit's other process corners, ff
+    # at the kit's fast condition, sf and fs at the typical one; make corners)
     variable corners {
         tt {lib mos_tt vdd 1.20 temp 25}
         ss {lib mos_ss vdd 1.08 temp 125}
+        ff {lib mos_ff vdd 1.32 temp -40}
+        sf {lib mos_sf vdd 1.20 temp 25}
+        fs {lib mos_fs vdd 1.20 temp 25}
     }
     # logic thresholds (fraction of VDD) and where in a vector the outputs are sampled
     variable thresholds {hi 0.8 lo 0.2 sample 0.95}
@@ -109,7 +115,7 @@ namespace eval mezadd::bench {
     # clocked cells: fractions of the vector period T (see the header)
     variable clock {in 0.1 pre 0.45 rise 0.5}
     variable defaults {
-        -corner tt -load_fF 10 -slew_ps 40 -period_ns 2 -pattern euler -step_ps 10 -tag ""
+        -corner tt -load_fF 10 -slew_ps 40 -period_ns 2 -pattern euler -step_ps 10 -tag "" -vdd ""
     }
     # failure signatures in an ngspice log
     variable fail_patterns {
@@ -210,6 +216,11 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     }
     set c [dict get $corners $corner]
     set vdd [dict get $c vdd]
+    # -vdd: another supply at the corner's process and temperature (a supply sweep)
+    if {[dict get $opts -vdd] ne ""} {
+        set vdd [dict get $opts -vdd]
+        if {![string is double -strict $vdd] || $vdd <= 0} { error "bench option -vdd must be a positive number of volts, got \"$vdd\"" }
+    }
     foreach k {-load_fF -slew_ps -period_ns -step_ps} {
         set v [dict get $opts $k]
         if {![string is double -strict $v] || $v <= 0} { error "bench option $k must be a positive number, got \"$v\"" }

@@ -94,8 +94,8 @@ proc mezadd::stacks::Read {} {
     return $out
 }
 
-# reports/stacks.md from dict name -> result, beside the kit composition's CIN->COUT.
-proc mezadd::stacks::report {results} {
+# reports/stacks.md (or path) from dict name -> result, beside the kit composition's CIN->COUT.
+proc mezadd::stacks::report {results {path ""}} {
     variable bits
     set kit [dict get [mezadd::kit::measure {tt ss} "" extracted] results]
     set out [list "# Ripple stacks of the library cells" "" \
@@ -131,7 +131,7 @@ proc mezadd::stacks::report {results} {
         }
     }
     lappend out "" "A domino stack is clocked: its carry ripples during evaluation, and bit i's K = XNOR(B, CIN) changes while bit i evaluates; the failing vectors say where it goes wrong (Known limits in the README)." ""
-    set p [mezadd::path reports stacks.md]
+    set p [expr {$path eq "" ? [mezadd::path reports stacks.md] : $path}]
     set f [open $p w]; puts $f [join $out \n]; close $f
     return $p
 }

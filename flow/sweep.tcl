@@ -353,10 +353,13 @@ proc mezadd::sweep::metrics {res} {
     dict set m area [format %.2f [dict get $res area]]
     dict set m sites [dict get $res sites]
     set screened [expr {[dict exists $res drc_deferred] || [dict exists $res klvs_deferred]}]
-    if {[dict get $res even magic_drc] != 0 || (!$screened && (![dict exists $res even klayout_drc] || [dict get $res even klayout_drc] != 0))} {
+    # a deck not yet run is no verdict; a deck that ran is one, whatever else is pending
+    set kd [expr {[dict exists $res even klayout_drc] ? [dict get $res even klayout_drc] : ([dict exists $res drc_deferred] ? 0 : "n/a")}]
+    set kl [expr {[dict exists $res even klayout_lvs] ? [dict get $res even klayout_lvs] : [dict exists $res klvs_deferred]}]
+    if {[dict get $res even magic_drc] != 0 || $kd ne "0"} {
         return [dict replace $m status DRC reason "DRC errors: Magic [dict get $res even magic_drc], run_drc.py [expr {[dict exists $res even klayout_drc] ? [dict get $res even klayout_drc] : {n/a}}]"]
     }
-    if {![dict exists $res even netgen] || ![dict get $res even netgen] || (!$screened && ![dict get $res even klayout_lvs])} {
+    if {![dict exists $res even netgen] || ![dict get $res even netgen] || !$kl} {
         return [dict replace $m status LVS reason "LVS mismatch"]
     }
     if {![dict exists $res sim pex tt] || ![dict exists $res sim pex ss]} {

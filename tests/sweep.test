@@ -114,6 +114,16 @@ test search-screened {screened candidates: the winner is verified (ok), the plan
         [expr {$::verify_calls < $::model_calls / 2}] \
         [llength [lmap k [mezadd::sweep::pareto [lmap {key m} $got {list $key $m}]] {expr {[dict get $got $k status] eq "ok" ? [continue] : $k}}]]
 } {1 ok DRC 1 0}
+# a candidate's status from its result: the kit's decks not yet run is "screened", never ok;
+# a deck that ran gives its verdict whatever is still pending; a result without them is no pass
+set base {area 10 sites 17 even {magic_drc 0 netgen 1} sim {pex {tt {d_worst_ps 1 e_cycle_fJ 1 pdp_fJ 1 swing 1 swing_verdict ok rows_ok 1} ss {d_worst_ps 1 e_cycle_fJ 1 pdp_fJ 1 swing 1 swing_verdict ok rows_ok 1}}}}
+test sweep-metrics-screened {status: both decks pending screened; run_drc.py items DRC; KLayout mismatch LVS; both clean ok; neither run nor pending DRC} {
+    set b $base; dict set b even klayout_drc 3; dict set b klvs_deferred 1
+    set c $base; dict set c even klayout_drc 0; dict set c even klayout_lvs 0
+    set d $base; dict set d even klayout_drc 0; dict set d even klayout_lvs 1
+    lmap r [list [dict merge $base {drc_deferred 1 klvs_deferred 1}] $b $c $d $base] {dict get [mezadd::sweep::metrics $r] status}
+} {screened DRC LVS ok DRC}
+
 test search-better {order: meeting the bound first, then area; not meeting it: ok first, then ss delay} {
     set ok  {status ok area 10 d_ss 100 e_tt 1}
     set big {status ok area 12 d_ss 90 e_tt 1}

@@ -187,6 +187,18 @@ mirror28's, but each bit's unbuffered mirror node still drives the next bit's si
 it stays short of 0.6 x the kit composition: the carry mirror is one finger at most in these
 placements (mirror28's fold is not drawn for them yet).
 
+## Corners and supply (`flow/corners.tcl`, `make corners`)
+
+`make corners` puts every library cell's extracted even slice on the same bench at the kit's five
+process corners, each at its own temperature (tt 25 C, ss 125 C, ff -40 C, sf and fs 25 C), at
+VDD 1.08, 1.14, 1.20, 1.26 and 1.32 V (the kit's -10 % to +10 %; the corner's own supply marked):
+rows, swing, worst delay, CIN->COUT, power, energy per cycle and PDP, a table per cell in
+`reports/corners.md` and a plot per cell (worst delay and energy against VDD, a line per corner)
+in `reports/corners_<cell>.png`. CI (`tests/corners.test`) runs mirror28_x1 at the five corners at
+their own supplies from source: all rows right with full swing, ff < tt < ss with sf and fs
+between, and the five rows equal to the report's. The bench takes `-vdd` for the sweep; ff, sf
+and fs are in its corner table beside tt and ss.
+
 ## The sizing loop (`flow/sweep.tcl`, `make sweep`)
 
 Size vector zero is the domino paper's rule re-scaled to SG13G2: NMOS W = Lmin = 0.13 um, raised

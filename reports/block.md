@@ -1,6 +1,6 @@
 # Routed blocks: our full adders vs the kit-only twin
 
-Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-16 12:46 UTC), lib/mezadd_slow.lib (2026-12-16 12:46 UTC).
+Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-16 21:07 UTC), lib/mezadd_slow.lib (2026-12-16 21:07 UTC).
 
 Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and detailed placement, power grid, CTS and routing place and connect our cells like any kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice): ORFS's synthesis finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`, `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core from CORE_UTILIZATION 65 % of the synthesized cell area, the same rule for both columns; clock `clk` 10.0 ns (`block/constraint.sdc`), every register on its rising edge; power grid `block/pdn.tcl` (the platform's, TopMetal straps at half the pitch so that the small 65 % cores fit it). Full adders mapped: our full-adder cells in the synthesized netlist (`1_2_yosys.v`), each one a `$fa` of `extract_fa` with three live inputs. Simulation: Icarus, the testbench of `block/tb/` (random vectors against `a + b` / `a * b`) on the synthesized and on the routed netlist with `lib/mezadd.v` and the kit's Verilog. Slack: OpenSTA on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib), same clock at both corners; TNS is the setup TNS. Power is ORFS's final report at typ (default activity). Utilization reached: ORFS's final instance utilization (after buffering and resizing). DRC: the kit's `run_drc.py --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts. Shorts at our cells: in the extracted netlist, signal pins of our cells that came out on VDD/VSS, and nets joining two of their outputs.
 
@@ -8,11 +8,11 @@ Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and C
 
 | design | full adders mapped | simulation synth / routed | DRC items | LVS | setup slack typ / slow (ns) |
 |---|---|---|---|---|---|
-| add8 | 7 | ok / ok | 0 | PASS | 2.783 / 1.440 |
+| add8 | 7 | ok / ok | 0 | PASS | 2.388 / 0.806 |
 | add8_kit | 0 | ok / ok | 0 | PASS | 7.560 / 7.306 |
-| mul4 | 4 | ok / ok | 0 | PASS | 7.491 / 5.975 |
+| mul4 | 4 | ok / ok | 0 | PASS | 7.579 / 6.184 |
 | mul4_kit | 0 | ok / ok | 0 | PASS | 7.594 / 7.332 |
-| add16 | 16 | ok / ok | 0 | PASS | 5.028 / 1.968 |
+| add16 | 16 | ok / ok | 0 | PASS | 5.017 / 1.958 |
 | add16_kit | 0 | ok / ok | 0 | PASS | 7.524 / 7.248 |
 
 ## add8 (ours) vs add8_kit (kit only)
@@ -25,21 +25,21 @@ CORE_UTILIZATION 65 % (both columns).
 | our cells in the routed netlist | mirror28_x2_even x4, mirror28_x2_odd x3, domino27_x1_even x1 | none |
 | simulation, synthesized netlist | ok (302 vectors, 0 errors) | ok (302 vectors, 0 errors) |
 | simulation, routed netlist | ok (302 vectors, 0 errors) | ok (302 vectors, 0 errors) |
-| cell area (um^2, std cells, no fill) | 1992.21 | 2295.22 |
+| cell area (um^2, std cells, no fill) | 2004.91 | 2295.22 |
 | core area (um^2) | 2199.05 | 2618.18 |
-| die area (um^2) | 7050.12 | 7853.50 |
-| utilization reached (final, %) | 90.6 | 87.7 |
-| worst setup slack typ (ns) | 2.783 | 7.560 |
+| die area (um^2) | 7083.75 | 7853.50 |
+| utilization reached (final, %) | 91.2 | 87.7 |
+| worst setup slack typ (ns) | 2.388 | 7.560 |
 | setup TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 1.440 | 7.306 |
+| worst setup slack slow (ns) | 0.806 | 7.306 |
 | setup TNS slow (ns) | 0.000 | 0.000 |
-| worst hold slack typ / slow (ns) | 0.278 / 0.444 | 0.302 / 0.483 |
-| total power typ (mW) | 0.1942 | 0.1960 |
+| worst hold slack typ / slow (ns) | 0.278 / 0.445 | 0.302 / 0.483 |
+| total power typ (mW) | 0.1957 | 0.1960 |
 | instances (ORFS count) | 95 | 141 |
 | DRC items (run_drc.py) | 0 | 0 |
-| LVS | PASS, transistors 1311 extracted / 1311 schematic | PASS, transistors 1466 extracted / 1466 schematic |
+| LVS | PASS, transistors 1307 extracted / 1307 schematic | PASS, transistors 1466 extracted / 1466 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 162 / 0 / 1 / 8 / 76 / 247 | 198 / 1 / 1 / 11 / 69 / 280 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 155 / 0 / 0 / 8 / 76 / 240 | 203 / 0 / 1 / 8 / 112 / 324 |
 
 Cell counts (routed netlist, without fill):
 
@@ -80,21 +80,21 @@ CORE_UTILIZATION 65 % (both columns).
 | our cells in the routed netlist | mirror28_x1_even x2, mirror28_x1_odd x2 | none |
 | simulation, synthesized netlist | ok (256 vectors, 0 errors) | ok (256 vectors, 0 errors) |
 | simulation, routed netlist | ok (256 vectors, 0 errors) | ok (256 vectors, 0 errors) |
-| cell area (um^2, std cells, no fill) | 1906.93 | 2271.63 |
+| cell area (um^2, std cells, no fill) | 1914.19 | 2271.63 |
 | core area (um^2) | 2500.24 | 2997.39 |
 | die area (um^2) | 7452.87 | 8477.81 |
-| utilization reached (final, %) | 76.3 | 75.8 |
-| worst setup slack typ (ns) | 7.491 | 7.594 |
+| utilization reached (final, %) | 76.6 | 75.8 |
+| worst setup slack typ (ns) | 7.579 | 7.594 |
 | setup TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 5.975 | 7.332 |
+| worst setup slack slow (ns) | 6.184 | 7.332 |
 | setup TNS slow (ns) | 0.000 | 0.000 |
-| worst hold slack typ / slow (ns) | 0.347 / 0.554 | 0.312 / 0.499 |
-| total power typ (mW) | 0.1353 | 0.1391 |
-| instances (ORFS count) | 127 | 175 |
+| worst hold slack typ / slow (ns) | 0.326 / 0.520 | 0.312 / 0.499 |
+| total power typ (mW) | 0.1359 | 0.1391 |
+| instances (ORFS count) | 128 | 175 |
 | DRC items (run_drc.py) | 0 | 0 |
-| LVS | PASS, transistors 1294 extracted / 1294 schematic | PASS, transistors 1512 extracted / 1512 schematic |
+| LVS | PASS, transistors 1306 extracted / 1306 schematic | PASS, transistors 1512 extracted / 1512 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 136 / 0 / 1 / 11 / 66 / 214 | 177 / 0 / 1 / 9 / 93 / 280 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 237 / 0 / 1 / 12 / 95 / 345 | 228 / 0 / 1 / 11 / 106 / 346 |
 
 Cell counts (routed netlist, without fill):
 
@@ -110,7 +110,7 @@ Cell counts (routed netlist, without fill):
 | sg13g2_and2_1 | 3 | 7 |
 | sg13g2_and3_1 | 0 | 2 |
 | sg13g2_and4_1 | 1 | 0 |
-| sg13g2_buf_1 | 23 | 29 |
+| sg13g2_buf_1 | 24 | 29 |
 | sg13g2_buf_2 | 5 | 5 |
 | sg13g2_dfrbpq_1 | 16 | 16 |
 | sg13g2_inv_1 | 1 | 2 |
@@ -148,17 +148,17 @@ CORE_UTILIZATION 65 % (both columns).
 | core area (um^2) | 4287.43 | 5481.30 |
 | die area (um^2) | 10479.60 | 12486.90 |
 | utilization reached (final, %) | 88.2 | 85.9 |
-| worst setup slack typ (ns) | 5.028 | 7.524 |
+| worst setup slack typ (ns) | 5.017 | 7.524 |
 | setup TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 1.968 | 7.248 |
+| worst setup slack slow (ns) | 1.958 | 7.248 |
 | setup TNS slow (ns) | 0.000 | 0.000 |
-| worst hold slack typ / slow (ns) | 0.357 / 0.576 | 0.314 / 0.502 |
-| total power typ (mW) | 0.3671 | 0.4060 |
+| worst hold slack typ / slow (ns) | 0.345 / 0.551 | 0.314 / 0.502 |
+| total power typ (mW) | 0.3675 | 0.4060 |
 | instances (ORFS count) | 181 | 297 |
 | DRC items (run_drc.py) | 0 | 0 |
-| LVS | PASS, transistors 2548 extracted / 2548 schematic | PASS, transistors 3000 extracted / 3000 schematic |
+| LVS | PASS, transistors 2556 extracted / 2556 schematic | PASS, transistors 3000 extracted / 3000 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 149 / 0 / 1 / 13 / 144 / 307 | 257 / 0 / 1 / 13 / 69 / 340 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 265 / 0 / 2 / 27 / 122 / 417 | 373 / 0 / 1 / 18 / 129 / 521 |
 
 Cell counts (routed netlist, without fill):
 
