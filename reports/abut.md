@@ -4,17 +4,17 @@ Verdict: **PASS** -- run_drc.py items 0, shorts 0, exhaustive sets complete, pla
 
 Macros: mirror28_x1_even, mirror28_x1_odd, mirror28_x2_even, mirror28_x2_odd, domino27_x1_even, domino27_x1_odd.
 
-- part abut_0: block of 16 rows x 1446.24 um, 3131 placements, and its MX, MY, R180 images
-- part abut_1: block of 16 rows x 1446.24 um, 3196 placements, and its MX, MY, R180 images
-- kit_stacked parts abut_ks_0..21: 23368 kit cells in K rows between macro rows, 550148 sites of rows (0.998 mm2)
+- part abut_0: block of 16 rows x 1492.80 um, 3294 placements, and its MX, MY, R180 images
+- part abut_1: block of 16 rows x 1492.80 um, 3356 placements, and its MX, MY, R180 images
+- kit_stacked parts abut_ks_0..21: 23666 kit cells in K rows between macro rows, 557548 sites of rows (1.012 mm2)
 - kit cells 84 (from /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef), fill sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8, macros mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd domino27_x1_even domino27_x1_odd
 
 | set | placements | of | classes | of |
 |---|---|---|---|---|
 | beside | 8064 | 8064 | 2016 | 2016 |
 | pairs | 288 | 288 | 78 | 78 |
-| stacked | 12000 | 12000 | 3256 | 3256 |
-| kit_stacked | 71433 | 255936 | 63984 | 63984 |
+| stacked | 12192 | 12192 | 3308 | 3308 |
+| kit_stacked | 72243 | 258624 | 64656 | 64656 |
 | kit_pairs | 2016 | 2016 | 2016 | 2016 |
 
 A class is a placement with its images (MX: rows flipped, MY: all mirrored in X), which the deck's rules cannot tell apart. beside, pairs, stacked: every class, and with images 1 every literal placement; kit_stacked (a kit cell, either X-mirror, above or below a macro at a site offset, either rail): every class, the abut_ks parts (macros unmirrored); kit_pairs: (kit cell, macro, rail, relative mirror) met at one offset or more.
@@ -27,22 +27,22 @@ A class is a placement with its images (MX: rows flipped, MY: all mirrored in X)
 
 Live (tests/abut.test runs them too): rows of sg13g2_xor2_1, sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_inv_1, sg13g2_dfrbp_1 with every macro beside, above and below: run_drc.py items 0, shorts 0. Planted in mirror28_x1_even there: (1) NWell bottom at 1.675 um: NW.d 28; cells at NW.*: NW.d {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}. (3) its P-row pSD cut at the lower left corner (abut_checks.py psd): pSD.b 6; cells at pSD.*: pSD.b {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}; the faulty macro alone: 0 items. (2) mirror28_x1_even with its carry stubs run to both edges, stacked with itself and other macros: 2 Metal2 shorts of it (without the fault: 0).
 
-Run time: 1736 s in all, run_drc.py and short check 1673 s (4 parts at once).
+Run time: 1152 s in all, run_drc.py and short check 1087 s (8 parts at once).
 
 Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recomputes them):
 
-    sha256 macro:mirror28_x1_even f0d49ef7b9ef94e4e353a8af226efab91d48b24123c9f28d7dd99af607bb2901
-    sha256 macro:mirror28_x1_odd 859b7b379f6a1206f0b784de5181e482c9297162463435f7fc0f836694accb5f
-    sha256 macro:mirror28_x2_even 38a65b7c4f996c3c8a98320eabda7854b018977bfdbdb167c43caed1698fceaa
-    sha256 macro:mirror28_x2_odd d49be2de7572bc33050b4e265fe3adbfb0a71668631d3f0475031398d5684800
-    sha256 macro:domino27_x1_even fe520d01238ccce936ede316945d0b5f89d4f8e4d610576f992eef770d4ccd69
-    sha256 macro:domino27_x1_odd 5cf51d56cf3dd4d63ae3caa3caaa9ef061fa3e46da81e0242856fe053af7ec64
+    sha256 macro:mirror28_x1_even f00dd553e625740f40ccc0c2e5bcaf7687e02ef1344ba8ea1125e412f1cc4c96
+    sha256 macro:mirror28_x1_odd 7f10a360692d9f8b804505959e4f0635ee4bc2e6d5575b8ce4b366288fa75862
+    sha256 macro:mirror28_x2_even 56422f6bd0bdae98d8bafdae5d1e15bd1b85be259a68c669ad20b4a254b21e88
+    sha256 macro:mirror28_x2_odd 22c28e0d8e64cfad9acbb59e76241cc9973104188b748289588aa3a550dec822
+    sha256 macro:domino27_x1_even 2d3c5074de667c74558076d075376a429f5babd9c04d6c800f7596ed3944e537
+    sha256 macro:domino27_x1_odd 3210950af4656a595386f08e0c08f03da8cbdfb7b3ec03d13b1f4762bd9651a6
     sha256 kit:sg13g2_stdcell.gds 6ee92931ad70eeb8f79ca89fe0d4f38892d9e7e14d1a1b21bfb7118e55bf232f
     sha256 kit:sg13g2_stdcell.lef c9bbc02d0c2cba3b15cd89a208750d25de882f02a2927ae78ba6422109fb01d0
     sha256 flow:abut.tcl a735f5521ad694acb615579d87728e4b6d1d6f9dee6027746d119ac09e550287
     sha256 flow:abut.py 2490070e902a4febffffc53e452452e2b1aec43192d2c763038be733a723e8df
     sha256 flow:abut_checks.py ee4054e8e84444e5cdf459876f5b2d43028d0311b68077389d0714c19697272d
-    sha256 flow:drc.tcl:klayout,KlayoutOnce,count_lyrdb 7c0097d31616f51c0eb2933b46c02c0ec6d7de4b71aa6f4b017f87be408fd4dd
+    sha256 flow:drc.tcl:klayout,KlayoutOnce,count_lyrdb d73e0ea8c9f5c4bfdd5800a1a81475bb99528988d2a3e92e1f981fbff43dde49
     sha256 deck:run_drc.py 408e77b788a9baa2ad80f74f86efb4a5e0699fca586b329e4d9b40b00113cc17
     sha256 deck:libs.tech/klayout/tech/drc 2fba5c3a6fc9cae323b75154f059dc9a5eca65e63b1eb7dc6dcb153a5914af98
     sha256 tool:klayout KLayout_0.30.8

@@ -14,7 +14,7 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | domino_ripple: domino27 4-bit stack adds correctly when the carry ripples (extracted, tt and ss) | == 1 bool | missing: not measured yet | not met | `tclsh tests/all.tcl cell_domino27.test (printed, not yet written to a report)` |
 | abut_all_kit: every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, every macro and every kit cell above and below every macro at every site offset: run_drc.py items + shorts | == 0 items | 0 (0 run_drc.py items, 0 shorts; reports/abut.md) | met | `make abut` |
 | block_no_hooks: a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS | == 1 bool | 3 designs (add8, mul4, add16) at >= 65 %: DRC 0, LVS PASS (reports/block.md) | met | `make block` |
-| loop_cost: sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone | <= 1.5 x | 1.40 (reports/bench.md) | met | `make bench` |
+| loop_cost: sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone | <= 1.5 x | 1.39 (reports/bench.md) | met | `make bench` |
 | pareto_fronts: every topology's Pareto front has >= 5 points spanning >= 1.5 x in area | == 1 bool | short: domino27 6 points x1.00; gdi10 0 points x0.00; mirror28 5 points x1.06; serf10 0 points x0.00 (reports/pareto_*.csv) | not met | `make sweep` |
 | stack8_inv: per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt | <= 0.60 x | 1.23 (177.7 ps a bit at tt, 8- and 16-bit stacks; reports/stacks.md) | not met | `make stacks` |
 | drives: mirror28 x1, x2, x4 and domino27 x1, x2 are library cells with all views, each the loop's winner at its drive (lib/cells.tcl from make drives) | == 1 bool | missing: mirror28_x4, domino27_x2 | not met | `make drives; make views` |
