@@ -138,14 +138,36 @@ proc mezadd::targets::measure_pareto_fronts {root} {
     return [list $ok "[expr {$ok ? {all} : {short: }}][join [concat $bad $good] {; }] (reports/pareto_*.csv)"]
 }
 
-# The inverting carry chain (reports/stacks.md, make stacks): its per-bit carry ripple at tt,
-# (COUT delay of the 16-bit stack - the 8-bit one's) / 8, over the kit composition's CIN->COUT.
-proc mezadd::targets::measure_stack8_inv {root} {
+# The rows of reports/stacks.md (make stacks): list of cell lists.
+proc mezadd::targets::StackRows {root} {
     set p [file join $root reports stacks.md]
     if {![file readable $p]} { error "missing: reports/stacks.md not found" }
     set f [open $p]; set text [read $f]; close $f
-    foreach l [split $text \n] {
-        set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+    set out {}
+    foreach l [split $text \n] { lappend out [lmap x [lrange [split $l |] 1 end-1] {string trim $x}] }
+    return $out
+}
+
+# The library's domino stacks (reports/stacks.md): every one right at tt and ss when the carry
+# ripples, or the failing vectors of the first that is not.
+proc mezadd::targets::measure_domino_ripple {root} {
+    set bad {}; set n 0
+    foreach c [StackRows $root] {
+        if {![string match domino27_* [lindex $c 0]]} continue
+        incr n
+        foreach corner {tt ss} v [lrange $c 4 5] {
+            if {$v ne "ok"} { lappend bad "[lindex $c 0] [lindex $c 1]-bit at $corner: [string range $v 0 80]" }
+        }
+    }
+    if {!$n} { error "missing: no domino stack in reports/stacks.md" }
+    set ok [expr {![llength $bad]}]
+    return [list $ok [expr {$ok ? "$n domino stacks ripple right at tt and ss (reports/stacks.md)" : "[lindex $bad 0] ... ([llength $bad] of [expr {2 * $n}] wrong; reports/stacks.md)"}]]
+}
+
+# The inverting carry chain (reports/stacks.md, make stacks): its per-bit carry ripple at tt,
+# (COUT delay of the 16-bit stack - the 8-bit one's) / 8, over the kit composition's CIN->COUT.
+proc mezadd::targets::measure_stack8_inv {root} {
+    foreach c [StackRows $root] {
         if {[lindex $c 0] ne "mirrorinv" || [lindex $c 1] ne "16"} continue
         set r [lindex $c 10]
         if {![string is double -strict $r]} { error "missing: the inverting stack does not ripple ([lindex $c 4])" }

@@ -16,7 +16,7 @@ target x2_sum_tt       <= 1.00 x     {worst input->SUM of mirror28_x2 / kit comp
 target x2_sum_ss       <= 1.00 x     {worst input->SUM of mirror28_x2 / kit composition, ss} {make views}
 target x1_pdp_tt       <= 0.60 x     {PDP of mirror28_x1 / kit composition, tt} {make views}
 target domino_clk_tt   <= 0.50 x     {domino27_x1 CLK->output / kit composition's CIN->COUT, tt} {make views}
-target domino_ripple   == 1    bool  {domino27 4-bit stack adds correctly when the carry ripples (extracted, tt and ss)} {tclsh tests/all.tcl cell_domino27.test (printed, not yet written to a report)}
+target domino_ripple   == 1    bool  {every library domino's 4-, 8- and 16-bit stacks add correctly when the carry ripples (extracted, tt and ss)} {make stacks}
 target abut_all_kit    == 0    items {every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, every macro and every kit cell above and below every macro at every site offset: run_drc.py items + shorts} {make abut}
 target block_no_hooks  == 1    bool  {a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS} {make block}
 target loop_cost       <= 1.5  x     {sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone} {make bench}

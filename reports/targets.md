@@ -11,7 +11,7 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | x2_sum_ss: worst input->SUM of mirror28_x2 / kit composition, ss | <= 1.00 x | 0.969 (481.5 / 496.9, lib/datasheets/mirror28_x2.md) | met | `make views` |
 | x1_pdp_tt: PDP of mirror28_x1 / kit composition, tt | <= 0.60 x | 0.685 (3.53 / 5.15, lib/datasheets/mirror28_x1.md) | not met | `make views` |
 | domino_clk_tt: domino27_x1 CLK->output / kit composition's CIN->COUT, tt | <= 0.50 x | 2.461 (356.1 / 144.7, lib/datasheets/domino27_x1.md) | not met | `make views` |
-| domino_ripple: domino27 4-bit stack adds correctly when the carry ripples (extracted, tt and ss) | == 1 bool | missing: not measured yet | not met | `tclsh tests/all.tcl cell_domino27.test (printed, not yet written to a report)` |
+| domino_ripple: every library domino's 4-, 8- and 16-bit stacks add correctly when the carry ripples (extracted, tt and ss) | == 1 bool | domino27_x1 4-bit at tt: WRONG: v1 S1, v1 S2, v3 S1, v3 S2, v3 S3 ... (6 of 6 wrong; reports/stacks.md) | not met | `make stacks` |
 | abut_all_kit: every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, every macro and every kit cell above and below every macro at every site offset: run_drc.py items + shorts | == 0 items | 0 (0 run_drc.py items, 0 shorts; reports/abut.md) | met | `make abut` |
 | block_no_hooks: a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS | == 1 bool | 3 designs (add8, mul4, add16) at >= 65 %: DRC 0, LVS PASS (reports/block.md) | met | `make block` |
 | loop_cost: sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone | <= 1.5 x | 1.39 (reports/bench.md) | met | `make bench` |
