@@ -127,9 +127,10 @@ test bench-4.2 {a failed ngspice run is an error naming the netlist and the log}
 } -returnCodes error -match glob -result "ngspice failed on */badmodel.spice (corner tt): *; log */ngspice_tt.log"
 
 test bench-4.3 {unknown corner and bad option values are refused} -body {
-    list [catch {mezadd::bench::run $sized $cell -corner ff} m1] $m1 \
-         [catch {mezadd::bench::run $sized $cell -load_fF abc} m2] $m2
-} -result {1 {unknown corner "ff": known tt ss} 1 {bench option -load_fF must be a positive number, got "abc"}}
+    list [catch {mezadd::bench::run $sized $cell -corner xx} m1] $m1 \
+         [catch {mezadd::bench::run $sized $cell -load_fF abc} m2] $m2 \
+         [catch {mezadd::bench::run $sized $cell -vdd 1,2} m3] $m3
+} -result {1 {unknown corner "xx": known tt ss ff sf fs} 1 {bench option -load_fF must be a positive number, got "abc"} 1 {bench option -vdd must be a positive number of volts, got "1,2"}}
 
 # ================= the other topologies, pre-layout, default sizes; all runs in one parallel set
 proc def_sized {c} {

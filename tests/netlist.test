@@ -212,9 +212,10 @@ foreach c {domino27 serf10 gdi10} {
         set diff
     } -result {}
 
-    test netlist-4.5-$c "$c: sizes.tcl groups and defaults (the domino holds its keeper group in the sweep)" -body {
+    test netlist-4.5-$c "$c: sizes.tcl groups and defaults (the domino holds its keeper group in the sweep and lets its output inverters take two fingers)" -body {
         mezadd::netlist::read_sizes $c
-    } -result [concat [list groups $groups($c) default $defaults($c)] [expr {$c eq "domino27" ? {hold wk} : {}}]]
+    } -result [concat [list groups $groups($c) default $defaults($c)] \
+        [expr {$c eq "domino27" ? {hold wk ranges {wno {0.15 0.24 0.36 0.42 0.84} wpo {0.26 0.42 0.62 0.83 1.70}}} : {}}]]
 
     test netlist-4.6-$c "$c: bad size vectors are refused by group name" -body {
         set g $groups($c); set v $defaults($c)
