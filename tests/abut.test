@@ -85,12 +85,12 @@ test abut-b-cover "live block B: every class of beside, pairs, stacked (84 kit c
 } {1 1 1 1}
 test abut-b-drc "live block B: every part has zero run_drc.py items in its lyrdb" {
     set out {}
-    dict for {top d} $bres { lappend out $top [dict get $d drc errors] [dict get $d drc by_rule] }
+    foreach top [lsort [dict keys $bres]] { set d [dict get $bres $top]; lappend out $top [dict get $d drc errors] [dict get $d drc by_rule] }
     set out
 } {abut_0 0 {} abut_1 0 {}}
 test abut-b-shorts "live block B: no merged metal or via between two instances" {
     set out {}
-    dict for {top d} $bres { lappend out $top [dict get $d shorts shorts] [lrange [dict get $d shorts lines] 0 2] }
+    foreach top [lsort [dict keys $bres]] { set d [dict get $bres $top]; lappend out $top [dict get $d shorts shorts] [lrange [dict get $d shorts lines] 0 2] }
     set out
 } {abut_0 0 {} abut_1 0 {}}
 

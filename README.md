@@ -257,8 +257,8 @@ ripple16 figure is what its single-slice arcs add up to, not a stack that works.
 Speed of the loop (`make bench`, `reports/bench.md`): a fresh sweep of mirror28 in the loop's own
 batches (4 coarse levels and the default, one descent step: 19 candidates). Per candidate: netlist
 0.2 s, layout 1.3 s, extraction and netgen 0.5 s, the tt and ss benches on the C and R+C netlists
-7.7 s; run_drc.py and KLayout LVS once over the 6 candidates that count (17 s and 5 s in all):
-evaluation / simulation 1.40 (target 1.5, met; it was 2.29 with both decks on every candidate).
+7.9 s; run_drc.py and KLayout LVS once over the 6 candidates that count (17 s and 5 s in all):
+evaluation / simulation 1.39 (target 1.5, met; it was 2.29 with both decks on every candidate).
 
 Drives (`make drives`): drive xN of a topology is the least-area slice whose ss worst delay at
 N x 10 fF on SUM and COUT meets x1's bound (1.10 x the static reference at 10 fF): xN moves N
@@ -331,8 +331,13 @@ skipped test failing the run, release refused while a row is unmet and accepted 
 `views.test` (committed LEF and Verilog equal the
 regenerated ones, every LEF macro against its layout, OpenROAD and Icarus read them, a pin
 moved off its shape and a wrong SIZE caught), `sweep.test` (the choice rule and Pareto front, bad
-input refused by name, a broken candidate kept beside a good one, two runs picking the same
-winner), and one `cell_<cell>.test` per topology (the whole check from source). Planted faults on
+input refused by name, a broken candidate kept beside a good one, the kit's decks batched with
+each verdict handed back, screening, two runs picking the same winner), `drives.test`
+(`lib/cells.tcl` equals what the drive winners give), `stacks.test` (every library cell's and the
+inverting chain's 4-, 8- and 16-bit stacks from source against `reports/stacks.md`),
+`stack_inv.test` (the chain's two cells, and a wrong chain caught), `corners.test` (mirror28_x1 at
+the five corners against `reports/corners.md`), and one `cell_<cell>.test` per topology (the
+whole check from source). Planted faults on
 layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a diffusion
 node removed, caught by both LVS tools; in the domino, the K node's via cut and the
 precharge PMOS's drain contact removed, each caught by both LVS tools. The 90 nm figures of
@@ -504,7 +509,9 @@ acceptance of a git copy whose rows are all met.
 
 `.ci/run` installs what is missing and runs `make test`; `tests/all.tcl` starts the longest files
 first, runs `nproc` files at once and prints each file's wall time and a closing stage-time line
-(`MEZADD_TIMES=<file>` also writes them as Markdown). `reports/stage_times.md` is such a run on
+(`MEZADD_TIMES=<file>` also writes them as Markdown), and before its closing "N passed, N failed"
+line every failed test by file and name with the first lines of its report, so CI's tail says
+which. `reports/stage_times.md` is such a run on
 2 cores (`taskset -c 0,1`), the CI machine's size: 1744 s (29 min), 379 passed, 0 failed; the
 longest files are block.test (18 min), abut.test (14 min) and cell_mirror28.test (6 min).
 
