@@ -512,8 +512,8 @@ first, runs `nproc` files at once and prints each file's wall time and a closing
 (`MEZADD_TIMES=<file>` also writes them as Markdown), and before its closing "N passed, N failed"
 line every failed test by file and name with the first lines of its report, so CI's tail says
 which. `reports/stage_times.md` is such a run on
-2 cores (`taskset -c 0,1`), the CI machine's size: 1744 s (29 min), 379 passed, 0 failed; the
-longest files are block.test (18 min), abut.test (14 min) and cell_mirror28.test (6 min).
+2 cores (`taskset -c 0,1`), the CI machine's size: 1748 s (29 min), 417 passed, 0 failed; the
+longest files are block.test (18 min), abut.test (12 min) and stacks.test (6 min).
 
 ## Known limits and notes
 
