@@ -170,10 +170,8 @@ proc mezadd::sweep::run {jobs njobs {verify 1}} {
     return $R
 }
 
-# The kit's decks on the given candidates ("cell key" list) that deferred them: run_drc.py once
-# over all of them (flow/drc.tcl batch; a crashed batch fails them, with the reason) and the
-# KLayout LVS deck once over all of them (KlayoutLvs); their results and caches are completed. Updates R; returns dict
-# key -> metrics of the candidates given.
+# The kit's decks (KitDecks) on the given candidates ("cell key" list) that deferred them, their
+# results and caches completed. Updates R; returns dict key -> metrics of the candidates given.
 proc mezadd::sweep::Verify {keys} {
     variable R
     set todo {}
@@ -190,8 +188,7 @@ proc mezadd::sweep::Verify {keys} {
     }
     if {[llength $todo]} {
         puts "\[sweep\] the kit's decks on [llength $todo] candidate(s): run_drc.py and the KLayout LVS deck once over them"; flush stdout
-        BatchDrc $todo
-        KlayoutLvs $todo
+        KitDecks $todo
         foreach k $todo {
             set m [metrics [dict get $R $k]]
             puts "\[sweep [lindex $k 0]\] {[string map {_ " "} [lindex $k 1]]} verified: [dict get $m status] [dict get $m reason]"
@@ -203,38 +200,6 @@ proc mezadd::sweep::Verify {keys} {
     return $out
 }
 
-# The KLayout LVS deck on the screened candidates given ("cell key" list), once over all of them
-# (flow/lvs.tcl klayout_batch; a batch that does not pass gives each its own run), timed as the
-# stage klvs (shared out evenly).
-proc mezadd::sweep::KlayoutLvs {among} {
-    variable R
-    set specs {}; set keys {}
-    foreach k $among {
-        lassign $k cell key
-        set res [dict get $R $k]
-        if {![dict exists $res klvs_deferred]} continue
-        lappend specs [list [string map {. p} "c[llength $keys]_$key"] [dict get $res even gds] ${cell}_even [dict get $res netlist_lvs]]
-        lappend keys $k
-    }
-    if {![llength $keys]} { return }
-    set t0 [clock milliseconds]
-    set bad [catch {mezadd::lvs::klayout_batch $specs [mezadd::path build sweep lvs_batch]} out]
-    set ms [expr {([clock milliseconds] - $t0) / [llength $keys]}]
-    foreach k $keys s $specs {
-        lassign $k cell key
-        set res [dict get $R $k]
-        dict unset res klvs_deferred
-        if {$bad} {
-            dict set res failed "KLayout LVS deck (batch of [llength $keys]) failed: $out"
-        } else {
-            dict set res even klayout_lvs [dict get $out [lindex $s 0]]
-        }
-        if {[dict exists $res times]} { dict set res times klvs $ms }
-        dict set R $k $res
-        Cache $cell $key $res
-    }
-}
-
 # Write one candidate's result and its cache key.
 proc mezadd::sweep::Cache {cell key res} {
     set dir [CandDir $cell $key]
@@ -242,34 +207,48 @@ proc mezadd::sweep::Cache {cell key res} {
     set f [open [file join $dir inputs.sha256] w]; puts $f [Inputs $cell]; close $f
 }
 
-# run_drc.py once over every candidate of the batch that deferred it (flow/drc.tcl batch):
-# each gets its own items, its result file is completed, then it is cached. A crashed batch
-# fails its candidates, with the reason.
-proc mezadd::sweep::BatchDrc {among} {
+# The kit's two decks over the candidates given ("cell key" list) that deferred them, each deck
+# once over all of them: run_drc.py (flow/drc.tcl batch: each slice gets its own items) and the
+# KLayout LVS deck (flow/lvs.tcl klayout_batch: a batch that does not pass gives each slice its
+# own run). A deck that crashed fails its candidates, with the reason. Each deck's time is shared
+# out evenly (stages drc, klvs); the results are completed and cached.
+proc mezadd::sweep::KitDecks {among} {
     variable R
     set specs {}; set keys {}
     foreach k $among {
         set res [dict get $R $k]
-        if {![dict exists $res drc_deferred]} continue
+        if {![dict exists $res drc_deferred] && ![dict exists $res klvs_deferred]} continue
         lassign $k cell key
-        lappend specs [list [string map {. p} "c[llength $keys]_$key"] [dict get $res even gds] ${cell}_even]
+        lappend specs [list [string map {. p} "c[llength $keys]_$key"] [dict get $res even gds] ${cell}_even [dict get $res netlist_lvs]]
         lappend keys $k
     }
-    if {![llength $keys]} { return }
-    puts "\[sweep\] run_drc.py on [llength $keys] candidates at once"; flush stdout
+    set n [llength $keys]
+    if {!$n} { return }
     set t0 [clock milliseconds]
-    set bad [catch {mezadd::drc::batch $specs [mezadd::path build sweep drc_batch]} out]
-    set ms [expr {([clock milliseconds] - $t0) / [llength $keys]}]
-    foreach k $keys s $specs {
+    set dbad [catch {mezadd::drc::batch [lmap x $specs {lrange $x 0 2}] [mezadd::path build sweep drc_batch]} dout]
+    set t1 [clock milliseconds]
+    set lbad [catch {mezadd::lvs::klayout_batch $specs [mezadd::path build sweep lvs_batch]} lout]
+    set t2 [clock milliseconds]
+    foreach k $keys x $specs {
         lassign $k cell key
+        set name [lindex $x 0]
         set res [dict get $R $k]
         dict unset res drc_deferred
-        if {$bad} {
-            dict set res failed "run_drc.py (batch of [llength $keys]) failed: $out"
+        dict unset res klvs_deferred
+        if {$dbad} {
+            dict set res failed "run_drc.py (batch of $n) failed: $dout"
         } else {
-            dict set res even klayout_drc [dict get $out [lindex $s 0] errors]
-            dict set res even klayout_drc_rules [dict get $out [lindex $s 0] by_rule]
-            if {[dict exists $res times]} { dict set res times drc $ms }
+            dict set res even klayout_drc [dict get $dout $name errors]
+            dict set res even klayout_drc_rules [dict get $dout $name by_rule]
+        }
+        if {$lbad} {
+            dict set res failed "KLayout LVS deck (batch of $n) failed: $lout"
+        } else {
+            dict set res even klayout_lvs [dict get $lout $name]
+        }
+        if {[dict exists $res times]} {
+            dict set res times drc [expr {($t1 - $t0) / $n}]
+            dict set res times klvs [expr {($t2 - $t1) / $n}]
         }
         dict set R $k $res
         Cache $cell $key $res
