@@ -21,8 +21,10 @@ against a 4-bit netlist made from the cell's xschem netlist; it is part of every
 mirror28 stack is also extracted (hierarchically, with coupling C) and simulated: 0111+0001 and
 1111+0001 at tt and ss, with the ripple delay; a stack built without the odd variant (carry
 chain cut) must fail that simulation; the other topologies' stacks are simulated too (they do
-not ripple correctly, see Known limits). Liberty at typ and slow comes from our own
-characterizer (below).
+not ripple correctly, see Known limits). `make stacks` builds the 4-, 8- and 16-bit stacks of
+every library cell and of the inverting carry chain (`reports/stacks.md`) and `make corners` runs
+every library cell at the kit's five corners across the supply (`reports/corners.md`). Liberty at
+typ and slow comes from our own characterizer (below).
 
 ## Two commands
 
@@ -36,7 +38,9 @@ simulate every cell at its default vector, reports/<cell>.md), `make drc`, `make
 `LEVELS=4`, `ITERS=20`),
 `make liberty` (the library's Liberty, typ and slow), `make views` (Liberty, then library LEF,
 Verilog, datasheets), `make bench` (speed of the loop), `make abut` (every macro against every
-kit cell and every macro, `reports/abut.md`), `make clean`;
+kit cell and every macro, `reports/abut.md`), `make drives` (the library's cells from the loop,
+`lib/cells.tcl`), `make stacks`, `make corners`, `make block`, `make targets`, `make release`,
+`make clean`;
 `CELLS="mirror28"` narrows the cell targets. Needs the machine's tools: Magic 8.3, netgen, xschem, ngspice 45, KLayout with
 `/opt/eda/bin/python`, Icarus Verilog, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT`
 defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the machine exports
@@ -55,7 +59,8 @@ defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the 
    in the merged `*_full.lyrdb` that run_drc.py writes when both of its tables (main,
    sg13g2_maximal) have run, not the console line; a run without it (stopped between its
    tables), one that crashes, and one that runs past its limit (`flow/drc.tcl`: 30 minutes;
-   a sweep batch 300 s + 30 s a slice) is retried once and then an error, never a pass. The
+   a sweep batch 300 s + 30 s a slice) is run again, three runs at most, and then an error,
+   never a pass. The
    maximal table once hung here, busy on all eight threads for over ten minutes, on a batch
    it checked in 22 s when run again. Magic's count is reported beside it, and a
    disagreement is marked in the report.
