@@ -121,7 +121,8 @@ proc mezadd::stacks::report {results {path ""}} {
                     } else { lappend pb "no ripple" }
                 }
                 foreach c {tt ss} x [lrange $pb 0 1] {
-                    lappend pb [expr {[string is double -strict $x] ? [format %.2f [expr {$x / [dict get $kit $c d_cout_ps]}]] : ""}]
+                    # (format outside expr: a ternary would give 1.2 for 1.20)
+                    if {[string is double -strict $x]} { lappend pb [format %.2f [expr {$x / [dict get $kit $c d_cout_ps]}]] } else { lappend pb "" }
                 }
             }
             lappend out [format "| %s | %d | %s / %s | %s / %s (%s) | %s | %s | %s | %s | %s | %s | %s | %s |" $name $n \

@@ -3,7 +3,8 @@
 # row, each column a P/N pair on one gate:
 #   run 1  VDD | MP4 MP5 MP3 MP1 MP2 | x1              (carry mirror; its node is COUT_N)
 #   run 2  VDD | MP10 MP11 MP12 MP9 MP8 MP7 MP6 MP14 | SUM   (sum mirror + SUM inverter)
-# The carry leaves on COUT_N's strap (r2); CIN joins its track t4 at r12.
+# The carry leaves on COUT_N's strap (r2); CIN rises to its track t4 on the carry track's own
+# grid line (no Metal3 lane: the carry net of a chain bit is as short as it can be).
 set tracks {COUT_N t1 A t2 B t3 CIN t4 sumb t1}
 
 set columns {
@@ -27,4 +28,4 @@ set pins {
     {SUM r13 n p output}
 }
 
-set carry {track g@c1 cout r2 cin_low {r12 t4} cin_high {r12 t4} nets {CIN COUT_N}}
+set carry {track g@c1 cout r2 cin_low {g@c1 t4} cin_high {g@c1 t4} nets {CIN COUT_N}}

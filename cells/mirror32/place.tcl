@@ -6,6 +6,8 @@
 #   run 2  VDD | MP10 MP11 MP12 MP9 MP8 MP7 MP6 MP14 | sn (sum mirror + first SUM inverter)
 #   run 3  VDD | MP15 | SUM                             (SUM output inverter)
 #   run 4  an | MP16 MP17 | bn                          (A, B inverters sharing VDD)
+# The carry leaves on COUT's strap (r2); CIN_N rises to its track t4 on the carry track's own
+# grid line (no Metal3 lane: the carry net of a chain bit is as short as it can be).
 # The pins A and B stand where mirror28's do (over MP10, MP11: no strap within a Metal2 space);
 # each reaches its inverter's gate on Metal3 (A at 1.26, B at 2.52 um) and a via stack at r15,
 # the inverters' shared VDD contact, clear of the an and bn straps.
@@ -37,4 +39,4 @@ set pins {
     {SUM r14 n p output}
 }
 
-set carry {track g@c1 cout r2 cin_low {r12 t4} cin_high {r12 t4} nets {CIN_N COUT}}
+set carry {track g@c1 cout r2 cin_low {g@c1 t4} cin_high {g@c1 t4} nets {CIN_N COUT}}

@@ -160,12 +160,13 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
 
 - **mirror26** and **mirror32**: the two bits of the classic inverting carry chain, for stacks.
   The mirror adder is self-dual (inverted inputs give inverted outputs), so the carry inverter
-  can leave the chain: mirror26 (even bits, 16 sites) is mirror28 without its COUT inverter, its
-  carry mirror's node the pin COUT_N; mirror32 (odd bits, 21 sites) takes that inverted carry as
+  can leave the chain: mirror26 (even bits, 17 sites) is mirror28 without its COUT inverter, its
+  carry mirror's node the pin COUT_N; mirror32 (odd bits, 22 sites) takes that inverted carry as
   CIN_N, inverts A and B in the cell, and its carry mirror's node is COUT itself (true); its sum
   node is SUM, buffered by two inverters. Both put the carry track on the same grid line, so they
   stack like any pair of variants: the carry crosses each shared rail by the usual Metal2 hop,
-  with no inverter in the chain. Each is clean in both DRCs and both LVS tools in both variants;
+  with no inverter in the chain, and each bit's carry in rises to its channel track on that same
+  grid line (no Metal3 lane along the slice: 6 % off the carry's cost a bit at no area). Each is clean in both DRCs and both LVS tools in both variants;
   they are simulated in their stack (`tests/stack_inv.test`, `make stacks`), not alone (each has
   one carry pin of each polarity: the one-cell bench's rows need both bits). Their vectors are
   typed (`sizes.tcl`, `role stackbit`): the carry mirror at the row's limit, the sum mirror at the
@@ -540,7 +541,7 @@ longest files are block.test (18 min), abut.test (12 min) and stacks.test (6 min
 - The library's mirror28 drives are chosen on the worst delay (the SUM path), so their COUT
   inverters come out small (0.21 / 0.42 um) and their carry is slow in a ripple stack (268 ps a
   bit at tt, 1.86 x the kit composition's CIN->COUT; `reports/stacks.md`). A ripple adder wants
-  the carry judged instead (`make sweep DELAY=ripple16`) or the inverting chain (177.7 ps a bit).
+  the carry judged instead (`make sweep DELAY=ripple16`) or the inverting chain (167.2 ps a bit).
 - No mirror28 x4 and no domino27 x2 meet their drive's bound (see the sizing loop); a buffered
   output stage would be a topology of its own.
 - KLayout 0.30.8 has segfaulted in the kit's sg13g2_maximal table (signal 11 in a worker

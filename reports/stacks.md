@@ -15,9 +15,9 @@ Kit composition's CIN->COUT (same bench, extracted, 10 fF): tt 144.7 ps, ss 224.
 | domino27_x1 | 4 | 0 / 0 | match / match (108/108) | WRONG: v1 S1, v1 S2, v3 S1, v3 S2, v3 S3 | WRONG: v1 S1, v1 S2, v1 S3, v3 S1, v3 S2, v3 S3, v3 COUT | 1527.3 |  |  |  |  |  |
 | domino27_x1 | 8 | 0 / 0 | match / match (216/216) | WRONG: v1 S1, v1 S2, v1 S3, v1 S4, v1 S5, v1 S6, v1 S7, v3 S1, v3 S2, v3 S3, v3 S4, v3 S5, v3 S6, v3 S7, v3 COUT | WRONG: v1 S1, v1 S2, v1 S3, v1 S4, v1 S5, v1 S6, v1 S7, v3 S1, v3 S2, v3 S3, v3 S4, v3 S5, v3 S6, v3 S7, v3 COUT |  |  |  |  |  |  |
 | domino27_x1 | 16 | 0 / 0 | match / match (432/432) | WRONG: v1 S1, v1 S2, v1 S3, v1 S4, v1 S5, v1 S6, v1 S7, v1 S8, v1 S9, v1 S10, v1 S11, v1 S12, v1 S13, v1 S14, v1 S15, v3 S1, v3 S2, v3 S3, v3 S4, v3 S5, v3 S6, v3 S7, v3 S8, v3 S9, v3 S10, v3 S11, v3 S12, v3 S13, v3 S14, v3 S15, v3 COUT | WRONG: v1 S1, v1 S2, v1 S3, v1 S4, v1 S5, v1 S6, v1 S7, v1 S8, v1 S9, v1 S10, v1 S11, v1 S12, v1 S13, v1 S14, v1 S15, v3 S1, v3 S2, v3 S3, v3 S4, v3 S5, v3 S6, v3 S7, v3 S8, v3 S9, v3 S10, v3 S11, v3 S12, v3 S13, v3 S14, v3 S15, v3 COUT |  |  | no ripple | no ripple |  |  |
-| mirrorinv | 4 | 0 / 0 | match / match (116/116) | ok | ok | 684.8 | 1106.6 |  |  |  |  |
-| mirrorinv | 8 | 0 / 0 | match / match (232/232) | ok | ok | 1395.8 | 2255.4 |  |  |  |  |
-| mirrorinv | 16 | 0 / 0 | match / match (464/464) | ok | ok | 2817.5 | 4552.1 | 177.7 | 287.1 | 1.23 | 1.28 |
+| mirrorinv | 4 | 0 / 0 | match / match (116/116) | ok | ok | 649.5 | 1046.9 |  |  |  |  |
+| mirrorinv | 8 | 0 / 0 | match / match (232/232) | ok | ok | 1318.6 | 2125.6 |  |  |  |  |
+| mirrorinv | 16 | 0 / 0 | match / match (464/464) | ok | ok | 2656.2 | 4282.2 | 167.2 | 269.6 | 1.16 | 1.20 |
 
 A domino stack is clocked: its carry ripples during evaluation, and bit i's K = XNOR(B, CIN) changes while bit i evaluates; the failing vectors say where it goes wrong (Known limits in the README).
 

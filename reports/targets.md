@@ -16,6 +16,6 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | block_no_hooks: a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS | == 1 bool | 3 designs (add8, mul4, add16) at >= 65 %: DRC 0, LVS PASS (reports/block.md) | met | `make block` |
 | loop_cost: sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone | <= 1.5 x | 1.39 (reports/bench.md) | met | `make bench` |
 | pareto_fronts: every topology's Pareto front has >= 5 points spanning >= 1.5 x in area | == 1 bool | short: domino27 6 points x1.00; gdi10 0 points x0.00; mirror28 5 points x1.06; serf10 0 points x0.00 (reports/pareto_*.csv) | not met | `make sweep` |
-| stack8_inv: per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt | <= 0.60 x | 1.23 (177.7 ps a bit at tt, 8- and 16-bit stacks; reports/stacks.md) | not met | `make stacks` |
+| stack8_inv: per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt | <= 0.60 x | 1.16 (167.2 ps a bit at tt, 8- and 16-bit stacks; reports/stacks.md) | not met | `make stacks` |
 | drives: mirror28 x1, x2, x4 and domino27 x1, x2 are library cells with all views, each the loop's winner at its drive (lib/cells.tcl from make drives) | == 1 bool | missing: mirror28_x4, domino27_x2 | not met | `make drives; make views` |
 | ci_minutes: CI (.ci/run) wall time on 2 cores | <= 45 min | 29.1 min (1748 s, 417 passed, reports/stage_times.md) | met | `MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run` |
