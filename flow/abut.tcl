@@ -91,8 +91,10 @@ proc mezadd::abut::drc {parts dir macros} {
         while {[llength $queue] && $running < $jobs} {
             set queue [lassign $queue top]
             puts "\[abut drc [incr i] of $n\] $top"; flush stdout
+            # stderr joins the output: a deck crash the child ran again (flow/drc.tcl) is said
+            # there, and only the child's exit status and its verdict lines count
             set ch [open |[list [info nameofexecutable] $self drc [dict get $parts $top] $top \
-                [file join $dir drc_$top] {*}$macros] r]
+                [file join $dir drc_$top] {*}$macros 2>@1] r]
             fconfigure $ch -blocking 0
             set Done($ch) ""
             fileevent $ch readable [list mezadd::abut::Collect $ch $top]

@@ -27,7 +27,7 @@ A class is a placement with its images (MX: rows flipped, MY: all mirrored in X)
 
 Live (tests/abut.test runs them too): rows of sg13g2_xor2_1, sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_inv_1, sg13g2_dfrbp_1 with every macro beside, above and below: run_drc.py items 0, shorts 0. Planted in mirror28_x1_even there: (1) NWell bottom at 1.675 um: NW.d 28; cells at NW.*: NW.d {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}. (3) its P-row pSD cut at the lower left corner (abut_checks.py psd): pSD.b 6; cells at pSD.*: pSD.b {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}; the faulty macro alone: 0 items. (2) mirror28_x1_even with its carry stubs run to both edges, stacked with itself and other macros: 2 Metal2 shorts of it (without the fault: 0).
 
-Run time: 1152 s in all, run_drc.py and short check 1087 s (8 parts at once).
+Run time: 782 s in all, run_drc.py and short check 734 s (8 parts at once).
 
 Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recomputes them):
 
@@ -39,7 +39,7 @@ Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recompu
     sha256 macro:domino27_x1_odd 3210950af4656a595386f08e0c08f03da8cbdfb7b3ec03d13b1f4762bd9651a6
     sha256 kit:sg13g2_stdcell.gds 6ee92931ad70eeb8f79ca89fe0d4f38892d9e7e14d1a1b21bfb7118e55bf232f
     sha256 kit:sg13g2_stdcell.lef c9bbc02d0c2cba3b15cd89a208750d25de882f02a2927ae78ba6422109fb01d0
-    sha256 flow:abut.tcl a735f5521ad694acb615579d87728e4b6d1d6f9dee6027746d119ac09e550287
+    sha256 flow:abut.tcl 8c957d3dc88282c4fcff145056e82eef31a4dbd04bdac856249d03628da7939a
     sha256 flow:abut.py 2490070e902a4febffffc53e452452e2b1aec43192d2c763038be733a723e8df
     sha256 flow:abut_checks.py ee4054e8e84444e5cdf459876f5b2d43028d0311b68077389d0714c19697272d
     sha256 flow:drc.tcl:klayout,KlayoutOnce,count_lyrdb d73e0ea8c9f5c4bfdd5800a1a81475bb99528988d2a3e92e1f981fbff43dde49
