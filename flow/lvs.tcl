@@ -28,6 +28,15 @@ proc mezadd::lvs::netgen {layout_sp lcell sch_sp scell dir} {
     return [dict create match [expr {$unique && !$perr}] unique $unique property_errors $perr report $rep]
 }
 
+# Devices (M-cards) of a SPICE netlist: a sized M-card netlist or the deck's extraction.
+proc mezadd::lvs::devices {netlist} {
+    set n 0
+    set f [open $netlist]
+    foreach line [split [read $f] \n] { if {[regexp -nocase {^\s*M} $line]} { incr n } }
+    close $f
+    return $n
+}
+
 # The kit's KLayout LVS deck.
 #   gds, top      layout and its top cell
 #   sch_lvs       xschem M-card netlist (lvs_netlist 1)
@@ -51,17 +60,9 @@ proc mezadd::lvs::klayout {gds top sch_lvs dir} {
         --topcell=$top --run_mode=deep --run_dir=$dir] [file join $dir run.log] $dir] code log
     set pass [regexp {Comparison mode: PASS} $log]
     # an empty extraction can pass (kit issue): compare device counts
-    set ext [glob -nocomplain -directory $dir *_extracted.cir]
     set nl 0
-    foreach e $ext {
-        set f [open $e]
-        foreach line [split [read $f] \n] { if {[regexp -nocase {^\s*M} $line]} { incr nl } }
-        close $f
-    }
-    set ns 0
-    set f [open $sch_lvs]
-    foreach line [split [read $f] \n] { if {[regexp -nocase {^\s*M} $line]} { incr ns } }
-    close $f
+    foreach e [glob -nocomplain -directory $dir *_extracted.cir] { incr nl [devices $e] }
+    set ns [devices $sch_lvs]
     return [dict create match [expr {$pass && $nl == $ns && $ns > 0}] pass $pass \
         devices_layout $nl devices_schematic $ns report [file join $dir run.log]]
 }

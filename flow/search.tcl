@@ -18,8 +18,8 @@
 #            it when it is better, else the search stops
 #   better   a candidate meeting the bounds (status ok or screened, ss delay <= dmax, tt
 #            energy <= emax) beats one that does not; between two that meet them: less area,
-#            then less ss delay, then
-#            less tt energy, then the vector text; between two that do not: ok before not ok,
+#            then less ss delay, then less tt energy, then the vector text; between two that
+#            do not: ok before not ok,
 #            then less ss delay, then less area, then the text. A total order: the same start
 #            gives the same path and the same winner.
 #   eval     command prefix: {*}eval cell vectors -> dict key -> metrics (flow/sweep.tcl

@@ -73,19 +73,10 @@ proc mezadd::stack::check {res {n 4} {odd odd} {res2 ""} {top ""}} {
     set k [mezadd::lvs::klayout $gds $top [file join $dir ${top}_lvs.spice] [file join $dir klvs_$top]]
     # the schematic file holds each cell once and n instances: its devices, counted per bit
     set nd 0
-    for {set i 0} {$i < $n} {incr i} { incr nd [Devices [dict get [expr {$i % 2 ? $res2 : $res}] netlist_lvs]] }
+    for {set i 0} {$i < $n} {incr i} { incr nd [mezadd::lvs::devices [dict get [expr {$i % 2 ? $res2 : $res}] netlist_lvs]] }
     dict set out klayout_lvs [expr {[dict get $k pass] && [dict get $k devices_layout] == $nd}]
     dict set out devices [list [dict get $k devices_layout] $nd]
     return $out
-}
-
-# Devices (M-cards) of one sized LVS netlist.
-proc mezadd::stack::Devices {netlist} {
-    set n 0
-    set f [open $netlist]
-    foreach line [split [read $f] \n] { if {[regexp -nocase {^\s*M} $line]} { incr n } }
-    close $f
-    return $n
 }
 
 # Ripple simulation of an extracted stack of n bits (n from its ports A0..A<n-1>): four

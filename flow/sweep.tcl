@@ -301,7 +301,7 @@ proc mezadd::sweep::Done {ch} {
     set wake 1
 }
 
-# The search's verify command: the kit's decks on keys of one topology.
+# The kit's decks on keys of one topology (Settle's verify command).
 proc mezadd::sweep::VerifyKeys {cell keys} {
     return [Verify [lmap k $keys {list $cell $k}]]
 }
@@ -367,17 +367,13 @@ proc mezadd::sweep::metrics {res} {
     return $m
 }
 
-# A screened candidate (the kit's decks not yet run, everything else clean) counts as ok while
-# the search and the choice rank; whatever would win or stand on the front is verified first.
-proc mezadd::sweep::Clean {m} { expr {[dict get $m status] in {ok screened}} }
-
 # The winner among rows (list of {key metrics}); "" when none meets the bounds.
 #   dmax  ss delay limit (ps);  emax  tt energy limit (fJ) or ""
 proc mezadd::sweep::choose {rows dmax emax} {
     set ok {}
     foreach r $rows {
         lassign $r k m
-        if {![Clean $m]} { continue }
+        if {![mezadd::search::Clean $m]} { continue }
         if {[dict get $m d_ss] > $dmax} { continue }
         if {$emax ne "" && [dict get $m e_tt] > $emax} { continue }
         lappend ok [list [dict get $m area] [dict get $m d_ss] [dict get $m e_tt] $k]
@@ -392,9 +388,10 @@ proc mezadd::sweep::choose {rows dmax emax} {
 }
 
 # Keys of the Pareto-optimal ok rows on (area, ss delay, tt energy): no other ok row is at
-# least as good in all three and better in one (screened rows count as ok: see Clean).
+# least as good in all three and better in one (screened rows count as ok while they rank:
+# search::Clean; Settle verifies every one that stands on the front).
 proc mezadd::sweep::pareto {rows} {
-    set ok [lmap r $rows {expr {[Clean [lindex $r 1]] ? $r : [continue]}}]
+    set ok [lmap r $rows {expr {[mezadd::search::Clean [lindex $r 1]] ? $r : [continue]}}]
     set front {}
     foreach a $ok {
         lassign $a ka ma
@@ -519,11 +516,12 @@ proc mezadd::sweep::main {args} {
     }
     set t0 [clock seconds]
     set R [run $jobs $njobs 0]
-    set refm [metrics [dict get [expr {$drive > 1 ? $refR : $R}] [list $reference [key $refv]]]]
+    if {$drive == 1} { set refR $R }
+    set refm [metrics [dict get $refR [list $reference [key $refv]]]]
     if {$drive == 1 && $reference ni [dict get $o -cells]} {
         set refm [dict get [Verify [list [list $reference [key $refv]]]] [key $refv]]
     }
-    if {![Clean $refm]} {
+    if {![mezadd::search::Clean $refm]} {
         error "sweep: the reference $reference {$refv} is not clean ([dict get $refm status]: [dict get $refm reason])"
     }
     set dmax [expr {$bound * [dict get $refm d_ss]}]

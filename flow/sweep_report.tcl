@@ -13,7 +13,7 @@ proc mezadd::sweep::write_summary {s} {
     lassign [dict get $s reference] rc rv rd
     set out {}
     set kd_ss [delay_of $kss]; set kd_tt [delay_of $ktt]
-    set drive [expr {[dict exists $s drive] ? [dict get $s drive] : 1}]
+    set drive [dict get $s drive]
     set title [expr {$drive > 1 ? " of drive x$drive ([dict get $s load] fF)" : ([dict get $s load] == $mezadd::sweep::load_default ? "" : " at [dict get $s load] fF")}]
     lappend out "# Sizing loop -- winners$title[expr {[dict get $s delay] eq "worst" ? "" : ", judged by the [dict get $s delay] delay"}]" ""
     set refload [expr {$drive > 1 ? $mezadd::sweep::load_default : [dict get $s load]}]

@@ -7,6 +7,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow corners.tcl]
+source [file join $root tests figures.tcl]
 
 set cell [lsearch -inline -index 0 [mezadd::views::cells] mirror28_x1]
 lassign $cell name topo vec
@@ -38,29 +39,14 @@ proc committed {name} {
     }
     return $out
 }
-# equal but for the measured numbers, within 0.5 % (Magic writes an extraction's lines in
-# another order from run to run, and ngspice's sums follow the order); the rest exact
-proc same {a b} {
-    if {[llength $a] != [llength $b]} { return "[llength $a] rows against [llength $b]" }
-    foreach la $a lb $b {
-        foreach x [split $la |] y [split $lb |] {
-            set x [string trim $x]; set y [string trim $y]
-            if {$x eq $y} continue
-            if {[string is double -strict $x] && [string is double -strict $y] && abs($x - $y) <= 0.005 * max(abs($x), abs($y))} continue
-            return "{$la} against {$lb}"
-        }
-    }
-    return ""
-}
 test corners-report-planted {planted: a committed row with its worst delay 1 % off is not the same} {
-    set c [committed $name]
-    set cols [split [lindex $c 0] |]
-    lset cols 6 " [format %.1f [expr {[string trim [lindex $cols 6]] * 1.01}]] "
-    expr {[same [lreplace $c 0 0 [join $cols |]] $c] ne ""}
+    set c [table_rows [join [committed $name] \n]]
+    set a $c; lset a 0 5 [format %.1f [expr {[lindex $c 0 5] * 1.01}]]
+    expr {[same_figures $a $c] ne ""}
 } 1
 test corners-report "the five own-supply rows of $name equal those of the committed reports/corners.md (measured numbers within 0.5 %)" {
     set mine [lmap l [mezadd::corners::Table $rows] {expr {[string match "*(own)*" $l] ? $l : [continue]}}]
-    list [llength $mine] [same $mine [committed $name]]
+    list [llength $mine] [same_figures [table_rows [join $mine \n]] [table_rows [join [committed $name] \n]]]
 } {5 {}}
 
 cleanupTests

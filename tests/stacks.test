@@ -10,42 +10,21 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow stacks.tcl]
+source [file join $root tests figures.tcl]
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 
 set committed [slurp [file join $root reports stacks.md]]
 set results [mezadd::stacks::all]
 set p [mezadd::stacks::report $results [file join [mezadd::path build] stacks.md]]
 
-# the table rows of a report: list of cell lists
-proc rows {text} {
-    set out {}
-    foreach l [split $text \n] {
-        if {![string match "| *" $l] || [string match "|---*" $l] || [string match "| cell *" $l]} continue
-        lappend out [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
-    }
-    return $out
-}
-# equal but for the measured numbers, which may differ by 0.5 % (Magic writes an extraction's
-# lines in another order from run to run, and ngspice's sums follow the order); verdicts exact
-proc same {a b} {
-    if {[llength $a] != [llength $b]} { return "[llength $a] rows against [llength $b]" }
-    foreach ra $a rb $b {
-        foreach x $ra y $rb {
-            if {$x eq $y} continue
-            if {[string is double -strict $x] && [string is double -strict $y] && abs($x - $y) <= 0.005 * max(abs($x), abs($y))} continue
-            return "row {$ra} against {$rb}"
-        }
-    }
-    return ""
-}
 test stacks-report {the stacks' report from source equals the committed reports/stacks.md (measured numbers within 0.5 %, verdicts exact)} {
-    list [llength [rows $committed]] [same [rows [slurp $p]] [rows $committed]]
+    list [llength [table_rows $committed]] [same_figures [table_rows [slurp $p]] [table_rows $committed]]
 } [list [expr {4 * [llength $mezadd::stacks::bits]}] {}]
 test stacks-report-planted {planted: the committed table with one COUT delay 1 % off, or one verdict changed, is not the same} {
-    set r [rows $committed]
+    set r [table_rows $committed]
     set a $r; lset a 0 6 [format %.1f [expr {[lindex $r 0 6] * 1.01}]]
     set b $r; lset b 0 4 WRONG
-    list [expr {[same $a $r] ne ""}] [expr {[same $b $r] ne ""}]
+    list [expr {[same_figures $a $r] ne ""}] [expr {[same_figures $b $r] ne ""}]
 } {1 1}
 dict for {name r} $results {
     foreach n $mezadd::stacks::bits {
