@@ -1,5 +1,6 @@
 # targets.test -- reports/targets.md is current and well formed, a missing measurement is "not
-# met" (never dropped), a skipped test fails the run, and `make release` refuses while a row is
+# met" (never dropped), a skipped test fails the run, a failed test is listed by name before the
+# totals, and `make release` refuses while a row is
 # not met (and accepts a copy whose rows are all met).
 package require tcltest
 namespace import ::tcltest::*
@@ -132,5 +133,18 @@ test skipped-is-failure {tests/all.tcl counts a skipped test as a failure and na
     set rc [catch {exec [info nameofexecutable] [file join $here all.tcl] *.test $skipdir 2>@1} out]
     list $rc [string match "*skip_one.test: 1 test(s) skipped*" $out] [regexp -line {^1 passed, 1 failed$} $out]
 } {1 1 1}
+# Planted for the failure list: a file with one failing test. tests/all.tcl names it (file,
+# test, what it returned) under "failures (1):" just before the totals, so CI's tail says which.
+set faildir [file join $tmp fail]
+file mkdir $faildir
+spit [file join $faildir fail_one.test] "package require tcltest\nnamespace import ::tcltest::*\n\
+test good {a test that passes} { expr {1 + 1} } 2\ntest bad_one {a test that fails} { expr {2 + 2} } 5\ncleanupTests\n"
+test failure-listed {tests/all.tcl lists a failed test by file and name, with what it returned, right before the totals} {
+    set rc [catch {exec [info nameofexecutable] [file join $here all.tcl] *.test $faildir 2>@1} out]
+    # (exec adds "child process exited abnormally" after the run's own last line)
+    set lines [split $out \n]
+    set tail [lrange $lines [lsearch -exact $lines "failures (1):"] end]
+    list $rc [lindex $tail 0] [string match "  fail_one.test bad_one: *Result was: | 4*" [lindex $tail 1]] [lindex $tail 2]
+} {1 {failures (1):} 1 {1 passed, 1 failed}}
 
 cleanupTests
