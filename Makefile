@@ -7,7 +7,8 @@
 #   make check    cells + DRC (Magic, run_drc.py) + LVS (netgen, KLayout) + extraction + ngspice
 #   make drc | lvs | array | sim   one check on every cell (the layout is rebuilt)
 #   make test     the tcltest suite (rebuilds what it needs)
-#   make liberty  library Liberty (typ, slow) characterized from the extracted layouts
+#   make liberty  library Liberty (typ, slow, fast) characterized from the extracted layouts,
+#                 and the characterizer checked on kit cells (reports/liberty_kit.md)
 #   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
 #   make sweep    the full sizing loop: coarse levels, then the descent (BOUND=1.10 x the
 #                 static adder at ss, LEVELS=4, ITERS=20, DELAY=worst or rippleN)
@@ -99,9 +100,11 @@ bench:
 	@$(TCLSH) flow/sweep_bench.tcl mirror28
 
 # Library views of lib/cells.tcl: lib/mezadd.lef, lib/mezadd.v (checked against the layouts).
-# Library Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib) from our ngspice runs on the extractions.
+# Library Liberty (lib/mezadd_typ.lib, mezadd_slow.lib, mezadd_fast.lib) from our ngspice runs on
+# the extractions; then the characterizer against the kit's Liberty on two kit cells.
 liberty:
 	@$(TCLSH) flow/libchar.tcl
+	@$(TCLSH) flow/libkit.tcl
 
 views: liberty
 	@$(TCLSH) flow/views.tcl

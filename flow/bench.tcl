@@ -7,7 +7,8 @@
 #                                  -> list of result dicts, in order (all runs in parallel)
 #   mezadd::bench::swing_verdict result  -> {ok|REJECTED swing failing_rows}
 #
-# The DUT: any subcircuit with ports A B CIN SUM COUT (and VDD VSS), in any order. The .subckt
+# The DUT: any subcircuit with ports A B CIN SUM COUT (and VDD VSS), in any order, or a 4:2
+# compressor's X1 X2 X3 X4 CIN SUM CARRY COUT (`functions` below: the ports say which). The .subckt
 # line of the netlist is read for the pin order; pins are matched by name (case-insensitive).
 # Extra ports: VSUBS/SUB/GND/VPW -> VSS, VNW/NWELL/VPB -> VDD, anything else -> its own node
 # held by 1 GOhm to ground (reported in `extra_ports`). A missing VDD/VSS port is reached as a
@@ -24,7 +25,8 @@
 #   pattern  -pattern euler   25 vectors: an Euler circuit of the 3-cube (A B CIN), so every one of
 #                              the 24 single-input toggles (each row x each input, both directions) occurs
 #                              once and all 8 rows are visited; in a full adder each of them flips SUM,
-#                              and the 12 with the other two inputs unequal flip COUT too
+#                              and the 12 with the other two inputs unequal flip COUT too (a compressor:
+#                              the 5-cube, 161 vectors, all 32 rows, every one of its 160 toggles)
 #            -pattern gray    9 vectors: the Gray cycle 000 001 011 010 110 111 101 100 000
 #                              (all 8 rows, 8 toggles; a quick check, CIN->COUT falls only)
 #   step     -step_ps 10      .tran step
@@ -38,6 +40,9 @@
 #                 within the vector (rise and fall: d_sum_rise_ps, d_sum_fall_ps)
 #   d_cout_ps     worst CIN -> COUT delay (toggles of CIN that flip COUT), also d_cout_any_ps (A/B/CIN)
 #   d_worst_ps    max(d_sum_ps, d_cout_any_ps)
+#   a compressor: d_sum_ps, d_carry_ps, d_cout_ps = worst delay of ANY input toggle to that output
+#                 (COUT does not depend on CIN), with _rise/_fall; d_cin_ps = worst CIN -> SUM or
+#                 CARRY; d_worst_ps the max of the three outputs
 #   p_avg_uW      VDD x mean supply current over vectors 2..N (one toggle per period, leakage included)
 #   pdp_fJ        p_avg_uW x d_worst_ps
 #   swing         (min high level - max low level) / VDD over all samples of SUM and COUT;
@@ -117,6 +122,12 @@ namespace eval mezadd::bench {
     variable defaults {
         -corner tt -load_fF 10 -slew_ps 40 -period_ns 2 -pattern euler -step_ps 10 -tag "" -vdd ""
     }
+    # what a DUT computes, by its ports: inputs in row order (a row is their bits, the first the
+    # most significant: row number 4A + 2B + CIN), outputs in the order [expect] gives them
+    variable functions {
+        fa     {inputs {A B CIN} outputs {SUM COUT}}
+        comp42 {inputs {X1 X2 X3 X4 CIN} outputs {SUM CARRY COUT}}
+    }
     # failure signatures in an ngspice log
     variable fail_patterns {
         "Unknown model type" "couldn't be loaded" "Timestep too small" "singular matrix"
@@ -125,20 +136,27 @@ namespace eval mezadd::bench {
     }
 }
 
-# Row vectors of a pattern: list of {A B CIN} bit triples.
-#   name  euler | gray
-proc mezadd::bench::pattern {name} {
+# Row vectors of a pattern: list of rows, each the n input bits (first = most significant).
+#   name  euler | gray;  n  inputs (3: {A B CIN})
+proc mezadd::bench::pattern {name {n 3}} {
+    set bits {}
+    for {set i 0} {$i < $n} {incr i} { lappend bits [expr {1 << $i}] }
     switch -- $name {
-        gray { set rows {0 1 3 2 6 7 5 4 0} }
+        gray {
+            # the reflected Gray cycle (n = 3: 0 1 3 2 6 7 5 4 0)
+            set rows {}
+            for {set i 0} {$i < (1 << $n)} {incr i} { lappend rows [expr {$i ^ ($i >> 1)}] }
+            lappend rows 0
+        }
         euler {
-            # Hierholzer on the directed 3-cube: edges r -> r^1, r^2, r^4 for every row r.
+            # Hierholzer on the directed n-cube: edges r -> r^1, r^2, r^4 ... for every row r.
             # Deterministic: from each node take the unused edge of the lowest input bit first.
             set used [dict create]
             set stack {0}; set circuit {}
             while {[llength $stack]} {
                 set v [lindex $stack end]
                 set next ""
-                foreach bit {1 2 4} {
+                foreach bit $bits {
                     set w [expr {$v ^ $bit}]
                     if {![dict exists $used $v,$w]} { set next $w; break }
                 }
@@ -154,14 +172,27 @@ proc mezadd::bench::pattern {name} {
         }
         default { error "unknown pattern \"$name\": use euler or gray" }
     }
-    # row number r = 4A + 2B + CIN
-    return [lmap r $rows {list [expr {($r>>2)&1}] [expr {($r>>1)&1}] [expr {$r&1}]}]
+    # row number r = 4A + 2B + CIN (n = 3)
+    return [lmap r $rows {set out {}; for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { lappend out [expr {($r >> $i) & 1}] }; set out}]
 }
 
-# Expected {SUM COUT} of a row {A B CIN}.
-proc mezadd::bench::expect {row} {
+# Expected outputs of a row: a full adder's {SUM COUT} of {A B CIN}; a compressor's
+# {SUM CARRY COUT} of {X1 X2 X3 X4 CIN} (two adders: X1+X2+X3 -> s1, COUT; s1+X4+CIN -> SUM, CARRY).
+#   fn  fa | comp42 (functions)
+proc mezadd::bench::expect {row {fn fa}} {
+    if {$fn eq "comp42"} {
+        lassign $row x1 x2 x3 x4 cin
+        lassign [expect [list $x1 $x2 $x3]] s1 cout
+        lassign [expect [list $s1 $x4 $cin]] sum carry
+        return [list $sum $carry $cout]
+    }
     lassign $row a b c
     return [list [expr {$a ^ $b ^ $c}] [expr {($a&$b) | ($a&$c) | ($b&$c)}]]
+}
+
+# The function a port list computes (functions): comp42 when it has X1, else fa.
+proc mezadd::bench::Function {ports} {
+    return [expr {"X1" in [lmap p $ports {string toupper $p}] ? "comp42" : "fa"}]
 }
 
 # Port list of `.subckt <subckt>` in a netlist (continuation lines joined, params dropped).
@@ -183,7 +214,7 @@ proc mezadd::bench::map_ports {netlist subckt ports} {
     foreach p $ports {
         set u [string toupper $p]
         switch -- $u {
-            A - B - CIN - SUM - COUT - VDD - VSS - CLK { set n [string tolower $u] }
+            A - B - CIN - SUM - COUT - VDD - VSS - CLK - X1 - X2 - X3 - X4 - CARRY { set n [string tolower $u] }
             VSUBS - SUB - GND - VPW - VGND { set n vss; lappend extra $p }
             VNW - NWELL - VPB - VPWR { set n vdd; lappend extra $p }
             default { set n nc_[regsub -all {[^A-Za-z0-9_]} $p _]; lappend extra $p }
@@ -192,7 +223,9 @@ proc mezadd::bench::map_ports {netlist subckt ports} {
         lappend seen $u
         lappend conns $n
     }
-    foreach need {A B CIN SUM COUT} {
+    variable functions
+    set fn [Function $ports]
+    foreach need [concat [dict get $functions $fn inputs] [dict get $functions $fn outputs]] {
         if {[lsearch -exact $seen $need] < 0} {
             error "netlist $netlist: subckt $subckt has no port $need (ports: $ports)"
         }
@@ -202,7 +235,7 @@ proc mezadd::bench::map_ports {netlist subckt ports} {
         if {[lsearch -exact $seen $rail] < 0} { lappend globals $rail }
     }
     set clocked [expr {[lsearch -exact $seen CLK] >= 0}]
-    return [dict create conns $conns extra $extra globals $globals clocked $clocked]
+    return [dict create conns $conns extra $extra globals $globals clocked $clocked fn $fn]
 }
 
 # Write the deck of one corner into its run dir. Returns a job dict.
@@ -228,12 +261,16 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     set T [expr {[dict get $opts -period_ns] * 1e-9}]
     set slew [expr {[dict get $opts -slew_ps] * 1e-12}]
     if {$slew >= 0.25*$T} { error "bench: slew [dict get $opts -slew_ps] ps too long for period [dict get $opts -period_ns] ns" }
-    set rows [pattern [dict get $opts -pattern]]
-    set n [llength $rows]
-    set tstop [expr {$n * $T}]
-
     set ports [subckt_ports $netlist $subckt]
     set pm [map_ports $netlist $subckt $ports]
+    variable functions
+    set fn [dict get $pm fn]
+    set ins [string tolower [dict get $functions $fn inputs]]
+    set outs [string tolower [dict get $functions $fn outputs]]
+    if {$fn ne "fa" && [dict get $pm clocked]} { error "bench: a clocked $fn is not supported" }
+    set rows [pattern [dict get $opts -pattern] [llength $ins]]
+    set n [llength $rows]
+    set tstop [expr {$n * $T}]
 
     set tag [dict get $opts -tag]
     if {$tag eq ""} { set tag [file rootname [file tail $netlist]] }
@@ -255,7 +292,7 @@ proc mezadd::bench::prepare {netlist subckt opts} {
         }
     }
     set pwl {}
-    foreach i {0 1 2} {
+    for {set i 0} {$i < [llength $ins]} {incr i} {
         set v0 [expr {[lindex $rows 0 $i] * $vdd}]
         set pts [list 0 $v0]
         for {set k 1} {$k < $n} {incr k} {
@@ -282,7 +319,7 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     }
     set load [dict get $opts -load_fF]
     set d "* Mezadd full-adder bench: $subckt from $netlist\n"
-    append d "* corner $corner ([dict get $c lib], $vdd V, [dict get $c temp] C), load ${load} fF on SUM and COUT,\n"
+    append d "* corner $corner ([dict get $c lib], $vdd V, [dict get $c temp] C), load ${load} fF on [join [string toupper $outs] { and }],\n"
     append d "* input ramp [dict get $opts -slew_ps] ps 0-100 %, period [dict get $opts -period_ns] ns, pattern [dict get $opts -pattern] ($n vectors)\n"
     append d ".lib cornerMOSlv.lib [dict get $c lib]\n"
     if {[llength [dict get $pm globals]]} { append d ".global [dict get $pm globals]\n" }
@@ -290,7 +327,7 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     append d ".temp [dict get $c temp]\n"
     append d ".options method=gear\n"
     append d "Vdd vdd 0 $vdd\nVss vss 0 0\n"
-    foreach nm {a b cin} pts $pwl {
+    foreach nm $ins pts $pwl {
         append d "V$nm $nm 0 PWL($pts)\n"
     }
     if {$clocked} {
@@ -302,10 +339,10 @@ proc mezadd::bench::prepare {netlist subckt opts} {
         if {[string match nc_* $conn]} { append d "R$conn $conn 0 1G\n" }
     }
     append d "Xdut [dict get $pm conns] $subckt\n"
-    append d "Csum sum 0 ${load}f\nCcout cout 0 ${load}f\n"
+    foreach o $outs { append d "C$o $o 0 ${load}f\n" }
     append d ".tran [dict get $opts -step_ps]p [format %.6e $tstop]\n"
     append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    set vecs "v(a) v(b) v(cin) v(sum) v(cout) i(vdd) i(va) i(vb) i(vcin)"
+    set vecs [join [concat [lmap x [concat $ins $outs] {string cat v( $x )}] i(vdd) [lmap x $ins {string cat i(v $x )}]] " "]
     if {$clocked} { append vecs " v(clk) i(vclk)" }
     append d "run\nwrdata $data $vecs\nquit\n.endc\n.end\n"
     set deck [file join $dir bench_${corner}.spice]
@@ -314,7 +351,7 @@ proc mezadd::bench::prepare {netlist subckt opts} {
     return [dict create netlist $netlist subckt $subckt corner $corner vdd $vdd \
                 temp [dict get $c temp] lib [dict get $c lib] dir $dir deck $deck data $data log $log \
                 rows $rows T $T slew $slew tstop $tstop opts $opts ports $ports \
-                clocked $clocked tin0 $tin0 \
+                clocked $clocked tin0 $tin0 fn $fn ins $ins outs $outs \
                 extra_ports [dict get $pm extra] globals [dict get $pm globals]]
 }
 
@@ -429,10 +466,11 @@ proc mezadd::bench::analyse {j} {
     if {[dict get $j code] != 0} {
         error "ngspice exited [dict get $j code] on $nl (corner [dict get $j corner]); log $log"
     }
-    # columns: time v(a) v(b) v(cin) v(sum) v(cout) i(vdd) i(va) i(vb) i(vcin) [v(clk) i(vclk) clocked]
+    # columns: time, v(each input), v(each output), i(vdd), i(v<each input>) [v(clk) i(vclk) clocked]
     set clocked [dict get $j clocked]
+    set fn [dict get $j fn]; set ins [dict get $j ins]; set outs [dict get $j outs]
     set f [open $data r]; set lines [split [string trim [read $f]] \n]; close $f
-    set cols {ts va vb vc vs vco iv ia ib ic}
+    set cols [concat ts [lmap x [concat $ins $outs] {string cat v_ $x}] iv [lmap x $ins {string cat i_ $x}]]
     if {$clocked} { lappend cols vk ik }
     set ncol [llength $cols]
     foreach c $cols { set $c {} }
@@ -444,6 +482,8 @@ proc mezadd::bench::analyse {j} {
     if {[llength $ts] < 10 || [lindex $ts end] < 0.999*$tstop} {
         error "ngspice stopped early on $nl (corner [dict get $j corner]): last time [lindex $ts end] of $tstop; log $log"
     }
+    # a full adder's two outputs by their old names (the clocked code reads these)
+    if {$fn eq "fa"} { set vs $v_sum; set vco $v_cout }
 
     set vdd [dict get $j vdd]; set T [dict get $j T]; set slew [dict get $j slew]
     set rows [dict get $j rows]; set n [llength $rows]
@@ -457,14 +497,13 @@ proc mezadd::bench::analyse {j} {
     set samples {}; set levels [dict create]
     for {set k 0} {$k < $n} {incr k} {
         set row [lindex $rows $k]
-        lassign [expect $row] es ec
         set t [expr {($k + [dict get $thresholds sample]) * $T}]
-        set s [At $ts $vs $t]; set co [At $ts $vco $t]
-        lappend samples [list $row $s $co]
+        set vals [lmap o $outs {At $ts [set v_$o] $t}]
+        lappend samples [list $row {*}$vals]
         if {[lsearch -exact $visited $row] < 0} { lappend visited $row }
         set ok 1
         set lv [expr {[dict exists $levels $row] ? [dict get $levels $row] : [dict create]}]
-        foreach v [list $s $co] e [list $es $ec] out {sum cout} {
+        foreach v $vals e [expect $row $fn] out $outs {
             if {$e} {
                 if {$v <= $hi} { set ok 0 }
                 set minhi [expr {min($minhi, $v)}]
@@ -500,10 +539,12 @@ proc mezadd::bench::analyse {j} {
     }
     set precharge_ok [expr {[llength $pre_failing] == 0}]
     set eval_ok [expr {[llength $eval_failing] == 0}]
-    set rows_ok [expr {$eval_ok && $precharge_ok && [llength $visited] == 8}]
+    set rows_ok [expr {$eval_ok && $precharge_ok && [llength $visited] == (1 << [llength $ins])}]
 
-    set d [dict create sum_rise 0 sum_fall 0 cout_rise 0 cout_fall 0 cout_any 0 in_sum 0 in_cout 0]
+    set d [dict create cout_any 0 in_sum 0 in_cout 0 cin 0]
+    foreach o $outs { dict set d ${o}_rise 0; dict set d ${o}_fall 0 }
     set missing {}
+    set cinidx [lsearch -exact $ins cin]
     if {!$clocked} {
         # delays: toggle k at k*T, input 50 % at k*T + slew/2; last output crossing before the next sample
         for {set k 1} {$k < $n} {incr k} {
@@ -511,18 +552,19 @@ proc mezadd::bench::analyse {j} {
             set inp [lsearch -exact [lmap a $prev b $row {expr {$a != $b}}] 1]
             set tin [expr {$k*$T + $slew/2.0}]
             set tb [expr {($k + [dict get $thresholds sample]) * $T}]
-            lassign [expect $prev] ps pc; lassign [expect $row] es ec
-            foreach out {sum cout} pv [list $ps $pc] ev [list $es $ec] w [list $vs $vco] {
+            foreach out $outs pv [expect $prev $fn] ev [expect $row $fn] {
                 if {$pv == $ev} continue
-                set tc [LastCross $ts $w $half [expr {$k*$T}] $tb]
+                set tc [LastCross $ts [set v_$out] $half [expr {$k*$T}] $tb]
                 if {$tc eq ""} { lappend missing "$out at vector $k"; continue }
                 set dl [expr {($tc - $tin)*1e12}]
                 set key ${out}_[expr {$ev ? "rise" : "fall"}]
-                if {$out eq "sum"} {
-                    dict set d $key [expr {max([dict get $d $key], $dl)}]
-                } else {
+                if {$fn eq "fa" && $out eq "cout"} {
+                    # a full adder's COUT delay is CIN's (the carry chain); any input's is cout_any
                     dict set d cout_any [expr {max([dict get $d cout_any], $dl)}]
-                    if {$inp == 2} { dict set d $key [expr {max([dict get $d $key], $dl)}] }
+                    if {$inp == $cinidx} { dict set d $key [expr {max([dict get $d $key], $dl)}] }
+                } else {
+                    dict set d $key [expr {max([dict get $d $key], $dl)}]
+                    if {$inp == $cinidx} { dict set d cin [expr {max([dict get $d cin], $dl)}] }
                 }
             }
         }
@@ -564,7 +606,11 @@ proc mezadd::bench::analyse {j} {
     }
     set d_sum [expr {$clocked ? [dict get $d sum_rise] : max([dict get $d sum_rise], [dict get $d sum_fall])}]
     set d_cout [expr {$clocked ? [dict get $d cout_rise] : max([dict get $d cout_rise], [dict get $d cout_fall])}]
+    if {$fn ne "fa"} { dict set d cout_any $d_cout }
     set d_worst [expr {max($d_sum, [dict get $d cout_any])}]
+    if {$fn ne "fa"} {
+        foreach o $outs { set d_worst [expr {max($d_worst, [dict get $d ${o}_rise], [dict get $d ${o}_fall])}] }
+    }
 
     # supply charge over vectors 2..N (trapezoid on -i(Vdd)); clocked: also the CLK source
     set ta $T
@@ -581,7 +627,7 @@ proc mezadd::bench::analyse {j} {
     }
     # data inputs (ideal sources, never part of p_avg_uW/e_cycle_fJ): charge they deliver x VDD
     set q_in 0.0
-    foreach i [list $ia $ib $ic] { set q_in [expr {$q_in + [Integrate $ts $i $ta -1.0 1]}] }
+    foreach x $ins { set q_in [expr {$q_in + [Integrate $ts [set i_$x] $ta -1.0 1]}] }
     set e_in [expr {$vdd * $q_in / $span * $T * 1e15}]
     set e_cycle [expr {$e_vdd + $e_clk}]
     set p_avg [expr {$e_cycle / ($T * 1e9)}]
@@ -603,7 +649,15 @@ proc mezadd::bench::analyse {j} {
         pattern [dict get $o -pattern] vectors $n period_ns [dict get $o -period_ns] step_ps [dict get $o -step_ps] \
         thresholds $thresholds ports [dict get $j ports] extra_ports [dict get $j extra_ports] \
         global_rails [dict get $j globals] samples $samples clocked $clocked \
-        netlist [dict get $j netlist] log [dict get $j log] runtime_s [dict get $j secs]]
+        netlist [dict get $j netlist] log [dict get $j log] runtime_s [dict get $j secs] function $fn]
+    if {$fn ne "fa"} {
+        foreach o $outs {
+            dict set res d_${o}_ps [format %.1f [expr {max([dict get $d ${o}_rise], [dict get $d ${o}_fall])}]]
+            dict set res d_${o}_rise_ps [format %.1f [dict get $d ${o}_rise]]
+            dict set res d_${o}_fall_ps [format %.1f [dict get $d ${o}_fall]]
+        }
+        dict set res d_cin_ps [format %.1f [dict get $d cin]]
+    }
     if {$clocked} {
         dict set res eval_ok $eval_ok
         dict set res eval_failing_rows $eval_failing
@@ -654,20 +708,21 @@ proc mezadd::bench::Integrate {ts ys ta sign positive_only} {
 # REJECTED when on any row SUM or COUT has a high level below swing_min x VDD or a low level
 # above (1 - swing_min) x VDD (levels from row_levels: the weakest sample of each row).
 # Clocked cells: the precharge levels (precharge_levels, 0 expected) are low levels too.
-# failing_rows: the rows "A B CIN" with a weak level, in row order (4A+2B+CIN).
+# failing_rows: the rows "A B CIN" (a compressor: "X1 X2 X3 X4 CIN") with a weak level, in row order.
 # The swing returned is the result's `swing` ((min high - max low) / VDD at the logic samples).
 proc mezadd::bench::swing_verdict {result} {
     variable swing_min
     set vdd [dict get $result vdd]
     set levels [dict get $result row_levels]
-    if {[dict size $levels] != 8} {
-        error "swing verdict needs all 8 rows, the result has [dict size $levels]: [dict keys $levels]"
+    set nrows [expr {1 << [llength [lindex [dict keys $levels] 0]]}]
+    if {[dict size $levels] != $nrows || $nrows < 8} {
+        error "swing verdict needs all $nrows rows, the result has [dict size $levels]: [dict keys $levels]"
     }
     set bad {}
     dict for {row lv} $levels {
         set weak 0
-        foreach out {sum cout} {
-            lassign [dict get $lv $out] e v
+        dict for {out ev} $lv {
+            lassign $ev e v
             if {$e && $v < $swing_min*$vdd} { set weak 1 }
             if {!$e && $v > (1.0-$swing_min)*$vdd} { set weak 1 }
         }
@@ -684,8 +739,14 @@ proc mezadd::bench::swing_verdict {result} {
 }
 
 proc mezadd::bench::RowCmp {a b} {
-    lassign $a a1 a2 a3; lassign $b b1 b2 b3
-    return [expr {(4*$a1+2*$a2+$a3) - (4*$b1+2*$b2+$b3)}]
+    return [expr {[RowNumber $a] - [RowNumber $b]}]
+}
+
+# A row's number: its bits read as a binary number, the first the most significant.
+proc mezadd::bench::RowNumber {row} {
+    set n 0
+    foreach b $row { set n [expr {2 * $n + $b}] }
+    return $n
 }
 
 proc mezadd::bench::Options {args} {

@@ -70,9 +70,10 @@ proc mezadd::datasheet::md {name topo vec res kit lay} {
     return [join $out \n]
 }
 
-# The Liberty figures of a cell (both corners) and, for the domino, what its model means.
+# The Liberty figures of a cell (every Liberty corner) and, for the domino, what its model means.
 proc mezadd::datasheet::liberty_section {name clocked} {
-    set out [list "## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib)" ""]
+    set corners [dict keys $mezadd::liberty::corners]
+    set out [list "## Liberty ([join [lmap c $corners {string cat lib/mezadd_$c.lib}] {, }])" ""]
     lappend out "Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice:\
         NLDM 7 x 7 tables on the kit's index (input slew 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %,\
         transition 20-80 %, the input edges shaped like a kit inverter's output. The odd macro carries the same\
@@ -86,7 +87,7 @@ proc mezadd::datasheet::liberty_section {name clocked} {
         lappend out "| corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |"
         lappend out "|---|---|---|---|---|---|---|---|---|"
     }
-    foreach corner {typ slow} {
+    foreach corner $corners {
         set lib [mezadd::path lib mezadd_$corner.lib]
         set f [open $lib]; set lt [read $f]; close $f
         set cs [string first "cell ($cell)" $lt]

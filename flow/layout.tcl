@@ -35,11 +35,14 @@ namespace eval mezadd::layout {
 
 # Parse the X-cards of a sized netlist.
 #   path  netlist file written by mezadd::netlist::sized
+#   cell  its top subcircuit: read flat (an instance of another cell's subcircuit, as comp42's
+#         two mirror28 adders, gives devices <instance>_<device>, e.g. FA1_MP13); "" = every card
 # Returns dict name -> {d g s b model w}; a device with m > 1 becomes NAME.1 .. NAME.m.
-proc mezadd::layout::read_devices {path} {
+proc mezadd::layout::read_devices {path {cell ""}} {
     set f [open $path]; set text [read $f]; close $f
+    set lines [expr {$cell eq "" ? [split $text \n] : [mezadd::netlist::flat_cards $text $cell]}]
     set devs [dict create]
-    foreach line [split $text \n] {
+    foreach line $lines {
         if {![regexp -nocase {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s+(.*)$} \
                 $line -> name d g s b model params]} { continue }
         if {![regexp -nocase {w=([0-9.eE+-]+)u} $params -> w]} {
@@ -1173,7 +1176,7 @@ proc mezadd::layout::build {cell vector {variant even}} {
     variable S
     if {$variant ni {even odd}} { error "variant must be even or odd, not '$variant'" }
     lassign [mezadd::netlist::sized $cell $vector [max_width] [row_limits]] sim
-    set devs [read_devices $sim]
+    set devs [read_devices $sim $cell]
     set place [read_place $cell [Fingers $devs]]
     set S [dict create rects {} pins {} points {} right_end {} snapped 0.0 tracks [dict get $place tracks]]
     place_columns $devs $place

@@ -1,5 +1,6 @@
 # libchar.tcl -- the Liberty of the library (lib/cells.tcl), one file per corner:
 #   lib/mezadd_typ.lib  (mos_tt 1.20 V 25 C)     lib/mezadd_slow.lib  (mos_ss 1.08 V 125 C)
+#   lib/mezadd_fast.lib (mos_ff 1.32 V -40 C)    (the corners of flow/liberty.tcl)
 #
 #   tclsh flow/libchar.tcl ?OUTDIR? ?CELL ...?    (default lib/, every library cell)
 #
@@ -11,7 +12,7 @@
 #
 # Beside the two files it writes OUTDIR/mezadd_lib.sha256: the SHA-256 of every input the
 # tables depend on (the characterizer's sources, lib/cells.tcl, the kit's Liberty, models and
-# ngspice set-up, each cell's extracted netlist) and of the two files written. The flow is
+# ngspice set-up, each cell's extracted netlist) and of the files written. The flow is
 # deterministic (the files carry no date), so tests/liberty.test recomputes the inputs from a
 # fresh extraction and needs not re-run the characterization: equal inputs, equal tables.
 

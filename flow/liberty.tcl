@@ -50,6 +50,7 @@ namespace eval mezadd::liberty {
     variable corners {
         typ  {bench tt lib mos_tt vdd 1.20 temp 25  name typ_1p20V_25C  kit sg13g2_stdcell_typ_1p20V_25C.lib}
         slow {bench ss lib mos_ss vdd 1.08 temp 125 name slow_1p08V_125C kit sg13g2_stdcell_slow_1p08V_125C.lib}
+        fast {bench ff lib mos_ff vdd 1.32 temp -40 name fast_1p32V_m40C kit sg13g2_stdcell_fast_1p32V_m40C.lib}
     }
     # the kit's table template every NLDM table uses
     variable template TIMING_DELAY_7x7ds1

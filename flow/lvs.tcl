@@ -29,11 +29,13 @@ proc mezadd::lvs::netgen {layout_sp lcell sch_sp scell dir} {
 }
 
 # Devices (M-cards) of a SPICE netlist: a sized M-card netlist or the deck's extraction.
-proc mezadd::lvs::devices {netlist} {
+#   top  count the flat devices of this subcircuit (instances of the file's other subcircuits
+#        expanded: comp42's two mirror28 adders count 56); "" = every M-card of the file
+proc mezadd::lvs::devices {netlist {top ""}} {
+    set f [open $netlist]; set text [read $f]; close $f
+    set lines [expr {$top eq "" ? [split $text \n] : [mezadd::netlist::flat_cards $text $top]}]
     set n 0
-    set f [open $netlist]
-    foreach line [split [read $f] \n] { if {[regexp -nocase {^\s*M} $line]} { incr n } }
-    close $f
+    foreach line $lines { if {[regexp -nocase {^\s*M} $line]} { incr n } }
     return $n
 }
 
@@ -62,7 +64,7 @@ proc mezadd::lvs::klayout {gds top sch_lvs dir} {
     # an empty extraction can pass (kit issue): compare device counts
     set nl 0
     foreach e [glob -nocomplain -directory $dir *_extracted.cir] { incr nl [devices $e] }
-    set ns [devices $sch_lvs]
+    set ns [devices $sch_copy $top]
     return [dict create match [expr {$pass && $nl == $ns && $ns > 0}] pass $pass \
         devices_layout $nl devices_schematic $ns report [file join $dir run.log]]
 }

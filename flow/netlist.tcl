@@ -24,7 +24,7 @@ namespace eval mezadd::netlist {
     variable number_re {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     # transistor count of every topology in cells/CIRCUITS.md: the schematic and both netlists
     # must have exactly this many (a cell not listed is checked against its own symbol count)
-    variable device_counts {mirror28 28 domino27 27 serf10 10 gdi10 10}
+    variable device_counts {mirror28 28 domino27 27 serf10 10 gdi10 10 comp42 56}
     # most fingers a device may be drawn with (a width up to this many times its row's limit)
     variable max_fingers 4
     # the manufacturing grid a finger's width is rounded down to, um
@@ -77,35 +77,97 @@ proc mezadd::netlist::out_dir {cell} {
     return [mezadd::build_dir $cell netlist]
 }
 
-# Number of transistor symbols placed in a schematic (lines `C {sg13g2_pr/sg13_*mos*.sym} ...`).
+# Number of transistor symbols placed in a schematic (lines `C {sg13g2_pr/sg13_*mos*.sym} ...`),
+# counting through the symbols of our own cells (`C {<cell>/<cell>.sym} ...`, as cells/comp42
+# places two mirror28 adders): each such instance counts its own schematic's transistors.
 #   sch  path of the .sch file
 proc mezadd::netlist::sch_device_count {sch} {
     set f [open $sch r]; set txt [read $f]; close $f
-    return [regexp -all -line {^C \{[^\}]*sg13_(lv|hv)_(n|p)mos\.sym\}} $txt]
+    set n [regexp -all -line {^C \{[^\}]*sg13_(lv|hv)_(n|p)mos\.sym\}} $txt]
+    foreach {- sub} [regexp -all -line -inline {^C \{([A-Za-z0-9_]+)/\1\.sym\}} $txt] {
+        set p [sch_path $sub]
+        if {![file exists $p]} { error "schematic $sch places $sub/$sub.sym, but $p does not exist" }
+        incr n [sch_device_count $p]
+    }
+    return $n
 }
 
-# Device cards (lines starting with X or M) inside `.subckt <cell>` ... `.ends`.
+# A schematic and every schematic of our cells it places (their symbols `<cell>/<cell>.sym`),
+# nested: what its netlist is made from.
+proc mezadd::netlist::SchFiles {sch} {
+    set f [open $sch r]; set txt [read $f]; close $f
+    set out [list $sch]
+    foreach {- sub} [regexp -all -line -inline {^C \{([A-Za-z0-9_]+)/\1\.sym\}} $txt] {
+        lappend out {*}[SchFiles [sch_path $sub]] [mezadd::path cells $sub $sub.sym]
+    }
+    return [lsort -unique $out]
+}
+
+# The lines of every `.subckt NAME` of a netlist (continuation lines joined): dict NAME ->
+# {ports lines}, lines the trimmed card lines between `.subckt` and `.ends`.
+proc mezadd::netlist::Subckts {text} {
+    regsub -all {\n\+} $text " " text
+    set out [dict create]; set cur ""
+    foreach l [split $text \n] {
+        set t [string trim $l]
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t -> name ports]} {
+            set cur $name; dict set out $cur [list [lmap p $ports {if {[string first = $p] >= 0} continue; set p}] {}]
+            continue
+        }
+        if {$cur eq ""} continue
+        if {[regexp -nocase {^\.ends} $t]} { set cur ""; continue }
+        if {$t ne "" && ![string match {[*.]*} $t]} { dict set out $cur [list [lindex [dict get $out $cur] 0] [concat [lindex [dict get $out $cur] 1] [list $t]]] }
+    }
+    return $out
+}
+
+# The device cards of `.subckt TOP`, flat: an instance (X-card) of another subcircuit of the same
+# file is expanded in place, its devices named <instance>_<device> (XFA1 + XMP1 -> XFA1_MP1, the
+# card letter kept in front) and its inner nets <instance>_<net> (without the X), its ports
+# replaced by the instance's nets. Returns the card lines.
+#   text  netlist text;  top  subcircuit name
+proc mezadd::netlist::flat_cards {text top} {
+    set subs [Subckts $text]
+    set key [lsearch -inline -nocase [dict keys $subs] $top]
+    if {$key eq ""} { error "netlist has no uncommented `.subckt $top` line" }
+    return [FlatLines $subs $key]
+}
+
+proc mezadd::netlist::FlatLines {subs name} {
+    set out {}
+    foreach l [lindex [dict get $subs $name] 1] {
+        set w [regexp -all -inline {\S+} $l]
+        set sub [lsearch -inline -nocase [dict keys $subs] [lindex $w end]]
+        if {![string match -nocase x* $l] || $sub eq "" || [string first = [lindex $w end]] >= 0} { lappend out $l; continue }
+        set inst [lindex $w 0]
+        set pfx [string range $inst 1 end]_
+        set ports [lindex [dict get $subs $sub] 0]
+        set nets [lrange $w 1 end-1]
+        if {[llength $nets] != [llength $ports]} { error "instance $inst of $sub has [llength $nets] nets for [llength $ports] ports" }
+        set map [dict create]
+        foreach p $ports n $nets { dict set map $p $n }
+        foreach c [FlatLines $subs $sub] {
+            set cw [regexp -all -inline {\S+} $c]
+            # nets up to the model name (X: the last word without =; M: four terminals)
+            set nn [expr {[string match -nocase m* $c] ? 4 : [llength [lmap x [lrange $cw 1 end] {if {[string first = $x] >= 0} continue; set x}]] - 1}]
+            set new [list "[string index [lindex $cw 0] 0]$pfx[string range [lindex $cw 0] 1 end]"]
+            foreach n [lrange $cw 1 $nn] { lappend new [expr {[dict exists $map $n] ? [dict get $map $n] : "$pfx$n"}] }
+            lappend out [join [concat $new [lrange $cw [expr {$nn + 1}] end]] " "]
+        }
+    }
+    return $out
+}
+
+# Device cards (lines starting with X or M) of `.subckt <cell>`, flat (see flat_cards): their names.
 # Errors when the file has no uncommented `.subckt <cell>` line.
 #   file  netlist path
 #   cell  subcircuit name
 proc mezadd::netlist::subckt_devices {file cell} {
-    set f [open $file r]; set lines [split [read $f] \n]; close $f
-    set in 0; set found 0; set devs {}
-    foreach l $lines {
-        set t [string trim $l]
-        if {!$in} {
-            if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> name] && [string equal -nocase $name $cell]} {
-                set in 1; set found 1
-            }
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $t]} { set in 0; continue }
-        if {[regexp -nocase {^[XM]} $t]} { lappend devs [lindex $t 0] }
-    }
-    if {!$found} {
+    set f [open $file r]; set text [read $f]; close $f
+    if {[lsearch -nocase [dict keys [Subckts $text]] $cell] < 0} {
         error "netlist $file has no uncommented `.subckt $cell` line"
     }
-    return $devs
+    return [lmap c [flat_cards $text $cell] {if {![regexp -nocase {^[XM]} $c]} continue; lindex $c 0}]
 }
 
 # Device count a cell's netlists must have: its entry in device_counts, after checking that the
@@ -137,10 +199,12 @@ proc mezadd::netlist::xschem {cell {expect ""}} {
     set rc [mezadd::kit_path libs.tech xschem xschemrc]
     set dir [out_dir $cell]
     set outs {}
-    foreach {kind tcl card} {
-        sim "set top_is_subckt 1" X
-        lvs "set top_is_subckt 1; set lvs_netlist 1" M
-    } {
+    # our cells' folder is on the symbol path: a schematic may place another cell (cells/comp42)
+    set lib "append XSCHEM_LIBRARY_PATH :[mezadd::path cells]"
+    foreach {kind tcl card} [list \
+        sim "set top_is_subckt 1; $lib" X \
+        lvs "set top_is_subckt 1; set lvs_netlist 1; $lib" M \
+    ] {
         set name ${cell}_$kind.spice
         set out [file join $dir $name]
         file delete $out
@@ -296,8 +360,8 @@ proc mezadd::netlist::sized {cell vector {max ""} {limits ""}} {
     set sch [sch_path $cell]
     set sim [file join $dir ${cell}_sim.spice]
     set lvs [file join $dir ${cell}_lvs.spice]
-    if {![file exists $sim] || ![file exists $lvs]
-        || [file mtime $sim] < [file mtime $sch] || [file mtime $lvs] < [file mtime $sch]} {
+    set newest [tcl::mathfunc::max {*}[lmap s [SchFiles $sch] {file mtime $s}]]
+    if {![file exists $sim] || ![file exists $lvs] || [file mtime $sim] < $newest || [file mtime $lvs] < $newest} {
         xschem $cell
     }
     set outs {}

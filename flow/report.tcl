@@ -36,9 +36,11 @@ proc mezadd::report::cell_md {res} {
     lappend out ""
     if {[dict exists $res sim]} {
         set any [lindex [dict values [dict get $res sim]] 0 1]
+        set nrows [dict size [dict get $any row_levels]]
+        set cols [DelayColumns $any]
         lappend out "## Simulation (ngspice, one bench for every cell)" ""
-        lappend out "Load [dict get $any load_fF] fF on SUM and COUT; inputs ramp in [dict get $any slew_ps] ps (0-100 %);\
-            pattern '[dict get $any pattern]' ([dict get $any vectors] vectors, all 8 rows, every single-input toggle),\
+        lappend out "Load [dict get $any load_fF] fF on [join [lmap o [dict keys [lindex [dict values [dict get $any row_levels]] 0]] {string toupper $o}] { and }]; inputs ramp in [dict get $any slew_ps] ps (0-100 %);\
+            pattern '[dict get $any pattern]' ([dict get $any vectors] vectors, all $nrows rows, every single-input toggle),\
             one vector per [dict get $any period_ns] ns. Delay 50 %-50 %, worst over the pattern. Power = VDD x mean supply\
             current over the pattern; PDP = power x worst delay. Swing = (lowest high - highest low) / VDD." ""
         if {[dict get $any clocked]} {
@@ -47,19 +49,18 @@ proc mezadd::report::cell_md {res} {
                 and carry at the end of evaluation). Delays are CLK rising to the output (50 %-50 %);\
                 energy per cycle includes the charge the CLK pin draws." ""
         }
-        lappend out "| netlist | corner | rows | SUM delay ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | input energy fJ | swing | swing verdict |"
-        lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|"
+        lappend out "| netlist | corner | rows | [join [dict keys $cols] { | }] | worst ps | power uW | PDP fJ | energy/cycle fJ | input energy fJ | swing | swing verdict |"
+        lappend out "|---|---|---|[string repeat ---| [dict size $cols]]---|---|---|---|---|---|---|"
         foreach kind {pex rc pre} label {"extracted C" "extracted R+C" "schematic"} {
             if {![dict exists $res sim $kind]} { continue }
             foreach c {tt ss} {
                 if {![dict exists $res sim $kind $c]} { continue }
                 set r [dict get $res sim $kind $c]
-                set ds [expr {[dict get $r clocked] ? [dict get $r d_clk_sum_ps] : [dict get $r d_sum_ps]}]
-                set dc [expr {[dict get $r clocked] ? [dict get $r d_clk_cout_ps] : [dict get $r d_cout_ps]}]
-                lappend out [format "| %s | %s %.2f V %d C | %s | %.1f | %.1f | %.1f | %.2f | %.2f | %.2f | %.2f | %.3f | %s |" \
+                set ds [join [lmap k [dict values $cols] {format %.1f [dict get $r $k]}] " | "]
+                lappend out [format "| %s | %s %.2f V %d C | %s | %s | %.1f | %.2f | %.2f | %.2f | %.2f | %.3f | %s |" \
                     $label $c [dict get $r vdd] [dict get $r temp] \
-                    [expr {[dict get $r rows_ok] ? "8/8 ok" : "FAIL [dict get $r failing_rows]"}] \
-                    $ds $dc [dict get $r d_worst_ps] \
+                    [expr {[dict get $r rows_ok] ? "$nrows/$nrows ok" : "FAIL [dict get $r failing_rows]"}] \
+                    $ds [dict get $r d_worst_ps] \
                     [dict get $r p_avg_uW] [dict get $r pdp_fJ] [dict get $r e_cycle_fJ] [dict get $r e_in_fJ] \
                     [dict get $r swing] [lindex [dict get $r swing_verdict] 0]]
             }
@@ -75,6 +76,15 @@ proc mezadd::report::cell_md {res} {
     return [join $out \n]
 }
 
+# The delay columns of a cell's bench table (a result of flow/bench.tcl): dict label -> key.
+proc mezadd::report::DelayColumns {r} {
+    if {[dict exists $r function] && [dict get $r function] eq "comp42"} {
+        return {{SUM ps} d_sum_ps {CARRY ps} d_carry_ps {COUT ps} d_cout_ps {CIN->SUM/CARRY ps} d_cin_ps}
+    }
+    if {[dict get $r clocked]} { return {{SUM delay ps} d_clk_sum_ps {CIN->COUT ps} d_clk_cout_ps} }
+    return {{SUM delay ps} d_sum_ps {CIN->COUT ps} d_cout_ps}
+}
+
 # The swing verdicts: the one threshold, and every REJECTED netlist/corner with its
 # measured swing and the rows whose levels are weak (levels in V at SUM and COUT).
 proc mezadd::report::SwingSection {res} {
@@ -82,7 +92,7 @@ proc mezadd::report::SwingSection {res} {
     set any [lindex [dict values [dict get $res sim]] 0 1]
     lappend out "### Swing verdict" ""
     lappend out [format "Threshold: every output level within %.0f %% of its rail, i.e. high >= %.2f x VDD and\
-        low <= %.2f x VDD on all eight rows (\`swing_min\` in flow/bench.tcl). Below it a cell is REJECTED;\
+        low <= %.2f x VDD on every row (\`swing_min\` in flow/bench.tcl). Below it a cell is REJECTED;\
         it stays in every table." [expr {100 * (1 - [dict get $any swing_min])}] [dict get $any swing_min] \
         [expr {1 - [dict get $any swing_min]}]]
     lappend out ""
@@ -98,11 +108,11 @@ proc mezadd::report::SwingSection {res} {
             set lv {}
             foreach row $rows {
                 set l [dict get $r row_levels $row]
-                lappend lv [format "%s: SUM %s, COUT %s" [join $row {}] \
-                    [format %.2f [lindex [dict get $l sum] 1]] [format %.2f [lindex [dict get $l cout] 1]]]
+                lappend lv "[join $row {}]: [join [lmap {o ev} $l {format "%s %.2f" [string toupper $o] [lindex $ev 1]}] {, }]"
             }
-            lappend out [format "- **REJECTED** (%s, %s): swing %.3f; weak rows (A B CIN: level V) %s" \
-                $label $c $sw [join $lv {; }]]
+            set fn [expr {[dict exists $r function] ? [dict get $r function] : "fa"}]
+            lappend out [format "- **REJECTED** (%s, %s): swing %.3f; weak rows (%s: level V) %s" \
+                $label $c $sw [dict get $mezadd::bench::functions $fn inputs] [join $lv {; }]]
         }
     }
     if {!$rej} { lappend out "All netlists at both corners: ok." }

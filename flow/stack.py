@@ -6,8 +6,8 @@ mirror32, carry in CIN_N):
 neighbours share a rail, and COUT of bit r and CIN of bit r+1 are stubs on the same carry
 track on either side of it. The stack draws the joint: one Metal2 piece across the shared
 rail from the one stub to the other (in a placed block the router draws it). The top
-cell gets text labels for its ports (A<r>, B<r>, S<r>, CIN of bit 0, COUT of the last bit,
-VDD, VSS), copied from each slice's pin labels, so both LVS tools see the stack's pins; a
+cell gets text labels for its ports (A<r>, B<r>, S<r>, a compressor's X1_<r> ... CARRY_<r>, CIN of
+bit 0, COUT of the last bit, VDD, VSS), copied from each slice's pin labels, so both LVS tools see the stack's pins; a
 Metal1 power comb outside the slices joins the VDD rails (left) and the VSS rails (right).
 
 usage: python stack.py OUT.gds TOP EVEN.gds EVEN_CELL ODD.gds ODD_CELL NBITS
@@ -65,6 +65,7 @@ def main(argv):
     h = box.height()
     t = ly.create_cell(top)
     rename = {"A": "A{r}", "B": "B{r}", "SUM": "S{r}", "VDD": "VDD", "VSS": "VSS", "CLK": "CLK"}
+    rename.update({c: c for c in CARRY_IN + CARRY_OUT})
     for r in range(n):
         cell = cells[even_cell if r % 2 == 0 else odd_cell]
         tr = trans(r, h)
@@ -76,7 +77,9 @@ def main(argv):
                     continue
                 if name in CARRY_OUT and r != n - 1:
                     continue
-                new = rename.get(name, name).format(r=r)
+                # A, B, SUM -> A<r>, B<r>, S<r>; another cell's own pin (a compressor's X1,
+                # CARRY ...) -> X1_<r>; the rails and the clock keep their names
+                new = rename.get(name, name + "_{r}").format(r=r)
                 txt = s.text.transformed(tr)
                 txt.string = new
                 t.shapes(li).insert(txt)

@@ -10,7 +10,7 @@ namespace eval mezadd::stack {}
 #   netlist  the cell's sized netlist;  cell  its subckt;  top  stack name;  n  bits
 #   netlist2, cell2  another cell for the odd bits (an inverting carry chain); "" = the same
 # A bit's carry in is its port CIN or CIN_N, its carry out COUT or COUT_N; the stack's ports
-# are A<i> B<i> S<i>, the first bit's carry in and the last bit's carry out.
+# are each bit's own (BitPort: A<i> B<i> S<i>), the first bit's carry in and the last bit's carry out.
 proc mezadd::stack::netlist {netlist cell top n {netlist2 ""} {cell2 ""}} {
     if {$netlist2 eq ""} { set netlist2 $netlist; set cell2 $cell }
     set text ""
@@ -18,8 +18,14 @@ proc mezadd::stack::netlist {netlist cell top n {netlist2 ""} {cell2 ""}} {
     set P [dict create $cell [mezadd::bench::subckt_ports $netlist $cell] $cell2 [mezadd::bench::subckt_ports $netlist2 $cell2]]
     set first [Carry [dict get $P $cell] in]
     set last [Carry [dict get $P [expr {($n - 1) % 2 ? $cell2 : $cell}]] out]
+    # each bit's own ports (all but the carries, rails and clock) get the bit's number: A<i> B<i>
+    # S<i> (SUM), a compressor's X1_<i> .. CARRY_<i> (as flow/stack.py labels them)
+    set own [lmap p [dict get $P $cell] {
+        if {[string toupper $p] in {CIN CIN_N COUT COUT_N VDD VSS CLK}} continue
+        string toupper $p
+    }]
     set tops {}
-    for {set i 0} {$i < $n} {incr i} { lappend tops A$i B$i S$i }
+    for {set i 0} {$i < $n} {incr i} { foreach p $own { lappend tops [BitPort $p $i] } }
     lappend tops $first $last
     if {"CLK" in [lmap p [dict get $P $cell] {string toupper $p}]} { lappend tops CLK }
     lappend tops VDD VSS
@@ -28,13 +34,23 @@ proc mezadd::stack::netlist {netlist cell top n {netlist2 ""} {cell2 ""}} {
     for {set i 0} {$i < $n} {incr i} {
         set c [expr {$i % 2 ? $cell2 : $cell}]
         set ports [dict get $P $c]
-        set map [dict create A A$i B B$i SUM S$i VDD VDD VSS VSS CLK CLK]
+        set map [dict create VDD VDD VSS VSS CLK CLK]
+        foreach p $ports {
+            set u [string toupper $p]
+            if {![dict exists $map $u]} { dict set map $u [BitPort $u $i] }
+        }
         dict set map [string toupper [Carry $ports in]] [expr {$i == 0 ? $first : "c$i"}]
         dict set map [string toupper [Carry $ports out]] [expr {$i == $n - 1 ? $last : "c[expr {$i + 1}]"}]
         append out "X$i [join [lmap p $ports {dict get $map [string toupper $p]}] { }] $c\n"
     }
     append out ".ends\n"
     return $out
+}
+
+# A bit's own port in the stack: A B SUM of bit i -> A<i> B<i> S<i>, any other -> <port>_<i>.
+proc mezadd::stack::BitPort {port i} {
+    set u [string toupper $port]
+    return [expr {$u in {A B} ? "$u$i" : ($u eq "SUM" ? "S$i" : "${u}_$i")}]
 }
 
 # The carry port of a cell (its port list): in -> CIN or CIN_N, out -> COUT or COUT_N.
@@ -73,7 +89,7 @@ proc mezadd::stack::check {res {n 4} {odd odd} {res2 ""} {top ""}} {
     set k [mezadd::lvs::klayout $gds $top [file join $dir ${top}_lvs.spice] [file join $dir klvs_$top]]
     # the schematic file holds each cell once and n instances: its devices, counted per bit
     set nd 0
-    for {set i 0} {$i < $n} {incr i} { incr nd [mezadd::lvs::devices [dict get [expr {$i % 2 ? $res2 : $res}] netlist_lvs]] }
+    for {set i 0} {$i < $n} {incr i} { set r [expr {$i % 2 ? $res2 : $res}]; incr nd [mezadd::lvs::devices [dict get $r netlist_lvs] [dict get $r cell]] }
     dict set out klayout_lvs [expr {[dict get $k pass] && [dict get $k devices_layout] == $nd}]
     dict set out devices [list [dict get $k devices_layout] $nd]
     return $out

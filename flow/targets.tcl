@@ -112,15 +112,32 @@ proc mezadd::targets::measure_loop_cost {root} {
     return [list $r [format "%.2f (reports/bench.md)" $r]]
 }
 
+# The characterizer against the kit's fast Liberty (reports/liberty_kit.md, make liberty): the
+# number of tables outside the tolerance at fast, the worst entry named.
+proc mezadd::targets::measure_liberty_kit_fast {root} {
+    set p [file join $root reports liberty_kit.md]
+    if {![file readable $p]} { error "missing: reports/liberty_kit.md not found (make liberty)" }
+    set f [open $p]; set text [read $f]; close $f
+    if {![regexp -line {^- fast \([^)]*\): (\d+) of (\d+) tables outside} $text -> n m]} { error "missing: no fast line in reports/liberty_kit.md" }
+    set worst ""; set far 0
+    foreach l [split $text \n] {
+        set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        if {[lindex $c 0] ne "fast" || [lindex $c 7] ne "outside"} continue
+        foreach r [lrange $c 3 4] { if {abs(log($r)) > $far} { set far [expr {abs(log($r))}]; set worst "[lindex $c 1] [lindex $c 2] $r x at [lindex $c 6]" } }
+    }
+    return [list $n "$n of $m tables[expr {$worst ne "" ? "; worst $worst" : ""}] (reports/liberty_kit.md)"]
+}
+
 # Pareto fronts (reports/pareto_<topology>.csv): every topology of cells/ has >= 5 front
 # points whose areas span >= 1.5 x.
 proc mezadd::targets::measure_pareto_fronts {root} {
     set bad {}; set good {}
     foreach d [lsort [glob -nocomplain -type d -directory [file join $root cells] *]] {
         set c [file tail $d]
-        # a bit of the inverting carry chain is not searched alone (sizes.tcl: role stackbit)
+        # a bit of the inverting carry chain, or a cell made of adders, is not searched alone
+        # (sizes.tcl: role stackbit or composite)
         set f [open [file join $d sizes.tcl]]; set st [read $f]; close $f
-        if {[regexp -line {^set role stackbit} $st]} continue
+        if {[regexp -line {^set role (stackbit|composite)} $st]} continue
         set p [file join $root reports pareto_$c.csv]
         if {![file readable $p]} { lappend bad "$c: no reports/pareto_$c.csv"; continue }
         set f [open $p]; set rows [lrange [split [string trim [read $f]] \n] 1 end]; close $f

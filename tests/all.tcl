@@ -16,7 +16,7 @@ set dir [expr {[llength $argv] > 1 ? [file normalize [lindex $argv 1]] : $here}]
 set queue [lsort [glob -nocomplain -directory $dir $pattern]]
 if {![llength $queue]} { puts "no test file matches $dir/$pattern"; puts "0 passed, 1 failed"; exit 1 }
 # the longest files start first, so that on 2 cores they do not end the run alone
-set slow {liberty.test block.test abut.test stacks.test cell_domino27.test cell_mirror28.test cell_gdi10.test cell_serf10.test stack_inv.test}
+set slow {liberty.test block.test abut.test stacks.test cell_domino27.test cell_mirror28.test cell_comp42.test cell_gdi10.test cell_serf10.test stack_inv.test}
 set queue [concat [lmap n $slow {set p [file join $dir $n]; if {$p ni $queue} continue; set p}] \
                   [lmap p $queue {if {[file tail $p] in $slow} continue; set p}]]
 set running [dict create]

@@ -1,15 +1,15 @@
-# liberty.test -- the library's Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib):
+# liberty.test -- the library's Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib, lib/mezadd_fast.lib):
 #   * they are what flow/libchar.tcl writes from the current sources: every input the tables
 #     depend on (characterizer sources, lib/cells.tcl, the kit's Liberty, models and ngspice
 #     set-up, each cell's fresh Magic extraction) hashes as lib/mezadd_lib.sha256 records, and
-#     so do the two files. The flow is deterministic (byte for byte: make views twice gives the
+#     so do the three files. The flow is deterministic (byte for byte: make views twice gives the
 #     same files), so equal inputs mean equal tables, without re-running the characterization;
 #   * OpenSTA reads each with the kit's Liberty of its corner without a warning and reports a
 #     path through every arc of every macro (combinational A/B/CIN -> SUM/COUT; for the domino
 #     CLK -> SUM/COUT and the setup and hold checks of A, B, CIN);
 #   * every macro, the odd ones from their own extraction, re-simulated at one table point
 #     (slew 0.3294 ns, load 0.0648 pF) is within 10 % of its typ tables on every arc, and every
-#     even macro likewise of its slow tables;
+#     even macro likewise of its slow and its fast tables;
 #   * planted faults: a copy with one arc's cell_rise halved fails that re-simulation check;
 #     an extracted netlist with one capacitor changed hashes differently (and one with its
 #     lines reordered, as Magic writes it from run to run, does not); a changed Liberty file
@@ -161,12 +161,14 @@ foreach c [mezadd::views::cells] {
             list [expr {[llength $r] > 0}] $bad
         } {1 {}}
     }
-    set r [mezadd::liberty::resim [mezadd::path lib mezadd_slow.lib] [dict get $specs ${name}_even] slow $point]
-    test liberty-resim-slow-${name}_even "${name}_even re-simulated at slow, slew 0.3294 ns, load 0.0648 pF: every arc within 10 % of lib/mezadd_slow.lib" {
-        set bad {}
-        foreach e $r { lassign $e what ours tab ratio; if {abs($ratio - 1) > 0.10} { lappend bad [format "%s ours %.4f table %.4f" $what $ours $tab] } }
-        list [expr {[llength $r] > 0}] $bad
-    } {1 {}}
+    foreach corner {slow fast} {
+        set r [mezadd::liberty::resim [mezadd::path lib mezadd_$corner.lib] [dict get $specs ${name}_even] $corner $point]
+        test liberty-resim-$corner-${name}_even "${name}_even re-simulated at $corner, slew 0.3294 ns, load 0.0648 pF: every arc within 10 % of lib/mezadd_$corner.lib" {
+            set bad {}
+            foreach e $r { lassign $e what ours tab ratio; if {abs($ratio - 1) > 0.10} { lappend bad [format "%s ours %.4f table %.4f" $what $ours $tab] } }
+            list [expr {[llength $r] > 0}] $bad
+        } {1 {}}
+    }
 }
 
 # every number in a text halved

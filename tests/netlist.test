@@ -273,4 +273,24 @@ test netlist-4.11 {a cell not in device_counts is checked against its symbol cou
     mezadd::netlist::expected_devices nosuchcell [mezadd::netlist::sch_path serf10]
 } -result 10
 
+# ---- a hierarchical schematic: comp42 places two mirror28 symbols
+lassign [mezadd::netlist::xschem comp42] c42sim c42lvs
+test netlist-5.1 {comp42: 56 transistors counted through its two mirror28 symbols; both netlists have 56 flat devices} -body {
+    list [mezadd::netlist::sch_device_count [mezadd::netlist::sch_path comp42]] \
+        [llength [mezadd::netlist::subckt_devices $c42sim comp42]] [llength [mezadd::netlist::subckt_devices $c42lvs comp42]]
+} -result {56 56 56}
+test netlist-5.2 {comp42 read flat: devices and inner nets named after the instance, ports mapped to the instance's nets} -body {
+    set f [open $c42sim]; set t [read $f]; close $f
+    set cards [mezadd::netlist::flat_cards $t comp42]
+    lmap n {XFA1_MP13 XFA2_MP1 XFA2_MN14} { lrange [lsearch -inline -index 0 $cards $n] 0 5 }
+} -result {{XFA1_MP13 COUT FA1_cob VDD VDD sg13_lv_pmos} {XFA2_MP1 FA2_x1 s1 VDD VDD sg13_lv_pmos} {XFA2_MN14 SUM FA2_sumb VSS VSS sg13_lv_nmos}}
+test netlist-5.3 {an instance with the wrong number of nets is an error naming it} -body {
+    mezadd::netlist::flat_cards ".subckt top a b\nX1 a b sub\n.ends\n.subckt sub p q r\nM1 p q r r nmos\n.ends\n" top
+} -returnCodes error -result {instance X1 of sub has 2 nets for 3 ports}
+test netlist-5.4 {a schematic placing a cell symbol whose schematic is missing is an error naming both} -body {
+    set f [file join $tmp ghost.sch]
+    spit $f "v {xschem version=3.4.7 file_version=1.2\n}\nC {ghost42/ghost42.sym} 0 0 0 0 {name=X1}\n"
+    mezadd::netlist::sch_device_count $f
+} -returnCodes error -match glob -result {schematic */ghost.sch places ghost42/ghost42.sym, but */cells/ghost42/ghost42.sch does not exist}
+
 cleanupTests

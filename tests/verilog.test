@@ -1,4 +1,4 @@
-# verilog.test -- the Verilog models of the four slices (cells/<cell>/<cell>.v) under Icarus
+# verilog.test -- the Verilog models of the slices (cells/<cell>/<cell>.v) under Icarus
 # Verilog (iverilog on PATH, -g2012 -gspecify). Exhaustive testbenches in tests/cases/verilog/
 # print one result line per check and a final RESULT line; the tests assert on those lines.
 # Planted faults: damaged copies of the models, written to build/verilog/damaged/, that each
@@ -27,6 +27,8 @@ proc sim {cell modelfile tag} {
     file delete $vvp
     if {$cell eq "domino27"} {
         set cmd [list iverilog -g2012 -gspecify -o $vvp [file join $::cases tb_domino.v] $modelfile]
+    } elseif {$cell eq "comp42"} {
+        set cmd [list iverilog -g2012 -gspecify -o $vvp [file join $::cases tb_comp42.v] $modelfile]
     } else {
         set cmd [list iverilog -g2012 -gspecify -DCELL=$cell -o $vvp [file join $::cases tb_static.v] $modelfile]
     }
@@ -78,6 +80,12 @@ proc expected_paths {cell} {
     if {$cell eq "domino27"} {
         foreach o {SUM COUT} { lappend p [list posedge CLK $o] [list negedge CLK $o] }
     }
+    if {$cell eq "comp42"} {
+        # COUT is FA1's carry: it does not depend on X4 or CIN
+        foreach i {X1 X2 X3 X4 CIN} { foreach o {SUM CARRY} { lappend p [list - $i $o] } }
+        foreach i {X1 X2 X3} { lappend p [list - $i COUT] }
+        return [lsort $p]
+    }
     foreach i {A B CIN} { foreach o {SUM COUT} { lappend p [list - $i $o] } }
     lsort $p
 }
@@ -114,7 +122,7 @@ proc delay_mismatches {cell out} {
                               negedge,SUM tPRE_PLACEHOLDER negedge,COUT tPRE_PLACEHOLDER]
         set re {^DELAY row=(\d+) edge=(\w+) out=(\w+) ps=(-?\d+) (?:OK|BAD)$}
     } else {
-        set want [dict create SUM tSUM_PLACEHOLDER COUT tCOUT_PLACEHOLDER]
+        set want [dict create SUM tSUM_PLACEHOLDER CARRY tCARRY_PLACEHOLDER COUT tCOUT_PLACEHOLDER]
         set re {^DELAY row=(\d+) in=(\w+) out=(\w+) ps=(-?\d+) (?:OK|BAD)$}
     }
     foreach {- row a o ps} [regexp -all -inline -line $re $out] {
@@ -216,6 +224,33 @@ foreach cell {mirror28 domino27} {
         list [expr {$paths eq [expected_paths $cell]}] [llength $paths] [non_placeholder_delays $f]
     } -result [list 0 [expr {$cell eq "domino27" ? 9 : 5}] 0.1]
 }
+
+# ---- the 4:2 compressor (two adders; 32 rows, 160 single-input edges)
+set out42 [sim comp42 [model comp42] comp42]
+test verilog-10.1 {comp42: module named after the cell, ports in CIRCUITS.md order, no power pins} -body {
+    regexp {\mmodule\s+(\w+)\s*\(([^)]*)\)} [slurp [model comp42]] -> name ports
+    list $name [regexp -all -inline {\w+} $ports]
+} -result {comp42 {X1 X2 X3 X4 CIN SUM CARRY COUT}}
+test verilog-10.2 {comp42: all 32 rows and 160 edges checked, no failure, testbench PASS} -body {
+    list [summary $out42] [count $out42 {^EDGE row=\d+ in=\w+ .* OK$}]
+} -result {{PASS 32 480 0 32 0} 160}
+test verilog-10.3 {comp42: specify declares the 13 paths (no X4 or CIN -> COUT), all delays placeholders} -body {
+    lassign [specify_of [model comp42]] paths
+    list [expr {$paths eq [expected_paths comp42]}] [llength $paths] [non_placeholder_delays [model comp42]]
+} -result {1 13 {}}
+test verilog-10.4 {comp42: measured path delays (non-zero) equal the specify values} -body {
+    delay_mismatches comp42 $out42
+} -result {288 {}}
+test verilog-10.5 {fault: comp42 whose COUT takes X4 instead of X3 makes the testbench FAIL on rows} -body {
+    set f [damage comp42 func {and \(int_23, X2, X3\);} {and (int_23, X2, X4);}]
+    set o [sim comp42 $f damaged_func_comp42]
+    list [lindex [summary $o] 0] [expr {[count $o {^ROW row=\d+ .* BAD$}] > 0}]
+} -result {FAIL 1}
+test verilog-10.6 {fault: comp42 with its X4 -> CARRY path missing is caught by the specify text check} -body {
+    set f [damage comp42 nopath {\n\s*\(X4\s+=> CARRY\)[^\n]*} {}]
+    lassign [specify_of $f] paths
+    list [expr {$paths eq [expected_paths comp42]}] [llength $paths]
+} -result {0 12}
 
 test verilog-9.3 {fault: domino27 missing a $setuphold check is caught} -body {
     set f [damage domino27 nosetuphold {\n\s*\$setuphold \(posedge CLK, negedge CIN[^\n]*} {}]

@@ -24,7 +24,7 @@ chain cut) must fail that simulation; the other topologies' stacks are simulated
 not ripple correctly, see Known limits). `make stacks` builds the 4-, 8- and 16-bit stacks of
 every library cell and of the inverting carry chain (`reports/stacks.md`) and `make corners` runs
 every library cell at the kit's five corners across the supply (`reports/corners.md`). Liberty at
-typ and slow comes from our own characterizer (below).
+typ, slow and fast comes from our own characterizer (below).
 
 ## Two commands
 
@@ -36,7 +36,7 @@ Other targets: `make main` (= `make`), `make cells` (layouts only), `make check`
 simulate every cell at its default vector, reports/<cell>.md), `make drc`, `make lvs`,
 `make array`, `make sim` (one check on every cell), `make sweep` (the full sizing loop, `BOUND=1.10`,
 `LEVELS=4`, `ITERS=20`),
-`make liberty` (the library's Liberty, typ and slow), `make views` (Liberty, then library LEF,
+`make liberty` (the library's Liberty, typ, slow and fast, and the characterizer checked on two kit cells, `reports/liberty_kit.md`), `make views` (Liberty, then library LEF,
 Verilog, datasheets), `make bench` (speed of the loop), `make abut` (every macro against every
 kit cell and every macro, `reports/abut.md`), `make drives` (the library's cells from the loop,
 `lib/cells.tcl`), `make stacks`, `make corners`, `make block`, `make targets`, `make release`,
@@ -172,8 +172,27 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
   typed (`sizes.tcl`, `role stackbit`): the carry mirror at the row's limit, the sum mirror at the
   kit minimum (it loads the carry node), not chosen by the loop.
 
+- **comp42**: a 4:2 compressor slice built from two adders, the issue's next round. Its
+  schematic places two instances of mirror28's symbol (`cells/mirror28/mirror28.sym`): FA1 adds
+  X1 X2 X3 into s1 and COUT, FA2 adds s1 X4 CIN into SUM and CARRY, so COUT does not depend on
+  CIN (a compressor row does not ripple). xschem writes it hierarchically; `flow/netlist.tcl`
+  reads it flat for the generator (devices FA1_MP13 ..., inner nets FA1_cob ...) and for device
+  counts, while both LVS tools compare the flat layout with the hierarchical schematic (netgen
+  and the kit's deck flatten the adders themselves). `place.tcl` is mirror28's one-finger
+  placement twice side by side: 34 sites, the same as two mirror28 slices at this vector; s1 is
+  FA1's SUM strap rising to FA2's A track; X1..X4 are Metal2 pins over the channel, SUM and
+  CARRY the straps of their contacts, CIN and COUT the carry track's stubs. Clean in both DRCs,
+  matched by both LVS tools in both variants, in the 2 x 2 array and in a 4-bit compressor row
+  (COUT into the next bit's CIN); after extraction all 32 rows are right at tt and ss with full
+  swing (`reports/comp42.md`: tt SUM 651 ps, CARRY 564 ps, COUT 223 ps). The bench knows it by
+  its ports (`functions` in `flow/bench.tcl`: 161 vectors, an Euler circuit of the 5-cube, every
+  one of the 160 single-input toggles). Its vector is mirror28's default, typed (`role
+  composite`: the loop sizes full adders, not compositions of them). Not yet: its Liberty, LEF,
+  datasheet, a place in the library and in a routed block, the comparison with the kit cells'
+  best composition.
+
 The swing threshold is one number, `swing_min` in `flow/bench.tcl` (0.9: every level within
-10 % of its rail on all eight rows).
+10 % of its rail on every row).
 
 ## Ripple stacks (`flow/stacks.tcl`, `make stacks`)
 
@@ -317,13 +336,14 @@ connections of VSS and VDD.
 name; pins on grid; carry stubs), `netlist.test` (every schematic card against
 CIRCUITS.md), `bench.test` (pre-layout benches, swing verdicts, planted netlist faults),
 `liberty_kit.test` (the characterizer re-characterizes the kit's inv_1 and xor2_1 from the kit's
-netlists at typ and slow: every delay/transition entry within 0.80-1.20 of the kit's Liberty,
-table means within 0.90-1.10, input capacitances within 0.80-1.20; a wrong-cell comparison is
-caught), `liberty.test` (the committed Liberty equals a fresh characterization; OpenSTA reads it
+netlists at typ, slow and fast: at typ and slow every delay/transition entry within 0.80-1.20 of
+the kit's Liberty, table means within 0.90-1.10, input capacitances within 0.80-1.20; at fast
+inv_1 likewise, and the whole comparison equal to `reports/liberty_kit.md`; a wrong-cell
+comparison and a report 1 % off are caught), `liberty.test` (the committed Liberty equals a fresh characterization; OpenSTA reads it
 with the kit's without a warning and finds a path through every arc; every macro, odd ones from
 their own extraction, re-simulated at one table point within 10 %; a halved delay is caught),
-`verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model,
-damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
+`verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model, all 32
+rows and 160 edges of the compressor, damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
 `kit.test` (the kit composition), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
@@ -346,7 +366,9 @@ the five corners against `reports/corners.md`), and one `cell_<cell>.test` per t
 whole check from source). Planted faults on
 layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a diffusion
 node removed, caught by both LVS tools; in the domino, the K node's via cut and the
-precharge PMOS's drain contact removed, each caught by both LVS tools. The 90 nm figures of
+precharge PMOS's drain contact removed, each caught by both LVS tools; in the compressor, the via
+joining s1 to FA2 cut (both LVS tools fail) and X1 swapped with X4 on its extraction (the 32-row
+check fails: COUT sees X1, not X4). The 90 nm figures of
 the papers are context only, never pass marks.
 
 ## Abutment, exhaustively (`flow/abut.tcl`, `flow/abut.py`, `make abut`)
@@ -409,9 +431,15 @@ stops half a Metal3 space short of each edge and the router connects each slice'
 Our own Tcl + ngspice characterizer (no available characterizer models a domino cell; see
 ../shared/toolchain.md). The kit's conventions, read from its Liberty: 7 x 7 NLDM tables on its
 index (input transition 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %-50 %, transition
-20-80 %, units pF/ns/pW, corners typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C),
-libraries `mezadd_typ_1p20V_25C` / `mezadd_slow_1p08V_125C` in `lib/mezadd_typ.lib` and
-`lib/mezadd_slow.lib`. Input edges are a kit inverter's output edge (measured once per corner)
+20-80 %, units pF/ns/pW, corners typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C) and
+fast (mos_ff, 1.32 V, -40 C), like the kit's, libraries `mezadd_typ_1p20V_25C` /
+`mezadd_slow_1p08V_125C` / `mezadd_fast_1p32V_m40C` in `lib/mezadd_typ.lib`, `lib/mezadd_slow.lib`
+and `lib/mezadd_fast.lib`. The characterizer is checked on the kit's inv_1 and xor2_1 at each
+corner (`reports/liberty_kit.md`): at typ and slow every entry lies within 0.80-1.20 of the kit's;
+at fast, 4 of xor2_1's 20 tables do not, all at one point (input slew 2.507 ns, load 1 fF), where
+its positive-unate output transition is up to 1.44 x the kit's (the output edge follows the input
+edge's shape there, and our input edge is not the kit characterizer's); the other 48 points of
+those tables are within. That is target `liberty_kit_fast`, not met. Input edges are a kit inverter's output edge (measured once per corner)
 time-scaled to each index slew: a linear ramp, tried first, put inv_1's fastest fall transition at
 0.79 x the kit's. Each library cell's even macro is extracted by Magic (coupling C) and
 characterized: every input with every state of the others that toggles an output is an arc with

@@ -24,6 +24,14 @@ sum node A ^ B ^ CIN. So mirror32 is mirror28's 24-device mirror on the gates an
 and mirror32 (bit 1, 3, ...): its ports are all true (CIN in, COUT out), the carry passes no
 inverter.
 
+## comp42 (ports X1 X2 X3 X4 CIN SUM CARRY COUT VDD VSS) -- a 4:2 compressor slice of two adders
+Two instances of mirror28 (cells/mirror28/mirror28.sym), every device as listed for mirror28:
+- XFA1 mirror28: A = X1, B = X2, CIN = X3, SUM = s1, COUT = COUT
+- XFA2 mirror28: A = s1, B = X4, CIN = CIN, SUM = SUM, COUT = CARRY
+X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT); COUT does not depend on CIN, so a row of
+compressors passes COUT to the next bit's CIN without a ripple. 56 devices (flat: FA1_MP1 ...,
+the nets inside an adder FA1_cob ...); groups are mirror28's, one width for both adders.
+
 ## domino27 (ports A B CIN CLK SUM COUT VDD VSS)
 Five-transistor XNOR, K = XNOR(B, CIN), whose high is weak (VDD - Vtn) when B = CIN = 1; MP11
 completes MN2 into a transmission gate (gate cb, passes B when CIN = 1), so K is full swing:

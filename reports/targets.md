@@ -1,6 +1,6 @@
 # Targets
 
-Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl and the committed reports; do not edit by hand. Ratios are ours over the kit composition's, measured in one run on the same bench, both extracted. A row whose measurement is missing is not met. No release (`make release`) while a row is not met: 15 targets, 9 not met.
+Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl and the committed reports; do not edit by hand. Ratios are ours over the kit composition's, measured in one run on the same bench, both extracted. A row whose measurement is missing is not met. No release (`make release`) while a row is not met: 16 targets, 10 not met.
 
 | target | goal | measured now | verdict | measured by |
 |---|---|---|---|---|
@@ -18,4 +18,5 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | pareto_fronts: every topology's Pareto front has >= 5 points spanning >= 1.5 x in area | == 1 bool | short: domino27 6 points x1.00; gdi10 0 points x0.00; mirror28 5 points x1.06; serf10 0 points x0.00 (reports/pareto_*.csv) | not met | `make sweep` |
 | stack8_inv: per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt | <= 0.60 x | 1.16 (167.2 ps a bit at tt, 8- and 16-bit stacks; reports/stacks.md) | not met | `make stacks` |
 | drives: mirror28 x1, x2, x4 and domino27 x1, x2 are library cells with all views, each the loop's winner at its drive (lib/cells.tcl from make drives) | == 1 bool | missing: mirror28_x4, domino27_x2 | not met | `make drives; make views` |
+| liberty_kit_fast: the characterizer against the kit's fast Liberty (fast_1p32V_m40C): sg13g2_inv_1 and sg13g2_xor2_1 re-characterized, tables with an entry outside 0.80-1.20 of the kit's or a mean outside 0.90-1.10 (typ and slow: 0, tested) | == 0 items | 4 of 20 tables; worst sg13g2_xor2_1 X A !B fall_transition 1.435 x at 2.5074 ns, 0.001 pF (reports/liberty_kit.md) | not met | `make liberty` |
 | ci_minutes: CI (.ci/run) wall time on 2 cores | <= 45 min | 29.1 min (1748 s, 417 passed, reports/stage_times.md) | met | `MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run` |

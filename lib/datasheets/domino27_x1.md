@@ -38,7 +38,7 @@ Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, ev
 Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/domino27/domino27.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84) by `make check`.
 The kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1) is measured the same way: each kit cell's own layout read from the kit's GDS at run time and extracted by Magic with coupling C, the same bench and corners (no wiring between its four cells is added).
 
-## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib)
+## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib, lib/mezadd_fast.lib)
 
 Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice: NLDM 7 x 7 tables on the kit's index (input slew 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %, transition 20-80 %, the input edges shaped like a kit inverter's output. The odd macro carries the same tables; `make test` re-simulates both macros from their own extractions against them (within 10 %). Figures below at input slew 0.0966 ns and load 0.0234 pF, worst over the arcs' conditions.
 
@@ -46,6 +46,7 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 |---|---|---|---|---|---|---|---|---|
 | typ | 0.481 | 0.500 | 0.365 / 0.387 | -0.030, -0.022 / 0.098, 0.110 / 0.078, 0.144 | -0.156, -0.188 / -0.186, -0.262 / -0.236, -0.306 | 0.323 / 0.255 | 8.13 | 8.77/8.04/10.78 |
 | slow | 0.714 | 0.742 | 0.565 / 0.600 | -0.050, -0.032 / 0.162, 0.160 / 0.126, 0.212 | -0.220, -0.274 / -0.268, -0.388 / -0.352, -0.446 | 0.506 / 0.408 | 7.73 | 8.66/7.93/10.57 |
+| fast | 0.325 | 0.337 | 0.250 / 0.264 | -0.012, -0.018 / 0.068, 0.066 / 0.048, 0.086 | -0.118, -0.128 / -0.136, -0.182 / -0.162, -0.206 | 0.213 / 0.165 | 8.35 | 8.86/8.16/11.00 |
 
 The clocked model: CLK is a clock pin. Its rising edge (evaluate) launches SUM and COUT (rising_edge arcs: an output that evaluates to 1 rises, one that evaluates to 0 stays low; the tables are the worst over the data states); its falling edge (precharge) returns both to 0 (falling_edge arcs). A, B and CIN are data pins checked against CLK: setup_rising (the data's 50 % point at least 'setup' before CLK rises; a negative value means it may come that much after) and hold_falling (the data must not change until 'hold' after CLK falls; negative: that much before). A trial passes when both outputs end right, an output that must stay low never passes 0.2 VDD, and for setup an output that rises does so within 1.1 x its settled CLK->output delay. Minimum pulse widths: CLK high until the outputs reach 80 % (evaluation complete), low until they fall to 20 % (precharge complete). The CLK pin's internal power is the cell's energy per CLK edge (mean over the data states, load charging removed); the functions give the evaluated value. In STA the cell behaves like a register clocked by CLK: its outputs are valid while CLK is high and 0 while it is low, so the next stage must sample them during the high phase (e.g. on the falling edge). The Verilog model is stricter: any input change while CLK is high makes the outputs X.
 

@@ -37,7 +37,7 @@ Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, ev
 Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/mirror28/mirror28.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84) by `make check`.
 The kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1) is measured the same way: each kit cell's own layout read from the kit's GDS at run time and extracted by Magic with coupling C, the same bench and corners (no wiring between its four cells is added).
 
-## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib)
+## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib, lib/mezadd_fast.lib)
 
 Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice: NLDM 7 x 7 tables on the kit's index (input slew 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %, transition 20-80 %, the input edges shaped like a kit inverter's output. The odd macro carries the same tables; `make test` re-simulates both macros from their own extractions against them (within 10 %). Figures below at input slew 0.0966 ns and load 0.0234 pF, worst over the arcs' conditions.
 
@@ -45,5 +45,6 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 |---|---|---|---|---|---|---|---|---|
 | typ | 0.403 | 0.403 | 0.393 | 0.385 | 0.386 | 0.370 | 11.97/11.01/8.93 | 0.233 |
 | slow | 0.624 | 0.625 | 0.604 | 0.604 | 0.598 | 0.584 | 11.49/10.61/8.67 | 1.207 |
+| fast | 0.268 | 0.268 | 0.265 | 0.260 | 0.265 | 0.254 | 12.65/11.54/9.34 | 0.411 |
 
 Layout: build/views/mirror28_x1_even.png (`make views`).

@@ -37,7 +37,7 @@ Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, ev
 Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/mirror28/mirror28.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84) by `make check`.
 The kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1) is measured the same way: each kit cell's own layout read from the kit's GDS at run time and extracted by Magic with coupling C, the same bench and corners (no wiring between its four cells is added).
 
-## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib)
+## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib, lib/mezadd_fast.lib)
 
 Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice: NLDM 7 x 7 tables on the kit's index (input slew 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %, transition 20-80 %, the input edges shaped like a kit inverter's output. The odd macro carries the same tables; `make test` re-simulates both macros from their own extractions against them (within 10 %). Figures below at input slew 0.0966 ns and load 0.0234 pF, worst over the arcs' conditions.
 
@@ -45,5 +45,6 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 |---|---|---|---|---|---|---|---|---|
 | typ | 0.373 | 0.369 | 0.351 | 0.384 | 0.385 | 0.369 | 11.97/11.01/8.93 | 0.281 |
 | slow | 0.584 | 0.572 | 0.542 | 0.602 | 0.596 | 0.583 | 11.48/10.61/8.66 | 1.473 |
+| fast | 0.253 | 0.255 | 0.242 | 0.259 | 0.264 | 0.253 | 12.65/11.54/9.33 | 0.489 |
 
 Layout: build/views/mirror28_x2_even.png (`make views`).
