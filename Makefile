@@ -122,7 +122,7 @@ release: targets
 	@$(TCLSH) flow/release.tcl $(if $(VERSION),--version $(VERSION))
 
 # Routed blocks (block/): add8, mul4 and add16 from plain RTL, their full adders mapped onto
-# our cells by synthesis, and their kit-only twins through OpenROAD-flow-scripts without hooks,
+# our cells by synthesis, add4x8 with a row of our compressors named in its RTL, and their kit-only twins through OpenROAD-flow-scripts without hooks,
 # the kit's DRC and LVS on the routed GDS, reports/block.md.
 .PHONY: block
 block:

@@ -37,17 +37,15 @@ proc mezadd::block::lib_cells {} {
     return $out
 }
 
-# One subckt body (device lines, continuation lines joined) and its port list.
+# One subckt body (device lines, continuation lines joined; flat: an instance of another subckt
+# of the file, as comp42's two mirror28 adders, is expanded) and its port list.
 proc mezadd::block::subckt {file name} {
     set f [open $file]; set text [read $f]; close $f
-    regsub -all {\n\+} $text { } text
-    set ports {}; set body {}; set in 0
-    foreach l [split $text \n] {
-        if {!$in && [regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $l -> ports]} { set in 1; continue }
-        if {$in && [regexp -nocase {^\.ends} $l]} { return [list $ports $body] }
-        if {$in && [regexp {^[MmXxRrCcDd]} $l]} { lappend body $l }
-    }
-    error "no .subckt $name in $file"
+    set subs [mezadd::netlist::Subckts $text]
+    set key [lsearch -inline -nocase [dict keys $subs] $name]
+    if {$key eq ""} { error "no .subckt $name in $file" }
+    set body [lmap l [mezadd::netlist::flat_cards $text $key] {if {![regexp {^[MmXxRrCcDd]} $l]} continue; set l}]
+    return [list [lindex [dict get $subs $key] 0] $body]
 }
 
 proc mezadd::block::cdl {out {lef ""}} {

@@ -1,11 +1,11 @@
 # flow.tcl -- the routed blocks (issue 6, item 3): each design through OpenROAD-flow-scripts on
 # ihp-sg13g2, then the kit's DRC and LVS on the routed GDS, slow-corner STA, and a result file.
 #
-#   tclsh block/flow.tcl ?design ...?     (default: add8 add8_kit mul4 mul4_kit add16 add16_kit)
+#   tclsh block/flow.tcl ?design ...?     (default: add8 add8_kit mul4 mul4_kit add16 add16_kit add4x8 add4x8_kit)
 #
-# Designs are the folders block/<design>/ (config.mk): add8 / mul4 / add16 use our full-adder
+# Designs are the folders block/<design>/ (config.mk): add8 / mul4 / add16 / add4x8 use our
 # cells, *_kit are the kit-only twins of the same RTL. The RTL is plain (a + b, a * b; add8
-# names one domino slice): ORFS's synthesis maps its full adders onto our cells
+# names one domino slice, add4x8 a row of compressors): ORFS's synthesis maps its full adders onto our cells
 # (ADDER_MAP_FILE, block/synth/). Placement, power grid, CTS and routing are ORFS's own,
 # without hooks. The synthesized and the routed netlists are simulated (Icarus, block/tb/)
 # with our cells' models (lib/mezadd.v) and the kit's. $MEZADD_BLOCK_JOBS designs run at once
@@ -21,9 +21,9 @@ source [file join [file dirname [file normalize [info script]]] signoff.tcl]
 
 namespace eval mezadd::block {
     variable here [file dirname [file normalize [info script]]]
-    variable designs {add8 add8_kit mul4 mul4_kit add16 add16_kit}
+    variable designs {add8 add8_kit mul4 mul4_kit add16 add16_kit add4x8 add4x8_kit}
     variable macros {mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd
-                     domino27_x1_even domino27_x1_odd}
+                     domino27_x1_even domino27_x1_odd comp42_x1_even comp42_x1_odd}
     # the static full adders block/synth/fa_map.v may map a $fa onto
     variable fa_macros {mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd}
     variable orfs [expr {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne "" ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]

@@ -69,14 +69,15 @@ proc mezadd::block::sim_text {s} {
 
 proc mezadd::block::report {out} {
     variable macros
-    set pairs {{add8 add8_kit} {mul4 mul4_kit} {add16 add16_kit}}
+    set pairs {{add8 add8_kit} {mul4 mul4_kit} {add16 add16_kit} {add4x8 add4x8_kit}}
     set md "# Routed blocks: our full adders vs the kit-only twin\n\n"
     append md "Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`);"
     append md " do not edit by hand. Liberty of our cells: [lib_state].\n\n"
     append md "Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL"
     append md " from `\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and"
     append md " detailed placement, power grid, CTS and routing place and connect our cells like any"
-    append md " kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice): ORFS's synthesis"
+    append md " kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice, add4x8 a row of"
+    append md " compressors): ORFS's synthesis"
     append md " finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`,"
     append md " `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core"
     append md " from CORE_UTILIZATION [setting add8 CORE_UTILIZATION] % of the synthesized cell area,"
@@ -189,7 +190,11 @@ proc mezadd::block::report {out} {
     append md " `-extra-map`, for ours and the twin) makes the carries ripple. The multiplier's half"
     append md " adders stay kit logic. `abc` and the"
     append md " resizer never pick our cells (`DONT_USE_CELLS`; `abc` does not map multi-output cells)."
-    append md " The domino slice (clocked) is no `\$fa`: add8 instantiates it by name at bit 0.\n\n"
+    append md " The domino slice (clocked) is no `\$fa`: add8 instantiates it by name at bit 0. Nor is a"
+    append md " 4:2 compressor: add4x8 (a + b + c + d of 8-bit operands) instantiates a row of eight"
+    append md " `comp42_x1` cells by name (the `_even` / `_odd` variants alternating with the bit, each bit's"
+    append md " COUT into the next bit's CIN) and adds their SUM and CARRY vectors with a plain `+`, whose"
+    append md " full adders are mapped onto `mirror28_x1`.\n\n"
     append md "## How the domino slice is clocked\n\n"
     append md "Every register of the blocks is a kit flip-flop (`sg13g2_dfrbpq_1`) on the rising edge of"
     append md " `clk`. The domino27 CLK pin of add8's bit 0 is the inverted clock (one kit inverter, in the"

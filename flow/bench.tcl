@@ -689,6 +689,16 @@ proc mezadd::bench::analyse {j} {
     return $res
 }
 
+# The delay columns of a result's table (a cell report, a datasheet): dict label -> key.
+#   sum  the label of the SUM column of a full adder
+proc mezadd::bench::delay_columns {r {sum "SUM delay ps"}} {
+    if {[dict exists $r function] && [dict get $r function] eq "comp42"} {
+        return {{SUM ps} d_sum_ps {CARRY ps} d_carry_ps {COUT ps} d_cout_ps {CIN->SUM/CARRY ps} d_cin_ps}
+    }
+    if {[dict get $r clocked]} { return [list $sum d_clk_sum_ps {CIN->COUT ps} d_clk_cout_ps] }
+    return [list $sum d_sum_ps {CIN->COUT ps} d_cout_ps]
+}
+
 # Integral of `sign` x ys over time from ta to the end (trapezoid); positive_only = integrate
 # only where sign x y > 0 (the charge a source delivers, not what it takes back).
 proc mezadd::bench::Integrate {ts ys ta sign positive_only} {

@@ -48,7 +48,10 @@ proc mezadd::corners::measure {name topo vec {cs ""} {vs ""}} {
 
 # Markdown table of one cell's measurements.
 proc mezadd::corners::Table {rows} {
-    set out [list "| corner | VDD V | T C | rows | swing | worst ps | CIN->COUT ps | power uW | energy/cycle fJ | PDP fJ |" \
+    # a compressor's COUT is from its X inputs (it does not see CIN): the column says so
+    set r0 [lindex $rows 0 2]
+    set co [expr {[dict exists $r0 function] && [dict get $r0 function] eq "comp42" ? "X->COUT ps" : "CIN->COUT ps"}]
+    set out [list "| corner | VDD V | T C | rows | swing | worst ps | $co | power uW | energy/cycle fJ | PDP fJ |" \
         "|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
         lassign $row c v r
@@ -94,7 +97,7 @@ proc mezadd::corners::Plot {name rows png} {
 proc mezadd::corners::report {all} {
     variable corners; variable supplies
     set out [list "# Corners and supply sweep of the library cells" "" \
-        "Written by \`make corners\` (flow/corners.tcl). Each library cell's even slice, extracted by Magic with coupling C, on the bench of flow/bench.tcl (10 fF on SUM and COUT, 40 ps input ramps, one input toggle every 2 ns over the 24 single-input toggles; a domino clocked as in its datasheet) at the kit's process corners $corners, each at its own temperature, at VDD $supplies V (the corner's own supply marked). rows: every sample right at 0.8 / 0.2 VDD; swing: the weakest levels over VDD; power: VDD x the supply's mean current (a domino: with its clock pin's); PDP: power x worst delay." ""]
+        "Written by \`make corners\` (flow/corners.tcl). Each library cell's even slice, extracted by Magic with coupling C, on the bench of flow/bench.tcl (10 fF on every output, 40 ps input ramps, one input toggle every 2 ns over the 24 single-input toggles, the compressor's 160; a domino clocked as in its datasheet) at the kit's process corners $corners, each at its own temperature, at VDD $supplies V (the corner's own supply marked). rows: every sample right at 0.8 / 0.2 VDD; swing: the weakest levels over VDD; power: VDD x the supply's mean current (a domino: with its clock pin's); PDP: power x worst delay." ""]
     dict for {name rows} $all {
         lappend out "## $name" "" {*}[Table $rows] ""
         set png [mezadd::path reports corners_$name.png]

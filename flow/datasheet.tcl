@@ -13,20 +13,18 @@ namespace eval mezadd::datasheet {}
 # Markdown of one library cell.
 #   name topo vec  the lib/cells.tcl line;  res  candidate result;  kit  mezadd::kit::measure
 #   lay            the even slice (dict of mezadd::layout::build)
-proc mezadd::datasheet::md {name topo vec res kit lay} {
+#   pair           a compressor's two adders measured apart (a bench result dict per corner), or ""
+proc mezadd::datasheet::md {name topo vec res kit lay {pair ""}} {
     set groups [dict get [mezadd::netlist::read_sizes $topo] groups]
-    set clocked [expr {"CLK" in [lmap p [dict get $lay pins] {lindex $p 0}]}]
+    set pins [lmap p [dict get $lay pins] {lindex $p 0}]
+    set clocked [expr {"CLK" in $pins}]
+    if {[mezadd::bench::Function $pins] eq "comp42"} { return [Compressor $name $topo $vec $res $kit $lay $pair] }
     set out {}
     lappend out "# ${name} -- full-adder bit slice ($topo), IHP SG13G2" ""
     lappend out "SUM = A ^ B ^ CIN, COUT = A·B + CIN·(A ^ B)." \
         [expr {$clocked ? "Domino: while CLK is low both outputs are 0 (precharge); on CLK rising they take the sum and carry of the inputs, which must be stable from before CLK rises until CLK falls (the Liberty's setup and hold, still to come, will give the margins)." : "Static CMOS."}] \
         "Two macros on one carry track: ${name}_even (CIN stub in the lower half, COUT stub in the upper half) and ${name}_odd (the reverse), electrically the same. Placed alternately, flipped in Y, the COUT of one bit faces the CIN of the next across their shared rail, a short Metal2 hop for the router; placed anywhere else they are ordinary pins. No metal but the rails lies within M2.b of the rails' span, so a power grid may drop vias anywhere on a rail." ""
-    lappend out "| pin | direction | layer | x (um) |" "|---|---|---|---|"
-    foreach p [dict get $lay pins] {
-        lassign $p pn class layer x0 y0 x1 y1
-        lappend out [format "| %s | %s | %s | %.2f-%.2f |" $pn $class [string totitle $layer] $x0 $x1]
-    }
-    lappend out "| VDD, VSS | power | Metal1 | rails at the top and bottom edges |" ""
+    lappend out {*}[Pins $lay]
     lappend out "| A B CIN | SUM COUT |" "|---|---|"
     foreach row {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} {
         lassign $row a b c
@@ -37,18 +35,7 @@ proc mezadd::datasheet::md {name topo vec res kit lay} {
         [join $groups " "] [join $vec " "] [dict get $lay sites] [dict get $lay width] [mezadd::template::get H] \
         [expr {[dict get $lay width] * [mezadd::template::get H]}] [dict get $kit area_um2] \
         [expr {[dict get $lay width] * [mezadd::template::get H] / [dict get $kit area_um2]}]] ""
-    lappend out "| corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |"
-    lappend out "|---|---|---|---|---|---|---|---|---|"
-    foreach c {tt ss} {
-        foreach {label r} [list "$name (extracted C)" [dict get $res sim pex $c] "kit composition (extracted C)" [dict get $kit results $c]] {
-            set ds [expr {[dict get $r clocked] ? [dict get $r d_clk_sum_ps] : [dict get $r d_sum_ps]}]
-            set dc [expr {[dict get $r clocked] ? [dict get $r d_clk_cout_ps] : [dict get $r d_cout_ps]}]
-            lappend out [format "| %s %.2f V %d C | %s | %.1f | %.1f | %.1f | %.2f | %.2f | %.2f | %.3f %s |" \
-                $c [dict get $r vdd] [dict get $r temp] $label $ds $dc [dict get $r d_worst_ps] \
-                [dict get $r p_avg_uW] [dict get $r pdp_fJ] [dict get $r e_cycle_fJ] [dict get $r swing] \
-                [lindex [dict get $r swing_verdict] 0]]
-        }
-    }
+    lappend out {*}[BenchTable $name $res $kit]
     set r [dict get $res sim pex tt]
     lappend out ""
     lappend out "Bench: [dict get $r load_fF] fF on SUM and COUT, [dict get $r slew_ps] ps input ramps, pattern\
@@ -70,8 +57,75 @@ proc mezadd::datasheet::md {name topo vec res kit lay} {
     return [join $out \n]
 }
 
+# The pin table of a slice.
+proc mezadd::datasheet::Pins {lay} {
+    set out [list "| pin | direction | layer | x (um) |" "|---|---|---|---|"]
+    foreach p [dict get $lay pins] {
+        lassign $p pn class layer x0 y0 x1 y1
+        lappend out [format "| %s | %s | %s | %.2f-%.2f |" $pn $class [string totitle $layer] $x0 $x1]
+    }
+    lappend out "| VDD, VSS | power | Metal1 | rails at the top and bottom edges |" ""
+    return $out
+}
+
+# The bench table: the cell and the kit composition (and more rows: label result-per-corner ...)
+# at tt and ss, the delay columns of the cell's function (each row its own keys: a domino's are
+# from CLK, its static kit composition's from the inputs).
+proc mezadd::datasheet::BenchTable {name res kit {more {}}} {
+    set cols [mezadd::bench::delay_columns [dict get $res sim pex tt] "SUM ps"]
+    set out [list "| corner | netlist | [join [dict keys $cols] { | }] | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |"]
+    lappend out "|---|---|[string repeat ---| [dict size $cols]]---|---|---|---|---|"
+    foreach c {tt ss} {
+        set rows [list "$name (extracted C)" [dict get $res sim pex $c] "kit composition (extracted C)" [dict get $kit results $c]]
+        foreach {label rc} $more { lappend rows $label [dict get $rc $c] }
+        foreach {label r} $rows {
+            lappend out [format "| %s %.2f V %d C | %s | %s | %.1f | %.2f | %.2f | %.2f | %.3f %s |" \
+                $c [dict get $r vdd] [dict get $r temp] $label [join [lmap k [dict values [mezadd::bench::delay_columns $r]] {format %.1f [dict get $r $k]}] " | "] \
+                [dict get $r d_worst_ps] [dict get $r p_avg_uW] [dict get $r pdp_fJ] [dict get $r e_cycle_fJ] [dict get $r swing] \
+                [lindex [dict get $r swing_verdict] 0]]
+        }
+    }
+    return $out
+}
+
+# The datasheet of a 4:2 compressor (cells/comp42): two adders in one slice, beside the kit
+# composition of two reference full adders and beside its own two adders measured apart.
+proc mezadd::datasheet::Compressor {name topo vec res kit lay pair} {
+    set groups [dict get [mezadd::netlist::read_sizes $topo] groups]
+    set area [expr {[dict get $lay width] * [mezadd::template::get H]}]
+    set out [list "# ${name} -- 4:2 compressor slice ($topo: two mirror28 full adders), IHP SG13G2" ""]
+    lappend out "FA1 adds X1 + X2 + X3 into s1 (inside the cell) and COUT; FA2 adds s1 + X4 + CIN into SUM and CARRY:" \
+        "SUM = X1 ^ X2 ^ X3 ^ X4 ^ CIN, CARRY = majority(s1, X4, CIN), COUT = majority(X1, X2, X3), so" \
+        "X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT). COUT does not depend on CIN: in a row of compressors each" \
+        "bit's COUT is the next bit's CIN and nothing ripples. Static CMOS, all 32 input rows checked after extraction" \
+        "(ngspice, tt and ss) and in the Verilog model (Icarus)." "" \
+        "Two macros on one carry track: ${name}_even (CIN stub in the lower half, COUT stub in the upper half) and ${name}_odd (the reverse), electrically the same; placed alternately and flipped in Y, as in a compressor row, COUT of one bit faces CIN of the next across their shared rail." ""
+    lappend out {*}[Pins $lay]
+    lappend out [format "Size vector (%s) um, both adders: %s (mirror28_x1's). Area %d sites x 1 row = %.2f x %.2f um = %.2f um^2: two mirror28_x1 slices are 2 x %d sites; the kit composition %.2f um^2, ratio %.2f." \
+        [join $groups " "] [join $vec " "] [dict get $lay sites] [dict get $lay width] [mezadd::template::get H] $area \
+        [expr {[dict get $lay sites] / 2}] [dict get $kit area_um2] [expr {$area / [dict get $kit area_um2]}]] ""
+    lappend out {*}[BenchTable $name $res $kit [expr {$pair eq "" ? {} : [list "two mirror28_x1, s1 wired (extracted C)" $pair]}]]
+    set r [dict get $res sim pex tt]
+    lappend out "" "Bench: [dict get $r load_fF] fF on SUM, CARRY and COUT, [dict get $r slew_ps] ps input ramps, pattern\
+        '[dict get $r pattern]' ([dict get $r vectors] vectors: every one of the 160 single-input toggles of the 32 rows),\
+        one vector per [dict get $r period_ns] ns; delays 50 %-50 %, each output's worst over any input; CIN->SUM/CARRY\
+        the worst from CIN."
+    lappend out "Verified: run_drc.py (full set, no density) [dict get $res even klayout_drc] errors and Magic DRC\
+        [dict get $res even magic_drc]; netgen [expr {[dict get $res even netgen] ? "match" : "MISMATCH"}] and\
+        KLayout LVS [expr {[dict get $res even klayout_lvs] ? "match" : "MISMATCH"}] against the hierarchical schematic\
+        (two mirror28 instances); the LEF checked pin by pin against the layout of both variants."
+    lappend out "The kit composition is two of the full adder's (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 each,\
+        FA1's sum into FA2), each kit cell's own layout extracted by Magic with coupling C, no wiring added. The\
+        pair row is two extracted mirror28_x1 slices wired the same way (no wire between them): the same adders\
+        the compressor draws, apart."
+    lappend out "" {*}[liberty_section $name 0 {X1 X2 X3 X4 CIN} {SUM CARRY COUT}] ""
+    lappend out "Layout: build/views/${name}_even.png (\`make views\`)." ""
+    return [join $out \n]
+}
+
 # The Liberty figures of a cell (every Liberty corner) and, for the domino, what its model means.
-proc mezadd::datasheet::liberty_section {name clocked} {
+#   ins outs  the combinational cell's pins (a full adder's by default)
+proc mezadd::datasheet::liberty_section {name clocked {ins {A B CIN}} {outs {SUM COUT}}} {
     set corners [dict keys $mezadd::liberty::corners]
     set out [list "## Liberty ([join [lmap c $corners {string cat lib/mezadd_$c.lib}] {, }])" ""]
     lappend out "Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice:\
@@ -84,8 +138,11 @@ proc mezadd::datasheet::liberty_section {name clocked} {
         lappend out "| corner | CLK->SUM rise ns | CLK->COUT rise ns | CLK fall->SUM/COUT fall ns | setup A/B/CIN ns (rise, fall) | hold A/B/CIN ns (rise, fall) | min pulse high/low ns | C(CLK) fF | C(A/B/CIN) fF |"
         lappend out "|---|---|---|---|---|---|---|---|---|"
     } else {
-        lappend out "| corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |"
-        lappend out "|---|---|---|---|---|---|---|---|---|"
+        # a full adder: every input to every output; a wider cell: each output's worst input, and CIN's
+        set pairs [expr {$ins eq {A B CIN} ? [concat {*}[lmap o $outs {lmap i $ins {list $i $o}}]] \
+            : [concat [lmap o $outs {list * $o}] [lmap o $outs {if {$o eq "COUT"} continue; list CIN $o}]]}]
+        lappend out "| corner | [join [lmap p $pairs {string cat [expr {[lindex $p 0] eq "*" ? "any" : [lindex $p 0]}] -> [lindex $p 1] " ns"}] { | }] | C([join $ins /]) fF | leakage nW |"
+        lappend out "|---|[string repeat ---| [expr {[llength $pairs] + 2}]]"
     }
     foreach corner $corners {
         set lib [mezadd::path lib mezadd_$corner.lib]
@@ -97,7 +154,7 @@ proc mezadd::datasheet::liberty_section {name clocked} {
             regexp -start $ps {capacitance : ([0-9.e-]+);} $body -> c
             format %.2f [expr {$c * 1000}]
         }}}
-        set caps [join [lmap p {A B CIN} {{*}$cap $body $p}] /]
+        set caps [join [lmap p $ins {{*}$cap $body $p}] /]
         if {$clocked} {
             set e {apply {{lib cell o key} { format %.3f [mezadd::views::Entry $lib $cell $o CLK "" $key {1 1}] }}}
             set su [join [lmap p {A B CIN} {format "%.3f, %.3f" [mezadd::views::Constraint $body $p setup_rising rise_constraint] [mezadd::views::Constraint $body $p setup_rising fall_constraint]}] " / "]
@@ -107,14 +164,15 @@ proc mezadd::datasheet::liberty_section {name clocked} {
             lappend out "| $corner | [{*}$e $lib $cell SUM cell_rise] | [{*}$e $lib $cell COUT cell_rise] | [{*}$e $lib $cell SUM cell_fall] / [{*}$e $lib $cell COUT cell_fall] | $su | $ho | [format %.3f $mh] / [format %.3f $ml] | [{*}$cap $body CLK] | $caps |"
         } else {
             set row {}
-            foreach o {SUM COUT} {
-                foreach i {A B CIN} {
-                    set w 0.0
+            foreach p $pairs {
+                lassign $p pi o
+                set w 0.0
+                foreach i [expr {$pi eq "*" ? $ins : [list $pi]}] {
                     foreach c [mezadd::views::Whens $body $o $i] {
                         set w [expr {max($w, [mezadd::views::Entry $lib $cell $o $i $c cell_rise {1 1}], [mezadd::views::Entry $lib $cell $o $i $c cell_fall {1 1}])}]
                     }
-                    lappend row [format %.3f $w]
                 }
+                lappend row [format %.3f $w]
             }
             regexp {cell_leakage_power : ([0-9.e-]+);} $body -> lk
             lappend out "| $corner | [join $row { | }] | $caps | [format %.3f [expr {$lk / 1000.0}]] |"
@@ -144,6 +202,23 @@ proc mezadd::datasheet::liberty_section {name clocked} {
     return $out
 }
 
+# A compressor's two adders apart: subckt twofa (the compressor's ports) of two instances of an
+# extracted full-adder slice, FA1's SUM wired to FA2's A (s1) and nothing else added.
+#   pex  the slice's extraction;  sub  its subckt. Returns the netlist's path.
+proc mezadd::datasheet::Pair {pex sub} {
+    set ports [mezadd::bench::subckt_ports $pex $sub]
+    set t "* two $sub slices wired as a 4:2 compressor (flow/datasheet.tcl)\n.include [file normalize $pex]\n"
+    append t ".subckt twofa X1 X2 X3 X4 CIN SUM CARRY COUT VDD VSS\n"
+    foreach inst {Xfa1 Xfa2} m [list {A X1 B X2 CIN X3 SUM s1 COUT COUT} {A s1 B X4 CIN CIN SUM SUM COUT CARRY}] {
+        dict set m VDD VDD; dict set m VSS VSS; dict set m VSUBS VSS
+        append t "$inst [lmap p $ports {dict get $m [string toupper $p]}] $sub\n"
+    }
+    append t ".ends twofa\n"
+    set p [file join [mezadd::build_dir datasheet] twofa.spice]
+    set f [open $p w]; puts -nonewline $f $t; close $f
+    return $p
+}
+
 # Datasheets of every library cell. Returns the list of files written.
 proc mezadd::datasheet::all {{outdir ""}} {
     if {$outdir eq ""} { set outdir [mezadd::path lib datasheets] }
@@ -158,13 +233,20 @@ proc mezadd::datasheet::all {{outdir ""}} {
         set res [dict get $R [list $topo [mezadd::sweep::key $vec]]]
         if {[dict exists $res failed]} { error "datasheet: $name {$vec} did not build: [dict get $res failed]" }
         set lay [mezadd::layout::build $topo $vec even]
+        set k $kit; set pair ""
+        if {[mezadd::bench::Function [lmap p [dict get $lay pins] {lindex $p 0}]] eq "comp42"} {
+            set k [mezadd::kit::measure {tt ss} comp42 extracted]
+            # its two adders apart: the mirror28 slice at the same vector, twice
+            set ar [lindex [dict values [mezadd::sweep::run [list [list mirror28 $vec]] 1]] 0]
+            set pair [mezadd::bench::run_corners [Pair [dict get $ar even extracted pex] mirror28_even] twofa {tt ss}]
+        }
         set gds [mezadd::path build views ${name}_even.gds]
         if {[file exists $gds]} {
             mezadd::run [list $mezadd::python [mezadd::path flow render.py] $gds ${name}_even \
                 [mezadd::path build views ${name}_even.png] 900]
         }
         set p [file join $outdir $name.md]
-        set f [open $p w]; puts -nonewline $f [md $name $topo $vec $res $kit $lay]; close $f
+        set f [open $p w]; puts -nonewline $f [md $name $topo $vec $res $k $lay $pair]; close $f
         lappend files $p
     }
     return $files

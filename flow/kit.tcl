@@ -7,7 +7,8 @@
 # (alternative, for the record: 2 x sg13g2_xor2_1 + sg13g2_mux2_1 with COUT = S ? A1 : A0,
 #  S = A^B, A0 = A, A1 = CIN).
 #
-#   mezadd::kit::composition ?which?   -> the composition as data (the one place it is written)
+#   mezadd::kit::composition ?which?   -> the composition as data (the one place it is written);
+#                                         comp42: the 4:2 compressor's, two reference compositions
 #   mezadd::kit::cell_size cell        -> {w h} of a kit cell from the kit's stdcell LEF (um)
 #   mezadd::kit::area ?which?          -> area of a composition, sum of its cells' LEF SIZE (um^2)
 #   mezadd::kit::liberty_function cell pin ?lib?  -> the pin's `function` string in the kit's Liberty
@@ -43,6 +44,21 @@ namespace eval mezadd::kit {
             {X2 sg13g2_xor2_1  {A p B CIN X SUM}}
             {X3 sg13g2_mux2_1  {A0 A A1 CIN S p X COUT}}
         }
+        comp42 {
+            {X1 sg13g2_xor2_1  {A X1 B X2 X p1}}
+            {X2 sg13g2_xor2_1  {A p1 B X3 X s1}}
+            {X3 sg13g2_a22oi_1 {A1 X1 A2 X2 B1 X3 B2 p1 Y cb1}}
+            {X4 sg13g2_inv_1   {A cb1 Y COUT}}
+            {X5 sg13g2_xor2_1  {A s1 B X4 X p2}}
+            {X6 sg13g2_xor2_1  {A p2 B CIN X SUM}}
+            {X7 sg13g2_a22oi_1 {A1 s1 A2 X4 B1 CIN B2 p2 Y cb2}}
+            {X8 sg13g2_inv_1   {A cb2 Y CARRY}}
+        }
+    }
+    # a composition's wrapper, when not the full adder's (ports, subckt): the 4:2 compressor is
+    # two of the reference compositions, X1 + X2 + X3 -> s1, COUT and s1 + X4 + CIN -> SUM, CARRY
+    variable wrappers {
+        comp42 {{X1 X2 X3 X4 CIN SUM CARRY COUT VDD VSS} kitc42}
     }
     # the smallest one: the reference
     variable reference a22oi
@@ -201,10 +217,11 @@ proc mezadd::kit::extracted_cell {cell} {
 # order of its .subckt line (matched by name); power pins (VDD, VSS) go to the wrapper's rails.
 # Returns the path.
 proc mezadd::kit::netlist {{which ""} {file ""} {source spice}} {
-    variable ports; variable subckt; variable spice; variable reference
+    variable spice; variable reference
     if {$which eq ""} { set which $reference }
     if {$source ni {spice extracted}} { error "kit netlist source must be spice or extracted, not '$source'" }
     set comp [composition $which]
+    lassign [Wrapper $which] ports subckt
     if {$file eq ""} {
         set file [file join [mezadd::build_dir kit] \
             [expr {$which eq $reference ? "kitfa" : "kitfa_$which"}][expr {$source eq "extracted" ? "_x" : ""}].spice]
@@ -235,6 +252,13 @@ proc mezadd::kit::netlist {{which ""} {file ""} {source spice}} {
     return $file
 }
 
+# The wrapper of a composition: {ports subckt}.
+proc mezadd::kit::Wrapper {which} {
+    variable wrappers; variable ports; variable subckt
+    if {[dict exists $wrappers $which]} { return [dict get $wrappers $which] }
+    return [list $ports $subckt]
+}
+
 # Run the project's one bench (mezadd::bench::run_corners) on the wrapper.
 #   corners  list of bench corners (default tt ss)
 #   which    composition (default the reference)
@@ -243,8 +267,9 @@ proc mezadd::kit::netlist {{which ""} {file ""} {source spice}} {
 # The bench raises when ngspice fails (e.g. the kit netlist does not load).
 # Returns dict: composition, area_um2, netlist, subckt, results (corner -> bench result dict).
 proc mezadd::kit::measure {{corners {tt ss}} {which ""} {source spice} {bench_opts {}}} {
-    variable subckt; variable reference
+    variable reference
     if {$which eq ""} { set which $reference }
+    set subckt [lindex [Wrapper $which] 1]
     set nl [netlist $which "" $source]
     set res [mezadd::bench::run_corners $nl $subckt $corners {*}$bench_opts]
     return [dict create composition $which area_um2 [area $which] netlist $nl subckt $subckt results $res source $source]

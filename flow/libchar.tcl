@@ -21,8 +21,18 @@ source [file join [file dirname [info script]] liberty.tcl]
 
 namespace eval mezadd::libchar {}
 
-# The full-adder spec of a macro (see liberty.tcl): clocked when the layout has a CLK pin.
-proc mezadd::libchar::spec {name netlist area clocked} {
+# The spec of a macro (see liberty.tcl): a full adder, clocked when the layout has a CLK pin,
+# or a 4:2 compressor (fn comp42, flow/bench.tcl functions: two adders, X1 + X2 + X3 -> s1 and
+# COUT, s1 + X4 + CIN -> SUM and CARRY; SUM first, as it toggles on every input edge; two adders
+# deep, its edges get a longer window: settle_ns, flow/liberty.tcl Window).
+proc mezadd::libchar::spec {name netlist area clocked {fn fa}} {
+    if {$fn eq "comp42"} {
+        set s1 {($X1 ^ $X2 ^ $X3)}
+        return [dict create name $name netlist $netlist subckt $name area $area settle_ns 1.6 inputs {X1 X2 X3 X4 CIN} \
+            outputs [list [list SUM {$X1 ^ $X2 ^ $X3 ^ $X4 ^ $CIN} {(((X1^X2)^X3)^X4)^CIN}] \
+                [list CARRY "($s1 && \$X4) || ($s1 && \$CIN) || (\$X4 && \$CIN)" {(((X1^X2)^X3)&X4)|(((X1^X2)^X3)&CIN)|(X4&CIN)}] \
+                [list COUT {($X1 && $X2) || ($X1 && $X3) || ($X2 && $X3)} {(X1&X2)|(X1&X3)|(X2&X3)}]]]
+    }
     set s [dict create name $name netlist $netlist subckt $name area $area inputs {A B CIN}]
     set sum {$A ^ $B ^ $CIN}
     set maj {($A && $B) || ($A && $CIN) || ($B && $CIN)}
@@ -43,9 +53,10 @@ proc mezadd::libchar::extracted {name topo vec variant} {
     set w [mezadd::magic::write_cell $lay $dir $macro]
     if {[dict get $w drc_count] != 0} { error "libchar: $macro has [dict get $w drc_count] Magic DRC errors" }
     set x [mezadd::magic::extract $dir $macro]
-    set clocked [expr {"CLK" in [lmap p [dict get $lay pins] {lindex $p 0}]}]
+    set pins [lmap p [dict get $lay pins] {lindex $p 0}]
+    set clocked [expr {"CLK" in $pins}]
     set area [expr {[dict get $lay width] * [mezadd::template::get H]}]
-    return [list [spec $macro [dict get $x pex] $area $clocked] $lay]
+    return [list [spec $macro [dict get $x pex] $area $clocked [mezadd::bench::Function $pins]] $lay]
 }
 
 # Characterize one spec at a corner and return its cell text, renamed for `names`.

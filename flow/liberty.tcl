@@ -57,6 +57,9 @@ namespace eval mezadd::liberty {
     variable power_template POWER_7x7ds1
     # transient step = window / step_div (ngspice's LTE control refines further)
     variable step_div 800
+    # the fixed part of an edge's window (Window), ns: the default, or the spec's settle_ns
+    variable settle_default 0.6
+    variable settle 0.6
     variable cache
     # levels (fraction of VDD) at which the pre-driver edge is sampled for the input PWL
     variable levels {0.01 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.98 0.99}
@@ -218,11 +221,19 @@ proc mezadd::liberty::PwlText {corner} {
 }
 
 # Window of one edge (ns) at slew s (ns) and load c (pF): tanh tails, the edge, and settling.
-# The fixed part covers the slowest unloaded output of the library: the domino's COUT at the
-# slow corner evaluates 0.50 ns after CLK at the lightest load (0.3 ns, the first value, cut
-# its evaluation off before 80 %).
+# The fixed part (settle, ns) covers the slowest unloaded output of the cell: 0.6 ns for a full
+# adder (the domino's COUT at the slow corner evaluates 0.50 ns after CLK at the lightest load;
+# 0.3 ns, the first value, cut its evaluation off before 80 %); a cell spec may ask for more
+# (settle_ns: the compressor's SUM, two adders deep, takes 0.77 ns at slow, 1 fF).
 proc mezadd::liberty::Window {s c} {
-    return [expr {8.0*$s + 0.6 + 25.0*$c}]
+    variable settle
+    return [expr {8.0*$s + $settle + 25.0*$c}]
+}
+
+# Set the window's fixed part for the cell of a spec (its settle_ns, else the default).
+proc mezadd::liberty::Settle {spec} {
+    variable settle; variable settle_default
+    set settle [expr {[dict exists $spec settle_ns] ? [dict get $spec settle_ns] : $settle_default}]
 }
 
 # Timing of the transient of table point {i j}: dict s c hw t0 tend tm (ns; tm = between the edges).
@@ -380,6 +391,7 @@ proc mezadd::liberty::Leakage_of {spec lines vdd} {
 #   leakage  list of {when pW};  leakage_mean pW
 proc mezadd::liberty::characterize {spec corner args} {
     variable corners
+    Settle $spec
     lassign [index] slews loads
     set points [Points $args]
     set vdd [dict get $corners $corner vdd]
@@ -827,6 +839,7 @@ proc mezadd::liberty::Constraints {spec corner} {
 #   caps, leakage, leakage_mean as for `characterize`;  constraints (Constraints)
 proc mezadd::liberty::characterize_clocked {spec corner args} {
     variable corners
+    Settle $spec
     lassign [index] slews loads
     set points [Points $args]
     set vdd [dict get $corners $corner vdd]

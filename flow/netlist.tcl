@@ -242,6 +242,7 @@ proc mezadd::netlist::read_sizes {cell} {
         set hold [expr {[$i eval {info exists hold}] ? [$i eval {set hold}] : {}}]
         set ranges [expr {[$i eval {info exists ranges}] ? [$i eval {set ranges}] : {}}]
         set tied [expr {[$i eval {info exists tied}] ? [$i eval {set tied}] : {}}]
+        set role [expr {[$i eval {info exists role}] ? [$i eval {set role}] : ""}]
     } msg]
     interp delete $i
     if {$rc} { error "cannot read $file: $msg" }
@@ -272,6 +273,9 @@ proc mezadd::netlist::read_sizes {cell} {
         }
     }
     if {[llength $tied]} { dict set out tied [list {*}$tied] }
+    # optional: stackbit (a bit of the inverting chain) or composite (a cell of adders, comp42)
+    if {$role ni {"" stackbit composite}} { error "$file: role '$role' is not stackbit or composite" }
+    if {$role ne ""} { dict set out role $role }
     return $out
 }
 

@@ -37,7 +37,7 @@ proc mezadd::report::cell_md {res} {
     if {[dict exists $res sim]} {
         set any [lindex [dict values [dict get $res sim]] 0 1]
         set nrows [dict size [dict get $any row_levels]]
-        set cols [DelayColumns $any]
+        set cols [mezadd::bench::delay_columns $any]
         lappend out "## Simulation (ngspice, one bench for every cell)" ""
         lappend out "Load [dict get $any load_fF] fF on [join [lmap o [dict keys [lindex [dict values [dict get $any row_levels]] 0]] {string toupper $o}] { and }]; inputs ramp in [dict get $any slew_ps] ps (0-100 %);\
             pattern '[dict get $any pattern]' ([dict get $any vectors] vectors, all $nrows rows, every single-input toggle),\
@@ -74,15 +74,6 @@ proc mezadd::report::cell_md {res} {
         lappend out ""
     }
     return [join $out \n]
-}
-
-# The delay columns of a cell's bench table (a result of flow/bench.tcl): dict label -> key.
-proc mezadd::report::DelayColumns {r} {
-    if {[dict exists $r function] && [dict get $r function] eq "comp42"} {
-        return {{SUM ps} d_sum_ps {CARRY ps} d_carry_ps {COUT ps} d_cout_ps {CIN->SUM/CARRY ps} d_cin_ps}
-    }
-    if {[dict get $r clocked]} { return {{SUM delay ps} d_clk_sum_ps {CIN->COUT ps} d_clk_cout_ps} }
-    return {{SUM delay ps} d_sum_ps {CIN->COUT ps} d_cout_ps}
 }
 
 # The swing verdicts: the one threshold, and every REJECTED netlist/corner with its

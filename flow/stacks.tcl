@@ -1,5 +1,5 @@
-# stacks.tcl -- `make stacks`: the 4-, 8- and 16-bit ripple stacks of every library cell
-# (lib/cells.tcl) and of the inverting carry chain (mirrorinv: mirror26 and mirror32
+# stacks.tcl -- `make stacks`: the 4-, 8- and 16-bit ripple stacks of every full adder of the
+# library (lib/cells.tcl but its composites, views::adders) and of the inverting carry chain (mirrorinv: mirror26 and mirror32
 # alternating), each one GDS (flow/stack.py), both DRCs, both LVS tools against a stack
 # netlist made from the cell's xschem netlist, extracted hierarchically with coupling C and
 # simulated at tt and ss with the full ripple (flow/stack.tcl ripple); reports/stacks.md puts
@@ -54,7 +54,7 @@ proc mezadd::stacks::one {name topo vec} {
 # Every library cell in its own process; returns dict name -> result of [one].
 proc mezadd::stacks::Jobs {} {
     variable chain
-    return [concat [mezadd::views::cells] [list [list mirrorinv [join $chain +] {}]]]
+    return [concat [mezadd::views::adders] [list [list mirrorinv [join $chain +] {}]]]
 }
 
 proc mezadd::stacks::all {} {

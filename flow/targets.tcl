@@ -89,6 +89,10 @@ proc mezadd::targets::measure_x2_sum_ss  {root} { vs_kit $root mirror28_x2 ss 2 
 proc mezadd::targets::measure_x1_pdp_tt  {root} { vs_kit $root mirror28_x1 tt 6 }
 # the domino's bench delays are from CLK rising; worst of SUM and COUT against the kit's CIN->COUT
 proc mezadd::targets::measure_domino_clk_tt {root} { vs_kit $root domino27_x1 tt 4 3 }
+# The compressor beside the kit's compressor composition (its datasheet's bench table: worst
+# delay and PDP are columns 6 and 8 after corner and netlist, beside SUM, CARRY, COUT and CIN).
+proc mezadd::targets::measure_comp42_worst_tt {root} { vs_kit $root comp42_x1 tt 6 }
+proc mezadd::targets::measure_comp42_pdp_tt   {root} { vs_kit $root comp42_x1 tt 8 }
 # Exhaustive abutment (reports/abut.md, make abut): run_drc.py items plus shorts, when the
 # exhaustive sets (beside, pairs, stacked) are complete and both planted faults were caught.
 proc mezadd::targets::measure_abut_all_kit {root} {

@@ -27,6 +27,16 @@ proc mezadd::views::cells {} {
     return $out
 }
 
+# The library's full adders: its cells but the composites (sizes.tcl `role composite`, comp42),
+# which the ripple stacks and the corner sweep leave out.
+proc mezadd::views::adders {} {
+    return [lmap c [cells] {
+        set s [mezadd::netlist::read_sizes [lindex $c 1]]
+        if {[dict exists $s role] && [dict get $s role] eq "composite"} continue
+        set c
+    }]
+}
+
 # Build every macro (both variants), write and check its LEF, assemble the library files.
 #   outdir  where mezadd.lef and mezadd.v go
 # Returns dict macro -> {lef gds layout}. Raises when a LEF disagrees with its layout.
@@ -143,10 +153,15 @@ proc mezadd::views::timed {text macro} {
         regsub {\s*specparam tHOLD\s*=\s*[0-9.]+;} $text "" text
         regsub {// PLACEHOLDER setup time \(ns\)} $text {// setup time (ns, worst of the Liberty's setup_rising)} text
     } else {
-        foreach i {A B CIN} {
-            foreach o {SUM COUT} {
+        # every input to every output it has arcs to (a compressor's COUT sees X1..X3 only)
+        set ins [regexp -all -inline {pin \((\w+)\) \{\s*direction : "input";} $body]
+        set outs [regexp -all -inline {pin \((\w+)\) \{\s*direction : "output";} $body]
+        foreach {- i} $ins {
+            foreach {- o} $outs {
+                set ws [Whens $body $o $i]
+                if {![llength $ws]} continue
                 set r 0.0; set fl 0.0
-                foreach w [Whens $body $o $i] {
+                foreach w $ws {
                     set r [expr {max($r, [Entry $lib $macro $o $i $w cell_rise $ref])}]
                     set fl [expr {max($fl, [Entry $lib $macro $o $i $w cell_fall $ref])}]
                 }
@@ -173,13 +188,13 @@ proc mezadd::views::Entry {lib cell pin rel when key ref} {
     return [lindex $t 2 {*}$ref]
 }
 
-# The `when` conditions of the timing groups of pin `pin` related to `rel` in a cell body.
+# The `when` conditions of the timing groups of pin `pin` related to `rel` in a cell body ({}
+# when the output does not depend on that input).
 proc mezadd::views::Whens {body pin rel} {
     set ps [string first "pin ($pin)" $body]
     set pb [string range $body $ps [mezadd::liberty::Close $body [string first "\{" $body $ps]]]
     set out {}
     foreach {- w} [regexp -all -inline "related_pin : \"$rel\";\\s*timing_sense : \\w+;\\s*timing_type : combinational;\\s*when : \"(\[^\"\]*)\"" $pb] { lappend out $w }
-    if {![llength $out]} { error "views: no arcs $rel -> $pin" }
     return $out
 }
 

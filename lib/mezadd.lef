@@ -929,4 +929,400 @@ MACRO domino27_x1_odd
   END
 END domino27_x1_odd
 
+MACRO comp42_x1_even
+  CLASS CORE ;
+  FOREIGN comp42_x1_even ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 16.320 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN X1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.655200 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.740 0.975 3.940 2.375 ;
+        RECT 3.740 0.975 3.940 2.375 ;
+    END
+  END X1
+  PIN X2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.655200 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.220 0.975 4.420 2.375 ;
+        RECT 4.220 0.975 4.420 2.375 ;
+    END
+  END X2
+  PIN X3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.491400 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 6.620 1.345 6.820 2.375 ;
+        RECT 6.620 1.345 6.820 2.375 ;
+    END
+  END X3
+  PIN X4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.655200 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 11.900 0.975 12.100 2.375 ;
+        RECT 11.900 0.975 12.100 2.375 ;
+    END
+  END X4
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.576300 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 15.740 0.690 15.940 3.000 ;
+        RECT 15.695 0.590 15.985 0.790 ;
+        RECT 15.695 2.900 15.985 3.100 ;
+        RECT 15.740 0.790 15.940 2.900 ;
+    END
+  END SUM
+  PIN CARRY
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.260100 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 8.060 0.630 8.260 3.090 ;
+        RECT 8.015 0.530 8.305 0.730 ;
+        RECT 8.015 2.990 8.305 3.190 ;
+        RECT 8.060 0.730 8.260 2.990 ;
+    END
+  END CARRY
+  PIN CIN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.491400 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.860 0.430 1.060 1.150 ;
+        RECT 0.860 0.430 1.060 1.150 ;
+    END
+  END CIN
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.260100 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.860 2.630 1.060 3.350 ;
+        RECT 0.860 2.630 1.060 3.350 ;
+    END
+  END COUT
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 16.320 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 16.320 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.000 0.000 16.320 3.780 ;
+      LAYER Metal1 ;
+        RECT 0.150 0.400 15.945 3.380 ;
+      LAYER Metal2 ;
+        RECT 0.110 0.530 0.400 0.730 ;
+        RECT 0.110 2.990 0.400 3.190 ;
+        RECT 0.155 0.730 0.355 2.990 ;
+        RECT 1.530 0.590 1.820 0.790 ;
+        RECT 1.530 2.780 1.820 2.980 ;
+        RECT 1.575 0.790 1.775 2.780 ;
+        RECT 2.040 0.590 3.350 0.790 ;
+        RECT 2.040 2.780 3.350 2.980 ;
+        RECT 4.870 0.590 5.160 0.790 ;
+        RECT 4.870 2.780 5.160 2.980 ;
+        RECT 4.915 0.790 5.115 1.020 ;
+        RECT 4.915 1.020 6.180 1.220 ;
+        RECT 4.915 1.220 5.115 2.780 ;
+        RECT 5.380 0.590 6.690 0.790 ;
+        RECT 5.380 2.780 6.690 2.980 ;
+        RECT 7.420 0.590 7.710 0.790 ;
+        RECT 7.420 2.900 7.710 3.100 ;
+        RECT 7.465 0.790 7.665 2.900 ;
+        RECT 9.435 0.590 9.725 0.790 ;
+        RECT 9.435 2.780 9.725 2.980 ;
+        RECT 9.480 0.790 9.680 2.780 ;
+        RECT 9.945 0.590 11.255 0.790 ;
+        RECT 9.945 2.780 11.255 2.980 ;
+        RECT 12.775 0.590 13.065 0.790 ;
+        RECT 12.775 2.780 13.065 2.980 ;
+        RECT 12.820 0.790 13.020 1.020 ;
+        RECT 12.820 1.020 14.085 1.220 ;
+        RECT 12.820 1.220 13.020 2.780 ;
+        RECT 13.285 0.590 14.595 0.790 ;
+        RECT 13.285 2.780 14.595 2.980 ;
+        RECT 15.045 0.695 15.245 2.375 ;
+      LAYER Metal3 ;
+        RECT 0.110 2.840 1.105 3.040 ;
+        RECT 0.815 0.740 15.290 0.940 ;
+      LAYER Via1 ;
+        RECT 0.160 0.535 0.350 0.725 ;
+        RECT 0.160 2.995 0.350 3.185 ;
+        RECT 1.580 0.595 1.770 0.785 ;
+        RECT 1.580 1.025 1.770 1.215 ;
+        RECT 1.580 2.785 1.770 2.975 ;
+        RECT 2.090 0.595 2.280 0.785 ;
+        RECT 2.090 2.785 2.280 2.975 ;
+        RECT 3.110 0.595 3.300 0.785 ;
+        RECT 3.110 2.785 3.300 2.975 ;
+        RECT 3.745 1.395 3.935 1.585 ;
+        RECT 4.225 1.765 4.415 1.955 ;
+        RECT 4.920 0.595 5.110 0.785 ;
+        RECT 4.920 2.785 5.110 2.975 ;
+        RECT 5.430 0.595 5.620 0.785 ;
+        RECT 5.430 2.785 5.620 2.975 ;
+        RECT 5.940 1.025 6.130 1.215 ;
+        RECT 6.450 0.595 6.640 0.785 ;
+        RECT 6.450 2.785 6.640 2.975 ;
+        RECT 6.625 2.135 6.815 2.325 ;
+        RECT 7.470 0.595 7.660 0.785 ;
+        RECT 7.470 1.395 7.660 1.585 ;
+        RECT 7.470 2.905 7.660 3.095 ;
+        RECT 8.065 0.535 8.255 0.725 ;
+        RECT 8.065 2.995 8.255 3.185 ;
+        RECT 9.485 0.595 9.675 0.785 ;
+        RECT 9.485 1.025 9.675 1.215 ;
+        RECT 9.485 2.785 9.675 2.975 ;
+        RECT 9.995 0.595 10.185 0.785 ;
+        RECT 9.995 2.785 10.185 2.975 ;
+        RECT 11.015 0.595 11.205 0.785 ;
+        RECT 11.015 2.785 11.205 2.975 ;
+        RECT 11.905 1.765 12.095 1.955 ;
+        RECT 12.825 0.595 13.015 0.785 ;
+        RECT 12.825 2.785 13.015 2.975 ;
+        RECT 13.335 0.595 13.525 0.785 ;
+        RECT 13.335 2.785 13.525 2.975 ;
+        RECT 13.845 1.025 14.035 1.215 ;
+        RECT 14.355 0.595 14.545 0.785 ;
+        RECT 14.355 2.785 14.545 2.975 ;
+        RECT 15.050 2.135 15.240 2.325 ;
+        RECT 15.745 0.595 15.935 0.785 ;
+        RECT 15.745 2.905 15.935 3.095 ;
+      LAYER Via2 ;
+        RECT 0.160 2.845 0.350 3.035 ;
+        RECT 0.865 0.745 1.055 0.935 ;
+        RECT 0.865 2.845 1.055 3.035 ;
+        RECT 15.050 0.745 15.240 0.935 ;
+  END
+END comp42_x1_even
+
+MACRO comp42_x1_odd
+  CLASS CORE ;
+  FOREIGN comp42_x1_odd ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 16.320 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN X1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.655200 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.740 0.975 3.940 2.375 ;
+        RECT 3.740 0.975 3.940 2.375 ;
+    END
+  END X1
+  PIN X2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.655200 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.220 0.975 4.420 2.375 ;
+        RECT 4.220 0.975 4.420 2.375 ;
+    END
+  END X2
+  PIN X3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.491400 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 6.620 1.345 6.820 2.375 ;
+        RECT 6.620 1.345 6.820 2.375 ;
+    END
+  END X3
+  PIN X4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.655200 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 11.900 0.975 12.100 2.375 ;
+        RECT 11.900 0.975 12.100 2.375 ;
+    END
+  END X4
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.576300 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 15.740 0.690 15.940 3.000 ;
+        RECT 15.695 0.590 15.985 0.790 ;
+        RECT 15.695 2.900 15.985 3.100 ;
+        RECT 15.740 0.790 15.940 2.900 ;
+    END
+  END SUM
+  PIN CARRY
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.260100 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 8.060 0.630 8.260 3.090 ;
+        RECT 8.015 0.530 8.305 0.730 ;
+        RECT 8.015 2.990 8.305 3.190 ;
+        RECT 8.060 0.730 8.260 2.990 ;
+    END
+  END CARRY
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.260100 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.860 0.430 1.060 1.150 ;
+        RECT 0.860 0.430 1.060 1.150 ;
+    END
+  END COUT
+  PIN CIN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.491400 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.860 2.630 1.060 3.350 ;
+        RECT 0.860 2.630 1.060 3.350 ;
+    END
+  END CIN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 16.320 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 16.320 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.000 0.000 16.320 3.780 ;
+      LAYER Metal1 ;
+        RECT 0.150 0.400 15.945 3.380 ;
+      LAYER Metal2 ;
+        RECT 0.110 0.530 0.400 0.730 ;
+        RECT 0.110 2.990 0.400 3.190 ;
+        RECT 0.155 0.730 0.355 2.990 ;
+        RECT 1.530 0.590 1.820 0.790 ;
+        RECT 1.530 2.780 1.820 2.980 ;
+        RECT 1.575 0.790 1.775 2.780 ;
+        RECT 2.040 0.590 3.350 0.790 ;
+        RECT 2.040 2.780 3.350 2.980 ;
+        RECT 4.870 0.590 5.160 0.790 ;
+        RECT 4.870 2.780 5.160 2.980 ;
+        RECT 4.915 0.790 5.115 1.020 ;
+        RECT 4.915 1.020 6.180 1.220 ;
+        RECT 4.915 1.220 5.115 2.780 ;
+        RECT 5.380 0.590 6.690 0.790 ;
+        RECT 5.380 2.780 6.690 2.980 ;
+        RECT 7.420 0.590 7.710 0.790 ;
+        RECT 7.420 2.900 7.710 3.100 ;
+        RECT 7.465 0.790 7.665 2.900 ;
+        RECT 9.435 0.590 9.725 0.790 ;
+        RECT 9.435 2.780 9.725 2.980 ;
+        RECT 9.480 0.790 9.680 2.780 ;
+        RECT 9.945 0.590 11.255 0.790 ;
+        RECT 9.945 2.780 11.255 2.980 ;
+        RECT 12.775 0.590 13.065 0.790 ;
+        RECT 12.775 2.780 13.065 2.980 ;
+        RECT 12.820 0.790 13.020 1.020 ;
+        RECT 12.820 1.020 14.085 1.220 ;
+        RECT 12.820 1.220 13.020 2.780 ;
+        RECT 13.285 0.590 14.595 0.790 ;
+        RECT 13.285 2.780 14.595 2.980 ;
+        RECT 15.045 2.085 15.245 3.085 ;
+      LAYER Metal3 ;
+        RECT 0.110 0.740 1.105 0.940 ;
+        RECT 0.815 2.840 15.290 3.040 ;
+      LAYER Via1 ;
+        RECT 0.160 0.535 0.350 0.725 ;
+        RECT 0.160 2.995 0.350 3.185 ;
+        RECT 1.580 0.595 1.770 0.785 ;
+        RECT 1.580 1.025 1.770 1.215 ;
+        RECT 1.580 2.785 1.770 2.975 ;
+        RECT 2.090 0.595 2.280 0.785 ;
+        RECT 2.090 2.785 2.280 2.975 ;
+        RECT 3.110 0.595 3.300 0.785 ;
+        RECT 3.110 2.785 3.300 2.975 ;
+        RECT 3.745 1.395 3.935 1.585 ;
+        RECT 4.225 1.765 4.415 1.955 ;
+        RECT 4.920 0.595 5.110 0.785 ;
+        RECT 4.920 2.785 5.110 2.975 ;
+        RECT 5.430 0.595 5.620 0.785 ;
+        RECT 5.430 2.785 5.620 2.975 ;
+        RECT 5.940 1.025 6.130 1.215 ;
+        RECT 6.450 0.595 6.640 0.785 ;
+        RECT 6.450 2.785 6.640 2.975 ;
+        RECT 6.625 2.135 6.815 2.325 ;
+        RECT 7.470 0.595 7.660 0.785 ;
+        RECT 7.470 1.395 7.660 1.585 ;
+        RECT 7.470 2.905 7.660 3.095 ;
+        RECT 8.065 0.535 8.255 0.725 ;
+        RECT 8.065 2.995 8.255 3.185 ;
+        RECT 9.485 0.595 9.675 0.785 ;
+        RECT 9.485 1.025 9.675 1.215 ;
+        RECT 9.485 2.785 9.675 2.975 ;
+        RECT 9.995 0.595 10.185 0.785 ;
+        RECT 9.995 2.785 10.185 2.975 ;
+        RECT 11.015 0.595 11.205 0.785 ;
+        RECT 11.015 2.785 11.205 2.975 ;
+        RECT 11.905 1.765 12.095 1.955 ;
+        RECT 12.825 0.595 13.015 0.785 ;
+        RECT 12.825 2.785 13.015 2.975 ;
+        RECT 13.335 0.595 13.525 0.785 ;
+        RECT 13.335 2.785 13.525 2.975 ;
+        RECT 13.845 1.025 14.035 1.215 ;
+        RECT 14.355 0.595 14.545 0.785 ;
+        RECT 14.355 2.785 14.545 2.975 ;
+        RECT 15.050 2.135 15.240 2.325 ;
+        RECT 15.745 0.595 15.935 0.785 ;
+        RECT 15.745 2.905 15.935 3.095 ;
+      LAYER Via2 ;
+        RECT 0.160 0.745 0.350 0.935 ;
+        RECT 0.865 0.745 1.055 0.935 ;
+        RECT 0.865 2.845 1.055 3.035 ;
+        RECT 15.050 2.845 15.240 3.035 ;
+  END
+END comp42_x1_odd
+
 END LIBRARY

@@ -483,3 +483,163 @@ module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
 
 endmodule
 `endcelldefine
+
+// comp42_x1_even: cells/comp42/comp42.v, timing from lib/mezadd_typ.lib
+// comp42.v -- functional + timing model of the 4:2 compressor slice (two mirror28 full adders).
+//
+// Ports X1 X2 X3 X4 CIN SUM CARRY COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are
+// omitted, as in the kit's functional models (sg13g2_stdcell.v).
+//   FA1: s1 = X1 ^ X2 ^ X3,  COUT  = majority(X1, X2, X3)      (COUT does not depend on CIN)
+//   FA2: SUM = s1 ^ X4 ^ CIN, CARRY = majority(s1, X4, CIN)
+// so that X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT).
+//
+// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
+// Compile with `iverilog -gspecify` for the path delays to take effect.
+`timescale 1ns/1ps
+`celldefine
+module comp42_x1_even (X1, X2, X3, X4, CIN, SUM, CARRY, COUT);
+
+	input X1, X2, X3, X4, CIN;
+	output SUM, CARRY, COUT;
+
+	// Function: the two adders
+	wire int_s1, int_12, int_13, int_23, int_s4, int_sc, int_4c;
+
+	xor (int_s1, X1, X2, X3);
+	and (int_12, X1, X2);
+	and (int_13, X1, X3);
+	and (int_23, X2, X3);
+	or  (COUT, int_12, int_13, int_23);
+	xor (SUM, int_s1, X4, CIN);
+	and (int_s4, int_s1, X4);
+	and (int_sc, int_s1, CIN);
+	and (int_4c, X4, CIN);
+	or  (CARRY, int_s4, int_sc, int_4c);
+
+	// Timing
+	specify
+		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
+		specparam tX1_SUM_rise = 0.736941;
+		specparam tX1_SUM_fall = 0.729014;
+		specparam tX1_CARRY_rise = 0.728828;
+		specparam tX1_CARRY_fall = 0.710808;
+		specparam tX1_COUT_rise = 0.385401;
+		specparam tX1_COUT_fall = 0.378023;
+		specparam tX2_SUM_rise = 0.733191;
+		specparam tX2_SUM_fall = 0.729077;
+		specparam tX2_CARRY_rise = 0.7289;
+		specparam tX2_CARRY_fall = 0.707048;
+		specparam tX2_COUT_rise = 0.385982;
+		specparam tX2_COUT_fall = 0.373215;
+		specparam tX3_SUM_rise = 0.713242;
+		specparam tX3_SUM_fall = 0.717347;
+		specparam tX3_CARRY_rise = 0.717172;
+		specparam tX3_CARRY_fall = 0.687099;
+		specparam tX3_COUT_rise = 0.369579;
+		specparam tX3_COUT_fall = 0.368739;
+		specparam tX4_SUM_rise = 0.402734;
+		specparam tX4_SUM_fall = 0.383488;
+		specparam tX4_CARRY_rise = 0.387288;
+		specparam tX4_CARRY_fall = 0.374533;
+		specparam tCIN_SUM_rise = 0.390683;
+		specparam tCIN_SUM_fall = 0.364349;
+		specparam tCIN_CARRY_rise = 0.372448;
+		specparam tCIN_CARRY_fall = 0.369955;
+
+		(X1 => SUM) = (tX1_SUM_rise, tX1_SUM_fall);
+		(X1 => CARRY) = (tX1_CARRY_rise, tX1_CARRY_fall);
+		(X1 => COUT) = (tX1_COUT_rise, tX1_COUT_fall);
+		(X2 => SUM) = (tX2_SUM_rise, tX2_SUM_fall);
+		(X2 => CARRY) = (tX2_CARRY_rise, tX2_CARRY_fall);
+		(X2 => COUT) = (tX2_COUT_rise, tX2_COUT_fall);
+		(X3 => SUM) = (tX3_SUM_rise, tX3_SUM_fall);
+		(X3 => CARRY) = (tX3_CARRY_rise, tX3_CARRY_fall);
+		(X3 => COUT) = (tX3_COUT_rise, tX3_COUT_fall);
+		(X4 => SUM) = (tX4_SUM_rise, tX4_SUM_fall);
+		(X4 => CARRY) = (tX4_CARRY_rise, tX4_CARRY_fall);
+		(CIN => SUM) = (tCIN_SUM_rise, tCIN_SUM_fall);
+		(CIN => CARRY) = (tCIN_CARRY_rise, tCIN_CARRY_fall);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// comp42_x1_odd: cells/comp42/comp42.v, timing from lib/mezadd_typ.lib
+// comp42.v -- functional + timing model of the 4:2 compressor slice (two mirror28 full adders).
+//
+// Ports X1 X2 X3 X4 CIN SUM CARRY COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are
+// omitted, as in the kit's functional models (sg13g2_stdcell.v).
+//   FA1: s1 = X1 ^ X2 ^ X3,  COUT  = majority(X1, X2, X3)      (COUT does not depend on CIN)
+//   FA2: SUM = s1 ^ X4 ^ CIN, CARRY = majority(s1, X4, CIN)
+// so that X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT).
+//
+// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
+// Compile with `iverilog -gspecify` for the path delays to take effect.
+`timescale 1ns/1ps
+`celldefine
+module comp42_x1_odd (X1, X2, X3, X4, CIN, SUM, CARRY, COUT);
+
+	input X1, X2, X3, X4, CIN;
+	output SUM, CARRY, COUT;
+
+	// Function: the two adders
+	wire int_s1, int_12, int_13, int_23, int_s4, int_sc, int_4c;
+
+	xor (int_s1, X1, X2, X3);
+	and (int_12, X1, X2);
+	and (int_13, X1, X3);
+	and (int_23, X2, X3);
+	or  (COUT, int_12, int_13, int_23);
+	xor (SUM, int_s1, X4, CIN);
+	and (int_s4, int_s1, X4);
+	and (int_sc, int_s1, CIN);
+	and (int_4c, X4, CIN);
+	or  (CARRY, int_s4, int_sc, int_4c);
+
+	// Timing
+	specify
+		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
+		specparam tX1_SUM_rise = 0.736941;
+		specparam tX1_SUM_fall = 0.729014;
+		specparam tX1_CARRY_rise = 0.728828;
+		specparam tX1_CARRY_fall = 0.710808;
+		specparam tX1_COUT_rise = 0.385401;
+		specparam tX1_COUT_fall = 0.378023;
+		specparam tX2_SUM_rise = 0.733191;
+		specparam tX2_SUM_fall = 0.729077;
+		specparam tX2_CARRY_rise = 0.7289;
+		specparam tX2_CARRY_fall = 0.707048;
+		specparam tX2_COUT_rise = 0.385982;
+		specparam tX2_COUT_fall = 0.373215;
+		specparam tX3_SUM_rise = 0.713242;
+		specparam tX3_SUM_fall = 0.717347;
+		specparam tX3_CARRY_rise = 0.717172;
+		specparam tX3_CARRY_fall = 0.687099;
+		specparam tX3_COUT_rise = 0.369579;
+		specparam tX3_COUT_fall = 0.368739;
+		specparam tX4_SUM_rise = 0.402734;
+		specparam tX4_SUM_fall = 0.383488;
+		specparam tX4_CARRY_rise = 0.387288;
+		specparam tX4_CARRY_fall = 0.374533;
+		specparam tCIN_SUM_rise = 0.390683;
+		specparam tCIN_SUM_fall = 0.364349;
+		specparam tCIN_CARRY_rise = 0.372448;
+		specparam tCIN_CARRY_fall = 0.369955;
+
+		(X1 => SUM) = (tX1_SUM_rise, tX1_SUM_fall);
+		(X1 => CARRY) = (tX1_CARRY_rise, tX1_CARRY_fall);
+		(X1 => COUT) = (tX1_COUT_rise, tX1_COUT_fall);
+		(X2 => SUM) = (tX2_SUM_rise, tX2_SUM_fall);
+		(X2 => CARRY) = (tX2_CARRY_rise, tX2_CARRY_fall);
+		(X2 => COUT) = (tX2_COUT_rise, tX2_COUT_fall);
+		(X3 => SUM) = (tX3_SUM_rise, tX3_SUM_fall);
+		(X3 => CARRY) = (tX3_CARRY_rise, tX3_CARRY_fall);
+		(X3 => COUT) = (tX3_COUT_rise, tX3_COUT_fall);
+		(X4 => SUM) = (tX4_SUM_rise, tX4_SUM_fall);
+		(X4 => CARRY) = (tX4_CARRY_rise, tX4_CARRY_fall);
+		(CIN => SUM) = (tCIN_SUM_rise, tCIN_SUM_fall);
+		(CIN => CARRY) = (tCIN_CARRY_rise, tCIN_CARRY_fall);
+	endspecify
+
+endmodule
+`endcelldefine

@@ -23,5 +23,7 @@ target loop_cost       <= 1.5  x     {sizing loop: its evaluation summed over th
 target pareto_fronts   == 1    bool  {every topology's Pareto front has >= 5 points spanning >= 1.5 x in area} {make sweep}
 target stack8_inv      <= 0.60 x     {per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt} {make stacks}
 target drives          == 1    bool  {mirror28 x1, x2, x4 and domino27 x1, x2 are library cells with all views, each the loop's winner at its drive (lib/cells.tcl from make drives)} {make drives; make views}
+target comp42_worst_tt <= 1.00 x     {worst delay (any input to SUM, CARRY or COUT) of the compressor comp42_x1 / the kit's compressor composition (two full-adder compositions, 8 cells), tt, same bench, both extracted} {make views}
+target comp42_pdp_tt   <= 0.80 x     {PDP of comp42_x1 / the kit's compressor composition, tt} {make views}
 target liberty_kit_fast == 0   items {the characterizer against the kit's fast Liberty (fast_1p32V_m40C): sg13g2_inv_1 and sg13g2_xor2_1 re-characterized, tables with an entry outside 0.80-1.20 of the kit's or a mean outside 0.90-1.10 (typ and slow: 0, tested)} {make liberty}
 target ci_minutes      <= 45   min   {CI (.ci/run) wall time on 2 cores} {MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run}

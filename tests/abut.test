@@ -32,7 +32,7 @@ test abut-digest "the recorded digest equals the recomputed one, input by input"
     set c [mezadd::abut::changed $rec $now]
     if {[llength $c]} { return "changed since reports/abut.md was written: [join $c {, }] -- run make abut" }
     list ok [expr {[dict size $rec] == [dict size $now]}] [dict size [dict filter $rec key macro:*]]
-} {ok 1 6}
+} [list ok 1 [expr {2 * [llength [mezadd::views::cells]]}]]
 
 test abut-digest-fault "planted: one shape moved changes a macro's digest; the same GDS rewritten does not" {
     set m [lindex [dict keys $macros] 0]

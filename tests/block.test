@@ -1,4 +1,4 @@
-# block.test -- the routed blocks (block/flow.tcl): add8, mul4 and add16 with our full adders
+# block.test -- the routed blocks (block/flow.tcl): add8, mul4, add16 and add4x8 with our cells
 # through OpenROAD-flow-scripts without hooks, then the kit's sign-off on the routed GDS. Their
 # kit-only twins (make block routes them too, for reports/block.md) are only synthesized here:
 # routing kit cells proves nothing about ours, and CI time is bounded.
@@ -8,7 +8,8 @@
 # netlists simulated by Icarus against a + b / a * b with lib/mezadd.v and the kit's Verilog,
 # zero <item>s in every DRC lyrdb (counted here, not taken from the flow's summary), LVS
 # "Comparison mode: PASS" with as many transistors extracted as the routed netlist holds, every
-# static full-adder cell of lib/cells.tcl (both strengths and variants) and the domino in the
+# static full-adder cell of lib/cells.tcl (both strengths and variants), the domino and the
+# compressor (both variants) in the
 # routed netlists, worst setup and hold slack >= 0 at typ (OpenSTA on the routed netlist with
 # its SPEF). Before that, the RTL is simulated with our cells' models and with the twin's.
 # Planted faults, each must be caught: a full-adder model with a wrong SUM (simulation of the
@@ -39,7 +40,7 @@ proc simulate {top tag files} {
 set rtl [file join $here .. block rtl]
 set libv [mezadd::path lib mezadd.v]
 set kitv [mezadd::block::kit_verilog]
-set ours_designs {add8 mul4 add16}
+set ours_designs {add8 mul4 add16 add4x8}
 set designs $ours_designs
 foreach d $ours_designs {
     test block-rtl-$d "$d RTL with our cells' models and with the twin's models is exact" {
@@ -48,7 +49,7 @@ foreach d $ours_designs {
     } {0 0}
 }
 
-# the whole flow, our three designs (this is the slow part)
+# the whole flow, our four designs (this is the slow part)
 set t0 [clock seconds]
 lassign [mezadd::run [list [info nameofexecutable] [file join $here .. block flow.tcl] {*}$designs] \
     [file join [mezadd::block::root] flow.log]] flow_code flow_log
@@ -106,7 +107,7 @@ foreach d $designs {
 # Full adders of the plain RTL that synthesis must map onto our cells (Yosys 0.69 with
 # block/synth/lcu_ripple.v): add8 bits 1-7 of a ripple adder; a * b of 4 and 8 bits as measured
 # (the multiplier's other adders have a constant input, half adders, which stay kit logic).
-set fa_expect {add8 7 mul4 4 add16 16}
+set fa_expect {add8 7 mul4 4 add16 16 add4x8 7}
 foreach d $ours_designs {
     test block-$d-fa "$d: synthesis mapped the RTL's full adders onto our cells, and they are routed" {
         set r [result $d]
@@ -116,14 +117,14 @@ foreach d $ours_designs {
     } {1 1}
 }
 
-test block-cells "every static full-adder cell (both strengths and variants) and the domino are in a routed block" {
+test block-cells "every static full-adder cell (both strengths and variants), the domino and both compressor variants are in a routed block" {
     set used {}
     foreach d $ours_designs {
         set v [file join [results_dir $d] 6_final.v]
         if {[file exists $v]} { lappend used {*}[dict keys [mezadd::block::cell_counts $v]] }
     }
     set missing {}
-    foreach c [concat $mezadd::block::fa_macros domino27_x1_even] {
+    foreach c [concat $mezadd::block::fa_macros domino27_x1_even comp42_x1_even comp42_x1_odd] {
         if {$c ni $used} { lappend missing $c }
     }
     set missing
@@ -131,7 +132,7 @@ test block-cells "every static full-adder cell (both strengths and variants) and
 
 test block-kit-only "the twins (ORFS synthesis) hold only kit cells, and compute a + b / a * b (Icarus)" {
     set bad {}
-    foreach d {add8_kit mul4_kit add16_kit} {
+    foreach d {add8_kit mul4_kit add16_kit add4x8_kit} {
         lassign [mezadd::block::synth $d [file join $sim twin_$d]] code net
         if {$code != 0 || ![file exists $net]} { lappend bad "$d: synthesis failed (exit $code)"; continue }
         set cells [dict keys [mezadd::block::cell_counts $net]]

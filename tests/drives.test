@@ -1,7 +1,8 @@
 # drives.test -- lib/cells.tcl names the loop's winners, never a typed vector: it equals the text
 # flow/drives.tcl writes from the committed Pareto tables of `make drives` (pareto_<t>_xN.csv).
 # Planted: a table whose winner flag moved to another row changes the text; a table with no
-# winner drops its cell (a comment names the table); no table is an error naming the file.
+# winner drops its cell (a comment names the table), and the composite built on it (comp42); no
+# table is an error naming the file.
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -48,8 +49,15 @@ test drives-no-winner {planted: a table with no winner drops its cell, with a co
     set p [file join $d reports pareto_mirror28_x1.csv]
     spit $p [regsub -all -line {,1,([^,]*)$} [slurp $p] {,0,\1}]
     set t [mezadd::drives::text $d]
-    list [regexp -line {^    mirror28_x1 } $t] [regexp -line {^# mirror28_x1: no candidate .*pareto_mirror28_x1.csv} $t]
-} {0 1}
+    list [regexp -line {^    mirror28_x1 } $t] [regexp -line {^# mirror28_x1: no candidate .*pareto_mirror28_x1.csv} $t] \
+        [regexp -line {^    comp42_x1 } $t] [regexp -line {^# comp42_x1: its adder mirror28_x1 is no cell} $t]
+} {0 1 0 1}
+test drives-composite {comp42_x1 takes mirror28_x1's winning vector (its two adders are mirror28)} {
+    set t [mezadd::drives::text $root]
+    regexp -line {^    mirror28_x1 +mirror28 +(\{[^\}]*\})} $t -> v1
+    regexp -line {^    comp42_x1 +comp42 +(\{[^\}]*\})} $t -> v2
+    list [info exists v1] [expr {[info exists v2] && $v1 eq $v2}]
+} {1 1}
 test drives-no-table {a missing table is an error naming it} -body {
     mezadd::drives::winner [file join $tmp none pareto_mirror28_x9.csv]
 } -returnCodes error -match glob -result {*no Pareto table*pareto_mirror28_x9.csv*}

@@ -81,18 +81,31 @@ test liberty-output-fault "planted: a Liberty file with one value changed no lon
 set macros {}
 foreach c [mezadd::views::cells] { foreach v {even odd} { lappend macros [lindex $c 0]_$v } }
 proc clocked {m} { string match domino* $m }
+# a macro's function (flow/bench.tcl functions: a compressor's pins, else a full adder's), and the
+# input -> output pairs of its arcs (the output depends on the input; a compressor's COUT does not
+# see X4 or CIN)
+proc fn {m} { expr {[string match comp42* $m] ? "comp42" : "fa"} }
+proc pairs {m} {
+    set spec [mezadd::libchar::spec $m "" 0 0 [fn $m]]
+    set out {}
+    foreach a [mezadd::liberty::arcs $spec] {
+        foreach {o -} [dict get $a toggles] { lappend out [list [dict get $a input] $o] }
+    }
+    lsort -unique $out
+}
 set v "module top (clk"
-set body ""
+set body ""; set decl ""
 set k 0
 foreach m $macros {
     incr k
-    foreach p {A B CIN} { append v ", i${k}_$p" }
-    append v ", o${k}_SUM, o${k}_COUT"
-    append body "  $m u$k (.A(i${k}_A), .B(i${k}_B), .CIN(i${k}_CIN), .SUM(o${k}_SUM), .COUT(o${k}_COUT)[expr {[clocked $m] ? ", .CLK(clk)" : ""}]);\n"
+    set ins [dict get $mezadd::bench::functions [fn $m] inputs]; set outs [dict get $mezadd::bench::functions [fn $m] outputs]
+    foreach p $ins { append v ", i${k}_$p" }
+    foreach p $outs { append v ", o${k}_$p" }
+    set conns [concat [lmap p $ins {string cat .$p (i${k}_$p )}] [lmap p $outs {string cat .$p (o${k}_$p )}]]
+    append body "  $m u$k ([join $conns {, }][expr {[clocked $m] ? ", .CLK(clk)" : ""}]);\n"
+    append decl "  input [join [lmap p $ins {string cat i${k}_$p}] {, }];\n  output [join [lmap p $outs {string cat o${k}_$p}] {, }];\n"
 }
-append v ");\n  input clk;\n"
-for {set i 1} {$i <= $k} {incr i} { append v "  input i${i}_A, i${i}_B, i${i}_CIN;\n  output o${i}_SUM, o${i}_COUT;\n" }
-append v $body "endmodule\n"
+append v ");\n  input clk;\n" $decl $body "endmodule\n"
 spit [file join $out top.v] $v
 
 foreach corner $corners {
@@ -116,11 +129,10 @@ foreach corner $corners {
                 }
             }
         } else {
-            foreach i {A B CIN} {
-                foreach o {SUM COUT} {
-                    append tcl "puts \"ARC u$k $i $o\"\nreport_checks -through \[get_pins u$k/$i\] -through \[get_pins u$k/$o\] -format end\n"
-                    lappend want "u$k $i $o"
-                }
+            foreach pr [pairs $m] {
+                lassign $pr i o
+                append tcl "puts \"ARC u$k $i $o\"\nreport_checks -through \[get_pins u$k/$i\] -through \[get_pins u$k/$o\] -format end\n"
+                lappend want "u$k $i $o"
             }
         }
     }

@@ -6,13 +6,15 @@ Magic in one fixed pitch-matched template, then checked with the kit's own DRC a
 decks, extracted and simulated in ngspice at the typical and slow corners.
 
 Four topologies: the 28T static mirror adder (`mirror28`), the 27T domino adder
-(`domino27`), the 10T SERF adder (`serf10`) and the hybrid-GDI 10T adder (`gdi10`); and the
-two bits of an inverting carry chain for stacks (`mirror26`, `mirror32`).
+(`domino27`), the 10T SERF adder (`serf10`) and the hybrid-GDI 10T adder (`gdi10`); the
+two bits of an inverting carry chain for stacks (`mirror26`, `mirror32`); and a 4:2 compressor
+slice of two mirror28 adders (`comp42`).
 Reports: `reports/summary.md` (side by side), `reports/<cell>.md`, and from the sizing loop
 `reports/sweep.md` (winners beside the kit composition) and `reports/pareto_<cell>.csv`.
 Library views (`make views`, folder `lib/`): `lib/cells.tcl` names the library cells, each the
 sizing loop's winner at its drive (`make drives`: mirror28 x1 and x2, domino27 x1; no x4 and no
-domino x2 meet their bound yet), `lib/mezadd.lef` (LEF abstracts of
+domino x2 meet their bound yet), and the 4:2 compressor `comp42_x1` at mirror28_x1's vector (its
+two adders are mirror28's), `lib/mezadd.lef` (LEF abstracts of
 both carry variants, checked pin by pin against the layouts), `lib/mezadd.v` (Verilog models),
 `lib/datasheets/<cell>.md`. The 4-bit ripple stack of every topology (`flow/stack.tcl`, one
 GDS, bits alternately even and Y-flipped odd, each carry a Metal2 hop across the shared rail, a Metal1 power comb
@@ -22,8 +24,9 @@ mirror28 stack is also extracted (hierarchically, with coupling C) and simulated
 1111+0001 at tt and ss, with the ripple delay; a stack built without the odd variant (carry
 chain cut) must fail that simulation; the other topologies' stacks are simulated too (they do
 not ripple correctly, see Known limits). `make stacks` builds the 4-, 8- and 16-bit stacks of
-every library cell and of the inverting carry chain (`reports/stacks.md`) and `make corners` runs
-every library cell at the kit's five corners across the supply (`reports/corners.md`). Liberty at
+every full adder of the library (not the compressor: no ripple adder) and of the inverting carry
+chain (`reports/stacks.md`) and `make corners` runs every library cell at the kit's five corners
+across the supply (`reports/corners.md`). Liberty at
 typ, slow and fast comes from our own characterizer (below).
 
 ## Two commands
@@ -186,17 +189,21 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
   (COUT into the next bit's CIN); after extraction all 32 rows are right at tt and ss with full
   swing (`reports/comp42.md`: tt SUM 651 ps, CARRY 564 ps, COUT 223 ps). The bench knows it by
   its ports (`functions` in `flow/bench.tcl`: 161 vectors, an Euler circuit of the 5-cube, every
-  one of the 160 single-input toggles). Its vector is mirror28's default, typed (`role
-  composite`: the loop sizes full adders, not compositions of them). Not yet: its Liberty, LEF,
-  datasheet, a place in the library and in a routed block, the comparison with the kit cells'
-  best composition.
+  one of the 160 single-input toggles). The loop sizes full adders, not compositions of them
+  (`role composite`): `make check` builds it at mirror28's default vector, and the library cell
+  `comp42_x1` takes mirror28_x1's winning vector (`flow/drives.tcl` composites), with all views:
+  LEF, Liberty (80 arcs: each input with every state of the other four that toggles an output;
+  COUT has none from X4 or CIN), Verilog, a datasheet beside the kit's best composition (two of
+  its full-adder compositions, 8 cells) and beside its own two adders apart (two mirror28_x1
+  slices wired), the corner and supply sweep, the abutment checks and a routed block (`add4x8`).
+  It is left out of the ripple stacks, which compare ripple adders.
 
 The swing threshold is one number, `swing_min` in `flow/bench.tcl` (0.9: every level within
 10 % of its rail on every row).
 
 ## Ripple stacks (`flow/stacks.tcl`, `make stacks`)
 
-`make stacks` builds the 4-, 8- and 16-bit ripple stacks of every library cell and of the
+`make stacks` builds the 4-, 8- and 16-bit ripple stacks of every full adder of the library and of the
 inverting carry chain (`mirrorinv`: mirror26 and mirror32 alternating), each one GDS with the
 usual even/odd bits and Metal2 hops across the shared rails (`flow/stack.py`, which takes two
 cells and any carry pin names: CIN/CIN_N, COUT/COUT_N), both DRCs, both LVS tools against a stack
@@ -208,8 +215,14 @@ The inverting chain (target `stack8_inv`) is built from source in CI (`tests/sta
 both bits in both variants, the 8- and 16-bit stacks, the ripple at tt and ss, and its per-bit
 figure equal to the report's; planted: a chain of mirror26 alone, laid out and matched, adds
 wrong). Measured: see `reports/stacks.md`; without the inverter the chain is faster than
-mirror28's, but each bit's unbuffered mirror node still drives the next bit's six CIN gates, so
-it stays short of 0.6 x the kit composition: the carry mirror is one finger at most in these
+mirror28's, but each bit's unbuffered mirror node still drives the next bit's six CIN gates and
+its wires, so it stays short of 0.6 x the kit composition. Measured in this session: before
+layout (schematic netlists, same stack and bench) the chain costs 99 ps a bit at tt, 85 ps with
+the carry mirrors doubled (0.84/1.70, not drawable yet), against 167 ps extracted: each carry net
+crosses the slice on channel track t4 beside A and B and carries about 2.5 fF of wire (CIN-B
+1.3 fF, CIN-COUT_N 0.5 fF switching the other way) against some 0.7 fF of the next carry
+mirror's gates, so even the doubled mirror would land near 1.0 x, not 0.6 x, in this template.
+The carry mirror is one finger at most in these
 placements (mirror28's fold is not drawn for them yet).
 
 ## Corners and supply (`flow/corners.tcl`, `make corners`)
@@ -345,12 +358,12 @@ their own extraction, re-simulated at one table point within 10 %; a halved dela
 `verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model, all 32
 rows and 160 edges of the compressor, damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
 `tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
-`kit.test` (the kit composition), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
+`kit.test` (the kit composition, and the compressor's: two of them, all 32 rows), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
 caught), `abut.test` (abutment, see below: block B live, the recorded exhaustive run bound by
 its digest; run_drc.py zero, no shorts, every class covered, three planted faults caught),
 `block.test` (the routed blocks: full adders mapped by synthesis, synthesized and routed netlists
-simulated exact, DRC zero, LVS PASS, every static full adder and the domino placed, slack >= 0 at
+simulated exact, DRC zero, LVS PASS, every static full adder, the domino and both compressor variants placed, slack >= 0 at
 typ; a wrong model, removed full adders, a wrong techmap and swapped pins caught),
 `targets.test` (the targets list current and well formed, a missing report kept as not met, a
 skipped test failing the run, release refused while a row is unmet and accepted on an all-met copy),
@@ -363,7 +376,8 @@ each verdict handed back, screening, two runs picking the same winner), `drives.
 inverting chain's 4-, 8- and 16-bit stacks from source against `reports/stacks.md`),
 `stack_inv.test` (the chain's two cells, and a wrong chain caught), `corners.test` (mirror28_x1 at
 the five corners against `reports/corners.md`), and one `cell_<cell>.test` per topology (the
-whole check from source). Planted faults on
+whole check from source; `cell_comp42.test` for the compressor: both DRCs and both LVS tools on
+both variants, the array, a 4-bit compressor row, all 32 rows after extraction at tt and ss). Planted faults on
 layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a diffusion
 node removed, caught by both LVS tools; in the domino, the K node's via cut and the
 precharge PMOS's drain contact removed, each caught by both LVS tools; in the compressor, the via
@@ -443,7 +457,8 @@ those tables are within. That is target `liberty_kit_fast`, not met. Input edges
 time-scaled to each index slew: a linear ramp, tried first, put inv_1's fastest fall transition at
 0.79 x the kit's. Each library cell's even macro is extracted by Magic (coupling C) and
 characterized: every input with every state of the others that toggles an output is an arc with
-its `when` and unateness (12 per static full adder for SUM, 6 for COUT), internal power (the whole
+its `when` and unateness (12 per static full adder for SUM, 6 for COUT; the compressor 80, each
+edge's window 1 ns longer, as its SUM is two adders deep), internal power (the whole
 event's energy on SUM, which toggles on every input edge; COUT carries timing only, so nothing is
 counted twice), leakage in all 8 states, pin capacitance over the input's own edge. The odd macro
 gets the even one's tables (the tests re-simulate it from its own extraction). The domino is a
@@ -469,9 +484,12 @@ points. Making the characterizer cheap enough to restore full regeneration in CI
 
 ## Routed blocks (`block/`, `make block`)
 
-Three registered datapaths written as a user writes them, each beside a kit-only twin of the
+Four registered datapaths written as a user writes them, each beside a kit-only twin of the
 same RTL: `add8` (8-bit adder: bit 0 a domino27 slice named in the RTL, bits 1-7 `+`), `mul4`
-(4x4 `a * b`) and `add16` (16-bit `a + b + ci`), through OpenROAD-flow-scripts on ihp-sg13g2 with
+(4x4 `a * b`), `add16` (16-bit `a + b + ci`) and `add4x8` (`a + b + c + d` of four 8-bit
+operands: a row of eight `comp42_x1` compressors named in the RTL, alternately `_even` and
+`_odd`, each bit's COUT into the next bit's CIN, then a plain `+` of their SUM and CARRY
+vectors), through OpenROAD-flow-scripts on ihp-sg13g2 with
 our LEF, typ and slow Liberty and GDS (`block/flow.tcl`, configs in `block/<design>/`, shared
 settings in `block/common.mk`). No hooks: ORFS's own global and detailed placement, CTS and
 routing place and connect our cells like any kit cell, beside any kit cell or filler, in either
@@ -571,7 +589,13 @@ longest files are block.test (18 min), abut.test (12 min) and stacks.test (6 min
   bit at tt, 1.86 x the kit composition's CIN->COUT; `reports/stacks.md`). A ripple adder wants
   the carry judged instead (`make sweep DELAY=ripple16`) or the inverting chain (167.2 ps a bit).
 - No mirror28 x4 and no domino27 x2 meet their drive's bound (see the sizing loop); a buffered
-  output stage would be a topology of its own.
+  output stage would be a topology of its own, and would not meet it either: before layout, at
+  40 fF and ss, mirror28 with 4-finger output inverters gives 555 ps worst and with two more
+  inverters per output (taper 1 : 2 : 4) about 495 ps; extraction adds some 20 % (656 ps measured
+  unbuffered), against a bound of 557 ps. The sum mirror, one finger at most, is the limit.
+- The kit-only twin of add4x8 routes with 6 run_drc.py items (M3.b, Metal3 spacing, all near
+  x = 112 um, the die's right edge, among kit cells only; `reports/block.md`); add4x8 with our
+  cells routes clean. Not investigated further: the twin is a reference, not our cell.
 - KLayout 0.30.8 has segfaulted in the kit's sg13g2_maximal table (signal 11 in a worker
   thread), more often when the machine is loaded; the same GDS then runs clean. A crash is run
   again, up to three runs (`flow/drc.tcl attempts`), and is never a pass.

@@ -2,20 +2,20 @@
 
 Verdict: **PASS** -- run_drc.py items 0, shorts 0, exhaustive sets complete, planted faults caught: NWell 1, carry 1, pSD 1; live check of the real macros: 0 items, 0 shorts. Images: 1.
 
-Macros: mirror28_x1_even, mirror28_x1_odd, mirror28_x2_even, mirror28_x2_odd, domino27_x1_even, domino27_x1_odd.
+Macros: mirror28_x1_even, mirror28_x1_odd, mirror28_x2_even, mirror28_x2_odd, domino27_x1_even, domino27_x1_odd, comp42_x1_even, comp42_x1_odd.
 
-- part abut_0: block of 16 rows x 1492.80 um, 3294 placements, and its MX, MY, R180 images
-- part abut_1: block of 16 rows x 1492.80 um, 3356 placements, and its MX, MY, R180 images
-- kit_stacked parts abut_ks_0..21: 23666 kit cells in K rows between macro rows, 557548 sites of rows (1.012 mm2)
-- kit cells 84 (from /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef), fill sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8, macros mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd domino27_x1_even domino27_x1_odd
+- part abut_0: block of 20 rows x 3255.84 um, 10929 placements, and its MX, MY, R180 images
+- part abut_1: block of 18 rows x 3255.84 um, 9348 placements, and its MX, MY, R180 images
+- kit_stacked parts abut_ks_0..33: 36134 kit cells in K rows between macro rows, 846412 sites of rows (1.536 mm2)
+- kit cells 84 (from /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef), fill sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8, macros mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd domino27_x1_even domino27_x1_odd comp42_x1_even comp42_x1_odd
 
 | set | placements | of | classes | of |
 |---|---|---|---|---|
-| beside | 8064 | 8064 | 2016 | 2016 |
-| pairs | 288 | 288 | 78 | 78 |
-| stacked | 12192 | 12192 | 3308 | 3308 |
-| kit_stacked | 72243 | 258624 | 64656 | 64656 |
-| kit_pairs | 2016 | 2016 | 2016 | 2016 |
+| beside | 10752 | 10752 | 2688 | 2688 |
+| pairs | 512 | 512 | 136 | 136 |
+| stacked | 24832 | 24832 | 6604 | 6604 |
+| kit_stacked | 105824 | 377984 | 94496 | 94496 |
+| kit_pairs | 2688 | 2688 | 2688 | 2688 |
 
 A class is a placement with its images (MX: rows flipped, MY: all mirrored in X), which the deck's rules cannot tell apart. beside, pairs, stacked: every class, and with images 1 every literal placement; kit_stacked (a kit cell, either X-mirror, above or below a macro at a site offset, either rail): every class, the abut_ks parts (macros unmirrored); kit_pairs: (kit cell, macro, rail, relative mirror) met at one offset or more.
 
@@ -23,11 +23,11 @@ A class is a placement with its images (MX: rows flipped, MY: all mirrored in X)
 |---|---|---|---|---|---|
 | abut_0 (1) | 0 |  |  | 0 | 0 |
 | abut_1 (1) | 0 |  |  | 0 | 0 |
-| abut_ks_* (22) | 0 |  |  | 0 | 0 |
+| abut_ks_* (34) | 0 |  |  | 0 | 0 |
 
 Live (tests/abut.test runs them too): rows of sg13g2_xor2_1, sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_inv_1, sg13g2_dfrbp_1 with every macro beside, above and below: run_drc.py items 0, shorts 0. Planted in mirror28_x1_even there: (1) NWell bottom at 1.675 um: NW.d 28; cells at NW.*: NW.d {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}. (3) its P-row pSD cut at the lower left corner (abut_checks.py psd): pSD.b 6; cells at pSD.*: pSD.b {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}; the faulty macro alone: 0 items. (2) mirror28_x1_even with its carry stubs run to both edges, stacked with itself and other macros: 2 Metal2 shorts of it (without the fault: 0).
 
-Run time: 782 s in all, run_drc.py and short check 734 s (8 parts at once).
+Run time: 1533 s in all, run_drc.py and short check 1413 s (8 parts at once).
 
 Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recomputes them):
 
@@ -37,6 +37,8 @@ Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recompu
     sha256 macro:mirror28_x2_odd 22c28e0d8e64cfad9acbb59e76241cc9973104188b748289588aa3a550dec822
     sha256 macro:domino27_x1_even 2d3c5074de667c74558076d075376a429f5babd9c04d6c800f7596ed3944e537
     sha256 macro:domino27_x1_odd 3210950af4656a595386f08e0c08f03da8cbdfb7b3ec03d13b1f4762bd9651a6
+    sha256 macro:comp42_x1_even 84989838b4d67ba361a4b086c488e8fdd5d9a1df90c961e31f7c5a9f0b8c00ba
+    sha256 macro:comp42_x1_odd 323a13154882b6bbe8e6146740f23664863a4f4bff6c252d4df2173cd764e941
     sha256 kit:sg13g2_stdcell.gds 6ee92931ad70eeb8f79ca89fe0d4f38892d9e7e14d1a1b21bfb7118e55bf232f
     sha256 kit:sg13g2_stdcell.lef c9bbc02d0c2cba3b15cd89a208750d25de882f02a2927ae78ba6422109fb01d0
     sha256 flow:abut.tcl 8c957d3dc88282c4fcff145056e82eef31a4dbd04bdac856249d03628da7939a

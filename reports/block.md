@@ -1,8 +1,8 @@
 # Routed blocks: our full adders vs the kit-only twin
 
-Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-16 21:07 UTC), lib/mezadd_slow.lib (2026-12-16 21:07 UTC).
+Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-17 02:16 UTC), lib/mezadd_slow.lib (2026-12-17 02:16 UTC).
 
-Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and detailed placement, power grid, CTS and routing place and connect our cells like any kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice): ORFS's synthesis finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`, `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core from CORE_UTILIZATION 65 % of the synthesized cell area, the same rule for both columns; clock `clk` 10.0 ns (`block/constraint.sdc`), every register on its rising edge; power grid `block/pdn.tcl` (the platform's, TopMetal straps at half the pitch so that the small 65 % cores fit it). Full adders mapped: our full-adder cells in the synthesized netlist (`1_2_yosys.v`), each one a `$fa` of `extract_fa` with three live inputs. Simulation: Icarus, the testbench of `block/tb/` (random vectors against `a + b` / `a * b`) on the synthesized and on the routed netlist with `lib/mezadd.v` and the kit's Verilog. Slack: OpenSTA on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib), same clock at both corners; TNS is the setup TNS. Power is ORFS's final report at typ (default activity). Utilization reached: ORFS's final instance utilization (after buffering and resizing). DRC: the kit's `run_drc.py --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts. Shorts at our cells: in the extracted netlist, signal pins of our cells that came out on VDD/VSS, and nets joining two of their outputs.
+Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and detailed placement, power grid, CTS and routing place and connect our cells like any kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice, add4x8 a row of compressors): ORFS's synthesis finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`, `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core from CORE_UTILIZATION 65 % of the synthesized cell area, the same rule for both columns; clock `clk` 10.0 ns (`block/constraint.sdc`), every register on its rising edge; power grid `block/pdn.tcl` (the platform's, TopMetal straps at half the pitch so that the small 65 % cores fit it). Full adders mapped: our full-adder cells in the synthesized netlist (`1_2_yosys.v`), each one a `$fa` of `extract_fa` with three live inputs. Simulation: Icarus, the testbench of `block/tb/` (random vectors against `a + b` / `a * b`) on the synthesized and on the routed netlist with `lib/mezadd.v` and the kit's Verilog. Slack: OpenSTA on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib), same clock at both corners; TNS is the setup TNS. Power is ORFS's final report at typ (default activity). Utilization reached: ORFS's final instance utilization (after buffering and resizing). DRC: the kit's `run_drc.py --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts. Shorts at our cells: in the extracted netlist, signal pins of our cells that came out on VDD/VSS, and nets joining two of their outputs.
 
 ## Overview
 
@@ -14,6 +14,8 @@ Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and C
 | mul4_kit | 0 | ok / ok | 0 | PASS | 7.594 / 7.332 |
 | add16 | 16 | ok / ok | 0 | PASS | 5.017 / 1.958 |
 | add16_kit | 0 | ok / ok | 0 | PASS | 7.524 / 7.248 |
+| add4x8 | 7 | ok / ok | 0 | PASS | 6.942 / 5.077 |
+| add4x8_kit | 0 | ok / ok | 6 | PASS | 7.541 / 6.476 |
 
 ## add8 (ours) vs add8_kit (kit only)
 
@@ -39,7 +41,7 @@ CORE_UTILIZATION 65 % (both columns).
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1307 extracted / 1307 schematic | PASS, transistors 1466 extracted / 1466 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 155 / 0 / 0 / 8 / 76 / 240 | 203 / 0 / 1 / 8 / 112 / 324 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 178 / 1 / 0 / 6 / 62 / 247 | 205 / 0 / 1 / 10 / 72 / 288 |
 
 Cell counts (routed netlist, without fill):
 
@@ -94,7 +96,7 @@ CORE_UTILIZATION 65 % (both columns).
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1306 extracted / 1306 schematic | PASS, transistors 1512 extracted / 1512 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 237 / 0 / 1 / 12 / 95 / 345 | 228 / 0 / 1 / 11 / 106 / 346 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 208 / 0 / 0 / 7 / 64 / 279 | 216 / 0 / 0 / 7 / 84 / 308 |
 
 Cell counts (routed netlist, without fill):
 
@@ -158,7 +160,7 @@ CORE_UTILIZATION 65 % (both columns).
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 2556 extracted / 2556 schematic | PASS, transistors 3000 extracted / 3000 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 265 / 0 / 2 / 27 / 122 / 417 | 373 / 0 / 1 / 18 / 129 / 521 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 202 / 0 / 1 / 9 / 58 / 271 | 210 / 0 / 1 / 11 / 106 / 328 |
 
 Cell counts (routed netlist, without fill):
 
@@ -194,9 +196,77 @@ Cell counts (routed netlist, without fill):
 | sg13g2_xnor2_1 | 0 | 23 |
 | sg13g2_xor2_1 | 0 | 7 |
 
+## add4x8 (ours) vs add4x8_kit (kit only)
+
+CORE_UTILIZATION 65 % (both columns).
+
+| | ours (add4x8) | kit only (add4x8_kit) |
+|---|---|---|
+| full adders mapped (synthesized netlist) | 7 (mirror28_x1_even x4, mirror28_x1_odd x3) | 0 |
+| our cells in the routed netlist | mirror28_x1_even x4, mirror28_x1_odd x3, comp42_x1_even x4, comp42_x1_odd x4 | none |
+| simulation, synthesized netlist | ok (4098 vectors, 0 errors) | ok (4098 vectors, 0 errors) |
+| simulation, routed netlist | ok (4098 vectors, 0 errors) | ok (4098 vectors, 0 errors) |
+| cell area (um^2, std cells, no fill) | 3521.75 | 4731.96 |
+| core area (um^2) | 4194.89 | 5878.66 |
+| die area (um^2) | 10138.50 | 12810.80 |
+| utilization reached (final, %) | 84.0 | 80.5 |
+| worst setup slack typ (ns) | 6.942 | 7.541 |
+| setup TNS typ (ns) | 0.000 | 0.000 |
+| worst setup slack slow (ns) | 5.077 | 6.476 |
+| setup TNS slow (ns) | 0.000 | 0.000 |
+| worst hold slack typ / slow (ns) | 0.409 / 0.653 | 0.350 / 0.562 |
+| total power typ (mW) | 0.3580 | 0.4042 |
+| instances (ORFS count) | 159 | 318 |
+| DRC items (run_drc.py) | 0 | 6 (M3.b: 6) |
+| LVS | PASS, transistors 2480 extracted / 2480 schematic | PASS, transistors 3090 extracted / 3090 schematic |
+| shorts at our cells (extracted) | none | none |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 197 / 1 / 1 / 14 / 77 / 290 | 261 / 1 / 0 / 9 / 76 / 347 |
+
+Cell counts (routed netlist, without fill):
+
+| cell | ours | kit only |
+|---|---|---|
+| comp42_x1_even | 4 | 0 |
+| comp42_x1_odd | 4 | 0 |
+| mirror28_x1_even | 4 | 0 |
+| mirror28_x1_odd | 3 | 0 |
+| sg13g2_a21o_1 | 0 | 10 |
+| sg13g2_a21oi_1 | 0 | 11 |
+| sg13g2_a221oi_1 | 0 | 14 |
+| sg13g2_a22oi_1 | 0 | 3 |
+| sg13g2_and2_1 | 1 | 9 |
+| sg13g2_and2_2 | 0 | 1 |
+| sg13g2_and3_1 | 0 | 2 |
+| sg13g2_and4_1 | 0 | 1 |
+| sg13g2_buf_1 | 42 | 42 |
+| sg13g2_buf_2 | 9 | 0 |
+| sg13g2_buf_4 | 0 | 9 |
+| sg13g2_dfrbpq_1 | 42 | 42 |
+| sg13g2_inv_1 | 6 | 16 |
+| sg13g2_mux2_2 | 0 | 1 |
+| sg13g2_nand2_1 | 0 | 16 |
+| sg13g2_nand2b_1 | 0 | 2 |
+| sg13g2_nand3_1 | 0 | 6 |
+| sg13g2_nand4_1 | 0 | 1 |
+| sg13g2_nor2_1 | 0 | 19 |
+| sg13g2_nor2b_1 | 0 | 1 |
+| sg13g2_nor3_1 | 0 | 5 |
+| sg13g2_nor4_1 | 0 | 1 |
+| sg13g2_nor4_2 | 0 | 1 |
+| sg13g2_o21ai_1 | 0 | 12 |
+| sg13g2_or2_1 | 0 | 6 |
+| sg13g2_or2_2 | 0 | 1 |
+| sg13g2_or3_1 | 0 | 3 |
+| sg13g2_or3_2 | 0 | 1 |
+| sg13g2_or4_1 | 0 | 3 |
+| sg13g2_tiehi | 42 | 42 |
+| sg13g2_tielo | 1 | 0 |
+| sg13g2_xnor2_1 | 0 | 29 |
+| sg13g2_xor2_1 | 1 | 8 |
+
 ## How synthesis maps the full adders
 
-ORFS's `scripts/synth.tcl` has the hook: when `ADDER_MAP_FILE` is set it runs `extract_fa` on the fine-grained netlist, then `techmap -map $ADDER_MAP_FILE`, before `dfflibmap` and `abc`. `block/synth/fa_map.v` maps each `$fa` bit with three live inputs onto a `mirror28_x1` cell (`block/synth/fa_map_x2.v`: `mirror28_x2`, used by add8), the `_even` / `_odd` carry variant by the parity of the `$fa`'s id (electrically the same full adder), and a bit with a constant input (`extract_fa`'s half adders) onto plain logic that `abc` maps onto kit cells. ORFS's default `SYNTH_OPERATIONS_ARGS` would bring in a Kogge-Stone carry lookahead, in which few carries are a full adder's majority (measured on a 16-bit adder: 9 of 16 bits); `block/synth/lcu_ripple.v` (passed the same way, `-extra-map`, for ours and the twin) makes the carries ripple. The multiplier's half adders stay kit logic. `abc` and the resizer never pick our cells (`DONT_USE_CELLS`; `abc` does not map multi-output cells). The domino slice (clocked) is no `$fa`: add8 instantiates it by name at bit 0.
+ORFS's `scripts/synth.tcl` has the hook: when `ADDER_MAP_FILE` is set it runs `extract_fa` on the fine-grained netlist, then `techmap -map $ADDER_MAP_FILE`, before `dfflibmap` and `abc`. `block/synth/fa_map.v` maps each `$fa` bit with three live inputs onto a `mirror28_x1` cell (`block/synth/fa_map_x2.v`: `mirror28_x2`, used by add8), the `_even` / `_odd` carry variant by the parity of the `$fa`'s id (electrically the same full adder), and a bit with a constant input (`extract_fa`'s half adders) onto plain logic that `abc` maps onto kit cells. ORFS's default `SYNTH_OPERATIONS_ARGS` would bring in a Kogge-Stone carry lookahead, in which few carries are a full adder's majority (measured on a 16-bit adder: 9 of 16 bits); `block/synth/lcu_ripple.v` (passed the same way, `-extra-map`, for ours and the twin) makes the carries ripple. The multiplier's half adders stay kit logic. `abc` and the resizer never pick our cells (`DONT_USE_CELLS`; `abc` does not map multi-output cells). The domino slice (clocked) is no `$fa`: add8 instantiates it by name at bit 0. Nor is a 4:2 compressor: add4x8 (a + b + c + d of 8-bit operands) instantiates a row of eight `comp42_x1` cells by name (the `_even` / `_odd` variants alternating with the bit, each bit's COUT into the next bit's CIN) and adds their SUM and CARRY vectors with a plain `+`, whose full adders are mapped onto `mirror28_x1`.
 
 ## How the domino slice is clocked
 

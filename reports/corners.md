@@ -1,6 +1,6 @@
 # Corners and supply sweep of the library cells
 
-Written by `make corners` (flow/corners.tcl). Each library cell's even slice, extracted by Magic with coupling C, on the bench of flow/bench.tcl (10 fF on SUM and COUT, 40 ps input ramps, one input toggle every 2 ns over the 24 single-input toggles; a domino clocked as in its datasheet) at the kit's process corners tt ss ff sf fs, each at its own temperature, at VDD 1.08 1.14 1.20 1.26 1.32 V (the corner's own supply marked). rows: every sample right at 0.8 / 0.2 VDD; swing: the weakest levels over VDD; power: VDD x the supply's mean current (a domino: with its clock pin's); PDP: power x worst delay.
+Written by `make corners` (flow/corners.tcl). Each library cell's even slice, extracted by Magic with coupling C, on the bench of flow/bench.tcl (10 fF on every output, 40 ps input ramps, one input toggle every 2 ns over the 24 single-input toggles, the compressor's 160; a domino clocked as in its datasheet) at the kit's process corners tt ss ff sf fs, each at its own temperature, at VDD 1.08 1.14 1.20 1.26 1.32 V (the corner's own supply marked). rows: every sample right at 0.8 / 0.2 VDD; swing: the weakest levels over VDD; power: VDD x the supply's mean current (a domino: with its clock pin's); PDP: power x worst delay.
 
 ## mirror28_x1
 
@@ -97,4 +97,36 @@ Plot: reports/corners_mirror28_x2.png (worst delay and energy per cycle against 
 | fs | 1.32 | 25 | ok | 1.000 | 246.9 | 246.9 | 39.251 | 78.502 | 9.6918 |
 
 Plot: reports/corners_domino27_x1.png (worst delay and energy per cycle against VDD).
+
+## comp42_x1
+
+| corner | VDD V | T C | rows | swing | worst ps | X->COUT ps | power uW | energy/cycle fJ | PDP fJ |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | 25 | ok | 1.000 | 816.6 | 312.4 | 15.169 | 30.338 | 12.3876 |
+| tt | 1.14 | 25 | ok | 1.000 | 719.7 | 275.1 | 16.949 | 33.897 | 12.1985 |
+| tt | 1.20 (own) | 25 | ok | 1.000 | 643.6 | 246.5 | 18.828 | 37.656 | 12.1182 |
+| tt | 1.26 | 25 | ok | 1.000 | 582.6 | 225.4 | 20.809 | 41.618 | 12.1240 |
+| tt | 1.32 | 25 | ok | 1.000 | 532.9 | 208.1 | 22.893 | 45.787 | 12.1997 |
+| ss | 1.08 (own) | 125 | ok | 1.000 | 1031.5 | 401.5 | 15.076 | 30.152 | 15.5513 |
+| ss | 1.14 | 125 | ok | 1.000 | 912.2 | 355.0 | 16.845 | 33.690 | 15.3664 |
+| ss | 1.20 | 125 | ok | 1.000 | 818.1 | 321.5 | 18.714 | 37.428 | 15.3102 |
+| ss | 1.26 | 125 | ok | 1.000 | 742.4 | 294.3 | 20.683 | 41.366 | 15.3561 |
+| ss | 1.32 | 125 | ok | 1.000 | 680.5 | 272.0 | 22.755 | 45.510 | 15.4858 |
+| ff | 1.08 | -40 | ok | 1.000 | 641.8 | 248.4 | 15.366 | 30.733 | 9.8616 |
+| ff | 1.14 | -40 | ok | 1.000 | 567.6 | 219.8 | 17.168 | 34.337 | 9.7451 |
+| ff | 1.20 | -40 | ok | 1.000 | 509.0 | 197.3 | 19.073 | 38.146 | 9.7082 |
+| ff | 1.26 | -40 | ok | 1.000 | 461.8 | 179.3 | 21.081 | 42.163 | 9.7350 |
+| ff | 1.32 (own) | -40 | ok | 1.000 | 423.1 | 164.6 | 23.196 | 46.392 | 9.8148 |
+| sf | 1.08 | 25 | ok | 1.000 | 816.6 | 317.6 | 15.201 | 30.402 | 12.4128 |
+| sf | 1.14 | 25 | ok | 1.000 | 718.0 | 278.4 | 16.984 | 33.968 | 12.1949 |
+| sf | 1.20 (own) | 25 | ok | 1.000 | 641.1 | 248.2 | 18.867 | 37.734 | 12.0948 |
+| sf | 1.26 | 25 | ok | 1.000 | 579.7 | 224.3 | 20.851 | 41.702 | 12.0873 |
+| sf | 1.32 | 25 | ok | 1.000 | 529.9 | 206.6 | 22.938 | 45.877 | 12.1543 |
+| fs | 1.08 | 25 | ok | 1.000 | 821.6 | 311.7 | 15.133 | 30.267 | 12.4339 |
+| fs | 1.14 | 25 | ok | 1.000 | 723.9 | 277.1 | 16.910 | 33.819 | 12.2402 |
+| fs | 1.20 (own) | 25 | ok | 1.000 | 647.1 | 249.9 | 18.786 | 37.572 | 12.1563 |
+| fs | 1.26 | 25 | ok | 1.000 | 585.6 | 228.0 | 20.764 | 41.528 | 12.1585 |
+| fs | 1.32 | 25 | ok | 1.000 | 535.4 | 210.1 | 22.845 | 45.690 | 12.2308 |
+
+Plot: reports/corners_comp42_x1.png (worst delay and energy per cycle against VDD).
 

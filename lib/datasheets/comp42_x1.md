@@ -1,0 +1,48 @@
+# comp42_x1 -- 4:2 compressor slice (comp42: two mirror28 full adders), IHP SG13G2
+
+FA1 adds X1 + X2 + X3 into s1 (inside the cell) and COUT; FA2 adds s1 + X4 + CIN into SUM and CARRY:
+SUM = X1 ^ X2 ^ X3 ^ X4 ^ CIN, CARRY = majority(s1, X4, CIN), COUT = majority(X1, X2, X3), so
+X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT). COUT does not depend on CIN: in a row of compressors each
+bit's COUT is the next bit's CIN and nothing ripples. Static CMOS, all 32 input rows checked after extraction
+(ngspice, tt and ss) and in the Verilog model (Icarus).
+
+Two macros on one carry track: comp42_x1_even (CIN stub in the lower half, COUT stub in the upper half) and comp42_x1_odd (the reverse), electrically the same; placed alternately and flipped in Y, as in a compressor row, COUT of one bit faces CIN of the next across their shared rail.
+
+| pin | direction | layer | x (um) |
+|---|---|---|---|
+| X1 | input | Metal2 | 3.74-3.94 |
+| X2 | input | Metal2 | 4.22-4.42 |
+| X3 | input | Metal2 | 6.62-6.82 |
+| X4 | input | Metal2 | 11.90-12.10 |
+| SUM | output | Metal2 | 15.74-15.94 |
+| CARRY | output | Metal2 | 8.06-8.26 |
+| CIN | input | Metal2 | 0.86-1.06 |
+| COUT | output | Metal2 | 0.86-1.06 |
+| VDD, VSS | power | Metal1 | rails at the top and bottom edges |
+
+Size vector (wnc wpc wns wps wnco wpco wnso wpso) um, both adders: 0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60 (mirror28_x1's). Area 34 sites x 1 row = 16.32 x 3.78 um = 61.69 um^2: two mirror28_x1 slices are 2 x 17 sites; the kit composition 90.72 um^2, ratio 0.68.
+
+| corner | netlist | SUM ps | CARRY ps | COUT ps | CIN->SUM/CARRY ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | comp42_x1 (extracted C) | 643.6 | 599.9 | 246.5 | 289.3 | 643.6 | 18.83 | 12.12 | 37.66 | 1.000 ok |
+| tt 1.20 V 25 C | kit composition (extracted C) | 673.3 | 650.5 | 293.3 | 144.4 | 673.3 | 27.09 | 18.24 | 54.17 | 1.000 ok |
+| tt 1.20 V 25 C | two mirror28_x1, s1 wired (extracted C) | 644.5 | 600.3 | 246.5 | 290.6 | 644.5 | 18.89 | 12.17 | 37.78 | 1.000 ok |
+| ss 1.08 V 125 C | comp42_x1 (extracted C) | 1031.5 | 960.9 | 401.5 | 458.2 | 1031.5 | 15.08 | 15.55 | 30.15 | 1.000 ok |
+| ss 1.08 V 125 C | kit composition (extracted C) | 1057.6 | 1020.3 | 458.6 | 224.1 | 1057.6 | 21.62 | 22.86 | 43.24 | 0.999 ok |
+| ss 1.08 V 125 C | two mirror28_x1, s1 wired (extracted C) | 1033.2 | 961.7 | 401.5 | 460.3 | 1033.2 | 15.13 | 15.63 | 30.26 | 1.000 ok |
+
+Bench: 10 fF on SUM, CARRY and COUT, 40 ps input ramps, pattern 'euler' (161 vectors: every one of the 160 single-input toggles of the 32 rows), one vector per 2 ns; delays 50 %-50 %, each output's worst over any input; CIN->SUM/CARRY the worst from CIN.
+Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match against the hierarchical schematic (two mirror28 instances); the LEF checked pin by pin against the layout of both variants.
+The kit composition is two of the full adder's (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 each, FA1's sum into FA2), each kit cell's own layout extracted by Magic with coupling C, no wiring added. The pair row is two extracted mirror28_x1 slices wired the same way (no wire between them): the same adders the compressor draws, apart.
+
+## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib, lib/mezadd_fast.lib)
+
+Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupling C) in ngspice: NLDM 7 x 7 tables on the kit's index (input slew 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %, transition 20-80 %, the input edges shaped like a kit inverter's output. The odd macro carries the same tables; `make test` re-simulates both macros from their own extractions against them (within 10 %). Figures below at input slew 0.0966 ns and load 0.0234 pF, worst over the arcs' conditions.
+
+| corner | any->SUM ns | any->CARRY ns | any->COUT ns | CIN->SUM ns | CIN->CARRY ns | C(X1/X2/X3/X4/CIN) fF | leakage nW |
+|---|---|---|---|---|---|---|---|
+| typ | 0.737 | 0.729 | 0.386 | 0.391 | 0.372 | 11.96/10.98/7.96/10.76/9.55 | 0.488 |
+| slow | 1.166 | 1.155 | 0.604 | 0.600 | 0.586 | 11.50/10.61/7.71/10.39/9.31 | 2.417 |
+| fast | 0.491 | 0.481 | 0.265 | 0.264 | 0.255 | 12.67/11.54/8.38/11.32/9.99 | 0.928 |
+
+Layout: build/views/comp42_x1_even.png (`make views`).
