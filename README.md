@@ -564,8 +564,11 @@ first, runs `nproc` files at once and prints each file's wall time and a closing
 (`MEZADD_TIMES=<file>` also writes them as Markdown), and before its closing "N passed, N failed"
 line every failed test by file and name with the first lines of its report, so CI's tail says
 which. `reports/stage_times.md` is such a run on
-2 cores (`taskset -c 0,1`), the CI machine's size: 1748 s (29 min), 417 passed, 0 failed; the
-longest files are block.test (18 min), abut.test (12 min) and stacks.test (6 min).
+2 cores (`taskset -c 0,1`), the CI machine's size, on a clean clone: 2400 s (40 min; `.ci/run`
+40 min), 467 passed, 0 failed; the longest files are liberty.test (17 min: the compressor's 80
+arcs re-simulated in four macros and corners), abut.test (15 min) and block.test (15 min). The
+target is 45 minutes; the next saving is the characterizer's re-simulation, one ngspice deck for
+many arcs (copies of the cell side by side in one transient) instead of one process an arc.
 
 ## Known limits and notes
 

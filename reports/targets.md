@@ -21,4 +21,4 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | comp42_worst_tt: worst delay (any input to SUM, CARRY or COUT) of the compressor comp42_x1 / the kit's compressor composition (two full-adder compositions, 8 cells), tt, same bench, both extracted | <= 1.00 x | 0.956 (643.6 / 673.3, lib/datasheets/comp42_x1.md) | met | `make views` |
 | comp42_pdp_tt: PDP of comp42_x1 / the kit's compressor composition, tt | <= 0.80 x | 0.664 (12.12 / 18.24, lib/datasheets/comp42_x1.md) | met | `make views` |
 | liberty_kit_fast: the characterizer against the kit's fast Liberty (fast_1p32V_m40C): sg13g2_inv_1 and sg13g2_xor2_1 re-characterized, tables with an entry outside 0.80-1.20 of the kit's or a mean outside 0.90-1.10 (typ and slow: 0, tested) | == 0 items | 4 of 20 tables; worst sg13g2_xor2_1 X A !B fall_transition 1.435 x at 2.5074 ns, 0.001 pF (reports/liberty_kit.md) | not met | `make liberty` |
-| ci_minutes: CI (.ci/run) wall time on 2 cores | <= 45 min | 29.1 min (1748 s, 417 passed, reports/stage_times.md) | met | `MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run` |
+| ci_minutes: CI (.ci/run) wall time on 2 cores | <= 45 min | 40.0 min (2400 s, 467 passed, reports/stage_times.md) | met | `MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run` |
