@@ -42,7 +42,7 @@ proc mezadd::block::lib_cells {} {
 proc mezadd::block::subckt {file name} {
     set f [open $file]; set text [read $f]; close $f
     set subs [mezadd::netlist::Subckts $text]
-    set key [lsearch -inline -nocase [dict keys $subs] $name]
+    set key [lsearch -inline -exact -nocase [dict keys $subs] $name]
     if {$key eq ""} { error "no .subckt $name in $file" }
     set body [lmap l [mezadd::netlist::flat_cards $text $key] {if {![regexp {^[MmXxRrCcDd]} $l]} continue; set l}]
     return [list [lindex [dict get $subs $key] 0] $body]

@@ -267,7 +267,7 @@ proc mezadd::block::run_design {design views {step 1} {steps 1}} {
     set gds [file join $res 6_final.gds]
     dict set r lvs [lvs $gds $top $lvsnet [file join $sign lvs]]
     set ext [lindex [glob -nocomplain -directory [file join $sign lvs] *_extracted.cir] 0]
-    dict set r cell_shorts [expr {$ext eq "" ? {} : [cell_shorts $ext $top {^(mirror28|domino27)_}]}]
+    dict set r cell_shorts [expr {$ext eq "" ? {} : [cell_shorts $ext $top "^([join $macros |])\$"]}]
     dict set r time_lvs [expr {[clock seconds] - $t1}]
 
     say "$p: stage [incr stage] of $nst: KLayout DRC (run_drc.py --no_density, full rule set)"

@@ -115,7 +115,7 @@ proc mezadd::block::lvs {gds top netlist dir} {
 # Diagnosis of an LVS failure: in the extracted netlist (run_lvs.py's *_extracted.cir), the
 # instances in `top` of masters matching `pattern` whose signal pins came out on VDD or VSS
 # (a signal shape of the cell merged with a rail or a power-grid via), and extracted nets
-# that join two outputs (SUM/COUT) of such instances. Returns a dict "master pin rail" ->
+# that join two outputs (SUM/CARRY/COUT) of such instances. Returns a dict "master pin rail" ->
 # count and "outputs COUT+SUM joined" -> count; empty when none.
 proc mezadd::block::cell_shorts {cir top pattern} {
     set text [slurp $cir]
@@ -135,7 +135,7 @@ proc mezadd::block::cell_shorts {cir top pattern} {
         if {![regexp $pattern $master] || ![dict exists $ports $master]} continue
         foreach pin [dict get $ports $master] net [lrange $w 0 end-1] {
             if {$pin ni {VDD VSS} && $net in {VDD VSS}} { dict incr out "$master $pin $net" }
-            if {$pin in {SUM COUT} && $net ni {VDD VSS}} { dict lappend drivers $net $pin }
+            if {$pin in {SUM CARRY COUT} && $net ni {VDD VSS}} { dict lappend drivers $net $pin }
         }
     }
     # two outputs of our cells on one extracted net: a signal-to-signal short

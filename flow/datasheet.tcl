@@ -14,11 +14,11 @@ namespace eval mezadd::datasheet {}
 #   name topo vec  the lib/cells.tcl line;  res  candidate result;  kit  mezadd::kit::measure
 #   lay            the even slice (dict of mezadd::layout::build)
 #   pair           a compressor's two adders measured apart (a bench result dict per corner), or ""
-proc mezadd::datasheet::md {name topo vec res kit lay {pair ""}} {
+proc mezadd::datasheet::md {name topo vec res kit lay {pair ""} {adder_sites ""}} {
     set groups [dict get [mezadd::netlist::read_sizes $topo] groups]
     set pins [lmap p [dict get $lay pins] {lindex $p 0}]
     set clocked [expr {"CLK" in $pins}]
-    if {[mezadd::bench::Function $pins] eq "comp42"} { return [Compressor $name $topo $vec $res $kit $lay $pair] }
+    if {[mezadd::bench::Function $pins] eq "comp42"} { return [Compressor $name $topo $vec $res $kit $lay $pair $adder_sites] }
     set out {}
     lappend out "# ${name} -- full-adder bit slice ($topo), IHP SG13G2" ""
     lappend out "SUM = A ^ B ^ CIN, COUT = A·B + CIN·(A ^ B)." \
@@ -90,7 +90,8 @@ proc mezadd::datasheet::BenchTable {name res kit {more {}}} {
 
 # The datasheet of a 4:2 compressor (cells/comp42): two adders in one slice, beside the kit
 # composition of two reference full adders and beside its own two adders measured apart.
-proc mezadd::datasheet::Compressor {name topo vec res kit lay pair} {
+#   adder_sites  one of its adders alone (a mirror28 slice at the same vector), sites
+proc mezadd::datasheet::Compressor {name topo vec res kit lay pair {adder_sites ""}} {
     set groups [dict get [mezadd::netlist::read_sizes $topo] groups]
     set area [expr {[dict get $lay width] * [mezadd::template::get H]}]
     set out [list "# ${name} -- 4:2 compressor slice ($topo: two mirror28 full adders), IHP SG13G2" ""]
@@ -101,9 +102,9 @@ proc mezadd::datasheet::Compressor {name topo vec res kit lay pair} {
         "(ngspice, tt and ss) and in the Verilog model (Icarus)." "" \
         "Two macros on one carry track: ${name}_even (CIN stub in the lower half, COUT stub in the upper half) and ${name}_odd (the reverse), electrically the same; placed alternately and flipped in Y, as in a compressor row, COUT of one bit faces CIN of the next across their shared rail." ""
     lappend out {*}[Pins $lay]
-    lappend out [format "Size vector (%s) um, both adders: %s (mirror28_x1's). Area %d sites x 1 row = %.2f x %.2f um = %.2f um^2: two mirror28_x1 slices are 2 x %d sites; the kit composition %.2f um^2, ratio %.2f." \
+    lappend out [format "Size vector (%s) um, both adders: %s. Area %d sites x 1 row = %.2f x %.2f um = %.2f um^2: two mirror28 slices at this vector are 2 x %s sites; the kit composition %.2f um^2, ratio %.2f." \
         [join $groups " "] [join $vec " "] [dict get $lay sites] [dict get $lay width] [mezadd::template::get H] $area \
-        [expr {[dict get $lay sites] / 2}] [dict get $kit area_um2] [expr {$area / [dict get $kit area_um2]}]] ""
+        [expr {$adder_sites eq "" ? "?" : $adder_sites}] [dict get $kit area_um2] [expr {$area / [dict get $kit area_um2]}]] ""
     lappend out {*}[BenchTable $name $res $kit [expr {$pair eq "" ? {} : [list "two mirror28_x1, s1 wired (extracted C)" $pair]}]]
     set r [dict get $res sim pex tt]
     lappend out "" "Bench: [dict get $r load_fF] fF on SUM, CARRY and COUT, [dict get $r slew_ps] ps input ramps, pattern\
@@ -168,6 +169,7 @@ proc mezadd::datasheet::liberty_section {name clocked {ins {A B CIN}} {outs {SUM
                 lassign $p pi o
                 set w 0.0
                 foreach i [expr {$pi eq "*" ? $ins : [list $pi]}] {
+                    if {![mezadd::views::Depends $ins $i $o]} continue
                     foreach c [mezadd::views::Whens $body $o $i] {
                         set w [expr {max($w, [mezadd::views::Entry $lib $cell $o $i $c cell_rise {1 1}], [mezadd::views::Entry $lib $cell $o $i $c cell_fall {1 1}])}]
                     }
@@ -233,12 +235,13 @@ proc mezadd::datasheet::all {{outdir ""}} {
         set res [dict get $R [list $topo [mezadd::sweep::key $vec]]]
         if {[dict exists $res failed]} { error "datasheet: $name {$vec} did not build: [dict get $res failed]" }
         set lay [mezadd::layout::build $topo $vec even]
-        set k $kit; set pair ""
+        set k $kit; set pair ""; set asites ""
         if {[mezadd::bench::Function [lmap p [dict get $lay pins] {lindex $p 0}]] eq "comp42"} {
             set k [mezadd::kit::measure {tt ss} comp42 extracted]
             # its two adders apart: the mirror28 slice at the same vector, twice
             set ar [lindex [dict values [mezadd::sweep::run [list [list mirror28 $vec]] 1]] 0]
             set pair [mezadd::bench::run_corners [Pair [dict get $ar even extracted pex] mirror28_even] twofa {tt ss}]
+            set asites [dict get $ar sites]
         }
         set gds [mezadd::path build views ${name}_even.gds]
         if {[file exists $gds]} {
@@ -246,7 +249,7 @@ proc mezadd::datasheet::all {{outdir ""}} {
                 [mezadd::path build views ${name}_even.png] 900]
         }
         set p [file join $outdir $name.md]
-        set f [open $p w]; puts -nonewline $f [md $name $topo $vec $res $k $lay $pair]; close $f
+        set f [open $p w]; puts -nonewline $f [md $name $topo $vec $res $k $lay $pair $asites]; close $f
         lappend files $p
     }
     return $files

@@ -85,7 +85,7 @@ proc mezadd::libkit::rows {results} {
     dict for {corner cells} $results {
         dict for {cell d} $cells {
             foreach c [compare $d $corner $cell] {
-                if {[llength $c] < 4} { lappend out [list $corner $cell [lindex $c 0] missing "" "" "" "" "not met"]; continue }
+                if {[llength $c] < 4} { lappend out [list $corner $cell [lindex $c 0] missing "" "" "" outside]; continue }
                 lassign $c what lo hi mean wp
                 lassign $wp i j
                 lappend out [list $corner $cell $what [format %.3f $lo] [format %.3f $hi] [format %.3f $mean] \

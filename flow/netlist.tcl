@@ -106,7 +106,7 @@ proc mezadd::netlist::SchFiles {sch} {
 # The lines of every `.subckt NAME` of a netlist (continuation lines joined): dict NAME ->
 # {ports lines}, lines the trimmed card lines between `.subckt` and `.ends`.
 proc mezadd::netlist::Subckts {text} {
-    regsub -all {\n\+} $text " " text
+    regsub -all {\n[ \t]*\+} $text " " text
     set out [dict create]; set cur ""
     foreach l [split $text \n] {
         set t [string trim $l]
@@ -128,7 +128,7 @@ proc mezadd::netlist::Subckts {text} {
 #   text  netlist text;  top  subcircuit name
 proc mezadd::netlist::flat_cards {text top} {
     set subs [Subckts $text]
-    set key [lsearch -inline -nocase [dict keys $subs] $top]
+    set key [lsearch -inline -exact -nocase [dict keys $subs] $top]
     if {$key eq ""} { error "netlist has no uncommented `.subckt $top` line" }
     return [FlatLines $subs $key]
 }
@@ -137,21 +137,22 @@ proc mezadd::netlist::FlatLines {subs name} {
     set out {}
     foreach l [lindex [dict get $subs $name] 1] {
         set w [regexp -all -inline {\S+} $l]
-        set sub [lsearch -inline -nocase [dict keys $subs] [lindex $w end]]
+        set sub [lsearch -inline -exact -nocase [dict keys $subs] [lindex $w end]]
         if {![string match -nocase x* $l] || $sub eq "" || [string first = [lindex $w end]] >= 0} { lappend out $l; continue }
         set inst [lindex $w 0]
         set pfx [string range $inst 1 end]_
         set ports [lindex [dict get $subs $sub] 0]
         set nets [lrange $w 1 end-1]
         if {[llength $nets] != [llength $ports]} { error "instance $inst of $sub has [llength $nets] nets for [llength $ports] ports" }
-        set map [dict create]
-        foreach p $ports n $nets { dict set map $p $n }
+        # SPICE names are case-blind: the map is keyed upper-case; node 0 is ground everywhere
+        set map [dict create 0 0]
+        foreach p $ports n $nets { dict set map [string toupper $p] $n }
         foreach c [FlatLines $subs $sub] {
             set cw [regexp -all -inline {\S+} $c]
             # nets up to the model name (X: the last word without =; M: four terminals)
             set nn [expr {[string match -nocase m* $c] ? 4 : [llength [lmap x [lrange $cw 1 end] {if {[string first = $x] >= 0} continue; set x}]] - 1}]
             set new [list "[string index [lindex $cw 0] 0]$pfx[string range [lindex $cw 0] 1 end]"]
-            foreach n [lrange $cw 1 $nn] { lappend new [expr {[dict exists $map $n] ? [dict get $map $n] : "$pfx$n"}] }
+            foreach n [lrange $cw 1 $nn] { lappend new [expr {[dict exists $map [string toupper $n]] ? [dict get $map [string toupper $n]] : "$pfx$n"}] }
             lappend out [join [concat $new [lrange $cw [expr {$nn + 1}] end]] " "]
         }
     }
@@ -164,7 +165,7 @@ proc mezadd::netlist::FlatLines {subs name} {
 #   cell  subcircuit name
 proc mezadd::netlist::subckt_devices {file cell} {
     set f [open $file r]; set text [read $f]; close $f
-    if {[lsearch -nocase [dict keys [Subckts $text]] $cell] < 0} {
+    if {[lsearch -exact -nocase [dict keys [Subckts $text]] $cell] < 0} {
         error "netlist $file has no uncommented `.subckt $cell` line"
     }
     return [lmap c [flat_cards $text $cell] {if {![regexp -nocase {^[XM]} $c]} continue; lindex $c 0}]

@@ -146,8 +146,8 @@ proc mezadd::report::summary {res} {
         [yn [dict get $v array]] [yn [dict get $v sim]]]
     if {[dict exists $res sim pex]} {
         dict for {c r} [dict get $res sim pex] {
-            puts [format "    %s: SUM %.0f ps  CIN->COUT %.0f ps  P %.2f uW  PDP %.2f fJ  swing %.3f %s" $c \
-                [dict get $r d_sum_ps] [dict get $r d_cout_ps] [dict get $r p_avg_uW] \
+            set ds [join [lmap {l k} [mezadd::bench::delay_columns $r SUM] {format "%s %.0f ps" [string map {" ps" ""} $l] [dict get $r $k]}] "  "]
+            puts [format "    %s: %s  P %.2f uW  PDP %.2f fJ  swing %.3f %s" $c $ds [dict get $r p_avg_uW] \
                 [dict get $r pdp_fJ] [dict get $r swing] [lindex [dict get $r swing_verdict] 0]]
         }
     }

@@ -256,14 +256,16 @@ proc mezadd::sweep::KitDecks {among} {
 }
 
 # The cache key beside the vector: SHA-256 of the sources a candidate's result depends on
-# (the flow, the template and the topology's own files), so that a cached result is reused
+# (the flow, the template, the topology's own files and those of the cells it places), so that a cached result is reused
 # only by the same flow.
 proc mezadd::sweep::Inputs {cell} {
     variable inputs
     if {[info exists inputs($cell)]} { return $inputs($cell) }
     variable candidate_sources
+    # the topology's folder, and the folder of every cell its schematic places (comp42's mirror28)
+    set dirs [lsort -unique [lmap s [mezadd::netlist::SchFiles [mezadd::netlist::sch_path $cell]] {file dirname $s}]]
     set files [lsort [concat [lmap f $candidate_sources {mezadd::path {*}[split $f /]}] \
-        [glob -nocomplain [mezadd::path tech *.tcl]] [glob -nocomplain -directory [mezadd::path cells $cell] *]]]
+        [glob -nocomplain [mezadd::path tech *.tcl]] {*}[lmap d $dirs {glob -nocomplain -directory $d *}]]]
     set sums [lmap f $files {lindex [exec sha256sum $f] 0}]
     set inputs($cell) [lindex [exec sha256sum << [join $sums \n]] 0]
     return $inputs($cell)

@@ -28,7 +28,7 @@ proc mezadd::views::cells {} {
 }
 
 # The library's full adders: its cells but the composites (sizes.tcl `role composite`, comp42),
-# which the ripple stacks and the corner sweep leave out.
+# which the ripple stacks leave out.
 proc mezadd::views::adders {} {
     return [lmap c [cells] {
         set s [mezadd::netlist::read_sizes [lindex $c 1]]
@@ -158,8 +158,8 @@ proc mezadd::views::timed {text macro} {
         set outs [regexp -all -inline {pin \((\w+)\) \{\s*direction : "output";} $body]
         foreach {- i} $ins {
             foreach {- o} $outs {
+                if {![Depends [lmap {- p} $ins {set p}] $i $o]} continue
                 set ws [Whens $body $o $i]
-                if {![llength $ws]} continue
                 set r 0.0; set fl 0.0
                 foreach w $ws {
                     set r [expr {max($r, [Entry $lib $macro $o $i $w cell_rise $ref])}]
@@ -181,6 +181,21 @@ proc mezadd::views::timed {text macro} {
     return $text
 }
 
+# Does output `out` of a cell with input pins `pins` depend on input `in` (its function in
+# flow/bench.tcl functions: some row where toggling `in` flips `out`)? A compressor's COUT does
+# not see X4 or CIN; a full adder's outputs see every input.
+proc mezadd::views::Depends {pins in out} {
+    set fn [mezadd::bench::Function $pins]
+    set ins [dict get $mezadd::bench::functions $fn inputs]; set outs [dict get $mezadd::bench::functions $fn outputs]
+    if {$in ni $ins || $out ni $outs} { error "views: the $fn function has no input $in or no output $out" }
+    set k [lsearch -exact $ins $in]; set o [lsearch -exact $outs $out]
+    foreach row [mezadd::bench::pattern gray [llength $ins]] {
+        set flip [lreplace $row $k $k [expr {![lindex $row $k]}]]
+        if {[lindex [mezadd::bench::expect $row $fn] $o] != [lindex [mezadd::bench::expect $flip $fn] $o]} { return 1 }
+    }
+    return 0
+}
+
 # A table entry of a Liberty arc at the reference point {i j}.
 proc mezadd::views::Entry {lib cell pin rel when key ref} {
     set t [mezadd::liberty::read_table $lib $cell $pin $rel $when $key]
@@ -188,13 +203,14 @@ proc mezadd::views::Entry {lib cell pin rel when key ref} {
     return [lindex $t 2 {*}$ref]
 }
 
-# The `when` conditions of the timing groups of pin `pin` related to `rel` in a cell body ({}
-# when the output does not depend on that input).
+# The `when` conditions of the timing groups of pin `pin` related to `rel` in a cell body (an
+# error when there is none: ask Depends first for a pin that may not see that input).
 proc mezadd::views::Whens {body pin rel} {
     set ps [string first "pin ($pin)" $body]
     set pb [string range $body $ps [mezadd::liberty::Close $body [string first "\{" $body $ps]]]
     set out {}
     foreach {- w} [regexp -all -inline "related_pin : \"$rel\";\\s*timing_sense : \\w+;\\s*timing_type : combinational;\\s*when : \"(\[^\"\]*)\"" $pb] { lappend out $w }
+    if {![llength $out]} { error "views: no arcs $rel -> $pin" }
     return $out
 }
 

@@ -50,7 +50,12 @@ set lines [split $t \n]
 set hdr [lsearch -regexp -nocase $lines {^\.subckt\s+comp42_even\s}]
 set n 0
 set lines [lmap l $lines {
-    if {[string match -nocase .subckt* $l]} { set l } else { incr n [regsub -all {\mX1\M} $l @SWAP@ l]; regsub -all {\mX4\M} $l X1 l; string map {@SWAP@ X4} $l }
+    if {[string match -nocase .subckt* $l] || [llength $l] < 2} { set l } else {
+        # the nodes only (Magic also names a device X1): the card name is kept
+        set rest [lrange $l 1 end]
+        incr n [regsub -all {\mX1\M} $rest @SWAP@ rest]; regsub -all {\mX4\M} $rest X1 rest
+        concat [lindex $l 0] [string map {@SWAP@ X4} $rest]
+    }
 }]
 if {$hdr < 0 || !$n} { error "no comp42_even subckt with X1 in its body in $pex" }
 set t [join $lines \n]

@@ -190,7 +190,7 @@ test kit-5.3 {extracting a cell the kit's GDS does not have is an error naming i
     catch {mezadd::kit::extracted_cell sg13g2_fa_9} msg
     set msg
 } -match glob -result {*sg13g2_fa_9*}
-test kit-5.1 {the compressor's composition (two full-adder compositions, 8 kit cells) computes all 32 rows at tt (the kit's netlists)} -body {
+test kit-6.1 {the compressor's composition (two full-adder compositions, 8 kit cells) computes all 32 rows at tt (the kit's netlists)} -body {
     set k [mezadd::kit::measure {tt} comp42 spice]
     set r [dict get $k results tt]
     list [dict get $k subckt] [llength [mezadd::kit::composition comp42]] [dict get $r rows_ok] [dict size [dict get $r row_levels]] \

@@ -287,6 +287,9 @@ test netlist-5.2 {comp42 read flat: devices and inner nets named after the insta
 test netlist-5.3 {an instance with the wrong number of nets is an error naming it} -body {
     mezadd::netlist::flat_cards ".subckt top a b\nX1 a b sub\n.ends\n.subckt sub p q r\nM1 p q r r nmos\n.ends\n" top
 } -returnCodes error -result {instance X1 of sub has 2 nets for 3 ports}
+test netlist-5.5 {flat reading is SPICE's: names case-blind, an exact subckt name (no pattern), node 0 global, indented + continuations} -body {
+    mezadd::netlist::flat_cards ".subckt TOP a b\nXU1 a\n  + b s*\nXU2 a B sub\n.ends\n.subckt sub P q\nM1 p q 0 0 nmos\n.ends\n.subckt s* p q\nM9 p q 0 0 nmos\n.ends\n" top
+} -result {{MU1_9 a b 0 0 nmos} {MU2_1 a B 0 0 nmos}}
 test netlist-5.4 {a schematic placing a cell symbol whose schematic is missing is an error naming both} -body {
     set f [file join $tmp ghost.sch]
     spit $f "v {xschem version=3.4.7 file_version=1.2\n}\nC {ghost42/ghost42.sym} 0 0 0 0 {name=X1}\n"

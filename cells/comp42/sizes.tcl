@@ -11,7 +11,8 @@
 set groups  {wnc  wpc  wns  wps  wnco wpco wnso wpso}
 set default {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}
 
-# A composite cell (two mirror28 adders): built, checked and simulated from source (make check,
-# tests/cell_comp42.test) at this vector; the sizing loop compares full-adder topologies and
-# does not search it (its adders are mirror28's, which the loop sizes).
+# A composite cell (two mirror28 adders): built, checked and simulated from source at this vector
+# (tclsh flow/mezadd.tcl check comp42, tests/cell_comp42.test); the sizing loop compares
+# full-adder topologies and does not search it (its adders are mirror28's, which the loop sizes);
+# the library cell comp42_x1 takes mirror28_x1's vector (flow/drives.tcl).
 set role composite

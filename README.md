@@ -190,7 +190,8 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
   swing (`reports/comp42.md`: tt SUM 651 ps, CARRY 564 ps, COUT 223 ps). The bench knows it by
   its ports (`functions` in `flow/bench.tcl`: 161 vectors, an Euler circuit of the 5-cube, every
   one of the 160 single-input toggles). The loop sizes full adders, not compositions of them
-  (`role composite`): `make check` builds it at mirror28's default vector, and the library cell
+  (`role composite`): `tclsh flow/mezadd.tcl check comp42` builds it at mirror28's default vector
+(`reports/comp42.md`; `make check` covers the four full-adder topologies), and the library cell
   `comp42_x1` takes mirror28_x1's winning vector (`flow/drives.tcl` composites), with all views:
   LEF, Liberty (80 arcs: each input with every state of the other four that toggles an output;
   COUT has none from X4 or CIN), Verilog, a datasheet beside the kit's best composition (two of

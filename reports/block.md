@@ -220,7 +220,7 @@ CORE_UTILIZATION 65 % (both columns).
 | DRC items (run_drc.py) | 0 | 6 (M3.b: 6) |
 | LVS | PASS, transistors 2480 extracted / 2480 schematic | PASS, transistors 3090 extracted / 3090 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 197 / 1 / 1 / 14 / 77 / 290 | 261 / 1 / 0 / 9 / 76 / 347 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 72 / 1 / 0 / 8 / 39 / 121 | 261 / 1 / 0 / 9 / 76 / 347 |
 
 Cell counts (routed netlist, without fill):
 

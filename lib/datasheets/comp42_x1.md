@@ -20,7 +20,7 @@ Two macros on one carry track: comp42_x1_even (CIN stub in the lower half, COUT 
 | COUT | output | Metal2 | 0.86-1.06 |
 | VDD, VSS | power | Metal1 | rails at the top and bottom edges |
 
-Size vector (wnc wpc wns wps wnco wpco wnso wpso) um, both adders: 0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60 (mirror28_x1's). Area 34 sites x 1 row = 16.32 x 3.78 um = 61.69 um^2: two mirror28_x1 slices are 2 x 17 sites; the kit composition 90.72 um^2, ratio 0.68.
+Size vector (wnc wpc wns wps wnco wpco wnso wpso) um, both adders: 0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60. Area 34 sites x 1 row = 16.32 x 3.78 um = 61.69 um^2: two mirror28 slices at this vector are 2 x 17 sites; the kit composition 90.72 um^2, ratio 0.68.
 
 | corner | netlist | SUM ps | CARRY ps | COUT ps | CIN->SUM/CARRY ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|---|---|
