@@ -77,14 +77,20 @@ proc mezadd::netlist::out_dir {cell} {
     return [mezadd::build_dir $cell netlist]
 }
 
+# Our cells a schematic places (`C {<cell>/<cell>.sym} ...`, as cells/comp42 places two mirror28
+# adders): one entry per instance.
+proc mezadd::netlist::Placed {sch} {
+    set f [open $sch r]; set txt [read $f]; close $f
+    return [lmap {- sub} [regexp -all -line -inline {^C \{([A-Za-z0-9_]+)/\1\.sym\}} $txt] {set sub}]
+}
+
 # Number of transistor symbols placed in a schematic (lines `C {sg13g2_pr/sg13_*mos*.sym} ...`),
-# counting through the symbols of our own cells (`C {<cell>/<cell>.sym} ...`, as cells/comp42
-# places two mirror28 adders): each such instance counts its own schematic's transistors.
+# counting through our cells it places (Placed): each instance counts its own schematic's.
 #   sch  path of the .sch file
 proc mezadd::netlist::sch_device_count {sch} {
     set f [open $sch r]; set txt [read $f]; close $f
     set n [regexp -all -line {^C \{[^\}]*sg13_(lv|hv)_(n|p)mos\.sym\}} $txt]
-    foreach {- sub} [regexp -all -line -inline {^C \{([A-Za-z0-9_]+)/\1\.sym\}} $txt] {
+    foreach sub [Placed $sch] {
         set p [sch_path $sub]
         if {![file exists $p]} { error "schematic $sch places $sub/$sub.sym, but $p does not exist" }
         incr n [sch_device_count $p]
@@ -92,12 +98,11 @@ proc mezadd::netlist::sch_device_count {sch} {
     return $n
 }
 
-# A schematic and every schematic of our cells it places (their symbols `<cell>/<cell>.sym`),
-# nested: what its netlist is made from.
+# A schematic and every schematic of our cells it places, with their symbols, nested: what its
+# netlist is made from.
 proc mezadd::netlist::SchFiles {sch} {
-    set f [open $sch r]; set txt [read $f]; close $f
     set out [list $sch]
-    foreach {- sub} [regexp -all -line -inline {^C \{([A-Za-z0-9_]+)/\1\.sym\}} $txt] {
+    foreach sub [lsort -unique [Placed $sch]] {
         lappend out {*}[SchFiles [sch_path $sub]] [mezadd::path cells $sub $sub.sym]
     }
     return [lsort -unique $out]
