@@ -1,4 +1,4 @@
-# flow.tcl -- the routed blocks (issue 6, item 3): each design through OpenROAD-flow-scripts on
+# flow.tcl -- the routed blocks: each design through OpenROAD-flow-scripts on
 # ihp-sg13g2, then the kit's DRC and LVS on the routed GDS, slow-corner STA, and a result file.
 #
 #   tclsh block/flow.tcl ?design ...?     (default: add8 add8_kit mul4 mul4_kit add16 add16_kit add4x8 add4x8_kit)
@@ -73,10 +73,6 @@ proc mezadd::block::views {} {
 proc mezadd::block::orfs {design cfg views} {
     variable orfs
     set work [file join [root] $design]
-    if {[info exists ::env(MEZADD_BLOCK_REUSE)] && [file exists [file join $work results ihp-sg13g2 [dict get $cfg BLOCK_NICK] base 6_final.gds]]} {
-        # development only: keep an existing ORFS run (never set by make block or the tests)
-        return [file join $work results ihp-sg13g2 [dict get $cfg BLOCK_NICK] base]
-    }
     file delete -force $work
     file mkdir $work
     set cmd [list make -f [file join $orfs Makefile] DESIGN_CONFIG=[dict get $cfg config] \
@@ -145,6 +141,23 @@ proc mezadd::block::sta {res top libs dir tag} {
         error "STA ($tag) failed: [string range $log end-600 end]"
     }
     return [dict create setup $setup hold $hold tns $tns log [file join $dir sta_$tag.log]]
+}
+
+# The timing verdict of a block's result dict: the terms that fail, "<corner> <setup|hold>
+# <slack>", each slack at typ and slow that is below 0 ns (worst slack, routed parasitics);
+# empty when every term holds. A term missing from the result fails, never passes.
+proc mezadd::block::slack_fails {r} {
+    set out {}
+    foreach corner {typ slow} {
+        foreach kind {setup hold} {
+            if {![dict exists $r sta_$corner $kind] || ![string is double -strict [dict get $r sta_$corner $kind]]} {
+                lappend out "$corner $kind missing"
+            } elseif {[dict get $r sta_$corner $kind] < 0} {
+                lappend out "$corner $kind [dict get $r sta_$corner $kind]"
+            }
+        }
+    }
+    return $out
 }
 
 proc mezadd::block::kit_libs {corner} {
@@ -273,12 +286,9 @@ proc mezadd::block::run_design {design views {step 1} {steps 1}} {
     say "$p: stage [incr stage] of $nst: KLayout DRC (run_drc.py --no_density, full rule set)"
     set t1 [clock seconds]
     set mp [expr {[catch {exec nproc} n] ? 1 : $n}]
+    # a crash is run again (signoff.tcl: mezadd::drc::attempts runs in all) and is never a pass
     set d [drc $gds $top [file join $sign drc] $mp]
-    # one retry on a crash (run_drc.py exits 11 now and then); a crash is never a pass
-    if {[dict get $d crashed]} {
-        say "$p: run_drc.py crashed (exit [dict get $d exit]); retrying once"
-        set d [drc $gds $top [file join $sign drc] $mp]
-    }
+    if {[dict get $d retried]} { say "$p: run_drc.py crashed [dict get $d retried] time(s) before this verdict" }
     dict set r drc $d
     dict set r time_drc [expr {[clock seconds] - $t1}]
     dict set r time_total [expr {[clock seconds] - $t0}]

@@ -8,7 +8,7 @@
 #   mezadd::block::cell_shorts cir top pattern -> signal pins of matching masters extracted on a rail
 #
 # Verdicts never come from console lines alone: DRC counts the <item>s of the merged lyrdb
-# (flow/drc.tcl) and fails on a crash, a missing merged report or a run past its limit; LVS needs
+# (flow/drc.tcl) and fails on a crash or a missing merged report (never on the clock); LVS needs
 # "Comparison mode: PASS" and as many transistors extracted as the schematic netlist has.
 
 source [file join [file dirname [file normalize [info script]]] .. flow env.tcl]
@@ -20,20 +20,24 @@ proc mezadd::block::slurp {p} { set f [open $p]; set t [read $f]; close $f; retu
 
 # run_drc.py --no_density on one GDS; mp = parallel rule-deck jobs. KLayout has crashed now
 # and then inside the deck (signal 11 in sg13g2_maximal, two blocks checked at once): as in
-# flow/drc.tcl a crash is retried once and the result says so; a second crash stays a crash.
+# flow/drc.tcl a crash is run again, mezadd::drc::attempts runs in all, each crashed run's
+# folder kept as <dir>.crashed<i>; when the last run crashes too the result is a crash, never ok.
+# retried: the runs after the first.
 proc mezadd::block::drc {gds top dir {mp 2}} {
-    set r [DrcOnce $gds $top $dir $mp]
-    if {![dict get $r crashed]} { return [dict set r retried 0] }
-    puts stderr "run_drc.py crashed on $top, retrying once (log [dict get $r log])"
-    file delete -force $dir.crashed
-    file rename $dir $dir.crashed
-    set r [DrcOnce $gds $top $dir $mp]
-    return [dict set r retried 1]
+    set n $mezadd::drc::attempts
+    for {set i 1} {$i <= $n} {incr i} {
+        set r [DrcOnce $gds $top $dir $mp]
+        if {![dict get $r crashed] || $i == $n} break
+        puts stderr "run_drc.py crashed on $top (run $i of $n), running it again (log [dict get $r log])"
+        file delete -force $dir.crashed$i
+        file rename $dir $dir.crashed$i
+    }
+    return [dict set r retried [expr {$i - 1}]]
 }
 
-# One run of the deck by flow/drc.tcl's KlayoutOnce (its merged *_full.lyrdb, its limit
-# mezadd::drc::limit): dict ok count categories crashed exit log. A crash, a run past the limit
-# or one without the merged report is crashed 1 (exit: its code, or "-"), never ok.
+# One run of the deck by flow/drc.tcl's KlayoutOnce (its merged *_full.lyrdb): dict ok count
+# categories crashed exit log. A crash or a run without the merged report is crashed 1 (exit:
+# its code, or "-"), never ok.
 proc mezadd::block::DrcOnce {gds top dir mp} {
     set log [file join $dir run.log]
     if {[catch {mezadd::drc::KlayoutOnce $gds $top $dir $mp} r]} {

@@ -24,13 +24,11 @@ if {[info exists ::env(MEZADD_LOAD_FF)] && $::env(MEZADD_LOAD_FF) ne ""} {
 set defer [expr {[info exists ::env(MEZADD_DEFER_KIT)] && $::env(MEZADD_DEFER_KIT) eq "1"}]
 if {$defer} { set mezadd::cell::klayout_lvs 0 }
 if {[catch {mezadd::cell::check $cell $vector [expr {$defer ? {lvs sim} : {drc lvs sim}}] {even}} res]} {
-    set f [open $out w]
-    puts $f [list set result [dict create cell $cell vector $vector failed $res]]
-    close $f
+    mezadd::write_atomic $out "[list set result [dict create cell $cell vector $vector failed $res]]\n"
     puts stderr "candidate $cell {$vector}: $res"
     exit 0
 }
 dict unset res layout
 if {$defer} { dict set res drc_deferred 1 }
-set f [open $out w]; puts $f [list set result $res]; close $f
+mezadd::write_atomic $out "[list set result $res]\n"
 exit 0

@@ -1,16 +1,16 @@
 # drc.tcl -- the kit's KLayout DRC deck (run_drc.py, full rule set, no density).
 #
 # The verdict is the number of <item> records in the lyrdb, per category; the
-# console's summary line and the exit code are not trusted alone (toolchain.md:
-# the summary can read 0 with a violation, and the deck has crashed with exit 11).
+# console's summary line and the exit code are not trusted alone (the summary has read 0
+# with a violation, and the deck has crashed with exit 11).
+#
+# Parameters
+#   attempts  runs of the deck before a crash is an error (3)
+# No run is stopped by the clock: a verdict never depends on how busy the machine is.
 
 source [file join [file dirname [info script]] env.tcl]
 
 namespace eval mezadd::drc {
-    # seconds a run of the deck may take before it is stopped (and run again): the kit's
-    # maximal table has hung here, busy on every thread, on a layout it checks in 20 s another
-    # time; the longest legitimate run (an abutment part on one of 2 busy cores) takes ~12 min
-    variable limit 1800
     # runs of the deck before a crash is an error: KLayout 0.30.8 has segfaulted here (signal
     # 11 in a worker thread of the sg13g2_maximal table, twice in a row on a loaded machine; the
     # same GDS then ran clean three times of three), so a crash is run again, twice at most
@@ -32,30 +32,29 @@ proc mezadd::drc::count_lyrdb {lyrdb} {
 
 # Run the kit deck on one GDS top cell.
 #   gds, top  layout;  dir  run folder (emptied first);  mp  deck parts in parallel
-#   limit  seconds before the run is stopped ("" = the namespace's limit)
-# Returns dict errors (total) by_rule (dict) lyrdb log.
-# Raises when the deck crashes, hangs past the limit or writes no merged report: a crash is
-# never a pass.
-proc mezadd::drc::klayout {gds top dir {mp 1} {limit ""}} {
-    # the deck has crashed now and then (toolchain.md; here with a missing report, and with
-    # signal 11) and hung once: a crash or a hang is run again, up to `attempts` runs in all;
-    # the last one's error is the result -- never a pass
+# Returns dict errors (total) by_rule (dict) lyrdb log attempts (runs it took).
+# Raises when the deck crashes or writes no merged report `attempts` times in a row: a crash
+# is never a pass.
+proc mezadd::drc::klayout {gds top dir {mp 1}} {
+    # the deck has crashed now and then (here with a missing report, and with signal 11): a
+    # crash is run again, up to `attempts` runs in all; the last one's error is the result
     variable attempts
     for {set i 1} {$i < $attempts} {incr i} {
-        if {![catch {KlayoutOnce $gds $top $dir $mp $limit} r]} { return $r }
+        if {![catch {KlayoutOnce $gds $top $dir $mp} r]} { return [dict set r attempts $i] }
         puts stderr "run_drc.py crashed on $top (run $i of $attempts), running it again: $r"
     }
-    return [KlayoutOnce $gds $top $dir $mp $limit]
+    if {[catch {KlayoutOnce $gds $top $dir $mp} r]} {
+        error "$r (run $attempts of $attempts: no more runs)"
+    }
+    return [dict set r attempts $attempts]
 }
 
-proc mezadd::drc::KlayoutOnce {gds top dir mp {limit ""}} {
-    if {$limit eq ""} { set limit $mezadd::drc::limit }
+proc mezadd::drc::KlayoutOnce {gds top dir mp} {
     file delete -force $dir
     file mkdir $dir
     set deck [mezadd::kit_path libs.tech klayout tech drc run_drc.py]
-    lassign [mezadd::run [list timeout --kill-after=30 $limit $mezadd::python $deck --path=$gds --topcell=$top \
+    lassign [mezadd::run [list $mezadd::python $deck --path=$gds --topcell=$top \
         --run_dir=$dir --no_density --mp=$mp] [file join $dir run.log] $dir] code log
-    if {$code == 124 || $code == 137} { error "run_drc.py on $top did not end within $limit s (stopped): see $dir/run.log" }
     return [Report $dir $top $code $log]
 }
 
@@ -102,8 +101,7 @@ proc mezadd::drc::batch {specs dir {gap 30.0}} {
         }
     }
     if {[dict size $out] != [llength $specs]} { error "drcbatch.py placed [dict size $out] of [llength $specs] slices: $log" }
-    # a batch of slices takes the deck 20 s to a minute or two: stopped after 300 s + 30 s a slice
-    set r [klayout $gds batch [file join $dir drc] 1 [expr {300 + 30 * [llength $specs]}]]
+    set r [klayout $gds batch [file join $dir drc] 1]
     foreach db [glob -nocomplain -directory [file join $dir drc] *.lyrdb] {
         lassign [mezadd::run [list $mezadd::python $py items $db]] code items
         if {$code != 0} { error "drcbatch.py items failed on $db: $items" }

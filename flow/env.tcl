@@ -34,6 +34,19 @@ proc mezadd::path {args} {
     return [file join $root {*}$args]
 }
 
+# Every tool this project runs gets a HOME of the project's own, <build>/home (MEZADD_BUILD, else
+# build/), with the .xschem folder xschem expects already made: nothing in a user's configuration
+# (~/.xschem, ~/.gnuplot, ~/.klayout, ~/.spiceinit, ~/.gitconfig) changes a result, a missing or
+# empty HOME breaks nothing (xschem crashed with HOME unset), and workers with their own build
+# folders never share one. Set once, when this file is first read.
+proc mezadd::private_home {} {
+    set h [mezadd::path build home]
+    file mkdir [file join $h .xschem]
+    set ::env(HOME) $h
+    return $h
+}
+mezadd::private_home
+
 # Build folder of one cell (created on demand).
 proc mezadd::build_dir {cell args} {
     set d [mezadd::path build $cell {*}$args]
@@ -64,4 +77,15 @@ proc mezadd::run {cmd {logfile ""} {dir ""}} {
         set f [open $logfile w]; puts $f $out; close $f
     }
     return [list $code $out]
+}
+
+# Write a file that other processes may read at any moment (a shared cache): the text goes to
+# a temporary name beside it, which is then renamed over the file, so a reader sees the old
+# file or the new one, never half of one.
+proc mezadd::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]; puts -nonewline $f $text; close $f
+    file rename -force $tmp $path
+    return $path
 }

@@ -1,4 +1,5 @@
-# kit.tcl -- the kit composition every Mezadd cell is compared against (issue 4, item 5).
+# kit.tcl -- the kit composition every Mezadd cell is compared against (the nearest sg13g2_stdcell
+# composition: XOR2 cells plus majority logic).
 #
 # The kit (ihp-sg13g2, sg13g2_stdcell) has no full-adder cell. Its smallest composition is
 #   SUM  = XOR2(XOR2(A,B), CIN)                     2 x sg13g2_xor2_1
@@ -197,12 +198,13 @@ proc mezadd::kit::kit_ports {cell} {
 }
 
 # Magic extraction (coupling C, the cells' own layout read from the kit's GDS at run time) of
-# one kit cell, into build/kit/extracted/. Returns the netlist path (subckt named as the cell).
+# one kit cell, into build/kit/extracted/p<pid>/. Returns the netlist path (subckt named as the cell).
 proc mezadd::kit::extracted_cell {cell} {
     variable cache
     if {[info exists cache(x,$cell)]} { return $cache(x,$cell) }
     set gds [mezadd::kit_path libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
-    set n [mezadd::magic::extract_gds $gds $cell [mezadd::build_dir kit extracted] pex]
+    # a folder of this process's own: processes of one run extract the same cells side by side
+    set n [mezadd::magic::extract_gds $gds $cell [mezadd::build_dir kit extracted p[pid]] pex]
     set cache(x,$cell) $n
     return $n
 }
@@ -248,8 +250,8 @@ proc mezadd::kit::netlist {{which ""} {file ""} {source spice}} {
         append t "$name $nodes $cell\n"
     }
     append t ".ends $subckt\n"
-    set f [open $file w]; puts -nonewline $f $t; close $f
-    return $file
+    # build/kit is shared by every process of a run: renamed into place whole
+    return [mezadd::write_atomic $file $t]
 }
 
 # The wrapper of a composition: {ports subckt}.

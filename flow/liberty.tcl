@@ -1,4 +1,4 @@
-# liberty.tcl -- NLDM Liberty from our own ngspice runs (issue 5), in the kit's conventions.
+# liberty.tcl -- NLDM Liberty from our own ngspice runs, in the kit's conventions.
 #
 #   mezadd::liberty::index                      -> {slews loads} of the kit's TIMING_DELAY_7x7ds1
 #   mezadd::liberty::arcs spec                  -> the sensitized arcs of a cell spec (below)
@@ -325,15 +325,17 @@ proc mezadd::liberty::LeakDeck {spec corner} {
     return $d
 }
 
-# Run decks in parallel (nproc), parse "PT"/"LK" lines. decks: list of {tag text}.
+# Run decks in parallel (nproc), parse "PT"/"LK" lines. decks: list of {tag text}. Each deck runs
+# in a folder of its own (build/liberty/<cell>/<corner>/<tag>/, with the kit's .spiceinit), so
+# no two ngspice processes ever share a working folder.
 # Returns dict tag -> list of parsed lines (each a list of words). A run with an ngspice failure
 # or a missing/NaN measurement is an error naming the cell, corner and deck.
 proc mezadd::liberty::RunDecks {name corner decks} {
-    set dir [mezadd::build_dir liberty $name $corner]
-    file copy -force [mezadd::kit_path libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
     set jobs {}
     foreach dk $decks {
         lassign $dk tag text
+        set dir [mezadd::build_dir liberty $name $corner $tag]
+        file copy -force [mezadd::kit_path libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
         set deck [file join $dir $tag.spice]
         set f [open $deck w]; puts -nonewline $f $text; close $f
         lappend jobs [dict create dir $dir deck $deck log [file join $dir $tag.log] tag $tag]

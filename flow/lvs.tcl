@@ -1,8 +1,9 @@
 # lvs.tcl -- the two LVS opinions on a slice: netgen (Magic extraction vs the xschem
 # X-card netlist) and the kit's KLayout deck (GDS vs the xschem M-card netlist).
 #
-# Neither tool's exit code means anything (both exit 0 on a mismatch): verdicts are
-# read from their reports, as toolchain.md warns.
+# Neither tool's exit code means anything (both exit 0 on a mismatch): verdicts are read from
+# their reports, as the toolchain notes warn ("The toolchain on these machines: commands that
+# work, and their traps", sections "netgen LVS" and "KLayout LVS, the kit's deck").
 
 source [file join [file dirname [info script]] env.tcl]
 

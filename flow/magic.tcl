@@ -108,7 +108,8 @@ foreach {why boxes} [drc listall why] { puts "MEZADD_WHY [llength $boxes] $why" 
 }
 }
 
-# DRC count from a Magic log (error tiles, see toolchain.md).
+# DRC count from a Magic log: Magic counts error tiles, not violations (one spacing error can
+# count 2; the toolchain notes, "The toolchain on these machines", section "Magic").
 proc mezadd::magic::drc_count {log} {
     if {![regexp {MEZADD_DRC (\d+)} $log -> n]} {
         if {[regexp {MEZADD_DRC\s*$} $log] || [regexp {MEZADD_DRC \{\}} $log]} { return 0 }

@@ -1,7 +1,7 @@
 # pdp.tcl -- power-delay product (PDP = Pavg x delay) and a checker that re-derives
 # the PDP table of a reference paper from its own power and delay tables.
 #
-# Usage: tclsh flow/pdp.tcl tests/fixtures/<paper>.txt
+# Usage: tclsh flow/pdp.tcl tests/fixtures/domino-vs-static-full-adder.txt
 #
 # Paper figures are context only (other process, other simulator); they are never
 # pass marks for our SG13G2 cells.

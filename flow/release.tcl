@@ -11,7 +11,12 @@
 
 source [file join [file dirname [info script]] targets.tcl]
 
-namespace eval mezadd::release {}
+namespace eval mezadd::release {
+    # the tag's author, stated here and passed on git's command line: a release never depends
+    # on a user's git configuration (tools run with the project's own HOME, flow/env.tcl)
+    variable tagger_name  "Mezadd release"
+    variable tagger_email "release@mezadd.invalid"
+}
 
 # Error unless every row of ROOT/reports/targets.md is met; names the unmet rows.
 proc mezadd::release::check_targets {root} {
@@ -59,7 +64,8 @@ proc mezadd::release::cut {root v} {
     set tgz [file join $out mezadd-$v.tar.gz]
     exec tar -czf $tgz -C $out mezadd-$v
     file delete -force $stage
-    git $root tag -a v$v -m "Mezadd $v: all $n targets met"
+    variable tagger_name; variable tagger_email
+    git $root -c user.name=$tagger_name -c user.email=$tagger_email tag -a v$v -m "Mezadd $v: all $n targets met"
     return $tgz
 }
 

@@ -115,7 +115,8 @@ proc mezadd::report::Get {res args} {
     if {[dict exists $res {*}$args]} { return [dict get $res {*}$args] }
     return "n/a"
 }
-# " -- DISAGREE" when one DRC is clean and the other is not (a finding, see toolchain.md).
+# " -- DISAGREE" when one DRC is clean and the other is not (a finding: the kit's KLayout deck
+# and Magic are known to disagree on some rules).
 proc mezadd::report::Disagree {res key} {
     set m [Get $res $key magic_drc]; set k [Get $res $key klayout_drc]
     if {$m eq "n/a" || $k eq "n/a" || ($m == 0) == ($k == 0)} { return "" }

@@ -1,4 +1,4 @@
-# search.tcl -- the sizing loop's search (issue 12): every size group varies on its own, over
+# search.tcl -- the sizing loop's search: every size group varies on its own, over
 # the widths its topology allows, and a deterministic search picks what to evaluate.
 #
 #   mezadd::search::ranges cell            -> dict group -> widths (ascending, um)

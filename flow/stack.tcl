@@ -61,19 +61,19 @@ proc mezadd::stack::Carry {ports dir} {
     return [lindex $found 0]
 }
 
-# Build and verify the stack of a checked cell (result dict of mezadd::cell::check).
-#   odd   the variant used for the odd bits (odd; "even" builds the planted fault)
+# Build and verify the stack of a checked cell (result dict of mezadd::cell::check): even bits
+# from res's even variant, odd bits from res2's odd variant.
 #   res2  another checked cell for the odd bits (an inverting carry chain: mirror26 then
-#         mirror32); top  the stack's name ("" = <cell>_stack<n>)
+#         mirror32; "" = res); top  the stack's name ("" = <cell>_stack<n>)
 # Returns dict gds klayout_drc magic_drc netgen klayout_lvs devices.
-proc mezadd::stack::check {res {n 4} {odd odd} {res2 ""} {top ""}} {
+proc mezadd::stack::check {res {n 4} {res2 ""} {top ""}} {
     if {$res2 eq ""} { set res2 $res }
     set cell [dict get $res cell]; set cell2 [dict get $res2 cell]
-    if {$top eq ""} { set top ${cell}_stack$n[expr {$odd eq "odd" ? "" : "_bad"}] }
+    if {$top eq ""} { set top ${cell}_stack$n }
     set dir [mezadd::build_dir $cell stack]
     set gds [file join $dir $top.gds]
     lassign [mezadd::run [list $mezadd::python [mezadd::path flow stack.py] $gds $top \
-        [dict get $res even gds] ${cell}_even [dict get $res2 $odd gds] ${cell2}_$odd $n]] code log
+        [dict get $res even gds] ${cell}_even [dict get $res2 odd gds] ${cell2}_odd $n]] code log
     if {$code != 0} { error "stack.py failed: $log" }
     set out [dict create gds $gds]
     dict set out klayout_drc [dict get [mezadd::drc::klayout $gds $top [file join $dir drc_$top]] errors]

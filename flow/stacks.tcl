@@ -42,7 +42,7 @@ proc mezadd::stacks::one {name topo vec} {
     foreach n $bits {
         puts "\[stacks $name\] $n-bit stack: GDS, both DRCs, both LVS, extraction, ripple at tt and ss"; flush stdout
         set top [expr {$name eq "mirrorinv" ? "mirrorinv" : $topo}]_stack$n
-        set st [mezadd::stack::check $res $n odd $res2 $top]
+        set st [mezadd::stack::check $res $n $res2 $top]
         set pex [mezadd::magic::extract_gds [dict get $st gds] $top [file join [file dirname [dict get $st gds]] pex$n] pex]
         set r [dict remove $st gds]
         foreach c {tt ss} { dict set r $c [mezadd::stack::ripple $pex $top $c] }

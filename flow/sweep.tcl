@@ -143,6 +143,8 @@ proc mezadd::sweep::run {jobs njobs {verify 1}} {
             dict set R [list $cell [key $vector]] $result
             puts "\[sweep $cell\] {$vector} cached"
         } else {
+            # no key until the candidate has run again: a run cut short is never taken as cached
+            file delete $sf
             lappend todo $j
         }
     }
@@ -203,15 +205,18 @@ proc mezadd::sweep::Verify {keys} {
 # Write one candidate's result and its cache key.
 proc mezadd::sweep::Cache {cell key res} {
     set dir [CandDir $cell $key]
-    set f [open [file join $dir result.tcl] w]; puts $f [list set result $res]; close $f
-    set f [open [file join $dir inputs.sha256] w]; puts $f [Inputs $cell]; close $f
+    # each file renamed into place whole; the key last, as a result counts only with its key
+    mezadd::write_atomic [file join $dir result.tcl] "[list set result $res]\n"
+    mezadd::write_atomic [file join $dir inputs.sha256] "[Inputs $cell]\n"
 }
 
 # The kit's two decks over the candidates given ("cell key" list) that deferred them, each deck
 # once over all of them: run_drc.py (flow/drc.tcl batch: each slice gets its own items) and the
 # KLayout LVS deck (flow/lvs.tcl klayout_batch: a batch that does not pass gives each slice its
-# own run). A deck that crashed fails its candidates, with the reason. Each deck's time is shared
-# out evenly (stages drc, klvs); the results are completed and cached.
+# own run). A deck that still crashes after its stated runs (flow/drc.tcl attempts) is an error
+# that stops the loop, naming the batch: nothing is cached for it, so a crash never becomes a
+# candidate's verdict. Each deck's time is shared out evenly (stages drc, klvs); the results are
+# completed and cached.
 proc mezadd::sweep::KitDecks {among} {
     variable R
     set specs {}; set keys {}
@@ -224,10 +229,15 @@ proc mezadd::sweep::KitDecks {among} {
     }
     set n [llength $keys]
     if {!$n} { return }
+    set names [join [lmap k $keys {join $k :}] {, }]
     set t0 [clock milliseconds]
-    set dbad [catch {mezadd::drc::batch [lmap x $specs {lrange $x 0 2}] [mezadd::path build sweep drc_batch]} dout]
+    if {[catch {mezadd::drc::batch [lmap x $specs {lrange $x 0 2}] [mezadd::path build sweep drc_batch]} dout]} {
+        error "sweep: run_drc.py on the batch of $n ($names) failed: $dout"
+    }
     set t1 [clock milliseconds]
-    set lbad [catch {mezadd::lvs::klayout_batch $specs [mezadd::path build sweep lvs_batch]} lout]
+    if {[catch {mezadd::lvs::klayout_batch $specs [mezadd::path build sweep lvs_batch]} lout]} {
+        error "sweep: the KLayout LVS deck on the batch of $n ($names) failed: $lout"
+    }
     set t2 [clock milliseconds]
     foreach k $keys x $specs {
         lassign $k cell key
@@ -235,17 +245,9 @@ proc mezadd::sweep::KitDecks {among} {
         set res [dict get $R $k]
         dict unset res drc_deferred
         dict unset res klvs_deferred
-        if {$dbad} {
-            dict set res failed "run_drc.py (batch of $n) failed: $dout"
-        } else {
-            dict set res even klayout_drc [dict get $dout $name errors]
-            dict set res even klayout_drc_rules [dict get $dout $name by_rule]
-        }
-        if {$lbad} {
-            dict set res failed "KLayout LVS deck (batch of $n) failed: $lout"
-        } else {
-            dict set res even klayout_lvs [dict get $lout $name]
-        }
+        dict set res even klayout_drc [dict get $dout $name errors]
+        dict set res even klayout_drc_rules [dict get $dout $name by_rule]
+        dict set res even klayout_lvs [dict get $lout $name]
         if {[dict exists $res times]} {
             dict set res times drc [expr {($t1 - $t0) / $n}]
             dict set res times klvs [expr {($t2 - $t1) / $n}]
@@ -287,7 +289,7 @@ proc mezadd::sweep::Done {ch} {
     if {[file exists $rf]} {
         source $rf
         # cached as it is: a screened result gets the kit's decks later (Verify), if ever
-        set h [open [file join $dir inputs.sha256] w]; puts $h [Inputs $cell]; close $h
+        mezadd::write_atomic [file join $dir inputs.sha256] "[Inputs $cell]\n"
     } else {
         # the candidate's process died: keep what the log says, go on with the others
         set result [dict create cell $cell vector $vector failed "candidate process died: see $dir/candidate.log"]

@@ -244,6 +244,77 @@ proc mezadd::targets::measure_ci_minutes {root} {
     return [list $m [format "%.1f min (%d s, %d passed, reports/stage_times.md)" $m $s $np]]
 }
 
+# serf10 and gdi10 stacks (reports/stacks.md): a row per width (4, 8, 16), each checked or
+# REJECTED with its reason.
+proc mezadd::targets::measure_stacks_serf_gdi {root} {
+    set have {}
+    foreach c [StackRows $root] {
+        if {[regexp {^(serf10|gdi10)} [lindex $c 0] -> t] && [lindex $c 1] in {4 8 16}} { lappend have $t/[lindex $c 1] }
+    }
+    set want {serf10/4 serf10/8 serf10/16 gdi10/4 gdi10/8 gdi10/16}
+    set miss [lmap w $want { expr {$w in $have ? [continue] : $w} }]
+    if {[llength $miss]} {
+        error "missing: not built: no row for [join $miss {, }] in reports/stacks.md (make stacks stacks the library cells; serf10 and gdi10, REJECTED on swing as slices, are stacked only 4 bits wide in their cell tests)"
+    }
+    return [list 1 "every serf10 and gdi10 stack reported (reports/stacks.md)"]
+}
+proc mezadd::targets::measure_liberty_regen {root} {
+    error "missing: not checked as written: CI compares the SHA-256 of the characterizer's inputs and of the committed Liberty and re-simulates one table point per arc (tests/liberty.test); it does not characterize the library afresh"
+}
+proc mezadd::targets::measure_ci_minutes_ci {root} {
+    error "missing: not measured as written: .ci/run prints its own time but the list reads reports/stage_times.md, a run of an earlier commit"
+}
+# domino27's odd variant in a routed block with our cells (reports/block.md: the routed netlist's
+# cells of a design that passes DRC and LVS).
+proc mezadd::targets::measure_domino_odd_block {root} {
+    set p [file join $root reports block.md]
+    if {![file readable $p]} { error "missing: reports/block.md not found" }
+    set f [open $p]; set text [read $f]; close $f
+    if {![regexp -line {^\| our cells in the routed netlist \|[^|]*domino27_x1_odd} $text]} {
+        error "missing: not built: no block routes domino27_x1_odd (reports/block.md; add8 places domino27_x1_even)"
+    }
+    return [list 1 "domino27_x1_odd in a routed block (reports/block.md)"]
+}
+proc mezadd::targets::measure_icarus_all {root} {
+    error "missing: not built: tests/verilog.test runs the models of cells/<cell>/<cell>.v for mirror28, domino27, serf10, gdi10 and comp42; mirror26, mirror32 and the shipped lib/mezadd.v are not run on every row"
+}
+# The devices of domino27's XNOR as cells/CIRCUITS.md lists them: the device lines from its
+# "XNOR" line up to the inverters' line ("- MN2 CIN: B–K" counts MN2).
+proc mezadd::targets::measure_domino_xnor5 {root} {
+    set p [file join $root cells CIRCUITS.md]
+    if {![file readable $p]} { error "missing: cells/CIRCUITS.md not found" }
+    set f [open $p]; fconfigure $f -encoding utf-8; set text [read $f]; close $f
+    if {![regexp {## domino27 [^\n]*\n(.*?)\nInverters:} $text -> block]} { error "missing: no domino27 XNOR in cells/CIRCUITS.md" }
+    set devs [lsort -unique [lmap {- d} [regexp -all -inline {(M[NP]\d+) \S+:} $block] {set d}]]
+    if {![llength $devs]} { error "missing: no device of domino27's XNOR in cells/CIRCUITS.md" }
+    return [list [llength $devs] "[llength $devs] ([join $devs { }]; cells/CIRCUITS.md: MP11 completes MN2 into a transmission gate so K is full swing)"]
+}
+# The least worst setup and hold slack at slow over the designs with our cells (reports/block.md,
+# each design's own table: "worst setup slack slow", the slow half of "worst hold slack typ / slow").
+proc mezadd::targets::measure_block_slack_slow {root} {
+    set p [file join $root reports block.md]
+    if {![file readable $p]} { error "missing: reports/block.md not found" }
+    set f [open $p]; set text [read $f]; close $f
+    set least ""; set where ""; set d ""; set n 0
+    foreach l [split $text \n] {
+        if {[regexp {^## (\S+) \(ours\)} $l -> d]} { incr n; continue }
+        if {$d eq ""} continue
+        set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        set v ""
+        if {[lindex $c 0] eq "worst setup slack slow (ns)"} { set v [lindex $c 1]; set k setup }
+        if {[lindex $c 0] eq "worst hold slack typ / slow (ns)"} { set v [lindex [split [lindex $c 1] /] 1]; set k hold }
+        set v [string trim $v]
+        if {$v eq ""} continue
+        if {![string is double -strict $v]} { error "missing: $d $k slack at slow is '$v' (reports/block.md)" }
+        if {$least eq "" || $v < $least} { set least $v; set where "$d $k" }
+    }
+    if {!$n || $least eq ""} { error "missing: no slow slack of a design with our cells in reports/block.md" }
+    return [list $least [format "%.3f ns (%s; %d designs, reports/block.md)" $least $where $n]]
+}
+proc mezadd::targets::measure_loop_same_winner {root} {
+    error "missing: not checked as written: tests/sweep.test runs the loop twice for mirror28 on its quick range only"
+}
+
 # Does VALUE meet OP GOAL?
 proc mezadd::targets::meets {value op goal} {
     switch -- $op {

@@ -5,7 +5,8 @@
 #   ID       key of the measurement in flow/targets.tcl (mezadd::targets::measure_ID);
 #            an ID without a measurement, or whose report is missing, is "not met"
 #   OP GOAL  the verdict is "met" when VALUE OP GOAL holds (OP is <=, >= or ==)
-#   UNIT     unit of VALUE: sites, x (a ratio measured in one run), min, items, bool (1 = yes)
+#   UNIT     unit of VALUE: sites, x (a ratio measured in one run), min, ns, items, devices,
+#            bool (1 = yes)
 # reports/targets.md is written from this file and the committed reports by
 # `make targets` (flow/targets.tcl); tests/targets.test checks it is current.
 
@@ -27,3 +28,13 @@ target comp42_worst_tt <= 1.00 x     {worst delay (any input to SUM, CARRY or CO
 target comp42_pdp_tt   <= 0.80 x     {PDP of comp42_x1 / the kit's compressor composition, tt} {make views}
 target liberty_kit_fast == 0   items {the characterizer against the kit's fast Liberty (fast_1p32V_m40C): sg13g2_inv_1 and sg13g2_xor2_1 re-characterized, tables with an entry outside 0.80-1.20 of the kit's or a mean outside 0.90-1.10 (typ and slow: 0, tested)} {make liberty}
 target ci_minutes      <= 45   min   {CI (.ci/run) wall time on 2 cores} {MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run}
+# Parts of the specification not built, or not checked in CI as written: each stays here, not
+# met, until its check runs in CI and passes.
+target stacks_serf_gdi  == 1   bool  {serf10 and gdi10 4-, 8- and 16-bit ripple stacks, each built and checked (both DRCs, both LVS, the ripple) or REJECTED per stack with its reason} {make stacks}
+target liberty_regen    == 1   bool  {CI characterizes the whole library afresh (every cell, every arc, typ, slow and fast) and the committed Liberty equals it} {make test}
+target ci_minutes_ci    <= 60  min   {.ci/run's wall time measured by CI itself on the commit it checks, on 2 cores} {bash .ci/run}
+target domino_odd_block == 1   bool  {domino27_x1_odd placed and routed in a block with our cells: simulated, DRC 0, LVS PASS} {make block}
+target icarus_all       == 1   bool  {Icarus checks every row of the mirror26 and mirror32 models and of every module of the shipped lib/mezadd.v} {make test}
+target domino_xnor5     == 5   devices {transistors of domino27's K = XNOR(B, CIN) (the specification's five-transistor XNOR; cells/CIRCUITS.md)} {make check}
+target block_slack_slow >= 0   ns    {least worst setup and hold slack at slow (1.08 V, 125 C, routed parasitics) over the blocks with our cells; checked in CI by tests/block.test} {make block}
+target loop_same_winner == 1   bool  {two runs of the sizing loop from the same start pick the same winner, for every topology, checked in CI} {make test}

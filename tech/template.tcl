@@ -65,16 +65,20 @@ proc mezadd::template::snap {v} {
 }
 
 # The kit's row profile (flow/kitprofile.py on the kit's stdcell GDS), cached in
-# build/kit/profile.tcl until the GDS or the script changes. Returns a dict (um).
+# build/kit/profile.tcl until the GDS or the script changes. Every process reads the same
+# cache: it is written under a temporary name and renamed into place. Returns a dict (um).
 proc mezadd::template::kit_profile {} {
     set gds [mezadd::kit_path libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
     set py [file join $mezadd::root flow kitprofile.py]
     set cache [file join $mezadd::root build kit profile.tcl]
     if {![file exists $cache] || [file mtime $cache] < [file mtime $gds] || [file mtime $cache] < [file mtime $py]} {
         file mkdir [file dirname $cache]
-        if {[catch {exec $mezadd::python $py $gds $cache 2>@1} msg]} {
+        set tmp $cache.tmp[pid]
+        if {[catch {exec $mezadd::python $py $gds $tmp 2>@1} msg]} {
+            file delete $tmp
             error "template: reading the kit's row profile failed (flow/kitprofile.py): $msg"
         }
+        file rename -force $tmp $cache
     }
     set f [open $cache]; set lines [split [read $f] \n]; close $f
     set out [dict create]

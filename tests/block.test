@@ -10,14 +10,14 @@
 # "Comparison mode: PASS" with as many transistors extracted as the routed netlist holds, every
 # static full-adder cell of lib/cells.tcl (both strengths and variants), the domino and the
 # compressor (both variants) in the
-# routed netlists, worst setup and hold slack >= 0 at typ (OpenSTA on the routed netlist with
+# routed netlists, worst setup and hold slack >= 0 at typ and at slow (OpenSTA on the routed netlist with
 # its SPEF). Before that, the RTL is simulated with our cells' models and with the twin's.
 # Planted faults, each must be caught: a full-adder model with a wrong SUM (simulation of the
 # synthesized netlist), the synthesized netlist with our full adders removed (simulation and
 # the full-adder count), a wrong techmap (SUM and COUT swapped, through ORFS's own synthesis:
 # simulation), the routed mul4 netlist with two of our cells' A and B pins swapped (LVS FAIL,
 # on a block whose own LVS passes), a lyrdb with items (counted as errors), a DRC run that
-# fails twice (retried once, still a crash).
+# crashes on every run (run the stated number of times, still a crash).
 package require tcltest
 namespace import ::tcltest::*
 
@@ -97,11 +97,11 @@ foreach d $designs {
             [expr {[dict get $r lvs devices_layout] == [dict get $r lvs devices_schematic]
                    && [dict get $r lvs devices_schematic] > 1000}]
     } {1 1}
-    test block-$d-slack "$d: worst setup and hold slack >= 0 at typ" {
+    test block-$d-slack "$d: worst setup and hold slack >= 0 at typ and at slow (routed parasitics)" {
         set r [result $d]
         if {[dict exists $r error]} { return [dict get $r error] }
-        list [expr {[dict get $r sta_typ setup] >= 0}] [expr {[dict get $r sta_typ hold] >= 0}]
-    } {1 1}
+        mezadd::block::slack_fails $r
+    } {}
 }
 
 # Full adders of the plain RTL that synthesis must map onto our cells (Yosys 0.69 with
@@ -207,6 +207,20 @@ test block-lvs-fault "the routed mul4 (LVS PASS) with two of our cells' A and B 
     list $n [dict get $r lvs pass] [dict get $f pass]
 } {2 1 0}
 
+# the slack verdict at its edge: 0 ns passes; -0.001 ns fails, in each of the four terms alone
+# (the other three passing), and a missing term fails
+set slack0 [dict create sta_typ {setup 0.0 hold 0.0} sta_slow {setup 0.0 hold 0.0}]
+test block-slack-edge "slack verdict: every term at 0 ns passes, each term alone at -0.001 ns fails, a missing term fails" {
+    set out [list [mezadd::block::slack_fails $slack0]]
+    foreach corner {typ slow} {
+        foreach kind {setup hold} {
+            set c $slack0
+            lappend out [mezadd::block::slack_fails [dict set c sta_$corner $kind -0.001]]
+        }
+    }
+    lappend out [mezadd::block::slack_fails [dict remove $slack0 sta_slow]]
+} [list {} {{typ setup -0.001}} {{typ hold -0.001}} {{slow setup -0.001}} {{slow hold -0.001}} {{slow setup missing} {slow hold missing}}]
+
 test block-drc-count "a lyrdb with items counts as errors (the counter is not blind)" {
     set dir [file join [mezadd::block::root] fake_drc]
     file mkdir $dir
@@ -216,18 +230,12 @@ test block-drc-count "a lyrdb with items counts as errors (the counter is not bl
     set n
 } 2
 
-test block-drc-crash "a deck run that fails twice (a missing GDS) is retried once and stays a crash, never a pass" {
+test block-drc-crash "a deck run that crashes every time (a missing GDS) is run mezadd::drc::attempts times and stays a crash, never a pass" {
     set dir [file join [mezadd::block::root] fake_crash]
+    file delete -force $dir
     set r [mezadd::block::drc [file join $dir missing.gds] missing [file join $dir run]]
-    list [dict get $r crashed] [dict get $r retried] [dict get $r ok] [file isdirectory [file join $dir run.crashed]]
-} {1 1 0 1}
-test block-drc-limit "a deck run past its limit (here 3 s, a hang's stand-in) is stopped, retried once and stays a crash" {
-    set dir [file join [mezadd::block::root] fake_limit]
-    set keep $mezadd::drc::limit
-    set mezadd::drc::limit 3
-    set r [mezadd::block::drc [mezadd::kit_path libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds] sg13g2_inv_1 [file join $dir run]]
-    set mezadd::drc::limit $keep
-    list [dict get $r crashed] [dict get $r retried] [dict get $r ok]
-} {1 1 0}
+    list [dict get $r crashed] [dict get $r retried] [dict get $r ok] \
+        [lmap i {1 2 3} { file isdirectory [file join $dir run.crashed$i] }]
+} [list 1 [expr {$mezadd::drc::attempts - 1}] 0 [lmap i {1 2 3} { expr {$i < $mezadd::drc::attempts} }]]
 
 cleanupTests

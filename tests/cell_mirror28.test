@@ -54,8 +54,9 @@ test stack-ripple-corner {the ripple is slower at ss than at tt (same run)} {
     expr {[dict get $rp(ss) d_cout_ps] > [dict get $rp(tt) d_cout_ps]}
 } 1
 # planted fault: a stack of even slices only (every other bit flipped without the odd
-# variant's swapped carry halves): COUT meets COUT, the carry chain is cut
-set bst [mezadd::stack::check $res 4 even]
+# variant's swapped carry halves): COUT meets COUT, the carry chain is cut. The test writes a
+# copy of the even GDS under the odd variant's name (tests/faults/faults.tcl) and stacks it.
+set bst [mezadd::stack::check $res 4 [mezadd::faults::even_as_odd $res] mirror28_stack4_bad]
 set bpex [mezadd::magic::extract_gds [dict get $bst gds] mirror28_stack4_bad [file join $sdir badpex] pex]
 test fault-stack-lvs {the same bad stack fails both LVS tools against the 4-bit netlist} {
     list [dict get $bst netgen] [dict get $bst klayout_lvs]

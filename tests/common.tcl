@@ -1,5 +1,5 @@
 # common.tcl -- checks every slice must pass, shared by the tests/cell_*.test files.
-source [file join [file dirname [file normalize [info script]]] .. flow faults.tcl]
+source [file join [file dirname [file normalize [info script]]] faults faults.tcl]
 source [file join [file dirname [file normalize [info script]]] .. flow report.tcl]
 source [file join [file dirname [file normalize [info script]]] .. flow stack.tcl]
 

@@ -5,7 +5,7 @@
 # kit cell name that does not exist (the bench must raise), and a wrapper that takes COUT from the
 # a22oi output directly, without the inverter (rows_ok must be 0).
 # Delay bound: 50 ps < d < 2000 ps (the vector period). The kit Liberty figures of the toolchain
-# note (typ, FO4 load: ~326 ps any->SUM, ~147 ps CIN->COUT) are only printed beside ours
+# notes, section "The kit's nearest composition" (typ, FO4 load: ~326 ps any->SUM, ~147 ps CIN->COUT) are only printed beside ours
 # (10 fF load), never used as pass marks.
 package require tcltest
 namespace import ::tcltest::*
@@ -125,7 +125,7 @@ foreach c {tt ss} {
         [dict get $r d_cout_any_ps] [dict get $r d_worst_ps] [dict get $r p_avg_uW] [dict get $r pdp_fJ] \
         [dict get $r e_cycle_fJ] [dict get $r e_in_fJ]]
 }
-puts "    for reference only (toolchain note, kit Liberty typ, FO4 of inv_1): any->SUM ~326 ps, CIN->COUT ~147 ps"
+puts "    for reference only (toolchain notes, kit Liberty typ, FO4 of inv_1): any->SUM ~326 ps, CIN->COUT ~147 ps"
 
 test kit-3.3 {damaged wrappers were really written (the edits changed the netlist)} -body {
     list [expr {[slurp $noinv] ne $t}] [regexp -line {^X3 COUT } [slurp $noinv]] \

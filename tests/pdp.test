@@ -1,7 +1,11 @@
-# pdp.test -- flow/pdp.tcl against the domino full-adder paper (tests/fixtures, copied
-# by tests/fixtures/fetch.sh). Run: tclsh tests/pdp.test
+# pdp.test -- flow/pdp.tcl against "Comparitive Analysis of New High Performance Domino Full
+# Adder With Static Full Adder", section V: its power and delay tables (Tables 2 and 3) must give
+# its PDP table (Table 4) to rounding (the 28T row at 1 V: 0.3922 uW x 50.654 ns = 19.87 fJ), and
+# the 18.866 its text quotes for that row is flagged. The paper is a fixture
+# (tests/fixtures/domino-vs-static-full-adder.txt, copied unchanged by tests/fixtures/fetch.sh).
+# Run: tclsh tests/pdp.test
 #
-# The paper's figures are PTM 90 nm / Tanner results. They are context for checking
+# The paper's figures are 90 nm simulations of another process. They are context for checking
 # our PDP arithmetic and the paper's own consistency -- NEVER pass marks for the
 # SG13G2 cells this project sizes.
 
@@ -12,7 +16,12 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. flow pdp.tcl]
 namespace import mezadd::pdp::*
 
-set paper [file join $here fixtures 000_28ef627d2a802922.txt]
+source [file join $here .. flow env.tcl]
+# the domino paper, copied unchanged by tests/fixtures/fetch.sh under the name it carries in
+# the shared references
+set paper [file join $here fixtures domino-vs-static-full-adder.txt]
+# damaged copies in this file's own build folder, never in the working folder
+::tcltest::configure -tmpdir [file mkdir [mezadd::path build pdp]][mezadd::path build pdp]
 set tmp [makeDirectory pdp_tmp]
 
 # Write a copy of the paper with one regexp substitution (must hit exactly once).

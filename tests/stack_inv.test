@@ -27,7 +27,7 @@ test stackinv-sites {mirror32 is wider than mirror26 (its three extra inverters)
 
 # planted: every bit a mirror26 (its COUT_N taken as the next bit's true CIN): the stack is
 # clean and matches its own (wrong) netlist, but its sums are wrong when the carry ripples
-set bad [mezadd::stack::check $p 8 odd $p mirror26_stack8_bad]
+set bad [mezadd::stack::check $p 8 $p mirror26_stack8_bad]
 set bpex [mezadd::magic::extract_gds [dict get $bad gds] mirror26_stack8_bad [file join [file dirname [dict get $bad gds]] pex_bad] pex]
 test stackinv-planted {planted: a chain of mirror26 alone is laid out and matched, but adds wrong at tt} {
     list [dict get $bad netgen] [dict get $bad klayout_lvs] [dict get [mezadd::stack::ripple $bpex mirror26_stack8_bad tt] ok]

@@ -170,7 +170,7 @@ test sweep-batch-drc "run_drc.py ran once for the batch: the good candidate's re
 } {0 0 1}
 # planted fault: the good candidate beside a copy with a Metal1 box M1.b from a wire, in one
 # batch: the items go to the copy alone, as many as run_drc.py finds in it on its own
-source [mezadd::path flow faults.tcl]
+source [mezadd::path tests faults faults.tcl]
 set gg [dict get $R {mirror28 0.36_0.62_0.36_0.62_0.36_0.62_0.36_0.62} even gds]
 set bad [mezadd::faults::damage $gg mirror28_even Metal1 [mezadd::path build sweep bad_m1.gds] add 1.0 3.2 1.16 3.5]
 set bt [mezadd::drc::batch [list [list good $gg mirror28_even] [list bad $bad mirror28_even]] [mezadd::path build sweep drc_batch_fault]]

@@ -17,7 +17,7 @@ proc spit {p t} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewli
 proc copy_tree {dir} {
     file delete -force $dir
     file mkdir $dir
-    foreach d {tech reports lib} { file copy [file join $::root $d] $dir }
+    foreach d {tech reports lib cells} { file copy [file join $::root $d] $dir }
     return $dir
 }
 proc row_of {md id} {
@@ -69,6 +69,49 @@ test targets-abut-fault {reports/abut.md with DRC items, or with an incomplete s
     list [string match "*| 3 (3 run_drc.py items*| not met |*" $r1] [string match "*missing:*incomplete*| not met |*" $r2]
 } {1 1}
 
+# block_slack_slow: the least of the designs' slow setup and hold slacks. Two designs with unequal
+# slacks, the smaller one first and then last: the same least either way (min, not max, not the
+# first or last read); a slack just below 0 in one design alone turns the row to not met, 0 keeps it met.
+proc slack_md {d1 s1 h1 d2 s2 h2} {
+    set out "# blocks\n\n"
+    foreach {d s h} [list $d1 $s1 $h1 $d2 $s2 $h2] {
+        append out "## $d (ours) vs ${d}_kit (kit only)\n\n| | ours | kit |\n|---|---|---|\n"
+        append out "| worst setup slack slow (ns) | $s | 7.000 |\n| worst hold slack typ / slow (ns) | 0.300 / $h | 0.300 / 0.400 |\n\n"
+    }
+    return $out
+}
+test targets-slack-least {block_slack_slow takes the least slow slack over designs and kinds, in either order; -0.001 ns fails, 0 passes} {
+    set d [copy_tree [file join $tmp slack]]
+    set p [file join $d reports block.md]
+    set out {}
+    foreach args {{a 0.900 0.500 b 0.200 0.600} {b 0.200 0.600 a 0.900 0.500} {a 0.900 0.150 b 0.200 0.600}
+                  {a 0.900 0.500 b -0.001 0.600} {a 0.900 0.000 b 0.200 0.600}} {
+        spit $p [slack_md {*}$args]
+        lappend out [lrange [mezadd::targets::measure_block_slack_slow $d] 0 0] \
+            [string match "*| [expr {[lindex [mezadd::targets::measure_block_slack_slow $d] 0] >= 0 ? "met" : "not met"}] |*" \
+                [row_of [mezadd::targets::markdown $d] block_slack_slow]]
+    }
+    set out
+} {0.200 1 0.200 1 0.150 1 -0.001 1 0.000 1}
+test targets-slack-verdict {block_slack_slow: a design's slow slack at -0.001 ns is not met, at 0.000 ns met} {
+    set d [copy_tree [file join $tmp slack2]]
+    set p [file join $d reports block.md]
+    spit $p [slack_md a 0.900 0.500 b -0.001 0.600]
+    set r1 [row_of [mezadd::targets::markdown $d] block_slack_slow]
+    spit $p [slack_md a 0.900 0.500 b 0.000 0.600]
+    set r2 [row_of [mezadd::targets::markdown $d] block_slack_slow]
+    list [string match "*| not met |*" $r1] [string match "*| met |*" $r2]
+} {1 1}
+test targets-xnor-count {domino_xnor5 counts the XNOR's devices in cells/CIRCUITS.md: one device line removed gives 5, met} {
+    set d [copy_tree [file join $tmp xnor]]
+    set p [file join $d cells CIRCUITS.md]
+    set f [open $p]; fconfigure $f -encoding utf-8; set t [read $f]; close $f
+    set n0 [lindex [mezadd::targets::measure_domino_xnor5 $d] 0]
+    regsub {\n- MP11 cb:[^\n]*} $t "" t
+    set f [open $p w]; fconfigure $f -encoding utf-8; puts -nonewline $f $t; close $f
+    list $n0 [lindex [mezadd::targets::measure_domino_xnor5 $d] 0] [string match "*| met |*" [row_of [mezadd::targets::markdown $d] domino_xnor5]]
+} {6 5 1}
+
 test targets-goal-malformed {a malformed goal line is an error naming the file and line} {
     set d [copy_tree [file join $tmp badgoal]]
     set p [file join $d tech targets.tcl]
@@ -113,15 +156,17 @@ test release-refused {release refuses the committed list (one row forced unmet i
         [file exists [file join $d build release]]
 } -result {1 1 1 {} 0}
 
-test release-accepted {a copy whose list has every row met is released: tarball with lib/ and the tag} -body {
+test release-accepted {a copy whose list has every row met is released: tarball with lib/ and the tag, by the stated tagger (no user git identity needed)} -body {
     set d [release_copy accept [string map {"| not met |" "| met |"} [slurp $committed]]]
     set out [exec {*}$release --root $d 2>@1]
     set v [mezadd::release::version $root ""]
     set tgz [file join $d build release mezadd-$v.tar.gz]
     set listing [exec tar -tzf $tgz]
     list [string match "release:*" $out] [exec git -C $d tag -l] \
-         [expr {"mezadd-$v/lib/mezadd.lef" in $listing}] [expr {"mezadd-$v/reports/targets.md" in $listing}]
-} -result [list 1 v[mezadd::release::version $root ""] 1 1]
+         [expr {"mezadd-$v/lib/mezadd.lef" in $listing}] [expr {"mezadd-$v/reports/targets.md" in $listing}] \
+         [exec git -C $d for-each-ref "--format=%(taggername) %(taggeremail)" refs/tags/v$v]
+} -result [list 1 v[mezadd::release::version $root ""] 1 1 \
+    "$mezadd::release::tagger_name <$mezadd::release::tagger_email>"]
 
 # Planted fault for tests/all.tcl, written here into build/: a file with one test that runs and
 # one that tcltest skips (by name, through configure -skip).

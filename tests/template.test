@@ -2,6 +2,8 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. tech template.tcl]
+# damaged copies in this file's own build folder, never in the working folder
+::tcltest::configure -tmpdir [file mkdir [mezadd::path build template]][mezadd::path build template]
 
 proc tv {n} { mezadd::template::get $n }
 proc close_to {a b} { expr {abs($a - $b) < 1e-6} }

@@ -1,16 +1,18 @@
 # verilog.test -- the Verilog models of the slices (cells/<cell>/<cell>.v) under Icarus
 # Verilog (iverilog on PATH, -g2012 -gspecify). Exhaustive testbenches in tests/cases/verilog/
 # print one result line per check and a final RESULT line; the tests assert on those lines.
-# Planted faults: damaged copies of the models, written to build/verilog/damaged/, that each
+# Planted faults: damaged copies of the models, written to <build>/verilog/damaged/, that each
 # kind of check (function, precharge, evaluation stability, path delays, declared paths)
-# must catch. Build products under build/verilog/.
+# must catch. Build products under <build>/verilog/ (<build>: MEZADD_BUILD, else build/).
 package require tcltest
 namespace import ::tcltest::*
 
 set here  [file dirname [file normalize [info script]]]
 set root  [file dirname $here]
 set cases [file join $here cases verilog]
-set bdir  [file join $root build verilog]
+source [file join $root flow env.tcl]
+# this file's own build folder (MEZADD_BUILD, set per file by tests/all.tcl)
+set bdir  [mezadd::path build verilog]
 file mkdir [file join $bdir damaged]
 
 set static_cells {mirror28 serf10 gdi10}
@@ -20,7 +22,7 @@ proc slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 proc model {cell} { file join $::root cells $cell $cell.v }
 
-# compile <model file> with the testbench of <cell> into build/verilog/<tag>.vvp and run it;
+# compile <model file> with the testbench of <cell> into <build>/verilog/<tag>.vvp and run it;
 # returns vvp's output. Any compile error is an error of the test.
 proc sim {cell modelfile tag} {
     set vvp [file join $::bdir $tag.vvp]

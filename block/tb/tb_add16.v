@@ -8,6 +8,8 @@ module tb_add16;
     wire [15:0] s; wire co;
     add16 dut (.clk(clk), .a_in(a), .b_in(b), .ci_in(ci), .s_out(s), .co_out(co));
     integer i, errors = 0;
+    // the stimulus's seed, stated here: the same vectors on every simulator run
+    integer seed = 20261217;
     reg [16:0] expect_q;
     initial begin
         a = 0; b = 0; ci = 0;
@@ -22,7 +24,7 @@ module tb_add16;
                 0: begin a = 16'hFFFF; b = 16'h0000; ci = 1; end
                 1: begin a = 16'h7FFF; b = 16'h0001; ci = 0; end
                 2: begin a = 16'hFFFF; b = 16'hFFFF; ci = 1; end
-                default: begin a = $random; b = $random; ci = $random; end
+                default: begin a = $random(seed); b = $random(seed); ci = $random(seed); end
             endcase
         end
         $display("add16: %0d vectors, %0d errors", 303, errors);

@@ -8,6 +8,8 @@ module tb_add8;
     wire [7:0] s; wire co;
     add8 dut (.clk(clk), .a_in(a), .b_in(b), .ci_in(ci), .s_out(s), .co_out(co));
     integer i, errors = 0;
+    // the stimulus's seed, stated here: the same vectors on every simulator run
+    integer seed = 20261217;
     reg [8:0] expect_q;
     initial begin
         a = 0; b = 0; ci = 0;
@@ -22,7 +24,7 @@ module tb_add8;
                 0: begin a = 8'hFF; b = 8'h00; ci = 1; end
                 1: begin a = 8'h7F; b = 8'h01; ci = 0; end
                 2: begin a = 8'hFF; b = 8'hFF; ci = 1; end
-                default: begin a = $random; b = $random; ci = $random; end
+                default: begin a = $random(seed); b = $random(seed); ci = $random(seed); end
             endcase
         end
         $display("add8: %0d vectors, %0d errors", 302, errors);

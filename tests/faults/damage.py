@@ -3,8 +3,9 @@
 usage:
   python damage.py IN.gds TOP OUT.gds add LAYER DATATYPE X0 Y0 X1 Y1    add a box (um)
   python damage.py IN.gds TOP OUT.gds remove LAYER DATATYPE X Y          delete shapes under (x, y)
+  python damage.py IN.gds TOP OUT.gds rename NEW                         the top cell renamed NEW
 
-The copy keeps the top cell's name so every check runs on it unchanged. It exits
+The copy keeps the top cell's name (but for rename) so every check runs on it unchanged. It exits
 non-zero when the damage could not be applied (e.g. nothing under the point), so a
 planted fault can never silently be a no-op.
 """
@@ -13,12 +14,20 @@ import klayout.db as db
 
 
 def main(argv):
-    src, top, out, op, layer, dt, *coords = argv
+    src, top, out, op, *rest = argv
     ly = db.Layout()
     ly.read(src)
     cell = ly.cell(top)
     if cell is None:
         sys.exit(f"damage.py: no cell {top} in {src}")
+    if op == "rename":
+        if len(rest) != 1 or ly.cell(rest[0]) is not None:
+            sys.exit(f"damage.py: rename needs one new name not in {src}, got {rest}")
+        cell.name = rest[0]
+        ly.write(out)
+        print(f"damage.py: {top} renamed {rest[0]} -> {out}")
+        return
+    layer, dt, *coords = rest
     li = ly.layer(int(layer), int(dt))
     c = [float(v) for v in coords]
     if op == "add":

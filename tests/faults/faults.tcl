@@ -4,9 +4,12 @@
 #   contact_cut res ?ref? ?row?   one row contact removed (the only contact of a diffusion
 #                                 node) -> both LVS tools must fail
 #   via_cut res x y               the Via1 at (x, y) removed (an inner node cut) -> LVS must fail
-# Damaged copies live in build/<cell>/faults/; the originals are never touched.
+#   even_as_odd res               a copy of the even slice named as the odd variant: a stack of
+#                                 it cuts the carry chain -> stack LVS and the ripple must fail
+# Damaged copies live in build/<cell>/faults/ (the test's build folder); the originals are never
+# touched. Only tests plant faults: nothing in flow/ builds one.
 
-source [file join [file dirname [info script]] cell.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. flow cell.tcl]
 
 namespace eval mezadd::faults {}
 
@@ -25,7 +28,7 @@ proc mezadd::faults::gds_layer {name} {
 proc mezadd::faults::damage {gds top layer out op args} {
     file mkdir [file dirname $out]
     lassign [gds_layer $layer] l d
-    lassign [mezadd::run [list $mezadd::python [mezadd::path flow damage.py] $gds $top $out \
+    lassign [mezadd::run [list $mezadd::python [mezadd::path tests faults damage.py] $gds $top $out \
         $op $l $d {*}$args]] code log
     if {$code != 0} { error "planting the fault failed: $log" }
     return $out
@@ -81,4 +84,15 @@ proc mezadd::faults::ContactY {res row ref} {
         if {$l eq $layer && $x0 < $x && $x < $x1} { return [expr {($y0 + $y1) / 2.0}] }
     }
     error "no $row-row contact at $ref"
+}
+
+# The even slice's GDS copied with its top cell renamed <cell>_odd: a result dict like res whose
+# odd variant is the even layout. Stacked, every odd bit's carry stubs then face the wrong way.
+proc mezadd::faults::even_as_odd {res} {
+    set cell [dict get $res cell]
+    set out [file join [mezadd::build_dir $cell faults] even_as_odd.gds]
+    lassign [mezadd::run [list $mezadd::python [mezadd::path tests faults damage.py] \
+        [dict get $res even gds] ${cell}_even $out rename ${cell}_odd]] code log
+    if {$code != 0} { error "planting the fault failed: $log" }
+    return [dict set res odd gds $out]
 }

@@ -33,8 +33,9 @@ compressors passes COUT to the next bit's CIN without a ripple. 56 devices (flat
 the nets inside an adder FA1_cob ...); groups are mirror28's, one width for both adders.
 
 ## domino27 (ports A B CIN CLK SUM COUT VDD VSS)
-Five-transistor XNOR, K = XNOR(B, CIN), whose high is weak (VDD - Vtn) when B = CIN = 1; MP11
-completes MN2 into a transmission gate (gate cb, passes B when CIN = 1), so K is full swing:
+The specification's five-transistor XNOR (MP1, MN1, MN2, MN3, MP2), K = XNOR(B, CIN), whose high
+is weak (VDD - Vtn) when B = CIN = 1; a sixth device, MP11, completes MN2 into a transmission gate
+(gate cb, passes B when CIN = 1), so K is full swing (kept, so the target domino_xnor5 stays unmet):
 - MP1 CIN: VDD–cb; MN1 CIN: VSS–cb                 (cb = NOT CIN)            groups wpx / wnx
 - MN2 CIN: B–K; MN3 B: CIN–K; MP2 B: cb–K                                  wnx, wnx, wpx
 - MP11 cb: B–K (with MN2 a transmission gate for CIN = 1, wr)
