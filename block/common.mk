@@ -57,6 +57,11 @@ export DONT_USE_CELLS += $(MEZADD_MACROS)
 endif
 export LIB_FILES = $(TYP_LIB_FILES)
 
+# Seeds: none of this flow's steps draws a random number unless asked. Yosys and ABC take no
+# seed; OpenROAD's placers take none; the detailed router's only one, OR_SEED (-or_seed, a
+# developer argument that shuffles its order), is left unset, so it routes in its own fixed
+# order. The testbenches state their seeds (block/tb/).
+
 # Core sized from the cell area, the same rule for ours and the kit twin.
 export CORE_UTILIZATION ?= 65
 # (global placement raises PLACE_DENSITY to the minimum feasible density where buffers and

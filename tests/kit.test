@@ -183,7 +183,7 @@ foreach c {tt ss} {
 }
 test kit-5.2 {extracted wrapper includes one Magic extraction per distinct kit cell, none of the kit SPICE} -body {
     set t [slurp [dict get $mx netlist]]
-    list [regexp -all -line {^\.include .*/extracted/sg13g2_\w+_pex\.spice$} $t] \
+    list [regexp -all -line {^\.include .*/extracted/p\d+/sg13g2_\w+_pex\.spice$} $t] \
          [expr {[string first sg13g2_stdcell.spice $t] < 0}]
 } -result {3 1}
 test kit-5.3 {extracting a cell the kit's GDS does not have is an error naming it} -body {

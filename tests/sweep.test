@@ -190,11 +190,25 @@ test sweep-lvs-batch-fault {planted: a shorted copy in a KLayout LVS batch fails
     list [dict get $lb good] [dict get $lb bad] [file isdirectory [mezadd::path build sweep lvs_batch_fault single_bad]] \
         [dict get $lg g1] [dict get $lg g2] [file isdirectory [mezadd::path build sweep lvs_batch_good single_g1]]
 } {1 0 1 1 1 0}
-# planted: a run of the deck stopped before its end (a hang past its limit, here 3 s) is an
-# error, never a pass; so is a run whose tables were not merged into *_full.lyrdb
-test drc-limit {a deck run stopped at its limit raises, naming the limit} -body {
-    mezadd::drc::KlayoutOnce $gg mirror28_even [mezadd::path build sweep drc_limit] 1 3
-} -returnCodes error -match glob -result {*mirror28_even did not end within 3 s*}
+# planted: a deck that crashes on every run (its GDS missing) is an error after the stated
+# number of runs, never a pass and never stopped by the clock; in the loop such a batch stops the
+# loop, naming its candidates, and caches nothing; a run whose tables were not merged into
+# *_full.lyrdb is no verdict either
+test drc-crash-count "a deck run that crashes every time is an error after mezadd::drc::attempts ($mezadd::drc::attempts) runs" -body {
+    mezadd::drc::klayout [mezadd::path build sweep no_such.gds] no_such [mezadd::path build sweep drc_crash]
+} -returnCodes error -match glob -result "*run $mezadd::drc::attempts of $mezadd::drc::attempts: no more runs*"
+test sweep-batch-crash {a kit-deck batch that crashes stops the loop naming its candidates; nothing is cached for them} -body {
+    set keep [expr {[info exists mezadd::sweep::R] ? $mezadd::sweep::R : {}}]
+    set key crash_0p1
+    file delete -force [mezadd::sweep::CandDir mirror28 $key]
+    set mezadd::sweep::R [dict create [list mirror28 $key] [dict create even [dict create gds [mezadd::path build sweep no_such.gds]] \
+        netlist_lvs [mezadd::path build sweep no_such.spice] drc_deferred 1 klvs_deferred 1]]
+    set rc [catch {mezadd::sweep::KitDecks [list [list mirror28 $key]]} msg]
+    set mezadd::sweep::R $keep
+    list $rc [string match "sweep: run_drc.py on the batch of 1 (mirror28:$key) failed:*" $msg] \
+        [file exists [file join [mezadd::sweep::CandDir mirror28 $key] result.tcl]] \
+        [file exists [file join [mezadd::sweep::CandDir mirror28 $key] inputs.sha256]]
+} -result {1 1 0 0}
 test drc-unmerged {the merged report is required: a folder with the main table's lyrdb alone (a run stopped between its tables) is no verdict; a whole run's folder is} -body {
     set d [mezadd::path build sweep drc_unmerged]
     file delete -force $d; file mkdir $d

@@ -21,8 +21,9 @@ GDS, bits alternately even and Y-flipped odd, each carry a Metal2 hop across the
 outside the slices joining the rails) is DRC clean in both tools and matches in both LVS tools
 against a 4-bit netlist made from the cell's xschem netlist; it is part of every cell test. The
 mirror28 stack is also extracted (hierarchically, with coupling C) and simulated: 0111+0001 and
-1111+0001 at tt and ss, with the ripple delay; a stack built without the odd variant (carry
-chain cut) must fail that simulation; the other topologies' stacks are simulated too (they do
+1111+0001 at tt and ss, with the ripple delay; a stack whose odd bits are a copy of the even
+slice (carry chain cut; the test renames a copy of the even GDS, `tests/faults/faults.tcl`) must
+fail both LVS tools and that simulation; the other topologies' stacks are simulated too (they do
 not ripple correctly, see Known limits). `make stacks` builds the 4-, 8- and 16-bit stacks of
 every full adder of the library (not the compressor: no ripple adder) and of the inverting carry
 chain (`reports/stacks.md`) and `make corners` runs every library cell at the kit's five corners
@@ -61,12 +62,11 @@ defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the 
 3. The kit's `run_drc.py --no_density` (full rule set); the verdict is the count of items
    in the merged `*_full.lyrdb` that run_drc.py writes when both of its tables (main,
    sg13g2_maximal) have run, not the console line; a run without it (stopped between its
-   tables), one that crashes, and one that runs past its limit (`flow/drc.tcl`: 30 minutes;
-   a sweep batch 300 s + 30 s a slice) is run again, three runs at most, and then an error,
-   never a pass. The
-   maximal table once hung here, busy on all eight threads for over ten minutes, on a batch
-   it checked in 22 s when run again. Magic's count is reported beside it, and a
-   disagreement is marked in the report.
+   tables) or one that crashes is run again, three runs in all (`flow/drc.tcl attempts`), and
+   then an error, never a pass. No run is stopped by the clock: a verdict never depends on how
+   busy the machine is (a hung deck stalls the run instead; the maximal table once stayed busy
+   on all eight threads for over ten minutes on a batch it checked in 22 s when run again).
+   Magic's count is reported beside it, and a disagreement is marked in the report.
 4. Magic extraction three ways (devices only; with coupling C; with R+C by `extresist`);
    netgen against the X-card netlist (pass = "match uniquely" and no property errors) and
    the kit's KLayout LVS against the M-card netlist (pass = "Comparison mode: PASS" and the
@@ -83,7 +83,7 @@ defaults to `/opt/pdk`; `PDK` is forced to `ihp-sg13g2` everywhere, because the 
 All numbers come from the kit: its tech LEF, its stdcell LEF (CoreSite), the design rules in
 `tech/rules.tcl`, and the row profile of its own cells, read from the kit's stdcell GDS at run
 time (`flow/kitprofile.py`, cached in `build/kit/`); nothing else holds a template coordinate.
-Template v2 (issue 11) makes a slice a row cell that signs off wherever a placer puts it.
+Template v2 makes a slice a row cell that signs off wherever a placer puts it.
 
 - Bit pitch = slice height = CoreSite height 3.78 um = 9 Metal1 pitches; width = whole
   0.48 um sites, so a slice is also a row cell next to sg13g2_stdcell cells.
@@ -134,8 +134,8 @@ and abutted stubs left the router no wire to draw. Now a slice alone shorts to n
 placer, router or power grid can put beside it, and every carry is an ordinary pin-to-pin net:
 anywhere in a block the router connects it; in a stack of alternate variants it is a straight
 0.86 um Metal2 hop across the rail (the router draws it; `flow/stack.py` draws it in the
-stack GDS of the tests, and leaves it out where the stubs do not face each other, which is
-the planted carry-chain-cut fault). Where no grid line inside a slice's columns is free for
+stack GDS of the tests, and leaves it out where the stubs do not face each other: a stack of
+even slices alone, the carry-chain-cut fault the tests plant on a copy). Where no grid line inside a slice's columns is free for
 both stubs, the track stands right of the last column (domino27: one more site; serf10 and
 gdi10: two more), and `reports/<cell>.md` says so in its width breakdown.
 
@@ -175,7 +175,7 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
   typed (`sizes.tcl`, `role stackbit`): the carry mirror at the row's limit, the sum mirror at the
   kit minimum (it loads the carry node), not chosen by the loop.
 
-- **comp42**: a 4:2 compressor slice built from two adders, the issue's next round. Its
+- **comp42**: a 4:2 compressor slice built from two adders, the specification's next round. Its
   schematic places two instances of mirror28's symbol (`cells/mirror28/mirror28.sym`): FA1 adds
   X1 X2 X3 into s1 and COUT, FA2 adds s1 X4 CIN into SUM and CARRY, so COUT does not depend on
   CIN (a compressor row does not ripple). xschem writes it hierarchically; `flow/netlist.tcl`
@@ -353,19 +353,26 @@ CIRCUITS.md), `bench.test` (pre-layout benches, swing verdicts, planted netlist 
 netlists at typ, slow and fast: at typ and slow every delay/transition entry within 0.80-1.20 of
 the kit's Liberty, table means within 0.90-1.10, input capacitances within 0.80-1.20; at fast
 inv_1 likewise, and the whole comparison equal to `reports/liberty_kit.md`; a wrong-cell
-comparison and a report 1 % off are caught), `liberty.test` (the committed Liberty equals a fresh characterization; OpenSTA reads it
+comparison and a report 1 % off are caught), `liberty.test` (the SHA-256 of the characterizer's inputs and of the committed Liberty equal the recorded ones; OpenSTA reads it
 with the kit's without a warning and finds a path through every arc; every macro, odd ones from
 their own extraction, re-simulated at one table point within 10 %; a halved delay is caught),
 `verilog.test` (Icarus: all eight rows per model, both clock phases of the domino model, all 32
-rows and 160 edges of the compressor, damaged models caught), `pdp.test` (the PDP proof from the domino paper's tables, copied by
-`tests/fixtures/fetch.sh`: 0.3922 uW x 50.654 ns = 19.87 fJ and the text's 18.866 flagged),
+rows and 160 edges of the compressor, damaged models caught), `pdp.test` (the PDP proof from
+"Comparitive Analysis of New High Performance Domino Full Adder With Static Full Adder", section V:
+its power and delay tables (Tables 2 and 3) give its PDP table (Table 4) to rounding, 0.3922 uW x
+50.654 ns = 19.87 fJ, and the text's 18.866 flagged; the paper is
+`tests/fixtures/domino-vs-static-full-adder.txt`, copied unchanged by `tests/fixtures/fetch.sh`),
 `kit.test` (the kit composition, and the compressor's: two of them, all 32 rows), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
 caught), `abut.test` (abutment, see below: block B live, the recorded exhaustive run bound by
 its digest; run_drc.py zero, no shorts, every class covered, three planted faults caught),
 `block.test` (the routed blocks: full adders mapped by synthesis, synthesized and routed netlists
-simulated exact, DRC zero, LVS PASS, every static full adder, the domino and both compressor variants placed, slack >= 0 at
-typ; a wrong model, removed full adders, a wrong techmap and swapped pins caught),
+simulated exact, DRC zero, LVS PASS, every static full adder, the domino and both compressor variants placed, setup and
+hold slack >= 0 at typ and at slow (the verdict at its edge: -0.001 ns in any one term fails, 0 passes); a wrong model,
+removed full adders, a wrong techmap and swapped pins caught; a deck that crashes on every run is a crash after its
+stated runs),
+`rules.test` (no clock limit, fault injector or unstated environment switch in `flow/`, `block/`,
+`tech/`, the Makefile or `.ci/run`; a planted copy of each kind is flagged),
 `targets.test` (the targets list current and well formed, a missing report kept as not met, a
 skipped test failing the run, release refused while a row is unmet and accepted on an all-met copy),
 `views.test` (committed LEF and Verilog equal the
@@ -378,8 +385,10 @@ inverting chain's 4-, 8- and 16-bit stacks from source against `reports/stacks.m
 `stack_inv.test` (the chain's two cells, and a wrong chain caught), `corners.test` (mirror28_x1 at
 the five corners against `reports/corners.md`), and one `cell_<cell>.test` per topology (the
 whole check from source; `cell_comp42.test` for the compressor: both DRCs and both LVS tools on
-both variants, the array, a 4-bit compressor row, all 32 rows after extraction at tt and ss). Planted faults on
-layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a diffusion
+both variants, the array, a 4-bit compressor row, all 32 rows after extraction at tt and ss). Faults
+are planted only by the tests, on copies (`tests/faults/`: `faults.tcl` and `damage.py` for the
+cells, `abut_faults.py` for the abutment); nothing in `flow/`, `block/` or `tech/` builds one.
+Planted faults on layout copies: a Metal1 spacing cut caught by both DRCs; the only contact of a diffusion
 node removed, caught by both LVS tools; in the domino, the K node's via cut and the
 precharge PMOS's drain contact removed, each caught by both LVS tools; in the compressor, the via
 joining s1 to FA2 cut (both LVS tools fail) and X1 swapped with X4 on its extraction (the 32-row
@@ -443,8 +452,9 @@ stops half a Metal3 space short of each edge and the router connects each slice'
 
 ## Liberty (`flow/liberty.tcl`, `flow/libchar.tcl`, `make liberty`)
 
-Our own Tcl + ngspice characterizer (no available characterizer models a domino cell; see
-../shared/toolchain.md). The kit's conventions, read from its Liberty: 7 x 7 NLDM tables on its
+Our own Tcl + ngspice characterizer (no available characterizer models a domino cell: the
+toolchain notes, "The toolchain on these machines", section "Views"). Every ngspice run has a
+folder of its own (`build/liberty/<cell>/<corner>/<deck>/`), one thread each. The kit's conventions, read from its Liberty: 7 x 7 NLDM tables on its
 index (input transition 0.0186-2.5074 ns, load 0.001-0.3 pF), delay 50 %-50 %, transition
 20-80 %, units pF/ns/pW, corners typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C) and
 fast (mos_ff, 1.32 V, -40 C), like the kit's, libraries `mezadd_typ_1p20V_25C` /
@@ -481,7 +491,8 @@ tables (10 %). It no longer re-characterizes the whole library and compares byte
 alone took over 40 minutes of the 2-core CI budget): the flow is deterministic (`make views`
 twice gives the same bytes, checked when the 8-group vectors came in), so equal inputs give
 equal tables, but a change of the machine's ngspice would only show through the re-simulated
-points. Making the characterizer cheap enough to restore full regeneration in CI is issue 13.
+points. Full regeneration in CI is not done yet: the target `liberty_regen` stays unmet until
+it is.
 
 ## Routed blocks (`block/`, `make block`)
 
@@ -515,7 +526,7 @@ row orientation.
   (`block/tb/`, random vectors against `a + b` / `a * b`, with `lib/mezadd.v` and the kit's
   Verilog), OpenSTA at typ and slow on the routed netlist with its SPEF, the kit's
   `run_drc.py --no_density` on `6_final.gds` (zero `<item>`s in its merged `*_full.lyrdb`; a run
-  without one, or past 30 minutes, is a crash, retried once) and the kit's KLayout
+  without one is a crash, run again up to three runs in all, never stopped by the clock) and the kit's KLayout
   LVS against `write_cdl -include_fillers` with the kit's CDL and ours (`block/cdl.tcl`, from the
   sized xschem netlists): "Comparison mode: PASS" and equal transistor counts (ORFS's own
   `make lvs` does not work on this platform). When LVS fails, the extracted netlist is searched
@@ -556,11 +567,32 @@ file (planted in `tests/targets.test`: a file it writes under build/ that skips 
 refuses, naming the unmet rows, while any row is not met; otherwise it writes
 `build/release/mezadd-VERSION.tar.gz` (lib/ with the LEF, Liberty, Verilog and datasheets, the
 targets list, VERSION) and tags `vVERSION`. `tests/targets.test` proves the refusal and the
-acceptance of a git copy whose rows are all met.
+acceptance of a git copy whose rows are all met. The tag's author is stated in `flow/release.tcl`
+("Mezadd release") and passed on git's command line, so a release needs no git identity of the user's.
+
+Besides the measured figures, the list holds a row, not met, for every part of the specification
+not built or not checked in CI as written: the serf10 and gdi10 8- and 16-bit stacks
+(`stacks_serf_gdi`), the committed Liberty equal to a fresh characterization in CI
+(`liberty_regen`), CI's wall time measured by CI on the commit it checks (`ci_minutes_ci`),
+domino27's odd variant in a routed block (`domino_odd_block`), Icarus on mirror26, mirror32 and the
+shipped `lib/mezadd.v` on every row (`icarus_all`), the specification's five-transistor XNOR
+(`domino_xnor5`: domino27 keeps a sixth device, MP11, for K's full swing; see `cells/CIRCUITS.md`)
+and the same-winner check for every topology (`loop_same_winner`: CI runs mirror28 on the quick
+range). A row leaves the list only when its check runs in CI and passes; `block_slack_slow` (the
+least slow setup and hold slack of the blocks with our cells, >= 0) is one that does.
 
 ## CI
 
-`.ci/run` installs what is missing and runs `make test`; `tests/all.tcl` starts the longest files
+`.ci/run` installs the Debian packages it uses by name when their command is missing (tcl,
+make, python3, gnuplot-nox, git, tar, coreutils), checks the machine's EDA tools at the versions
+the project is verified with (Magic 8.3.629, Netgen 1.5.321, xschem 3.4.7, ngspice-45, KLayout
+0.30.8, Icarus Verilog 13.0 and its vvp, Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0), the
+OpenROAD-flow-scripts tree (`FLOW_HOME`), the kit and the KLayout Python modules
+(`$PYTHON_EXE`: klayout.db, klayout.lay), and stops naming any that is missing or at another
+version; then it runs `make test`. It passes with HOME an empty folder or unset: every tool the
+project runs gets a HOME of the project's own, `build/home` (`flow/env.tcl`), so nothing in a
+user's `~/.xschem`, `~/.gnuplot`, `~/.klayout` or git configuration changes a result, and xschem
+(which crashed with HOME unset) always finds its `.xschem` folder. `tests/all.tcl` starts the longest files
 first, runs `nproc` files at once and prints each file's wall time and a closing stage-time line
 (`MEZADD_TIMES=<file>` also writes them as Markdown), and before its closing "N passed, N failed"
 line every failed test by file and name with the first lines of its report, so CI's tail says
@@ -579,7 +611,7 @@ many arcs (copies of the cell side by side in one transient) instead of one proc
   A, B and CIN settle before CLK rises. The SERF and GDI stacks also add wrongly where a carry
   ripples (their single-slice swing REJECTION, compounded).
 - Magic's R+C (`extresist`) netlist simulates slightly faster than the C-only one although
-  it holds more capacitance (also seen in toolchain.md); both are reported, the C-only one
+  it holds more capacitance (also seen in the toolchain notes); both are reported, the C-only one
   is the headline.
 - ORFS's `make_tracks.tcl` for ihp-sg13g2 puts Metal2 tracks at a 0.42 um x-pitch while the
   tech LEF says 0.48; our pins follow the tech LEF. The router reaches them in the blocks
@@ -602,4 +634,10 @@ many arcs (copies of the cell side by side in one transient) instead of one proc
   cells routes clean. Not investigated further: the twin is a reference, not our cell.
 - KLayout 0.30.8 has segfaulted in the kit's sg13g2_maximal table (signal 11 in a worker
   thread), more often when the machine is loaded; the same GDS then runs clean. A crash is run
-  again, up to three runs (`flow/drc.tcl attempts`), and is never a pass.
+  again, up to three runs (`flow/drc.tcl attempts`), and is never a pass; in the sizing loop a
+  batch that still crashes stops the loop, naming its candidates, and nothing is cached for it.
+- Limits are counts, never seconds: no deck, simulation or search is stopped by the clock
+  (`tests/rules.test` scans the product for a clock limit, a fault injector or an unstated
+  switch). Each parallel run writes its own folder; shared caches (`build/kit/`, the loop's
+  candidates) are renamed into place whole. The block testbenches state their seeds; the flow
+  takes none (`block/common.mk`).
