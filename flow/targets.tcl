@@ -93,18 +93,21 @@ proc mezadd::targets::measure_domino_clk_tt {root} { vs_kit $root domino27_x1 tt
 # delay and PDP are columns 6 and 8 after corner and netlist, beside SUM, CARRY, COUT and CIN).
 proc mezadd::targets::measure_comp42_worst_tt {root} { vs_kit $root comp42_x1 tt 6 }
 proc mezadd::targets::measure_comp42_pdp_tt   {root} { vs_kit $root comp42_x1 tt 8 }
-# Exhaustive abutment (reports/abut.md, make abut): run_drc.py items plus shorts, when the
-# exhaustive sets (beside, pairs, stacked) are complete and both planted faults were caught.
+# Exhaustive abutment (reports/abut.md, make abut): run_drc.py items plus shorts of the exhaustive
+# parts and of the live rows and stacked part, when the exhaustive sets are complete. The report
+# checks the library only; tests/abut.test plants the faults on copies.
 proc mezadd::targets::measure_abut_all_kit {root} {
     set p [file join $root reports abut.md]
     if {![file readable $p]} { error "missing: reports/abut.md not found" }
     set f [open $p]; set text [read $f]; close $f
-    if {![regexp {Verdict: \*\*(\w+)\*\* -- run_drc.py items (\d+), shorts (\d+), exhaustive sets (complete|incomplete), planted faults caught: NWell (\d+), carry (\d+)} \
-            $text -> verdict items shorts sets fn fc]} {
+    if {![regexp {Verdict: \*\*(\w+)\*\* -- run_drc.py items (\d+), shorts (\d+), exhaustive sets (complete|incomplete); live check of the real macros: rows (\d+) items, (\d+) shorts; stacked (\d+) items, (\d+) shorts} \
+            $text -> verdict items shorts sets li ls si ss]} {
         error "missing: no verdict line in reports/abut.md"
     }
-    if {$sets ne "complete" || !$fn || !$fc} { error "missing: reports/abut.md: exhaustive sets $sets, faults caught NWell $fn carry $fc" }
-    return [list [expr {$items + $shorts}] "[expr {$items + $shorts}] ($items run_drc.py items, $shorts shorts; reports/abut.md)"]
+    if {$sets ne "complete"} { error "missing: reports/abut.md: exhaustive sets $sets" }
+    set live [expr {$li + $ls + $si + $ss}]
+    set n [expr {$items + $shorts + $live}]
+    return [list $n "$n ($items run_drc.py items, $shorts shorts; live rows and stack $live; reports/abut.md)"]
 }
 
 # make bench (reports/bench.md): a candidate's whole evaluation over its simulations alone.

@@ -58,7 +58,7 @@ test targets-block-fault {a routed block with DRC items in reports/block.md turn
     list [string match "*add16 DRC 3*" $r] [string match "*| not met |*" $r]
 } {1 1}
 
-test targets-abut-fault {reports/abut.md with DRC items, or with an incomplete set, turns abut_all_kit to not met} {
+test targets-abut-fault {reports/abut.md with DRC items, with an incomplete set, or with one item in the live rows or one short in the live stack, turns abut_all_kit to not met} {
     set d [copy_tree [file join $tmp abutfault]]
     set p [file join $d reports abut.md]
     set orig [slurp $p]
@@ -66,8 +66,15 @@ test targets-abut-fault {reports/abut.md with DRC items, or with an incomplete s
     set r1 [row_of [mezadd::targets::markdown $d] abut_all_kit]
     spit $p [regsub {exhaustive sets complete} $orig {exhaustive sets incomplete}]
     set r2 [row_of [mezadd::targets::markdown $d] abut_all_kit]
-    list [string match "*| 3 (3 run_drc.py items*| not met |*" $r1] [string match "*missing:*incomplete*| not met |*" $r2]
-} {1 1}
+    spit $p [regsub {live check of the real macros: rows \d+ items} $orig {live check of the real macros: rows 1 items}]
+    set r3 [row_of [mezadd::targets::markdown $d] abut_all_kit]
+    spit $p [regsub {stacked (\d+) items, \d+ shorts} $orig {stacked \1 items, 1 shorts}]
+    set r4 [row_of [mezadd::targets::markdown $d] abut_all_kit]
+    list [string match "*| 3 (3 run_drc.py items*| not met |*" $r1] [string match "*missing:*incomplete*| not met |*" $r2] \
+        [string match "*| 1 (0 run_drc.py items, 0 shorts; live rows and stack 1;*| not met |*" $r3] \
+        [string match "*| 1 (0 run_drc.py items, 0 shorts; live rows and stack 1;*| not met |*" $r4] \
+        [string match "*| 0 (0 run_drc.py items*| met |*" [row_of [mezadd::targets::markdown [spit $p $orig; set d]] abut_all_kit]]
+} {1 1 1 1 1}
 
 # block_slack_slow: the least of the designs' slow setup and hold slacks. Two designs with unequal
 # slacks, the smaller one first and then last: the same least either way (min, not max, not the

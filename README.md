@@ -488,10 +488,13 @@ a varying order) and of the two files. The test extracts every cell afresh and c
 input's hash, and each file's; it re-simulates every arc of every macro (odd ones from their own
 extraction) at one table point against the typ tables and every even macro against the slow
 tables (10 %). It no longer re-characterizes the whole library and compares byte for byte (that
-alone took over 40 minutes of the 2-core CI budget): the flow is deterministic (`make views`
-twice gives the same bytes, checked when the 8-group vectors came in), so equal inputs give
-equal tables, but a change of the machine's ngspice would only show through the re-simulated
-points. Full regeneration in CI is not done yet: the target `liberty_regen` stays unmet until
+alone took over 40 minutes of the 2-core CI budget). Equal inputs give equal tables only to a
+tolerance, not byte for byte: Magic writes the same circuit with its elements in a varying order
+(the hash takes a canonical form) and ngspice's last digits follow that order. The last `make
+views` (each ngspice deck moved into a folder of its own, inputs otherwise equal) changed 26 of
+about 355,000 numbers of the three files, at most 0.58 % (one internal power entry of
+comp42_x1 at typ; slow unchanged). A change of the machine's ngspice would only show through the
+re-simulated points. Full regeneration in CI is not done yet: the target `liberty_regen` stays unmet until
 it is.
 
 ## Routed blocks (`block/`, `make block`)

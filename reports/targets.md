@@ -1,6 +1,6 @@
 # Targets
 
-Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl and the committed reports; do not edit by hand. Ratios are ours over the kit composition's, measured in one run on the same bench, both extracted. A row whose measurement is missing is not met. No release (`make release`) while a row is not met: 18 targets, 10 not met.
+Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl and the committed reports; do not edit by hand. Ratios are ours over the kit composition's, measured in one run on the same bench, both extracted. A row whose measurement is missing is not met. No release (`make release`) while a row is not met: 26 targets, 17 not met.
 
 | target | goal | measured now | verdict | measured by |
 |---|---|---|---|---|
@@ -12,7 +12,7 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | x1_pdp_tt: PDP of mirror28_x1 / kit composition, tt | <= 0.60 x | 0.685 (3.53 / 5.15, lib/datasheets/mirror28_x1.md) | not met | `make views` |
 | domino_clk_tt: domino27_x1 CLK->output / kit composition's CIN->COUT, tt | <= 0.50 x | 2.461 (356.1 / 144.7, lib/datasheets/domino27_x1.md) | not met | `make views` |
 | domino_ripple: every library domino's 4-, 8- and 16-bit stacks add correctly when the carry ripples (extracted, tt and ss) | == 1 bool | domino27_x1 4-bit at tt: WRONG: v1 S1, v1 S2, v3 S1, v3 S2, v3 S3 ... (6 of 6 wrong; reports/stacks.md) | not met | `make stacks` |
-| abut_all_kit: every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, every macro and every kit cell above and below every macro at every site offset: run_drc.py items + shorts | == 0 items | 0 (0 run_drc.py items, 0 shorts; reports/abut.md) | met | `make abut` |
+| abut_all_kit: every library macro beside every sg13g2_stdcell cell, both sides, both row orientations and X-mirrors, every macro pair, every macro and every kit cell above and below every macro at every site offset: run_drc.py items + shorts | == 0 items | 0 (0 run_drc.py items, 0 shorts; live rows and stack 0; reports/abut.md) | met | `make abut` |
 | block_no_hooks: a block placed and routed with no placement hooks or blockages: DRC 0 items and LVS PASS | == 1 bool | 4 designs (add8, mul4, add16, add4x8) at >= 65 %: DRC 0, LVS PASS (reports/block.md) | met | `make block` |
 | loop_cost: sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone | <= 1.5 x | 1.39 (reports/bench.md) | met | `make bench` |
 | pareto_fronts: every topology's Pareto front has >= 5 points spanning >= 1.5 x in area | == 1 bool | short: domino27 6 points x1.00; gdi10 0 points x0.00; mirror28 5 points x1.06; serf10 0 points x0.00 (reports/pareto_*.csv) | not met | `make sweep` |
@@ -22,3 +22,11 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | comp42_pdp_tt: PDP of comp42_x1 / the kit's compressor composition, tt | <= 0.80 x | 0.664 (12.12 / 18.24, lib/datasheets/comp42_x1.md) | met | `make views` |
 | liberty_kit_fast: the characterizer against the kit's fast Liberty (fast_1p32V_m40C): sg13g2_inv_1 and sg13g2_xor2_1 re-characterized, tables with an entry outside 0.80-1.20 of the kit's or a mean outside 0.90-1.10 (typ and slow: 0, tested) | == 0 items | 4 of 20 tables; worst sg13g2_xor2_1 X A !B fall_transition 1.435 x at 2.5074 ns, 0.001 pF (reports/liberty_kit.md) | not met | `make liberty` |
 | ci_minutes: CI (.ci/run) wall time on 2 cores | <= 45 min | 40.0 min (2400 s, 467 passed, reports/stage_times.md) | met | `MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run` |
+| stacks_serf_gdi: serf10 and gdi10 4-, 8- and 16-bit ripple stacks, each built and checked (both DRCs, both LVS, the ripple) or REJECTED per stack with its reason | == 1 bool | missing: not built: no row for serf10/4, serf10/8, serf10/16, gdi10/4, gdi10/8, gdi10/16 in reports/stacks.md (make stacks stacks the library cells; serf10 and gdi10, REJECTED on swing as slices, are stacked only 4 bits wide in their cell tests) | not met | `make stacks` |
+| liberty_regen: CI characterizes the whole library afresh (every cell, every arc, typ, slow and fast) and the committed Liberty equals it | == 1 bool | missing: not checked as written: CI compares the SHA-256 of the characterizer's inputs and of the committed Liberty and re-simulates one table point per arc (tests/liberty.test); it does not characterize the library afresh | not met | `make test` |
+| ci_minutes_ci: .ci/run's wall time measured by CI itself on the commit it checks, on 2 cores | <= 60 min | missing: not measured as written: .ci/run prints its own time but the list reads reports/stage_times.md, a run of an earlier commit | not met | `bash .ci/run` |
+| domino_odd_block: domino27_x1_odd placed and routed in a block with our cells: simulated, DRC 0, LVS PASS | == 1 bool | missing: not built: no block routes domino27_x1_odd (reports/block.md; add8 places domino27_x1_even) | not met | `make block` |
+| icarus_all: Icarus checks every row of the mirror26 and mirror32 models and of every module of the shipped lib/mezadd.v | == 1 bool | missing: not built: tests/verilog.test runs the models of cells/<cell>/<cell>.v for mirror28, domino27, serf10, gdi10 and comp42; mirror26, mirror32 and the shipped lib/mezadd.v are not run on every row | not met | `make test` |
+| domino_xnor5: transistors of domino27's K = XNOR(B, CIN) (the specification's five-transistor XNOR; cells/CIRCUITS.md) | == 5 devices | 6 (MN1 MN2 MN3 MP1 MP11 MP2; cells/CIRCUITS.md: MP11 completes MN2 into a transmission gate so K is full swing) | not met | `make check` |
+| block_slack_slow: least worst setup and hold slack at slow (1.08 V, 125 C, routed parasitics) over the blocks with our cells; checked in CI by tests/block.test | >= 0 ns | 0.445 ns (add8 hold; 4 designs, reports/block.md) | met | `make block` |
+| loop_same_winner: two runs of the sizing loop from the same start pick the same winner, for every topology, checked in CI | == 1 bool | missing: not checked as written: tests/sweep.test runs the loop twice for mirror28 on its quick range only | not met | `make test` |
