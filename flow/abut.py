@@ -25,14 +25,11 @@ usage:
            n of m" (literal placements; classes: placements up to MX/MY images, see canon)
   abut.py shorts GDS TOP RAIL_HW MACRO ...           "short L cellA cellB x y" lines, "shorts n"
   abut.py where  LYRDB GDS TOP                        "item RULE cell ..." (cells at each item)
-  abut.py nwell  IN.gds CELL Y OUT.gds                NWell bottom moved to Y um
-  abut.py carry  IN.gds CELL LEF OUT.gds              carry pins (CIN/COUT) run to both edges
-  abut.py psd    IN.gds CELL OUT.gds                  the pSD over the VSS tap removed
   abut.py small  OUT.gds TOP KIT.gds KIT.lef NAME=GDS ... ROW ...   rows "cell,cell:1,..." (":1"
            mirrored) bottom up, row ends filled
   abut.py digest NAME=FILE|NAME=CELL@GDS ...          "sha256 NAME HEX" (files, folders, geometry)
-  abut.py rewrite IN.gds OUT.gds; move IN.gds CELL OUT.gds   the digest's planted faults
-(shorts, where, nwell, carry, psd, small, digest, rewrite, move live in flow/abut_checks.py)
+(shorts, where, small, digest live in flow/abut_checks.py; no command builds a fault: the tests
+plant them on copies, tests/faults/abut_faults.py)
 """
 import sys, re, random
 import klayout.db as db

@@ -1,9 +1,11 @@
-# abut.tcl -- exhaustive abutment of the library macros (issue 11): flow/abut.py writes the
-# placements, the kit's run_drc.py (full set, no density) and a short check judge them;
-# reports/abut.md records the verdict and a digest of every input of it.
+# abut.tcl -- exhaustive abutment of the library macros: flow/abut.py writes the placements,
+# the kit's run_drc.py (full set, no density) and a short check judge them; reports/abut.md
+# records the verdict and a digest of every input of it. It checks the library as it is: no
+# fault is planted here (tests/abut.test plants them on copies and runs these procs on them).
 #
-#   tclsh flow/abut.tcl ?--images 0|1? ?REPORT?   views, GDS, DRC, shorts, faults, digest; write
-#                                     REPORT (default reports/abut.md, images 1); exit 1 unless clean
+#   tclsh flow/abut.tcl ?--images 0|1? ?REPORT?   views, GDS, DRC, shorts, live rows, digest;
+#                                     write REPORT (default reports/abut.md, images 1); exit 1
+#                                     unless clean
 #
 # Parameters
 #   macros     every macro of lib/cells.tcl, both carry variants (mezadd::views::build)
@@ -21,13 +23,12 @@
 #              deep mode is single-threaded, one part per core); the short check runs with it
 #   rail_hw    the rails' half height (tech/template.tcl): Metal1 within rail_hw of a row
 #              edge is the shared rail and not a short
-#   live       the live checks (also tests/abut.test): rows of live_kits with every macro
-#              (beside, above, below, both X-mirrors): clean with the real macros; with one macro
-#              (fault_kits beside it) replaced by (1) NWell bottom at nwell_fault um: NW.d/NW.b,
-#              (3) its P-row pSD cut at the lower left corner: pSD.b beside fault_kits, nothing
-#              alone (checked: the copy alone is also run); (2) an even macro
-#              copy whose carry stubs run to both edges, stacked with itself and with macros
-#              above and below, shorts on Metal2 (short check; without the fault: none)
+#   live       two small parts, run_drc.py and the short check at once (also tests/abut.test):
+#              live_rows, rows of live_kits with every macro (beside, above, below, both
+#              X-mirrors; the first macro unmirrored between side_kits); live_stacked, the
+#              even macro stacked with itself and the other macros above and below (Metal2
+#              shorts of it counted apart). Both must be 0 items, 0 shorts
+#   side_kits  the kit cells placed either side of the first macro in the live rows
 #   digest     SHA-256 of every input of the verdict (inputs): each macro's geometry (merged
 #              shapes per layer and texts, not the GDS bytes), the kit stdcell GDS and LEF,
 #              flow/abut.tcl, abut.py, abut_checks.py, the procs of flow/drc.tcl that run the
@@ -44,8 +45,7 @@ namespace eval mezadd::abut {
     variable kit_stacked 1
     variable ks_rows 6
     variable ks_length 2000
-    variable nwell_fault 1.675
-    variable fault_kits {sg13g2_xor2_1 sg13g2_a21oi_1 sg13g2_and2_1}
+    variable side_kits {sg13g2_xor2_1 sg13g2_a21oi_1 sg13g2_and2_1}
     variable live_kits {sg13g2_xor2_1 sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_inv_1 sg13g2_dfrbp_1}
 }
 
@@ -151,14 +151,25 @@ proc mezadd::abut::where {lyrdb gds top} {
     return $out
 }
 
-# The live rows (bottom up, abut.py small): m (the macro the faults replace) unmirrored between
-# fault_kits; a kit row of live_kits both X-mirrors; the other macros between live_kits; m and
-# the others mirrored between mirrored live_kits. Every macro meets kit cells beside it, above
-# and below.
+# A GDS of rows (abut.py small): cells and macros by name, row ends filled.
+#   dir  output folder;  top  its top cell (the GDS is dir/top.gds);  macros  dict macro ->
+#   {gds ...} (the macros' GDS, a damaged copy as well);  rows  bottom up, "cell,cell:1,..."
+#   (":1" mirrored). Returns the GDS path.
+proc mezadd::abut::rows_gds {dir top macros rows} {
+    file mkdir $dir
+    set g [file join [file normalize $dir] $top.gds]
+    set args [lmap m [dict keys $macros] { string cat $m = [dict get $macros $m gds] }]
+    py small $g $top [kit gds] [kit lef] {*}$args {*}$rows
+    return $g
+}
+
+# The live rows (bottom up): m unmirrored between side_kits; a kit row of live_kits both
+# X-mirrors; the other macros between live_kits; m and the others mirrored between mirrored
+# live_kits. Every macro meets kit cells beside it, above and below.
 #   m  macro name;  others  the other macro names
 proc mezadd::abut::live_rows {m others} {
-    variable fault_kits; variable live_kits
-    set r0 [concat {*}[lmap k $fault_kits {list $k $m}] [lindex $fault_kits 0]]
+    variable side_kits; variable live_kits
+    set r0 [concat {*}[lmap k $side_kits {list $k $m}] [lindex $side_kits 0]]
     set r1 [concat $live_kits [lmap k $live_kits {string cat $k :1}]]
     set r2 {}; set i 0
     foreach o $others { lappend r2 [lindex $live_kits [expr {$i % [llength $live_kits]}]] $o; incr i }
@@ -169,68 +180,71 @@ proc mezadd::abut::live_rows {m others} {
     return [lmap r [list $r0 $r1 $r2 $r3] { join $r , }]
 }
 
-# The live checks (make abut and tests/abut.test): live rows with the real macros (clean) and
-# with the NWell and pSD faults (run_drc.py, `jobs` at once), and the carry fault (short check).
-#   dir  output folder;  macros  dict macro -> {gds lef ...}
-# Returns dict clean {items by_rule shorts} nwell/psd {macro by_rule near} (psd also: alone, the
-# items of the pSD fault macro alone) carry {macro fault control}.
-proc mezadd::abut::live {dir macros} {
-    variable nwell_fault
-    set dir [file normalize $dir]
-    file mkdir $dir
+# The live rows GDS of a macros dict (the first macro is the one between side_kits).
+#   dir  output folder;  top  top cell;  macros  dict macro -> {gds ...}
+proc mezadd::abut::live_gds {dir top macros} {
     set names [dict keys $macros]
-    set m [lindex $names 0]
-    set others [lrange $names 1 end]
-    set f(nwell) [file join $dir fault_nwell.gds]
-    py nwell [dict get $macros $m gds] $m $nwell_fault $f(nwell)
-    set f(psd) [file join $dir fault_psd.gds]
-    py psd [dict get $macros $m gds] $m $f(psd)
-    set f(clean) [dict get $macros $m gds]
-    set rest [lmap o $others { string cat $o = [dict get $macros $o gds] }]
-    set parts [dict create]
-    foreach kind {clean nwell psd} {
-        set g [file join $dir live_$kind.gds]
-        py small $g live_$kind [kit gds] [kit lef] $m=$f($kind) {*}$rest {*}[live_rows $m $others]
-        dict set parts live_$kind $g
+    return [rows_gds $dir $top $macros [live_rows [lindex $names 0] [lrange $names 1 end]]]
+}
+
+# The first even-bit macro (*_even) of a macros dict.
+proc mezadd::abut::even {macros} {
+    set e [lsearch -inline [dict keys $macros] *_even]
+    if {$e eq ""} { error "abut: no *_even macro in [dict keys $macros]" }
+    return $e
+}
+
+# The stacked rows GDS of a macros dict: three rows, each the even macro then the others (the
+# top row in reverse order), so the even macro sits on itself and under and over the others.
+#   dir  output folder;  top  top cell;  macros  dict macro -> {gds ...}
+proc mezadd::abut::stacked_gds {dir top macros} {
+    set e [even $macros]
+    set others [lsearch -all -inline -not [dict keys $macros] $e]
+    set rows [list $e,[join $others ,] $e,[join $others ,] $e,[join [lreverse $others] ,]]
+    return [rows_gds $dir $top $macros $rows]
+}
+
+# The Metal2 shorts involving macro m in a short check result (Metal2: the carry stubs' layer).
+#   s  shorts result (dict shorts kit_shorts lines);  m  macro name
+proc mezadd::abut::metal2 {s m} {
+    return [llength [lsearch -all -regexp [dict get $s lines] "^short Metal2 (\\S+ )?$m "]]
+}
+
+# The live parts of a macros dict: dict live_rows <gds> live_stacked <gds>.
+#   dir  output folder;  macros  dict macro -> {gds ...}
+proc mezadd::abut::live_parts {dir macros} {
+    return [dict create live_rows [live_gds $dir live_rows $macros] \
+        live_stacked [stacked_gds $dir live_stacked $macros]]
+}
+
+# The live verdicts from drc's result on live_parts: dict rows {items by_rule shorts} stacked
+# {macro items by_rule shorts metal2}.
+#   r  drc result (holding live_rows and live_stacked);  macros  dict macro -> {gds ...}
+proc mezadd::abut::live_result {r macros} {
+    set out [dict create]
+    foreach k {rows stacked} {
+        set d [dict get $r live_$k]
+        dict set out $k [dict create items [dict get $d drc errors] by_rule [dict get $d drc by_rule] \
+            shorts [dict get $d shorts shorts]]
     }
-    # the pSD fault alone: it must show only beside a kit cell
-    set g [file join $dir live_psd_alone.gds]
-    py small $g live_psd_alone [kit gds] [kit lef] $m=$f(psd) $m
-    dict set parts live_psd_alone $g
-    set r [drc $parts $dir $names]
-    set d [dict get $r live_clean]
-    set out [dict create clean [dict create items [dict get $d drc errors] by_rule [dict get $d drc by_rule] \
-        shorts [dict get $d shorts shorts]]]
-    foreach kind {nwell psd} {
-        set d [dict get $r live_$kind drc]
-        dict set out $kind [dict create macro $m by_rule [dict get $d by_rule] \
-            near [where [dict get $d lyrdb] [dict get $parts live_$kind] live_$kind]]
-    }
-    dict set out psd alone [dict get $r live_psd_alone drc errors]
-    dict set out carry [carry $dir $macros]
+    set e [even $macros]
+    dict set out stacked macro $e
+    dict set out stacked metal2 [metal2 [dict get $r live_stacked shorts] $e]
     return $out
 }
 
-# The carry fault: Metal2 shorts of the even macro with its stubs run to the edges, and without.
-#   dir  output folder;  macros  dict macro -> {gds lef ...}
-# Returns dict macro fault control.
-proc mezadd::abut::carry {dir macros} {
-    set e [lsearch -inline [dict keys $macros] *_even]
-    set f2 [file join $dir fault_carry.gds]
-    py carry [dict get $macros $e gds] $e [dict get $macros $e lef] $f2
-    set others [lsearch -all -inline -not [dict keys $macros] $e]
-    set rows [list $e,[join $others ,] $e,[join $others ,] $e,[join [lreverse $others] ,]]
-    set out [dict create macro $e]
-    foreach kind {fault control} src [list $f2 [dict get $macros $e gds]] {
-        set g [file join $dir carry_$kind.gds]
-        set args [list $e=$src]
-        foreach o $others { lappend args $o=[dict get $macros $o gds] }
-        py small $g carry_$kind [kit gds] [kit lef] {*}$args {*}$rows
-        set s [shorts $g carry_$kind [dict keys $macros]]
-        # the shorts that count: Metal2 merges of the even macro (a domino's CLK merges elsewhere)
-        dict set out $kind [llength [lsearch -all -regexp [dict get $s lines] "^short Metal2 (\\S+ )?$e "]]
-    }
-    return $out
+# The live checks: live_parts through run_drc.py and the short check (both at once).
+#   dir  output folder;  macros  dict macro -> {gds ...}
+proc mezadd::abut::live {dir macros} {
+    set dir [file normalize $dir]
+    return [live_result [drc [live_parts $dir $macros] $dir [dict keys $macros]] $macros]
+}
+
+# 1 when the live checks are clean: both parts 0 items and 0 shorts, no Metal2 short stacked.
+proc mezadd::abut::live_ok {l} {
+    expr {[dict get $l rows items] == 0 && [dict get $l rows shorts] == 0
+        && [dict get $l stacked items] == 0 && [dict get $l stacked shorts] == 0
+        && [dict get $l stacked metal2] == 0}
 }
 
 # The digest of every input of the verdict: dict name -> SHA-256 (abut_checks.py digest), and
@@ -312,30 +326,15 @@ proc mezadd::abut::run {dir {report ""}} {
         set d [dict get $res drc $top]
         if {[dict get $d errors]} { dict set res near $top [where [dict get $d lyrdb] $gds $top] }
     }
-    puts "\[abut 5 of $steps\] live checks and planted faults"; flush stdout
-    dict set res faults [live [file join $dir live] $macros]
+    puts "\[abut 5 of $steps\] live checks of the real macros"; flush stdout
+    dict set res live [live [file join $dir live] $macros]
     dict set res seconds [expr {[clock seconds] - $t0}]
     set fh [open [file join $dir result.tcl] w]; puts $fh [list set res $res]; close $fh
     if {$report ne ""} { report $res $report }
     return $res
 }
 
-# The planted faults' and the live check's verdicts: dict nwell psd carry clean (1 = as required).
-proc mezadd::abut::fault_verdict {f} {
-    variable fault_kits
-    set nw {}; set ps {}
-    dict for {rule cells} [dict get $f nwell near] { if {$rule in {NW.d NW.b}} { lappend nw {*}$cells } }
-    dict for {rule cells} [dict get $f psd near] { if {[string match pSD.* $rule]} { lappend ps {*}$cells } }
-    # caught: the rule fired beside each of fault_kits (and, pSD, not on the faulty macro alone)
-    set f1 [expr {[llength [lmap k $fault_kits { if {$k in $nw} { set k } else continue }]] == [llength $fault_kits]}]
-    set f3 [expr {[llength [lmap k $fault_kits { if {$k in $ps} { set k } else continue }]] == [llength $fault_kits]
-        && [dict get $f psd alone] == 0}]
-    set f2 [expr {[dict get $f carry fault] > 0 && [dict get $f carry control] == 0}]
-    set cl [expr {[dict get $f clean items] == 0 && [dict get $f clean shorts] == 0}]
-    return [dict create nwell $f1 psd $f3 carry $f2 clean $cl]
-}
-
-# Verdicts: clean (DRC 0 items, 0 shorts), cover (exhaustive sets complete), faults caught.
+# Verdicts: clean (DRC 0 items, 0 shorts), cover (exhaustive sets complete), live (live_ok).
 proc mezadd::abut::verdict {res} {
     set items 0; set sh 0
     dict for {top d} [dict get $res drc] { incr items [dict get $d errors] }
@@ -346,20 +345,23 @@ proc mezadd::abut::verdict {res} {
         lassign [dict get $res cover $k] n m cn cm
         if {$cn != $cm || ($mezadd::abut::images && $k ne "kit_stacked" && $n != $m)} { set cover 0 }
     }
-    set fv [fault_verdict [dict get $res faults]]
-    set ok [expr {$items == 0 && $sh == 0 && $cover && [tcl::mathop::* {*}[dict values $fv]]}]
-    return [dict create items $items shorts $sh cover $cover fault_nwell [dict get $fv nwell] \
-        fault_carry [dict get $fv carry] fault_psd [dict get $fv psd] live [dict get $fv clean] pass $ok]
+    set live [live_ok [dict get $res live]]
+    set ok [expr {$items == 0 && $sh == 0 && $cover && $live}]
+    return [dict create items $items shorts $sh cover $cover live $live pass $ok]
 }
 
 proc mezadd::abut::report {res path} {
     set v [verdict $res]
-    set f [dict get $res faults]
+    set lv [dict get $res live]
     set o "# Abutment, exhaustively (flow/abut.tcl, \`make abut\`)\n\n"
     append o "Verdict: **[expr {[dict get $v pass] ? "PASS" : "FAIL"}]** -- run_drc.py items [dict get $v items],\
-        shorts [dict get $v shorts], exhaustive sets [expr {[dict get $v cover] ? "complete" : "incomplete"}],\
-        planted faults caught: NWell [dict get $v fault_nwell], carry [dict get $v fault_carry], pSD [dict get $v fault_psd];\
-        live check of the real macros: [dict get $f clean items] items, [dict get $f clean shorts] shorts. Images: $mezadd::abut::images.\n\n"
+        shorts [dict get $v shorts], exhaustive sets [expr {[dict get $v cover] ? "complete" : "incomplete"}];\
+        live check of the real macros: rows [dict get $lv rows items] items, [dict get $lv rows shorts] shorts;\
+        stacked [dict get $lv stacked items] items, [dict get $lv stacked shorts] shorts, [dict get $lv stacked metal2] Metal2 shorts of the even macro.\
+        Images: $mezadd::abut::images.\n\n"
+    append o "This run checks the library as it is and plants no fault: tests/abut.test plants the faults\
+        (NWell bottom moved, a P-row pSD cut, carry stubs run to the cell edges) on copies of a macro's\
+        GDS and runs the same live checks on them.\n\n"
     append o "Macros: [join [dict get $res macros] {, }].\n\n"
     foreach l [dict get $res lines] { append o "- $l\n" }
     append o "\n| set | placements | of | classes | of |\n|---|---|---|---|---|\n"
@@ -401,13 +403,11 @@ proc mezadd::abut::report {res path} {
         dict for {k n} $sl { append o "- $n x [lrange $k 1 end]\n" }
     }
     append o "\nLive (tests/abut.test runs them too): rows of [join $mezadd::abut::live_kits {, }] with every macro\
-        beside, above and below: run_drc.py items [string trim "[dict get $f clean items] [dict get $f clean by_rule]"], shorts [dict get $f clean shorts].\
-        Planted in [dict get $f nwell macro] there: (1) NWell bottom at $mezadd::abut::nwell_fault um:\
-        [dict get $f nwell by_rule]; cells at NW.*: [dict filter [dict get $f nwell near] key NW.*].\
-        (3) its P-row pSD cut at the lower left corner (abut_checks.py psd): [dict get $f psd by_rule]; cells at pSD.*:\
-        [dict filter [dict get $f psd near] key pSD.*]; the faulty macro alone: [dict get $f psd alone] items.\
-        (2) [dict get $f carry macro] with its carry stubs run to both edges, stacked with itself and other\
-        macros: [dict get $f carry fault] Metal2 shorts of it (without the fault: [dict get $f carry control]).\n"
+        beside, above and below ([lindex [dict get $res macros] 0] between [join $mezadd::abut::side_kits {, }]):\
+        run_drc.py items [string trim "[dict get $lv rows items] [dict get $lv rows by_rule]"], shorts [dict get $lv rows shorts].\
+        [dict get $lv stacked macro] stacked with itself and the other macros (three rows): run_drc.py items\
+        [string trim "[dict get $lv stacked items] [dict get $lv stacked by_rule]"], shorts [dict get $lv stacked shorts],\
+        Metal2 shorts of [dict get $lv stacked macro] [dict get $lv stacked metal2].\n"
     append o "\nRun time: [dict get $res seconds] s in all, run_drc.py and short check [dict get $res drc_seconds] s\
         ($mezadd::abut::jobs parts at once).\n"
     append o "\nInputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recomputes them):\n\n"

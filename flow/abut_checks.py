@@ -1,4 +1,4 @@
-"""abut_checks.py -- the short check and the planted faults of flow/abut.py (KLayout Python).
+"""abut_checks.py -- the short check, rows, DRC item places and digest of flow/abut.py (KLayout Python).
 
 shorts: same-layer merges are not DRC errors, so every merged shape on Metal1 (outside the
 rails' bands, within RAIL_HW of a cell's top or bottom edge), Via1, Metal2, Via2 or Metal3 that touches shapes of two
@@ -6,9 +6,10 @@ different instances is a short between cells. A via of one cell on a metal of an
 caught as a metal merge (a via is enclosed by its own cell's metal). One line per instance
 pair and layer: "short LAYER CELL_A CELL_B X Y" (um), then "shorts N" (pairs with a library
 macro) and "kit_shorts N" (kit cell against kit cell, reported apart).
-nwell/carry/psd: the planted faults (see flow/abut.tcl); small: a few rows for them.
-digest: SHA-256 of the verdict's inputs (macro geometry, files, folders); rewrite/move: the
-digest's planted faults (the same GDS written again; one shape moved).
+small: a few rows of given cells (the live checks of flow/abut.tcl).
+where: the cells beside each DRC item.
+digest: SHA-256 of the verdict's inputs (macro geometry, files, folders).
+No fault is built here: tests/abut.test plants them on copies (tests/faults/abut_faults.py).
 """
 import sys, re, os, hashlib
 import klayout.db as db
@@ -93,65 +94,6 @@ def shorts(gds, top, rail_hw, macros):
     print(f"kit_shorts {kitkit}")
 
 
-def nwell(src, cell, y, out):
-    """Move the NWell's bottom edge to y um (down: extend the lowest polygons; up: cut)."""
-    ly = db.Layout(); ly.read(src)
-    c = ly.cell(cell); li = ly.layer(31, 0)
-    r = db.Region(c.shapes(li)).merged()
-    y = round(float(y) / ly.dbu)
-    bot = r.bbox().bottom
-    if y < bot:
-        for poly in r.each():
-            b = poly.bbox()
-            if b.bottom == bot:
-                r.insert(db.Box(b.left, y, b.right, bot))
-    elif y > bot:
-        b = r.bbox()
-        r -= db.Region(db.Box(b.left - 1, bot - 1, b.right + 1, y))
-    c.shapes(li).clear()
-    c.shapes(li).insert(r.merged())
-    ly.write(out)
-
-
-def carry(src, cell, lef, out):
-    """Run the carry pins' Metal2 stubs (the narrowest CIN/COUT port shapes) to both edges."""
-    ly = db.Layout(); ly.read(src)
-    c = ly.cell(cell); li = ly.layer(10, 0)
-    text = open(lef).read()
-    body = re.search(rf"\nMACRO\s+{cell}\s(.*?)\nEND\s+{cell}", text, re.S).group(1)
-    stubs = []
-    for pin in ("CIN", "COUT"):
-        pb = re.search(rf"PIN\s+{pin}\s(.*?)END\s+{pin}", body, re.S).group(1)
-        rects = [tuple(round(float(v) / ly.dbu) for v in r) for r in
-                 re.findall(r"RECT\s+([\d.-]+)\s+([\d.-]+)\s+([\d.-]+)\s+([\d.-]+)", pb)]
-        stubs.append(min(rects, key=lambda r: r[2] - r[0]))
-    H = c.bbox_per_layer(ly.layer(*BOUNDARY)).top
-    lo, hi = min(stubs, key=lambda r: r[1]), max(stubs, key=lambda r: r[3])
-    c.shapes(li).insert(db.Box(lo[0], 0, lo[2], lo[3]))
-    c.shapes(li).insert(db.Box(hi[0], hi[1], hi[2], H))
-    ly.write(out)
-
-
-def psd(src, cell, out, dx="0.25", dy="0.34"):
-    """Shrink the macro's P-row pSD (the one above a quarter row) at its lower left corner: cut
-    from its left end to DX um inside the cell, from its bottom up DY um (below the P
-    diffusion by more than pSD.c and its gates by more than pSD.i). Alone the pSD only gains
-    a corner; beside a kit cell on the left, whose pSD reaches 0.07 um into the macro, it
-    leaves a notch narrower than pSD.b."""
-    ly = db.Layout(); ly.read(src)
-    c = ly.cell(cell); li = ly.layer(14, 0)
-    r = db.Region(c.shapes(li)).merged()
-    b = c.bbox_per_layer(ly.layer(*BOUNDARY))
-    rows = [p.bbox() for p in r.each() if p.bbox().bottom > b.bottom + b.height() // 4]
-    if len(rows) != 1:
-        sys.exit(f"abut.py psd: {cell} has {len(rows)} P-row pSD polygons, not 1")
-    q = rows[0]
-    cut = db.Box(q.left - 1, q.bottom - 1, b.left + round(float(dx) / ly.dbu), q.bottom + round(float(dy) / ly.dbu))
-    c.shapes(li).clear()
-    c.shapes(li).insert(r - db.Region(cut))
-    ly.write(out)
-
-
 def geometry(gds, cell):
     """SHA-256 of CELL's geometry, flattened: per layer (sorted) the merged polygons, and the
     texts, each sorted as strings; independent of GDS bytes (Magic writes a timestamp)."""
@@ -196,24 +138,6 @@ def digest(args):
             print(f"sha256 {name} {geometry(gds, cell)}")
         else:
             print(f"sha256 {name} {filehash(what)}")
-
-
-def rewrite(src, out):
-    """The same layout written again (KLayout stamps the time)."""
-    ly = db.Layout(); ly.read(src); ly.write(out)
-
-
-def move(src, cell, out):
-    """One shape of CELL (the first of its lowest-numbered layer holding shapes) moved 10 nm."""
-    ly = db.Layout(); ly.read(src)
-    c = ly.cell(cell)
-    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
-        if not c.shapes(li).is_empty():
-            next(iter(c.shapes(li).each())).transform(db.Trans(10, 0))
-            break
-    else:
-        sys.exit(f"abut.py move: {cell} holds no shapes")
-    ly.write(out)
 
 
 def small(out, top, kitgds, lef, args):
@@ -262,20 +186,10 @@ def main(cmd, argv):
     if cmd == "shorts":
         gds, top, hw = argv[:3]
         shorts(gds, top, hw, set(argv[3:]))
-    elif cmd == "nwell":
-        nwell(*argv)
-    elif cmd == "carry":
-        carry(*argv)
     elif cmd == "where":
         where(*argv)
-    elif cmd == "psd":
-        psd(*argv)
     elif cmd == "digest":
         digest(argv)
-    elif cmd == "rewrite":
-        rewrite(*argv)
-    elif cmd == "move":
-        move(*argv)
     elif cmd == "small":
         small(argv[0], argv[1], argv[2], argv[3], argv[4:])
     else:

@@ -365,7 +365,7 @@ its power and delay tables (Tables 2 and 3) give its PDP table (Table 4) to roun
 `kit.test` (the kit composition, and the compressor's: two of them, all 32 rows), `kitxor.test` (no slice equals a kit cell: Activ, GatPoly
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
 caught), `abut.test` (abutment, see below: block B live, the recorded exhaustive run bound by
-its digest; run_drc.py zero, no shorts, every class covered, three planted faults caught),
+its digest; run_drc.py zero, no shorts, every class covered; three faults planted on copies caught),
 `block.test` (the routed blocks: full adders mapped by synthesis, synthesized and routed netlists
 simulated exact, DRC zero, LVS PASS, every static full adder, the domino and both compressor variants placed, setup and
 hold slack >= 0 at typ and at slow (the verdict at its edge: -0.001 ns in any one term fails, 0 passes); a wrong model,
@@ -420,27 +420,33 @@ above and below at every site offset on both rails: 63984 of 63984 classes, 2336
 about 1 mm2 of rows. It writes `reports/abut.md` with a SHA-256 digest of every input of the
 verdict (each macro's merged geometry per layer, the kit's stdcell GDS and LEF, the deck and
 run_drc.py, flow/abut.tcl, abut.py, abut_checks.py, the DRC procs of flow/drc.tcl, KLayout's
-version, the rail band). `make abut` takes about 26 minutes of the deck on 6 cores.
+version, the rail band). `make abut` checks the library only and plants no fault: its verdict is
+zero items and zero shorts in every part, every set complete, and the live rows and stack below
+clean. It took 47 minutes on 4 cores (2624 s of the deck and the short check, 4 parts at once).
 
 `tests/abut.test` (CI) does two things. Live, from the macros it has just built: block B
 (every class of beside, pairs and stacked: 2016, 78 and 3256) through run_drc.py and the short
 check, zero items and zero shorts; small rows of five kit cells with every macro beside, above
-and below, zero; and the planted faults below. Recorded: kit_stacked in full is over an hour of
+and below, and the even macro stacked with itself and the others, zero; and the planted faults
+below, on copies. Recorded: kit_stacked in full is over an hour of
 2-core CI, so the test recomputes the digest and requires it to equal the one in
 `reports/abut.md` input by input (a changed macro, deck or script is named: run `make abut`),
 and reads the recorded verdict: PASS, zero items, zero shorts, every set complete, images 1, the
-84 kit cells. Planted for the digest: a macro GDS with one shape moved changes it, the same GDS
-written again (a new timestamp) does not.
+84 kit cells. Planted for the digest: a macro GDS with one shape moved changes it; two copies of
+the same GDS whose headers carry two stated dates (2001-02-03 and 2002-03-04, set by the test, no
+wait for the clock) differ in their bytes but not in their digest.
 
 Each part goes through the kit's `run_drc.py --no_density` (full set; the verdict is the lyrdb's
 item count, and the report names the cells at each item), the two parts at once (the deck is
 single-threaded in deep mode, and `--mp` split it into slower per-table runs here). A short
 check (KLayout Python) then flags any merged Metal1 shape (off the rails' bands, `rail_hw` of
 the template), Via1, Metal2, Via2 or Metal3 that touches two instances: same-layer merges are no
-DRC error. Planted faults on small GDS: a macro with its NWell bottom moved down to 1.675 um
-fails NW.d beside xor2_1, a21oi_1 and and2_1; the same macro with its P-row pSD cut at a corner
-fails pSD.b beside the same three and nothing alone; an even macro with its carry stubs run to
-both edges shorts on Metal2 when stacked (the same rows without the fault: none).
+DRC error. The faults are planted by `tests/abut.test` on copies of a macro's GDS
+(`tests/faults/abut_faults.py`), which it swaps into the live rows of the product's own procs: a
+macro with its NWell bottom moved down to 1.675 um fails NW.d beside xor2_1, a21oi_1 and and2_1
+(28 items); the same macro with its P-row pSD cut at a corner fails pSD.b beside the same three (6
+items) and nothing alone; an even macro with its carry stubs run to both edges shorts on Metal2
+when stacked (2 shorts; the real macro's stack: none).
 
 The first template's layouts (commit 99ecb57) give
 NW.d beside 16 kit cells (a21o_1/2, a21oi_1/2, a221oi_1, and2_1/2, and3_1/2, mux4_1, nor2b_2,

@@ -1,6 +1,8 @@
 # Abutment, exhaustively (flow/abut.tcl, `make abut`)
 
-Verdict: **PASS** -- run_drc.py items 0, shorts 0, exhaustive sets complete, planted faults caught: NWell 1, carry 1, pSD 1; live check of the real macros: 0 items, 0 shorts. Images: 1.
+Verdict: **PASS** -- run_drc.py items 0, shorts 0, exhaustive sets complete; live check of the real macros: rows 0 items, 0 shorts; stacked 0 items, 0 shorts, 0 Metal2 shorts of the even macro. Images: 1.
+
+This run checks the library as it is and plants no fault: tests/abut.test plants the faults (NWell bottom moved, a P-row pSD cut, carry stubs run to the cell edges) on copies of a macro's GDS and runs the same live checks on them.
 
 Macros: mirror28_x1_even, mirror28_x1_odd, mirror28_x2_even, mirror28_x2_odd, domino27_x1_even, domino27_x1_odd, comp42_x1_even, comp42_x1_odd.
 
@@ -25,9 +27,9 @@ A class is a placement with its images (MX: rows flipped, MY: all mirrored in X)
 | abut_1 (1) | 0 |  |  | 0 | 0 |
 | abut_ks_* (34) | 0 |  |  | 0 | 0 |
 
-Live (tests/abut.test runs them too): rows of sg13g2_xor2_1, sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_inv_1, sg13g2_dfrbp_1 with every macro beside, above and below: run_drc.py items 0, shorts 0. Planted in mirror28_x1_even there: (1) NWell bottom at 1.675 um: NW.d 28; cells at NW.*: NW.d {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}. (3) its P-row pSD cut at the lower left corner (abut_checks.py psd): pSD.b 6; cells at pSD.*: pSD.b {mirror28_x1_even sg13g2_a21oi_1 sg13g2_and2_1 sg13g2_xor2_1}; the faulty macro alone: 0 items. (2) mirror28_x1_even with its carry stubs run to both edges, stacked with itself and other macros: 2 Metal2 shorts of it (without the fault: 0).
+Live (tests/abut.test runs them too): rows of sg13g2_xor2_1, sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_inv_1, sg13g2_dfrbp_1 with every macro beside, above and below (mirror28_x1_even between sg13g2_xor2_1, sg13g2_a21oi_1, sg13g2_and2_1): run_drc.py items 0, shorts 0. mirror28_x1_even stacked with itself and the other macros (three rows): run_drc.py items 0, shorts 0, Metal2 shorts of mirror28_x1_even 0.
 
-Run time: 1533 s in all, run_drc.py and short check 1413 s (8 parts at once).
+Run time: 2835 s in all, run_drc.py and short check 2624 s (4 parts at once).
 
 Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recomputes them):
 
@@ -41,10 +43,10 @@ Inputs of this verdict (SHA-256; macros: their geometry; tests/abut.test recompu
     sha256 macro:comp42_x1_odd 323a13154882b6bbe8e6146740f23664863a4f4bff6c252d4df2173cd764e941
     sha256 kit:sg13g2_stdcell.gds 6ee92931ad70eeb8f79ca89fe0d4f38892d9e7e14d1a1b21bfb7118e55bf232f
     sha256 kit:sg13g2_stdcell.lef c9bbc02d0c2cba3b15cd89a208750d25de882f02a2927ae78ba6422109fb01d0
-    sha256 flow:abut.tcl 8c957d3dc88282c4fcff145056e82eef31a4dbd04bdac856249d03628da7939a
-    sha256 flow:abut.py 2490070e902a4febffffc53e452452e2b1aec43192d2c763038be733a723e8df
-    sha256 flow:abut_checks.py ee4054e8e84444e5cdf459876f5b2d43028d0311b68077389d0714c19697272d
-    sha256 flow:drc.tcl:klayout,KlayoutOnce,count_lyrdb d73e0ea8c9f5c4bfdd5800a1a81475bb99528988d2a3e92e1f981fbff43dde49
+    sha256 flow:abut.tcl 982bad2917040ee445c00d0161e09f03554d64917daa994a14b5c44428f5876d
+    sha256 flow:abut.py c39641b7eee8f652337140525d50a6024834dfe005168f11d36fba591fc0f295
+    sha256 flow:abut_checks.py d8ab839a4fd8cac0c96f35d89bf2f10e262263fada8ec5f1ccd2d3c2b009ba0c
+    sha256 flow:drc.tcl:klayout,KlayoutOnce,count_lyrdb 0722070a950dd693fff80e7250d6d51cc8de2d22526c1084d1019916a77de3e0
     sha256 deck:run_drc.py 408e77b788a9baa2ad80f74f86efb4a5e0699fca586b329e4d9b40b00113cc17
     sha256 deck:libs.tech/klayout/tech/drc 2fba5c3a6fc9cae323b75154f059dc9a5eca65e63b1eb7dc6dcb153a5914af98
     sha256 tool:klayout KLayout_0.30.8
