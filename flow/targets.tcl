@@ -41,12 +41,19 @@ proc mezadd::targets::goals {root} {
     return $out
 }
 
+# The text of FILE (a path relative to ROOT), read as UTF-8; error "missing: FILE not found" and
+# HINT when it is absent, so that its target is "not met" with the reason.
+proc mezadd::targets::Text {root file {hint ""}} {
+    set p [file join $root $file]
+    if {![file readable $p]} { error "missing: $file not found$hint" }
+    set f [open $p]; fconfigure $f -encoding utf-8; set text [read $f]; close $f
+    return $text
+}
+
 # Cells of the first Markdown table row of FILE (relative to ROOT) whose leading cells equal
 # KEYS; error "missing: ..." when the file or the row is absent.
 proc mezadd::targets::row {root file keys} {
-    set p [file join $root $file]
-    if {![file readable $p]} { error "missing: $file not found" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root $file]
     foreach l [split $text \n] {
         if {![string match |* $l]} continue
         set cells [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
@@ -97,9 +104,7 @@ proc mezadd::targets::measure_comp42_pdp_tt   {root} { vs_kit $root comp42_x1 tt
 # parts and of the live rows and stacked part, when the exhaustive sets are complete. The report
 # checks the library only; tests/abut.test plants the faults on copies.
 proc mezadd::targets::measure_abut_all_kit {root} {
-    set p [file join $root reports abut.md]
-    if {![file readable $p]} { error "missing: reports/abut.md not found" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root reports/abut.md]
     if {![regexp {Verdict: \*\*(\w+)\*\* -- run_drc.py items (\d+), shorts (\d+), exhaustive sets (complete|incomplete); live check of the real macros: rows (\d+) items, (\d+) shorts; stacked (\d+) items, (\d+) shorts} \
             $text -> verdict items shorts sets li ls si ss]} {
         error "missing: no verdict line in reports/abut.md"
@@ -112,9 +117,7 @@ proc mezadd::targets::measure_abut_all_kit {root} {
 
 # make bench (reports/bench.md): a candidate's whole evaluation over its simulations alone.
 proc mezadd::targets::measure_loop_cost {root} {
-    set p [file join $root reports bench.md]
-    if {![file readable $p]} { error "missing: reports/bench.md not found (make bench)" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root reports/bench.md " (make bench)"]
     if {![regexp {evaluation / simulation: ([0-9.]+)} $text -> r]} { error "missing: no ratio line in reports/bench.md" }
     return [list $r [format "%.2f (reports/bench.md)" $r]]
 }
@@ -122,9 +125,7 @@ proc mezadd::targets::measure_loop_cost {root} {
 # The characterizer against the kit's fast Liberty (reports/liberty_kit.md, make liberty): the
 # number of tables outside the tolerance at fast, the worst entry named.
 proc mezadd::targets::measure_liberty_kit_fast {root} {
-    set p [file join $root reports liberty_kit.md]
-    if {![file readable $p]} { error "missing: reports/liberty_kit.md not found (make liberty)" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root reports/liberty_kit.md " (make liberty)"]
     if {![regexp -line {^- fast \([^)]*\): (\d+) of (\d+) tables outside} $text -> n m]} { error "missing: no fast line in reports/liberty_kit.md" }
     set worst ""; set far 0
     foreach l [split $text \n] {
@@ -164,9 +165,7 @@ proc mezadd::targets::measure_pareto_fronts {root} {
 
 # The rows of reports/stacks.md (make stacks): list of cell lists.
 proc mezadd::targets::StackRows {root} {
-    set p [file join $root reports stacks.md]
-    if {![file readable $p]} { error "missing: reports/stacks.md not found" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root reports/stacks.md]
     set out {}
     foreach l [split $text \n] { lappend out [lmap x [lrange [split $l |] 1 end-1] {string trim $x}] }
     return $out
@@ -214,9 +213,7 @@ proc mezadd::targets::measure_drives {root} {
 # Routed blocks with no hooks (reports/block.md): every design with our cells, at least three,
 # each at CORE_UTILIZATION 65 % or more, DRC 0 items and LVS PASS.
 proc mezadd::targets::measure_block_no_hooks {root} {
-    set p [file join $root reports block.md]
-    if {![file readable $p]} { error "missing: reports/block.md not found" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root reports/block.md]
     if {![string match "*no hooks*" $text]} { error "missing: reports/block.md does not report a hook-free flow" }
     set ours {}; set bad {}
     foreach l [split $text \n] {
@@ -235,9 +232,7 @@ proc mezadd::targets::measure_block_no_hooks {root} {
         : "failing: [join $bad {; }] (reports/block.md)"}]]
 }
 proc mezadd::targets::measure_ci_minutes {root} {
-    set p [file join $root reports stage_times.md]
-    if {![file readable $p]} { error "missing: reports/stage_times.md not found" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root reports/stage_times.md]
     if {![regexp {(\d+) parallel jobs \(nproc = 2\)} $text -> j] \
         || ![regexp {Total wall time (\d+) s; (\d+) passed, (\d+) failed} $text -> s np nf]} {
         error "missing: no 2-core run in reports/stage_times.md"
@@ -270,9 +265,7 @@ proc mezadd::targets::measure_ci_minutes_ci {root} {
 # domino27's odd variant in a routed block with our cells (reports/block.md: the routed netlist's
 # cells of a design that passes DRC and LVS).
 proc mezadd::targets::measure_domino_odd_block {root} {
-    set p [file join $root reports block.md]
-    if {![file readable $p]} { error "missing: reports/block.md not found" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root reports/block.md]
     if {![regexp -line {^\| our cells in the routed netlist \|[^|]*domino27_x1_odd} $text]} {
         error "missing: not built: no block routes domino27_x1_odd (reports/block.md; add8 places domino27_x1_even)"
     }
@@ -284,9 +277,7 @@ proc mezadd::targets::measure_icarus_all {root} {
 # The devices of domino27's XNOR as cells/CIRCUITS.md lists them: the device lines from its
 # "XNOR" line up to the inverters' line ("- MN2 CIN: B–K" counts MN2).
 proc mezadd::targets::measure_domino_xnor5 {root} {
-    set p [file join $root cells CIRCUITS.md]
-    if {![file readable $p]} { error "missing: cells/CIRCUITS.md not found" }
-    set f [open $p]; fconfigure $f -encoding utf-8; set text [read $f]; close $f
+    set text [Text $root cells/CIRCUITS.md]
     if {![regexp {## domino27 [^\n]*\n(.*?)\nInverters:} $text -> block]} { error "missing: no domino27 XNOR in cells/CIRCUITS.md" }
     set devs [lsort -unique [lmap {- d} [regexp -all -inline {(M[NP]\d+) \S+:} $block] {set d}]]
     if {![llength $devs]} { error "missing: no device of domino27's XNOR in cells/CIRCUITS.md" }
@@ -295,9 +286,7 @@ proc mezadd::targets::measure_domino_xnor5 {root} {
 # The least worst setup and hold slack at slow over the designs with our cells (reports/block.md,
 # each design's own table: "worst setup slack slow", the slow half of "worst hold slack typ / slow").
 proc mezadd::targets::measure_block_slack_slow {root} {
-    set p [file join $root reports block.md]
-    if {![file readable $p]} { error "missing: reports/block.md not found" }
-    set f [open $p]; set text [read $f]; close $f
+    set text [Text $root reports/block.md]
     set least ""; set where ""; set d ""; set n 0
     foreach l [split $text \n] {
         if {[regexp {^## (\S+) \(ours\)} $l -> d]} { incr n; continue }

@@ -7,7 +7,9 @@
 #   - no switch of the environment but the stated ones (a switch could build a fault or reuse a
 #     stale result): the product reads only MEZADD_BUILD (the build folder), MEZADD_LOAD_FF and
 #     MEZADD_DEFER_KIT (the sizing loop's candidates), MEZADD_TIMES (the test runner's time table),
-#     MEZADD_BLOCK_JOBS (blocks run at once), and the block Makefiles' MEZADD_ROOT/VIEWS/LEF/MACROS.
+#     MEZADD_BLOCK_JOBS (blocks run at once), and the block Makefiles' MEZADD_ROOT/VIEWS/LEF/MACROS;
+#     two other names are no switch: MEZADD_FA_X2 (a Verilog define of block/synth/fa_map_x2.v) and
+#     MEZADD_DRC/MEZADD_WHY (the markers of Magic's DRC log, flow/magic.tcl).
 # Each rule has a planted case: a copy of a real source with one offending line added is flagged.
 package require tcltest
 namespace import ::tcltest::*
@@ -17,7 +19,7 @@ source [file join $root flow env.tcl]
 set tmp [mezadd::build_dir rules_test]
 
 set allowed_env {MEZADD_BUILD MEZADD_LOAD_FF MEZADD_DEFER_KIT MEZADD_TIMES MEZADD_BLOCK_JOBS
-                 MEZADD_ROOT MEZADD_VIEWS MEZADD_LEF MEZADD_MACROS}
+                 MEZADD_ROOT MEZADD_VIEWS MEZADD_LEF MEZADD_MACROS MEZADD_FA_X2 MEZADD_DRC MEZADD_WHY}
 
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 
@@ -48,7 +50,7 @@ proc scan_file {path} {
         if {[regexp {time\.sleep|signal\.alarm|timeout\s*=} $code]} { lappend out "clock $at" }
         if {[regexp -nocase {^\s*(proc|def)\s+(\S*(::|_))?(fault|damage|plant)} $code]} { lappend out "fault $at" }
         foreach {- v} [regexp -all -inline {(MEZADD_[A-Z0-9_]+)} $code] {
-            if {$v ni $allowed_env && ![string match MEZADD_FA_X* $v] && $v ni {MEZADD_DRC MEZADD_WHY}} {
+            if {$v ni $allowed_env} {
                 lappend out "switch $at"
             }
         }
