@@ -109,15 +109,21 @@ test targets-slack-verdict {block_slack_slow: a design's slow slack at -0.001 ns
     set r2 [row_of [mezadd::targets::markdown $d] block_slack_slow]
     list [string match "*| not met |*" $r1] [string match "*| met |*" $r2]
 } {1 1}
-test targets-xnor-count {domino_xnor5 counts the XNOR's devices in cells/CIRCUITS.md: one device line removed gives 5, met} {
+test targets-xnor-count {domino_xnor5 counts the XNOR's devices in cells/CIRCUITS.md: 6 not met; MP11's line removed gives 5, met; MP2 removed too gives 4, not met} {
     set d [copy_tree [file join $tmp xnor]]
     set p [file join $d cells CIRCUITS.md]
     set f [open $p]; fconfigure $f -encoding utf-8; set t [read $f]; close $f
     set n0 [lindex [mezadd::targets::measure_domino_xnor5 $d] 0]
     regsub {\n- MP11 cb:[^\n]*} $t "" t
     set f [open $p w]; fconfigure $f -encoding utf-8; puts -nonewline $f $t; close $f
-    list $n0 [lindex [mezadd::targets::measure_domino_xnor5 $d] 0] [string match "*| met |*" [row_of [mezadd::targets::markdown $d] domino_xnor5]]
-} {6 5 1}
+    set n1 [lindex [mezadd::targets::measure_domino_xnor5 $d] 0]
+    set r1 [row_of [mezadd::targets::markdown $d] domino_xnor5]
+    regsub {; MP2 B: cb–K} $t "" t
+    set f [open $p w]; fconfigure $f -encoding utf-8; puts -nonewline $f $t; close $f
+    list $n0 [string match "*| not met |*" [row_of [mezadd::targets::markdown $::root] domino_xnor5]] \
+        $n1 [string match "*| met |*" $r1] \
+        [lindex [mezadd::targets::measure_domino_xnor5 $d] 0] [string match "*| not met |*" [row_of [mezadd::targets::markdown $d] domino_xnor5]]
+} {6 1 5 1 4 1}
 
 test targets-goal-malformed {a malformed goal line is an error naming the file and line} {
     set d [copy_tree [file join $tmp badgoal]]

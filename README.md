@@ -372,7 +372,10 @@ hold slack >= 0 at typ and at slow (the verdict at its edge: -0.001 ns in any on
 removed full adders, a wrong techmap and swapped pins caught; a deck that crashes on every run is a crash after its
 stated runs),
 `rules.test` (no clock limit, fault injector or unstated environment switch in `flow/`, `block/`,
-`tech/`, the Makefile or `.ci/run`; a planted copy of each kind is flagged),
+`tech/`, the Makefile or `.ci/run`; a planted copy of each kind is flagged), `drc_attempts.test`
+(the deck's crash count at its edge, for `flow/drc.tcl` and the block sign-off: two crashes then a
+clean run give the verdict, three crashes are an error; the crashes come from a stub of the
+one-run proc inside the test),
 `targets.test` (the targets list current and well formed, a missing report kept as not met, a
 skipped test failing the run, release refused while a row is unmet and accepted on an all-met copy),
 `views.test` (committed LEF and Verilog equal the
