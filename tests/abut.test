@@ -48,12 +48,12 @@ proc faults {args} {
     return $log
 }
 
-# A macros dict with macro m's GDS replaced by a copy in fdir damaged by fault kind.
+# A macros dict with macro m's GDS replaced by a copy in fdir damaged by fault kind (the fault
+# script reads the macro's GDS and writes the damaged copy).
 #   args  the fault's arguments between CELL and OUT.gds
 proc damaged {macros m kind args} {
     set copy [file join $::fdir ${kind}_$m.gds]
-    file copy -force [dict get $macros $m gds] $copy
-    faults $kind $copy $m {*}$args $copy
+    faults $kind [dict get $macros $m gds] $m {*}$args $copy
     dict set macros $m gds $copy
     return $macros
 }
