@@ -11,9 +11,11 @@
 #                 and the characterizer checked on kit cells (reports/liberty_kit.md)
 #   make views    liberty, then library LEF, Verilog (timing from the Liberty) and datasheets
 #   make sweep    the full sizing loop: coarse levels, then the descent (BOUND=1.10 x the
-#                 static adder at ss, LEVELS=4, ITERS=20, DELAY=worst or rippleN)
-#   make drives   the library's cells: the sizing loop for each drive xN at N x 10 fF, held to
-#                 x1's bound, then lib/cells.tcl from the winners (then make views)
+#                 static adder's same delay at ss, each of worst input-to-SUM and CIN-to-COUT;
+#                 LEVELS=4, ITERS=20, DELAY=worst or rippleN)
+#   make drives   the library's cells: the sizing loop for each drive xN at N x 10 fF on every
+#                 output, each delay held to x1's bound, output stages never narrower than the
+#                 smaller drive's; then lib/cells.tcl from the winners (then make views)
 #   make stacks   4-, 8- and 16-bit ripple stacks of the library cells and of the inverting
 #                 carry chain, checked and simulated: reports/stacks.md
 #   make corners  every library cell at the kit's five corners and VDD 1.08-1.32 V: tables and
@@ -57,8 +59,8 @@ clean:
 	rm -rf build
 
 # The sizing loop (all four topologies, default bound 1.10 x the static adder at ss). DELAY is
-# the delay the bound and the Pareto front judge: worst (the slice's worst input-to-output
-# delay) or rippleN (an N-bit ripple adder of the slice, the carry N-2 times: make sweep
+# what the bound and the Pareto front judge: worst (each of the slice's worst input-to-SUM and
+# CIN-to-COUT delays against the static adder's same delay) or rippleN (an N-bit ripple adder of the slice, the carry N-2 times: make sweep
 # DELAY=ripple16 writes reports/sweep_ripple16.md and pareto_<topology>_ripple16.csv).
 LEVELS ?= 4
 ITERS ?= 20
@@ -67,13 +69,15 @@ sweep:
 	@$(TCLSH) flow/sweep.tcl --bound $(BOUND) --levels $(LEVELS) --iters $(ITERS) --delay $(DELAY)
 	@$(TCLSH) flow/targets.tcl
 
-# Drives: the library's cells. Drive xN of a topology is the loop's winner at N x 10 fF on SUM
-# and COUT, held to x1's bound (flow/sweep.tcl --drive N: reports/sweep_xN.md,
-# pareto_<topology>_xN.csv); lib/cells.tcl is then written from the winners (flow/drives.tcl).
+# Drives: the library's cells. Drive xN of a topology is the loop's winner at N x 10 fF on every
+# output (10 fF: the median load on our cells' outputs in the routed blocks, reports/block.md),
+# each judged delay held to x1's bound, starting from and never below the next smaller drive's
+# output stages (flow/sweep.tcl --drive N: reports/sweep_xN.md, pareto_<topology>_xN.csv);
+# lib/cells.tcl is then written from the winners (flow/drives.tcl). Run the drives in order.
 # DRIVES: the drives, one sweep each over the topologies CELLS_xN that ship it.
 DRIVES ?= x1 x2 x4
-CELLS_x1 ?= mirror28 domino27
-CELLS_x2 ?= mirror28 domino27
+CELLS_x1 ?= mirror28 domino27 comp42
+CELLS_x2 ?= mirror28 domino27 comp42
 CELLS_x4 ?= mirror28
 .PHONY: drives
 drives:

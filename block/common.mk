@@ -40,7 +40,8 @@ export TYP_LIB_FILES  = $(KIT_SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 export SLOW_LIB_FILES = $(KIT_SC)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 else
 export VERILOG_FILES = $(BLOCK_DIR)/rtl/$(BLOCK_TOP).v
-MEZADD_MACROS = mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd domino27_x1_even domino27_x1_odd comp42_x1_even comp42_x1_odd
+# MEZADD_MACROS: our macros, both variants of every cell of lib/cells.tcl (block/flow.tcl passes them)
+MEZADD_MACROS ?=
 # MEZADD_LEF: the LEF the router sees: lib/mezadd.lef, the routing abstract (flow/abstract.py)
 MEZADD_LEF ?= $(MEZADD_ROOT)/lib/mezadd.lef
 export ADDITIONAL_LEFS      = $(MEZADD_LEF)

@@ -4,8 +4,8 @@
 #   tclsh block/flow.tcl ?design ...?     (default: add8 add8_kit mul4 mul4_kit add16 add16_kit add4x8 add4x8_kit)
 #
 # Designs are the folders block/<design>/ (config.mk): add8 / mul4 / add16 / add4x8 use our
-# cells, *_kit are the kit-only twins of the same RTL. The RTL is plain (a + b, a * b; add8
-# names one domino slice, add4x8 a row of compressors): ORFS's synthesis maps its full adders onto our cells
+# cells, *_kit are the kit-only twins of the same RTL. The RTL is plain (a + b, a * b; add4x8
+# names a row of compressors): ORFS's synthesis maps its full adders onto our cells
 # (ADDER_MAP_FILE, block/synth/). Placement, power grid, CTS and routing are ORFS's own,
 # without hooks. The synthesized and the routed netlists are simulated (Icarus, block/tb/)
 # with our cells' models (lib/mezadd.v) and the kit's. $MEZADD_BLOCK_JOBS designs run at once
@@ -22,14 +22,32 @@ source [file join [file dirname [file normalize [info script]]] signoff.tcl]
 namespace eval mezadd::block {
     variable here [file dirname [file normalize [info script]]]
     variable designs {add8 add8_kit mul4 mul4_kit add16 add16_kit add4x8 add4x8_kit}
-    variable macros {mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd
-                     domino27_x1_even domino27_x1_odd comp42_x1_even comp42_x1_odd}
-    # the static full adders block/synth/fa_map.v may map a $fa onto
-    variable fa_macros {mirror28_x1_even mirror28_x1_odd mirror28_x2_even mirror28_x2_odd}
+    # the topology of the static full adders block/synth/fa_map.v maps a $fa onto
+    variable fa_topology mirror28
     variable orfs [expr {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne "" ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
 }
 
 proc mezadd::block::root {} { return [mezadd::path build block] }
+
+# Our macros: both carry variants of every cell of lib/cells.tcl (name_even, name_odd); with
+# a topology, only its cells'.
+proc mezadd::block::lib_macros {{topology ""}} {
+    set i [interp create -safe]
+    interp invokehidden $i source [mezadd::path lib cells.tcl]
+    set cells [$i eval {set cells}]
+    interp delete $i
+    set out {}
+    foreach {name topo vec} $cells {
+        if {$topology eq "" || $topo eq $topology} { lappend out ${name}_even ${name}_odd }
+    }
+    return $out
+}
+
+namespace eval mezadd::block {
+    # every macro of the library, and the static full adders a $fa may become
+    variable macros [lib_macros]
+    variable fa_macros [lib_macros $fa_topology]
+}
 
 proc mezadd::block::say {msg} { puts "\[block\] $msg"; flush stdout }
 
@@ -78,7 +96,8 @@ proc mezadd::block::orfs {design cfg views} {
     set cmd [list make -f [file join $orfs Makefile] DESIGN_CONFIG=[dict get $cfg config] \
         WORK_HOME=$work FLOW_HOME=$orfs]
     if {![dict get $cfg BLOCK_KIT]} {
-        lappend cmd MEZADD_VIEWS=[dict get $views gdsdir] MEZADD_LEF=[dict get $views lef]
+        variable macros
+        lappend cmd MEZADD_VIEWS=[dict get $views gdsdir] MEZADD_LEF=[dict get $views lef] "MEZADD_MACROS=$macros"
     }
     set env [list env PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT) FLOW_HOME=$orfs]
     lassign [mezadd::run [list {*}$env {*}$cmd] [file join $work orfs.log]] code log
@@ -94,9 +113,11 @@ proc mezadd::block::orfs {design cfg views} {
 # variables (e.g. ADDER_MAP_FILE=...). Returns {exit-code synthesized-netlist}.
 proc mezadd::block::synth {design work args} {
     variable orfs
+    variable macros
     set cfg [config $design]
     file delete -force $work
     file mkdir $work
+    if {![dict get $cfg BLOCK_KIT]} { set args [linsert $args 0 "MEZADD_MACROS=$macros"] }
     lassign [mezadd::run [list env PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT) FLOW_HOME=$orfs \
         make -f [file join $orfs Makefile] DESIGN_CONFIG=[dict get $cfg config] WORK_HOME=$work \
         FLOW_HOME=$orfs {*}$args synth] [file join $work orfs.log]] code
@@ -124,7 +145,9 @@ proc mezadd::block::cell_counts {verilog} {
 }
 
 # Worst setup and hold slack at one corner with the routed parasitics (OpenSTA in OpenROAD).
-proc mezadd::block::sta {res top libs dir tag} {
+# macros: a regexp of our macros' names; when given, the load on each of their output pins is
+# measured too (wire and pins, routed parasitics): result key loads, a list of {macro pin fF}.
+proc mezadd::block::sta {res top libs dir tag {macros ""}} {
     set tcl [file join $dir sta_$tag.tcl]
     set f [open $tcl w]
     foreach l $libs { puts $f "read_liberty {$l}" }
@@ -133,14 +156,44 @@ proc mezadd::block::sta {res top libs dir tag} {
     puts $f "puts \"MZ setup \[sta::format_time \[sta::worst_slack_cmd max\] 4\]\""
     puts $f "puts \"MZ hold \[sta::format_time \[sta::worst_slack_cmd min\] 4\]\""
     puts $f "puts \"MZ tns \[sta::format_time \[sta::total_negative_slack_cmd max\] 4\]\""
-    puts $f "report_checks -path_delay max -format full_clock_expanded -digits 3\nreport_checks -path_delay min -digits 3\nexit"
+    puts $f "report_checks -path_delay max -format full_clock_expanded -digits 3\nreport_checks -path_delay min -digits 3"
+    if {$macros ne ""} { puts $f [LoadScript $macros] }
+    puts $f exit
     close $f
     lassign [mezadd::run [list openroad -no_init -exit $tcl] [file join $dir sta_$tag.log]] code log
     if {![regexp {MZ setup (\S+)} $log -> setup] || ![regexp {MZ hold (\S+)} $log -> hold]
         || ![regexp {MZ tns (\S+)} $log -> tns]} {
         error "STA ($tag) failed: [string range $log end-600 end]"
     }
-    return [dict create setup $setup hold $hold tns $tns log [file join $dir sta_$tag.log]]
+    set r [dict create setup $setup hold $hold tns $tns log [file join $dir sta_$tag.log]]
+    if {$macros ne ""} { dict set r loads [loads_of $log] }
+    return $r
+}
+
+# OpenSTA lines that print, for every output pin of an instance of the macros (a regexp), a
+# marker line and the pin's net (report_net: pin and wire capacitance, fF).
+proc mezadd::block::LoadScript {macros} {
+    return [join [list "set_cmd_units -capacitance fF" \
+        "foreach i \[get_cells *\] \{" \
+        "  set ref \[get_property \$i ref_name\]" \
+        "  if \{!\[regexp \{^($macros)\$\} \$ref\]\} continue" \
+        "  foreach p \[get_pins -of_objects \$i -filter \"direction==output\"\] \{" \
+        "    puts \"MZ load \$ref \[get_property \$p lib_pin_name\]\"" \
+        "    report_net -digits 3 \[get_full_name \[get_nets -of_objects \$p\]\]" \
+        "  \}" "\}"] \n]
+}
+
+# The loads of a log of LoadScript: list of {macro pin fF} (the total capacitance; of a range
+# min-max, the max).
+proc mezadd::block::loads_of {log} {
+    set out {}; set at ""
+    foreach l [split $log \n] {
+        if {[regexp {^MZ load (\S+) (\S+)} $l -> ref pin]} { set at [list $ref $pin]; continue }
+        if {$at ne "" && [regexp {Total capacitance:\s+(?:[-0-9.e]+-)?([-0-9.e]+)} $l -> c]} {
+            lappend out [list {*}$at $c]; set at ""
+        }
+    }
+    return $out
 }
 
 # The timing verdict of a block's result dict: the terms that fail, "<corner> <setup|hold>
@@ -260,7 +313,9 @@ proc mezadd::block::run_design {design views {step 1} {steps 1}} {
     foreach c $corners {
         set libs [list [kit_libs $c]]
         if {$ours} { lappend libs [mezadd::path lib mezadd_$c.lib] }
-        set s [sta $res $top $libs $sign $c]
+        # the loads on our macros' outputs, once (at typ)
+        set s [sta $res $top $libs $sign $c [expr {$ours && $c eq "typ" ? [join $macros |] : ""}]]
+        if {[dict exists $s loads]} { dict set r loads [dict get $s loads]; dict unset s loads }
         dict set r sta_$c $s
     }
     dict set r time_sta [expr {[clock seconds] - $t1}]

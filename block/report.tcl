@@ -67,6 +67,34 @@ proc mezadd::block::sim_text {s} {
     return "[expr {[dict get $s ok] ? "ok" : "FAIL"}] ([dict get $s vectors] vectors, [dict get $s errors] errors)"
 }
 
+# Least, median and greatest of a list of numbers, as text ("-" when empty).
+proc mezadd::block::spread {xs} {
+    if {![llength $xs]} { return - }
+    set s [lsort -real $xs]; set n [llength $s]
+    set med [expr {$n % 2 ? [lindex $s [expr {$n / 2}]] : ([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
+    return [format "%.1f / %.1f / %.1f (%d)" [lindex $s 0] $med [lindex $s end] $n]
+}
+
+# The loads on our cells' outputs (result key loads: {macro pin fF}) of the given designs' results:
+# one row per design and one of them all, each output pin kind (COUT, SUM, ...) apart.
+proc mezadd::block::load_rows {results} {
+    set pins {}
+    foreach r $results { if {[dict exists $r loads]} { foreach l [dict get $r loads] { lappend pins [lindex $l 1] } } }
+    set pins [lsort -unique $pins]
+    set md "| design | [join [lmap p $pins {string cat $p " fF least / median / greatest (n)"}] { | }] | every output |\n"
+    append md "|[string repeat ---| [expr {[llength $pins] + 2}]]\n"
+    set all {}
+    foreach r [concat $results [list [dict create design "all designs" loads {}]]] {
+        if {![dict exists $r loads]} continue
+        set ls [expr {[dict get $r design] eq "all designs" ? $all : [dict get $r loads]}]
+        if {[dict get $r design] ne "all designs"} { lappend all {*}$ls }
+        append md [row [dict get $r design] [concat [lmap p $pins {
+            spread [lmap l $ls {expr {[lindex $l 1] eq $p ? [lindex $l 2] : [continue]}}]
+        }] [list [spread [lmap l $ls {lindex $l 2}]]]]]
+    }
+    return $md
+}
+
 proc mezadd::block::report {out} {
     variable macros
     set pairs {{add8 add8_kit} {mul4 mul4_kit} {add16 add16_kit} {add4x8 add4x8_kit}}
@@ -76,7 +104,7 @@ proc mezadd::block::report {out} {
     append md "Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL"
     append md " from `\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and"
     append md " detailed placement, power grid, CTS and routing place and connect our cells like any"
-    append md " kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice, add4x8 a row of"
+    append md " kit cell. Plain RTL (`a + b`, `a * b`; add4x8 names a row of"
     append md " compressors): ORFS's synthesis"
     append md " finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`,"
     append md " `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core"
@@ -114,6 +142,13 @@ proc mezadd::block::report {out} {
                 "[num [get $r sta_typ setup] %.3f] / [num [get $r sta_slow setup] %.3f]"]]
         }
     }
+    append md "\n"
+    append md "## Loads on our cells' outputs\n\n"
+    append md "Total capacitance of the net on each output pin of our cells (OpenSTA at typ with the routed"
+    append md " SPEF: the wire and the input pins it drives). The library's x1 is sized for 10 fF on every"
+    append md " output (flow/sweep.tcl load_default), x2 and x4 for twice and four times that (-drive); the"
+    append md " last row is every design's outputs together.\n\n"
+    append md [load_rows [lmap pair $pairs {load [lindex $pair 0]}]]
     append md "\n"
 
     foreach pair $pairs {
@@ -190,30 +225,16 @@ proc mezadd::block::report {out} {
     append md " `-extra-map`, for ours and the twin) makes the carries ripple. The multiplier's half"
     append md " adders stay kit logic. `abc` and the"
     append md " resizer never pick our cells (`DONT_USE_CELLS`; `abc` does not map multi-output cells)."
-    append md " The domino slice (clocked) is no `\$fa`: add8 instantiates it by name at bit 0. Nor is a"
-    append md " 4:2 compressor: add4x8 (a + b + c + d of 8-bit operands) instantiates a row of eight"
-    append md " `comp42_x1` cells by name (the `_even` / `_odd` variants alternating with the bit, each bit's"
-    append md " COUT into the next bit's CIN) and adds their SUM and CARRY vectors with a plain `+`, whose"
-    append md " full adders are mapped onto `mirror28_x1`.\n\n"
-    append md "## How the domino slice is clocked\n\n"
-    append md "Every register of the blocks is a kit flip-flop (`sg13g2_dfrbpq_1`) on the rising edge of"
-    append md " `clk`. The domino27 CLK pin of add8's bit 0 is the inverted clock (one kit inverter, in the"
-    append md " clock tree built by ORFS's CTS): it precharges (SUM = COUT = 0) while `clk` is high and"
-    append md " evaluates while `clk` is low. Its inputs A, B, CIN are register outputs, so they change only"
-    append md " at the rising edge, during precharge, and are stable through the evaluate phase; no domino"
-    append md " input is driven by a domino or by logic downstream of one. The static full adders after"
-    append md " it settle during the evaluate phase and the results are captured at the next rising edge,"
-    append md " the end of evaluate, before the precharge clears the domino outputs. STA sees the domino"
-    append md " through its Liberty: the evaluate path (`clk` fall -> inverter -> domino -> ripple -> rising"
-    append md " capture edge) has half a period, and the precharge at the capture edge is a hold check."
-    append md " (The kit has no falling-edge flip-flop: registers on the falling edge would each cost a"
-    append md " clock inverter, which ORFS clones next to every register.) In the kit-only twin the same"
-    append md " RTL has a static adder in that place (`block/rtl/fa_kit.v`).\n\n"
+    append md " A 4:2 compressor is no `\$fa`: add4x8 (a + b + c + d of 8-bit operands) instantiates a row"
+    append md " of eight compressors by name (`comp42_x1` in bits 0-3, `comp42_x2` in bits 4-7; the `_even` /"
+    append md " `_odd` variants alternating with the bit, each bit's COUT into the next bit's CIN) and adds"
+    append md " their SUM and CARRY vectors with a plain `+`, whose full adders are mapped onto `mirror28_x1`."
+    append md " Every macro of `lib/cells.tcl` is in one of the designs (the domino has no library cell: no"
+    append md " size of it meets the loop's bound on CIN-to-COUT, reports/sweep_x1.md).\n\n"
     append md "## The LEF the router sees\n\n"
     append md "Magic's \`lef write -hide\` OBS are merged blobs at one minimum spacing from every 0.20 um"
     append md " Metal2 pin, and no Via2 of the kit tech LEF fits a 0.20 um pin there (DRT-0073, no access"
-    append md " point, on A/B of every cell; the domino's A pin was also covered by a Metal3 OBS except on"
-    append md " the CLK track). \`lib/mezadd.lef\` is therefore the routing abstract written by"
+    append md " point, on A/B of every cell). \`lib/mezadd.lef\` is therefore the routing abstract written by"
     append md " \`flow/abstract.py\` (run by \`make views\`): the same macros (SIZE, SITE, pins) with the"
     append md " layouts' exact Metal2/Metal3/Via1/Via2 shapes as OBS and each pin's own strap added to its"
     append md " port. The routed GDS goes through the full DRC and LVS above, so the abstract cannot hide a"

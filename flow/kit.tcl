@@ -21,6 +21,11 @@
 #   mezadd::kit::measure ?corners? ?which? ?source?  -> dict: area_um2, netlist, subckt, source, results
 #                                         (corner -> bench result dict of mezadd::bench::run_corners,
 #                                         bench defaults); source spice (pre-layout) | extracted
+#   mezadd::kit::inverter n            -> the kit's inverter of drive xN (drive_inverter), refused by
+#                                         name when the kit's stdcell LEF or SPICE lacks it
+#   mezadd::kit::substitute comp from to  -> the composition with every `from` cell made `to`
+#   mezadd::kit::at_drive which n      -> name of composition `which` at drive xN: its output
+#                                         inverters (drive_cell) made the kit's inverter of xN
 #
 # Everything kit-side (LEF, Liberty, SPICE) is read from $PDK_ROOT/ihp-sg13g2 at run time; nothing
 # of the kit is copied into the repository. The wrapper .include's the kit SPICE file by its path.
@@ -63,6 +68,12 @@ namespace eval mezadd::kit {
     }
     # the smallest one: the reference
     variable reference a22oi
+    # A composition at a drive xN (a library cell's datasheet, flow/datasheet.tcl): its output
+    # inverters, the instances of drive_cell, become the kit's inverter of that drive, the name
+    # drive_inverter with N (sg13g2_inv_2 for x2); the kit has no such cell for some N (no inv_3),
+    # and such a drive is refused by name. The other cells (XOR2, A22OI) stay as they are.
+    variable drive_cell sg13g2_inv_1
+    variable drive_inverter sg13g2_inv_%d
     variable ports {A B CIN SUM COUT VDD VSS}
     variable subckt kitfa
     # the kit's files (relative to $PDK_ROOT/ihp-sg13g2)
@@ -275,4 +286,48 @@ proc mezadd::kit::measure {{corners {tt ss}} {which ""} {source spice} {bench_op
     set nl [netlist $which "" $source]
     set res [mezadd::bench::run_corners $nl $subckt $corners {*}$bench_opts]
     return [dict create composition $which area_um2 [area $which] netlist $nl subckt $subckt results $res source $source]
+}
+
+# The kit's inverter of drive xN: drive_inverter with N, present in the kit's stdcell LEF and SPICE.
+#   n  the drive (a positive whole number)
+proc mezadd::kit::inverter {n} {
+    variable drive_inverter
+    if {![string is integer -strict $n] || $n < 1} { error "drive x$n: a drive is a positive whole number" }
+    set cell [format $drive_inverter $n]
+    if {[catch {cell_size $cell}]} {
+        error "drive x$n: the kit has no inverter $cell (no MACRO $cell in its stdcell LEF)"
+    }
+    if {[catch {kit_ports $cell}]} {
+        error "drive x$n: the kit has no inverter $cell (no .subckt $cell in its stdcell SPICE)"
+    }
+    return $cell
+}
+
+# A composition with every instance of kit cell `from` made kit cell `to` (names and nets kept).
+#   comp  instance list {name kit-cell {pin net ...}} ...
+proc mezadd::kit::substitute {comp from to} {
+    return [lmap i $comp {
+        lassign $i name cell conns
+        list $name [expr {$cell eq $from ? $to : $cell}] $conns
+    }]
+}
+
+# Composition `which` at drive xN: its drive_cell instances made the kit's inverter of xN. The
+# result is registered (compositions, and wrappers when `which` has one) as <which>_<inverter>,
+# so area, netlist and measure take it by name; at the drive of drive_cell it is `which` itself.
+#   which  a composition with drive_cell in it (default the reference);  n  the drive
+# Returns the composition's name.
+proc mezadd::kit::at_drive {which n} {
+    variable compositions; variable wrappers; variable drive_cell; variable reference
+    if {$which eq ""} { set which $reference }
+    set comp [composition $which]
+    set inv [inverter $n]
+    if {$drive_cell ni [cells $comp]} {
+        error "kit composition $which has no $drive_cell to make $inv (drive x$n)"
+    }
+    if {$inv eq $drive_cell} { return $which }
+    set name ${which}_$inv
+    dict set compositions $name [substitute $comp $drive_cell $inv]
+    if {[dict exists $wrappers $which]} { dict set wrappers $name [dict get $wrappers $which] }
+    return $name
 }

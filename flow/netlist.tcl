@@ -249,6 +249,7 @@ proc mezadd::netlist::read_sizes {cell} {
         set ranges [expr {[$i eval {info exists ranges}] ? [$i eval {set ranges}] : {}}]
         set tied [expr {[$i eval {info exists tied}] ? [$i eval {set tied}] : {}}]
         set role [expr {[$i eval {info exists role}] ? [$i eval {set role}] : ""}]
+        set outputs [expr {[$i eval {info exists outputs}] ? [$i eval {set outputs}] : {}}]
     } msg]
     interp delete $i
     if {$rc} { error "cannot read $file: $msg" }
@@ -282,6 +283,11 @@ proc mezadd::netlist::read_sizes {cell} {
     # optional: stackbit (a bit of the inverting chain) or composite (a cell of adders, comp42)
     if {$role ni {"" stackbit composite}} { error "$file: role '$role' is not stackbit or composite" }
     if {$role ne ""} { dict set out role $role }
+    # optional: the groups of the output stages (a larger drive never has them narrower)
+    foreach g $outputs {
+        if {$g ni $groups} { error "$file: outputs names '$g', which is not a size group" }
+    }
+    if {[llength $outputs]} { dict set out outputs [list {*}$outputs] }
     return $out
 }
 

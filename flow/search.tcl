@@ -1,7 +1,7 @@
 # search.tcl -- the sizing loop's search: every size group varies on its own, over
 # the widths its topology allows, and a deterministic search picks what to evaluate.
 #
-#   mezadd::search::ranges cell            -> dict group -> widths (ascending, um)
+#   mezadd::search::ranges cell ?floor?    -> dict group -> widths (ascending, um)
 #   mezadd::search::coarse ranges n        -> n vectors: every group at the same level of its range
 #   mezadd::search::neighbours ranges vec  -> vectors one range step away in one group
 #   mezadd::search::better a b dmax emax   -> 1 if metrics a beat metrics b
@@ -11,19 +11,22 @@
 #   ranges   cells/<cell>/sizes.tcl `ranges` (group -> widths); a group without one takes vector
 #            zero (flow/sweep.tcl start_vector) times `scales`, capped at its row's limit; a
 #            group in `hold` takes its default only. The default vector is always evaluated.
+#            floor (a larger drive: flow/sweep.tcl Floor): dict group -> least width; a group's
+#            widths below it are dropped (the floor itself is kept)
 #   levels   coarse phase: this many uniform levels (level i of n: each group at position
 #            round(i (len - 1) / (n - 1)) of its range), plus the default vector
 #   iters    descent phase: at most this many moves. From the best vector so far, every vector
 #            one step away in one group is evaluated (in parallel); the best of them replaces
 #            it when it is better, else the search stops
-#   better   a candidate meeting the bounds (status ok or screened, ss delay <= dmax, tt
-#            energy <= emax) beats one that does not; between two that meet them: less area,
-#            then less ss delay, then less tt energy, then the vector text; between two that
-#            do not: ok before not ok,
-#            then less ss delay, then less area, then the text. A total order: the same start
-#            gives the same path and the same winner.
+#   better   a candidate meeting the bounds (status ok or screened, every judged ss delay
+#            within its limit in dmax, tt energy <= emax) beats one that does not; between two
+#            that meet them: less area, then less worst ss delay, then less tt energy, then the
+#            vector text; between two that do not: ok before not ok, then the lower bound ratio
+#            (the largest judged delay over its limit), then less area, then the text. A total
+#            order: the same start gives the same path and the same winner.
+#   dmax     dict figure -> ss limit (ps): each judged delay (metrics figs) its own bound
 #   eval     command prefix: {*}eval cell vectors -> dict key -> metrics (flow/sweep.tcl
-#            metrics keys: status area d_ss e_tt ...); dmax comes from opts (-dmax, -emax)
+#            metrics keys: status area d_ss figs e_tt ...); dmax comes from opts (-dmax, -emax)
 
 namespace eval mezadd::search {
     variable scales {1 1.6 2.4 3.2}
@@ -32,7 +35,7 @@ namespace eval mezadd::search {
 proc mezadd::search::key {vector} { return [join $vector _] }
 
 # Widths each group may take (see the header).
-proc mezadd::search::ranges {cell} {
+proc mezadd::search::ranges {cell {floor {}}} {
     variable scales
     set s [mezadd::netlist::read_sizes $cell]
     set hold [expr {[dict exists $s hold] ? [dict get $s hold] : {}}]
@@ -48,6 +51,10 @@ proc mezadd::search::ranges {cell} {
         } else {
             set max [dict get $lim [expr {[dict get $kinds $g] eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]]
             set ws [lmap f $scales {expr {min($w0 * $f, floor($max / 0.01) * 0.01)}}]
+        }
+        if {[dict exists $floor $g]} {
+            set f [dict get $floor $g]
+            set ws [concat [list $f] [lmap w $ws {expr {$w >= $f - 1e-9 ? $w : [continue]}}]]
         }
         dict set out $g [lsort -real -unique [lmap w $ws {format %.2f $w}]]
     }
@@ -91,10 +98,13 @@ proc mezadd::search::neighbours {ranges vec} {
     return $out
 }
 
-# Does metrics a meet the bounds?
+# Does metrics m meet the bounds: clean, every judged delay within its limit, the energy bound?
 proc mezadd::search::Meets {m dmax emax} {
-    expr {[Clean $m] && [dict get $m d_ss] <= $dmax
-          && ($emax eq "" || [dict get $m e_tt] <= $emax)}
+    if {![Clean $m] || ![dict size $dmax]} { return 0 }
+    dict for {f lim} $dmax {
+        if {![dict exists $m figs $f] || [dict get $m figs $f] eq "" || [dict get $m figs $f] > $lim} { return 0 }
+    }
+    expr {$emax eq "" || [dict get $m e_tt] <= $emax}
 }
 
 # 1 when candidate a ({key metrics}) beats b (see the header).
@@ -108,7 +118,9 @@ proc mezadd::search::better {a b dmax emax} {
         set oa [Clean $ma]; set ob [Clean $mb]
         if {$oa != $ob} { return $oa }
         if {!$oa} { return [expr {[string compare $ka $kb] < 0}] }
-        set fields {d_ss area}
+        set fields {ratio area}
+        dict set ma ratio [mezadd::sweep::ratio $ma $dmax]
+        dict set mb ratio [mezadd::sweep::ratio $mb $dmax]
     }
     foreach f $fields {
         set x [dict get $ma $f]; set y [dict get $mb $f]
@@ -130,12 +142,12 @@ proc mezadd::search::Best {evaluated dmax emax} {
     return $best
 }
 
-# The search of one topology. opts: -levels -iters -dmax -emax -start (extra vectors).
+# The search of one topology. opts: -levels -iters -dmax -emax -start (extra vectors) -floor.
 # Screened candidates (flow/sweep.tcl: the kit's decks not yet run) rank as clean; the caller
 # verifies what wins or stands on the front (sweep::Settle).
 proc mezadd::search::run {cell eval opts} {
-    set o [dict merge {-levels 4 -iters 20 -emax "" -start {}} $opts]
-    set r [ranges $cell]
+    set o [dict merge {-levels 4 -iters 20 -emax "" -start {} -floor {}} $opts]
+    set r [ranges $cell [dict get $o -floor]]
     set dmax [dict get $o -dmax]; set emax [dict get $o -emax]
     set first [concat [coarse $r [dict get $o -levels]] [dict get $o -start]]
     set done [{*}$eval $cell [lsort -unique $first]]

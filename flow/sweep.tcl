@@ -25,12 +25,17 @@
 # reused only while the flow, template and topology sources hash the same (inputs.sha256).
 #
 # Choice: among candidates that are DRC clean, LVS clean, right on all rows at tt and ss and
-# not REJECTED on swing, with ss worst delay <= bound x the static reference (mirror28 at its
-# default vector, same run) and, if given, energy per cycle at tt <= ebound: the least area;
-# ties go to the lower ss delay, then the lower tt energy, then the vector as text.
+# not REJECTED on swing, whose every judged delay at ss is within bound x the reference's same
+# delay (figures: worst input-to-SUM and CIN-to-COUT of a full adder, against mirror28 at its
+# default vector; each output of a compressor, against the compressor at its default vector;
+# same run, x1's load) and, if given, energy per cycle at tt <= ebound: the least area; ties go
+# to the lower worst judged ss delay, then the lower tt energy, then the vector as text.
+# A drive xN (N > 1) starts from the next smaller drive's winner and never goes below its output
+# stages (sizes.tcl `outputs`): reports/pareto_<topology>_xM.csv, M < N the largest with a winner.
 
 source [file join [file dirname [info script]] cell.tcl]
 source [file join [file dirname [info script]] search.tcl]
+source [file join [file dirname [info script]] drives.tcl]
 
 namespace eval mezadd::sweep {
     variable reference    mirror28
@@ -45,6 +50,12 @@ namespace eval mezadd::sweep {
     variable load_default 10
     # the delay the loop judges by (delay_of): worst or rippleN
     variable delay        worst
+    # the delays the loop bounds, each on its own (worst delay): function -> figure -> bench key
+    # (flow/bench.tcl; a domino's are from CLK); rippleN bounds the one ripple delay
+    variable figures {
+        fa     {sum d_sum_ps cout d_cout_ps}
+        comp42 {sum d_sum_ps carry d_carry_ps cout d_cout_ps}
+    }
     # the drive a sweep sizes (-drive N; "" when none is named): judged at N x load_default
     # against the bound at load_default (x1's), so that xN drives N times x1's load as fast as
     # x1 drives its own; reports of a named drive get the suffix _xN (x1 too: the library's)
@@ -71,6 +82,34 @@ proc mezadd::sweep::delay_words {} {
     if {$delay eq "worst"} { return "worst delay" }
     regexp {^ripple([0-9]+)$} $delay -> n
     return "$n-bit ripple delay (any input to the first COUT, [expr {$n - 2}] carries CIN to COUT, the last SUM; from the slice's own arcs)"
+}
+
+# The judged delays of one bench result: dict figure -> ps ("" where the bench measured none).
+proc mezadd::sweep::figures_of {r} {
+    variable delay; variable figures
+    if {$delay ne "worst"} { return [dict create $delay [delay_of $r]] }
+    set fn [expr {[dict exists $r function] ? [dict get $r function] : "fa"}]
+    if {![dict exists $figures $fn]} { error "sweep: no judged delays for a $fn" }
+    set out [dict create]
+    dict for {f k} [dict get $figures $fn] {
+        dict set out $f [expr {[dict exists $r $k] ? [dict get $r $k] : ""}]
+    }
+    return $out
+}
+
+# Each judged delay's limit: dict figure -> bound x the reference's same figure (ps).
+proc mezadd::sweep::limits {bound refm} {
+    set out [dict create]
+    dict for {f v} [dict get $refm figs] { dict set out $f [expr {$bound * $v}] }
+    return $out
+}
+
+# The reference a topology is judged against: a composite (a cell of adders) against itself at
+# its default vector, any other against the static full adder (variable reference).
+proc mezadd::sweep::reference_of {cell} {
+    variable reference
+    set s [mezadd::netlist::read_sizes $cell]
+    expr {[dict exists $s role] && [dict get $s role] eq "composite" ? $cell : $reference}
 }
 
 # Kind (n or p) of every size group, read from the cell's unsized netlist.
@@ -329,7 +368,7 @@ proc mezadd::sweep::Settle {cell done dmax emax {verify mezadd::sweep::VerifyKey
 # Figures and status of one candidate: status ok | screened | FAILED | DRC | LVS | SIM | REJECTED
 # (screened: everything but the kit's two decks, which run only where the candidate could win).
 proc mezadd::sweep::metrics {res} {
-    set m [dict create status ok reason "" area "" sites "" d_ss "" d_tt "" e_tt "" pdp_tt "" swing ""]
+    set m [dict create status ok reason "" area "" sites "" d_ss "" d_tt "" figs {} figs_tt {} e_tt "" pdp_tt "" swing ""]
     if {[dict exists $res failed]} {
         return [dict replace $m status FAILED reason [dict get $res failed]]
     }
@@ -351,6 +390,8 @@ proc mezadd::sweep::metrics {res} {
     set tt [dict get $res sim pex tt]; set ss [dict get $res sim pex ss]
     dict set m d_ss [delay_of $ss]
     dict set m d_tt [delay_of $tt]
+    dict set m figs [figures_of $ss]
+    dict set m figs_tt [figures_of $tt]
     dict set m e_tt [dict get $tt e_cycle_fJ]
     dict set m pdp_tt [dict get $tt pdp_fJ]
     dict set m swing [format %.3f [expr {min([dict get $tt swing], [dict get $ss swing])}]]
@@ -362,8 +403,9 @@ proc mezadd::sweep::metrics {res} {
             return [dict replace $m status SIM reason "wrong rows at $c: [dict get $r failing_rows]"]
         }
     }
-    if {[dict get $m d_ss] eq "" || [dict get $m d_tt] eq ""} {
-        return [dict replace $m status SIM reason "the bench measured no arc the $mezadd::sweep::delay delay needs (CIN->COUT, any->COUT, any->SUM)"]
+    set none [lmap {f v} [concat [dict get $m figs] [dict get $m figs_tt]] {expr {$v eq "" ? $f : [continue]}}]
+    if {[dict get $m d_ss] eq "" || [dict get $m d_tt] eq "" || [llength $none]} {
+        return [dict replace $m status SIM reason "the bench measured no arc the $mezadd::sweep::delay delay needs (CIN->COUT, any->COUT, any->SUM[expr {[llength $none] ? "; none for [join [lsort -unique $none] {, }]" : ""}])"]
     }
     if {$screened} {
         return [dict replace $m status screened reason "Magic DRC 0, netgen LVS match, right at tt and ss; the kit's run_drc.py and KLayout LVS not run (they run on the winner, the Pareto front and the reference)"]
@@ -372,14 +414,13 @@ proc mezadd::sweep::metrics {res} {
 }
 
 # The winner among rows (list of {key metrics}); "" when none meets the bounds.
-#   dmax  ss delay limit (ps);  emax  tt energy limit (fJ) or ""
+#   dmax  dict figure -> ss limit (ps), each judged delay its own (limits);  emax  tt energy
+#         limit (fJ) or ""
 proc mezadd::sweep::choose {rows dmax emax} {
     set ok {}
     foreach r $rows {
         lassign $r k m
-        if {![mezadd::search::Clean $m]} { continue }
-        if {[dict get $m d_ss] > $dmax} { continue }
-        if {$emax ne "" && [dict get $m e_tt] > $emax} { continue }
+        if {![mezadd::search::Meets $m $dmax $emax]} { continue }
         lappend ok [list [dict get $m area] [dict get $m d_ss] [dict get $m e_tt] $k]
     }
     if {![llength $ok]} { return "" }
@@ -391,22 +432,27 @@ proc mezadd::sweep::choose {rows dmax emax} {
     return [lindex $ok 0 3]
 }
 
-# Keys of the Pareto-optimal ok rows on (area, ss delay, tt energy): no other ok row is at
-# least as good in all three and better in one (screened rows count as ok while they rank:
-# search::Clean; Settle verifies every one that stands on the front).
+# Keys of the Pareto-optimal ok rows on area, every judged ss delay (figs) and tt energy: no
+# other ok row is at least as good in all and better in one (screened rows count as ok while
+# they rank: search::Clean; Settle verifies every one that stands on the front).
 proc mezadd::sweep::pareto {rows} {
-    set ok [lmap r $rows {expr {[mezadd::search::Clean [lindex $r 1]] ? $r : [continue]}}]
+    set ok {}
+    foreach r $rows {
+        lassign $r k m
+        if {![mezadd::search::Clean $m]} continue
+        lappend ok [list $k [list [dict get $m area] {*}[dict values [dict get $m figs]] [dict get $m e_tt]]]
+    }
     set front {}
     foreach a $ok {
-        lassign $a ka ma
+        lassign $a ka va
         set dominated 0
         foreach b $ok {
-            lassign $b kb mb
+            lassign $b kb vb
             if {$ka eq $kb} { continue }
             set le 1; set lt 0
-            foreach f {area d_ss e_tt} {
-                if {[dict get $mb $f] > [dict get $ma $f]} { set le 0 }
-                if {[dict get $mb $f] < [dict get $ma $f]} { set lt 1 }
+            foreach x $va y $vb {
+                if {$y > $x} { set le 0 }
+                if {$y < $x} { set lt 1 }
             }
             if {$le && $lt} { set dominated 1; break }
         }
@@ -415,25 +461,52 @@ proc mezadd::sweep::pareto {rows} {
     return $front
 }
 
-# Pareto table of one topology as CSV text.
-proc mezadd::sweep::csv {cell groups rows front winner} {
-    set out [list "vector ([join $groups { }]),sites,area_um2,d_ss_ps,d_tt_ps,energy_tt_fJ,pdp_tt_fJ,swing,status,pareto,winner,reason"]
+# The largest ratio of a judged ss delay to its limit (<= 1: within the bound); "" without figures.
+proc mezadd::sweep::ratio {m dmax} {
+    set r ""
+    dict for {f lim} $dmax {
+        if {![dict exists $m figs $f] || [dict get $m figs $f] eq ""} { return "" }
+        set x [expr {[dict get $m figs $f] / $lim}]
+        if {$r eq "" || $x > $r} { set r $x }
+    }
+    return [expr {$r eq "" ? "" : [format %.4f $r]}]
+}
+
+# Pareto table of one topology as CSV text: each judged delay at ss and tt (<figure>_ss_ps,
+# <figure>_tt_ps) and bound_ratio, the largest of them over its limit (dmax).
+proc mezadd::sweep::csv {cell groups rows front winner dmax} {
+    set names [dict keys $dmax]
+    set out [list [join [list "vector ([join $groups { }])" sites area_um2 d_ss_ps d_tt_ps \
+        {*}[lmap f $names {string cat ${f}_ss_ps}] {*}[lmap f $names {string cat ${f}_tt_ps}] bound_ratio \
+        energy_tt_fJ pdp_tt_fJ swing status pareto winner reason] ,]]
     foreach r [lsort -index 0 $rows] {
         lassign $r k m
         set reason [string map {, ";" \n " "} [dict get $m reason]]
+        set fs [lmap f $names {expr {[dict exists $m figs $f] ? [dict get $m figs $f] : ""}}]
+        set ft [lmap f $names {expr {[dict exists $m figs_tt $f] ? [dict get $m figs_tt $f] : ""}}]
         lappend out [join [list [string map {_ " "} $k] [dict get $m sites] [dict get $m area] [dict get $m d_ss] \
-            [dict get $m d_tt] [dict get $m e_tt] [dict get $m pdp_tt] [dict get $m swing] [dict get $m status] \
-            [expr {$k in $front}] [expr {$k eq $winner}] $reason] ,]
+            [dict get $m d_tt] {*}$fs {*}$ft [ratio $m $dmax] [dict get $m e_tt] [dict get $m pdp_tt] [dict get $m swing] \
+            [dict get $m status] [expr {$k in $front}] [expr {$k eq $winner}] $reason] ,]
     }
     return [join $out \n]\n
 }
 
-# Area vs slow-corner delay of the ok candidates, the winner marked (gnuplot PNG).
-proc mezadd::sweep::plot {cell csvfile png dmax} {
+# Column number (gnuplot, from 1) of a CSV header's field.
+proc mezadd::sweep::Column {csvfile name} {
+    set f [open $csvfile]; gets $f head; close $f
+    set i [lsearch -exact [split $head ,] $name]
+    if {$i < 0} { error "sweep: $csvfile has no column $name" }
+    return [expr {$i + 1}]
+}
+
+# Area against the bound ratio (the largest judged ss delay over its limit) of the ok
+# candidates, the bound (1) and the winner marked (gnuplot PNG).
+proc mezadd::sweep::plot {cell csvfile png} {
     variable gnuplot
     if {[auto_execok $gnuplot] eq ""} { return "gnuplot not found: no plot" }
     file mkdir [mezadd::path build sweep]
     set gp [mezadd::path build sweep [file rootname [file tail $png]].gp]
+    lassign [lmap c {area_um2 bound_ratio status winner} {Column $csvfile $c}] ca cr cs cw
     set f [open $gp w]
     puts $f "set terminal pngcairo size 640,420 noenhanced"
     puts $f "set output '$png'"
@@ -442,19 +515,46 @@ proc mezadd::sweep::plot {cell csvfile png dmax} {
     set at [expr {$drive_n ne "" ? " x$drive_n, $load fF" : ($load == $mezadd::sweep::load_default ? "" : ", $load fF")}]
     puts $f "set title '$cell$at: candidates after extraction (ss corner)'"
     variable delay
-    puts $f "set xlabel 'slow-corner $delay delay (ps)'; set ylabel 'slice area (um^2)'"
+    puts $f "set xlabel 'slow-corner delay / its bound (the largest over the judged delays)'; set ylabel 'slice area (um^2)'"
     puts $f "set key bottom right"
-    puts $f "set arrow from $dmax, graph 0 to $dmax, graph 1 nohead dt 2"
-    puts $f "set label 'bound' at $dmax, graph 0.95 offset 0.5,0"
-    puts $f "plot '$csvfile' every ::1 using (strcol(9) eq 'ok' ? \$4 : NaN):3 with points pt 7 title 'ok', \\"
-    puts $f "     '' every ::1 using (strcol(9) eq 'screened' ? \$4 : NaN):3 with points pt 1 title 'screened (kit decks not run)', \\"
-    puts $f "     '' every ::1 using (strcol(11) eq '1' ? \$4 : NaN):3 with points pt 6 ps 3 title 'winner'"
+    puts $f "set arrow from 1, graph 0 to 1, graph 1 nohead dt 2"
+    puts $f "set label 'bound' at 1, graph 0.95 offset 0.5,0"
+    puts $f "plot '$csvfile' every ::1 using (strcol($cs) eq 'ok' ? \$$cr : NaN):$ca with points pt 7 title 'ok', \\"
+    puts $f "     '' every ::1 using (strcol($cs) eq 'screened' ? \$$cr : NaN):$ca with points pt 1 title 'screened (kit decks not run)', \\"
+    puts $f "     '' every ::1 using (strcol($cw) eq '1' ? \$$cr : NaN):$ca with points pt 6 ps 3 title 'winner'"
     close $f
     lassign [mezadd::run [list $gnuplot $gp]] code log
     # no ok candidate: gnuplot stops on the empty plot and leaves an empty file, which is no plot
     if {[file exists $png] && [file size $png] == 0} { file delete $png; return "no ok candidate: no plot" }
     if {$code != 0} { return "gnuplot failed: $log" }
     return ""
+}
+
+# A drive's floor: dict output-stage group -> the width of the next smaller drive's winner
+# (reports/pareto_<cell>_xM.csv in folder dir, M < drive the largest with a winner; sizes.tcl
+# `outputs`), and that winner as a start vector. Returns {floor {vector}} or {{} {}} for x1,
+# a cell without output groups, or no smaller drive with a winner.
+proc mezadd::sweep::Floor {cell drive dir} {
+    set s [mezadd::netlist::read_sizes $cell]
+    if {$drive <= 1 || ![dict exists $s outputs]} { return {{} {}} }
+    for {set m [expr {$drive - 1}]} {$m >= 1} {incr m -1} {
+        set csv [file join $dir pareto_${cell}_x$m.csv]
+        if {![file exists $csv]} continue
+        set w [mezadd::drives::winner $csv]
+        if {$w eq ""} continue
+        if {[llength $w] != [llength [dict get $s groups]]} { error "sweep: the winner {$w} of $csv does not fit $cell's groups" }
+        set floor [dict create]
+        foreach g [dict get $s groups] x $w { if {$g in [dict get $s outputs]} { dict set floor $g $x } }
+        return [list $floor [list $w]]
+    }
+    return {{} {}}
+}
+
+# A vector with every group below its floor raised to it.
+proc mezadd::sweep::Raise {cell vector floor} {
+    lmap g [dict get [mezadd::netlist::read_sizes $cell] groups] w $vector {
+        format %.2f [expr {[dict exists $floor $g] && $w < [dict get $floor $g] ? [dict get $floor $g] : $w}]
+    }
 }
 
 # The whole loop. Options: -cells -bound -ebound -levels -iters -quick (levels 2, no descent)
@@ -499,70 +599,90 @@ proc mezadd::sweep::main {args} {
         if {[catch {exec nproc} np] || ![string is integer -strict $np]} { set np 1 }
         set njobs [expr {max(1, $np / 2)}]
     }
-    # the reference (the static mirror adder at its default vector) and every coarse level
-    # and default vector of every cell, in one parallel batch
-    set refv [lmap w [dict get [mezadd::netlist::read_sizes $reference] default] {format %.2f $w}]
-    set jobs [list [list $reference $refv]]
-    # a drive xN (N > 1) is held to x1's bound: the reference runs at the bench's own load
+    # the references (sweep::reference_of, each at its default vector) and every coarse level
+    # and start vector of every cell, in one parallel batch
+    set refs [dict create]
+    foreach c [dict get $o -cells] {
+        set r [reference_of $c]
+        dict set refs $r [lmap w [dict get [mezadd::netlist::read_sizes $r] default] {format %.2f $w}]
+    }
+    set jobs [lmap {r v} $refs {list $r $v}]
+    # a drive xN (N > 1) is held to x1's bound: the references run at the bench's own load
     if {$drive > 1} {
         set jobs {}
         set load $load_default
-        set refR [run [list [list $reference $refv]] $njobs]
+        set refR [run [lmap {r v} $refs {list $r $v}] $njobs]
         set load [expr {$drive * $load_default}]
     }
-    set starts [dict create]
+    set starts [dict create]; set floors [dict create]
     foreach c [dict get $o -cells] {
+        lassign [Floor $c $drive [dict get $o -reports]] floor from
+        dict set floors $c $floor
         set d [lmap w [dict get [mezadd::netlist::read_sizes $c] default] {format %.2f $w}]
-        dict set starts $c [list $d]
-        foreach v [concat [mezadd::search::coarse [mezadd::search::ranges $c] [dict get $o -levels]] [list $d]] {
+        set st [lsort -unique [lmap v [concat [list $d] $from] {Raise $c $v $floor}]]
+        dict set starts $c $st
+        foreach v [concat [mezadd::search::coarse [mezadd::search::ranges $c $floor] [dict get $o -levels]] $st] {
             if {[list $c $v] ni $jobs} { lappend jobs [list $c $v] }
         }
     }
     set t0 [clock seconds]
     set R [run $jobs $njobs 0]
     if {$drive == 1} { set refR $R }
-    set refm [metrics [dict get $refR [list $reference [key $refv]]]]
-    if {$drive == 1 && $reference ni [dict get $o -cells]} {
-        set refm [dict get [Verify [list [list $reference [key $refv]]]] [key $refv]]
+    set refms [dict create]
+    dict for {r v} $refs {
+        set m [metrics [dict get $refR [list $r [key $v]]]]
+        if {$drive == 1 && $r ni [dict get $o -cells]} { set m [dict get [Verify [list [list $r [key $v]]]] [key $v]] }
+        if {![mezadd::search::Clean $m]} {
+            error "sweep: the reference $r {$v} is not clean ([dict get $m status]: [dict get $m reason])"
+        }
+        dict set refms $r $m
     }
-    if {![mezadd::search::Clean $refm]} {
-        error "sweep: the reference $reference {$refv} is not clean ([dict get $refm status]: [dict get $refm reason])"
-    }
-    set dmax [expr {$bound * [dict get $refm d_ss]}]
-    set found [dict create]
+    set found [dict create]; set dmaxs [dict create]
     set n 0
     foreach c [dict get $o -cells] {
+        set r [reference_of $c]; set refv [dict get $refs $r]; set refm [dict get $refms $r]
+        set dmax [limits $bound $refm]
+        dict set dmaxs $c $dmax
         set done [mezadd::search::run $c [list mezadd::sweep::Eval $njobs] \
             [list -levels [dict get $o -levels] -iters [dict get $o -iters] -dmax $dmax -emax $ebound \
-                 -start [dict get $starts $c]]]
-        # the reference is verified with its topology's contenders (one run_drc.py for all)
-        set extra [expr {$c eq $reference && $drive == 1 ? [list [key $refv]] : {}}]
+                 -start [dict get $starts $c] -floor [dict get $floors $c]]]
+        # a reference is verified with its topology's contenders (one run_drc.py for all)
+        set extra [expr {$c eq $r && $drive == 1 ? [list [key $refv]] : {}}]
         if {[llength $extra] && ![dict exists $done [key $refv]]} { dict set done [key $refv] $refm }
         dict set found $c [Settle $c $done $dmax $ebound mezadd::sweep::VerifyKeys $extra]
         if {[llength $extra] && [dict get $found $c [key $refv] status] ne "ok"} {
-            error "sweep: the reference $reference {$refv} is not clean after the kit's decks ([dict get $found $c [key $refv] reason])"
+            error "sweep: the reference $r {$refv} is not clean after the kit's decks ([dict get $found $c [key $refv] reason])"
         }
         incr n [dict size [dict get $found $c]]
     }
-    # the reference counts once more when its topology is not searched
-    if {$reference ni [dict get $o -cells]} { incr n }
+    # a reference counts once more when its topology is not searched
+    foreach r [dict keys $refs] { if {$r ni [dict get $o -cells]} { incr n } }
     set elapsed [expr {[clock seconds] - $t0}]
     set summary [dict create reports [dict get $o -reports] suffix [Suffix] load $load drive $drive delay $delay bound $bound ebound $ebound \
-        reference [list $reference $refv [dict get $refm d_ss]] levels [dict get $o -levels] iters [dict get $o -iters] \
-        dmax $dmax elapsed $elapsed candidates $n cells {}]
+        references [dict map {r v} $refs {list $v [dict get $refms $r figs] [dict get $refms $r d_ss]}] \
+        levels [dict get $o -levels] iters [dict get $o -iters] elapsed $elapsed candidates $n cells {}]
     foreach c [dict get $o -cells] {
+        set dmax [dict get $dmaxs $c]
         set rows [lmap {k m} [dict get $found $c] {list $k $m}]
         set front [pareto $rows]
         set winner [choose $rows $dmax $ebound]
         set groups [dict get [mezadd::netlist::read_sizes $c] groups]
         set csvf [file join [dict get $o -reports] pareto_$c[Suffix].csv]
         file mkdir [file dirname $csvf]
-        set f [open $csvf w]; puts -nonewline $f [csv $c $groups $rows $front $winner]; close $f
+        set f [open $csvf w]; puts -nonewline $f [csv $c $groups $rows $front $winner $dmax]; close $f
         set png [file join [dict get $o -reports] pareto_$c[Suffix].png]
-        set pnote [plot $c $csvf $png $dmax]
+        set pnote [plot $c $csvf $png]
         set w [expr {$winner eq "" ? "" : [dict get $found $c $winner]}]
+        # no winner: the candidate nearest the bound (the least bound ratio among the clean ones)
+        set near ""
+        foreach row $rows {
+            lassign $row k m
+            if {![mezadd::search::Clean $m]} continue
+            if {$near eq "" || [ratio $m $dmax] < [ratio [lindex $near 1] $dmax]} { set near [list $k $m] }
+        }
         dict set summary cells $c [dict create winner $winner metrics $w rows $rows front $front \
-            csv $csvf png $png plot_note $pnote groups $groups \
+            csv $csvf png $png plot_note $pnote groups $groups reference [reference_of $c] dmax $dmax \
+            floor [dict get $floors $c] nearest $near \
             result [expr {$winner eq "" ? "" : [dict get [run [list [list $c [split $winner _]]] 1] [list $c $winner]]}]]
         puts [format "sweep %-9s %d candidates, winner %s" $c [llength $rows] \
             [expr {$winner eq "" ? "none within the bound" : "{[string map {_ " "} $winner]}"}]]

@@ -76,6 +76,7 @@ proc mezadd::targets::num {cells col file} {
 # Returns {ratio text}.
 proc mezadd::targets::vs_kit {root cell corner col {kcol ""}} {
     if {$kcol eq ""} { set kcol $col }
+    NoCell $root $cell
     set file lib/datasheets/$cell.md
     set label [dict get {tt {tt 1.20 V 25 C} ss {ss 1.08 V 125 C}} $corner]
     set o [num [row $root $file [list $label "$cell (extracted C)"]] $col $file]
@@ -148,11 +149,13 @@ proc mezadd::targets::measure_pareto_fronts {root} {
         if {[regexp -line {^set role (stackbit|composite)} $st]} continue
         set p [file join $root reports pareto_$c.csv]
         if {![file readable $p]} { lappend bad "$c: no reports/pareto_$c.csv"; continue }
-        set f [open $p]; set rows [lrange [split [string trim [read $f]] \n] 1 end]; close $f
+        set f [open $p]; set lines [split [string trim [read $f]] \n]; close $f
+        set rows [lrange $lines 1 end]
+        set ip [lsearch -exact [split [lindex $lines 0] ,] pareto]
         set areas {}
         foreach r $rows {
             set x [split $r ,]
-            if {[lindex $x 9] eq "1" && [string is double -strict [lindex $x 2]]} { lappend areas [lindex $x 2] }
+            if {[lindex $x $ip] eq "1" && [string is double -strict [lindex $x 2]]} { lappend areas [lindex $x 2] }
         }
         set n [llength $areas]
         set span [expr {$n ? [tcl::mathfunc::max {*}$areas] / [tcl::mathfunc::min {*}$areas] : 0}]
@@ -182,7 +185,7 @@ proc mezadd::targets::measure_domino_ripple {root} {
             if {$v ne "ok"} { lappend bad "[lindex $c 0] [lindex $c 1]-bit at $corner: [string range $v 0 80]" }
         }
     }
-    if {!$n} { error "missing: no domino stack in reports/stacks.md" }
+    if {!$n} { NoCell $root domino27_x1; error "missing: no domino stack in reports/stacks.md" }
     set ok [expr {![llength $bad]}]
     return [list $ok [expr {$ok ? "$n domino stacks ripple right at tt and ss (reports/stacks.md)" : "[lindex $bad 0] ... ([llength $bad] of [expr {2 * $n}] wrong; reports/stacks.md)"}]]
 }
@@ -199,16 +202,89 @@ proc mezadd::targets::measure_stack8_inv {root} {
     error "missing: no mirrorinv row in reports/stacks.md"
 }
 
-# Drives: the named cells are in lib/cells.tcl and each has its datasheet.
+# Rows of a Pareto table (FILE relative to ROOT, flow/sweep.tcl csv): a list of dicts header ->
+# field; error "missing: ..." when the table is absent.
+proc mezadd::targets::ParetoRows {root file} {
+    set lines [split [string trim [Text $root $file " (make drives)"]] \n]
+    set head [lmap h [split [lindex $lines 0] ,] {lindex [split $h " "] 0}]
+    lmap l [lrange $lines 1 end] {
+        set d [dict create]
+        foreach h $head v [split $l ,] { dict set d $h $v }
+        set d
+    }
+}
+
+# The winner's row of a Pareto table, "" when it has none.
+proc mezadd::targets::WinnerRow {rows} {
+    foreach r $rows { if {[dict get $r winner] eq "1"} { return $r } }
+    return ""
+}
+
+# The clean row nearest the bound (least bound_ratio), "" when none is clean: what a drive
+# without a winner came closest with.
+proc mezadd::targets::Nearest {rows} {
+    set best ""
+    foreach r $rows {
+        if {![dict exists $r bound_ratio] || [dict get $r status] ni {ok screened}
+            || ![string is double -strict [dict get $r bound_ratio]]} continue
+        if {$best eq "" || [dict get $r bound_ratio] < [dict get $best bound_ratio]} { set best $r }
+    }
+    return $best
+}
+
+# Why a drive is no cell: its table's nearest candidate and how far past its bound.
+proc mezadd::targets::NoWinner {root cell} {
+    set file reports/pareto_$cell.csv
+    if {[catch {ParetoRows $root $file} rows]} { return "$cell: $rows" }
+    set n [Nearest $rows]
+    if {$n eq ""} { return "$cell: no clean candidate ($file)" }
+    set figs [lmap k [dict keys $n] {expr {[string match *_ss_ps $k] && $k ne "d_ss_ps" ? "[string range $k 0 end-6] [dict get $n $k] ps" : [continue]}}]
+    return "$cell: none within the bound; nearest {[dict get $n vector]} at [dict get $n bound_ratio] x its limit (ss [join $figs {, }]; $file)"
+}
+
+# Error "missing: ..." with the reason when CELL is no cell of lib/cells.tcl (NoWinner).
+proc mezadd::targets::NoCell {root cell} {
+    if {![regexp -line "^\\s+$cell\\s" [Text $root lib/cells.tcl]]} {
+        error "missing: $cell is no library cell: [NoWinner $root $cell]"
+    }
+}
+
+# Drives: the named cells are in lib/cells.tcl and each has its datasheet; a drive that is no
+# cell is named with the nearest candidate its loop found.
 proc mezadd::targets::measure_drives {root} {
-    set f [open [file join $root lib cells.tcl]]; set t [read $f]; close $f
+    set t [Text $root lib/cells.tcl]
+    set want {mirror28_x1 mirror28_x2 mirror28_x4 domino27_x1 domino27_x2 comp42_x1 comp42_x2}
     set missing {}
-    foreach c {mirror28_x1 mirror28_x2 mirror28_x4 domino27_x1 domino27_x2} {
-        if {![regexp -line "^\\s+$c\\s" $t] || ![file exists [file join $root lib datasheets $c.md]]} { lappend missing $c }
+    foreach c $want {
+        if {![regexp -line "^\\s+$c\\s" $t]} { lappend missing [NoWinner $root $c]; continue }
+        if {![file exists [file join $root lib datasheets $c.md]]} { lappend missing "$c: no datasheet" }
     }
     set ok [expr {![llength $missing]}]
-    return [list $ok [expr {$ok ? "all five (lib/cells.tcl, lib/datasheets)" : "missing: [join $missing {, }]"}]]
+    return [list $ok [expr {$ok ? "all [llength $want] (lib/cells.tcl, lib/datasheets)" : "missing: [join $missing {; }]"}]]
 }
+
+# A drive's figure at its load against x1's at x1's load (the winners of reports/pareto_<cell>
+# _x1.csv and _xN.csv): fig sum | cout, corner tt | ss.
+proc mezadd::targets::DriveRatio {root topo n fig corner} {
+    set one [WinnerRow [ParetoRows $root reports/pareto_${topo}_x1.csv]]
+    if {$one eq ""} { error "missing: ${topo}_x1 has no winner (reports/pareto_${topo}_x1.csv)" }
+    set big [WinnerRow [ParetoRows $root reports/pareto_${topo}_x$n.csv]]
+    if {$big eq ""} { error "missing: [NoWinner $root ${topo}_x$n]" }
+    set k ${fig}_${corner}_ps
+    foreach r [list $big $one] f {xN x1} {
+        if {![dict exists $r $k]} { error "missing: the $f table has no column $k (make drives)" }
+    }
+    set a [dict get $big $k]; set b [dict get $one $k]
+    return [list [format %.3f [expr {$a / $b}]] "${topo}_x$n $a ps at $n x 10 fF / ${topo}_x1 $b ps at 10 fF (reports/pareto_${topo}_x$n.csv, _x1.csv)"]
+}
+proc mezadd::targets::measure_x2_drive_cout_tt {root} { DriveRatio $root mirror28 2 cout tt }
+proc mezadd::targets::measure_x2_drive_cout_ss {root} { DriveRatio $root mirror28 2 cout ss }
+proc mezadd::targets::measure_x2_drive_sum_tt  {root} { DriveRatio $root mirror28 2 sum tt }
+proc mezadd::targets::measure_x2_drive_sum_ss  {root} { DriveRatio $root mirror28 2 sum ss }
+proc mezadd::targets::measure_x4_drive_cout_tt {root} { DriveRatio $root mirror28 4 cout tt }
+proc mezadd::targets::measure_x4_drive_cout_ss {root} { DriveRatio $root mirror28 4 cout ss }
+proc mezadd::targets::measure_x4_drive_sum_tt  {root} { DriveRatio $root mirror28 4 sum tt }
+proc mezadd::targets::measure_x4_drive_sum_ss  {root} { DriveRatio $root mirror28 4 sum ss }
 
 # Routed blocks with no hooks (reports/block.md): every design with our cells, at least three,
 # each at CORE_UTILIZATION 65 % or more, DRC 0 items and LVS PASS.
@@ -267,7 +343,8 @@ proc mezadd::targets::measure_ci_minutes_ci {root} {
 proc mezadd::targets::measure_domino_odd_block {root} {
     set text [Text $root reports/block.md]
     if {![regexp -line {^\| our cells in the routed netlist \|[^|]*domino27_x1_odd} $text]} {
-        error "missing: not built: no block routes domino27_x1_odd (reports/block.md; add8 places domino27_x1_even)"
+        NoCell $root domino27_x1
+        error "missing: not built: no block routes domino27_x1_odd (reports/block.md)"
     }
     return [list 1 "domino27_x1_odd in a routed block (reports/block.md)"]
 }

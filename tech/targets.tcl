@@ -23,7 +23,15 @@ target block_no_hooks  == 1    bool  {a block placed and routed with no placemen
 target loop_cost       <= 1.5  x     {sizing loop: its evaluation summed over the candidates of one make bench run (layout, Magic DRC, extraction, netgen, tt+ss on every one; run_drc.py and KLayout LVS, each once over them, on every one that can win: the winner, the front, the reference) / their simulations alone} {make bench}
 target pareto_fronts   == 1    bool  {every topology's Pareto front has >= 5 points spanning >= 1.5 x in area} {make sweep}
 target stack8_inv      <= 0.60 x     {per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt} {make stacks}
-target drives          == 1    bool  {mirror28 x1, x2, x4 and domino27 x1, x2 are library cells with all views, each the loop's winner at its drive (lib/cells.tcl from make drives)} {make drives; make views}
+target drives          == 1    bool  {mirror28 x1, x2, x4, domino27 x1, x2 and comp42 x1, x2 are library cells with all views, each the loop's winner at its drive with every judged delay within the bound (lib/cells.tcl from make drives)} {make drives; make views}
+target x2_drive_cout_tt <= 1.00 x    {CIN->COUT of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, tt (the loop's winners, extracted)} {make drives}
+target x2_drive_cout_ss <= 1.00 x    {CIN->COUT of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, ss} {make drives}
+target x2_drive_sum_tt  <= 1.00 x    {worst input->SUM of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, tt} {make drives}
+target x2_drive_sum_ss  <= 1.00 x    {worst input->SUM of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, ss} {make drives}
+target x4_drive_cout_tt <= 1.00 x    {CIN->COUT of mirror28_x4 at 4 x 10 fF / mirror28_x1's at 10 fF, tt} {make drives}
+target x4_drive_cout_ss <= 1.00 x    {CIN->COUT of mirror28_x4 at 4 x 10 fF / mirror28_x1's at 10 fF, ss} {make drives}
+target x4_drive_sum_tt  <= 1.00 x    {worst input->SUM of mirror28_x4 at 4 x 10 fF / mirror28_x1's at 10 fF, tt} {make drives}
+target x4_drive_sum_ss  <= 1.00 x    {worst input->SUM of mirror28_x4 at 4 x 10 fF / mirror28_x1's at 10 fF, ss} {make drives}
 target comp42_worst_tt <= 1.00 x     {worst delay (any input to SUM, CARRY or COUT) of the compressor comp42_x1 / the kit's compressor composition (two full-adder compositions, 8 cells), tt, same bench, both extracted} {make views}
 target comp42_pdp_tt   <= 0.80 x     {PDP of comp42_x1 / the kit's compressor composition, tt} {make views}
 target liberty_kit_fast == 0   items {the characterizer against the kit's fast Liberty (fast_1p32V_m40C): sg13g2_inv_1 and sg13g2_xor2_1 re-characterized, tables with an entry outside 0.80-1.20 of the kit's or a mean outside 0.90-1.10 (typ and slow: 0, tested)} {make liberty}

@@ -8,10 +8,9 @@
 # netlists simulated by Icarus against a + b / a * b with lib/mezadd.v and the kit's Verilog,
 # zero <item>s in every DRC lyrdb (counted here, not taken from the flow's summary), LVS
 # "Comparison mode: PASS" with as many transistors extracted as the routed netlist holds, every
-# static full-adder cell of lib/cells.tcl (both strengths and variants), the domino and the
-# compressor (both variants) in the
-# routed netlists, worst setup and hold slack >= 0 at typ and at slow (OpenSTA on the routed netlist with
+# macro of lib/cells.tcl (every cell, drive and carry variant) in the routed netlists, worst setup and hold slack >= 0 at typ and at slow (OpenSTA on the routed netlist with
 # its SPEF). Before that, the RTL is simulated with our cells' models and with the twin's.
+# The load on each output pin of our cells is measured (reports/block.md, the x1 load's source).
 # Planted faults, each must be caught: a full-adder model with a wrong SUM (simulation of the
 # synthesized netlist), the synthesized netlist with our full adders removed (simulation and
 # the full-adder count), a wrong techmap (SUM and COUT swapped, through ORFS's own synthesis:
@@ -97,6 +96,14 @@ foreach d $designs {
             [expr {[dict get $r lvs devices_layout] == [dict get $r lvs devices_schematic]
                    && [dict get $r lvs devices_schematic] > 1000}]
     } {1 1}
+    test block-$d-loads "$d: the load on every output pin of our cells is measured (routed parasitics), each above 0" {
+        set r [result $d]
+        if {[dict exists $r error]} { return [dict get $r error] }
+        set ours 0
+        dict for {m n} [dict get $r cells] { if {$m in $mezadd::block::macros} { incr ours $n } }
+        set ls [dict get $r loads]
+        list [expr {[llength $ls] >= 2 * $ours && $ours > 0}] [llength [lmap l $ls {expr {[lindex $l 2] > 0 ? [continue] : $l}}]]
+    } {1 0}
     test block-$d-slack "$d: worst setup and hold slack >= 0 at typ and at slow (routed parasitics)" {
         set r [result $d]
         if {[dict exists $r error]} { return [dict get $r error] }
@@ -105,9 +112,9 @@ foreach d $designs {
 }
 
 # Full adders of the plain RTL that synthesis must map onto our cells (Yosys 0.69 with
-# block/synth/lcu_ripple.v): add8 bits 1-7 of a ripple adder; a * b of 4 and 8 bits as measured
+# block/synth/lcu_ripple.v): add8's eight bits; a * b of 4 and 8 bits as measured
 # (the multiplier's other adders have a constant input, half adders, which stay kit logic).
-set fa_expect {add8 7 mul4 4 add16 16 add4x8 7}
+set fa_expect {add8 8 mul4 4 add16 16 add4x8 7}
 foreach d $ours_designs {
     test block-$d-fa "$d: synthesis mapped the RTL's full adders onto our cells, and they are routed" {
         set r [result $d]
@@ -117,14 +124,14 @@ foreach d $ours_designs {
     } {1 1}
 }
 
-test block-cells "every static full-adder cell (both strengths and variants), the domino and both compressor variants are in a routed block" {
+test block-cells "every macro of lib/cells.tcl (every cell, drive and carry variant) is in a routed block" {
     set used {}
     foreach d $ours_designs {
         set v [file join [results_dir $d] 6_final.v]
         if {[file exists $v]} { lappend used {*}[dict keys [mezadd::block::cell_counts $v]] }
     }
     set missing {}
-    foreach c [concat $mezadd::block::fa_macros domino27_x1_even comp42_x1_even comp42_x1_odd] {
+    foreach c $mezadd::block::macros {
         if {$c ni $used} { lappend missing $c }
     }
     set missing

@@ -8,29 +8,77 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. flow sweep.tcl]
 
-proc row {k status area dss ett} {
-    list $k [dict create status $status reason "" area $area sites 0 d_ss $dss d_tt 0 e_tt $ett pdp_tt 0 swing 1]
+# a row: its judged ss delays sum and cout (cout "" = 0.6 x sum); d_ss is the worst of them
+proc row {k status area dss ett {cout ""}} {
+    if {$cout eq ""} { set cout [expr {0.6 * $dss}] }
+    list $k [dict create status $status reason "" area $area sites 0 d_ss [expr {max($dss, $cout)}] d_tt 0 \
+        figs [dict create sum $dss cout $cout] figs_tt {} e_tt $ett pdp_tt 0 swing 1]
 }
+# limits: the SUM delay's d, the COUT delay's 0.6 d
+proc lim {d} { dict create sum $d cout [expr {0.6 * $d}] }
 set rows [list [row a ok 30.0 500 20] [row b ok 30.0 480 25] [row c ok 28.0 600 18] \
               [row d REJECTED 20.0 300 5] [row e ok 32.0 450 30] [row f ok 30.0 480 22]]
 
 test sweep-choose-1 {least area within the delay bound; ties to lower ss delay, then lower energy} {
-    mezadd::sweep::choose $rows 550 ""
+    mezadd::sweep::choose $rows [lim 550] ""
 } f
 test sweep-choose-2 {a looser bound admits the smaller, slower slice} {
-    mezadd::sweep::choose $rows 650 ""
+    mezadd::sweep::choose $rows [lim 650] ""
 } c
 test sweep-choose-3 {an energy bound removes candidates; a rejected one never wins} {
-    list [mezadd::sweep::choose $rows 650 19] [mezadd::sweep::choose $rows 550 21] [mezadd::sweep::choose $rows 100 ""]
+    list [mezadd::sweep::choose $rows [lim 650] 19] [mezadd::sweep::choose $rows [lim 550] 21] [mezadd::sweep::choose $rows [lim 100] ""]
 } {c a {}}
 test sweep-choose-4 {the choice does not depend on the order of the rows} {
     lsort -unique [lmap p {0 1 2 3} {
-        mezadd::sweep::choose [lrange [concat [lrange $rows $p end] [lrange $rows 0 $p-1]] 0 end] 550 ""
+        mezadd::sweep::choose [lrange [concat [lrange $rows $p end] [lrange $rows 0 $p-1]] 0 end] [lim 550] ""
     }]
 } f
-test sweep-pareto {Pareto front: ok rows not dominated in area, ss delay and energy (b loses to f)} {
+test sweep-pareto {Pareto front: ok rows not dominated in area, each judged ss delay and energy (b loses to f)} {
     lsort [mezadd::sweep::pareto $rows]
 } {a c e f}
+
+# Each judged delay its own bound (limits: sum 500, cout 300 ps). Just inside both: ok; SUM or
+# COUT just past its limit (by 0.1 ps) while the other is well inside: rejected, whatever the
+# worst delay says; in both orders of the candidate list.
+set lim2 {sum 500.0 cout 300.0}
+set inside [row in ok 20.0 499.9 10 299.9]
+set atlim  [row at ok 21.0 500.0 10 300.0]
+set coutx  [row cx ok 10.0 400.0 10 300.1]
+set sumx   [row sx ok 11.0 500.1 10 200.0]
+test sweep-each-bound-cout {SUM met, COUT 0.1 ps past its limit: rejected; just inside both wins, in both orders} {
+    list [mezadd::sweep::choose [list $coutx $inside] $lim2 ""] [mezadd::sweep::choose [list $inside $coutx] $lim2 ""] \
+         [mezadd::sweep::choose [list $coutx] $lim2 ""]
+} {in in {}}
+test sweep-each-bound-sum {COUT met, SUM 0.1 ps past its limit: rejected; just inside both wins, in both orders} {
+    list [mezadd::sweep::choose [list $sumx $inside] $lim2 ""] [mezadd::sweep::choose [list $inside $sumx] $lim2 ""] \
+         [mezadd::sweep::choose [list $sumx] $lim2 ""]
+} {in in {}}
+test sweep-each-bound-edge {a delay equal to its limit is within the bound (<=)} {
+    list [mezadd::sweep::choose [list $atlim $coutx $sumx] $lim2 ""] [mezadd::sweep::choose [list $sumx $coutx $atlim] $lim2 ""]
+} {at at}
+test sweep-each-bound-worst {the worst delay alone cannot pass a COUT past its limit: a slow SUM hides it no more} {
+    # cx's worst (400) is far below the SUM limit; the old one-number rule would have taken it
+    list [dict get [lindex $coutx 1] d_ss] [mezadd::search::Meets [lindex $coutx 1] $lim2 ""] [mezadd::search::Meets [lindex $inside 1] $lim2 ""]
+} {400.0 0 1}
+test sweep-limits {limits: bound x the reference's same delay, each on its own} {
+    mezadd::sweep::limits 1.10 {figs {sum 500.0 cout 300.0}}
+} {sum 550.0 cout 330.0}
+test sweep-figures {judged delays: a full adder's worst input-to-SUM and CIN-to-COUT (not any-to-COUT), a compressor's three outputs} {
+    set r {d_worst_ps 500.0 d_cout_any_ps 310.0 d_cout_ps 300.0 d_sum_ps 450.0}
+    list [mezadd::sweep::figures_of $r] [mezadd::sweep::figures_of [dict merge $r {function comp42 d_carry_ps 420.0}]] \
+        [mezadd::sweep::figures_of {d_sum_ps 450.0}]
+} {{sum 450.0 cout 300.0} {sum 450.0 carry 420.0 cout 300.0} {sum 450.0 cout {}}}
+test sweep-ratio {bound ratio: the largest judged delay over its limit, in both orders of the figures} {
+    list [mezadd::sweep::ratio [lindex $coutx 1] $lim2] [mezadd::sweep::ratio [lindex $coutx 1] {cout 300.0 sum 500.0}] \
+         [mezadd::sweep::ratio [lindex $sumx 1] $lim2]
+} {1.0003 1.0003 1.0002}
+test sweep-pareto-each {Pareto front on each judged delay: equal area and SUM, a faster COUT is not dominated; a slower one is} {
+    set r [list [row p ok 10.0 400.0 10 250.0] [row q ok 10.0 400.0 10 240.0] [row u ok 10.0 400.0 10 260.0]]
+    list [lsort [mezadd::sweep::pareto $r]] [lsort [mezadd::sweep::pareto [lreverse $r]]]
+} {q q}
+test sweep-reference {the reference: a full adder against the static mirror adder, the compressor against itself} {
+    list [mezadd::sweep::reference_of domino27] [mezadd::sweep::reference_of mirror28] [mezadd::sweep::reference_of comp42]
+} {mirror28 mirror28 comp42}
 test sweep-start {vector zero: NMOS W = Lmin mapped up to the kit minimum, PMOS W = 2 Lmin} {
     mezadd::sweep::start_vector mirror28
 } {0.15 0.26 0.15 0.26 0.15 0.26 0.15 0.26}
@@ -65,23 +113,23 @@ proc model {cell vectors} {
     foreach v $vectors {
         set a 0.0; set d 0.0
         foreach w $v { set a [expr {$a + $w}]; set d [expr {$d + 100.0 / $w}] }
-        dict set out [join $v _] [dict create status ok reason "" area $a d_ss $d e_tt $a sites 0 d_tt $d pdp_tt 0 swing 1]
+        dict set out [join $v _] [dict create status ok reason "" area $a d_ss $d figs [dict create sum $d cout [expr {0.5 * $d}]] e_tt $a sites 0 d_tt $d pdp_tt 0 swing 1]
     }
     return $out
 }
 set runs {}
 foreach k {1 2} {
     set ::model_calls 0
-    set got [mezadd::search::run serf10 model {-levels 4 -iters 30 -dmax 1800 -emax ""}]
+    set got [mezadd::search::run serf10 model {-levels 4 -iters 30 -dmax {sum 1800 cout 900} -emax ""}]
     set rows [lmap {key m} $got {list $key $m}]
-    lappend runs [list [mezadd::sweep::choose $rows 1800 ""] $::model_calls]
+    lappend runs [list [mezadd::sweep::choose $rows {sum 1800 cout 900} ""] $::model_calls]
 }
 test search-model {on the model: the winner meets the bound, no neighbour beats it, the same path twice} {
     lassign [lindex $runs 0] w calls
     set m [dict get [model serf10 [list [split $w _]]] $w]
     set beaten 0
     foreach n [mezadd::search::neighbours [mezadd::search::ranges serf10] [split $w _]] {
-        if {[mezadd::search::better [list [join $n _] [dict get [model serf10 [list $n]] [join $n _]]] [list $w $m] 1800 ""]} { incr beaten }
+        if {[mezadd::search::better [list [join $n _] [dict get [model serf10 [list $n]] [join $n _]]] [list $w $m] {sum 1800 cout 900} ""]} { incr beaten }
     }
     list [expr {[dict get $m d_ss] <= 1800}] $beaten [expr {[lindex $runs 0] eq [lindex $runs 1]}] [expr {$calls > 4}]
 } {1 0 1 1}
@@ -106,9 +154,9 @@ proc verify {cell keys} {
 }
 set ::planted [lindex $runs 0 0]
 set ::verify_calls 0; set ::model_calls 0
-set got [mezadd::search::run serf10 screened {-levels 4 -iters 30 -dmax 1800 -emax ""}]
-set got [mezadd::sweep::Settle serf10 $got 1800 "" verify]
-set w2 [mezadd::sweep::choose [lmap {key m} $got {list $key $m}] 1800 ""]
+set got [mezadd::search::run serf10 screened {-levels 4 -iters 30 -dmax {sum 1800 cout 900} -emax ""}]
+set got [mezadd::sweep::Settle serf10 $got {sum 1800 cout 900} "" verify]
+set w2 [mezadd::sweep::choose [lmap {key m} $got {list $key $m}] {sum 1800 cout 900} ""]
 test search-screened {screened candidates: the winner is verified (ok), the planted failure does not win, the decks ran on few} {
     list [expr {$w2 ne $::planted && $w2 ne ""}] [dict get $got $w2 status] [dict get $got $::planted status] \
         [expr {$::verify_calls < $::model_calls / 2}] \
@@ -116,7 +164,7 @@ test search-screened {screened candidates: the winner is verified (ok), the plan
 } {1 ok DRC 1 0}
 # a candidate's status from its result: the kit's decks not yet run is "screened", never ok;
 # a deck that ran gives its verdict whatever is still pending; a result without them is no pass
-set base {area 10 sites 17 even {magic_drc 0 netgen 1} sim {pex {tt {d_worst_ps 1 e_cycle_fJ 1 pdp_fJ 1 swing 1 swing_verdict ok rows_ok 1} ss {d_worst_ps 1 e_cycle_fJ 1 pdp_fJ 1 swing 1 swing_verdict ok rows_ok 1}}}}
+set base {area 10 sites 17 even {magic_drc 0 netgen 1} sim {pex {tt {d_worst_ps 1 d_sum_ps 1 d_cout_ps 1 e_cycle_fJ 1 pdp_fJ 1 swing 1 swing_verdict ok rows_ok 1} ss {d_worst_ps 1 d_sum_ps 1 d_cout_ps 1 e_cycle_fJ 1 pdp_fJ 1 swing 1 swing_verdict ok rows_ok 1}}}}
 test sweep-metrics-screened {status: both decks pending screened; run_drc.py items DRC; KLayout mismatch LVS; both clean ok; neither run nor pending DRC} {
     set b $base; dict set b even klayout_drc 3; dict set b klvs_deferred 1
     set c $base; dict set c even klayout_drc 0; dict set c even klayout_lvs 0
@@ -124,14 +172,18 @@ test sweep-metrics-screened {status: both decks pending screened; run_drc.py ite
     lmap r [list [dict merge $base {drc_deferred 1 klvs_deferred 1}] $b $c $d $base] {dict get [mezadd::sweep::metrics $r] status}
 } {screened DRC LVS ok DRC}
 
-test search-better {order: meeting the bound first, then area; not meeting it: ok first, then ss delay} {
-    set ok  {status ok area 10 d_ss 100 e_tt 1}
-    set big {status ok area 12 d_ss 90 e_tt 1}
-    set slow {status ok area 5 d_ss 900 e_tt 1}
-    set bad {status DRC area 1 d_ss "" e_tt ""}
-    list [mezadd::search::better [list a $ok] [list b $big] 500 ""] [mezadd::search::better [list a $slow] [list b $big] 500 ""] \
-         [mezadd::search::better [list a $slow] [list b $bad] 500 ""] [mezadd::search::better [list a $big] [list b $slow] 50 ""]
-} {1 0 1 1}
+test search-better {order: meeting every bound first, then area; not meeting them: ok first, then the bound ratio} {
+    set ok  {status ok area 10 d_ss 100 e_tt 1 figs {sum 100 cout 60}}
+    set big {status ok area 12 d_ss 90 e_tt 1 figs {sum 90 cout 50}}
+    set slow {status ok area 5 d_ss 900 e_tt 1 figs {sum 900 cout 60}}
+    set bad {status DRC area 1 d_ss "" e_tt "" figs {}}
+    # both past: slowc misses only COUT, by a smaller ratio than slow misses SUM
+    set slowc {status ok area 6 d_ss 100 e_tt 1 figs {sum 100 cout 70}}
+    set l {sum 500 cout 300}
+    list [mezadd::search::better [list a $ok] [list b $big] $l ""] [mezadd::search::better [list a $slow] [list b $big] $l ""] \
+         [mezadd::search::better [list a $slow] [list b $bad] $l ""] [mezadd::search::better [list a $big] [list b $slow] {sum 50 cout 30} ""] \
+         [mezadd::search::better [list a $slowc] [list b $slow] {sum 50 cout 50} ""] [mezadd::search::better [list a $slow] [list b $slowc] {sum 50 cout 50} ""]
+} {1 0 1 1 1 0}
 test sweep-bad-topology {an unknown topology is refused by name} -body {
     mezadd::sweep::main -cells {mirror28 adder99}
 } -returnCodes error -match glob -result {*unknown topology 'adder99'*}

@@ -1,5 +1,5 @@
-# add8 with Mezadd full adders (block/rtl/add8.v: one domino by name, bits 1-7 plain +
-# mapped onto mirror28_x2, block/synth/fa_map_x2.v); see block/common.mk
+# add8 with Mezadd full adders (block/rtl/add8.v: plain + mapped onto mirror28_x2,
+# block/synth/fa_map_x2.v); see block/common.mk
 BLOCK_TOP    = add8
 BLOCK_NICK   = add8
 BLOCK_KIT    = 0

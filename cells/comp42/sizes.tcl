@@ -6,13 +6,24 @@
 #   wnc wpc    carry mirrors            wns wps    sum mirrors
 #   wnco wpco  COUT inverters (FA1: COUT, FA2: CARRY)
 #   wnso wpso  SUM inverters (FA1: s1 into FA2, FA2: SUM)
-# The placement (place.tcl) draws every device in one finger: widths up to the rows' limits
-# (N 0.42, P 0.85 um).
+# A width above the row's limit (N 0.42, P 0.85 um) is drawn as fingers (flow/layout.tcl): the
+# output inverters side by side, as in mirror28.
 set groups  {wnc  wpc  wns  wps  wnco wpco wnso wpso}
 set default {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}
 
-# A composite cell (two mirror28 adders): built, checked and simulated from source at this vector
-# (tclsh flow/mezadd.tcl check comp42, tests/cell_comp42.test); the sizing loop compares
-# full-adder topologies and does not search it (its adders are mirror28's, which the loop sizes);
-# the library cell comp42_x1 takes mirror28_x1's vector (flow/drives.tcl).
+# A cell of adders (its two adders are mirror28 instances): not a full adder, so the sizing loop
+# judges each of its outputs (SUM, CARRY, COUT) against the compressor itself at its default
+# vector (two reference adders), not against the static full adder (flow/sweep.tcl).
 set role composite
+
+# The sizing loop searches the output stages only: the mirrors stay at the reference adder's
+# widths (one candidate is a 32-row bench of two adders, about ten times a full adder's), and
+# the inverters go to two fingers (drive x2).
+set hold {wnc wpc wns wps}
+set ranges {
+    wnco {0.21 0.30 0.42 0.84} wpco {0.42 0.60 0.84 1.70}
+    wnso {0.21 0.30 0.42 0.84} wpso {0.42 0.60 0.84 1.70}
+}
+
+# The output stages: a larger drive never has them narrower than the next smaller drive's.
+set outputs {wnco wpco wnso wpso}

@@ -19,6 +19,10 @@ set default {0.42 0.42 0.30 0.15 0.15 0.30 0.42 0.42 0.84}
 # The sizing loop keeps the keepers weak: it holds wk at its default.
 set hold {wk}
 
+# The output stages (the COUT and SUM inverters): a larger drive never has them narrower than
+# the next smaller drive's (flow/sweep.tcl -drive, flow/drives.tcl).
+set outputs {wno wpo}
+
 # Search ranges of the sizing loop (flow/sweep.tcl), um; groups not named here take vector
 # zero scaled up to their row's limit (flow/search.tcl). The output inverters go to two
 # fingers (a drive x2: wno 0.84, wpo 1.70); three do not fit beside the clock stacks.

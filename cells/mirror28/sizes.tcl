@@ -20,6 +20,10 @@ set default {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}
 
 set tied {{wnc wpc}}
 
+# The output stages (the COUT and SUM inverters): a larger drive never has them narrower than
+# the next smaller drive's (flow/sweep.tcl -drive, flow/drives.tcl).
+set outputs {wnco wpco wnso wpso}
+
 # Search ranges of the sizing loop (flow/sweep.tcl): the widths each group may take, um.
 # The sum mirror stays within one finger; the carry mirror goes to two (folded), the
 # inverters to four.
