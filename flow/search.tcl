@@ -3,7 +3,8 @@
 #
 #   mezadd::search::ranges cell ?floor?    -> dict group -> widths (ascending, um)
 #   mezadd::search::coarse ranges n        -> n vectors: every group at the same level of its range
-#   mezadd::search::neighbours ranges vec  -> vectors one range step away in one group
+#   mezadd::search::neighbours ranges vec ?tied?  -> vectors one range step away in one group,
+#                                            and in all groups of a tied set at once
 #   mezadd::search::better a b dmax emax   -> 1 if metrics a beat metrics b
 #   mezadd::search::run cell eval opts     -> dict key -> metrics of every vector evaluated
 #
@@ -16,7 +17,9 @@
 #   levels   coarse phase: this many uniform levels (level i of n: each group at position
 #            round(i (len - 1) / (n - 1)) of its range), plus the default vector
 #   iters    descent phase: at most this many moves. From the best vector so far, every vector
-#            one step away in one group is evaluated (in parallel); the best of them replaces
+#            one step away in one group is evaluated (in parallel), and every vector with all the
+#            groups of a tied set (sizes.tcl `tied`: drawn in the same fingers, e.g. mirror28's
+#            carry mirror rows wnc wpc) one step up or down together; the best of them replaces
 #            it when it is better, else the search stops
 #   better   a candidate meeting the bounds (status ok or screened, every judged ss delay
 #            within its limit in dmax, tt energy <= emax) beats one that does not; between two
@@ -82,20 +85,39 @@ proc mezadd::search::coarse {ranges n} {
     return [lsort -unique $out]
 }
 
-proc mezadd::search::neighbours {ranges vec} {
+proc mezadd::search::neighbours {ranges vec {tied {}}} {
     set out {}
-    set j 0
+    set groups [dict keys $ranges]
     foreach {g ws} $ranges {
-        set p [Pos $ws [lindex $vec $j]]
-        foreach q [list [expr {$p - 1}] [expr {$p + 1}]] {
-            if {$q < 0 || $q >= [llength $ws]} continue
-            set v $vec
-            lset v $j [lindex $ws $q]
-            if {$v ne $vec} { lappend out $v }
+        foreach d {-1 1} {
+            set v [Step $ranges $vec [list $g] $d]
+            if {$v ne "" && $v ni $out} { lappend out $v }
         }
-        incr j
+    }
+    foreach set_ $tied {
+        if {[llength $set_] < 2} continue
+        foreach d {-1 1} {
+            set v [Step $ranges $vec $set_ $d]
+            if {$v ne "" && $v ni $out} { lappend out $v }
+        }
     }
     return $out
+}
+
+# vec with every group of gs one range step in direction d (-1, 1); "" when one of them is at
+# the end of its range (or the step changes nothing).
+proc mezadd::search::Step {ranges vec gs d} {
+    set v $vec
+    set groups [dict keys $ranges]
+    foreach g $gs {
+        set j [lsearch -exact $groups $g]
+        if {$j < 0} { error "search: tied group '$g' has no range" }
+        set ws [dict get $ranges $g]
+        set q [expr {[Pos $ws [lindex $vec $j]] + $d}]
+        if {$q < 0 || $q >= [llength $ws]} { return "" }
+        lset v $j [lindex $ws $q]
+    }
+    expr {$v eq $vec ? "" : $v}
 }
 
 # Does metrics m meet the bounds: clean, every judged delay within its limit, the energy bound?
@@ -148,17 +170,19 @@ proc mezadd::search::Best {evaluated dmax emax} {
 proc mezadd::search::run {cell eval opts} {
     set o [dict merge {-levels 4 -iters 20 -emax "" -start {} -floor {}} $opts]
     set r [ranges $cell [dict get $o -floor]]
+    set s [mezadd::netlist::read_sizes $cell]
+    set tied [expr {[dict exists $s tied] ? [dict get $s tied] : {}}]
     set dmax [dict get $o -dmax]; set emax [dict get $o -emax]
     set first [concat [coarse $r [dict get $o -levels]] [dict get $o -start]]
     set done [{*}$eval $cell [lsort -unique $first]]
     set cur [Best $done $dmax $emax]
     for {set it 1} {$it <= [dict get $o -iters]} {incr it} {
         set vec [split [lindex $cur 0] _]
-        set todo [lmap v [neighbours $r $vec] {expr {[dict exists $done [key $v]] ? [continue] : $v}}]
+        set todo [lmap v [neighbours $r $vec $tied] {expr {[dict exists $done [key $v]] ? [continue] : $v}}]
         puts "\[search $cell\] step $it: from {$vec}, [llength $todo] new neighbours"; flush stdout
         if {[llength $todo]} { set done [dict merge $done [{*}$eval $cell $todo]] }
         set nb [dict create]
-        foreach v [neighbours $r $vec] { dict set nb [key $v] [dict get $done [key $v]] }
+        foreach v [neighbours $r $vec $tied] { dict set nb [key $v] [dict get $done [key $v]] }
         set best [Best [dict set nb [lindex $cur 0] [lindex $cur 1]] $dmax $emax]
         # a move must be to a clean candidate: among failing ones the order is only the text
         if {[lindex $best 0] eq [lindex $cur 0] || ![Clean [lindex $best 1]]} { break }

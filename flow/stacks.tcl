@@ -131,7 +131,10 @@ proc mezadd::stacks::report {results {path ""}} {
                 [dict get $s tt d_cout_ps] [dict get $s ss d_cout_ps] {*}$pb]
         }
     }
-    lappend out "" "A domino stack is clocked: its carry ripples during evaluation, and bit i's K = XNOR(B, CIN) changes while bit i evaluates; the failing vectors say where it goes wrong (Known limits in the README)." ""
+    if {[llength [lmap {name r} $results {expr {[dict get $r [lindex $bits 0] tt clocked] ? $name : [continue]}}]]} {
+        lappend out "" "A domino stack is clocked: its carry ripples during evaluation, and bit i's K = XNOR(B, CIN) changes while bit i evaluates; the failing vectors say where it goes wrong (Known limits in the README)."
+    }
+    lappend out ""
     set p [expr {$path eq "" ? [mezadd::path reports stacks.md] : $path}]
     set f [open $p w]; puts $f [join $out \n]; close $f
     return $p

@@ -532,11 +532,11 @@ proc mezadd::sweep::plot {cell csvfile png} {
 
 # A drive's floor: dict output-stage group -> the width of the next smaller drive's winner
 # (reports/pareto_<cell>_xM.csv in folder dir, M < drive the largest with a winner; sizes.tcl
-# `outputs`), and that winner as a start vector. Returns {floor {vector}} or {{} {}} for x1,
-# a cell without output groups, or no smaller drive with a winner.
+# `outputs`), that winner as a start vector, and M. Returns {floor {vector} M} or {{} {} 1} for
+# x1, a cell without output groups, or no smaller drive with a winner.
 proc mezadd::sweep::Floor {cell drive dir} {
     set s [mezadd::netlist::read_sizes $cell]
-    if {$drive <= 1 || ![dict exists $s outputs]} { return {{} {}} }
+    if {$drive <= 1 || ![dict exists $s outputs]} { return {{} {} 1} }
     for {set m [expr {$drive - 1}]} {$m >= 1} {incr m -1} {
         set csv [file join $dir pareto_${cell}_x$m.csv]
         if {![file exists $csv]} continue
@@ -545,9 +545,23 @@ proc mezadd::sweep::Floor {cell drive dir} {
         if {[llength $w] != [llength [dict get $s groups]]} { error "sweep: the winner {$w} of $csv does not fit $cell's groups" }
         set floor [dict create]
         foreach g [dict get $s groups] x $w { if {$g in [dict get $s outputs]} { dict set floor $g $x } }
-        return [list $floor [list $w]]
+        return [list $floor [list $w] $m]
     }
-    return {{} {}}
+    return {{} {} 1}
+}
+
+# A vector with its output stages (the groups of floor) scaled by f, each taken up to the
+# nearest width of its range (ranges; the widest when none is as wide): the smaller drive's
+# winner with output stages f times as strong, a drive's natural start.
+proc mezadd::sweep::Scale {vector groups floor ranges f} {
+    lmap g $groups w $vector {
+        if {![dict exists $floor $g]} { set w } else {
+            set want [expr {$w * $f - 1e-9}]
+            set ws [dict get $ranges $g]
+            set up [lmap x $ws {expr {$x >= $want ? $x : [continue]}}]
+            format %.2f [expr {[llength $up] ? [lindex $up 0] : [lindex $ws end]}]
+        }
+    }
 }
 
 # A vector with every group below its floor raised to it.
@@ -616,10 +630,14 @@ proc mezadd::sweep::main {args} {
     }
     set starts [dict create]; set floors [dict create]
     foreach c [dict get $o -cells] {
-        lassign [Floor $c $drive [dict get $o -reports]] floor from
+        lassign [Floor $c $drive [dict get $o -reports]] floor from m
         dict set floors $c $floor
         set d [lmap w [dict get [mezadd::netlist::read_sizes $c] default] {format %.2f $w}]
-        set st [lsort -unique [lmap v [concat [list $d] $from] {Raise $c $v $floor}]]
+        # starts: the default, the smaller drive's winner, and that winner's output stages
+        # scaled by drive / M
+        set scaled [lmap v $from {Scale $v [dict get [mezadd::netlist::read_sizes $c] groups] $floor \
+            [mezadd::search::ranges $c $floor] [expr {double($drive) / $m}]}]
+        set st [lsort -unique [lmap v [concat [list $d] $from $scaled] {Raise $c $v $floor}]]
         dict set starts $c $st
         foreach v [concat [mezadd::search::coarse [mezadd::search::ranges $c $floor] [dict get $o -levels]] $st] {
             if {[list $c $v] ni $jobs} { lappend jobs [list $c $v] }

@@ -5,6 +5,11 @@ source [file join [file dirname [info script]] kit.tcl]
 
 namespace eval mezadd::sweep {}
 
+# Each judged ss delay of metrics m and its ratio to its limit in dmax, as text.
+proc mezadd::sweep::FigText {m dmax} {
+    join [lmap {f v} [dict get $m figs] {format "%s %.1f (%.3f)" $f $v [expr {$v / [dict get $dmax $f]}]}] ", "
+}
+
 # Write reports/sweep.md from the summary dict of mezadd::sweep::main; returns its path.
 proc mezadd::sweep::write_summary {s} {
     set kit [mezadd::kit::measure {tt ss} "" extracted [list -load_fF [dict get $s load]]]
@@ -13,7 +18,7 @@ proc mezadd::sweep::write_summary {s} {
     set out {}
     set kd_ss [delay_of $kss]; set kd_tt [delay_of $ktt]
     set drive [dict get $s drive]
-    set title [expr {$drive > 1 ? " of drive x$drive ([dict get $s load] fF)" : ([dict get $s load] == $mezadd::sweep::load_default ? "" : " at [dict get $s load] fF")}]
+    set title [expr {[string match _x* [dict get $s suffix]] ? " of drive x$drive ([dict get $s load] fF)" : ([dict get $s load] == $mezadd::sweep::load_default ? "" : " at [dict get $s load] fF")}]
     lappend out "# Sizing loop -- winners$title[expr {[dict get $s delay] eq "worst" ? "" : ", judged by the [dict get $s delay] delay"}]" ""
     set refload [expr {$drive > 1 ? $mezadd::sweep::load_default : [dict get $s load]}]
     set refs {}
@@ -51,18 +56,17 @@ proc mezadd::sweep::write_summary {s} {
         }
         set counts "$nok / $nscr / $nrej / $nbad"
         set dmax [dict get $d dmax]
-        set figtext {m} {join [lmap {f v} [dict get $m figs] {format "%s %.1f (%.3f)" $f $v [expr {$v / [dict get $dmax $f]}]}] ", "}
         if {[dict get $d winner] eq ""} {
             set near [dict get $d nearest]
-            set why [expr {$near eq "" ? "no clean candidate" : "nearest {[string map {_ " "} [lindex $near 0]]}: [apply $figtext [lindex $near 1]]"}]
+            set why [expr {$near eq "" ? "no clean candidate" : "nearest {[string map {_ " "} [lindex $near 0]]}: [FigText [lindex $near 1] $dmax]"}]
             lappend out "| $c | none within the bound | | | $why | | | | | | | | $counts |"
             continue
         }
         set m [dict get $d metrics]
-        set fa [expr {[dict get $d reference] ne $c}]
+        set fa [expr {[dict get $d reference] eq $mezadd::sweep::reference}]
         lappend out [format "| %s | %s (%s) | %d | %.2f | %s | %.1f | %.1f | %.2f | %.2f | %s | %s | %s | %s |" \
             $c [string map {_ " "} [dict get $d winner]] [join [dict get $d groups] " "] [dict get $m sites] \
-            [dict get $m area] [apply $figtext $m] [dict get $m d_ss] [dict get $m d_tt] [dict get $m e_tt] [dict get $m pdp_tt] \
+            [dict get $m area] [FigText $m $dmax] [dict get $m d_ss] [dict get $m d_tt] [dict get $m e_tt] [dict get $m pdp_tt] \
             [expr {$fa ? [format %.2f [expr {[dict get $m area] / $ka}]] : "n/a"}] \
             [expr {$fa ? [format %.2f [expr {[dict get $m d_ss] / $kd_ss}]] : "n/a"}] \
             [expr {$fa ? [format %.2f [expr {[dict get $m pdp_tt] / [dict get $ktt pdp_fJ]}]] : "n/a"}] $counts]

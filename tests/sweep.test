@@ -87,12 +87,47 @@ test search-ranges {ranges: mirror28's own (inverters up to four fingers, the ca
     set s [mezadd::search::ranges serf10]
     list [dict get $r wpco] [dict get $r wnc] [dict values $s]
 } {{0.42 0.60 0.84 1.70 2.55 3.40} {0.15 0.21 0.30 0.42 0.60 0.84} {{0.15 0.24 0.36 0.42} {0.26 0.42 0.62 0.83} {0.15 0.24 0.36 0.42} {0.26 0.42 0.62 0.83}}}
+# A drive's start and floor: the smaller drive's winner (read from its Pareto table), its output
+# stages a floor, and the same winner with its output stages scaled by N / M up to the range.
+proc spit_csv {dir name winner other} {
+    file mkdir $dir
+    set f [open [file join $dir $name] w]
+    puts $f "vector (wnc wpc wns wps wnco wpco wnso wpso),sites,winner"
+    puts $f "$other,17,0\n$winner,17,1"
+    close $f
+}
+set fdir [file join [mezadd::path build tests] sweep_floor]
+file delete -force $fdir
+spit_csv $fdir pareto_mirror28_x1.csv {0.42 0.84 0.42 0.84 0.30 0.60 0.42 0.60} {0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60}
+test sweep-floor {a drive's floor is the next smaller drive's winner's output stages; x1 and a drive with no smaller table have none} {
+    list [mezadd::sweep::Floor mirror28 2 $fdir] [mezadd::sweep::Floor mirror28 1 $fdir] [mezadd::sweep::Floor mirror28 4 [file join $fdir none]]
+} {{{wnco 0.30 wpco 0.60 wnso 0.42 wpso 0.60} {{0.42 0.84 0.42 0.84 0.30 0.60 0.42 0.60}} 1} {{} {} 1} {{} {} 1}}
+test sweep-floor-ranges {below the floor no width is tried; the floor itself is, also when no range step equals it} {
+    set r [mezadd::search::ranges mirror28 {wnco 0.30 wpco 0.50}]
+    list [dict get $r wnco] [dict get $r wpco] [dict get $r wnc]
+} {{0.30 0.42 0.84 1.26 1.68} {0.50 0.60 0.84 1.70 2.55 3.40} {0.15 0.21 0.30 0.42 0.60 0.84}}
+test sweep-scale {a drive's start: output stages x N/M, each up to the nearest range width (the widest past the range); the mirrors kept} {
+    set g {wnc wpc wns wps wnco wpco wnso wpso}
+    set fl {wnco 0.30 wpco 0.60 wnso 0.42 wpso 0.60}
+    set r [mezadd::search::ranges mirror28 $fl]
+    list [mezadd::sweep::Scale {0.42 0.84 0.42 0.84 0.30 0.60 0.42 0.60} $g $fl $r 2.0] \
+         [mezadd::sweep::Scale {0.42 0.84 0.42 0.84 0.84 1.70 0.84 1.70} $g $fl $r 4.0] \
+         [mezadd::sweep::Scale {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84} $g $fl $r 2.0]
+} {{0.42 0.84 0.42 0.84 0.84 1.70 0.84 1.70} {0.42 0.84 0.42 0.84 1.68 3.40 1.68 3.40} {0.42 0.84 0.42 0.84 0.84 1.70 0.84 1.70}}
 test search-hold {a held group (the domino keeper wk) has its default only} {
     dict get [mezadd::search::ranges domino27] wk
 } 0.15
 test search-coarse {coarse levels: every group at the same position of its range} {
     mezadd::search::coarse [mezadd::search::ranges serf10] 2
 } {{0.15 0.26 0.15 0.26} {0.42 0.83 0.42 0.83}}
+test search-neighbours-tied {neighbours of a tied set: its groups one step together too, never past a range end} {
+    set r [mezadd::search::ranges mirror28]
+    set v {0.42 0.84 0.42 0.84 0.84 1.70 0.84 1.70}
+    set n [mezadd::search::neighbours $r $v {{wnc wpc}}]
+    set top [mezadd::search::neighbours $r {0.84 1.70 0.42 0.84 0.84 1.70 0.84 1.70} {{wnc wpc}}]
+    list [llength [mezadd::search::neighbours $r $v]] [llength $n] [lrange $n end-1 end] \
+        [lsearch -all -inline $top {0.84 1.70 *}] [lindex $top end]
+} {14 16 {{0.30 0.60 0.42 0.84 0.84 1.70 0.84 1.70} {0.60 1.20 0.42 0.84 0.84 1.70 0.84 1.70}} {{0.84 1.70 0.30 0.84 0.84 1.70 0.84 1.70} {0.84 1.70 0.42 0.60 0.84 1.70 0.84 1.70} {0.84 1.70 0.42 0.84 0.42 1.70 0.84 1.70} {0.84 1.70 0.42 0.84 1.26 1.70 0.84 1.70} {0.84 1.70 0.42 0.84 0.84 0.84 0.84 1.70} {0.84 1.70 0.42 0.84 0.84 2.55 0.84 1.70} {0.84 1.70 0.42 0.84 0.84 1.70 0.42 1.70} {0.84 1.70 0.42 0.84 0.84 1.70 1.26 1.70} {0.84 1.70 0.42 0.84 0.84 1.70 0.84 0.84} {0.84 1.70 0.42 0.84 0.84 1.70 0.84 2.55}} {0.60 1.20 0.42 0.84 0.84 1.70 0.84 1.70}}
 test search-neighbours {neighbours: one group one step, within its range} {
     set r [mezadd::search::ranges serf10]
     list [mezadd::search::neighbours $r {0.15 0.26 0.15 0.26}] [llength [mezadd::search::neighbours $r {0.24 0.42 0.24 0.42}]]

@@ -1,7 +1,6 @@
 // add4x8.v -- registered sum of four 8-bit operands, y = a + b + c + d: a row of eight Mezadd
-// 4:2 compressors (instantiated by name: a compressor is no generic cell synthesis could
-// infer; bits 0-3 comp42_x1, bits 4-7 comp42_x2, so that both drives are placed and routed,
-// side by side on one carry) reduces the four operands to two, SUM and CARRY, and a plain `+` adds those
+// 4:2 compressors (comp42_x1, instantiated by name: a compressor is no generic cell synthesis
+// could infer) reduces the four operands to two, SUM and CARRY, and a plain `+` adds those
 // (synthesis maps its full adders onto the library's, ORFS ADDER_MAP_FILE = block/synth/fa_map.v).
 // Bit i's compressor takes a[i] b[i] c[i] d[i] and bit i-1's COUT as CIN (0 into bit 0): its
 // COUT does not depend on its CIN, so the row does not ripple. Per bit
@@ -27,17 +26,11 @@ module add4x8 (
     genvar i;
     generate
         for (i = 0; i < 8; i = i + 1) begin : row
-            if (i < 4 && i % 2 == 0) begin : even
+            if (i % 2 == 0) begin : even
                 comp42_x1_even u (.X1(a[i]), .X2(b[i]), .X3(c[i]), .X4(d[i]), .CIN(ci[i]),
                                   .SUM(s[i]), .CARRY(k[i]), .COUT(co[i]));
-            end else if (i < 4) begin : odd
+            end else begin : odd
                 comp42_x1_odd  u (.X1(a[i]), .X2(b[i]), .X3(c[i]), .X4(d[i]), .CIN(ci[i]),
-                                  .SUM(s[i]), .CARRY(k[i]), .COUT(co[i]));
-            end else if (i % 2 == 0) begin : even2
-                comp42_x2_even u (.X1(a[i]), .X2(b[i]), .X3(c[i]), .X4(d[i]), .CIN(ci[i]),
-                                  .SUM(s[i]), .CARRY(k[i]), .COUT(co[i]));
-            end else begin : odd2
-                comp42_x2_odd  u (.X1(a[i]), .X2(b[i]), .X3(c[i]), .X4(d[i]), .CIN(ci[i]),
                                   .SUM(s[i]), .CARRY(k[i]), .COUT(co[i]));
             end
         end

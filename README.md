@@ -249,7 +249,7 @@ held groups (the domino keeper) stay at their default. The search is determinist
 (`LEVELS` uniform levels, every group at the same position of its range, plus the default
 vector), then a descent: from the best vector so far, every vector one step away in one group is
 evaluated in parallel, and the best of them replaces it when it is better, at most `ITERS` times.
-"Better" is a total order (meeting the bound first; then area, ss delay, tt energy, the vector
+"Better" is a total order (meeting every bound first; then area, ss delay, tt energy, the vector
 text), so the same start walks the same path. `make` runs 3 levels and no descent; `make sweep`
 4 levels and up to 20 steps (up to 16 candidates a step for mirror28's 8 groups).
 
@@ -269,19 +269,29 @@ verdict is kept in the table with its reason. Progress: candidate n of m and the
 Planted: a contender that fails the kit's decks when verified does not win (a stated model in
 `tests/sweep.test`), and a shorted copy in a KLayout LVS batch fails while its neighbour passes.
 
-The winner of a topology is the least-area candidate whose ss worst delay is at most `BOUND`
-times the static reference (mirror28 at its default vector, in the same run) and, with
-`--ebound`, whose tt energy per cycle is at most that; ties go to the lower ss delay, then the
-lower tt energy, then the vector as text, so two runs pick the same winner (a test). The kit
+The winner of a topology is the least-area candidate whose every judged delay at ss is at most
+`BOUND` times the reference's same delay (in the same run): for a full adder the specification's
+two, the worst input-to-SUM and the CIN-to-COUT delay (a domino's from CLK), each against the
+static reference (mirror28 at its default vector); for the compressor each of its outputs (SUM,
+CARRY, COUT) against the compressor at its default vector (two reference adders). One number
+for both would let the SUM path, the slower one, decide alone: a COUT stage that shrinks does
+not move it, and the tie goes to the lower energy, so the carry shrank (the previous winners had
+the smallest COUT inverter the ranges allow, CIN->COUT 375 ps against 359 allowed). With
+`--ebound`, the tt energy per cycle must also be at most that; ties go to the lower worst ss
+delay, then the lower tt energy, then the vector as text, so two runs pick the same winner (a
+test). Between two candidates that miss a bound the search prefers the smaller bound ratio, the
+largest judged delay over its limit (`bound_ratio` in the Pareto tables, the x axis of the plots).
+Tests (`tests/sweep.test`): a candidate just inside both limits wins over one that meets SUM
+and misses COUT by 0.1 ps past its limit, and over one that meets COUT and misses SUM by 0.1 ps,
+in both orders of the list; a delay equal to its limit is within it. The kit
 composition beside it (`flow/kit.tcl`: 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1,
 45.36 um^2 from the kit's LEF) is measured with the same bench on Magic extractions (coupling C) of the kit cells' own
 layouts, read from the kit's GDS at run time: the same post-layout path as ours (no wiring
 between its four cells is added, which favours the kit slightly). Plots (gnuplot, area against
-ss delay, the winner and the bound marked) go to `reports/pareto_<topology>.png`.
+the bound ratio, the winner and the bound marked) go to `reports/pareto_<topology>.png`.
 
-What the loop judges (`DELAY`, `--delay`): by default the slice's worst input-to-output delay
-at ss (for mirror28 the SUM path). A ripple adder needs its carry instead: `make sweep
-DELAY=ripple16` judges an N-bit ripple adder of the slice from its own arcs (the first bit's
+What the loop judges (`DELAY`, `--delay`): by default each of the delays above on its own. A
+ripple adder may be judged by its whole carry chain instead: `make sweep DELAY=ripple16` judges an N-bit ripple adder of the slice from its own arcs (the first bit's
 any input to COUT, N-2 carries CIN to COUT, the last bit's worst input to SUM, at ss and tt),
 for the bound, the choice and the Pareto front, and writes `reports/sweep_ripple16.md` and
 `reports/pareto_<topology>_ripple16.csv` (the kit composition judged the same way). The folded

@@ -1,13 +1,14 @@
 # Sizing loop -- winners of drive x2 (20 fF)
 
-Written by `make drives` (flow/sweep.tcl); numbers are from that run. Bound: slow-corner (ss, 1.08 V, 125 C) worst delay <= 1.10 x the static reference, mirror28 at its default vector {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}: 506.2 ps (bench load 10 fF on SUM and COUT), so <= 556.8 ps at 2 times that load (20 fF): drive x2 moves 2 times x1's load as fast as x1 moves its own (no energy bound). Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing rejection, the least area wins; ties go to the lower ss delay, then the lower tt energy, then the vector as text. Search (flow/search.tcl): every size group on its own over its range (sizes.tcl), 4 uniform levels plus the default vector, then at most 20 descent steps (each: every vector one step away in one group). 126 candidates in 1 s. Every candidate is laid out, checked by Magic DRC, extracted, compared by netgen and simulated at tt and ss; the kit's run_drc.py and KLayout LVS decks run, each once over them all, on the winner, the reference and every candidate on the Pareto front; the others are screened (they could not win) and counted as such.
+Written by `make drives` (flow/sweep.tcl); numbers are from that run. Bound: each judged slow-corner (ss, 1.08 V, 125 C) delay <= 1.10 x the reference's same delay (bench load 10 fF on every output): mirror28 at its default vector {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}: sum 506.2 ps, cout 326.6 ps; comp42 at its default vector {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}: sum 1043.4 ps, carry 909.7 ps, cout 350.4 ps. Drive x2 is judged at 2 times that load (20 fF) against those limits: it moves 2 times x1's load as fast as x1 moves its own, and its output stages are never narrower than the next smaller drive's winner (no energy bound). Judged delays: a full adder's worst input-to-SUM (sum) and CIN-to-COUT (cout; a domino's from CLK), a compressor's worst input to each of SUM, CARRY and COUT (against the compressor at its default vector). Among the candidates that pass DRC, both LVS tools and every row at tt and ss without a swing rejection and meet every bound, the least area wins; ties go to the lower worst ss delay, then the lower tt energy, then the vector as text. Search (flow/search.tcl): every size group on its own over its range (sizes.tcl), 4 uniform levels plus the default vector, then at most 20 descent steps (each: every vector one step away in one group). 91 candidates in 110 s. Every candidate is laid out, checked by Magic DRC, extracted, compared by netgen and simulated at tt and ss; the kit's run_drc.py and KLayout LVS decks run, each once over them all, on the winner, the reference and every candidate on the Pareto front; the others are screened (they could not win) and counted as such.
 
-Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own layouts extracted by Magic with coupling C like ours, same bench): 45.36 um^2, ss worst delay 588.9 ps, tt 375.9 ps, tt energy 43.33 fJ, tt PDP 8.15 fJ. Like ours it is extracted (each kit cell from the kit's GDS; no wiring between the four cells is added, which favours the kit slightly).
+Kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, the kit's own layouts extracted by Magic with coupling C like ours, same bench): 45.36 um^2, ss worst delay 588.9 ps, tt 375.9 ps, tt energy 43.33 fJ, tt PDP 8.15 fJ. Like ours it is extracted (each kit cell from the kit's GDS; no wiring between the four cells is added, which favours the kit slightly). The ratios to the kit are for full adders only (a compressor is two adders).
 
-| topology | winner size vector | sites | area um^2 | ss delay ps | tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / screened / rejected / failing) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| mirror28 | 0.42 0.84 0.42 0.84 0.21 0.42 0.84 1.70 (wnc wpc wns wps wnco wpco wnso wpso) | 18 | 32.66 | 526.3 | 325.9 | 37.24 | 6.07 | 0.72 | 0.89 | 0.75 | 7 / 72 / 0 / 10 |
-| domino27 | none within the bound | | | | | | | | | | 3 / 17 / 9 / 8 |
+| topology | winner size vector | sites | area um^2 | judged ss delays ps (/ limit) | worst ss delay ps | worst tt delay ps | tt energy fJ | tt PDP fJ | area / kit | ss delay / kit | PDP / kit | candidates (ok / screened / rejected / failing) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mirror28 | 0.84 1.70 0.42 0.84 0.84 1.70 0.84 1.70 (wnc wpc wns wps wnco wpco wnso wpso) | 24 | 43.55 | sum 516.6 (0.928), cout 307.5 (0.856) | 516.6 | 320.9 | 42.87 | 6.88 | 0.96 | 0.88 | 0.84 | 20 / 13 / 0 / 13 |
+| domino27 | none within the bound | | | nearest {0.42 0.42 0.42 0.15 0.83 0.36 0.83 0.84 1.70}: sum 621.4 (1.116), cout 651.5 (1.813) | | | | | | | | 4 / 16 / 9 / 8 |
+| comp42 | none within the bound | | | nearest {0.42 0.84 0.42 0.84 0.84 1.70 0.84 1.70}: sum 1178.2 (1.027), carry 984.3 (0.984), cout 389.4 (1.010) | | | | | | | | 5 / 2 / 0 / 1 |
 
-Pareto tables: reports/pareto_<topology>.csv (every candidate, with its status and the reason for any rejection; pareto = not dominated in area, ss delay and tt energy). Plots: reports/pareto_<topology>.png (area against ss delay, the bound and the winner marked).
+Pareto tables: reports/pareto_<topology>_x2.csv (every candidate, with each judged delay at ss and tt, its bound ratio (the largest judged ss delay over its limit), its status and the reason for any rejection; pareto = not dominated in area, the judged ss delays and tt energy). Plots: reports/pareto_<topology>_x2.png (area against the bound ratio, the bound and the winner marked).
 
