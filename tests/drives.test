@@ -61,8 +61,9 @@ test drives-weaker {an output stage narrower than the smaller drive's is named; 
          [mezadd::drives::weaker $groups $outs $small {0.42 0.84 0.42 0.84 0.84 1.70 0.42 0.60}] \
          [mezadd::drives::weaker $groups $outs $small $small] \
          [mezadd::drives::weaker $groups $outs $small {0.15 0.26 0.42 0.84 0.42 0.84 0.42 0.84}] \
-         [mezadd::drives::weaker $groups $outs {0.42 0.84 0.42 0.84 0.30 0.84 0.84 1.70} $small]
-} {{{wnco 0.30 < 0.42}} {{wpso 0.60 < 0.84}} {} {} {{wnso 0.42 < 0.84} {wpso 0.84 < 1.70}}}
+         [mezadd::drives::weaker $groups $outs {0.42 0.84 0.42 0.84 0.30 0.84 0.84 1.70} $small] \
+         [mezadd::drives::weaker $groups $outs $small {0.42 0.84 0.42 0.84 0.419 0.84 0.42 0.84}]
+} {{{wnco 0.30 < 0.42}} {{wpso 0.60 < 0.84}} {} {} {{wnso 0.42 < 0.84} {wpso 0.84 < 1.70}} {{wnco 0.419 < 0.42}}}
 # a copy of reports/ whose x2 table names as its winner a vector with x1's COUT inverter halved
 proc planted_weak {dir} {
     file delete -force $dir; file mkdir $dir; file copy [file join $::root reports] $dir

@@ -70,6 +70,19 @@ test netlist-2.1 {read_sizes: groups, default and the search ranges of every gro
     list [dict get $d groups] [dict get $d default] [dict keys [dict get $d ranges]] [dict get $d ranges wnco]
 } -result {{wnc wpc wns wps wnco wpco wnso wpso} {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84} {wnc wpc wns wps wnco wpco wnso wpso} {0.21 0.30 0.42 0.84 1.26 1.68}}
 
+test netlist-2.1b {read_sizes: the output stages (a drive's floor) must be size groups; mirror28 names its two inverters} -body {
+    set t [file join [mezadd::path build] netlist_outputs]
+    file delete -force $t; file mkdir [file join $t cells bad]
+    set f [open [file join $t cells bad sizes.tcl] w]
+    puts $f "set groups {wn wp}\nset default {0.42 0.84}\nset outputs {wn wq}"
+    close $f
+    set keep $mezadd::root
+    set mezadd::root $t
+    set rc [catch {mezadd::netlist::read_sizes bad} m]
+    set mezadd::root $keep
+    list $rc [string match "*sizes.tcl: outputs names 'wq', which is not a size group" $m] [dict get [mezadd::netlist::read_sizes $cell] outputs]
+} -result {1 1 {wnco wpco wnso wpso}}
+
 test netlist-2.2 {default vector passes} -body {
     mezadd::netlist::check_vector $cell {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}
 } -result {0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84}
@@ -212,10 +225,10 @@ foreach c {domino27 serf10 gdi10} {
         set diff
     } -result {}
 
-    test netlist-4.5-$c "$c: sizes.tcl groups and defaults (the domino holds its keeper group in the sweep and lets its output inverters take two fingers)" -body {
+    test netlist-4.5-$c "$c: sizes.tcl groups and defaults (the domino holds its keeper group in the sweep, lets its output inverters take two fingers and names them its output stages)" -body {
         mezadd::netlist::read_sizes $c
     } -result [concat [list groups $groups($c) default $defaults($c)] \
-        [expr {$c eq "domino27" ? {hold wk ranges {wno {0.15 0.24 0.36 0.42 0.84} wpo {0.26 0.42 0.62 0.83 1.70}}} : {}}]]
+        [expr {$c eq "domino27" ? {hold wk ranges {wno {0.15 0.24 0.36 0.42 0.84} wpo {0.26 0.42 0.62 0.83 1.70}} outputs {wno wpo}} : {}}]]
 
     test netlist-4.6-$c "$c: bad size vectors are refused by group name" -body {
         set g $groups($c); set v $defaults($c)

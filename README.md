@@ -12,9 +12,10 @@ slice of two mirror28 adders (`comp42`).
 Reports: `reports/summary.md` (side by side), `reports/<cell>.md`, and from the sizing loop
 `reports/sweep.md` (winners beside the kit composition) and `reports/pareto_<cell>.csv`.
 Library views (`make views`, folder `lib/`): `lib/cells.tcl` names the library cells, each the
-sizing loop's winner at its drive (`make drives`: mirror28 x1 and x2, domino27 x1; no x4 and no
-domino x2 meet their bound yet), and the 4:2 compressor `comp42_x1` at mirror28_x1's vector (its
-two adders are mirror28's), `lib/mezadd.lef` (LEF abstracts of
+sizing loop's winner at its drive with every judged delay within the bound (`make drives`:
+mirror28 x1 and x2 and the 4:2 compressor comp42 x1; no mirror28 x4, no domino27 at any drive and
+no comp42 x2 meets its bound, each listed in `reports/targets.md` with the nearest candidate),
+`lib/mezadd.lef` (LEF abstracts of
 both carry variants, checked pin by pin against the layouts), `lib/mezadd.v` (Verilog models),
 `lib/datasheets/<cell>.md`. The 4-bit ripple stack of every topology (`flow/stack.tcl`, one
 GDS, bits alternately even and Y-flipped odd, each carry a Metal2 hop across the shared rail, a Metal1 power comb
@@ -189,10 +190,12 @@ and `<cell>.v` (Verilog with specify blocks). `cells/CIRCUITS.md` lists every de
   (COUT into the next bit's CIN); after extraction all 32 rows are right at tt and ss with full
   swing (`reports/comp42.md`: tt SUM 651 ps, CARRY 564 ps, COUT 223 ps). The bench knows it by
   its ports (`functions` in `flow/bench.tcl`: 161 vectors, an Euler circuit of the 5-cube, every
-  one of the 160 single-input toggles). The loop sizes full adders, not compositions of them
-  (`role composite`): `tclsh flow/mezadd.tcl check comp42` builds it at mirror28's default vector
-(`reports/comp42.md`; `make check` covers the four full-adder topologies), and the library cell
-  `comp42_x1` takes mirror28_x1's winning vector (`flow/drives.tcl` composites), with all views:
+  one of the 160 single-input toggles). `tclsh flow/mezadd.tcl check comp42` builds it at
+  mirror28's default vector (`reports/comp42.md`; `make check` covers the four full-adder
+  topologies). The drives' loop sizes it as a cell of its own (`role composite`: each of its
+  outputs judged against the compressor at its default vector; its mirrors held at the reference
+  adder's widths, its output stages searched), and the library cell `comp42_x1` is its winner,
+  with all views:
   LEF, Liberty (80 arcs: each input with every state of the other four that toggles an output;
   COUT has none from X4 or CIN), Verilog, a datasheet beside the kit's best composition (two of
   its full-adder compositions, 8 cells) and beside its own two adders apart (two mirror28_x1
@@ -309,19 +312,48 @@ batches (4 coarse levels and the default, one descent step: 19 candidates). Per 
 7.9 s; run_drc.py and KLayout LVS once over the 6 candidates that count (17 s and 5 s in all):
 evaluation / simulation 1.39 (target 1.5, met; it was 2.29 with both decks on every candidate).
 
-Drives (`make drives`): drive xN of a topology is the least-area slice whose ss worst delay at
-N x 10 fF on SUM and COUT meets x1's bound (1.10 x the static reference at 10 fF): xN moves N
-times x1's load as fast as x1 moves its own (`--drive N`; reports `reports/sweep_xN.md`,
-`reports/pareto_<topology>_xN.csv`). `lib/cells.tcl` is then written from the winners
+Drives (`make drives`): drive xN of a topology is the least-area slice whose every judged delay
+at ss, at N x 10 fF on every output, meets x1's bound (1.10 x the reference's same delay at
+10 fF): xN moves N times x1's load as fast as x1 moves its own (`--drive N`; reports
+`reports/sweep_xN.md`, `reports/pareto_<topology>_xN.csv`). x1's load, 10 fF, is what a routed
+block puts on our outputs: `reports/block.md` (section Loads) measures every output pin of our
+cells in the four blocks with the routed parasitics (the next bit's input pin, some 8-13 fF of
+it, and the wire). A drive starts from the next smaller drive's winner and from that winner with
+its output stages (sizes.tcl `outputs`) scaled by N / M, and never tries an output stage
+narrower than the smaller drive's: `flow/drives.tcl` refuses a table whose larger drive has one
+(planted in `tests/drives.test`). The descent also steps a tied set (the carry mirror's wnc wpc,
+drawn in the same fingers) one step together: the folded carry mirror is two steps away in one
+group at a time, and its first step alone is slower. `lib/cells.tcl` is written from the winners
 (`flow/drives.tcl`; `tests/drives.test` requires it to equal what the committed tables give, and
-plants a moved winner flag). Measured: mirror28_x1 {0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60}
-(17 sites), mirror28_x2 {0.42 0.84 0.42 0.84 0.21 0.42 0.84 1.70} (18 sites: the SUM inverter in
-two fingers), domino27_x1 {0.42 0.42 0.30 0.15 0.83 0.30 0.83 0.36 0.84} (30 sites). No x4 meets
-the bound at 40 fF: the fastest, the folded carry with four-finger inverters, is 656 ps against
-557 (its mirror nodes, one finger at most in the sum mirror, cannot drive four-finger inverters
-fast); nor does a domino x2 at 20 fF (its CLK-to-output delay is set by the dynamic stages, not
-the output inverter; two-finger inverters take 12-30 ps off at 20 fF). Both stay in the target
-`drives`. The domino's output inverters may now take two fingers (`sizes.tcl` ranges; the
+plants a moved winner flag). Measured (`reports/sweep_x1.md`, `_x2.md`, `_x4.md`, ss):
+
+- mirror28_x1 {0.42 0.84 0.42 0.84 0.30 0.60 0.42 0.60}, 17 sites: SUM 492.3 ps (0.884 of its
+  limit 556.8), CIN->COUT 351.4 ps (0.978 of 359.3). The previous x1, judged on the worst delay
+  alone, had a COUT inverter of 0.21 / 0.42 um and CIN->COUT 375 ps, past the limit.
+- mirror28_x2 {0.84 1.70 0.42 0.84 0.84 1.70 0.84 1.70}, 24 sites: at 20 fF SUM 516.6 ps,
+  CIN->COUT 307.5 ps (the folded carry mirror and both inverters in two fingers). With the x1
+  carry mirror the COUT inverter in two fingers loads the carry node that the sum mirror also
+  reads: SUM 597 ps. The previous x2 (18 sites) kept x1's COUT stage and was a SUM-only x2.
+- comp42_x1 {0.42 0.84 0.42 0.84 0.30 0.60 0.42 0.84}, 34 sites, judged against the compressor
+  at its default vector: SUM 1018.0, CARRY 920.4, COUT 373.9 ps (0.887, 0.920, 0.970).
+- No mirror28_x4: the nearest, x2's winner at 40 fF, is 1.061 (SUM) and 1.072 (COUT) of the
+  limits; four-finger inverters load the mirrors (SUM 612 ps at 20 fF already), and the
+  inverters cannot be drawn with three fingers in one row and four in the other.
+- No comp42_x2: the nearest, both inverters in two fingers, is 1.027 (SUM 1178 ps) and 1.010
+  (COUT 389 ps); the COUT stage of its first adder and the CARRY stage of its second share one
+  group, and the sum mirrors stay at one finger.
+- No domino27 at any drive: its CLK->COUT, the figure it is judged by against the static
+  CIN->COUT, is 550 ps at 10 fF against 359 (1.53 x; 1.81 x at x2). The topology is still built,
+  checked and benched (`reports/domino27.md`, `tests/cell_domino27.test`), but ships no cell: the
+  block add8 is now all plain `+`.
+
+Each datasheet states the output stages (widths and fingers of each output inverter), the load
+its drive was sized for and the delay of each output at 10, 20 and 40 fF at tt and ss beside the
+kit composition whose output inverter is the kit's of the same drive (sg13g2_inv_1 for x1,
+sg13g2_inv_2 for x2; SUM by sg13g2_xor2_1 at every drive). Measured on the kit: inv_2 only pays
+from about 40 fF (worst CIN->COUT at tt 171.4 against 173.4 ps at 20 fF, 218.5 against 202.5 at
+40 fF: the falling edge, sg13g2_a22oi_1 driving inv_2's doubled input).
+The domino's output inverters may take two fingers (`sizes.tcl` ranges; the
 placement drops the SUM inverter's /SUM hint when it is fingered, and its carry track follows
 MP9's contact).
 
@@ -377,7 +409,7 @@ and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed 
 caught), `abut.test` (abutment, see below: block B live, the recorded exhaustive run bound by
 its digest; run_drc.py zero, no shorts, every class covered; three faults planted on copies caught),
 `block.test` (the routed blocks: full adders mapped by synthesis, synthesized and routed netlists
-simulated exact, DRC zero, LVS PASS, every static full adder, the domino and both compressor variants placed, setup and
+simulated exact, DRC zero, LVS PASS, every macro of `lib/cells.tcl` placed, the load on every output of our cells measured, setup and
 hold slack >= 0 at typ and at slow (the verdict at its edge: -0.001 ns in any one term fails, 0 passes); a wrong model,
 removed full adders, a wrong techmap and swapped pins caught; a deck that crashes on every run is a crash after its
 stated runs),
@@ -519,7 +551,7 @@ it is.
 ## Routed blocks (`block/`, `make block`)
 
 Four registered datapaths written as a user writes them, each beside a kit-only twin of the
-same RTL: `add8` (8-bit adder: bit 0 a domino27 slice named in the RTL, bits 1-7 `+`), `mul4`
+same RTL: `add8` (8-bit `a + b + ci` mapped onto `mirror28_x2`), `mul4`
 (4x4 `a * b`), `add16` (16-bit `a + b + ci`) and `add4x8` (`a + b + c + d` of four 8-bit
 operands: a row of eight `comp42_x1` compressors named in the RTL, alternately `_even` and
 `_odd`, each bit's COUT into the next bit's CIN, then a plain `+` of their SUM and CARRY
@@ -539,9 +571,7 @@ row orientation.
   (in which each carry is a full adder's majority), for ours and the twins alike. Our cells stay
   in `DONT_USE_CELLS` (abc and the resizer never pick them).
 - Same rule for both columns: CORE_UTILIZATION 65 % of the synthesized area, square core,
-  clock 10 ns, every register on the rising edge (add8's domino on the inverted clock: the kit
-  has no falling-edge flip-flop, and ORFS clones a clock inverter next to each falling-edge
-  register). `block/pdn.tcl` is the platform's power grid with its TopMetal straps at half the
+  clock 10 ns, every register on the rising edge. `block/pdn.tcl` is the platform's power grid with its TopMetal straps at half the
   pitch and offset: the platform's need a core of 53.6 um in both directions (PDN-0185), more
   than a 65 % add8 or mul4 has. The detailed router stops after 10 iterations (ORFS: 64).
 - Checks, per design: Icarus simulation of the synthesized and of the routed netlist
@@ -648,15 +678,15 @@ in one transient) instead of one process an arc.
   ideal sources); the reports give that input energy beside the supply energy.
 - One finger of a device is at most the template's row (N 0.42 um, P 0.85 um); wider devices are
   fingers (rail devices) or a folded run (mirror28's carry mirror, two fingers at most).
-- The library's mirror28 drives are chosen on the worst delay (the SUM path), so their COUT
-  inverters come out small (0.21 / 0.42 um) and their carry is slow in a ripple stack (268 ps a
-  bit at tt, 1.86 x the kit composition's CIN->COUT; `reports/stacks.md`). A ripple adder wants
-  the carry judged instead (`make sweep DELAY=ripple16`) or the inverting chain (167.2 ps a bit).
-- No mirror28 x4 and no domino27 x2 meet their drive's bound (see the sizing loop); a buffered
+- The library's mirror28 drives are chosen with each delay bounded, but the bound is relative to
+  the static reference's carry (326.6 ps at ss), not to the kit's (224.4 ps): mirror28_x1's carry
+  is still slower than the kit composition's in a ripple stack (`reports/stacks.md`). A ripple
+  adder wants the carry judged as a chain (`make sweep DELAY=ripple16`) or the inverting chain.
+- No mirror28 x4, no comp42 x2 and no domino27 meet their bound (see the drives above); a buffered
   output stage would be a topology of its own, and would not meet it either: before layout, at
   40 fF and ss, mirror28 with 4-finger output inverters gives 555 ps worst and with two more
-  inverters per output (taper 1 : 2 : 4) about 495 ps; extraction adds some 20 % (656 ps measured
-  unbuffered), against a bound of 557 ps. The sum mirror, one finger at most, is the limit.
+  inverters per output (taper 1 : 2 : 4) about 495 ps; extraction adds some 20 %, against a
+  bound of 557 ps. The sum mirror, one finger at most, is the limit.
 - The kit-only twin of add4x8 routes with 6 run_drc.py items (M3.b, Metal3 spacing, all near
   x = 112 um, the die's right edge, among kit cells only; `reports/block.md`); add4x8 with our
   cells routes clean. Not investigated further: the twin is a reference, not our cell.
