@@ -31,18 +31,18 @@ module mirror28_x1_even (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.403042;
-		specparam tA_SUM_fall = 0.387808;
-		specparam tA_COUT_rise = 0.385495;
-		specparam tA_COUT_fall = 0.377818;
-		specparam tB_SUM_rise = 0.403118;
-		specparam tB_SUM_fall = 0.383989;
-		specparam tB_COUT_rise = 0.38608;
-		specparam tB_COUT_fall = 0.373291;
-		specparam tCIN_SUM_rise = 0.392863;
-		specparam tCIN_SUM_fall = 0.364702;
-		specparam tCIN_COUT_rise = 0.370421;
-		specparam tCIN_COUT_fall = 0.369221;
+		specparam tA_SUM_rise = 0.409241;
+		specparam tA_SUM_fall = 0.393555;
+		specparam tA_COUT_rise = 0.336719;
+		specparam tA_COUT_fall = 0.346685;
+		specparam tB_SUM_rise = 0.409394;
+		specparam tB_SUM_fall = 0.38962;
+		specparam tB_COUT_rise = 0.337319;
+		specparam tB_COUT_fall = 0.342188;
+		specparam tCIN_SUM_rise = 0.399935;
+		specparam tCIN_SUM_fall = 0.370659;
+		specparam tCIN_COUT_rise = 0.32222;
+		specparam tCIN_COUT_fall = 0.338226;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -86,18 +86,18 @@ module mirror28_x1_odd (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.403042;
-		specparam tA_SUM_fall = 0.387808;
-		specparam tA_COUT_rise = 0.385495;
-		specparam tA_COUT_fall = 0.377818;
-		specparam tB_SUM_rise = 0.403118;
-		specparam tB_SUM_fall = 0.383989;
-		specparam tB_COUT_rise = 0.38608;
-		specparam tB_COUT_fall = 0.373291;
-		specparam tCIN_SUM_rise = 0.392863;
-		specparam tCIN_SUM_fall = 0.364702;
-		specparam tCIN_COUT_rise = 0.370421;
-		specparam tCIN_COUT_fall = 0.369221;
+		specparam tA_SUM_rise = 0.409241;
+		specparam tA_SUM_fall = 0.393555;
+		specparam tA_COUT_rise = 0.336719;
+		specparam tA_COUT_fall = 0.346685;
+		specparam tB_SUM_rise = 0.409394;
+		specparam tB_SUM_fall = 0.38962;
+		specparam tB_COUT_rise = 0.337319;
+		specparam tB_COUT_fall = 0.342188;
+		specparam tCIN_SUM_rise = 0.399935;
+		specparam tCIN_SUM_fall = 0.370659;
+		specparam tCIN_COUT_rise = 0.32222;
+		specparam tCIN_COUT_fall = 0.338226;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -141,18 +141,18 @@ module mirror28_x2_even (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.352355;
-		specparam tA_SUM_fall = 0.373121;
-		specparam tA_COUT_rise = 0.384164;
-		specparam tA_COUT_fall = 0.376697;
-		specparam tB_SUM_rise = 0.350942;
-		specparam tB_SUM_fall = 0.369306;
-		specparam tB_COUT_rise = 0.384766;
-		specparam tB_COUT_fall = 0.372187;
-		specparam tCIN_SUM_rise = 0.339623;
-		specparam tCIN_SUM_fall = 0.351187;
-		specparam tCIN_COUT_rise = 0.369219;
-		specparam tCIN_COUT_fall = 0.36816;
+		specparam tA_SUM_rise = 0.346752;
+		specparam tA_SUM_fall = 0.369822;
+		specparam tA_COUT_rise = 0.238698;
+		specparam tA_COUT_fall = 0.240931;
+		specparam tB_SUM_rise = 0.340679;
+		specparam tB_SUM_fall = 0.364283;
+		specparam tB_COUT_rise = 0.235397;
+		specparam tB_COUT_fall = 0.234302;
+		specparam tCIN_SUM_rise = 0.339085;
+		specparam tCIN_SUM_fall = 0.354588;
+		specparam tCIN_COUT_rise = 0.229618;
+		specparam tCIN_COUT_fall = 0.237715;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -196,18 +196,18 @@ module mirror28_x2_odd (A, B, CIN, SUM, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tA_SUM_rise = 0.352355;
-		specparam tA_SUM_fall = 0.373121;
-		specparam tA_COUT_rise = 0.384164;
-		specparam tA_COUT_fall = 0.376697;
-		specparam tB_SUM_rise = 0.350942;
-		specparam tB_SUM_fall = 0.369306;
-		specparam tB_COUT_rise = 0.384766;
-		specparam tB_COUT_fall = 0.372187;
-		specparam tCIN_SUM_rise = 0.339623;
-		specparam tCIN_SUM_fall = 0.351187;
-		specparam tCIN_COUT_rise = 0.369219;
-		specparam tCIN_COUT_fall = 0.36816;
+		specparam tA_SUM_rise = 0.346752;
+		specparam tA_SUM_fall = 0.369822;
+		specparam tA_COUT_rise = 0.238698;
+		specparam tA_COUT_fall = 0.240931;
+		specparam tB_SUM_rise = 0.340679;
+		specparam tB_SUM_fall = 0.364283;
+		specparam tB_COUT_rise = 0.235397;
+		specparam tB_COUT_fall = 0.234302;
+		specparam tCIN_SUM_rise = 0.339085;
+		specparam tCIN_SUM_fall = 0.354588;
+		specparam tCIN_COUT_rise = 0.229618;
+		specparam tCIN_COUT_fall = 0.237715;
 
 		(A => SUM) = (tA_SUM_rise, tA_SUM_fall);
 		(A => COUT) = (tA_COUT_rise, tA_COUT_fall);
@@ -215,270 +215,6 @@ module mirror28_x2_odd (A, B, CIN, SUM, COUT);
 		(B => COUT) = (tB_COUT_rise, tB_COUT_fall);
 		(CIN => SUM) = (tCIN_SUM_rise, tCIN_SUM_fall);
 		(CIN => COUT) = (tCIN_COUT_rise, tCIN_COUT_fall);
-	endspecify
-
-endmodule
-`endcelldefine
-
-// domino27_x1_even: cells/domino27/domino27.v, timing from lib/mezadd_typ.lib
-// domino27.v -- functional + timing model of the 27-transistor domino full-adder slice.
-//
-// Ports A B CIN CLK SUM COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are
-// omitted, as in the kit's functional models (sg13g2_stdcell.v): no power-aware mode.
-//
-// Behaviour (both stages are footed domino: dynamic node precharged high while CLK = 0,
-// output = NOT node):
-//   CLK = 0  precharge: SUM = 0, COUT = 0, whatever the inputs.
-//   CLK 0->1 evaluate:  SUM = A ^ B ^ CIN, COUT = majority(A, B, CIN), sampled from the inputs
-//            as they are at the rising edge, held for the whole high phase.
-//   CLK = X  (or a 0->X / X->1 edge): SUM = COUT = X.
-//
-// Inputs must be stable while CLK is high (a discharged dynamic node cannot recover, so a
-// late input change leaves a wrong or partial result). This model's choice, documented:
-//   * an edge of A, B or CIN while CLK = 1 prints a $display WARNING and drives SUM and COUT
-//     to X; they stay X until the next precharge (CLK falling) clears them to 0. The model is
-//     deliberately conservative: it makes no attempt to tell "harmless" changes (that would
-//     not discharge a node) from harmful ones.
-//   * an edge of A, B or CIN less than tSETUP before CLK rises is a setup
-//     violation: WARNING, and the evaluation yields X (until the next precharge).
-// These behavioural checks exist because Icarus Verilog does not execute $setup/$hold
-// ("Timing checks are not supported"); the $setuphold entries below carry the same numbers
-// for simulators that do (and for the Liberty later). The hold requirement is covered by
-// "no input edge while CLK = 1", which is stricter than any hold window shorter than the
-// high phase.
-//
-// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
-// Compile with `iverilog -gspecify` for the path delays to take effect.
-`timescale 1ns/1ps
-`celldefine
-module domino27_x1_even (A, B, CIN, CLK, SUM, COUT);
-
-	input A, B, CIN, CLK;
-	output SUM, COUT;
-
-	// setup time (ns, worst of the Liberty's setup_rising); also used by the behavioural setup check below.
-	specparam tSETUP = 0.1440;
-
-	reg int_s, int_c;   // outputs before the path delays (SUM/COUT = NOT dynamic node)
-	reg notifier;       // for simulators that run the timing checks
-	realtime t_in;      // time of the last edge of A, B or CIN
-	reg have_in;
-
-	initial begin
-		have_in = 1'b0;
-		t_in = 0.0;
-	end
-
-	// Clock: precharge / evaluate
-	always @(CLK) begin
-		if (CLK === 1'b0) begin
-			int_s = 1'b0;
-			int_c = 1'b0;
-		end else if (CLK === 1'b1) begin
-			if (have_in && ($realtime - t_in) < tSETUP) begin
-				$display("WARNING domino27 %m: setup violation at %0.3f ns: input changed %0.3f ns before CLK rise (setup %0.3f ns); SUM/COUT = X until precharge",
-					$realtime, $realtime - t_in, tSETUP);
-				int_s = 1'bx;
-				int_c = 1'bx;
-			end else begin
-				int_s = A ^ B ^ CIN;
-				int_c = (A & B) | (A & CIN) | (B & CIN);
-			end
-		end else begin
-			int_s = 1'bx;
-			int_c = 1'bx;
-		end
-	end
-
-	// Inputs: stable during evaluation, else X
-	always @(A or B or CIN) begin
-		t_in = $realtime;
-		have_in = 1'b1;
-		if (CLK === 1'b1) begin
-			$display("WARNING domino27 %m: input change while CLK = 1 (evaluation) at %0.3f ns: A=%b B=%b CIN=%b; SUM/COUT = X until precharge",
-				$realtime, A, B, CIN);
-			int_s = 1'bx;
-			int_c = 1'bx;
-		end
-	end
-
-	// A timing-check violation (where a simulator runs them) also spoils the evaluation.
-	always @(notifier) begin
-		int_s = 1'bx;
-		int_c = 1'bx;
-	end
-
-	buf (SUM, int_s);
-	buf (COUT, int_c);
-
-	// Timing
-	specify
-		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tCLK_SUM_rise = 0.480982;
-		specparam tCLK_SUM_fall = 0.365197;
-		specparam tCLK_COUT_rise = 0.49956;
-		specparam tCLK_COUT_fall = 0.386902;
-		specparam tSU_A_rise = 0.0000;
-		specparam tHO_A_rise = 0.0000;
-		specparam tSU_A_fall = 0.0000;
-		specparam tHO_A_fall = 0.0000;
-		specparam tSU_B_rise = 0.0980;
-		specparam tHO_B_rise = 0.0000;
-		specparam tSU_B_fall = 0.1100;
-		specparam tHO_B_fall = 0.0000;
-		specparam tSU_CIN_rise = 0.0780;
-		specparam tHO_CIN_rise = 0.0000;
-		specparam tSU_CIN_fall = 0.1440;
-		specparam tHO_CIN_fall = 0.0000;
-
-		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);
-		(posedge CLK => (COUT : A & B | A & CIN | B & CIN)) = (tCLK_COUT_rise, tCLK_COUT_rise);
-		(negedge CLK => (SUM  : 1'b0)) = (tCLK_SUM_fall, tCLK_SUM_fall);
-		(negedge CLK => (COUT : 1'b0)) = (tCLK_COUT_fall, tCLK_COUT_fall);
-		$setup (posedge A, posedge CLK, tSU_A_rise, notifier);
-		$hold (negedge CLK, posedge A, tHO_A_rise, notifier);
-		$setup (negedge A, posedge CLK, tSU_A_fall, notifier);
-		$hold (negedge CLK, negedge A, tHO_A_fall, notifier);
-		$setup (posedge B, posedge CLK, tSU_B_rise, notifier);
-		$hold (negedge CLK, posedge B, tHO_B_rise, notifier);
-		$setup (negedge B, posedge CLK, tSU_B_fall, notifier);
-		$hold (negedge CLK, negedge B, tHO_B_fall, notifier);
-		$setup (posedge CIN, posedge CLK, tSU_CIN_rise, notifier);
-		$hold (negedge CLK, posedge CIN, tHO_CIN_rise, notifier);
-		$setup (negedge CIN, posedge CLK, tSU_CIN_fall, notifier);
-		$hold (negedge CLK, negedge CIN, tHO_CIN_fall, notifier);
-	endspecify
-
-endmodule
-`endcelldefine
-
-// domino27_x1_odd: cells/domino27/domino27.v, timing from lib/mezadd_typ.lib
-// domino27.v -- functional + timing model of the 27-transistor domino full-adder slice.
-//
-// Ports A B CIN CLK SUM COUT, in the order of cells/CIRCUITS.md. Power pins VDD/VSS are
-// omitted, as in the kit's functional models (sg13g2_stdcell.v): no power-aware mode.
-//
-// Behaviour (both stages are footed domino: dynamic node precharged high while CLK = 0,
-// output = NOT node):
-//   CLK = 0  precharge: SUM = 0, COUT = 0, whatever the inputs.
-//   CLK 0->1 evaluate:  SUM = A ^ B ^ CIN, COUT = majority(A, B, CIN), sampled from the inputs
-//            as they are at the rising edge, held for the whole high phase.
-//   CLK = X  (or a 0->X / X->1 edge): SUM = COUT = X.
-//
-// Inputs must be stable while CLK is high (a discharged dynamic node cannot recover, so a
-// late input change leaves a wrong or partial result). This model's choice, documented:
-//   * an edge of A, B or CIN while CLK = 1 prints a $display WARNING and drives SUM and COUT
-//     to X; they stay X until the next precharge (CLK falling) clears them to 0. The model is
-//     deliberately conservative: it makes no attempt to tell "harmless" changes (that would
-//     not discharge a node) from harmful ones.
-//   * an edge of A, B or CIN less than tSETUP before CLK rises is a setup
-//     violation: WARNING, and the evaluation yields X (until the next precharge).
-// These behavioural checks exist because Icarus Verilog does not execute $setup/$hold
-// ("Timing checks are not supported"); the $setuphold entries below carry the same numbers
-// for simulators that do (and for the Liberty later). The hold requirement is covered by
-// "no input edge while CLK = 1", which is stricter than any hold window shorter than the
-// high phase.
-//
-// Timing: the specify block is written from the library's typ Liberty (flow/views.tcl).
-// Compile with `iverilog -gspecify` for the path delays to take effect.
-`timescale 1ns/1ps
-`celldefine
-module domino27_x1_odd (A, B, CIN, CLK, SUM, COUT);
-
-	input A, B, CIN, CLK;
-	output SUM, COUT;
-
-	// setup time (ns, worst of the Liberty's setup_rising); also used by the behavioural setup check below.
-	specparam tSETUP = 0.1440;
-
-	reg int_s, int_c;   // outputs before the path delays (SUM/COUT = NOT dynamic node)
-	reg notifier;       // for simulators that run the timing checks
-	realtime t_in;      // time of the last edge of A, B or CIN
-	reg have_in;
-
-	initial begin
-		have_in = 1'b0;
-		t_in = 0.0;
-	end
-
-	// Clock: precharge / evaluate
-	always @(CLK) begin
-		if (CLK === 1'b0) begin
-			int_s = 1'b0;
-			int_c = 1'b0;
-		end else if (CLK === 1'b1) begin
-			if (have_in && ($realtime - t_in) < tSETUP) begin
-				$display("WARNING domino27 %m: setup violation at %0.3f ns: input changed %0.3f ns before CLK rise (setup %0.3f ns); SUM/COUT = X until precharge",
-					$realtime, $realtime - t_in, tSETUP);
-				int_s = 1'bx;
-				int_c = 1'bx;
-			end else begin
-				int_s = A ^ B ^ CIN;
-				int_c = (A & B) | (A & CIN) | (B & CIN);
-			end
-		end else begin
-			int_s = 1'bx;
-			int_c = 1'bx;
-		end
-	end
-
-	// Inputs: stable during evaluation, else X
-	always @(A or B or CIN) begin
-		t_in = $realtime;
-		have_in = 1'b1;
-		if (CLK === 1'b1) begin
-			$display("WARNING domino27 %m: input change while CLK = 1 (evaluation) at %0.3f ns: A=%b B=%b CIN=%b; SUM/COUT = X until precharge",
-				$realtime, A, B, CIN);
-			int_s = 1'bx;
-			int_c = 1'bx;
-		end
-	end
-
-	// A timing-check violation (where a simulator runs them) also spoils the evaluation.
-	always @(notifier) begin
-		int_s = 1'bx;
-		int_c = 1'bx;
-	end
-
-	buf (SUM, int_s);
-	buf (COUT, int_c);
-
-	// Timing
-	specify
-		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tCLK_SUM_rise = 0.480982;
-		specparam tCLK_SUM_fall = 0.365197;
-		specparam tCLK_COUT_rise = 0.49956;
-		specparam tCLK_COUT_fall = 0.386902;
-		specparam tSU_A_rise = 0.0000;
-		specparam tHO_A_rise = 0.0000;
-		specparam tSU_A_fall = 0.0000;
-		specparam tHO_A_fall = 0.0000;
-		specparam tSU_B_rise = 0.0980;
-		specparam tHO_B_rise = 0.0000;
-		specparam tSU_B_fall = 0.1100;
-		specparam tHO_B_fall = 0.0000;
-		specparam tSU_CIN_rise = 0.0780;
-		specparam tHO_CIN_rise = 0.0000;
-		specparam tSU_CIN_fall = 0.1440;
-		specparam tHO_CIN_fall = 0.0000;
-
-		(posedge CLK => (SUM  : A ^ B ^ CIN)) = (tCLK_SUM_rise, tCLK_SUM_rise);
-		(posedge CLK => (COUT : A & B | A & CIN | B & CIN)) = (tCLK_COUT_rise, tCLK_COUT_rise);
-		(negedge CLK => (SUM  : 1'b0)) = (tCLK_SUM_fall, tCLK_SUM_fall);
-		(negedge CLK => (COUT : 1'b0)) = (tCLK_COUT_fall, tCLK_COUT_fall);
-		$setup (posedge A, posedge CLK, tSU_A_rise, notifier);
-		$hold (negedge CLK, posedge A, tHO_A_rise, notifier);
-		$setup (negedge A, posedge CLK, tSU_A_fall, notifier);
-		$hold (negedge CLK, negedge A, tHO_A_fall, notifier);
-		$setup (posedge B, posedge CLK, tSU_B_rise, notifier);
-		$hold (negedge CLK, posedge B, tHO_B_rise, notifier);
-		$setup (negedge B, posedge CLK, tSU_B_fall, notifier);
-		$hold (negedge CLK, negedge B, tHO_B_fall, notifier);
-		$setup (posedge CIN, posedge CLK, tSU_CIN_rise, notifier);
-		$hold (negedge CLK, posedge CIN, tHO_CIN_rise, notifier);
-		$setup (negedge CIN, posedge CLK, tSU_CIN_fall, notifier);
-		$hold (negedge CLK, negedge CIN, tHO_CIN_fall, notifier);
 	endspecify
 
 endmodule
@@ -519,32 +255,32 @@ module comp42_x1_even (X1, X2, X3, X4, CIN, SUM, CARRY, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tX1_SUM_rise = 0.736941;
-		specparam tX1_SUM_fall = 0.729014;
-		specparam tX1_CARRY_rise = 0.728828;
-		specparam tX1_CARRY_fall = 0.710808;
-		specparam tX1_COUT_rise = 0.385401;
-		specparam tX1_COUT_fall = 0.378023;
-		specparam tX2_SUM_rise = 0.733191;
-		specparam tX2_SUM_fall = 0.729077;
-		specparam tX2_CARRY_rise = 0.7289;
-		specparam tX2_CARRY_fall = 0.707048;
-		specparam tX2_COUT_rise = 0.385982;
-		specparam tX2_COUT_fall = 0.373215;
-		specparam tX3_SUM_rise = 0.713242;
-		specparam tX3_SUM_fall = 0.717347;
-		specparam tX3_CARRY_rise = 0.717172;
-		specparam tX3_CARRY_fall = 0.687099;
-		specparam tX3_COUT_rise = 0.369579;
-		specparam tX3_COUT_fall = 0.368739;
-		specparam tX4_SUM_rise = 0.402734;
-		specparam tX4_SUM_fall = 0.383488;
-		specparam tX4_CARRY_rise = 0.387288;
-		specparam tX4_CARRY_fall = 0.374533;
-		specparam tCIN_SUM_rise = 0.390683;
-		specparam tCIN_SUM_fall = 0.364349;
-		specparam tCIN_CARRY_rise = 0.372448;
-		specparam tCIN_CARRY_fall = 0.369955;
+		specparam tX1_SUM_rise = 0.723089;
+		specparam tX1_SUM_fall = 0.720401;
+		specparam tX1_CARRY_rise = 0.658073;
+		specparam tX1_CARRY_fall = 0.692278;
+		specparam tX1_COUT_rise = 0.336383;
+		specparam tX1_COUT_fall = 0.346656;
+		specparam tX2_SUM_rise = 0.719217;
+		specparam tX2_SUM_fall = 0.720216;
+		specparam tX2_CARRY_rise = 0.657891;
+		specparam tX2_CARRY_fall = 0.688411;
+		specparam tX2_COUT_rise = 0.336986;
+		specparam tX2_COUT_fall = 0.341888;
+		specparam tX3_SUM_rise = 0.699477;
+		specparam tX3_SUM_fall = 0.709067;
+		specparam tX3_CARRY_rise = 0.646732;
+		specparam tX3_CARRY_fall = 0.66866;
+		specparam tX3_COUT_rise = 0.320848;
+		specparam tX3_COUT_fall = 0.337213;
+		specparam tX4_SUM_rise = 0.376279;
+		specparam tX4_SUM_fall = 0.396325;
+		specparam tX4_CARRY_rise = 0.337314;
+		specparam tX4_CARRY_fall = 0.342122;
+		specparam tCIN_SUM_rise = 0.36483;
+		specparam tCIN_SUM_fall = 0.376741;
+		specparam tCIN_CARRY_rise = 0.322387;
+		specparam tCIN_CARRY_fall = 0.33745;
 
 		(X1 => SUM) = (tX1_SUM_rise, tX1_SUM_fall);
 		(X1 => CARRY) = (tX1_CARRY_rise, tX1_CARRY_fall);
@@ -599,32 +335,32 @@ module comp42_x1_odd (X1, X2, X3, X4, CIN, SUM, CARRY, COUT);
 	// Timing
 	specify
 		// from lib/mezadd_typ.lib (typ 1.20 V 25 C) at input slew 0.0966 ns, load 0.0234 pF
-		specparam tX1_SUM_rise = 0.736941;
-		specparam tX1_SUM_fall = 0.729014;
-		specparam tX1_CARRY_rise = 0.728828;
-		specparam tX1_CARRY_fall = 0.710808;
-		specparam tX1_COUT_rise = 0.385401;
-		specparam tX1_COUT_fall = 0.378023;
-		specparam tX2_SUM_rise = 0.733191;
-		specparam tX2_SUM_fall = 0.729077;
-		specparam tX2_CARRY_rise = 0.7289;
-		specparam tX2_CARRY_fall = 0.707048;
-		specparam tX2_COUT_rise = 0.385982;
-		specparam tX2_COUT_fall = 0.373215;
-		specparam tX3_SUM_rise = 0.713242;
-		specparam tX3_SUM_fall = 0.717347;
-		specparam tX3_CARRY_rise = 0.717172;
-		specparam tX3_CARRY_fall = 0.687099;
-		specparam tX3_COUT_rise = 0.369579;
-		specparam tX3_COUT_fall = 0.368739;
-		specparam tX4_SUM_rise = 0.402734;
-		specparam tX4_SUM_fall = 0.383488;
-		specparam tX4_CARRY_rise = 0.387288;
-		specparam tX4_CARRY_fall = 0.374533;
-		specparam tCIN_SUM_rise = 0.390683;
-		specparam tCIN_SUM_fall = 0.364349;
-		specparam tCIN_CARRY_rise = 0.372448;
-		specparam tCIN_CARRY_fall = 0.369955;
+		specparam tX1_SUM_rise = 0.723089;
+		specparam tX1_SUM_fall = 0.720401;
+		specparam tX1_CARRY_rise = 0.658073;
+		specparam tX1_CARRY_fall = 0.692278;
+		specparam tX1_COUT_rise = 0.336383;
+		specparam tX1_COUT_fall = 0.346656;
+		specparam tX2_SUM_rise = 0.719217;
+		specparam tX2_SUM_fall = 0.720216;
+		specparam tX2_CARRY_rise = 0.657891;
+		specparam tX2_CARRY_fall = 0.688411;
+		specparam tX2_COUT_rise = 0.336986;
+		specparam tX2_COUT_fall = 0.341888;
+		specparam tX3_SUM_rise = 0.699477;
+		specparam tX3_SUM_fall = 0.709067;
+		specparam tX3_CARRY_rise = 0.646732;
+		specparam tX3_CARRY_fall = 0.66866;
+		specparam tX3_COUT_rise = 0.320848;
+		specparam tX3_COUT_fall = 0.337213;
+		specparam tX4_SUM_rise = 0.376279;
+		specparam tX4_SUM_fall = 0.396325;
+		specparam tX4_CARRY_rise = 0.337314;
+		specparam tX4_CARRY_fall = 0.342122;
+		specparam tCIN_SUM_rise = 0.36483;
+		specparam tCIN_SUM_fall = 0.376741;
+		specparam tCIN_CARRY_rise = 0.322387;
+		specparam tCIN_CARRY_fall = 0.33745;
 
 		(X1 => SUM) = (tX1_SUM_rise, tX1_SUM_fall);
 		(X1 => CARRY) = (tX1_CARRY_rise, tX1_CARRY_fall);

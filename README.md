@@ -422,10 +422,15 @@ one-run proc inside the test),
 skipped test failing the run, release refused while a row is unmet and accepted on an all-met copy),
 `views.test` (committed LEF and Verilog equal the
 regenerated ones, every LEF macro against its layout, OpenROAD and Icarus read them, a pin
-moved off its shape and a wrong SIZE caught), `sweep.test` (the choice rule and Pareto front, bad
-input refused by name, a broken candidate kept beside a good one, the kit's decks batched with
-each verdict handed back, screening, two runs picking the same winner), `drives.test`
-(`lib/cells.tcl` equals what the drive winners give), `stacks.test` (every library cell's and the
+moved off its shape and a wrong SIZE caught), `sweep.test` (the choice rule and Pareto front, each
+judged delay at its limit and 0.1 ps past it on either side in both orders of the candidates, a
+drive's floor and scaled start, the tied step, bad input refused by name, a broken candidate kept
+beside a good one, the kit's decks batched with each verdict handed back, screening, two runs
+picking the same winner), `drives.test` (`lib/cells.tcl` equals what the drive winners give; a
+larger drive with a narrower output stage refused), `datasheet.test` (the Drive section: fingers
+at and past the row's limit, the drive and load from a cell's name, the kit's inverter of each
+drive, the kit composition with sg13g2_inv_2 faster than with sg13g2_inv_1 at 40 fF, one real
+datasheet), `stacks.test` (every library cell's and the
 inverting chain's 4-, 8- and 16-bit stacks from source against `reports/stacks.md`),
 `stack_inv.test` (the chain's two cells, and a wrong chain caught), `corners.test` (mirror28_x1 at
 the five corners against `reports/corners.md`), and one `cell_<cell>.test` per topology (the

@@ -6,18 +6,13 @@ Kit composition's CIN->COUT (same bench, extracted, 10 fF): tt 144.7 ps, ss 224.
 
 | cell | bits | run_drc.py / Magic | netgen / KLayout LVS (devices) | tt | ss | COUT tt ps | COUT ss ps | per bit tt ps | per bit ss ps | per bit / kit tt | per bit / kit ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mirror28_x1 | 4 | 0 / 0 | match / match (112/112) | ok | ok | 1046.8 | 1693.8 |  |  |  |  |
-| mirror28_x1 | 8 | 0 / 0 | match / match (224/224) | ok | ok | 2120.9 | 3429.7 |  |  |  |  |
-| mirror28_x1 | 16 | 0 / 0 | match / match (448/448) | ok | ok | 4269.0 | 6901.2 | 268.5 | 433.9 | 1.86 | 1.93 |
-| mirror28_x2 | 4 | 0 / 0 | match / match (112/112) | ok | ok | 1039.9 | 1682.7 |  |  |  |  |
-| mirror28_x2 | 8 | 0 / 0 | match / match (224/224) | ok | ok | 2107.4 | 3408.4 |  |  |  |  |
-| mirror28_x2 | 16 | 0 / 0 | match / match (448/448) | ok | ok | 4242.4 | 6859.4 | 266.9 | 431.4 | 1.84 | 1.92 |
-| domino27_x1 | 4 | 0 / 0 | match / match (108/108) | WRONG: v1 S1, v1 S2, v3 S1, v3 S2, v3 S3 | WRONG: v1 S1, v1 S2, v1 S3, v3 S1, v3 S2, v3 S3, v3 COUT | 1527.3 |  |  |  |  |  |
-| domino27_x1 | 8 | 0 / 0 | match / match (216/216) | WRONG: v1 S1, v1 S2, v1 S3, v1 S4, v1 S5, v1 S6, v1 S7, v3 S1, v3 S2, v3 S3, v3 S4, v3 S5, v3 S6, v3 S7, v3 COUT | WRONG: v1 S1, v1 S2, v1 S3, v1 S4, v1 S5, v1 S6, v1 S7, v3 S1, v3 S2, v3 S3, v3 S4, v3 S5, v3 S6, v3 S7, v3 COUT |  |  |  |  |  |  |
-| domino27_x1 | 16 | 0 / 0 | match / match (432/432) | WRONG: v1 S1, v1 S2, v1 S3, v1 S4, v1 S5, v1 S6, v1 S7, v1 S8, v1 S9, v1 S10, v1 S11, v1 S12, v1 S13, v1 S14, v1 S15, v3 S1, v3 S2, v3 S3, v3 S4, v3 S5, v3 S6, v3 S7, v3 S8, v3 S9, v3 S10, v3 S11, v3 S12, v3 S13, v3 S14, v3 S15, v3 COUT | WRONG: v1 S1, v1 S2, v1 S3, v1 S4, v1 S5, v1 S6, v1 S7, v1 S8, v1 S9, v1 S10, v1 S11, v1 S12, v1 S13, v1 S14, v1 S15, v3 S1, v3 S2, v3 S3, v3 S4, v3 S5, v3 S6, v3 S7, v3 S8, v3 S9, v3 S10, v3 S11, v3 S12, v3 S13, v3 S14, v3 S15, v3 COUT |  |  | no ripple | no ripple |  |  |
+| mirror28_x1 | 4 | 0 / 0 | match / match (112/112) | ok | ok | 926.6 | 1498.2 |  |  |  |  |
+| mirror28_x1 | 8 | 0 / 0 | match / match (224/224) | ok | ok | 1869.5 | 3021.5 |  |  |  |  |
+| mirror28_x1 | 16 | 0 / 0 | match / match (448/448) | ok | ok | 3755.2 | 6067.9 | 235.7 | 380.8 | 1.63 | 1.70 |
+| mirror28_x2 | 4 | 0 / 0 | match / match (112/112) | ok | ok | 697.6 | 1133.0 |  |  |  |  |
+| mirror28_x2 | 8 | 0 / 0 | match / match (224/224) | ok | ok | 1412.7 | 2295.4 |  |  |  |  |
+| mirror28_x2 | 16 | 0 / 0 | match / match (448/448) | ok | ok | 2842.8 | 4620.1 | 178.8 | 290.6 | 1.24 | 1.30 |
 | mirrorinv | 4 | 0 / 0 | match / match (116/116) | ok | ok | 649.5 | 1046.9 |  |  |  |  |
 | mirrorinv | 8 | 0 / 0 | match / match (232/232) | ok | ok | 1318.6 | 2125.6 |  |  |  |  |
 | mirrorinv | 16 | 0 / 0 | match / match (464/464) | ok | ok | 2656.2 | 4282.2 | 167.2 | 269.6 | 1.16 | 1.20 |
-
-A domino stack is clocked: its carry ripples during evaluation, and bit i's K = XNOR(B, CIN) changes while bit i evaluates; the failing vectors say where it goes wrong (Known limits in the README).
 

@@ -24,18 +24,37 @@ Two macros on one carry track: mirror28_x1_even (CIN stub in the lower half, COU
 | 1 1 0 | 0 1 |
 | 1 1 1 | 1 1 |
 
-Size vector (wnc wpc wns wps wnco wpco wnso wpso) um: 0.42 0.84 0.42 0.84 0.21 0.42 0.42 0.60. Area 17 sites x 1 row = 8.16 x 3.78 um = 30.84 um^2 (kit composition 45.36 um^2, ratio 0.68).
+Size vector (wnc wpc wns wps wnco wpco wnso wpso) um: 0.42 0.84 0.42 0.84 0.30 0.60 0.42 0.60. Area 17 sites x 1 row = 8.16 x 3.78 um = 30.84 um^2 (kit composition 45.36 um^2, ratio 0.68).
 
 | corner | netlist | SUM ps | CIN->COUT ps | worst ps | power uW | PDP fJ | energy/cycle fJ | swing |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | mirror28_x1 (extracted C) | 305.6 | 231.6 | 305.6 | 11.54 | 3.53 | 23.08 | 1.000 ok |
+| tt 1.20 V 25 C | mirror28_x1 (extracted C) | 312.1 | 219.8 | 312.1 | 11.70 | 3.65 | 23.41 | 1.000 ok |
 | tt 1.20 V 25 C | kit composition (extracted C) | 317.5 | 144.7 | 317.5 | 16.21 | 5.15 | 32.42 | 1.000 ok |
-| ss 1.08 V 125 C | mirror28_x1 (extracted C) | 482.4 | 375.1 | 482.4 | 9.30 | 4.49 | 18.60 | 1.000 ok |
+| ss 1.08 V 125 C | mirror28_x1 (extracted C) | 492.3 | 351.4 | 492.3 | 9.43 | 4.64 | 18.86 | 1.000 ok |
 | ss 1.08 V 125 C | kit composition (extracted C) | 496.9 | 224.4 | 496.9 | 13.02 | 6.47 | 26.04 | 1.000 ok |
 
 Bench: 10 fF on SUM and COUT, 40 ps input ramps, pattern 'euler' (25 vectors, every row and single-input toggle), one vector per 2 ns; delays 50 %-50 %.
 Verified: run_drc.py (full set, no density) 0 errors and Magic DRC 0; netgen match and KLayout LVS match; the LEF (lib/mezadd.lef) checked pin by pin against the layout of both variants, which are Magic DRC clean; the topology's Verilog model (cells/mirror28/mirror28.v, renamed in lib/mezadd.v) checked on all eight rows in Icarus. The odd variant's kit DRC/LVS and the 2 x 2 abutment array are checked for the topology's default size vector (0.42 0.84 0.42 0.84 0.42 0.84 0.42 0.84) by `make check`.
 The kit composition (2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1) is measured the same way: each kit cell's own layout read from the kit's GDS at run time and extracted by Magic with coupling C, the same bench and corners (no wiring between its four cells is added).
+
+## Drive
+
+Drive x1: sized by the loop for 10 fF on every output (1 x 10 fF, x1's load, the bench's default). Output stages (W of the whole device; one finger holds up to NMOS 0.42 / PMOS 0.85 um, the template's rows, a wider device is drawn as that many fingers side by side):
+
+| output inverter | drives | NMOS W um | NMOS fingers | PMOS W um | PMOS fingers |
+|---|---|---|---|---|---|
+| wnco, wpco | COUT | 0.30 | 1 | 0.60 | 1 |
+| wnso, wpso | SUM | 0.42 | 1 | 0.60 | 1 |
+
+Delay (ps, 50 %-50 %) against the load on every output, at the three drives' sizing loads: worst input to SUM and CIN to COUT; the project's bench on the extracted even slice (coupling C), 40 ps input ramps, the pattern of the table above.
+
+| load fF | ours SUM tt | kit SUM tt | ours COUT tt | kit COUT tt | ours SUM ss | kit SUM ss | ours COUT ss | kit COUT ss |
+|---|---|---|---|---|---|---|---|---|
+| 10 (x1) | 312.1 | 317.5 | 219.8 | 144.7 | 492.3 | 496.9 | 351.4 | 224.4 |
+| 20 (x2) | 363.8 | 375.9 | 282.9 | 171.4 | 573.7 | 588.9 | 456.7 | 267.8 |
+| 40 (x4) | 466.3 | 491.7 | 396.5 | 218.5 | 734.8 | 771.0 | 648.3 | 345.5 |
+
+Kit composition at x1 (the kit columns): 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, 45.36 um^2; COUT driven by sg13g2_inv_1, the kit's inverter of drive 1 (in its stdcell LEF and SPICE); SUM by sg13g2_xor2_1, the same cell at every drive. Measured as above: each kit cell's own layout extracted by Magic with coupling C, no wiring added.
 
 ## Liberty (lib/mezadd_typ.lib, lib/mezadd_slow.lib, lib/mezadd_fast.lib)
 
@@ -43,8 +62,8 @@ Characterized by flow/liberty.tcl from the even macro's Magic extraction (coupli
 
 | corner | A->SUM ns | B->SUM ns | CIN->SUM ns | A->COUT ns | B->COUT ns | CIN->COUT ns | C(A/B/CIN) fF | leakage nW |
 |---|---|---|---|---|---|---|---|---|
-| typ | 0.403 | 0.403 | 0.393 | 0.385 | 0.386 | 0.370 | 11.97/11.01/8.93 | 0.233 |
-| slow | 0.624 | 0.625 | 0.604 | 0.604 | 0.598 | 0.584 | 11.49/10.61/8.67 | 1.207 |
-| fast | 0.268 | 0.268 | 0.265 | 0.260 | 0.265 | 0.254 | 12.65/11.54/9.34 | 0.411 |
+| typ | 0.409 | 0.409 | 0.400 | 0.347 | 0.342 | 0.338 | 11.97/11.03/8.92 | 0.242 |
+| slow | 0.633 | 0.634 | 0.614 | 0.545 | 0.535 | 0.527 | 11.49/10.64/8.66 | 1.255 |
+| fast | 0.272 | 0.272 | 0.270 | 0.230 | 0.235 | 0.228 | 12.65/11.56/9.33 | 0.427 |
 
 Layout: build/views/mirror28_x1_even.png (`make views`).
