@@ -263,6 +263,23 @@ proc mezadd::targets::measure_drives {root} {
     return [list $ok [expr {$ok ? "all [llength $want] (lib/cells.tcl, lib/datasheets)" : "missing: [join $missing {; }]"}]]
 }
 
+# x1's sizing load (lib/datasheets/mirror28_x1.md, its Drive section) over the median load on a
+# COUT output of our cells in the routed blocks (reports/block.md, Loads, the row of all designs).
+proc mezadd::targets::measure_x1_load_cout {root} {
+    set ds lib/datasheets/mirror28_x1.md
+    if {![regexp {Drive x1: sized by the loop for ([0-9.]+) fF} [Text $root $ds] -> l1]} { error "missing: no Drive section in $ds" }
+    set head ""; set all ""
+    foreach l [split [Text $root reports/block.md " (make block)"] \n] {
+        if {[string match "| design | *least / median*" $l]} { set head [lmap c [lrange [split $l |] 1 end-1] {string trim $c}] }
+        if {[string match "| all designs |*" $l]} { set all [lmap c [lrange [split $l |] 1 end-1] {string trim $c}] }
+    }
+    set i [lsearch -glob $head "COUT fF*"]
+    if {$i < 0 || $all eq ""} { error "missing: no COUT loads in reports/block.md (make block)" }
+    if {![regexp {^([0-9.]+) / ([0-9.]+) / ([0-9.]+) \((\d+)\)} [lindex $all $i] -> lo med hi n]} { error "missing: COUT loads unreadable in reports/block.md" }
+    set r [expr {double($l1) / $med}]
+    return [list $r "[format %.3f $r] (x1 sized for $l1 fF / median COUT load $med fF, $n outputs, $lo-$hi fF; reports/block.md)"]
+}
+
 # A drive's figure at its load against x1's at x1's load (the winners of reports/pareto_<cell>
 # _x1.csv and _xN.csv): fig sum | cout, corner tt | ss.
 proc mezadd::targets::DriveRatio {root topo n fig corner} {
@@ -275,7 +292,8 @@ proc mezadd::targets::DriveRatio {root topo n fig corner} {
         if {![dict exists $r $k]} { error "missing: the $f table has no column $k (make drives)" }
     }
     set a [dict get $big $k]; set b [dict get $one $k]
-    return [list [format %.3f [expr {$a / $b}]] "${topo}_x$n $a ps at $n x 10 fF / ${topo}_x1 $b ps at 10 fF (reports/pareto_${topo}_x$n.csv, _x1.csv)"]
+    set r [expr {double($a) / $b}]
+    return [list $r "[format %.3f $r] (${topo}_x$n $a ps at $n x 10 fF / ${topo}_x1 $b ps at 10 fF; reports/pareto_${topo}_x$n.csv, _x1.csv)"]
 }
 proc mezadd::targets::measure_x2_drive_cout_tt {root} { DriveRatio $root mirror28 2 cout tt }
 proc mezadd::targets::measure_x2_drive_cout_ss {root} { DriveRatio $root mirror28 2 cout ss }

@@ -24,6 +24,7 @@ target loop_cost       <= 1.5  x     {sizing loop: its evaluation summed over th
 target pareto_fronts   == 1    bool  {every topology's Pareto front has >= 5 points spanning >= 1.5 x in area} {make sweep}
 target stack8_inv      <= 0.60 x     {per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt} {make stacks}
 target drives          == 1    bool  {mirror28 x1, x2, x4, domino27 x1, x2 and comp42 x1, x2 are library cells with all views, each the loop's winner at its drive with every judged delay within the bound (lib/cells.tcl from make drives)} {make drives; make views}
+target x1_load_cout     >= 1.00 x    {x1's sizing load (10 fF on every output) / the median load on a COUT output of our cells in the routed blocks (wire and pins, routed parasitics)} {make block}
 target x2_drive_cout_tt <= 1.00 x    {CIN->COUT of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, tt (the loop's winners, extracted)} {make drives}
 target x2_drive_cout_ss <= 1.00 x    {CIN->COUT of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, ss} {make drives}
 target x2_drive_sum_tt  <= 1.00 x    {worst input->SUM of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, tt} {make drives}

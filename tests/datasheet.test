@@ -206,12 +206,20 @@ test datasheet-mirror28-files "only mirror28_x1's datasheet is written, into the
     lmap f $files {file tail $f}
 } -result mirror28_x1.md
 
-test datasheet-mirror28-section "the Drive section: x1 sized for 10 fF, the stage table's two inverters, three load rows of 8 numbers each, the kit at x1 (sg13g2_inv_1)" -body {
+# the stage table's row of an inverter of mirror28_x1, from lib/cells.tcl's vector (one finger each:
+# x1's inverters are below the rows' limits)
+proc stage_row {groups out} {
+    set v [lindex [lsearch -inline -index 0 [mezadd::views::cells] mirror28_x1] 2]
+    set w [dict create {*}[concat {*}[lmap g {wnc wpc wns wps wnco wpco wnso wpso} x $v {list $g $x}]]]
+    lassign $groups n p
+    return "| $n, $p | $out | [format %.2f [dict get $w $n]] | 1 | [format %.2f [dict get $w $p]] | 1 |"
+}
+test datasheet-mirror28-section "the Drive section: x1 sized for 10 fF, the stage table's two inverters (lib/cells.tcl's widths), three load rows of 8 numbers each, the kit at x1 (sg13g2_inv_1)" -body {
     set rows [lmap l {10 20 40} {drow $drive $l}]
     list [expr {[string first "## Drive" $md] >= 0}] \
         [regexp {Drive x1: sized by the loop for 10 fF on every output} $drive] \
-        [regexp {\| wnco, wpco \| COUT \| 0\.21 \| 1 \| 0\.42 \| 1 \|} $drive] \
-        [regexp {\| wnso, wpso \| SUM \| 0\.42 \| 1 \| 0\.60 \| 1 \|} $drive] \
+        [expr {[string first [stage_row {wnco wpco} COUT] $drive] >= 0}] \
+        [expr {[string first [stage_row {wnso wpso} SUM] $drive] >= 0}] \
         [lmap r $rows {lindex $r 0}] \
         [lmap r $rows {llength [lmap x [lrange $r 1 end] {expr {[string is double -strict $x] ? $x : [continue]}}]}] \
         [regexp {Kit composition at x1 \(the kit columns\): 2 x sg13g2_xor2_1 \+ sg13g2_a22oi_1 \+ sg13g2_inv_1,} $drive]

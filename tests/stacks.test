@@ -19,7 +19,7 @@ set p [mezadd::stacks::report $results [file join [mezadd::path build] stacks.md
 
 test stacks-report {the stacks' report from source equals the committed reports/stacks.md (measured numbers within 0.5 %, verdicts exact)} {
     list [llength [table_rows $committed]] [same_figures [table_rows [slurp $p]] [table_rows $committed]]
-} [list [expr {4 * [llength $mezadd::stacks::bits]}] {}]
+} [list [expr {([llength [mezadd::views::adders]] + 1) * [llength $mezadd::stacks::bits]}] {}]
 test stacks-report-planted {planted: the committed table with one COUT delay 1 % off, or one verdict changed, is not the same} {
     set r [table_rows $committed]
     set a $r; lset a 0 6 [format %.1f [expr {[lindex $r 0 6] * 1.01}]]

@@ -181,6 +181,58 @@ test release-accepted {a copy whose list has every row met is released: tarball 
 } -result [list 1 v[mezadd::release::version $root ""] 1 1 \
     "$mezadd::release::tagger_name <$mezadd::release::tagger_email>"]
 
+# The drive rows at their edge: x2's figure equal to x1's is met, 0.1 ps more is not; x1's load
+# equal to the median COUT load is met, a median 0.1 fF above it is not.
+proc set_winner_field {p field value} {
+    set lines [split [string trim [slurp $p]] \n]
+    set head [split [lindex $lines 0] ,]
+    set iw [lsearch -exact $head winner]; set ik [lsearch -exact $head $field]
+    set out [list [lindex $lines 0]]
+    foreach l [lrange $lines 1 end] {
+        set c [split $l ,]
+        if {[lindex $c $iw] eq "1"} { lset c $ik $value }
+        lappend out [join $c ,]
+    }
+    spit $p [join $out \n]\n
+}
+proc winner_field {p field} {
+    set lines [split [string trim [slurp $p]] \n]
+    set head [split [lindex $lines 0] ,]
+    foreach l [lrange $lines 1 end] {
+        set c [split $l ,]
+        if {[lindex $c [lsearch -exact $head winner]] eq "1"} { return [lindex $c [lsearch -exact $head $field]] }
+    }
+}
+test targets-drive-edge {x2_drive_sum_ss: x2's SUM at 20 fF equal to x1's at 10 fF is met, 0.1 ps more is not} {
+    set out {}
+    foreach extra {0.0 0.1} {
+        set d [copy_tree [file join $tmp drive_edge]]
+        set one [winner_field [file join $d reports pareto_mirror28_x1.csv] sum_ss_ps]
+        set_winner_field [file join $d reports pareto_mirror28_x2.csv] sum_ss_ps [format %.1f [expr {$one + $extra}]]
+        lappend out [string match "*| met |*" [row_of [mezadd::targets::markdown $d] x2_drive_sum_ss]]
+    }
+    set out
+} {1 0}
+test targets-x1-load-edge {x1_load_cout: a median COUT load of 10.0 fF is met by x1's 10 fF, 10.1 fF is not} {
+    set out {}
+    foreach med {10.0 10.1} {
+        set d [copy_tree [file join $tmp load_edge]]
+        set p [file join $d reports block.md]
+        set t [slurp $p]
+        set i [string first "| all designs |" $t]
+        set head [lindex [regexp -all -inline -line {^\| design \|.*least / median.*$} $t] 0]
+        set col [lsearch -glob [lmap c [lrange [split $head |] 1 end-1] {string trim $c}] "COUT fF*"]
+        set e [string first \n $t $i]
+        set row [split [string range $t $i [expr {$e - 1}]] |]
+        set cell [lindex $row [expr {$col + 1}]]
+        regsub { / [0-9.]+ / } $cell " / $med / " cell
+        lset row [expr {$col + 1}] $cell
+        spit $p "[string range $t 0 [expr {$i - 1}]][join $row |][string range $t $e end]"
+        lappend out [string match "*| met |*" [row_of [mezadd::targets::markdown $d] x1_load_cout]]
+    }
+    set out
+} {1 0}
+
 # Planted fault for tests/all.tcl, written here into build/: a file with one test that runs and
 # one that tcltest skips (by name, through configure -skip).
 set skipdir [file join $tmp skip]

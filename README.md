@@ -315,10 +315,15 @@ evaluation / simulation 1.39 (target 1.5, met; it was 2.29 with both decks on ev
 Drives (`make drives`): drive xN of a topology is the least-area slice whose every judged delay
 at ss, at N x 10 fF on every output, meets x1's bound (1.10 x the reference's same delay at
 10 fF): xN moves N times x1's load as fast as x1 moves its own (`--drive N`; reports
-`reports/sweep_xN.md`, `reports/pareto_<topology>_xN.csv`). x1's load, 10 fF, is what a routed
-block puts on our outputs: `reports/block.md` (section Loads) measures every output pin of our
-cells in the four blocks with the routed parasitics (the next bit's input pin, some 8-13 fF of
-it, and the wire). A drive starts from the next smaller drive's winner and from that winner with
+`reports/sweep_xN.md`, `reports/pareto_<topology>_xN.csv`). x1's load is 10 fF on every output, checked against
+what a routed block puts there: `reports/block.md` (section Loads) measures every output pin of
+our cells in the four blocks (OpenSTA, routed SPEF: the wire and the pins it drives). Over the
+94 outputs the median is 11.0 fF; a SUM mostly feeds a flop (median 2.6 fF), a COUT the next
+bit's CIN (median 12.1 fF, 1.9-21.1 fF: the CIN pin is 8-13 fF of it, the wire 0-5 fF; the
+heaviest carries, 14-21 fF, are add8's chain of mirror28_x2, whose folded carry mirror doubles
+the CIN pin). x1 is thus sized for 0.83 of a typical carry net (target `x1_load_cout`, not met):
+resizing at 12 fF means the whole loop, the Liberty and every block again, left for a later
+round; x2's 20 fF covers the heaviest net measured. A drive starts from the next smaller drive's winner and from that winner with
 its output stages (sizes.tcl `outputs`) scaled by N / M, and never tries an output stage
 narrower than the smaller drive's: `flow/drives.tcl` refuses a table whose larger drive has one
 (planted in `tests/drives.test`). The descent also steps a tied set (the carry mirror's wnc wpc,
@@ -597,8 +602,13 @@ SIZE with the layouts' exact Metal2/Metal3/via shapes as blockages, because Magi
 blockages left the router no access point on the 0.20 um Metal2 pins. `block/flow.tcl` refuses
 to run when `lib/mezadd.lef` differs from the LEF regenerated from the layouts.
 
-With template v2 (rails' keep-out, carry pins as Metal2 stubs joined through Metal3) all six
-blocks pass: full adders mapped (add8 7, mul4 4, add16 16), both netlists simulated exact, DRC 0,
+The last `make block` (this library: mirror28_x1, mirror28_x2, comp42_x1): every design with our
+cells maps its full adders (add8 8 onto mirror28_x2, mul4 4, add16 16, add4x8 7 and eight
+comp42_x1), simulates exact, routes with DRC 0 and LVS PASS, and meets the 10 ns clock at slow:
+setup slack 6.710, 6.376, 2.521 and 5.392 ns (add16 was 1.96 ns with the previous x1, whose
+carry was 375 ps at ss; the kit twin's 7.248). With template v2 (rails' keep-out, carry pins as
+Metal2 stubs joined through Metal3) all six
+blocks passed: full adders mapped (add8 7, mul4 4, add16 16), both netlists simulated exact, DRC 0,
 LVS PASS, slack >= 0 at typ and slow (`reports/block.md`). The library before it failed here,
 as expected: the power grid's via stacks shorted CIN/COUT Metal2 lanes inside the rails' span
 to VDD/VSS (LVS FAIL on add8 and add16) and carry stubs at the cell edge came 0.105 um from a
@@ -693,8 +703,9 @@ in one transient) instead of one process an arc.
   inverters per output (taper 1 : 2 : 4) about 495 ps; extraction adds some 20 %, against a
   bound of 557 ps. The sum mirror, one finger at most, is the limit.
 - The kit-only twin of add4x8 routes with 6 run_drc.py items (M3.b, Metal3 spacing, all near
-  x = 112 um, the die's right edge, among kit cells only; `reports/block.md`); add4x8 with our
-  cells routes clean. Not investigated further: the twin is a reference, not our cell.
+  x = 112 um, the die's right edge, among kit cells only; `reports/block.md`), and since add8 lost
+  its domino the twin of add8 with 2 (M3.b); add4x8 and add8 with our cells route clean. Not
+  investigated further: the twins are references, not our cells.
 - KLayout 0.30.8 has segfaulted in the kit's sg13g2_maximal table (signal 11 in a worker
   thread), more often when the machine is loaded; the same GDS then runs clean. A crash is run
   again, up to three runs (`flow/drc.tcl attempts`), and is never a pass; in the sizing loop a

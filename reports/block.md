@@ -1,21 +1,33 @@
 # Routed blocks: our full adders vs the kit-only twin
 
-Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-17 02:16 UTC), lib/mezadd_slow.lib (2026-12-17 02:16 UTC).
+Written by `block/report.tcl` from `build/block/<design>/result.tcl` (`make block`); do not edit by hand. Liberty of our cells: lib/mezadd_typ.lib (2026-12-17 14:09 UTC), lib/mezadd_slow.lib (2026-12-17 14:09 UTC).
 
-Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and detailed placement, power grid, CTS and routing place and connect our cells like any kit cell. Plain RTL (`a + b`, `a * b`; add8 names one domino slice, add4x8 a row of compressors): ORFS's synthesis finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`, `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core from CORE_UTILIZATION 65 % of the synthesized cell area, the same rule for both columns; clock `clk` 10.0 ns (`block/constraint.sdc`), every register on its rising edge; power grid `block/pdn.tcl` (the platform's, TopMetal straps at half the pitch so that the small 65 % cores fit it). Full adders mapped: our full-adder cells in the synthesized netlist (`1_2_yosys.v`), each one a `$fa` of `extract_fa` with three live inputs. Simulation: Icarus, the testbench of `block/tb/` (random vectors against `a + b` / `a * b`) on the synthesized and on the routed netlist with `lib/mezadd.v` and the kit's Verilog. Slack: OpenSTA on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib), same clock at both corners; TNS is the setup TNS. Power is ORFS's final report at typ (default activity). Utilization reached: ORFS's final instance utilization (after buffering and resizing). DRC: the kit's `run_drc.py --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts. Shorts at our cells: in the extracted netlist, signal pins of our cells that came out on VDD/VSS, and nets joining two of their outputs.
+Flow: OpenROAD-flow-scripts on ihp-sg13g2 with the kit's LEF, Liberty, GDS and CDL from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell`, no hooks: ORFS's own global and detailed placement, power grid, CTS and routing place and connect our cells like any kit cell. Plain RTL (`a + b`, `a * b`; add4x8 names a row of compressors): ORFS's synthesis finds the full adders (`extract_fa`) and maps them onto our cells (`ADDER_MAP_FILE`, `block/synth/fa_map.v`); the twin is the same RTL and settings without that map. Core from CORE_UTILIZATION 65 % of the synthesized cell area, the same rule for both columns; clock `clk` 10.0 ns (`block/constraint.sdc`), every register on its rising edge; power grid `block/pdn.tcl` (the platform's, TopMetal straps at half the pitch so that the small 65 % cores fit it). Full adders mapped: our full-adder cells in the synthesized netlist (`1_2_yosys.v`), each one a `$fa` of `extract_fa` with three live inputs. Simulation: Icarus, the testbench of `block/tb/` (random vectors against `a + b` / `a * b`) on the synthesized and on the routed netlist with `lib/mezadd.v` and the kit's Verilog. Slack: OpenSTA on the routed netlist with its extracted SPEF (typ: kit 1.20 V 25 C with lib/mezadd_typ.lib; slow: kit 1.08 V 125 C with lib/mezadd_slow.lib), same clock at both corners; TNS is the setup TNS. Power is ORFS's final report at typ (default activity). Utilization reached: ORFS's final instance utilization (after buffering and resizing). DRC: the kit's `run_drc.py --no_density` (full rule set), verdict = `<item>`s in the lyrdb, a crash is a failure. LVS: the kit's `run_lvs.py --run_mode=deep` against `write_cdl -include_fillers` with the kit CDL and ours (`block/cdl.tcl`); pass = `Comparison mode: PASS` and equal transistor counts. Shorts at our cells: in the extracted netlist, signal pins of our cells that came out on VDD/VSS, and nets joining two of their outputs.
 
 ## Overview
 
 | design | full adders mapped | simulation synth / routed | DRC items | LVS | setup slack typ / slow (ns) |
 |---|---|---|---|---|---|
-| add8 | 7 | ok / ok | 0 | PASS | 2.388 / 0.806 |
-| add8_kit | 0 | ok / ok | 0 | PASS | 7.560 / 7.306 |
-| mul4 | 4 | ok / ok | 0 | PASS | 7.579 / 6.184 |
+| add8 | 8 | ok / ok | 0 | PASS | 7.560 / 6.710 |
+| add8_kit | 0 | ok / ok | 2 | PASS | 7.561 / 7.307 |
+| mul4 | 4 | ok / ok | 0 | PASS | 7.583 / 6.376 |
 | mul4_kit | 0 | ok / ok | 0 | PASS | 7.594 / 7.332 |
-| add16 | 16 | ok / ok | 0 | PASS | 5.017 / 1.958 |
+| add16 | 16 | ok / ok | 0 | PASS | 5.365 / 2.521 |
 | add16_kit | 0 | ok / ok | 0 | PASS | 7.524 / 7.248 |
-| add4x8 | 7 | ok / ok | 0 | PASS | 6.942 / 5.077 |
+| add4x8 | 7 | ok / ok | 0 | PASS | 7.142 / 5.392 |
 | add4x8_kit | 0 | ok / ok | 6 | PASS | 7.541 / 6.476 |
+
+## Loads on our cells' outputs
+
+Total capacitance of the net on each output pin of our cells (OpenSTA at typ with the routed SPEF: the wire and the input pins it drives). The library's x1 is sized for 10 fF on every output (flow/sweep.tcl load_default), x2 and x4 for twice and four times that (-drive); the last row is every design's outputs together.
+
+| design | CARRY fF least / median / greatest (n) | COUT fF least / median / greatest (n) | SUM fF least / median / greatest (n) | every output |
+|---|---|---|---|---|
+| add8 | - | 1.9 / 13.9 / 21.1 (8) | 1.9 / 2.4 / 7.7 (8) | 1.9 / 7.2 / 21.1 (16) |
+| mul4 | - | 10.7 / 13.2 / 19.0 (4) | 1.9 / 2.1 / 12.5 (4) | 1.9 / 11.1 / 19.0 (8) |
+| add16 | - | 3.1 / 11.9 / 13.5 (16) | 1.9 / 2.8 / 4.3 (16) | 1.9 / 3.9 / 13.5 (32) |
+| add4x8 | 11.3 / 13.4 / 15.7 (8) | 4.0 / 11.9 / 13.6 (15) | 2.1 / 4.1 / 16.0 (15) | 2.1 / 12.3 / 16.0 (38) |
+| all designs | 11.3 / 13.4 / 15.7 (8) | 1.9 / 12.1 / 21.1 (43) | 1.9 / 2.6 / 16.0 (43) | 1.9 / 11.0 / 21.1 (94) |
 
 ## add8 (ours) vs add8_kit (kit only)
 
@@ -23,54 +35,54 @@ CORE_UTILIZATION 65 % (both columns).
 
 | | ours (add8) | kit only (add8_kit) |
 |---|---|---|
-| full adders mapped (synthesized netlist) | 7 (mirror28_x2_even x4, mirror28_x2_odd x3) | 0 |
-| our cells in the routed netlist | mirror28_x2_even x4, mirror28_x2_odd x3, domino27_x1_even x1 | none |
+| full adders mapped (synthesized netlist) | 8 (mirror28_x2_even x4, mirror28_x2_odd x4) | 0 |
+| our cells in the routed netlist | mirror28_x2_even x4, mirror28_x2_odd x4 | none |
 | simulation, synthesized netlist | ok (302 vectors, 0 errors) | ok (302 vectors, 0 errors) |
 | simulation, routed netlist | ok (302 vectors, 0 errors) | ok (302 vectors, 0 errors) |
-| cell area (um^2, std cells, no fill) | 2004.91 | 2295.22 |
-| core area (um^2) | 2199.05 | 2618.18 |
-| die area (um^2) | 7083.75 | 7853.50 |
-| utilization reached (final, %) | 91.2 | 87.7 |
-| worst setup slack typ (ns) | 2.388 | 7.560 |
+| cell area (um^2, std cells, no fill) | 2055.72 | 2396.82 |
+| core area (um^2) | 2242.60 | 2895.78 |
+| die area (um^2) | 7236.05 | 8110.80 |
+| utilization reached (final, %) | 91.7 | 82.8 |
+| worst setup slack typ (ns) | 7.560 | 7.561 |
 | setup TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 0.806 | 7.306 |
+| worst setup slack slow (ns) | 6.710 | 7.307 |
 | setup TNS slow (ns) | 0.000 | 0.000 |
-| worst hold slack typ / slow (ns) | 0.278 / 0.445 | 0.302 / 0.483 |
-| total power typ (mW) | 0.1957 | 0.1960 |
-| instances (ORFS count) | 95 | 141 |
-| DRC items (run_drc.py) | 0 | 0 |
-| LVS | PASS, transistors 1307 extracted / 1307 schematic | PASS, transistors 1466 extracted / 1466 schematic |
+| worst hold slack typ / slow (ns) | 0.384 / 0.610 | 0.308 / 0.492 |
+| total power typ (mW) | 0.1940 | 0.1972 |
+| instances (ORFS count) | 93 | 150 |
+| DRC items (run_drc.py) | 0 | 2 (M3.b: 2) |
+| LVS | PASS, transistors 1306 extracted / 1306 schematic | PASS, transistors 1554 extracted / 1554 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 178 / 1 / 0 / 6 / 62 / 247 | 205 / 0 / 1 / 10 / 72 / 288 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 96 / 0 / 1 / 7 / 75 / 179 | 117 / 0 / 0 / 12 / 83 / 213 |
 
 Cell counts (routed netlist, without fill):
 
 | cell | ours | kit only |
 |---|---|---|
-| domino27_x1_even | 1 | 0 |
 | mirror28_x2_even | 4 | 0 |
-| mirror28_x2_odd | 3 | 0 |
-| sg13g2_a21o_1 | 0 | 1 |
+| mirror28_x2_odd | 4 | 0 |
+| sg13g2_a21o_1 | 0 | 2 |
 | sg13g2_a21oi_1 | 0 | 4 |
 | sg13g2_a21oi_2 | 0 | 1 |
-| sg13g2_a221oi_1 | 0 | 1 |
+| sg13g2_a221oi_1 | 0 | 3 |
 | sg13g2_a22oi_1 | 0 | 2 |
 | sg13g2_and2_1 | 0 | 2 |
 | sg13g2_buf_1 | 26 | 26 |
 | sg13g2_buf_2 | 5 | 5 |
 | sg13g2_dfrbpq_1 | 26 | 26 |
-| sg13g2_inv_1 | 2 | 6 |
-| sg13g2_inv_2 | 2 | 0 |
-| sg13g2_nand2_1 | 0 | 1 |
+| sg13g2_inv_1 | 2 | 5 |
+| sg13g2_nand2_1 | 0 | 9 |
+| sg13g2_nand2b_1 | 0 | 2 |
 | sg13g2_nand3_1 | 0 | 3 |
-| sg13g2_nor2_1 | 0 | 9 |
-| sg13g2_nor3_1 | 0 | 3 |
+| sg13g2_nor2_1 | 0 | 5 |
+| sg13g2_nor3_1 | 0 | 7 |
 | sg13g2_nor3_2 | 0 | 1 |
-| sg13g2_o21ai_1 | 0 | 7 |
-| sg13g2_or2_1 | 0 | 1 |
+| sg13g2_nor4_2 | 0 | 1 |
+| sg13g2_o21ai_1 | 0 | 4 |
+| sg13g2_or2_2 | 0 | 1 |
 | sg13g2_tiehi | 26 | 26 |
 | sg13g2_xnor2_1 | 0 | 11 |
-| sg13g2_xor2_1 | 0 | 5 |
+| sg13g2_xor2_1 | 0 | 4 |
 
 ## mul4 (ours) vs mul4_kit (kit only)
 
@@ -86,17 +98,17 @@ CORE_UTILIZATION 65 % (both columns).
 | core area (um^2) | 2500.24 | 2997.39 |
 | die area (um^2) | 7452.87 | 8477.81 |
 | utilization reached (final, %) | 76.6 | 75.8 |
-| worst setup slack typ (ns) | 7.579 | 7.594 |
+| worst setup slack typ (ns) | 7.583 | 7.594 |
 | setup TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 6.184 | 7.332 |
+| worst setup slack slow (ns) | 6.376 | 7.332 |
 | setup TNS slow (ns) | 0.000 | 0.000 |
-| worst hold slack typ / slow (ns) | 0.326 / 0.520 | 0.312 / 0.499 |
-| total power typ (mW) | 0.1359 | 0.1391 |
+| worst hold slack typ / slow (ns) | 0.337 / 0.536 | 0.312 / 0.499 |
+| total power typ (mW) | 0.1358 | 0.1391 |
 | instances (ORFS count) | 128 | 175 |
 | DRC items (run_drc.py) | 0 | 0 |
 | LVS | PASS, transistors 1306 extracted / 1306 schematic | PASS, transistors 1512 extracted / 1512 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 208 / 0 / 0 / 7 / 64 / 279 | 216 / 0 / 0 / 7 / 84 / 308 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 130 / 0 / 1 / 9 / 84 / 224 | 148 / 1 / 0 / 12 / 74 / 235 |
 
 Cell counts (routed netlist, without fill):
 
@@ -150,17 +162,17 @@ CORE_UTILIZATION 65 % (both columns).
 | core area (um^2) | 4287.43 | 5481.30 |
 | die area (um^2) | 10479.60 | 12486.90 |
 | utilization reached (final, %) | 88.2 | 85.9 |
-| worst setup slack typ (ns) | 5.017 | 7.524 |
+| worst setup slack typ (ns) | 5.365 | 7.524 |
 | setup TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 1.958 | 7.248 |
+| worst setup slack slow (ns) | 2.521 | 7.248 |
 | setup TNS slow (ns) | 0.000 | 0.000 |
-| worst hold slack typ / slow (ns) | 0.345 / 0.551 | 0.314 / 0.502 |
-| total power typ (mW) | 0.3675 | 0.4060 |
+| worst hold slack typ / slow (ns) | 0.351 / 0.561 | 0.314 / 0.502 |
+| total power typ (mW) | 0.3679 | 0.4060 |
 | instances (ORFS count) | 181 | 297 |
 | DRC items (run_drc.py) | 0 | 0 |
-| LVS | PASS, transistors 2556 extracted / 2556 schematic | PASS, transistors 3000 extracted / 3000 schematic |
+| LVS | PASS, transistors 2552 extracted / 2552 schematic | PASS, transistors 3000 extracted / 3000 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 202 / 0 / 1 / 9 / 58 / 271 | 210 / 0 / 1 / 11 / 106 / 328 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 106 / 1 / 1 / 14 / 75 / 197 | 156 / 1 / 1 / 14 / 107 / 279 |
 
 Cell counts (routed netlist, without fill):
 
@@ -210,17 +222,17 @@ CORE_UTILIZATION 65 % (both columns).
 | core area (um^2) | 4194.89 | 5878.66 |
 | die area (um^2) | 10138.50 | 12810.80 |
 | utilization reached (final, %) | 84.0 | 80.5 |
-| worst setup slack typ (ns) | 6.942 | 7.541 |
+| worst setup slack typ (ns) | 7.142 | 7.541 |
 | setup TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 5.077 | 6.476 |
+| worst setup slack slow (ns) | 5.392 | 6.476 |
 | setup TNS slow (ns) | 0.000 | 0.000 |
-| worst hold slack typ / slow (ns) | 0.409 / 0.653 | 0.350 / 0.562 |
-| total power typ (mW) | 0.3580 | 0.4042 |
+| worst hold slack typ / slow (ns) | 0.412 / 0.668 | 0.350 / 0.562 |
+| total power typ (mW) | 0.3584 | 0.4042 |
 | instances (ORFS count) | 159 | 318 |
 | DRC items (run_drc.py) | 0 | 6 (M3.b: 6) |
-| LVS | PASS, transistors 2480 extracted / 2480 schematic | PASS, transistors 3090 extracted / 3090 schematic |
+| LVS | PASS, transistors 2490 extracted / 2490 schematic | PASS, transistors 3090 extracted / 3090 schematic |
 | shorts at our cells (extracted) | none | none |
-| run time ORFS / sim / STA / LVS / DRC / total (s) | 72 / 1 / 0 / 8 / 39 / 121 | 261 / 1 / 0 / 9 / 76 / 347 |
+| run time ORFS / sim / STA / LVS / DRC / total (s) | 135 / 0 / 1 / 9 / 93 / 238 | 220 / 1 / 1 / 13 / 70 / 305 |
 
 Cell counts (routed netlist, without fill):
 
@@ -266,15 +278,11 @@ Cell counts (routed netlist, without fill):
 
 ## How synthesis maps the full adders
 
-ORFS's `scripts/synth.tcl` has the hook: when `ADDER_MAP_FILE` is set it runs `extract_fa` on the fine-grained netlist, then `techmap -map $ADDER_MAP_FILE`, before `dfflibmap` and `abc`. `block/synth/fa_map.v` maps each `$fa` bit with three live inputs onto a `mirror28_x1` cell (`block/synth/fa_map_x2.v`: `mirror28_x2`, used by add8), the `_even` / `_odd` carry variant by the parity of the `$fa`'s id (electrically the same full adder), and a bit with a constant input (`extract_fa`'s half adders) onto plain logic that `abc` maps onto kit cells. ORFS's default `SYNTH_OPERATIONS_ARGS` would bring in a Kogge-Stone carry lookahead, in which few carries are a full adder's majority (measured on a 16-bit adder: 9 of 16 bits); `block/synth/lcu_ripple.v` (passed the same way, `-extra-map`, for ours and the twin) makes the carries ripple. The multiplier's half adders stay kit logic. `abc` and the resizer never pick our cells (`DONT_USE_CELLS`; `abc` does not map multi-output cells). The domino slice (clocked) is no `$fa`: add8 instantiates it by name at bit 0. Nor is a 4:2 compressor: add4x8 (a + b + c + d of 8-bit operands) instantiates a row of eight `comp42_x1` cells by name (the `_even` / `_odd` variants alternating with the bit, each bit's COUT into the next bit's CIN) and adds their SUM and CARRY vectors with a plain `+`, whose full adders are mapped onto `mirror28_x1`.
-
-## How the domino slice is clocked
-
-Every register of the blocks is a kit flip-flop (`sg13g2_dfrbpq_1`) on the rising edge of `clk`. The domino27 CLK pin of add8's bit 0 is the inverted clock (one kit inverter, in the clock tree built by ORFS's CTS): it precharges (SUM = COUT = 0) while `clk` is high and evaluates while `clk` is low. Its inputs A, B, CIN are register outputs, so they change only at the rising edge, during precharge, and are stable through the evaluate phase; no domino input is driven by a domino or by logic downstream of one. The static full adders after it settle during the evaluate phase and the results are captured at the next rising edge, the end of evaluate, before the precharge clears the domino outputs. STA sees the domino through its Liberty: the evaluate path (`clk` fall -> inverter -> domino -> ripple -> rising capture edge) has half a period, and the precharge at the capture edge is a hold check. (The kit has no falling-edge flip-flop: registers on the falling edge would each cost a clock inverter, which ORFS clones next to every register.) In the kit-only twin the same RTL has a static adder in that place (`block/rtl/fa_kit.v`).
+ORFS's `scripts/synth.tcl` has the hook: when `ADDER_MAP_FILE` is set it runs `extract_fa` on the fine-grained netlist, then `techmap -map $ADDER_MAP_FILE`, before `dfflibmap` and `abc`. `block/synth/fa_map.v` maps each `$fa` bit with three live inputs onto a `mirror28_x1` cell (`block/synth/fa_map_x2.v`: `mirror28_x2`, used by add8), the `_even` / `_odd` carry variant by the parity of the `$fa`'s id (electrically the same full adder), and a bit with a constant input (`extract_fa`'s half adders) onto plain logic that `abc` maps onto kit cells. ORFS's default `SYNTH_OPERATIONS_ARGS` would bring in a Kogge-Stone carry lookahead, in which few carries are a full adder's majority (measured on a 16-bit adder: 9 of 16 bits); `block/synth/lcu_ripple.v` (passed the same way, `-extra-map`, for ours and the twin) makes the carries ripple. The multiplier's half adders stay kit logic. `abc` and the resizer never pick our cells (`DONT_USE_CELLS`; `abc` does not map multi-output cells). A 4:2 compressor is no `$fa`: add4x8 (a + b + c + d of 8-bit operands) instantiates a row of eight compressors by name (`comp42_x1` in bits 0-3, `comp42_x2` in bits 4-7; the `_even` / `_odd` variants alternating with the bit, each bit's COUT into the next bit's CIN) and adds their SUM and CARRY vectors with a plain `+`, whose full adders are mapped onto `mirror28_x1`. Every macro of `lib/cells.tcl` is in one of the designs (the domino has no library cell: no size of it meets the loop's bound on CIN-to-COUT, reports/sweep_x1.md).
 
 ## The LEF the router sees
 
-Magic's `lef write -hide` OBS are merged blobs at one minimum spacing from every 0.20 um Metal2 pin, and no Via2 of the kit tech LEF fits a 0.20 um pin there (DRT-0073, no access point, on A/B of every cell; the domino's A pin was also covered by a Metal3 OBS except on the CLK track). `lib/mezadd.lef` is therefore the routing abstract written by `flow/abstract.py` (run by `make views`): the same macros (SIZE, SITE, pins) with the layouts' exact Metal2/Metal3/Via1/Via2 shapes as OBS and each pin's own strap added to its port. The routed GDS goes through the full DRC and LVS above, so the abstract cannot hide a violation.
+Magic's `lef write -hide` OBS are merged blobs at one minimum spacing from every 0.20 um Metal2 pin, and no Via2 of the kit tech LEF fits a 0.20 um pin there (DRT-0073, no access point, on A/B of every cell). `lib/mezadd.lef` is therefore the routing abstract written by `flow/abstract.py` (run by `make views`): the same macros (SIZE, SITE, pins) with the layouts' exact Metal2/Metal3/Via1/Via2 shapes as OBS and each pin's own strap added to its port. The routed GDS goes through the full DRC and LVS above, so the abstract cannot hide a violation.
 
 ## Placement of our cells
 

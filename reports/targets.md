@@ -1,6 +1,6 @@
 # Targets
 
-Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl and the committed reports; do not edit by hand. Ratios are ours over the kit composition's, measured in one run on the same bench, both extracted. A row whose measurement is missing is not met. No release (`make release`) while a row is not met: 34 targets, 24 not met.
+Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl and the committed reports; do not edit by hand. Ratios are ours over the kit composition's, measured in one run on the same bench, both extracted. A row whose measurement is missing is not met. No release (`make release`) while a row is not met: 35 targets, 25 not met.
 
 | target | goal | measured now | verdict | measured by |
 |---|---|---|---|---|
@@ -18,10 +18,11 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | pareto_fronts: every topology's Pareto front has >= 5 points spanning >= 1.5 x in area | == 1 bool | short: domino27 9 points x1.00; gdi10 0 points x0.00; serf10 0 points x0.00; mirror28 24 points x1.65 (reports/pareto_*.csv) | not met | `make sweep` |
 | stack8_inv: per-bit carry ripple of the inverting mirror-adder chain (mirror26 and mirror32 alternating; (COUT of the 16-bit stack - the 8-bit one's) / 8) / kit composition's CIN->COUT, tt | <= 0.60 x | 1.16 (167.2 ps a bit at tt, 8- and 16-bit stacks; reports/stacks.md) | not met | `make stacks` |
 | drives: mirror28 x1, x2, x4, domino27 x1, x2 and comp42 x1, x2 are library cells with all views, each the loop's winner at its drive with every judged delay within the bound (lib/cells.tcl from make drives) | == 1 bool | missing: mirror28_x4: none within the bound; nearest {0.84 1.70 0.42 0.84 0.84 1.70 0.84 1.70} at 1.0725 x its limit (ss sum 590.8 ps, cout 385.3 ps; reports/pareto_mirror28_x4.csv); domino27_x1: none within the bound; nearest {0.42 0.42 0.30 0.15 0.83 0.30 0.83 0.36 0.84} at 1.5315 x its limit (ss sum 515.8 ps, cout 550.2 ps; reports/pareto_domino27_x1.csv); domino27_x2: none within the bound; nearest {0.42 0.42 0.42 0.15 0.83 0.36 0.83 0.84 1.70} at 1.8134 x its limit (ss sum 621.4 ps, cout 651.5 ps; reports/pareto_domino27_x2.csv); comp42_x2: none within the bound; nearest {0.42 0.84 0.42 0.84 0.84 1.70 0.84 1.70} at 1.0265 x its limit (ss sum 1178.2 ps, carry 984.3 ps, cout 389.4 ps; reports/pareto_comp42_x2.csv) | not met | `make drives; make views` |
-| x2_drive_cout_tt: CIN->COUT of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, tt (the loop's winners, extracted) | <= 1.00 x | mirror28_x2 194.3 ps at 2 x 10 fF / mirror28_x1 219.8 ps at 10 fF (reports/pareto_mirror28_x2.csv, _x1.csv) | met | `make drives` |
-| x2_drive_cout_ss: CIN->COUT of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, ss | <= 1.00 x | mirror28_x2 307.5 ps at 2 x 10 fF / mirror28_x1 351.4 ps at 10 fF (reports/pareto_mirror28_x2.csv, _x1.csv) | met | `make drives` |
-| x2_drive_sum_tt: worst input->SUM of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, tt | <= 1.00 x | mirror28_x2 320.9 ps at 2 x 10 fF / mirror28_x1 312.1 ps at 10 fF (reports/pareto_mirror28_x2.csv, _x1.csv) | not met | `make drives` |
-| x2_drive_sum_ss: worst input->SUM of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, ss | <= 1.00 x | mirror28_x2 516.6 ps at 2 x 10 fF / mirror28_x1 492.3 ps at 10 fF (reports/pareto_mirror28_x2.csv, _x1.csv) | not met | `make drives` |
+| x1_load_cout: x1's sizing load (10 fF on every output) / the median load on a COUT output of our cells in the routed blocks (wire and pins, routed parasitics) | >= 1.00 x | 0.826 (x1 sized for 10 fF / median COUT load 12.1 fF, 43 outputs, 1.9-21.1 fF; reports/block.md) | not met | `make block` |
+| x2_drive_cout_tt: CIN->COUT of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, tt (the loop's winners, extracted) | <= 1.00 x | 0.884 (mirror28_x2 194.3 ps at 2 x 10 fF / mirror28_x1 219.8 ps at 10 fF; reports/pareto_mirror28_x2.csv, _x1.csv) | met | `make drives` |
+| x2_drive_cout_ss: CIN->COUT of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, ss | <= 1.00 x | 0.875 (mirror28_x2 307.5 ps at 2 x 10 fF / mirror28_x1 351.4 ps at 10 fF; reports/pareto_mirror28_x2.csv, _x1.csv) | met | `make drives` |
+| x2_drive_sum_tt: worst input->SUM of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, tt | <= 1.00 x | 1.028 (mirror28_x2 320.9 ps at 2 x 10 fF / mirror28_x1 312.1 ps at 10 fF; reports/pareto_mirror28_x2.csv, _x1.csv) | not met | `make drives` |
+| x2_drive_sum_ss: worst input->SUM of mirror28_x2 at 2 x 10 fF / mirror28_x1's at 10 fF, ss | <= 1.00 x | 1.049 (mirror28_x2 516.6 ps at 2 x 10 fF / mirror28_x1 492.3 ps at 10 fF; reports/pareto_mirror28_x2.csv, _x1.csv) | not met | `make drives` |
 | x4_drive_cout_tt: CIN->COUT of mirror28_x4 at 4 x 10 fF / mirror28_x1's at 10 fF, tt | <= 1.00 x | missing: mirror28_x4: none within the bound; nearest {0.84 1.70 0.42 0.84 0.84 1.70 0.84 1.70} at 1.0725 x its limit (ss sum 590.8 ps, cout 385.3 ps; reports/pareto_mirror28_x4.csv) | not met | `make drives` |
 | x4_drive_cout_ss: CIN->COUT of mirror28_x4 at 4 x 10 fF / mirror28_x1's at 10 fF, ss | <= 1.00 x | missing: mirror28_x4: none within the bound; nearest {0.84 1.70 0.42 0.84 0.84 1.70 0.84 1.70} at 1.0725 x its limit (ss sum 590.8 ps, cout 385.3 ps; reports/pareto_mirror28_x4.csv) | not met | `make drives` |
 | x4_drive_sum_tt: worst input->SUM of mirror28_x4 at 4 x 10 fF / mirror28_x1's at 10 fF, tt | <= 1.00 x | missing: mirror28_x4: none within the bound; nearest {0.84 1.70 0.42 0.84 0.84 1.70 0.84 1.70} at 1.0725 x its limit (ss sum 590.8 ps, cout 385.3 ps; reports/pareto_mirror28_x4.csv) | not met | `make drives` |
@@ -36,5 +37,5 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | domino_odd_block: domino27_x1_odd placed and routed in a block with our cells: simulated, DRC 0, LVS PASS | == 1 bool | missing: domino27_x1 is no library cell: domino27_x1: none within the bound; nearest {0.42 0.42 0.30 0.15 0.83 0.30 0.83 0.36 0.84} at 1.5315 x its limit (ss sum 515.8 ps, cout 550.2 ps; reports/pareto_domino27_x1.csv) | not met | `make block` |
 | icarus_all: Icarus checks every row of the mirror26 and mirror32 models and of every module of the shipped lib/mezadd.v | == 1 bool | missing: not built: tests/verilog.test runs the models of cells/<cell>/<cell>.v for mirror28, domino27, serf10, gdi10 and comp42; mirror26, mirror32 and the shipped lib/mezadd.v are not run on every row | not met | `make test` |
 | domino_xnor5: transistors of domino27's K = XNOR(B, CIN) (the specification's five-transistor XNOR; cells/CIRCUITS.md) | == 5 devices | 6 (MN1 MN2 MN3 MP1 MP11 MP2; cells/CIRCUITS.md: MP11 completes MN2 into a transmission gate so K is full swing) | not met | `make check` |
-| block_slack_slow: least worst setup and hold slack at slow (1.08 V, 125 C, routed parasitics) over the blocks with our cells; checked in CI by tests/block.test | >= 0 ns | 0.445 ns (add8 hold; 4 designs, reports/block.md) | met | `make block` |
+| block_slack_slow: least worst setup and hold slack at slow (1.08 V, 125 C, routed parasitics) over the blocks with our cells; checked in CI by tests/block.test | >= 0 ns | 0.536 ns (mul4 hold; 4 designs, reports/block.md) | met | `make block` |
 | loop_same_winner: two runs of the sizing loop from the same start pick the same winner, for every topology, checked in CI | == 1 bool | missing: not checked as written: tests/sweep.test runs the loop twice for mirror28 on its quick range only | not met | `make test` |
