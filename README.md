@@ -664,15 +664,11 @@ first, runs `nproc` files at once and prints each file's wall time and a closing
 (`MEZADD_TIMES=<file>` also writes them as Markdown), and before its closing "N passed, N failed"
 line every failed test by file and name with the first lines of its report, so CI's tail says
 which. `reports/stage_times.md` is such a run on 2 cores (`taskset -c 0,1`), the CI machine's size,
-on a clean clone of afde8b8 with HOME an empty folder, alone on the machine: 4946 s (82 min), 483
-passed, 0 failed; the longest files are liberty.test (2013 s), abut.test (1981 s) and block.test
-(1874 s). That is over the 60-minute budget, and the target `ci_minutes` (45) is not met. The
-machine ran about twice as slow that hour as when the previous run was recorded (2400 s): files
-this change did not touch took 1.9-2.1 times as long (liberty.test 2013 s against 991, block.test
-1874 against 886, kitxor.test 193 against 103, cell_domino27.test 291 against 150). Two runs of the
-same commit started an hour earlier, side by side on cores 0-1 (HOME an empty folder) and 2-3 (HOME
-unset), both passed (483 passed, 0 failed) and took 3546 and 3542 s; their first files still ran at the
-old speed (liberty.test 1015 s, block.test 935 s), the later ones at the new one. The next saving is
+on a clean clone of 1d5a910 with HOME an empty folder: 3087 s (51.5 min), 533 passed, 0 failed,
+nothing written into that HOME; the longest files are liberty.test (1347 s), block.test (1240 s)
+and abut.test (863 s). That is within the 60-minute budget but over the target `ci_minutes`
+(45), which stays not met. (The run before, of afde8b8 with the domino and its Liberty in the
+library, took 4946 s in an hour when the machine ran about twice as slow.) The next saving is
 the characterizer's re-simulation, one ngspice deck for many arcs (copies of the cell side by side
 in one transient) instead of one process an arc.
 
