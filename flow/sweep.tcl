@@ -564,9 +564,9 @@ proc mezadd::sweep::Scale {vector groups floor ranges f} {
     }
 }
 
-# A vector with every group below its floor raised to it.
-proc mezadd::sweep::Raise {cell vector floor} {
-    lmap g [dict get [mezadd::netlist::read_sizes $cell] groups] w $vector {
+# A vector (of groups) with every group below its floor raised to it.
+proc mezadd::sweep::Raise {groups vector floor} {
+    lmap g $groups w $vector {
         format %.2f [expr {[dict exists $floor $g] && $w < [dict get $floor $g] ? [dict get $floor $g] : $w}]
     }
 }
@@ -632,14 +632,15 @@ proc mezadd::sweep::main {args} {
     foreach c [dict get $o -cells] {
         lassign [Floor $c $drive [dict get $o -reports]] floor from m
         dict set floors $c $floor
-        set d [lmap w [dict get [mezadd::netlist::read_sizes $c] default] {format %.2f $w}]
+        set sz [mezadd::netlist::read_sizes $c]
+        set rg [mezadd::search::ranges $c $floor]
+        set d [lmap w [dict get $sz default] {format %.2f $w}]
         # starts: the default, the smaller drive's winner, and that winner's output stages
         # scaled by drive / M
-        set scaled [lmap v $from {Scale $v [dict get [mezadd::netlist::read_sizes $c] groups] $floor \
-            [mezadd::search::ranges $c $floor] [expr {double($drive) / $m}]}]
-        set st [lsort -unique [lmap v [concat [list $d] $from $scaled] {Raise $c $v $floor}]]
+        set scaled [lmap v $from {Scale $v [dict get $sz groups] $floor $rg [expr {double($drive) / $m}]}]
+        set st [lsort -unique [lmap v [concat [list $d] $from $scaled] {Raise [dict get $sz groups] $v $floor}]]
         dict set starts $c $st
-        foreach v [concat [mezadd::search::coarse [mezadd::search::ranges $c $floor] [dict get $o -levels]] $st] {
+        foreach v [concat [mezadd::search::coarse $rg [dict get $o -levels]] $st] {
             if {[list $c $v] ni $jobs} { lappend jobs [list $c $v] }
         }
     }
