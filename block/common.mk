@@ -23,21 +23,36 @@ export SC_LEF         = $(KIT_SC)/lef/sg13g2_stdcell.lef
 export GDS_FILES      = $(KIT_SC)/gds/sg13g2_stdcell.gds $(ADDITIONAL_GDS)
 export CDL_FILE       = $(KIT_SC)/cdl/sg13g2_stdcell.cdl
 
-export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+# the clock (block/flow.tcl passes a copy of it with the run's period: SDC_FILE=...)
+export SDC_FILE ?= $(BLOCK_DIR)/constraint.sdc
 # the platform's power grid with its TopMetal straps at half the pitch, so that 65 % cores of
 # the small blocks fit it (block/pdn.tcl)
 export PDN_TCL  = $(BLOCK_DIR)/pdn.tcl
 
-# Plain RTL (a + b, a * b). The carries of $alu ripple (block/synth/lcu_ripple.v replaces the
-# platform's default Kogge-Stone lookahead, for ours and the twin alike), so each bit is a
-# full adder that extract_fa can find.
-export SYNTH_OPERATIONS_ARGS = -extra-map $(BLOCK_DIR)/synth/lcu_ripple.v
-# block/rtl/fa_kit.v: behavioural models of the cell names an RTL file may instantiate (the
-# domino of add8); read only for the twin, unused modules are dropped by synthesis.
+# Plain RTL (a + b, a * b, a + b + c + ...). Synthesis, chosen per run (block/flow.tcl):
+#   MEZADD_ADDER  the carry lookahead of every carry-propagate adder ($lcu): ks, the platform's
+#                 Kogge-Stone (ORFS's default), or bk, Yosys's own Brent-Kung. The twin runs both
+#                 and keeps the better at slow; ours runs the twin's.
+#   MEZADD_MODE   ours only: tree (default) or area.
+#     tree: full adders only in the carry-save trees of products, multiply-accumulates and sums
+#           of more than two operands (block/synth/tree_macc.v), each tree ahead of one final
+#           adder with the lookahead above; a two-operand a + b is the kit's lookahead adder.
+#     area: every carry-propagate adder a ripple (block/synth/lcu_ripple.v) and every full adder
+#           extract_fa then finds in the netlist (ADDER_MAP_FILE) one of our cells.
+MEZADD_ADDER ?= ks
+MEZADD_MODE  ?= tree
+LCU_MAP_ks := $(FLOW_HOME)/platforms/common/lcu_kogge_stone.v
+LCU_MAP_bk := $(BLOCK_DIR)/synth/lcu_yosys.v
+ifeq ($(LCU_MAP_$(MEZADD_ADDER)),)
+$(error MEZADD_ADDER=$(MEZADD_ADDER): ks or bk)
+endif
+# block/rtl/fa_kit.v: behavioural models of the cell names an RTL file may instantiate (add4x8's
+# compressors); read only for the twin, unused modules are dropped by synthesis.
 ifeq ($(BLOCK_KIT),1)
 export VERILOG_FILES = $(BLOCK_DIR)/rtl/$(BLOCK_TOP).v $(BLOCK_DIR)/rtl/fa_kit.v
 export TYP_LIB_FILES  = $(KIT_SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 export SLOW_LIB_FILES = $(KIT_SC)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export SYNTH_OPERATIONS_ARGS = -extra-map $(LCU_MAP_$(MEZADD_ADDER))
 else
 export VERILOG_FILES = $(BLOCK_DIR)/rtl/$(BLOCK_TOP).v
 # MEZADD_MACROS: our macros, both variants of every cell of lib/cells.tcl (block/flow.tcl passes them)
@@ -50,10 +65,18 @@ export ADDITIONAL_SLOW_LIBS = $(MEZADD_ROOT)/lib/mezadd_slow.lib
 export ADDITIONAL_GDS       = $(foreach m,$(MEZADD_MACROS),$(MEZADD_VIEWS)/$(m).gds)
 export TYP_LIB_FILES  = $(KIT_SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
 export SLOW_LIB_FILES = $(KIT_SC)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)
-# The full adders of the RTL become our cells in synthesis (ORFS: extract_fa, then techmap
-# -map ADDER_MAP_FILE); abc and the resizer never pick them (multi-output cells).
+# the full-adder map: mirror28_x1 (fa_map.v) or, where a design asks, mirror28_x2 (fa_map_x2.v)
 BLOCK_FA_MAP ?= fa_map.v
+ifeq ($(MEZADD_MODE),tree)
+export SYNTH_OPERATIONS_ARGS = -extra-map $(BLOCK_DIR)/synth/tree_macc.v \
+    -extra-map $(BLOCK_DIR)/synth/$(BLOCK_FA_MAP) -extra-map $(LCU_MAP_$(MEZADD_ADDER))
+else ifeq ($(MEZADD_MODE),area)
+export SYNTH_OPERATIONS_ARGS = -extra-map $(BLOCK_DIR)/synth/lcu_ripple.v
 export ADDER_MAP_FILE = $(BLOCK_DIR)/synth/$(BLOCK_FA_MAP)
+else
+$(error MEZADD_MODE=$(MEZADD_MODE): tree or area)
+endif
+# abc and the resizer never pick our cells (multi-output cells; DONT_USE_CELLS)
 export DONT_USE_CELLS += $(MEZADD_MACROS)
 endif
 export LIB_FILES = $(TYP_LIB_FILES)

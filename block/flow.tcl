@@ -1,374 +1,40 @@
-# flow.tcl -- the routed blocks: each design through OpenROAD-flow-scripts on
-# ihp-sg13g2, then the kit's DRC and LVS on the routed GDS, slow-corner STA, and a result file.
+# flow.tcl -- the routed blocks: every registered design, ours against its kit-only twin, through
+# OpenROAD-flow-scripts on ihp-sg13g2 and the kit's sign-off (block/run.tcl does one run).
 #
-#   tclsh block/flow.tcl ?design ...?     (default: add8 add8_kit mul4 mul4_kit add16 add16_kit add4x8 add4x8_kit)
+#   tclsh block/flow.tcl                      every design compared (make block)
+#   tclsh block/flow.tcl design ...           those designs compared
+#   tclsh block/flow.tcl --ours design:mode ...   ours only, at the default clock (the tests)
 #
-# Designs are the folders block/<design>/ (config.mk): add8 / mul4 / add16 / add4x8 use our
-# cells, *_kit are the kit-only twins of the same RTL. The RTL is plain (a + b, a * b; add4x8
-# names a row of compressors): ORFS's synthesis maps its full adders onto our cells
-# (ADDER_MAP_FILE, block/synth/). Placement, power grid, CTS and routing are ORFS's own,
-# without hooks. The synthesized and the routed netlists are simulated (Icarus, block/tb/)
-# with our cells' models (lib/mezadd.v) and the kit's. $MEZADD_BLOCK_JOBS designs run at once
-# (default 2, each in its own tclsh: flow.tcl --one). Everything is written under
-# [mezadd::path build block] (build/block/, or $MEZADD_BUILD/block in the tests):
-#   views/            our macros' layouts (flow/views.tcl run with MEZADD_BUILD=views/)
-#   lef/              our macros' CDL (block/cdl.tcl)
-#   <design>/         ORFS WORK_HOME (logs/ objects/ results/ reports/), signoff/, result.tcl
-# result.tcl is a Tcl dict (read by block/report.tcl and tests/block.test).
-# Needs lib/mezadd_typ.lib and lib/mezadd_slow.lib for the designs with our cells.
+# A comparison of one design (the RTL of block/rtl/<design>.v, plain a + b, a * b, acc + a * b):
+#   1. the twin (kit cells only) with the platform's Kogge-Stone lookahead and with Yosys's
+#      Brent-Kung, at the default clock (ORFS and STA); the one with the larger slow setup slack
+#      is the twin (equal: Kogge-Stone, the platform's default), and its run is finished;
+#   2. the twin's tightest clock at slow: `steps` ORFS runs bisecting the period (below);
+#   3. ours in both synthesis modes (tree, area; block/common.mk), with the twin's lookahead, at
+#      the default clock and at the twin's tightest.
+# Ours are full runs (ORFS, STA, simulations, activity power, LVS, DRC); the twin's runs are
+# ORFS and STA, and the two it is shown by (the chosen lookahead at the default clock, and the
+# tightest period that met) are finished after. Runs go $MEZADD_BLOCK_JOBS at
+# a time (default 2), each in its own tclsh (flow.tcl --run), one folder each.
+# Needs lib/mezadd_typ.lib and lib/mezadd_slow.lib.
+#
+# Parameters
+#   designs   the registered designs (block/<design>/ and block/<design>_kit/)
+#   trees     those with a multiplier or a sum of more than two operands (a carry-save tree)
+#   steps     ORFS runs of the bisection: the first at the twin's critical path at the default
+#             clock (its period minus its slow setup slack), then halving the interval
+#   grid      periods are rounded up to this (ns)
 
-source [file join [file dirname [file normalize [info script]]] signoff.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval mezadd::block {
-    variable here [file dirname [file normalize [info script]]]
-    variable designs {add8 add8_kit mul4 mul4_kit add16 add16_kit add4x8 add4x8_kit}
-    # the topology of the static full adders block/synth/fa_map.v maps a $fa onto
-    variable fa_topology mirror28
-    variable orfs [expr {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne "" ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    variable designs {add8 mul4 add16 add4x8 mac8 add6x8}
+    variable trees {mul4 add4x8 mac8 add6x8}
+    variable steps 5
+    variable grid 0.01
 }
 
-proc mezadd::block::root {} { return [mezadd::path build block] }
-
-# Our macros: both carry variants of every cell of lib/cells.tcl (name_even, name_odd); with
-# a topology, only its cells'.
-proc mezadd::block::lib_macros {{topology ""}} {
-    set i [interp create -safe]
-    interp invokehidden $i source [mezadd::path lib cells.tcl]
-    set cells [$i eval {set cells}]
-    interp delete $i
-    set out {}
-    foreach {name topo vec} $cells {
-        if {$topology eq "" || $topo eq $topology} { lappend out ${name}_even ${name}_odd }
-    }
-    return $out
-}
-
-namespace eval mezadd::block {
-    # every macro of the library, and the static full adders a $fa may become
-    variable macros [lib_macros]
-    variable fa_macros [lib_macros $fa_topology]
-}
-
-proc mezadd::block::say {msg} { puts "\[block\] $msg"; flush stdout }
-
-# Read a config.mk's BLOCK_TOP / BLOCK_NICK / BLOCK_KIT.
-proc mezadd::block::config {design} {
-    variable here
-    set cfg [file join $here $design config.mk]
-    if {![file exists $cfg]} { error "no design $design ($cfg)" }
-    set d [dict create config $cfg]
-    foreach l [split [slurp $cfg] \n] {
-        if {[regexp {^(BLOCK_TOP|BLOCK_NICK|BLOCK_KIT)\s*=\s*(\S+)} $l -> k v]} { dict set d $k $v }
-    }
-    return $d
-}
-
-# Our macros' layouts (per-macro GDS), the library LEF and the CDL. Returns dict.
-proc mezadd::block::views {} {
-    variable here
-    set vb [file join [root] views]
-    set lefdir [file join [root] lef]
-    file mkdir $vb $lefdir
-    set env [list env MEZADD_BUILD=$vb PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT)]
-    lassign [mezadd::run [list {*}$env [info nameofexecutable] [mezadd::path flow views.tcl] \
-        [file join $vb out]] [file join $vb views.log]] code log
-    if {$code != 0} { error "flow/views.tcl failed (exit $code): [string range $log end-800 end]" }
-    # the layouts must be the ones the committed LEF describes
-    if {[slurp [file join $vb out mezadd.lef]] ne [slurp [mezadd::path lib mezadd.lef]]} {
-        error "lib/mezadd.lef differs from the LEF regenerated from the layouts: run make views first"
-    }
-    set gdsdir [file join $vb views]
-    # lib/mezadd.lef is the routing abstract (flow/abstract.py, run by flow/views.tcl)
-    set lef [mezadd::path lib mezadd.lef]
-    set cdl [file join $lefdir mezadd.cdl]
-    lassign [mezadd::run [list {*}$env [info nameofexecutable] [file join $here cdl.tcl] $cdl] \
-        [file join $lefdir cdl.log]] code log
-    if {$code != 0} { error "block/cdl.tcl failed: $log" }
-    return [dict create gdsdir $gdsdir lef $lef cdl $cdl]
-}
-
-# OpenROAD-flow-scripts, the whole flow to 6_final.
-proc mezadd::block::orfs {design cfg views} {
-    variable orfs
-    set work [file join [root] $design]
-    file delete -force $work
-    file mkdir $work
-    set cmd [list make -f [file join $orfs Makefile] DESIGN_CONFIG=[dict get $cfg config] \
-        WORK_HOME=$work FLOW_HOME=$orfs]
-    if {![dict get $cfg BLOCK_KIT]} {
-        variable macros
-        lappend cmd MEZADD_VIEWS=[dict get $views gdsdir] MEZADD_LEF=[dict get $views lef] "MEZADD_MACROS=$macros"
-    }
-    set env [list env PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT) FLOW_HOME=$orfs]
-    lassign [mezadd::run [list {*}$env {*}$cmd] [file join $work orfs.log]] code log
-    set res [file join $work results ihp-sg13g2 [dict get $cfg BLOCK_NICK] base]
-    if {$code != 0 || ![file exists [file join $res 6_final.gds]]} {
-        set why [lsearch -all -inline -regexp [split $log \n] {ERROR|Error}]
-        error "ORFS failed for $design (exit $code): [join [lrange $why 0 5] { | }]; log [file join $work orfs.log]"
-    }
-    return $res
-}
-
-# ORFS's synthesis only (make synth) of a design in its own WORK_HOME `work`, with extra make
-# variables (e.g. ADDER_MAP_FILE=...). Returns {exit-code synthesized-netlist}.
-proc mezadd::block::synth {design work args} {
-    variable orfs
-    variable macros
-    set cfg [config $design]
-    file delete -force $work
-    file mkdir $work
-    if {![dict get $cfg BLOCK_KIT]} { set args [linsert $args 0 "MEZADD_MACROS=$macros"] }
-    lassign [mezadd::run [list env PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT) FLOW_HOME=$orfs \
-        make -f [file join $orfs Makefile] DESIGN_CONFIG=[dict get $cfg config] WORK_HOME=$work \
-        FLOW_HOME=$orfs {*}$args synth] [file join $work orfs.log]] code
-    return [list $code [file join $work results ihp-sg13g2 [dict get $cfg BLOCK_NICK] base 1_2_yosys.v]]
-}
-
-# Metrics of the final stage (ORFS's 6_report.json) as a flat dict.
-proc mezadd::block::metrics {design cfg} {
-    set j [file join [root] $design logs ihp-sg13g2 [dict get $cfg BLOCK_NICK] base 6_report.json]
-    set t [slurp $j]
-    set m [dict create]
-    foreach {- k v} [regexp -all -inline {"([^"]+)":\s*([-0-9.eE+]+)} $t] { dict set m $k $v }
-    return $m
-}
-
-# Masters of the routed netlist: dict master -> count.
-proc mezadd::block::cell_counts {verilog} {
-    set c [dict create]
-    # "master inst (.pin(...)" on one line (OpenROAD) or "master inst (" and the pins below (Yosys)
-    foreach {- m} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+\S+\s*\((?:\s*\.|\s*$)} [slurp $verilog]] {
-        if {$m in {module macromodule}} continue
-        dict incr c $m
-    }
-    return $c
-}
-
-# Worst setup and hold slack at one corner with the routed parasitics (OpenSTA in OpenROAD).
-# macros: a regexp of our macros' names; when given, the load on each of their output pins is
-# measured too (wire and pins, routed parasitics): result key loads, a list of {macro pin fF}.
-proc mezadd::block::sta {res top libs dir tag {macros ""}} {
-    set tcl [file join $dir sta_$tag.tcl]
-    set f [open $tcl w]
-    foreach l $libs { puts $f "read_liberty {$l}" }
-    puts $f "read_db {[file join $res 6_final.odb]}"
-    puts $f "read_sdc {[file join $res 6_final.sdc]}\nread_spef {[file join $res 6_final.spef]}"
-    puts $f "puts \"MZ setup \[sta::format_time \[sta::worst_slack_cmd max\] 4\]\""
-    puts $f "puts \"MZ hold \[sta::format_time \[sta::worst_slack_cmd min\] 4\]\""
-    puts $f "puts \"MZ tns \[sta::format_time \[sta::total_negative_slack_cmd max\] 4\]\""
-    puts $f "report_checks -path_delay max -format full_clock_expanded -digits 3\nreport_checks -path_delay min -digits 3"
-    if {$macros ne ""} { puts $f [LoadScript $macros] }
-    puts $f exit
-    close $f
-    lassign [mezadd::run [list openroad -no_init -exit $tcl] [file join $dir sta_$tag.log]] code log
-    if {![regexp {MZ setup (\S+)} $log -> setup] || ![regexp {MZ hold (\S+)} $log -> hold]
-        || ![regexp {MZ tns (\S+)} $log -> tns]} {
-        error "STA ($tag) failed: [string range $log end-600 end]"
-    }
-    set r [dict create setup $setup hold $hold tns $tns log [file join $dir sta_$tag.log]]
-    if {$macros ne ""} { dict set r loads [loads_of $log] }
-    return $r
-}
-
-# OpenSTA lines that print, for every output pin of an instance of the macros (a regexp), a
-# marker line and the pin's net (report_net: pin and wire capacitance, fF).
-proc mezadd::block::LoadScript {macros} {
-    return [join [list "set_cmd_units -capacitance fF" \
-        "foreach i \[get_cells *\] \{" \
-        "  set ref \[get_property \$i ref_name\]" \
-        "  if \{!\[regexp \{^($macros)\$\} \$ref\]\} continue" \
-        "  foreach p \[get_pins -of_objects \$i -filter \"direction==output\"\] \{" \
-        "    puts \"MZ load \$ref \[get_property \$p lib_pin_name\]\"" \
-        "    report_net -digits 3 \[get_full_name \[get_nets -of_objects \$p\]\]" \
-        "  \}" "\}"] \n]
-}
-
-# The loads of a log of LoadScript: list of {macro pin fF} (the total capacitance; of a range
-# min-max, the max).
-proc mezadd::block::loads_of {log} {
-    set out {}; set at ""
-    foreach l [split $log \n] {
-        if {[regexp {^MZ load (\S+) (\S+)} $l -> ref pin]} { set at [list $ref $pin]; continue }
-        if {$at ne "" && [regexp {Total capacitance:\s+(?:[-0-9.e]+-)?([-0-9.e]+)} $l -> c]} {
-            lappend out [list {*}$at $c]; set at ""
-        }
-    }
-    return $out
-}
-
-# The timing verdict of a block's result dict: the terms that fail, "<corner> <setup|hold>
-# <slack>", each slack at typ and slow that is below 0 ns (worst slack, routed parasitics);
-# empty when every term holds. A term missing from the result fails, never passes.
-proc mezadd::block::slack_fails {r} {
-    set out {}
-    foreach corner {typ slow} {
-        foreach kind {setup hold} {
-            if {![dict exists $r sta_$corner $kind] || ![string is double -strict [dict get $r sta_$corner $kind]]} {
-                lappend out "$corner $kind missing"
-            } elseif {[dict get $r sta_$corner $kind] < 0} {
-                lappend out "$corner $kind [dict get $r sta_$corner $kind]"
-            }
-        }
-    }
-    return $out
-}
-
-proc mezadd::block::kit_libs {corner} {
-    set f [dict get {typ sg13g2_stdcell_typ_1p20V_25C.lib slow sg13g2_stdcell_slow_1p08V_125C.lib} $corner]
-    return [mezadd::kit_path libs.ref sg13g2_stdcell lib $f]
-}
-
-# Functional Verilog of the kit's standard cells, for the netlist simulations.
-proc mezadd::block::kit_verilog {} {
-    return [list [mezadd::kit_path libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v] \
-        [mezadd::kit_path libs.ref sg13g2_stdcell verilog sg13g2_udp.v]]
-}
-
-# Icarus Verilog: the testbench block/tb/tb_<top>.v (random vectors against a + b / a * b) on
-# `files` (a netlist and its cell models, or the RTL). Returns dict ok errors vectors log;
-# ok needs the testbench's own "N vectors, 0 errors" line.
-proc mezadd::block::simulate {top files dir tag} {
-    variable here
-    file mkdir $dir
-    set vvp [file join $dir $tag.vvp]
-    set logf [file join $dir $tag.log]
-    set tb [file join $here tb tb_$top.v]
-    lassign [mezadd::run [list iverilog -g2012 -o $vvp $tb {*}$files] $logf] code log
-    if {$code != 0} {
-        return [dict create ok 0 errors "compile failed" vectors 0 log $logf]
-    }
-    lassign [mezadd::run [list vvp -n $vvp] $logf] code log
-    if {![regexp {(\d+) vectors, (\d+) errors} $log -> nv ne]} {
-        return [dict create ok 0 errors "no result" vectors 0 log $logf]
-    }
-    return [dict create ok [expr {$code == 0 && $ne == 0 && $nv > 0}] errors $ne vectors $nv log $logf]
-}
-
-# Our full adders in a netlist: dict macro -> count (the static ones, mapped from $fa).
-proc mezadd::block::fa_counts {verilog} {
-    variable fa_macros
-    set c [cell_counts $verilog]
-    set out [dict create]
-    foreach m $fa_macros { if {[dict exists $c $m]} { dict set out $m [dict get $c $m] } }
-    return $out
-}
-
-proc mezadd::block::dsum {d} {
-    set n 0
-    dict for {k v} $d { incr n $v }
-    return $n
-}
-
-# One design, every stage; writes <design>/result.tcl. step/steps for the progress lines.
-proc mezadd::block::run_design {design views {step 1} {steps 1}} {
-    variable macros
-    set cfg [config $design]
-    set top [dict get $cfg BLOCK_TOP]
-    set ours [expr {![dict get $cfg BLOCK_KIT]}]
-    file delete [file join [root] $design result.tcl]
-    if {$ours} {
-        foreach c {typ slow} {
-            if {![file exists [mezadd::path lib mezadd_$c.lib]]} {
-                error "lib/mezadd_$c.lib is missing: the blocks with our cells need the characterized Liberty"
-            }
-        }
-    }
-    set r [dict create design $design top $top ours $ours]
-    set t0 [clock seconds]
-    set stage 0
-    set nst 6
-    set p "$design ($step of $steps)"
-    say "$p: stage [incr stage] of $nst: OpenROAD-flow-scripts"
-    set res [orfs $design $cfg $views]
-    dict set r time_orfs [expr {[clock seconds] - $t0}]
-    set m [metrics $design $cfg]
-    foreach {k key} {
-        cell_area finish__design__instance__area__stdcell core_area finish__design__core__area
-        die_area finish__design__die__area setup_typ finish__timing__setup__ws
-        hold_typ finish__timing__hold__ws power_typ finish__power__total
-        instances finish__design__instance__count util finish__design__instance__utilization
-    } {
-        dict set r $k [expr {[dict exists $m $key] ? [dict get $m $key] : "n/a"}]
-    }
-    set counts [cell_counts [file join $res 6_final.v]]
-    dict set r cells $counts
-    dict set r macros_used [lmap x $macros { if {![dict exists $counts $x]} continue; set x }]
-    set sign [file join [root] $design signoff]
-    file mkdir $sign
-
-    say "$p: stage [incr stage] of $nst: synthesized and routed netlists simulated (Icarus)"
-    set t1 [clock seconds]
-    set synth [file join $res 1_2_yosys.v]
-    dict set r fa_synth [fa_counts $synth]
-    dict set r fa_routed [fa_counts [file join $res 6_final.v]]
-    set models [kit_verilog]
-    if {$ours} { lappend models [mezadd::path lib mezadd.v] }
-    dict set r sim_synth [simulate $top [list $synth {*}$models] [file join $sign sim] synth]
-    dict set r sim_routed [simulate $top [list [file join $res 6_final.v] {*}$models] [file join $sign sim] routed]
-    dict set r time_sim [expr {[clock seconds] - $t1}]
-
-    say "$p: stage [incr stage] of $nst: STA typ and slow (routed parasitics)"
-    set t1 [clock seconds]
-    set corners {typ slow}
-    foreach c $corners {
-        set libs [list [kit_libs $c]]
-        if {$ours} { lappend libs [mezadd::path lib mezadd_$c.lib] }
-        # the loads on our macros' outputs, once (at typ)
-        set s [sta $res $top $libs $sign $c [expr {$ours && $c eq "typ" ? [join $macros |] : ""}]]
-        if {[dict exists $s loads]} { dict set r loads [dict get $s loads]; dict unset s loads }
-        dict set r sta_$c $s
-    }
-    dict set r time_sta [expr {[clock seconds] - $t1}]
-
-    say "$p: stage [incr stage] of $nst: routed netlist (write_cdl)"
-    set kitcdl [mezadd::kit_path libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
-    set masters [list $kitcdl]
-    if {$ours} { lappend masters [dict get $views cdl] }
-    set top_cdl [write_cdl [file join $res 6_final.odb] $masters [file join $sign $top.cdl]]
-    set lvsnet [file join $sign ${top}_lvs.cdl]
-    set f [open $lvsnet w]
-    foreach x [list {*}$masters $top_cdl] { puts $f [slurp $x] }
-    close $f
-
-    say "$p: stage [incr stage] of $nst: KLayout LVS (kit deck, deep)"
-    set t1 [clock seconds]
-    set gds [file join $res 6_final.gds]
-    dict set r lvs [lvs $gds $top $lvsnet [file join $sign lvs]]
-    set ext [lindex [glob -nocomplain -directory [file join $sign lvs] *_extracted.cir] 0]
-    dict set r cell_shorts [expr {$ext eq "" ? {} : [cell_shorts $ext $top "^([join $macros |])\$"]}]
-    dict set r time_lvs [expr {[clock seconds] - $t1}]
-
-    say "$p: stage [incr stage] of $nst: KLayout DRC (run_drc.py --no_density, full rule set)"
-    set t1 [clock seconds]
-    set mp [expr {[catch {exec nproc} n] ? 1 : $n}]
-    # a crash is run again (signoff.tcl: mezadd::drc::attempts runs in all) and is never a pass
-    set d [drc $gds $top [file join $sign drc] $mp]
-    if {[dict get $d retried]} { say "$p: run_drc.py crashed [dict get $d retried] time(s) before this verdict" }
-    dict set r drc $d
-    dict set r time_drc [expr {[clock seconds] - $t1}]
-    dict set r time_total [expr {[clock seconds] - $t0}]
-    set f [open [file join [root] $design result.tcl] w]; puts $f $r; close $f
-    say "$p: done in [dict get $r time_total] s: [dsum [dict get $r fa_synth]] full adders mapped,\
-        simulation synth [expr {[dict get $r sim_synth ok] ? "ok" : "FAIL"}] routed [expr {[dict get $r sim_routed ok] ? "ok" : "FAIL"}], DRC [dict get $r drc count] items\
-        ([expr {[dict get $r drc ok] ? "clean" : "FAIL"}]), LVS [expr {[dict get $r lvs ok] ? "PASS" : "FAIL"}],\
-        setup slack typ [dict get $r sta_typ setup] ns, slow [dict get $r sta_slow setup] ns"
-    return $r
-}
-
-# One design, its failure recorded as a result (the report shows why), never skipped.
-proc mezadd::block::run_one {d views i n} {
-    if {[catch {run_design $d $views $i $n} r]} {
-        say "$d ($i of $n): FAILED: $r"
-        set cfg [config $d]
-        set r [dict create design $d top [dict get $cfg BLOCK_TOP] ours [expr {![dict get $cfg BLOCK_KIT]}] error $r]
-        file mkdir [file join [root] $d]
-        set f [open [file join [root] $d result.tcl] w]; puts $f $r; close $f
-    }
-    return $r
-}
-
-# Designs run at once: $MEZADD_BLOCK_JOBS, default 2 (one design's ORFS steps, STA and
-# simulations leave a second core idle much of the time; DRC uses them all).
+# Designs run at once: $MEZADD_BLOCK_JOBS, default 2.
 proc mezadd::block::jobs {} {
     if {[info exists ::env(MEZADD_BLOCK_JOBS)] && [string is integer -strict $::env(MEZADD_BLOCK_JOBS)]
         && $::env(MEZADD_BLOCK_JOBS) > 0} {
@@ -377,46 +43,82 @@ proc mezadd::block::jobs {} {
     return 2
 }
 
-proc mezadd::block::run {designs} {
-    variable here
-    set ::env(PDK) ihp-sg13g2
-    file mkdir [root]
-    set need_views 0
-    foreach d $designs {
-        if {![dict get [config $d] BLOCK_KIT]} { set need_views 1 }
+# DRC threads of one run: the machine's cores shared among the runs at once.
+proc mezadd::block::drc_threads {} {
+    set n [expr {[catch {exec nproc} n] ? 1 : $n}]
+    return [expr {max(1, $n / [jobs])}]
+}
+
+# Whether a routed result meets its clock at slow (setup and hold slack >= 0).
+proc mezadd::block::meets {r} {
+    return [expr {![dict exists $r error] && ![llength [slack_fails $r slow]]}]
+}
+
+# The better of the twin's two results at the default clock: the larger slow setup slack; equal
+# or neither finished: the first (Kogge-Stone).
+proc mezadd::block::better {ks bk} {
+    foreach r [list $ks $bk] {
+        if {[dict exists $r error] || ![string is double -strict [dict get $r sta_slow setup]]} {
+            return [expr {[dict exists $ks error] && ![dict exists $bk error] ? $bk : $ks}]
+        }
     }
-    set views {}
-    if {$need_views} {
-        say "views: our macros' layouts, CDL"
-        set views [views]
-    }
-    set n [llength $designs]
-    set jobs [jobs]
-    if {$jobs <= 1 || $n <= 1} {
-        set i 0
-        return [lmap d $designs { run_one $d $views [incr i] $n }]
-    }
-    # each design in its own tclsh (this file with --one), $jobs at a time; their progress
-    # lines are passed on as they come
+    return [expr {[dict get $bk sta_slow setup] > [dict get $ks sta_slow setup] ? $bk : $ks}]
+}
+
+# A period rounded up to the grid.
+proc mezadd::block::on_grid {p} {
+    variable grid
+    return [format %.2f [expr {ceil($p / $grid - 1e-6) * $grid}]]
+}
+
+# The bisection: the next period to try, given the state {lo hi tried}: lo the greatest period
+# that failed (0: none), hi the least that met, tried the number of runs so far; "" when done.
+# The first run is at the critical path cp; then the middle of [lo, hi], or of [hi/2, hi] while
+# nothing has failed.
+proc mezadd::block::next_period {state cp} {
+    variable steps
+    lassign $state lo hi tried
+    if {$tried >= $steps} { return "" }
+    if {$tried == 0} { return [on_grid $cp] }
+    set a [expr {$lo > 0 ? $lo : $hi / 2.0}]
+    set p [on_grid [expr {($a + $hi) / 2.0}]]
+    if {$p >= $hi || $p <= $lo} { return "" }
+    return $p
+}
+proc mezadd::block::bisect_step {state p met} {
+    lassign $state lo hi tried
+    if {$met} { set hi [expr {min($hi, $p)}] } else { set lo [expr {max($lo, $p)}] }
+    return [list $lo $hi [incr tried]]
+}
+
+# --- the scheduler: tasks {spec fresh then}; `then` is a command prefix called with the result
+
+proc mezadd::block::submit {s fresh then} {
+    variable queue
+    lappend queue [list $s $fresh $then]
+}
+
+proc mezadd::block::schedule {views} {
+    variable queue
     variable running [dict create]
     variable wake 0
-    set queue $designs
-    set i 0
+    variable here
+    set jobs [jobs]
+    set mp [drc_threads]
+    set n 0
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $jobs} {
-            set queue [lassign $queue d]
-            incr i
-            set ch [open "|[list [info nameofexecutable] [file join $here flow.tcl] --one $d $views $i $n] 2>@1" r]
+            set queue [lassign $queue task]
+            lassign $task s fresh then
+            set p "[label $s] (run [incr n])"
+            set ch [open "|[list [info nameofexecutable] [file join $here flow.tcl] --run $s $views $p $mp $fresh] 2>@1" r]
             fconfigure $ch -blocking 0 -buffering line
-            dict set running $ch $d
+            dict set running $ch [list $s $then]
             fileevent $ch readable [list mezadd::block::child $ch]
         }
         vwait mezadd::block::wake
     }
-    return [lmap d $designs {
-        set p [file join [root] $d result.tcl]
-        expr {[file exists $p] ? [slurp $p] : [dict create design $d error "no result file"]}
-    }]
+    return $n
 }
 
 proc mezadd::block::child {ch} {
@@ -426,25 +128,143 @@ proc mezadd::block::child {ch} {
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
     catch {close $ch}
+    lassign [dict get $running $ch] s then
     dict unset running $ch
+    if {$then ne ""} { {*}$then [result $s] }
     set wake 1
 }
 
+# --- one design's comparison, as callbacks of the scheduler; state in `comp`: design ->
+# {ks result, bk result, twin result, adder, cp, bisection state, tight period}
+
+proc mezadd::block::compare {d} {
+    variable comp
+    dict set comp $d [dict create]
+    foreach a {ks bk} { submit [spec $d 1 adder $a full 0] 1 [list mezadd::block::twin_done $d $a] }
+}
+
+proc mezadd::block::twin_done {d adder r} {
+    variable comp
+    variable period0
+    dict set comp $d $adder $r
+    if {![dict exists $comp $d ks] || ![dict exists $comp $d bk]} return
+    set twin [better [dict get $comp $d ks] [dict get $comp $d bk]]
+    set adder [dict get $twin spec adder]
+    dict set comp $d adder $adder
+    # the chosen twin at the default clock is a column of the report: its sign-off
+    submit [spec $d 1 adder $adder] 0 ""
+    foreach m {tree area} { submit [spec $d 0 mode $m adder $adder] 1 "" }
+    if {![meets $twin]} {
+        say "$d: the twin misses the default clock at slow: no bisection"
+        dict set comp $d cp n/a
+        dict set comp $d tried {}
+        return [tight_found $d $period0]
+    }
+    set cp [expr {$period0 - [dict get $twin sta_slow setup]}]
+    dict set comp $d cp $cp
+    dict set comp $d bisection [list 0 $period0 0]
+    dict set comp $d tried {}
+    bisect_next $d
+}
+
+proc mezadd::block::bisect_next {d} {
+    variable comp
+    set st [dict get $comp $d bisection]
+    set p [next_period $st [dict get $comp $d cp]]
+    if {$p eq ""} { return [tight_found $d [format %.2f [lindex $st 1]]] }
+    submit [spec $d 1 adder [dict get $comp $d adder] period $p full 0] 1 \
+        [list mezadd::block::bisect_done $d $p]
+}
+
+proc mezadd::block::bisect_done {d p r} {
+    variable comp
+    set met [meets $r]
+    say "$d: bisection at $p ns: [expr {$met ? "meets" : "misses"}] at slow"
+    dict set comp $d bisection [bisect_step [dict get $comp $d bisection] $p $met]
+    dict lappend comp $d tried [list $p $met]
+    bisect_next $d
+}
+
+# The twin's tightest period found: its run finished (sign-off), ours at that clock.
+proc mezadd::block::tight_found {d p} {
+    variable comp
+    variable period0
+    dict set comp $d tight $p
+    set adder [dict get $comp $d adder]
+    if {$p != $period0} { submit [spec $d 1 adder $adder period $p] 0 "" }
+    foreach m {tree area} { submit [spec $d 0 mode $m adder $adder period $p] 1 "" }
+    set f [open [file join [root] ${d}_kit comparison.tcl] w]
+    puts $f [dict create adder $adder cp [dict get $comp $d cp] tight $p tried [dict get $comp $d tried] \
+        ks [dict get $comp $d ks spec] bk [dict get $comp $d bk spec]]
+    close $f
+}
+
+# The comparison of a design as written: dict adder cp tight tried ks bk (specs), or an error.
+proc mezadd::block::comparison {d} {
+    set p [file join [root] ${d}_kit comparison.tcl]
+    if {![file exists $p]} { return [dict create error "not compared (no $p)"] }
+    return [slurp $p]
+}
+
+proc mezadd::block::prepare {need_views} {
+    set ::env(PDK) ihp-sg13g2
+    file mkdir [root]
+    foreach c {typ slow} {
+        if {![file exists [mezadd::path lib mezadd_$c.lib]]} {
+            error "lib/mezadd_$c.lib is missing: the blocks with our cells need the characterized Liberty"
+        }
+    }
+    if {!$need_views} { return {} }
+    say "views: our macros' layouts, CDL"
+    return [views]
+}
+
+# Every given design compared. Returns the number of runs.
+proc mezadd::block::run_compare {ds} {
+    variable queue {}
+    variable comp [dict create]
+    foreach d $ds { config $d; config ${d}_kit; file delete -force [file join [root] ${d}_kit comparison.tcl] }
+    set views [prepare 1]
+    foreach d $ds { compare $d }
+    return [schedule $views]
+}
+
+# Ours only, at the default clock with the platform's lookahead: items design:mode (mode tree
+# when left out). Returns their results.
+proc mezadd::block::run_ours {items} {
+    variable queue {}
+    set specs {}
+    foreach it $items {
+        lassign [split $it :] d m
+        if {$m eq ""} { set m tree }
+        config $d
+        set s [spec $d 0 mode $m]
+        lappend specs $s
+        submit $s 1 ""
+    }
+    schedule [prepare 1]
+    return [lmap s $specs { result $s }]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[lindex $argv 0] eq "--one"} {
-        # one design of a parallel run: --one design views i n
-        lassign $argv - d views i n
-        set ::env(PDK) ihp-sg13g2
-        set r [mezadd::block::run_one $d $views $i $n]
+    set ::env(PDK) ihp-sg13g2
+    if {[lindex $argv 0] eq "--run"} {
+        lassign $argv - s views p mp fresh
+        set r [mezadd::block::do_run $s $views $p $mp $fresh]
         exit [dict exists $r error]
     }
-    set designs [expr {[llength $argv] ? $argv : $mezadd::block::designs}]
     set t0 [clock seconds]
-    if {[catch {mezadd::block::run $designs} m]} {
-        puts stderr "block: $m"
-        exit 1
+    if {[lindex $argv 0] eq "--ours"} {
+        set code [catch {mezadd::block::run_ours [lrange $argv 1 end]} m]
+        set what "ours"
+    } else {
+        set code [catch {mezadd::block::run_compare [expr {[llength $argv] ? $argv : $mezadd::block::designs}]} m]
+        set what "comparison"
     }
-    set broken [llength [lmap r $m { if {![dict exists $r error]} continue; set r }]]
-    mezadd::block::say "all: [llength $designs] designs in [expr {[clock seconds] - $t0}] s, $broken did not finish"
-    exit [expr {$broken > 0}]
+    if {$code} { puts stderr "block: $m"; exit 1 }
+    mezadd::block::say "all: $what done in [expr {[clock seconds] - $t0}] s"
+    if {$what eq "ours"} {
+        set broken [lmap r $m { if {![dict exists $r error]} continue; mezadd::block::label [dict get $r spec] }]
+        if {[llength $broken]} { mezadd::block::say "did not finish: [join $broken {, }]"; exit 1 }
+    }
 }

@@ -305,26 +305,90 @@ proc mezadd::targets::measure_x4_drive_sum_tt  {root} { DriveRatio $root mirror2
 proc mezadd::targets::measure_x4_drive_sum_ss  {root} { DriveRatio $root mirror28 4 sum ss }
 
 # Routed blocks with no hooks (reports/block.md): every design with our cells, at least three,
-# each at CORE_UTILIZATION 65 % or more, DRC 0 items and LVS PASS.
+# each at CORE_UTILIZATION 65 % or more, every run of ours DRC 0 items and LVS PASS (the
+# Overview table: design | run | ... | DRC items | LVS | ...).
 proc mezadd::targets::measure_block_no_hooks {root} {
     set text [Text $root reports/block.md]
     if {![string match "*no hooks*" $text]} { error "missing: reports/block.md does not report a hook-free flow" }
     set ours {}; set bad {}
-    foreach l [split $text \n] {
-        set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
-        if {[llength $c] != 6 || $c eq "" || ![string is integer -strict [lindex $c 3]] || [string match *_kit [lindex $c 0]]} continue
-        lassign $c d - - drc lvs
-        lappend ours $d
-        if {$drc ne "0" || $lvs ne "PASS"} { lappend bad "$d DRC $drc LVS $lvs" }
+    foreach c [TableRows $text "design run"] {
+        lassign $c d run - - - drc lvs
+        if {![string match ours* $run]} continue
+        if {$d ni $ours} { lappend ours $d }
+        if {$drc ne "0" || $lvs ne "PASS"} { lappend bad "$d $run: DRC $drc LVS $lvs" }
     }
     foreach u [regexp -all -inline {CORE_UTILIZATION (\d+) %} $text] {
         if {[string is integer -strict $u] && $u < 65} { lappend bad "utilization $u %" }
     }
     if {[llength $ours] < 3} { error "missing: [llength $ours] designs with our cells in reports/block.md (need 3)" }
     set ok [expr {[llength $bad] == 0}]
-    return [list $ok [expr {$ok ? "[llength $ours] designs ([join $ours {, }]) at >= 65 %: DRC 0, LVS PASS (reports/block.md)" \
+    return [list $ok [expr {$ok ? "[llength $ours] designs ([join $ours {, }]) at >= 65 %: DRC 0, LVS PASS in every run (reports/block.md)" \
         : "failing: [join $bad {; }] (reports/block.md)"}]]
 }
+
+# The body rows of the Markdown table of text whose header starts with the cells `keys`: a list
+# of lists of trimmed cells.
+proc mezadd::targets::TableRows {text keys} {
+    set out {}; set in 0
+    foreach l [split $text \n] {
+        if {![string match |* $l]} { set in 0; continue }
+        set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        if {[lrange $c 0 [expr {[llength $keys] - 1}]] eq $keys} { set in 1; continue }
+        if {$in && ![string match ---* [lindex $c 0]]} { lappend out $c }
+    }
+    return $out
+}
+
+# Ours against the stronger twin at the twin's tightest clock (reports/block.md, "Against the
+# twin"): the terms of the verdict that fail, each "<term> <value>"; empty when all hold.
+#   wns      ours (tree mode) worst setup slack at slow >= 0 ns
+#   area     cell area <= the twin's
+#   power    power from the testbench's activity <= the twin's
+#   area85   a design with a multiplier or a multi-operand sum: cell area <= area_tree x the twin's
+# v: dict tree wns area area_twin power power_twin. A term that cannot be read fails.
+namespace eval mezadd::targets { variable area_tree 0.85 }
+proc mezadd::targets::TwinTerms {v} {
+    variable area_tree
+    set out {}
+    foreach k {wns area area_twin power power_twin} {
+        if {![dict exists $v $k] || ![string is double -strict [dict get $v $k]]} { lappend out "$k unreadable" }
+    }
+    if {[llength $out]} { return $out }
+    dict with v {}
+    if {$wns < 0} { lappend out "wns $wns" }
+    if {$area > $area_twin} { lappend out "area [format %.3f [expr {$area / $area_twin}]]" }
+    if {$power > $power_twin} { lappend out "power [format %.3f [expr {$power / $power_twin}]]" }
+    if {$tree && $area > $area_tree * $area_twin} { lappend out "area85 [format %.3f [expr {$area / $area_twin}]]" }
+    return $out
+}
+
+# One design's row of the "Against the twin" table as the verdict's dict.
+proc mezadd::targets::TwinFigures {root d} {
+    foreach c [TableRows [Text $root reports/block.md " (make block)"] "design {multiplier or multi-operand sum}"] {
+        if {[lindex $c 0] ne $d} continue
+        lassign $c - tree period slack area - power
+        if {![string is double -strict $period]} { error "missing: $d not compared: $tree (reports/block.md)" }
+        lassign [split $area /] a at
+        lassign [split $power /] p pt
+        return [dict create tree [expr {$tree eq "yes"}] period $period wns [string trim [lindex [split $slack /] 0]] \
+            area [string trim $a] area_twin [string trim $at] power [string trim $p] power_twin [string trim $pt]]
+    }
+    error "missing: no row of $d in reports/block.md's comparison with the twin (make block)"
+}
+proc mezadd::targets::TwinRow {root d} {
+    set v [TwinFigures $root $d]
+    set bad [TwinTerms $v]
+    set t "at [dict get $v period] ns: slow WNS [dict get $v wns] ns, cell area x[format %.3f [expr {[dict get $v area] / [dict get $v area_twin]}]],\
+        activity power x[format %.3f [expr {[dict get $v power] / [dict get $v power_twin]}]] of the twin's"
+    if {[llength $bad]} { append t "; failing: [join $bad {, }]" }
+    return [list [expr {![llength $bad]}] "$t (reports/block.md)"]
+}
+proc mezadd::targets::measure_block_twin_add8   {root} { TwinRow $root add8 }
+proc mezadd::targets::measure_block_twin_mul4   {root} { TwinRow $root mul4 }
+proc mezadd::targets::measure_block_twin_add16  {root} { TwinRow $root add16 }
+proc mezadd::targets::measure_block_twin_add4x8 {root} { TwinRow $root add4x8 }
+proc mezadd::targets::measure_block_twin_mac8   {root} { TwinRow $root mac8 }
+proc mezadd::targets::measure_block_twin_add6x8 {root} { TwinRow $root add6x8 }
 proc mezadd::targets::measure_ci_minutes {root} {
     set text [Text $root reports/stage_times.md]
     if {![regexp {(\d+) parallel jobs \(nproc = 2\)} $text -> j] \
@@ -378,25 +442,29 @@ proc mezadd::targets::measure_domino_xnor5 {root} {
     if {![llength $devs]} { error "missing: no device of domino27's XNOR in cells/CIRCUITS.md" }
     return [list [llength $devs] "[llength $devs] ([join $devs { }]; cells/CIRCUITS.md: MP11 completes MN2 into a transmission gate so K is full swing)"]
 }
-# The least worst setup and hold slack at slow over the designs with our cells (reports/block.md,
-# each design's own table: "worst setup slack slow", the slow half of "worst hold slack typ / slow").
+# The least worst setup and hold slack at slow over the runs of ours at the default clock
+# (reports/block.md, the Overview's runs "ours <mode>, <period0> ns" and each design's table:
+# "worst setup slack / TNS slow", the slow half of "worst hold slack typ / slow").
 proc mezadd::targets::measure_block_slack_slow {root} {
     set text [Text $root reports/block.md]
     set least ""; set where ""; set d ""; set n 0
     foreach l [split $text \n] {
-        if {[regexp {^## (\S+) \(ours\)} $l -> d]} { incr n; continue }
-        if {$d eq ""} continue
+        if {[regexp {^## (\S+)$} $l -> d]} { set cols {}; continue }
         set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
-        set v ""
-        if {[lindex $c 0] eq "worst setup slack slow (ns)"} { set v [lindex $c 1]; set k setup }
-        if {[lindex $c 0] eq "worst hold slack typ / slow (ns)"} { set v [lindex [split [lindex $c 1] /] 1]; set k hold }
-        set v [string trim $v]
-        if {$v eq ""} continue
-        if {![string is double -strict $v]} { error "missing: $d $k slack at slow is '$v' (reports/block.md)" }
-        if {$least eq "" || $v < $least} { set least $v; set where "$d $k" }
+        if {[lindex $c 0] eq "" && [llength $c] > 1 && [string match twin* [lindex $c 1]]} { set cols [lrange $c 1 end]; continue }
+        if {$d eq "" || ![info exists cols] || ![llength $cols]} continue
+        set k [dict get {"worst setup slack / TNS slow (ns)" setup "worst hold slack typ / slow (ns)" hold} \
+            [expr {[lindex $c 0] in {"worst setup slack / TNS slow (ns)" "worst hold slack typ / slow (ns)"} ? [lindex $c 0] : [continue]}]]
+        foreach h $cols v [lrange $c 1 end] {
+            if {![regexp {^ours \S+, 10\.00 ns$} $h]} continue
+            set v [string trim [lindex [split $v /] [expr {$k eq "setup" ? 0 : 1}]]]
+            if {![string is double -strict $v]} { error "missing: $d $h $k slack at slow is '$v' (reports/block.md)" }
+            incr n
+            if {$least eq "" || $v < $least} { set least $v; set where "$d $h $k" }
+        }
     }
-    if {!$n || $least eq ""} { error "missing: no slow slack of a design with our cells in reports/block.md" }
-    return [list $least [format "%.3f ns (%s; %d designs, reports/block.md)" $least $where $n]]
+    if {!$n || $least eq ""} { error "missing: no slow slack of ours at 10 ns in reports/block.md" }
+    return [list $least [format "%.3f ns (%s; %d slacks, reports/block.md)" $least $where $n]]
 }
 proc mezadd::targets::measure_loop_same_winner {root} {
     error "missing: not checked as written: tests/sweep.test runs the loop twice for mirror28 on its quick range only"

@@ -1,22 +1,25 @@
-# block.test -- the routed blocks (block/flow.tcl): add8, mul4, add16 and add4x8 with our cells
-# through OpenROAD-flow-scripts without hooks, then the kit's sign-off on the routed GDS. Their
-# kit-only twins (make block routes them too, for reports/block.md) are only synthesized here:
-# routing kit cells proves nothing about ours, and CI time is bounded.
+# block.test -- the routed blocks (block/flow.tcl, block/run.tcl) as CI can afford them.
 #
-# Real outcomes, read from the run's own files: the plain RTL's full adders mapped onto our
-# cells by synthesis (ADDER_MAP_FILE, block/synth/fa_map.v), the synthesized and the routed
-# netlists simulated by Icarus against a + b / a * b with lib/mezadd.v and the kit's Verilog,
-# zero <item>s in every DRC lyrdb (counted here, not taken from the flow's summary), LVS
-# "Comparison mode: PASS" with as many transistors extracted as the routed netlist holds, every
-# macro of lib/cells.tcl (every cell, drive and carry variant) in the routed netlists, worst setup and hold slack >= 0 at typ and at slow (OpenSTA on the routed netlist with
-# its SPEF). Before that, the RTL is simulated with our cells' models and with the twin's.
-# The load on each output pin of our cells is measured (reports/block.md, the x1 load's source).
+# Synthesis (ORFS's own, make synth) of every registered design in both modes and of its twin
+# with both lookaheads: our full adders counted exactly as measured, the tree depth (log depth
+# in tree mode, the ripple's length in area mode), every netlist simulated exact (Icarus, the
+# testbench of block/tb/ against the RTL's arithmetic, lib/mezadd.v and the kit's Verilog), the
+# twins kit cells only. Routed (ORFS, no hooks, then the kit's sign-off), ours at the default
+# clock: add8 in area mode (its ripple of mirror28_x2), mul4, add4x8 and add6x8 in tree mode;
+# real outcomes read from the runs' own files: both netlists simulated exact, power from the
+# routed netlist's own switching, zero <item>s in every DRC lyrdb (counted here), LVS
+# "Comparison mode: PASS" with as many transistors extracted as the routed netlist holds, the
+# load on each output of our cells, worst setup and hold slack >= 0 at typ and slow, the full
+# adders routed as mapped, every macro of lib/cells.tcl routed. The comparison against the
+# stronger twin at its tightest clock is make block's (reports/block.md); its logic is tested
+# in tests/blockflow.test.
 # Planted faults, each must be caught: a full-adder model with a wrong SUM (simulation of the
 # synthesized netlist), the synthesized netlist with our full adders removed (simulation and
-# the full-adder count), a wrong techmap (SUM and COUT swapped, through ORFS's own synthesis:
-# simulation), the routed mul4 netlist with two of our cells' A and B pins swapped (LVS FAIL,
-# on a block whose own LVS passes), a lyrdb with items (counted as errors), a DRC run that
-# crashes on every run (run the stated number of times, still a crash).
+# the count), a wrong techmap (SUM and COUT swapped, through ORFS's own synthesis in each mode:
+# simulation), the tree's map without its constant propagation and with its rule named so that
+# Yosys never takes it (the count), the routed mul4 netlist with two of our cells' A and B pins
+# swapped (LVS FAIL, on a block whose own LVS passes), a lyrdb with items (counted as errors), a
+# DRC run that crashes on every run (run the stated number of times, still a crash).
 package require tcltest
 namespace import ::tcltest::*
 
@@ -39,41 +42,74 @@ proc simulate {top tag files} {
 set rtl [file join $here .. block rtl]
 set libv [mezadd::path lib mezadd.v]
 set kitv [mezadd::block::kit_verilog]
-set ours_designs {add8 mul4 add16 add4x8}
-set designs $ours_designs
-foreach d $ours_designs {
+set designs $mezadd::block::designs
+foreach d $designs {
     test block-rtl-$d "$d RTL with our cells' models and with the twin's models is exact" {
         list [simulate $d ${d}_rtl_ours [list $rtl/$d.v $libv]] \
              [simulate $d ${d}_rtl_kit [list $rtl/$d.v $rtl/fa_kit.v]]
     } {0 0}
 }
 
-# the whole flow, our four designs (this is the slow part)
+# Synthesis of every design in both modes (ORFS's own, make synth): our full adders counted
+# (exact, as measured with Yosys 0.69), the tree depth (the most of our cells on one path), the
+# netlist simulated exact. Tree mode: no full adder outside a carry-save tree (add8 and add16
+# are two-operand adders with a carry in: none; add4x8's final a + b: none, its depth 2 is a
+# compressor's COUT into the next one's CIN and SUM); mul4, 4 x 4 bits: 3 full adders in 2
+# levels (as a Dadda tree); add6x8, six rows to two: 3 levels; mac8, nine rows (eight partial
+# products and the accumulator): 4 levels. Area mode: every carry-propagate adder a ripple, so
+# the depth is the ripple's length (add8 8, add16 16, mac8's 20-bit final adder behind its tree).
+set synth_expect {
+    add8 {tree {0 0} area {8 8}}    add16 {tree {0 0} area {16 16}}
+    mul4 {tree {3 2} area {5 4}}    add4x8 {tree {0 2} area {7 9}}
+    mac8 {tree {49 4} area {59 16}} add6x8 {tree {31 3} area {37 9}}
+}
+foreach d $designs {
+    foreach m {tree area} {
+        test block-synth-$d-$m "$d, $m mode: full adders mapped and tree depth as measured, the synthesized netlist exact" {
+            set s [mezadd::block::spec $d 0 mode $m]
+            lassign [mezadd::block::synth $s [file join $sim synth_${d}_$m]] code net
+            if {$code != 0 || ![file exists $net]} { return "synthesis failed (exit $code)" }
+            set t [slurp $net]
+            list [mezadd::block::dsum [mezadd::block::fa_counts $net]] \
+                [mezadd::block::tree_depth $t [join $mezadd::block::macros |]] \
+                [simulate $d ${d}_synth_$m [list $net {*}$kitv $libv]]
+        } [list {*}[dict get $synth_expect $d $m] 0]
+    }
+}
+
+# The routed runs of CI: ours at the default clock with the platform's lookahead; add8 in area
+# mode (its ripple of mirror28_x2), the others in tree mode. The comparison against the twin
+# (bisection, both modes at two clocks) is make block's (reports/block.md).
+set ci_runs {add8:area mul4:tree add4x8:tree add6x8:tree}
 set t0 [clock seconds]
-lassign [mezadd::run [list [info nameofexecutable] [file join $here .. block flow.tcl] {*}$designs] \
+lassign [mezadd::run [list [info nameofexecutable] [file join $here .. block flow.tcl] --ours {*}$ci_runs] \
     [file join [mezadd::block::root] flow.log]] flow_code flow_log
 puts "block flow: [expr {[clock seconds] - $t0}] s, exit $flow_code"
 puts [join [lsearch -all -inline -glob [split $flow_log \n] {\[block\]*}] \n]
 
-proc result {d} {
-    set p [file join [mezadd::block::root] $d result.tcl]
-    if {![file exists $p]} { return [dict create error "no result file"] }
-    return [slurp $p]
+proc ci_spec {d} {
+    foreach it $::ci_runs { lassign [split $it :] x m; if {$x eq $d} { return [mezadd::block::spec $d 0 mode $m] } }
+    error "$d is not routed in CI"
 }
-proc results_dir {d} {
-    return [file join [mezadd::block::root] $d results ihp-sg13g2 [dict get [mezadd::block::config $d] BLOCK_NICK] base]
-}
+proc result {d} { return [mezadd::block::result [ci_spec $d]] }
+proc results_dir {d} { return [mezadd::block::results_dir [ci_spec $d]] }
+proc signoff_dir {d} { return [file join [mezadd::block::run_dir [ci_spec $d]] signoff] }
 proc lyrdb_items {d} {
     set r [result $d]
     if {[dict exists $r error]} { return "not run: [dict get $r error]" }
-    set dbs [glob -nocomplain -directory [file join [mezadd::block::root] $d signoff drc] *.lyrdb]
+    set dbs [glob -nocomplain -directory [file join [signoff_dir $d] drc] *.lyrdb]
     if {![llength $dbs]} { return "no lyrdb" }
     set n 0
     foreach db $dbs { incr n [regexp -all {<item>} [slurp $db]] }
     return $n
 }
 
-foreach d $designs {
+test block-flow-exit "the flow's exit status: 0 when every run finished" {
+    set flow_code
+} 0
+
+foreach it $ci_runs {
+    set d [lindex [split $it :] 0]
     test block-$d-finished "$d: the flow ran to the end" {
         set r [result $d]
         expr {[dict exists $r error] ? [dict get $r error] : "ok"}
@@ -84,6 +120,11 @@ foreach d $designs {
         list [dict get $r sim_synth errors] [expr {[dict get $r sim_synth vectors] > 250}] \
              [dict get $r sim_routed errors] [expr {[dict get $r sim_routed vectors] > 250}]
     } {0 1 0 1}
+    test block-$d-power "$d: power at typ from the routed netlist's own switching (read_vcd annotated its pins), above 0" {
+        set r [result $d]
+        if {[dict exists $r error]} { return [dict get $r error] }
+        list [expr {[dict get $r power_pins] > 100}] [expr {[dict get $r power_activity] > 0}]
+    } {1 1}
     test block-$d-drc "$d: zero items in the run_drc.py lyrdb (full rule set, no density), no crash" {
         set r [result $d]
         list [lyrdb_items $d] [expr {[dict exists $r drc crashed] ? [dict get $r drc crashed] : "n/a"}]
@@ -109,25 +150,18 @@ foreach d $designs {
         if {[dict exists $r error]} { return [dict get $r error] }
         mezadd::block::slack_fails $r
     } {}
-}
-
-# Full adders of the plain RTL that synthesis must map onto our cells (Yosys 0.69 with
-# block/synth/lcu_ripple.v): add8's eight bits; a * b of 4 and 8 bits as measured
-# (the multiplier's other adders have a constant input, half adders, which stay kit logic).
-set fa_expect {add8 8 mul4 4 add16 16 add4x8 7}
-foreach d $ours_designs {
-    test block-$d-fa "$d: synthesis mapped the RTL's full adders onto our cells, and they are routed" {
+    test block-$d-fa "$d: the routed netlist holds the full adders synthesis mapped, as many as measured" {
         set r [result $d]
         if {[dict exists $r error]} { return [dict get $r error] }
         set n [mezadd::block::dsum [dict get $r fa_synth]]
-        list [expr {$n >= [dict get $fa_expect $d]}] [expr {[mezadd::block::dsum [dict get $r fa_routed]] == $n}]
-    } {1 1}
+        list $n [mezadd::block::dsum [dict get $r fa_routed]]
+    } [lrepeat 2 [lindex [dict get $synth_expect $d [dict get [ci_spec $d] mode]] 0]]
 }
 
 test block-cells "every macro of lib/cells.tcl (every cell, drive and carry variant) is in a routed block" {
     set used {}
-    foreach d $ours_designs {
-        set v [file join [results_dir $d] 6_final.v]
+    foreach it $ci_runs {
+        set v [file join [results_dir [lindex [split $it :] 0]] 6_final.v]
         if {[file exists $v]} { lappend used {*}[dict keys [mezadd::block::cell_counts $v]] }
     }
     set missing {}
@@ -137,63 +171,98 @@ test block-cells "every macro of lib/cells.tcl (every cell, drive and carry vari
     set missing
 } {}
 
-test block-kit-only "the twins (ORFS synthesis) hold only kit cells, and compute a + b / a * b (Icarus)" {
+# every twin with the platform's lookahead, and mul4's with Yosys's Brent-Kung too
+test block-kit-only "the twins (ORFS synthesis) hold only kit cells, and compute the RTL's arithmetic (Icarus)" {
     set bad {}
-    foreach d {add8_kit mul4_kit add16_kit add4x8_kit} {
-        lassign [mezadd::block::synth $d [file join $sim twin_$d]] code net
-        if {$code != 0 || ![file exists $net]} { lappend bad "$d: synthesis failed (exit $code)"; continue }
-        set cells [dict keys [mezadd::block::cell_counts $net]]
-        if {![llength $cells]} { lappend bad "$d: no cells" }
-        foreach m $cells { if {![string match sg13g2_* $m]} { lappend bad $d:$m } }
-        set top [dict get [mezadd::block::config $d] BLOCK_TOP]
-        set e [simulate $top ${d}_twin [list $net {*}$kitv]]
-        if {$e != 0} { lappend bad "$d: simulation $e" }
+    foreach d $designs {
+        foreach a [expr {$d eq "mul4" ? {ks bk} : {ks}}] {
+            lassign [mezadd::block::synth [mezadd::block::spec $d 1 adder $a] [file join $sim twin_${d}_$a]] code net
+            if {$code != 0 || ![file exists $net]} { lappend bad "$d $a: synthesis failed (exit $code)"; continue }
+            set cells [dict keys [mezadd::block::cell_counts $net]]
+            if {![llength $cells]} { lappend bad "$d $a: no cells" }
+            foreach m $cells { if {![string match sg13g2_* $m]} { lappend bad "$d $a: $m" } }
+            set e [simulate $d ${d}_twin_$a [list $net {*}$kitv]]
+            if {$e != 0} { lappend bad "$d $a: simulation $e" }
+        }
     }
     set bad
 } {}
 
 # --- planted faults -------------------------------------------------------------------------
 
-test block-sim-fault-model "a full-adder model with a wrong SUM fails the synthesized add16's simulation" {
-    set net [file join [results_dir add16] 1_2_yosys.v]
-    if {![file exists $net]} { return "no synthesized add16" }
+# the synthesized add6x8 of tree mode (block-synth-add6x8-tree): 31 of our full adders
+set net6 [file join $sim synth_add6x8_tree results ihp-sg13g2 add6x8 base 1_2_yosys.v]
+
+test block-sim-fault-model "a full-adder model with a wrong SUM fails the synthesized add6x8's simulation" {
+    if {![file exists $net6]} { return "no synthesized add6x8" }
     set good [slurp $libv]
     # the first model (mirror28_x1_even): SUM = A ^ B instead of A ^ B ^ CIN
     set i [string first "xor (SUM, A, B, CIN);" $good]
     if {$i < 0} { return "no SUM primitive in lib/mezadd.v" }
     set bad [file join $sim mezadd_badsum.v]
     spit $bad [string replace $good $i [expr {$i + 20}] "xor (SUM, A, B);"]
-    list [simulate add16 add16_goodsum [list $net {*}$kitv $libv]] \
-         [expr {[simulate add16 add16_badsum [list $net {*}$kitv $bad]] > 0}]
+    list [simulate add6x8 add6x8_goodsum [list $net6 {*}$kitv $libv]] \
+         [expr {[simulate add6x8 add6x8_badsum [list $net6 {*}$kitv $bad]] > 0}]
 } {0 1}
 
-test block-sim-fault-removed "the synthesized add16 with our full adders removed is caught (count and simulation)" {
-    set net [file join [results_dir add16] 1_2_yosys.v]
-    if {![file exists $net]} { return "no synthesized add16" }
+test block-sim-fault-removed "the synthesized add6x8 with our full adders removed is caught (count and simulation)" {
+    if {![file exists $net6]} { return "no synthesized add6x8" }
     # drop every instance of our cells: "  mirror28_... name (" up to its ");"
-    regsub -all -lineanchor {^\s*mirror28_\w+\s+\S+\s*\([^;]*\);} [slurp $net] {} cut
-    set bad [file join $sim add16_nofa.v]
+    regsub -all -lineanchor {^\s*mirror28_\w+\s+\S+\s*\([^;]*\);} [slurp $net6] {} cut
+    set bad [file join $sim add6x8_nofa.v]
     spit $bad $cut
-    list [expr {[mezadd::block::dsum [mezadd::block::fa_counts $net]] > 0}] \
+    list [expr {[mezadd::block::dsum [mezadd::block::fa_counts $net6]] > 0}] \
          [mezadd::block::dsum [mezadd::block::fa_counts $bad]] \
-         [expr {[simulate add16 add16_nofa [list $bad {*}$kitv $libv]] > 0}]
+         [expr {[simulate add6x8 add6x8_nofa [list $bad {*}$kitv $libv]] > 0}]
 } {1 0 1}
 
-test block-sim-fault-techmap "a wrong techmap (SUM and COUT swapped) through ORFS's synthesis fails simulation" {
-    set map [slurp [file join $here .. block synth fa_map.v]]
-    set n_ [regsub -all {\.SUM\(Y\[i\]\), \.COUT\(X\[i\]\)} $map {.SUM(X[i]), .COUT(Y[i])} bad]
-    set badmap [file join $sim fa_map_bad.v]
-    spit $badmap $bad
-    lassign [mezadd::block::synth mul4 [file join $sim badmap] ADDER_MAP_FILE=$badmap] code net
-    if {$code != 0 || ![file exists $net]} { return "synthesis with the wrong map failed (exit $code)" }
-    list $n_ [expr {[mezadd::block::dsum [mezadd::block::fa_counts $net]] > 0}] \
-         [expr {[simulate mul4 mul4_badmap [list $net {*}$kitv $libv]] > 0}]
-} {4 1 1}
+# A copy of block/synth/fa_map.v with SUM and COUT swapped, through ORFS's synthesis in each
+# mode: area (ADDER_MAP_FILE) and tree (SYNTH_OPERATIONS_ARGS, the copy in the map's place).
+set badmap [file join $sim fa_map_bad.v]
+set n_swapped [regsub -all {\.SUM\(Y\[i\]\), \.COUT\(X\[i\]\)} [slurp [file join $here .. block synth fa_map.v]] \
+    {.SUM(X[i]), .COUT(Y[i])} bad]
+spit $badmap $bad
+proc tree_args {map {tree ""}} {
+    set syn [file join $::here .. block synth]
+    if {$tree eq ""} { set tree [file join $syn tree_macc.v] }
+    return "SYNTH_OPERATIONS_ARGS=-extra-map $tree -extra-map $map -extra-map $mezadd::block::orfs/platforms/common/lcu_kogge_stone.v"
+}
+test block-sim-fault-techmap "a wrong techmap (SUM and COUT swapped) through ORFS's synthesis fails simulation, in each mode" {
+    set out [list $n_swapped]
+    foreach {m extra} [list area ADDER_MAP_FILE=$badmap tree [tree_args $badmap]] {
+        lassign [mezadd::block::synth [mezadd::block::spec mul4 0 mode $m] [file join $sim badmap_$m] $extra] code net
+        if {$code != 0 || ![file exists $net]} { lappend out "$m: synthesis failed (exit $code)"; continue }
+        lappend out [expr {[mezadd::block::dsum [mezadd::block::fa_counts $net]] > 0}] \
+            [expr {[simulate mul4 mul4_badmap_$m [list $net {*}$kitv $libv]] > 0}]
+    }
+    set out
+} {4 1 1 1 1}
+
+# block/synth/tree_macc.v damaged on copies, each through ORFS's synthesis of mac8: without the
+# constant propagation (maccmap's rows mapped as they are), and with its rule named after
+# Yosys's _90_macc (so Yosys never takes it). Either changes the full-adder count from 49.
+set tree_src [slurp [file join $here .. block synth tree_macc.v]]
+foreach {tag from to} {
+    noconst {maccmap; techmap t:$fa; opt -full; extract_fa; opt_clean} {maccmap}
+    order   {module _80_mezadd_macc_tree} {module _mezadd_macc_tree}
+} {
+    test block-tree-fault-$tag "tree_macc.v damaged ($tag) on a copy: mac8 no longer maps 49 full adders" {
+        set bad [string map [list $from $to] $tree_src]
+        set n [expr {$bad ne $tree_src}]
+        set copy [file join $sim tree_macc_$tag.v]
+        spit $copy $bad
+        lassign [mezadd::block::synth [mezadd::block::spec mac8 0] [file join $sim tree_$tag] \
+            [tree_args [file join $here .. block synth fa_map.v] $copy]] code net
+        if {$code != 0 || ![file exists $net]} { return "synthesis failed (exit $code)" }
+        set k [mezadd::block::dsum [mezadd::block::fa_counts $net]]
+        list $n [expr {$k != 49}] [simulate mac8 mac8_$tag [list $net {*}$kitv $libv]]
+    } {1 1 0}
+}
 
 test block-lvs-fault "the routed mul4 (LVS PASS) with two of our cells' A and B swapped fails LVS" {
     set r [result mul4]
     if {[dict exists $r error]} { return [dict get $r error] }
-    set sign [file join [mezadd::block::root] mul4 signoff]
+    set sign [signoff_dir mul4]
     set net [slurp [file join $sign mul4_lvs.cdl]]
     # in the top subckt, the first two instance lines of our full adders: A and B are their
     # first two nets (block/cdl.tcl orders the pins as lib/mezadd.lef: A B ...)

@@ -7,7 +7,8 @@
 #   - no switch of the environment but the stated ones (a switch could build a fault or reuse a
 #     stale result): the product reads only MEZADD_BUILD (the build folder), MEZADD_LOAD_FF and
 #     MEZADD_DEFER_KIT (the sizing loop's candidates), MEZADD_TIMES (the test runner's time table),
-#     MEZADD_BLOCK_JOBS (blocks run at once), and the block Makefiles' MEZADD_ROOT/VIEWS/LEF/MACROS;
+#     MEZADD_BLOCK_JOBS (blocks run at once), and the block Makefiles' MEZADD_ROOT/VIEWS/LEF/MACROS
+#     and MEZADD_MODE/ADDER (a run's synthesis mode and lookahead, each a reported column);
 #     two other names are no switch: MEZADD_FA_X2 (a Verilog define of block/synth/fa_map_x2.v) and
 #     MEZADD_DRC/MEZADD_WHY (the markers of Magic's DRC log, flow/magic.tcl).
 # Each rule has a planted case: a copy of a real source with one offending line added is flagged.
@@ -19,7 +20,8 @@ source [file join $root flow env.tcl]
 set tmp [mezadd::build_dir rules_test]
 
 set allowed_env {MEZADD_BUILD MEZADD_LOAD_FF MEZADD_DEFER_KIT MEZADD_TIMES MEZADD_BLOCK_JOBS
-                 MEZADD_ROOT MEZADD_VIEWS MEZADD_LEF MEZADD_MACROS MEZADD_FA_X2 MEZADD_DRC MEZADD_WHY}
+                 MEZADD_ROOT MEZADD_VIEWS MEZADD_LEF MEZADD_MACROS MEZADD_MODE MEZADD_ADDER
+                 MEZADD_FA_X2 MEZADD_DRC MEZADD_WHY}
 
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 

@@ -1,20 +1,24 @@
-// fa_map.v -- Yosys techmap of the full adders that extract_fa finds ($fa) onto Mezadd cells.
-//
-// ORFS runs it as ADDER_MAP_FILE (scripts/synth.tcl: extract_fa; techmap -map ADDER_MAP_FILE;
-// techmap), after the coarse and fine synthesis of plain RTL (a + b, a * b) and before
-// dfflibmap and abc. Per bit of a $fa (X = carry = majority, Y = sum = A ^ B ^ C):
+// fa_map.v -- Yosys techmap of full adders ($fa) onto Mezadd cells, in either synthesis mode
+// (block/common.mk, MEZADD_MODE):
+//   - tree: passed to ORFS's synthesis with -extra-map, beside block/synth/tree_macc.v, so that
+//     the fine techmap maps the $fa cells of the carry-save trees (and nothing else: there are
+//     no others) as they are built. Yosys's techmap takes, of several rules for one cell type,
+//     the one whose module name sorts first: _80_mezadd_fa sorts before Yosys's own _90_fa.
+//   - area: ORFS's ADDER_MAP_FILE (scripts/synth.tcl: extract_fa; techmap -map ADDER_MAP_FILE;
+//     techmap), after synthesis, on the full adders extract_fa finds in the whole netlist.
+// Per bit of a $fa (X = carry = majority, Y = sum = A ^ B ^ C):
 //   - three live inputs: one full-adder cell of the library (lib/cells.tcl), pins A B CIN
 //     SUM COUT. The carry variants (_even / _odd) are electrically identical full adders
 //     that differ only in which end of the carry track is CIN; the choice alternates with
 //     the parity of the $fa cell's id (the last digit of its name), so that a block holds
 //     both layouts.
-//   - a constant input (extract_fa's half adders, and constant carries): plain logic,
-//     which the generic techmap and abc then map onto kit cells. A full-adder cell with a
-//     tied input is larger and slower than the kit's xor2/and2.
+//   - a constant input (half adders, constant carries, and the P/G row of every $alu): plain
+//     logic, which the generic techmap and abc then map onto kit cells. A full-adder cell with
+//     a tied input is larger and slower than the kit's xor2/and2.
 // Drive strength: mirror28_x1 by default; `define MEZADD_FA_X2 before including this file
 // (block/synth/fa_map_x2.v) maps onto mirror28_x2.
 (* techmap_celltype = "$fa" *)
-module _mezadd_fa (A, B, C, X, Y);
+module _80_mezadd_fa (A, B, C, X, Y);
     parameter WIDTH = 1;
     (* force_downto *) input  [WIDTH-1:0] A, B, C;
     (* force_downto *) output [WIDTH-1:0] X, Y;

@@ -1,14 +1,16 @@
-// lcu_ripple.v -- ripple-carry lookahead unit for Yosys's `synth -extra-map` (ORFS
-// SYNTH_OPERATIONS_ARGS, which replaces the platform's default Kogge-Stone lcu_kogge_stone.v).
+// lcu_ripple.v -- ripple-carry lookahead unit for the area mode (block/common.mk, MEZADD_MODE =
+// area; ORFS SYNTH_OPERATIONS_ARGS -extra-map, in place of the platform's Kogge-Stone map).
 //
-// The $alu cells of a + b and of the rows of a * b compute their carries in a $lcu. Yosys's
-// default is a Brent-Kung prefix tree and ORFS's a Kogge-Stone one: neither holds the carry of
-// bit i as majority(A, B, carry of bit i-1), so extract_fa finds few full adders in them. Here
-// every carry is CO[i] = G[i] | P[i] & CO[i-1]: with P = A ^ B and G = A & B from $alu that is
-// the full adder's carry, which extract_fa (ADDER_MAP_FILE, block/synth/fa_map.v) then maps
-// onto the library's full-adder cells. The kit-only twins use the same file (same architecture).
+// The $alu cells of a + b and of a multiplier's final add compute their carries in a $lcu.
+// Yosys's techmap takes, of several rules for one cell type, the one whose module name sorts
+// first: _70_mezadd_lcu_ripple sorts before the platform's _80_lcu_kogge_stone and Yosys's own
+// _90_lcu_brent_kung, so every $lcu becomes this ripple. Every carry is
+// CO[i] = G[i] | P[i] & CO[i-1]: with P = A ^ B and G = A & B from $alu that is the full
+// adder's carry, which extract_fa (ADDER_MAP_FILE, block/synth/fa_map.v) then maps onto the
+// library's full-adder cells: each bit of each adder one cell, the least area and the longest
+// carry path.
 (* techmap_celltype = "$lcu" *)
-module _mezadd_lcu_ripple (P, G, CI, CO);
+module _70_mezadd_lcu_ripple (P, G, CI, CO);
     parameter WIDTH = 2;
     (* force_downto *) input  [WIDTH-1:0] P, G;
     input CI;

@@ -3,7 +3,9 @@
 // cycle earlier is in s_out/co_out then).
 `timescale 1ns/1ps
 module tb_add16;
-    reg clk = 0; always #5 clk = ~clk;
+    parameter real HALF = 5.0;   // half the clock period, ns (iverilog -P <tb>.HALF=...)
+    reg clk = 0; always #(HALF) clk = ~clk;
+    reg [1023:0] vcd;           // +vcd=<file>: the design's switching, for the activity power
     reg [15:0] a, b; reg ci;
     wire [15:0] s; wire co;
     add16 dut (.clk(clk), .a_in(a), .b_in(b), .ci_in(ci), .s_out(s), .co_out(co));
@@ -12,6 +14,7 @@ module tb_add16;
     integer seed = 20261217;
     reg [16:0] expect_q;
     initial begin
+        if ($value$plusargs("vcd=%s", vcd)) begin $dumpfile(vcd); $dumpvars(0, dut); end
         a = 0; b = 0; ci = 0;
         for (i = 0; i < 305; i = i + 1) begin
             @(negedge clk);

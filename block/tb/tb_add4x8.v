@@ -2,7 +2,9 @@
 // (all zeros, all ones), timing as in tb_add8.v.
 `timescale 1ns/1ps
 module tb_add4x8;
-    reg clk = 0; always #5 clk = ~clk;
+    parameter real HALF = 5.0;   // half the clock period, ns (iverilog -P <tb>.HALF=...)
+    reg clk = 0; always #(HALF) clk = ~clk;
+    reg [1023:0] vcd;           // +vcd=<file>: the design's switching, for the activity power
     reg [7:0] a, b, c, d;
     wire [9:0] y;
     add4x8 dut (.clk(clk), .a_in(a), .b_in(b), .c_in(c), .d_in(d), .y_out(y));
@@ -10,6 +12,7 @@ module tb_add4x8;
     reg [9:0] expect_q;
     reg [31:0] r;
     initial begin
+        if ($value$plusargs("vcd=%s", vcd)) begin $dumpfile(vcd); $dumpvars(0, dut); end
         a = 0; b = 0; c = 0; d = 0; r = 32'h1234_5678;
         for (i = 0; i < 4100; i = i + 1) begin
             @(negedge clk);

@@ -1,0 +1,5 @@
+# mac8, kit-only twin: the same RTL without our cells; see block/common.mk
+BLOCK_TOP  = mac8
+BLOCK_NICK = mac8_kit
+BLOCK_KIT  = 1
+include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk

@@ -560,42 +560,83 @@ it is.
 
 ## Routed blocks (`block/`, `make block`)
 
-Four registered datapaths written as a user writes them, each beside a kit-only twin of the
-same RTL: `add8` (8-bit `a + b + ci` mapped onto `mirror28_x2`), `mul4`
-(4x4 `a * b`), `add16` (16-bit `a + b + ci`) and `add4x8` (`a + b + c + d` of four 8-bit
-operands: a row of eight `comp42_x1` compressors named in the RTL, alternately `_even` and
-`_odd`, each bit's COUT into the next bit's CIN, then a plain `+` of their SUM and CARRY
-vectors), through OpenROAD-flow-scripts on ihp-sg13g2 with
-our LEF, typ and slow Liberty and GDS (`block/flow.tcl`, configs in `block/<design>/`, shared
-settings in `block/common.mk`). No hooks: ORFS's own global and detailed placement, CTS and
-routing place and connect our cells like any kit cell, beside any kit cell or filler, in either
-row orientation.
+Six registered datapaths written as a user writes them, each beside a kit-only twin of the same
+RTL: `add8` (8-bit `a + b + ci`, our cells `mirror28_x2`), `mul4` (4x4 `a * b`), `add16` (16-bit
+`a + b + ci`), `add4x8` (`a + b + c + d` of four 8-bit operands: a row of eight `comp42_x1`
+compressors named in the RTL, alternately `_even` and `_odd`, each bit's COUT into the next bit's
+CIN, then a plain `+` of their SUM and CARRY vectors), `mac8` (`acc <= acc + a * b`, 8x8 into a
+20-bit accumulator with a synchronous clear) and `add6x8` (`a + b + c + d + e + f` of six 8-bit
+operands), through OpenROAD-flow-scripts on ihp-sg13g2 with our LEF, typ and slow Liberty and GDS
+(`block/flow.tcl` schedules the runs, `block/run.tcl` does one, configs in `block/<design>/`,
+shared settings in `block/common.mk`). No hooks: ORFS's own global and detailed placement, CTS
+and routing place and connect our cells like any kit cell, beside any kit cell or filler, in
+either row orientation.
 
-- Synthesis maps the full adders onto our cells through ORFS's own adder hook: with
-  `ADDER_MAP_FILE` set, `scripts/synth.tcl` runs `extract_fa` and `techmap -map` on the
-  fine-grained netlist before `dfflibmap` and `abc`. `block/synth/fa_map.v` maps every `$fa` bit
-  with three live inputs onto `mirror28_x1` (`fa_map_x2.v`: `mirror28_x2`, used by add8), the
-  `_even`/`_odd` carry variant by the parity of the `$fa`'s id; bits with a constant input
-  (half adders) become plain logic for `abc`. `SYNTH_OPERATIONS_ARGS = -extra-map
-  block/synth/lcu_ripple.v` replaces the platform's default Kogge-Stone lookahead by a ripple
-  (in which each carry is a full adder's majority), for ours and the twins alike. Our cells stay
-  in `DONT_USE_CELLS` (abc and the resizer never pick them).
-- Same rule for both columns: CORE_UTILIZATION 65 % of the synthesized area, square core,
-  clock 10 ns, every register on the rising edge. `block/pdn.tcl` is the platform's power grid with its TopMetal straps at half the
-  pitch and offset: the platform's need a core of 53.6 um in both directions (PDN-0185), more
-  than a 65 % add8 or mul4 has. The detailed router stops after 10 iterations (ORFS: 64).
-- Checks, per design: Icarus simulation of the synthesized and of the routed netlist
-  (`block/tb/`, random vectors against `a + b` / `a * b`, with `lib/mezadd.v` and the kit's
-  Verilog), OpenSTA at typ and slow on the routed netlist with its SPEF, the kit's
+**Where our full adders go (the rule).** Full adders only in carry-save trees: the reduction
+trees of products, multiply-accumulates and sums of more than two operands, each ahead of one
+fast final adder; a carry-propagate adder (`a + b`, a tree's final adder) stays the synthesizer's
+lookahead adder of kit cells. This is the tree mode, the default. The reasons, measured:
+
+- A ripple of our cells is slow where a lookahead is not: ORFS's default synthesis maps `a + b`
+  to a Kogge-Stone lookahead, and the generic `abc` inside Yosys's `synth` re-ripples part of it;
+  with `extract_fa` on the whole netlist (the old mapping) chains of 5-10 of our cells sat on the
+  critical paths at 0.41-0.50 ns a bit at slow, and three user designs missed the twin's clock
+  by 2.6-4.9 ns. In a carry-save tree a full adder is the right cell: no carry ripples through
+  it, the tree is log depth (the tree depth in `reports/block.md`).
+- The tree must be built by cell, not found again afterwards: `block/synth/tree_macc.v` wraps
+  every `$macc` of Yosys's `alumacc` (a product, a multiply-accumulate, a sum of more than two
+  operands) and builds it there with `maccmap` (the bits compacted column by column into rows,
+  three rows reduced to two per level, a Wallace tree, one `$alu` for the last two rows); the
+  compacted rows' constant bits are propagated through the tree before our cells are placed
+  (`techmap t:$fa; opt -full; extract_fa` inside the wrapper only), because `maccmap`'s rows
+  carry zeros at their ends: without it mac8 maps 136 full-adder cells, with it 49 (mul4 15 and
+  3: a Dadda tree of 4x4 bits has 3). `block/synth/fa_map.v` then maps each `$fa` with three
+  live inputs onto `mirror28_x1` (`fa_map_x2.v`: `mirror28_x2`, used by add8); half adders stay
+  kit logic.
+- Yosys's techmap takes, of several rules for one cell type, the one whose module name sorts
+  first. The project's rules are named `_70_`/`_80_` so that they win over Yosys's `_90_` ones;
+  the old `block/synth/lcu_ripple.v` (module `_mezadd_lcu_ripple`) never did, so the designs and
+  the twins ran with Yosys's own Brent-Kung, not the ripple the old text claimed (its module is
+  now `_70_mezadd_lcu_ripple` and is the area mode's, see below).
+
+The **area mode** keeps the old mapping as it was meant: every carry-propagate adder a ripple
+(`lcu_ripple.v`) and every full adder `extract_fa` finds in the netlist (ORFS's `ADDER_MAP_FILE`)
+one of our cells, for the least area. Both modes are reported.
+
+**The stronger twin.** The twin is the same RTL with kit cells only, synthesized by ORFS as it
+stands with the platform's Kogge-Stone lookahead and with Yosys's Brent-Kung (`MEZADD_ADDER`, the
+file `block/synth/lcu_yosys.v` holds no rule: it only keeps ORFS from adding its Kogge-Stone map);
+the one with the larger slow setup slack at 10 ns is the twin, and its tightest clock at slow is
+found by bisection on the period: the first ORFS run at its critical path at 10 ns (10 ns minus
+its slow slack), then halving the interval, 5 runs in all, on a 0.01 ns grid; "meets" is setup and
+hold slack >= 0 at slow with routed parasitics. Ours (both modes, with the twin's lookahead) runs
+at 10 ns and at that tightest clock.
+
+- Same rule for every column: CORE_UTILIZATION 65 % of the synthesized area, square core, every
+  register on the rising edge of `clk`, I/O delays 20 % of the period (`block/constraint.sdc`;
+  each run gets a copy with its own period as the literal ORFS reads abc's delay target from).
+  `block/pdn.tcl` is the platform's power grid with its TopMetal straps at half the pitch and
+  offset: the platform's need a core of 53.6 um in both directions (PDN-0185), more than a 65 %
+  add8 or mul4 has. The detailed router stops after 10 iterations (ORFS: 64).
+- Checks, per run: Icarus simulation of the synthesized and of the routed netlist (`block/tb/`,
+  fixed-seed vectors against the RTL's arithmetic at the run's clock, with `lib/mezadd.v` and the
+  kit's Verilog), OpenSTA at typ and slow on the routed netlist with its SPEF, power at typ from
+  the testbench's own switching on the routed netlist (Icarus VCD, `read_vcd`, zero-delay models:
+  no glitches in either column) beside ORFS's default-activity figure, the kit's
   `run_drc.py --no_density` on `6_final.gds` (zero `<item>`s in its merged `*_full.lyrdb`; a run
-  without one is a crash, run again up to three runs in all, never stopped by the clock) and the kit's KLayout
-  LVS against `write_cdl -include_fillers` with the kit's CDL and ours (`block/cdl.tcl`, from the
-  sized xschem netlists): "Comparison mode: PASS" and equal transistor counts (ORFS's own
-  `make lvs` does not work on this platform). When LVS fails, the extracted netlist is searched
-  for our cells' signal pins on VDD/VSS and for nets joining two of their outputs.
-- `block/report.tcl` writes `reports/block.md`: full adders mapped, simulation, cell, core and
-  die area, utilization reached, WNS/TNS at typ and slow, power, DRC items per rule, LVS,
-  shorts, run times, cell counts, ours and the twin side by side.
+  without one is a crash, run again up to three runs in all, never stopped by the clock) and the
+  kit's KLayout LVS against `write_cdl -include_fillers` with the kit's CDL and ours
+  (`block/cdl.tcl`, from the sized xschem netlists): "Comparison mode: PASS" and equal transistor
+  counts (ORFS's own `make lvs` does not work on this platform). When LVS fails, the extracted
+  netlist is searched for our cells' signal pins on VDD/VSS and for nets joining two of their
+  outputs. The twin's bisection runs are ORFS and STA only; the two twin runs shown are signed off.
+- `block/report.tcl` writes `reports/block.md`: per design the twin's choice and bisection, and a
+  table of every run (twin, ours tree, ours area; at the tightest clock and at 10 ns): full adders
+  mapped, tree depth, our cells routed, simulations, cell and core area, utilization, WNS/TNS and
+  hold slack at typ and slow, power from activity and ORFS's, DRC, LVS, shorts, run times; the
+  loads on our cells' outputs; and the table "Against the twin at its tightest clock" that the
+  targets `block_twin_<design>` read (ours in tree mode: slow WNS >= 0, cell area and activity
+  power no larger than the twin's, and for the designs with a tree cell area <= 0.85 x the twin's).
 
 `lib/mezadd.lef` is a routing abstract (`flow/abstract.py`, run by `make views`): Magic's pins and
 SIZE with the layouts' exact Metal2/Metal3/via shapes as blockages, because Magic's merged
