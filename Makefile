@@ -125,9 +125,10 @@ VERSION ?=
 release: targets
 	@$(TCLSH) flow/release.tcl $(if $(VERSION),--version $(VERSION))
 
-# Routed blocks (block/): add8, mul4 and add16 from plain RTL, their full adders mapped onto
-# our cells by synthesis, add4x8 with a row of our compressors named in its RTL, and their kit-only twins through OpenROAD-flow-scripts without hooks,
-# the kit's DRC and LVS on the routed GDS, reports/block.md.
+# Routed blocks (block/): add8, mul4, add16, add4x8, mac8 and add6x8 from plain RTL, ours in
+# both synthesis modes against the stronger kit-only twin at the twin's tightest clock and at
+# 10 ns, through OpenROAD-flow-scripts without hooks, the kit's DRC and LVS on the routed GDS,
+# reports/block.md ($MEZADD_BLOCK_JOBS runs at once).
 .PHONY: block
 block:
 	@$(TCLSH) block/flow.tcl; rc=$$?; $(TCLSH) block/report.tcl; exit $$rc

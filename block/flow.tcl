@@ -181,7 +181,7 @@ proc mezadd::block::bisect_done {d p r} {
     set met [meets $r]
     say "$d: bisection at $p ns: [expr {$met ? "meets" : "misses"}] at slow"
     dict set comp $d bisection [bisect_step [dict get $comp $d bisection] $p $met]
-    dict lappend comp $d tried [list $p $met]
+    dict set comp $d tried [linsert [dict get $comp $d tried] end [list $p $met]]
     bisect_next $d
 }
 
@@ -223,7 +223,8 @@ proc mezadd::block::prepare {need_views} {
 proc mezadd::block::run_compare {ds} {
     variable queue {}
     variable comp [dict create]
-    foreach d $ds { config $d; config ${d}_kit; file delete -force [file join [root] ${d}_kit comparison.tcl] }
+    # a comparison starts afresh: no run of an earlier one is read
+    foreach d $ds { config $d; config ${d}_kit; file delete -force [file join [root] $d] [file join [root] ${d}_kit] }
     set views [prepare 1]
     foreach d $ds { compare $d }
     return [schedule $views]

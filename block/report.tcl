@@ -201,7 +201,7 @@ proc mezadd::block::against_table {} {
     append md "|---|---|---|---|---|---|---|---|\n"
     foreach d $designs {
         set v [against $d]
-        if {[dict exists $v error]} { append md [row $d [list "not compared: [string map {| /} [dict get $v error]]" - - - - - -]]; continue }
+        if {[dict exists $v error]} { append md [row $d [list [string map {| /} [dict get $v error]] - - - - - -]]; continue }
         append md [row $d [list [expr {[dict get $v tree] ? "yes" : "no"}] [dict get $v period] \
             "[num [dict get $v wns] %.3f] / [num [dict get $v hold] %.3f]" \
             "[num [dict get $v area]] / [num [dict get $v area_twin]]" [ratio [dict get $v area] [dict get $v area_twin]] \

@@ -5,7 +5,7 @@
 # in tree mode, the ripple's length in area mode), every netlist simulated exact (Icarus, the
 # testbench of block/tb/ against the RTL's arithmetic, lib/mezadd.v and the kit's Verilog), the
 # twins kit cells only. Routed (ORFS, no hooks, then the kit's sign-off), ours at the default
-# clock: add8 in area mode (its ripple of mirror28_x2), mul4, add4x8 and add6x8 in tree mode;
+# clock: add8 in area mode (its ripple of mirror28_x2), add4x8 and add6x8 in tree mode;
 # real outcomes read from the runs' own files: both netlists simulated exact, power from the
 # routed netlist's own switching, zero <item>s in every DRC lyrdb (counted here), LVS
 # "Comparison mode: PASS" with as many transistors extracted as the routed netlist holds, the
@@ -17,7 +17,7 @@
 # synthesized netlist), the synthesized netlist with our full adders removed (simulation and
 # the count), a wrong techmap (SUM and COUT swapped, through ORFS's own synthesis in each mode:
 # simulation), the tree's map without its constant propagation and with its rule named so that
-# Yosys never takes it (the count), the routed mul4 netlist with two of our cells' A and B pins
+# Yosys never takes it (the count), the routed add6x8 netlist with two of our cells' A and B pins
 # swapped (LVS FAIL, on a block whose own LVS passes), a lyrdb with items (counted as errors), a
 # DRC run that crashes on every run (run the stated number of times, still a crash).
 package require tcltest
@@ -78,9 +78,10 @@ foreach d $designs {
 }
 
 # The routed runs of CI: ours at the default clock with the platform's lookahead; add8 in area
-# mode (its ripple of mirror28_x2), the others in tree mode. The comparison against the twin
+# mode (its ripple of mirror28_x2), add4x8 (its compressors) and add6x8 (a tree of mirror28_x1)
+# in tree mode: every macro of the library in a routed block. The comparison against the twin
 # (bisection, both modes at two clocks) is make block's (reports/block.md).
-set ci_runs {add8:area mul4:tree add4x8:tree add6x8:tree}
+set ci_runs {add8:area add4x8:tree add6x8:tree}
 set t0 [clock seconds]
 lassign [mezadd::run [list [info nameofexecutable] [file join $here .. block flow.tcl] --ours {*}$ci_runs] \
     [file join [mezadd::block::root] flow.log]] flow_code flow_log
@@ -259,18 +260,18 @@ foreach {tag from to} {
     } {1 1 0}
 }
 
-test block-lvs-fault "the routed mul4 (LVS PASS) with two of our cells' A and B swapped fails LVS" {
-    set r [result mul4]
+test block-lvs-fault "the routed add6x8 (LVS PASS) with two of our cells' A and B swapped fails LVS" {
+    set r [result add6x8]
     if {[dict exists $r error]} { return [dict get $r error] }
-    set sign [signoff_dir mul4]
-    set net [slurp [file join $sign mul4_lvs.cdl]]
+    set sign [signoff_dir add6x8]
+    set net [slurp [file join $sign add6x8_lvs.cdl]]
     # in the top subckt, the first two instance lines of our full adders: A and B are their
     # first two nets (block/cdl.tcl orders the pins as lib/mezadd.lef: A B ...)
     set n 0
     set out {}
     set intop 0
     foreach l [split $net \n] {
-        if {[regexp -nocase {^\.subckt\s+mul4\s} $l]} { set intop 1 }
+        if {[regexp -nocase {^\.subckt\s+add6x8\s} $l]} { set intop 1 }
         if {$intop && $n < 2 && [regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(.*\smirror28_\S+)\s*$} $l -> i a b rest]} {
             set l "$i $b $a $rest"; incr n
         }
@@ -278,8 +279,8 @@ test block-lvs-fault "the routed mul4 (LVS PASS) with two of our cells' A and B 
     }
     set bad [file join $sign fault_lvs.cdl]
     spit $bad [join $out \n]
-    set gds [file join [results_dir mul4] 6_final.gds]
-    set f [mezadd::block::lvs $gds mul4 $bad [file join $sign fault_lvs]]
+    set gds [file join [results_dir add6x8] 6_final.gds]
+    set f [mezadd::block::lvs $gds add6x8 $bad [file join $sign fault_lvs]]
     list $n [dict get $r lvs pass] [dict get $f pass]
 } {2 1 0}
 

@@ -106,6 +106,14 @@ test blockflow-depth-comp42 "a compressor's COUT does not depend on its CIN: a r
         [mezadd::block::tree_depth [string map {comp42_x1 cmp} $row] {cmp\w+}]
 } {2 3}
 
+test blockflow-depth-unequal "the deeper of two branches counts (two cells then one, against one), whichever is listed first" {
+    set deep [join [list [inst mirror28_x1_even u0 A a0 B b0 CIN c0 SUM s0 COUT k0] \
+        [inst mirror28_x1_odd u1 A s0 B b1 CIN k0 SUM s1 COUT k1]] ""]
+    set shallow [inst mirror28_x1_even u3 A a3 B b3 CIN c3 SUM s3 COUT k3]
+    set top [inst mirror28_x1_odd u2 A s1 B s3 CIN k3 SUM y COUT z]
+    list [mezadd::block::tree_depth "$deep$shallow$top" $fa] [mezadd::block::tree_depth "$top$shallow$deep" $fa]
+} {3 3}
+
 # --- power from activity: the Total row, and read_vcd must have annotated pins
 set report "Annotated 551 pin activities.
 Group                    Internal    Switching      Leakage        Total
@@ -156,5 +164,44 @@ test blockflow-twin-unreadable "a figure that cannot be read fails the verdict" 
     set v $v0
     mezadd::targets::TwinTerms [dict set v power n/a]
 } {{power unreadable}}
+
+# --- the targets read reports/block.md: the comparison row of a design, and the least slow
+# slack of ours at 10 ns over the design tables (the least of unequal values, in both orders)
+proc fake_report {text} {
+    set root [file join [mezadd::path build] blockflow root]
+    file mkdir [file join $root reports]
+    set f [open [file join $root reports block.md] w]; puts -nonewline $f $text; close $f
+    return $root
+}
+set against "| design | multiplier or multi-operand sum | twin's tightest clock (ns) | ours slow setup / hold slack (ns) | cell area ours / twin (um^2) | area ratio | activity power ours / twin (mW) | power ratio |
+|---|---|---|---|---|---|---|---|
+| mul4 | yes | 2.66 | -0.012 / 0.100 | 80.00 / 100.00 | 0.800 | 0.1500 / 0.1400 | 1.071 |
+| add8 | no | 1.90 | 0.004 / 0.050 | 99.00 / 100.00 | 0.990 | 0.1000 / 0.1000 | 1.000 |
+"
+test blockflow-twin-row "a design's row of the comparison table read back: its figures and the failing terms" {
+    set root [fake_report $against]
+    list [mezadd::targets::TwinFigures $root mul4] [lindex [mezadd::targets::TwinRow $root mul4] 0] \
+         [lindex [mezadd::targets::TwinRow $root add8] 0]
+} {{tree 1 period 2.66 wns -0.012 area 80.00 area_twin 100.00 power 0.1500 power_twin 0.1400} 0 1}
+test blockflow-twin-row-missing "a design without a row is missing, never met" -body {
+    mezadd::targets::TwinRow [fake_report $against] mac8
+} -returnCodes error -match glob -result "missing: no row of mac8*"
+
+proc design_table {d setup hold} {
+    return "## $d
+
+| | twin, 2.00 ns | ours tree, 2.00 ns | twin, 10.00 ns | ours tree, 10.00 ns | ours area, 10.00 ns |
+|---|---|---|---|---|---|
+| worst setup slack / TNS slow (ns) | -5.000 / 0 | -4.000 / 0 | 1.000 / 0 | [lindex $setup 0] / 0 | [lindex $setup 1] / 0 |
+| worst hold slack typ / slow (ns) | 0.1 / -9.000 | 0.1 / -9.000 | 0.1 / 0.3 | 0.1 / [lindex $hold 0] | 0.1 / [lindex $hold 1] |
+"
+}
+test blockflow-slack-least "the least slow slack of ours at 10 ns, whichever run and term holds it, in either order; the tight clock's and the twin's never count" {
+    set a [design_table add8 {3.0 1.5} {0.2 0.4}]
+    set b [design_table mul4 {2.0 2.5} {0.05 0.6}]
+    list [lindex [mezadd::targets::measure_block_slack_slow [fake_report "$a\n$b"]] 0] \
+         [lindex [mezadd::targets::measure_block_slack_slow [fake_report "$b\n$a"]] 0] \
+         [lindex [mezadd::targets::measure_block_slack_slow [fake_report [design_table add8 {0.2 -0.001} {0.5 0.5}]]] 0]
+} {0.05 0.05 -0.001}
 
 cleanupTests
