@@ -144,6 +144,9 @@ proc mezadd::block::make_vars {s work} {
     set v [list DESIGN_CONFIG=[dict get $cfg config] WORK_HOME=$work FLOW_HOME=$orfs \
         MEZADD_ADDER=[dict get $s adder] SDC_FILE=[write_sdc [dict get $s period] [file join $work constraint.sdc]]]
     if {![dict get $s kit]} { lappend v MEZADD_MODE=[dict get $s mode] "MEZADD_MACROS=$macros" }
+    # OpenROAD's threads: the run's share of the cores (do_run), not every core per run
+    variable threads
+    if {[info exists threads]} { lappend v NUM_CORES=$threads }
     return $v
 }
 
@@ -430,8 +433,10 @@ proc mezadd::block::summary {r} {
 
 # A run as the scheduler's child does it: route (fresh 1, or no routed result of this spec
 # yet), then finish when the spec is full. The failure is recorded as the result (the report
-# shows why), never skipped. Returns the result dict.
+# shows why), never skipped. mp: the run's share of the cores (OpenROAD's and the DRC's threads).
+# Returns the result dict.
 proc mezadd::block::do_run {s views p mp fresh} {
+    variable threads $mp
     set r [dict create spec $s]
     if {[catch {
         set r [expr {$fresh ? [dict create error fresh] : [result $s]}]
