@@ -251,7 +251,7 @@ proc mezadd::block::report {out} {
     foreach d $designs {
         foreach c [columns $d] {
             lassign $c h r
-            if {[string match "ours*$period0 ns" $h]} { lappend lr [dict set r name "$d, [lrange $h 0 1]"] }
+            if {[string match "ours*, [format %.2f $period0] ns" $h]} { lappend lr [dict set r name "$d, [string trimright [lrange $h 0 1] ,]"] }
         }
     }
     append md [load_rows $lr]

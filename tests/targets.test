@@ -50,13 +50,27 @@ test targets-stale-caught {a report changed (17 -> 16 sites): the regenerated li
     list [expr {$md eq [slurp $committed]}] [string match "*| met |*" [row_of $md mirror28_sites]]
 } {0 1}
 
-test targets-block-fault {a routed block with DRC items in reports/block.md turns block_no_hooks to not met} {
+# the Overview of reports/block.md: "| design | run | fa | depth | sim | DRC | LVS | slack |"
+proc overview_drc {text design run n} {
+    return [regsub "(\n\\| $design \\| $run \\| \[^|\]*\\| \[^|\]*\\| \[^|\]*\\| )\\d+ \\|" $text "\\1$n |"]
+}
+test targets-block-fault {block_no_hooks: every run of ours at DRC 0 is met; one run of ours with DRC items (the rest clean) is not met, named; a twin's items do not count} {
     set d [copy_tree [file join $tmp blockfault]]
     set p [file join $d reports block.md]
-    spit $p [regsub {(\n\| add16 \| [^|]*\| [^|]*\| )0 \|} [slurp $p] {\13 |}]
-    set r [row_of [mezadd::targets::markdown $d] block_no_hooks]
-    list [string match "*add16 DRC 3*" $r] [string match "*| not met |*" $r]
-} {1 1}
+    set t [slurp $p]
+    foreach l [regexp -all -inline -line {^\| \S+ \| ours [^|]*\|} $t] {
+        lassign [lmap x [split $l |] {string trim $x}] - dd run
+        set t [overview_drc $t $dd [string map {. \\.} $run] 0]
+    }
+    spit $p $t
+    set r0 [row_of [mezadd::targets::markdown $d] block_no_hooks]
+    spit $p [overview_drc $t add8 {twin, 10\.00 ns} 5]
+    set r1 [row_of [mezadd::targets::markdown $d] block_no_hooks]
+    spit $p [overview_drc $t add8 {ours area, 10\.00 ns} 3]
+    set r2 [row_of [mezadd::targets::markdown $d] block_no_hooks]
+    list [string match "*| met |*" $r0] [string match "*| met |*" $r1] \
+        [string match "*add8 ours area, 10.00 ns: DRC 3*" $r2] [string match "*| not met |*" $r2]
+} {1 1 1 1}
 
 test targets-abut-fault {reports/abut.md with DRC items, with an incomplete set, or with one item in the live rows or one short in the live stack, turns abut_all_kit to not met} {
     set d [copy_tree [file join $tmp abutfault]]
@@ -79,11 +93,14 @@ test targets-abut-fault {reports/abut.md with DRC items, with an incomplete set,
 # block_slack_slow: the least of the designs' slow setup and hold slacks. Two designs with unequal
 # slacks, the smaller one first and then last: the same least either way (min, not max, not the
 # first or last read); a slack just below 0 in one design alone turns the row to not met, 0 keeps it met.
+# a reports/block.md of two designs: ours at 10 ns (setup, hold at slow) beside a twin and a
+# tight-clock run of ours whose (negative) slacks never count
 proc slack_md {d1 s1 h1 d2 s2 h2} {
     set out "# blocks\n\n"
     foreach {d s h} [list $d1 $s1 $h1 $d2 $s2 $h2] {
-        append out "## $d (ours) vs ${d}_kit (kit only)\n\n| | ours | kit |\n|---|---|---|\n"
-        append out "| worst setup slack slow (ns) | $s | 7.000 |\n| worst hold slack typ / slow (ns) | 0.300 / $h | 0.300 / 0.400 |\n\n"
+        append out "## $d\n\n| | twin, 2.00 ns | ours tree, 2.00 ns | twin, 10.00 ns | ours tree, 10.00 ns |\n|---|---|---|---|---|\n"
+        append out "| worst setup slack / TNS slow (ns) | -1.000 / -3.0 | -2.000 / -5.0 | 7.000 / 0.000 | $s / 0.000 |\n"
+        append out "| worst hold slack typ / slow (ns) | 0.300 / -0.500 | 0.300 / -0.600 | 0.300 / 0.400 | 0.300 / $h |\n\n"
     }
     return $out
 }

@@ -317,13 +317,14 @@ at ss, at N x 10 fF on every output, meets x1's bound (1.10 x the reference's sa
 10 fF): xN moves N times x1's load as fast as x1 moves its own (`--drive N`; reports
 `reports/sweep_xN.md`, `reports/pareto_<topology>_xN.csv`). x1's load is 10 fF on every output, checked against
 what a routed block puts there: `reports/block.md` (section Loads) measures every output pin of
-our cells in the four blocks (OpenSTA, routed SPEF: the wire and the pins it drives). Over the
-94 outputs the median is 11.0 fF; a SUM mostly feeds a flop (median 2.6 fF), a COUT the next
-bit's CIN (median 12.1 fF, 1.9-21.1 fF: the CIN pin is 8-13 fF of it, the wire 0-5 fF; the
-heaviest carries, 14-21 fF, are add8's chain of mirror28_x2, whose folded carry mirror doubles
-the CIN pin). x1 is thus sized for 0.83 of a typical carry net (target `x1_load_cout`, not met):
-resizing at 12 fF means the whole loop, the Liberty and every block again, left for a later
-round; x2's 20 fF covers the heaviest net measured. A drive starts from the next smaller drive's winner and from that winner with
+our cells in every run of ours at 10 ns (OpenSTA, routed SPEF: the wire and the pins it drives).
+Over the 478 outputs the median is 12.3 fF; in area mode a SUM mostly feeds a flop (2-5 fF) and a
+COUT the next bit's CIN (about 12 fF, the CIN pin 8-13 fF of it); in the carry-save trees SUM and
+COUT both feed the next level's inputs (medians 13-14 fF) and a few nets reach 30-55 fF (mac8's
+tree, partial products fanned out). The median COUT load is 12.5 fF (3.3-55.4 fF, 231 outputs):
+x1 is sized for 0.80 of it (target `x1_load_cout`, not met): resizing at 12 fF means the whole
+loop, the Liberty and every block again, left for a later round; x2's 20 fF covers most of the
+heavy tree nets, not the heaviest. A drive starts from the next smaller drive's winner and from that winner with
 its output stages (sizes.tcl `outputs`) scaled by N / M, and never tries an output stage
 narrower than the smaller drive's: `flow/drives.tcl` refuses a table whose larger drive has one
 (planted in `tests/drives.test`). The descent also steps a tied set (the carry mirror's wnc wpc,
@@ -413,11 +414,16 @@ its power and delay tables (Tables 2 and 3) give its PDP table (Table 4) to roun
 and Metal1 XORed against every sg13g2_stdcell cell of the same width; a renamed kit copy is
 caught), `abut.test` (abutment, see below: block B live, the recorded exhaustive run bound by
 its digest; run_drc.py zero, no shorts, every class covered; three faults planted on copies caught),
-`block.test` (the routed blocks: full adders mapped by synthesis, synthesized and routed netlists
-simulated exact, DRC zero, LVS PASS, every macro of `lib/cells.tcl` placed, the load on every output of our cells measured, setup and
-hold slack >= 0 at typ and at slow (the verdict at its edge: -0.001 ns in any one term fails, 0 passes); a wrong model,
-removed full adders, a wrong techmap and swapped pins caught; a deck that crashes on every run is a crash after its
-stated runs),
+`block.test` (every design synthesized in both modes with its full adders and tree depth as
+measured, every twin kit cells only; three routed blocks of ours: synthesized and routed netlists
+simulated exact, power from their own switching, DRC zero, LVS PASS, every macro of `lib/cells.tcl`
+placed, the load on every output of our cells measured, setup and hold slack >= 0 at typ and at
+slow (the verdict at its edge: -0.001 ns in any one term fails, 0 passes); a wrong model, removed
+full adders, a wrong techmap in each mode, the tree's map without its constant propagation or
+named so that Yosys never takes it, and swapped pins caught; a deck that crashes on every run is
+a crash after its stated runs), `blockflow.test` (the comparison's logic on small inputs: the
+twin's lookahead, the bisection, the tree depth, the activity power, the targets' verdict against
+the twin at each term's edge),
 `rules.test` (no clock limit, fault injector or unstated environment switch in `flow/`, `block/`,
 `tech/`, the Makefile or `.ci/run`; a planted copy of each kind is flagged), `drc_attempts.test`
 (the deck's crash count at its edge, for `flow/drc.tcl` and the block sign-off: two crashes then a
@@ -643,18 +649,37 @@ SIZE with the layouts' exact Metal2/Metal3/via shapes as blockages, because Magi
 blockages left the router no access point on the 0.20 um Metal2 pins. `block/flow.tcl` refuses
 to run when `lib/mezadd.lef` differs from the LEF regenerated from the layouts.
 
-The last `make block` (this library: mirror28_x1, mirror28_x2, comp42_x1): every design with our
-cells maps its full adders (add8 8 onto mirror28_x2, mul4 4, add16 16, add4x8 7 and eight
-comp42_x1), simulates exact, routes with DRC 0 and LVS PASS, and meets the 10 ns clock at slow:
-setup slack 6.710, 6.376, 2.521 and 5.392 ns (add16 was 1.96 ns with the previous x1, whose
-carry was 375 ps at ss; the kit twin's 7.248). With template v2 (rails' keep-out, carry pins as
-Metal2 stubs joined through Metal3) all six
-blocks passed: full adders mapped (add8 7, mul4 4, add16 16), both netlists simulated exact, DRC 0,
-LVS PASS, slack >= 0 at typ and slow (`reports/block.md`). The library before it failed here,
-as expected: the power grid's via stacks shorted CIN/COUT Metal2 lanes inside the rails' span
-to VDD/VSS (LVS FAIL on add8 and add16) and carry stubs at the cell edge came 0.105 um from a
-slice in the next row (M2.b, M2.a). `make block` runs two designs at a time
-(`MEZADD_BLOCK_JOBS`); on 2 cores the six designs take about 25 minutes.
+The last `make block` (this library: mirror28_x1, mirror28_x2, comp42_x1; 6 runs at once on 8
+cores, 84 minutes): every run of every design simulates exact and passes LVS. Against the
+stronger twin at its tightest clock (ours in tree mode; `reports/block.md`):
+
+| design | twin, tightest clock | ours: slow WNS | cell area | activity power | full adders (depth) |
+|---|---|---|---|---|---|
+| add8 | Brent-Kung, 1.91 ns | +0.076 ns | 0.967 x | 0.989 x | 0 |
+| mul4 | Kogge-Stone, 2.50 ns | -0.535 ns | 0.900 x | 0.966 x | 3 (2) |
+| add16 | Kogge-Stone, 2.67 ns | +0.018 ns | 1.014 x | 1.008 x | 0 |
+| add4x8 | Brent-Kung, 3.53 ns | +0.569 ns | 0.800 x | 0.868 x | 8 compressors (2) |
+| mac8 | Brent-Kung, 5.07 ns | -0.897 ns | 0.757 x | 0.825 x | 49 (4) |
+| add6x8 | Kogge-Stone, 3.81 ns | +0.085 ns | 0.804 x | 0.910 x | 31 (3) |
+
+The sums of many operands win on every term (add4x8, add6x8: 0.80 x the area, less power, the
+twin's clock met). The products do not meet the twin's clock: mac8's critical path at slow runs
+through four SUM arcs of our cells, one per tree level (0.54, 0.58, 0.57 and 0.80 ns: 2.49 ns),
+then the final Brent-Kung adder (2.6 ns); mul4 is also above 0.85 x in area (3 full adders in 87
+cells). Our SUM arc at slow is the term to win back (the sizing loop bounds it against the
+static reference, not against the kit's gates). add8 and add16 hold none of our cells in tree mode (a + b + ci is a
+carry-propagate adder); they differ from the twin only by the tree rule's wrapper, which rebuilds
+their `$macc` of three operands (the carry-in a 1-bit addend, which `maccmap` makes the final
+adder's carry-in) before the same lookahead: add16 synthesizes to 191 kit cells against the twin's
+184. In area mode every design is the smallest and misses every tight clock (add16's ripple
+-3.13 ns, mac8's -2.72 ns); at 10 ns every run of ours meets at slow (least slack 0.466 ns, mac8 in
+area mode). DRC: two runs of ours have one M1.b item each, both between two kit cells that the
+placer abutted (add16 tree at 10 ns: `sg13g2_xor2_1` mirrored beside `sg13g2_decap_4`, edges
+0.175 um apart; add6x8 tree at 3.81 ns: `sg13g2_decap_4` beside `sg13g2_and2_1`, 0.145 um), the
+router reports nothing there; the twins of add8 (2), add4x8 (6) and add6x8 (1) have such items
+too. `block_no_hooks` stays not met on them. Power from activity is lower than ours in every
+tree design but add16; ORFS's default-activity figure, which grows with the number of cells it
+assumes switching, is shown beside it in `reports/block.md`.
 
 ## Targets and release (`make targets`, `make release`)
 
@@ -739,10 +764,11 @@ in one transient) instead of one process an arc.
   40 fF and ss, mirror28 with 4-finger output inverters gives 555 ps worst and with two more
   inverters per output (taper 1 : 2 : 4) about 495 ps; extraction adds some 20 %, against a
   bound of 557 ps. The sum mirror, one finger at most, is the limit.
-- The kit-only twin of add4x8 routes with 6 run_drc.py items (M3.b, Metal3 spacing, all near
-  x = 112 um, the die's right edge, among kit cells only; `reports/block.md`), and since add8 lost
-  its domino the twin of add8 with 2 (M3.b); add4x8 and add8 with our cells route clean. Not
-  investigated further: the twins are references, not our cells.
+- The kit's own cells, abutted by the placer, leave run_drc.py items that ORFS's router does not
+  report: M1.b between `sg13g2_decap_4` and `sg13g2_xor2_1` (mirrored) or `sg13g2_and2_1` (in
+  add16 and add6x8 with our cells, in runs where none of our cells is near), and M3.b in the twins
+  of add8 (2) and add4x8 (6) (`reports/block.md`). Not investigated further: they are between kit
+  cells, and the target `block_no_hooks` is left not met on them.
 - KLayout 0.30.8 has segfaulted in the kit's sg13g2_maximal table (signal 11 in a worker
   thread), more often when the machine is loaded; the same GDS then runs clean. A crash is run
   again, up to three runs (`flow/drc.tcl attempts`), and is never a pass; in the sizing loop a
