@@ -165,6 +165,7 @@ proc mezadd::block::bisection_text {d} {
     variable period0
     set c [comparison $d]
     if {[dict exists $c error]} { return "[dict get $c error]\n" }
+    set period0 [format %.2f $period0]
     set t "Twin at $period0 ns, slow setup slack: Kogge-Stone (the platform's)\
         [num [get [result [dict get $c ks]] sta_slow setup] %.3f] ns, Brent-Kung (Yosys's)\
         [num [get [result [dict get $c bk]] sta_slow setup] %.3f] ns; the twin is\

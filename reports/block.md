@@ -137,7 +137,7 @@ Total capacitance of the net on each output pin of our cells (OpenSTA at typ wit
 
 ## add8
 
-RTL `block/rtl/add8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, slow setup slack: Kogge-Stone (the platform's) 7.305 ns, Brent-Kung (Yosys's) 7.307 ns; the twin is Brent-Kung, and ours uses its lookahead. Its critical path at 10.0 ns: 2.693 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 2.70 ns meets, 2.03 ns meets, 1.53 ns misses, 1.78 ns misses, 1.91 ns meets; tightest: **1.91 ns**.
+RTL `block/rtl/add8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.00 ns, slow setup slack: Kogge-Stone (the platform's) 7.305 ns, Brent-Kung (Yosys's) 7.307 ns; the twin is Brent-Kung, and ours uses its lookahead. Its critical path at 10.00 ns: 2.693 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 2.70 ns meets, 2.03 ns meets, 1.53 ns misses, 1.78 ns misses, 1.91 ns meets; tightest: **1.91 ns**.
 
 | | twin, 1.91 ns | ours tree, 1.91 ns | ours area, 1.91 ns | twin, 10.00 ns | ours tree, 10.00 ns | ours area, 10.00 ns |
 |---|---|---|---|---|---|---|
@@ -160,7 +160,7 @@ RTL `block/rtl/add8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, 
 
 ## mul4
 
-RTL `block/rtl/mul4.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, slow setup slack: Kogge-Stone (the platform's) 7.343 ns, Brent-Kung (Yosys's) 7.306 ns; the twin is Kogge-Stone, and ours uses its lookahead. Its critical path at 10.0 ns: 2.657 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 2.66 ns meets, 2.00 ns misses, 2.33 ns misses, 2.50 ns meets, 2.42 ns misses; tightest: **2.50 ns**.
+RTL `block/rtl/mul4.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.00 ns, slow setup slack: Kogge-Stone (the platform's) 7.343 ns, Brent-Kung (Yosys's) 7.306 ns; the twin is Kogge-Stone, and ours uses its lookahead. Its critical path at 10.00 ns: 2.657 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 2.66 ns meets, 2.00 ns misses, 2.33 ns misses, 2.50 ns meets, 2.42 ns misses; tightest: **2.50 ns**.
 
 | | twin, 2.50 ns | ours tree, 2.50 ns | ours area, 2.50 ns | twin, 10.00 ns | ours tree, 10.00 ns | ours area, 10.00 ns |
 |---|---|---|---|---|---|---|
@@ -183,7 +183,7 @@ RTL `block/rtl/mul4.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, 
 
 ## add16
 
-RTL `block/rtl/add16.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, slow setup slack: Kogge-Stone (the platform's) 7.257 ns, Brent-Kung (Yosys's) 7.248 ns; the twin is Kogge-Stone, and ours uses its lookahead. Its critical path at 10.0 ns: 2.743 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 2.75 ns meets, 2.07 ns misses, 2.41 ns misses, 2.58 ns misses, 2.67 ns meets; tightest: **2.67 ns**.
+RTL `block/rtl/add16.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.00 ns, slow setup slack: Kogge-Stone (the platform's) 7.257 ns, Brent-Kung (Yosys's) 7.248 ns; the twin is Kogge-Stone, and ours uses its lookahead. Its critical path at 10.00 ns: 2.743 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 2.75 ns meets, 2.07 ns misses, 2.41 ns misses, 2.58 ns misses, 2.67 ns meets; tightest: **2.67 ns**.
 
 | | twin, 2.67 ns | ours tree, 2.67 ns | ours area, 2.67 ns | twin, 10.00 ns | ours tree, 10.00 ns | ours area, 10.00 ns |
 |---|---|---|---|---|---|---|
@@ -206,7 +206,7 @@ RTL `block/rtl/add16.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns,
 
 ## add4x8
 
-RTL `block/rtl/add4x8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, slow setup slack: Kogge-Stone (the platform's) 6.476 ns, Brent-Kung (Yosys's) 6.476 ns; the twin is Brent-Kung, and ours uses its lookahead. Its critical path at 10.0 ns: 3.524 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 3.53 ns meets, 2.65 ns misses, 3.09 ns misses, 3.31 ns misses, 3.42 ns misses; tightest: **3.53 ns**.
+RTL `block/rtl/add4x8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.00 ns, slow setup slack: Kogge-Stone (the platform's) 6.476 ns, Brent-Kung (Yosys's) 6.476 ns; the twin is Brent-Kung, and ours uses its lookahead. Its critical path at 10.00 ns: 3.524 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 3.53 ns meets, 2.65 ns misses, 3.09 ns misses, 3.31 ns misses, 3.42 ns misses; tightest: **3.53 ns**.
 
 | | twin, 3.53 ns | ours tree, 3.53 ns | ours area, 3.53 ns | twin, 10.00 ns | ours tree, 10.00 ns | ours area, 10.00 ns |
 |---|---|---|---|---|---|---|
@@ -229,7 +229,7 @@ RTL `block/rtl/add4x8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns
 
 ## mac8
 
-RTL `block/rtl/mac8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, slow setup slack: Kogge-Stone (the platform's) 3.636 ns, Brent-Kung (Yosys's) 4.935 ns; the twin is Brent-Kung, and ours uses its lookahead. Its critical path at 10.0 ns: 5.065 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 5.07 ns meets, 3.81 ns misses, 4.44 ns misses, 4.76 ns misses, 4.92 ns misses; tightest: **5.07 ns**.
+RTL `block/rtl/mac8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.00 ns, slow setup slack: Kogge-Stone (the platform's) 3.636 ns, Brent-Kung (Yosys's) 4.935 ns; the twin is Brent-Kung, and ours uses its lookahead. Its critical path at 10.00 ns: 5.065 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 5.07 ns meets, 3.81 ns misses, 4.44 ns misses, 4.76 ns misses, 4.92 ns misses; tightest: **5.07 ns**.
 
 | | twin, 5.07 ns | ours tree, 5.07 ns | ours area, 5.07 ns | twin, 10.00 ns | ours tree, 10.00 ns | ours area, 10.00 ns |
 |---|---|---|---|---|---|---|
@@ -252,7 +252,7 @@ RTL `block/rtl/mac8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, 
 
 ## add6x8
 
-RTL `block/rtl/add6x8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.0 ns, slow setup slack: Kogge-Stone (the platform's) 6.196 ns, Brent-Kung (Yosys's) 6.196 ns; the twin is Kogge-Stone, and ours uses its lookahead. Its critical path at 10.0 ns: 3.804 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 3.81 ns meets, 2.86 ns misses, 3.34 ns misses, 3.58 ns misses, 3.70 ns misses; tightest: **3.81 ns**.
+RTL `block/rtl/add6x8.v`; CORE_UTILIZATION 65 % in every column. Twin at 10.00 ns, slow setup slack: Kogge-Stone (the platform's) 6.196 ns, Brent-Kung (Yosys's) 6.196 ns; the twin is Kogge-Stone, and ours uses its lookahead. Its critical path at 10.00 ns: 3.804 ns. Bisection (5 ORFS runs at most, slow setup and hold slack >= 0): 3.81 ns meets, 2.86 ns misses, 3.34 ns misses, 3.58 ns misses, 3.70 ns misses; tightest: **3.81 ns**.
 
 | | twin, 3.81 ns | ours tree, 3.81 ns | ours area, 3.81 ns | twin, 10.00 ns | ours tree, 10.00 ns | ours area, 10.00 ns |
 |---|---|---|---|---|---|---|
