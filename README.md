@@ -729,12 +729,12 @@ user's `~/.xschem`, `~/.gnuplot`, `~/.klayout` or git configuration changes a re
 first, runs `nproc` files at once and prints each file's wall time and a closing stage-time line
 (`MEZADD_TIMES=<file>` also writes them as Markdown), and before its closing "N passed, N failed"
 line every failed test by file and name with the first lines of its report, so CI's tail says
-which. `reports/stage_times.md` is such a run on 2 cores (`taskset -c 0,1`), the CI machine's size,
-on a clean clone of 1d5a910 with HOME an empty folder: 3087 s (51.5 min), 533 passed, 0 failed,
-nothing written into that HOME; the longest files are liberty.test (1347 s), block.test (1240 s)
-and abut.test (863 s). That is within the 60-minute budget but over the target `ci_minutes`
-(45), which stays not met. (The run before, of afde8b8 with the domino and its Liberty in the
-library, took 4946 s in an hour when the machine ran about twice as slow.) The next saving is
+which. `reports/stage_times.md` is such a run on 2 cores (`taskset -c 4,5`, the CI machine's
+size; another CI run on two other cores at the same time), on a clean clone of 715a556 with HOME
+an empty folder: 3262 s (54.4 min; the whole `.ci/run` 54.9 min), 574 passed, 0 failed, nothing
+written into that HOME; the longest files are block.test (1287 s: every design synthesized in
+both modes and three routed), liberty.test (1120 s) and abut.test (1060 s). That is within the
+60-minute budget but over the target `ci_minutes` (45), which stays not met. The next saving is
 the characterizer's re-simulation, one ngspice deck for many arcs (copies of the cell side by side
 in one transient) instead of one process an arc.
 

@@ -36,7 +36,7 @@ Written by `make targets` (flow/targets.tcl) from the goals in tech/targets.tcl 
 | comp42_worst_tt: worst delay (any input to SUM, CARRY or COUT) of the compressor comp42_x1 / the kit's compressor composition (two full-adder compositions, 8 cells), tt, same bench, both extracted | <= 1.00 x | 0.943 (635.2 / 673.3, lib/datasheets/comp42_x1.md) | met | `make views` |
 | comp42_pdp_tt: PDP of comp42_x1 / the kit's compressor composition, tt | <= 0.80 x | 0.678 (12.37 / 18.24, lib/datasheets/comp42_x1.md) | met | `make views` |
 | liberty_kit_fast: the characterizer against the kit's fast Liberty (fast_1p32V_m40C): sg13g2_inv_1 and sg13g2_xor2_1 re-characterized, tables with an entry outside 0.80-1.20 of the kit's or a mean outside 0.90-1.10 (typ and slow: 0, tested) | == 0 items | 4 of 20 tables; worst sg13g2_xor2_1 X A !B fall_transition 1.435 x at 2.5074 ns, 0.001 pF (reports/liberty_kit.md) | not met | `make liberty` |
-| ci_minutes: CI (.ci/run) wall time on 2 cores | <= 45 min | 51.5 min (3087 s, 533 passed, reports/stage_times.md) | not met | `MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run` |
+| ci_minutes: CI (.ci/run) wall time on 2 cores | <= 45 min | 54.4 min (3262 s, 574 passed, reports/stage_times.md) | not met | `MEZADD_TIMES=reports/stage_times.md taskset -c 0,1 bash .ci/run` |
 | stacks_serf_gdi: serf10 and gdi10 4-, 8- and 16-bit ripple stacks, each built and checked (both DRCs, both LVS, the ripple) or REJECTED per stack with its reason | == 1 bool | missing: not built: no row for serf10/4, serf10/8, serf10/16, gdi10/4, gdi10/8, gdi10/16 in reports/stacks.md (make stacks stacks the library cells; serf10 and gdi10, REJECTED on swing as slices, are stacked only 4 bits wide in their cell tests) | not met | `make stacks` |
 | liberty_regen: CI characterizes the whole library afresh (every cell, every arc, typ, slow and fast) and the committed Liberty equals it | == 1 bool | missing: not checked as written: CI compares the SHA-256 of the characterizer's inputs and of the committed Liberty and re-simulates one table point per arc (tests/liberty.test); it does not characterize the library afresh | not met | `make test` |
 | ci_minutes_ci: .ci/run's wall time measured by CI itself on the commit it checks, on 2 cores | <= 60 min | missing: not measured as written: .ci/run prints its own time but the list reads reports/stage_times.md, a run of an earlier commit | not met | `bash .ci/run` |
