@@ -34,7 +34,7 @@ namespace eval mezadd::block {
     variable grid 0.01
 }
 
-# Designs run at once: $MEZADD_BLOCK_JOBS, default 2.
+# Runs at once: $MEZADD_BLOCK_JOBS, default 2.
 proc mezadd::block::jobs {} {
     if {[info exists ::env(MEZADD_BLOCK_JOBS)] && [string is integer -strict $::env(MEZADD_BLOCK_JOBS)]
         && $::env(MEZADD_BLOCK_JOBS) > 0} {
@@ -194,19 +194,18 @@ proc mezadd::block::tight_found {d p} {
     if {$p != $period0} { submit [spec $d 1 adder $adder period $p] 0 "" }
     foreach m {tree area} { submit [spec $d 0 mode $m adder $adder period $p] 1 "" }
     set f [open [file join [root] ${d}_kit comparison.tcl] w]
-    puts $f [dict create adder $adder cp [dict get $comp $d cp] tight $p tried [dict get $comp $d tried] \
-        ks [dict get $comp $d ks spec] bk [dict get $comp $d bk spec]]
+    puts $f [dict create adder $adder cp [dict get $comp $d cp] tight $p tried [dict get $comp $d tried]]
     close $f
 }
 
-# The comparison of a design as written: dict adder cp tight tried ks bk (specs), or an error.
+# The comparison of a design as written: dict adder cp tight tried, or an error.
 proc mezadd::block::comparison {d} {
     set p [file join [root] ${d}_kit comparison.tcl]
     if {![file exists $p]} { return [dict create error "not compared (no $p)"] }
     return [slurp $p]
 }
 
-proc mezadd::block::prepare {need_views} {
+proc mezadd::block::prepare {} {
     set ::env(PDK) ihp-sg13g2
     file mkdir [root]
     foreach c {typ slow} {
@@ -214,7 +213,6 @@ proc mezadd::block::prepare {need_views} {
             error "lib/mezadd_$c.lib is missing: the blocks with our cells need the characterized Liberty"
         }
     }
-    if {!$need_views} { return {} }
     say "views: our macros' layouts, CDL"
     return [views]
 }
@@ -225,7 +223,7 @@ proc mezadd::block::run_compare {ds} {
     variable comp [dict create]
     # a comparison starts afresh: no run of an earlier one is read
     foreach d $ds { config $d; config ${d}_kit; file delete -force [file join [root] $d] [file join [root] ${d}_kit] }
-    set views [prepare 1]
+    set views [prepare]
     foreach d $ds { compare $d }
     return [schedule $views]
 }
@@ -243,7 +241,7 @@ proc mezadd::block::run_ours {items} {
         lappend specs $s
         submit $s 1 ""
     }
-    schedule [prepare 1]
+    schedule [prepare]
     return [lmap s $specs { result $s }]
 }
 

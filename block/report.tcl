@@ -167,8 +167,8 @@ proc mezadd::block::bisection_text {d} {
     if {[dict exists $c error]} { return "[dict get $c error]\n" }
     set period0 [format %.2f $period0]
     set t "Twin at $period0 ns, slow setup slack: Kogge-Stone (the platform's)\
-        [num [get [result [dict get $c ks]] sta_slow setup] %.3f] ns, Brent-Kung (Yosys's)\
-        [num [get [result [dict get $c bk]] sta_slow setup] %.3f] ns; the twin is\
+        [num [get [result [spec $d 1 adder ks]] sta_slow setup] %.3f] ns, Brent-Kung (Yosys's)\
+        [num [get [result [spec $d 1 adder bk]] sta_slow setup] %.3f] ns; the twin is\
         [expr {[dict get $c adder] eq "ks" ? "Kogge-Stone" : "Brent-Kung"}], and ours uses its lookahead.\
         Its critical path at $period0 ns: [num [dict get $c cp] %.3f] ns. Bisection ($mezadd::block::steps ORFS runs at most, slow setup and hold slack >= 0):\
         [join [lmap x [dict get $c tried] { string cat [lindex $x 0] " ns " [expr {[lindex $x 1] ? "meets" : "misses"}] }] {, }];\
@@ -211,11 +211,11 @@ proc mezadd::block::against_table {} {
     return $md
 }
 
-proc mezadd::block::overview {} {
-    variable designs
+# The Overview table of every design's columns (cols: design -> [columns design]).
+proc mezadd::block::overview {cols} {
     set md "| design | run | full adders mapped | tree depth | simulation synth / routed | DRC items | LVS | setup slack typ / slow (ns) |\n|---|---|---|---|---|---|---|---|\n"
-    foreach d $designs {
-        foreach c [columns $d] {
+    dict for {d cs} $cols {
+        foreach c $cs {
             lassign $c h r
             if {[dict exists $r error]} { append md [row $d [list $h "did not finish" - - - - -]]; continue }
             append md [row $d [list $h [dsum [get $r fa_synth]] [get $r depth] \
@@ -230,6 +230,9 @@ proc mezadd::block::overview {} {
 proc mezadd::block::report {out} {
     variable designs
     variable period0
+    # every run's result, read once
+    set cols [dict create]
+    foreach d $designs { dict set cols $d [columns $d] }
     set md "# Routed blocks: ours against the stronger kit-only twin\n\n"
     append md "Written by `block/report.tcl` from `build/block/` (`make block`); do not edit by hand."
     append md " Liberty of our cells: [lib_state].\n\n"
@@ -242,15 +245,15 @@ proc mezadd::block::report {out} {
     append md " The targets (reports/targets.md) read this table.\n\n"
     append md [against_table]
     append md "\n## Overview\n\n"
-    append md [overview]
+    append md [overview $cols]
     append md "\n## Loads on our cells' outputs\n\n"
     append md "Total capacitance of the net on each output pin of our cells (OpenSTA at typ with the routed"
     append md " SPEF: the wire and the input pins it drives), in every run of ours at the default clock. The"
     append md " library's x1 is sized for 10 fF on every output (flow/sweep.tcl load_default), x2 and x4 for"
     append md " twice and four times that; the last row is every run's outputs together.\n\n"
     set lr {}
-    foreach d $designs {
-        foreach c [columns $d] {
+    dict for {d cs} $cols {
+        foreach c $cs {
             lassign $c h r
             if {[string match "ours*, [format %.2f $period0] ns" $h]} { lappend lr [dict set r name "$d, [string trimright [lrange $h 0 1] ,]"] }
         }
@@ -260,8 +263,7 @@ proc mezadd::block::report {out} {
         append md "\n## $d\n\n"
         append md "RTL `block/rtl/$d.v`; CORE_UTILIZATION [setting $d CORE_UTILIZATION] % in every column."
         append md " [bisection_text $d]\n"
-        set cols [columns $d]
-        if {[llength $cols]} { append md [design_table $cols] }
+        if {[llength [dict get $cols $d]]} { append md [design_table [dict get $cols $d]] }
     }
     set f [open $out w]; puts -nonewline $f $md; close $f
     return $out

@@ -439,8 +439,7 @@ proc mezadd::block::do_run {s views p mp fresh} {
     variable threads $mp
     set r [dict create spec $s]
     if {[catch {
-        set r [expr {$fresh ? [dict create error fresh] : [result $s]}]
-        if {[dict exists $r error]} { set r [route_run $s $views $p] }
+        if {$fresh || [dict exists [set r [result $s]] error]} { set r [route_run $s $views $p] }
         if {[dict get $s full] && ![dict exists $r full]} { set r [finish_run $s $views $p $mp] }
     } err]} {
         say "$p: FAILED: $err"

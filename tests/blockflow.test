@@ -86,7 +86,6 @@ test blockflow-depth-tree "two full adders into a third (a tree): depth 2; throu
         [inst mirror28_x1_even u0 A a0 B b0 CIN c0 SUM s0 COUT k0] \
         [inst mirror28_x1_odd u1 A a1 B b1 CIN c1 SUM s1 COUT k1] \
         [inst mirror28_x1_even u2 A s0 B s1 CIN k0 SUM y COUT z]] ""]
-    set t2 [string map {"A s0 " "A s0n "} $t]
     set t2 [join [list [string map {"A(s0)" "A(s0n)"} $t] [inst sg13g2_inv_1 i0 A s0 Y s0x] "  assign s0n = s0x;\n"] ""]
     list [mezadd::block::tree_depth $t $fa] [mezadd::block::tree_depth $t2 $fa]
 } {2 2}
